@@ -1,0 +1,26 @@
+# Draw sa13rings cells into one GDS.
+#   klayout -zz -r layout/build_cells.rb -rd cells=sa13_inv_x1,sa13_tap -rd out=build/x.gds
+# Each named cell becomes a top cell. Errors stop the run with one message and
+# no output file.
+require_relative 'sa13'
+Dir[File.join(SA13::ROOT, 'cells', '*', 'layout.rb')].sort.each { |f| require f }
+
+begin
+  names = ($cells || '').split(',')
+  raise SA13::CellError, 'no cells given (-rd cells=a,b)' if names.empty?
+  raise SA13::CellError, 'no output given (-rd out=file.gds)' unless $out
+  ly = RBA::Layout.new
+  ly.dbu = SA13::T['dbu']
+  names.each do |n|
+    spec = SA13::CELLS[n]
+    raise SA13::CellError, "unknown cell '#{n}'" unless spec.is_a?(Hash)
+    c = SA13::Cell.new(ly, n, spec['sites'])
+    SA13.send("draw_#{spec['family']}", c, spec['params'])
+  end
+  tmp = $out.sub(/\.gds$/, ".tmp.gds")
+  ly.write(tmp)
+  File.rename(tmp, $out)
+rescue SA13::CellError => e
+  $stderr.puts "sa13 layout error: #{e.message}"
+  exit 2
+end

@@ -1,0 +1,189 @@
+"""Command line of the sa13rings drivers:  python -m sa13 <command> [cells...]
+
+  gds CELL...        draw cells into build/gds/CELL.gds
+  lib                draw every cell into build/sa13rings.gds
+  drc CELL           kit DRC (full deck) of tap | CELL | tap
+  drc-array          kit DRC of the four-row abutment array
+  lvs CELL           kit LVS of CELL (between taps) against cdl/sa13rings.cdl
+  tdrc CELL          our template deck on CELL
+  lef [OUT]          write the LEF from build/sa13rings.gds
+Exit status 0 = clean, 1 = violations found, 2 = bad input or missing tool.
+"""
+import json
+import sys
+from pathlib import Path
+
+from . import template as t
+from .tools import ToolError
+
+GDS = t.BUILD / "gds"
+
+
+def cell_gds(name):
+    g = GDS / f"{name}.gds"
+    if not g.exists():
+        raise ToolError(f"{g} missing: run 'python -m sa13 gds {name}' (or make) first")
+    return g
+
+
+def load_with_tap(name):
+    from .layout import load
+    ly = load(cell_gds(t.TAP))
+    if name != t.TAP:
+        ly.read(str(cell_gds(name)))
+    return ly
+
+
+def write_result(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def cmd_gds(names):
+    from .layout import build_gds
+    for n in names:
+        build_gds([n], GDS / f"{n}.gds")
+    return 0
+
+
+def cmd_lib(_):
+    from .layout import build_gds
+    build_gds(list(t.CELLS), t.BUILD / "sa13rings.gds")
+    return 0
+
+
+def cmd_drc(names):
+    from .drc import run_kit_drc
+    from .layout import between_taps
+    bad = 0
+    for n in names:
+        t.cell(n)
+        ly = load_with_tap(n)
+        top = between_taps(ly, n, f"{n}_drc")
+        d = t.BUILD / "drc" / n
+        d.mkdir(parents=True, exist_ok=True)
+        gds = d / f"{n}_drc.gds"
+        ly.write(str(gds))
+        found = run_kit_drc(gds, top.name, d / "run")
+        write_result(d / "result.json", {"cell": n, "violations": found})
+        print(f"drc {n}: {sum(found.values())} violations {found if found else ''}")
+        bad += bool(found)
+    return 1 if bad else 0
+
+
+def cmd_drc_array(_):
+    from .arrays import abutment_array
+    from .drc import run_kit_drc
+    from .layout import load
+    ly = load(cell_gds(t.TAP))
+    for n in t.CELLS:
+        if n != t.TAP:
+            ly.read(str(cell_gds(n)))
+    top, seq = abutment_array(ly, "sa13_array", list(t.CELLS))
+    d = t.BUILD / "drc" / "array"
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / "sa13_array.gds"
+    ly.write(str(gds))
+    found = run_kit_drc(gds, top.name, d / "run")
+    write_result(d / "result.json", {"cells": len(seq), "violations": found})
+    print(f"drc array ({len(seq)} cells a row, 4 rows): {sum(found.values())} violations {found if found else ''}")
+    return 1 if found else 0
+
+
+def cmd_lvs(names):
+    from .layout import between_taps, flatten_as, row
+    from .lvs import run_kit_lvs
+    bad = 0
+    for n in names:
+        spec = t.cell(n)
+        d = t.BUILD / "lvs" / n
+        d.mkdir(parents=True, exist_ok=True)
+        ly = load_with_tap(n)
+        cdl = t.ROOT / "cdl" / "sa13rings.cdl"
+        if spec["family"] in ("tap", "fill"):
+            # no devices of its own: check it joins the rails of two inverters
+            ly.read(str(cell_gds("sa13_inv_x1")))
+            top = ly.create_cell(f"{n}_lvs")
+            seq = [t.TAP, "sa13_inv_x1", n, "sa13_inv_x1", t.TAP]
+            row(ly, top, seq, 0.0)
+            # inverter pins get distinct names in the wrapper
+            _rename_wrapper_pins(ly, top)
+            cdl = d / f"{n}_lvs.cdl"
+            cdl.write_text(_wrapper_cdl(n))
+            topname = f"{n}_lvs"
+        else:
+            top = between_taps(ly, n, f"{n}_w")
+            topname = n
+        gds = flatten_as(ly, top, topname, d / f"{topname}.gds")
+        ok, why = run_kit_lvs(gds, cdl, topname, d / "run")
+        write_result(d / "result.json", {"cell": n, "match": ok, "reason": why})
+        print(f"lvs {n}: {'match' if ok else 'MISMATCH ' + why}")
+        bad += not ok
+    return 1 if bad else 0
+
+
+def _rename_wrapper_pins(ly, top):
+    """Flatten-free relabel: the two inverters' A/Y labels become A1/Y1 and A2/Y2."""
+    text = ly.layer(8, 25)
+    k = 0
+    for inst in list(top.each_inst()):
+        if inst.cell.name != "sa13_inv_x1":
+            continue
+        k += 1
+        for pin in ("A", "Y"):
+            for s in inst.cell.shapes(text).each():
+                if s.is_text() and s.text_string == pin:
+                    moved = s.text.transformed(inst.cplx_trans)
+                    moved.string = f"{pin}{k}"
+                    top.shapes(text).insert(moved)
+    # drop the children's A/Y labels so only the renamed ones remain
+    inv = ly.cell("sa13_inv_x1")
+    for s in list(inv.shapes(text).each()):
+        if s.text_string in ("A", "Y"):
+            inv.shapes(text).erase(s)
+
+
+def _wrapper_cdl(n):
+    src = (t.ROOT / "cdl" / "sa13rings.cdl").read_text()
+    return src + (f"\n.SUBCKT {n}_lvs A1 Y1 A2 Y2 VDD VSS\n"
+                  f"X1 A1 Y1 VDD VSS sa13_inv_x1\nX2 A2 Y2 VDD VSS sa13_inv_x1\n"
+                  f"X3 VDD VSS {n}\n.ENDS\n")
+
+
+def cmd_tdrc(names):
+    from .template_deck import run_template_deck
+    bad = 0
+    for n in names:
+        found = run_template_deck(cell_gds(n), n, t.BUILD / "tdrc" / n)
+        write_result(t.BUILD / "tdrc" / n / "result.json", {"cell": n, "violations": found})
+        print(f"template deck {n}: {sum(found.values())} violations {found if found else ''}")
+        bad += bool(found)
+    return 1 if bad else 0
+
+
+def cmd_lef(args):
+    from .lef import write_lef
+    out = Path(args[0]) if args else t.ROOT / "lef" / "sa13rings.lef"
+    write_lef(t.BUILD / "sa13rings.gds", out)
+    print(f"wrote {out}")
+    return 0
+
+
+COMMANDS = {"gds": cmd_gds, "lib": cmd_lib, "drc": cmd_drc, "drc-array": cmd_drc_array,
+            "lvs": cmd_lvs, "tdrc": cmd_tdrc, "lef": cmd_lef}
+
+
+def main(argv):
+    if not argv or argv[0] not in COMMANDS:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        return COMMANDS[argv[0]](argv[1:])
+    except (t.CellError, ToolError) as e:
+        print(f"sa13: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,39 @@
+"""The kit's full DRC deck (main + extra rules, density off) and a count of its findings."""
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from .tools import KIT_TECH, ToolError, kit_python, run
+
+RUN_DRC = KIT_TECH / "klayout" / "tech" / "drc" / "run_drc.py"
+
+
+def count(lyrdb):
+    """{rule: number of markers} read from a report database."""
+    db = rdb.ReportDatabase("")
+    db.load(str(lyrdb))
+    out = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id()).name()
+        out[cat] = out.get(cat, 0) + 1
+    return out
+
+
+def run_kit_drc(gds, topcell, run_dir):
+    """Full kit deck on topcell; returns {rule: count}, empty when clean."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    r = run([kit_python(), RUN_DRC, f"--path={gds}", f"--topcell={topcell}", "--no_density",
+             f"--run_dir={run_dir}"], log=run_dir / "drc.log")
+    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise ToolError(f"kit DRC wrote no report for {topcell} (exit {r.returncode}, see {run_dir}/drc.log)")
+    found = {}
+    for f in dbs:
+        for k, v in count(f).items():
+            found[k] = found.get(k, 0) + v
+    if r.returncode != 0 and not found:
+        raise ToolError(f"kit DRC failed on {topcell} without findings (see {run_dir}/drc.log)")
+    return found

@@ -1,0 +1,65 @@
+"""Build cell GDS through the Ruby macros and assemble test arrangements."""
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as t
+from .tools import ToolError, need, run
+
+
+def build_gds(names, out):
+    """Draw cells with layout/build_cells.rb into out (one top cell each)."""
+    for n in names:
+        t.width_um(n)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    r = run([need("klayout"), "-zz", "-r", t.ROOT / "layout" / "build_cells.rb",
+             "-rd", f"cells={','.join(names)}", "-rd", f"out={out}"])
+    if r.returncode != 0 or not out.exists():
+        msg = (r.stderr.strip() or r.stdout.strip()).splitlines()
+        raise ToolError(msg[-1] if msg else f"klayout failed building {names}")
+    return out
+
+
+def load(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly
+
+
+def place(top, child, x_um, y_um=0.0, mirror_x=False):
+    """Instance child in top at (x, y); mirror_x flips it about the x axis (row flip)."""
+    trans = db.DCplxTrans(1.0, 0.0, mirror_x, x_um, y_um)
+    top.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def between_taps(ly, name, top_name):
+    """tap | cell | tap: a tapless cell in the only place it is legal."""
+    top = ly.create_cell(top_name)
+    tap = ly.cell(t.TAP)
+    c = ly.cell(name)
+    tw = t.width_um(t.TAP)
+    place(top, tap, 0)
+    place(top, c, tw)
+    place(top, tap, tw + t.width_um(name))
+    return top
+
+
+def row(ly, top, names, y_um, mirror=False, x0=0.0):
+    """Abut cells left to right starting at x0; mirrored rows are flipped about their own middle."""
+    x = x0
+    for n in names:
+        place(top, ly.cell(n), x, y_um + (t.ROW_H if mirror else 0.0), mirror_x=mirror)
+        x += t.width_um(n)
+    return x
+
+
+def flatten_as(ly, top, name, out):
+    """Write top flattened into a new layout whose single top cell is called name."""
+    new = db.Layout()
+    new.dbu = ly.dbu
+    dst = new.create_cell(name)
+    dst.copy_tree(top)
+    dst.flatten(True)
+    new.write(str(out))
+    return out

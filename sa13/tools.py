@@ -1,0 +1,43 @@
+"""Locate the tools and run them with one clear message when something is missing."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+KIT_TECH = KIT / "libs.tech"
+KIT_STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
+
+
+class ToolError(Exception):
+    pass
+
+
+def need(tool):
+    path = shutil.which(tool)
+    if not path:
+        raise ToolError(f"required tool '{tool}' not found on PATH")
+    return path
+
+
+def kit_python():
+    """A Python with klayout.db for the kit's run_drc.py / run_lvs.py."""
+    for cand in (os.environ.get("SA13_KIT_PYTHON"), sys.executable, "/opt/eda/bin/python"):
+        if cand and Path(cand).exists():
+            r = subprocess.run([cand, "-c", "import klayout.db"], capture_output=True)
+            if r.returncode == 0:
+                return cand
+    raise ToolError("no Python with the klayout module found (make venv)")
+
+
+def run(cmd, log=None, cwd=None, env=None, timeout=1800):
+    """Run a command; write its output to log; return CompletedProcess."""
+    need(str(cmd[0])) if os.sep not in str(cmd[0]) else None
+    r = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env, capture_output=True,
+                       text=True, timeout=timeout)
+    if log:
+        Path(log).parent.mkdir(parents=True, exist_ok=True)
+        Path(log).write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    return r
