@@ -5,8 +5,9 @@ require 'json'
 
 module SA13
   ROOT = File.expand_path('..', __dir__)
-  T = JSON.parse(File.read(File.join(ROOT, 'template', 'sa13_template.json')))
-  CELLS = JSON.parse(File.read(File.join(ROOT, 'cells', 'cells.json')))
+  # SA13_TEMPLATE / SA13_CELLS point at other tables (used by the bad-input tests)
+  T = JSON.parse(File.read(ENV['SA13_TEMPLATE'] || File.join(ROOT, 'template', 'sa13_template.json')))
+  CELLS = JSON.parse(File.read(ENV['SA13_CELLS'] || File.join(ROOT, 'cells', 'cells.json')))
 
   def self.nm(um)
     (um * 1000.0).round

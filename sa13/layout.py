@@ -9,6 +9,7 @@ from .tools import ToolError, need, run
 
 def build_gds(names, out):
     """Draw cells with layout/build_cells.rb into out (one top cell each)."""
+    t.validate()
     for n in names:
         t.width_um(n)
     out = Path(out)

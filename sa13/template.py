@@ -1,12 +1,16 @@
 """The row template and the cell table, shared with the Ruby macros and decks."""
 import json
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
+BUILD = Path(os.environ.get("SA13_BUILD", ROOT / "build"))
+# SA13_TEMPLATE / SA13_CELLS point at other tables (the bad-input tests use them)
+TEMPLATE_FILE = Path(os.environ.get("SA13_TEMPLATE", ROOT / "template" / "sa13_template.json"))
+CELLS_FILE = Path(os.environ.get("SA13_CELLS", ROOT / "cells" / "cells.json"))
 
-TEMPLATE = json.loads((ROOT / "template" / "sa13_template.json").read_text())
-_CELLS = json.loads((ROOT / "cells" / "cells.json").read_text())
+TEMPLATE = json.loads(TEMPLATE_FILE.read_text())
+_CELLS = json.loads(CELLS_FILE.read_text())
 CELLS = {k: v for k, v in _CELLS.items() if not k.startswith("_")}
 
 SITE_W = TEMPLATE["site"]["width"]
@@ -40,3 +44,43 @@ def nm(um):
 def logic_cells():
     """Cells with devices that need taps around them (everything but tap and fill)."""
     return [n for n, c in CELLS.items() if c["family"] not in ("tap", "fill")]
+
+
+# Kit rules the template values must honour (um); names as in the kit's DRC docs.
+KIT = {"M1.a": 0.16, "M1.b": 0.18, "M1.e_width": 0.30, "NW.c": 0.31, "NW.d": 0.31,
+       "pSD.i": 0.30, "pSD.j": 0.30, "Gat.b": 0.18, "Gat.c": 0.18, "Act.b": 0.21, "pSD.c": 0.18}
+
+
+def validate(tp=None):
+    """Raise CellError naming the kit rule that a template value breaks."""
+    tp = tp or TEMPLATE
+    errs = []
+    rail = tp["rail"]["width"]
+    h = tp["site"]["height"]
+    if rail < KIT["M1.a"]:
+        errs.append(f"rail width {rail} < M1.a {KIT['M1.a']}")
+    if rail > KIT["M1.e_width"]:
+        errs.append(f"rail width {rail} > {KIT['M1.e_width']}: M1.e would widen the spacing to the first track")
+    pitch = tp["tracks"]["metal1"]["pitch"]
+    if pitch - rail / 2 - 0.08 < KIT["M1.b"] - 1e-9:
+        errs.append(f"rail width {rail} leaves less than M1.b to a wire on the first Metal1 track")
+    ntop = tp["ndiff_bottom"] + tp["max_wn"]
+    pbot = tp["pdiff_top"] - tp["max_wp"]
+    if tp["nwell_y"] - ntop < KIT["NW.d"] - 1e-9:
+        errs.append(f"NWell edge {tp['nwell_y']} is closer than NW.d to the nMOS row top {ntop:.3f}")
+    if pbot - tp["nwell_y"] < KIT["NW.c"] - 1e-9:
+        errs.append(f"NWell edge {tp['nwell_y']} encloses the pMOS row bottom {pbot:.3f} by less than NW.c")
+    if tp["psd_y"] - ntop < KIT["pSD.j"] - 1e-9 or pbot - tp["psd_y"] < KIT["pSD.i"] - 1e-9:
+        errs.append(f"pSD edge {tp['psd_y']} breaks pSD.i/pSD.j")
+    if h - tp["pdiff_top"] < KIT["NW.c"] - 1e-9:
+        errs.append(f"pMOS row top {tp['pdiff_top']} leaves less than NW.c to the cell top {h}")
+    if 2 * (tp["ndiff_bottom"] - KIT["Gat.c"]) < KIT["Gat.b"] - 1e-9:
+        errs.append(f"nMOS row bottom {tp['ndiff_bottom']} leaves less than Gat.b between mirrored rows' gate end caps")
+    if tp["side_clearance"]["Activ"] < KIT["pSD.c"] - 1e-9:
+        errs.append("Activ side clearance below pSD.c: a pMOS beside a tap loses its pSD enclosure")
+    if abs(round(h / pitch) * pitch - h) > 1e-9:
+        errs.append(f"row height {h} is not a whole number of Metal1 tracks of {pitch}")
+    if tp["tap_distance"] / 2 + tp["site"]["width"] > tp["latchup_max"]:
+        errs.append(f"tap distance {tp['tap_distance']} puts devices beyond LU.a/LU.b {tp['latchup_max']} um from a tie")
+    if errs:
+        raise CellError(f"template {TEMPLATE_FILE}: " + "; ".join(errs))

@@ -16,7 +16,7 @@ module SA13
     _, top = c.contacts(xc, nb + R['activ_enc_cont_rail'], nt - R['activ_enc_cont'])
     c.box(:metal1, xc - BAR / 2, 0, xc + BAR / 2, top + R['metal1_endcap'])
     # NWell tie
-    band = nm(0.31)
+    band = nm(T['tap_psd_band'])
     c.box(:psd, 0, H - band, c.width, H)
     pb = NW_Y + nm(0.55)
     pt = H - band - 30 # pSD.d1

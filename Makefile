@@ -1,0 +1,62 @@
+# sa13rings: one command builds the library, one tests it.
+#   make          venv + every cell's GDS, the library GDS and the LEF in build/
+#   make test     sign-off (kit DRC, LVS, template deck, arrays) + pytest
+# Per-cell targets parallelise across cells: make -j2 test.
+SHELL := /bin/bash
+PY    := .venv/bin/python
+NPROC ?= $(shell nproc 2>/dev/null || echo 2)
+CELLS := $(shell python3 -c "import json;print(' '.join(k for k in json.load(open('cells/cells.json')) if not k.startswith('_')))")
+SRC   := template/sa13_template.json cells/cells.json layout/sa13.rb layout/build_cells.rb $(wildcard cells/*/layout.rb)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+export TMPDIR := /tmp
+
+.PHONY: all venv gds lef drc drc-array lvs tdrc signoff test clean release
+all: venv gds build/sa13rings.gds build/lef/sa13rings.lef
+
+venv: .venv/stamp
+.venv/stamp: requirements.txt
+	@command -v klayout >/dev/null || { echo "sa13: klayout not on PATH"; exit 2; }
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+gds: $(CELLS:%=build/gds/%.gds)
+build/gds/%.gds: $(SRC) .venv/stamp
+	$(PY) -m sa13 gds $*
+
+build/sa13rings.gds: $(SRC) .venv/stamp
+	$(PY) -m sa13 lib
+
+build/lef/sa13rings.lef: build/sa13rings.gds sa13/lef.py
+	$(PY) -m sa13 lef $@
+
+# copy regenerated views over the committed ones (review the diff!)
+release: build/lef/sa13rings.lef
+	cp build/lef/sa13rings.lef lef/sa13rings.lef
+
+drc: $(CELLS:%=build/drc/%/result.json)
+build/drc/%/result.json: build/gds/%.gds build/gds/sa13_tap.gds
+	$(PY) -m sa13 drc $* || true
+
+drc-array: build/drc/array/result.json
+build/drc/array/result.json: gds
+	$(PY) -m sa13 drc-array || true
+
+lvs: $(CELLS:%=build/lvs/%/result.json)
+build/lvs/%/result.json: build/gds/%.gds build/gds/sa13_tap.gds build/gds/sa13_inv_x1.gds cdl/sa13rings.cdl
+	$(PY) -m sa13 lvs $* || true
+
+tdrc: $(CELLS:%=build/tdrc/%/result.json)
+build/tdrc/%/result.json: build/gds/%.gds decks/sa13_template.drc
+	$(PY) -m sa13 tdrc $* || true
+
+# results are judged by the tests, which read every result.json
+signoff: drc drc-array lvs tdrc
+
+test: all
+	$(MAKE) -j$(NPROC) signoff
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,81 @@
+# sa13rings template deck: the row rules the kit deck cannot know.
+#   klayout -b -r decks/sa13_template.drc -rd input=X.gds -rd topcell=X \
+#           -rd report=X.lyrdb -rd template=template/sa13_template.json -rd family=inv [-rd aon=1]
+# Every number comes from the template file, so a template change moves the deck too.
+require 'json'
+T = JSON.parse(File.read($template))
+
+source($input, $topcell)
+report("sa13 template deck: #{$topcell}", $report)
+flat
+verbose(false)
+
+h = T['site']['height']
+site = T['site']['width']
+hw = T['rail']['width'] / 2.0
+tap = $family == 'tap'
+
+bnd = input(189, 4)
+bb = bnd.bbox
+w = bb.width # DBox, um
+
+# 1. outline: one box at the origin, row height, a whole number of sites
+bad_outline = bnd.count != 1 || bb.left.abs > 1e-6 || bb.bottom.abs > 1e-6 ||
+              (bb.height - h).abs > 1e-6 || ((w / site) - (w / site).round).abs > 1e-6
+bnd.output('T.outline', "outline must be one box at 0,0, #{h} um high, a multiple of #{site} um wide") if bad_outline
+
+def band(x0, y0, x1, y1)
+  polygon_layer.tap { |l| l.insert(RBA::DBox.new(x0, y0, x1, y1)) }
+end
+
+m1 = input(8, 0)
+m1pin = input(8, 2)
+m1txt = labels(8, 25)
+vss_rail = band(0, -hw, w, hw)
+vdd_rail = band(0, h - hw, w, h + hw)
+rails = vss_rail + vdd_rail
+inside = band(0, 0, w, h) + rails
+
+# 2. rails: full width, fixed width, nothing of Metal1 beyond them
+(vss_rail - m1).output('T.rail.VSS', "VSS rail must cover 0..#{w} x #{-hw}..#{hw} on Metal1")
+(vdd_rail - m1).output('T.rail.VDD', "VDD rail must cover 0..#{w} x #{h - hw}..#{h + hw} on Metal1")
+(vss_rail - m1pin).output('T.rail.VSS_pin', 'VSS rail must be a Metal1 pin shape')
+(vdd_rail - m1pin).output('T.rail.VDD_pin', 'VDD rail must be a Metal1 pin shape')
+(m1 - inside).output('T.m1_outside', 'Metal1 outside the cell and its rails')
+
+# 3. pins: on Metal1, inside the cell, covered by drawing, each with a label
+(m1pin - inside).output('T.pin_outside', 'pin shape outside the cell')
+(m1pin - m1).output('T.pin_uncovered', 'pin shape not covered by Metal1 drawing')
+m1pin.not_interacting(m1txt).output('T.pin_unlabelled', 'pin shape without a label')
+m1txt.not_interacting(m1pin).output('T.label_off_pin', 'label outside every pin shape')
+
+# 4. wells and implants at the template edges
+nw_want = band(0, T['nwell_y'], w, h)
+(input(31, 0) ^ nw_want).output('T.nwell', "NWell must be exactly 0..#{w} x #{T['nwell_y']}..#{h}")
+psd = input(14, 0)
+upper = band(0, T['psd_y'], w, h)
+psd_want = tap ? band(0, h - T['tap_psd_band'], w, h) : upper
+((psd & upper) ^ psd_want).output('T.psd', "pSD above #{T['psd_y']} must be #{tap ? 'the VDD band only' : 'the full width'}")
+(psd - upper).output('T.psd_low', 'pSD below the edge is for substrate ties only') unless tap
+
+# 5. clearances to the cell sides so any neighbour abuts legally
+sc = T['side_clearance']
+{ 'Activ' => [1, 0], 'GatPoly' => [5, 0] }.each do |name, (l, d)|
+  (input(l, d) - band(sc[name], -1, w - sc[name], h + 1)).output("T.side.#{name}", "#{name} closer than #{sc[name]} um to a side edge")
+end
+((m1 - rails) - band(sc['Metal1'], -1, w - sc['Metal1'], h + 1)).output('T.side.Metal1', "Metal1 closer than #{sc['Metal1']} um to a side edge")
+
+# 6. device rows: Activ between the rail-side limits (keeps poly clear across rows)
+(input(1, 0) - band(0, T['ndiff_bottom'], w, T['pdiff_top'])).output('T.activ_rows', "Activ outside #{T['ndiff_bottom']}..#{T['pdiff_top']}")
+
+# 7. the always-on Metal2 track: reserved; other Metal2 is not for cells
+aon = band(0, T['aon_metal2']['y'] - T['aon_metal2']['width'] / 2.0, w, T['aon_metal2']['y'] + T['aon_metal2']['width'] / 2.0)
+m2 = input(10, 0) + input(19, 0)
+(m2 - aon).output('T.metal2', 'Metal2/Via1 outside the always-on track')
+(m2 & aon).output('T.aon_reserved', 'always-on track used by a cell that is not a power cell') unless $aon == '1'
+
+# 8. manufacturing grid
+g = T['grid']
+[[1, 0], [5, 0], [6, 0], [8, 0], [14, 0], [31, 0], [10, 0]].each do |l, d|
+  input(l, d).ongrid(g).output("T.grid.#{l}_#{d}", "off the #{g} um grid")
+end

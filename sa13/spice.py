@@ -1,0 +1,116 @@
+"""ngspice plumbing: corners, netlists bound by pin name, decks, runs, parsed results.
+
+Every deck prints its results as lines "@@ key value" from its .control block,
+so one ngspice process can sweep many points and report them all.
+"""
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tools import KIT_STDCELL, KIT_TECH, PDK_ROOT, ToolError, need, run
+
+SPICEINIT = KIT_TECH / "ngspice" / ".spiceinit"
+KIT_SPICE = KIT_STDCELL / "spice" / "sg13g2_stdcell.spice"
+POWER = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str       # typ | slow | fast
+    mos: str        # section of cornerMOSlv.lib
+    vdd: float
+    temp: float
+
+    @property
+    def lib_name(self):
+        t = f"m{-int(self.temp)}" if self.temp < 0 else f"{int(self.temp)}"
+        return f"{self.name}_{self.vdd:.2f}".replace(".", "p") + f"V_{t}C"
+
+
+CORNERS = {
+    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
+    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
+    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
+}
+
+
+# ---------------------------------------------------------------- netlists
+
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s*(.*)$", re.I | re.M)
+
+
+def subckt_ports(text, name):
+    """Port names of subcircuit name as written in text (continuation lines joined)."""
+    joined = re.sub(r"\n\+", " ", text)
+    for m in _SUBCKT.finditer(joined):
+        if m.group(1).lower() == name.lower():
+            return [p for p in m.group(2).split() if "=" not in p]
+    raise ToolError(f"subcircuit {name} not found")
+
+
+def kit_subckt(name):
+    """The kit's own schematic subcircuit (X-prefixed devices) from its spice netlist."""
+    text = KIT_SPICE.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.I | re.M | re.S)
+    if not m:
+        raise ToolError(f"{name} not in {KIT_SPICE}")
+    return m.group(0) + "\n"
+
+
+def instance(iname, subckt, ports, binding):
+    """X line with nets bound to ports by name; every port must be bound."""
+    missing = [p for p in ports if p not in binding]
+    extra = [p for p in binding if p not in ports]
+    if missing or extra:
+        raise ToolError(f"{subckt}: ports {ports}; unbound {missing}, unknown {extra}")
+    return f"X{iname} " + " ".join(binding[p] for p in ports) + f" {subckt}\n"
+
+
+def header(corner, title="sa13"):
+    return (f"* {title}\n.lib cornerMOSlv.lib {corner.mos}\n"
+            f".temp {corner.temp:g}\n.option reltol=1e-4 abstol=1e-14 vntol=1e-7\n")
+
+
+# ---------------------------------------------------------------- running
+
+def ngspice_env():
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(PDK_ROOT)
+    env["PDK"] = "ihp-sg13g2"
+    return env
+
+
+def run_deck(workdir, name, text, timeout=900):
+    """Write workdir/name.sp beside a copy of the kit .spiceinit, run ngspice -b, parse '@@' lines.
+
+    Returns {key: float or None}; a failed measurement gives None."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    r = run([need("ngspice"), "-b", deck.name], log=workdir / f"{name}.log", cwd=workdir,
+            env=ngspice_env(), timeout=timeout)
+    out = {}
+    for line in r.stdout.splitlines():
+        if line.startswith("@@ "):
+            parts = line.split()
+            if len(parts) < 3:
+                continue
+            try:
+                out[parts[1]] = float(parts[2])
+            except ValueError:
+                out[parts[1]] = None
+    if r.returncode != 0 or "@@ END" not in r.stdout:
+        raise ToolError(f"ngspice failed on {deck} (rc {r.returncode}); see {workdir / (name + '.log')}")
+    return out
+
+
+def echo(key, vec):
+    """Print vector vec as '@@ key value' (vec missing after a failed meas -> 'none')."""
+    return (f"if length({vec}) > 0\n  echo \"@@ {key} $&{vec}\"\nelse\n  echo \"@@ {key} none\"\nend\n")
+
+
+END = "echo \"@@ END 1\"\n"

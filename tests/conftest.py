@@ -1,0 +1,23 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sa13 import template as t  # noqa: E402
+
+
+def result(kind, name):
+    p = t.BUILD / kind / name / "result.json"
+    assert p.exists(), f"{p} missing: run 'make signoff' (make test does) first"
+    return json.loads(p.read_text())
+
+
+@pytest.fixture(scope="session")
+def lib_gds():
+    g = t.BUILD / "sa13rings.gds"
+    assert g.exists(), "build/sa13rings.gds missing: run make"
+    return g

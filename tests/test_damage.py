@@ -1,0 +1,89 @@
+"""Damaged copies: each check must catch its fault (a check that cannot fail is a defect)."""
+import klayout.db as db
+
+from sa13 import template as t
+from sa13.drc import run_kit_drc
+from sa13.layout import between_taps, flatten_as, load, row
+from sa13.lvs import run_kit_lvs
+from sa13.template_deck import run_template_deck
+
+GDS = t.BUILD / "gds"
+
+
+def _with_tap(name):
+    ly = load(GDS / f"{t.TAP}.gds")
+    ly.read(str(GDS / f"{name}.gds"))
+    return ly
+
+
+def _pin_box(ly, cell, name):
+    pins = db.Region(cell.shapes(ly.layer(8, 2)))
+    for s in cell.shapes(ly.layer(8, 25)).each():
+        if s.is_text() and s.text_string == name:
+            return next(p for p in pins.each() if p.inside(s.text_pos)).bbox()
+    raise AssertionError(f"no pin {name}")
+
+
+def test_metal1_spacing_cut_caught_by_kit_drc(tmp_path):
+    ly = _with_tap("sa13_inv_x1")
+    c = ly.cell("sa13_inv_x1")
+    a, y = _pin_box(ly, c, "A"), _pin_box(ly, c, "Y")
+    gap = t.nm(0.10)  # below M1.b = 0.18
+    c.shapes(ly.layer(8, 0)).insert(db.Box(a.right, a.bottom, y.left - gap, a.top))
+    top = between_taps(ly, "sa13_inv_x1", "damaged_drc")
+    gds = tmp_path / "damaged.gds"
+    ly.write(str(gds))
+    found = run_kit_drc(gds, top.name, tmp_path / "drc")
+    assert "M1.b" in found, found
+
+
+def test_removed_only_contact_caught_by_kit_lvs(tmp_path):
+    """buf_x2: the one contact from net1 (stage 1 drain) to the stage 2 gates."""
+    ly = _with_tap("sa13_buf_x2")
+    c = ly.cell("sa13_buf_x2")
+    cont = ly.layer(6, 0)
+    poly = db.Region(c.shapes(ly.layer(5, 0)))
+    activ = db.Region(c.shapes(ly.layer(1, 0)))
+    a = _pin_box(ly, c, "A")
+    on_poly = [s for s in c.shapes(cont).each()
+               if not db.Region(s.box).interacting(poly).is_empty()
+               and db.Region(s.box).interacting(activ).is_empty()]
+    net1 = [s for s in on_poly if not a.overlaps(s.box)]
+    assert len(on_poly) == 2 and len(net1) == 1
+    c.shapes(cont).erase(net1[0])
+    top = between_taps(ly, "sa13_buf_x2", "w")
+    gds = flatten_as(ly, top, "sa13_buf_x2", tmp_path / "sa13_buf_x2.gds")
+    ok, why = run_kit_lvs(gds, t.ROOT / "cdl" / "sa13rings.cdl", "sa13_buf_x2", tmp_path / "lvs")
+    assert not ok, why
+
+
+def test_narrowed_rail_caught_by_template_deck(tmp_path):
+    ly = load(GDS / "sa13_inv_x1.gds")
+    c = ly.cell("sa13_inv_x1")
+    m1 = ly.layer(8, 0)
+    hw = t.nm(t.TEMPLATE["rail"]["width"] / 2)
+    for s in list(c.shapes(m1).each()):
+        if s.box.bottom == -hw:  # the VSS rail: make it 20 nm narrower
+            s.box = db.Box(s.box.left, s.box.bottom + 20, s.box.right, s.box.top)
+    gds = tmp_path / "sa13_inv_x1.gds"
+    ly.write(str(gds))
+    found = run_template_deck(gds, "sa13_inv_x1", tmp_path / "tdrc")
+    assert "T.rail.VSS" in found, found
+
+
+def test_template_deck_passes_the_undamaged_cell(tmp_path):
+    """The same deck run as above on the clean cell: the damage, not the setup, trips it."""
+    found = run_template_deck(GDS / "sa13_inv_x1.gds", "sa13_inv_x1", tmp_path / "tdrc")
+    assert found == {}
+
+
+def test_taps_too_far_apart_caught_by_latchup_rules(tmp_path):
+    """Policy check: a 50 um run of cells without a tap breaks LU.a/LU.b."""
+    ly = _with_tap("sa13_inv_x1")
+    top = ly.create_cell("far_taps")
+    n = int(50 / t.width_um("sa13_inv_x1"))
+    row(ly, top, [t.TAP] + ["sa13_inv_x1"] * n + [t.TAP], 0.0)
+    gds = tmp_path / "far.gds"
+    ly.write(str(gds))
+    found = run_kit_drc(gds, "far_taps", tmp_path / "drc")
+    assert "LU.a" in found and "LU.b" in found, found

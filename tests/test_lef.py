@@ -1,0 +1,40 @@
+"""The LEF is generated from the layout and agrees with it."""
+import shutil
+
+from sa13 import lef
+from sa13 import template as t
+
+COMMITTED = t.ROOT / "lef" / "sa13rings.lef"
+
+
+def test_lef_regenerates_equal(lib_gds):
+    assert lef.lef_text(lib_gds) == COMMITTED.read_text(), \
+        "lef/sa13rings.lef differs from the layout: run make release and review the diff"
+
+
+def test_lef_pins_on_layout_shapes(lib_gds):
+    assert lef.check_lef_against_gds(COMMITTED, lib_gds) == []
+
+
+def test_lef_has_site_and_every_cell():
+    text = COMMITTED.read_text()
+    assert f"SITE {t.SITE_NAME}" in text and f"SIZE {t.SITE_W:.3f} BY {t.ROW_H:.3f}" in text
+    pins = lef.read_lef_pins(text)
+    assert sorted(pins) == sorted(t.CELLS)
+    for name, spec in t.CELLS.items():
+        assert set(spec["inputs"] + spec["outputs"] + ["VDD", "VSS"]) == set(pins[name]), name
+
+
+def test_moved_lef_pin_is_caught(lib_gds, tmp_path):
+    text = COMMITTED.read_text()
+    # move sa13_inv_x1's A pin 0.3 um to the right, off its pin shape
+    start = text.index("MACRO sa13_inv_x1")
+    a = text.index("PIN A", start)
+    r = text.index(" RECT ", a) + 1
+    end = text.index(";", r)
+    x0, y0, x1, y1 = (float(v) for v in text[r + 4:end].split())
+    moved = text[:r] + f"RECT {x0 + 0.3:.3f} {y0:.3f} {x1 + 0.3:.3f} {y1:.3f} " + text[end:]
+    bad = tmp_path / "moved.lef"
+    bad.write_text(moved)
+    problems = lef.check_lef_against_gds(bad, lib_gds)
+    assert any("sa13_inv_x1/A" in p for p in problems), problems

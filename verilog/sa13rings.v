@@ -1,0 +1,18 @@
+// sa13rings behavioural models (no UDPs): Icarus and Verilator run them.
+// Power pins are omitted as in the kit's models; tap, fill and decap cells
+// have no logic and are empty modules so that netlists with them elaborate.
+`timescale 1ns/1ps
+
+module sa13_inv_x1 (input A, output Y); assign Y = ~A; endmodule
+module sa13_inv_x2 (input A, output Y); assign Y = ~A; endmodule
+module sa13_inv_x4 (input A, output Y); assign Y = ~A; endmodule
+module sa13_buf_x2 (input A, output X); assign X = A; endmodule
+module sa13_buf_x4 (input A, output X); assign X = A; endmodule
+module sa13_tiehi (output HI); assign HI = 1'b1; endmodule
+module sa13_tielo (output LO); assign LO = 1'b0; endmodule
+module sa13_tap (); endmodule
+module sa13_fill_x1 (); endmodule
+module sa13_fill_x2 (); endmodule
+module sa13_fill_x4 (); endmodule
+module sa13_decap_x4 (); endmodule
+module sa13_decap_x8 (); endmodule
