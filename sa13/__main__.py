@@ -7,6 +7,9 @@
   lvs CELL           kit LVS of CELL (between taps) against cdl/sa13rings.cdl
   tdrc CELL          our template deck on CELL
   lef [OUT]          write the LEF from build/sa13rings.gds
+  pex|postlayout [CELL...]   Magic RC extraction / post-layout function check
+  liberty [-jN] [CELL...]    characterise and write lib/sa13rings_*.lib
+  lib-check | char-report    OpenSTA/Yosys/accuracy checks; reports/characterisation.md
 Exit status 0 = clean, 1 = violations found, 2 = bad input or missing tool.
 """
 import json
@@ -172,6 +175,19 @@ def cmd_lef(args):
 
 COMMANDS = {"gds": cmd_gds, "lib": cmd_lib, "drc": cmd_drc, "drc-array": cmd_drc_array,
             "lvs": cmd_lvs, "tdrc": cmd_tdrc, "lef": cmd_lef}
+
+
+def _lazy(mod, fn):
+    """Commands of issue 3 (extraction, post-layout, Liberty): imported on use."""
+    def call(args):
+        import importlib
+        return getattr(importlib.import_module(f"{__package__}.{mod}"), fn)(args)
+    return call
+
+
+COMMANDS.update({"pex": _lazy("postlayout", "cmd_pex"), "postlayout": _lazy("postlayout", "cmd_postlayout"),
+                 "liberty": _lazy("charlib", "cmd_lib"), "lib-check": _lazy("libcheck", "cmd_check"),
+                 "char-report": _lazy("charreport", "cmd_report")})
 
 
 def main(argv):

@@ -1,0 +1,484 @@
+"""NLDM characteriser: Python writes decks, ngspice sweeps a whole 7x7 table per process.
+
+Per timing arc (input pin -> output pin, side inputs held at a sensitising vector)
+one ngspice run sweeps all 49 (slew, load) points with `alter` of the input PULSE
+and of the load capacitor; each point's transient has an input rise and fall, so it
+gives both output edges: 50 %-50 % delay, 20 %-80 % output transition, supply
+energy and input charge.
+
+Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ
+(internal_power tables), delay thresholds 50 %, slew thresholds 20 %/80 %
+(input ramps are linear; 0-100 % time = slew / 0.6).
+Internal energy of an output edge = VDD x charge drawn from VDD over the edge window,
+minus the standing leakage over that window, minus C_load x VDD^2 for a rising output
+(the load's share, counted by the tools as switching power).
+Input capacitance = charge delivered by the input source during the input ramp (0-100 %) / VDD,
+averaged over the 49 table points (rise and fall separately, range given; max over arcs).
+"""
+import json
+import math
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import logic
+from . import template as t
+from .spice import CORNERS, END, POWER, header, instance, kit_subckt, run_deck, subckt_ports
+from .tools import ToolError
+
+LIB_DIR = t.ROOT / "lib"
+WORK = t.BUILD / "char"
+
+# input transition index (ns, 20-80 %): from a sharp edge to the slowest edge the
+# library allows (max_transition); the load index is per cell (see load_index).
+SLEWS = [0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5]
+LOAD_FRACTIONS = [0.005, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0]
+MAX_TRANSITION = 1.5
+PROBE_LOAD = 0.02        # pF
+TARGET_TRANSITION = 1.5  # ns: output transition at the largest load, typ corner
+SIG = 5                  # significant digits in the Liberty
+
+
+def fmt(x):
+    if x == 0:
+        return "0"
+    s = f"{x:.{SIG}g}"
+    return s
+
+
+def nice_floor(x):
+    """Largest 1-2-5 value <= x."""
+    e = math.floor(math.log10(x))
+    for m in (5, 2, 1):
+        if m * 10 ** e <= x:
+            return round(m * 10 ** e, 12)
+    return round(10 ** e, 12)
+
+
+# ---------------------------------------------------------------- sources of netlists
+
+class Netlist:
+    """A cell netlist for benches: include text, subckt name, ports, pin roles."""
+
+    def __init__(self, name, text, inputs, outputs, functions, area=None):
+        self.name, self.text = name, text
+        self.ports = subckt_ports(text, name)
+        self.inputs, self.outputs, self.functions = inputs, outputs, functions
+        self.area = area
+
+    @classmethod
+    def extracted(cls, name, path=None):
+        from .extract import netlist
+        p = Path(path) if path else netlist(name)
+        spec = t.cell(name)
+        fns = logic.functions(name) if spec.get("outputs") else {}
+        area = round(t.width_um(name) * t.ROW_H, 4)
+        return cls(name, p.read_text(), spec.get("inputs", []), spec.get("outputs", []), fns, area)
+
+    @classmethod
+    def kit(cls, name, inputs, outputs, functions):
+        return cls(name, kit_subckt(name), inputs, outputs, functions)
+
+    def truth(self):
+        import itertools
+        vecs = list(itertools.product((0, 1), repeat=len(self.inputs)))
+        return {v: {o: logic.evaluate(e, dict(zip(self.inputs, v))) for o, e in self.functions.items()}
+                for v in vecs}
+
+    def arcs(self):
+        """[(pin, out, sense, [(side vector, output rises on input rise)])]"""
+        truth = self.truth()
+        out = []
+        for o in self.outputs:
+            for k, p in enumerate(self.inputs):
+                cases = []
+                for v in truth:
+                    if v[k]:
+                        continue
+                    hi = v[:k] + (1,) + v[k + 1:]
+                    a, b = truth[v][o], truth[hi][o]
+                    if a != b:
+                        cases.append((v, b == 1))
+                if not cases:
+                    continue
+                ups = {c[1] for c in cases}
+                sense = "non_unate" if len(ups) == 2 else ("positive_unate" if True in ups else "negative_unate")
+                # at most two sensitising vectors per direction keep the run short
+                keep = [c for c in cases if c[1]][:2] + [c for c in cases if not c[1]][:2]
+                out.append((p, o, sense, keep))
+        return out
+
+
+def _dut(nl, binding):
+    return instance("dut", nl.name, nl.ports, binding)
+
+
+# ---------------------------------------------------------------- the sweep
+
+def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_est=None):
+    """Sweep one arc at one sensitising vector over slews x loads (one ngspice run).
+
+    Returns {quantity: [[value per load] per slew]} for delay/transition of the output's
+    rise and fall, internal energy of rise and fall, and the input charge of rise/fall."""
+    vdd = corner.vdd
+    k = nl.inputs.index(pin)
+    bind = {"VDD": "vdd", "VSS": "vss", out: "out"}
+    lines = [header(corner, f"char {nl.name} {pin}->{out} {corner.name}"), f".include {nl.name}.sp\n",
+             f"Vdd vdd 0 {vdd}\nVss vss 0 0\n", f"Vin in 0 PULSE(0 {vdd} 0 1e-11 1e-11 1e-9 4e-9)\n",
+             "Cl out 0 1e-15\n"]
+    for j, p in enumerate(nl.inputs):
+        if p == pin:
+            bind[p] = "in"
+        else:
+            lines.append(f"Vside_{p} side_{p} 0 {vector[j] * vdd}\n")
+            bind[p] = f"side_{p}"
+    for o in nl.outputs:
+        bind.setdefault(o, f"nc_{o}")
+    lines.append(_dut(nl, bind))
+    lines.append(".control\n")
+    r = r_est or 20.0  # kOhm
+    e1, e2 = ("rise", "fall") if up else ("fall", "rise")
+    h, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    n = 0
+    for i, s in enumerate(slews):
+        ramp = s / 0.6 * 1e-9
+        for j, c in enumerate(loads):
+            settle = 0.3e-9 + 12 * r * 1e3 * c * 1e-12 + ramp
+            td = 20e-12
+            pw = ramp + settle
+            t1 = td + ramp + pw          # end of window 1 = start of the falling input edge
+            tend = t1 + ramp + settle
+            per = 2 * tend
+            maxstep = max(2e-12, min(ramp / 10, 10e-12, settle / 200))
+            key = f"p{i}_{j}"
+            lines.append(f"alter @vin[pulse] = [ 0 {vdd} {td:.6e} {ramp:.6e} {ramp:.6e} {ramp + pw - ramp:.6e} {per:.6e} ]\n")
+            lines.append(f"alter cl = {c * 1e-12:.6e}\n")
+            lines.append(f"tran 1e-12 {tend:.6e} 0 {maxstep:.4e}\n")
+            lines.append(f"meas tran {key}d1 trig v(in) val={h} rise=1 targ v(out) val={h} {e1}=1\n")
+            lines.append(f"meas tran {key}d2 trig v(in) val={h} fall=1 targ v(out) val={h} {e2}=1\n")
+            for w, e in (("t1", e1), ("t2", e2)):
+                a, b = (lo, hi) if e == "rise" else (hi, lo)
+                lines.append(f"meas tran {key}{w} trig v(out) val={a} {e}=1 targ v(out) val={b} {e}=1\n")
+            lines.append(f"meas tran {key}l0 find i(vdd) at={td * 0.9:.6e}\n")
+            lines.append(f"meas tran {key}l1 find i(vdd) at={t1:.6e}\n")
+            lines.append(f"meas tran {key}q1 integ i(vdd) from={td:.6e} to={t1:.6e}\n")
+            lines.append(f"meas tran {key}q2 integ i(vdd) from={t1:.6e} to={tend:.6e}\n")
+            lines.append(f"meas tran {key}c1 integ i(vin) from={td:.6e} to={td + ramp:.6e}\n")
+            lines.append(f"meas tran {key}c2 integ i(vin) from={t1:.6e} to={t1 + ramp:.6e}\n")
+            lines.append(f"let {key}w1 = {t1 - td:.6e}\nlet {key}w2 = {tend - t1:.6e}\n")
+            for q in ("d1", "d2", "t1", "t2", "l0", "l1", "q1", "q2", "c1", "c2", "w1", "w2"):
+                lines.append(f"echo \"@@ {key}{q} $&{key}{q}\"\n")
+            lines.append("destroy all\n")
+            n += 1
+    lines.append(END + ".endc\n.end\n")
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / f"{nl.name}.sp").write_text(nl.text)
+    res = run_deck(wd, tag, "".join(lines))
+    q = {k: [[None] * len(loads) for _ in slews] for k in
+         ("delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_rise", "energy_fall", "cin_rise", "cin_fall")}
+    for i in range(len(slews)):
+        for j, c in enumerate(loads):
+            g = lambda x: res.get(f"p{i}_{j}{x}")
+            vals = {x: g(x) for x in ("d1", "d2", "t1", "t2", "l0", "l1", "q1", "q2", "c1", "c2", "w1", "w2")}
+            if any(v is None for v in vals.values()):
+                raise ToolError(f"{nl.name} {pin}->{out} {corner.name}: measurement failed at slew {slews[i]} "
+                                f"load {c}: {[x for x, v in vals.items() if v is None]} (see {wd})")
+            leak = 0.5 * (vals["l0"] + vals["l1"])      # i(vdd): negative when sourcing
+            en1 = -(vals["q1"] - leak * vals["w1"]) * vdd
+            en2 = -(vals["q2"] - leak * vals["w2"]) * vdd
+            cv2 = c * 1e-12 * vdd * vdd
+            # output edge of window 1 is e1, of window 2 is e2
+            en = {e1: en1 - (cv2 if e1 == "rise" else 0.0), e2: en2 - (cv2 if e2 == "rise" else 0.0)}
+            q["delay_" + e1][i][j] = vals["d1"] * 1e9
+            q["delay_" + e2][i][j] = vals["d2"] * 1e9
+            q["tran_" + e1][i][j] = vals["t1"] * 1e9
+            q["tran_" + e2][i][j] = vals["t2"] * 1e9
+            q["energy_rise"][i][j] = en["rise"] * 1e12
+            q["energy_fall"][i][j] = en["fall"] * 1e12
+            q["cin_rise"][i][j] = -vals["c1"] / vdd * 1e12
+            q["cin_fall"][i][j] = vals["c2"] / vdd * 1e12
+    return q, n
+
+
+def probe_r(nl, pin, out, vector, up, corner, workdir):
+    """Effective output resistance (kOhm) from the output transition at PROBE_LOAD."""
+    q, _ = sweep(nl, pin, out, vector, up, corner, [SLEWS[0]], [PROBE_LOAD], workdir, tag="probe", r_est=50.0)
+    tr = max(q["tran_rise"][0][0], q["tran_fall"][0][0])
+    return tr / (math.log(4) * PROBE_LOAD)   # ns / pF = kOhm
+
+
+def leakage(nl, corner, workdir):
+    """Leakage power (pW) per input vector: {vector: pW}."""
+    import itertools
+    vdd = corner.vdd
+    vecs = list(itertools.product((0, 1), repeat=len(nl.inputs)))
+    lines = [header(corner, f"leakage {nl.name} {corner.name}"), f".include {nl.name}.sp\n",
+             f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"]
+    bind = {"VDD": "vdd", "VSS": "vss"}
+    for p in nl.inputs:
+        lines.append(f"Vi_{p} i_{p} 0 0\n")
+        bind[p] = f"i_{p}"
+    for o in nl.outputs:
+        bind[o] = f"o_{o}"
+    lines.append(_dut(nl, bind) + ".control\n")
+    for k, v in enumerate(vecs):
+        for p, b in zip(nl.inputs, v):
+            lines.append(f"alter vi_{p} = {b * vdd}\n")
+        lines.append(f"op\nlet lk{k} = -i(vdd)*{vdd}\necho \"@@ lk{k} $&lk{k}\"\n")
+    lines.append(END + ".endc\n.end\n")
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / f"{nl.name}.sp").write_text(nl.text)
+    res = run_deck(wd, "leakage", "".join(lines))
+    return {v: res[f"lk{k}"] * 1e12 for k, v in enumerate(vecs)}
+
+
+def load_index(cmax):
+    return [round(cmax * f, 7) for f in LOAD_FRACTIONS]
+
+
+def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, loads=None):
+    """All corners of one cell; returns {corner: cell data} (plain JSON types)."""
+    workdir = Path(workdir) if workdir else WORK / nl.name
+    t0 = time.time()
+    arcs = nl.arcs()
+    data = {c: {"name": nl.name, "area": nl.area, "inputs": nl.inputs, "outputs": nl.outputs,
+                "functions": nl.functions, "arcs": []} for c in corners}
+    points = 0
+    idx_loads = loads
+    if arcs and idx_loads is None:
+        p, o, sense, cases = arcs[0]
+        r_typ = probe_r(nl, p, o, cases[0][0], cases[0][1], CORNERS["typ"], workdir / "probe")
+        idx_loads = load_index(nice_floor(TARGET_TRANSITION / (math.log(4) * r_typ)))
+    idx_slews = slews or SLEWS
+    for c in corners:
+        corner = CORNERS[c]
+        data[c]["leakage"] = {"".join(map(str, v)): x for v, x in
+                              leakage(nl, corner, workdir / c).items()}
+        for ai, (p, o, sense, cases) in enumerate(arcs):
+            r = probe_r(nl, p, o, cases[0][0], cases[0][1], corner, workdir / c / "probe")
+            merged = None
+            for ci, (vec, up) in enumerate(cases):
+                q, n = sweep(nl, p, o, vec, up, corner, idx_slews, idx_loads,
+                             workdir / c, tag=f"arc{ai}_{ci}", r_est=r)
+                points += n
+                if merged is None:
+                    merged = q
+                else:   # worst case over sensitising vectors
+                    for k in q:
+                        merged[k] = [[max(a, b) for a, b in zip(ra, rb)] for ra, rb in zip(merged[k], q[k])]
+            data[c]["arcs"].append({"pin": p, "out": o, "sense": sense, "slews": idx_slews,
+                                    "loads": idx_loads, **merged})
+    return data, {"arcs": len(arcs), "points": points, "seconds": time.time() - t0}
+
+
+def cell_data(name, corners=("typ", "slow", "fast")):
+    """Characterise one library cell from its extracted netlist."""
+    if logic.is_sequential(name):
+        raise ToolError(f"{name}: sequential characterisation is not written yet")
+    return characterise(Netlist.extracted(name), corners)
+
+
+# ---------------------------------------------------------------- Liberty writer
+
+def _table(lines, ind, kind, tmpl, slews, loads, vals):
+    lines.append(f"{ind}{kind} ({tmpl}) {{")
+    lines.append(f"{ind}  index_1 (\"{', '.join(fmt(s) for s in slews)}\");")
+    lines.append(f"{ind}  index_2 (\"{', '.join(fmt(c) for c in loads)}\");")
+    rows = [f"\"{', '.join(fmt(v) for v in row)}\"" for row in vals]
+    lines.append(f"{ind}  values ( \\")
+    for k, r in enumerate(rows):
+        lines.append(f"{ind}    {r}{', ' if k < len(rows) - 1 else ' '}\\")
+    lines.append(f"{ind}  );")
+    lines.append(f"{ind}}}")
+
+
+def _mean(tab):
+    vals = [v for row in tab for v in row]
+    return sum(vals) / len(vals)
+
+
+def _when(inputs, vec):
+    return "&".join((p if b == "1" else f"!{p}") for p, b in zip(inputs, vec))
+
+
+def liberty_cell(d, spec=None):
+    spec = spec or {}
+    L = []
+    L.append(f"  cell ({d['name']}) {{")
+    L.append(f"    area : {fmt(d['area'])};")
+    fam = spec.get("family")
+    if fam in ("fill", "decap", "tap"):
+        L.append("    dont_touch : true;")
+        L.append("    dont_use : true;")
+    if fam == "fill":
+        L.append("    is_filler_cell : true;")
+    if fam == "decap":
+        L.append("    is_decap_cell : true;")
+    leak = d["leakage"]
+    L.append(f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};")
+    if d["inputs"]:
+        for vec in sorted(leak):
+            L.append("    leakage_power () {")
+            L.append(f"      value : {fmt(leak[vec])};")
+            L.append(f"      when : \"{_when(d['inputs'], vec)}\";")
+            L.append("    }")
+    L.append("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }")
+    L.append("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }")
+    for p in d["inputs"]:
+        arcs = [a for a in d["arcs"] if a["pin"] == p]
+        cr = max(_mean(a["cin_rise"]) for a in arcs) if arcs else None
+        cf = max(_mean(a["cin_fall"]) for a in arcs) if arcs else None
+        rr = (min(min(map(min, a["cin_rise"])) for a in arcs), max(max(map(max, a["cin_rise"])) for a in arcs)) if arcs else None
+        rf = (min(min(map(min, a["cin_fall"])) for a in arcs), max(max(map(max, a["cin_fall"])) for a in arcs)) if arcs else None
+        L.append(f"    pin ({p}) {{")
+        L.append("      direction : input;")
+        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
+        if cr is not None:
+            L.append(f"      capacitance : {fmt(0.5 * (cr + cf))};")
+            L.append(f"      rise_capacitance : {fmt(cr)};")
+            L.append(f"      rise_capacitance_range ({fmt(rr[0])}, {fmt(rr[1])});")
+            L.append(f"      fall_capacitance : {fmt(cf)};")
+            L.append(f"      fall_capacitance_range ({fmt(rf[0])}, {fmt(rf[1])});")
+        L.append(f"      max_transition : {fmt(MAX_TRANSITION)};")
+        L.append("    }")
+    for o in d["outputs"]:
+        arcs = [a for a in d["arcs"] if a["out"] == o]
+        L.append(f"    pin ({o}) {{")
+        L.append("      direction : output;")
+        L.append(f"      function : \"{d['functions'][o]}\";")
+        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
+        if arcs:
+            L.append(f"      max_capacitance : {fmt(max(arcs[0]['loads']))};")
+        for a in arcs:
+            L.append("      timing () {")
+            L.append(f"        related_pin : \"{a['pin']}\";")
+            L.append(f"        timing_sense : {a['sense']};")
+            L.append("        timing_type : combinational;")
+            for kind, key in (("cell_rise", "delay_rise"), ("rise_transition", "tran_rise"),
+                              ("cell_fall", "delay_fall"), ("fall_transition", "tran_fall")):
+                _table(L, "        ", kind, "delay_7x7", a["slews"], a["loads"], a[key])
+            L.append("      }")
+        for a in arcs:
+            L.append("      internal_power () {")
+            L.append(f"        related_pin : \"{a['pin']}\";")
+            _table(L, "        ", "rise_power", "energy_7x7", a["slews"], a["loads"], a["energy_rise"])
+            _table(L, "        ", "fall_power", "energy_7x7", a["slews"], a["loads"], a["energy_fall"])
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def liberty(libname, corner, cells, specs=None):
+    specs = specs or {}
+    L = [f"/* {libname}: sa13rings standard cells, IHP SG13G2. Characterised by sa13/charlib.py",
+         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit. */",
+         f"library ({libname}) {{",
+         "  delay_model : table_lookup;",
+         "  capacitive_load_unit (1,pf);",
+         "  current_unit : \"1uA\";",
+         "  leakage_power_unit : \"1pW\";",
+         "  pulling_resistance_unit : \"1kohm\";",
+         "  time_unit : \"1ns\";",
+         "  voltage_unit : \"1V\";",
+         "  default_cell_leakage_power : 0;",
+         "  default_fanout_load : 1;",
+         "  default_inout_pin_cap : 0.006;",
+         "  default_input_pin_cap : 0.006;",
+         "  default_output_pin_cap : 0;",
+         f"  default_max_transition : {fmt(MAX_TRANSITION)};",
+         "  input_threshold_pct_fall : 50;",
+         "  input_threshold_pct_rise : 50;",
+         "  output_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;",
+         "  slew_derate_from_library : 1;",
+         "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_lower_threshold_pct_rise : 20;",
+         "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_upper_threshold_pct_rise : 80;",
+         "  nom_process : 1;",
+         f"  nom_temperature : {fmt(corner.temp)};",
+         f"  nom_voltage : {fmt(corner.vdd)};",
+         f"  voltage_map (VDD, {fmt(corner.vdd)});",
+         "  voltage_map (VSS, 0);",
+         f"  operating_conditions ({libname}) {{",
+         "    process : 1;",
+         f"    temperature : {fmt(corner.temp)};",
+         f"    voltage : {fmt(corner.vdd)};",
+         "  }",
+         f"  default_operating_conditions : {libname};",
+         "  lu_table_template (delay_7x7) {",
+         "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;",
+         f"    index_1 (\"{', '.join(fmt(s) for s in SLEWS)}\");",
+         f"    index_2 (\"{', '.join(fmt(c) for c in load_index(0.1))}\");",
+         "  }",
+         "  power_lut_template (energy_7x7) {",
+         "    variable_1 : input_transition_time;",
+         "    variable_2 : total_output_net_capacitance;",
+         f"    index_1 (\"{', '.join(fmt(s) for s in SLEWS)}\");",
+         f"    index_2 (\"{', '.join(fmt(c) for c in load_index(0.1))}\");",
+         "  }"]
+    for d in cells:
+        L += liberty_cell(d, specs.get(d["name"]))
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def lib_path(corner):
+    return LIB_DIR / f"sa13rings_{CORNERS[corner].lib_name}.lib"
+
+
+def _worker(name):
+    data, stats = cell_data(name)
+    return name, data, stats
+
+
+def write_libs(names=None, jobs=None, out_dir=None):
+    """Characterise names (default: the whole table) at all corners; write the three Liberty files."""
+    names = names or list(t.CELLS)
+    jobs = jobs or min(len(names), max(1, len(os.sched_getaffinity(0))))
+    out_dir = Path(out_dir) if out_dir else LIB_DIR
+    # extract first (serially: cheap, and it keeps magic runs out of the pool)
+    from .extract import netlist
+    for n in names:
+        netlist(n)
+    t0 = time.time()
+    results, tot_arcs, tot_pts = {}, 0, 0
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(_worker, n): n for n in names}
+        for f in as_completed(futs):
+            n, data, st = f.result()
+            results[n] = data
+            tot_arcs += st["arcs"]
+            tot_pts += st["points"]
+            print(f"char {n}: {st['arcs']} arcs, {st['points']} points, {st['seconds']:.1f} s "
+                  f"[{len(results)}/{len(names)} cells, {time.time() - t0:.0f} s]", flush=True)
+    wall = time.time() - t0
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for c in ("typ", "slow", "fast"):
+        name = f"sa13rings_{CORNERS[c].lib_name}"
+        text = liberty(name, CORNERS[c], [results[n][c] for n in names], t.CELLS)
+        p = out_dir / f"{name}.lib"
+        p.write_text(text)
+        paths.append(p)
+    bench = {"cells": len(names), "arcs": tot_arcs, "points": tot_pts, "corners": 3,
+             "jobs": jobs, "wall_s": round(wall, 1)}
+    print(f"characterised {len(names)} cells, {tot_arcs} arcs x 3 corners, {tot_pts} table points "
+          f"in {wall:.1f} s wall on {jobs} jobs")
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "benchmark.json").write_text(json.dumps(bench, indent=1) + "\n")
+    return paths, bench
+
+
+def cmd_lib(args):
+    jobs = None
+    if args and args[0].startswith("-j"):
+        jobs = int(args[0][2:])
+        args = args[1:]
+    write_libs(args or None, jobs=jobs)
+    return 0
