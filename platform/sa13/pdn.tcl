@@ -1,0 +1,22 @@
+# Power grid: Metal1 followpins on the cells' 0.30 um rails, Metal4 vertical and
+# Metal5 horizontal straps above, stacked vias Metal1 -> Metal4 -> Metal5.
+# Straps and pitches come from the environment (block config) with defaults for small blocks.
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+
+proc sa13_env {name default} {
+  if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+  return $default
+}
+set m4_pitch [sa13_env PDN_M4_PITCH 20.16]
+set m5_pitch [sa13_env PDN_M5_PITCH 20.16]
+# power pins for the block: on the Metal5 straps
+define_pdn_grid -name core -voltage_domains CORE -pins {Metal5}
+add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
+add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.20 -pitch $m4_pitch -offset [expr {$m4_pitch / 4.0}]
+add_pdn_stripe -grid core -layer Metal5 -width 1.20 -spacing 1.20 -pitch $m5_pitch -offset [expr {$m5_pitch / 4.0}]
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_connect -grid core -layers {Metal4 Metal5}
+pdngen

@@ -1,0 +1,478 @@
+"""A routed block of sa13rings cells: Verilog generator, OpenROAD flow driver, GDS merge,
+block DRC/LVS and STA.
+
+    python -m sa13.block verilog NAME          build/blocks/NAME/NAME.v and NAME.sdc
+    python -m sa13.block flow NAME             floorplan .. finish (OpenROAD), times each step
+    python -m sa13.block gds NAME              merge DEF + our cell GDS -> NAME.gds
+    python -m sa13.block drc NAME              kit DRC (full deck, --no_density) of the merged GDS
+    python -m sa13.block lvs NAME              kit LVS against a CDL from the final Verilog + hand CDL
+    python -m sa13.block sta NAME              OpenSTA at typ and slow with lib/*.lib
+    python -m sa13.block report NAME...        reports/block.md (+ PNG)
+
+Block settings come from blocks/NAME/config.mk (exported by mk/block.mk) and the platform
+from platform/sa13/config.mk.  Every output goes to build/blocks/NAME/.
+"""
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import template as t
+from .tools import ToolError, run
+
+ROOT = t.ROOT
+FLOW = ROOT / "flow"
+STEPS = ["floorplan", "tapcell", "pdn", "place", "fill", "route", "finish"]
+CLOCK_PINS = {"CLK", "CK", "C", "GATE_N", "GATE"}
+PHYSICAL = ("tap", "fill", "decap")
+
+
+def out_dir(name):
+    d = t.BUILD / "blocks" / name
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def env(name, default=None):
+    v = os.environ.get(name)
+    if v in (None, ""):
+        if default is None:
+            raise ToolError(f"environment variable {name} not set (run through mk/block.mk)")
+        return default
+    return v
+
+
+# ---------------------------------------------------------------- Verilog generator
+
+def logic_cells(cells=None):
+    """Released cells with inputs and outputs (tap, fill and decap come from the flow)."""
+    cells = cells or t.CELLS
+    return [n for n, c in sorted(cells.items())
+            if c["family"] not in PHYSICAL and c.get("class") not in ("WELLTAP", "SPACER")
+            and c.get("inputs") and c.get("outputs")]
+
+
+def tie_cells(cells=None):
+    cells = cells or t.CELLS
+    return [n for n, c in sorted(cells.items())
+            if c["family"] not in PHYSICAL and c.get("class") not in ("WELLTAP", "SPACER")
+            and not c.get("inputs") and len(c.get("outputs", [])) == 1]
+
+
+def generate(name, chains=4, copies=3, tie_copies=3, cells=None):
+    """Structural Verilog that uses every released logic and tie cell.
+
+    `chains` chains start at primary inputs in0..; each chain holds every logic cell
+    `copies` times (rotated per chain) and ends at a primary output out<i>.  The first
+    input of a cell takes the previous net of its chain; further inputs take a tie net
+    when one is left, else the previous net of a neighbouring chain (no loops: only
+    nets of earlier stages).  Tie nets not used that way each drive one logic cell
+    whose output is a primary output tout<k>.  Extra outputs go to xout<k>.
+    Returns (verilog text, {cell: count}).
+    """
+    cells = cells or t.CELLS
+    logic = logic_cells(cells)
+    ties = tie_cells(cells)
+    if not logic:
+        raise ToolError("no logic cells in the cell table")
+    inputs, outputs, insts = [], [], []
+    count = {}
+    uid = [0]
+
+    def inst(cell, conns):
+        uid[0] += 1
+        count[cell] = count.get(cell, 0) + 1
+        insts.append((cell, f"u{uid[0]}_{cell}", conns))
+
+    tie_nets = []
+    for cell in ties:
+        pin = cells[cell]["outputs"][0]
+        for k in range(tie_copies):
+            net = f"{cell}_{k}"
+            inst(cell, {pin: net})
+            tie_nets.append(net)
+    clock_used = False
+    xouts = []
+    heads = []
+    for c in range(chains):
+        inputs.append(f"in{c}")
+        heads.append([f"in{c}"])
+    order = [logic[(i) % len(logic)] for i in range(len(logic))]
+    length = len(order) * copies
+    for stage in range(length):
+        prev = [h[-1] for h in heads]
+        for c in range(chains):
+            cell = order[(stage + c) % len(order)]
+            spec = cells[cell]
+            conns = {}
+            for j, pin in enumerate(spec["inputs"]):
+                if pin in CLOCK_PINS:
+                    conns[pin] = "clk"
+                    clock_used = True
+                elif j == 0:
+                    conns[pin] = prev[c]
+                elif tie_nets:
+                    conns[pin] = tie_nets.pop()
+                else:
+                    conns[pin] = prev[(c + j) % chains]
+            outs = spec["outputs"]
+            net = f"n{c}_{stage}"
+            conns[outs[0]] = net
+            for pin in outs[1:]:
+                x = f"xout{len(xouts)}"
+                xouts.append(x)
+                conns[pin] = x
+            inst(cell, conns)
+            heads[c].append(net)
+    for c in range(chains):
+        outputs.append(f"out{c}")
+    # leftover tie nets: each drives a logic cell with a primary output
+    k = 0
+    while tie_nets:
+        src = tie_nets.pop(0)
+        cell = order[k % len(order)]
+        spec = cells[cell]
+        conns = {}
+        for j, pin in enumerate(spec["inputs"]):
+            conns[pin] = "clk" if pin in CLOCK_PINS else (src if j == 0 else inputs[j % len(inputs)])
+            clock_used |= pin in CLOCK_PINS
+        conns[spec["outputs"][0]] = f"tout{k}"
+        for pin in spec["outputs"][1:]:
+            x = f"xout{len(xouts)}"
+            xouts.append(x)
+            conns[pin] = x
+        inst(cell, conns)
+        outputs.append(f"tout{k}")
+        k += 1
+    outputs += xouts
+    if clock_used:
+        inputs.insert(0, "clk")
+    lines = [f"// Generated by sa13/block.py from cells/cells.json: do not edit.",
+             f"// {len(insts)} cells; every released logic and tie cell; tap/fill/decap come from the flow.",
+             f"module {name} ({', '.join(inputs + outputs)});"]
+    lines += [f"  input {p};" for p in inputs]
+    lines += [f"  output {p};" for p in outputs]
+    wires = sorted({n for _, _, cc in insts for n in cc.values()} - set(inputs) - set(outputs))
+    lines += [f"  wire {w};" for w in wires]
+    for cell, iname, conns in insts:
+        pins = ", ".join(f".{p}({n})" for p, n in conns.items())
+        lines.append(f"  {cell} {iname} ({pins});")
+    lines.append("endmodule")
+    text = "\n".join(lines) + "\n"
+    # chain ends: rename the last net of each chain to the output port
+    for c in range(chains):
+        text = re.sub(rf"\bn{c}_{length - 1}\b", f"out{c}", text)
+    text = re.sub(rf"  wire out\d+;\n", "", text)
+    return text, count
+
+
+def sdc_text(period_ns=5.0):
+    return (f"# generated by sa13/block.py: combinational block, virtual clock\n"
+            f"create_clock -name vclk -period {period_ns}\n"
+            f"set_input_delay 0 -clock vclk [all_inputs]\n"
+            f"set_output_delay 0 -clock vclk [all_outputs]\n"
+            f"set_driving_cell -lib_cell sa13_buf_x2 -pin X [all_inputs]\n"
+            f"set_load 0.005 [all_outputs]\n")
+
+
+def cmd_verilog(name):
+    d = out_dir(name)
+    text, count = generate(name, chains=int(env("BLOCK_CHAINS", "4")),
+                           copies=int(env("BLOCK_COPIES", "3")),
+                           tie_copies=int(env("BLOCK_TIE_COPIES", "3")))
+    (d / f"{name}.v").write_text(text)
+    (d / f"{name}.sdc").write_text(sdc_text(float(env("BLOCK_PERIOD_NS", "5.0"))))
+    print(f"block {name}: {sum(count.values())} cells " + ", ".join(f"{k} x{v}" for k, v in sorted(count.items())))
+    return 0
+
+
+# ---------------------------------------------------------------- OpenROAD flow
+
+def openroad(script, d, log, extra_env=None):
+    e = dict(os.environ)
+    e.update(extra_env or {})
+    e["RESULTS_DIR"] = str(d)
+    t0 = time.monotonic()
+    r = run(["openroad", "-exit", "-no_init", "-no_splash", str(FLOW / script)], log=log, env=e,
+            cwd=d, timeout=3600)
+    return r, time.monotonic() - t0
+
+
+LEF_WARN = re.compile(r"\[(WARNING|ERROR) (ODB|ORD|STA)-\d+\].*", re.I)
+
+
+def cmd_flow(name):
+    d = out_dir(name)
+    times = {}
+    logs = d / "logs"
+    logs.mkdir(exist_ok=True)
+    for step in STEPS:
+        r, dt = openroad(f"{step}.tcl", d, logs / f"{step}.log")
+        times[step] = round(dt, 2)
+        print(f"{name}: {step} {dt:.1f} s (exit {r.returncode})")
+        if r.returncode != 0 or "[ERROR" in r.stdout:
+            tail = "\n".join((r.stdout + r.stderr).splitlines()[-15:])
+            raise ToolError(f"{step} failed for {name} (see {logs / (step + '.log')}):\n{tail}")
+    m = metrics(name)
+    m["step_seconds"] = times
+    (d / "metrics.json").write_text(json.dumps(m, indent=1, sort_keys=True) + "\n")
+    print(json.dumps({k: m[k] for k in ("utilisation_pct", "signal_wirelength_um", "drt_violations",
+                                        "drt_iterations", "core_area_um2")}))
+    return 0 if m["drt_violations"] == 0 else 1
+
+
+def metrics(name):
+    d = out_dir(name)
+    logs = d / "logs"
+    route = (logs / "route.log").read_text()
+    fin = (d / "finish_metrics.txt").read_text().splitlines()
+    m = {}
+    insts = {}
+    for line in fin:
+        f = line.split()
+        if f[0] == "inst":
+            insts[f[1]] = (f[2], float(f[3]))
+        elif f[0] in ("die_um", "core_um"):
+            m[f[0]] = [float(f[1]), float(f[2])]
+    core = m["core_um"][0] * m["core_um"][1]
+    m["core_area_um2"] = round(core, 3)
+    m["die_area_um2"] = round(m["die_um"][0] * m["die_um"][1], 3)
+    kinds = {}
+    area = {"logic": 0.0, "tap": 0.0, "fill": 0.0, "decap": 0.0}
+    for _, (master, a) in insts.items():
+        kinds[master] = kinds.get(master, 0) + 1
+        fam = t.CELLS.get(master, {}).get("family", "logic")
+        area[fam if fam in area else "logic"] += a
+    m["instances"] = kinds
+    m["area_um2"] = {k: round(v, 3) for k, v in area.items()}
+    # utilisation as OpenROAD defines it: placed std cells (logic + taps) / core area
+    m["utilisation_pct"] = round(100.0 * (area["logic"] + area["tap"]) / core, 2)
+    m["filled_pct"] = round(100.0 * sum(area.values()) / core, 2)
+    util = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", (logs / "fill.log").read_text())
+    m["openroad_util_report"] = util[0] if util else None
+    it = re.findall(r"Start (\d+)(?:st|nd|rd|th) optimization iteration", route)
+    m["drt_iterations"] = len(it)
+    viol = re.findall(r"sa13: detailed route violations (\d+)", route)
+    m["drt_violations"] = int(viol[-1]) if viol else None
+    drt_wl = re.findall(r"Total wire length = ([\d.]+) um", route)
+    # routed signal wire length as the detailed router reports it after its last iteration
+    m["signal_wirelength_um"] = float(drt_wl[-1]) if drt_wl else None
+    grt_wl = re.findall(r"Total wirelength: ([\d.]+) um", route)
+    m["grt_wirelength_um"] = float(grt_wl[-1]) if grt_wl else None
+    m["lef_warnings"] = lef_warnings(name)
+    return m
+
+
+def lef_warnings(name):
+    """OpenROAD warnings that name one of our cells (or our LEF) in any step log."""
+    logs = out_dir(name) / "logs"
+    out = []
+    for f in sorted(logs.glob("*.log")):
+        for line in f.read_text().splitlines():
+            if "WARNING" in line and ("sa13" in line or "sa13rings.lef" in line):
+                out.append(f"{f.stem}: {line.strip()}")
+    return out
+
+
+# ---------------------------------------------------------------- GDS merge
+
+def merge(def_file, out_gds, topname, cell_gds=None, lefs=None, lyt=None):
+    """Read the routed DEF (kit layer map) and replace every cell by our GDS cell."""
+    import klayout.db as db
+    tech = db.Technology()
+    tech.load(str(lyt or env("KLAYOUT_TECH")))
+    opt = tech.load_layout_options
+    cfg = opt.lefdef_config
+    cfg.map_file = str(Path(env("KIT_TECH_DIR")) / "klayout" / "tech" / "sg13g2.map")
+    cfg.lef_files = [str(x) for x in (lefs or [env("TECH_LEF"), env("SC_LEF")])]
+    cfg.macro_resolution_mode = 1  # cells from LEF outlines only; GDS replaces them below
+    cfg.read_lef_with_def = False
+    opt.lefdef_config = cfg
+    ly = db.Layout()
+    ly.read(str(def_file), opt)
+    lib = db.Layout()
+    lib.read(str(cell_gds or env("SC_GDS")))
+    missing = []
+    for c in list(ly.each_cell()):
+        if c.name.startswith("VIA") or c.name == topname:
+            continue
+        src = lib.cell(c.name)
+        if src is None:
+            missing.append(c.name)
+            continue
+        c.clear()
+        c.copy_tree(src)
+    if missing:
+        raise ToolError(f"cells in the DEF without GDS: {missing}")
+    # The block's only labels are its own pins (from the DEF).  The kit LVS runs flat, and the
+    # cells' pin texts (A, Y, ...) would otherwise name internal nets and become extra ports
+    # that fail its strict top-port check.  Only texts go; no geometry changes.
+    for c in ly.each_cell():
+        if c.name == topname:
+            continue
+        for li in ly.layer_indexes():
+            texts = [sh for sh in c.shapes(li).each() if sh.is_text()]
+            for sh in texts:
+                c.shapes(li).erase(sh)
+    top = ly.cell(topname)
+    if top is None:
+        raise ToolError(f"top cell {topname} not in {def_file}")
+    # drop anything outside the top's tree (stray LEF macro cells)
+    keep = set(top.called_cells()) | {top.cell_index()}
+    for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() not in keep]:
+        ly.delete_cell(ci)
+    ly.write(str(out_gds))
+    return out_gds
+
+
+def cmd_gds(name):
+    d = out_dir(name)
+    merge(d / f"{name}.def", d / f"{name}.gds", name)
+    print(f"wrote {d / (name + '.gds')}")
+    return 0
+
+
+# ---------------------------------------------------------------- LVS netlist
+
+def parse_verilog(text):
+    """(module name, ports in order, [(master, inst, {pin: net})]) of a flat netlist."""
+    text = re.sub(r"//.*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    mods = re.findall(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
+    if len(mods) != 1:
+        raise ToolError(f"expected one module, found {len(mods)}")
+    mname, ports, body = mods[0]
+    ports = [p.strip().lstrip("\\") for p in ports.split(",") if p.strip()]
+    insts = []
+    for m in re.finditer(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\)\s*;", body, re.S | re.M):
+        master, iname, conns = m.groups()
+        if master in ("input", "output", "inout", "wire", "assign", "supply0", "supply1"):
+            continue
+        pins = dict((p, n.strip().lstrip("\\").strip()) for p, n in
+                    re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", conns))
+        insts.append((master, iname.lstrip("\\"), pins))
+    assigns = re.findall(r"\bassign\s+(\S+)\s*=\s*(\S+)\s*;", body)
+    if assigns:
+        raise ToolError(f"netlist has assigns (LVS would need shorts): {assigns[:3]}")
+    return mname, ports, insts
+
+
+def subckt_pins(cdl_text):
+    return {m.group(1): m.group(2).split() for m in
+            re.finditer(r"^\.SUBCKT\s+(\S+)\s+(.*)$", cdl_text, re.M | re.I)}
+
+
+def lvs_netlist(final_v, cdl, out):
+    """CDL top built from OpenROAD's final Verilog (with taps, fill, decap and power pins)
+    plus the hand-written subckts.  Nothing from the layout."""
+    cdl_text = Path(cdl).read_text()
+    pins = subckt_pins(cdl_text)
+    mname, ports, insts = parse_verilog(Path(final_v).read_text())
+    for p in ("VDD", "VSS"):
+        if p not in ports:
+            ports.append(p)
+    lines = [f"* LVS netlist of {mname}: top from {Path(final_v).name}, cells from {Path(cdl).name}",
+             cdl_text, f".SUBCKT {mname} {' '.join(ports)}"]
+    for master, iname, conns in insts:
+        if master not in pins:
+            raise ToolError(f"{master} has no subckt in {cdl}")
+        for p in ("VDD", "VSS"):
+            conns.setdefault(p, p)  # physical-only cells without pg pins in the netlist
+        missing = [p for p in pins[master] if p not in conns]
+        if missing:
+            raise ToolError(f"{iname} ({master}): pins {missing} unconnected in {final_v}")
+        lines.append(f"X{iname} {' '.join(conns[p] for p in pins[master])} {master}")
+    lines.append(".ENDS")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out
+
+
+def cmd_lvs(name, gds=None, run_dir=None):
+    from .lvs import run_kit_lvs
+    d = out_dir(name)
+    gds = Path(gds or d / f"{name}.gds")
+    rd = Path(run_dir or d / "lvs")
+    rd.mkdir(parents=True, exist_ok=True)
+    cdl = lvs_netlist(d / f"{name}_final.v", env("SC_CDL"), rd / f"{name}.cdl")
+    t0 = time.monotonic()
+    ok, why = run_kit_lvs(gds, cdl, name, rd)
+    dt = time.monotonic() - t0
+    res = {"match": ok, "reason": why, "seconds": round(dt, 1), "gds": str(gds)}
+    (rd / "result.json").write_text(json.dumps(res, indent=1) + "\n")
+    print(f"lvs {name}: {'match' if ok else 'MISMATCH ' + why} ({dt:.0f} s)")
+    return 0 if ok else 1
+
+
+def cmd_drc(name, gds=None, run_dir=None):
+    from .drc import run_kit_drc
+    d = out_dir(name)
+    gds = Path(gds or d / f"{name}.gds")
+    rd = Path(run_dir or d / "drc")
+    t0 = time.monotonic()
+    found = run_kit_drc(gds, name, rd)
+    dt = time.monotonic() - t0
+    res = {"violations": found, "seconds": round(dt, 1), "gds": str(gds)}
+    (rd / "result.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    print(f"drc {name}: {sum(found.values())} violations {found if found else ''} ({dt:.0f} s)")
+    return 0 if not found else 1
+
+
+# ---------------------------------------------------------------- STA
+
+def cmd_sta(name):
+    d = out_dir(name)
+    res = {}
+    for corner, var in (("typ", "TYP_LIB"), ("slow", "SLOW_LIB")):
+        lib = Path(env(var))
+        if not lib.exists():
+            raise ToolError(f"{lib} missing: STA needs the committed Liberty")
+        log = d / f"sta_{corner}.log"
+        r, dt = openroad("sta.tcl", d, log, {"LIB_FILES": str(lib), "STA_CORNER": corner,
+                                               "SDC_FILE": str(d / f"{name}.sdc")})
+        text = log.read_text()
+        if r.returncode != 0 or "[ERROR" in text:
+            raise ToolError(f"STA {corner} failed (see {log})")
+        res[corner] = parse_sta(text)
+        res[corner]["seconds"] = round(dt, 1)
+        res[corner]["lib"] = str(lib.relative_to(ROOT)) if lib.is_relative_to(ROOT) else str(lib)
+        print(f"sta {name} {corner}: {res[corner]['startpoint']} -> {res[corner]['endpoint']} "
+              f"arrival {res[corner]['arrival_ns']} ns, slack {res[corner]['slack_ns']} ns")
+    (d / "sta.json").write_text(json.dumps(res, indent=1) + "\n")
+    return 0
+
+
+def parse_sta(text):
+    """Critical path of the first (max) report_checks; raises if the report is empty."""
+    m = re.search(r"Startpoint: (\S+).*?Endpoint: (\S+).*?\n\s*([-\d.]+)\s+data arrival time"
+                  r".*?\n\s*([-\d.]+)\s+slack \((MET|VIOLATED)\)", text, re.S)
+    if not m:
+        raise ToolError("timing report has no path (empty report)")
+    path = re.search(r"Startpoint:.*?slack \((?:MET|VIOLATED)\)", text, re.S).group(0)
+    cells = re.findall(r"\(\s*(sa13_\w+)\s*\)", path)
+    return {"startpoint": m.group(1), "endpoint": m.group(2), "arrival_ns": float(m.group(3)),
+            "slack_ns": float(m.group(4)), "status": m.group(5), "cells_on_path": len(cells),
+            "path": path}
+
+
+# ---------------------------------------------------------------- report
+
+def cmd_main(argv):
+    cmds = {"verilog": cmd_verilog, "flow": cmd_flow, "gds": cmd_gds, "drc": cmd_drc,
+            "lvs": cmd_lvs, "sta": cmd_sta}
+    if len(argv) < 2 or argv[0] not in cmds and argv[0] != "report":
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        if argv[0] == "report":
+            from .block_report import write_report
+            return write_report(argv[1:])
+        return cmds[argv[0]](argv[1])
+    except ToolError as e:
+        print(f"sa13.block: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(cmd_main(sys.argv[1:]))
