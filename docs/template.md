@@ -1,0 +1,74 @@
+# The sa13rings row template
+
+All numbers live in `template/sa13_template.json`. The Ruby layout kernel (`layout/sa13.rb`),
+the template deck (`decks/sa13_template.drc`), the LEF writer (`sa13/lef.py`) and the Python
+drivers (`sa13/template.py`) read that file; `sa13/template.py: validate()` refuses values that
+break a kit rule before anything is drawn (tested in `tests/test_inputs.py`). Lengths in um.
+
+![sa13_inv_x1](img/sa13_inv_x1.png) ![abutment sample](img/sample_array.png)
+
+*Left: `sa13_inv_x1`. Right: two rows sharing VDD (the upper row flipped about x), tap cells
+at the ends; rendered by `python -m sa13.pictures` with the kit's layer colours.*
+
+## Row and site
+| item | value | why |
+|---|---|---|
+| site `sa13_site` | 0.48 x 3.36, CLASS CORE, SYMMETRY Y | 8 Metal1 tracks of 0.42; same 0.48 column as the kit so Metal2 tracks line up |
+| Metal1 tracks | horizontal, pitch 0.42, offset 0 | rails sit on tracks 0 and 8; 7 tracks inside the cell |
+| Metal2 tracks | vertical, pitch 0.48, offset 0.24 | one per site, through the site centre |
+| rails | Metal1, **0.30 wide**, centred on y = 0 (VSS) and y = 3.36 (VDD), full cell width, pin shapes | 0.30 is the widest rail that M1.e (0.22 beside lines wider than 0.30) does not touch, and leaves 0.19 (>= M1.b) to a 0.16 wire on track 1 |
+| NWell | y = 1.45 to the top edge, full width, in every cell | 0.31 (NW.d) above the tallest nMOS row, 0.31 (NW.c) below the tallest pMOS row |
+| pSD | y = 1.45 to the top edge, full width (tap: only a 0.31 band at the VDD edge) | pSD.j / pSD.i 0.30 to nMOS / pMOS gates; the tap's band stops diagonal taps in rows that share VDD from touching corner to corner (pSD.a/b) |
+| nMOS row | Activ from y = 0.30 up | gate end caps (Gat.c 0.18) of two rows flipped about VSS stay 0.24 apart (Gat.b) |
+| pMOS row | Activ up to y = 3.05 | NWell enclosure 0.31 (NW.c) inside the cell; pSD encloses the gate by 0.31 (pSD.i) |
+| side clearances | Activ 0.18, GatPoly 0.09, Metal1 0.09 (rails excepted) | any two cells abut: Act.b, Gat.b, M1.b across the edge; Activ 0.18 keeps pSD.c beside a tap, whose upper half has no pSD |
+| grid | 0.005 | |
+
+## Device rows and the gap
+* Largest single-finger devices: **Wn 0.84, Wp 1.29** (NWell edge fixed at 1.45). Cells that use
+  both gap tracks (below) are limited to **Wn 0.74, Wp 1.12**, which is what every released logic
+  cell uses per finger (the kit inv_1's widths). More drive means more fingers, not wider ones.
+* The N/P gap holds two Metal1 tracks, `lower` y = 1.26 and `upper` y = 1.68 (Metal1 tracks 3 and
+  4), for wires 0.24 high. Convention in the inverter chains: the lower track carries the stage input
+  (a poly bar with a contact on the first source column), the upper track the drain strap. Poly pads
+  on the two tracks may not share an x position (Gat.b).
+* Contacts keep 0.08 of Activ toward the rails so a drain bar ends 0.18 from the rail (M1.b).
+* Several fingers share diffusion; separate stages sit on separate Activ islands 0.21 apart
+  (diffusion break), so a link from one stage's drain to the next stage's input never crosses an
+  output bar. Stacked devices (adders, flip-flops) use the same rows with uncontacted diffusion
+  between gates (gate pitch 0.51 contacted, 0.31 uncontacted).
+
+## Tap policy
+Cells have **no ties**. `sa13_tap` (2 sites, 0.96) carries a substrate tie (P+ in pSD, to VSS) and an
+NWell tie (N+, to VDD), and a row starts and ends with one. Taps are placed **every 36.48 um**
+(76 sites, `tap_distance`), so no diffusion is farther than about 18.5 um from a tie, under LU.a /
+LU.b (20 um). The tests show both directions: the four-row abutment array with taps at this pitch is
+clean, and a 50 um run of cells without a tap fails LU.a and LU.b (`tests/test_damage.py`).
+
+Why tapless, by device width: with a tie strip under each rail (the kit's style) a 3.36 um row
+keeps about Wn + Wp <= 1.78 (0.72 / 1.06, measured on this machine by a feasibility drawing, see
+`../shared/KIT_NOTES.md`), less than the kit inv_1's 0.74 / 1.12; tapless rows give 2.13 (0.84 /
+1.29) and keep the kit inv_1's widths in every finger, for a tap share of 0.96 / 36.48 = 2.6 % of row.
+
+A tapless cell alone fails LU.a/LU.b by construction, so every cell is checked between two taps
+(`make drc`) and LVS'd flattened between two taps (its bodies reach the rails only through them).
+
+## Pins and router access
+* Pins are Metal1 pin shapes (8/2) covered by drawing (8/0) with a label on 8/25, inside the cell.
+* Inputs: a pad 0.38 wide spanning both gap tracks (y 1.14 - 1.80) on the first source column,
+  x 0.14 - 0.52 in the inverters: two Metal1 track crossings with the Metal2 track at x = 0.24.
+* Outputs: vertical drain bars 0.26 wide (room for a Via1 with its Metal1 end cap) from the nMOS to
+  the pMOS contacts, joined by the upper-track strap in multi-finger cells.
+* Rails are pins with SHAPE ABUTMENT in the LEF; the PDN puts Metal1 followpins on them.
+
+## Reserved for later cells
+* **Always-on supply**: a horizontal Metal2 band centred at y = 2.94 (over Metal1 track 7),
+  0.24 wide (`aon_metal2`). Only power cells (`"aon": true` in `cells/cells.json`) may draw there;
+  no other cell draws any Metal2 (template deck rules `T.metal2` and `T.aon_reserved`), so the
+  always-on net never touches the shared Metal1 rails. In power-gated rows the flow lays the AON
+  strap on this band and blocks Metal2 routing across it.
+* **Power-domain edge**: a domain boundary is a column of 6 sites (2.88 um) without NWell except
+  0.31 strips at its sides (which complete the neighbours' NW.c enclosure), leaving 2.26 um of
+  PWell between the two domains' wells (NW.b1 needs 1.8 between NWells on different nets), with the
+  VDD rail cut in its middle and VSS continuous. It will be drawn as a cell with the power switches
+  (issue for power cells); its numbers are reserved here.
