@@ -68,10 +68,13 @@ end
 # 6. device rows: Activ between the rail-side limits (keeps poly clear across rows)
 (input(1, 0) - band(0, T['ndiff_bottom'], w, T['pdiff_top'])).output('T.activ_rows', "Activ outside #{T['ndiff_bottom']}..#{T['pdiff_top']}")
 
-# 7. the always-on Metal2 track: reserved; other Metal2 is not for cells
+# 7. the always-on Metal2 track: reserved for power cells. Other Metal2 only in
+#    cells that declare internal Metal2 ("metal2": "internal"), never as pins.
 aon = band(0, T['aon_metal2']['y'] - T['aon_metal2']['width'] / 2.0, w, T['aon_metal2']['y'] + T['aon_metal2']['width'] / 2.0)
 m2 = input(10, 0) + input(19, 0)
-(m2 - aon).output('T.metal2', 'Metal2/Via1 outside the always-on track')
+(m2 - aon).output('T.metal2', 'Metal2/Via1 outside the always-on track in a cell without internal Metal2') unless $metal2 == 'internal'
+(m2 - inside).output('T.metal2_outside', 'Metal2/Via1 outside the cell')
+input(10, 2).output('T.metal2_pin', 'signal pins are on Metal1 only') unless $aon == '1'
 (m2 & aon).output('T.aon_reserved', 'always-on track used by a cell that is not a power cell') unless $aon == '1'
 
 # 8. manufacturing grid

@@ -64,7 +64,9 @@ A tapless cell alone fails LU.a/LU.b by construction, so every cell is checked b
 ## Reserved for later cells
 * **Always-on supply**: a horizontal Metal2 band centred at y = 2.94 (over Metal1 track 7),
   0.24 wide (`aon_metal2`). Only power cells (`"aon": true` in `cells/cells.json`) may draw there;
-  no other cell draws any Metal2 (template deck rules `T.metal2` and `T.aon_reserved`), so the
+  no other cell draws there (template deck rule `T.aon_reserved`); simple cells draw no Metal2 at
+  all (`T.metal2`), and complex cells that need it declare `"metal2": "internal"` and keep it as
+  LEF OBS, never as a pin (`T.metal2_pin`), so the
   always-on net never touches the shared Metal1 rails. In power-gated rows the flow lays the AON
   strap on this band and blocks Metal2 routing across it.
 * **Power-domain edge**: a domain boundary is a column of 6 sites (2.88 um) without NWell except
