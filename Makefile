@@ -52,7 +52,11 @@ build/tdrc/%/result.json: build/gds/%.gds decks/sa13_template.drc
 	$(PY) -m sa13 tdrc $* || true
 
 # results are judged by the tests, which read every result.json
-signoff: drc drc-array lvs tdrc
+SIGNOFF := drc drc-array lvs tdrc
+# mk/*.mk add their steps (extraction, characterisation, block, adders) to SIGNOFF
+-include $(sort $(wildcard mk/*.mk))
+
+signoff: $(SIGNOFF)
 
 test: all
 	$(MAKE) -j$(NPROC) signoff
