@@ -87,3 +87,17 @@ def test_taps_too_far_apart_caught_by_latchup_rules(tmp_path):
     ly.write(str(gds))
     found = run_kit_drc(gds, "far_taps", tmp_path / "drc")
     assert "LU.a" in found and "LU.b" in found, found
+
+
+def test_wrong_device_width_in_cdl_caught_by_kit_lvs(tmp_path):
+    """LVS compares device parameters, not only connectivity."""
+    cdl = (t.ROOT / "cdl" / "sa13rings.cdl").read_text()
+    good = "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1"
+    start = cdl.index(".SUBCKT sa13_inv_x1 ")
+    i = cdl.index(good, start)
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(cdl[:i] + good.replace("w=740.00n", "w=500.00n") + cdl[i + len(good):])
+    gds = t.BUILD / "lvs" / "sa13_inv_x1" / "sa13_inv_x1.gds"
+    assert gds.exists(), "run make lvs first"
+    ok, why = run_kit_lvs(gds, bad, "sa13_inv_x1", tmp_path / "lvs")
+    assert not ok, why
