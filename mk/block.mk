@@ -2,11 +2,14 @@
 #   make -f mk/block.mk block block-dense block-drc block-lvs block-sta block-report
 # Each block is a folder blocks/<name>/config.mk; the platform is platform/sa13/config.mk.
 # Outputs go to build/blocks/<name>/ (never committed).
-SA13_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+ifeq ($(SA13_ROOT),)
+SA13_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+endif
 BLOCK_PY  ?= $(SA13_ROOT)/.venv/bin/python
 BLOCKS    ?= sa13_block sa13_block_dense
 BLOCK_MK  := $(abspath $(lastword $(MAKEFILE_LIST)))
 BB        := $(SA13_ROOT)/build/blocks
+include $(SA13_ROOT)/platform/sa13/config.mk
 # inputs of every block: the cell table, our LEF/GDS/CDL, the platform, the flow and the driver
 BLOCK_SRC := $(SA13_ROOT)/cells/cells.json $(SA13_ROOT)/build/lef/sa13rings.lef \
              $(SA13_ROOT)/build/sa13rings.gds $(SA13_ROOT)/cdl/sa13rings.cdl \
@@ -37,15 +40,15 @@ $(BB)/%/drc/result.json: $(BB)/%/flow.done
 	$(call BLOCK_RUN,$*,_drc)
 $(BB)/%/lvs/result.json: $(BB)/%/flow.done
 	$(call BLOCK_RUN,$*,_lvs)
-$(BB)/%/sta.json: $(BB)/%/flow.done $(SA13_ROOT)/lib/sa13rings_typ_1p20V_25C.lib $(SA13_ROOT)/lib/sa13rings_slow_1p08V_125C.lib
+$(BB)/%/sta.json: $(BB)/%/flow.done $(TYP_LIB) $(SLOW_LIB)
 	$(call BLOCK_RUN,$*,_sta)
 
 ifneq ($(BLOCK),)
-include $(SA13_ROOT)/platform/sa13/config.mk
 include $(SA13_ROOT)/blocks/$(BLOCK)/config.mk
 export SA13_ROOT
 export TMPDIR := /tmp
-export RESULTS_DIR := $(BB)/$(BLOCK)
+# BLOCK_OUT moves a run elsewhere (the damaged-LEF test), SC_LEF=... swaps the LEF
+export RESULTS_DIR := $(or $(BLOCK_OUT),$(BB)/$(BLOCK))
 export VERILOG_FILE := $(RESULTS_DIR)/$(BLOCK).v
 export SDC_FILE := $(RESULTS_DIR)/$(BLOCK).sdc
 # the flow reads the typ Liberty so that every LEF master has its timing view (no ORD-2011)

@@ -30,7 +30,8 @@ PHYSICAL = ("tap", "fill", "decap")
 
 
 def out_dir(name):
-    d = t.BUILD / "blocks" / name
+    """build/blocks/NAME, or RESULTS_DIR when the make rules set it (damaged-copy runs)."""
+    d = Path(os.environ.get("RESULTS_DIR") or t.BUILD / "blocks" / name)
     d.mkdir(parents=True, exist_ok=True)
     return d
 
@@ -450,7 +451,7 @@ def parse_sta(text):
     if not m:
         raise ToolError("timing report has no path (empty report)")
     path = re.search(r"Startpoint:.*?slack \((?:MET|VIOLATED)\)", text, re.S).group(0)
-    cells = re.findall(r"\(\s*(sa13_\w+)\s*\)", path)
+    cells = set(re.findall(r"(\S+)/\w+ \((sa13_\w+)\)", path))
     return {"startpoint": m.group(1), "endpoint": m.group(2), "arrival_ns": float(m.group(3)),
             "slack_ns": float(m.group(4)), "status": m.group(5), "cells_on_path": len(cells),
             "path": path}
@@ -476,3 +477,29 @@ def cmd_main(argv):
 
 if __name__ == "__main__":
     sys.exit(cmd_main(sys.argv[1:]))
+
+
+def damage_lef(src, dst, cell, pin, dx, dy):
+    """Copy of a LEF with one pin's port shapes shifted by (dx, dy) um, off the metal the
+    GDS draws for it (for the damaged-copy test)."""
+    out, in_cell, in_pin, moved = [], False, False, 0
+    for line in Path(src).read_text().splitlines():
+        s = line.split()
+        if s[:2] == ["MACRO", cell]:
+            in_cell = True
+        elif s[:2] == ["END", cell]:
+            in_cell = False
+        elif in_cell and s[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_cell and s[:2] == ["END", pin]:
+            in_pin = False
+        elif in_pin and s and s[0] == "RECT":
+            x1, y1, x2, y2 = (float(v) for v in s[1:5])
+            line = (f"        RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;")
+            moved += 1
+        out.append(line)
+    if not moved:
+        raise ToolError(f"pin {cell}/{pin} not found in {src}")
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text("\n".join(out) + "\n")
+    return moved

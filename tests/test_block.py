@@ -1,0 +1,196 @@
+"""Issue 4: routed blocks of sa13rings cells (OpenROAD, merged GDS, kit DRC/LVS, STA).
+
+The session fixture runs `make -k -f mk/block.mk blocks-all` (incremental: nothing is redone
+when the results are up to date), then every test reads what the flow measured.
+"""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sa13 import block
+from sa13 import template as t
+
+ROOT = t.ROOT
+BLOCKS = ["sa13_block", "sa13_block_dense"]
+BB = t.BUILD / "blocks"
+LIBS = {"typ": ROOT / "lib" / "sa13rings_typ_1p20V_25C.lib",
+        "slow": ROOT / "lib" / "sa13rings_slow_1p08V_125C.lib"}
+
+
+def make(*args, env=None):
+    import os
+    e = dict(os.environ)
+    e.update(env or {})
+    return subprocess.run(["make", "--no-print-directory", "-k", "-f", str(ROOT / "mk" / "block.mk"),
+                           f"SA13_ROOT={ROOT}", *args], cwd=ROOT, capture_output=True, text=True, env=e)
+
+
+@pytest.fixture(scope="session")
+def built():
+    r = make("blocks-all")
+    return r
+
+
+def jload(p):
+    p = Path(p)
+    assert p.exists(), f"{p} missing (the block flow did not produce it)"
+    return json.loads(p.read_text())
+
+
+# ------------------------------------------------------------------ generator (no tools)
+
+def test_generator_uses_every_released_cell_and_every_output_drives():
+    text, count = block.generate("g", chains=3, copies=2, tie_copies=2)
+    logic, ties = block.logic_cells(), block.tie_cells()
+    assert logic and ties
+    for c in logic + ties:
+        assert count.get(c, 0) >= 2, f"{c} used {count.get(c, 0)} times"
+    for c, spec in t.CELLS.items():
+        if spec["family"] in ("tap", "fill", "decap"):
+            assert c not in count, f"{c} belongs to the flow, not the netlist"
+    _, ports, insts = block.parse_verilog(text)
+    outs = {p for p in ports if not p.startswith("in")}
+    drivers, sinks = {}, {}
+    for master, name, conns in insts:
+        spec = t.CELLS[master]
+        for p, n in conns.items():
+            (drivers if p in spec["outputs"] else sinks).setdefault(n, []).append(name)
+    for n, d in drivers.items():
+        assert len(d) == 1, f"net {n} has drivers {d}"
+        assert n in sinks or n in outs, f"output net {n} drives nothing"
+    for n in sinks:
+        assert n in drivers or n in ports, f"input net {n} is undriven"
+    # every tie output reaches a cell input
+    tie_nets = [n for m, _, cc in insts if m in ties for n in cc.values()]
+    assert tie_nets and all(n in sinks for n in tie_nets)
+
+
+def test_generator_grows_with_the_cell_table():
+    cells = dict(t.CELLS)
+    cells["sa13_nand2_x1"] = {"family": "nand2", "sites": 4, "inputs": ["A", "B"], "outputs": ["Y"],
+                              "function": "!(A&B)"}
+    cells["sa13_ha_x1"] = {"family": "ha", "sites": 8, "inputs": ["A", "B"], "outputs": ["S", "CO"],
+                           "function": "A^B"}
+    text, count = block.generate("g", chains=2, copies=2, tie_copies=1, cells=cells)
+    assert count["sa13_nand2_x1"] >= 2 and count["sa13_ha_x1"] >= 2
+    assert re.search(r"sa13_nand2_x1 \S+ \(\.A\(\w+\), \.B\(\w+\), \.Y\(\w+\)\)", text)
+    assert "xout0" in text  # the second output of the half adder is a primary output
+
+
+def test_lvs_netlist_keeps_physical_cells_and_rejects_unknown(tmp_path):
+    v = tmp_path / "top.v"
+    v.write_text("module top (a, y, VDD, VSS);\n input a; output y; inout VDD; inout VSS;\n"
+                 " sa13_inv_x1 u1 (.A(a), .Y(y), .VDD(VDD), .VSS(VSS));\n"
+                 " sa13_tap t1 (.VDD(VDD), .VSS(VSS));\n sa13_decap_x4 d1 ();\nendmodule\n")
+    out = block.lvs_netlist(v, ROOT / "cdl" / "sa13rings.cdl", tmp_path / "top.cdl")
+    text = out.read_text()
+    assert "Xu1 a y VDD VSS sa13_inv_x1" in text
+    assert "Xt1 VDD VSS sa13_tap" in text and "Xd1 VDD VSS sa13_decap_x4" in text
+    v.write_text(v.read_text().replace("sa13_tap t1", "sa13_nope t1"))
+    with pytest.raises(block.ToolError):
+        block.lvs_netlist(v, ROOT / "cdl" / "sa13rings.cdl", tmp_path / "bad.cdl")
+
+
+# ------------------------------------------------------------------ flow results
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_route_clean_and_metrics(built, name):
+    m = jload(BB / name / "metrics.json")
+    assert m["drt_violations"] == 0
+    assert m["drt_iterations"] >= 1
+    assert m["signal_wirelength_um"] > 0
+    assert set(block.STEPS) == set(m["step_seconds"])
+    logic = block.logic_cells() + block.tie_cells()
+    for c in logic:
+        assert m["instances"].get(c, 0) >= 2, f"{c} missing from the routed block"
+    for c in ("sa13_tap",):
+        assert m["instances"].get(c, 0) > 0
+    assert any(m["instances"].get(c, 0) for c in ("sa13_decap_x4", "sa13_decap_x8")), "no decap inserted"
+    if name == "sa13_block_dense":
+        assert m["utilisation_pct"] >= 70.0
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_openroad_reads_our_views_without_warnings(built, name):
+    for lib in LIBS.values():
+        assert lib.exists(), f"{lib} not committed yet: the flow runs without timing views"
+    m = jload(BB / name / "metrics.json")
+    assert m["lef_warnings"] == [], m["lef_warnings"][:5]
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_taps_within_latchup_distance(built, name):
+    """Every row starts and ends with a tap and no gap between taps in a row exceeds
+    the template's tap_distance (read from the DEF)."""
+    d = (BB / name / f"{name}.def").read_text()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", d).group(1))
+    rows = {}
+    for name_, master, x, y in re.findall(r"- (\S+) (sa13_\w+) (?:\+ SOURCE \w+ )?\+ (?:PLACED|FIXED) \( (\d+) (\d+) \)", d):
+        rows.setdefault(int(y), []).append((int(x), master))
+    assert rows
+    pitch = t.TEMPLATE["tap_distance"] * units
+    for y, cells in rows.items():
+        cells.sort()
+        taps = [x for x, m in cells if m == "sa13_tap"]
+        assert cells[0][1] == "sa13_tap" and cells[-1][1] == "sa13_tap", f"row y={y} not capped by taps"
+        gaps = [b - a for a, b in zip(taps, taps[1:])]
+        assert max(gaps) <= pitch + 1, f"row y={y}: taps {gaps} apart > {pitch}"
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_block_drc_clean(built, name):
+    r = jload(BB / name / "drc" / "result.json")
+    assert r["violations"] == {}, r["violations"]
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_block_lvs_match(built, name):
+    r = jload(BB / name / "lvs" / "result.json")
+    assert r["match"], r["reason"]
+    cdl = (BB / name / "lvs" / f"{name}.cdl").read_text()
+    m = jload(BB / name / "metrics.json")
+    # the LVS netlist holds every instance OpenROAD placed (taps, fillers, decaps too)
+    assert len(re.findall(r"^X", cdl, re.M)) == sum(m["instances"].values())
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_sta_with_committed_liberty(built, name):
+    for lib in LIBS.values():
+        assert lib.exists(), f"{lib} not committed"
+    s = jload(BB / name / "sta.json")
+    for corner, lib in LIBS.items():
+        c = s[corner]
+        assert c["lib"] == str(lib.relative_to(ROOT))
+        assert c["cells_on_path"] >= 2 and c["arrival_ns"] > 0 and "data arrival time" in c["path"]
+    assert s["slow"]["arrival_ns"] > s["typ"]["arrival_ns"], "slow corner not slower than typ"
+
+
+def test_sta_parser_rejects_an_empty_report():
+    with pytest.raises(block.ToolError):
+        block.parse_sta("No paths found.\n")
+
+
+# ------------------------------------------------------------------ damaged copy
+
+def test_damaged_lef_pin_is_caught(built):
+    """A LEF whose sa13_inv_x1 pin A sits 1 um above the metal the GDS draws: the router
+    connects to the LEF shape, and the merged block must then fail DRC or LVS."""
+    # control: the same small block with the good LEF signs off clean
+    make("BLOCK=sa13_block_small", "_flow", "_drc", "_lvs")
+    good = BB / "sa13_block_small"
+    assert jload(good / "drc" / "result.json")["violations"] == {}
+    assert jload(good / "lvs" / "result.json")["match"]
+    out = BB / "damaged"
+    lef = out / "damaged.lef"
+    assert block.damage_lef(t.BUILD / "lef" / "sa13rings.lef", lef, "sa13_inv_x1", "A", 0.0, 1.0) == 1
+    for f in ("drc/result.json", "lvs/result.json"):
+        (out / f).unlink(missing_ok=True)
+    make(f"BLOCK=sa13_block_small", f"SC_LEF={lef}", f"BLOCK_OUT={out}", "_flow", "_drc", "_lvs")
+    m = jload(out / "metrics.json")
+    assert m["drt_violations"] == 0  # the router was satisfied: only the sign-off can catch it
+    drc = jload(out / "drc" / "result.json")
+    lvs = jload(out / "lvs" / "result.json")
+    assert drc["violations"] or not lvs["match"], "moved LEF pin went unnoticed"
