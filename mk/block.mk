@@ -11,8 +11,13 @@ BLOCK_MK  := $(abspath $(lastword $(MAKEFILE_LIST)))
 BB        := $(SA13_ROOT)/build/blocks
 include $(SA13_ROOT)/platform/sa13/config.mk
 # inputs of every block: the cell table, our LEF/GDS/CDL, the platform, the flow and the driver
-BLOCK_SRC := $(SA13_ROOT)/cells/cells.json $(SA13_ROOT)/build/lef/sa13rings.lef \
-             $(SA13_ROOT)/build/sa13rings.gds $(SA13_ROOT)/cdl/sa13rings.cdl \
+ifeq ($(origin CELLS),undefined)
+BLOCK_VIEWS := $(SA13_ROOT)/build/lef/sa13rings.lef $(SA13_ROOT)/build/sa13rings.gds
+else
+# included from the top Makefile (run in the repository root), whose rules make these
+BLOCK_VIEWS := build/lef/sa13rings.lef build/sa13rings.gds
+endif
+BLOCK_SRC := $(SA13_ROOT)/cells/cells.json $(BLOCK_VIEWS) $(SA13_ROOT)/cdl/sa13rings.cdl \
              $(wildcard $(SA13_ROOT)/platform/sa13/*) $(wildcard $(SA13_ROOT)/flow/*.tcl) \
              $(SA13_ROOT)/sa13/block.py
 # one step for one block: a sub-make with that block's config in the environment
@@ -30,8 +35,16 @@ block-report: blocks-all
 block-clean:
 	rm -rf $(BB)
 
-$(SA13_ROOT)/build/lef/sa13rings.lef $(SA13_ROOT)/build/sa13rings.gds:
-	$(MAKE) -C $(SA13_ROOT) -f Makefile all
+# the top Makefile's sign-off runs every block step; the tests judge the results
+SIGNOFF += blocks-all
+ifeq ($(origin CELLS),undefined)
+# run alone (make -f mk/block.mk): build the cell views through the top Makefile
+# (always asked: the top Makefile knows what the views depend on and is incremental)
+$(SA13_ROOT)/build/lef/sa13rings.lef $(SA13_ROOT)/build/sa13rings.gds: _block_views
+.PHONY: _block_views
+_block_views:
+	$(MAKE) --no-print-directory -C $(SA13_ROOT) -f Makefile all
+endif
 
 $(BB)/%/flow.done: $(BLOCK_SRC) $(SA13_ROOT)/blocks/%/config.mk
 	$(call BLOCK_RUN,$*,_flow)
@@ -40,7 +53,8 @@ $(BB)/%/drc/result.json: $(BB)/%/flow.done
 	$(call BLOCK_RUN,$*,_drc)
 $(BB)/%/lvs/result.json: $(BB)/%/flow.done
 	$(call BLOCK_RUN,$*,_lvs)
-$(BB)/%/sta.json: $(BB)/%/flow.done $(TYP_LIB) $(SLOW_LIB)
+# a missing Liberty is no make error: sta.py reports it and writes no sta.json
+$(BB)/%/sta.json: $(BB)/%/flow.done $(wildcard $(TYP_LIB) $(SLOW_LIB))
 	$(call BLOCK_RUN,$*,_sta)
 
 ifneq ($(BLOCK),)
@@ -60,11 +74,13 @@ _flow:
 	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block verilog $(BLOCK)
 	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block flow $(BLOCK)
 	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block gds $(BLOCK)
-# drc/lvs write result.json and exit 1 on a finding: make stops, the tests read the json
+# drc/lvs write result.json with the verdict and sta writes sta.json only when it found a
+# path; as for the cells, make carries on and tests/test_block.py judges the results
 _drc:
-	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block drc $(BLOCK)
+	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block drc $(BLOCK) || echo "sa13: block DRC of $(BLOCK) found violations"
 _lvs:
-	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block lvs $(BLOCK)
+	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block lvs $(BLOCK) || echo "sa13: block LVS of $(BLOCK) failed"
 _sta:
-	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block sta $(BLOCK)
+	rm -f $(RESULTS_DIR)/sta.json
+	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block sta $(BLOCK) || echo "sa13: STA of $(BLOCK) failed"
 endif

@@ -15,4 +15,9 @@ puts "sa13: tap pitch $tap_pitch um in a row, tapcell -distance $tap_d"
 # a cell at a row end leaves NWell enclosing P+Activ by 0.18 < NW.c 0.31 (seen in the
 # block DRC without endcaps: NW.c at x = core edge).  Each row therefore starts and ends
 # with a tap, which also ties the row ends.
-tapcell -distance $tap_d -tapcell_master $::env(TAP_CELL_NAME) -endcap_master $::env(ENDCAP_CELL_NAME)
+# (ENDCAP_CELL_NAME= on the make command line drops them, to reproduce the finding)
+if {[info exists ::env(ENDCAP_CELL_NAME)] && $::env(ENDCAP_CELL_NAME) ne ""} {
+  tapcell -distance $tap_d -tapcell_master $::env(TAP_CELL_NAME) -endcap_master $::env(ENDCAP_CELL_NAME)
+} else {
+  tapcell -distance $tap_d -tapcell_master $::env(TAP_CELL_NAME)
+}
