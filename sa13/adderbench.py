@@ -1,0 +1,560 @@
+"""Full-adder test bed (issue 5): the bench of Kushwaha & Bhandarkar, section IV, in ngspice.
+
+Bench (one per topology and corner):
+  * each input pin of the cell under test is driven from an ideal PWL source (50 ps ramp)
+    through two extracted sa13_inv_x1 in series (the driver buffer, supply Vdrv);
+  * a 0 V source sits between each buffer and each input pin (current into the pin) and
+    between each output pin and its load (current out of the pin);
+  * each output is loaded with four extracted sa13_inv_x1 (supply Vld);
+  * the cell under test has its own supply Vfa.
+Stimulus: an Euler circuit through every ordered pair of the 2^n input vectors (56 transitions
+for a full adder), one vector per period T(VDD) (2 ns at VDD >= 0.9 V; see tper()).
+The first vector is held for one period (settling); transitions happen at j*T, j = 1..N.
+
+Figures, from the waveforms (ngspice wrdata) over [T, (N+1) T]:
+  * P_tb: power from every supply of the bench and from the ideal sources;
+  * P_fa: power entering the cell through all its terminals: VDD x I(Vfa) + sum v(in)*i(in)
+    - sum v(out)*i(out) (energy the pass-transistor styles take from the drivers included;
+    the output term is ~0 on average and is kept for exactness);
+  * tpd: worst 50 %-50 % delay over every transition and every output that changes, from the
+    earliest 50 % crossing of a changed input pin (at the cell pin, after the buffer) to the
+    output's last 50 % crossing in the period;
+  * function: at 99 % of each period every output must be above 90 % or below 10 % of VDD as
+    the Verilog model (verilog/sa13rings.v, simulated by Icarus) says.
+VDD sweep: one ngspice process per topology and corner runs every VDD point in its .control
+block (alterparam + reset); a second process refines the lowest passing point in 20 mV steps.
+Release gate: the slow corner (mos_ss, 1.08 V, 125 C) must pass the function check;
+the verdict goes to build/release/<cell>.json (read by sa13/release.py).
+
+    python -m sa13.adderbench run [--source pex|cdl] [-jN] CELL...|all
+    python -m sa13.adderbench ripple CELL...      (also part of run)
+    python -m sa13.adderbench report              reports/adders.md + reports/img/adder_*.png
+"""
+import json
+import math
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import template as t
+from .spice import CORNERS, END, header, instance, run_deck, subckt_ports
+from .tools import ToolError
+
+OUT = t.BUILD / "adders"
+RELEASE = t.BUILD / "release"
+PREFIXES = ("sa13_fa_", "sa13_ha", "sa13_xor2", "sa13_xnor2")
+KIT = "kit_fa"
+INV = "sa13_inv_x1"
+RAMP = 50e-12
+N_LOAD = 4
+STEPS_NOMINAL = 200   # tran step = T / STEPS (also the largest internal step) at nominal VDD
+STEPS_SWEEP = 50      # the same for the other VDD points (delays there within a few %)
+RIPPLE_W = {"typ": 8e-9, "slow": 12e-9, "fast": 8e-9}   # each carry edge gets this window
+RIPPLE_STEPS = 400
+
+
+# ------------------------------------------------------------------ cells under test
+
+def topologies():
+    """Adder-family cells in the cell table (in table order)."""
+    return [n for n in t.CELLS if n.startswith(PREFIXES)]
+
+
+def pins(name):
+    if name == KIT:
+        return ["A", "B", "CI"], ["S", "CO"]
+    spec = t.cell(name)
+    return list(spec["inputs"]), list(spec["outputs"])
+
+
+def truth(name, verilog=None):
+    """{vector: {out: 0|1}}: our cells from their Verilog model, the kit adder from a+b+ci."""
+    ins, outs = pins(name)
+    if name == KIT:
+        import itertools
+        tt = {}
+        for v in itertools.product((0, 1), repeat=3):
+            s = sum(v)
+            tt[v] = {"S": s & 1, "CO": s >> 1}
+        return tt
+    from . import logic
+    return logic.verilog_truth(name, verilog) if verilog else logic.verilog_truth(name)
+
+
+def dut_netlist(name, source="pex"):
+    """(path, subckt) of the circuit under test.  source 'pex' = Magic RC extraction (the only
+    one used for reported numbers); 'cdl' = the hand schematic (development only)."""
+    if name == KIT:
+        from .kitadder import build
+        return Path(build()["netlist"]), KIT
+    if source == "pex":
+        from .extract import netlist
+        return Path(netlist(name)), name
+    if source == "cdl":
+        from .postlayout import cdl_subckt
+        d = OUT / name / "cdl"
+        d.mkdir(parents=True, exist_ok=True)
+        p = d / f"{name}_cdl.sp"
+        p.write_text(cdl_subckt(name))
+        return p, name
+    raise ToolError(f"unknown netlist source {source!r} (pex | cdl)")
+
+
+def inv_netlist():
+    from .extract import netlist
+    return Path(netlist(INV))
+
+
+# ------------------------------------------------------------------ stimulus
+
+def vector_sequence(n_inputs):
+    """Vectors (tuples, MSB = first input) of an Euler circuit through every ordered pair of
+    distinct vectors: 2^n (2^n - 1) transitions, starting and ending at 0."""
+    import itertools
+    vecs = list(itertools.product((0, 1), repeat=n_inputs))
+    out_edges = {v: [u for u in vecs if u != v] for v in vecs}
+    stack, circuit = [vecs[0]], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop(0))
+        else:
+            circuit.append(stack.pop())
+    seq = circuit[::-1]
+    pairs = list(zip(seq, seq[1:]))
+    assert len(pairs) == len(vecs) * (len(vecs) - 1) == len(set(pairs))
+    return seq
+
+
+def tper(vdd, corner="typ"):
+    """Vector period at VDD: 2 ns down to 0.9 V, then longer (stated in the report)."""
+    base = 2e-9
+    if vdd >= 0.895:
+        k = 1
+    elif vdd >= 0.695:
+        k = 2.5
+    elif vdd >= 0.495:
+        k = 10
+    else:
+        k = 50
+    return base * k
+
+
+def pwl(bits, T):
+    """PWL text with times in units of {tper} and levels in units of {vdd}."""
+    pts = [f"0 {{{bits[0]}*vdd}}"]
+    for j in range(1, len(bits)):
+        if bits[j] != bits[j - 1]:
+            pts.append(f"{{{j}*tper}} {{{bits[j - 1]}*vdd}}")
+            pts.append(f"{{{j}*tper+{RAMP:g}}} {{{bits[j]}*vdd}}")
+    return "PWL(" + " ".join(pts) + ")"
+
+
+# ------------------------------------------------------------------ the bench deck
+
+def _inv(iname, a, y, sup, inv_ports):
+    return instance(iname, INV, inv_ports, {"A": a, "Y": y, "VDD": sup, "VSS": "vss"})
+
+
+def bench_deck(name, corner, points, net, sub, inv_net, datadir, stop_on_fail=True):
+    """One ngspice deck sweeping VDD: points = [(vdd, T, steps), ...] from the highest VDD down;
+    writes datadir/p<k>.txt; stops after the first point with a wrong output level."""
+    ins, outs = pins(name)
+    seq = vector_sequence(len(ins))
+    inv_ports = subckt_ports(Path(inv_net).read_text(), INV)
+    dut_ports = subckt_ports(Path(net).read_text(), sub)
+    d = [header(corner, f"adder bench {name} {corner.name}")]
+    d.append(f".param vdd={points[0][0]:g} tper={points[0][1]:g}\n")
+    d.append(f".include {Path(inv_net).resolve()}\n.include {Path(net).resolve()}\n")
+    d.append("Vdrv vdrv 0 {vdd}\nVfa vfa 0 {vdd}\nVld vld 0 {vdd}\nVss vss 0 0\n")
+    bind = {"VDD": "vfa", "VSS": "vss"}
+    for k, p in enumerate(ins):
+        bits = [v[k] for v in seq]
+        d.append(f"Vs_{p} src_{p} 0 {pwl(bits, None)}\n")
+        d.append(_inv(f"d1_{p}", f"src_{p}", f"mid_{p}", "vdrv", inv_ports))
+        d.append(_inv(f"d2_{p}", f"mid_{p}", f"drv_{p}", "vdrv", inv_ports))
+        d.append(f"Vm_{p} drv_{p} in_{p} 0\n")
+        bind[p] = f"in_{p}"
+    for o in outs:
+        bind[o] = f"out_{o}"
+        d.append(f"Vm_{o} out_{o} ld_{o} 0\n")
+        for j in range(N_LOAD):
+            d.append(_inv(f"l{j}_{o}", f"ld_{o}", f"lo{j}_{o}", "vld", inv_ports))
+    d.append(instance("dut", sub, dut_ports, bind))
+    n = len(seq)
+    vecs = (["v(vfa)"] + [f"v(in_{p})" for p in ins] + [f"v(out_{o})" for o in outs]
+            + ["i(vfa)", "i(vdrv)", "i(vld)"] + [f"i(vm_{p})" for p in ins]
+            + [f"i(vm_{o})" for o in outs] + [f"v(src_{p})" for p in ins] + [f"i(vs_{p})" for p in ins])
+    d.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nlet stop = 0\n")
+    table = truth(name)
+    for k, (vdd, T, steps) in enumerate(points):
+        # after the first point whose levels fail, the later (lower) points are skipped
+        d.append("if stop = 0\n")
+        d.append(f"alterparam vdd={vdd:.4f}\nalterparam tper={T:.4e}\nreset\n")
+        d.append(f"tran {T / steps:.4e} {n * T:.6e}\n")
+        d.append(f"wrdata {Path(datadir).resolve() / f'p{k}.txt'} " + " ".join(vecs) + "\n")
+        d.append("let nf = 0\n")
+        for j, v in enumerate(seq):
+            ts = (j + 1) * T - 0.01 * T
+            for o in outs:
+                want = table[v][o]
+                d.append(f"meas tran q find v(out_{o}) at={ts:.6e}\n")
+                cond = f"q < {0.9 * vdd:.5f}" if want else f"q > {0.1 * vdd:.5f}"
+                d.append(f"if {cond}\n let nf = nf + 1\nend\n")
+        d.append(f"echo \"@@ point{k}_fails $&nf\"\n")
+        if stop_on_fail:
+            d.append("if nf > 0\n let stop = 1\nend\n")
+        d.append("destroy all\nend\n")
+    d.append(END + ".endc\n.end\n")
+    return "".join(d), vecs, seq
+
+
+# ------------------------------------------------------------------ analysis
+
+def _last_cross(tt, v, level, a, b):
+    """Time of the last crossing of level by v in [a, b] (linear interpolation) or None."""
+    i0, i1 = np.searchsorted(tt, a), np.searchsorted(tt, b)
+    seg, ts = v[i0:i1] - level, tt[i0:i1]
+    s = np.nonzero(np.diff(np.sign(seg)) != 0)[0]
+    if not len(s):
+        return None
+    k = s[-1]
+    return ts[k] - seg[k] * (ts[k + 1] - ts[k]) / (seg[k + 1] - seg[k])
+
+
+def analyse(data, cols, seq, table, ins, outs, vdd, T):
+    """Check levels, measure delays and power from one waveform table."""
+    c = {name: data[:, k + 1] for k, name in enumerate(cols)}
+    tt = data[:, 0]
+    n = len(seq)
+    # function: sample near the end of every period
+    checks, fails = [], []
+    for j, v in enumerate(seq):
+        ts = (j + 1) * T - 0.01 * T
+        for o in outs:
+            want = table[v][o]
+            got = float(np.interp(ts, tt, c[f"v(out_{o})"]))
+            good = got >= 0.9 * vdd if want else got <= 0.1 * vdd
+            checks.append({"j": j, "vector": "".join(map(str, v)), "output": o, "expect": want,
+                           "volts": round(got, 4), "pass": bool(good)})
+            if not good:
+                a, b = np.searchsorted(tt, j * T), np.searchsorted(tt, (j + 1) * T)
+                w = c[f"v(out_{o})"][a:b]
+                fails.append({"transition": j, "from": "".join(map(str, seq[j - 1])) if j else None,
+                              "vector": "".join(map(str, v)), "output": o, "expect": want,
+                              "volts_at_sample": round(got, 4), "t_sample": ts,
+                              "min_in_period": round(float(w.min()), 4) if len(w) else None,
+                              "max_in_period": round(float(w.max()), 4) if len(w) else None,
+                              "limit": f"{'>=' if want else '<='} {(0.9 if want else 0.1) * vdd:.4f} V"})
+    # delays
+    half = vdd / 2
+    worst = {o: None for o in outs}
+    arcs = []
+    for j in range(1, n):
+        a, b = seq[j - 1], seq[j]
+        t0, t1 = j * T, (j + 1) * T
+        tin = []
+        for k, p in enumerate(ins):
+            if a[k] != b[k]:
+                x = _last_cross(tt, c[f"v(in_{p})"], half, t0, t1)
+                if x is not None:
+                    tin.append((x, p))
+        if not tin:
+            continue
+        tstart, pin = min(tin)
+        for o in outs:
+            if table[a][o] == table[b][o]:
+                continue
+            x = _last_cross(tt, c[f"v(out_{o})"], half, t0, t1)
+            if x is None:
+                continue
+            dly = x - tstart
+            arcs.append({"transition": j, "from": "".join(map(str, a)), "to": "".join(map(str, b)),
+                         "input": pin, "output": o, "delay": dly})
+            if worst[o] is None or dly > worst[o]["delay"]:
+                worst[o] = arcs[-1]
+    # power over the transitions
+    m = tt >= T
+    tm = tt[m]
+
+    def integ(y):
+        return float(np.trapezoid(y[m], tm)) if hasattr(np, "trapezoid") else float(np.trapz(y[m], tm))
+    span = tm[-1] - tm[0]
+    vs = c["v(vfa)"]
+    e_fa_sup = integ(-vs * c["i(vfa)"])
+    e_fa_in = sum(integ(c[f"v(in_{p})"] * c[f"i(vm_{p})"]) for p in ins)
+    e_fa_out = sum(integ(-c[f"v(out_{o})"] * c[f"i(vm_{o})"]) for o in outs)
+    e_drv = integ(-vs * c["i(vdrv)"])
+    e_ld = integ(-vs * c["i(vld)"])
+    e_src = sum(integ(-c[f"v(src_{p})"] * c[f"i(vs_{p})"]) for p in ins)
+    e_tb = e_fa_sup + e_drv + e_ld + e_src
+    e_fa = e_fa_sup + e_fa_in + e_fa_out
+    tpd = max((w["delay"] for w in worst.values() if w), default=None)
+    return {"vdd": vdd, "tper": T, "pass": not fails, "n_fail": len(fails), "failures": fails[:12],
+            "tpd": tpd, "worst": worst, "n_arcs": len(arcs),
+            "p_tb": e_tb / span, "p_fa": e_fa / span, "p_fa_supply": e_fa_sup / span,
+            "p_fa_inputs": e_fa_in / span, "p_fa_outputs": e_fa_out / span,
+            "p_drivers": e_drv / span, "p_loads": e_ld / span, "p_sources": e_src / span,
+            "e_fa_per_transition": e_fa / (n - 1), "e_tb_per_transition": e_tb / (n - 1),
+            "pdp_fa": (e_fa / span) * tpd if tpd else None,
+            "samples": checks}
+
+
+def run_points(name, corner, points, net, sub, inv_net, workdir, tag, table):
+    workdir = Path(workdir)
+    datadir = workdir / f"{tag}_data"
+    datadir.mkdir(parents=True, exist_ok=True)
+    for f in datadir.glob("p*.txt"):
+        f.unlink()
+    deck, vecs, seq = bench_deck(name, corner, points, net, sub, inv_net, datadir)
+    t0 = time.time()
+    run_deck(workdir, tag, deck, timeout=3600)
+    wall = time.time() - t0
+    ins, outs = pins(name)
+    res = []
+    for k, (vdd, T, _) in enumerate(points):
+        f = datadir / f"p{k}.txt"
+        if not f.exists():
+            if res and not res[-1]["pass"]:
+                break          # skipped in the deck after a failing point
+            raise ToolError(f"{name} {corner.name}: no waveform for VDD {vdd} ({f})")
+        data = np.loadtxt(f, skiprows=1, ndmin=2)
+        res.append(analyse(data, vecs, seq, table, ins, outs, vdd, T))
+    return res, wall
+
+
+def coarse_points(corner):
+    nom = corner.vdd
+    pts = [nom] + [round(v, 2) for v in np.arange(1.1, 0.25, -0.1) if v < nom - 0.05]
+    return [(v, tper(v), STEPS_NOMINAL if v == nom else STEPS_SWEEP) for v in pts]
+
+
+def vdd_min(results):
+    """Lowest VDD such that every swept point from nominal down to it passes."""
+    best = None
+    for r in sorted(results, key=lambda r: -r["vdd"]):
+        if not r["pass"]:
+            break
+        best = r["vdd"]
+    return best
+
+
+# ------------------------------------------------------------------ ripple chain
+
+def ripple(name, corner, net, sub, inv_net, workdir, bits=16):
+    """Per-stage carry delay: `bits` cells CO -> CI, bits alternately A=1,B=0 and A=0,B=1
+    (propagate: CO = CI), each static A/B through one sa13_inv_x1, CI0 through the two-inverter
+    buffer, every S loaded with one sa13_inv_x1, the last CO with four."""
+    inv_ports = subckt_ports(Path(inv_net).read_text(), INV)
+    dut_ports = subckt_ports(Path(net).read_text(), sub)
+    W = RIPPLE_W[corner.name]
+    vdd = corner.vdd
+    d = [header(corner, f"ripple {bits} {name} {corner.name}"),
+         f".include {Path(inv_net).resolve()}\n.include {Path(net).resolve()}\n",
+         f"Vdd vdd 0 {vdd}\nVss vss 0 0\n",
+         f"Vci src 0 PWL(0 0 1n 0 {1e-9 + RAMP:.4e} {vdd} {1e-9 + W:.4e} {vdd} {1e-9 + W + RAMP:.4e} 0)\n",
+         _inv("c1", "src", "cm", "vdd", inv_ports), _inv("c2", "cm", "c0", "vdd", inv_ports)]
+    for i in range(bits):
+        a_hi = i % 2 == 0
+        d.append(_inv(f"a{i}", "vss" if a_hi else "vdd", f"a{i}", "vdd", inv_ports))
+        d.append(_inv(f"b{i}", "vdd" if a_hi else "vss", f"b{i}", "vdd", inv_ports))
+        d.append(_inv(f"s{i}", f"s{i}", f"sl{i}", "vdd", inv_ports))
+        d.append(instance(f"fa{i}", sub, dut_ports, {"A": f"a{i}", "B": f"b{i}", "CI": f"c{i}",
+                                                  "S": f"s{i}", "CO": f"c{i + 1}", "VDD": "vdd", "VSS": "vss"}))
+    for j in range(N_LOAD):
+        d.append(_inv(f"lc{j}", f"c{bits}", f"lco{j}", "vdd", inv_ports))
+    d.append(f".control\ntran {W / RIPPLE_STEPS:.4e} {1e-9 + 2 * W:.4e}\n")
+    for i in range(bits + 1):
+        for e, (lo, hi) in enumerate(((1e-9, 1e-9 + W), (1e-9 + W, 1e-9 + 2 * W))):
+            d.append(f"meas tran t{e}_{i} when v(c{i})={vdd / 2:.4f} td={lo:.4e} cross=1\n")
+            d.append(f"echo \"@@ t{e}_{i} $&t{e}_{i}\"\n")
+    d.append(END + ".endc\n.end\n")
+    res = run_deck(workdir, f"ripple_{corner.name}", "".join(d), timeout=1800)
+    out = {}
+    for e, edge in enumerate(("rise", "fall")):
+        ts = [res.get(f"t{e}_{i}") for i in range(bits + 1)]
+        if any(x is None for x in ts):
+            out[edge] = {"ok": False, "times": ts}
+            continue
+        stages = [ts[i + 1] - ts[i] for i in range(bits)]
+        out[edge] = {"ok": True, "ci0_to_co": ts[bits] - ts[0], "per_stage_mean": (ts[bits] - ts[1]) / (bits - 1),
+                     "per_stage_max": max(stages[1:]), "stages": stages}
+    ok = all(v["ok"] for v in out.values())
+    out["per_stage"] = max(out["rise"]["per_stage_mean"], out["fall"]["per_stage_mean"]) if ok else None
+    out["ok"] = ok
+    return out
+
+
+# ------------------------------------------------------------------ one topology
+
+def transistors(name, net):
+    """(hand-CDL transistors counting m, extracted device count)."""
+    import re
+    ext = sum(1 for ln in Path(net).read_text().splitlines()
+              if ln[:1] in "Xx" and re.search(r"sg13_lv_[np]mos", ln))
+    if name == KIT:
+        from .kitadder import kit_transistors
+        return None, ext
+    src = (t.ROOT / "cdl" / "sa13rings.cdl").read_text()
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s.*?^\.ENDS", src, re.I | re.M | re.S)
+    n = 0
+    if m:
+        for ln in m.group(0).splitlines():
+            if ln[:1] in "Mm":
+                mm = re.search(r"\bm=(\d+)", ln)
+                n += int(mm.group(1)) if mm else 1
+    return n, ext
+
+
+def area(name):
+    from .kitadder import KIT_LEF, lef_area
+    if name == KIT:
+        import json as _j
+        return _j.loads((t.BUILD / "kitadder" / "summary.json").read_text())["area_um2"]
+    for lef in (t.ROOT / "lef" / "sa13rings.lef", t.BUILD / "lef" / "sa13rings.lef"):
+        try:
+            return lef_area(name, lef)
+        except (ToolError, FileNotFoundError):
+            continue
+    return None
+
+
+def run_cell(name, source="pex", corners=("typ", "slow"), fine=True, chain=True, workdir=None):
+    """The whole bench for one topology; writes build/adders/<name>/result.json and, for our
+    cells checked with the extracted netlist, build/release/<name>.json."""
+    t_start = time.time()
+    workdir = Path(workdir) if workdir else OUT / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    net, sub = dut_netlist(name, source)
+    inv_net = inv_netlist()
+    table = truth(name)
+    ins, outs = pins(name)
+    result = {"cell": name, "source": "pex" if name == KIT else source, "netlist": str(net),
+              "inputs": ins, "outputs": outs, "corners": {}, "walls": {}}
+    tr_cdl, tr_ext = transistors(name, net)
+    if name == KIT:
+        from .kitadder import build
+        s = build()
+        tr_cdl = s["transistors"]
+        result["kit"] = s
+    result.update({"transistors": tr_cdl, "devices_extracted": tr_ext, "area_um2": area(name)})
+    for cn in corners:
+        corner = CORNERS[cn]
+        pts = coarse_points(corner)
+        res, wall = run_points(name, corner, pts, net, sub, inv_net, workdir / cn, "sweep", table)
+        result["walls"][f"{cn}_sweep"] = wall
+        lo = vdd_min(res)
+        if fine and lo is not None:
+            below = [r["vdd"] for r in res if r["vdd"] < lo - 1e-6]
+            floor = max(below) if below else 0.2
+            fpts = [round(lo - 0.02 * k, 3) for k in range(1, 6) if lo - 0.02 * k > floor + 1e-6]
+            if fpts:
+                fres, wall = run_points(name, corner, [(v, tper(v), STEPS_SWEEP) for v in fpts], net, sub, inv_net,
+                                        workdir / cn, "fine", table)
+                result["walls"][f"{cn}_fine"] = wall
+                res = sorted(res + fres, key=lambda r: -r["vdd"])
+        nominal = res[0] if abs(res[0]["vdd"] - corner.vdd) < 1e-6 else \
+            [r for r in res if abs(r["vdd"] - corner.vdd) < 1e-6][0]
+        slim = [{k: v for k, v in r.items() if k != "samples"} for r in res]
+        result["corners"][cn] = {"mos": corner.mos, "temp": corner.temp, "vdd": corner.vdd,
+                                 "nominal": nominal, "sweep": slim, "vdd_min": vdd_min(res)}
+        if chain and set(ins) == {"A", "B", "CI"}:
+            t0 = time.time()
+            result["corners"][cn]["ripple16"] = ripple(name, corner, net, sub, inv_net, workdir / cn)
+            result["walls"][f"{cn}_ripple"] = time.time() - t0
+    result["wall_s"] = time.time() - t_start
+    (workdir / "result.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
+    if name != KIT and source == "pex" and "slow" in result["corners"]:
+        write_release(name, result)
+    return result
+
+
+def write_release(name, result):
+    """Release verdict from the slow-corner check of the extracted netlist."""
+    nom = result["corners"]["slow"]["nominal"]
+    if nom["pass"]:
+        reason = (f"extracted netlist matches the Verilog model on all {len(nom['samples'])} samples "
+                  f"of the {len(vector_sequence(len(result['inputs']))) - 1} transitions at mos_ss "
+                  f"{nom['vdd']} V 125 C with 10 %/90 % levels")
+    else:
+        f = nom["failures"][0]
+        reason = (f"slow corner (mos_ss {nom['vdd']} V 125 C): {nom['n_fail']} failing samples; first: "
+                  f"transition {f['transition']} {f['from']}->{f['vector']} output {f['output']} "
+                  f"expect {f['expect']} got {f['volts_at_sample']} V ({f['limit']}), "
+                  f"min/max in period {f['min_in_period']}/{f['max_in_period']} V")
+    verdict = {"cell": name, "released": bool(nom["pass"]), "reason": reason,
+               "source": result["source"], "netlist": result["netlist"],
+               "failures": nom["failures"]}
+    RELEASE.mkdir(parents=True, exist_ok=True)
+    (RELEASE / f"{name}.json").write_text(json.dumps(verdict, indent=1) + "\n")
+    return verdict
+
+
+def compare(samples, table, vdd):
+    """Mismatches between measured samples (from a result) and a truth table: the list of
+    {vector, output, model, measured_volts} where the circuit's level disagrees with the model."""
+    bad = []
+    for s in samples:
+        v = tuple(int(ch) for ch in s["vector"])
+        want = table[v][s["output"]]
+        meas = s["volts"]
+        good = meas >= 0.9 * vdd if want else meas <= 0.1 * vdd
+        if not good:
+            bad.append({"vector": s["vector"], "output": s["output"], "model": want, "volts": meas})
+    return bad
+
+
+# ------------------------------------------------------------------ command line
+
+def _run_one(args):
+    name, source = args
+    try:
+        r = run_cell(name, source)
+        ty, sl = r["corners"]["typ"], r["corners"]["slow"]
+        return (name, True, f"typ {'PASS' if ty['nominal']['pass'] else 'FAIL'} "
+                            f"tpd {ty['nominal']['tpd'] and ty['nominal']['tpd'] * 1e12:.1f} ps "
+                            f"VDDmin {ty['vdd_min']}; slow {'PASS' if sl['nominal']['pass'] else 'FAIL'} "
+                            f"VDDmin {sl['vdd_min']}; {r['wall_s']:.0f} s")
+    except (ToolError, t.CellError) as e:
+        return (name, False, str(e))
+
+
+def cmd_run(args):
+    source, jobs, names = "pex", 2, []
+    it = iter(args)
+    for a in it:
+        if a == "--source":
+            source = next(it)
+        elif a.startswith("-j"):
+            jobs = int(a[2:])
+        else:
+            names.append(a)
+    if not names or names == ["all"]:
+        names = [KIT] + topologies()
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        bad = 0
+        for name, ok, msg in ex.map(_run_one, [(n, source) for n in names]):
+            print(f"adderbench {name}: {msg}", flush=True)
+            bad += not ok
+    return 1 if bad else 0
+
+
+def main(argv):
+    if not argv or argv[0] not in ("run", "report"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        if argv[0] == "run":
+            return cmd_run(argv[1:])
+        from .adderreport import write_report
+        return write_report(argv[1:])
+    except (ToolError, t.CellError) as e:
+        print(f"adderbench: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
