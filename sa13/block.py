@@ -214,10 +214,14 @@ def cmd_flow(name):
         times[step] = round(dt, 2)
         print(f"{name}: {step} {dt:.1f} s (exit {r.returncode})")
         if r.returncode != 0 or "[ERROR" in r.stdout:
+            errors = re.findall(r"\[ERROR [^\n]*", r.stdout + r.stderr)
+            (d / "metrics.json").write_text(json.dumps(
+                {"failed_step": step, "errors": errors, "step_seconds": times}, indent=1) + "\n")
             tail = "\n".join((r.stdout + r.stderr).splitlines()[-15:])
             raise ToolError(f"{step} failed for {name} (see {logs / (step + '.log')}):\n{tail}")
     m = metrics(name)
     m["step_seconds"] = times
+    m["failed_step"] = None
     (d / "metrics.json").write_text(json.dumps(m, indent=1, sort_keys=True) + "\n")
     print(json.dumps({k: m[k] for k in ("utilisation_pct", "signal_wirelength_um", "drt_violations",
                                         "drt_iterations", "core_area_um2")}))

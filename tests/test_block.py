@@ -99,6 +99,7 @@ def test_lvs_netlist_keeps_physical_cells_and_rejects_unknown(tmp_path):
 @pytest.mark.parametrize("name", BLOCKS)
 def test_route_clean_and_metrics(built, name):
     m = jload(BB / name / "metrics.json")
+    assert m["failed_step"] is None, f"{m['failed_step']} failed: {m['errors'][:8]}"
     assert m["drt_violations"] == 0
     assert m["drt_iterations"] >= 1
     assert m["signal_wirelength_um"] > 0
