@@ -54,13 +54,18 @@ STEPS_NOMINAL = 200   # tran step = T / STEPS (also the largest internal step) a
 STEPS_SWEEP = 50      # the same for the other VDD points (delays there within a few %)
 RIPPLE_W = {"typ": 8e-9, "slow": 12e-9, "fast": 8e-9}   # each carry edge gets this window
 RIPPLE_STEPS = 400
+# ngspice runs device evaluation on 2 OpenMP threads by default (CKTsetup reads num_threads);
+# two such processes on 2 cores spin against each other (measured >10x slower), so each deck
+# runs single-threaded and the parallelism is across topologies.
+THREADS = "set num_threads=1\n"
 
 
 # ------------------------------------------------------------------ cells under test
 
 def topologies():
     """Adder-family cells in the cell table (in table order)."""
-    return [n for n in t.CELLS if n.startswith(PREFIXES)]
+    return [n for n, c in t.CELLS.items()
+            if n.startswith(PREFIXES) or c.get("family", "").startswith("fa_") or c.get("family") in ("gdi", "ha")]
 
 
 def pins(name):
@@ -188,7 +193,7 @@ def bench_deck(name, corner, points, net, sub, inv_net, datadir, stop_on_fail=Tr
     vecs = (["v(vfa)"] + [f"v(in_{p})" for p in ins] + [f"v(out_{o})" for o in outs]
             + ["i(vfa)", "i(vdrv)", "i(vld)"] + [f"i(vm_{p})" for p in ins]
             + [f"i(vm_{o})" for o in outs] + [f"v(src_{p})" for p in ins] + [f"i(vs_{p})" for p in ins])
-    d.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nlet stop = 0\n")
+    d.append(".control\n" + THREADS + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nlet stop = 0\n")
     table = truth(name)
     for k, (vdd, T, steps) in enumerate(points):
         # after the first point whose levels fail, the later (lower) points are skipped
@@ -366,7 +371,7 @@ def ripple(name, corner, net, sub, inv_net, workdir, bits=16):
                                                   "S": f"s{i}", "CO": f"c{i + 1}", "VDD": "vdd", "VSS": "vss"}))
     for j in range(N_LOAD):
         d.append(_inv(f"lc{j}", f"c{bits}", f"lco{j}", "vdd", inv_ports))
-    d.append(f".control\ntran {W / RIPPLE_STEPS:.4e} {1e-9 + 2 * W:.4e}\n")
+    d.append(f".control\n{THREADS}tran {W / RIPPLE_STEPS:.4e} {1e-9 + 2 * W:.4e}\n")
     for i in range(bits + 1):
         for e, (lo, hi) in enumerate(((1e-9, 1e-9 + W), (1e-9 + W, 1e-9 + 2 * W))):
             d.append(f"meas tran t{e}_{i} when v(c{i})={vdd / 2:.4f} td={lo:.4e} cross=1\n")
