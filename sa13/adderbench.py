@@ -44,6 +44,7 @@ from .spice import CORNERS, END, header, instance, run_deck, subckt_ports
 from .tools import ToolError
 
 OUT = t.BUILD / "adders"
+OUT_CDL = t.BUILD / "adders_cdl"
 RELEASE = t.BUILD / "release"
 PREFIXES = ("sa13_fa_", "sa13_ha", "sa13_xor2", "sa13_xnor2")
 KIT = "kit_fa"
@@ -431,8 +432,14 @@ def run_cell(name, source="pex", corners=("typ", "slow"), fine=True, chain=True,
     """The whole bench for one topology; writes build/adders/<name>/result.json and, for our
     cells checked with the extracted netlist, build/release/<name>.json."""
     t_start = time.time()
-    workdir = Path(workdir) if workdir else OUT / name
+    if workdir is None:
+        # schematic runs (development only) never overwrite the extracted results or verdicts
+        workdir = OUT / name if source == "pex" or name == KIT else OUT_CDL / name
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    for stale in [workdir / "result.json"] + ([RELEASE / f"{name}.json"] if source == "pex" else []):
+        if stale.exists():
+            stale.unlink()
     net, sub = dut_netlist(name, source)
     inv_net = inv_netlist()
     table = truth(name)
@@ -512,6 +519,256 @@ def compare(samples, table, vdd):
     return bad
 
 
+# ------------------------------------------------------------------ Yosys techmap onto the cells
+
+TECHMAP = t.ROOT / "techmap" / "sa13_fa_map.v"
+
+
+def full_adders():
+    return [n for n in topologies() if pins(n) == (["A", "B", "CI"], ["S", "CO"])]
+
+
+def techmap_cell():
+    """The released full adder with the lowest typ PDP (from the bench results); ToolError if none."""
+    from .release import released
+    best = None
+    for n in full_adders():
+        if not released(n):
+            continue
+        p = OUT / n / "result.json"
+        pdp = json.loads(p.read_text())["corners"]["typ"]["nominal"]["pdp_fa"] if p.exists() else None
+        key = pdp if pdp is not None else float("inf")
+        if best is None or key < best[0]:
+            best = (key, n)
+    if best is None:
+        raise ToolError("no released full-adder cell (build/release/*.json): run make adders-bench")
+    return best[1]
+
+
+def synth_with_cells(src, top, cell, outdir):
+    """Yosys: synth up to `fine`, then techmap $alu/$fa onto `cell`, then the rest of synth.
+    Returns (netlist path, number of `cell` instances)."""
+    import os
+    import re
+    from .tools import need, run
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    out = outdir / f"{top}_{cell}.v"
+    script = (f"read_verilog -lib {t.ROOT / 'verilog' / 'sa13rings.v'}; read_verilog {Path(src).resolve()}; "
+              f"synth -top {top} -run begin:fine; techmap -D SA13_FA_CELL={cell} -map {TECHMAP}; "
+              f"synth -top {top} -run fine:check; opt_clean; write_verilog -noattr {out}")
+    env = dict(os.environ, TMPDIR="/tmp")
+    r = run([need("yosys"), "-q", "-l", outdir / "yosys.log", "-p", script], env=env, timeout=300)
+    if r.returncode or not out.exists():
+        raise ToolError(f"yosys failed; see {outdir / 'yosys.log'}")
+    n = len(re.findall(rf"^\s*{re.escape(cell)}\s", out.read_text(), re.M))
+    return out, n
+
+
+# ------------------------------------------------------------------ report
+
+PAPER = [  # Kushwaha & Bhandarkar, Table I (UMC 0.18 um, 1.8 V, 200 MHz): context only
+    ("HPSC", 483.02, 338.41, 259.9, 87.95, 410, 1.2),
+    ("HYBRID", 452.50, 289.38, 157.67, 45.61, 447, 0.7),
+    ("Hybrid CMOS", 413.21, 276.07, 184.92, 50.99, 421, 0.8),
+    ("CPL", 403.35, 165.74, 192.67, 31.93, 372, 0.6),
+    ("DPL", 279.22, 99.35, 80.52, 8.04, 238, 0.6),
+    ("SR CPL", 291.41, 122.13, 78.93, 9.64, 235, 0.6),
+    ("Proposed", 203.77, 64.78, 85.79, 5.46, 136, 0.6),
+]
+IMG = t.ROOT / "reports" / "img"
+
+
+def load_results(names=None):
+    names = names or [KIT] + topologies()
+    out = {}
+    for n in names:
+        p = OUT / n / "result.json"
+        if p.exists():
+            out[n] = json.loads(p.read_text())
+    return out
+
+
+def _f(x, scale=1.0, nd=1):
+    return "-" if x is None else f"{x * scale:.{nd}f}"
+
+
+def _plots(res):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    made = []
+    for metric, ylabel, fname, scale in (("tpd", "worst delay (ns)", "adder_delay_vdd.png", 1e9),
+                                        ("e_fa_per_transition", "adder energy per transition (fJ)",
+                                         "adder_energy_vdd.png", 1e15),
+                                        ("p_fa", "adder power (uW) at the stated rate", "adder_power_vdd.png", 1e6)):
+        fig, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+        for ax, cn in zip(axes, ("typ", "slow")):
+            for n, r in res.items():
+                c = r["corners"].get(cn)
+                if not c:
+                    continue
+                pts = [(s["vdd"], s[metric]) for s in c["sweep"] if s["pass"] and s[metric]]
+                if pts:
+                    pts.sort()
+                    ax.plot([p[0] for p in pts], [p[1] * scale for p in pts], marker=".", label=n.replace("sa13_", ""))
+            ax.set_yscale("log")
+            ax.set_xlabel("VDD (V)")
+            ax.set_title(f"{cn}: {CORNERS[cn].mos}, {CORNERS[cn].temp:g} C (passing points)", fontsize=9)
+            ax.grid(True, which="both", alpha=0.3)
+        axes[0].set_ylabel(ylabel)
+        axes[1].legend(fontsize=7)
+        fig.tight_layout()
+        IMG.mkdir(parents=True, exist_ok=True)
+        fig.savefig(IMG / fname, dpi=80)
+        plt.close(fig)
+        made.append(fname)
+    return made
+
+
+def _layout_pngs(names):
+    from .render import png
+    made = {}
+    for n in names:
+        g = t.BUILD / "gds" / f"{n}.gds"
+        if g.exists():
+            out = IMG / f"adder_{n}.png"
+            png(g, n, out, width=420)
+            made[n] = out.name
+    return made
+
+
+def write_report(args=()):
+    res = load_results(list(args) or None)
+    if KIT not in res:
+        raise ToolError("no kit adder result: run 'python -m sa13.adderbench run kit_fa' first")
+    kit = res[KIT]["corners"]["typ"]["nominal"]
+    ours = [n for n in res if n != KIT]
+    plots = _plots(res)
+    pics = _layout_pngs(ours)
+    L = ["# Full-adder topologies on the paper's test bed (issue 5)", "",
+         "Generated by `python -m sa13.adderbench report` from `build/adders/<cell>/result.json` "
+         "(written by `make adders-bench`). Numbers below are from the runs recorded there; nothing is typed in.", ""]
+    src = {n: r["source"] for n, r in res.items()}
+    post = [n for n in res if src[n] == "pex"]
+    sch = [n for n in res if src[n] != "pex"]
+    L += ["**Netlists.** Post-layout (Magic RC extraction, `sa13/extract.py`, cell flattened between taps): "
+          + (", ".join(f"`{n}`" for n in post) or "none") + "."
+          + (" **Schematic only (hand CDL, NOT post-layout): " + ", ".join(f"`{n}`" for n in sch) + ".**" if sch else ""),
+          "The kit baseline `kit_fa` is Yosys' mapping of `{co,s}=a+b+ci` onto sg13g2_stdcell "
+          f"({', '.join(res[KIT]['kit']['cells'])}), each kit cell extracted from the kit GDS by the same Magic "
+          "flow; the wires between the kit cells are one lumped capacitance per net: the cells abutted in "
+          "one row in the order of least total half-perimeter length between LEF pin centres, "
+          f"C = HPWL x {res[KIT]['kit']['c_per_um'] * 1e18:.1f} aF/um (Metal2, 0.20 um, area + 2 edges, kit tech LEF): "
+          + ", ".join(f"{k.strip('_')} {v:.2f} um" for k, v in res[KIT]['kit']['wire_um'].items())
+          + ". S and CO get no wire, as our cells' pins get none.", ""]
+    L += ["## Test bed", "",
+          "Each input pin: ideal PWL source (50 ps ramp) -> two extracted `sa13_inv_x1` in series -> 0 V "
+          "current probe -> pin. Each output: probe -> four extracted `sa13_inv_x1`. Separate supplies for "
+          "drivers, loads and the cell. Stimulus: an Euler circuit through all 56 ordered pairs of the 8 input "
+          "vectors (12 for 2-input cells), one vector per period T: 2 ns for VDD >= 0.9 V, 5 ns >= 0.7 V, "
+          "20 ns >= 0.5 V, 100 ns below (first vector held one period to settle). "
+          f"Maximum time step T/{STEPS_NOMINAL} at nominal VDD, T/{STEPS_SWEEP} at the other sweep points.", "",
+          "* **P t-bed**: average power from all supplies and the ideal sources over the 56 transitions.",
+          "* **P fa**: power entering the cell through all its terminals: VDD x I(VDD) of the cell plus "
+          "sum v(pin) x i(pin) over the inputs (energy taken from the driving buffers) and outputs.",
+          "* **tpd**: worst 50 %-50 % delay over every transition and every output that changes, from the "
+          "earliest 50 % crossing of a changed input at the cell pin to the output's last 50 % crossing.",
+          "* **PDP** = P fa x tpd. **VDDmin**: lowest VDD at which, at the rate above and with every sweep point "
+          "from nominal down passing, all outputs sampled at 99 % of every period are beyond 90 % / 10 % of VDD "
+          "as the Verilog model says (100 mV steps, then 20 mV).",
+          "* **Release gate**: the same level check against `verilog/sa13rings.v` at mos_ss, 1.08 V, 125 C.", ""]
+    # main table
+    L += ["## Results at typ (mos_tt, 1.2 V, 25 C), slow (mos_ss, 1.08 V, 125 C)", "",
+          "| cell | netlist | P t-bed uW | P fa uW (supply / inputs) | fa/t-bed | tpd ps | PDP fJ | area um2 | transistors | VDDmin typ | slow pass | tpd slow ps | VDDmin slow | ripple ps/stage typ / slow | released |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = []
+    for n, r in res.items():
+        ty, sl = r["corners"]["typ"], r["corners"].get("slow", {})
+        nt, ns = ty["nominal"], sl.get("nominal", {})
+        rp = [c.get("ripple16", {}).get("per_stage") for c in (ty, sl)]
+        rel = "-" if n == KIT else ("yes" if _released(n) else "**no**")
+        rows.append((n, nt))
+        L.append(f"| `{n}` | {'extracted' if src[n] == 'pex' else '**schematic**'} | {_f(nt['p_tb'], 1e6, 2)} | "
+                 f"{_f(nt['p_fa'], 1e6, 2)} ({_f(nt['p_fa_supply'], 1e6, 2)} / {_f(nt['p_fa_inputs'], 1e6, 2)}) | "
+                 f"{_f(nt['p_fa'] / nt['p_tb'], 100, 0)} % | {_f(nt['tpd'], 1e12)} {'' if nt['pass'] else '(levels FAIL)'} | "
+                 f"{_f(nt['pdp_fa'], 1e15, 2)} | {_f(r['area_um2'], 1, 2)} | {r['transistors']} | {_f(ty['vdd_min'], 1, 2)} | "
+                 f"{'yes' if ns.get('pass') else '**no**'} | {_f(ns.get('tpd'), 1e12)} | {_f(sl.get('vdd_min'), 1, 2)} | "
+                 f"{_f(rp[0], 1e12)} / {_f(rp[1], 1e12)} | {rel} |")
+    L += ["", "P fa and tpd of a cell whose levels fail at typ are shown for the record only.", "",
+          "### Ratios to the Yosys-mapped kit adder (typ, 1.2 V)", "",
+          "| cell | P fa | tpd | PDP | area | ripple/stage |", "|---|---|---|---|---|---|"]
+    kr = res[KIT]["corners"]["typ"].get("ripple16", {}).get("per_stage")
+    for n, nt in rows:
+        r = res[n]
+        rp = r["corners"]["typ"].get("ripple16", {}).get("per_stage")
+        ratio = lambda a, b: "-" if a is None or not b else f"{a / b:.2f}"  # noqa: E731
+        L.append(f"| `{n}` | {ratio(nt['p_fa'], kit['p_fa'])} | {ratio(nt['tpd'], kit['tpd'])} | "
+                 f"{ratio(nt['pdp_fa'], kit['pdp_fa'])} | {ratio(r['area_um2'], res[KIT]['area_um2'])} | {ratio(rp, kr)} |")
+    # ranking
+    full = [(n, nt) for n, nt in rows if set(res[n]["inputs"]) == {"A", "B", "CI"} and nt["pass"] and nt["pdp_fa"]]
+    full.sort(key=lambda x: x[1]["pdp_fa"])
+    L += ["", "## Ranking beside the paper's Table I (context only: UMC 0.18 um, 1.8 V, 200 MHz, HSPICE, schematic-level cells of other authors)", "",
+          "| rank | this work: full adder passing at typ (PDP fJ) | paper Table I (PDP fJ, VDDmin V) |", "|---|---|---|"]
+    pap = sorted(PAPER, key=lambda p: p[4])
+    for k in range(max(len(full), len(pap))):
+        a = f"`{full[k][0]}` ({full[k][1]['pdp_fa'] * 1e15:.2f})" if k < len(full) else ""
+        b = f"{pap[k][0]} ({pap[k][4]}, {pap[k][6]})" if k < len(pap) else ""
+        L.append(f"| {k + 1} | {a} | {b} |")
+    # release gate failures
+    L += ["", "## Release gate (mos_ss, 1.08 V, 125 C, extracted netlist against the Verilog model)", ""]
+    for n in ours:
+        v = _verdict(n)
+        if v is None:
+            L.append(f"* `{n}`: no verdict (not checked with its extracted netlist)")
+            continue
+        L.append(f"* `{n}`: {'released' if v['released'] else '**not released**'}: {v['reason']}")
+        for f in v.get("failures", [])[:4]:
+            L.append(f"  * transition {f['transition']} ({f['from']} -> {f['vector']}), {f['output']} expect {f['expect']}: "
+                     f"{f['volts_at_sample']} V at {f['t_sample'] * 1e9:.2f} ns (limit {f['limit']}); "
+                     f"min/max over the period {f['min_in_period']} / {f['max_in_period']} V")
+    L += ["", "## Delay and energy against VDD", ""]
+    L += [f"![{p}](img/{p})" for p in plots]
+    L += ["", "Power at the stated rate drops in steps where the period lengthens (0.9, 0.7, 0.5 V); the "
+          "energy per transition does not depend on the rate except through leakage.", ""]
+    L += ["## 16-bit ripple chain", "",
+          "16 extracted cells CO -> CI; bits alternately A=1,B=0 and A=0,B=1 (carry propagates), each static "
+          "A/B through one `sa13_inv_x1`, CI0 through the two-inverter buffer, each S loaded by one "
+          "`sa13_inv_x1`, CO15 by four. Per stage = (t(CO15) - t(CO0)) / 15, worse of rising and falling carry.", "",
+          "| cell | typ rise / fall ps/stage | typ CI0->CO15 ps | slow rise / fall ps/stage | slow CI0->CO15 ps |", "|---|---|---|---|---|"]
+    for n, r in res.items():
+        cells = []
+        for cn in ("typ", "slow"):
+            rp = r["corners"].get(cn, {}).get("ripple16")
+            if not rp:
+                cells += ["-", "-"]
+            elif not rp["ok"]:
+                cells += ["carry does not propagate", "-"]
+            else:
+                cells += [f"{rp['rise']['per_stage_mean'] * 1e12:.1f} / {rp['fall']['per_stage_mean'] * 1e12:.1f}",
+                          f"{max(rp['rise']['ci0_to_co'], rp['fall']['ci0_to_co']) * 1e12:.0f}"]
+        L.append(f"| `{n}` | " + " | ".join(cells) + " |")
+    if pics:
+        L += ["", "## Layouts", ""] + [f"![{n}](img/{p}) `{n}`" for n, p in pics.items()]
+    L += ["", "## Run times", "", "| cell | wall s (one process at a time per cell) | steps |", "|---|---|---|"]
+    for n, r in res.items():
+        L.append(f"| `{n}` | {r['wall_s']:.0f} | " + ", ".join(f"{k} {v:.0f}" for k, v in r["walls"].items()) + " |")
+    out = t.ROOT / "reports" / "adders.md"
+    out.write_text("\n".join(L) + "\n")
+    print(f"wrote {out}")
+    return 0
+
+
+def _verdict(n):
+    from .release import verdict
+    return verdict(n)
+
+
+def _released(n):
+    from .release import released
+    return released(n)
+
+
 # ------------------------------------------------------------------ command line
 
 def _run_one(args):
@@ -554,7 +811,6 @@ def main(argv):
     try:
         if argv[0] == "run":
             return cmd_run(argv[1:])
-        from .adderreport import write_report
         return write_report(argv[1:])
     except (ToolError, t.CellError) as e:
         print(f"adderbench: {e}", file=sys.stderr)
