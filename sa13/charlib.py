@@ -433,7 +433,10 @@ def lib_path(corner):
 
 
 def _worker(name):
-    data, stats = cell_data(name)
+    try:
+        data, stats = cell_data(name)
+    except ToolError as e:
+        return name, None, {"error": str(e)}
     return name, data, stats
 
 
@@ -442,22 +445,25 @@ def write_libs(names=None, jobs=None, out_dir=None):
     names = names or list(t.CELLS)
     jobs = jobs or min(len(names), max(1, len(os.sched_getaffinity(0))))
     out_dir = Path(out_dir) if out_dir else LIB_DIR
-    # extract first (serially: cheap, and it keeps magic runs out of the pool)
-    from .extract import netlist
-    for n in names:
-        netlist(n)
     t0 = time.time()
-    results, tot_arcs, tot_pts = {}, 0, 0
+    results, failed, tot_arcs, tot_pts, done = {}, {}, 0, 0, 0
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(_worker, n): n for n in names}
         for f in as_completed(futs):
             n, data, st = f.result()
+            done += 1
+            if data is None:
+                failed[n] = st["error"]
+                print(f"char {n}: FAILED {st['error']} [{done}/{len(names)} cells, {time.time() - t0:.0f} s]",
+                      flush=True)
+                continue
             results[n] = data
             tot_arcs += st["arcs"]
             tot_pts += st["points"]
             print(f"char {n}: {st['arcs']} arcs, {st['points']} points, {st['seconds']:.1f} s "
-                  f"[{len(results)}/{len(names)} cells, {time.time() - t0:.0f} s]", flush=True)
+                  f"[{done}/{len(names)} cells, {time.time() - t0:.0f} s]", flush=True)
     wall = time.time() - t0
+    names = [n for n in names if n in results]
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for c in ("typ", "slow", "fast"):
@@ -467,11 +473,13 @@ def write_libs(names=None, jobs=None, out_dir=None):
         p.write_text(text)
         paths.append(p)
     bench = {"cells": len(names), "arcs": tot_arcs, "points": tot_pts, "corners": 3,
-             "jobs": jobs, "wall_s": round(wall, 1)}
+             "jobs": jobs, "wall_s": round(wall, 1), "failed": failed}
     print(f"characterised {len(names)} cells, {tot_arcs} arcs x 3 corners, {tot_pts} table points "
           f"in {wall:.1f} s wall on {jobs} jobs")
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "benchmark.json").write_text(json.dumps(bench, indent=1) + "\n")
+    if failed:
+        print(f"NOT characterised (left out of the Liberty): {', '.join(sorted(failed))}")
     return paths, bench
 
 
@@ -480,5 +488,5 @@ def cmd_lib(args):
     if args and args[0].startswith("-j"):
         jobs = int(args[0][2:])
         args = args[1:]
-    write_libs(args or None, jobs=jobs)
-    return 0
+    _, bench = write_libs(args or None, jobs=jobs)
+    return 1 if bench["failed"] else 0

@@ -5,7 +5,6 @@ so one ngspice process can sweep many points and report them all.
 """
 import os
 import re
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,6 +78,7 @@ def ngspice_env():
     env = dict(os.environ)
     env["PDK_ROOT"] = str(PDK_ROOT)
     env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"   # parallelism is across cells, not inside one ngspice
     return env
 
 
@@ -88,7 +88,9 @@ def run_deck(workdir, name, text, timeout=900):
     Returns {key: float or None}; a failed measurement gives None."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    # the kit's .spiceinit, plus one line: ngspice otherwise runs two OpenMP threads whose
+    # futex ping-pong stalls (50x slower seen) when several decks share two cores
+    (workdir / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     r = run([need("ngspice"), "-b", deck.name], log=workdir / f"{name}.log", cwd=workdir,
