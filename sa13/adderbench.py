@@ -54,7 +54,7 @@ N_LOAD = 4
 STEPS_NOMINAL = 200   # tran step = T / STEPS (also the largest internal step) at nominal VDD
 STEPS_SWEEP = 50      # the same for the other VDD points (delays there within a few %)
 RIPPLE_W = {"typ": 8e-9, "slow": 12e-9, "fast": 8e-9}   # each carry edge gets this window
-RIPPLE_STEPS = 400
+RIPPLE_STEPS = 200
 # ngspice runs device evaluation on 2 OpenMP threads by default (CKTsetup reads num_threads);
 # two such processes on 2 cores spin against each other (measured >10x slower), so each deck
 # runs single-threaded and the parallelism is across topologies.
@@ -332,10 +332,21 @@ def run_points(name, corner, points, net, sub, inv_net, workdir, tag, table):
     return res, wall
 
 
+COARSE = (1.0, 0.8, 0.6, 0.5, 0.4, 0.3)   # V, below nominal; then 20 mV steps in the gap
+
+
 def coarse_points(corner):
     nom = corner.vdd
-    pts = [nom] + [round(v, 2) for v in np.arange(1.1, 0.25, -0.1) if v < nom - 0.05]
+    pts = [nom] + [v for v in COARSE if v < nom - 0.05]
     return [(v, tper(v), STEPS_NOMINAL if v == nom else STEPS_SWEEP) for v in pts]
+
+
+def fine_points(lo, results):
+    """20 mV steps below the lowest passing coarse point, down to the failing one (or 0.2 V)."""
+    below = [r["vdd"] for r in results if r["vdd"] < lo - 1e-6]
+    floor = max(below) if below else 0.2
+    n = int(round((lo - floor) / 0.02))
+    return [round(lo - 0.02 * k, 3) for k in range(1, n)]
 
 
 def vdd_min(results):
@@ -351,12 +362,19 @@ def vdd_min(results):
 # ------------------------------------------------------------------ ripple chain
 
 def ripple(name, corner, net, sub, inv_net, workdir, bits=16):
+    """ripple_once with the corner's window; a chain too slow for it is rerun with 4x the window."""
+    r = ripple_once(name, corner, net, sub, inv_net, workdir, bits, RIPPLE_W[corner.name])
+    if not r["ok"]:
+        r = ripple_once(name, corner, net, sub, inv_net, workdir, bits, 4 * RIPPLE_W[corner.name])
+    return r
+
+
+def ripple_once(name, corner, net, sub, inv_net, workdir, bits, W):
     """Per-stage carry delay: `bits` cells CO -> CI, bits alternately A=1,B=0 and A=0,B=1
     (propagate: CO = CI), each static A/B through one sa13_inv_x1, CI0 through the two-inverter
     buffer, every S loaded with one sa13_inv_x1, the last CO with four."""
     inv_ports = subckt_ports(Path(inv_net).read_text(), INV)
     dut_ports = subckt_ports(Path(net).read_text(), sub)
-    W = RIPPLE_W[corner.name]
     vdd = corner.vdd
     d = [header(corner, f"ripple {bits} {name} {corner.name}"),
          f".include {Path(inv_net).resolve()}\n.include {Path(net).resolve()}\n",
@@ -391,6 +409,7 @@ def ripple(name, corner, net, sub, inv_net, workdir, bits=16):
     ok = all(v["ok"] for v in out.values())
     out["per_stage"] = max(out["rise"]["per_stage_mean"], out["fall"]["per_stage_mean"]) if ok else None
     out["ok"] = ok
+    out["window"] = W
     return out
 
 
@@ -460,9 +479,7 @@ def run_cell(name, source="pex", corners=("typ", "slow"), fine=True, chain=True,
         result["walls"][f"{cn}_sweep"] = wall
         lo = vdd_min(res)
         if fine and lo is not None:
-            below = [r["vdd"] for r in res if r["vdd"] < lo - 1e-6]
-            floor = max(below) if below else 0.2
-            fpts = [round(lo - 0.02 * k, 3) for k in range(1, 6) if lo - 0.02 * k > floor + 1e-6]
+            fpts = fine_points(lo, res)
             if fpts:
                 fres, wall = run_points(name, corner, [(v, tper(v), STEPS_SWEEP) for v in fpts], net, sub, inv_net,
                                         workdir / cn, "fine", table)
