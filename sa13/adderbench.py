@@ -620,6 +620,7 @@ def _plots(res):
                                          "adder_energy_vdd.png", 1e15),
                                         ("p_fa", "adder power (uW) at the stated rate", "adder_power_vdd.png", 1e6)):
         fig, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+        handles = {}
         for ax, cn in zip(axes, ("typ", "slow")):
             for n, r in res.items():
                 c = r["corners"].get(cn)
@@ -628,13 +629,17 @@ def _plots(res):
                 pts = [(s["vdd"], s[metric]) for s in c["sweep"] if s["pass"] and s[metric]]
                 if pts:
                     pts.sort()
-                    ax.plot([p[0] for p in pts], [p[1] * scale for p in pts], marker=".", label=n.replace("sa13_", ""))
+                    k = list(res).index(n)
+                    h, = ax.plot([p[0] for p in pts], [p[1] * scale for p in pts], marker=".",
+                                 color=f"C{k % 10}", ls="-" if k < 10 else "--", label=n.replace("sa13_", ""))
+                    handles[n] = h
             ax.set_yscale("log")
             ax.set_xlabel("VDD (V)")
             ax.set_title(f"{cn}: {CORNERS[cn].mos}, {CORNERS[cn].temp:g} C (passing points)", fontsize=9)
             ax.grid(True, which="both", alpha=0.3)
         axes[0].set_ylabel(ylabel)
-        axes[1].legend(fontsize=7)
+        if handles:
+            axes[1].legend(handles=list(handles.values()), fontsize=7)
         fig.tight_layout()
         IMG.mkdir(parents=True, exist_ok=True)
         fig.savefig(IMG / fname, dpi=80)

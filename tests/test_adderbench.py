@@ -120,31 +120,36 @@ def test_release_reader(tmp_path, monkeypatch):
 # ------------------------------------------------------------------ damaged Verilog model
 
 def test_damaged_model_is_caught(tmp_path):
-    """An adder whose extracted circuit agrees with its model at typ: the same measured samples
-    against a copy of the models with that adder's S inverted must be flagged on every vector."""
-    good = [n for n in FULL if (ab.OUT / n / "result.json").exists()
+    """A cell whose extracted circuit agrees with its model at typ (a full adder if one does):
+    the same measured samples against a copy of the models with that cell's S (or only output)
+    inverted must be flagged on every vector, and only on that output."""
+    order = FULL + [n for n in TOPS if n not in FULL]
+    good = [n for n in order if (ab.OUT / n / "result.json").exists()
             and _result(n)["corners"]["typ"]["nominal"]["pass"]]
-    assert good, "no full adder passes its level check at typ: nothing to compare against"
+    assert good, "no adder-family cell passes its level check at typ: nothing to compare against"
     name = good[0]
-    nom = _result(name)["corners"]["typ"]["nominal"]
+    r = _result(name)
+    pin = "S" if "S" in r["outputs"] else r["outputs"][0]
+    nom = r["corners"]["typ"]["nominal"]
     assert ab.compare(nom["samples"], ab.truth(name), nom["vdd"]) == []
     damaged = tmp_path / "sa13rings_damaged.v"
-    damaged.write_text(_damage_sum(VERILOG.read_text(), name))
+    damaged.write_text(_damage_sum(VERILOG.read_text(), name, pin))
     bad = ab.compare(nom["samples"], ab.truth(name, damaged), nom["vdd"])
-    assert {b["output"] for b in bad} == {"S"}
-    assert {b["vector"] for b in bad} == {"".join(map(str, v)) for v in ab.vector_sequence(3)}
+    assert {b["output"] for b in bad} == {pin}
+    assert {b["vector"] for b in bad} == {"".join(map(str, v)) for v in ab.vector_sequence(len(r["inputs"]))}
 
 
 def test_damaged_model_fails_release(tmp_path, monkeypatch):
     """The release writer itself refuses a cell whose model disagrees with the circuit."""
-    good = [n for n in FULL if (ab.OUT / n / "result.json").exists()
+    order = FULL + [n for n in TOPS if n not in FULL]
+    good = [n for n in order if (ab.OUT / n / "result.json").exists()
             and _result(n)["corners"]["slow"]["nominal"]["pass"]]
     if not good:
-        pytest.skip("no full adder passes at slow; covered by test_damaged_model_is_caught")
+        pytest.skip("no adder-family cell passes at slow; covered by test_damaged_model_is_caught")
     name = good[0]
     r = _result(name)
     damaged = tmp_path / "sa13rings_damaged.v"
-    damaged.write_text(_damage_sum(VERILOG.read_text(), name))
+    damaged.write_text(_damage_sum(VERILOG.read_text(), name, "S" if "S" in r["outputs"] else r["outputs"][0]))
     nom = r["corners"]["slow"]["nominal"]
     table = ab.truth(name, damaged)
     fails = ab.compare(nom["samples"], table, nom["vdd"])
