@@ -254,6 +254,7 @@ def metrics(name):
     m["area_um2"] = {k: round(v, 3) for k, v in area.items()}
     # utilisation as OpenROAD defines it: placed std cells (logic + taps) / core area
     m["utilisation_pct"] = round(100.0 * (area["logic"] + area["tap"]) / core, 2)
+    m["logic_utilisation_pct"] = round(100.0 * area["logic"] / core, 2)
     m["filled_pct"] = round(100.0 * sum(area.values()) / core, 2)
     util = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", (logs / "fill.log").read_text())
     m["openroad_util_report"] = util[0] if util else None

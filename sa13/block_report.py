@@ -53,7 +53,8 @@ def write_report(names):
              f"- Instances: {inst}.",
              f"- Area (um2): logic+tie {m['area_um2']['logic']:.1f}, taps/endcaps {m['area_um2']['tap']:.1f}, "
              f"decap {m['area_um2']['decap']:.1f}, fill {m['area_um2']['fill']:.1f}; core {m['core_area_um2']:.1f}, "
-             f"die {m['die_area_um2']:.1f}. Utilisation (cells + taps / core) {m['utilisation_pct']:.2f} %; "
+             f"die {m['die_area_um2']:.1f}. Utilisation (cells + taps / core) {m['utilisation_pct']:.2f} %, "
+             f"netlist cells alone {m['logic_utilisation_pct']:.2f} %; "
              f"OpenROAD after filler: {m['openroad_util_report']}; rows filled to {m['filled_pct']:.1f} %.",
              f"- Routing: global route {m['grt_wirelength_um']} um estimated, detailed route "
              f"{m['signal_wirelength_um']:.0f} um, {m['drt_iterations']} DRT iterations, "

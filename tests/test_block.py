@@ -111,7 +111,7 @@ def test_route_clean_and_metrics(built, name):
         assert m["instances"].get(c, 0) > 0
     assert any(m["instances"].get(c, 0) for c in ("sa13_decap_x4", "sa13_decap_x8")), "no decap inserted"
     if name == "sa13_block_dense":
-        assert m["utilisation_pct"] >= 70.0
+        assert m["logic_utilisation_pct"] >= 70.0  # netlist cells alone, taps not counted
 
 
 @pytest.mark.parametrize("name", BLOCKS)
