@@ -250,7 +250,7 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
     idx_loads = loads
     if arcs and idx_loads is None:
         p, o, sense, cases = arcs[0]
-        r_typ = probe_r(nl, p, o, cases[0][0], cases[0][1], CORNERS["typ"], workdir / "probe")
+        r_typ = min(probe_r(nl, p, o, vec, up, CORNERS["typ"], workdir / "probe") for vec, up in cases)
         idx_loads = load_index(nice_floor(TARGET_TRANSITION / (math.log(4) * r_typ)))
     idx_slews = slews or SLEWS
     for c in corners:
@@ -258,9 +258,10 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
         data[c]["leakage"] = {"".join(map(str, v)): x for v, x in
                               leakage(nl, corner, workdir / c).items()}
         for ai, (p, o, sense, cases) in enumerate(arcs):
-            r = probe_r(nl, p, o, cases[0][0], cases[0][1], corner, workdir / c / "probe")
             merged = None
             for ci, (vec, up) in enumerate(cases):
+                # each sensitising vector has its own drive (pass-gate cells differ a lot)
+                r = probe_r(nl, p, o, vec, up, corner, workdir / c / f"probe{ai}_{ci}")
                 q, n = sweep(nl, p, o, vec, up, corner, idx_slews, idx_loads,
                              workdir / c, tag=f"arc{ai}_{ci}", r_est=r)
                 points += n

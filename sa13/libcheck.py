@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import libparse
 from . import template as t
-from .charlib import Netlist, lib_path, sweep
+from .charlib import Netlist, lib_path, probe_r, sweep
 from .spice import CORNERS
 from .tools import ToolError, need, run
 
@@ -102,7 +102,8 @@ def resimulate(name, libfile, corner="typ", workdir=None, net=None):
     for label, (s, c) in pts.items():
         sim = None
         for ci, (vec, up) in enumerate(cases):
-            q, _ = sweep(nl, pin, out, vec, up, CORNERS[corner], [s], [c], wd, tag=f"{label}_{ci}")
+            r = probe_r(nl, pin, out, vec, up, CORNERS[corner], wd / f"probe{ci}")
+            q, _ = sweep(nl, pin, out, vec, up, CORNERS[corner], [s], [c], wd, tag=f"{label}_{ci}", r_est=r)
             sim = q if sim is None else {k: [[max(sim[k][0][0], q[k][0][0])]] for k in q}
         for lq, key in QUANTS:
             lv = libparse.interp(tabs[lq], s, c)

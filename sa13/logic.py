@@ -140,7 +140,7 @@ def verilog_truth(name, verilog=VERILOG):
         tb += [f"    {p} = 1'b{b};" for p, b in zip(ins, v)]
         fmt = " ".join("%b" for _ in outs)
         args = ", ".join(outs)
-        tb.append(f"    #1 $display(\"@@ {''.join(map(str, v))} {fmt}\"{', ' + args if args else ''});")
+        tb.append(f"    #1 $display(\"@@ V{''.join(map(str, v))} {fmt}\"{', ' + args if args else ''});")
     tb += ["    $finish;", "  end", "endmodule"]
     with tempfile.TemporaryDirectory() as d:
         d = Path(d)
@@ -153,7 +153,7 @@ def verilog_truth(name, verilog=VERILOG):
     for line in r.stdout.splitlines():
         if line.startswith("@@ "):
             parts = line.split()
-            v = tuple(int(c) for c in parts[1]) if ins else ()
+            v = tuple(int(c) for c in parts[1][1:])
             vals = parts[2:]
             if any(x not in ("0", "1") for x in vals):
                 raise ToolError(f"{name}: Verilog model gives {vals} for {v}")

@@ -1,0 +1,33 @@
+# Issue 3: extraction, post-layout checks, Liberty.  Included from the top Makefile
+# (which defines PY and CELLS); per-cell targets so make -j parallelises across cells.
+#   make pex          Magic RC extraction      -> build/pex/<cell>/<cell>.spice
+#   make postlayout   function/DC checks, typ+slow -> build/postlayout/<cell>/result.json
+#   make lib          characterise, write lib/sa13rings_{typ,slow,fast}_*.lib (one pool, -j2)
+#   make lib-check    OpenSTA + Yosys read the libs, accuracy re-simulation
+#   make char-report  reports/characterisation.md
+PY    ?= .venv/bin/python
+CELLS ?= $(shell python3 -c "import json;print(' '.join(k for k in json.load(open('cells/cells.json')) if not k.startswith('_')))")
+CHAR_JOBS ?= 2
+CHAR_SRC := sa13/extract.py sa13/spice.py
+SIGNOFF += pex postlayout
+
+.PHONY: pex postlayout lib lib-check char-report
+define SA13_PEX_RULE
+build/pex/$(1)/$(1).spice: build/gds/$(1).gds build/gds/sa13_tap.gds $(CHAR_SRC)
+	$(PY) -m sa13 pex $(1)
+build/postlayout/$(1)/result.json: build/pex/$(1)/$(1).spice sa13/postlayout.py verilog/sa13rings.v
+	$(PY) -m sa13 postlayout $(1) || true
+endef
+$(foreach c,$(CELLS),$(eval $(call SA13_PEX_RULE,$(c))))
+
+pex: $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice)
+postlayout: $(CELLS:%=build/postlayout/%/result.json)
+
+lib: pex
+	$(PY) -m sa13 liberty -j$(CHAR_JOBS)
+
+lib-check:
+	$(PY) -m sa13 lib-check
+
+char-report:
+	$(PY) -m sa13 char-report

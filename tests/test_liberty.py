@@ -1,0 +1,101 @@
+"""Issue 3: the committed Liberty files: coverage, readers, determinism, accuracy."""
+import re
+import shutil
+
+import pytest
+
+from sa13 import charlib, libcheck, libparse, logic
+from sa13 import template as t
+
+CORNERS = ("typ", "slow", "fast")
+
+
+@pytest.fixture(scope="module")
+def libs():
+    return {c: libparse.read(charlib.lib_path(c)) for c in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_table_cell_is_in_the_liberty(libs, corner):
+    have = set(libcheck.lib_cells(libs[corner]))
+    missing = [n for n in t.CELLS if n not in have]
+    assert not missing, f"not characterised: {missing}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_function_sense_and_tables(libs, corner):
+    for cell in libs[corner].find("cell"):
+        n = cell.args[0]
+        spec = t.CELLS[n]
+        assert abs(float(cell.attrs["area"]) - t.width_um(n) * t.ROW_H) < 1e-3
+        assert {g.args[0] for g in cell.find("pg_pin")} == {"VDD", "VSS"}
+        fns = logic.functions(n) if spec.get("outputs") else {}
+        for o, f in fns.items():
+            pin = cell.one("pin", o)
+            assert pin.attrs["function"] == f
+            for tim in pin.find("timing"):
+                i1, i2, v = tim.table("cell_rise")
+                assert len(i1) == 7 and len(i2) == 7 and len(v) == 7 and all(len(r) == 7 for r in v)
+                assert all(x > 0 for r in v for x in r)
+        for a in charlib.Netlist.extracted(n).arcs() if spec.get("inputs") else []:
+            tim = [g for g in cell.one("pin", a[1]).find("timing") if g.attrs["related_pin"] == a[0]]
+            assert tim and tim[0].attrs["timing_sense"] == a[2]
+        for p in spec.get("inputs", []):
+            c = float(cell.one("pin", p).attrs["capacitance"])
+            assert 0.0005 < c < 0.05
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads(corner, tmp_path):
+    ok, out, n = libcheck.sta_check(charlib.lib_path(corner), tmp_path)
+    assert ok, out
+    assert n == len(libcheck.lib_cells(libparse.read(charlib.lib_path(corner))))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_reads(corner):
+    ok, out = libcheck.yosys_check(charlib.lib_path(corner))
+    assert ok, out
+
+
+def test_regenerated_liberty_is_byte_identical(tmp_path):
+    have = libcheck.lib_cells(libparse.read(charlib.lib_path("typ")))
+    paths, bench = charlib.write_libs(have, jobs=2, out_dir=tmp_path)
+    for p in paths:
+        assert p.read_bytes() == (charlib.LIB_DIR / p.name).read_bytes(), f"{p.name} differs from lib/"
+
+
+TIMED = [n for n, c in t.CELLS.items() if c.get("inputs") and c.get("outputs")]
+
+
+@pytest.mark.parametrize("name", TIMED)
+def test_accuracy_resimulation(name, tmp_path):
+    rows = libcheck.resimulate(name, charlib.lib_path("typ"), workdir=tmp_path)
+    assert {r["point"] for r in rows} == {"grid", "off-grid"}
+    bad = [r for r in rows if not r["pass"]]
+    assert not bad, bad
+
+
+def test_halved_delay_is_caught(tmp_path):
+    src = charlib.lib_path("typ").read_text()
+    name = "sa13_inv_x1"
+    lib = libparse.parse(src)
+    cell = lib.one("cell", name)
+    i1, i2, v = cell.one("pin", "Y").find("timing")[0].table("cell_rise")
+    start = src.index(f"cell ({name})")
+    k = src.index("cell_rise", start)
+    vk = src.index("values", k)
+    rows_start = src.index('"', vk)
+    # row 3 of the values: halve its element 3 (the grid point the check re-simulates)
+    pos = rows_start
+    for _ in range(3):
+        pos = src.index('"', src.index('"', pos + 1) + 1)
+    row_end = src.index('"', pos + 1)
+    row = src[pos + 1:row_end].split(", ")
+    assert float(row[3]) == v[3][3]
+    row[3] = charlib.fmt(float(row[3]) / 2)
+    bad = src[:pos + 1] + ", ".join(row) + src[row_end:]
+    p = tmp_path / "halved.lib"
+    p.write_text(bad)
+    rows = libcheck.resimulate(name, p, workdir=tmp_path / "sim")
+    assert not all(r["pass"] for r in rows), "a halved delay passed the re-simulation check"

@@ -1,0 +1,91 @@
+"""Issue 3: extraction and post-layout function checks (typ and slow corners)."""
+import itertools
+import re
+
+import klayout.db as db
+import pytest
+
+from sa13 import extract, logic, postlayout
+from sa13 import template as t
+from sa13.tools import ToolError
+
+LOGIC = [n for n, c in t.CELLS.items() if c.get("outputs")]
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_function_field_matches_verilog(name):
+    assert logic.function_truth(name) == logic.verilog_truth(name)
+
+
+@pytest.mark.parametrize("name", list(t.CELLS))
+def test_postlayout(name):
+    ok, res = postlayout.check(name)
+    bad = [(c, r) for c, rows in res.items() for r in rows if not r["pass"]]
+    assert ok and not bad, f"{name}: failing checks {bad}"
+    assert set(res) == {"typ", "slow"}
+
+
+def test_cut_inner_node_of_buf_x2_is_caught(tmp_path):
+    """Delete the Metal1 link (lower gap track y=1.14..1.38) from stage-1 drain to stage-2 gate."""
+    src = extract.layout_for("sa13_buf_x2", tmp_path / "src")
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.top_cell()
+    m1 = ly.layer(8, 0)
+    hits = [s for s in top.shapes(m1).each() if s.is_box() and abs(s.dbox.bottom - 1.14) < 1e-6
+            and abs(s.dbox.top - 1.38) < 1e-6 and s.dbox.width() > 0.5]
+    assert len(hits) == 1, f"expected one link box, found {[s.dbox for s in hits]}"
+    top.shapes(m1).erase(hits[0])
+    dmg = tmp_path / "sa13_buf_x2.gds"
+    ly.write(str(dmg))
+    net = extract.extract("sa13_buf_x2", gds=dmg, outdir=tmp_path / "pex")
+    ok, res = postlayout.check("sa13_buf_x2", net=net, workdir=tmp_path / "pl")
+    assert not ok, "post-layout check passed a buffer whose middle node is cut"
+
+
+def _asymmetric_pairs():
+    out = []
+    for n, c in t.CELLS.items():
+        ins = c.get("inputs", [])
+        if len(ins) < 2 or not c.get("outputs") or logic.is_sequential(n):
+            continue
+        tt = logic.function_truth(n)
+        for i, j in itertools.combinations(range(len(ins)), 2):
+            sw = {v: tt[tuple(v[j] if k == i else v[i] if k == j else v[k] for k in range(len(v)))] for v in tt}
+            if sw != tt:
+                out.append((n, ins[i], ins[j]))
+                break
+    return out
+
+
+PAIRS = _asymmetric_pairs()
+
+
+@pytest.mark.parametrize("case", PAIRS or [pytest.param(None, marks=pytest.mark.skip(
+    reason="no asymmetric cell with >= 2 inputs in cells/cells.json yet (xor/xnor/ha/fa are symmetric)"))])
+def test_swapped_inputs_are_caught(case, tmp_path):
+    name, a, b = case
+    net = extract.netlist(name)
+    text = net.read_text()
+    m = re.search(rf"^\.subckt\s+{name}\s.*$", text, re.M | re.I)
+    line = m.group(0)
+    swapped = re.sub(rf"(?<=\s){a}(?=\s|$)", "@@", line)
+    swapped = re.sub(rf"(?<=\s){b}(?=\s|$)", a, swapped).replace("@@", b)
+    p = tmp_path / f"{name}.spice"
+    p.write_text(text.replace(line, swapped))
+    ok, _ = postlayout.check(name, net=p, workdir=tmp_path / "pl")
+    assert not ok, f"{name}: pins {a} and {b} swapped and the check passed"
+
+
+def test_lost_pin_label_is_an_error(tmp_path):
+    src = extract.layout_for("sa13_inv_x1", tmp_path / "src")
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.top_cell()
+    for li in ly.layer_indexes():
+        for s in list(top.shapes(li).each()):
+            if s.is_text() and s.text_string == "Y":
+                top.shapes(li).erase(s)
+    ly.write(str(tmp_path / "sa13_inv_x1.gds"))
+    with pytest.raises(ToolError):
+        extract.extract("sa13_inv_x1", gds=tmp_path / "sa13_inv_x1.gds", outdir=tmp_path / "pex")
