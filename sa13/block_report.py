@@ -18,7 +18,7 @@ def _load(p):
     return json.loads(p.read_text())
 
 
-def picture(name, d, width=760):
+def picture(name, d, width=600):
     out = REPORTS / f"{name}.png"
     cmd = ["klayout", "-zz", "-rd", f"gds={d / (name + '.gds')}", "-rd", f"cell={name}",
            "-rd", f"out={out}", "-rd", f"lyp={KIT_TECH / 'klayout' / 'tech' / 'sg13g2.lyp'}",
@@ -48,14 +48,17 @@ def write_report(names):
                     f"{sum(drc['violations'].values())} | {'match' if lvs['match'] else 'MISMATCH'} | "
                     f"{sta['typ']['arrival_ns']:.3f} / {sta['slow']['arrival_ns']:.3f} |")
         inst = ", ".join(f"{k} {v}" for k, v in sorted(m["instances"].items()))
-        step_t = ", ".join(f"{k} {v:.1f}" for k, v in steps.items())
+        from .block import STEPS
+        step_t = ", ".join(f"{k} {steps[k]:.1f}" for k in STEPS if k in steps)
+        ou = m["openroad_util_report"]
+        ou = f"{ou[0]} um2, {ou[1]} %" if ou else "not found in the log"
         s = [f"## {name}", "", f"![{name}]({png.name})", "",
              f"- Instances: {inst}.",
              f"- Area (um2): logic+tie {m['area_um2']['logic']:.1f}, taps/endcaps {m['area_um2']['tap']:.1f}, "
              f"decap {m['area_um2']['decap']:.1f}, fill {m['area_um2']['fill']:.1f}; core {m['core_area_um2']:.1f}, "
              f"die {m['die_area_um2']:.1f}. Utilisation (cells + taps / core) {m['utilisation_pct']:.2f} %, "
              f"netlist cells alone {m['logic_utilisation_pct']:.2f} %; "
-             f"OpenROAD after filler: {m['openroad_util_report']}; rows filled to {m['filled_pct']:.1f} %.",
+             f"OpenROAD `report_design_area` after filler: {ou}; rows filled to {m['filled_pct']:.1f} %.",
              f"- Routing: global route {m['grt_wirelength_um']} um estimated, detailed route "
              f"{m['signal_wirelength_um']:.0f} um, {m['drt_iterations']} DRT iterations, "
              f"{m['drt_violations']} violations left.",
@@ -85,6 +88,9 @@ def write_report(names):
             "klayout.db (sa13/block.py) into the block GDS.", "",
             "| block | die (um) | core (um2) | logic cells | util % | wire (um) | DRT iter | DRT viol | DRC | LVS | crit. path typ / slow (ns) |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    src = os.environ.get("SA13_REPORT_SOURCE")
+    if src:
+        head[2:2] = [f"Source: {src}.", ""]
     text = "\n".join(head + rows) + "\n\n" + "\n\n".join(sections) + "\n"
     extra = REPORTS / "block_notes.md"
     if extra.exists():
