@@ -16,3 +16,6 @@
 
 ### Yosys (beyond)
 With lib/sa13rings_typ_1p20V_25C.lib, `synth; abc -liberty` maps an 8-bit inverter (8 x sa13_inv_x1). It cannot map any real logic. A full adder (`{co,s}=a+b+ci`) stops with the abc assertion `Nf_ManCutMatch: pDp->D < SCL_INFINITY ...` (status 6), because the library has only inv and buf. A 4-bit counter stops in `dfflibmap` ("D flip-flops are not supported"). What is missing for synthesis: a functionally complete gate (at least nand2 or nor2; better a set of nand/nor/aoi/oai) and a D flip-flop (with reset) with clock buffers. The block is therefore a generated structural netlist, as the kit notes suggested.
+
+### Run time (2 cores)
+Measured on a clean export with `taskset -c 0,1` while other jobs kept the machine's load average at about 6-7. `make all` (cell GDS and LEF) took about 34 s. `make -f mk/block.mk block-report` took 2 min 07 s: both flows, DRC, LVS, STA and the pictures. `pytest tests/test_block.py` took 1 min 43 s. That covers the small block as a control and the damaged-LEF run, and the up-to-date blocks are not redone. With the cell sign-off of `make test` excluded, the block part stays under 4 minutes.
