@@ -40,7 +40,11 @@ at the ends; rendered by `python -m sa13.pictures` with the kit's layer colours.
 
 ## Tap policy
 Cells have **no ties**. `sa13_tap` (2 sites, 0.96) carries a substrate tie (P+ in pSD, to VSS) and an
-NWell tie (N+, to VDD), and a row starts and ends with one. Taps are placed **every 36.48 um**
+NWell tie (N+, to VDD), and **a row starts and ends with one** (it is the row's end cap:
+`tapcell -endcap_master sa13_tap` in the platform). This is required, not only convenient: a cell's
+pMOS Activ is 0.18 from its side and the NWell stops at the cell edge, so a logic cell at a bare row
+end would break NW.c (0.31); the tap's own ties sit 0.33 inside its edges. The block flow measured
+exactly this (15 NW.c markers on decaps at row ends without end caps). Taps are placed **every 36.48 um**
 (76 sites, `tap_distance`), so no diffusion is farther than about 18.5 um from a tie, under LU.a /
 LU.b (20 um). The tests show both directions: the four-row abutment array with taps at this pitch is
 clean, and a 50 um run of cells without a tap fails LU.a and LU.b (`tests/test_damage.py`).
