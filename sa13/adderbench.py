@@ -29,6 +29,8 @@ the verdict goes to build/release/<cell>.json (read by sa13/release.py).
     python -m sa13.adderbench run [--source pex|cdl] [-jN] CELL...|all
     python -m sa13.adderbench ripple CELL...      (also part of run)
     python -m sa13.adderbench report              reports/adders.md + reports/img/adder_*.png
+    python -m sa13.adderbench synth SRC.v TOP [CELL]  Yosys with techmap/sa13_fa_map.v onto CELL
+                                                  (default: the released full adder of lowest PDP)
 """
 import json
 import math
@@ -717,7 +719,9 @@ def write_report(args=()):
                  f"{_f(nt['pdp_fa'], 1e15, 2)} | {_f(r['area_um2'], 1, 2)} | {r['transistors']} | {_f(ty['vdd_min'], 1, 2)} | "
                  f"{'yes' if ns.get('pass') else '**no**'} | {_f(ns.get('tpd'), 1e12)} | {_f(sl.get('vdd_min'), 1, 2)} | "
                  f"{_f(rp[0], 1e12)} / {_f(rp[1], 1e12)} | {rel} |")
-    L += ["", "P fa and tpd of a cell whose levels fail at typ are shown for the record only.", "",
+    L += ["", "P fa and tpd of a cell whose levels fail at typ are shown for the record only. "
+          "Extraction: Magic 8.3.629 (KIT_NOTES: kpex reports that Magic before 8.3.679 doubles sidewall "
+          "capacitance); the same extractor is used for our cells, the kit cells and the driver/load inverters.", "",
           "### Ratios to the Yosys-mapped kit adder (typ, 1.2 V)", "",
           "| cell | P fa | tpd | PDP | area | ripple/stage |", "|---|---|---|---|---|---|"]
     kr = res[KIT]["corners"]["typ"].get("ripple16", {}).get("per_stage")
@@ -827,12 +831,20 @@ def cmd_run(args):
 
 
 def main(argv):
-    if not argv or argv[0] not in ("run", "report"):
+    if not argv or argv[0] not in ("run", "report", "synth"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
         if argv[0] == "run":
             return cmd_run(argv[1:])
+        if argv[0] == "synth":
+            if len(argv) not in (3, 4):
+                print(__doc__, file=sys.stderr)
+                return 2
+            cell = argv[3] if len(argv) == 4 else techmap_cell()
+            net, n = synth_with_cells(argv[1], argv[2], cell, OUT / "synth" / argv[2])
+            print(f"{net}: {n} x {cell}")
+            return 0
         return write_report(argv[1:])
     except (ToolError, t.CellError) as e:
         print(f"adderbench: {e}", file=sys.stderr)
