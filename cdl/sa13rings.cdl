@@ -79,3 +79,74 @@ MP0 VDD VSS VDD VDD sg13_lv_pmos m=1 w=1.120u l=400.00n ng=1
 MN0 VSS VDD VSS VSS sg13_lv_nmos m=1 w=740.00n l=2.320u ng=1
 MP0 VDD VSS VDD VDD sg13_lv_pmos m=1 w=1.120u l=2.320u ng=1
 .ENDS
+
+* ---- full adders ----
+* Hand-written from the circuits in cells/<family>/README.md. GDI-style cells:
+* the GDI devices keep their bodies on the rails (nMOS VSS, pMOS VDD), unlike
+* true GDI with separate wells, and every output is restored by an inverter.
+
+* XOR2, GDI-style: B inverter, GDI XNOR (gate A, pMOS source !B, nMOS source B),
+* restoring output inverter
+.SUBCKT sa13_xor2_gdi A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 BN B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN1 XN A B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 XN A BN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN2 Y XN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 Y XN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
+* XNOR2, GDI-style: B inverter, GDI XOR (gate A, pMOS source B, nMOS source !B),
+* restoring output inverter
+.SUBCKT sa13_xnor2_gdi A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 BN B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN1 X A BN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 X A B VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN2 Y X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 Y X VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
+* half adder: S from the GDI-style XOR2 above, CO = A.B by NAND2 + inverter
+.SUBCKT sa13_ha A B S CO VDD VSS
+*.PININFO A:I B:I S:O CO:O VDD:B VSS:B
+MN0 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 BN B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN1 XN A B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 XN A BN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN2 S XN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 S XN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN3 CON A n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 n1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP3 CON A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP4 CON B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN5 CO CON VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP5 CO CON VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
+* 8-transistor XOR/mux adder with restoring inverters (16 devices). Core (8):
+* B inverter, GDI XNOR (gate A: pMOS source !B, nMOS source B) -> XN,
+* GDI sum mux (gate CI: pMOS source XN, nMOS source X) -> SN,
+* GDI carry mux (gate X: pMOS source A, nMOS source CI) -> C1.
+* Restoring (8): XN -> X inverter, SN -> S inverter, C1 -> C1N -> CO buffer.
+.SUBCKT sa13_fa_8t A B CI S CO VDD VSS
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+MN0 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 BN B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN1 XN A B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 XN A BN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN2 X XN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 X XN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN3 SN CI X VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP3 SN CI XN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN4 S SN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP4 S SN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN5 C1 X CI VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP5 C1 X A VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN6 C1N C1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP6 C1N C1 VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN7 CO C1N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP7 CO C1N VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS

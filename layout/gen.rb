@@ -1,0 +1,541 @@
+# sa13rings cell generator for complex cells (adders, XOR/XNOR, half adder).
+#
+# A cell is described as data: two device rows (N on the VSS side, P on the
+# VDD side) written as strings of diffusion columns and gates, e.g.
+#   "n": "VSS |B| n1 |A| CON || X |CI| SN"
+#   "p": "VDD |B| CON |A| VDD || XN |CI| SN"
+# Diffusion columns (net names, "-" = no diffusion) sit on a fixed pitch of
+# one contacted gate (0.51 um); between two columns there is a gate "|net|",
+# no gate "||" (the row's diffusion is continuous if both columns carry the
+# same net, else broken), so both strings have the same number of columns.
+# A gate present in both rows must carry the same net (one poly line);
+# a gate in the N row only gets its poly contact on the lower gap track, one
+# in the P row only on the upper track.
+#
+# Wiring is on a grid: x = the diffusion columns, y = six horizontal tracks
+#   0.44 0.85 (over the N row) 1.26 1.68 (the two gap tracks) 2.09 2.50 (P row)
+# Metal1: the contact bar of each diffusion column (covers the two tracks of
+# its row), a spot on each gap track per column, vertical links between bar,
+# spots and bar in the same column, horizontal wires on the gap tracks.
+# Metal2: every grid point, horizontal and vertical steps; Via1 between a
+# Metal1 node and the Metal2 node above it. A poly contact sits half-way
+# between two columns and takes both Metal1 spots of its track.
+# Every pair of neighbouring grid points of different nets is at least at
+# the kit spacing (checked against the full kit deck, not assumed).
+# Nets are routed one after the other (Dijkstra tree growth) with rip-up and
+# reordering when one fails.
+require 'json'
+
+module SA13
+  module Gen
+    PITCH = 510              # diffusion column pitch (one contacted gate)
+    TRACKS = [440, 850, 1260, 1680, 2090, 2500]
+    LOWER = 2
+    UPPER = 3
+    BARW = 290               # Metal1 bar / spot width (Via1 0.19 + 2 x 0.05 end cap)
+    SPOT_H = 240             # Metal1 gap wire height
+    FREE_H = 220             # Metal1 spot over a device row without a contact bar
+    M2W = 200                # Metal2 wire width
+    M2PAD = 290              # Metal2 around a via, along x (end caps 0.05)
+    VIA = 190
+    NBAR = [330, 960]        # Metal1 bar over the N row
+    PBAR = [1980, 3020]      # Metal1 bar over the P row
+    N_CONT = [380, 900]      # contact limits (edges) in the N row
+    P_CONT = [2040, 2970]    # contact limits (edges) in the P row
+
+    class Device
+      attr_reader :cols, :gates
+      # cols: [[n_net, p_net]], gates: [[n_gate, p_gate]] (nil = none)
+      def initialize(name, p)
+        @name = name
+        ncols, ngates = parse(p['n'])
+        pcols, pgates = parse(p['p'])
+        raise CellError, "#{name}: N and P rows have #{ncols.size} and #{pcols.size} columns" if ncols.size != pcols.size
+        @cols = ncols.zip(pcols)
+        @gates = ngates.zip(pgates)
+        @gates.each_with_index do |(gn, gp), k|
+          if gn && gp && gn != gp
+            raise CellError, "#{name}: gate #{k} is #{gn} in N and #{gp} in P (split gates are not supported)"
+          end
+          [[gn, 0], [gp, 1]].each do |g, r|
+            next unless g
+            a, b = @cols[k][r], @cols[k + 1][r]
+            raise CellError, "#{name}: gate #{k} (#{g}) has no diffusion on both sides" if a.nil? || b.nil?
+          end
+        end
+      end
+
+      def parse(s)
+        cols = []
+        gates = []
+        pending = :none
+        s.split.each do |tok|
+          if tok.start_with?('|')
+            raise CellError, "#{@name}: gate before the first column" if cols.empty?
+            raise CellError, "#{@name}: two gates in a row at '#{tok}'" unless pending == :none
+            g = tok.delete('|')
+            pending = (g.empty? || g == '-') ? nil : g
+          else
+            gates << (pending == :none ? nil : pending) unless cols.empty?
+            cols << (tok == '-' ? nil : tok)
+            pending = :none
+          end
+        end
+        [cols, gates]
+      end
+    end
+
+    def self.x_of(j)
+      ACT_SIDE + AEXT + j * PITCH
+    end
+
+    # Poly contact track of every gate: N-only lower, P-only upper, shared
+    # gates chosen so that neighbouring gates on one track share a net.
+    def self.assign_tracks(name, gates, fixed)
+      n = gates.size
+      net = gates.map { |gn, gp| gn || gp }
+      allowed = gates.each_with_index.map do |(gn, gp), k|
+        next [] unless gn || gp
+        next [fixed[k.to_s] == 'lower' ? LOWER : UPPER] if fixed && fixed[k.to_s]
+        gn && gp ? [LOWER, UPPER] : (gn ? [LOWER] : [UPPER])
+      end
+      out = Array.new(n)
+      solve = lambda do |k|
+        return true if k == n
+        return solve.call(k + 1) if allowed[k].empty?
+        allowed[k].each do |t|
+          prev = k.positive? ? out[k - 1] : nil
+          next if prev == t && net[k - 1] != net[k]
+          out[k] = t
+          return true if solve.call(k + 1)
+        end
+        out[k] = nil
+        false
+      end
+      raise CellError, "#{name}: no conflict-free poly contact tracks" unless solve.call(0)
+      out
+    end
+
+    # ---------------------------------------------------------------- router
+    class Router
+      attr_reader :owner, :edges_used
+
+      def initialize(ncol)
+        @ncol = ncol
+        @owner = {}          # node => net
+        @edges_used = {}     # net => [[a, b]]
+        @exists = {}
+      end
+
+      # node = [layer, j, t]; layer :m1 or :m2
+      def add_node(n, net = nil)
+        @exists[n] = true
+        @owner[n] = net if net
+      end
+
+      def exists?(n)
+        @exists[n]
+      end
+
+      def neighbours(n)
+        l, j, t = n
+        out = []
+        if l == :m2
+          [[j - 1, t, 10], [j + 1, t, 10]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if jj >= 0 && jj < @ncol }
+          [[j, t - 1, 14], [j, t + 1, 14]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if tt >= 0 && tt < TRACKS.size }
+          out << [[:m1, j, t], 12] if exists?([:m1, j, t])
+        else
+          out << [[:m2, j, t], 12]
+          if [LOWER, UPPER].include?(t)
+            [j - 1, j + 1].each { |jj| out << [[:m1, jj, t], 22] if jj >= 0 && jj < @ncol }
+          end
+          # vertical Metal1 in one column: bar <-> lower <-> upper <-> bar
+          { 0 => [1], 1 => [0, 2], 2 => [1, 3], 3 => [2, 4], 4 => [3, 5], 5 => [4] }[t].each do |tt|
+            out << [[:m1, j, tt], (t <= 1 && tt <= 1) || (t >= 4 && tt >= 4) ? 0 : 16]
+          end
+        end
+        out.select { |m, _| exists?(m) }
+      end
+
+      # Negotiated congestion (PathFinder): every net is routed as a tree
+      # grown from its first terminal; grid points shared by several nets get
+      # more expensive each round until no point is shared. Points owned by
+      # a device (contact bars, poly contacts) are hard blockages.
+      def reset(owner)
+        @owner = owner.dup
+        @edges_used = {}
+      end
+
+      def route_all(terms, rounds = (ENV["GEN_ROUNDS"] || 60).to_i)
+        fixed = @owner.dup
+        hist = Hash.new(0)
+        paths = {}
+        users = Hash.new { |h, k| h[k] = [] }
+        pres = 1.0
+        order = terms.keys
+        rounds.times do |round|
+          order.each do |net|
+            (paths[net] || []).each { |_, b| users[b].delete(net) }
+            (paths[net] || []).each { |a, _| users[a].delete(net) }
+            edges = tree(net, terms[net], fixed, users, hist, pres)
+            return [nil, 1_000_000] unless edges
+            paths[net] = edges
+            edges.each { |a, b| users[a] << net unless users[a].include?(net); users[b] << net unless users[b].include?(net) }
+          end
+          over = users.select { |_, v| v.size > 1 }
+          if over.empty?
+            @edges_used = paths
+            paths.each { |net, es| es.each { |a, b| @owner[a] = net; @owner[b] = net } }
+            return [round, 0]
+          end
+          @last_over = over.size
+          @last_over_detail = over.map { |n, v| "#{n.inspect}:#{v.join('/')}" }.join(' ')
+          over.each_key { |n| hist[n] += 8 }
+          pres *= 1.6
+        end
+        $stderr.puts "  shared: #{@last_over_detail}" if ENV['GEN_DEBUG']
+        [nil, @last_over]
+      end
+
+      def tree(net, terms, fixed, users, hist, pres)
+        tr = {}
+        terms[0].each { |n| tr[n] = true }
+        used = []
+        rest = terms[1..].map(&:dup)
+        until rest.empty?
+          goal = {}
+          rest.each_with_index { |t, i| t.each { |n| goal[n] = i } }
+          dist = {}
+          prev = {}
+          heap = []
+          tr.each_key { |n| dist[n] = 0; heap << [0, n] }
+          found = nil
+          until heap.empty?
+            heap.sort_by!(&:first)
+            d, n = heap.shift
+            next if d > dist[n]
+            if goal.key?(n) && !tr.key?(n)
+              found = n
+              break
+            end
+            neighbours(n).each do |m, c|
+              o = fixed[m]
+              next if o && o != net
+              others = users[m].count { |u| u != net }
+              nd = d + c + hist[m] + (others * 30 * pres)
+              if dist[m].nil? || nd < dist[m]
+                dist[m] = nd
+                prev[m] = n
+                heap << [nd, m]
+              end
+            end
+          end
+          return nil unless found
+          i = goal[found]
+          n = found
+          while prev.key?(n) && !tr.key?(n)
+            used << [prev[n], n]
+            tr[n] = true
+            n = prev[n]
+          end
+          rest[i].each { |m| tr[m] = true }
+          rest.delete_at(i)
+        end
+        used
+      end
+    end
+
+    # ------------------------------------------------------------- drawing
+    # Search aid (not used when drawing): insert empty routing columns at
+    # diffusion breaks until the router succeeds; prints the new rows.
+    #   GEN_SEARCH=1 klayout -zz -r layout/build_cells.rb -rd cells=X -rd out=/tmp/x.gds
+    def self.search(c, p, max_insert = 5)
+      cur = p.dup
+      max_insert.times do
+        over = draw(c, cur, dry: true)
+        return cur if over.zero?
+        best = nil
+        dev = Device.new(c.name, cur)
+        n = dev.cols.size
+        (0..n).each do |k|
+          next if k.positive? && k < n && (dev.gates[k - 1][0] || dev.gates[k - 1][1])
+          q = cur.merge('n' => insert_col(dev, k, 0), 'p' => insert_col(dev, k, 1))
+          o = draw(c, q, dry: true)
+          $stderr.puts "  insert at #{k}: #{o}"
+          best = [o, q] if best.nil? || o < best[0]
+          break if o.zero?
+        end
+        cur = best[1]
+        $stderr.puts "n: #{cur['n']}\np: #{cur['p']}"
+      end
+      cur
+    end
+
+    def self.insert_col(dev, k, r)
+      cols = dev.cols.map { |x| x[r] }
+      gates = dev.gates.map { |x| x[r] }
+      cols.insert(k, nil)
+      gates.insert([k - 1, 0].max, nil) if k.positive? && k < cols.size - 1
+      gates.insert(0, nil) if k.zero?
+      out = (cols[0] || '-').dup
+      gates.each_with_index { |g, i| out << " |#{g || '-'}| " << (cols[i + 1] || '-') }
+      out.gsub(' |-| ', ' || ')
+    end
+
+    # stands in for the cell during a search: draws nothing
+    class NullCell
+      attr_reader :name
+      def initialize(name); @name = name; end
+      def box(*); end
+      def contacts(*); [0, 0]; end
+      def poly_contact(*); end
+      def check_fits(*); end
+      def frame(*); end
+    end
+
+    def self.draw(c, p, dry: false)
+      if ENV['GEN_SEARCH'] && !dry
+        p = search(c, p)
+      end
+      c = NullCell.new(c.name) if dry
+      c.frame
+      dev = Device.new(c.name, p)
+      cols = dev.cols
+      gates = dev.gates
+      ncol = cols.size
+      xl = x_of(ncol - 1)
+      c.check_fits(xl + AEXT)
+      tracks = assign_tracks(c.name, gates, p['tracks'])
+      wn_of = ->(k) { (p['wn_gate'] && p['wn_gate'][k.to_s]) || p['wn'] }
+      wp_of = ->(k) { (p['wp_gate'] && p['wp_gate'][k.to_s]) || p['wp'] }
+
+      # diffusion islands per row
+      [0, 1].each do |r|
+        j = 0
+        while j < ncol
+          if cols[j][r].nil?
+            j += 1
+            next
+          end
+          s = j
+          w = []
+          while j + 1 < ncol && cols[j + 1][r] &&
+                (gates[j][r] || cols[j + 1][r] == cols[j][r])
+            w << (r.zero? ? wn_of.call(j) : wp_of.call(j)) if gates[j][r]
+            j += 1
+          end
+          w = [r.zero? ? p['wn'] : p['wp']] if w.empty?
+          wd = SA13.nm(w.max)
+          if r.zero?
+            raise CellError, "#{c.name}: Wn #{w.max} over the gap-track limit" if NBOT + wd > LT - R['cont'] / 2 - R['cont_poly_to_activ']
+            c.box(:activ, x_of(s) - AEXT, NBOT, x_of(j) + AEXT, NBOT + wd)
+          else
+            raise CellError, "#{c.name}: Wp #{w.max} over the gap-track limit" if PTOP - wd < UT + R['cont'] / 2 + R['cont_poly_to_activ']
+            c.box(:activ, x_of(s) - AEXT, PTOP - wd, x_of(j) + AEXT, PTOP)
+          end
+          (s..j).each do |k|
+            lo, hi = r.zero? ? [N_CONT[0], [N_CONT[1], NBOT + wd - R['activ_enc_cont']].min] :
+                               [[P_CONT[0], PTOP - wd + R['activ_enc_cont']].max, P_CONT[1]]
+            c.contacts(x_of(k), lo, hi)
+          end
+          j += 1
+        end
+      end
+
+      # gates: poly lines and poly contacts
+      pe = R['cont'] / 2 + R['gatpoly_enc_cont']
+      gates.each_with_index do |(gn, gp), k|
+        next unless gn || gp
+        g = x_of(k) + PITCH / 2
+        y = TRACKS[tracks[k]]
+        bot = gn ? NBOT - R['gate_endcap'] : y - pe
+        top = gp ? PTOP + R['gate_endcap'] : y + pe
+        c.box(:gatpoly, g - L / 2, bot, g + L / 2, top)
+        c.poly_contact(g, y)
+      end
+
+      # router nodes
+      rt = Router.new(ncol)
+      ncol.times do |j|
+        nn, pn = cols[j]
+        # a row without a contact bar in this column lends its Metal1 to routing
+        rt.add_node([:m1, j, 0], nn)
+        rt.add_node([:m1, j, 1], nn)
+        rt.add_node([:m1, j, 4], pn)
+        rt.add_node([:m1, j, 5], pn)
+        rt.add_node([:m1, j, LOWER])
+        rt.add_node([:m1, j, UPPER])
+        TRACKS.size.times { |t| rt.add_node([:m2, j, t]) }
+      end
+      terms = Hash.new { |h, k| h[k] = [] }
+      ncol.times do |j|
+        nn, pn = cols[j]
+        terms[nn] << [[:m1, j, 0], [:m1, j, 1]] if nn
+        terms[pn] << [[:m1, j, 4], [:m1, j, 5]] if pn
+      end
+      pads = []
+      gates.each_with_index do |(gn, gp), k|
+        net = gn || gp
+        next unless net
+        t = tracks[k]
+        [k, k + 1].each do |j|
+          o = rt.owner[[:m1, j, t]]
+          raise CellError, "#{c.name}: poly contacts of #{o} and #{net} collide" if o && o != net
+          rt.add_node([:m1, j, t], net)
+        end
+        terms[net] << [[:m1, k, t], [:m1, k + 1, t]]
+        pads << [net, k, t]
+      end
+      rails = %w[VSS VDD]
+      nets = terms.keys.reject { |n| rails.include?(n) }.select { |n| terms[n].size > 1 }
+      # rail columns: check rows
+      ncol.times do |j|
+        raise CellError, "#{c.name}: VDD in the N row" if cols[j][0] == 'VDD'
+        raise CellError, "#{c.name}: VSS in the P row" if cols[j][1] == 'VSS'
+      end
+      # pin access: the Metal2 above the chosen pin shape stays free of
+      # internal wiring (the LEF makes internal Metal2 an obstruction)
+      cands = {}
+      (p['pins'] || []).each do |net|
+        l = []
+        pads.select { |n, _, _| n == net }.each do |_, k, t|
+          box = [x_of(k) - BARW / 2, TRACKS[t] - SPOT_H / 2, x_of(k + 1) + BARW / 2, TRACKS[t] + SPOT_H / 2]
+          l << [[[:m2, k, t], [:m2, k + 1, t]], box]
+        end
+        pads.select { |n, _, _| n == net }.each do |_, k, t|
+          box = [x_of(k) - BARW / 2, TRACKS[t] - SPOT_H / 2, x_of(k + 1) + BARW / 2, TRACKS[t] + SPOT_H / 2]
+          l << [[[:m2, k, t]], box] << [[[:m2, k + 1, t]], box]
+        end
+        ncol.times do |j|
+          [[0, 0, NBAR], [0, 1, NBAR], [1, 4, PBAR], [1, 5, PBAR]].each do |r, t, yb|
+            l << [[[:m2, j, t]], [x_of(j) - BARW / 2, yb[0], x_of(j) + BARW / 2, yb[1]]] if cols[j][r] == net
+          end
+        end
+        raise CellError, "#{c.name}: pin #{net} has no terminal" if l.empty?
+        cands[net] = l
+      end
+      pick = cands.transform_values { 0 }
+      base0 = rt.owner.dup
+      attempt = lambda do
+        base = base0.dup
+        pick.each { |net, i| cands[net][i][0].each { |n| base[n] = "__pin_#{net}" } }
+        order = nets.sort_by { |n| [-terms[n].size, n] }
+        rng = Random.new(7)
+        best = nil
+        (ENV['GEN_RESTARTS'] || 8).to_i.times do
+          rt.reset(base)
+          r, o = rt.route_all(order.to_h { |n| [n, terms[n]] })
+          return [r, 0] if r
+          best = o if best.nil? || o < best
+          order = order.shuffle(random: rng) # deterministic restarts
+        end
+        [nil, best]
+      end
+      rounds, over = attempt.call
+      unless rounds
+        # try the other pin shapes, one pin at a time
+        cands.each_key do |net|
+          (1...cands[net].size).each do |i|
+            old = pick[net]
+            pick[net] = i
+            r, o = attempt.call
+            if r
+              rounds = r
+              break
+            elsif o < over
+              over = o
+            else
+              pick[net] = old
+            end
+          end
+          break if rounds
+        end
+      end
+      return over if dry
+      raise CellError, "#{c.name}: router failed (no conflict-free wiring found; #{over} shared grid points)" unless rounds
+
+      # draw Metal1 bars
+      ncol.times do |j|
+        x = x_of(j)
+        nn, pn = cols[j]
+        c.box(:metal1, x - BARW / 2, nn == 'VSS' ? 0 : NBAR[0], x + BARW / 2, NBAR[1]) if nn
+        c.box(:metal1, x - BARW / 2, PBAR[0], x + BARW / 2, pn == 'VDD' ? H : PBAR[1]) if pn
+      end
+      shapes = Hash.new { |h, k| h[k] = [] }
+      bar = ->(j, t) { (t <= 1 && cols[j][0]) || (t >= 4 && cols[j][1]) }
+      spot = lambda do |net, j, t|
+        x = x_of(j)
+        y = TRACKS[t]
+        hh = [LOWER, UPPER].include?(t) ? SPOT_H / 2 : FREE_H / 2
+        b = [x - BARW / 2, y - hh, x + BARW / 2, y + hh]
+        c.box(:metal1, *b)
+        shapes[net] << [:metal1, b]
+      end
+      pads.each do |net, k, t|
+        spot.call(net, k, t)
+        spot.call(net, k + 1, t)
+        b = [x_of(k), TRACKS[t] - SPOT_H / 2, x_of(k + 1), TRACKS[t] + SPOT_H / 2]
+        c.box(:metal1, *b)
+      end
+      m2_pad = lambda do |net, j, t|
+        x = x_of(j)
+        y = TRACKS[t]
+        b = [x - M2PAD / 2, y - M2W / 2, x + M2PAD / 2, y + M2W / 2]
+        c.box(:metal2, *b)
+        shapes[net] << [:metal2, b]
+      end
+      ybar = ->(t) { t <= 1 ? NBAR : (t >= 4 ? PBAR : nil) }
+      rt.edges_used.each do |net, edges|
+        edges.each do |a, b|
+          la, ja, ta = a
+          lb, jb, tb = b
+          if la != lb # via
+            j, t = ja, ta
+            x = x_of(j)
+            y = TRACKS[t]
+            c.box(:via1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            shapes[net] << [:via1, [x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2]]
+            m2_pad.call(net, j, t)
+            spot.call(net, j, t) unless bar.call(j, t)
+          elsif la == :m2
+            x0, x1 = [x_of(ja), x_of(jb)].minmax
+            y0, y1 = [TRACKS[ta], TRACKS[tb]].minmax
+            bx = [x0 - M2W / 2, y0 - M2W / 2, x1 + M2W / 2, y1 + M2W / 2]
+            c.box(:metal2, *bx)
+            shapes[net] << [:metal2, bx]
+          else # Metal1
+            if ta == tb # horizontal on a gap track
+              spot.call(net, ja, ta)
+              spot.call(net, jb, tb)
+              x0, x1 = [x_of(ja), x_of(jb)].minmax
+              bx = [x0, TRACKS[ta] - SPOT_H / 2, x1, TRACKS[ta] + SPOT_H / 2]
+              c.box(:metal1, *bx)
+              shapes[net] << [:metal1, bx]
+            else
+              t0, t1 = [ta, tb].minmax
+              bar0 = bar.call(ja, t0)
+              bar1 = bar.call(ja, t1)
+              next if bar0 && bar1 # inside a contact bar
+              [[ja, t0, bar0], [ja, t1, bar1]].each { |j, t, isbar| spot.call(net, j, t) unless isbar }
+              y0 = bar0 ? ybar.call(t0)[1] - 50 : TRACKS[t0]
+              y1 = bar1 ? ybar.call(t1)[0] + 50 : TRACKS[t1]
+              x = x_of(ja)
+              bx = [x - BARW / 2, y0, x + BARW / 2, y1]
+              c.box(:metal1, *bx)
+              shapes[net] << [:metal1, bx]
+            end
+          end
+        end
+      end
+
+      # pins: the shapes whose Metal2 was kept free
+      pick.each { |net, i| c.pin(net, *cands[net][i][1]) }
+
+      # routing record for the tests (build/route/<cell>.json): wires per net
+      dir = File.join(ROOT, 'build', 'route')
+      Dir.mkdir(dir) unless Dir.exist?(dir)
+      rec = shapes.transform_values { |v| v.map { |l, b| { 'layer' => l.to_s, 'box' => b } } }
+      File.write(File.join(dir, "#{c.name}.json"), JSON.pretty_generate(rec))
+    end
+  end
+end

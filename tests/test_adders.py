@@ -1,0 +1,186 @@
+"""Full-adder family (issue 5): hand CDL, damaged copies, truth tables against the Verilog models.
+
+Needs `make` (GDS of the cells and taps) before it runs; the routing record
+build/route/<cell>.json is written by layout/gen.rb when a cell is drawn.
+"""
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sa13 import template as t
+from sa13.drc import run_kit_drc
+from sa13.layout import between_taps, flatten_as, load
+from sa13.lvs import run_kit_lvs
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "adders"))
+import adder_sim  # noqa: E402
+
+FAMILIES = ("gdi", "ha", "fa_8t", "fa_mirror", "fa_hybrid", "fa_dpl", "fa_srcpl")
+ADDERS = [n for n, c in t.CELLS.items() if c["family"] in FAMILIES]
+CDL = (t.ROOT / "cdl" / "sa13rings.cdl").read_text()
+VERILOG = t.ROOT / "verilog" / "sa13rings.v"
+GDS = t.BUILD / "gds"
+
+# transistor count of each topology, fixed by the circuit (not read from the CDL)
+EXPECTED = {"sa13_xor2_gdi": 6, "sa13_xnor2_gdi": 6, "sa13_ha": 12, "sa13_fa_8t": 16,
+            "sa13_fa_mirror_x1": 28, "sa13_fa_mirror_x2": 30, "sa13_fa_hybrid": 24}
+# the node between the XNOR and the multiplexer (damaged-copy LVS test)
+XNOR_TO_MUX = {"sa13_fa_hybrid": "XN", "sa13_fa_8t": "XN"}
+# cells whose XNOR node (GDI XNOR -> its consumer) is cut when no adder with a mux is released yet
+XNOR_NODE = {**XNOR_TO_MUX, "sa13_ha": "XN", "sa13_xor2_gdi": "XN"}
+
+
+def _subckt(name):
+    m = re.search(rf"^\.SUBCKT\s+{name}\s+(.*?)$(.*?)^\.ENDS", CDL, re.I | re.M | re.S)
+    assert m, f"{name} missing from the CDL"
+    return m.group(1).split(), [l for l in m.group(2).splitlines() if l[:1] and l[:1] in "Mm"]
+
+
+def test_damage_tests_have_a_cell():
+    assert any(c in t.CELLS for c in XNOR_NODE)
+    assert any(c in t.CELLS for c in ("sa13_fa_8t", "sa13_fa_hybrid", "sa13_fa_mirror_x1", "sa13_ha", "sa13_xor2_gdi"))
+
+
+def test_every_adder_has_an_expected_count():
+    assert ADDERS, "no adder cells in cells/cells.json"
+    assert set(ADDERS) <= set(EXPECTED), set(ADDERS) - set(EXPECTED)
+
+
+@pytest.mark.parametrize("cell", ADDERS)
+def test_cdl_devices_and_pins(cell):
+    pins, devs = _subckt(cell)
+    spec = t.CELLS[cell]
+    assert pins == spec["inputs"] + spec["outputs"] + ["VDD", "VSS"]
+    assert len(devs) == EXPECTED[cell] == spec["transistors"]
+    for d in devs:
+        f = d.split()
+        model, d_, g, s, b = f[5], f[1], f[2], f[3], f[4]
+        assert model in ("sg13_lv_nmos", "sg13_lv_pmos"), d
+        assert "l=130.00n" in d, d
+        # bodies on the rails: nMOS VSS, pMOS VDD
+        assert b == ("VSS" if model.endswith("nmos") else "VDD"), d
+
+
+def _verilog_table(cell, inputs, outputs):
+    """Truth table of the behavioural model, run in Icarus."""
+    tb = f"module tb; reg [{len(inputs) - 1}:0] v; wire " + ", ".join(outputs) + "; integer i;\n"
+    tb += f"{cell} u(" + ", ".join(f".{p}(v[{len(inputs) - 1 - k}])" for k, p in enumerate(inputs))
+    tb += ", " + ", ".join(f".{o}({o})" for o in outputs) + ");\n"
+    tb += "initial begin for (i = 0; i < " + str(2 ** len(inputs)) + "; i = i + 1) begin v = i; #1 $display(\"%b"
+    tb += " %b" * len(outputs) + "\", v, " + ", ".join(outputs) + "); end end\nendmodule\n"
+    d = t.BUILD / "sim" / "verilog"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"tb_{cell}.v").write_text(tb)
+    subprocess.run([shutil.which("iverilog"), "-o", str(d / f"tb_{cell}"), str(d / f"tb_{cell}.v"), str(VERILOG)],
+                   check=True)
+    out = subprocess.run([shutil.which("vvp"), str(d / f"tb_{cell}")], check=True, capture_output=True,
+                         text=True).stdout
+    table = {}
+    for line in out.splitlines():
+        f = line.split()
+        if len(f) == 1 + len(outputs) and set(f[0]) <= {"0", "1"}:
+            table[tuple(int(c) for c in f[0])] = {o: int(v) for o, v in zip(outputs, f[1:])}
+    assert len(table) == 2 ** len(inputs), out
+    return table
+
+
+def test_verilog_models_lint_in_verilator():
+    r = subprocess.run([shutil.which("verilator"), "--lint-only", "-Wall", "-Wno-DECLFILENAME",
+                        "-Wno-MULTITOP", str(VERILOG)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+
+
+@pytest.mark.parametrize("cell", ADDERS)
+def test_cdl_truth_table_against_verilog(cell, tmp_path):
+    """All input vectors at tt 1.2 V: each output below 10 % or above 90 % of VDD, equal to the model."""
+    spec = t.CELLS[cell]
+    ins, outs = spec["inputs"], spec["outputs"]
+    want = _verilog_table(cell, ins, outs)
+    got, vecs = adder_sim.simulate(cell, ins, outs, tmp_path, corner="typ")
+    vdd = adder_sim.CORNERS["typ"].vdd
+    bad = []
+    for k, v in enumerate(vecs):
+        for o in outs:
+            x = got[o][k]
+            level = 1 if x is not None and x > 0.9 * vdd else 0 if x is not None and x < 0.1 * vdd else None
+            if level != want[v][o]:
+                bad.append(f"{dict(zip(ins, v))} {o}={x} want {want[v][o]}")
+    assert not bad, bad
+
+
+def test_truth_table_check_catches_a_wrong_circuit(tmp_path):
+    """The same check on a miswired copy (carry mux sources swapped) must fail."""
+    sub = adder_sim.cdl_subckt("sa13_fa_8t")
+    bad = sub.replace("XMN5 C1 X CI VSS", "XMN5 C1 X A VSS").replace("XMP5 C1 X A VDD", "XMP5 C1 X CI VDD")
+    assert bad != sub
+    got, vecs = adder_sim.simulate("sa13_fa_8t", ["A", "B", "CI"], ["S", "CO"], tmp_path, sub=bad)
+    want = _verilog_table("sa13_fa_8t", ["A", "B", "CI"], ["S", "CO"])
+    vdd = adder_sim.CORNERS["typ"].vdd
+    ok = all((got["CO"][k] > 0.9 * vdd) == bool(want[v]["CO"]) for k, v in enumerate(vecs))
+    assert not ok
+
+
+def _with_tap(name):
+    ly = load(GDS / f"{t.TAP}.gds")
+    ly.read(str(GDS / f"{name}.gds"))
+    return ly
+
+
+def _route(cell):
+    p = t.BUILD / "route" / f"{cell}.json"
+    assert p.exists(), f"{p} missing: draw the cell (make)"
+    return json.loads(p.read_text())
+
+
+LAYER = {"metal1": (8, 0), "metal2": (10, 0), "via1": (19, 0)}
+
+
+@pytest.mark.parametrize("cell", [c for c in XNOR_NODE if c in t.CELLS])
+def test_cut_xnor_node_caught_by_kit_lvs(cell, tmp_path):
+    """Delete the Metal1/Metal2/Via1 wiring of the XNOR -> multiplexer (or inverter) node: LVS must fail."""
+    net = XNOR_NODE[cell]
+    ly = _with_tap(cell)
+    c = ly.cell(cell)
+    wires = _route(cell)[net]
+    removed = 0
+    for w in wires:
+        li = ly.layer(*LAYER[w["layer"]])
+        box = db.Box(*w["box"])
+        for s in list(c.shapes(li).each()):
+            if s.is_box() and s.box == box:
+                c.shapes(li).erase(s)
+                removed += 1
+    assert removed >= 3, f"only {removed} shapes of {net} found"
+    top = between_taps(ly, cell, "w")
+    gds = flatten_as(ly, top, cell, tmp_path / f"{cell}.gds")
+    ok, why = run_kit_lvs(gds, t.ROOT / "cdl" / "sa13rings.cdl", cell, tmp_path / "lvs")
+    assert not ok, why
+
+
+@pytest.mark.parametrize("cell", [c for c in ("sa13_fa_8t", "sa13_fa_hybrid", "sa13_fa_mirror_x1", "sa13_ha", "sa13_xor2_gdi") if c in t.CELLS])
+def test_metal2_spacing_cut_caught_by_kit_drc(cell, tmp_path):
+    """Stretch one net's Metal2 toward another net's Metal2 on the same track, 0.10 apart (M2.b 0.21)."""
+    route = _route(cell)
+    m2 = [(n, db.Box(*w["box"])) for n, ws in route.items() for w in ws if w["layer"] == "metal2"]
+    pair = None
+    for n1, b1 in m2:
+        for n2, b2 in m2:
+            if n1 != n2 and b1.bottom == b2.bottom and b1.top == b2.top and b2.left > b1.right:
+                if pair is None or b2.left - b1.right < pair[1].left - pair[0].right:
+                    pair = (b1, b2)
+    assert pair, "no two nets share a Metal2 track"
+    b1, b2 = pair
+    ly = _with_tap(cell)
+    c = ly.cell(cell)
+    c.shapes(ly.layer(10, 0)).insert(db.Box(b1.right - 10, b1.bottom, b2.left - t.nm(0.10), b1.top))
+    top = between_taps(ly, cell, "damaged_drc")
+    gds = tmp_path / "damaged.gds"
+    ly.write(str(gds))
+    found = run_kit_drc(gds, top.name, tmp_path / "drc")
+    assert "M2.b" in found, found
