@@ -791,4 +791,233 @@ library (sa13rings_fast_1p32V_m40C) {
       voltage_name : "VSS";
     }
   }
+  cell (sa13_xor2_gdi) {
+    area : 9.6768;
+    cell_leakage_power : 7201.6;
+    leakage_power () {
+      value : 305.48;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 5709.6;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 180.16;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 22611;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0043857;
+      rise_capacitance : 0.0044819;
+      rise_capacitance_range (0.003593, 0.0047048);
+      fall_capacitance : 0.0042895;
+      fall_capacitance_range (0.0033047, 0.0047019);
+      max_transition : 1.5;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.010536;
+      rise_capacitance : 0.010293;
+      rise_capacitance_range (0.007576, 0.01197);
+      fall_capacitance : 0.010778;
+      fall_capacitance_range (0.0064385, 0.012432);
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A^B";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.072236, 0.11948, 0.18691, 0.27967, 0.44177, 0.86855, 1.5108", \
+            "0.095073, 0.13852, 0.20448, 0.29679, 0.4588, 0.8858, 1.5283", \
+            "0.1428, 0.18128, 0.24426, 0.33476, 0.49544, 0.92169, 1.5643", \
+            "0.21899, 0.25368, 0.31365, 0.40173, 0.55998, 0.98375, 1.6256", \
+            "0.36483, 0.39655, 0.45334, 0.53847, 0.69324, 1.112, 1.751", \
+            "0.64693, 0.67717, 0.73079, 0.8126, 0.96319, 1.3747, 2.0078", \
+            "1.1101, 1.1464, 1.2068, 1.2889, 1.4352, 1.8385, 2.4634" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.10961, 0.15314, 0.22376, 0.33035, 0.52691, 1.0646, 1.8902", \
+            "0.1149, 0.15499, 0.22475, 0.33097, 0.52728, 1.0648, 1.8903", \
+            "0.11862, 0.15664, 0.22584, 0.33181, 0.52788, 1.0651, 1.8905", \
+            "0.12066, 0.15795, 0.2269, 0.3327, 0.52865, 1.0656, 1.8909", \
+            "0.12841, 0.16228, 0.22936, 0.33454, 0.53006, 1.0667, 1.8916", \
+            "0.15915, 0.18753, 0.24553, 0.3428, 0.53457, 1.0692, 1.8934", \
+            "0.23748, 0.26048, 0.30662, 0.38856, 0.55895, 1.0769, 1.8979" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.14728, 0.18276, 0.24402, 0.33263, 0.4881, 0.89268, 1.4944", \
+            "0.16578, 0.20098, 0.26197, 0.35057, 0.50614, 0.9109, 1.5127", \
+            "0.20427, 0.23935, 0.30005, 0.38841, 0.5439, 0.94877, 1.5507", \
+            "0.27063, 0.30536, 0.36566, 0.45359, 0.60869, 1.0134, 1.6154", \
+            "0.40734, 0.44112, 0.50015, 0.58682, 0.74072, 1.1444, 1.7462", \
+            "0.68614, 0.71764, 0.77393, 0.85783, 1.0086, 1.4086, 2.0088", \
+            "1.1641, 1.1984, 1.2551, 1.3356, 1.4815, 1.8742, 2.4696" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.13748, 0.17494, 0.24231, 0.34345, 0.52693, 1.021, 1.7729", \
+            "0.13749, 0.17498, 0.24237, 0.34352, 0.52698, 1.0211, 1.7729", \
+            "0.1375, 0.17504, 0.24246, 0.34364, 0.5271, 1.0211, 1.7729", \
+            "0.13756, 0.17519, 0.24272, 0.34393, 0.52736, 1.0213, 1.773", \
+            "0.13821, 0.17606, 0.2437, 0.34491, 0.52823, 1.0219, 1.7734", \
+            "0.15396, 0.18727, 0.25036, 0.34935, 0.53146, 1.0239, 1.7748", \
+            "0.22198, 0.24655, 0.29689, 0.38073, 0.54689, 1.0303, 1.7785" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.15095, 0.18468, 0.2442, 0.33236, 0.49069, 0.91327, 1.5528", \
+            "0.16175, 0.19532, 0.25462, 0.34281, 0.50124, 0.9239, 1.5634", \
+            "0.17757, 0.21114, 0.27035, 0.35841, 0.51692, 0.93979, 1.5794", \
+            "0.19584, 0.22936, 0.28848, 0.3765, 0.53501, 0.95807, 1.5978", \
+            "0.22218, 0.25546, 0.31429, 0.40212, 0.56049, 0.98362, 1.6235", \
+            "0.25953, 0.2926, 0.35111, 0.43841, 0.59626, 1.0192, 1.6592", \
+            "0.30593, 0.33875, 0.39694, 0.4839, 0.64137, 1.0637, 1.7037" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.11835, 0.1558, 0.22473, 0.3307, 0.52697, 1.0645, 1.8901", \
+            "0.11834, 0.15581, 0.22473, 0.3307, 0.52696, 1.0645, 1.8901", \
+            "0.11839, 0.15587, 0.2248, 0.33077, 0.52701, 1.0645, 1.8901", \
+            "0.11858, 0.15611, 0.22504, 0.33093, 0.5271, 1.0646, 1.8901", \
+            "0.1185, 0.15591, 0.22504, 0.33103, 0.52733, 1.0647, 1.8902", \
+            "0.11997, 0.15714, 0.22581, 0.3314, 0.52747, 1.0649, 1.8904", \
+            "0.12555, 0.1603, 0.22838, 0.3335, 0.52878, 1.0654, 1.8907" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.15143, 0.18719, 0.24901, 0.33822, 0.49423, 0.89919, 1.5009", \
+            "0.14673, 0.18222, 0.24376, 0.33294, 0.48905, 0.89419, 1.496", \
+            "0.14756, 0.18243, 0.24317, 0.33187, 0.48791, 0.89342, 1.4956", \
+            "0.15586, 0.19035, 0.25028, 0.33821, 0.49375, 0.89944, 1.5022", \
+            "0.16624, 0.20362, 0.26754, 0.35779, 0.51331, 0.91894, 1.5224", \
+            "0.18268, 0.22221, 0.29025, 0.38775, 0.55453, 0.96619, 1.5706", \
+            "0.2089, 0.252, 0.32512, 0.42853, 0.60578, 1.0467, 1.6617" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.13747, 0.17489, 0.24217, 0.34322, 0.52667, 1.0208, 1.7727", \
+            "0.13744, 0.1749, 0.24223, 0.34331, 0.52674, 1.0209, 1.7727", \
+            "0.13785, 0.17549, 0.24288, 0.34394, 0.52722, 1.0212, 1.7729", \
+            "0.14804, 0.18345, 0.24822, 0.34703, 0.52919, 1.0222, 1.7735", \
+            "0.17304, 0.20854, 0.27082, 0.36536, 0.54063, 1.0265, 1.7759", \
+            "0.20505, 0.2431, 0.31121, 0.41066, 0.58226, 1.0505, 1.7858", \
+            "0.25429, 0.29265, 0.36222, 0.46635, 0.65123, 1.1182, 1.8307" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.010093, 0.013099, 0.016425, 0.020136, 0.025509, 0.030175, 0.035258", \
+            "0.011872, 0.014235, 0.017242, 0.020774, 0.025856, 0.035197, 0.044908", \
+            "0.015046, 0.01669, 0.019085, 0.022145, 0.026778, 0.036005, 0.045816", \
+            "0.019401, 0.020458, 0.022232, 0.024694, 0.02868, 0.037086, 0.046439", \
+            "0.026511, 0.027066, 0.028154, 0.029854, 0.032855, 0.039871, 0.048288", \
+            "0.03838, 0.038459, 0.038833, 0.03964, 0.041366, 0.046135, 0.052612", \
+            "0.056576, 0.05612, 0.055682, 0.055505, 0.055816, 0.057861, 0.061654" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.014595, 0.014758, 0.016065, 0.021897, 0.03052, 0.04224, 0.055734", \
+            "0.01433, 0.014455, 0.016508, 0.022264, 0.030691, 0.047189, 0.065355", \
+            "0.014551, 0.014618, 0.017327, 0.022834, 0.031058, 0.047718, 0.066121", \
+            "0.015353, 0.015355, 0.018765, 0.023896, 0.031814, 0.048147, 0.066389", \
+            "0.017319, 0.018628, 0.021827, 0.026327, 0.033605, 0.049324, 0.067264", \
+            "0.024831, 0.026019, 0.028322, 0.031843, 0.03796, 0.052156, 0.069133", \
+            "0.038217, 0.038731, 0.040011, 0.04232, 0.046845, 0.058528, 0.07364" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.012483, 0.013917, 0.017468, 0.021842, 0.027965, 0.031069, 0.052047", \
+            "0.012901, 0.01424, 0.017644, 0.021802, 0.027854, 0.038834, 0.051943", \
+            "0.013891, 0.015426, 0.01853, 0.022443, 0.028331, 0.039759, 0.052112", \
+            "0.015979, 0.01755, 0.02021, 0.023837, 0.029468, 0.040857, 0.052874", \
+            "0.020649, 0.021806, 0.023961, 0.027123, 0.032297, 0.043143, 0.054964", \
+            "0.029167, 0.029958, 0.03158, 0.034143, 0.038601, 0.048657, 0.059918", \
+            "0.042849, 0.043353, 0.04449, 0.046434, 0.050104, 0.058943, 0.069414" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.016095, 0.015829, 0.014943, 0.020257, 0.029089, 0.046249, 0.046941", \
+            "0.016438, 0.015897, 0.01502, 0.020642, 0.029119, 0.046188, 0.063233", \
+            "0.017238, 0.016583, 0.016386, 0.021808, 0.030011, 0.046813, 0.064919", \
+            "0.018448, 0.017789, 0.019504, 0.024375, 0.032095, 0.048394, 0.066242", \
+            "0.021951, 0.023404, 0.02613, 0.030181, 0.037017, 0.052298, 0.069907", \
+            "0.037254, 0.038064, 0.039731, 0.042521, 0.047876, 0.061175, 0.077517", \
+            "0.062009, 0.062375, 0.06323, 0.064775, 0.068063, 0.078113, 0.092308" \
+          );
+        }
+      }
+    }
+  }
 }

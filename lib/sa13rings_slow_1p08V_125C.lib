@@ -791,4 +791,233 @@ library (sa13rings_slow_1p08V_125C) {
       voltage_name : "VSS";
     }
   }
+  cell (sa13_xor2_gdi) {
+    area : 9.6768;
+    cell_leakage_power : 2252.3;
+    leakage_power () {
+      value : 741.29;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 3975.9;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 736.67;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 3555.5;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0038379;
+      rise_capacitance : 0.003956;
+      rise_capacitance_range (0.003136, 0.0043067);
+      fall_capacitance : 0.0037199;
+      fall_capacitance_range (0.0029677, 0.0043016);
+      max_transition : 1.5;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.009049;
+      rise_capacitance : 0.0088155;
+      rise_capacitance_range (0.0061968, 0.010538);
+      fall_capacitance : 0.0092824;
+      fall_capacitance_range (0.005256, 0.011592);
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A^B";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.10073, 0.44307, 0.76382, 1.1514, 1.7848, 3.3419, 5.5417", \
+            "0.13413, 0.46012, 0.78024, 1.1688, 1.803, 3.3608, 5.5609", \
+            "0.20117, 0.49955, 0.81641, 1.2053, 1.8405, 3.3993, 5.5997", \
+            "0.31378, 0.57313, 0.88245, 1.2698, 1.9048, 3.4643, 5.6651", \
+            "0.51948, 0.72865, 1.0228, 1.4048, 2.0371, 3.5957, 5.7968", \
+            "0.87271, 1.0403, 1.3121, 1.6836, 2.309, 3.8629, 6.0633", \
+            "1.425, 1.5683, 1.8186, 2.1766, 2.7918, 4.3367, 6.5342" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.28042, 0.67493, 0.9729, 1.3799, 2.0926, 3.9192, 6.5553", \
+            "0.32872, 0.68006, 0.97439, 1.3806, 2.093, 3.9194, 6.5554", \
+            "0.41035, 0.68872, 0.97684, 1.3819, 2.0937, 3.9197, 6.5555", \
+            "0.4951, 0.69925, 0.97978, 1.3834, 2.0946, 3.9202, 6.5558", \
+            "0.56549, 0.71059, 0.98331, 1.3856, 2.0961, 3.9211, 6.5564", \
+            "0.58485, 0.71828, 0.98712, 1.3883, 2.0983, 3.9229, 6.5578", \
+            "0.59506, 0.72701, 0.99296, 1.393, 2.1023, 3.9262, 6.5606" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.57988, 0.72292, 0.96975, 1.3237, 1.9335, 3.4606, 5.6216", \
+            "0.59757, 0.74023, 0.98695, 1.3411, 1.9511, 3.4785, 5.6396", \
+            "0.63495, 0.77719, 1.0235, 1.3775, 1.9877, 3.5156, 5.677", \
+            "0.69896, 0.84108, 1.087, 1.4406, 2.0508, 3.5791, 5.7409", \
+            "0.83085, 0.97258, 1.2178, 1.5709, 2.1807, 3.7093, 5.8716", \
+            "1.1037, 1.2442, 1.4878, 1.8394, 2.4482, 3.9763, 6.1393", \
+            "1.5951, 1.7328, 1.9726, 2.3206, 2.9261, 4.4522, 6.6154" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.61018, 0.76758, 1.048, 1.4598, 2.1812, 4.0118, 6.6235", \
+            "0.61018, 0.76761, 1.048, 1.4598, 2.1812, 4.0118, 6.6235", \
+            "0.61019, 0.76765, 1.0481, 1.46, 2.1814, 4.0119, 6.6235", \
+            "0.6102, 0.76769, 1.0482, 1.4601, 2.1815, 4.012, 6.6236", \
+            "0.61023, 0.76778, 1.0485, 1.4604, 2.1818, 4.0122, 6.6238", \
+            "0.61038, 0.76817, 1.0491, 1.4612, 2.1827, 4.013, 6.6244", \
+            "0.6116, 0.76994, 1.0513, 1.4636, 2.185, 4.0151, 6.6263" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.59198, 0.73155, 0.97401, 1.3239, 1.9301, 3.4603, 5.6443", \
+            "0.60469, 0.7441, 0.98659, 1.3366, 1.943, 3.4732, 5.6571", \
+            "0.62874, 0.76789, 1.0102, 1.3602, 1.9668, 3.4974, 5.6813", \
+            "0.6615, 0.80063, 1.0426, 1.3924, 1.9992, 3.5304, 5.7146", \
+            "0.71066, 0.84964, 1.0912, 1.4408, 2.0476, 3.5796, 5.7644", \
+            "0.78137, 0.92033, 1.1616, 1.5108, 2.1175, 3.65, 5.8355", \
+            "0.8709, 1.0089, 1.2488, 1.5978, 2.2041, 3.7369, 5.923" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.55588, 0.7076, 0.97954, 1.3818, 2.0928, 3.9189, 6.5549", \
+            "0.55588, 0.7076, 0.97953, 1.3818, 2.0928, 3.9189, 6.5549", \
+            "0.55588, 0.7076, 0.97958, 1.3819, 2.0928, 3.9188, 6.5548", \
+            "0.55589, 0.70764, 0.97969, 1.382, 2.0929, 3.9189, 6.5548", \
+            "0.5561, 0.70787, 0.97995, 1.3823, 2.0932, 3.919, 6.5549", \
+            "0.55633, 0.70849, 0.98073, 1.3829, 2.0936, 3.9193, 6.5551", \
+            "0.55495, 0.70743, 0.98017, 1.383, 2.0945, 3.9198, 6.5555" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.59775, 0.74157, 0.99022, 1.3464, 1.9582, 3.4865, 5.6475", \
+            "0.58897, 0.73262, 0.98116, 1.3373, 1.9493, 3.4777, 5.6387", \
+            "0.58276, 0.72576, 0.97366, 1.3296, 1.9419, 3.471, 5.6324", \
+            "0.58767, 0.7295, 0.97577, 1.3308, 1.9431, 3.4733, 5.6357", \
+            "0.61526, 0.75465, 0.99779, 1.3503, 1.9614, 3.4929, 5.6573", \
+            "0.68573, 0.82047, 1.0587, 1.4073, 2.0155, 3.5476, 5.7155", \
+            "0.76558, 0.91459, 1.1663, 1.5164, 2.1219, 3.6542, 5.827" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.61018, 0.76753, 1.0477, 1.4592, 2.1804, 4.011, 6.6228", \
+            "0.61017, 0.7675, 1.0477, 1.4592, 2.1804, 4.011, 6.6228", \
+            "0.61015, 0.76755, 1.0479, 1.4594, 2.1806, 4.0111, 6.6228", \
+            "0.61021, 0.76786, 1.0485, 1.4602, 2.1813, 4.0116, 6.6232", \
+            "0.61352, 0.77106, 1.0515, 1.463, 2.1838, 4.0135, 6.6247", \
+            "0.66836, 0.81166, 1.0763, 1.4773, 2.1934, 4.0198, 6.6296", \
+            "0.81309, 0.94057, 1.1808, 1.5541, 2.2368, 4.0392, 6.6427" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.0040075, 0.0082818, 0.011122, 0.010392, 0.015656, 0.0041599, 0.0010112", \
+            "0.0039239, 0.0084699, 0.011357, 0.013265, 0.01568, 0.017271, 0.0039288", \
+            "0.0051234, 0.0089088, 0.011591, 0.013585, 0.015749, 0.018205, 0.013993", \
+            "0.0067424, 0.0096673, 0.012019, 0.013916, 0.015888, 0.018252, 0.020639", \
+            "0.009169, 0.01113, 0.012954, 0.014502, 0.016243, 0.018649, 0.019033", \
+            "0.012624, 0.013654, 0.01475, 0.015812, 0.017079, 0.019031, 0.020891", \
+            "0.016779, 0.017123, 0.017544, 0.017998, 0.018654, 0.019978, 0.021355" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.0094407, 0.0095605, 0.0096895, 0.010289, 0.017628, 0.0097108, 0.0065781", \
+            "0.0092695, 0.0093764, 0.009868, 0.013144, 0.017639, 0.02327, 0.0094292", \
+            "0.009148, 0.0092406, 0.0099966, 0.01339, 0.017664, 0.024183, 0.024155", \
+            "0.0091016, 0.0091771, 0.010196, 0.013567, 0.017713, 0.024192, 0.030792", \
+            "0.0092084, 0.0092575, 0.010614, 0.013791, 0.017844, 0.024495, 0.029139", \
+            "0.0096324, 0.0096451, 0.011442, 0.014355, 0.018174, 0.024639, 0.030897", \
+            "0.010566, 0.010946, 0.01297, 0.01545, 0.01891, 0.025124, 0.031125" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.0073054, 0.0088968, 0.011932, 0.01467, 0.017244, 0.0061655, 0.023569", \
+            "0.0075401, 0.0089276, 0.012086, 0.014579, 0.017137, 0.018512, 0.023442", \
+            "0.0080639, 0.009175, 0.012144, 0.014534, 0.017037, 0.019972, 0.023346", \
+            "0.0085984, 0.0096129, 0.012298, 0.01458, 0.017058, 0.020555, 0.023323", \
+            "0.0091732, 0.010509, 0.01275, 0.014845, 0.017216, 0.020506, 0.023412", \
+            "0.010848, 0.012119, 0.013813, 0.015606, 0.017785, 0.021097, 0.023815", \
+            "0.013767, 0.014512, 0.015698, 0.017128, 0.019029, 0.022121, 0.024761" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.0081737, 0.0099075, 0.0099412, 0.010283, 0.0173, 0.024306, 0.010197", \
+            "0.0084593, 0.0097932, 0.0099914, 0.012317, 0.017109, 0.024113, 0.0099818", \
+            "0.0094255, 0.0099566, 0.010063, 0.01264, 0.017039, 0.024019, 0.017964", \
+            "0.010168, 0.010181, 0.010177, 0.012825, 0.017142, 0.024057, 0.017924", \
+            "0.010868, 0.010654, 0.010515, 0.013565, 0.01759, 0.024364, 0.027551", \
+            "0.011724, 0.011463, 0.012508, 0.015146, 0.018825, 0.025268, 0.02824", \
+            "0.013532, 0.014489, 0.016104, 0.018226, 0.021344, 0.027222, 0.033109" \
+          );
+        }
+      }
+    }
+  }
 }

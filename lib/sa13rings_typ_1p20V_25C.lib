@@ -394,7 +394,7 @@ library (sa13rings_typ_1p20V_25C) {
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.5, 1");
           values ( \
             "0.020612, 0.021363, 0.021814, 0.02181, 0.021748, 0.021303, 0.0038806", \
-            "0.019736, 0.020307, 0.020947, 0.021275, 0.0217, 0.021882, 0.020304", \
+            "0.019736, 0.020307, 0.020947, 0.02129, 0.0217, 0.021882, 0.020304", \
             "0.019893, 0.020042, 0.020416, 0.020782, 0.021235, 0.021723, 0.021214", \
             "0.020863, 0.02059, 0.020524, 0.020629, 0.021042, 0.021557, 0.021896", \
             "0.023464, 0.0226, 0.021879, 0.021441, 0.021244, 0.021469, 0.021567", \
@@ -789,6 +789,235 @@ library (sa13rings_typ_1p20V_25C) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : "VSS";
+    }
+  }
+  cell (sa13_xor2_gdi) {
+    area : 9.6768;
+    cell_leakage_power : 1166.6;
+    leakage_power () {
+      value : 160.85;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 1286.5;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 135.41;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 3083.7;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0041101;
+      rise_capacitance : 0.0042249;
+      rise_capacitance_range (0.0033399, 0.0044989);
+      fall_capacitance : 0.0039953;
+      fall_capacitance_range (0.0031182, 0.0044951);
+      max_transition : 1.5;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0097449;
+      rise_capacitance : 0.0094955;
+      rise_capacitance_range (0.0068604, 0.011294);
+      fall_capacitance : 0.0099942;
+      fall_capacitance_range (0.0057303, 0.011925);
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A^B";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.095077, 0.23391, 0.391, 0.59484, 0.94051, 1.8225, 3.111", \
+            "0.12215, 0.25082, 0.40721, 0.61154, 0.9579, 1.8408, 3.1297", \
+            "0.17903, 0.29196, 0.44474, 0.64819, 0.99454, 1.8781, 3.1677", \
+            "0.27037, 0.36682, 0.51354, 0.71419, 1.0589, 1.9419, 3.232", \
+            "0.43807, 0.51957, 0.65717, 0.85257, 1.193, 2.0727, 3.3623", \
+            "0.74843, 0.81976, 0.94738, 1.1355, 1.4691, 2.341, 3.6273", \
+            "1.2672, 1.3317, 1.4508, 1.6312, 1.9569, 2.8181, 4.0975" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.20409, 0.34552, 0.50477, 0.73343, 1.144, 2.2299, 3.8442", \
+            "0.22666, 0.3492, 0.50614, 0.73416, 1.1444, 2.2301, 3.8443", \
+            "0.25498, 0.35461, 0.50817, 0.73531, 1.1451, 2.2304, 3.8445", \
+            "0.27836, 0.35983, 0.51026, 0.73664, 1.146, 2.231, 3.8448", \
+            "0.28946, 0.36423, 0.51266, 0.73836, 1.1474, 2.2319, 3.8455", \
+            "0.29926, 0.37083, 0.51647, 0.74122, 1.1497, 2.2337, 3.847", \
+            "0.33567, 0.40037, 0.53212, 0.74933, 1.155, 2.2374, 3.85" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.3037, 0.37736, 0.5049, 0.68947, 1.0122, 1.8402, 3.0434", \
+            "0.32173, 0.39494, 0.52234, 0.70696, 1.0298, 1.8581, 3.0615", \
+            "0.35955, 0.43261, 0.55964, 0.74408, 1.067, 1.8957, 3.0992", \
+            "0.42476, 0.49765, 0.62441, 0.80857, 1.1314, 1.9602, 3.1641", \
+            "0.55964, 0.63195, 0.75785, 0.94129, 1.2636, 2.0923, 3.2965", \
+            "0.83783, 0.90851, 1.0321, 1.2133, 1.5336, 2.361, 3.5652", \
+            "1.3351, 1.4024, 1.5218, 1.6987, 2.0143, 2.8369, 4.0399" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.29975, 0.37912, 0.5224, 0.737, 1.122, 2.1303, 3.6123", \
+            "0.29976, 0.37915, 0.52246, 0.73706, 1.122, 2.1303, 3.6123", \
+            "0.29976, 0.37918, 0.52253, 0.73716, 1.1221, 2.1303, 3.6123", \
+            "0.29978, 0.37923, 0.52266, 0.73731, 1.1222, 2.1304, 3.6124", \
+            "0.29985, 0.37941, 0.52298, 0.73769, 1.1226, 2.1307, 3.6126", \
+            "0.30056, 0.3805, 0.52428, 0.73903, 1.1239, 2.1316, 3.6133", \
+            "0.31515, 0.38992, 0.53038, 0.7438, 1.1276, 2.1343, 3.6154" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.30889, 0.38175, 0.51, 0.69846, 1.0322, 1.9016, 3.182", \
+            "0.32097, 0.39348, 0.52169, 0.71022, 1.0441, 1.9135, 3.194", \
+            "0.34125, 0.41382, 0.54178, 0.73021, 1.0643, 1.9341, 3.2146", \
+            "0.36625, 0.4387, 0.56652, 0.75481, 1.0889, 1.9591, 3.2399", \
+            "0.40227, 0.47474, 0.60238, 0.79048, 1.1245, 1.9951, 3.2763", \
+            "0.45371, 0.52574, 0.65265, 0.8405, 1.1743, 2.045, 3.3265", \
+            "0.51756, 0.58921, 0.71562, 0.90248, 1.2354, 2.1059, 3.3877" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.27621, 0.35849, 0.50837, 0.73472, 1.1444, 2.2298, 3.844", \
+            "0.27621, 0.35848, 0.50837, 0.73471, 1.1443, 2.2298, 3.844", \
+            "0.27621, 0.3585, 0.5084, 0.73476, 1.1444, 2.2298, 3.844", \
+            "0.27628, 0.35859, 0.50852, 0.73488, 1.1445, 2.2299, 3.844", \
+            "0.2765, 0.35899, 0.50886, 0.73512, 1.1446, 2.23, 3.8441", \
+            "0.27586, 0.35836, 0.50862, 0.7352, 1.145, 2.2302, 3.8443", \
+            "0.27776, 0.3597, 0.50924, 0.73527, 1.145, 2.2305, 3.8446" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.31032, 0.38445, 0.51298, 0.69867, 1.0224, 1.8511, 3.0543", \
+            "0.30348, 0.37731, 0.50571, 0.6914, 1.0152, 1.8441, 3.0475", \
+            "0.30146, 0.37462, 0.50219, 0.68755, 1.0116, 1.8411, 3.0448", \
+            "0.30998, 0.38203, 0.50815, 0.69242, 1.0161, 1.8463, 3.0509", \
+            "0.33751, 0.40781, 0.5318, 0.7142, 1.0365, 1.8671, 3.0732", \
+            "0.37074, 0.44943, 0.58252, 0.76779, 1.0888, 1.9191, 3.1275", \
+            "0.40162, 0.48668, 0.63259, 0.83816, 1.1811, 2.0171, 3.2285" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.29974, 0.37907, 0.52223, 0.7367, 1.1216, 2.1299, 3.612", \
+            "0.29974, 0.37907, 0.52226, 0.73674, 1.1217, 2.1299, 3.612", \
+            "0.29972, 0.37919, 0.52253, 0.73705, 1.1219, 2.1301, 3.6121", \
+            "0.30098, 0.38053, 0.52383, 0.73823, 1.1229, 2.1307, 3.6126", \
+            "0.3258, 0.39911, 0.53515, 0.74457, 1.1268, 2.1331, 3.6142", \
+            "0.39694, 0.46619, 0.5912, 0.78647, 1.1505, 2.1422, 3.6198", \
+            "0.47581, 0.55461, 0.69323, 0.89009, 1.2351, 2.1843, 3.6382" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.0060282, 0.01063, 0.0146, 0.018019, 0.018742, 0.029287, 0.016877", \
+            "0.007192, 0.011149, 0.014878, 0.018363, 0.022293, 0.02933, 0.033668", \
+            "0.0091317, 0.01225, 0.015556, 0.018831, 0.022793, 0.029451, 0.034834", \
+            "0.011782, 0.014082, 0.016839, 0.01973, 0.023359, 0.02971, 0.034957", \
+            "0.015955, 0.017418, 0.019413, 0.021691, 0.024778, 0.030397, 0.035621", \
+            "0.022262, 0.022985, 0.024118, 0.025566, 0.027726, 0.032123, 0.036596", \
+            "0.030634, 0.030811, 0.031191, 0.031798, 0.032895, 0.035584, 0.03892" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.011829, 0.011975, 0.012411, 0.016961, 0.019493, 0.03376, 0.025408", \
+            "0.011573, 0.011705, 0.012563, 0.017216, 0.02299, 0.03378, 0.042195", \
+            "0.011474, 0.011577, 0.012857, 0.017403, 0.023306, 0.033815, 0.043316", \
+            "0.011593, 0.011659, 0.013371, 0.017717, 0.023478, 0.033888, 0.043344", \
+            "0.0121, 0.012121, 0.014418, 0.018423, 0.023979, 0.034092, 0.043763", \
+            "0.013388, 0.013956, 0.016591, 0.020019, 0.025058, 0.034663, 0.044082", \
+            "0.017578, 0.018614, 0.020502, 0.023183, 0.027435, 0.036054, 0.045054" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.0097152, 0.011342, 0.015445, 0.019035, 0.0241, 0.031608, 0.0069201", \
+            "0.010123, 0.011452, 0.015381, 0.019245, 0.02397, 0.031446, 0.035153", \
+            "0.010704, 0.012019, 0.015659, 0.019363, 0.023987, 0.031423, 0.037167", \
+            "0.011353, 0.012987, 0.016207, 0.019691, 0.024177, 0.031525, 0.037225", \
+            "0.013117, 0.014903, 0.017555, 0.020688, 0.024907, 0.032061, 0.03828", \
+            "0.017172, 0.018355, 0.020359, 0.022955, 0.026752, 0.033526, 0.039574", \
+            "0.022899, 0.023668, 0.025099, 0.027151, 0.030362, 0.036555, 0.042549" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.1, 0.2");
+          values ( \
+            "0.011785, 0.012343, 0.012127, 0.015982, 0.022506, 0.017244, 0.011596", \
+            "0.012263, 0.012235, 0.011936, 0.016075, 0.022243, 0.031395, 0.039995", \
+            "0.012911, 0.012561, 0.012155, 0.016398, 0.022411, 0.032495, 0.042061", \
+            "0.013555, 0.013049, 0.012907, 0.017131, 0.022917, 0.033224, 0.043104", \
+            "0.014485, 0.013987, 0.015274, 0.019009, 0.024364, 0.034167, 0.043778", \
+            "0.01686, 0.018062, 0.020205, 0.023186, 0.027802, 0.036903, 0.046191", \
+            "0.02713, 0.027719, 0.028897, 0.030873, 0.034392, 0.042172, 0.050686" \
+          );
+        }
+      }
     }
   }
 }

@@ -477,8 +477,9 @@ def write_libs(names=None, jobs=None, out_dir=None):
              "jobs": jobs, "wall_s": round(wall, 1), "failed": failed}
     print(f"characterised {len(names)} cells, {tot_arcs} arcs x 3 corners, {tot_pts} table points "
           f"in {wall:.1f} s wall on {jobs} jobs")
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "benchmark.json").write_text(json.dumps(bench, indent=1) + "\n")
+    if out_dir == LIB_DIR:   # a test regenerating into a scratch folder keeps the real figures
+        WORK.mkdir(parents=True, exist_ok=True)
+        (WORK / "benchmark.json").write_text(json.dumps(bench, indent=1) + "\n")
     if failed:
         print(f"NOT characterised (left out of the Liberty): {', '.join(sorted(failed))}")
     return paths, bench

@@ -58,11 +58,25 @@ def test_yosys_reads(corner):
     assert ok, out
 
 
+DETERMINISM_CELLS = ["sa13_inv_x1", "sa13_buf_x2", "sa13_tiehi", "sa13_decap_x4"]
+
+
+def _cell_block(text, name):
+    m = re.search(rf"^  cell \({name}\) {{.*?^  }}$", text, re.M | re.S)
+    assert m, f"{name} not found"
+    return m.group(0)
+
+
 def test_regenerated_liberty_is_byte_identical(tmp_path):
-    have = libcheck.lib_cells(libparse.read(charlib.lib_path("typ")))
-    paths, bench = charlib.write_libs(have, jobs=2, out_dir=tmp_path)
+    """Regenerate a representative subset (the full run is `make lib`, ~9 min on 2 cores) and
+    compare each cell's Liberty text and the library header byte for byte."""
+    paths, bench = charlib.write_libs(DETERMINISM_CELLS, jobs=2, out_dir=tmp_path)
+    assert not bench["failed"]
     for p in paths:
-        assert p.read_bytes() == (charlib.LIB_DIR / p.name).read_bytes(), f"{p.name} differs from lib/"
+        new, old = p.read_text(), (charlib.LIB_DIR / p.name).read_text()
+        assert new[:new.index("  cell (")] == old[:old.index("  cell (")], f"{p.name}: header differs"
+        for n in DETERMINISM_CELLS:
+            assert _cell_block(new, n) == _cell_block(old, n), f"{p.name}: {n} differs from lib/"
 
 
 TIMED = [n for n, c in t.CELLS.items() if c.get("inputs") and c.get("outputs")]

@@ -57,3 +57,20 @@ Yosys 0.69, Icarus Verilog 13, Verilator 5.046.
 ## Test time
 `make test` on a clean clone, restricted to 2 cores (`taskset -c 0,1 .ci/run`): 3 min 34 s for the
 row-cell sign-off and tests (measured 2026-12-16). The CI budget is 60 minutes on 2 cores.
+
+## Extraction, post-layout checks and Liberty (issue 3)
+
+- **Extractor: Magic RC** (`sa13/extract.py`): `extract style ngspice()` with capacitance, coupling,
+  resistance and `extresist`, on the cell flattened between two tap cells (the layout the kit LVS
+  checks; tap/fill alone). Chosen because it is installed here, takes under 1 s a cell, gives
+  X-prefixed `sg13_lv_*` devices ngspice runs directly, and needs no second Python. klayout-pex
+  (2.5D) needs a Python 3.12 venv, runs its own LVS, takes 4-5 s a cell, and its Magic engine
+  refuses Magic 8.3.629. Pitfall (KIT_NOTES): Magic before 8.3.679 is reported to double sidewall
+  capacitance, so our extracted delays are likely pessimistic. Pins are bound by name from the
+  `.subckt` line; a lost pin label is an error.
+- `make pex postlayout` (per cell), `make lib` (characterise all cells, 3 corners, one process
+  pool, `CHAR_JOBS=2`), `make lib-check` (OpenSTA, Yosys, accuracy re-simulation),
+  `make char-report` (reports/characterisation.md). Tests: tests/test_postlayout.py, tests/test_liberty.py.
+- Liberty: lib/sa13rings_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib; slew index
+  0.01..1.5 ns (20-80 %), load index per cell = Cmax x (0.005..1), Cmax the 1-2-5 value giving
+  about 1.5 ns output transition at typ.
