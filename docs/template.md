@@ -59,8 +59,10 @@ A tapless cell alone fails LU.a/LU.b by construction, so every cell is checked b
 
 ## Pins and router access
 * Pins are Metal1 pin shapes (8/2) covered by drawing (8/0) with a label on 8/25, inside the cell.
-* Inputs: a pad 0.38 wide spanning both gap tracks (y 1.14 - 1.80) on the first source column,
-  x 0.14 - 0.52 in the inverters: two Metal1 track crossings with the Metal2 track at x = 0.24.
+* Inputs: a pad on the lower gap track (y 1.14 - 1.38, Metal1 track 3) over the first source
+  column, x 0.09 - 0.47 in the inverters: the Metal2 track at x = 0.24 crosses it with room for a
+  Via1 and its enclosures. A first version spanned both gap tracks; measured after extraction it
+  cost inv_x1 10 % of FO4 (63.1 ps against 57.9 ps), so the pad was cut back to one track.
 * Outputs: vertical drain bars 0.26 wide (room for a Via1 with its Metal1 end cap) from the nMOS to
   the pMOS contacts, joined by the upper-track strap in multi-finger cells.
 * Rails are pins with SHAPE ABUTMENT in the LEF; the PDN puts Metal1 followpins on them.
