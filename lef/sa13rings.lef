@@ -19,7 +19,7 @@ MACRO sa13_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 1.140 0.520 1.800 ;
+        RECT 0.090 1.140 0.470 1.380 ;
     END
   END A
   PIN Y
@@ -67,7 +67,7 @@ MACRO sa13_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 1.140 0.520 1.800 ;
+        RECT 0.090 1.140 0.470 1.380 ;
     END
   END A
   PIN Y
@@ -117,7 +117,7 @@ MACRO sa13_inv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 1.140 0.520 1.800 ;
+        RECT 0.090 1.140 0.470 1.380 ;
     END
   END A
   PIN Y
@@ -172,7 +172,7 @@ MACRO sa13_buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 1.140 0.520 1.800 ;
+        RECT 0.090 1.140 0.470 1.380 ;
     END
   END A
   PIN X
@@ -226,7 +226,7 @@ MACRO sa13_buf_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.140 1.140 0.520 1.800 ;
+        RECT 0.090 1.140 0.470 1.380 ;
     END
   END A
   PIN X
