@@ -28,8 +28,6 @@ build/gds/%.gds: $(SRC) .venv/stamp
 build/sa13rings.gds: $(SRC) .venv/stamp
 	$(PY) -m sa13 lib
 
-build/lef/sa13rings.lef: build/sa13rings.gds sa13/lef.py
-	$(PY) -m sa13 lef $@
 
 # copy regenerated views over the committed ones (review the diff!)
 release: build/lef/sa13rings.lef
@@ -57,6 +55,10 @@ SIGNOFF := drc drc-array lvs tdrc
 -include $(sort $(wildcard mk/*.mk))
 
 signoff: $(SIGNOFF)
+
+# the LEF holds the released cells: gated (adder-family) cells need the bench's verdict first
+build/lef/sa13rings.lef: build/sa13rings.gds sa13/lef.py $(ADDER_CELLS:%=build/adders/%/result.json)
+	$(PY) -m sa13 lef $@
 
 test: all
 	$(MAKE) -j$(NPROC) signoff

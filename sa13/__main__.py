@@ -169,7 +169,9 @@ def cmd_lef(args):
     from .lef import write_lef
     out = Path(args[0]) if args else t.ROOT / "lef" / "sa13rings.lef"
     write_lef(t.BUILD / "sa13rings.gds", out)
-    print(f"wrote {out}")
+    print(f"wrote {out} ({len(t.released_cells())} released cells)")
+    for n, why in t.withheld_cells():
+        print(f"sa13: {n} NOT released (left out of LEF, Liberty and blocks): {why}")
     return 0
 
 

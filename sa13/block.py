@@ -49,14 +49,14 @@ def env(name, default=None):
 
 def logic_cells(cells=None):
     """Released cells with inputs and outputs (tap, fill and decap come from the flow)."""
-    cells = cells or t.CELLS
+    cells = cells or t.released_cells()
     return [n for n, c in sorted(cells.items())
             if c["family"] not in PHYSICAL and c.get("class") not in ("WELLTAP", "SPACER")
             and c.get("inputs") and c.get("outputs")]
 
 
 def tie_cells(cells=None):
-    cells = cells or t.CELLS
+    cells = cells or t.released_cells()
     return [n for n, c in sorted(cells.items())
             if c["family"] not in PHYSICAL and c.get("class") not in ("WELLTAP", "SPACER")
             and not c.get("inputs") and len(c.get("outputs", [])) == 1]
@@ -73,7 +73,7 @@ def generate(name, chains=4, copies=3, tie_copies=3, cells=None):
     whose output is a primary output tout<k>.  Extra outputs go to xout<k>.
     Returns (verilog text, {cell: count}).
     """
-    cells = cells or t.CELLS
+    cells = cells or t.released_cells()
     logic = logic_cells(cells)
     ties = tie_cells(cells)
     if not logic:

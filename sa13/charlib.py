@@ -443,7 +443,7 @@ def _worker(name):
 
 def write_libs(names=None, jobs=None, out_dir=None):
     """Characterise names (default: the whole table) at all corners; write the three Liberty files."""
-    names = names or list(t.CELLS)
+    names = names or list(t.released_cells())
     jobs = jobs or min(len(names), max(1, len(os.sched_getaffinity(0))))
     out_dir = Path(out_dir) if out_dir else LIB_DIR
     t0 = time.time()

@@ -99,7 +99,7 @@ def macro_text(ly, cell, spec):
 def lef_text(gds, names=None):
     ly = db.Layout()
     ly.read(str(gds))
-    names = names or list(t.CELLS)
+    names = names or list(t.released_cells())
     head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
             f"SITE {t.SITE_NAME}",
             "  CLASS CORE ;",

@@ -41,6 +41,33 @@ def nm(um):
     return int(round(um / DBU))
 
 
+def release_gated(name):
+    """Adder-family cells are released only by the slow-corner check of their extracted netlist."""
+    spec = cell(name)
+    fam = spec["family"]
+    return fam.startswith("fa_") or fam in ("gdi", "ha") or name.startswith(("sa13_fa_", "sa13_ha", "sa13_xor2", "sa13_xnor2"))
+
+
+def released_cells():
+    """{name: spec} of the cells that go into the LEF, the Liberty and the blocks.
+
+    Gated cells need a verdict from the adder bench (build/release/<cell>.json, sa13/release.py);
+    no list typed by hand decides it."""
+    from .release import released
+    return {n: c for n, c in CELLS.items() if not release_gated(n) or released(n)}
+
+
+def withheld_cells():
+    """[(name, reason)] of gated cells not released."""
+    from .release import verdict
+    out = []
+    for n in CELLS:
+        if release_gated(n) and n not in released_cells():
+            v = verdict(n)
+            out.append((n, v["reason"] if v else "no verdict: the adder bench has not judged it"))
+    return out
+
+
 def logic_cells():
     """Cells with devices that need taps around them (everything but tap and fill)."""
     return [n for n, c in CELLS.items() if c["family"] not in ("tap", "fill")]

@@ -20,8 +20,8 @@ def test_lef_has_site_and_every_cell():
     text = COMMITTED.read_text()
     assert f"SITE {t.SITE_NAME}" in text and f"SIZE {t.SITE_W:.3f} BY {t.ROW_H:.3f}" in text
     pins = lef.read_lef_pins(text)
-    assert sorted(pins) == sorted(t.CELLS)
-    for name, spec in t.CELLS.items():
+    assert sorted(pins) == sorted(t.released_cells())
+    for name, spec in t.released_cells().items():
         assert set(spec["inputs"] + spec["outputs"] + ["VDD", "VSS"]) == set(pins[name]), name
 
 
@@ -38,3 +38,10 @@ def test_moved_lef_pin_is_caught(lib_gds, tmp_path):
     bad.write_text(moved)
     problems = lef.check_lef_against_gds(bad, lib_gds)
     assert any("sa13_inv_x1/A" in p for p in problems), problems
+
+
+def test_withheld_cells_are_not_in_the_lef():
+    """The release gate: a gated cell without a passing slow-corner verdict stays out."""
+    pins = lef.read_lef_pins(COMMITTED.read_text())
+    for name, why in t.withheld_cells():
+        assert name not in pins, f"{name} is in the LEF but not released ({why})"

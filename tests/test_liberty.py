@@ -18,7 +18,7 @@ def libs():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_table_cell_is_in_the_liberty(libs, corner):
     have = set(libcheck.lib_cells(libs[corner]))
-    missing = [n for n in t.CELLS if n not in have]
+    missing = [n for n in t.released_cells() if n not in have]
     assert not missing, f"not characterised: {missing}"
 
 
@@ -79,7 +79,7 @@ def test_regenerated_liberty_is_byte_identical(tmp_path):
             assert _cell_block(new, n) == _cell_block(old, n), f"{p.name}: {n} differs from lib/"
 
 
-TIMED = [n for n, c in t.CELLS.items() if c.get("inputs") and c.get("outputs")]
+TIMED = [n for n, c in t.released_cells().items() if c.get("inputs") and c.get("outputs")]
 
 
 @pytest.mark.parametrize("name", TIMED)
@@ -113,3 +113,10 @@ def test_halved_delay_is_caught(tmp_path):
     p.write_text(bad)
     rows = libcheck.resimulate(name, p, workdir=tmp_path / "sim")
     assert not all(r["pass"] for r in rows), "a halved delay passed the re-simulation check"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_withheld_cells_are_not_in_the_liberty(libs, corner):
+    have = set(libcheck.lib_cells(libs[corner]))
+    leaked = [n for n, _ in t.withheld_cells() if n in have]
+    assert not leaked, f"in the Liberty but not released: {leaked}"
