@@ -546,160 +546,4 @@ MACRO sa13_decap_x8
   END
 END sa13_decap_x8
 
-MACRO sa13_xor2_gdi
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN sa13_xor2_gdi 0 0 ;
-  SIZE 2.880 BY 3.360 ;
-  SYMMETRY X Y ;
-  SITE sa13_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.185 1.140 0.985 1.380 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.185 0.330 0.475 0.960 ;
-    END
-  END B
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.225 0.330 2.515 0.960 ;
-    END
-  END Y
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 3.210 2.880 3.510 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.150 2.880 0.150 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.185 1.980 0.475 3.020 ;
-      RECT 0.695 0.330 0.985 0.960 ;
-      RECT 0.695 1.560 0.985 3.020 ;
-      RECT 0.985 1.560 2.515 1.800 ;
-      RECT 1.205 0.330 1.495 0.960 ;
-      RECT 1.205 1.140 2.005 1.380 ;
-      RECT 1.205 1.980 1.495 3.020 ;
-      RECT 1.715 0.150 2.005 0.960 ;
-      RECT 1.715 1.980 2.005 3.210 ;
-      RECT 2.225 1.980 2.515 3.020 ;
-    LAYER Metal2 ;
-      RECT 0.185 0.340 1.760 0.540 ;
-      RECT 0.185 1.990 1.495 2.190 ;
-      RECT 0.695 0.750 0.985 0.950 ;
-      RECT 0.695 1.580 0.985 1.780 ;
-      RECT 0.740 0.950 0.940 1.580 ;
-      RECT 1.205 0.750 1.495 0.950 ;
-      RECT 1.250 0.950 1.450 1.990 ;
-      RECT 1.715 1.160 2.005 1.360 ;
-      RECT 1.760 0.340 1.960 1.160 ;
-      RECT 2.225 0.750 2.515 0.950 ;
-      RECT 2.225 1.990 2.515 2.190 ;
-      RECT 2.270 0.950 2.470 1.990 ;
-  END
-END sa13_xor2_gdi
-
-MACRO sa13_xnor2_gdi
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN sa13_xnor2_gdi 0 0 ;
-  SIZE 2.880 BY 3.360 ;
-  SYMMETRY X Y ;
-  SITE sa13_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.185 1.140 0.985 1.380 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.205 1.140 2.005 1.380 ;
-    END
-  END B
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.225 0.330 2.515 0.960 ;
-    END
-  END Y
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 3.210 2.880 3.510 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.150 2.880 0.150 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.185 0.330 0.475 0.960 ;
-      RECT 0.185 1.560 1.205 1.800 ;
-      RECT 0.185 1.800 0.475 3.020 ;
-      RECT 0.695 0.330 0.985 0.960 ;
-      RECT 0.695 1.980 0.985 3.020 ;
-      RECT 1.205 0.330 1.495 0.960 ;
-      RECT 1.205 1.380 1.495 1.800 ;
-      RECT 1.205 1.980 1.495 3.020 ;
-      RECT 1.715 0.150 2.005 0.960 ;
-      RECT 1.715 1.560 2.515 1.800 ;
-      RECT 1.715 1.980 2.005 3.210 ;
-      RECT 2.225 1.980 2.515 3.020 ;
-    LAYER Metal2 ;
-      RECT 0.185 0.340 1.495 0.540 ;
-      RECT 0.185 0.750 0.475 0.950 ;
-      RECT 0.230 0.950 0.430 2.400 ;
-      RECT 0.230 2.400 1.495 2.600 ;
-      RECT 0.695 0.750 1.760 0.950 ;
-      RECT 0.695 1.990 0.985 2.190 ;
-      RECT 0.740 1.580 0.940 1.990 ;
-      RECT 0.940 1.580 2.005 1.780 ;
-      RECT 1.760 0.750 1.960 1.580 ;
-      RECT 2.225 0.750 2.515 0.950 ;
-      RECT 2.225 1.990 2.515 2.190 ;
-      RECT 2.270 0.950 2.470 1.990 ;
-  END
-END sa13_xnor2_gdi
-
 END LIBRARY
