@@ -38,7 +38,7 @@ def table():
     kit_a = lef_sizes((KIT_STDCELL / "lef" / "sg13g2_stdcell.lef").read_text())
     rows = ["| cell | size (um) | area (um2) | Wn / Wp (um) | gate area (um2) | kit cell | kit area (um2) | kit Wn / Wp (um) | kit gate area (um2) | area ratio | Wn ratio | Wp ratio | gate area ratio |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for name, spec in t.CELLS.items():
+    for name, spec in t.released_cells().items():
         w, h = ours_a[name]
         wn, wp, ga = ours_w.get(name, (0.0, 0.0, 0.0))
         kit = spec.get("kit")
@@ -50,6 +50,9 @@ def table():
                         f"{kwn:.2f} / {kwp:.2f} | {kga:.3f} | {ratio(w*h, kw*kh)} | {ratio(wn, kwn)} | {ratio(wp, kwp)} | {ratio(ga, kga)} |")
         else:
             rows.append(f"| {name} | {w:.2f} x {h:.2f} | {w*h:.2f} | {wn:.2f} / {wp:.2f} | {ga:.3f} | none (kit cells carry their own ties) | - | - | - | - | - | - | - |")
+    for name, why in t.withheld_cells():
+        # the reason's figures live in build/release/<cell>.json and reports/adders.md
+        rows.append(f"| {name} | not released: {why.split(':')[0]} |||||||||||| |")
     return "\n".join(rows)
 
 

@@ -11,7 +11,7 @@ def test_row_cells_report_is_current():
 def test_row_report_has_every_cell_and_inv_x1_is_smaller_than_kit_inv_1():
     text = (t.ROOT / "reports" / "row_cells.md").read_text()
     for n in t.CELLS:
-        assert f"| {n} |" in text
+        assert f"| {n} |" in text  # released with figures, withheld with the reason
     line = next(l for l in text.splitlines() if l.startswith("| sa13_inv_x1 |"))
     area, kit_area = float(line.split("|")[3]), float(line.split("|")[7])
     assert area < kit_area

@@ -21,7 +21,7 @@ so the tap share adds about 2.6 % to a placed row.
 | sa13_fill_x4 | 1.92 x 3.36 | 6.45 | 0.00 / 0.00 | 0.000 | sg13g2_fill_4 | 7.26 | 0.00 / 0.00 | 0.000 | 0.89 | - | - | - |
 | sa13_decap_x4 | 1.92 x 3.36 | 6.45 | 0.74 / 1.12 | 0.744 | sg13g2_decap_4 | 7.26 | 0.42 / 1.00 | 1.420 | 0.89 | 1.76 | 1.12 | 0.52 |
 | sa13_decap_x8 | 3.84 x 3.36 | 12.90 | 0.74 / 1.12 | 4.315 | sg13g2_decap_8 | 12.70 | 0.84 / 2.00 | 2.840 | 1.02 | 0.88 | 0.56 | 1.52 |
-| sa13_xor2_gdi | 2.88 x 3.36 | 9.68 | 2.22 / 3.36 | 0.725 | sg13g2_xor2_1 | 14.52 | 3.32 / 5.36 | 1.128 | 0.67 | 0.67 | 0.63 | 0.64 |
-| sa13_xnor2_gdi | 2.88 x 3.36 | 9.68 | 2.22 / 3.36 | 0.725 | sg13g2_xnor2_1 | 14.52 | 3.50 / 5.04 | 1.110 | 0.67 | 0.63 | 0.67 | 0.65 |
+| sa13_xor2_gdi | not released: slow corner (mos_ss 1.08 V 125 C) |||||||||||| |
+| sa13_xnor2_gdi | not released: slow corner (mos_ss 1.08 V 125 C) |||||||||||| |
 
 Delay, capacitance, leakage and energy beside the kit cells are in `reports/characterisation.md`.
