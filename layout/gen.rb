@@ -41,6 +41,12 @@ module SA13
     NBAR = [330, 960]        # Metal1 bar over the N row
     PBAR = [1980, 3020]      # Metal1 bar over the P row
     N_CONT = [380, 900]      # contact limits (edges) in the N row
+    M2_OFF = SA13.nm(SA13::T['tracks']['metal2']['offset']) # block Metal2 tracks (template, make_tracks.tcl)
+    M2_PITCH = SA13.nm(SA13::T['tracks']['metal2']['pitch'])
+    M2_HALF = 145            # the router's Metal2 across its track around a Via1 (Via1_XX, Via2_XX)
+    M2_OVH = 100             # the router's Metal2 along its track from a Via1 centre (Via1_XX)
+    R2B = 210                # M2.b
+    V1_END = 50              # Metal1 end cap around Via1 (V1.c1), along the pad
     P_CONT = [2040, 2970]    # contact limits (edges) in the P row
 
     class Device
@@ -125,6 +131,12 @@ module SA13
         @owner = {}          # node => net
         @edges_used = {}     # net => [[a, b]]
         @exists = {}
+        @blocked_edges = {}
+      end
+
+      # Metal2 steps that would pass through a pin's access keep-out
+      def block_edges=(h)
+        @blocked_edges = h || {}
       end
 
       # node = [layer, j, t]; layer :m1 or :m2
@@ -154,7 +166,7 @@ module SA13
             out << [[:m1, j, tt], (t <= 1 && tt <= 1) || (t >= 4 && tt >= 4) ? 0 : 16]
           end
         end
-        out.select { |m, _| exists?(m) }
+        out.select { |m, _| exists?(m) && !@blocked_edges[[n, m].sort] }
       end
 
       # Negotiated congestion (PathFinder): every net is routed as a tree
@@ -291,6 +303,7 @@ module SA13
       def poly_contact(*); end
       def check_fits(*); end
       def frame(*); end
+      def pin(*); end
     end
 
     def self.draw(c, p, dry: false)
@@ -393,64 +406,132 @@ module SA13
         raise CellError, "#{c.name}: VDD in the N row" if cols[j][0] == 'VDD'
         raise CellError, "#{c.name}: VSS in the P row" if cols[j][1] == 'VSS'
       end
-      # pin access: the Metal2 above the chosen pin shape stays free of
-      # internal wiring (the LEF makes internal Metal2 an obstruction)
+      # pin access for the block router (OpenROAD): every signal pin is a
+      # Metal1 pad on a gap track, and a Metal2 routing track of the block
+      # (vertical, x = M2_OFF + M2_PITCH * k in cell coordinates, the same
+      # after a mirror since cells are whole sites wide) crosses it where
+      # the cell has no Metal2 within the access keep-out: M2.b + half the
+      # router's Metal2 around its Via1 across the track, and the pad's
+      # height plus M2.b + the via's Metal2 overhang along it. A gate net's
+      # pad is its poly contact pad; any other pin net gets a pad of its own
+      # (two neighbouring gap-track spots that no poly contact takes).
+      # The internal router is kept out of that window (nodes and steps).
+      pad_box = ->(k, t) { [x_of(k) - BARW / 2, TRACKS[t] - SPOT_H / 2, x_of(k + 1) + BARW / 2, TRACKS[t] + SPOT_H / 2] }
+      keepout = lambda do |xt, box|
+        kx = M2_HALF + R2B
+        ky = M2_OVH + R2B
+        yc = (box[1] + box[3]) / 2
+        k = [xt - kx, yc - ky, xt + kx, yc + ky]
+        hit = ->(b) { b[0] < k[2] && b[2] > k[0] && b[1] < k[3] && b[3] > k[1] }
+        nodes = []
+        edges = {}
+        ncol.times do |j|
+          TRACKS.each_index do |t|
+            x = x_of(j)
+            y = TRACKS[t]
+            nodes << [:m2, j, t] if hit.call([x - M2PAD / 2, y - M2W / 2, x + M2PAD / 2, y + M2W / 2])
+            if j + 1 < ncol && hit.call([x - M2W / 2, y - M2W / 2, x_of(j + 1) + M2W / 2, y + M2W / 2])
+              edges[[[:m2, j, t], [:m2, j + 1, t]].sort] = true
+            end
+            if t + 1 < TRACKS.size && hit.call([x - M2W / 2, y - M2W / 2, x + M2W / 2, TRACKS[t + 1] + M2W / 2])
+              edges[[[:m2, j, t], [:m2, j, t + 1]].sort] = true
+            end
+          end
+        end
+        [nodes, edges]
+      end
+      tracks_over = lambda do |box|
+        lo = box[0] + VIA / 2 + V1_END
+        hi = box[2] - VIA / 2 + -V1_END
+        k0 = ((lo - M2_OFF).to_f / M2_PITCH).ceil
+        (k0..).lazy.map { |k| M2_OFF + k * M2_PITCH }.take_while { |x| x <= hi }.to_a
+      end
       cands = {}
       (p['pins'] || []).each do |net|
         l = []
-        pads.select { |n, _, _| n == net }.each do |_, k, t|
-          box = [x_of(k) - BARW / 2, TRACKS[t] - SPOT_H / 2, x_of(k + 1) + BARW / 2, TRACKS[t] + SPOT_H / 2]
-          l << [[[:m2, k, t], [:m2, k + 1, t]], box]
-        end
-        pads.select { |n, _, _| n == net }.each do |_, k, t|
-          box = [x_of(k) - BARW / 2, TRACKS[t] - SPOT_H / 2, x_of(k + 1) + BARW / 2, TRACKS[t] + SPOT_H / 2]
-          l << [[[:m2, k, t]], box] << [[[:m2, k + 1, t]], box]
-        end
-        ncol.times do |j|
-          [[0, 0, NBAR], [0, 1, NBAR], [1, 4, PBAR], [1, 5, PBAR]].each do |r, t, yb|
-            l << [[[:m2, j, t]], [x_of(j) - BARW / 2, yb[0], x_of(j) + BARW / 2, yb[1]]] if cols[j][r] == net
+        gate_pads = pads.select { |n, _, _| n == net }
+        if gate_pads.any?
+          gate_pads.each do |_, k, t|
+            box = pad_box.call(k, t)
+            tracks_over.call(box).each { |xt| l << { box: box, t: t, xt: xt, own: nil } }
           end
         end
-        raise CellError, "#{c.name}: pin #{net} has no terminal" if l.empty?
+        if true
+          [LOWER, UPPER].each do |t|
+            (ncol - 1).times do |k|
+              next if rt.owner[[:m1, k, t]] || rt.owner[[:m1, k + 1, t]]
+              box = pad_box.call(k, t)
+              tracks_over.call(box).each { |xt| l << { box: box, t: t, xt: xt, own: [k, t] } }
+            end
+          end
+        end
+        raise CellError, "#{c.name}: pin #{net} has no place for an accessible pad" if l.empty?
+        l.each { |cd| cd[:ko] = keepout.call(cd[:xt], cd[:box]) }
         cands[net] = l
       end
-      pick = cands.transform_values { 0 }
+      # pins must not share a block track, nor take neighbouring tracks on one gap track,
+      # nor have overlapping own pads
+      compatible = lambda do |sel|
+        sel.combination(2).all? do |a, b|
+          next false if a[:xt] == b[:xt]
+          next false if a[:t] == b[:t] && (a[:xt] - b[:xt]).abs < 2 * M2_PITCH
+          next false if a[:own] && b[:own] && a[:t] == b[:t] && (a[:own][0] - b[:own][0]).abs < 2
+          next false if a[:own] && b[:own].nil? && a[:t] == b[:t] && a[:box][0] < b[:box][2] + 180 && b[:box][0] < a[:box][2] + 180
+          next false if b[:own] && a[:own].nil? && a[:t] == b[:t] && a[:box][0] < b[:box][2] + 180 && b[:box][0] < a[:box][2] + 180
+          true
+        end
+      end
       base0 = rt.owner.dup
-      attempt = lambda do
+      attempt = lambda do |sel|
         base = base0.dup
-        pick.each { |net, i| cands[net][i][0].each { |n| base[n] = "__pin_#{net}" } }
-        order = nets.sort_by { |n| [-terms[n].size, n] }
+        tm = terms.transform_values(&:dup)
+        blocked = {}
+        sel.each do |net, cd|
+          if cd[:own]
+            k, t = cd[:own]
+            base[[:m1, k, t]] = net
+            base[[:m1, k + 1, t]] = net
+            tm[net] << [[:m1, k, t], [:m1, k + 1, t]]
+          end
+          cd[:ko][0].each { |n| base[n] = "__pin_#{net}" } unless ENV["GEN_NOKO"]
+          blocked.merge!(cd[:ko][1]) unless ENV["GEN_NOKO"]
+        end
+        rt.block_edges = blocked
+        rnets = tm.keys.reject { |n| rails.include?(n) }.select { |n| tm[n].size > 1 }
+        order = rnets.sort_by { |n| [-tm[n].size, n] }
         rng = Random.new(7)
         best = nil
         (ENV['GEN_RESTARTS'] || 8).to_i.times do
           rt.reset(base)
-          r, o = rt.route_all(order.to_h { |n| [n, terms[n]] })
-          return [r, 0] if r
+          r, o = rt.route_all(order.to_h { |n| [n, tm[n]] })
+          return [r, 0, tm] if r
           best = o if best.nil? || o < best
           order = order.shuffle(random: rng) # deterministic restarts
         end
-        [nil, best]
+        [nil, best, tm]
       end
-      rounds, over = attempt.call
-      unless rounds
-        # try the other pin shapes, one pin at a time
-        cands.each_key do |net|
-          (1...cands[net].size).each do |i|
-            old = pick[net]
-            pick[net] = i
-            r, o = attempt.call
-            if r
-              rounds = r
-              break
-            elsif o < over
-              over = o
-            else
-              pick[net] = old
-            end
-          end
-          break if rounds
+      pnets = cands.keys
+      combos = pnets.empty? ? [[]] : cands[pnets[0]].product(*pnets[1..].map { |n| cands[n] })
+      combos = combos.lazy.select { |cs| compatible.call(cs) }
+      tries = 0
+      rounds = nil
+      over = nil
+      pick = nil
+      combos.each do |cs|
+        tries += 1
+        break if tries > (ENV['GEN_PIN_TRIES'] || 400).to_i
+        sel = pnets.zip(cs)
+        r, o, tm = attempt.call(sel)
+        over = o if over.nil? || o < over
+        if r
+          rounds = r
+          pick = sel
+          terms = tm
+          break
         end
       end
+      $stderr.puts "  #{c.name}: pin candidates #{cands.transform_values(&:size)}, #{tries} combinations tried" if ENV['GEN_DEBUG']
+      over ||= 1_000_000
       return over if dry
       raise CellError, "#{c.name}: router failed (no conflict-free wiring found; #{over} shared grid points)" unless rounds
 
@@ -528,8 +609,11 @@ module SA13
         end
       end
 
-      # pins: the shapes whose Metal2 was kept free
-      pick.each { |net, i| c.pin(net, *cands[net][i][1]) }
+      # pins: the pads whose block-track window was kept free
+      pick.each do |net, cd|
+        c.pin(net, *cd[:box])
+        shapes[net] << [:metal1, cd[:box]] if cd[:own]
+      end
 
       # routing record for the tests (build/route/<cell>.json): wires per net
       dir = File.join(ROOT, 'build', 'route')

@@ -12,7 +12,18 @@ have their bodies on their sources; their outputs lose a threshold (pMOS passing
 0, nMOS passing 1), which the output inverter restores.
 
 Layout: drawn by `layout/gen.rb` from the rows in `cells/cells.json`, internal
-Metal2 (`"metal2": "internal"`). 6 sites (2.88 x 3.36 um = 9.68 um2).
+Metal2 (`"metal2": "internal"`). 9 sites (4.32 x 3.36 um = 14.52 um2): a free
+column at each end and a diffusion break between the GDI pair and the
+inverters, so that the internal router still finds a wiring once the pin
+windows below are kept free (at 6 and 7 sites it did not).
+
+Pin access (block router): every signal pin is a Metal1 pad on a gap track
+(a gate net's poly-contact pad, or a pad of its own for a drain net such as Y)
+crossed by a block Metal2 track (x = 0.24 + 0.48 k) where a Via1_XX fits on the
+pad; the generator keeps its own Metal2 out of M2.b + the via's Metal2 around
+that point (x +-0.355, y +-0.31), pins on different block tracks, and pins on
+the same gap track at least two tracks apart. `tests/test_pin_access.py`
+checks the drawn GDS (and fails on damaged copies).
 
 Sizing: every device at the two-gap-track maxima of the template, Wn 0.74 /
 Wp 1.12 um (the kit inv_1 widths). **No sizing sweep has been run yet.** The
