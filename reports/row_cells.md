@@ -23,5 +23,6 @@ so the tap share adds about 2.6 % to a placed row.
 | sa13_decap_x8 | 3.84 x 3.36 | 12.90 | 0.74 / 1.12 | 4.315 | sg13g2_decap_8 | 12.70 | 0.84 / 2.00 | 2.840 | 1.02 | 0.88 | 0.56 | 1.52 |
 | sa13_xor2_gdi | not released: slow corner (mos_ss 1.08 V 125 C) |||||||||||| |
 | sa13_xnor2_gdi | not released: slow corner (mos_ss 1.08 V 125 C) |||||||||||| |
+| sa13_ha | not released: no verdict |||||||||||| |
 
 Delay, capacitance, leakage and energy beside the kit cells are in `reports/characterisation.md`.

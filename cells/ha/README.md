@@ -1,0 +1,14 @@
+# Half adder (sa13_ha)
+
+Circuit (12 devices, hand CDL in `cdl/sa13rings.cdl`): S = A^B as in
+sa13_xor2_gdi (inverter B -> BN, GDI-style XNOR with gate A, restoring
+inverter), CO = A&B as a NAND2 (CON) and an inverter.
+
+Layout: `layout/gen.rb` from the rows in `cells/cells.json`, 15 sites
+(7.20 x 3.36 um): NAND2 + inverter on the left, a free column, the XOR part,
+free columns at both ends. Pins are gap-track pads under a free block
+Metal2 track (see cells/gdi/README.md, `tests/test_pin_access.py`).
+Checked: kit DRC between taps and in the array, kit LVS, template deck, pin
+access. The slow-corner release bench has not judged it yet; its S path is
+the GDI XNOR that fails the slow corner in sa13_xor2_gdi, so expect it to be
+withheld from LEF/Liberty/blocks until that circuit is changed.
