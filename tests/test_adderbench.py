@@ -68,8 +68,11 @@ def test_kit_wire_model_uses_every_internal_net():
 
 # ------------------------------------------------------------------ results: extracted only
 
-def test_some_adder_cells_are_benched():
-    assert FULL, "no full-adder cells in cells/cells.json"
+def test_every_full_adder_cell_is_benched():
+    if not FULL:
+        pytest.skip("issue 5 open: no full-adder cell has passed cell sign-off yet")
+    missing = [n for n in FULL if not (ab.OUT / n / "result.json").exists()]
+    assert not missing, f"full adders without a bench result: {missing}"
 
 
 @pytest.mark.parametrize("name", [ab.KIT] + TOPS)
