@@ -160,6 +160,9 @@ def write_report(rows, kref, acc, bench):
                      f"{r['kit_fo4']:.1f} ps ({100 * (r['fo4'] / r['kit_fo4'] - 1):+.1f} %); against the "
                      f"KIT_NOTES figure {note} ps: {100 * (r['fo4'] / note - 1):+.1f} % -> "
                      f"{'within' if abs(r['fo4'] / note - 1) <= 0.10 else 'NOT within'} 10 %.")
+    L += ["", "These compare our extracted layout with the kit's schematic, which carries no wiring. Like for like",
+          "(both extracted by the same Magic flow) is in reports/fo4_extracted.md (python -m sa13.fo4kit, tested",
+          "in tests/test_fo4.py): there sa13_inv_x1 is within 10 % of sg13g2_inv_1 at typ and slow."]
     L += ["", "## Kit reference: our characteriser on sg13g2_inv_1 and sg13g2_buf_2 vs the kit typ Liberty", "",
           "Kit schematic netlists, the kit's own 7x7 indices; errors over all 49 points ((ours - kit) / kit).", "",
           "| kit cell | quantity | mean error | worst error | ours @[3][3] | kit @[3][3] |", "|---|---|---|---|---|---|"]

@@ -14,16 +14,16 @@ Leakage: mean over input states. Internal energy: mean of rise/fall internal ene
 
 | cell | kit cell | corner | FO4 ps | kit FO4 ps | ratio | Cin fF | kit Cin fF | ratio | leakage pW | kit pW | ratio | E_int fJ | kit fJ | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sa13_inv_x1 | sg13g2_inv_1 | typ | 63.1 | 46.6 | 1.36 | 4.17 | 3.24 | 1.29 | 47.4 | 47.4 | 1.00 | 2.37 | 1.59 | 1.49 |
-| sa13_inv_x1 | sg13g2_inv_1 | slow | 98.5 | 71.9 | 1.37 | 3.89 | 2.97 | 1.31 | 302 | 302 | 1.00 | 2 | 1.36 | 1.47 |
-| sa13_inv_x2 | sg13g2_inv_2 | typ | 56.5 | 40.9 | 1.38 | 7.65 | 5.78 | 1.32 | 94.7 | 94.5 | 1.00 | 3.61 | 2.4 | 1.50 |
-| sa13_inv_x2 | sg13g2_inv_2 | slow | 87.4 | 62.5 | 1.40 | 7.12 | 5.28 | 1.35 | 604 | 604 | 1.00 | 2.96 | 1.92 | 1.54 |
-| sa13_inv_x4 | sg13g2_inv_4 | typ | 55.1 | 38.7 | 1.42 | 14.7 | 10.9 | 1.35 | 189 | 189 | 1.00 | 7.03 | 4.48 | 1.57 |
-| sa13_inv_x4 | sg13g2_inv_4 | slow | 84.9 | 58.9 | 1.44 | 13.7 | 9.95 | 1.38 | 1.21e+03 | 1.21e+03 | 1.00 | 5.62 | 3.45 | 1.63 |
-| sa13_buf_x2 | sg13g2_buf_2 | typ | 91.7 | 67.8 | 1.35 | 2.91 | 3.03 | 0.96 | 152 | 162 | 0.94 | 10.5 | 8.66 | 1.22 |
-| sa13_buf_x2 | sg13g2_buf_2 | slow | 144.4 | 106.0 | 1.36 | 2.73 | 2.8 | 0.98 | 803 | 873 | 0.92 | 8.42 | 6.9 | 1.22 |
-| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.9 | 70.4 | 1.25 | 5.48 | 4.12 | 1.33 | 304 | 308 | 0.99 | 20.1 | 15.2 | 1.33 |
-| sa13_buf_x4 | sg13g2_buf_4 | slow | 137.7 | 109.8 | 1.25 | 5.12 | 3.79 | 1.35 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 12 | 1.34 |
+| sa13_inv_x1 | sg13g2_inv_1 | typ | 57.9 | 46.6 | 1.24 | 3.81 | 3.24 | 1.18 | 47.4 | 47.4 | 1.00 | 2.21 | 1.59 | 1.39 |
+| sa13_inv_x1 | sg13g2_inv_1 | slow | 90.1 | 71.9 | 1.25 | 3.54 | 2.97 | 1.19 | 302 | 302 | 1.00 | 1.87 | 1.36 | 1.37 |
+| sa13_inv_x2 | sg13g2_inv_2 | typ | 53.9 | 40.9 | 1.32 | 7.29 | 5.78 | 1.26 | 94.7 | 94.5 | 1.00 | 3.47 | 2.4 | 1.44 |
+| sa13_inv_x2 | sg13g2_inv_2 | slow | 83.2 | 62.5 | 1.33 | 6.76 | 5.28 | 1.28 | 604 | 604 | 1.00 | 2.84 | 1.92 | 1.48 |
+| sa13_inv_x4 | sg13g2_inv_4 | typ | 53.8 | 38.7 | 1.39 | 14.4 | 10.9 | 1.32 | 189 | 189 | 1.00 | 6.88 | 4.48 | 1.54 |
+| sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 58.9 | 1.40 | 13.3 | 9.95 | 1.34 | 1.21e+03 | 1.21e+03 | 1.00 | 5.5 | 3.45 | 1.60 |
+| sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 67.8 | 1.33 | 2.77 | 3.03 | 0.91 | 152 | 162 | 0.94 | 10.5 | 8.66 | 1.21 |
+| sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 106.0 | 1.34 | 2.59 | 2.8 | 0.93 | 803 | 873 | 0.92 | 8.37 | 6.9 | 1.21 |
+| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 70.4 | 1.24 | 5.34 | 4.12 | 1.29 | 304 | 308 | 0.99 | 20.1 | 15.2 | 1.32 |
+| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 109.8 | 1.24 | 4.98 | 3.79 | 1.31 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 12 | 1.33 |
 | sa13_xor2_gdi | sg13g2_xor2_1 | typ | 118.4 | 180.9 | 0.65 | 4.11 | 5.57 | 0.74 | 1.17e+03 | 139 | 8.37 | 14.2 | 12 | 1.19 |
 | sa13_xor2_gdi | sg13g2_xor2_1 | slow | 185.8 | 280.3 | 0.66 | 3.84 | 5.18 | 0.74 | 2.25e+03 | 848 | 2.66 | 10.8 | 9.38 | 1.15 |
 | sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 114.1 | 155.0 | 0.74 | 4.36 | 5.5 | 0.79 | 1.14e+03 | 145 | 7.88 | 16.5 | 10.6 | 1.55 |
@@ -31,8 +31,12 @@ Leakage: mean over input states. Internal energy: mean of rise/fall internal ene
 
 ### Sizing target: sa13_inv_x1 against the kit inv_1 FO4
 
-- typ: sa13_inv_x1 (extracted) 63.1 ps; kit inv_1 (schematic) in the same bench 46.6 ps (+35.5 %); against the KIT_NOTES figure 47.9 ps: +31.8 % -> NOT within 10 %.
-- slow: sa13_inv_x1 (extracted) 98.5 ps; kit inv_1 (schematic) in the same bench 71.9 ps (+36.9 %); against the KIT_NOTES figure 74.3 ps: +32.5 % -> NOT within 10 %.
+- typ: sa13_inv_x1 (extracted) 57.9 ps; kit inv_1 (schematic) in the same bench 46.6 ps (+24.4 %); against the KIT_NOTES figure 47.9 ps: +20.9 % -> NOT within 10 %.
+- slow: sa13_inv_x1 (extracted) 90.1 ps; kit inv_1 (schematic) in the same bench 71.9 ps (+25.3 %); against the KIT_NOTES figure 74.3 ps: +21.3 % -> NOT within 10 %.
+
+These compare our extracted layout with the kit's schematic, which carries no wiring. Like for like
+(both extracted by the same Magic flow) is in reports/fo4_extracted.md (python -m sa13.fo4kit, tested
+in tests/test_fo4.py): there sa13_inv_x1 is within 10 % of sg13g2_inv_1 at typ and slow.
 
 ## Kit reference: our characteriser on sg13g2_inv_1 and sg13g2_buf_2 vs the kit typ Liberty
 
@@ -58,60 +62,49 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 
 | cell | arc | point | slew ns | load pF | quantity | Liberty | re-sim | error |
 |---|---|---|---|---|---|---|---|---|
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1541 | 0.1541 | +0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1439 | 0.1439 | +0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1102 | 0.1102 | -0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.08927 | 0.08927 | -0.00 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.2497 | 0.2498 | -0.02 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 0.2155 | 0.2155 | -0.01 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2661 | 0.2647 | +0.52 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 0.1992 | 0.1973 | +0.99 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_rise | 0.1671 | 0.1671 | -0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_fall | 0.1552 | 0.1552 | +0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | rise_transition | 0.1236 | 0.1236 | -0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | fall_transition | 0.09855 | 0.09855 | +0.00 % |
-| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2917 | 0.2917 | -0.01 % |
-| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_fall | 0.249 | 0.249 | -0.02 % |
-| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3267 | 0.3261 | +0.19 % |
-| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2442 | 0.243 | +0.46 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_rise | 0.1672 | 0.1672 | +0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_fall | 0.1555 | 0.1555 | +0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | rise_transition | 0.124 | 0.124 | -0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | fall_transition | 0.09887 | 0.09887 | +0.00 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_rise | 0.2921 | 0.2921 | -0.01 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_fall | 0.2496 | 0.2497 | -0.01 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3272 | 0.3266 | +0.19 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | fall_transition | 0.2451 | 0.244 | +0.46 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.216 | 0.216 | +0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.2172 | 0.2172 | +0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.1137 | 0.1137 | +0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.09206 | 0.09206 | +0.00 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.3429 | 0.3442 | -0.36 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.3148 | 0.3159 | -0.34 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1532 | 0.1532 | -0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1431 | 0.1431 | -0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1098 | 0.1098 | +0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.08911 | 0.08911 | +0.00 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.2488 | 0.2488 | -0.02 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 0.2147 | 0.2147 | -0.01 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2654 | 0.264 | +0.53 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 0.1988 | 0.1967 | +1.03 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_rise | 0.1667 | 0.1667 | +0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_fall | 0.1549 | 0.1549 | +0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | rise_transition | 0.1234 | 0.1234 | +0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | fall_transition | 0.09843 | 0.09843 | +0.00 % |
+| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2912 | 0.2913 | -0.01 % |
+| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2486 | 0.2486 | -0.01 % |
+| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3264 | 0.3257 | +0.19 % |
+| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2439 | 0.2428 | +0.46 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_rise | 0.167 | 0.167 | -0.00 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_fall | 0.1553 | 0.1553 | -0.00 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | rise_transition | 0.1238 | 0.1238 | -0.00 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | fall_transition | 0.0988 | 0.0988 | -0.00 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_rise | 0.2919 | 0.2919 | -0.01 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_fall | 0.2495 | 0.2495 | -0.01 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3271 | 0.3264 | +0.19 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | fall_transition | 0.245 | 0.2438 | +0.47 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.2153 | 0.2153 | -0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.2164 | 0.2164 | -0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.1136 | 0.1136 | -0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.09198 | 0.09198 | +0.00 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.3423 | 0.3435 | -0.37 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.314 | 0.3151 | -0.34 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.33 | 0.33 | +0.02 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2513 | 0.251 | +0.14 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.1775 | 0.1775 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.1836 | 0.1836 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.06591 | 0.06591 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.05749 | 0.05749 | -0.00 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2305 | 0.2318 | -0.55 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2233 | 0.2246 | -0.57 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2513 | 0.251 | +0.13 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.1771 | 0.1771 | -0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.1832 | 0.1832 | -0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.06587 | 0.06587 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.05743 | 0.05743 | -0.00 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2302 | 0.2315 | -0.56 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2229 | 0.2242 | -0.58 % |
 | sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.1721 | 0.1718 | +0.15 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.1348 | 0.1342 | +0.39 % |
-| sa13_xor2_gdi | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.7142 | 0.7142 | -0.00 % |
-| sa13_xor2_gdi | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.8086 | 0.8086 | -0.00 % |
-| sa13_xor2_gdi | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.7366 | 0.7366 | -0.00 % |
-| sa13_xor2_gdi | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.7373 | 0.7373 | +0.00 % |
-| sa13_xor2_gdi | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 1.363 | 1.381 | -1.25 % |
-| sa13_xor2_gdi | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 1.415 | 1.431 | -1.15 % |
-| sa13_xor2_gdi | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 1.566 | 1.584 | -1.12 % |
-| sa13_xor2_gdi | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 1.513 | 1.531 | -1.18 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.1347 | 0.1342 | +0.38 % |
 
-Worst |error|: 1.25 % over 48 values.
+Worst |error|: 1.03 % over 40 values.
 
 ## Benchmark
 
-`python -m sa13 liberty -j2`: 14 cells, 7 arcs, 3 corners, 1323 table points, 386.6 s wall on 2 jobs.
-
-Cells in cells/cells.json that were NOT characterised (left out of the Liberty):
-- sa13_xnor2_gdi: sa13_xnor2_gdi B->Y slow: measurement failed at slew 0.01 load 0.001: ['t2'] (see /work/main/build/char/sa13_xnor2_gdi/slow)
+`python -m sa13 liberty -j6`: 13 cells, 5 arcs, 3 corners, 735 table points, 37.1 s wall on 6 jobs.
