@@ -70,8 +70,10 @@ KLayout 0.30.8 (the `klayout` PyPI module 0.30.x in the venv), the kit's `run_dr
 Yosys 0.69, Icarus Verilog 13, Verilator 5.046.
 
 ## Test time
-`make test` on a clean clone, restricted to 2 cores (`taskset -c 0,1 .ci/run`): 3 min 34 s for the
-row-cell sign-off and tests (measured 2026-12-16). The CI budget is 60 minutes on 2 cores.
+`make test` on a clean clone, restricted to 2 cores (`taskset -c 0,1 .ci/run`), measured 2026-12-16
+while other jobs loaded the machine: 8 min 22 s for everything (cell sign-off, extraction, post-layout
+checks, adder bench with the kit baseline, both OpenROAD blocks with their DRC/LVS/STA, 158 tests).
+The row-cell sign-off alone took 3 min 34 s. The CI budget is 60 minutes on 2 cores.
 
 ## Extraction, post-layout checks and Liberty (issue 3)
 
