@@ -50,9 +50,9 @@ def table():
                         f"{kwn:.2f} / {kwp:.2f} | {kga:.3f} | {ratio(w*h, kw*kh)} | {ratio(wn, kwn)} | {ratio(wp, kwp)} | {ratio(ga, kga)} |")
         else:
             rows.append(f"| {name} | {w:.2f} x {h:.2f} | {w*h:.2f} | {wn:.2f} / {wp:.2f} | {ga:.3f} | none (kit cells carry their own ties) | - | - | - | - | - | - | - |")
-    for name, why in t.withheld_cells():
-        # the reason's figures live in build/release/<cell>.json and reports/adders.md
-        rows.append(f"| {name} | not released: {why.split(':')[0]} |||||||||||| |")
+    for name, _ in t.withheld_cells():
+        # the verdict and its figures live in build/release/<cell>.json and reports/adders.md
+        rows.append(f"| {name} | withheld by the release gate (slow-corner check, `python -m sa13.release {name}`) |||||||||||| |")
     return "\n".join(rows)
 
 

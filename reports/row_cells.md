@@ -21,8 +21,8 @@ so the tap share adds about 2.6 % to a placed row.
 | sa13_fill_x4 | 1.92 x 3.36 | 6.45 | 0.00 / 0.00 | 0.000 | sg13g2_fill_4 | 7.26 | 0.00 / 0.00 | 0.000 | 0.89 | - | - | - |
 | sa13_decap_x4 | 1.92 x 3.36 | 6.45 | 0.74 / 1.12 | 0.744 | sg13g2_decap_4 | 7.26 | 0.42 / 1.00 | 1.420 | 0.89 | 1.76 | 1.12 | 0.52 |
 | sa13_decap_x8 | 3.84 x 3.36 | 12.90 | 0.74 / 1.12 | 4.315 | sg13g2_decap_8 | 12.70 | 0.84 / 2.00 | 2.840 | 1.02 | 0.88 | 0.56 | 1.52 |
-| sa13_xor2_gdi | not released: slow corner (mos_ss 1.08 V 125 C) |||||||||||| |
-| sa13_xnor2_gdi | not released: slow corner (mos_ss 1.08 V 125 C) |||||||||||| |
-| sa13_ha | not released: no verdict |||||||||||| |
+| sa13_xor2_gdi | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_xor2_gdi`) |||||||||||| |
+| sa13_xnor2_gdi | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_xnor2_gdi`) |||||||||||| |
+| sa13_ha | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_ha`) |||||||||||| |
 
 Delay, capacitance, leakage and energy beside the kit cells are in `reports/characterisation.md`.
