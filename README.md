@@ -71,8 +71,9 @@ Yosys 0.69, Icarus Verilog 13, Verilator 5.046.
 
 ## Test time
 `make test` on a clean clone, restricted to 2 cores (`taskset -c 0,1 .ci/run`), measured 2026-12-16
-while other jobs loaded the machine: 8 min 22 s for everything (cell sign-off, extraction, post-layout
-checks, adder bench with the kit baseline, both OpenROAD blocks with their DRC/LVS/STA, 158 tests).
+while other jobs loaded the machine: 15 min 02 s for everything (cell sign-off, extraction, post-layout
+checks, adder bench with the kit baseline and the adder-family cells, both OpenROAD blocks with their
+DRC/LVS/STA, 175 tests passed and 4 skipped with their reasons); an earlier run with fewer cells took 8 min 22 s.
 The row-cell sign-off alone took 3 min 34 s. The CI budget is 60 minutes on 2 cores.
 
 ## Extraction, post-layout checks and Liberty (issue 3)
