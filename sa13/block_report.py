@@ -2,11 +2,11 @@
 drc/result.json, lvs/result.json, sta.json) and a KLayout picture of each routed block."""
 import json
 import os
-import subprocess
 from pathlib import Path
 
+from . import render
 from . import template as t
-from .tools import KIT_TECH, ToolError
+from .tools import ToolError
 
 REPORTS = t.ROOT / "reports"
 
@@ -19,14 +19,8 @@ def _load(p):
 
 
 def picture(name, d, width=600):
-    out = REPORTS / f"{name}.png"
-    cmd = ["klayout", "-zz", "-rd", f"gds={d / (name + '.gds')}", "-rd", f"cell={name}",
-           "-rd", f"out={out}", "-rd", f"lyp={KIT_TECH / 'klayout' / 'tech' / 'sg13g2.lyp'}",
-           "-rd", f"width={width}", "-r", str(t.ROOT / "flow" / "block_png.py")]
-    r = subprocess.run(cmd, capture_output=True, text=True)
-    if r.returncode != 0 or not out.exists():
-        raise ToolError(f"block picture failed: {r.stdout}{r.stderr}")
-    return out
+    return render.png(d / f"{name}.gds", name, REPORTS / f"{name}.png", width=width,
+                      layers=render.ROUTING, texts=False)
 
 
 def write_report(names):

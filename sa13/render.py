@@ -11,7 +11,11 @@ LYP = KIT_TECH / "klayout" / "tech" / "sg13g2.lyp"
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (8, 2), (8, 25), (14, 0), (31, 0), (10, 0), (19, 0), (189, 4), (189, 0)}
 
 
-def png(gds, cell, out, width=900, height=None, layers=SHOWN):
+# routed blocks: devices faintly, every routing layer and via; labels off (too many)
+ROUTING = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (19, 0), (29, 0), (49, 0), (66, 0), (31, 0)}
+
+
+def png(gds, cell, out, width=900, height=None, layers=SHOWN, texts=True):
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
@@ -20,7 +24,7 @@ def png(gds, cell, out, width=900, height=None, layers=SHOWN):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if texts else "false")
     idx = view.create_layout(False)
     view.cellview(idx).layout().assign(ly)
     view.cellview(idx).cell_name = cell
