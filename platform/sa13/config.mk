@@ -33,3 +33,11 @@ export IO_PLACER_H = Metal3
 export IO_PLACER_V = Metal2
 export MIN_ROUTING_LAYER = Metal2
 export MAX_ROUTING_LAYER = Metal5
+
+# floorplan and PDN defaults shared by the blocks (a block's config.mk may override)
+export CORE_ASPECT_RATIO ?= 1.0
+# bottom top left right: whole rows and sites, so nothing snaps
+export CORE_MARGIN ?= 3.36 3.36 2.40 2.40
+export PDN_M4_PITCH ?= 20.16
+export PDN_M5_PITCH ?= 20.16
+export THREADS ?= 2
