@@ -48,7 +48,6 @@ from .tools import ToolError
 OUT = t.BUILD / "adders"
 OUT_CDL = t.BUILD / "adders_cdl"
 RELEASE = t.BUILD / "release"
-PREFIXES = ("sa13_fa_", "sa13_ha", "sa13_xor2", "sa13_xnor2")
 KIT = "kit_fa"
 INV = "sa13_inv_x1"
 RAMP = 50e-12
@@ -67,8 +66,7 @@ THREADS = "set num_threads=1\n"
 
 def topologies():
     """Adder-family cells in the cell table (in table order)."""
-    return [n for n, c in t.CELLS.items()
-            if n.startswith(PREFIXES) or c.get("family", "").startswith("fa_") or c.get("family") in ("gdi", "ha")]
+    return [n for n in t.CELLS if t.release_gated(n)]
 
 
 def pins(name):
