@@ -3,6 +3,7 @@
 # Each named cell becomes a top cell. Errors stop the run with one message and
 # no output file.
 require_relative 'sa13'
+require_relative 'gen'
 Dir[File.join(SA13::ROOT, 'cells', '*', 'layout.rb')].sort.each { |f| require f }
 
 begin
@@ -15,7 +16,16 @@ begin
     spec = SA13::CELLS[n]
     raise SA13::CellError, "unknown cell '#{n}'" unless spec.is_a?(Hash)
     c = SA13::Cell.new(ly, n, spec['sites'])
-    SA13.send("draw_#{spec['family']}", c, spec['params'])
+    # a family with its own macro draws itself; a cell given as device rows
+    # ("n"/"p" params) goes through the generator (layout/gen.rb)
+    draw = "draw_#{spec['family']}"
+    if SA13.respond_to?(draw)
+      SA13.send(draw, c, spec['params'])
+    elsif spec['params'].is_a?(Hash) && spec['params']['n']
+      SA13::Gen.draw(c, spec['params'])
+    else
+      raise SA13::CellError, "#{n}: family '#{spec['family']}' has no layout macro and no device rows"
+    end
   end
   tmp = $out.sub(/\.gds$/, ".tmp.gds")
   ly.write(tmp)

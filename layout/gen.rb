@@ -48,6 +48,19 @@ module SA13
     R2B = 210                # M2.b
     V1_END = 50              # Metal1 end cap around Via1 (V1.c1), along the pad
     P_CONT = [2040, 2970]    # contact limits (edges) in the P row
+    # "bars": "short" (cells/cells.json params): the contact bars cover only the
+    # outer track of their row (one contact in the N row, the top ones in the
+    # P row), so tracks 1 and 4 become horizontal Metal1 routing tracks of
+    # minimum width (0.16; M1.b 0.18 to the short bar and 0.21 to the gap
+    # tracks). They hold no Via1 (a via needs 0.21 of Metal1 across).
+    SHORT_NBAR = [330, 620]  # with SHORT_NBAR_W wide: 0.093 um2 (M1.d 0.09)
+    SHORT_NBAR_W = 320
+    THIN_Y = { 1 => 880, 4 => 2090 } # inner tracks: M1.b to the bar, 0.21 to the gap tracks
+    SHORT_PBAR = [2350, 3020]
+    SHORT_N_CONT = [380, 570]
+    SHORT_P_CONT = [2400, 2970]
+    THIN_H = 160
+    INNER = [1, 4]
 
     class Device
       attr_reader :cols, :gates
@@ -126,8 +139,9 @@ module SA13
     class Router
       attr_reader :owner, :edges_used
 
-      def initialize(ncol)
+      def initialize(ncol, short = false)
         @ncol = ncol
+        @short = short
         @owner = {}          # node => net
         @edges_used = {}     # net => [[a, b]]
         @exists = {}
@@ -152,18 +166,20 @@ module SA13
       def neighbours(n)
         l, j, t = n
         out = []
+        thin = @short && INNER.include?(t)
         if l == :m2
           [[j - 1, t, 10], [j + 1, t, 10]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if jj >= 0 && jj < @ncol }
           [[j, t - 1, 14], [j, t + 1, 14]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if tt >= 0 && tt < TRACKS.size }
-          out << [[:m1, j, t], 12] if exists?([:m1, j, t])
+          out << [[:m1, j, t], 12] if exists?([:m1, j, t]) && !thin
         else
-          out << [[:m2, j, t], 12]
-          if [LOWER, UPPER].include?(t)
+          out << [[:m2, j, t], 12] unless thin
+          if [LOWER, UPPER].include?(t) || thin
             [j - 1, j + 1].each { |jj| out << [[:m1, jj, t], 22] if jj >= 0 && jj < @ncol }
           end
           # vertical Metal1 in one column: bar <-> lower <-> upper <-> bar
           { 0 => [1], 1 => [0, 2], 2 => [1, 3], 3 => [2, 4], 4 => [3, 5], 5 => [4] }[t].each do |tt|
-            out << [[:m1, j, tt], (t <= 1 && tt <= 1) || (t >= 4 && tt >= 4) ? 0 : 16]
+            inside_bar = !@short && ((t <= 1 && tt <= 1) || (t >= 4 && tt >= 4))
+            out << [[:m1, j, tt], inside_bar ? 0 : 16]
           end
         end
         out.select { |m, _| exists?(m) && !@blocked_edges[[n, m].sort] }
@@ -319,6 +335,10 @@ module SA13
       xl = x_of(ncol - 1)
       c.check_fits(xl + AEXT)
       tracks = assign_tracks(c.name, gates, p['tracks'])
+      short = p['bars'] == 'short'
+      raise CellError, "#{c.name}: bars must be 'short' or absent" unless p['bars'].nil? || short
+      ncont, pcont = short ? [SHORT_N_CONT, SHORT_P_CONT] : [N_CONT, P_CONT]
+      nbar, pbar = short ? [SHORT_NBAR, SHORT_PBAR] : [NBAR, PBAR]
       wn_of = ->(k) { (p['wn_gate'] && p['wn_gate'][k.to_s]) || p['wn'] }
       wp_of = ->(k) { (p['wp_gate'] && p['wp_gate'][k.to_s]) || p['wp'] }
 
@@ -347,8 +367,8 @@ module SA13
             c.box(:activ, x_of(s) - AEXT, PTOP - wd, x_of(j) + AEXT, PTOP)
           end
           (s..j).each do |k|
-            lo, hi = r.zero? ? [N_CONT[0], [N_CONT[1], NBOT + wd - R['activ_enc_cont']].min] :
-                               [[P_CONT[0], PTOP - wd + R['activ_enc_cont']].max, P_CONT[1]]
+            lo, hi = r.zero? ? [ncont[0], [ncont[1], NBOT + wd - R['activ_enc_cont']].min] :
+                               [[pcont[0], PTOP - wd + R['activ_enc_cont']].max, pcont[1]]
             c.contacts(x_of(k), lo, hi)
           end
           j += 1
@@ -368,13 +388,14 @@ module SA13
       end
 
       # router nodes
-      rt = Router.new(ncol)
+      rt = Router.new(ncol, short)
       ncol.times do |j|
         nn, pn = cols[j]
-        # a row without a contact bar in this column lends its Metal1 to routing
+        # a row without a contact bar in this column lends its Metal1 to routing;
+        # with short bars the inner tracks are free for routing in every column
         rt.add_node([:m1, j, 0], nn)
-        rt.add_node([:m1, j, 1], nn)
-        rt.add_node([:m1, j, 4], pn)
+        rt.add_node([:m1, j, 1], short ? nil : nn)
+        rt.add_node([:m1, j, 4], short ? nil : pn)
         rt.add_node([:m1, j, 5], pn)
         rt.add_node([:m1, j, LOWER])
         rt.add_node([:m1, j, UPPER])
@@ -383,8 +404,8 @@ module SA13
       terms = Hash.new { |h, k| h[k] = [] }
       ncol.times do |j|
         nn, pn = cols[j]
-        terms[nn] << [[:m1, j, 0], [:m1, j, 1]] if nn
-        terms[pn] << [[:m1, j, 4], [:m1, j, 5]] if pn
+        terms[nn] << (short ? [[:m1, j, 0]] : [[:m1, j, 0], [:m1, j, 1]]) if nn
+        terms[pn] << (short ? [[:m1, j, 5]] : [[:m1, j, 4], [:m1, j, 5]]) if pn
       end
       pads = []
       gates.each_with_index do |(gn, gp), k|
@@ -539,15 +560,25 @@ module SA13
       ncol.times do |j|
         x = x_of(j)
         nn, pn = cols[j]
-        c.box(:metal1, x - BARW / 2, nn == 'VSS' ? 0 : NBAR[0], x + BARW / 2, NBAR[1]) if nn
-        c.box(:metal1, x - BARW / 2, PBAR[0], x + BARW / 2, pn == 'VDD' ? H : PBAR[1]) if pn
+        # a short bar whose inner track no other net takes is drawn full
+        # height (a lone short bar is below M1.d)
+        nb = short && rt.owner[[:m1, j, 1]].nil? ? NBAR : nbar
+        pb = short && rt.owner[[:m1, j, 4]].nil? ? PBAR : pbar
+        nw = nb.equal?(SHORT_NBAR) && nn != 'VSS' ? SHORT_NBAR_W : BARW
+        c.box(:metal1, x - nw / 2, nn == 'VSS' ? 0 : nb[0], x + nw / 2, nb[1]) if nn
+        c.box(:metal1, x - BARW / 2, pb[0], x + BARW / 2, pn == 'VDD' ? H : pb[1]) if pn
       end
       shapes = Hash.new { |h, k| h[k] = [] }
-      bar = ->(j, t) { (t <= 1 && cols[j][0]) || (t >= 4 && cols[j][1]) }
+      bar = ->(j, t) { ((short ? t.zero? : t <= 1) && cols[j][0]) || ((short ? t == 5 : t >= 4) && cols[j][1]) }
+      m1y = ->(t) { short && INNER.include?(t) ? THIN_Y[t] : TRACKS[t] }
+      half_h = lambda do |t|
+        next SPOT_H / 2 if [LOWER, UPPER].include?(t)
+        short && INNER.include?(t) ? THIN_H / 2 : FREE_H / 2
+      end
       spot = lambda do |net, j, t|
         x = x_of(j)
-        y = TRACKS[t]
-        hh = [LOWER, UPPER].include?(t) ? SPOT_H / 2 : FREE_H / 2
+        y = m1y.call(t)
+        hh = half_h.call(t)
         b = [x - BARW / 2, y - hh, x + BARW / 2, y + hh]
         c.box(:metal1, *b)
         shapes[net] << [:metal1, b]
@@ -565,7 +596,7 @@ module SA13
         c.box(:metal2, *b)
         shapes[net] << [:metal2, b]
       end
-      ybar = ->(t) { t <= 1 ? NBAR : (t >= 4 ? PBAR : nil) }
+      ybar = ->(t) { t <= 1 ? nbar : (t >= 4 ? pbar : nil) }
       rt.edges_used.each do |net, edges|
         edges.each do |a, b|
           la, ja, ta = a
@@ -585,11 +616,11 @@ module SA13
             c.box(:metal2, *bx)
             shapes[net] << [:metal2, bx]
           else # Metal1
-            if ta == tb # horizontal on a gap track
+            if ta == tb # horizontal on a gap track (or an inner track with short bars)
               spot.call(net, ja, ta)
               spot.call(net, jb, tb)
               x0, x1 = [x_of(ja), x_of(jb)].minmax
-              bx = [x0, TRACKS[ta] - SPOT_H / 2, x1, TRACKS[ta] + SPOT_H / 2]
+              bx = [x0, m1y.call(ta) - half_h.call(ta), x1, m1y.call(ta) + half_h.call(ta)]
               c.box(:metal1, *bx)
               shapes[net] << [:metal1, bx]
             else
@@ -598,8 +629,8 @@ module SA13
               bar1 = bar.call(ja, t1)
               next if bar0 && bar1 # inside a contact bar
               [[ja, t0, bar0], [ja, t1, bar1]].each { |j, t, isbar| spot.call(net, j, t) unless isbar }
-              y0 = bar0 ? ybar.call(t0)[1] - 50 : TRACKS[t0]
-              y1 = bar1 ? ybar.call(t1)[0] + 50 : TRACKS[t1]
+              y0 = bar0 ? ybar.call(t0)[1] - 50 : m1y.call(t0)
+              y1 = bar1 ? ybar.call(t1)[0] + 50 : m1y.call(t1)
               x = x_of(ja)
               bx = [x - BARW / 2, y0, x + BARW / 2, y1]
               c.box(:metal1, *bx)
