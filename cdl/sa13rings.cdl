@@ -161,6 +161,39 @@ MN13 CO CON VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP13 CO CON VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
 .ENDS
 
+* X2: the same core, two-finger output inverters
+.SUBCKT sa13_fa_mirror_x2 A B CI S CO VDD VSS
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+MN0 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 CON CI n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3 n2 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 CON B n2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN5 n3 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN6 n3 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN7 n3 CI VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN8 SN CON n3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN9 n4 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN10 n5 B n4 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN11 SN CI n5 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 p1 A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP1 p1 B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP2 CON CI p1 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP3 p2 A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP4 CON B p2 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP5 p3 A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP6 p3 B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP7 p3 CI VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP8 SN CON p3 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP9 p4 A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP10 p5 B p4 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP11 SN CI p5 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN12 S SN VSS VSS sg13_lv_nmos m=1 w=1.480u l=130.00n ng=2
+MP12 S SN VDD VDD sg13_lv_pmos m=1 w=2.240u l=130.00n ng=2
+MN13 CO CON VSS VSS sg13_lv_nmos m=1 w=1.480u l=130.00n ng=2
+MP13 CO CON VDD VDD sg13_lv_pmos m=1 w=2.240u l=130.00n ng=2
+.ENDS
+
 * 8-transistor XOR/mux adder with restoring inverters (16 devices). Core (8):
 * B inverter, GDI XNOR (gate A: pMOS source !B, nMOS source B) -> XN,
 * GDI sum mux (gate CI: pMOS source XN, nMOS source X) -> SN,

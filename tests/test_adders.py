@@ -29,7 +29,7 @@ GDS = t.BUILD / "gds"
 
 # transistor count of each topology, fixed by the circuit (not read from the CDL)
 EXPECTED = {"sa13_xor2_gdi": 6, "sa13_xnor2_gdi": 6, "sa13_ha": 12, "sa13_fa_8t": 16,
-            "sa13_fa_mirror_x1": 28, "sa13_fa_mirror_x2": 30, "sa13_fa_hybrid": 24}
+            "sa13_fa_mirror_x1": 28, "sa13_fa_mirror_x2": 32, "sa13_fa_hybrid": 24}
 # the node between the XNOR and the multiplexer (damaged-copy LVS test)
 XNOR_TO_MUX = {"sa13_fa_hybrid": "XN", "sa13_fa_8t": "XN"}
 # cells whose XNOR node (GDI XNOR -> its consumer) is cut when no adder with a mux is released yet
@@ -57,7 +57,9 @@ def test_cdl_devices_and_pins(cell):
     pins, devs = _subckt(cell)
     spec = t.CELLS[cell]
     assert pins == spec["inputs"] + spec["outputs"] + ["VDD", "VSS"]
-    assert len(devs) == EXPECTED[cell] == spec["transistors"]
+    # transistors counted as gate fingers (a two-finger output inverter is one line, ng=2)
+    fingers = sum(int(re.search(r"\bng=(\d+)", d).group(1)) for d in devs)
+    assert fingers == EXPECTED[cell] == spec["transistors"]
     for d in devs:
         f = d.split()
         model, d_, g, s, b = f[5], f[1], f[2], f[3], f[4]
