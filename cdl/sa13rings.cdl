@@ -194,6 +194,114 @@ MN13 CO CON VSS VSS sg13_lv_nmos m=1 w=1.480u l=130.00n ng=2
 MP13 CO CON VDD VDD sg13_lv_pmos m=1 w=2.240u l=130.00n ng=2
 .ENDS
 
+* DPL full adder, 22 devices. Inverters make AN, BN, CIN. Every pass branch is
+* an nMOS and a pMOS carrying different data with different gates, so each
+* output is driven by one nMOS (strong 0) and one pMOS (strong 1) at once:
+*   X  = A^B   nMOS: A passes BN, AN passes B;  pMOS: B passes A, BN passes AN
+*   XN = !(A^B) nMOS: A passes B, AN passes BN;  pMOS: B passes AN, BN passes A
+*   S  = CI ? XN : X   nMOS: CI passes XN, CIN passes X; pMOS: CI passes X, CIN passes XN
+*   CO = X ? CI : A    nMOS: X passes CI, XN passes A;   pMOS: X passes A, XN passes CI
+* The outputs are not buffered (the pass network drives the load, as in DPL).
+.SUBCKT sa13_fa_dpl A B CI S CO VDD VSS
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+MN0 AN A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 AN A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN1 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 BN B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN2 CIN CI VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 CIN CI VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN3 X A BN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 X AN B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP3 X B A VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP4 X BN AN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN5 XN A B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN6 XN AN BN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP5 XN B AN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP6 XN BN A VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN7 S CI XN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN8 S CIN X VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP7 S CI X VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP8 S CIN XN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN9 CO X CI VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN10 CO XN A VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP9 CO X A VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP10 CO XN CI VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
+* Swing-restored CPL full adder, 28 devices. Inverters make AN, BN, CIN; nMOS
+* pass networks compute each function and its complement; a cross-coupled pMOS
+* pair on every complementary pair restores the high level lost by the nMOS;
+* output inverters drive S and CO from the complements.
+*   X/XN: A passes BN/B, AN passes B/BN;  SP/SPN (S, !S): CI passes XN/X, CIN passes X/XN
+*   CP/CPN (CO, !CO): X passes CI/CIN, XN passes A/AN
+.SUBCKT sa13_fa_srcpl A B CI S CO VDD VSS
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+MN0 AN A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 AN A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN1 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 BN B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN2 CIN CI VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 CIN CI VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN3 X A BN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 X AN B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN5 XN A B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN6 XN AN BN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP3 XN X VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP4 X XN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN7 SP CI XN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN8 SP CIN X VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN9 SPN CI X VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN10 SPN CIN XN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP5 SPN SP VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP6 SP SPN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN11 CP X CI VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN12 CP XN A VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN13 CPN X CIN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN14 CPN XN AN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP7 CPN CP VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP8 CP CPN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN15 S SPN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP9 S SPN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN16 CO CPN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP10 CO CPN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
+* Hybrid adder of the reference paper, 26 devices. SUM: GDI-style XOR and XNOR
+* of A and B (gate A; bodies on the rails, so their outputs lose a threshold),
+* a DPL multiplexer selected by X/XN passing CI or CIN, and one restoring
+* inverter: SN = X ? CI : CIN, S = !SN = X ^ CI (XOR and XNOR exchanged so the
+* inverted mux output is the true sum). CARRY: pMOS/nMOS networks with the two
+* Cin transistors merged into one (eqs. 6-7): CON = !(A.B + CI.(A+B)), CO = !CON.
+.SUBCKT sa13_fa_hybrid A B CI S CO VDD VSS
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+MN0 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 BN B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN1 CIN CI VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 CIN CI VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN2 X A BN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 X A B VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN3 XN A B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP3 XN A BN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN4 SN X CI VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN5 SN XN CIN VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP4 SN X CIN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP5 SN XN CI VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN6 S SN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP6 S SN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN7 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN8 n1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN9 CON CI n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN10 n2 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN11 CON B n2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP7 p1 A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP8 p1 B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP9 CON CI p1 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP10 p2 A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP11 CON B p2 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN12 CO CON VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP12 CO CON VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
 * 8-transistor XOR/mux adder with restoring inverters (16 devices). Core (8):
 * B inverter, GDI XNOR (gate A: pMOS source !B, nMOS source B) -> XN,
 * GDI sum mux (gate CI: pMOS source XN, nMOS source X) -> SN,

@@ -108,7 +108,7 @@ module SA13
       ACT_SIDE + AEXT + j * PITCH
     end
 
-    # Poly contact track of every gate: N-only lower, P-only upper, shared
+    # Poly contact track of every gate: N-only lower (else upper), P-only upper (else lower), shared
     # gates chosen so that neighbouring gates on one track share a net.
     def self.assign_tracks(name, gates, fixed)
       n = gates.size
@@ -116,7 +116,9 @@ module SA13
       allowed = gates.each_with_index.map do |(gn, gp), k|
         next [] unless gn || gp
         next [fixed[k.to_s] == 'lower' ? LOWER : UPPER] if fixed && fixed[k.to_s]
-        gn && gp ? [LOWER, UPPER] : (gn ? [LOWER] : [UPPER])
+        # a one-row gate prefers the gap track next to its row, but its poly may
+        # run on to the far one (still clear of the other row's Activ, checked below)
+        gn && gp ? [LOWER, UPPER] : (gn ? [LOWER, UPPER] : [UPPER, LOWER])
       end
       out = Array.new(n)
       solve = lambda do |k|
@@ -136,6 +138,56 @@ module SA13
     end
 
     # ---------------------------------------------------------------- router
+    # Binary min-heap of [cost, node]; ties leave in insertion order, so the
+    # routes do not depend on the sort implementation.
+    class MinHeap
+      def initialize
+        @a = []
+        @seq = 0
+      end
+
+      def empty?
+        @a.empty?
+      end
+
+      def push(cost, item)
+        @a << [cost, @seq += 1, item]
+        i = @a.size - 1
+        while i.positive?
+          up = (i - 1) / 2
+          break unless less(@a[i], @a[up])
+          @a[up], @a[i] = @a[i], @a[up]
+          i = up
+        end
+      end
+
+      def pop
+        top = @a[0]
+        last = @a.pop
+        unless @a.empty?
+          @a[0] = last
+          i = 0
+          loop do
+            l = 2 * i + 1
+            r = l + 1
+            m = i
+            m = l if l < @a.size && less(@a[l], @a[m])
+            m = r if r < @a.size && less(@a[r], @a[m])
+            break if m == i
+            @a[m], @a[i] = @a[i], @a[m]
+            i = m
+          end
+        end
+        [top[0], top[2]]
+      end
+
+      private
+
+      def less(x, y)
+        x[0] < y[0] || (x[0] == y[0] && x[1] < y[1])
+      end
+    end
+
     class Router
       attr_reader :owner, :edges_used
 
@@ -235,12 +287,11 @@ module SA13
           rest.each_with_index { |t, i| t.each { |n| goal[n] = i } }
           dist = {}
           prev = {}
-          heap = []
-          tr.each_key { |n| dist[n] = 0; heap << [0, n] }
+          heap = MinHeap.new
+          tr.each_key { |n| dist[n] = 0; heap.push(0, n) }
           found = nil
           until heap.empty?
-            heap.sort_by!(&:first)
-            d, n = heap.shift
+            d, n = heap.pop
             next if d > dist[n]
             if goal.key?(n) && !tr.key?(n)
               found = n
@@ -254,7 +305,7 @@ module SA13
               if dist[m].nil? || nd < dist[m]
                 dist[m] = nd
                 prev[m] = n
-                heap << [nd, m]
+                heap.push(nd, m)
               end
             end
           end

@@ -116,7 +116,7 @@ def _dut(nl, binding):
 
 # ---------------------------------------------------------------- the sweep
 
-def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_est=None):
+def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_est=None, t_int=0.0):
     """Sweep one arc at one sensitising vector over slews x loads (one ngspice run).
 
     Returns {quantity: [[value per load] per slew]} for delay/transition of the output's
@@ -138,13 +138,15 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     lines.append(_dut(nl, bind))
     lines.append(".control\n")
     r = r_est or 20.0  # kOhm
+    # t_int: the arc's delay at the probe load (s); multi-stage cells (the adders) have an
+    # intrinsic delay the R*C settle estimate does not see
     e1, e2 = ("rise", "fall") if up else ("fall", "rise")
     h, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     n = 0
     for i, s in enumerate(slews):
         ramp = s / 0.6 * 1e-9
         for j, c in enumerate(loads):
-            settle = 0.3e-9 + 12 * r * 1e3 * c * 1e-12 + ramp
+            settle = 0.3e-9 + 3 * t_int + 12 * r * 1e3 * c * 1e-12 + ramp
             td = 20e-12
             pw = ramp + settle
             t1 = td + ramp + pw          # end of window 1 = start of the falling input edge
@@ -203,10 +205,12 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
 
 
 def probe_r(nl, pin, out, vector, up, corner, workdir):
-    """Effective output resistance (kOhm) from the output transition at PROBE_LOAD."""
+    """Effective output resistance (kOhm) from the output transition at PROBE_LOAD,
+    and the arc's larger delay there (s)."""
     q, _ = sweep(nl, pin, out, vector, up, corner, [SLEWS[0]], [PROBE_LOAD], workdir, tag="probe", r_est=50.0)
     tr = max(q["tran_rise"][0][0], q["tran_fall"][0][0])
-    return tr / (math.log(4) * PROBE_LOAD)   # ns / pF = kOhm
+    td = max(q["delay_rise"][0][0], q["delay_fall"][0][0]) * 1e-9
+    return tr / (math.log(4) * PROBE_LOAD), td   # ns / pF = kOhm
 
 
 def leakage(nl, corner, workdir):
@@ -250,7 +254,7 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
     idx_loads = loads
     if arcs and idx_loads is None:
         p, o, sense, cases = arcs[0]
-        r_typ = min(probe_r(nl, p, o, vec, up, CORNERS["typ"], workdir / "probe") for vec, up in cases)
+        r_typ = min(probe_r(nl, p, o, vec, up, CORNERS["typ"], workdir / "probe")[0] for vec, up in cases)
         idx_loads = load_index(nice_floor(TARGET_TRANSITION / (math.log(4) * r_typ)))
     idx_slews = slews or SLEWS
     for c in corners:
@@ -261,9 +265,9 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
             merged = None
             for ci, (vec, up) in enumerate(cases):
                 # each sensitising vector has its own drive (pass-gate cells differ a lot)
-                r = probe_r(nl, p, o, vec, up, corner, workdir / c / f"probe{ai}_{ci}")
+                r, td = probe_r(nl, p, o, vec, up, corner, workdir / c / f"probe{ai}_{ci}")
                 q, n = sweep(nl, p, o, vec, up, corner, idx_slews, idx_loads,
-                             workdir / c, tag=f"arc{ai}_{ci}", r_est=r)
+                             workdir / c, tag=f"arc{ai}_{ci}", r_est=r, t_int=td)
                 points += n
                 if merged is None:
                     merged = q

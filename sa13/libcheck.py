@@ -102,8 +102,9 @@ def resimulate(name, libfile, corner="typ", workdir=None, net=None):
     for label, (s, c) in pts.items():
         sim = None
         for ci, (vec, up) in enumerate(cases):
-            r = probe_r(nl, pin, out, vec, up, CORNERS[corner], wd / f"probe{ci}")
-            q, _ = sweep(nl, pin, out, vec, up, CORNERS[corner], [s], [c], wd, tag=f"{label}_{ci}", r_est=r)
+            r, td = probe_r(nl, pin, out, vec, up, CORNERS[corner], wd / f"probe{ci}")
+            q, _ = sweep(nl, pin, out, vec, up, CORNERS[corner], [s], [c], wd, tag=f"{label}_{ci}", r_est=r,
+                         t_int=td)
             sim = q if sim is None else {k: [[max(sim[k][0][0], q[k][0][0])]] for k in q}
         for lq, key in QUANTS:
             lv = libparse.interp(tabs[lq], s, c)

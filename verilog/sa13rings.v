@@ -29,3 +29,7 @@ module sa13_fa_mirror_x2 (input A, input B, input CI, output S, output CO);
   assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
 module sa13_fa_hybrid (input A, input B, input CI, output S, output CO);
   assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
+module sa13_fa_dpl (input A, input B, input CI, output S, output CO);
+  assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
+module sa13_fa_srcpl (input A, input B, input CI, output S, output CO);
+  assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
