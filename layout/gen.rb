@@ -271,7 +271,7 @@ module SA13
           @last_over = over.size
           @last_over_detail = over.map { |n, v| "#{n.inspect}:#{v.join('/')}" }.join(' ')
           over.each_key { |n| hist[n] += 8 }
-          pres *= 1.6
+          pres *= (ENV["GEN_PRES"] || 1.6).to_f
         end
         $stderr.puts "  shared: #{@last_over_detail}" if ENV['GEN_DEBUG']
         [nil, @last_over]
