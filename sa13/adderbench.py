@@ -428,23 +428,20 @@ def transistors(name, net):
     n = 0
     if m:
         for ln in m.group(0).splitlines():
-            if ln[:1] in "Mm":
+            if ln[:1] in "Mm":   # transistors = m x gate fingers
                 mm = re.search(r"\bm=(\d+)", ln)
-                n += int(mm.group(1)) if mm else 1
+                ng = re.search(r"\bng=(\d+)", ln)
+                n += (int(mm.group(1)) if mm else 1) * (int(ng.group(1)) if ng else 1)
     return n, ext
 
 
 def area(name):
-    from .kitadder import KIT_LEF, lef_area
     if name == KIT:
         import json as _j
         return _j.loads((t.BUILD / "kitadder" / "summary.json").read_text())["area_um2"]
-    for lef in (t.ROOT / "lef" / "sa13rings.lef", t.BUILD / "lef" / "sa13rings.lef"):
-        try:
-            return lef_area(name, lef)
-        except (ToolError, FileNotFoundError):
-            continue
-    return None
+    # the cell's frame from the template (the LEF SIZE of a released cell; withheld cells
+    # have no LEF macro but an area all the same)
+    return round(t.width_um(name) * t.ROW_H, 4)
 
 
 def run_cell(name, source="pex", corners=("typ", "slow"), fine=True, chain=True, workdir=None):

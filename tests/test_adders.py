@@ -35,6 +35,8 @@ EXPECTED = {"sa13_xor2_gdi": 6, "sa13_xnor2_gdi": 6, "sa13_ha": 12, "sa13_fa_8t"
 XNOR_TO_MUX = {"sa13_fa_hybrid": "XN", "sa13_fa_8t": "XN"}
 # cells whose XNOR node (GDI XNOR -> its consumer) is cut when no adder with a mux is released yet
 XNOR_NODE = {**XNOR_TO_MUX, "sa13_ha": "XN", "sa13_xor2_gdi": "XN"}
+# an inner node of each adder without an XNOR node (the mirror adder's carry and sum nodes)
+INNER_NODE = {"sa13_fa_mirror_x1": "CON", "sa13_fa_mirror_x2": "SN", "sa13_fa_dpl": "XN", "sa13_fa_srcpl": "SPN"}
 
 
 def _subckt(name):
@@ -144,10 +146,14 @@ def _route(cell):
 LAYER = {"metal1": (8, 0), "metal2": (10, 0), "via1": (19, 0)}
 
 
-@pytest.mark.parametrize("cell", [c for c in XNOR_NODE if c in t.CELLS])
+CUT_NODE = {**INNER_NODE, **XNOR_NODE}
+
+
+@pytest.mark.parametrize("cell", [c for c in CUT_NODE if c in t.CELLS])
 def test_cut_xnor_node_caught_by_kit_lvs(cell, tmp_path):
-    """Delete the Metal1/Metal2/Via1 wiring of the XNOR -> multiplexer (or inverter) node: LVS must fail."""
-    net = XNOR_NODE[cell]
+    """Delete the Metal1/Metal2/Via1 wiring of the XNOR -> multiplexer (or inverter) node, or of
+    an inner node of an adder without one: LVS must fail."""
+    net = CUT_NODE[cell]
     ly = _with_tap(cell)
     c = ly.cell(cell)
     wires = _route(cell)[net]
