@@ -50,16 +50,18 @@ module SA13
     P_CONT = [2040, 2970]    # contact limits (edges) in the P row
     # "bars": "short" (cells/cells.json params): the contact bars cover only the
     # outer track of their row (one contact in the N row, the top ones in the
-    # P row), so tracks 1 and 4 become horizontal Metal1 routing tracks of
-    # minimum width (0.16; M1.b 0.18 to the short bar and 0.21 to the gap
-    # tracks). They hold no Via1 (a via needs 0.21 of Metal1 across).
+    # P row), so tracks 1 and 4 become horizontal Metal1 routing tracks.
+    # Track 1 is of minimum width (0.16: M1.b 0.18 to the short bar, 0.21 to
+    # the lower gap track) and holds no Via1 (a via needs 0.21 of Metal1
+    # across); track 4 is 0.21 wide (0.185 to the upper gap track, 0.185 to
+    # the bar) and takes vias to Metal2 track 4.
     SHORT_NBAR = [330, 620]  # with SHORT_NBAR_W wide: 0.093 um2 (M1.d 0.09)
     SHORT_NBAR_W = 320
     THIN_Y = { 1 => 880, 4 => 2090 } # inner tracks: M1.b to the bar, 0.21 to the gap tracks
-    SHORT_PBAR = [2350, 3020]
+    SHORT_PBAR = [2380, 3020]
     SHORT_N_CONT = [380, 570]
-    SHORT_P_CONT = [2400, 2970]
-    THIN_H = 160
+    SHORT_P_CONT = [2430, 2970]
+    THIN_H = { 1 => 160, 4 => 210 }
     INNER = [1, 4]
 
     class Device
@@ -219,12 +221,13 @@ module SA13
         l, j, t = n
         out = []
         thin = @short && INNER.include?(t)
+        no_via = @short && t == 1
         if l == :m2
           [[j - 1, t, 10], [j + 1, t, 10]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if jj >= 0 && jj < @ncol }
           [[j, t - 1, 14], [j, t + 1, 14]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if tt >= 0 && tt < TRACKS.size }
-          out << [[:m1, j, t], 12] if exists?([:m1, j, t]) && !thin
+          out << [[:m1, j, t], 12] if exists?([:m1, j, t]) && !no_via
         else
-          out << [[:m2, j, t], 12] unless thin
+          out << [[:m2, j, t], 12] unless no_via
           if [LOWER, UPPER].include?(t) || thin
             [j - 1, j + 1].each { |jj| out << [[:m1, jj, t], 22] if jj >= 0 && jj < @ncol }
           end
@@ -539,7 +542,13 @@ module SA13
         end
         raise CellError, "#{c.name}: pin #{net} has no place for an accessible pad" if l.empty?
         l.each { |cd| cd[:ko] = keepout.call(cd[:xt], cd[:box]) }
-        cands[net] = l
+        # try the pads nearest to the net's own terminals first (a poly-contact
+        # pad before a pad of its own): the combinations are walked in order
+        xs = terms[net].flatten(1).map { |_, j, _| x_of(j) }
+        mid = xs.empty? ? 0 : xs.sum / xs.size
+        cands[net] = l.each_with_index.sort_by do |cd, i|
+          [cd[:own] ? 1 : 0, ((cd[:box][0] + cd[:box][2]) / 2 - mid).abs, i]
+        end.map(&:first)
       end
       # pins must not share a block track, nor take neighbouring tracks on one gap track,
       # nor have overlapping own pads
@@ -571,7 +580,7 @@ module SA13
         rt.block_edges = blocked
         rnets = tm.keys.reject { |n| rails.include?(n) }.select { |n| tm[n].size > 1 }
         order = rnets.sort_by { |n| [-tm[n].size, n] }
-        rng = Random.new(7)
+        rng = Random.new((ENV["GEN_SEED"] || 7).to_i)
         best = nil
         (ENV['GEN_RESTARTS'] || 8).to_i.times do
           rt.reset(base)
@@ -624,7 +633,7 @@ module SA13
       m1y = ->(t) { short && INNER.include?(t) ? THIN_Y[t] : TRACKS[t] }
       half_h = lambda do |t|
         next SPOT_H / 2 if [LOWER, UPPER].include?(t)
-        short && INNER.include?(t) ? THIN_H / 2 : FREE_H / 2
+        short && INNER.include?(t) ? THIN_H[t] / 2 : FREE_H / 2
       end
       spot = lambda do |net, j, t|
         x = x_of(j)
