@@ -50,18 +50,19 @@ module SA13
     P_CONT = [2040, 2970]    # contact limits (edges) in the P row
     # "bars": "short" (cells/cells.json params): the contact bars cover only the
     # outer track of their row (one contact in the N row, the top ones in the
-    # P row), so tracks 1 and 4 become horizontal Metal1 routing tracks.
-    # Track 1 is of minimum width (0.16: M1.b 0.18 to the short bar, 0.21 to
-    # the lower gap track) and holds no Via1 (a via needs 0.21 of Metal1
-    # across); track 4 is 0.21 wide (0.185 to the upper gap track, 0.185 to
-    # the bar) and takes vias to Metal2 track 4.
+    # P row), so tracks 1 and 4 become horizontal Metal1 routing tracks of
+    # minimum width (0.16: M1.b 0.18 to the short bar, 0.21 to the gap
+    # tracks). They hold no Via1 (a via needs 0.21 of Metal1 across). A 0.21
+    # track 4 with vias passes the kit DRC and LVS, but Magic's extraction
+    # then merged a net on it with the P diffusion below (seen in
+    # sa13_fa_8t), so it is not used.
     SHORT_NBAR = [330, 620]  # with SHORT_NBAR_W wide: 0.093 um2 (M1.d 0.09)
     SHORT_NBAR_W = 320
     THIN_Y = { 1 => 880, 4 => 2090 } # inner tracks: M1.b to the bar, 0.21 to the gap tracks
-    SHORT_PBAR = [2380, 3020]
+    SHORT_PBAR = [2350, 3020]
     SHORT_N_CONT = [380, 570]
-    SHORT_P_CONT = [2430, 2970]
-    THIN_H = { 1 => 160, 4 => 210 }
+    SHORT_P_CONT = [2400, 2970]
+    THIN_H = { 1 => 160, 4 => 160 }
     INNER = [1, 4]
 
     class Device
@@ -221,7 +222,7 @@ module SA13
         l, j, t = n
         out = []
         thin = @short && INNER.include?(t)
-        no_via = @short && t == 1
+        no_via = thin
         if l == :m2
           [[j - 1, t, 10], [j + 1, t, 10]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if jj >= 0 && jj < @ncol }
           [[j, t - 1, 14], [j, t + 1, 14]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if tt >= 0 && tt < TRACKS.size }

@@ -279,11 +279,27 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
     return data, {"arcs": len(arcs), "points": points, "seconds": time.time() - t0}
 
 
-def cell_data(name, corners=("typ", "slow", "fast")):
-    """Characterise one library cell from its extracted netlist."""
+def cell_data(name, corners=("typ", "slow", "fast"), cached=True):
+    """Characterise one library cell from its extracted netlist.
+
+    The result is kept in build/char/<cell>/data.json under a key made of the netlist, the
+    corners and this module's source, so an unchanged cell is not simulated again."""
     if logic.is_sequential(name):
         raise ToolError(f"{name}: sequential characterisation is not written yet")
-    return characterise(Netlist.extracted(name), corners)
+    import hashlib
+    nl = Netlist.extracted(name)
+    key = hashlib.sha256("\0".join([nl.text, ",".join(corners), json.dumps(nl.functions, sort_keys=True),
+                                     str(nl.area), Path(__file__).read_text()]).encode()).hexdigest()
+    cache = WORK / name / "data.json"
+    if cached and cache.exists():
+        got = json.loads(cache.read_text())
+        if got.get("key") == key:
+            return got["data"], {**got["stats"], "cached": True}
+    data, stats = characterise(nl, corners)
+    text = json.dumps({"key": key, "data": data, "stats": stats}, sort_keys=True)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(text + "\n")
+    return json.loads(text)["data"], stats   # the same JSON types as a cached result
 
 
 # ---------------------------------------------------------------- Liberty writer
@@ -437,9 +453,9 @@ def lib_path(corner):
     return LIB_DIR / f"sa13rings_{CORNERS[corner].lib_name}.lib"
 
 
-def _worker(name):
+def _worker(name, cached=True):
     try:
-        data, stats = cell_data(name)
+        data, stats = cell_data(name, cached=cached)
     except ToolError as e:
         return name, None, {"error": str(e)}
     return name, data, stats
@@ -453,7 +469,8 @@ def write_libs(names=None, jobs=None, out_dir=None):
     t0 = time.time()
     results, failed, tot_arcs, tot_pts, done = {}, {}, 0, 0, 0
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(_worker, n): n for n in names}
+        # a regeneration into another folder (the determinism test) simulates everything again
+        futs = {ex.submit(_worker, n, out_dir == LIB_DIR): n for n in names}
         for f in as_completed(futs):
             n, data, st = f.result()
             done += 1
