@@ -1,0 +1,20 @@
+# Hybrid full adder of the reference paper (sa13_fa_hybrid)
+
+Circuit (reference 000, Figs. 2-5, hand CDL in `cdl/sa13rings.cdl`, 26 devices):
+- SUM: GDI-style XOR and XNOR of A and B (common gate A, sources B / BN),
+  a DPL multiplexer selected by X / XN that passes CI or CIN (each data input
+  through an nMOS and a pMOS with different gates), and one restoring
+  inverter: SN = X ? CI : CIN, S = !SN = X ^ CI. The XOR and XNOR positions
+  are exchanged against the plain mux so that the inverted mux output is the
+  true sum.
+- CARRY: the pMOS/nMOS networks with the two Cin transistors merged into one
+  (eqs. 6-7): CON = !(A.B + CI.(A+B)), then an inverter for CO.
+- Two inverters make BN and CIN (the paper's test bed gives no complements).
+Bodies on the rails: the GDI X/XN lose a threshold and drive the mux gates.
+
+Layout: `layout/gen.rb`, short bars, a free column between every group
+(36 sites, 17.28 x 3.36 um = 58.1 um2); tighter arrangements (25 and 30 sites)
+did not route.
+
+Sizing: Wn 0.74 / Wp 1.12 everywhere (no sweep). Result and release verdict in
+`reports/adders.md`.
