@@ -281,6 +281,17 @@ module SA13
         [nil, @last_over]
       end
 
+      # Two Via1 of different nets in one column on neighbouring tracks are
+      # 0.22 apart: legal (V1.b), but Magic's extraction grows every cut by
+      # 0.11 to merge via arrays and so shorts them. A via at (j, t) therefore
+      # claims the pseudo-nodes [:vk, j, t] and [:vk, j, t + 1], which the
+      # via of another net at (j, t +- 1) shares: negotiated like a grid point.
+      def via_keys(n, m)
+        return [] if n[0] == m[0] || n[0] == :vk
+        _, j, t = n
+        [[:vk, j, t], [:vk, j, t + 1]]
+      end
+
       def tree(net, terms, fixed, users, hist, pres)
         tr = {}
         terms[0].each { |n| tr[n] = true }
@@ -305,7 +316,9 @@ module SA13
               o = fixed[m]
               next if o && o != net
               others = users[m].count { |u| u != net }
-              nd = d + c + hist[m] + (others * 30 * pres)
+              vk = via_keys(n, m)
+              others += vk.sum { |k| users[k].count { |u| u != net } }
+              nd = d + c + hist[m] + vk.sum { |k| hist[k] } + (others * 30 * pres)
               if dist[m].nil? || nd < dist[m]
                 dist[m] = nd
                 prev[m] = n
@@ -318,6 +331,8 @@ module SA13
           n = found
           while prev.key?(n) && !tr.key?(n)
             used << [prev[n], n]
+            vk = via_keys(prev[n], n)
+            used << vk unless vk.empty?
             tr[n] = true
             n = prev[n]
           end
@@ -662,6 +677,7 @@ module SA13
         edges.each do |a, b|
           la, ja, ta = a
           lb, jb, tb = b
+          next if la == :vk # via spacing claim, nothing to draw
           if la != lb # via
             j, t = ja, ta
             x = x_of(j)

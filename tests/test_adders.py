@@ -193,3 +193,36 @@ def test_metal2_spacing_cut_caught_by_kit_drc(cell, tmp_path):
     ly.write(str(gds))
     found = run_kit_drc(gds, top.name, tmp_path / "drc")
     assert "M2.b" in found, found
+
+
+GEN_CELLS = [n for n, c in t.CELLS.items() if isinstance(c.get("params"), dict) and "n" in c["params"]]
+
+
+def _via_pairs_too_close(route, limit=220):
+    """Pairs of Via1 of different nets closer than or at `limit` nm (Magic merges cuts up to 0.22)."""
+    vias = [(n, db.Box(*w["box"])) for n, ws in route.items() for w in ws if w["layer"] == "via1"]
+    bad = []
+    for i, (n1, b1) in enumerate(vias):
+        for n2, b2 in vias[i + 1:]:
+            if n1 == n2:
+                continue
+            dx = max(b2.left - b1.right, b1.left - b2.right, 0)
+            dy = max(b2.bottom - b1.top, b1.bottom - b2.top, 0)
+            if max(dx, dy) <= limit and min(dx, dy) == 0:
+                bad.append((n1, n2, str(b1), str(b2)))
+    return bad
+
+
+@pytest.mark.parametrize("cell", GEN_CELLS)
+def test_no_via_pair_magic_would_merge(cell):
+    """Magic's cif input grows Via1 by 0.11 a side to merge arrays: two vias of different nets at
+    the 0.22 minimum spacing are one contact (a short) in the extracted netlist."""
+    assert not _via_pairs_too_close(_route(cell))
+
+
+def test_via_pair_check_catches_a_close_pair():
+    route = {"X": [{"layer": "via1", "box": [0, 0, 190, 190]}],
+             "Y": [{"layer": "via1", "box": [0, 410, 190, 600]}]}
+    assert _via_pairs_too_close(route)
+    route["Y"][0]["box"] = [0, 420, 190, 610]
+    assert not _via_pairs_too_close(route)
