@@ -9,6 +9,5 @@ XN likewise, S = CI ? XN : X, CO = X ? CI : A. Outputs are not buffered.
 
 Status: no layout yet. The XOR/XNOR halves have gates only in one row (A/AN
 on the nMOS, B/BN on the pMOS), so the rows need separate column ranges and
-every gate a contact pad; with the rows tried (26, 32 and 38 sites, see
-`cells/fa_dpl/rows.md`) the generator's router ended with 5-15 grid points
+every gate a contact pad; with the rows tried (32 and 38 sites, `rows.md`) the generator's router ended with 5-15 grid points
 still shared. The cell is therefore not in `cells/cells.json`.

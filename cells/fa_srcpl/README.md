@@ -11,6 +11,6 @@ ideal sources, 5 fF): 0.15, 0.30, 0.60 and 1.12 um all give correct levels on
 all 8 vectors at typ and slow (outputs within 0.01 V of the rails). No delay
 sweep yet.
 
-Status: no layout yet. With the rows tried (39 and 49 sites) the generator's
+Status: no layout yet. With the rows tried (39 and 49 sites, `rows.md`) the generator's
 router still ended with shared grid points, so the cell is not in
 `cells/cells.json`.
