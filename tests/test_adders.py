@@ -226,3 +226,25 @@ def test_via_pair_check_catches_a_close_pair():
     assert _via_pairs_too_close(route)
     route["Y"][0]["box"] = [0, 420, 190, 610]
     assert not _via_pairs_too_close(route)
+
+
+@pytest.mark.parametrize("cell", GEN_CELLS)
+def test_magic_extraction_matches_the_hand_cdl(cell, tmp_path):
+    """The netlist the benches simulate (Magic) must be the circuit the kit LVS signed off."""
+    from sa13.magic_lvs import magic_lvs
+    ok, why = magic_lvs(cell, outdir=tmp_path)
+    assert ok, why
+
+
+def test_magic_lvs_catches_a_wrong_width(tmp_path):
+    from sa13.magic_lvs import magic_lvs
+    cell = GEN_CELLS[0]
+    src = CDL
+    m = re.search(rf"^\.SUBCKT\s+{cell}\s.*?^\.ENDS", src, re.I | re.M | re.S)
+    sub = m.group(0)
+    bad = re.sub(r"w=740\.00n", "w=500.00n", sub, count=1)
+    assert bad != sub
+    cdl = tmp_path / "damaged.cdl"
+    cdl.write_text(src.replace(sub, bad))
+    ok, why = magic_lvs(cell, cdl=cdl, outdir=tmp_path / "run")
+    assert not ok, why
