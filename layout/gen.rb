@@ -390,6 +390,7 @@ module SA13
       def check_fits(*); end
       def frame(*); end
       def pin(*); end
+      def pin_extent(*); end
     end
 
     def self.draw(c, p, dry: false)
@@ -722,6 +723,7 @@ module SA13
         c.pin(net, *cd[:box])
         shapes[net] << [:metal1, cd[:box]] if cd[:own]
       end
+      pick.each { |_, cd| c.pin_extent(*cd[:box]) }
 
       # routing record for the tests (build/route/<cell>.json): wires per net
       dir = File.join(ROOT, 'build', 'route')

@@ -74,6 +74,16 @@ module SA13
       text(:metal1_text, name, (x0 + x1) / 2, (y0 + y1) / 2)
     end
 
+    # Pin purpose over the whole Metal1 polygon that holds the pin box, so the
+    # LEF pin carries the net's Metal1 there and no OBS of the same net sits
+    # beside it (the block router finds no access point next to an OBS).
+    def pin_extent(x0, y0, x1, y1)
+      m1 = RBA::Region.new(@cell.begin_shapes_rec(@li[:metal1])).merged
+      m1.interacting(RBA::Region.new(RBA::Box.new(x0, y0, x1, y1))).each do |poly|
+        @cell.shapes(@li[:metal1_pin]).insert(poly)
+      end
+    end
+
     # Rails, wells, pSD and outline: the row frame every cell shares.
     def frame(psd: true, nwell: true)
       hw = RAIL_W / 2

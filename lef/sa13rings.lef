@@ -558,7 +558,11 @@ MACRO sa13_fa_mirror_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.755 1.560 4.555 1.800 ;
+        RECT 2.225 1.140 3.025 1.380 ;
+        RECT 2.225 1.380 2.515 2.010 ;
+        RECT 2.225 2.010 3.755 2.170 ;
+        RECT 3.755 1.560 5.065 1.800 ;
+        RECT 3.755 1.800 4.045 2.170 ;
     END
   END A
   PIN B
@@ -566,7 +570,9 @@ MACRO sa13_fa_mirror_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.265 1.140 5.065 1.380 ;
+        RECT 4.265 1.140 5.285 1.380 ;
+        RECT 5.285 1.140 5.575 1.800 ;
+        RECT 5.575 1.560 8.635 1.800 ;
     END
   END B
   PIN CI
@@ -574,7 +580,15 @@ MACRO sa13_fa_mirror_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.795 1.140 6.595 1.380 ;
+        RECT 3.245 1.140 3.755 1.380 ;
+        RECT 3.755 0.800 5.795 0.960 ;
+        RECT 3.755 0.960 4.045 1.380 ;
+        RECT 5.795 0.800 6.085 1.140 ;
+        RECT 5.795 1.140 6.305 1.380 ;
+        RECT 6.305 0.800 8.345 0.960 ;
+        RECT 6.305 0.960 6.595 1.380 ;
+        RECT 8.345 0.800 8.635 1.140 ;
+        RECT 8.345 1.140 9.145 1.380 ;
     END
   END CI
   PIN S
@@ -582,7 +596,12 @@ MACRO sa13_fa_mirror_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.875 1.560 10.675 1.800 ;
+        RECT 9.875 0.800 10.385 0.960 ;
+        RECT 9.875 0.960 10.165 1.560 ;
+        RECT 9.875 1.560 10.385 1.800 ;
+        RECT 10.370 0.330 10.690 0.620 ;
+        RECT 10.385 0.620 10.675 0.960 ;
+        RECT 10.385 1.560 10.675 3.020 ;
     END
   END S
   PIN CO
@@ -590,7 +609,12 @@ MACRO sa13_fa_mirror_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.185 1.560 0.985 1.800 ;
+        RECT 0.185 0.800 0.695 0.960 ;
+        RECT 0.185 0.960 0.475 1.560 ;
+        RECT 0.185 1.560 0.695 1.800 ;
+        RECT 0.680 0.330 1.000 0.620 ;
+        RECT 0.695 0.620 0.985 0.960 ;
+        RECT 0.695 1.560 0.985 3.020 ;
     END
   END CO
   PIN VDD
@@ -613,44 +637,25 @@ MACRO sa13_fa_mirror_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.185 0.800 0.475 1.560 ;
-      RECT 0.475 0.800 0.985 0.960 ;
-      RECT 0.680 0.330 1.000 0.620 ;
-      RECT 0.695 0.620 0.985 0.800 ;
       RECT 0.695 1.140 1.495 1.380 ;
-      RECT 0.695 1.800 0.985 3.020 ;
       RECT 1.205 0.150 1.495 0.960 ;
       RECT 1.205 1.980 1.495 3.210 ;
       RECT 2.225 0.150 2.515 0.960 ;
-      RECT 2.225 1.140 3.025 1.380 ;
-      RECT 2.225 1.380 2.515 2.010 ;
-      RECT 2.225 2.010 3.755 2.170 ;
       RECT 2.225 2.350 2.515 3.210 ;
       RECT 2.735 0.330 3.025 0.960 ;
       RECT 2.735 1.560 3.535 1.800 ;
       RECT 2.735 2.350 3.025 3.020 ;
       RECT 3.245 0.330 3.535 0.960 ;
-      RECT 3.245 1.140 3.755 1.380 ;
       RECT 3.245 2.350 3.535 3.020 ;
       RECT 3.740 0.330 4.060 0.620 ;
-      RECT 3.755 0.800 5.795 0.960 ;
-      RECT 3.755 0.960 4.045 1.380 ;
-      RECT 3.755 1.800 4.045 2.170 ;
       RECT 3.755 2.350 4.045 3.020 ;
       RECT 4.265 0.150 4.555 0.620 ;
       RECT 4.265 1.980 4.555 3.210 ;
-      RECT 4.555 1.560 5.065 1.800 ;
       RECT 4.760 0.330 5.080 0.620 ;
       RECT 4.775 1.980 5.065 3.020 ;
-      RECT 5.065 1.140 5.285 1.380 ;
-      RECT 5.285 1.140 5.575 1.800 ;
-      RECT 5.575 1.560 8.635 1.800 ;
       RECT 5.780 0.330 6.100 0.620 ;
-      RECT 5.795 0.800 6.085 1.140 ;
       RECT 5.795 1.980 6.085 3.020 ;
       RECT 6.290 0.330 6.610 0.620 ;
-      RECT 6.305 0.800 8.345 0.960 ;
-      RECT 6.305 0.960 6.595 1.140 ;
       RECT 6.305 1.980 6.595 3.020 ;
       RECT 6.800 0.330 7.120 0.620 ;
       RECT 6.815 1.140 8.125 1.380 ;
@@ -661,20 +666,13 @@ MACRO sa13_fa_mirror_x1
       RECT 7.835 2.010 9.145 2.170 ;
       RECT 7.835 2.170 8.125 3.020 ;
       RECT 8.345 0.150 8.635 0.620 ;
-      RECT 8.345 0.800 8.635 1.140 ;
-      RECT 8.345 1.140 9.145 1.380 ;
       RECT 8.345 2.350 8.635 3.210 ;
       RECT 8.855 0.330 9.145 0.960 ;
       RECT 8.855 1.560 9.655 1.800 ;
       RECT 8.855 2.170 9.145 3.020 ;
       RECT 9.365 0.330 9.655 0.960 ;
       RECT 9.365 1.980 9.655 3.020 ;
-      RECT 9.875 0.800 10.165 1.560 ;
-      RECT 10.165 0.800 10.675 0.960 ;
-      RECT 10.370 0.330 10.690 0.620 ;
-      RECT 10.385 0.620 10.675 0.800 ;
       RECT 10.385 1.140 11.185 1.380 ;
-      RECT 10.385 1.800 10.675 3.020 ;
       RECT 10.895 0.150 11.185 0.960 ;
       RECT 10.895 1.980 11.185 3.210 ;
     LAYER Metal2 ;
@@ -722,7 +720,11 @@ MACRO sa13_fa_mirror_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.265 1.560 5.065 1.800 ;
+        RECT 2.735 1.140 3.535 1.380 ;
+        RECT 2.735 1.380 3.025 2.010 ;
+        RECT 2.735 2.010 4.265 2.170 ;
+        RECT 4.265 1.560 5.575 1.800 ;
+        RECT 4.265 1.800 4.555 2.170 ;
     END
   END A
   PIN B
@@ -730,7 +732,9 @@ MACRO sa13_fa_mirror_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.775 1.140 5.575 1.380 ;
+        RECT 4.775 1.140 5.795 1.380 ;
+        RECT 5.795 1.140 6.085 1.800 ;
+        RECT 6.085 1.560 9.145 1.800 ;
     END
   END B
   PIN CI
@@ -738,7 +742,15 @@ MACRO sa13_fa_mirror_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.305 1.140 7.105 1.380 ;
+        RECT 3.755 1.140 4.265 1.380 ;
+        RECT 4.265 0.800 6.305 0.960 ;
+        RECT 4.265 0.960 4.555 1.380 ;
+        RECT 6.305 0.800 6.595 1.140 ;
+        RECT 6.305 1.140 6.815 1.380 ;
+        RECT 6.815 0.800 8.855 0.960 ;
+        RECT 6.815 0.960 7.105 1.380 ;
+        RECT 8.855 0.800 9.145 1.140 ;
+        RECT 8.855 1.140 9.655 1.380 ;
     END
   END CI
   PIN S
@@ -746,7 +758,9 @@ MACRO sa13_fa_mirror_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.895 1.560 11.695 1.800 ;
+        RECT 10.895 1.560 12.205 1.800 ;
+        RECT 10.895 1.800 11.185 3.020 ;
+        RECT 11.915 1.800 12.205 3.020 ;
     END
   END S
   PIN CO
@@ -754,7 +768,9 @@ MACRO sa13_fa_mirror_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.695 1.560 1.495 1.800 ;
+        RECT 0.695 1.560 2.005 1.800 ;
+        RECT 0.695 1.800 0.985 3.020 ;
+        RECT 1.715 1.800 2.005 3.020 ;
     END
   END CO
   PIN VDD
@@ -779,42 +795,25 @@ MACRO sa13_fa_mirror_x2
     LAYER Metal1 ;
       RECT 0.695 0.330 0.985 0.960 ;
       RECT 0.695 1.140 2.515 1.380 ;
-      RECT 0.695 1.800 0.985 3.020 ;
       RECT 1.205 0.150 1.495 0.960 ;
       RECT 1.205 1.980 1.495 3.210 ;
-      RECT 1.495 1.560 2.005 1.800 ;
       RECT 1.715 0.330 2.005 0.960 ;
-      RECT 1.715 1.800 2.005 3.020 ;
       RECT 2.735 0.150 3.025 0.960 ;
-      RECT 2.735 1.140 3.535 1.380 ;
-      RECT 2.735 1.380 3.025 2.010 ;
-      RECT 2.735 2.010 4.265 2.170 ;
       RECT 2.735 2.350 3.025 3.210 ;
       RECT 3.245 0.330 3.535 0.960 ;
       RECT 3.245 1.560 4.045 1.800 ;
       RECT 3.245 2.350 3.535 3.020 ;
       RECT 3.755 0.330 4.045 0.960 ;
-      RECT 3.755 1.140 4.265 1.380 ;
       RECT 3.755 2.350 4.045 3.020 ;
       RECT 4.250 0.330 4.570 0.620 ;
-      RECT 4.265 0.800 6.305 0.960 ;
-      RECT 4.265 0.960 4.555 1.380 ;
-      RECT 4.265 1.800 4.555 2.170 ;
       RECT 4.265 2.350 4.555 3.020 ;
       RECT 4.775 0.150 5.065 0.620 ;
       RECT 4.775 1.980 5.065 3.210 ;
-      RECT 5.065 1.560 5.575 1.800 ;
       RECT 5.270 0.330 5.590 0.620 ;
       RECT 5.285 1.980 5.575 3.020 ;
-      RECT 5.575 1.140 5.795 1.380 ;
-      RECT 5.795 1.140 6.085 1.800 ;
-      RECT 6.085 1.560 9.145 1.800 ;
       RECT 6.290 0.330 6.610 0.620 ;
-      RECT 6.305 0.800 6.595 1.140 ;
       RECT 6.305 1.980 6.595 3.020 ;
       RECT 6.800 0.330 7.120 0.620 ;
-      RECT 6.815 0.800 8.855 0.960 ;
-      RECT 6.815 0.960 7.105 1.140 ;
       RECT 6.815 1.980 7.105 3.020 ;
       RECT 7.310 0.330 7.630 0.620 ;
       RECT 7.325 1.140 8.635 1.380 ;
@@ -825,8 +824,6 @@ MACRO sa13_fa_mirror_x2
       RECT 8.345 2.010 9.655 2.170 ;
       RECT 8.345 2.170 8.635 3.020 ;
       RECT 8.855 0.150 9.145 0.620 ;
-      RECT 8.855 0.800 9.145 1.140 ;
-      RECT 8.855 1.140 9.655 1.380 ;
       RECT 8.855 2.350 9.145 3.210 ;
       RECT 9.365 0.330 9.655 0.960 ;
       RECT 9.365 1.560 10.165 1.800 ;
@@ -835,12 +832,9 @@ MACRO sa13_fa_mirror_x2
       RECT 9.875 1.980 10.165 3.020 ;
       RECT 10.895 0.330 11.185 0.960 ;
       RECT 10.895 1.140 12.205 1.380 ;
-      RECT 10.895 1.800 11.185 3.020 ;
       RECT 11.405 0.150 11.695 0.960 ;
       RECT 11.405 1.980 11.695 3.210 ;
-      RECT 11.695 1.560 12.205 1.800 ;
       RECT 11.915 0.330 12.205 0.960 ;
-      RECT 11.915 1.800 12.205 3.020 ;
     LAYER Metal2 ;
       RECT 0.695 0.340 2.005 0.540 ;
       RECT 1.715 1.580 2.005 1.780 ;
@@ -879,224 +873,5 @@ MACRO sa13_fa_mirror_x2
       RECT 11.960 0.540 12.160 1.580 ;
   END
 END sa13_fa_mirror_x2
-
-MACRO sa13_fa_hybrid
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN sa13_fa_hybrid 0 0 ;
-  SIZE 17.280 BY 3.360 ;
-  SYMMETRY X Y ;
-  SITE sa13_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.285 1.560 6.085 1.800 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.795 1.140 6.595 1.380 ;
-    END
-  END B
-  PIN CI
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 15.485 1.140 16.285 1.380 ;
-    END
-  END CI
-  PIN S
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 13.955 1.560 14.755 1.800 ;
-    END
-  END S
-  PIN CO
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.695 1.560 1.495 1.800 ;
-    END
-  END CO
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 3.210 17.280 3.510 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.150 17.280 0.150 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.695 0.800 0.985 1.560 ;
-      RECT 0.985 0.800 1.495 0.960 ;
-      RECT 1.190 0.330 1.510 0.620 ;
-      RECT 1.205 0.620 1.495 0.800 ;
-      RECT 1.205 1.140 2.005 1.380 ;
-      RECT 1.205 1.800 1.495 3.020 ;
-      RECT 1.715 0.150 2.005 0.960 ;
-      RECT 1.715 1.980 2.005 3.210 ;
-      RECT 2.735 0.150 3.025 0.960 ;
-      RECT 2.735 1.140 3.535 1.380 ;
-      RECT 2.735 1.980 3.025 3.210 ;
-      RECT 3.245 0.330 3.535 0.960 ;
-      RECT 3.245 1.560 4.045 1.800 ;
-      RECT 3.245 1.980 3.535 3.020 ;
-      RECT 3.740 0.330 4.060 0.620 ;
-      RECT 3.755 0.800 5.795 0.960 ;
-      RECT 3.755 0.960 4.045 1.560 ;
-      RECT 3.755 1.980 4.045 3.020 ;
-      RECT 4.760 0.330 5.080 0.620 ;
-      RECT 4.775 1.140 5.575 1.380 ;
-      RECT 4.775 1.560 5.285 1.800 ;
-      RECT 4.775 1.980 5.065 3.020 ;
-      RECT 5.270 0.330 5.590 0.620 ;
-      RECT 5.285 1.980 5.575 3.020 ;
-      RECT 5.795 0.150 6.085 0.620 ;
-      RECT 5.795 0.800 6.085 1.140 ;
-      RECT 5.795 1.980 6.085 3.210 ;
-      RECT 6.085 1.560 6.595 1.800 ;
-      RECT 6.305 0.330 6.595 0.960 ;
-      RECT 6.305 1.980 6.595 3.020 ;
-      RECT 6.815 0.800 7.325 0.960 ;
-      RECT 6.815 0.960 7.105 2.010 ;
-      RECT 6.815 2.010 7.615 2.170 ;
-      RECT 7.310 0.330 7.630 0.620 ;
-      RECT 7.325 0.620 7.615 0.960 ;
-      RECT 7.325 1.140 7.835 1.380 ;
-      RECT 7.325 2.170 7.615 3.020 ;
-      RECT 7.835 0.150 8.125 0.960 ;
-      RECT 7.835 1.140 8.125 1.800 ;
-      RECT 7.835 1.980 8.125 3.210 ;
-      RECT 8.345 0.800 8.855 0.960 ;
-      RECT 8.345 0.960 8.635 2.010 ;
-      RECT 8.345 2.010 9.145 2.170 ;
-      RECT 8.840 0.330 9.160 0.620 ;
-      RECT 8.855 0.620 9.145 0.960 ;
-      RECT 8.855 1.140 9.655 1.380 ;
-      RECT 8.855 1.560 9.875 1.800 ;
-      RECT 8.855 2.170 9.145 3.020 ;
-      RECT 9.365 0.330 9.655 0.960 ;
-      RECT 9.365 1.800 9.655 3.020 ;
-      RECT 9.875 0.800 10.385 0.960 ;
-      RECT 9.875 0.960 10.165 1.800 ;
-      RECT 9.875 2.010 10.385 2.170 ;
-      RECT 9.875 2.170 10.165 2.610 ;
-      RECT 10.370 0.330 10.690 0.620 ;
-      RECT 10.385 0.620 10.675 0.960 ;
-      RECT 10.385 1.140 11.185 1.380 ;
-      RECT 10.385 1.560 10.675 2.170 ;
-      RECT 10.385 2.350 10.675 3.020 ;
-      RECT 10.675 1.560 11.915 1.800 ;
-      RECT 10.880 0.330 11.200 0.620 ;
-      RECT 10.895 0.620 11.185 0.960 ;
-      RECT 10.895 1.980 11.185 3.020 ;
-      RECT 11.185 0.800 11.695 0.960 ;
-      RECT 11.405 0.960 11.695 1.380 ;
-      RECT 11.405 2.010 12.715 2.170 ;
-      RECT 11.405 2.170 11.695 2.610 ;
-      RECT 11.915 0.330 12.205 0.960 ;
-      RECT 11.915 1.140 12.205 1.800 ;
-      RECT 11.915 2.350 12.205 3.020 ;
-      RECT 12.205 1.140 12.715 1.380 ;
-      RECT 12.410 0.330 12.730 0.620 ;
-      RECT 12.425 0.620 12.715 0.960 ;
-      RECT 12.425 1.560 13.225 1.800 ;
-      RECT 12.425 2.170 12.715 3.020 ;
-      RECT 12.715 0.800 13.225 0.960 ;
-      RECT 12.920 0.330 13.240 0.620 ;
-      RECT 12.935 0.960 13.225 1.380 ;
-      RECT 12.935 2.010 13.445 2.170 ;
-      RECT 12.935 2.170 13.225 3.020 ;
-      RECT 13.225 1.140 14.755 1.380 ;
-      RECT 13.445 1.560 13.735 2.170 ;
-      RECT 13.955 0.150 14.245 0.960 ;
-      RECT 13.955 1.980 14.245 3.210 ;
-      RECT 14.450 0.330 14.770 0.620 ;
-      RECT 14.465 0.620 14.755 0.960 ;
-      RECT 14.465 1.800 14.755 3.020 ;
-      RECT 14.755 0.800 15.265 0.960 ;
-      RECT 14.755 1.560 15.265 1.800 ;
-      RECT 14.975 0.960 15.265 1.560 ;
-      RECT 15.485 0.330 15.775 0.960 ;
-      RECT 15.485 1.380 15.775 1.800 ;
-      RECT 15.485 1.980 15.775 3.020 ;
-      RECT 15.995 0.150 16.285 0.960 ;
-      RECT 15.995 1.980 16.285 3.210 ;
-    LAYER Metal2 ;
-      RECT 1.715 1.160 2.780 1.360 ;
-      RECT 1.760 0.340 1.960 1.160 ;
-      RECT 1.960 0.340 5.065 0.540 ;
-      RECT 2.780 1.160 2.980 1.580 ;
-      RECT 2.780 1.580 3.290 1.780 ;
-      RECT 3.245 1.160 4.820 1.360 ;
-      RECT 3.290 1.580 3.490 2.600 ;
-      RECT 3.490 2.400 5.065 2.600 ;
-      RECT 3.755 1.580 4.045 1.780 ;
-      RECT 3.800 1.780 4.000 1.990 ;
-      RECT 3.800 1.990 7.880 2.190 ;
-      RECT 4.775 1.580 5.065 1.780 ;
-      RECT 4.820 1.160 5.020 1.580 ;
-      RECT 5.285 0.340 6.595 0.540 ;
-      RECT 5.285 1.160 5.575 1.360 ;
-      RECT 5.285 2.400 6.595 2.600 ;
-      RECT 5.330 0.750 13.490 0.950 ;
-      RECT 5.330 0.950 5.530 1.160 ;
-      RECT 6.305 1.580 7.060 1.780 ;
-      RECT 6.860 1.160 7.060 1.580 ;
-      RECT 7.060 1.160 10.675 1.360 ;
-      RECT 7.325 0.340 9.655 0.540 ;
-      RECT 7.325 2.400 8.390 2.600 ;
-      RECT 7.835 1.580 9.145 1.780 ;
-      RECT 7.880 1.780 8.080 2.190 ;
-      RECT 8.390 1.990 10.430 2.190 ;
-      RECT 8.390 2.190 8.590 2.600 ;
-      RECT 8.855 2.400 10.165 2.600 ;
-      RECT 10.385 2.400 10.675 2.600 ;
-      RECT 10.430 1.990 10.630 2.400 ;
-      RECT 10.895 2.400 11.185 2.600 ;
-      RECT 10.940 1.160 12.470 1.360 ;
-      RECT 10.940 1.360 11.140 2.400 ;
-      RECT 11.405 2.400 11.695 2.600 ;
-      RECT 11.450 1.990 11.650 2.400 ;
-      RECT 11.650 1.990 12.980 2.190 ;
-      RECT 11.915 0.340 12.470 0.540 ;
-      RECT 11.915 2.400 16.550 2.600 ;
-      RECT 12.425 1.580 12.715 1.780 ;
-      RECT 12.470 0.340 12.670 0.750 ;
-      RECT 12.470 1.160 12.670 1.580 ;
-      RECT 12.935 0.340 15.775 0.540 ;
-      RECT 12.935 1.160 13.225 1.360 ;
-      RECT 12.980 1.360 13.180 2.190 ;
-      RECT 13.445 1.580 13.735 1.780 ;
-      RECT 13.490 0.750 13.690 1.160 ;
-      RECT 13.490 1.160 15.020 1.360 ;
-      RECT 13.490 1.360 13.690 1.580 ;
-      RECT 15.020 1.160 15.220 1.780 ;
-      RECT 15.220 1.580 15.775 1.780 ;
-      RECT 15.530 0.540 15.730 0.950 ;
-      RECT 15.730 0.750 16.750 0.950 ;
-      RECT 16.550 0.950 16.750 2.600 ;
-  END
-END sa13_fa_hybrid
 
 END LIBRARY
