@@ -56,15 +56,16 @@ def layout_for(name, outdir):
     return flatten_as(ly, top, name, gds)
 
 
-def magic_extract(gds, name, outdir):
-    """Run Magic on gds (top cell name); return the parasitic netlist path."""
+def magic_extract(gds, name, outdir, script_text=SCRIPT, out_name=None):
+    """Run Magic on gds (top cell name) with script_text (default: the RC extraction);
+    return the netlist path."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    out = outdir / f"{name}.spice"
+    out = outdir / (out_name or f"{name}.spice")
     if out.exists():
         out.unlink()
     script = outdir / "extract.tcl"
-    script.write_text(SCRIPT.format(gds=Path(gds).resolve(), cell=name, out=out.name))
+    script.write_text(script_text.format(gds=Path(gds).resolve(), cell=name, out=out.name))
     r = run([need("magic"), "-dnull", "-noconsole", "-rcfile", MAGICRC, script.name],
             log=outdir / "magic.log", cwd=outdir, timeout=300)
     if r.returncode != 0 or not out.exists():

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from . import template as t
-from .extract import MAGICRC, PEX, layout_for
+from .extract import PEX, layout_for, magic_extract
 from .tools import KIT_TECH, ToolError, need, run
 
 SETUP = KIT_TECH / "netgen" / "ihp-sg13g2_setup.tcl"
@@ -33,12 +33,7 @@ def magic_lvs(name, cdl=None, outdir=None):
     cdl = Path(cdl or t.ROOT / "cdl" / "sa13rings.cdl")
     outdir = Path(outdir or PEX / name / "netgen")
     outdir.mkdir(parents=True, exist_ok=True)
-    gds = layout_for(name, outdir)
-    (outdir / "lvs.tcl").write_text(SCRIPT.format(gds=gds.resolve(), cell=name, out="lvs.spice"))
-    r = run([need("magic"), "-dnull", "-noconsole", "-rcfile", MAGICRC, "lvs.tcl"],
-            log=outdir / "magic.log", cwd=outdir, timeout=300)
-    if r.returncode != 0 or not (outdir / "lvs.spice").exists():
-        raise ToolError(f"magic lvs extraction of {name} failed; see {outdir / 'magic.log'}")
+    magic_extract(layout_for(name, outdir), name, outdir, script_text=SCRIPT, out_name="lvs.spice")
     report = outdir / "netgen.out"
     r = run([need("netgen"), "-batch", "lvs", f"lvs.spice {name}", f"{cdl.resolve()} {name}",
              str(SETUP), report.name], log=outdir / "netgen.log", cwd=outdir, timeout=300)
