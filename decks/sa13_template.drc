@@ -74,7 +74,18 @@ aon = band(0, T['aon_metal2']['y'] - T['aon_metal2']['width'] / 2.0, w, T['aon_m
 m2 = input(10, 0) + input(19, 0)
 (m2 - aon).output('T.metal2', 'Metal2/Via1 outside the always-on track in a cell without internal Metal2') unless $metal2 == 'internal'
 (m2 - inside).output('T.metal2_outside', 'Metal2/Via1 outside the cell')
-input(10, 2).output('T.metal2_pin', 'signal pins are on Metal1 only') unless $aon == '1'
+# Signal pins are on Metal1. A cell with internal Metal2 adds to each a Metal2
+# landing for the block router (Via1 + a stub of M2.d, layout/gen.rb): labelled,
+# covered by Metal2 and over a Metal1 pin shape of the same name.
+m2pin = input(10, 2)
+if $metal2 == 'internal'
+  m2txt = labels(10, 25)
+  (m2pin - input(10, 0)).output('T.metal2_pin_uncovered', 'Metal2 pin shape not covered by Metal2 drawing')
+  m2pin.not_interacting(m2txt).output('T.metal2_pin_unlabelled', 'Metal2 pin shape without a label')
+  m2pin.not_interacting(m1pin).output('T.metal2_pin_alone', 'Metal2 landing without a Metal1 pin under it')
+elsif $aon != '1'
+  m2pin.output('T.metal2_pin', 'signal pins are on Metal1 only')
+end
 (m2 & aon).output('T.aon_reserved', 'always-on track used by a cell that is not a power cell') unless $aon == '1'
 
 # 8. manufacturing grid

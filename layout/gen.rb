@@ -29,7 +29,11 @@ require 'json'
 module SA13
   module Gen
     PITCH = 510              # diffusion column pitch (one contacted gate)
-    TRACKS = [440, 850, 1260, 1680, 2090, 2500]
+    # Metal1/Metal2 track heights. 0.41-0.415 apart (M2.a + M2.b = 0.41) so that a
+    # block-router via stack on a gap-track pin pad (Via1_XX + Via2_XX: Metal2
+    # 0.105 above and below its centre) keeps M2.b to the internal Metal2 on the
+    # tracks beside it: 1.26 - 0.845 = 1.68 - 1.26 = 2.095 - 1.68 >= 0.105 + 0.21 + 0.10
+    TRACKS = [435, 845, 1260, 1680, 2095, 2505]
     LOWER = 2
     UPPER = 3
     BARW = 290               # Metal1 bar / spot width (Via1 0.19 + 2 x 0.05 end cap)
@@ -44,7 +48,14 @@ module SA13
     M2_OFF = SA13.nm(SA13::T['tracks']['metal2']['offset']) # block Metal2 tracks (template, make_tracks.tcl)
     M2_PITCH = SA13.nm(SA13::T['tracks']['metal2']['pitch'])
     M2_HALF = 145            # the router's Metal2 across its track around a Via1 (Via1_XX, Via2_XX)
-    M2_OVH = 100             # the router's Metal2 along its track from a Via1 centre (Via1_XX)
+    M2_OVH = 105             # the router's Metal2 along its track from the via centre (Via2_XX,
+                             # the default via flow/route.tcl sets; Via1_XX has 0.100)
+    # Each signal pin also gets a Metal2 landing on a block track: Via1 on the pin's Metal1
+    # pad and a horizontal Metal2 stub of M2.d (0.144 um2). Without it the block router
+    # meets M2.d with a 0.2 x 0.57 patch along its vertical track, through the internal
+    # Metal2 above or below the pad (seen in its DEF); the stub costs one internal track.
+    STUB = 760               # Metal2 landing length (x 0.20 = 0.152 um2)
+    EDGE_M2 = 105            # half of M2.b: Metal2 this far from a side edge abuts any cell
     R2B = 210                # M2.b
     V1_END = 50              # Metal1 end cap around Via1 (V1.c1), along the pad
     P_CONT = [2040, 2970]    # contact limits (edges) in the P row
@@ -504,13 +515,14 @@ module SA13
       # after a mirror since cells are whole sites wide) crosses it where
       # the cell has no Metal2 within the access keep-out: M2.b + half the
       # router's Metal2 around its Via1 across the track, and the pad's
-      # height plus M2.b + the via's Metal2 overhang along it. A gate net's
+      # height plus M2.b + the via's Metal2 overhang along it; the pin's Metal2
+      # landing (STUB) lies on the pad's track across that window. A gate net's
       # pad is its poly contact pad; any other pin net gets a pad of its own
       # (two neighbouring gap-track spots that no poly contact takes).
       # The internal router is kept out of that window (nodes and steps).
       pad_box = ->(k, t) { [x_of(k) - BARW / 2, TRACKS[t] - SPOT_H / 2, x_of(k + 1) + BARW / 2, TRACKS[t] + SPOT_H / 2] }
       keepout = lambda do |xt, box|
-        kx = M2_HALF + R2B
+        kx = STUB / 2 + R2B
         ky = M2_OVH + R2B
         yc = (box[1] + box[3]) / 2
         k = [xt - kx, yc - ky, xt + kx, yc + ky]
@@ -536,7 +548,8 @@ module SA13
         lo = box[0] + VIA / 2 + V1_END
         hi = box[2] - VIA / 2 + -V1_END
         k0 = ((lo - M2_OFF).to_f / M2_PITCH).ceil
-        (k0..).lazy.map { |k| M2_OFF + k * M2_PITCH }.take_while { |x| x <= hi }.to_a
+        (k0..).lazy.map { |k| M2_OFF + k * M2_PITCH }.take_while { |x| x <= hi }
+              .select { |x| x - STUB / 2 >= EDGE_M2 && x + STUB / 2 <= c.width - EDGE_M2 }.to_a
       end
       cands = {}
       (p['pins'] || []).each do |net|
@@ -572,7 +585,7 @@ module SA13
       compatible = lambda do |sel|
         sel.combination(2).all? do |a, b|
           next false if a[:xt] == b[:xt]
-          next false if a[:t] == b[:t] && (a[:xt] - b[:xt]).abs < 2 * M2_PITCH
+          next false if a[:t] == b[:t] && (a[:xt] - b[:xt]).abs < STUB + R2B
           next false if a[:own] && b[:own] && a[:t] == b[:t] && (a[:own][0] - b[:own][0]).abs < 2
           next false if a[:own] && b[:own].nil? && a[:t] == b[:t] && a[:box][0] < b[:box][2] + 180 && b[:box][0] < a[:box][2] + 180
           next false if b[:own] && a[:own].nil? && a[:t] == b[:t] && a[:box][0] < b[:box][2] + 180 && b[:box][0] < a[:box][2] + 180
@@ -609,8 +622,18 @@ module SA13
         [nil, best, tm]
       end
       pnets = cands.keys
-      combos = pnets.empty? ? [[]] : cands[pnets[0]].product(*pnets[1..].map { |n| cands[n] })
-      combos = combos.lazy.select { |cs| compatible.call(cs) }
+      # the combinations in order, one at a time (Array#product would build them all: with
+      # five pins of a few dozen candidates each that is gigabytes)
+      lists = pnets.map { |n| cands[n] }
+      walk = lambda do |i, acc, &blk|
+        next blk.call(acc.dup) if i == lists.size
+        lists[i].each do |cd|
+          acc.push(cd)
+          walk.call(i + 1, acc, &blk) if compatible.call(acc)
+          acc.pop
+        end
+      end
+      combos = Enumerator.new { |y| walk.call(0, []) { |cs| y << cs } }
       tries = 0
       rounds = nil
       over = nil
@@ -656,7 +679,8 @@ module SA13
         x = x_of(j)
         y = m1y.call(t)
         hh = half_h.call(t)
-        b = [x - BARW / 2, y - hh, x + BARW / 2, y + hh]
+        # a track-0 spot stops where the N bars start (M1.b to the VSS rail; V1.c 0.01 below the via)
+        b = [x - BARW / 2, [y - hh, NBAR[0]].max, x + BARW / 2, y + hh]
         c.box(:metal1, *b)
         shapes[net] << [:metal1, b]
       end
@@ -721,6 +745,14 @@ module SA13
       # pins: the pads whose block-track window was kept free
       pick.each do |net, cd|
         c.pin(net, *cd[:box])
+        xt = cd[:xt]
+        yc = (cd[:box][1] + cd[:box][3]) / 2
+        c.box(:via1, xt - VIA / 2, yc - VIA / 2, xt + VIA / 2, yc + VIA / 2)
+        stub = [xt - STUB / 2, yc - M2W / 2, xt + STUB / 2, yc + M2W / 2]
+        c.box(:metal2, *stub)
+        c.box(:metal2_pin, *stub)
+        c.text(:metal2_text, net, xt, yc)
+        shapes[net] << [:metal2, stub] << [:via1, [xt - VIA / 2, yc - VIA / 2, xt + VIA / 2, yc + VIA / 2]]
         shapes[net] << [:metal1, cd[:box]] if cd[:own]
       end
       pick.each { |_, cd| c.pin_extent(*cd[:box]) }

@@ -2,10 +2,18 @@
 
 The block flow (OpenROAD) reaches a Metal1 pin by dropping a Via1 on one of the
 vertical Metal2 tracks (x = offset + k * pitch from template/sa13_template.json;
-cells are whole sites wide, so a mirrored cell has the same crossings). A crossing
-is usable when a Via1_XX of the kit tech LEF (Metal1 0.29 x 0.21, Metal2 0.29 x 0.20)
-has its centre on the pin shape (the router patches Metal1 around it), and the cell has no Metal2 within M2.b (0.21) of that via's Metal2 and no Via1
-within V1.b (0.22) of its cut. The cell's own Metal2 is an obstruction in the LEF.
+cells are whole sites wide, so a mirrored cell has the same crossings), with a Via2
+stacked on it (Via1_XX and Via2_XX, the router's default vias in flow/route.tcl) and a
+Metal2 minimum-area patch (M2.d 0.144: 0.20 wide, 0.57 up or down the track from the
+via centre, as the router writes it in its DEF).
+
+Row cells (no Metal2 of their own): a crossing is usable when that stack has its centre
+on the pin shape and clears the cell's Metal2 by M2.b and its Via1 by V1.b.
+
+Cells with internal Metal2 (layout/gen.rb): the patch would cut through the internal
+tracks, so each signal pin carries a Metal2 landing (Via1 + a stub of at least M2.d, a
+Metal2 pin shape). It must lie on a block track where the router's Via2_XX keeps M2.b
+from every other Metal2 of the cell.
 """
 import klayout.db as db
 import pytest
@@ -13,8 +21,9 @@ import pytest
 from sa13 import template as t
 
 GDS = t.BUILD / "gds"
-VIA_M2 = (145, 100)      # Via1_XX Metal2 half sizes
+VIA_M2 = (145, 105)      # Metal2 half sizes of Via1_XX + Via2_XX
 CUT = 95                 # Via1 half size
+PATCH = (100, 570)       # Metal2 minimum-area patch: half width, length from the via centre
 M2B = 210                # M2.b
 V1B = 220                # V1.b
 STEP = 5
@@ -43,6 +52,45 @@ def pins_and_blockages(ly, cell):
     return pins, region(10, 0), region(19, 0)
 
 
+VIA2_M2 = (145, 105)     # Via2_XX Metal2 half sizes
+M2D = 144000             # M2.d in nm2
+
+
+def landing_problems(ly, cell):
+    """Signal pins of a cell with internal Metal2 whose Metal2 landing is missing, too small, off
+    the block tracks or without M2.b around the router's Via2_XX on it."""
+    c = ly.cell(cell)
+    m2 = db.Region(c.begin_shapes_rec(ly.layer(10, 0))).merged()
+    m2pin = db.Region(c.begin_shapes_rec(ly.layer(10, 2))).merged()
+    labels = {}
+    for s in c.each_shape(ly.layer(10, 25)):
+        if s.is_text():
+            labels.setdefault(s.text.string, []).append(s.text.trans.disp)
+    bad = []
+    spec = t.CELLS[cell]
+    for p in spec["inputs"] + spec["outputs"]:
+        ok = False
+        for poly in m2pin.each():
+            if not any(poly.inside(db.Point(d.x, d.y)) for d in labels.get(p, [])):
+                continue
+            own = m2.interacting(db.Region(poly))
+            if own.area() < M2D:
+                continue
+            b = poly.bbox()
+            yc = b.center().y
+            others = m2 - own
+            k = -((OFFSET - b.left) // PITCH)
+            while OFFSET + k * PITCH <= b.right:
+                x = OFFSET + k * PITCH
+                k += 1
+                via = db.Box(x - VIA2_M2[0], yc - VIA2_M2[1], x + VIA2_M2[0], yc + VIA2_M2[1])
+                if b.contains(db.Point(x, yc)) and (db.Region(via.enlarged(M2B, M2B)) & others).is_empty():
+                    ok = True
+        if not ok:
+            bad.append(p)
+    return bad
+
+
 def free_crossings(poly, m2, via1, width):
     """Track x positions crossing the pin shape where a router Via1 centred on the shape clears the
     cell's Metal2 (M2.b from the via's Metal2) and Via1 (V1.b from its cut)."""
@@ -60,7 +108,10 @@ def free_crossings(poly, m2, via1, width):
             keep2 = db.Region(db.Box(x - VIA_M2[0] - M2B, y - VIA_M2[1] - M2B,
                                      x + VIA_M2[0] + M2B, y + VIA_M2[1] + M2B))
             keepv = db.Region(db.Box(x - CUT - V1B, y - CUT - V1B, x + CUT + V1B, y + CUT + V1B))
-            if (keep2 & m2).is_empty() and (keepv & via1).is_empty():
+            up, down = (db.Region(db.Box(x - PATCH[0] - M2B, min(y, y + d), x + PATCH[0] + M2B,
+                                         max(y, y + d))) for d in (PATCH[1] + M2B, -PATCH[1] - M2B))
+            patch_free = (up & m2).is_empty() or (down & m2).is_empty()
+            if (keep2 & m2).is_empty() and (keepv & via1).is_empty() and patch_free:
                 out.append(x)
                 break
     return out
@@ -93,27 +144,40 @@ SIGNAL = [n for n, c in t.CELLS.items() if (c["inputs"] or c["outputs"]) and c.g
 
 
 @pytest.mark.parametrize("cell", SIGNAL)
-def test_every_signal_pin_has_a_free_metal2_crossing(cell):
-    assert blocked_pins(_load(cell), cell) == []
+def test_every_signal_pin_has_a_metal2_landing(cell):
+    assert landing_problems(_load(cell), cell) == []
 
 
-@pytest.mark.parametrize("cell", [c for c in ("sa13_xor2_gdi", "sa13_ha", "sa13_fa_8t", "sa13_inv_x1")
-                                  if c in t.CELLS])
-def test_metal2_over_the_crossings_is_caught(cell):
-    """Damaged copy: a 0.20 Metal2 stub on every free crossing of the first input pin: it must be reported."""
+@pytest.mark.parametrize("cell", [c for c in ("sa13_xor2_gdi", "sa13_ha", "sa13_fa_8t") if c in t.CELLS])
+def test_metal2_beside_a_landing_is_caught(cell):
+    """Damaged copy: a 0.20 Metal2 line 0.20 above the first input pin's landing."""
     ly = _load(cell)
+    c = ly.cell(cell)
     pin = t.CELLS[cell]["inputs"][0]
-    pins, m2, via1 = pins_and_blockages(ly, cell)
-    width = round(ly.cell(cell).bbox().width())
-    li = ly.layer(10, 0)
-    n = 0
-    for poly in pins[pin]:
-        b = poly.bbox()
-        for x in free_crossings(poly, m2, via1, width):
-            ly.cell(cell).shapes(li).insert(db.Box(x - 100, b.bottom, x + 100, b.top))
-            n += 1
-    assert n >= 1
-    assert pin in blocked_pins(ly, cell)
+    assert landing_problems(ly, cell) == []
+    lab = [s.text.trans.disp for s in c.each_shape(ly.layer(10, 25)) if s.is_text() and s.text.string == pin]
+    b = [p.bbox() for p in db.Region(c.begin_shapes_rec(ly.layer(10, 2))).merged().each()
+         if p.inside(db.Point(lab[0].x, lab[0].y))][0]
+    c.shapes(ly.layer(10, 0)).insert(db.Box(b.left, b.top + 200, b.right, b.top + 400))
+    assert pin in landing_problems(ly, cell)
+
+
+@pytest.mark.parametrize("cell", [c for c in ("sa13_xor2_gdi",) if c in t.CELLS])
+def test_short_landing_is_caught(cell):
+    """Damaged copy: every landing cut to 0.40 long (0.08 um2, under M2.d)."""
+    ly = _load(cell)
+    c = ly.cell(cell)
+    for l in (ly.layer(10, 0), ly.layer(10, 2)):
+        r = db.Region(c.shapes(l))
+        c.shapes(l).clear()
+        for p in r.each():
+            b = p.bbox()
+            if b.height() == 200 and b.width() == 760:
+                b = db.Box(b.center().x - 200, b.bottom, b.center().x + 200, b.top)
+                c.shapes(l).insert(b)
+            else:
+                c.shapes(l).insert(p)
+    assert set(landing_problems(ly, cell)) == set(t.CELLS[cell]["inputs"] + t.CELLS[cell]["outputs"])
 
 
 def test_pin_off_the_tracks_is_caught():
