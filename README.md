@@ -70,13 +70,25 @@ FO4 with the kit cells extracted by the same Magic flow: sa13_inv_x1 is within 1
 |---|---|---|---|---|
 | `sa13_fa_mirror_x1`, `_x2` | 28 / 32 | generator, 25 / 27 sites | clean | see `reports/adders.md` |
 | `sa13_fa_8t` | 16 | generator, 24 sites | clean | see `reports/adders.md` |
-| `sa13_fa_hybrid` | 26 | generator, 36 sites | clean, bench passes slow | taken out: A pin without block access (see cells/fa_hybrid/README.md) |
+| `sa13_fa_hybrid` | 26 | generator, 36 sites | clean | see `reports/adders.md` |
 | `sa13_fa_dpl`, `sa13_fa_srcpl` | 22 / 28 | not routed yet | - | hand CDL and models only |
 | `sa13_xor2_gdi`, `sa13_xnor2_gdi`, `sa13_ha` | 6 / 6 / 12 | generator | clean | withheld: slow-corner levels |
 
 `reports/adders.md` is written by `make adders-report` from the extracted benches; nothing in it is
 typed by hand. Generator notes: "short" contact bars (`"bars": "short"`) free the inner Metal1
 track of each device row for routing; pin pads are tried nearest their net first.
+
+Pins of generated cells (they have Metal2 of their own): each signal pin is a Metal1 pin shape
+with a **Metal2 landing** on a block Metal2 track, a Via1 and a 0.76 x 0.20 stub (0.152 um2, M2.d
+0.144), also a pin shape with its label. Reason, measured in the block: the router reaches a bare
+Metal1 pin with a Via1/Via2 stack and meets M2.d with a 0.20 x 0.57 patch along its vertical
+track, which crossed the cell's internal Metal2 (Short/Metal Spacing in every adder, the route did
+not converge within 3600 s in CI). With the landing the block routes in 3 iterations, 0 violations.
+The row cells (inverters, buffers, ties, ...) keep Metal1-only pins; the template deck allows Metal2
+pin shapes only in cells that declare internal Metal2, and only over a Metal1 pin of the same name.
+`flow/route.tcl` sets Via1_XX/Via2_XX as the router's default vias (its own choice, Via2_YX,
+reaches 0.145 along the track); the generator's Metal2 tracks (0.435-2.505, 0.41-0.42 apart) keep
+M2.b to such a via on a landing.
 
 ## Tools used (versions on the build machine)
 KLayout 0.30.8 (the `klayout` PyPI module 0.30.x in the venv), the kit's `run_drc.py`/`run_lvs.py`

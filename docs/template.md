@@ -66,13 +66,17 @@ A tapless cell alone fails LU.a/LU.b by construction, so every cell is checked b
 * Outputs: vertical drain bars 0.26 wide (room for a Via1 with its Metal1 end cap) from the nMOS to
   the pMOS contacts, joined by the upper-track strap in multi-finger cells.
 * Rails are pins with SHAPE ABUTMENT in the LEF; the PDN puts Metal1 followpins on them.
+* Cells with internal Metal2 (`layout/gen.rb`) add to each signal pin a Metal2 landing: Via1 and a
+  0.76 x 0.20 stub on a block Metal2 track, a Metal2 pin shape (10/2, label 10/25) over the Metal1
+  pin. A bare Metal1 pin there needs the router's M2.d patch (0.20 x 0.57 along its track), which
+  crossed the internal Metal2 (README, "Pins of generated cells").
 
 ## Reserved for later cells
 * **Always-on supply**: a horizontal Metal2 band centred at y = 2.94 (over Metal1 track 7),
   0.24 wide (`aon_metal2`). Only power cells (`"aon": true` in `cells/cells.json`) may draw there;
   no other cell draws there (template deck rule `T.aon_reserved`); simple cells draw no Metal2 at
   all (`T.metal2`), and complex cells that need it declare `"metal2": "internal"` and keep it as
-  LEF OBS, never as a pin (`T.metal2_pin`), so the
+  LEF OBS; their only Metal2 pin shapes are the pin landings above (`T.metal2_pin*`), so the
   always-on net never touches the shared Metal1 rails. In power-gated rows the flow lays the AON
   strap on this band and blocks Metal2 routing across it.
 * **Power-domain edge**: a domain boundary is a column of 6 sites (2.88 um) without NWell except

@@ -19,9 +19,9 @@ did not route.
 Sizing: Wn 0.74 / Wp 1.12 everywhere (no sweep). Result and release verdict in
 `reports/adders.md`.
 
-Status (2026-12-16): drawn at 36 sites with kit DRC 0, LVS match and template deck 0. The extracted
-bench passed at slow: typ tpd 544 ps, P_fa 20.3 uW, PDP 11.0 fJ (1.43 x the kit adder), slow VDDmin
-1.02 V. It is taken out of `cells/cells.json` because OpenROAD found no access point for its A pin
-(DRT-0073). The generator's keep-out uses 0.10 of Metal2 along the track; Via2_XX has 0.105. Rows used:
+Status (2026-12-16, third session): back in `cells/cells.json`. It had been taken out because
+OpenROAD found no access point for its A pin (DRT-0073). The signal pins of generated cells now
+carry a Metal2 landing (top README, "Pins of generated cells"). It routes in the block, and the
+bench and release verdict are in `reports/adders.md`. Rows used:
 N `- || - || CO |CON| VSS || - || VSS |A| n2 |B| CON || - || CON |CI| n1 |A| VSS |B| n1 || - || BN |B| VSS || - || X |A| BN || - || B |A| XN || - || CI |X| SN |XN| CIN || - || VSS |SN| S || - || CIN |CI| VSS || -`
 (P row: VSS->VDD, n->p, GDI/mux sources as in the CDL).
