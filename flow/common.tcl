@@ -19,6 +19,7 @@ proc sa13_read_libs {} {
 
 proc sa13_load {odb} {
   read_lef [sa13_env TECH_LEF]
+  read_lef [sa13_env RAIL_VIA_LEF]
   read_lef [sa13_env SC_LEF]
   sa13_read_libs
   read_db $::RESULTS/$odb

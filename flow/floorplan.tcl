@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 read_lef [sa13_env TECH_LEF]
+read_lef [sa13_env RAIL_VIA_LEF]
 read_lef [sa13_env SC_LEF]
 sa13_read_libs
 read_verilog [sa13_env VERILOG_FILE]

@@ -292,7 +292,7 @@ def merge(def_file, out_gds, topname, cell_gds=None, lefs=None, lyt=None):
     opt = tech.load_layout_options
     cfg = opt.lefdef_config
     cfg.map_file = str(Path(env("KIT_TECH_DIR")) / "klayout" / "tech" / "sg13g2.map")
-    cfg.lef_files = [str(x) for x in (lefs or [env("TECH_LEF"), env("SC_LEF")])]
+    cfg.lef_files = [str(x) for x in (lefs or [env("TECH_LEF"), env("RAIL_VIA_LEF"), env("SC_LEF")])]
     cfg.macro_resolution_mode = 1  # cells from LEF outlines only; GDS replaces them below
     cfg.read_lef_with_def = False
     opt.lefdef_config = cfg

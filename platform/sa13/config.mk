@@ -5,6 +5,8 @@ export PLATFORM_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export KIT_TECH_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.tech
 # the kit's tech LEF, read in place (never copied)
 export TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+# the power grid's rail vias (pdn.tcl), read after the tech LEF by every step and by the GDS merge
+export RAIL_VIA_LEF = $(SA13_ROOT)/platform/sa13/rail_vias.lef
 # our cell LEF with its SITE and our cell GDS, both generated from the layout by `make`
 export SC_LEF ?= $(SA13_ROOT)/build/lef/sa13rings.lef
 export SC_GDS ?= $(SA13_ROOT)/build/sa13rings.gds

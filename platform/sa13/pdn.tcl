@@ -17,6 +17,7 @@ define_pdn_grid -name core -voltage_domains CORE -pins {Metal5}
 add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
 add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.20 -pitch $m4_pitch -offset [expr {$m4_pitch / 4.0}]
 add_pdn_stripe -grid core -layer Metal5 -width 1.20 -spacing 1.20 -pitch $m5_pitch -offset [expr {$m5_pitch / 4.0}]
-add_pdn_connect -grid core -layers {Metal1 Metal4}
+# Metal1 -> Metal3 through the rail vias of platform/sa13/rail_vias.lef (read by flow/common.tcl)
+add_pdn_connect -grid core -layers {Metal1 Metal4} -fixed_vias {sa13_rail_via1 sa13_rail_via2}
 add_pdn_connect -grid core -layers {Metal4 Metal5}
 pdngen
