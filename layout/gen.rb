@@ -47,7 +47,6 @@ module SA13
     N_CONT = [380, 900]      # contact limits (edges) in the N row
     M2_OFF = SA13.nm(SA13::T['tracks']['metal2']['offset']) # block Metal2 tracks (template, make_tracks.tcl)
     M2_PITCH = SA13.nm(SA13::T['tracks']['metal2']['pitch'])
-    M2_HALF = 145            # the router's Metal2 across its track around a Via1 (Via1_XX, Via2_XX)
     M2_OVH = 105             # the router's Metal2 along its track from the via centre (Via2_XX,
                              # the default via flow/route.tcl sets; Via1_XX has 0.100)
     # Each signal pin also gets a Metal2 landing on a block track: Via1 on the pin's Metal1
@@ -604,8 +603,8 @@ module SA13
             base[[:m1, k + 1, t]] = net
             tm[net] << [[:m1, k, t], [:m1, k + 1, t]]
           end
-          cd[:ko][0].each { |n| base[n] = "__pin_#{net}" } unless ENV["GEN_NOKO"]
-          blocked.merge!(cd[:ko][1]) unless ENV["GEN_NOKO"]
+          cd[:ko][0].each { |n| base[n] = "__pin_#{net}" }
+          blocked.merge!(cd[:ko][1])
         end
         rt.block_edges = blocked
         rnets = tm.keys.reject { |n| rails.include?(n) }.select { |n| tm[n].size > 1 }
