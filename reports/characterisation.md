@@ -15,19 +15,19 @@ Leakage: mean over input states. Internal energy: mean of rise/fall internal ene
 | cell | kit cell | corner | FO4 ps | kit FO4 ps | ratio | Cin fF | kit Cin fF | ratio | leakage pW | kit pW | ratio | E_int fJ | kit fJ | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | sa13_inv_x1 | sg13g2_inv_1 | typ | 57.9 | 46.6 | 1.24 | 3.81 | 3.24 | 1.18 | 47.4 | 47.4 | 1.00 | 2.21 | 1.59 | 1.39 |
-| sa13_inv_x1 | sg13g2_inv_1 | slow | 90.1 | 71.9 | 1.25 | 3.54 | 2.97 | 1.19 | 302 | 302 | 1.00 | 1.87 | 1.36 | 1.37 |
-| sa13_inv_x2 | sg13g2_inv_2 | typ | 53.9 | 40.9 | 1.32 | 7.29 | 5.78 | 1.26 | 94.7 | 94.5 | 1.00 | 3.47 | 2.4 | 1.44 |
-| sa13_inv_x2 | sg13g2_inv_2 | slow | 83.2 | 62.5 | 1.33 | 6.76 | 5.28 | 1.28 | 604 | 604 | 1.00 | 2.84 | 1.92 | 1.48 |
-| sa13_inv_x4 | sg13g2_inv_4 | typ | 53.8 | 38.7 | 1.39 | 14.4 | 10.9 | 1.32 | 189 | 189 | 1.00 | 6.88 | 4.48 | 1.54 |
-| sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 58.9 | 1.40 | 13.3 | 9.95 | 1.34 | 1.21e+03 | 1.21e+03 | 1.00 | 5.5 | 3.45 | 1.60 |
-| sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 67.8 | 1.33 | 2.77 | 3.03 | 0.91 | 152 | 162 | 0.94 | 10.5 | 8.66 | 1.21 |
-| sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 106.0 | 1.34 | 2.59 | 2.8 | 0.93 | 803 | 873 | 0.92 | 8.37 | 6.9 | 1.21 |
-| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 70.4 | 1.24 | 5.34 | 4.12 | 1.29 | 304 | 308 | 0.99 | 20.1 | 15.2 | 1.32 |
+| sa13_inv_x1 | sg13g2_inv_1 | slow | 90.1 | 71.9 | 1.25 | 3.54 | 2.97 | 1.19 | 302 | 302 | 1.00 | 1.86 | 1.36 | 1.38 |
+| sa13_inv_x2 | sg13g2_inv_2 | typ | 53.9 | 40.9 | 1.32 | 7.29 | 5.78 | 1.26 | 94.7 | 94.5 | 1.00 | 3.46 | 2.37 | 1.46 |
+| sa13_inv_x2 | sg13g2_inv_2 | slow | 83.2 | 62.5 | 1.33 | 6.77 | 5.28 | 1.28 | 604 | 604 | 1.00 | 2.83 | 1.92 | 1.48 |
+| sa13_inv_x4 | sg13g2_inv_4 | typ | 53.8 | 38.7 | 1.39 | 14.4 | 10.9 | 1.32 | 189 | 189 | 1.00 | 6.88 | 4.51 | 1.53 |
+| sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 58.9 | 1.40 | 13.3 | 9.95 | 1.34 | 1.21e+03 | 1.21e+03 | 1.00 | 5.49 | 3.45 | 1.59 |
+| sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 67.8 | 1.33 | 2.77 | 3.03 | 0.91 | 152 | 162 | 0.94 | 10.5 | 8.61 | 1.21 |
+| sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 106.0 | 1.34 | 2.59 | 2.8 | 0.93 | 803 | 873 | 0.92 | 8.38 | 6.89 | 1.22 |
+| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 70.4 | 1.24 | 5.34 | 4.12 | 1.29 | 304 | 308 | 0.99 | 20 | 15.2 | 1.32 |
 | sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 109.8 | 1.24 | 4.98 | 3.79 | 1.31 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 12 | 1.33 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 118.4 | 180.9 | 0.65 | 4.11 | 5.57 | 0.74 | 1.17e+03 | 139 | 8.37 | 14.2 | 12 | 1.19 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 185.8 | 280.3 | 0.66 | 3.84 | 5.18 | 0.74 | 2.25e+03 | 848 | 2.66 | 10.8 | 9.38 | 1.15 |
-| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 114.1 | 155.0 | 0.74 | 4.36 | 5.5 | 0.79 | 1.14e+03 | 145 | 7.88 | 16.5 | 10.6 | 1.55 |
-| sa13_xnor2_gdi | sg13g2_xnor2_1 | - | not measured: sa13_xnor2_gdi B->Y slow: measurement failed at slew 0.01 load 0.001: ['t2'] (see /work/main/build/charreport/sa13_xnor2_gdi/slow/ours/slow) |||||||||||||
+| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 180.9 | 0.79 | 4.49 | 5.57 | 0.81 | 1.17e+03 | 139 | 8.37 | 19.9 | 12 | 1.66 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 280.3 | 0.80 | 4.23 | 5.18 | 0.82 | 2.25e+03 | 848 | 2.66 | 15.1 | 9.41 | 1.60 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.8 | 155.0 | 0.80 | 4.75 | 5.5 | 0.86 | 1.14e+03 | 145 | 7.88 | 20.5 | 10.6 | 1.94 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.7 | 243.7 | 0.80 | 4.48 | 5.11 | 0.88 | 2.14e+03 | 842 | 2.54 | 15.5 | 8.47 | 1.83 |
 
 ### Sizing target: sa13_inv_x1 against the kit inv_1 FO4
 
@@ -47,12 +47,12 @@ Kit schematic netlists, the kit's own 7x7 indices; errors over all 49 points ((o
 | sg13g2_inv_1 | cell_rise | -3.9 % | -9.3 % | 0.3318 | 0.3633 |
 | sg13g2_inv_1 | cell_fall | -5.0 % | -12.1 % | 0.3011 | 0.3372 |
 | sg13g2_inv_1 | rise_transition | -4.7 % | -13.4 % | 0.2769 | 0.3104 |
-| sg13g2_inv_1 | fall_transition | -7.0 % | -20.1 % | 0.2125 | 0.2576 |
-| sg13g2_inv_1 | pin A capacitance | +11.5 % | +11.5 % | 0.003197 | 0.002867 |
+| sg13g2_inv_1 | fall_transition | -7.0 % | -19.0 % | 0.2125 | 0.2576 |
+| sg13g2_inv_1 | pin A capacitance | +11.5 % | +11.5 % | 0.003196 | 0.002867 |
 | sg13g2_buf_2 | cell_rise | -4.1 % | -14.1 % | 0.3319 | 0.3444 |
 | sg13g2_buf_2 | cell_fall | -4.8 % | -11.6 % | 0.3038 | 0.317 |
-| sg13g2_buf_2 | rise_transition | -3.6 % | -21.1 % | 0.2676 | 0.2725 |
-| sg13g2_buf_2 | fall_transition | -3.9 % | -20.2 % | 0.2028 | 0.2073 |
+| sg13g2_buf_2 | rise_transition | -3.5 % | -20.5 % | 0.2676 | 0.2725 |
+| sg13g2_buf_2 | fall_transition | -3.9 % | -19.3 % | 0.2028 | 0.2073 |
 | sg13g2_buf_2 | pin A capacitance | +19.7 % | +19.7 % | 0.003135 | 0.002619 |
 
 ## Accuracy: re-simulation against the committed typ Liberty
@@ -63,48 +63,72 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 | cell | arc | point | slew ns | load pF | quantity | Liberty | re-sim | error |
 |---|---|---|---|---|---|---|---|---|
 | sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1532 | 0.1532 | -0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1431 | 0.1431 | -0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1098 | 0.1098 | +0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.08911 | 0.08911 | +0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1431 | 0.1431 | +0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1099 | 0.1099 | -0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.08925 | 0.08925 | +0.00 % |
 | sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.2488 | 0.2488 | -0.02 % |
 | sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 0.2147 | 0.2147 | -0.01 % |
 | sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2654 | 0.264 | +0.53 % |
 | sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 0.1988 | 0.1967 | +1.03 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_rise | 0.1667 | 0.1667 | +0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_fall | 0.1549 | 0.1549 | +0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | rise_transition | 0.1234 | 0.1234 | +0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | fall_transition | 0.09843 | 0.09843 | +0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_rise | 0.1667 | 0.1667 | -0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_fall | 0.1549 | 0.1549 | -0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | rise_transition | 0.1236 | 0.1236 | -0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | fall_transition | 0.09838 | 0.09838 | +0.00 % |
 | sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2912 | 0.2913 | -0.01 % |
 | sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2486 | 0.2486 | -0.01 % |
 | sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3264 | 0.3257 | +0.19 % |
 | sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2439 | 0.2428 | +0.46 % |
 | sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_rise | 0.167 | 0.167 | -0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_fall | 0.1553 | 0.1553 | -0.00 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_fall | 0.1553 | 0.1553 | +0.00 % |
 | sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | rise_transition | 0.1238 | 0.1238 | -0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | fall_transition | 0.0988 | 0.0988 | -0.00 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | fall_transition | 0.0987 | 0.0987 | +0.00 % |
 | sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_rise | 0.2919 | 0.2919 | -0.01 % |
 | sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_fall | 0.2495 | 0.2495 | -0.01 % |
 | sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3271 | 0.3264 | +0.19 % |
 | sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | fall_transition | 0.245 | 0.2438 | +0.47 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.2153 | 0.2153 | -0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.2154 | 0.2154 | +0.00 % |
 | sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.2164 | 0.2164 | -0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.1136 | 0.1136 | -0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.09198 | 0.09198 | +0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.1138 | 0.1138 | -0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.09202 | 0.09202 | -0.00 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.3423 | 0.3435 | -0.37 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.314 | 0.3151 | -0.34 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.33 | 0.33 | +0.02 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2513 | 0.251 | +0.13 % |
 | sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.1771 | 0.1771 | -0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.1832 | 0.1832 | -0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.06587 | 0.06587 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.05743 | 0.05743 | -0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.1832 | 0.1832 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.06595 | 0.06595 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.05747 | 0.05747 | -0.00 % |
 | sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2302 | 0.2315 | -0.56 % |
 | sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2229 | 0.2242 | -0.58 % |
 | sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.1721 | 0.1718 | +0.15 % |
 | sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.1347 | 0.1342 | +0.38 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.3966 | 0.3966 | -0.00 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.38 | 0.38 | +0.00 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1089 | 0.1089 | -0.00 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1024 | 0.1024 | +0.00 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5003 | 0.5007 | -0.09 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4642 | 0.4655 | -0.30 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2764 | 0.2755 | +0.34 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2237 | 0.2226 | +0.47 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.4333 | 0.4333 | +0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4095 | 0.4095 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.08089 | 0.08089 | +0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.08749 | 0.08749 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.4807 | 0.4816 | -0.19 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4531 | 0.4553 | -0.47 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.1614 | 0.1606 | +0.52 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.1501 | 0.1502 | -0.07 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_rise | 0.6123 | 0.6123 | -0.00 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5939 | 0.5939 | -0.00 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | rise_transition | 0.2309 | 0.231 | -0.00 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | fall_transition | 0.2118 | 0.2118 | -0.00 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.759 | 0.7666 | -0.99 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.7291 | 0.7377 | -1.17 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.3724 | 0.3683 | +1.12 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.321 | 0.3193 | +0.55 % |
 
-Worst |error|: 1.03 % over 40 values.
+Worst |error|: 1.17 % over 64 values.
 
 ## Benchmark
 
-`python -m sa13 liberty -j6`: 13 cells, 5 arcs, 3 corners, 735 table points, 37.1 s wall on 6 jobs.
+`python -m sa13 liberty -j6`: 16 cells, 23 arcs, 3 corners, 8673 table points, 3179.5 s wall on 6 jobs.
