@@ -115,6 +115,29 @@ def test_route_clean_and_metrics(built, name):
 
 
 @pytest.mark.parametrize("name", BLOCKS)
+def test_power_grid_uses_the_rail_vias(built, name):
+    """The rails reach the straps through platform/sa13/rail_vias.lef (Metal2 0.10 across the
+    rail), not through generated arrays whose Metal2 ends 0.19 from a generated cell's Metal2,
+    and the merged GDS carries their cuts on the rail lines."""
+    import klayout.db as db
+    d = (BB / name / f"{name}.def").read_text()
+    special = d[d.index("SPECIALNETS"):d.index("END SPECIALNETS")]
+    assert special.count("sa13_rail_via1") > 0 and special.count("sa13_rail_via2") > 0
+    assert not re.search(r"\bvia1_2_\S+", special), "generated Metal1-Metal2 arrays on the rails"
+    ly = db.Layout()
+    ly.read(str(BB / name / f"{name}.gds"))
+    top = ly.top_cell()
+    it = top.begin_shapes_rec(ly.layer(19, 0))
+    rows = t.nm(t.TEMPLATE["site"]["height"])
+    on_rails = 0
+    while not it.at_end():
+        y = it.shape().bbox().transformed(it.trans()).center().y
+        on_rails += abs(y - round(y / rows) * rows) < 5
+        it.next()
+    assert on_rails >= 3 * special.count("sa13_rail_via1")
+
+
+@pytest.mark.parametrize("name", BLOCKS)
 def test_openroad_reads_our_views_without_warnings(built, name):
     for lib in LIBS.values():
         assert lib.exists(), f"{lib} not committed yet: the flow runs without timing views"
