@@ -97,10 +97,10 @@ Yosys 0.69, Icarus Verilog 13, Verilator 5.046.
 
 ## Test time
 `make test` on a clean clone, restricted to 2 cores (`taskset -c 0,1 .ci/run`), measured 2026-12-16
-(commit 0d442cf, other jobs on the remaining cores): 34 min 39 s for everything (cell sign-off,
-extraction, post-layout checks, adder bench with the kit baseline and eight adder-family cells,
-both OpenROAD blocks with their DRC/LVS/STA): 248 passed, 1 skipped (the swapped-inputs test: no
-asymmetric multi-input cell yet). The mirror and hybrid adder benches take 2-4 min each. The CI
+(commit 0fb5308): 35 min 35 s for everything (cell sign-off, extraction, post-layout checks, adder
+bench with the kit baseline and eight adder-family cells, both OpenROAD blocks with their
+DRC/LVS/STA): 250 passed, 1 skipped (the swapped-inputs test: no asymmetric multi-input cell yet).
+The mirror and hybrid adder benches take 2-4 min each. The CI
 budget is 60 minutes on 2 cores.
 
 ## Extraction, post-layout checks and Liberty (issue 3)
