@@ -746,12 +746,11 @@ module SA13
         c.pin(net, *cd[:box])
         xt = cd[:xt]
         yc = (cd[:box][1] + cd[:box][3]) / 2
-        c.box(:via1, xt - VIA / 2, yc - VIA / 2, xt + VIA / 2, yc + VIA / 2)
+        via = [xt - VIA / 2, yc - VIA / 2, xt + VIA / 2, yc + VIA / 2]
         stub = [xt - STUB / 2, yc - M2W / 2, xt + STUB / 2, yc + M2W / 2]
-        c.box(:metal2, *stub)
-        c.box(:metal2_pin, *stub)
-        c.text(:metal2_text, net, xt, yc)
-        shapes[net] << [:metal2, stub] << [:via1, [xt - VIA / 2, yc - VIA / 2, xt + VIA / 2, yc + VIA / 2]]
+        c.box(:via1, *via)
+        c.pin(net, *stub, :metal2)
+        shapes[net] << [:metal2, stub] << [:via1, via]
         shapes[net] << [:metal1, cd[:box]] if cd[:own]
       end
       pick.each { |_, cd| c.pin_extent(*cd[:box]) }

@@ -67,11 +67,12 @@ module SA13
       @cell.shapes(@li[layer]).insert(RBA::Text.new(s, RBA::Trans.new(x, y)))
     end
 
-    # Metal1 pin: drawing, pin purpose and a label the kit LVS reads.
-    def pin(name, x0, y0, x1, y1)
-      box(:metal1, x0, y0, x1, y1)
-      box(:metal1_pin, x0, y0, x1, y1)
-      text(:metal1_text, name, (x0 + x1) / 2, (y0 + y1) / 2)
+    # Pin on a metal (Metal1 unless a generated cell's Metal2 landing): drawing, pin
+    # purpose and a label the kit LVS reads.
+    def pin(name, x0, y0, x1, y1, layer = :metal1)
+      box(layer, x0, y0, x1, y1)
+      box(:"#{layer}_pin", x0, y0, x1, y1)
+      text(:"#{layer}_text", name, (x0 + x1) / 2, (y0 + y1) / 2)
     end
 
     # Pin purpose over the whole Metal1 polygon that holds the pin box, so the

@@ -120,6 +120,10 @@ def test_power_grid_uses_the_rail_vias(built, name):
     rail), not through generated arrays whose Metal2 ends 0.19 from a generated cell's Metal2,
     and the merged GDS carries their cuts on the rail lines."""
     import klayout.db as db
+    # the vias are drawn for the template's rail: their Metal1 is the rail's width
+    lef = (ROOT / "platform" / "sa13" / "rail_vias.lef").read_text()
+    m1 = re.search(r"VIA sa13_rail_via1.*?LAYER Metal1 ;\s*RECT [-\d.]+ ([-\d.]+) [-\d.]+ ([-\d.]+) ;", lef, re.S)
+    assert abs(float(m1.group(2)) - float(m1.group(1)) - t.TEMPLATE["rail"]["width"]) < 1e-6
     d = (BB / name / f"{name}.def").read_text()
     special = d[d.index("SPECIALNETS"):d.index("END SPECIALNETS")]
     assert special.count("sa13_rail_via1") > 0 and special.count("sa13_rail_via2") > 0

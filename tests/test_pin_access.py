@@ -38,21 +38,28 @@ def _tracks():
 OFFSET, PITCH = _tracks()
 
 
+def labelled_pins(ly, cell, pin_ld=(8, 2), text_ld=(8, 25)):
+    """{name: [merged pin-purpose polygons holding a label of that name]} on one metal."""
+    c = ly.cell(cell)
+    shapes = db.Region(c.begin_shapes_rec(ly.layer(*pin_ld))).merged()
+    pins = {}
+    for s in c.each_shape(ly.layer(*text_ld)):
+        if not s.is_text():
+            continue
+        p = s.text.trans.disp
+        for poly in shapes.each():
+            if poly.inside(db.Point(p.x, p.y)):
+                pins.setdefault(s.text.string, []).append(poly)
+    return pins
+
+
 def pins_and_blockages(ly, cell):
     c = ly.cell(cell)
     def region(l, d):
         return db.Region(c.begin_shapes_rec(ly.layer(l, d))).merged()
-    pin_shapes = region(8, 2)
-    labels = [(s.text.string, s.text.trans.disp) for s in c.each_shape(ly.layer(8, 25)) if s.is_text()]
-    pins = {}
-    for name, p in labels:
-        for poly in pin_shapes.each():
-            if poly.inside(db.Point(p.x, p.y)):
-                pins.setdefault(name, []).append(poly)
-    return pins, region(10, 0), region(19, 0)
+    return labelled_pins(ly, cell), region(10, 0), region(19, 0)
 
 
-VIA2_M2 = (145, 105)     # Via2_XX Metal2 half sizes
 M2D = 144000             # M2.d in nm2
 
 
@@ -61,18 +68,12 @@ def landing_problems(ly, cell):
     the block tracks or without M2.b around the router's Via2_XX on it."""
     c = ly.cell(cell)
     m2 = db.Region(c.begin_shapes_rec(ly.layer(10, 0))).merged()
-    m2pin = db.Region(c.begin_shapes_rec(ly.layer(10, 2))).merged()
-    labels = {}
-    for s in c.each_shape(ly.layer(10, 25)):
-        if s.is_text():
-            labels.setdefault(s.text.string, []).append(s.text.trans.disp)
+    landings = labelled_pins(ly, cell, (10, 2), (10, 25))
     bad = []
     spec = t.CELLS[cell]
     for p in spec["inputs"] + spec["outputs"]:
         ok = False
-        for poly in m2pin.each():
-            if not any(poly.inside(db.Point(d.x, d.y)) for d in labels.get(p, [])):
-                continue
+        for poly in landings.get(p, []):
             own = m2.interacting(db.Region(poly))
             if own.area() < M2D:
                 continue
@@ -83,7 +84,7 @@ def landing_problems(ly, cell):
             while OFFSET + k * PITCH <= b.right:
                 x = OFFSET + k * PITCH
                 k += 1
-                via = db.Box(x - VIA2_M2[0], yc - VIA2_M2[1], x + VIA2_M2[0], yc + VIA2_M2[1])
+                via = db.Box(x - VIA_M2[0], yc - VIA_M2[1], x + VIA_M2[0], yc + VIA_M2[1])
                 if b.contains(db.Point(x, yc)) and (db.Region(via.enlarged(M2B, M2B)) & others).is_empty():
                     ok = True
         if not ok:
@@ -155,9 +156,7 @@ def test_metal2_beside_a_landing_is_caught(cell):
     c = ly.cell(cell)
     pin = t.CELLS[cell]["inputs"][0]
     assert landing_problems(ly, cell) == []
-    lab = [s.text.trans.disp for s in c.each_shape(ly.layer(10, 25)) if s.is_text() and s.text.string == pin]
-    b = [p.bbox() for p in db.Region(c.begin_shapes_rec(ly.layer(10, 2))).merged().each()
-         if p.inside(db.Point(lab[0].x, lab[0].y))][0]
+    b = labelled_pins(ly, cell, (10, 2), (10, 25))[pin][0].bbox()
     c.shapes(ly.layer(10, 0)).insert(db.Box(b.left, b.top + 200, b.right, b.top + 400))
     assert pin in landing_problems(ly, cell)
 

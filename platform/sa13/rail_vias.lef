@@ -3,7 +3,8 @@
 # (0.005 past the cut, 0.05 end caps along it: M2.c/M2.c1, V2 likewise). The arrays the
 # grid generator builds from the tech rules put 0.05 across the rail (Metal2 0.145 from its
 # centre), which ends 0.19 from the internal Metal2 of generated cells on their first track
-# (M2.b 0.21, seen in the block DRC); these end 0.235 from it.
+# (M2.b 0.21, seen in the block DRC); these end 0.235 from it. Their Metal1 is the template's
+# rail width (template/sa13_template.json; tests/test_block.py checks it).
 VERSION 5.8 ;
 VIA sa13_rail_via1 DEFAULT
   LAYER Metal1 ;
