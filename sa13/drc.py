@@ -19,6 +19,12 @@ def count(lyrdb):
     return out
 
 
+# KLayout 0.30.8 segfaults now and then (signal 11 in a compound-region std::set insert) when the
+# deep-mode deck runs on 8 threads; seen once on the abutment array in CI. One thread removes the
+# race; run_drc.py takes the deck's thread count from --density_thr. Parallelise across cells instead.
+DRC_THREADS = 1
+
+
 def run_kit_drc(gds, topcell, run_dir):
     """Full kit deck on topcell; returns {rule: count}, empty when clean."""
     run_dir = Path(run_dir)
@@ -26,7 +32,7 @@ def run_kit_drc(gds, topcell, run_dir):
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     r = run([kit_python(), RUN_DRC, f"--path={gds}", f"--topcell={topcell}", "--no_density",
-             f"--run_dir={run_dir}"], log=run_dir / "drc.log")
+             f"--density_thr={DRC_THREADS}", f"--run_dir={run_dir}"], log=run_dir / "drc.log")
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise ToolError(f"kit DRC wrote no report for {topcell} (exit {r.returncode}, see {run_dir}/drc.log)")
@@ -34,6 +40,9 @@ def run_kit_drc(gds, topcell, run_dir):
     for f in dbs:
         for k, v in count(f).items():
             found[k] = found.get(k, 0) + v
+    if "returned non-zero exit status" in r.stderr:
+        # a deck that crashed part-way leaves a partial report: never count it as clean
+        raise ToolError(f"kit DRC crashed on {topcell} (see {run_dir}/drc.log)")
     if r.returncode != 0 and not found:
         raise ToolError(f"kit DRC failed on {topcell} without findings (see {run_dir}/drc.log)")
     return found
