@@ -72,8 +72,10 @@ A tapless cell alone fails LU.a/LU.b by construction, so every cell is checked b
   crossed the internal Metal2 (README, "Pins of generated cells").
 
 ## Reserved for later cells
-* **Always-on supply**: a horizontal Metal2 band centred at y = 2.94 (over Metal1 track 7),
-  0.24 wide (`aon_metal2`). Only power cells (`"aon": true` in `cells/cells.json`) may draw there;
+* **Always-on supply**: a horizontal Metal2 band centred at y = 2.93 (over Metal1 track 7),
+  0.22 wide (`aon_metal2`, 2.82-3.04): M2.b (0.21) from the generated cells' top internal Metal2
+  track (up to 2.605) and 0.22 from the power grid's rail-via Metal2 on the VDD rail (from 3.26);
+  the earlier 0.24 band ended 0.20 from it (`tests/test_aon_band.py`). Only power cells (`"aon": true` in `cells/cells.json`) may draw there;
   no other cell draws there (template deck rule `T.aon_reserved`); simple cells draw no Metal2 at
   all (`T.metal2`), and complex cells that need it declare `"metal2": "internal"` and keep it as
   LEF OBS; their only Metal2 pin shapes are the pin landings above (`T.metal2_pin*`), so the
