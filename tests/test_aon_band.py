@@ -37,3 +37,19 @@ def test_band_clears_the_cells_internal_metal2(name):
     m2 = db.Region(ly.cell(name).begin_shapes_rec(ly.layer(10, 0)))
     assert not m2.is_empty()
     assert LO - m2.bbox().top >= M2B, f"{name}: Metal2 up to {m2.bbox().top} nm, band from {LO} nm"
+
+
+def test_metal2_in_the_band_of_a_generated_cell_is_caught_by_the_template_deck(tmp_path):
+    """A generated (internal Metal2) cell that is not a power cell may not draw on the band."""
+    from sa13.template_deck import run_template_deck
+    name = "sa13_fa_hybrid"
+    ly = db.Layout()
+    ly.read(str(t.BUILD / "gds" / f"{name}.gds"))
+    c = ly.cell(name)
+    c.shapes(ly.layer(10, 0)).insert(db.Box(1000, LO, 1800, HI))
+    gds = tmp_path / f"{name}.gds"
+    ly.write(str(gds))
+    found = run_template_deck(gds, name, tmp_path / "tdrc")
+    assert "T.aon_reserved" in found, found
+    clean = run_template_deck(t.BUILD / "gds" / f"{name}.gds", name, tmp_path / "clean")
+    assert "T.aon_reserved" not in clean, clean
