@@ -16,8 +16,16 @@ Layout: `layout/gen.rb`, short bars, a free column between every group
 (36 sites, 17.28 x 3.36 um = 58.1 um2); tighter arrangements (25 and 30 sites)
 did not route.
 
-Sizing: Wn 0.74 / Wp 1.12 everywhere (no sweep). Result and release verdict in
-`reports/adders.md`.
+Sizing: the layout has Wn 0.74 / Wp 1.12 everywhere. Target: least PDP in the adder test bed
+with correct levels at typ and slow. Sweep (`python -m sa13.sizing sa13_fa_hybrid`, schematic
+level, 24 sizes): [reports/sizing_sa13_fa_hybrid.md](../../reports/sizing_sa13_fa_hybrid.md).
+Result: unlike the mirror adder the hybrid is sensitive to the N/P ratio of its pass and GDI
+devices (PDP 6.08-8.67 fJ with one output finger, delay not monotonic in width); the least PDP is
+core (0.50, 0.74) at 6.08 fJ, 11 % below the committed size (6.76 fJ), at 431 against 413 ps.
+All 24 sizes pass at slow. Not yet applied: the smaller layout needs a new route and a new
+Liberty (about 50 minutes of characterisation), so the released cell keeps the committed size;
+the next step is to draw it at (0.50, 0.74) and confirm the gain after extraction.
+Result and release verdict of the committed size in `reports/adders.md`.
 
 Status (2026-12-16, third session): back in `cells/cells.json`. It had been taken out because
 OpenROAD found no access point for its A pin (DRT-0073). The signal pins of generated cells now
