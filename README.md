@@ -36,7 +36,8 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 
 Single steps: `.venv/bin/python -m sa13 {gds|lib|drc|drc-array|lvs|tdrc|lef} [cells]` (exit 0 clean,
 1 violations, 2 bad input or missing tool, with one message). Pictures: `python -m sa13.pictures`;
-row report: `python -m sa13.report_rows`.
+row report: `python -m sa13.report_rows`; sizing sweep of an adder on the test bed:
+`python -m sa13.sizing CELL` (`reports/sizing_<cell>.md`, about 5 minutes on 3 cores; not run by `make test`).
 
 ## Layout of the repository
 | path | content |
