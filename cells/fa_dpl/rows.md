@@ -54,3 +54,9 @@ the gap tracks 0.42 apart leave 0.12 of poly spacing, Gat.b 0.18); a router that
 cell by inserting columns where the shared points sit (GEN_SEARCH inserts at group breaks only,
 about 30 s a trial here); a third horizontal Metal2 level is not available (Metal2 is the
 internal limit, "metal2": "internal").
+
+Slower negotiation on the 33-site interleaved rows (no code change; GEN_PRES/GEN_ROUNDS/GEN_SEED,
+GEN_PIN_TRIES=1): PRES 1.05 x 250 rounds best 15; PRES 1.02 x 500 rounds (seed 3) and 1.03 x 400
+(seed 11) best 14, about 1 min a restart. The 28-site interleaved rows with PRES 1.05 x 250: best 19.
+The shared count stops near 14 whatever the negotiation speed: the rows, not the router's schedule,
+are the limit.
