@@ -203,6 +203,7 @@ module SA13
 
     class Router
       attr_reader :owner, :edges_used
+      attr_writer :rounds, :pres
 
       def initialize(ncol, short = false)
         @ncol = ncol
@@ -260,7 +261,10 @@ module SA13
         @edges_used = {}
       end
 
-      def route_all(terms, rounds = (ENV["GEN_ROUNDS"] || 60).to_i)
+      # rounds and the growth of the present-congestion factor per round: the
+      # environment (GEN_ROUNDS, GEN_PRES) over the cell's params ("rounds",
+      # "pres" in cells/cells.json) over the defaults 60 and 1.6
+      def route_all(terms, rounds = (ENV["GEN_ROUNDS"] || @rounds || 60).to_i)
         fixed = @owner.dup
         hist = Hash.new(0)
         paths = {}
@@ -285,7 +289,7 @@ module SA13
           @last_over = over.size
           @last_over_detail = over.map { |n, v| "#{n.inspect}:#{v.join('/')}" }.join(' ')
           over.each_key { |n| hist[n] += 8 }
-          pres *= (ENV["GEN_PRES"] || 1.6).to_f
+          pres *= (ENV["GEN_PRES"] || @pres || 1.6).to_f
         end
         $stderr.puts "  shared: #{@last_over_detail}" if ENV['GEN_DEBUG']
         [nil, @last_over]
@@ -470,6 +474,8 @@ module SA13
 
       # router nodes
       rt = Router.new(ncol, short)
+      rt.rounds = p['rounds']
+      rt.pres = p['pres']
       ncol.times do |j|
         nn, pn = cols[j]
         # a row without a contact bar in this column lends its Metal1 to routing;
@@ -609,9 +615,9 @@ module SA13
         rt.block_edges = blocked
         rnets = tm.keys.reject { |n| rails.include?(n) }.select { |n| tm[n].size > 1 }
         order = rnets.sort_by { |n| [-tm[n].size, n] }
-        rng = Random.new((ENV["GEN_SEED"] || 7).to_i)
+        rng = Random.new((ENV["GEN_SEED"] || p['seed'] || 7).to_i)
         best = nil
-        (ENV['GEN_RESTARTS'] || 8).to_i.times do
+        (ENV['GEN_RESTARTS'] || p['restarts'] || 8).to_i.times do
           rt.reset(base)
           r, o = rt.route_all(order.to_h { |n| [n, tm[n]] })
           return [r, 0, tm] if r
@@ -639,7 +645,7 @@ module SA13
       pick = nil
       combos.each do |cs|
         tries += 1
-        break if tries > (ENV['GEN_PIN_TRIES'] || 400).to_i
+        break if tries > (ENV['GEN_PIN_TRIES'] || p['pin_tries'] || 400).to_i
         sel = pnets.zip(cs)
         r, o, tm = attempt.call(sel)
         over = o if over.nil? || o < over
