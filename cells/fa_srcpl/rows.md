@@ -12,3 +12,54 @@ sa13_fa_srcpl 49
  - || - || AN |A| VSS |B| BN || - || CIN |CI| VSS || - || BN |A| X |AN| B |A| XN |AN| BN || - || - || - || - || - || XN |CI| SP |CIN| X |CI| SPN |CIN| XN || - || - || - || - || - || CI |X| CP |XN| A || - || CIN |X| CPN |XN| AN || - || - || - || - || - || S |SPN| VSS |CPN| CO || - 
  - || - || AN |A| VDD |B| BN || - || CIN |CI| VDD || - || - || - || - || - || - || - || XN |X| VDD |XN| X || - || - || - || - || - || - || - || SPN |SP| VDD |SPN| SP || - || - || - || - || - || - || - || - || - || CPN |CP| VDD |CPN| CP || - || S |SPN| VDD |CPN| CO || -
 ```
+
+## Second round (branch srcpl): still not routed; best 3 shared grid points at 50 sites
+
+Counts are the router's result ("N shared grid points", the smallest over the
+attempts made). Quick runs: one or a few pin-pad combinations
+(GEN_PIN_TRIES) and 1-4 restarts, not the default 400 x 8, so a full run may do
+better; at 300 rounds one attempt takes about 40-80 s. Rows ("n" first, then "p"):
+
+- Gates of the cross-coupled pMOS pairs sit at positions where the N row has no
+  gate ("X || X" splits inside a pass chain), so one pad is on each gap track
+  and the N-only pads do not fight the P-only ones. Same 14 nets; channel
+  density (nets crossing a column) drops from 9 to 7 against the 39-site rows.
+- Default router (pres growth 1.6/round, 60 rounds): 46 (33 sites, no free
+  columns), 37 (B, 34 sites), 25 (free column at every diffusion break, 39
+  sites), 17-18 (two free columns, 41-44 sites).
+- Slower congestion growth helps: GEN_PRES=1.03, GEN_ROUNDS=300 took the 44-site
+  rows from 16 to 11; GEN_PRES=1.0 (history only) 30; full contact bars (no
+  "bars": "short") 28 against 12.
+- J (46 sites) 7; L (J with the SP pair's pMOS drains above the N columns of the
+  same net, 47 sites) 7; K (same idea also for the CP pair, MP3/MP4 shared
+  with the CG chain's free slot, 39 sites) 16, 12 with doubled free columns.
+- M (L plus a third free column around the carry chain, 47 columns, 50 sites):
+  6 with one pin combination, 4 with 3, **3 with 8** (GEN_PIN_TRIES=8,
+  GEN_RESTARTS=1, GEN_PRES=1.03, GEN_ROUNDS=300). What was left over is spread
+  (X/BN at the X/XN chain, A/CP and AN/CI at the carry chain, CIN/CI at the
+  sum chain), not one blocked spot.
+- Where the conflicts gather: a column whose N and P diffusion carry the same
+  net between two gated positions (both gap spots taken by pads) can only be
+  joined by a vertical Metal2 run, which then cuts every Metal2 track there.
+
+```
+sa13_fa_srcpl M (47 columns, 50 sites), best 3 shared
+- || AN |A| VSS |B| BN |A| X |AN| B || - || - || B |A| XN |AN| BN || - || - || CO |CPN| VSS || - || - || - || CI |X| CP |XN| A || - || - || - || AN |XN| CPN |X| CIN || - || - || - || VSS |CI| CIN || - || - || X |CIN| SP || SP |CI| XN || XN |CIN| SPN || SPN |CI| X || - || - || S |SPN| VSS || -
+- || AN |A| VDD |B| BN || - || - || - || - || - || - || - || - || - || CO |CPN| VDD || - || - || - || XN |X| VDD |XN| X || CPN |CP| VDD || VDD |CPN| CP || - || - || - || - || - || VDD |CI| CIN || - || - || - || SP |SPN| VDD || VDD || VDD || VDD |SP| SPN || - || - || - || S |SPN| VDD || -
+```
+
+```
+sa13_fa_srcpl J (43 columns, 46 sites), 7 shared
+- || AN |A| VSS |B| BN |A| X |AN| B || - || - || B |A| XN |AN| BN || - || - || CO |CPN| VSS || - || - || CI |X| CP |XN| A || - || - || AN |XN| CPN |X| CIN || - || - || VSS |CI| CIN || - || - || XN |CI| SP || SP |CIN| X || X |CI| SPN |CIN| XN || - || - || S |SPN| VSS || -
+- || AN |A| VDD |B| BN || - || - || - || - || - || - || - || - || - || CO |CPN| VDD || - || - || XN |X| VDD |XN| X || CPN |CP| VDD |CPN| CP || - || - || - || - || VDD |CI| CIN || - || - || - || SPN |SP| VDD || VDD |SPN| SP || - || - || - || - || S |SPN| VDD || -
+```
+
+```
+sa13_fa_srcpl K (36 columns, 39 sites), 16 shared (12 with a second free column at each break)
+- || AN |A| VSS |B| BN |A| X |AN| B || - || B |A| XN |AN| BN || - || A |XN| CP || CP |X| CI || CIN |X| CPN || CPN |XN| AN || - || CO |CPN| VSS |CI| CIN || - || X |CIN| SP || SP |CI| XN || XN |CIN| SPN || SPN |CI| X || - || S |SPN| VSS || -
+- || AN |A| VDD |B| BN || - || - || - || - || - || - || - || - || CP |CPN| VDD || X |XN| VDD || VDD |CP| CPN || - || - || CO |CPN| VDD |CI| CIN || - || - || SP |SPN| VDD || XN |X| VDD || VDD |SP| SPN || - || - || S |SPN| VDD || -
+```
+
+Since commit ad0776a gen.rb also takes "rounds", "pres", "restarts", "seed"
+and "pin_tries" from a cell's params (environment first), so a setting that
+routes can be recorded in cells/cells.json.
