@@ -63,3 +63,9 @@ sa13_fa_srcpl K (36 columns, 39 sites), 16 shared (12 with a second free column 
 Since commit ad0776a gen.rb also takes "rounds", "pres", "restarts", "seed"
 and "pin_tries" from a cell's params (environment first), so a setting that
 routes can be recorded in cells/cells.json.
+
+Further runs on M, none better than 3: GEN_PIN_TRIES=6 with pres 1.02 / 400 rounds: 6;
+pin tries 4, 2 restarts (seed 5): 4; pin tries 8 with pres 1.04: 5; pin tries 6 with
+pres 1.03 / 400 rounds: 4. Next step worth trying: a full default pin walk on M (400
+pin combinations, about 40-80 s each, so hours), or a different router (this one ends
+each attempt at a few shared points that move around).
