@@ -69,3 +69,10 @@ pin tries 4, 2 restarts (seed 5): 4; pin tries 8 with pres 1.04: 5; pin tries 6 
 pres 1.03 / 400 rounds: 4. Next step worth trying: a full default pin walk on M (400
 pin combinations, about 40-80 s each, so hours), or a different router (this one ends
 each attempt at a few shared points that move around).
+
+2026-12-16, fourth session: M again with GEN_PIN_TRIES=8, GEN_RESTARTS=2, GEN_PRES=1.03,
+GEN_ROUNDS=300 and seeds 21, 31, 41, 51 (four runs, about 10 min each): every run ended at the
+same 3 shared points, `[:m2, 10, 0]:X/BN [:m2, 18, 0]:A/CI [:m2, 19, 2]:X/AN` (Metal2 on the
+lowest track at columns 10 and 18-19). The seed does not move them, so more restarts of this
+router on M will not help; the Metal2 at the bottom of the X/XN and carry chains needs room
+(a free column at 10 and at 18/19, or the pin walk that frees the lowest track there).
