@@ -98,9 +98,11 @@ Yosys 0.69, Icarus Verilog 13, Verilator 5.046.
 
 ## Test time
 `make test` on a clean clone, restricted to 2 cores (`taskset -c 0,1 .ci/run`), measured 2026-12-16
-(commit 0fb5308): 35 min 35 s for everything (cell sign-off, extraction, post-layout checks, adder
-bench with the kit baseline and eight adder-family cells, both OpenROAD blocks with their
-DRC/LVS/STA): 250 passed, 1 skipped (the swapped-inputs test: no asymmetric multi-input cell yet).
+(commit a073742, with other jobs on the machine's other cores): 42 min 9 s for everything (cell
+sign-off, extraction, post-layout checks, adder bench with the kit baseline and eight adder-family
+cells, both OpenROAD blocks with their DRC/LVS/STA): 263 passed, 1 skipped (the swapped-inputs
+test: no asymmetric multi-input cell yet). The kit DRC runs single-threaded (`sa13/drc.py`:
+KLayout 0.30.8 once crashed with signal 11 in the maximal deck on 8 threads).
 The mirror and hybrid adder benches take 2-4 min each. The CI
 budget is 60 minutes on 2 cores.
 

@@ -76,3 +76,8 @@ same 3 shared points, `[:m2, 10, 0]:X/BN [:m2, 18, 0]:A/CI [:m2, 19, 2]:X/AN` (M
 lowest track at columns 10 and 18-19). The seed does not move them, so more restarts of this
 router on M will not help; the Metal2 at the bottom of the X/XN and carry chains needs room
 (a free column at 10 and at 18/19, or the pin walk that frees the lowest track there).
+Then M with one more free column before column 18 (V1, 52 sites) and also before column 11
+(V2, 53 sites), same settings: both ended at 4 shared points, now spread over the X/XN and sum
+chains (columns 20-39). Freeing one spot moves the congestion; the X net (eight terminals across
+the cell) is in almost every conflict, so the next try should give X a dedicated Metal2 track
+or split the X/XN pass chain nearer the sum chain.
