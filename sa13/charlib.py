@@ -18,6 +18,7 @@ averaged over the 49 table points (rise and fall separately, range given; max ov
 import json
 import math
 import os
+import re
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -243,6 +244,17 @@ def load_index(cmax):
     return [round(cmax * f, 7) for f in LOAD_FRACTIONS]
 
 
+def index_loads(nl, workdir=None):
+    """The cell's load index: Cmax from the drive of its first arc at typ (None without arcs)."""
+    arcs = nl.arcs()
+    if not arcs:
+        return None
+    workdir = Path(workdir) if workdir else WORK / nl.name
+    p, o, sense, cases = arcs[0]
+    r_typ = min(probe_r(nl, p, o, vec, up, CORNERS["typ"], workdir / "probe")[0] for vec, up in cases)
+    return load_index(nice_floor(TARGET_TRANSITION / (math.log(4) * r_typ)))
+
+
 def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, loads=None):
     """All corners of one cell; returns {corner: cell data} (plain JSON types)."""
     workdir = Path(workdir) if workdir else WORK / nl.name
@@ -253,9 +265,7 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
     points = 0
     idx_loads = loads
     if arcs and idx_loads is None:
-        p, o, sense, cases = arcs[0]
-        r_typ = min(probe_r(nl, p, o, vec, up, CORNERS["typ"], workdir / "probe")[0] for vec, up in cases)
-        idx_loads = load_index(nice_floor(TARGET_TRANSITION / (math.log(4) * r_typ)))
+        idx_loads = index_loads(nl, workdir)
     idx_slews = slews or SLEWS
     for c in corners:
         corner = CORNERS[c]
@@ -279,27 +289,43 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
     return data, {"arcs": len(arcs), "points": points, "seconds": time.time() - t0}
 
 
-def cell_data(name, corners=("typ", "slow", "fast"), cached=True):
-    """Characterise one library cell from its extracted netlist.
-
-    The result is kept in build/char/<cell>/data.json under a key made of the netlist, the
-    corners and this module's source, so an unchanged cell is not simulated again."""
+def _cache_key(name, corners):
+    """(netlist, key, cache path) of a cell: the key is made of the netlist, the corners and
+    this module's source, so an unchanged cell is not simulated again (build/char/<cell>/)."""
     if logic.is_sequential(name):
         raise ToolError(f"{name}: sequential characterisation is not written yet")
     import hashlib
     nl = Netlist.extracted(name)
     key = hashlib.sha256("\0".join([nl.text, ",".join(corners), json.dumps(nl.functions, sort_keys=True),
                                      str(nl.area), Path(__file__).read_text()]).encode()).hexdigest()
-    cache = WORK / name / "data.json"
-    if cached and cache.exists():
+    return nl, key, WORK / name / "data.json"
+
+
+def _cached(name, corners):
+    nl, key, cache = _cache_key(name, corners)
+    if cache.exists():
         got = json.loads(cache.read_text())
         if got.get("key") == key:
             return got["data"], {**got["stats"], "cached": True}
-    data, stats = characterise(nl, corners)
+    return None, None
+
+
+def _store(name, corners, data, stats):
+    _, key, cache = _cache_key(name, corners)
     text = json.dumps({"key": key, "data": data, "stats": stats}, sort_keys=True)
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(text + "\n")
-    return json.loads(text)["data"], stats   # the same JSON types as a cached result
+    return json.loads(text)["data"]   # the same JSON types as a cached result
+
+
+def cell_data(name, corners=("typ", "slow", "fast"), cached=True):
+    """Characterise one library cell from its extracted netlist (all corners in this process)."""
+    if cached:
+        data, stats = _cached(name, corners)
+        if data is not None:
+            return data, stats
+    data, stats = characterise(Netlist.extracted(name), corners)
+    return _store(name, corners, data, stats), stats
 
 
 # ---------------------------------------------------------------- Liberty writer
@@ -444,7 +470,8 @@ def liberty(libname, corner, cells, specs=None):
          f"    index_2 (\"{', '.join(fmt(c) for c in load_index(0.1))}\");",
          "  }"]
     for d in cells:
-        L += liberty_cell(d, specs.get(d["name"]))
+        # a str is a cell group kept verbatim from a committed Liberty (write_libs update mode)
+        L += [d] if isinstance(d, str) else liberty_cell(d, specs.get(d["name"]))
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -453,44 +480,117 @@ def lib_path(corner):
     return LIB_DIR / f"sa13rings_{CORNERS[corner].lib_name}.lib"
 
 
-def _worker(name, cached=True):
+# Pool jobs. A cell's corners are separate jobs (after one typ probe fixes its load index), so
+# one large cell (a full adder: about 50 min of ngspice) spreads over three processes.
+def _loads_job(name):
     try:
-        data, stats = cell_data(name, cached=cached)
+        return name, index_loads(Netlist.extracted(name)), None
     except ToolError as e:
-        return name, None, {"error": str(e)}
-    return name, data, stats
+        return name, None, str(e)
 
 
-def write_libs(names=None, jobs=None, out_dir=None):
-    """Characterise names (default: the whole table) at all corners; write the three Liberty files."""
+def _corner_job(name, corner, loads):
+    try:
+        d, st = characterise(Netlist.extracted(name), (corner,), loads=loads)
+    except ToolError as e:
+        return name, corner, None, {"error": str(e)}
+    return name, corner, d[corner], st
+
+
+def cell_group(text, name):
+    """The `cell (name) { ... }` group of a Liberty text written by liberty(), or None."""
+    m = re.search(rf"^  cell \({re.escape(name)}\) {{\n.*?^  }}$", text, re.M | re.S)
+    return m.group(0) if m else None
+
+
+def write_libs(names=None, jobs=None, out_dir=None, update=False):
+    """Characterise names (default: the whole table) at all corners; write the three Liberty files.
+
+    update=True (`python -m sa13 liberty CELL...`): only names are characterised; every other
+    released cell keeps its group from the committed file in lib/ unchanged, in table order, so
+    adding one cell does not cost a full run (the groups are independent: see the determinism
+    test). A released cell with no group there is an error."""
     names = names or list(t.released_cells())
-    jobs = jobs or min(len(names), max(1, len(os.sched_getaffinity(0))))
+    unknown = [n for n in names if n not in t.released_cells()]
+    if unknown:
+        raise ToolError(f"not released cells (unknown or withheld by the adder bench): {', '.join(unknown)}")
+    jobs = jobs or min(3 * len(names), max(1, len(os.sched_getaffinity(0))))
     out_dir = Path(out_dir) if out_dir else LIB_DIR
     t0 = time.time()
     results, failed, tot_arcs, tot_pts, done = {}, {}, 0, 0, 0
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
-        # a regeneration into another folder (the determinism test) simulates everything again
-        futs = {ex.submit(_worker, n, out_dir == LIB_DIR): n for n in names}
-        for f in as_completed(futs):
-            n, data, st = f.result()
-            done += 1
-            if data is None:
-                failed[n] = st["error"]
-                print(f"char {n}: FAILED {st['error']} [{done}/{len(names)} cells, {time.time() - t0:.0f} s]",
-                      flush=True)
-                continue
+    corners = ("typ", "slow", "fast")
+
+    def finished(n, st):
+        nonlocal done, tot_arcs, tot_pts
+        done += 1
+        if n in failed:
+            print(f"char {n}: FAILED {failed[n]} [{done}/{len(names)} cells, {time.time() - t0:.0f} s]",
+                  flush=True)
+            return
+        tot_arcs += st["arcs"]
+        tot_pts += st["points"]
+        print(f"char {n}: {st['arcs']} arcs, {st['points']} points, {st['seconds']:.1f} s "
+              f"[{done}/{len(names)} cells, {time.time() - t0:.0f} s]", flush=True)
+
+    todo = []
+    for n in names:
+        try:
+            # a regeneration into another folder (the determinism test) simulates everything again
+            data, st = _cached(n, corners) if out_dir == LIB_DIR else (None, None)
+        except ToolError as e:
+            failed[n] = str(e)
+            finished(n, None)
+            continue
+        if data is None:
+            todo.append(n)
+        else:
             results[n] = data
-            tot_arcs += st["arcs"]
-            tot_pts += st["points"]
-            print(f"char {n}: {st['arcs']} arcs, {st['points']} points, {st['seconds']:.1f} s "
-                  f"[{done}/{len(names)} cells, {time.time() - t0:.0f} s]", flush=True)
+            finished(n, st)
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        loads = {}
+        for f in as_completed([ex.submit(_loads_job, n) for n in todo]):
+            n, ld, err = f.result()
+            if err:
+                failed[n] = err
+                finished(n, None)
+            else:
+                loads[n] = ld
+        parts = {n: {} for n in loads}
+        futs = [ex.submit(_corner_job, n, c, loads[n]) for n in loads for c in corners]
+        for f in as_completed(futs):
+            n, c, d, st = f.result()
+            if d is None:
+                failed.setdefault(n, st["error"])
+            parts[n][c] = (d, st)
+            if len(parts[n]) < len(corners):
+                continue
+            if n in failed:
+                finished(n, None)
+                continue
+            sts = [parts[n][k][1] for k in corners]
+            st = {"arcs": sts[0]["arcs"], "points": sum(x["points"] for x in sts),
+                  "seconds": sum(x["seconds"] for x in sts)}
+            results[n] = _store(n, corners, {k: parts[n][k][0] for k in corners}, st)
+            finished(n, st)
     wall = time.time() - t0
     names = [n for n in names if n in results]
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for c in ("typ", "slow", "fast"):
         name = f"sa13rings_{CORNERS[c].lib_name}"
-        text = liberty(name, CORNERS[c], [results[n][c] for n in names], t.CELLS)
+        cells = [results[n][c] for n in names]
+        if update:
+            old = (LIB_DIR / f"{name}.lib").read_text()
+            cells = []
+            for n in t.released_cells():
+                if n in results:
+                    cells.append(results[n][c])
+                elif n not in names:
+                    g = cell_group(old, n)
+                    if g is None:
+                        raise ToolError(f"{n}: released but not in lib/{name}.lib; characterise it too")
+                    cells.append(g)
+        text = liberty(name, CORNERS[c], cells, t.CELLS)
         p = out_dir / f"{name}.lib"
         p.write_text(text)
         paths.append(p)
@@ -511,5 +611,6 @@ def cmd_lib(args):
     if args and args[0].startswith("-j"):
         jobs = int(args[0][2:])
         args = args[1:]
-    _, bench = write_libs(args or None, jobs=jobs)
+    # named cells: characterise those, keep the other released cells' groups from lib/
+    _, bench = write_libs(args or None, jobs=jobs, update=bool(args))
     return 1 if bench["failed"] else 0

@@ -134,7 +134,12 @@ def committed_size(name):
 
 
 def write_report(name, rows):
-    best = choose(rows)
+    """reports/sizing_<name>.md; returns the chosen size, or None when no size passes (the
+    report then says so with each size's failing count: a result, not an error)."""
+    try:
+        best = choose(rows)
+    except ToolError:
+        best = None
     cw = committed_size(name)
     now = [r for r in rows if (r["core_wn"], r["core_wp"], r["out_m"]) == (cw[0], cw[1], 1)]
     ext = t.BUILD / "adders" / name / "result.json"
@@ -149,15 +154,22 @@ def write_report(name, rows):
          f"(0.74, 1.12) um per finger. Layout bound: Wn <= {W_MAX['n']}, Wp <= {W_MAX['p']} um a device row.", "",
          "**Target**: least PDP (P fa x worst tpd) at typ 1.2 V with correct 10 %/90 % levels at typ and at "
          "slow (mos_ss 1.08 V 125 C); ties by delay.", "",
-         "| core Wn | core Wp | out fingers | tpd typ ps | P fa uW | of it from inputs uW | PDP fJ | tpd slow ps | slow levels |",
+         "| core Wn | core Wp | out fingers | tpd typ ps | P fa uW | of it from inputs uW | PDP fJ | tpd slow ps | slow levels (failing samples) |",
          "|---|---|---|---|---|---|---|---|---|"]
     for r in sorted(rows, key=lambda r: (r["out_m"], r["core_wp"], r["core_wn"])):
         ty, sl = r["typ"], r["slow"]
         mark = " **(best)**" if r is best else (" (committed)" if r in now else "")
         L.append(f"| {r['core_wn']:.2f} | {r['core_wp']:.2f} | {r['out_m']}{mark} | "
                  f"{ty['tpd'] * 1e12:.1f} | {ty['p_fa'] * 1e6:.2f} | {ty['p_fa_inputs'] * 1e6:.2f} | "
-                 f"{ty['pdp_fa'] * 1e15:.2f} | {sl['tpd'] * 1e12:.1f} | {'pass' if sl['pass'] else 'FAIL'} |")
+                 f"{ty['pdp_fa'] * 1e15:.2f} | {sl['tpd'] * 1e12:.1f} | "
+                 f"{'pass' if sl['pass'] else 'FAIL (%d)' % sl['n_fail']} |")
     L += ["", f"![sizing_{name}](img/sizing_{name}.png)", "", "## Result", ""]
+    if best is None:
+        L.append(f"- **No size passes** the levels at typ and slow: {sum(not r['typ']['pass'] for r in rows)} of "
+                 f"{len(rows)} sizes fail at typ, {sum(not r['slow']['pass'] for r in rows)} at slow. Resizing does "
+                 "not restore the lost threshold; the circuit needs it (the release gate withholds the cell).")
+        (REPORTS / f"sizing_{name}.md").write_text("\n".join(L) + "\n")
+        return None
     b = best["typ"]
     L.append(f"- Best by the target: core ({best['core_wn']:.2f}, {best['core_wp']:.2f}) um, output x{best['out_m']}: "
              f"tpd {b['tpd'] * 1e12:.1f} ps, PDP {b['pdp_fa'] * 1e15:.2f} fJ (schematic).")
@@ -191,6 +203,9 @@ def main(argv):
     except (ToolError, t.CellError) as e:
         print(f"sizing: {e}", file=sys.stderr)
         return 2
+    if best is None:
+        print(f"sizing {names[0]}: no size passes at typ and slow; reports/sizing_{names[0]}.md")
+        return 1
     print(f"sizing {names[0]}: best core ({best['core_wn']}, {best['core_wp']}) out x{best['out_m']}, "
           f"PDP {best['typ']['pdp_fa'] * 1e15:.2f} fJ; reports/sizing_{names[0]}.md")
     return 0

@@ -120,3 +120,19 @@ def test_withheld_cells_are_not_in_the_liberty(libs, corner):
     have = set(libcheck.lib_cells(libs[corner]))
     leaked = [n for n, _ in t.withheld_cells() if n in have]
     assert not leaked, f"in the Liberty but not released: {leaked}"
+
+
+def test_update_mode_keeps_the_other_cells(tmp_path):
+    """`python -m sa13 liberty CELL` characterises CELL only and keeps every other released
+    cell's group from lib/: re-characterising one cell reproduces the committed files exactly."""
+    paths, bench = charlib.write_libs(["sa13_inv_x1"], jobs=1, out_dir=tmp_path, update=True)
+    assert not bench["failed"] and bench["cells"] == 1
+    for p in paths:
+        new, old = p.read_text(), (charlib.LIB_DIR / p.name).read_text()
+        assert charlib.cell_group(new, "sa13_inv_x1")
+        assert new == old, f"{p.name}: update-mode output differs from lib/"
+
+
+def test_update_mode_refuses_an_unreleased_cell(tmp_path):
+    with pytest.raises(charlib.ToolError, match="not released"):
+        charlib.write_libs(["sa13_no_such_cell"], jobs=1, out_dir=tmp_path, update=True)

@@ -46,3 +46,15 @@ def test_choose_takes_least_pdp_among_passing_sizes():
     assert sizing.choose(rows)["core_wn"] == 0.74
     with pytest.raises(ToolError):
         sizing.choose([_row(0.42, 1e-15, 1e-10, typ_ok=False)])
+
+
+def test_report_of_a_sweep_where_no_size_passes(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "REPORTS", tmp_path)
+    rows = [{**_row(wn, 1e-15, 1e-10, slow_ok=False), "core_wp": wp, "out_m": m}
+            for wn in sizing.CORE_N for wp in sizing.CORE_P for m in sizing.OUT_M]
+    for r in rows:
+        r["typ"].update(p_fa=1e-5, p_fa_inputs=1e-6)
+        r["slow"].update(tpd=2e-10, n_fail=4)
+    assert sizing.write_report(CELL, rows) is None
+    text = (tmp_path / f"sizing_{CELL}.md").read_text()
+    assert "No size passes" in text and text.count("FAIL (4)") == len(rows)
