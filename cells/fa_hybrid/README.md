@@ -22,9 +22,18 @@ level, 24 sizes): [reports/sizing_sa13_fa_hybrid.md](../../reports/sizing_sa13_f
 Result: unlike the mirror adder the hybrid is sensitive to the N/P ratio of its pass and GDI
 devices (PDP 6.08-8.67 fJ with one output finger, delay not monotonic in width); the least PDP is
 core (0.50, 0.74) at 6.08 fJ, 11 % below the committed size (6.76 fJ), at 431 against 413 ps.
-All 24 sizes pass at slow. Not yet applied: the smaller layout needs a new route and a new
-Liberty (about 50 minutes of characterisation), so the released cell keeps the committed size;
-the next step is to draw it at (0.50, 0.74) and confirm the gain after extraction.
+All 24 sizes pass at slow.
+
+Applied and measured after extraction (2026-12-16, fifth session): the cell drawn at core
+(0.50, 0.74) with the output inverters kept at (0.74, 1.12) (`wn_gate`/`wp_gate` on gates 2 and
+27) routed, passed the kit DRC, LVS and template deck, and gave on the extracted test bed:
+tpd 616.4 ps (committed 551.9), P fa 18.15 uW (20.39), PDP 11.19 fJ (11.25), VDDmin typ 1.04 V
+(1.00), slow 1.06 V (1.02), slow tpd 1137 ps (974). The schematic's 11 % PDP gain shrinks to
+0.5 % once wired: the wiring capacitance, unchanged, dominates the smaller devices' nodes, so
+the delay grows about as much as the power falls, and the slow-corner margin drops from 60 to
+20 mV below 1.08 V. **The committed size (0.74, 1.12) stays**: same PDP, 12 % faster, more
+margin. The sweep ranks sizes at schematic level only; for this cell its optimum does not
+survive extraction.
 Result and release verdict of the committed size in `reports/adders.md`.
 
 Status (2026-12-16, third session): back in `cells/cells.json`. It had been taken out because
