@@ -26,7 +26,13 @@ the same gap track at least two tracks apart. `tests/test_pin_access.py`
 checks the drawn GDS (and fails on damaged copies).
 
 Sizing: every device at the two-gap-track maxima of the template, Wn 0.74 /
-Wp 1.12 um (the kit inv_1 widths). **No sizing sweep has been run yet.** The
+Wp 1.12 um (the kit inv_1 widths). Sweep (`python -m sa13.sizing sa13_xor2_gdi`, same for
+xnor2; 24 sizes, core Wn 0.42-0.74, Wp 0.74-1.12, output x1/x2, schematic on the adder test bed):
+every size passes at typ and **none at slow** (4 failing samples for xor2, 2 for xnor2 at every
+size): [reports/sizing_sa13_xor2_gdi.md](../../reports/sizing_sa13_xor2_gdi.md),
+[reports/sizing_sa13_xnor2_gdi.md](../../reports/sizing_sa13_xnor2_gdi.md). The lost threshold of
+the rail-biased GDI pair is not a sizing matter, so the committed size stays and the release gate
+withholds both cells. The
 schematic truth table at tt 1.2 V, 5 fF load (tests/test_adders.py) gives
 outputs within 0.7 % of the rails on all four vectors (xor2: Y = 0 V, 1.192 V,
 1.200 V, 6.8 mV).

@@ -12,3 +12,7 @@ Checked: kit DRC between taps and in the array, kit LVS, template deck, pin
 access. The slow-corner release bench has not judged it yet; its S path is
 the GDI XNOR that fails the slow corner in sa13_xor2_gdi, so expect it to be
 withheld from LEF/Liberty/blocks until that circuit is changed.
+
+Sizing (2026-12-16): `python -m sa13.sizing sa13_ha`, 24 sizes: all pass at typ, none at slow
+(the S path of the GDI XNOR, 4 failing samples at every size):
+[reports/sizing_sa13_ha.md](../../reports/sizing_sa13_ha.md). The bench withholds it (reports/adders.md).
