@@ -8,7 +8,8 @@
   tdrc CELL          our template deck on CELL
   lef [OUT]          write the LEF from build/sa13rings.gds
   pex|postlayout [CELL...]   Magic RC extraction / post-layout function check
-  liberty [-jN] [CELL...]    characterise and write lib/sa13rings_*.lib
+  liberty [-jN] [CELL...]    characterise and write lib/sa13rings_*.lib (with CELLs: only those,
+                             the other released cells keep their groups from lib/)
   lib-check | char-report    OpenSTA/Yosys/accuracy checks; reports/characterisation.md
 Exit status 0 = clean, 1 = violations found, 2 = bad input or missing tool.
 """
