@@ -1,4 +1,4 @@
-# sa13_fa_srcpl: device rows tried with layout/gen.rb (none routed)
+# sa13_fa_srcpl: device rows tried with layout/gen.rb (routed in the third round)
 
 
 ```
@@ -81,3 +81,34 @@ Then M with one more free column before column 18 (V1, 52 sites) and also before
 chains (columns 20-39). Freeing one spot moves the congestion; the X net (eight terminals across
 the cell) is in almost every conflict, so the next try should give X a dedicated Metal2 track
 or split the X/XN pass chain nearer the sum chain.
+
+## Third round (branch wip-srcpl, 2026-12-16): routed at 60 sites
+
+Observation: in an unbroken pass chain every inner column lies between two gates whose poly
+contacts alternate lower/upper (neighbouring gates of different nets must differ), so both gap
+spots of that column are taken and its N terminal can only leave on Metal2 track 0 or on the thin
+Metal1 track 1; with every chain column doing that, tracks 0-1 are full over the chains (the
+shared points of M were all there). Change: split each pass chain into two-device pieces sharing
+the output column pair ("BN |A| X || X |AN| B": a column is next to one gate only) and force those
+isolated N-only gates' contacts onto the upper gap track (`"tracks"` param), so each N terminal
+climbs in Metal1 to the free lower gap spot. Result counts are the router's "shared grid points"
+per pin combination (GEN_PRES=1.03, GEN_ROUNDS=300, GEN_RESTARTS=1 unless noted):
+
+- Regrouped rows without the split (order by consumers, 38 columns): 10-12; same with 3 free
+  columns (50 columns): 7-9. M with one more free column at every free run (62 columns): 8.
+- Split chains, contacts left to the generator (s1n, 48 columns): 4-6.
+- Split chains + upper contacts (s1, order inverters A/B | X net | CP pair + X restorers | CPN pair |
+  CP restorers + CO | CI inverter | sum | SP restorers + S, 48 columns): 1, 1, 2, 4...; with 4
+  restarts or pres 1.02/450 rounds: best 1 (left over: X/B at the X net, AN/CP or AN/CI near the
+  carry pairs).
+- CP pair mirrored so A faces the X net and CI the CI inverter, CP restorers + CO between the two
+  carry pairs (s7, 48 columns): 1, 2, 2, 1, 2, 2, 1 (AN/CI where AN crosses to the CPN pair).
+- Same with two free columns between groups (s10, 55 columns, 60 sites): 1, 1, then **0 at the
+  third pin combination** (about 100 s). This is the row now in `cells/cells.json`.
+
+```
+sa13_fa_srcpl s10 (55 columns, 60 sites), routed
+- || AN |A| VSS |B| BN || - || - || BN |A| X || X |AN| B || B |A| XN || XN |AN| BN || - || - || A |XN| CP || CP |X| CI || - || - || - || - || - || VSS |CPN| CO || - || - || AN |XN| CPN || CPN |X| CIN || - || - || VSS |CI| CIN || - || - || X |CIN| SP || SP |CI| XN || XN |CIN| SPN || SPN |CI| X || - || - || - || - || - || VSS |SPN| S || -
+- || AN |A| VDD |B| BN || - || - || - || - || - || - || - || - || - || - || - || - || X |XN| VDD || VDD |X| XN || - || - || CP |CPN| VDD |CP| CPN || VDD |CPN| CO || - || - || - || - || - || - || - || - || VDD |CI| CIN || - || - || - || - || - || - || - || - || - || - || - || - || SP |SPN| VDD |SP| SPN || VDD |SPN| S || -
+tracks: {"6": "upper", "8": "upper", "10": "upper", "12": "upper", "29": "upper", "31": "upper", "39": "upper", "41": "upper", "43": "upper", "45": "upper"}
+```
