@@ -326,3 +326,40 @@ MP6 C1N C1 VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
 MN7 CO C1N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP7 CO C1N VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
 .ENDS
+
+* sa13_fa_8t_tg: the 8-transistor XOR/mux adder made full-swing (22 devices). Core (8), as sa13_fa_8t:
+* B inverter, GDI XNOR (gate A: pMOS source !B, nMOS source B) -> XN,
+* GDI sum mux (gate CI: pMOS source XN, nMOS source X) -> SN,
+* GDI carry mux (gate X: pMOS source A, nMOS source CI) -> C1.
+* Restoring (8): XN -> X inverter, SN -> S inverter, C1 -> C1N -> CO buffer.
+* Full swing (6): with the bodies on the rails each GDI node lost a threshold (0.43-0.47 V
+* for a 0, 0.59-0.64 V for a 1 at mos_ss 1.08 V 125 C) and the adder failed at typ and slow.
+* Each GDI stage gets a transmission gate beside it: the XNOR is a 2:1 inverter of A
+* powered by BN/B, completed by a gate (B/BN) passing A (MN8/MP8); the sum mux likewise
+* by a gate (X/XN) passing CI (MN9/MP9); the carry mux by the complement pair on XN
+* (MN10 passes A, MP10 passes CI). No new inverter: BN, X and XN are already there.
+.SUBCKT sa13_fa_8t_tg A B CI S CO VDD VSS
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+MN0 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 BN B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN1 XN A B VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 XN A BN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN8 XN B A VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP8 XN BN A VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN2 X XN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 X XN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN3 SN CI X VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP3 SN CI XN VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN9 SN X CI VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP9 SN XN CI VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN4 S SN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP4 S SN VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN5 C1 X CI VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP5 C1 X A VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN10 C1 XN A VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP10 C1 XN CI VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN6 C1N C1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP6 C1N C1 VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN7 CO C1N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP7 CO C1N VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS

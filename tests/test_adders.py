@@ -28,11 +28,11 @@ VERILOG = t.ROOT / "verilog" / "sa13rings.v"
 GDS = t.BUILD / "gds"
 
 # transistor count of each topology, fixed by the circuit (not read from the CDL)
-EXPECTED = {"sa13_xor2_gdi": 6, "sa13_xnor2_gdi": 6, "sa13_ha": 12, "sa13_fa_8t": 16,
+EXPECTED = {"sa13_xor2_gdi": 6, "sa13_xnor2_gdi": 6, "sa13_ha": 12, "sa13_fa_8t": 16, "sa13_fa_8t_tg": 22,
             "sa13_fa_mirror_x1": 28, "sa13_fa_mirror_x2": 32, "sa13_fa_hybrid": 26,
             "sa13_fa_dpl": 22, "sa13_fa_srcpl": 28}
 # the node between the XNOR and the multiplexer (damaged-copy LVS test)
-XNOR_TO_MUX = {"sa13_fa_hybrid": "XN", "sa13_fa_8t": "XN"}
+XNOR_TO_MUX = {"sa13_fa_hybrid": "XN", "sa13_fa_8t": "XN", "sa13_fa_8t_tg": "XN"}
 # cells whose XNOR node (GDI XNOR -> its consumer) is cut when no adder with a mux is released yet
 XNOR_NODE = {**XNOR_TO_MUX, "sa13_ha": "XN", "sa13_xor2_gdi": "XN"}
 # an inner node of each adder without an XNOR node (the mirror adder's carry and sum nodes)

@@ -23,6 +23,8 @@ module sa13_xnor2_gdi (input A, input B, output Y); assign Y = ~(A ^ B); endmodu
 module sa13_ha (input A, input B, output S, output CO); assign S = A ^ B; assign CO = A & B; endmodule
 module sa13_fa_8t (input A, input B, input CI, output S, output CO);
   assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
+module sa13_fa_8t_tg (input A, input B, input CI, output S, output CO);
+  assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
 module sa13_fa_mirror_x1 (input A, input B, input CI, output S, output CO);
   assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
 module sa13_fa_mirror_x2 (input A, input B, input CI, output S, output CO);

@@ -73,7 +73,8 @@ FO4 with the kit cells extracted by the same Magic flow: sa13_inv_x1 is within 1
 | cell | devices | layout | kit DRC / LVS / template deck | release (slow-corner bench) |
 |---|---|---|---|---|
 | `sa13_fa_mirror_x1`, `_x2` | 28 / 32 | generator, 25 / 27 sites | clean | see `reports/adders.md` |
-| `sa13_fa_8t` | 16 | generator, 24 sites | clean | see `reports/adders.md` |
+| `sa13_fa_8t` | 16 | generator, 24 sites | clean | withheld: levels fail at typ and slow |
+| `sa13_fa_8t_tg` | 22 | generator, 38 sites | clean | see `reports/adders.md` (the 8T core with a transmission gate beside each GDI stage) |
 | `sa13_fa_hybrid` | 26 | generator, 36 sites | clean | see `reports/adders.md` |
 | `sa13_fa_srcpl` | 28 | generator, 60 sites | clean | see `reports/adders.md` |
 | `sa13_fa_dpl` | 22 | not routed yet | - | hand CDL and models only |
