@@ -123,12 +123,32 @@ module SA13
 
     # Poly contact track of every gate: N-only lower (else upper), P-only upper (else lower), shared
     # gates chosen so that neighbouring gates on one track share a net.
-    def self.assign_tracks(name, gates, fixed)
+    # "far_pads" (cells/cells.json params): a one-row gate whose other row has no
+    # diffusion on either side may take its poly contact on that row's outer track
+    # instead (an N-only gate on track 5, a P-only gate on track 0): the poly runs
+    # across the gap and the empty row, and the gap tracks stay free for routing.
+    # Fixed choices: "tracks": {"k": "lower" | "upper" | "top" | "bottom"}.
+    FAR = { 'lower' => LOWER, 'upper' => UPPER, 'top' => 5, 'bottom' => 0 }.freeze
+
+    def self.assign_tracks(name, gates, fixed, cols = nil, far = false)
       n = gates.size
       net = gates.map { |gn, gp| gn || gp }
+      far_ok = lambda do |k|
+        gn, gp = gates[k]
+        next nil unless cols && (gn.nil? ^ gp.nil?)
+        r = gn ? 1 : 0
+        next nil if cols[k][r] || cols[k + 1][r]
+        gn ? 5 : 0
+      end
       allowed = gates.each_with_index.map do |(gn, gp), k|
         next [] unless gn || gp
-        next [fixed[k.to_s] == 'lower' ? LOWER : UPPER] if fixed && fixed[k.to_s]
+        if fixed && fixed[k.to_s]
+          t = FAR[fixed[k.to_s]]
+          raise CellError, "#{name}: gate #{k}: track '#{fixed[k.to_s]}'" unless t
+          raise CellError, "#{name}: gate #{k} cannot take a far pad" if [0, 5].include?(t) && far_ok.call(k) != t
+          next [t]
+        end
+        next [far_ok.call(k), *(gn ? [LOWER, UPPER] : [UPPER, LOWER])] if far && far_ok.call(k)
         # a one-row gate prefers the gap track next to its row, but its poly may
         # run on to the far one (still clear of the other row's Activ, checked below)
         gn && gp ? [LOWER, UPPER] : (gn ? [LOWER, UPPER] : [UPPER, LOWER])
@@ -205,9 +225,10 @@ module SA13
       attr_reader :owner, :edges_used
       attr_writer :rounds, :pres
 
-      def initialize(ncol, short = false)
+      def initialize(ncol, short = false, inner_via = {})
         @ncol = ncol
         @short = short
+        @inner_via = inner_via # [j, t] => true: a thin inner track that may take a Via1
         @owner = {}          # node => net
         @edges_used = {}     # net => [[a, b]]
         @exists = {}
@@ -233,7 +254,7 @@ module SA13
         l, j, t = n
         out = []
         thin = @short && INNER.include?(t)
-        no_via = thin
+        no_via = thin && !@inner_via[[j, t]]
         if l == :m2
           [[j - 1, t, 10], [j + 1, t, 10]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if jj >= 0 && jj < @ncol }
           [[j, t - 1, 14], [j, t + 1, 14]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if tt >= 0 && tt < TRACKS.size }
@@ -242,6 +263,8 @@ module SA13
           out << [[:m2, j, t], 12] unless no_via
           if [LOWER, UPPER].include?(t) || thin
             [j - 1, j + 1].each { |jj| out << [[:m1, jj, t], 22] if jj >= 0 && jj < @ncol }
+          elsif @inner_via[[:outer, j, t]]
+            [j - 1, j + 1].each { |jj| out << [[:m1, jj, t], 22] if @inner_via[[:outer, jj, t]] }
           end
           # vertical Metal1 in one column: bar <-> lower <-> upper <-> bar
           { 0 => [1], 1 => [0, 2], 2 => [1, 3], 3 => [2, 4], 4 => [3, 5], 5 => [4] }[t].each do |tt|
@@ -300,10 +323,19 @@ module SA13
       # 0.11 to merge via arrays and so shorts them. A via at (j, t) therefore
       # claims the pseudo-nodes [:vk, j, t] and [:vk, j, t + 1], which the
       # via of another net at (j, t +- 1) shares: negotiated like a grid point.
+      # "via_pairs": "spacing" (params): only the track pairs whose vias would be at most
+      # 0.22 apart (0/1 and 4/5, 0.41 apart) are claimed; 1/2, 2/3 and 3/4 (0.415-0.42
+      # apart, vias 0.225-0.23 apart) stay clear of Magic's 0.11 growth.
+      attr_writer :via_spacing_only
+
       def via_keys(n, m)
         return [] if n[0] == m[0] || n[0] == :vk
         _, j, t = n
-        [[:vk, j, t], [:vk, j, t + 1]]
+        return [[:vk, j, t], [:vk, j, t + 1]] unless @via_spacing_only
+        out = []
+        out << [:vk, j, t] if t.positive? && TRACKS[t] - TRACKS[t - 1] - VIA <= 220
+        out << [:vk, j, t + 1] if t + 1 < TRACKS.size && TRACKS[t + 1] - TRACKS[t] - VIA <= 220
+        out
       end
 
       def tree(net, terms, fixed, users, hist, pres)
@@ -346,7 +378,7 @@ module SA13
           while prev.key?(n) && !tr.key?(n)
             used << [prev[n], n]
             vk = via_keys(prev[n], n)
-            used << vk unless vk.empty?
+            used << (vk.size == 1 ? [vk[0], vk[0]] : vk) unless vk.empty?
             tr[n] = true
             n = prev[n]
           end
@@ -419,7 +451,7 @@ module SA13
       ncol = cols.size
       xl = x_of(ncol - 1)
       c.check_fits(xl + AEXT)
-      tracks = assign_tracks(c.name, gates, p['tracks'])
+      tracks = assign_tracks(c.name, gates, p['tracks'], cols, p['far_pads'])
       short = p['bars'] == 'short'
       raise CellError, "#{c.name}: bars must be 'short' or absent" unless p['bars'].nil? || short
       ncont, pcont = short ? [SHORT_N_CONT, SHORT_P_CONT] : [N_CONT, P_CONT]
@@ -473,7 +505,26 @@ module SA13
       end
 
       # router nodes
-      rt = Router.new(ncol, short)
+      # "inner_vias" (params): where a row has no diffusion in a column, its thin inner
+      # track may take a Via1 there (drawn with a 0.21 Metal1 patch; no diffusion below
+      # for Magic to merge it with)
+      inner_via = {}
+      if short && p['inner_vias']
+        ncol.times do |j|
+          inner_via[[j, 1]] = true unless cols[j][0]
+          inner_via[[j, 4]] = true unless cols[j][1]
+        end
+      end
+      # "outer_m1" (params): horizontal Metal1 on the outer track of a row (0 or 5)
+      # between two columns where that row has no diffusion (no contact bar)
+      if p['outer_m1']
+        ncol.times do |j|
+          inner_via[[:outer, j, 0]] = true unless cols[j][0]
+          inner_via[[:outer, j, 5]] = true unless cols[j][1]
+        end
+      end
+      rt = Router.new(ncol, short, inner_via)
+      rt.via_spacing_only = p['via_pairs'] == 'spacing'
       rt.rounds = p['rounds']
       rt.pres = p['pres']
       ncol.times do |j|
@@ -493,6 +544,22 @@ module SA13
         nn, pn = cols[j]
         terms[nn] << (short ? [[:m1, j, 0]] : [[:m1, j, 0], [:m1, j, 1]]) if nn
         terms[pn] << (short ? [[:m1, j, 5]] : [[:m1, j, 4], [:m1, j, 5]]) if pn
+      end
+      # "merge_diff" (params): two neighbouring columns of one net joined by diffusion
+      # without a gate ("X || X") are one terminal; the router need not wire them
+      if p['merge_diff']
+        [[0, 0], [1, 5]].each do |r, t|
+          (ncol - 1).times do |j|
+            net = cols[j][r]
+            next unless net && cols[j + 1][r] == net && gates[j][r].nil?
+            next if %w[VSS VDD].include?(net)
+            a = terms[net].find { |tt| tt.include?([:m1, j, t]) }
+            b = terms[net].find { |tt| tt.include?([:m1, j + 1, t]) }
+            next if a.equal?(b)
+            terms[net].delete_if { |tt| tt.equal?(b) }
+            a.concat(b)
+          end
+        end
       end
       pads = []
       gates.each_with_index do |(gn, gp), k|
@@ -562,6 +629,7 @@ module SA13
         gate_pads = pads.select { |n, _, _| n == net }
         if gate_pads.any?
           gate_pads.each do |_, k, t|
+            next unless [LOWER, UPPER].include?(t)
             box = pad_box.call(k, t)
             tracks_over.call(box).each { |xt| l << { box: box, t: t, xt: xt, own: nil } }
           end
@@ -692,7 +760,7 @@ module SA13
       pads.each do |net, k, t|
         spot.call(net, k, t)
         spot.call(net, k + 1, t)
-        b = [x_of(k), TRACKS[t] - SPOT_H / 2, x_of(k + 1), TRACKS[t] + SPOT_H / 2]
+        b = [x_of(k), [TRACKS[t] - SPOT_H / 2, NBAR[0]].max, x_of(k + 1), TRACKS[t] + SPOT_H / 2]
         c.box(:metal1, *b)
       end
       m2_pad = lambda do |net, j, t|
@@ -716,6 +784,13 @@ module SA13
             shapes[net] << [:via1, [x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2]]
             m2_pad.call(net, j, t)
             spot.call(net, j, t) unless bar.call(j, t)
+            if short && INNER.include?(t) # Metal1 patch around the via on a thin track
+              pb = [x - BARW / 2, y - VIA / 2 - 10, x + BARW / 2, y + VIA / 2 + 10]
+              pb[1] = [pb[1], THIN_Y[t] - THIN_H[t] / 2].min
+              pb[3] = [pb[3], THIN_Y[t] + THIN_H[t] / 2].max
+              c.box(:metal1, *pb)
+              shapes[net] << [:metal1, pb]
+            end
           elsif la == :m2
             x0, x1 = [x_of(ja), x_of(jb)].minmax
             y0, y1 = [TRACKS[ta], TRACKS[tb]].minmax
@@ -728,6 +803,7 @@ module SA13
               spot.call(net, jb, tb)
               x0, x1 = [x_of(ja), x_of(jb)].minmax
               bx = [x0, m1y.call(ta) - half_h.call(ta), x1, m1y.call(ta) + half_h.call(ta)]
+              bx[1] = [bx[1], NBAR[0]].max if ta.zero? # M1.b to the VSS rail
               c.box(:metal1, *bx)
               shapes[net] << [:metal1, bx]
             else
