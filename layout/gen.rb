@@ -315,6 +315,10 @@ module SA13
           pres *= (ENV["GEN_PRES"] || @pres || 1.6).to_f
         end
         $stderr.puts "  shared: #{@last_over_detail}" if ENV['GEN_DEBUG']
+        if ENV['GEN_DRAW_FAILED'] # debugging aid: keep the last round's wiring to draw it
+          @edges_used = paths
+          paths.each { |net, es| es.each { |a, b| @owner[a] = net; @owner[b] = net } }
+        end
         [nil, @last_over]
       end
 
@@ -723,7 +727,13 @@ module SA13
           terms = tm
           break
         end
+        if ENV['GEN_DRAW_FAILED'] # draws the last attempt (shorts and all) to check its geometry
+          rounds = -1
+          pick = sel
+          terms = tm
+        end
       end
+      $stderr.puts "  GEN_DRAW_FAILED: drawing a wiring with #{over} shared grid points" if rounds == -1
       $stderr.puts "  #{c.name}: pin candidates #{cands.transform_values(&:size)}, #{tries} combinations tried" if ENV['GEN_DEBUG']
       over ||= 1_000_000
       return over if dry

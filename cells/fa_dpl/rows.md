@@ -1,4 +1,4 @@
-# sa13_fa_dpl: device rows tried with layout/gen.rb (none routed)
+# sa13_fa_dpl: device rows tried with layout/gen.rb
 
 Each pair is the N row and the P row for `cells/cells.json` ("bars": "short"); the router ended with grid points still shared.
 
@@ -60,3 +60,32 @@ GEN_PIN_TRIES=1): PRES 1.05 x 250 rounds best 15; PRES 1.02 x 500 rounds (seed 3
 (seed 11) best 14, about 1 min a restart. The 28-site interleaved rows with PRES 1.05 x 250: best 19.
 The shared count stops near 14 whatever the negotiation speed: the rows, not the router's schedule,
 are the limit.
+
+2026-12-16 (fifth session, ~40 min, 2 processes): routed, 41 sites (the rows now in
+`cells/cells.json`). New opt-in generator params (see README.md): `far_pads` (a one-row gate's
+poly contact on the empty other row's outer track, so the XOR halves stop using the gap
+tracks), `merge_diff`, `inner_vias`, `outer_m1`, `via_pairs: spacing`. Split gates (idea a)
+were not drawn: with Wn 0.74 / Wp 1.12 the two poly pads fit one gate column only if offset
+0.40 in x, which then leaves 0.095 to the neighbouring gate's poly (Gat.b 0.18); they would fit
+at the same x with Wn 0.71 (contact at 1.23, pads 0.18 apart), i.e. only by changing the CDL sizes.
+
+Shared grid points at the end (best of the restarts; GEN_PIN_TRIES 1-2, GEN_RESTARTS 2-3).
+Group names: CAR carry mux, INVC/INVA/INVB inverters, SUM sum mux, NX the XOR/XNOR nMOS with
+the P row empty (NXs: a stretched XN column in front), PX the XOR/XNOR pMOS with the N row empty,
+C a free column; "stretched" = every XOR gate beside a same-net diffusion column ("BN || BN").
+```
+INVC SUM NX(5 cols, not stretched) C INVBA PX CAR, 27 sites: far_pads 16, without 19
+same with a free column at each break, 31 sites: 14
+INVC SUM NX(stretched) C INVBA PX(stretched) C CAR, 34 sites: 12; PRES 1.05 x 250: 7
+  + inner_vias: 9; without pins ("pins": []): 5 (the pins are not the limit)
+  more free columns, 37 and 39 sites: 10, 7
+order variants with all options (C,INVC,SUM,C,INVA,NX,PX,INVB,C,CAR,C and four more), 35-39 sites: 7-14
+  + via_pairs spacing: 7-14
+CAR,C,INVC,SUM,NX,C,INVBA,C,PX (35 sites), PRES 1.03 x 400: 4
+CAR,C,C,INVC,C,SUM,NX,C,C,INVBA,C,PX (38 sites), PRES 1.03 x 400: 2
+CAR,C,C,INVC,C,SUM,NXs,C,C,INVBA,C,C,PX (40 sites): 1 (also with 1200 rounds: the same point)
+CAR,C,C,INVC,C,SUM,NXs,C,C,C,INVBA,C,C,PX (41 sites), PRES 1.03 x 400: routed (first restart)
+carry between the XOR halves: 18; INVB and INVA apart: 2; INVA|INVB swapped: 3
+```
+The hot spots were always the inverter pair (A, AN, B, BN, X, XN all cross it) and the sum
+mux's right end (A from the carry mux on Metal2 track 5 against the sum's X).
