@@ -72,7 +72,8 @@ FO4 with the kit cells extracted by the same Magic flow: sa13_inv_x1 is within 1
 | `sa13_fa_mirror_x1`, `_x2` | 28 / 32 | generator, 25 / 27 sites | clean | see `reports/adders.md` |
 | `sa13_fa_8t` | 16 | generator, 24 sites | clean | see `reports/adders.md` |
 | `sa13_fa_hybrid` | 26 | generator, 36 sites | clean | see `reports/adders.md` |
-| `sa13_fa_dpl`, `sa13_fa_srcpl` | 22 / 28 | not routed yet | - | hand CDL and models only |
+| `sa13_fa_dpl` | 22 | generator, 41 sites | clean | see `reports/adders.md` |
+| `sa13_fa_srcpl` | 28 | not routed yet | - | hand CDL and models only |
 | `sa13_xor2_gdi`, `sa13_xnor2_gdi`, `sa13_ha` | 6 / 6 / 12 | generator | clean | withheld: slow-corner levels |
 
 `reports/adders.md` is written by `make adders-report` from the extracted benches; nothing in it is

@@ -30,6 +30,9 @@ them and come out XOR-identical):
 
 Checks run on this layout (2026-12-16): kit DRC between taps 0, kit LVS match against the hand
 CDL, template deck 0, abutment array DRC 0 (521 cells a row, 4 rows), tests/test_pin_access.py
-and tests/test_adders.py for the cell (Magic extraction matches the CDL). Adder bench: see
-`reports/adders.md` after `make adders-report` (`python -m sa13.adderbench run -j1 sa13_fa_dpl`).
-lef/ and lib/ were not regenerated in this session.
+and tests/test_adders.py (all 50 pass; Magic extraction matches the CDL). Adder bench
+(`python -m sa13.adderbench run -j1 sa13_fa_dpl`, extracted netlist, 166 s): typ (mos_tt 1.2 V
+25 C) pass, tpd 415.8 ps, adder power 21.07 uW, PDP 8.76 fJ, VDDmin 0.54 V; slow (mos_ss 1.08 V
+125 C) pass, tpd 653.5 ps, PDP 11.0 fJ, VDDmin 0.54 V; release verdict: released (114 samples of
+56 transitions inside 10 %/90 %). lef/ and lib/ were not regenerated in this session, so the
+cell is not yet in them.
