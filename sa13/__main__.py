@@ -6,7 +6,7 @@
   drc-array          kit DRC of the four-row abutment array
   lvs CELL           kit LVS of CELL (between taps) against cdl/sa13rings.cdl
   tdrc CELL          our template deck on CELL
-  lef [OUT]          write the LEF from build/sa13rings.gds
+  lef [OUT]          write the LEF from build/sa13rings.gds (default build/lef/; `make release` copies it to lef/)
   pex|postlayout [CELL...]   Magic RC extraction / post-layout function check
   liberty [-jN] [CELL...]    characterise and write lib/sa13rings_*.lib (with CELLs: only those,
                              the other released cells keep their groups from lib/)
@@ -168,7 +168,9 @@ def cmd_tdrc(names):
 
 def cmd_lef(args):
     from .lef import write_lef
-    out = Path(args[0]) if args else t.ROOT / "lef" / "sa13rings.lef"
+    # default into build/: the committed lef/ changes only by `make release` (a reviewed copy)
+    out = Path(args[0]) if args else t.BUILD / "lef" / "sa13rings.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
     write_lef(t.BUILD / "sa13rings.gds", out)
     print(f"wrote {out} ({len(t.released_cells())} released cells)")
     for n, why in t.withheld_cells():
