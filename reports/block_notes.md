@@ -11,7 +11,7 @@
 
 ### Problems found in our cells
 1. **NW.c at row ends (all cells whose P+Activ sits at the template side clearance of 0.18 um).** The flow was run without endcaps (`make -f mk/block.mk BLOCK=sa13_block ENDCAP_CELL_NAME= BLOCK_OUT=...`). The kit DRC then reported 15 NW.c markers, all on decaps that filler placement had pushed to a row end. Examples: sa13_decap_x8 at (2.40, 23.52) N, marker edge pair (2.58, 25.45–26.57)/(2.40, ...); sa13_decap_x4 at (58.56, 20.16) FS, edge (60.30, 20.47–21.59)/(60.48, ...). NWell ends at the cell side, and P+Activ starts 0.18 um inside it, which is less than NW.c = 0.31. Between neighbours the next cell's NWell covers the gap. A logic cell placed at a row end has the same geometry. Workaround (own files only): platform/sa13/tapcell.tcl puts sa13_tap as the endcap at both ends of every row. With the endcaps both blocks are DRC clean. Fix needed from the cell owner: either document that an endcap is required (and maybe add a dedicated endcap cell), or enlarge the NWell enclosure at the cell sides.
-2. **Pins that OpenROAD cannot reach in the uncommitted work-in-progress cells.** These cells are in the working tree's cells/cells.json but not in any commit, and they have no Liberty. They are sa13_xor2_gdi, sa13_xnor2_gdi and sa13_ha; sa13_fa_8t was also there for a while. Routing a block with them stops with `[ERROR DRT-0073] No access point` for sa13_xor2_gdi/B, sa13_xnor2_gdi/B, sa13_ha/A and sa13_fa_8t/A. The same happens with Metal1 allowed as a routing layer. Example, sa13_xor2_gdi pin B is Metal1 (1.205, 1.140)–(2.005, 1.380). A Via1 on it must land on Metal2 track x = 1.20 or 1.68. The cell's own Metal2 OBS covers x = 1.25–1.45 (y 0.95–1.99) and x = 1.715–2.005 (y 1.16–1.36), so a via pad on either track is closer than M2.b (0.21) or overlaps. Metal1 above (OBS y 1.56–1.80 from x 0.985) and below (up to y 0.96) leaves no planar exit either. sa13_ha pin A (0.695, 1.14)–(1.495, 1.38) is boxed in the same way by Metal2 at x 0.74–0.94 and 1.205–1.495. sa13_fa_8t pin A (0.185, 1.14)–(0.985, 1.38) is boxed in by Metal2 at x 0.185–0.475 and 0.74–0.94. The internal Metal2 of these cells must leave at least one Metal2 track over each input pin free, or bring the pin up to Metal2. The block flow picks these cells up automatically once they are in the cell table. If they stay like this, the flow will fail at the route step and the failure is recorded in metrics.json (`failed_step`, `errors`).
+2. **Pins that OpenROAD could not reach in the generated cells (resolved).** Earlier versions of sa13_xor2_gdi, sa13_xnor2_gdi, sa13_ha and sa13_fa_8t boxed their input pins in with their own Metal2 (`[ERROR DRT-0073] No access point`, e.g. sa13_fa_8t/A). Since then every signal pin of a generated cell carries a Metal2 landing on a block track (README, "Pins of generated cells"; `tests/test_pin_access.py`), and every released adder routes in the blocks below.
 3. LEF: with the committed Liberty read, OpenROAD prints no warning about our cells or our LEF in any step. The only warnings are DRT-0349 on the kit's tech LEF (LEF58_ENCLOSURE). Before the Liberty existed, ORD-2011 ("LEF master has no liberty cell") appeared once for each logic cell.
 
 ### Yosys (beyond)
