@@ -626,9 +626,12 @@ def _plots(res):
                 pts = [(s["vdd"], s[metric]) for s in c["sweep"] if s["pass"] and s[metric]]
                 if pts:
                     pts.sort()
-                    k = list(res).index(n)
+                    # the kit baseline in black, our cells in the ten default colours, then dashed
+                    k = [m for m in res if m != KIT].index(n) if n != KIT else None
+                    style = dict(color="k", lw=2, ls=":") if k is None else \
+                        dict(color=f"C{k % 10}", ls="-" if k < 10 else "--")
                     h, = ax.plot([p[0] for p in pts], [p[1] * scale for p in pts], marker=".",
-                                 color=f"C{k % 10}", ls="-" if k < 10 else "--", label=n.replace("sa13_", ""))
+                                 label=n.replace("sa13_", ""), **style)
                     handles[n] = h
             ax.set_yscale("log")
             ax.set_xlabel("VDD (V)")
