@@ -138,6 +138,8 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
         bind.setdefault(o, f"nc_{o}")
     lines.append(_dut(nl, bind))
     lines.append(".control\n")
+    pre, lines = lines, []
+    points = {}
     r = r_est or 20.0  # kOhm
     # t_int: the arc's delay at the probe load (s); multi-stage cells (the adders) have an
     # intrinsic delay the R*C settle estimate does not see
@@ -155,6 +157,7 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
             per = 2 * tend
             maxstep = max(2e-12, min(ramp / 10, 10e-12, settle / 200))
             key = f"p{i}_{j}"
+            lines = points[(i, j)] = []
             lines.append(f"alter @vin[pulse] = [ 0 {vdd} {td:.6e} {ramp:.6e} {ramp:.6e} {ramp + pw - ramp:.6e} {per:.6e} ]\n")
             lines.append(f"alter cl = {c * 1e-12:.6e}\n")
             lines.append(f"tran 1e-12 {tend:.6e} 0 {maxstep:.4e}\n")
@@ -174,17 +177,25 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
                 lines.append(f"echo \"@@ {key}{q} $&{key}{q}\"\n")
             lines.append("destroy all\n")
             n += 1
-    lines.append(END + ".endc\n.end\n")
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / f"{nl.name}.sp").write_text(nl.text)
-    res = run_deck(wd, tag, "".join(lines))
+    names = ("d1", "d2", "t1", "t2", "l0", "l1", "q1", "q2", "c1", "c2", "w1", "w2")
+    res = run_deck(wd, tag, "".join(pre + [x for k in points for x in points[k]] + [END + ".endc\n.end\n"]))
+    # A point whose transient aborted (ngspice "timestep too small": seen once, a pass-transistor
+    # output at the fastest slew and largest load, mos_ss) is run again alone with Gear
+    # integration; points that converged keep their trapezoidal result.
+    for (i, j), pl in points.items():
+        if any(res.get(f"p{i}_{j}{x}") is None for x in names):
+            retry = run_deck(wd, f"{tag}_p{i}_{j}_gear",
+                             "".join(pre[:1] + [".option method=gear\n"] + pre[1:] + pl + [END + ".endc\n.end\n"]))
+            res.update({k: v for k, v in retry.items() if k.startswith(f"p{i}_{j}")})
     q = {k: [[None] * len(loads) for _ in slews] for k in
          ("delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_rise", "energy_fall", "cin_rise", "cin_fall")}
     for i in range(len(slews)):
         for j, c in enumerate(loads):
             g = lambda x: res.get(f"p{i}_{j}{x}")
-            vals = {x: g(x) for x in ("d1", "d2", "t1", "t2", "l0", "l1", "q1", "q2", "c1", "c2", "w1", "w2")}
+            vals = {x: g(x) for x in names}
             if any(v is None for v in vals.values()):
                 raise ToolError(f"{nl.name} {pin}->{out} {corner.name}: measurement failed at slew {slews[i]} "
                                 f"load {c}: {[x for x, v in vals.items() if v is None]} (see {wd})")

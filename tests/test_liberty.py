@@ -136,3 +136,30 @@ def test_update_mode_keeps_the_other_cells(tmp_path):
 def test_update_mode_refuses_an_unreleased_cell(tmp_path):
     with pytest.raises(charlib.ToolError, match="not released"):
         charlib.write_libs(["sa13_no_such_cell"], jobs=1, out_dir=tmp_path, update=True)
+
+
+def test_an_aborted_sweep_point_is_rerun_with_gear(tmp_path, monkeypatch):
+    """A point whose transient aborts (its measurements missing) is simulated again alone with
+    Gear integration; the other points keep the first run's values."""
+    from sa13.spice import CORNERS
+    real, decks = charlib.run_deck, []
+
+    def flaky(wd, name, text, **kw):
+        decks.append(text)
+        out = real(wd, name, text, **kw)
+        if len(decks) == 1:                      # the first deck "aborts" at point p0_1
+            out.update({k: None for k in out if k.startswith("p0_1")})
+        return out
+
+    monkeypatch.setattr(charlib, "run_deck", flaky)
+    nl = charlib.Netlist.extracted("sa13_inv_x1")
+    p, o, sense, cases = nl.arcs()[0]
+    vec, up = cases[0]
+    q, n = charlib.sweep(nl, p, o, vec, up, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path)
+    assert n == 2 and len(decks) == 2
+    assert ".option method=gear" in decks[1] and "p0_1d1" in decks[1] and "p0_0d1" not in decks[1]
+    assert all(v is not None and v > 0 for v in q["delay_rise"][0] + q["delay_fall"][0])
+    monkeypatch.setattr(charlib, "run_deck", real)
+    q0, _ = charlib.sweep(nl, p, o, vec, up, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path / "ref")
+    assert q0["delay_rise"][0][0] == q["delay_rise"][0][0]            # untouched point
+    assert abs(q0["delay_rise"][0][1] / q["delay_rise"][0][1] - 1) < 0.02  # Gear agrees closely
