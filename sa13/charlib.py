@@ -181,7 +181,8 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     wd.mkdir(parents=True, exist_ok=True)
     (wd / f"{nl.name}.sp").write_text(nl.text)
     names = ("d1", "d2", "t1", "t2", "l0", "l1", "q1", "q2", "c1", "c2", "w1", "w2")
-    res = run_deck(wd, tag, "".join(pre + [x for k in points for x in points[k]] + [END + ".endc\n.end\n"]))
+    res = run_deck(wd, tag, "".join(pre + [x for k in points for x in points[k]] + [END + ".endc\n.end\n"]),
+                   aborted_ok=True)
     # A point whose transient aborted (ngspice "timestep too small": seen once, a pass-transistor
     # output at the fastest slew and largest load, mos_ss) is run again alone with Gear
     # integration; points that converged keep their trapezoidal result.

@@ -82,10 +82,12 @@ def ngspice_env():
     return env
 
 
-def run_deck(workdir, name, text, timeout=900):
+def run_deck(workdir, name, text, timeout=900, aborted_ok=False):
     """Write workdir/name.sp beside a copy of the kit .spiceinit, run ngspice -b, parse '@@' lines.
 
-    Returns {key: float or None}; a failed measurement gives None."""
+    Returns {key: float or None}; a failed measurement gives None. aborted_ok: a deck of many
+    transients that ran to its end although one of them aborted ("timestep too small": ngspice
+    then exits 1) returns its measurements; the caller re-runs the points left without values."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     # the kit's .spiceinit, plus one line: ngspice otherwise runs two OpenMP threads whose
@@ -105,7 +107,8 @@ def run_deck(workdir, name, text, timeout=900):
                 out[parts[1]] = float(parts[2])
             except ValueError:
                 out[parts[1]] = None
-    if r.returncode != 0 or "@@ END" not in r.stdout:
+    aborted = aborted_ok and "@@ END" in r.stdout and "simulation(s) aborted" in (r.stdout + r.stderr)
+    if (r.returncode != 0 and not aborted) or "@@ END" not in r.stdout:
         raise ToolError(f"ngspice failed on {deck} (rc {r.returncode}); see {workdir / (name + '.log')}")
     return out
 
