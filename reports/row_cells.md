@@ -23,7 +23,10 @@ so the tap share adds about 2.6 % to a placed row.
 | sa13_decap_x8 | 3.84 x 3.36 | 12.90 | 0.74 / 1.12 | 4.315 | sg13g2_decap_8 | 12.70 | 0.84 / 2.00 | 2.840 | 1.02 | 0.88 | 0.56 | 1.52 |
 | sa13_fa_mirror_x1 | 12.00 x 3.36 | 40.32 | 10.36 / 15.68 | 3.385 | none (kit cells carry their own ties) | - | - | - | - | - | - | - |
 | sa13_fa_mirror_x2 | 12.96 x 3.36 | 43.55 | 11.84 / 17.92 | 3.869 | none (kit cells carry their own ties) | - | - | - | - | - | - | - |
+| sa13_fa_8t_tg | 18.24 x 3.36 | 61.29 | 8.14 / 12.32 | 2.660 | none (kit cells carry their own ties) | - | - | - | - | - | - | - |
 | sa13_fa_hybrid | 17.28 x 3.36 | 58.06 | 9.62 / 14.56 | 3.143 | none (kit cells carry their own ties) | - | - | - | - | - | - | - |
+| sa13_fa_srcpl | 28.80 x 3.36 | 96.77 | 12.58 / 12.32 | 3.237 | none (kit cells carry their own ties) | - | - | - | - | - | - | - |
+| sa13_fa_dpl | 19.68 x 3.36 | 66.12 | 8.14 / 12.32 | 2.660 | none (kit cells carry their own ties) | - | - | - | - | - | - | - |
 | sa13_xor2_gdi | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_xor2_gdi`) |||||||||||| |
 | sa13_xnor2_gdi | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_xnor2_gdi`) |||||||||||| |
 | sa13_ha | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_ha`) |||||||||||| |
