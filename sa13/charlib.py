@@ -188,8 +188,9 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     # integration; points that converged keep their trapezoidal result.
     for (i, j), pl in points.items():
         if any(res.get(f"p{i}_{j}{x}") is None for x in names):
+            head, rest = pre[0], pre[1:]      # pre[0] is header(): the options follow it
             retry = run_deck(wd, f"{tag}_p{i}_{j}_gear",
-                             "".join(pre[:1] + [".option method=gear\n"] + pre[1:] + pl + [END + ".endc\n.end\n"]))
+                             "".join([head, ".option method=gear\n"] + rest + pl + [END + ".endc\n.end\n"]))
             res.update({k: v for k, v in retry.items() if k.startswith(f"p{i}_{j}")})
     q = {k: [[None] * len(loads) for _ in slews] for k in
          ("delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_rise", "energy_fall", "cin_rise", "cin_fall")}
@@ -328,16 +329,6 @@ def _store(name, corners, data, stats):
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(text + "\n")
     return json.loads(text)["data"]   # the same JSON types as a cached result
-
-
-def cell_data(name, corners=("typ", "slow", "fast"), cached=True):
-    """Characterise one library cell from its extracted netlist (all corners in this process)."""
-    if cached:
-        data, stats = _cached(name, corners)
-        if data is not None:
-            return data, stats
-    data, stats = characterise(Netlist.extracted(name), corners)
-    return _store(name, corners, data, stats), stats
 
 
 # ---------------------------------------------------------------- Liberty writer
@@ -585,23 +576,22 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False):
             results[n] = _store(n, corners, {k: parts[n][k][0] for k in corners}, st)
             finished(n, st)
     wall = time.time() - t0
+    asked = set(names)    # update mode: a named cell that failed is left out, not taken from lib/
     names = [n for n in names if n in results]
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for c in ("typ", "slow", "fast"):
         name = f"sa13rings_{CORNERS[c].lib_name}"
-        cells = [results[n][c] for n in names]
         if update:
             old = (LIB_DIR / f"{name}.lib").read_text()
-            cells = []
-            for n in t.released_cells():
-                if n in results:
-                    cells.append(results[n][c])
-                elif n not in names:
-                    g = cell_group(old, n)
-                    if g is None:
-                        raise ToolError(f"{n}: released but not in lib/{name}.lib; characterise it too")
-                    cells.append(g)
+            kept = {n: cell_group(old, n) for n in t.released_cells() if n not in asked}
+            missing = [n for n, g in kept.items() if g is None]
+            if missing:
+                raise ToolError(f"released but not in lib/{name}.lib (characterise them too): {', '.join(missing)}")
+            cells = [results[n][c] if n in results else kept[n] for n in t.released_cells()
+                     if n in results or n in kept]
+        else:
+            cells = [results[n][c] for n in names]
         text = liberty(name, CORNERS[c], cells, t.CELLS)
         p = out_dir / f"{name}.lib"
         p.write_text(text)

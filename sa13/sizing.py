@@ -168,8 +168,14 @@ def write_report(name, rows):
         L.append(f"- **No size passes** the levels at typ and slow: {sum(not r['typ']['pass'] for r in rows)} of "
                  f"{len(rows)} sizes fail at typ, {sum(not r['slow']['pass'] for r in rows)} at slow. Resizing does "
                  "not restore the lost threshold; the circuit needs it (the release gate withholds the cell).")
-        (REPORTS / f"sizing_{name}.md").write_text("\n".join(L) + "\n")
-        return None
+    else:
+        L += _best_lines(best, cw, now, ext)
+    (REPORTS / f"sizing_{name}.md").write_text("\n".join(L) + "\n")
+    return best
+
+
+def _best_lines(best, cw, now, ext):
+    L = []
     b = best["typ"]
     L.append(f"- Best by the target: core ({best['core_wn']:.2f}, {best['core_wp']:.2f}) um, output x{best['out_m']}: "
              f"tpd {b['tpd'] * 1e12:.1f} ps, PDP {b['pdp_fa'] * 1e15:.2f} fJ (schematic).")
@@ -181,8 +187,7 @@ def write_report(name, rows):
     if ext:
         L.append(f"- The committed layout extracted (reports/adders.md): tpd {ext['tpd'] * 1e12:.1f} ps, "
                  f"PDP {ext['pdp_fa'] * 1e15:.2f} fJ: the wiring the schematic lacks.")
-    (REPORTS / f"sizing_{name}.md").write_text("\n".join(L) + "\n")
-    return best
+    return L
 
 
 def main(argv):

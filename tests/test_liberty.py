@@ -61,22 +61,20 @@ def test_yosys_reads(corner):
 DETERMINISM_CELLS = ["sa13_inv_x1", "sa13_buf_x2", "sa13_tiehi", "sa13_decap_x4"]
 
 
-def _cell_block(text, name):
-    m = re.search(rf"^  cell \({name}\) {{.*?^  }}$", text, re.M | re.S)
-    assert m, f"{name} not found"
-    return m.group(0)
-
-
 def test_regenerated_liberty_is_byte_identical(tmp_path):
-    """Regenerate a representative subset (the full run is `make lib`, ~9 min on 2 cores) and
-    compare each cell's Liberty text and the library header byte for byte."""
-    paths, bench = charlib.write_libs(DETERMINISM_CELLS, jobs=2, out_dir=tmp_path)
-    assert not bench["failed"]
+    """Regenerate a representative subset (the full run is `make lib`) through the update mode of
+    `python -m sa13 liberty CELL...`: the subset is simulated again, every other released cell
+    keeps its group from lib/, and the header, each regenerated cell and the whole files must
+    equal the committed ones byte for byte."""
+    paths, bench = charlib.write_libs(DETERMINISM_CELLS, jobs=2, out_dir=tmp_path, update=True)
+    assert not bench["failed"] and bench["cells"] == len(DETERMINISM_CELLS)
     for p in paths:
         new, old = p.read_text(), (charlib.LIB_DIR / p.name).read_text()
         assert new[:new.index("  cell (")] == old[:old.index("  cell (")], f"{p.name}: header differs"
         for n in DETERMINISM_CELLS:
-            assert _cell_block(new, n) == _cell_block(old, n), f"{p.name}: {n} differs from lib/"
+            assert charlib.cell_group(new, n) is not None, f"{p.name}: {n} missing"
+            assert charlib.cell_group(new, n) == charlib.cell_group(old, n), f"{p.name}: {n} differs from lib/"
+        assert new == old, f"{p.name}: update-mode output differs from lib/"
 
 
 TIMED = [n for n, c in t.released_cells().items() if c.get("inputs") and c.get("outputs")]
@@ -120,17 +118,6 @@ def test_withheld_cells_are_not_in_the_liberty(libs, corner):
     have = set(libcheck.lib_cells(libs[corner]))
     leaked = [n for n, _ in t.withheld_cells() if n in have]
     assert not leaked, f"in the Liberty but not released: {leaked}"
-
-
-def test_update_mode_keeps_the_other_cells(tmp_path):
-    """`python -m sa13 liberty CELL` characterises CELL only and keeps every other released
-    cell's group from lib/: re-characterising one cell reproduces the committed files exactly."""
-    paths, bench = charlib.write_libs(["sa13_inv_x1"], jobs=1, out_dir=tmp_path, update=True)
-    assert not bench["failed"] and bench["cells"] == 1
-    for p in paths:
-        new, old = p.read_text(), (charlib.LIB_DIR / p.name).read_text()
-        assert charlib.cell_group(new, "sa13_inv_x1")
-        assert new == old, f"{p.name}: update-mode output differs from lib/"
 
 
 def test_update_mode_refuses_an_unreleased_cell(tmp_path):
