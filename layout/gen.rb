@@ -225,10 +225,13 @@ module SA13
       attr_reader :owner, :edges_used
       attr_writer :rounds, :pres
 
-      def initialize(ncol, short = false, inner_via = {})
+      # via_ok: [j, t] of thin inner tracks that may take a Via1; m1_run: [j, t] of outer
+      # tracks (0, 5) where horizontal Metal1 may run (both: no diffusion below)
+      def initialize(ncol, short = false, via_ok: {}, m1_run: {})
         @ncol = ncol
         @short = short
-        @inner_via = inner_via # [j, t] => true: a thin inner track that may take a Via1
+        @via_ok = via_ok
+        @m1_run = m1_run
         @owner = {}          # node => net
         @edges_used = {}     # net => [[a, b]]
         @exists = {}
@@ -254,7 +257,7 @@ module SA13
         l, j, t = n
         out = []
         thin = @short && INNER.include?(t)
-        no_via = thin && !@inner_via[[j, t]]
+        no_via = thin && !@via_ok[[j, t]]
         if l == :m2
           [[j - 1, t, 10], [j + 1, t, 10]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if jj >= 0 && jj < @ncol }
           [[j, t - 1, 14], [j, t + 1, 14]].each { |jj, tt, c| out << [[:m2, jj, tt], c] if tt >= 0 && tt < TRACKS.size }
@@ -263,8 +266,8 @@ module SA13
           out << [[:m2, j, t], 12] unless no_via
           if [LOWER, UPPER].include?(t) || thin
             [j - 1, j + 1].each { |jj| out << [[:m1, jj, t], 22] if jj >= 0 && jj < @ncol }
-          elsif @inner_via[[:outer, j, t]]
-            [j - 1, j + 1].each { |jj| out << [[:m1, jj, t], 22] if @inner_via[[:outer, jj, t]] }
+          elsif @m1_run[[j, t]]
+            [j - 1, j + 1].each { |jj| out << [[:m1, jj, t], 22] if @m1_run[[jj, t]] }
           end
           # vertical Metal1 in one column: bar <-> lower <-> upper <-> bar
           { 0 => [1], 1 => [0, 2], 2 => [1, 3], 3 => [2, 4], 4 => [3, 5], 5 => [4] }[t].each do |tt|
@@ -509,25 +512,23 @@ module SA13
       end
 
       # router nodes
-      # "inner_vias" (params): where a row has no diffusion in a column, its thin inner
-      # track may take a Via1 there (drawn with a 0.21 Metal1 patch; no diffusion below
-      # for Magic to merge it with)
-      inner_via = {}
+      # columns of each row without diffusion (no contact bar, nothing for Magic to merge with)
+      bare = ->(r) { (0...ncol).reject { |j| cols[j][r] } }
+      # "inner_vias" (params): a thin inner track may take a Via1 (drawn with a 0.21 Metal1
+      # patch) where its row has no diffusion
+      via_ok = {}
       if short && p['inner_vias']
-        ncol.times do |j|
-          inner_via[[j, 1]] = true unless cols[j][0]
-          inner_via[[j, 4]] = true unless cols[j][1]
-        end
+        bare.call(0).each { |j| via_ok[[j, 1]] = true }
+        bare.call(1).each { |j| via_ok[[j, 4]] = true }
       end
-      # "outer_m1" (params): horizontal Metal1 on the outer track of a row (0 or 5)
-      # between two columns where that row has no diffusion (no contact bar)
+      # "outer_m1" (params): horizontal Metal1 on the outer track of a row (0 or 5) between two
+      # columns where that row has no diffusion
+      m1_run = {}
       if p['outer_m1']
-        ncol.times do |j|
-          inner_via[[:outer, j, 0]] = true unless cols[j][0]
-          inner_via[[:outer, j, 5]] = true unless cols[j][1]
-        end
+        bare.call(0).each { |j| m1_run[[j, 0]] = true }
+        bare.call(1).each { |j| m1_run[[j, 5]] = true }
       end
-      rt = Router.new(ncol, short, inner_via)
+      rt = Router.new(ncol, short, via_ok: via_ok, m1_run: m1_run)
       rt.via_spacing_only = p['via_pairs'] == 'spacing'
       rt.rounds = p['rounds']
       rt.pres = p['pres']
