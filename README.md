@@ -103,7 +103,9 @@ Yosys 0.69, Icarus Verilog 13, Verilator 5.046.
 
 ## Test time
 `make test` on a clean clone, restricted to 2 cores (`taskset -c 0,1 .ci/run`), measured 2026-12-16
-at commit 7641057 (before DPL, SR-CPL and 8T-TG): 37 min 5 s, 263 passed, 1 skipped. Earlier
+at commit a93e887 (with DPL, SR-CPL and 8T-TG; other jobs on the machine's other cores): 60 min 58 s,
+315 passed, 1 skipped (pytest alone 15 min 36 s): **just over the 60-minute budget**, to be trimmed.
+Before the three new adders, at commit 7641057 (before DPL, SR-CPL and 8T-TG): 37 min 5 s, 263 passed, 1 skipped. Earlier
 (commit a073742, with other jobs on the machine's other cores): 42 min 9 s for everything (cell
 sign-off, extraction, post-layout checks, adder bench with the kit baseline and eight adder-family
 cells, both OpenROAD blocks with their DRC/LVS/STA): 263 passed, 1 skipped (the swapped-inputs
