@@ -10,8 +10,16 @@ SRC   := template/sa13_template.json cells/cells.json $(wildcard layout/*.rb) $(
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export TMPDIR := /tmp
+# tools keep their state under build/, never in HOME (KLayout's ~/.klayout, matplotlib's font
+# cache, pip's cache, Yosys' history): .ci/run runs with an empty HOME and checks it stays empty
+HOMELESS := $(CURDIR)/build/.home
+export KLAYOUT_HOME := $(HOMELESS)/klayout
+export MPLCONFIGDIR := $(HOMELESS)/matplotlib
+export XDG_CACHE_HOME := $(HOMELESS)/cache
+export XDG_STATE_HOME := $(HOMELESS)/state
+export XDG_CONFIG_HOME := $(HOMELESS)/config
 
-.PHONY: all venv gds lef drc drc-array lvs tdrc signoff test clean release
+.PHONY: all venv gds lef drc drc-array lvs tdrc signoff test clean release unmet
 all: venv gds build/sa13rings.gds build/lef/sa13rings.lef
 
 venv: .venv/stamp
@@ -22,11 +30,9 @@ venv: .venv/stamp
 	touch $@
 
 gds: $(CELLS:%=build/gds/%.gds)
-build/gds/%.gds: $(SRC) .venv/stamp
+# the venv is order-only: a new Python package does not redraw the cells
+build/gds/%.gds: $(SRC) | .venv/stamp
 	$(PY) -m sa13 gds $*
-
-build/sa13rings.gds: $(SRC) .venv/stamp
-	$(PY) -m sa13 lib
 
 
 # copy regenerated views over the committed ones (review the diff!)
@@ -56,13 +62,25 @@ SIGNOFF := drc drc-array lvs tdrc
 
 signoff: $(SIGNOFF)
 
-# the LEF holds the released cells: gated (adder-family) cells need the bench's verdict first
-build/lef/sa13rings.lef: build/sa13rings.gds sa13/lef.py $(ADDER_CELLS:%=build/adders/%/result.json)
+# the library GDS, LEF and Liberty hold the released cells: gated (adder-family) cells need the
+# bench's verdict first; withheld cells go to build/sa13rings_withheld.gds
+build/sa13rings.gds: $(CELLS:%=build/gds/%.gds) $(ADDER_CELLS:%=build/adders/%/result.json)
+	$(PY) -m sa13 lib
+
+build/lef/sa13rings.lef: build/sa13rings.gds sa13/lef.py
 	$(PY) -m sa13 lef $@
 
-test: all
+# every step in parallel across cells, the build too (GDS, extraction, adder benches); pytest
+# across test files (pytest-xdist, one file a worker: a file's session fixtures run once)
+test:
+	$(MAKE) -j$(NPROC) all
 	$(MAKE) -j$(NPROC) signoff
-	$(PY) -m pytest -q tests
+	@mkdir -p build/test
+	$(PY) -m pytest -q -n $(NPROC) --dist loadfile --junitxml=build/test/junit.xml $(PYTEST_ARGS) tests
+
+# the one list of what is unmet (docs/brief.json); prints its heading alone when all is met
+unmet:
+	@$(if $(wildcard $(PY)),$(PY),python3) -m sa13.unmet
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 """Command line of the sa13rings drivers:  python -m sa13 <command> [cells...]
 
   gds CELL...        draw cells into build/gds/CELL.gds
-  lib                draw every cell into build/sa13rings.gds
+  lib                draw the released cells into build/sa13rings.gds (withheld: build/sa13rings_withheld.gds)
   drc CELL           kit DRC (full deck) of tap | CELL | tap
   drc-array          kit DRC of the four-row abutment array
   lvs CELL           kit LVS of CELL (between taps) against cdl/sa13rings.cdl
@@ -51,9 +51,23 @@ def cmd_gds(names):
     return 0
 
 
+WITHHELD_GDS = t.BUILD / "sa13rings_withheld.gds"
+
+
 def cmd_lib(_):
-    from .layout import build_gds
-    build_gds(list(t.CELLS), t.BUILD / "sa13rings.gds")
+    """The library GDS holds the released cells (the ones LEF and Liberty describe); the cells the
+    release gate withholds go to a file of their own, so no view meets a cell the others lack.
+    Both are assembled from the per-cell GDS (drawn once, by `gds`)."""
+    from .layout import merge_gds
+    released = list(t.released_cells())
+    withheld = [n for n in t.CELLS if n not in released]
+    merge_gds([cell_gds(n) for n in released], t.BUILD / "sa13rings.gds")
+    if withheld:
+        merge_gds([cell_gds(n) for n in withheld], WITHHELD_GDS)
+    elif WITHHELD_GDS.exists():
+        WITHHELD_GDS.unlink()
+    print(f"wrote build/sa13rings.gds ({len(released)} released cells)"
+          + (f" and {WITHHELD_GDS.name} ({len(withheld)} withheld)" if withheld else ""))
     return 0
 
 

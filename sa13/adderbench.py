@@ -317,7 +317,7 @@ def run_points(name, corner, points, net, sub, inv_net, workdir, tag, table):
         f.unlink()
     deck, vecs, seq = bench_deck(name, corner, points, net, sub, inv_net, datadir)
     t0 = time.time()
-    run_deck(workdir, tag, deck, timeout=3600)
+    run_deck(workdir, tag, deck)
     wall = time.time() - t0
     ins, outs = pins(name)
     res = []
@@ -396,7 +396,7 @@ def ripple_once(name, corner, net, sub, inv_net, workdir, bits, W):
             d.append(f"meas tran t{e}_{i} when v(c{i})={vdd / 2:.4f} td={lo:.4e} cross=1\n")
             d.append(f"echo \"@@ t{e}_{i} $&t{e}_{i}\"\n")
     d.append(END + ".endc\n.end\n")
-    res = run_deck(workdir, f"ripple_{corner.name}", "".join(d), timeout=1800)
+    res = run_deck(workdir, f"ripple_{corner.name}", "".join(d))
     out = {}
     for e, edge in enumerate(("rise", "fall")):
         ts = [res.get(f"t{e}_{i}") for i in range(bits + 1)]
@@ -572,7 +572,7 @@ def synth_with_cells(src, top, cell, outdir):
               f"synth -top {top} -run begin:fine; techmap -D SA13_FA_CELL={cell} -map {TECHMAP}; "
               f"synth -top {top} -run fine:check; opt_clean; write_verilog -noattr {out}")
     env = dict(os.environ, TMPDIR="/tmp")
-    r = run([need("yosys"), "-q", "-l", outdir / "yosys.log", "-p", script], env=env, timeout=300)
+    r = run([need("yosys"), "-q", "-l", outdir / "yosys.log", "-p", script], env=env)
     if r.returncode or not out.exists():
         raise ToolError(f"yosys failed; see {outdir / 'yosys.log'}")
     n = len(re.findall(rf"^\s*{re.escape(cell)}\s", out.read_text(), re.M))

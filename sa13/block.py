@@ -197,7 +197,7 @@ def openroad(script, d, log, extra_env=None):
     e["RESULTS_DIR"] = str(d)
     t0 = time.monotonic()
     r = run(["openroad", "-exit", "-no_init", "-no_splash", str(FLOW / script)], log=log, env=e,
-            cwd=d, timeout=3600)
+            cwd=d)
     return r, time.monotonic() - t0
 
 

@@ -67,7 +67,7 @@ def magic_extract(gds, name, outdir, script_text=SCRIPT, out_name=None):
     script = outdir / "extract.tcl"
     script.write_text(script_text.format(gds=Path(gds).resolve(), cell=name, out=out.name))
     r = run([need("magic"), "-dnull", "-noconsole", "-rcfile", MAGICRC, script.name],
-            log=outdir / "magic.log", cwd=outdir, timeout=300)
+            log=outdir / "magic.log", cwd=outdir)
     if r.returncode != 0 or not out.exists():
         raise ToolError(f"magic extraction of {name} failed; see {outdir / 'magic.log'}")
     return out

@@ -43,7 +43,7 @@ def synth(outdir=OUT):
     script = (f"read_verilog fa.v; synth -top fa; abc -liberty {TYP_LIB}; opt_clean; "
               f"write_verilog -noattr fa_mapped.v; stat -liberty {TYP_LIB}")
     env = dict(__import__("os").environ, TMPDIR="/tmp")
-    r = run([need("yosys"), "-q", "-l", "yosys.log", "-p", script], cwd=outdir, env=env, timeout=300)
+    r = run([need("yosys"), "-q", "-l", "yosys.log", "-p", script], cwd=outdir, env=env)
     if r.returncode:
         raise ToolError(f"yosys failed; see {outdir / 'yosys.log'}")
     return parse_mapped((outdir / "fa_mapped.v").read_text())

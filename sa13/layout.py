@@ -22,6 +22,19 @@ def build_gds(names, out):
     return out
 
 
+def merge_gds(files, out):
+    """One GDS with the top cells of several (written to a temporary name, then renamed)."""
+    ly = db.Layout()
+    for f in files:
+        ly.read(str(f))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(out)
+    return out
+
+
 def load(gds):
     ly = db.Layout()
     ly.read(str(gds))

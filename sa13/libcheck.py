@@ -51,7 +51,7 @@ def sta_check(libfile, workdir=None):
             "set_input_delay 0 [all_inputs]\nset_input_transition 0.1 [all_inputs]\n"
             "set_load 0.01 [all_outputs]\nreport_checks -unconstrained -path_delay max -format full\n"
             "puts \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-        r = run([need("sta"), "-no_init", "-exit", "sta.tcl"], cwd=d, timeout=120)
+        r = run([need("sta"), "-no_init", "-exit", "sta.tcl"], cwd=d)
     out = r.stdout + r.stderr
     ok = r.returncode == 0 and "data arrival time" in out and not re.search(r"^(Error|Warning)", out, re.M)
     m = re.search(r"CELLS (\d+)", out)
@@ -66,7 +66,7 @@ def yosys_check(libfile):
         (Path(d) / "top.v").write_text(test_netlist(lib))
         r = run([need("yosys"), "-q", "-p",
                  f"read_liberty -lib {Path(libfile).resolve()}; read_verilog {d}/top.v; "
-                 "hierarchy -check -top sa13_libcheck; stat"], env=env, timeout=120)
+                 "hierarchy -check -top sa13_libcheck; stat"], env=env)
     out = r.stdout + r.stderr
     return r.returncode == 0 and "ERROR" not in out, out
 

@@ -126,6 +126,23 @@ def function_truth(name):
     return {v: {o: evaluate(e, dict(zip(ins, v))) for o, e in fs.items()} for v in vectors(name)}
 
 
+def asymmetric_input_pairs(cells=None):
+    """[(cell, pin_a, pin_b)]: one pair of inputs per combinational cell whose function changes
+    when the two are swapped (the swapped-inputs post-layout test runs on these)."""
+    out = []
+    for n in (cells or t.CELLS):
+        ins = t.cell(n).get("inputs", [])
+        if len(ins) < 2 or not t.cell(n).get("outputs") or is_sequential(n):
+            continue
+        tt = function_truth(n)
+        for i, j in itertools.combinations(range(len(ins)), 2):
+            sw = {v: tt[tuple(v[j] if k == i else v[i] if k == j else v[k] for k in range(len(v)))] for v in tt}
+            if sw != tt:
+                out.append((n, ins[i], ins[j]))
+                break
+    return out
+
+
 def verilog_truth(name, verilog=VERILOG):
     """Truth table from the behavioural model, simulated with iverilog/vvp."""
     spec = t.cell(name)

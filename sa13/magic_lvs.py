@@ -36,7 +36,7 @@ def magic_lvs(name, cdl=None, outdir=None):
     magic_extract(layout_for(name, outdir), name, outdir, script_text=SCRIPT, out_name="lvs.spice")
     report = outdir / "netgen.out"
     r = run([need("netgen"), "-batch", "lvs", f"lvs.spice {name}", f"{cdl.resolve()} {name}",
-             str(SETUP), report.name], log=outdir / "netgen.log", cwd=outdir, timeout=300)
+             str(SETUP), report.name], log=outdir / "netgen.log", cwd=outdir)
     if not report.exists():
         raise ToolError(f"netgen gave no report for {name}; see {outdir / 'netgen.log'}")
     text = report.read_text()

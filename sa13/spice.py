@@ -82,7 +82,7 @@ def ngspice_env():
     return env
 
 
-def run_deck(workdir, name, text, timeout=900, aborted_ok=False):
+def run_deck(workdir, name, text, aborted_ok=False):
     """Write workdir/name.sp beside a copy of the kit .spiceinit, run ngspice -b, parse '@@' lines.
 
     Returns {key: float or None}; a failed measurement gives None. aborted_ok: a deck of many
@@ -96,7 +96,7 @@ def run_deck(workdir, name, text, timeout=900, aborted_ok=False):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     r = run([need("ngspice"), "-b", deck.name], log=workdir / f"{name}.log", cwd=workdir,
-            env=ngspice_env(), timeout=timeout)
+            env=ngspice_env())
     out = {}
     for line in r.stdout.splitlines():
         if line.startswith("@@ "):

@@ -32,11 +32,14 @@ def kit_python():
     raise ToolError("no Python with the klayout module found (make venv)")
 
 
-def run(cmd, log=None, cwd=None, env=None, timeout=1800):
-    """Run a command; write its output to log; return CompletedProcess."""
+def run(cmd, log=None, cwd=None, env=None):
+    """Run a command; write its output to log; return CompletedProcess.
+
+    No wall-clock timeout: a run is bounded by counts (steps, iterations, rounds) inside the
+    tool, never by seconds, so a slow machine gives the same verdict as a fast one."""
     need(str(cmd[0])) if os.sep not in str(cmd[0]) else None
     r = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env, capture_output=True,
-                       text=True, timeout=timeout)
+                       text=True)
     if log:
         Path(log).parent.mkdir(parents=True, exist_ok=True)
         Path(log).write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)

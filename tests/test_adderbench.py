@@ -69,8 +69,7 @@ def test_kit_wire_model_uses_every_internal_net():
 # ------------------------------------------------------------------ results: extracted only
 
 def test_every_full_adder_cell_is_benched():
-    if not FULL:
-        pytest.skip("issue 5 open: no full-adder cell has passed cell sign-off yet")
+    assert FULL, "no full-adder cell in cells/cells.json"
     missing = [n for n in FULL if not (ab.OUT / n / "result.json").exists()]
     assert not missing, f"full adders without a bench result: {missing}"
 
@@ -147,8 +146,7 @@ def test_damaged_model_fails_release(tmp_path, monkeypatch):
     order = FULL + [n for n in TOPS if n not in FULL]
     good = [n for n in order if (ab.OUT / n / "result.json").exists()
             and _result(n)["corners"]["slow"]["nominal"]["pass"]]
-    if not good:
-        pytest.skip("no adder-family cell passes at slow; covered by test_damaged_model_is_caught")
+    assert good, "no adder-family cell passes at slow: nothing to damage"
     name = good[0]
     r = _result(name)
     damaged = tmp_path / "sa13rings_damaged.v"

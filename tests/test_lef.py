@@ -1,6 +1,8 @@
 """The LEF is generated from the layout and agrees with it."""
 import shutil
 
+import klayout.db as db
+
 from sa13 import lef
 from sa13 import template as t
 
@@ -45,3 +47,17 @@ def test_withheld_cells_are_not_in_the_lef():
     pins = lef.read_lef_pins(COMMITTED.read_text())
     for name, why in t.withheld_cells():
         assert name not in pins, f"{name} is in the LEF but not released ({why})"
+
+
+def test_library_gds_holds_the_released_cells_only(lib_gds):
+    """The library GDS and the LEF/Liberty describe the same cells; withheld ones have a file of their own."""
+    ly = db.Layout()
+    ly.read(str(lib_gds))
+    assert sorted(c.name for c in ly.top_cells()) == sorted(t.released_cells())
+    withheld = [n for n, _ in t.withheld_cells()]
+    other = t.BUILD / "sa13rings_withheld.gds"
+    assert other.exists() == bool(withheld)
+    if withheld:
+        ly2 = db.Layout()
+        ly2.read(str(other))
+        assert sorted(c.name for c in ly2.top_cells()) == sorted(withheld)

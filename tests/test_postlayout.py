@@ -1,5 +1,4 @@
 """Issue 3: extraction and post-layout function checks (typ and slow corners)."""
-import itertools
 import re
 
 import klayout.db as db
@@ -43,27 +42,12 @@ def test_cut_inner_node_of_buf_x2_is_caught(tmp_path):
     assert not ok, "post-layout check passed a buffer whose middle node is cut"
 
 
-def _asymmetric_pairs():
-    out = []
-    for n, c in t.CELLS.items():
-        ins = c.get("inputs", [])
-        if len(ins) < 2 or not c.get("outputs") or logic.is_sequential(n):
-            continue
-        tt = logic.function_truth(n)
-        for i, j in itertools.combinations(range(len(ins)), 2):
-            sw = {v: tt[tuple(v[j] if k == i else v[i] if k == j else v[k] for k in range(len(v)))] for v in tt}
-            if sw != tt:
-                out.append((n, ins[i], ins[j]))
-                break
-    return out
+# cells with two inputs whose swap changes the function; until one exists the unmet list
+# (python -m sa13.unmet) holds this test as a row, and it runs as soon as one does
+PAIRS = logic.asymmetric_input_pairs()
 
 
-PAIRS = _asymmetric_pairs()
-
-
-@pytest.mark.parametrize("case", PAIRS or [pytest.param(None, marks=pytest.mark.skip(
-    reason="no asymmetric cell with >= 2 inputs in cells/cells.json yet (xor/xnor/ha/fa are symmetric)"))])
-def test_swapped_inputs_are_caught(case, tmp_path):
+def _swapped_inputs_are_caught(case, tmp_path):
     name, a, b = case
     net = extract.netlist(name)
     text = net.read_text()
@@ -75,6 +59,10 @@ def test_swapped_inputs_are_caught(case, tmp_path):
     p.write_text(text.replace(line, swapped))
     ok, _ = postlayout.check(name, net=p, workdir=tmp_path / "pl")
     assert not ok, f"{name}: pins {a} and {b} swapped and the check passed"
+
+
+if PAIRS:       # defined only when it can run (no empty parametrisation)
+    test_swapped_inputs_are_caught = pytest.mark.parametrize("case", PAIRS)(_swapped_inputs_are_caught)
 
 
 def test_lost_pin_label_is_an_error(tmp_path):

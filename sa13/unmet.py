@@ -1,0 +1,199 @@
+"""The one list of what is unmet:  python -m sa13.unmet [--strict]   (make unmet)
+
+Every row of the brief (docs/brief.json) whose check does not pass on the current build, one
+line each: id, what, target, what was measured or "not built", where the evidence is. Also every
+cell the release gate withholds and every test that cannot run yet. Nothing is ticked by hand:
+a cell row reads the cell table, the release verdicts, lef/, lib/ and the sign-off results; a
+test or fault row reads the last pytest run (build/test/junit.xml); a figure row reads its
+measurement. Prints only its heading when all is met. --strict: exit 1 while a row remains
+(no release is cut then).
+"""
+import json
+import re
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from . import template as t
+
+BRIEF = Path(__import__("os").environ.get("SA13_BRIEF", t.ROOT / "docs" / "brief.json"))
+JUNIT = t.BUILD / "test" / "junit.xml"
+HEADING = "sa13rings: unmet (brief rows not built or not met, withheld cells, checks that cannot run yet)"
+
+
+def _rel(p):
+    p = Path(p)
+    try:
+        return str(p.relative_to(t.ROOT))
+    except ValueError:
+        return str(p)
+
+
+# ---------------------------------------------------------------- test results
+
+def junit_results(path=None):
+    """{"file::name[param]": "passed" | "failed"} from a pytest JUnit report; None if absent."""
+    path = Path(path or JUNIT)
+    if not path.exists():
+        return None
+    out = {}
+    for tc in ET.parse(path).getroot().iter("testcase"):
+        mod = tc.get("classname", "").replace(".", "/") + ".py"
+        bad = any(ch.tag in ("failure", "error", "skipped") for ch in tc)
+        out[f"{mod}::{tc.get('name')}"] = "failed" if bad else "passed"
+    return out
+
+
+def tests_status(ids, results):
+    """(met, measured text) for a list of test ids; a bare file id stands for all its tests."""
+    if results is None:
+        return False, f"no pytest result ({_rel(JUNIT)} missing: run make test)"
+    missing, failed, n = [], [], 0
+    for tid in ids:
+        hits = {k: v for k, v in results.items() if (k == tid if "::" in tid else k.startswith(tid + "::"))}
+        if not hits:
+            missing.append(tid)
+        n += len(hits)
+        failed += [k for k, v in hits.items() if v != "passed"]
+    if missing:
+        return False, "not built (no test ran: " + ", ".join(missing) + ")"
+    if failed:
+        return False, f"{len(failed)} of {n} tests fail: " + ", ".join(failed[:3]) + (" ..." if len(failed) > 3 else "")
+    return True, f"{n} tests pass"
+
+
+# ---------------------------------------------------------------- cells
+
+def _json(p):
+    p = Path(p)
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def cell_status(name):
+    """(met, measured text, evidence) for one cell of the brief."""
+    if name not in t.CELLS:
+        return False, "not built (not in cells/cells.json)", "cells/cells.json"
+    if name not in t.released_cells():
+        why = dict(t.withheld_cells()).get(name, "not released")
+        return False, f"withheld by the release gate: {why}", _rel(t.BUILD / "release" / f"{name}.json")
+    lef = t.ROOT / "lef" / "sa13rings.lef"
+    if not re.search(rf"^MACRO {name}$", lef.read_text(), re.M):
+        return False, "released but not in lef/sa13rings.lef (make release)", _rel(lef)
+    for lib in sorted((t.ROOT / "lib").glob("*.lib")):
+        if f"cell ({name})" not in lib.read_text():
+            return False, f"released but not in {lib.name} (make lib)", _rel(lib)
+    checks = [("drc", lambda r: r["violations"] == {}, "kit DRC"),
+              ("lvs", lambda r: r["match"], "kit LVS"),
+              ("tdrc", lambda r: r["violations"] == {}, "template deck"),
+              ("postlayout", lambda r: r.get("pass", False), "post-layout check")]
+    for kind, ok, label in checks:
+        p = t.BUILD / kind / name / "result.json"
+        r = _json(p)
+        if r is None:
+            return False, f"{label} not run (make signoff)", _rel(p)
+        if not ok(r):
+            return False, f"{label} fails", _rel(p)
+    return True, "released and signed off", ""
+
+
+# ---------------------------------------------------------------- figures
+
+def fig_ci_time():
+    """make test wall time on 2 cores: this build's .ci/run record when it ran on 2 cores or
+    fewer, else the committed record of the last 2-core clean-clone run."""
+    for p in (t.BUILD / "ci" / "run.json", t.ROOT / "reports" / "ci_time.json"):
+        r = _json(p)
+        if r and r.get("cores", 99) <= 2 and r.get("rc") == 0:
+            return r["wall_s"], f"{r['wall_s']:.0f} s on {r['cores']} cores ({r.get('passed', '?')} passed, commit {r.get('commit', '?')})", _rel(p)
+    return None, "not measured on 2 cores", "reports/ci_time.json"
+
+
+def fig_lib_bench():
+    r = _json(t.ROOT / "reports" / "lib_bench.json")
+    if r and r.get("cores", 99) <= 2 and r.get("complete"):
+        return r["wall_s"], f"{r['wall_s']:.0f} s on {r['cores']} cores", "reports/lib_bench.json"
+    return None, "not measured (no whole-library benchmark on 2 cores)", "reports/lib_bench.json"
+
+
+FIGURES = {"ci_time": fig_ci_time, "lib_bench": fig_lib_bench}
+
+
+def figure_status(row):
+    value, text, evidence = FIGURES[row["figure"]]()
+    met = value is not None and value <= row["target"]
+    return met, text, evidence
+
+
+# ---------------------------------------------------------------- the list
+
+def load_brief(path=None):
+    path = Path(path or BRIEF)
+    try:
+        rows = json.loads(path.read_text())["rows"]
+    except (OSError, ValueError, KeyError) as e:
+        raise t.CellError(f"brief table {path}: {e}")
+    kinds = {"cells", "tests", "fault", "figure"}
+    for r in rows:
+        if r.get("kind") not in kinds or not r.get("id") or not r.get("what"):
+            raise t.CellError(f"brief table {path}: row {r.get('id', r)} needs id, what and a kind of {sorted(kinds)}")
+        if r["kind"] == "figure" and r.get("figure") not in FIGURES:
+            raise t.CellError(f"brief table {path}: row {r['id']}: unknown figure {r.get('figure')!r}")
+    return rows
+
+
+def unmet(brief=None, results=None):
+    """[(id, what, target, measured, evidence)] of everything not met."""
+    rows = load_brief(brief)
+    if results is None:
+        results = junit_results()
+    out = []
+    named = set()
+    for r in rows:
+        if r["kind"] == "cells":
+            named.update(r["cells"])
+            for c in r["cells"]:
+                met, text, ev = cell_status(c)
+                if not met:
+                    out.append((r["id"], f"{r['what']}: {c}", "released, signed off", text, ev))
+        elif r["kind"] in ("tests", "fault"):
+            met, text = tests_status(r["tests"], results)
+            if not met:
+                target = "caught by a test that damages a copy" if r["kind"] == "fault" else "tests pass"
+                out.append((r["id"], r["what"], target, text, _rel(JUNIT)))
+        else:
+            met, text, ev = figure_status(r)
+            if not met:
+                out.append((r["id"], r["what"], f"<= {r['target']} {r['unit']}", text, ev))
+    # withheld cells the brief does not name, and tests that wait for a cell
+    for c, why in t.withheld_cells():
+        if c not in named:
+            out.append(("gate", c, "released", f"withheld by the release gate: {why}",
+                        _rel(t.BUILD / "release" / f"{c}.json")))
+    from .logic import asymmetric_input_pairs
+    if not asymmetric_input_pairs():
+        out.append(("wait", "swapped-inputs post-layout test (tests/test_postlayout.py)",
+                    "runs on an asymmetric two-input cell", "cannot run yet: no asymmetric cell in the table",
+                    "sa13/logic.py asymmetric_input_pairs"))
+    return out
+
+
+def format_rows(rows):
+    lines = [HEADING]
+    for rid, what, target, measured, ev in rows:
+        lines.append(f"{rid:<13} {what} | target: {target} | now: {measured}" + (f" | {ev}" if ev else ""))
+    return "\n".join(lines)
+
+
+def main(argv):
+    strict = "--strict" in argv
+    try:
+        rows = unmet()
+    except t.CellError as e:
+        print(f"sa13: {e}", file=sys.stderr)
+        return 2
+    print(format_rows(rows))
+    return 1 if strict and rows else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,120 @@
+"""The unmet list (sa13/unmet.py, docs/brief.json): rows leave it only when their check passes."""
+import json
+import subprocess
+import sys
+
+import pytest
+
+from sa13 import unmet
+from sa13 import template as t
+
+BRIEF = json.loads((t.ROOT / "docs" / "brief.json").read_text())["rows"]
+
+# what issue 9 says the list must hold until built
+REQUIRED = {"3.head_x4": ["sa13_head_x4"], "3.head_x8": ["sa13_head_x8"], "3.retention": [], "3.isolation": [],
+            "3.daisy": [], "3.aon_track": [], "3.deck_aon": [], "3.deck_switch": [], "4.ring": [],
+            "4.ring_order": [], "4.chain": [], "4.ripple": [], "4.frame": [], "4.domains": [],
+            "5.turn_on": [], "5.droop": [], "6.tile": [], "6.bench": [], "F.xnor_mux": [], "F.save_d": [],
+            "F.en_eno": [], "F.aon_vdd": [], "CI.time": [], "CI.liberty": []}
+
+
+def _junit(path, cases):
+    """A pytest JUnit report with {"file::name": "passed" | "failed"}."""
+    xml = ['<?xml version="1.0"?><testsuites><testsuite name="pytest">']
+    for tid, status in cases.items():
+        f, name = tid.split("::")
+        cls = f[:-3].replace("/", ".")
+        body = '<failure message="x"/>' if status == "failed" else ""
+        xml.append(f'<testcase classname="{cls}" name="{name}">{body}</testcase>')
+    xml.append("</testsuite></testsuites>")
+    path.write_text("".join(xml))
+    return unmet.junit_results(path)
+
+
+def _brief(tmp_path, rows):
+    p = tmp_path / "brief.json"
+    p.write_text(json.dumps({"rows": rows}))
+    return p
+
+
+def test_brief_holds_every_required_row():
+    ids = {r["id"]: r for r in BRIEF}
+    assert set(REQUIRED) <= set(ids), set(REQUIRED) - set(ids)
+    for rid, cells in REQUIRED.items():
+        assert set(cells) <= set(ids[rid].get("cells", [])), rid
+    assert len(ids) == len(BRIEF), "duplicate row ids"
+    unmet.load_brief()          # every row well formed
+
+
+def test_every_table_cell_is_named_by_the_brief():
+    named = {c for r in BRIEF if r["kind"] == "cells" for c in r["cells"]}
+    assert set(t.CELLS) <= named, set(t.CELLS) - named
+
+
+def test_tests_row_leaves_only_when_every_test_passes(tmp_path):
+    tid = "tests/test_x.py::test_a[p1]"
+    brief = _brief(tmp_path, [{"id": "r", "kind": "tests", "what": "w", "tests": [tid, "tests/test_y.py"]}])
+    ok = {tid: "passed", "tests/test_y.py::test_b": "passed", "tests/test_y.py::test_c": "passed"}
+    assert "r" not in {r[0] for r in unmet.unmet(brief, _junit(tmp_path / "a.xml", ok))}
+    one_fails = dict(ok, **{"tests/test_y.py::test_c": "failed"})
+    rows = [r for r in unmet.unmet(brief, _junit(tmp_path / "b.xml", one_fails)) if r[0] == "r"]
+    assert rows and "1 of 3 tests fail" in rows[0][3]
+    missing = {k: v for k, v in ok.items() if k != tid}
+    rows = [r for r in unmet.unmet(brief, _junit(tmp_path / "c.xml", missing)) if r[0] == "r"]
+    assert rows and "not built" in rows[0][3] and tid in rows[0][3]
+    met, text = unmet.tests_status([tid], None)
+    assert not met and "no pytest result" in text
+
+
+def test_a_bare_file_with_no_test_is_not_met(tmp_path):
+    brief = _brief(tmp_path, [{"id": "r", "kind": "fault", "what": "w", "tests": ["tests/test_none.py"]}])
+    rows = [r for r in unmet.unmet(brief, _junit(tmp_path / "a.xml", {"tests/test_nonex.py::t": "passed"}))
+            if r[0] == "r"]
+    assert rows and rows[0][2] == "caught by a test that damages a copy"
+
+
+@pytest.mark.parametrize("wall,cores,met", [(3599, 2, True), (3601, 2, False), (3000, 8, False)])
+def test_ci_time_figure_at_its_limit(tmp_path, monkeypatch, wall, cores, met):
+    """3599 s on 2 cores meets the 3600 s budget, 3601 s does not; a run on 8 cores says nothing."""
+    build = tmp_path / "build"
+    (build / "ci").mkdir(parents=True)
+    (build / "ci" / "run.json").write_text(json.dumps({"cores": cores, "wall_s": wall, "rc": 0, "passed": 1}))
+    monkeypatch.setattr(t, "BUILD", build)
+    monkeypatch.setattr(t, "ROOT", tmp_path)       # no committed record either
+    (tmp_path / "reports").mkdir()
+    brief = _brief(tmp_path, [{"id": "CI.time", "kind": "figure", "what": "w", "figure": "ci_time",
+                               "target": 3600, "unit": "s"}])
+    rows = [r for r in unmet.unmet(brief, {}) if r[0] == "CI.time"]
+    assert (rows == []) is met, rows
+
+
+def test_a_cell_not_in_the_table_is_not_built(tmp_path):
+    brief = _brief(tmp_path, [{"id": "c", "kind": "cells", "what": "w", "cells": ["sa13_nokit_cell"]}])
+    rows = [r for r in unmet.unmet(brief, {}) if r[0] == "c"]
+    assert rows and rows[0][3].startswith("not built")
+
+
+def test_released_signed_off_cells_leave_the_list():
+    """On this build: a row cell that passed sign-off is not listed; a withheld cell is, with its reason."""
+    rows = unmet.unmet()
+    listed = {r[1].split(": ")[-1] for r in rows if r[0].startswith(("1.", "2."))}
+    assert "sa13_inv_x1" not in listed, [r for r in rows if "sa13_inv_x1" in r[1]]
+    for name, why in t.withheld_cells():
+        hit = [r for r in rows if r[1].endswith(name)]
+        assert hit and "withheld" in hit[0][3] and why in hit[0][3]
+
+
+def test_bad_brief_stops_with_one_message(tmp_path):
+    brief = _brief(tmp_path, [{"id": "x", "kind": "nokind", "what": "w"}])
+    with pytest.raises(t.CellError, match="row x"):
+        unmet.load_brief(brief)
+    r = subprocess.run([sys.executable, "-m", "sa13.unmet"], cwd=t.ROOT, capture_output=True, text=True,
+                       env={"SA13_BRIEF": str(brief), "PATH": "/usr/bin:/bin"})
+    assert r.returncode == 2 and r.stderr.count("\n") == 1 and r.stdout == ""
+
+
+def test_make_unmet_prints_the_heading_and_strict_fails_while_rows_remain():
+    r = subprocess.run([sys.executable, "-m", "sa13.unmet", "--strict"], cwd=t.ROOT, capture_output=True, text=True)
+    lines = r.stdout.splitlines()
+    assert lines[0] == unmet.HEADING
+    assert r.returncode == (1 if len(lines) > 1 else 0)
