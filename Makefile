@@ -11,13 +11,16 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export TMPDIR := /tmp
 # tools keep their state under build/, never in HOME (KLayout's ~/.klayout, matplotlib's font
-# cache, pip's cache, Yosys' history): .ci/run runs with an empty HOME and checks it stays empty
+# cache, pip's cache, Yosys' history, rustup): .ci/run runs with an empty HOME and checks it stays empty
 HOMELESS := $(CURDIR)/build/.home
 export KLAYOUT_HOME := $(HOMELESS)/klayout
 export MPLCONFIGDIR := $(HOMELESS)/matplotlib
 export XDG_CACHE_HOME := $(HOMELESS)/cache
 export XDG_STATE_HOME := $(HOMELESS)/state
 export XDG_CONFIG_HOME := $(HOMELESS)/config
+# pip asks `rustc --version` for its user agent; the rustup proxy on this machine's PATH then
+# writes ~/.rustup/settings.toml
+export RUSTUP_HOME := $(HOMELESS)/rustup
 
 .PHONY: all venv gds lef drc drc-array lvs tdrc signoff test clean release unmet
 all: venv gds build/sa13rings.gds build/lef/sa13rings.lef
@@ -72,11 +75,15 @@ build/lef/sa13rings.lef: build/sa13rings.gds sa13/lef.py
 
 # every step in parallel across cells, the build too (GDS, extraction, adder benches); pytest
 # across test files (pytest-xdist, one file a worker: a file's session fixtures run once)
+# (each phase's end time goes to build/ci/phases for .ci/run's record)
 test:
+	@mkdir -p build/ci build/test && date +%s > build/ci/phases
 	$(MAKE) -j$(NPROC) all
+	@echo "all $$(date +%s)" >> build/ci/phases
 	$(MAKE) -j$(NPROC) signoff
-	@mkdir -p build/test
-	$(PY) -m pytest -q -n $(NPROC) --dist loadfile --junitxml=build/test/junit.xml $(PYTEST_ARGS) tests
+	@echo "signoff $$(date +%s)" >> build/ci/phases
+	$(PY) -m pytest -q -n $(NPROC) --dist loadfile --durations=15 --junitxml=build/test/junit.xml $(PYTEST_ARGS) tests
+	@echo "pytest $$(date +%s)" >> build/ci/phases
 
 # the one list of what is unmet (docs/brief.json); prints its heading alone when all is met
 unmet:

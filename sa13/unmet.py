@@ -50,7 +50,9 @@ def tests_status(ids, results):
         return False, f"no pytest result ({_rel(JUNIT)} missing: run make test)"
     missing, failed, n = [], [], 0
     for tid in ids:
-        hits = {k: v for k, v in results.items() if (k == tid if "::" in tid else k.startswith(tid + "::"))}
+        # file::name also stands for its parametrisations file::name[...]; a bare file for all its tests
+        hits = {k: v for k, v in results.items()
+                if (k == tid or k.startswith(tid + "[") if "::" in tid else k.startswith(tid + "::"))}
         if not hits:
             missing.append(tid)
         n += len(hits)
