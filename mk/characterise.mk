@@ -11,7 +11,18 @@ CHAR_JOBS ?= 2
 CHAR_SRC := sa13/extract.py sa13/spice.py
 SIGNOFF += pex postlayout
 
-.PHONY: pex postlayout lib lib-check char-report
+.PHONY: pex postlayout lib lib-check char-report lib-regen lib-bench
+# CI regenerates the whole Liberty (every released cell, three corners, nothing cached) and
+# tests/test_liberty.py compares it with lib/ byte for byte
+SIGNOFF += lib-regen
+lib-regen: build/lib-regen/done
+build/lib-regen/done: build/lef/sa13rings.lef $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice) sa13/charlib.py sa13/spice.py
+	rm -rf build/lib-regen
+	$(PY) -m sa13 liberty -j$(NPROC) --out build/lib-regen || true
+	touch $@
+# the speed figure of the characteriser: the whole library on 2 cores (README, reports/lib_bench.json)
+lib-bench: pex
+	taskset -c 0,1 $(PY) -m sa13 lib-bench
 define SA13_PEX_RULE
 build/pex/$(1)/$(1).spice: build/gds/$(1).gds build/gds/sa13_tap.gds $(CHAR_SRC)
 	$(PY) -m sa13 pex $(1)

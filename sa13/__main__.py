@@ -10,6 +10,8 @@
   pex|postlayout [CELL...]   Magic RC extraction / post-layout function check
   liberty [-jN] [CELL...]    characterise and write lib/sa13rings_*.lib (with CELLs: only those,
                              the other released cells keep their groups from lib/)
+  liberty [-jN] --out DIR    regenerate the whole Liberty into DIR (no cache; CI compares it with lib/)
+  lib-bench                  the whole library on the cores it may use: reports/lib_bench.json
   lib-check | char-report    OpenSTA/Yosys/accuracy checks; reports/characterisation.md
 Exit status 0 = clean, 1 = violations found, 2 = bad input or missing tool.
 """
@@ -205,7 +207,7 @@ def _lazy(mod, fn):
 
 
 COMMANDS.update({"pex": _lazy("postlayout", "cmd_pex"), "postlayout": _lazy("postlayout", "cmd_postlayout"),
-                 "liberty": _lazy("charlib", "cmd_lib"), "lib-check": _lazy("libcheck", "cmd_check"),
+                 "liberty": _lazy("charlib", "cmd_lib"), "lib-bench": _lazy("charlib", "cmd_bench"), "lib-check": _lazy("libcheck", "cmd_check"),
                  "char-report": _lazy("charreport", "cmd_report")})
 
 

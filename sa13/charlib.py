@@ -9,9 +9,12 @@ energy and input charge.
 Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ
 (internal_power tables), delay thresholds 50 %, slew thresholds 20 %/80 %
 (input ramps are linear; 0-100 % time = slew / 0.6).
-Internal energy of an output edge = VDD x charge drawn from VDD over the edge window,
-minus the standing leakage over that window, minus C_load x VDD^2 for a rising output
-(the load's share, counted by the tools as switching power).
+Internal energy of an output edge = VDD x charge drawn from VDD over the edge window, minus the
+cell's DC supply current in the state the window settles to (an operating point of the same
+deck) x the window, minus C_load x VDD^2 for a rising output (the load's share, counted by the
+tools as switching power). The charges are integrated in the circuit (charge meters, see sweep).
+The simulation settings (Sim, FAST) follow the edges; tests/test_char_accuracy.py holds them to
+the 1 ps reference and the energies to an independent integration (sa13/energycheck.py).
 Input capacitance = charge delivered by the input source during the input ramp (0-100 %) / VDD,
 averaged over the 49 table points (rise and fall separately, range given; max over arcs).
 """
@@ -20,12 +23,14 @@ import math
 import os
 import re
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import logic
 from . import template as t
-from .spice import CORNERS, END, POWER, header, instance, kit_subckt, run_deck, subckt_ports
+from .spice import (CORNERS, END, POWER, header, instance, kit_subckt, run_deck, short_small_resistors,
+                    subckt_ports)
 from .tools import ToolError
 
 LIB_DIR = t.ROOT / "lib"
@@ -117,17 +122,66 @@ def _dut(nl, binding):
 
 # ---------------------------------------------------------------- the sweep
 
-def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_est=None, t_int=0.0):
+@dataclass(frozen=True)
+class Sim:
+    """How a sweep point is simulated.
+
+    settle_rc: the window after each input edge, in units of the estimated output R x C (plus
+    the arc's intrinsic delay x settle_tint and the ramp); max_step: None lets ngspice's
+    truncation-error control (trtol, tighter than its default 7) choose the step, up to edge_cap
+    times the estimated output edge (ln 4 x R x C plus the intrinsic delay, or ramp_share of the
+    input ramp when that is longer: a slow input sets the output's pace): small where the input
+    and output switch (the PULSE corners are breakpoints), large while settling; a number fixes
+    the largest step (s); reltol (None: the header's 1e-4) and gear: integration options;
+    charge_nodes: integrate the supply and input currents in the circuit (below); klu: the KLU solver;
+    save: keep only the vectors the measurements read; short_ohm: merge resistors below it."""
+    settle_rc: float = 6.0
+    settle_tint: float = 3.0
+    max_step: float = None
+    edge_cap: float = 1.0
+    ramp_share: float = 0.1
+    trtol: float = 0.1
+    reltol: float = None
+    gear: bool = False
+    charge_nodes: bool = True
+    klu: bool = True
+    save: bool = True
+    short_ohm: float = 1.0
+
+
+QSCALE = 1e-13     # F: the charge meters' capacitance
+FAST = Sim()
+# the accuracy guard's reference: the fine settings the library was first characterised with (a
+# 1 ps largest step, ngspice's default truncation control, `meas integ` of the currents, the
+# sparse solver, every vector, every resistor) over the same windows. The window is part of
+# what an energy entry means: a cell with a slow tail (sa13_fa_hybrid draws ~0.5 uA for tens of
+# ns after an S edge, a degraded internal level restoring) books more the longer it is.
+REFERENCE = Sim(max_step=1e-12, trtol=None, charge_nodes=False, klu=False, save=False, short_ohm=0.0)
+
+
+def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_est=None, t_int=0.0,
+          sim=FAST):
     """Sweep one arc at one sensitising vector over slews x loads (one ngspice run).
 
     Returns {quantity: [[value per load] per slew]} for delay/transition of the output's
-    rise and fall, internal energy of rise and fall, and the input charge of rise/fall."""
+    rise and fall, internal energy of rise and fall, and the input charge of rise/fall.
+    The leakage subtracted from the supply charge is the cell's DC supply current in the state
+    each window settles to (input high after the first edge, low after the second), from two
+    operating points of the same deck."""
     vdd = corner.vdd
-    k = nl.inputs.index(pin)
     bind = {"VDD": "vdd", "VSS": "vss", out: "out"}
-    lines = [header(corner, f"char {nl.name} {pin}->{out} {corner.name}"), f".include {nl.name}.sp\n",
+    opts = ((".option klu\n" if sim.klu else "") + (f".option trtol={sim.trtol}\n" if sim.trtol else "")
+            + (f".option reltol={sim.reltol}\n" if sim.reltol else "") + (".option method=gear\n" if sim.gear else ""))
+    lines = [header(corner, f"char {nl.name} {pin}->{out} {corner.name}"), opts, f".include {nl.name}.sp\n",
              f"Vdd vdd 0 {vdd}\nVss vss 0 0\n", f"Vin in 0 PULSE(0 {vdd} 0 1e-11 1e-11 1e-9 4e-9)\n",
              "Cl out 0 1e-15\n"]
+    if sim.charge_nodes:
+        # charge meters: v(qdd) x QSCALE = the integral of i(vdd) - ilo (v(qin): of i(vin) - its
+        # DC value), integrated by the simulator under its own truncation-error control. 0.1 pF
+        # makes a femtocoulomb 10 mV; the DC current is taken out by Iq* (set from the operating
+        # point) so the node starts at 0; 1 TOhm only fixes its DC level (0.1 s time constant).
+        lines.append(f"Fqdd 0 qdd Vdd 1\nIqdd qdd 0 0\nCqdd qdd 0 {QSCALE}\nRqdd qdd 0 1e12\n"
+                     f"Fqin 0 qin Vin 1\nIqin qin 0 0\nCqin qin 0 {QSCALE}\nRqin qin 0 1e12\n")
     for j, p in enumerate(nl.inputs):
         if p == pin:
             bind[p] = "in"
@@ -138,6 +192,17 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
         bind.setdefault(o, f"nc_{o}")
     lines.append(_dut(nl, bind))
     lines.append(".control\n")
+    # DC supply current with the input low and high (i(vdd) < 0 when it sources)
+    # (kept as variables: `destroy all` removes the op plot's vectors)
+    lines.append("op\nlet ilo = i(vdd)\nlet iinlo = i(vin)\necho \"@@ ilo $&ilo\"\necho \"@@ iinlo $&iinlo\"\n"
+                 "set ilov = $&ilo\nset iinlov = $&iinlo\n")
+    if sim.charge_nodes:
+        lines.append("alter iqdd = $&ilo\nalter iqin = $&iinlo\n")
+    lines.append("destroy all\n")
+    lines.append(f"alter @vin[pulse] = [ {vdd} {vdd} 0 1e-11 1e-11 1e-9 4e-9 ]\n")
+    lines.append("op\nlet ihi = i(vdd)\necho \"@@ ihi $&ihi\"\ndestroy all\n")
+    if sim.save:
+        lines.append("save v(in) v(out) " + ("v(qdd) v(qin)\n" if sim.charge_nodes else "vdd#branch vin#branch\n"))
     pre, lines = lines, []
     points = {}
     r = r_est or 20.0  # kOhm
@@ -149,61 +214,75 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     for i, s in enumerate(slews):
         ramp = s / 0.6 * 1e-9
         for j, c in enumerate(loads):
-            settle = 0.3e-9 + 3 * t_int + 12 * r * 1e3 * c * 1e-12 + ramp
+            settle = 0.3e-9 + sim.settle_tint * t_int + sim.settle_rc * r * 1e3 * c * 1e-12 + ramp
             td = 20e-12
             pw = ramp + settle
             t1 = td + ramp + pw          # end of window 1 = start of the falling input edge
             tend = t1 + ramp + settle
             per = 2 * tend
-            maxstep = max(2e-12, min(ramp / 10, 10e-12, settle / 200))
             key = f"p{i}_{j}"
             lines = points[(i, j)] = []
             lines.append(f"alter @vin[pulse] = [ 0 {vdd} {td:.6e} {ramp:.6e} {ramp:.6e} {ramp + pw - ramp:.6e} {per:.6e} ]\n")
             lines.append(f"alter cl = {c * 1e-12:.6e}\n")
-            lines.append(f"tran 1e-12 {tend:.6e} 0 {maxstep:.4e}\n")
+            if sim.max_step is None:
+                edge = max(sim.ramp_share * ramp, math.log(4) * r * 1e3 * c * 1e-12 + t_int)
+                lines.append(f"tran {edge / 50:.4e} {tend + 2e-12:.6e} 0 {edge * sim.edge_cap:.4e}\n")
+            else:
+                lines.append(f"tran 1e-12 {tend + 2e-12:.6e} 0 {sim.max_step:.4e}\n")
             lines.append(f"meas tran {key}d1 trig v(in) val={h} rise=1 targ v(out) val={h} {e1}=1\n")
             lines.append(f"meas tran {key}d2 trig v(in) val={h} fall=1 targ v(out) val={h} {e2}=1\n")
             for w, e in (("t1", e1), ("t2", e2)):
                 a, b = (lo, hi) if e == "rise" else (hi, lo)
                 lines.append(f"meas tran {key}{w} trig v(out) val={a} {e}=1 targ v(out) val={b} {e}=1\n")
-            lines.append(f"meas tran {key}l0 find i(vdd) at={td * 0.9:.6e}\n")
-            lines.append(f"meas tran {key}l1 find i(vdd) at={t1:.6e}\n")
-            lines.append(f"meas tran {key}q1 integ i(vdd) from={td:.6e} to={t1:.6e}\n")
-            lines.append(f"meas tran {key}q2 integ i(vdd) from={t1:.6e} to={tend:.6e}\n")
-            lines.append(f"meas tran {key}c1 integ i(vin) from={td:.6e} to={td + ramp:.6e}\n")
-            lines.append(f"meas tran {key}c2 integ i(vin) from={t1:.6e} to={t1 + ramp:.6e}\n")
+            if sim.charge_nodes:
+                for nm, node, ta, tb in (("q1", "qdd", td, t1), ("q2", "qdd", t1, tend),
+                                         ("c1", "qin", td, td + ramp), ("c2", "qin", t1, t1 + ramp)):
+                    lines.append(f"meas tran {key}{nm}a find v({node}) at={ta:.6e}\n"
+                                 f"meas tran {key}{nm}b find v({node}) at={tb:.6e}\n"
+                                 f"let {key}{nm} = ({key}{nm}b - {key}{nm}a) * {QSCALE}"
+                                 + (f" + $ilov * {tb - ta:.6e}\n" if node == "qdd" else f" + $iinlov * {tb - ta:.6e}\n"))
+            else:
+                lines.append(f"meas tran {key}q1 integ i(vdd) from={td:.6e} to={t1:.6e}\n")
+                lines.append(f"meas tran {key}q2 integ i(vdd) from={t1:.6e} to={tend:.6e}\n")
+                lines.append(f"meas tran {key}c1 integ i(vin) from={td:.6e} to={td + ramp:.6e}\n")
+                lines.append(f"meas tran {key}c2 integ i(vin) from={t1:.6e} to={t1 + ramp:.6e}\n")
             lines.append(f"let {key}w1 = {t1 - td:.6e}\nlet {key}w2 = {tend - t1:.6e}\n")
-            for q in ("d1", "d2", "t1", "t2", "l0", "l1", "q1", "q2", "c1", "c2", "w1", "w2"):
+            lines.append(f"let {key}np = length(time)\n")
+            for q in NAMES:
                 lines.append(f"echo \"@@ {key}{q} $&{key}{q}\"\n")
             lines.append("destroy all\n")
             n += 1
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / f"{nl.name}.sp").write_text(nl.text)
-    names = ("d1", "d2", "t1", "t2", "l0", "l1", "q1", "q2", "c1", "c2", "w1", "w2")
+    text = short_small_resistors(nl.text, sim.short_ohm) if sim.short_ohm else nl.text
+    (wd / f"{nl.name}.sp").write_text(text)
     res = run_deck(wd, tag, "".join(pre + [x for k in points for x in points[k]] + [END + ".endc\n.end\n"]),
                    aborted_ok=True)
     # A point whose transient aborted (ngspice "timestep too small": seen once, a pass-transistor
     # output at the fastest slew and largest load, mos_ss) is run again alone with Gear
     # integration; points that converged keep their trapezoidal result.
     for (i, j), pl in points.items():
-        if any(res.get(f"p{i}_{j}{x}") is None for x in names):
+        if any(res.get(f"p{i}_{j}{x}") is None for x in NAMES):
             head, rest = pre[0], pre[1:]      # pre[0] is header(): the options follow it
             retry = run_deck(wd, f"{tag}_p{i}_{j}_gear",
                              "".join([head, ".option method=gear\n"] + rest + pl + [END + ".endc\n.end\n"]))
             res.update({k: v for k, v in retry.items() if k.startswith(f"p{i}_{j}")})
+    if res.get("ilo") is None or res.get("ihi") is None:
+        raise ToolError(f"{nl.name} {pin}->{out} {corner.name}: DC operating point failed (see {wd})")
+    leak = {e1: res["ihi"], e2: res["ilo"]}     # window 1 settles with the input high
     q = {k: [[None] * len(loads) for _ in slews] for k in
          ("delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_rise", "energy_fall", "cin_rise", "cin_fall")}
+    steps = 0
     for i in range(len(slews)):
         for j, c in enumerate(loads):
             g = lambda x: res.get(f"p{i}_{j}{x}")
-            vals = {x: g(x) for x in names}
+            vals = {x: g(x) for x in NAMES}
             if any(v is None for v in vals.values()):
                 raise ToolError(f"{nl.name} {pin}->{out} {corner.name}: measurement failed at slew {slews[i]} "
                                 f"load {c}: {[x for x, v in vals.items() if v is None]} (see {wd})")
-            leak = 0.5 * (vals["l0"] + vals["l1"])      # i(vdd): negative when sourcing
-            en1 = -(vals["q1"] - leak * vals["w1"]) * vdd
-            en2 = -(vals["q2"] - leak * vals["w2"]) * vdd
+            steps += int(vals["np"])
+            en1 = -(vals["q1"] - leak[e1] * vals["w1"]) * vdd
+            en2 = -(vals["q2"] - leak[e2] * vals["w2"]) * vdd
             cv2 = c * 1e-12 * vdd * vdd
             # output edge of window 1 is e1, of window 2 is e2
             en = {e1: en1 - (cv2 if e1 == "rise" else 0.0), e2: en2 - (cv2 if e2 == "rise" else 0.0)}
@@ -215,7 +294,10 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
             q["energy_fall"][i][j] = en["fall"] * 1e12
             q["cin_rise"][i][j] = -vals["c1"] / vdd * 1e12
             q["cin_fall"][i][j] = vals["c2"] / vdd * 1e12
-    return q, n
+    return q, {"transients": n, "timepoints": steps}
+
+
+NAMES = ("d1", "d2", "t1", "t2", "q1", "q2", "c1", "c2", "w1", "w2", "np")
 
 
 def probe_r(nl, pin, out, vector, up, corner, workdir):
@@ -268,14 +350,14 @@ def index_loads(nl, workdir=None):
     return load_index(nice_floor(TARGET_TRANSITION / (math.log(4) * r_typ)))
 
 
-def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, loads=None):
-    """All corners of one cell; returns {corner: cell data} (plain JSON types)."""
+def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, loads=None, sim=FAST):
+    """All corners of one cell; returns ({corner: cell data} (plain JSON types), statistics)."""
     workdir = Path(workdir) if workdir else WORK / nl.name
     t0 = time.time()
     arcs = nl.arcs()
     data = {c: {"name": nl.name, "area": nl.area, "inputs": nl.inputs, "outputs": nl.outputs,
                 "functions": nl.functions, "arcs": []} for c in corners}
-    points = 0
+    points = transients = timepoints = 0
     idx_loads = loads
     if arcs and idx_loads is None:
         idx_loads = index_loads(nl, workdir)
@@ -289,9 +371,11 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
             for ci, (vec, up) in enumerate(cases):
                 # each sensitising vector has its own drive (pass-gate cells differ a lot)
                 r, td = probe_r(nl, p, o, vec, up, corner, workdir / c / f"probe{ai}_{ci}")
-                q, n = sweep(nl, p, o, vec, up, corner, idx_slews, idx_loads,
-                             workdir / c, tag=f"arc{ai}_{ci}", r_est=r, t_int=td)
-                points += n
+                q, st = sweep(nl, p, o, vec, up, corner, idx_slews, idx_loads,
+                              workdir / c, tag=f"arc{ai}_{ci}", r_est=r, t_int=td, sim=sim)
+                points += st["transients"]
+                transients += st["transients"]
+                timepoints += st["timepoints"]
                 if merged is None:
                     merged = q
                 else:   # worst case over sensitising vectors
@@ -299,7 +383,8 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
                         merged[k] = [[max(a, b) for a, b in zip(ra, rb)] for ra, rb in zip(merged[k], q[k])]
             data[c]["arcs"].append({"pin": p, "out": o, "sense": sense, "slews": idx_slews,
                                     "loads": idx_loads, **merged})
-    return data, {"arcs": len(arcs), "points": points, "seconds": time.time() - t0}
+    return data, {"arcs": len(arcs), "points": points, "transients": transients, "timepoints": timepoints,
+                  "seconds": time.time() - t0}
 
 
 def _cache_key(name, corners):
@@ -485,19 +570,25 @@ def lib_path(corner):
 
 # Pool jobs. A cell's corners are separate jobs (after one typ probe fixes its load index), so
 # one large cell (a full adder: about 50 min of ngspice) spreads over three processes.
-def _loads_job(name):
+def _loads_job(name, work):
     try:
-        return name, index_loads(Netlist.extracted(name)), None
+        return name, index_loads(Netlist.extracted(name), work / name), None
     except ToolError as e:
         return name, None, str(e)
 
 
-def _corner_job(name, corner, loads):
+def _corner_job(name, corner, loads, work):
     try:
-        d, st = characterise(Netlist.extracted(name), (corner,), loads=loads)
+        d, st = characterise(Netlist.extracted(name), (corner,), workdir=work / name, loads=loads)
     except ToolError as e:
         return name, corner, None, {"error": str(e)}
     return name, corner, d[corner], st
+
+
+def _cost(name):
+    """A cell's simulation effort for the job order (largest first packs the pool best)."""
+    c = t.cell(name)
+    return (c.get("transistors") or 2 * c["sites"]) * len(c.get("inputs", [])) * len(c.get("outputs", []))
 
 
 def cell_group(text, name):
@@ -506,25 +597,28 @@ def cell_group(text, name):
     return m.group(0) if m else None
 
 
-def write_libs(names=None, jobs=None, out_dir=None, update=False):
+def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
     """Characterise names (default: the whole table) at all corners; write the three Liberty files.
 
     update=True (`python -m sa13 liberty CELL...`): only names are characterised; every other
     released cell keeps its group from the committed file in lib/ unchanged, in table order, so
     adding one cell does not cost a full run (the groups are independent: see the determinism
-    test). A released cell with no group there is an error."""
+    test). A released cell with no group there is an error. out_dir other than lib/: everything is
+    simulated again (no cache) in run folders under work (default build/char/)."""
     names = names or list(t.released_cells())
     unknown = [n for n in names if n not in t.released_cells()]
     if unknown:
         raise ToolError(f"not released cells (unknown or withheld by the adder bench): {', '.join(unknown)}")
     jobs = jobs or min(3 * len(names), max(1, len(os.sched_getaffinity(0))))
     out_dir = Path(out_dir) if out_dir else LIB_DIR
+    work = Path(work) if work else WORK
     t0 = time.time()
     results, failed, tot_arcs, tot_pts, done = {}, {}, 0, 0, 0
+    tot_tp = 0
     corners = ("typ", "slow", "fast")
 
     def finished(n, st):
-        nonlocal done, tot_arcs, tot_pts
+        nonlocal done, tot_arcs, tot_pts, tot_tp
         done += 1
         if n in failed:
             print(f"char {n}: FAILED {failed[n]} [{done}/{len(names)} cells, {time.time() - t0:.0f} s]",
@@ -532,6 +626,7 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False):
             return
         tot_arcs += st["arcs"]
         tot_pts += st["points"]
+        tot_tp += st.get("timepoints", 0)
         print(f"char {n}: {st['arcs']} arcs, {st['points']} points, {st['seconds']:.1f} s "
               f"[{done}/{len(names)} cells, {time.time() - t0:.0f} s]", flush=True)
 
@@ -549,32 +644,42 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False):
         else:
             results[n] = data
             finished(n, st)
+    todo.sort(key=_cost, reverse=True)
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        loads = {}
-        for f in as_completed([ex.submit(_loads_job, n) for n in todo]):
-            n, ld, err = f.result()
-            if err:
-                failed[n] = err
-                finished(n, None)
-            else:
-                loads[n] = ld
-        parts = {n: {} for n in loads}
-        futs = [ex.submit(_corner_job, n, c, loads[n]) for n in loads for c in corners]
-        for f in as_completed(futs):
-            n, c, d, st = f.result()
-            if d is None:
-                failed.setdefault(n, st["error"])
-            parts[n][c] = (d, st)
-            if len(parts[n]) < len(corners):
-                continue
-            if n in failed:
-                finished(n, None)
-                continue
-            sts = [parts[n][k][1] for k in corners]
-            st = {"arcs": sts[0]["arcs"], "points": sum(x["points"] for x in sts),
-                  "seconds": sum(x["seconds"] for x in sts)}
-            results[n] = _store(n, corners, {k: parts[n][k][0] for k in corners}, st)
-            finished(n, st)
+        # a cell's corners are queued as soon as its typ probe has fixed its load index
+        pending = {ex.submit(_loads_job, n, work): n for n in todo}
+        parts = {}
+        while pending:
+            fin, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for f in fin:
+                n = pending.pop(f)
+                got = f.result()
+                if len(got) == 3:               # a load-index job
+                    _, ld, err = got
+                    if err:
+                        failed[n] = err
+                        finished(n, None)
+                        continue
+                    parts[n] = {}
+                    pending.update({ex.submit(_corner_job, n, c, ld, work): n for c in corners})
+                    continue
+                _, c, d, st = got
+                if d is None:
+                    failed.setdefault(n, st["error"])
+                parts[n][c] = (d, st)
+                if len(parts[n]) < len(corners):
+                    continue
+                if n in failed:
+                    finished(n, None)
+                    continue
+                sts = [parts[n][k][1] for k in corners]
+                st = {"arcs": sts[0]["arcs"], **{k: sum(x[k] for x in sts) for k in
+                                                  ("points", "transients", "timepoints", "seconds")}}
+                data = {k: parts[n][k][0] for k in corners}
+                # the cache serves lib/ only; a regeneration elsewhere (CI, the benchmark) keeps none
+                results[n] = (_store(n, corners, data, st) if out_dir == LIB_DIR
+                              else json.loads(json.dumps(data, sort_keys=True)))
+                finished(n, st)
     wall = time.time() - t0
     asked = set(names)    # update mode: a named cell that failed is left out, not taken from lib/
     names = [n for n in names if n in results]
@@ -596,10 +701,10 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False):
         p = out_dir / f"{name}.lib"
         p.write_text(text)
         paths.append(p)
-    bench = {"cells": len(names), "arcs": tot_arcs, "points": tot_pts, "corners": 3,
+    bench = {"cells": len(names), "arcs": tot_arcs, "transients": tot_pts, "timepoints": tot_tp, "corners": 3,
              "jobs": jobs, "wall_s": round(wall, 1), "failed": failed}
-    print(f"characterised {len(names)} cells, {tot_arcs} arcs x 3 corners, {tot_pts} table points "
-          f"in {wall:.1f} s wall on {jobs} jobs")
+    print(f"characterised {len(names)} cells, {tot_arcs} arcs x 3 corners, {tot_pts} transients, "
+          f"{tot_tp} time points in {wall:.1f} s wall on {jobs} jobs")
     if out_dir == LIB_DIR:   # a test regenerating into a scratch folder keeps the real figures
         WORK.mkdir(parents=True, exist_ok=True)
         (WORK / "benchmark.json").write_text(json.dumps(bench, indent=1) + "\n")
@@ -609,10 +714,36 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False):
 
 
 def cmd_lib(args):
-    jobs = None
-    if args and args[0].startswith("-j"):
-        jobs = int(args[0][2:])
-        args = args[1:]
-    # named cells: characterise those, keep the other released cells' groups from lib/
-    _, bench = write_libs(args or None, jobs=jobs, update=bool(args))
+    """liberty [-jN] [--out DIR] [CELL...]: with CELLs, only those are characterised and the other
+    released cells keep their groups from lib/; --out DIR regenerates everything into DIR (CI
+    compares it with lib/)."""
+    jobs, out = None, None
+    while args and args[0].startswith("-"):
+        if args[0].startswith("-j"):
+            jobs = int(args[0][2:])
+            args = args[1:]
+        elif args[0] == "--out" and len(args) > 1:
+            out = Path(args[1])
+            args = args[2:]
+        else:
+            raise ToolError(f"liberty: unknown option {args[0]}")
+    if out and args:
+        raise ToolError("liberty: --out regenerates the whole library; name no cells with it")
+    work = out / "work" if out else None
+    _, bench = write_libs(args or None, jobs=jobs, update=bool(args), out_dir=out, work=work)
     return 1 if bench["failed"] else 0
+
+
+def cmd_bench(args):
+    """lib-bench: the whole released library at three corners, every cell simulated again, on the
+    cores this process may use (run it under taskset -c 0,1); figures to reports/lib_bench.json."""
+    out = t.BUILD / "lib-bench"
+    cores = len(os.sched_getaffinity(0))
+    _, bench = write_libs(None, jobs=cores, out_dir=out, work=out / "work")
+    rec = {**{k: bench[k] for k in ("cells", "arcs", "transients", "timepoints", "wall_s")}, "cores": cores,
+           "complete": not bench["failed"], "target_s": 1200}
+    p = t.ROOT / "reports" / "lib_bench.json"
+    p.write_text(json.dumps(rec, indent=1) + "\n")
+    print(f"lib-bench: {rec['cells']} cells, {rec['arcs']} arcs x 3 corners, {rec['transients']} transients, "
+          f"{rec['timepoints']} time points, {rec['wall_s']} s wall on {cores} cores (target 1200 s); wrote {p}")
+    return 0 if rec["complete"] else 1

@@ -181,7 +181,8 @@ def write_report(rows, kref, acc, bench):
     L += ["", "## Benchmark", ""]
     if bench:
         L.append(f"`python -m sa13 liberty -j{bench['jobs']}`: {bench['cells']} cells, {bench['arcs']} arcs, "
-                 f"3 corners, {bench['points']} table points, {bench['wall_s']} s wall on {bench['jobs']} jobs"
+                 f"3 corners, {bench['transients']} transients, {bench['timepoints']} time points, "
+                 f"{bench['wall_s']} s wall on {bench['jobs']} jobs"
                  f"{' (' + bench['where'] + ')' if bench.get('where') else ''}.")
         if bench.get("failed"):
             L.append("")

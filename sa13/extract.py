@@ -9,7 +9,7 @@ benches bind them by name).
 from pathlib import Path
 
 from . import template as t
-from .spice import POWER, subckt_ports
+from .spice import POWER, canonical, subckt_ports
 from .tools import KIT_TECH, ToolError, need, run
 
 MAGICRC = KIT_TECH / "magic" / "ihp-sg13g2.magicrc"
@@ -88,6 +88,8 @@ def extract(name, gds=None, outdir=None):
     if gds is None:
         gds = layout_for(name, outdir)
     net = magic_extract(gds, name, outdir)
+    # one text for one layout: Magic's coupling-capacitor order changes between reruns
+    net.write_text(canonical(net.read_text()))
     check_ports(net, name, cell_pins(name))
     return net
 

@@ -49,6 +49,74 @@ def subckt_ports(text, name):
     raise ToolError(f"subcircuit {name} not found")
 
 
+_RC = re.compile(r"^([RC])\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+
+
+def canonical(text):
+    """The same netlist with its resistors and capacitors in one order (sorted by terminals and
+    value, renumbered, terminals sorted): Magic writes coupling capacitors in a different order
+    on a rerun of the same layout, and the characterisation cache is keyed by the text."""
+    out, rc, tail = [], {"R": [], "C": []}, []
+    for line in text.splitlines():
+        m = _RC.match(line)
+        if m:
+            a, b = sorted((m.group(2), m.group(3)))
+            rc[m.group(1).upper()].append((a, b, m.group(4)))
+        elif rc["R"] or rc["C"]:
+            tail.append(line)
+        else:
+            out.append(line)
+    for kind in ("R", "C"):
+        out += [f"{kind}{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(rc[kind]))]
+    return "\n".join(out + tail).rstrip("\n") + "\n"
+
+
+def _ohms(v):
+    m = re.fullmatch(r"([-+\d.eE]+)([a-zA-Z]*)", v)
+    scale = {"": 1, "m": 1e-3, "k": 1e3, "meg": 1e6, "u": 1e-6}
+    return float(m.group(1)) * scale.get(m.group(2).lower(), float("nan")) if m else float("nan")
+
+
+def short_small_resistors(text, limit=1.0):
+    """Merge the two nodes of every resistor below limit ohms (Magic's extresist writes many of
+    a fraction of an ohm: they only add matrix rows). A subcircuit port keeps its name."""
+    ports = set()
+    for m in _SUBCKT.finditer(re.sub(r"\n\+", " ", text)):
+        ports |= {p for p in m.group(2).split() if "=" not in p}
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            n = parent[n]
+        return n
+    keep = []
+    for line in text.splitlines():
+        m = _RC.match(line)
+        if m and m.group(1).upper() == "R" and _ohms(m.group(4)) < limit:
+            a, b = find(m.group(2)), find(m.group(3))
+            if a != b:
+                if a in ports and b in ports:
+                    keep.append(line)     # two ports stay two nets
+                    continue
+                if a in ports:
+                    a, b = b, a
+                parent[a] = b
+            continue
+        keep.append(line)
+    if not parent:
+        return text
+    out = []
+    for line in keep:
+        f = line.split()
+        if f and f[0][:1].upper() in "XRC" and not line.lstrip().startswith("."):
+            # terminals: every field up to the model/value for X; two for R and C
+            n = 2 if f[0][:1].upper() in "RC" else len([x for x in f[1:] if "=" not in x]) - 1
+            f = [f[0]] + [find(x) for x in f[1:1 + n]] + f[1 + n:]
+            line = " ".join(f)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def kit_subckt(name):
     """The kit's own schematic subcircuit (X-prefixed devices) from its spice netlist."""
     text = KIT_SPICE.read_text()

@@ -58,23 +58,29 @@ def test_yosys_reads(corner):
     assert ok, out
 
 
-DETERMINISM_CELLS = ["sa13_inv_x1", "sa13_buf_x2", "sa13_tiehi", "sa13_decap_x4"]
+REGEN = t.BUILD / "lib-regen"
 
 
-def test_regenerated_liberty_is_byte_identical(tmp_path):
-    """Regenerate a representative subset (the full run is `make lib`) through the update mode of
-    `python -m sa13 liberty CELL...`: the subset is simulated again, every other released cell
-    keeps its group from lib/, and the header, each regenerated cell and the whole files must
-    equal the committed ones byte for byte."""
-    paths, bench = charlib.write_libs(DETERMINISM_CELLS, jobs=2, out_dir=tmp_path, update=True)
-    assert not bench["failed"] and bench["cells"] == len(DETERMINISM_CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_full_regeneration_equals_committed(corner):
+    """make lib-regen (part of make test) characterises every released cell at three corners again,
+    nothing cached, into build/lib-regen/: each file equals the committed one byte for byte."""
+    new = REGEN / charlib.lib_path(corner).name
+    assert new.exists(), f"{new} missing: run make lib-regen (make test does)"
+    old = charlib.lib_path(corner).read_text()
+    text = new.read_text()
+    for n in t.released_cells():
+        assert charlib.cell_group(text, n) == charlib.cell_group(old, n), f"{new.name}: {n} differs from lib/"
+    assert text == old, f"{new.name}: differs from lib/ outside the cell groups"
+
+
+def test_update_mode_reproduces_the_committed_files(tmp_path):
+    """`python -m sa13 liberty CELL` simulates CELL again and keeps every other released cell's
+    group from lib/: the three files it writes equal the committed ones."""
+    paths, bench = charlib.write_libs(["sa13_inv_x1"], jobs=2, out_dir=tmp_path, update=True, work=tmp_path / "w")
+    assert not bench["failed"] and bench["cells"] == 1
     for p in paths:
-        new, old = p.read_text(), (charlib.LIB_DIR / p.name).read_text()
-        assert new[:new.index("  cell (")] == old[:old.index("  cell (")], f"{p.name}: header differs"
-        for n in DETERMINISM_CELLS:
-            assert charlib.cell_group(new, n) is not None, f"{p.name}: {n} missing"
-            assert charlib.cell_group(new, n) == charlib.cell_group(old, n), f"{p.name}: {n} differs from lib/"
-        assert new == old, f"{p.name}: update-mode output differs from lib/"
+        assert p.read_text() == (charlib.LIB_DIR / p.name).read_text(), f"{p.name}: differs from lib/"
 
 
 TIMED = [n for n, c in t.released_cells().items() if c.get("inputs") and c.get("outputs")]
@@ -142,8 +148,8 @@ def test_an_aborted_sweep_point_is_rerun_with_gear(tmp_path, monkeypatch):
     nl = charlib.Netlist.extracted("sa13_inv_x1")
     p, o, sense, cases = nl.arcs()[0]
     vec, up = cases[0]
-    q, n = charlib.sweep(nl, p, o, vec, up, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path)
-    assert n == 2 and len(decks) == 2
+    q, st = charlib.sweep(nl, p, o, vec, up, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path)
+    assert st["transients"] == 2 and len(decks) == 2
     assert ".option method=gear" in decks[1] and "p0_1d1" in decks[1] and "p0_0d1" not in decks[1]
     assert all(v is not None and v > 0 for v in q["delay_rise"][0] + q["delay_fall"][0])
     monkeypatch.setattr(charlib, "run_deck", real)

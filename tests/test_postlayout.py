@@ -77,3 +77,31 @@ def test_lost_pin_label_is_an_error(tmp_path):
     ly.write(str(tmp_path / "sa13_inv_x1.gds"))
     with pytest.raises(ToolError):
         extract.extract("sa13_inv_x1", gds=tmp_path / "sa13_inv_x1.gds", outdir=tmp_path / "pex")
+
+
+def test_extraction_is_deterministic(tmp_path):
+    """Two extractions of the same layout give the same netlist text (Magic orders its coupling
+    capacitors differently on a rerun; sa13.spice.canonical fixes one order), so the
+    characterisation cache key of an unchanged cell does not move."""
+    name = "sa13_fa_mirror_x1"
+    a = extract.extract(name, outdir=tmp_path / "a").read_text()
+    b = extract.extract(name, outdir=tmp_path / "b").read_text()
+    assert a == b
+    assert a == extract.netlist(name).read_text()
+
+
+def test_canonical_order_ignores_the_order_magic_writes():
+    import random
+    from sa13.spice import canonical, short_small_resistors
+    text = extract.netlist("sa13_fa_mirror_x1").read_text()
+    lines = text.splitlines()
+    rc = [i for i, ln in enumerate(lines) if ln[:1] and ln[:1] in "RC"]
+    shuffled = [lines[i] for i in rc]
+    random.Random(3).shuffle(shuffled)
+    for i, ln in zip(rc, shuffled):
+        lines[i] = ln
+    assert canonical("\n".join(lines) + "\n") == canonical(text)
+    # resistors under 1 ohm merge their nodes; the ports stay
+    short = short_small_resistors(text, 1.0)
+    assert short.count("\nR") < text.count("\nR")
+    assert short.splitlines()[2] == text.splitlines()[2]          # the .subckt line

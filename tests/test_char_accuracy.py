@@ -1,0 +1,90 @@
+"""Characterisation speed settings against the fine reference, and the Liberty energies against an
+independent integration of the supply current (issue 10)."""
+import pytest
+
+from sa13 import charlib, energycheck, libparse
+from sa13 import template as t
+from sa13.spice import CORNERS
+
+# one cell per family that has timing arcs (the first released one in table order)
+FAMILY = {}
+for _n, _c in t.released_cells().items():
+    if _c.get("inputs") and _c.get("outputs"):
+        FAMILY.setdefault(_c["family"], _n)
+CORNER_POINTS = (0, len(charlib.SLEWS) - 1)      # the table's corners: fastest/slowest, lightest/heaviest
+
+DELAY_TOL = 0.02
+ENERGY_TOL = 0.05
+# an energy entry near zero (the short-circuit energy of a falling output is a few % of the
+# rising output's) is a difference of the window's charges: both simulations err there by a
+# share of the arc's largest energy, so the 5 % is taken of at least 5 % of that
+ENERGY_FLOOR = 0.05
+
+
+def _compare(fast, ref):
+    bad = []
+    for k in ref:
+        scale = max(abs(v) for key in ("energy_rise", "energy_fall") for row in ref[key] for v in row)
+        for i, (rf, rr) in enumerate(zip(fast[k], ref[k])):
+            for j, (a, b) in enumerate(zip(rf, rr)):
+                if k.startswith("energy"):
+                    ok = abs(a - b) <= ENERGY_TOL * max(abs(b), ENERGY_FLOOR * scale)
+                elif k.startswith(("delay", "tran")):
+                    ok = abs(a - b) <= DELAY_TOL * abs(b)
+                else:
+                    continue
+                if not ok:
+                    bad.append((k, i, j, a, b))
+    return bad
+
+
+@pytest.mark.parametrize("family", sorted(FAMILY))
+def test_fast_settings_match_the_fine_reference(family, tmp_path):
+    """One arc of one cell per family at the table's four corners, typ: the fast settings
+    (charlib.FAST) against the fine settings the library was first characterised with (1 ps
+    step: charlib.REFERENCE), same windows, both with the DC-leakage energy."""
+    name = FAMILY[family]
+    nl = charlib.Netlist.extracted(name)
+    pin, out, _, cases = nl.arcs()[0]
+    vec, up = cases[0]
+    corner = CORNERS["typ"]
+    loads = charlib.index_loads(nl, tmp_path / "probe")
+    r, td = charlib.probe_r(nl, pin, out, vec, up, corner, tmp_path / "probe_arc")
+    slews = [charlib.SLEWS[i] for i in CORNER_POINTS]
+    loads = [loads[i] for i in CORNER_POINTS]
+    fast, st_f = charlib.sweep(nl, pin, out, vec, up, corner, slews, loads, tmp_path / "fast", r_est=r, t_int=td)
+    ref, st_r = charlib.sweep(nl, pin, out, vec, up, corner, slews, loads, tmp_path / "ref", r_est=r, t_int=td,
+                              sim=charlib.REFERENCE)
+    assert st_f["timepoints"] * 5 < st_r["timepoints"], (st_f, st_r)      # the fast settings are fast
+    bad = _compare(fast, ref)
+    assert not bad, f"{name} {pin}->{out}: {bad}"
+
+
+def test_guard_catches_a_two_percent_delay_error():
+    ref = {k: [[1.0, 2.0], [3.0, 4.0]] for k in ("delay_rise", "tran_fall", "energy_rise", "energy_fall")}
+    ok = {k: [[v * 1.019 for v in row] for row in ref[k]] for k in ref}
+    assert _compare(ok, ref) == []
+    bad = {k: [row[:] for row in v] for k, v in ok.items()}
+    bad["delay_rise"][1][0] = 3.0 * 1.021
+    assert [b[:3] for b in _compare(bad, ref)] == [("delay_rise", 1, 0)]
+    bad = {k: [row[:] for row in v] for k, v in ok.items()}
+    bad["energy_fall"][0][1] = 2.0 * 0.948
+    assert [b[:3] for b in _compare(bad, ref)] == [("energy_fall", 0, 1)]
+
+
+def test_liberty_energy_against_an_independent_integration(tmp_path):
+    """sa13_fa_mirror_x1 A->CO at typ, the table's first point: the committed Liberty entry and
+    energycheck's own deck and numpy integration agree within 5 % for a short and a long window."""
+    name, pin, out = "sa13_fa_mirror_x1", "A", "CO"
+    corner = CORNERS["typ"]
+    lib = libparse.read(charlib.lib_path("typ"))
+    cell = lib.one("cell", name)
+    ip = [g for g in cell.one("pin", out).find("internal_power") if g.attrs.get("related_pin") == pin][0]
+    slews, loads, rise = ip.table("rise_power")
+    fall = ip.table("fall_power")[2]
+    from sa13.extract import netlist
+    net = netlist(name)
+    for w in (1.5e-9, 4e-9):
+        got = energycheck.table_energy(net, name, pin, out, corner, slews[0], loads[0], w, tmp_path / f"w{w}")
+        assert got["rise"] == pytest.approx(rise[0][0], rel=ENERGY_TOL), (w, got, rise[0][0])
+        assert got["fall"] == pytest.approx(fall[0][0], rel=ENERGY_TOL), (w, got, fall[0][0])
