@@ -41,6 +41,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spec
 from . import template as t
 from .spice import CORNERS, END, header, instance, run_deck, subckt_ports
 from .tools import ToolError
@@ -208,7 +209,7 @@ def bench_deck(name, corner, points, net, sub, inv_net, datadir, stop_on_fail=Tr
             for o in outs:
                 want = table[v][o]
                 d.append(f"meas tran q find v(out_{o}) at={ts:.6e}\n")
-                cond = f"q < {0.9 * vdd:.5f}" if want else f"q > {0.1 * vdd:.5f}"
+                cond = f"q < {spec.level_limit(1, vdd):.5f}" if want else f"q > {spec.level_limit(0, vdd):.5f}"
                 d.append(f"if {cond}\n let nf = nf + 1\nend\n")
         d.append(f"echo \"@@ point{k}_fails $&nf\"\n")
         if stop_on_fail:
@@ -243,7 +244,7 @@ def analyse(data, cols, seq, table, ins, outs, vdd, T):
         for o in outs:
             want = table[v][o]
             got = float(np.interp(ts, tt, c[f"v(out_{o})"]))
-            good = got >= 0.9 * vdd if want else got <= 0.1 * vdd
+            good = spec.level_ok(got, want, vdd)
             checks.append({"j": j, "vector": "".join(map(str, v)), "output": o, "expect": want,
                            "volts": round(got, 4), "pass": bool(good)})
             if not good:
@@ -254,7 +255,7 @@ def analyse(data, cols, seq, table, ins, outs, vdd, T):
                               "volts_at_sample": round(got, 4), "t_sample": ts,
                               "min_in_period": round(float(w.min()), 4) if len(w) else None,
                               "max_in_period": round(float(w.max()), 4) if len(w) else None,
-                              "limit": f"{'>=' if want else '<='} {(0.9 if want else 0.1) * vdd:.4f} V"})
+                              "limit": f"{'>=' if want else '<='} {spec.level_limit(want, vdd):.4f} V"})
     # delays
     half = vdd / 2
     worst = {o: None for o in outs}
@@ -345,8 +346,8 @@ def fine_points(lo, results):
     """20 mV steps below the lowest passing coarse point, down to the failing one (or 0.2 V)."""
     below = [r["vdd"] for r in results if r["vdd"] < lo - 1e-6]
     floor = max(below) if below else 0.2
-    n = int(round((lo - floor) / 0.02))
-    return [round(lo - 0.02 * k, 3) for k in range(1, n)]
+    n = int(round((lo - floor) / spec.VDDMIN_STEP))
+    return [round(lo - spec.VDDMIN_STEP * k, 3) for k in range(1, n)]
 
 
 def vdd_min(results):
@@ -527,7 +528,7 @@ def compare(samples, table, vdd):
         v = tuple(int(ch) for ch in s["vector"])
         want = table[v][s["output"]]
         meas = s["volts"]
-        good = meas >= 0.9 * vdd if want else meas <= 0.1 * vdd
+        good = spec.level_ok(meas, want, vdd)
         if not good:
             bad.append({"vector": s["vector"], "output": s["output"], "model": want, "volts": meas})
     return bad

@@ -27,7 +27,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import logic
+from . import logic, spec
 from . import template as t
 from .spice import (CORNERS, END, POWER, header, instance, kit_subckt, run_deck, short_small_resistors,
                     subckt_ports)
@@ -38,11 +38,13 @@ WORK = t.BUILD / "char"
 
 # input transition index (ns, 20-80 %): from a sharp edge to the slowest edge the
 # library allows (max_transition); the load index is per cell (see load_index).
-SLEWS = [0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5]
-LOAD_FRACTIONS = [0.005, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0]
-MAX_TRANSITION = 1.5
+SLEWS = spec.LIB["slew_index_ns"]
+LOAD_FRACTIONS = spec.LIB["load_fractions"]
+MAX_TRANSITION = spec.LIB["max_transition_ns"]
 PROBE_LOAD = 0.02        # pF
-TARGET_TRANSITION = 1.5  # ns: output transition at the largest load, typ corner
+TARGET_TRANSITION = spec.LIB["target_transition_ns"]  # ns: output transition at the largest load, typ
+DELAY_PCT = spec.LIB["delay_threshold_pct"]
+SLEW_LO_PCT, SLEW_HI_PCT = spec.LIB["slew_lower_pct"], spec.LIB["slew_upper_pct"]
 SIG = 5                  # significant digits in the Liberty
 
 
@@ -209,10 +211,10 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     # t_int: the arc's delay at the probe load (s); multi-stage cells (the adders) have an
     # intrinsic delay the R*C settle estimate does not see
     e1, e2 = ("rise", "fall") if up else ("fall", "rise")
-    h, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    h, lo, hi = DELAY_PCT / 100 * vdd, SLEW_LO_PCT / 100 * vdd, SLEW_HI_PCT / 100 * vdd
     n = 0
     for i, s in enumerate(slews):
-        ramp = s / 0.6 * 1e-9
+        ramp = s / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100) * 1e-9
         for j, c in enumerate(loads):
             settle = 0.3e-9 + sim.settle_tint * t_int + sim.settle_rc * r * 1e3 * c * 1e-12 + ramp
             td = 20e-12
@@ -525,15 +527,15 @@ def liberty(libname, corner, cells, specs=None):
          "  default_input_pin_cap : 0.006;",
          "  default_output_pin_cap : 0;",
          f"  default_max_transition : {fmt(MAX_TRANSITION)};",
-         "  input_threshold_pct_fall : 50;",
-         "  input_threshold_pct_rise : 50;",
-         "  output_threshold_pct_fall : 50;",
-         "  output_threshold_pct_rise : 50;",
+         f"  input_threshold_pct_fall : {DELAY_PCT};",
+         f"  input_threshold_pct_rise : {DELAY_PCT};",
+         f"  output_threshold_pct_fall : {DELAY_PCT};",
+         f"  output_threshold_pct_rise : {DELAY_PCT};",
          "  slew_derate_from_library : 1;",
-         "  slew_lower_threshold_pct_fall : 20;",
-         "  slew_lower_threshold_pct_rise : 20;",
-         "  slew_upper_threshold_pct_fall : 80;",
-         "  slew_upper_threshold_pct_rise : 80;",
+         f"  slew_lower_threshold_pct_fall : {SLEW_LO_PCT};",
+         f"  slew_lower_threshold_pct_rise : {SLEW_LO_PCT};",
+         f"  slew_upper_threshold_pct_fall : {SLEW_HI_PCT};",
+         f"  slew_upper_threshold_pct_rise : {SLEW_HI_PCT};",
          "  nom_process : 1;",
          f"  nom_temperature : {fmt(corner.temp)};",
          f"  nom_voltage : {fmt(corner.vdd)};",

@@ -8,6 +8,7 @@ sa13.extract's Magic flow, in the same bench (sa13.charreport.fo4).
 import sys
 from pathlib import Path
 
+from . import spec
 from . import template as t
 from .charlib import Netlist
 from .charreport import fo4, kit_netlist
@@ -16,7 +17,7 @@ from .spice import CORNERS
 
 WORK = t.BUILD / "fo4kit"
 REPORT = t.ROOT / "reports" / "fo4_extracted.md"
-TARGET = 0.10  # issue 2: inv_x1 within 10 % of the kit inv_1's FO4
+TARGET = spec.TOL["fo4_vs_kit"]  # issue 2: inv_x1 within 10 % of the kit inv_1's FO4
 
 
 def compare(cell, corner):

@@ -5,13 +5,13 @@ import re
 import tempfile
 from pathlib import Path
 
-from . import libparse
+from . import libparse, spec
 from . import template as t
 from .charlib import Netlist, lib_path, probe_r, sweep
 from .spice import CORNERS
 from .tools import ToolError, need, run
 
-TOL = 0.10
+TOL = spec.TOL["liberty_resim"]
 QUANTS = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
           ("rise_transition", "tran_rise"), ("fall_transition", "tran_fall"))
 

@@ -15,7 +15,7 @@ import json
 import re
 from pathlib import Path
 
-from . import logic
+from . import logic, spec
 from . import template as t
 from .extract import netlist as pex_netlist
 from .spice import CORNERS, END, POWER, header, instance, kit_subckt, run_deck, subckt_ports
@@ -88,7 +88,7 @@ def combinational(name, net, corner, workdir, period=None):
         for o in outs:
             want = expect[v][o]
             got = res.get(f"v_{j}_{o}")
-            good = got is not None and (got >= 0.9 * vdd if want else got <= 0.1 * vdd)
+            good = spec.level_ok(got, want, vdd)
             ok &= good
             rows.append({"vector": "".join(map(str, v)), "output": o, "expect": want,
                          "volts": got, "pass": good})
@@ -125,8 +125,9 @@ def tie(name, net, corner, workdir):
     rows = []
     for k in ("v_noload", "v_100k"):
         v = res.get(k)
-        good = v is not None and (v >= 0.9 * vdd if want else v <= 0.1 * vdd)
-        rows.append({"test": f"{o} level {k}", "value": v, "limit": f"{'>=' if want else '<='} {(0.9 if want else 0.1) * vdd:.3f} V", "pass": good})
+        good = spec.level_ok(v, want, vdd)
+        rows.append({"test": f"{o} level {k}", "value": v,
+                     "limit": f"{'>=' if want else '<='} {spec.level_limit(want, vdd):.3f} V", "pass": good})
     i = res.get("idd")
     rows.append({"test": "IDD (no short)", "value": i, "limit": "< 1 uA", "pass": i is not None and abs(i) < 1e-6})
     return all(r["pass"] for r in rows), rows

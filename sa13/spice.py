@@ -8,6 +8,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spec
 from .tools import KIT_STDCELL, KIT_TECH, PDK_ROOT, ToolError, need, run
 
 SPICEINIT = KIT_TECH / "ngspice" / ".spiceinit"
@@ -28,11 +29,8 @@ class Corner:
         return f"{self.name}_{self.vdd:.2f}".replace(".", "p") + f"V_{t}C"
 
 
-CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
-    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
-    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
-}
+# the corners of docs/spec.json
+CORNERS = {k: Corner(k, c["mos"], c["vdd"], c["temp"]) for k, c in spec.CORNERS.items()}
 
 
 # ---------------------------------------------------------------- netlists

@@ -2,7 +2,7 @@
 independent integration of the supply current (issue 10)."""
 import pytest
 
-from sa13 import charlib, energycheck, libparse
+from sa13 import charlib, energycheck, libparse, spec
 from sa13 import template as t
 from sa13.spice import CORNERS
 
@@ -13,12 +13,12 @@ for _n, _c in t.released_cells().items():
         FAMILY.setdefault(_c["family"], _n)
 CORNER_POINTS = (0, len(charlib.SLEWS) - 1)      # the table's corners: fastest/slowest, lightest/heaviest
 
-DELAY_TOL = 0.02
-ENERGY_TOL = 0.05
+DELAY_TOL = spec.TOL["char_guard_delay"]
+ENERGY_TOL = spec.TOL["char_guard_energy"]
 # an energy entry near zero (the short-circuit energy of a falling output is a few % of the
 # rising output's) is a difference of the window's charges: both simulations err there by a
 # share of the arc's largest energy, so the 5 % is taken of at least 5 % of that
-ENERGY_FLOOR = 0.05
+ENERGY_FLOOR = spec.TOL["char_guard_energy_floor"]
 
 
 def _compare(fast, ref):

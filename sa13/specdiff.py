@@ -1,0 +1,209 @@
+"""What the consumers actually used, against docs/spec.json.
+
+Reads what was written, not the constants: the decks the benches wrote (post-layout check,
+adder bench, characterisation), the Liberty files in lib/, the block SDC and STA records, the
+wire RC the platform hands OpenROAD. Each difference is one line.
+
+    python -m sa13.specdiff [SPEC.json]     exit 1 on a difference
+"""
+import json
+import re
+import sys
+from pathlib import Path
+
+from . import libparse
+from . import template as t
+
+
+def _close(a, b):
+    return abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(b)))
+
+
+def deck_corner(text):
+    """(mos section, temperature, supply) of an ngspice deck written by our benches."""
+    mos = re.search(r"^\.lib\s+cornerMOSlv\.lib\s+(\S+)", text, re.M)
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    # a source on the supply, or the adder bench's .param vdd (its nominal, first point)
+    vdd = (re.search(r"^Vdd\s+vdd\s+0\s+(?:DC\s+)?([-\d.eE+]+)\s*$", text, re.M | re.I)
+           or re.search(r"^\.param\s+vdd=([-\d.eE+]+)", text, re.M))
+    return (mos and mos.group(1), temp and float(temp.group(1)), vdd and float(vdd.group(1)))
+
+
+def _decks():
+    """{corner: [deck paths]} the benches wrote in build/ (one of each kind that exists)."""
+    b = t.BUILD
+    out = {}
+    for corner in ("typ", "slow", "fast"):
+        cands = [b / "postlayout" / "sa13_inv_x1" / corner / f"sa13_inv_x1_{corner}.sp",
+                 b / "adders" / "sa13_fa_mirror_x1" / corner / "sweep.sp",
+                 b / "lib-regen" / "work" / "sa13_inv_x1" / corner / "arc0_0.sp"]
+        out[corner] = [p for p in cands if p.exists()]
+    return out
+
+
+def corners(spec):
+    bad = []
+    decks = _decks()
+    for name, c in spec["corners"].items():
+        if not decks.get(name):
+            bad.append(f"corner {name}: no deck written by a bench in build/ (run make test)")
+        for p in decks.get(name, []):
+            mos, temp, vdd = deck_corner(p.read_text())
+            if mos != c["mos"] or temp is None or not _close(temp, c["temp"]) or vdd is None or not _close(vdd, c["vdd"]):
+                bad.append(f"corner {name}: {p.relative_to(t.ROOT)} uses {mos} {temp} C {vdd} V, "
+                           f"spec {c['mos']} {c['temp']} C {c['vdd']} V")
+    return bad
+
+
+def liberty(spec):
+    from .spice import Corner
+    bad = []
+    L = spec["liberty"]
+    for name, c in spec["corners"].items():
+        corner = Corner(name, c["mos"], c["vdd"], c["temp"])
+        p = t.ROOT / "lib" / f"sa13rings_{corner.lib_name}.lib"
+        if not p.exists():
+            bad.append(f"liberty {name}: {p.name} missing (spec corner {c})")
+            continue
+        lib = libparse.read(p)
+        a = lib.attrs
+        want = {"nom_voltage": c["vdd"], "nom_temperature": c["temp"],
+                "input_threshold_pct_rise": L["delay_threshold_pct"], "input_threshold_pct_fall": L["delay_threshold_pct"],
+                "output_threshold_pct_rise": L["delay_threshold_pct"], "output_threshold_pct_fall": L["delay_threshold_pct"],
+                "slew_lower_threshold_pct_rise": L["slew_lower_pct"], "slew_lower_threshold_pct_fall": L["slew_lower_pct"],
+                "slew_upper_threshold_pct_rise": L["slew_upper_pct"], "slew_upper_threshold_pct_fall": L["slew_upper_pct"],
+                "default_max_transition": L["max_transition_ns"]}
+        for k, v in want.items():
+            if k not in a or not _close(a[k], v):
+                bad.append(f"liberty {p.name}: {k} = {a.get(k)}, spec {v}")
+        for cell in lib.find("cell"):
+            for pin in cell.find("pin"):
+                if "max_transition" in pin.attrs and not _close(pin.attrs["max_transition"], L["max_transition_ns"]):
+                    bad.append(f"liberty {p.name}: {cell.args[0]}/{pin.args[0]} max_transition {pin.attrs['max_transition']}")
+                for tg in pin.find("timing"):
+                    s, loads, _ = tg.table("cell_rise")
+                    if [float(x) for x in s] != [float(x) for x in L["slew_index_ns"]]:
+                        bad.append(f"liberty {p.name}: {cell.args[0]} slew index {s}, spec {L['slew_index_ns']}")
+                    fr = [x / max(loads) for x in loads]
+                    if any(abs(f - g) > 1e-3 * g for f, g in zip(fr, L["load_fractions"])) or len(fr) != len(L["load_fractions"]):
+                        bad.append(f"liberty {p.name}: {cell.args[0]} load index {loads} is not Cmax x {L['load_fractions']}")
+                    if "max_capacitance" not in pin.attrs or not _close(pin.attrs["max_capacitance"], max(loads)):
+                        bad.append(f"liberty {p.name}: {cell.args[0]}/{pin.args[0]} max_capacitance "
+                                   f"{pin.attrs.get('max_capacitance')} is not the largest load {max(loads)}")
+    return bad
+
+
+def levels(spec):
+    """The release verdicts and the post-layout rows were judged with the spec's levels and corners."""
+    bad = []
+    lo, hi = spec["levels"]["low"], spec["levels"]["high"]
+    rel = spec["corners"][spec["levels"]["release_corner"]]
+    for p in sorted((t.BUILD / "adders").glob("*/result.json")):
+        r = json.loads(p.read_text())
+        nom = r["corners"].get(spec["levels"]["release_corner"], {}).get("nominal")
+        if nom is None or not _close(nom["vdd"], rel["vdd"]):
+            bad.append(f"release gate {p.parent.name}: judged at {nom and nom['vdd']} V, spec {rel['vdd']} V")
+            continue
+        for s in nom["samples"]:
+            want_pass = s["volts"] >= hi * nom["vdd"] if s.get("expect", s.get("model", 1)) else s["volts"] <= lo * nom["vdd"]
+            if "pass" in s and s["pass"] != want_pass:
+                bad.append(f"release gate {p.parent.name}: sample {s} judged against other levels")
+                break
+    # the limits the verdicts quote: "(>= 0.9720 V)" in a withheld cell's reason (slow corner)
+    for p in sorted((t.BUILD / "release").glob("*.json")):
+        v = json.loads(p.read_text())
+        for op, x in re.findall(r"\((>=|<=) ([\d.]+) V\)", v.get("reason", "")):
+            want = (hi if op == ">=" else lo) * rel["vdd"]
+            if abs(float(x) - want) > 5e-4:
+                bad.append(f"release gate {p.stem}: limit {op} {x} V, spec {want:.4f} V")
+    for p in sorted((t.BUILD / "postlayout").glob("*/result.json")):
+        r = json.loads(p.read_text())
+        if sorted(r["corners"]) != sorted(spec["levels"]["postlayout_corners"]):
+            bad.append(f"post-layout {p.parent.name}: corners {sorted(r['corners'])}, spec {spec['levels']['postlayout_corners']}")
+        for corner, rows in r["corners"].items():
+            vdd = spec["corners"][corner]["vdd"]
+            for row in rows:
+                m = re.fullmatch(r"(>=|<=) ([\d.]+) V", str(row.get("limit", "")))
+                if m and "level" in row.get("test", ""):
+                    want = (hi if m.group(1) == ">=" else lo) * vdd
+                    if abs(float(m.group(2)) - want) > 5e-4:
+                        bad.append(f"post-layout {p.parent.name} {corner}: {row['test']} limit {m.group(0)}, spec {want:.3f} V")
+                if "expect" in row and row["volts"] is not None:
+                    want_pass = row["volts"] >= hi * vdd if row["expect"] else row["volts"] <= lo * vdd
+                    if row["pass"] != want_pass:
+                        bad.append(f"post-layout {p.parent.name} {corner}: {row} judged against other levels")
+    return bad
+
+
+def block(spec):
+    bad = []
+    c = spec["block_sdc"]
+    blocks = sorted(p for p in (t.BUILD / "blocks").glob("*/*.sdc"))
+    if not blocks:
+        bad.append("block SDC: none written in build/blocks (run make test)")
+    for p in blocks:
+        text = p.read_text()
+        got = {
+            "period_ns": re.search(rf"create_clock -name {re.escape(c['clock'])} -period (\S+)", text),
+            "input_delay_ns": re.search(rf"set_input_delay (\S+) -clock {re.escape(c['clock'])} \[all_inputs\]", text),
+            "output_delay_ns": re.search(rf"set_output_delay (\S+) -clock {re.escape(c['clock'])} \[all_outputs\]", text),
+            "load_pf": re.search(r"set_load (\S+) \[all_outputs\]", text)}
+        for k, m in got.items():
+            if not m or not _close(m.group(1), c[k]):
+                bad.append(f"block SDC {p.relative_to(t.ROOT)}: {k} {m and m.group(1)}, spec {c[k]}")
+        drv = f"set_driving_cell -lib_cell {c['driving_cell']} -pin {c['driving_pin']} [all_inputs]"
+        if drv not in text:
+            bad.append(f"block SDC {p.relative_to(t.ROOT)}: lacks `{drv}`")
+        if c["derates"] == "none" and "derate" in text:
+            bad.append(f"block SDC {p.relative_to(t.ROOT)}: has a derate, spec none")
+    flow_derates = [f.name for f in (t.ROOT / "flow").glob("*.tcl") if "set_timing_derate" in f.read_text()]
+    if c["derates"] == "none" and flow_derates:
+        bad.append(f"flow: set_timing_derate in {flow_derates}, spec none")
+    rc = (t.ROOT / "platform" / "sa13" / "setRC.tcl").read_text()
+    for kind, v in spec["parasitics"]["block_wire_rc"].items():
+        m = re.search(rf"set_wire_rc -{kind} -resistance (\S+) -capacitance (\S+)", rc)
+        if not m or not _close(m.group(1), v["resistance"]) or not _close(m.group(2), v["capacitance"]):
+            bad.append(f"setRC.tcl {kind}: {m and m.groups()}, spec {v}")
+    for p in sorted((t.BUILD / "blocks").glob("*/sta.json")):
+        r = json.loads(p.read_text())
+        if sorted(r) != sorted(spec["parasitics"]["block_sta_corners"]):
+            bad.append(f"block STA {p.parent.name}: corners {sorted(r)}, spec {spec['parasitics']['block_sta_corners']}")
+        from .spice import Corner
+        for name in r:
+            cc = spec["corners"].get(name)
+            if cc is None:
+                continue
+            lib = f"sa13rings_{Corner(name, cc['mos'], cc['vdd'], cc['temp']).lib_name}.lib"
+            if not r[name].get("lib", "").endswith(lib):
+                bad.append(f"block STA {p.parent.name} {name}: read {r[name].get('lib')}, spec {lib}")
+    return bad
+
+
+def tolerances(spec):
+    from . import fo4kit, libcheck
+    T = spec["tolerances"]
+    bad = []
+    if not _close(libcheck.TOL, T["liberty_resim"]):
+        bad.append(f"Liberty re-simulation tolerance {libcheck.TOL}, spec {T['liberty_resim']}")
+    if not _close(fo4kit.TARGET, T["fo4_vs_kit"]):
+        bad.append(f"FO4 target {fo4kit.TARGET}, spec {T['fo4_vs_kit']}")
+    return bad
+
+
+CHECKS = (corners, liberty, levels, block, tolerances)
+
+
+def mismatches(spec=None):
+    if spec is None:
+        from . import spec as sp
+        spec = sp.SPEC
+    return [line for check in CHECKS for line in check(spec)]
+
+
+if __name__ == "__main__":
+    s = json.loads(Path(sys.argv[1]).read_text()) if len(sys.argv) > 1 else None
+    bad = mismatches(s)
+    for b in bad:
+        print(b)
+    print(f"{len(bad)} differences from docs/spec.json")
+    sys.exit(1 if bad else 0)
