@@ -228,7 +228,7 @@ def cmd_flow(name):
     (d / "metrics.json").write_text(json.dumps(m, indent=1, sort_keys=True) + "\n")
     print(json.dumps({k: m[k] for k in ("utilisation_pct", "signal_wirelength_um", "drt_violations",
                                         "drt_iterations", "core_area_um2")}))
-    return 0 if m["drt_violations"] == 0 else 1
+    return 0 if route_clean(m["drt_violations"]) else 1
 
 
 def metrics(name):
@@ -263,8 +263,7 @@ def metrics(name):
     m["openroad_util_report"] = util[0] if util else None
     it = re.findall(r"Start (\d+)(?:st|nd|rd|th) optimization iteration", route)
     m["drt_iterations"] = len(it)
-    viol = re.findall(r"sa13: detailed route violations (\d+)", route)
-    m["drt_violations"] = int(viol[-1]) if viol else None
+    m["drt_violations"] = route_violations(route)
     drt_wl = re.findall(r"Total wire length = ([\d.]+) um", route)
     # routed signal wire length as the detailed router reports it after its last iteration
     m["signal_wirelength_um"] = float(drt_wl[-1]) if drt_wl else None
@@ -272,6 +271,17 @@ def metrics(name):
     m["grt_wirelength_um"] = float(grt_wl[-1]) if grt_wl else None
     m["lef_warnings"] = lef_warnings(name)
     return m
+
+
+def route_violations(route_log):
+    """Violations left by the detailed router: the last count flow/route.tcl printed, None without one."""
+    viol = re.findall(r"sa13: detailed route violations (\d+)", route_log)
+    return int(viol[-1]) if viol else None
+
+
+def route_clean(violations):
+    """A routed block signs off with no violation left (a log without the count is not clean)."""
+    return violations == 0
 
 
 def lef_warnings(name):
@@ -463,6 +473,12 @@ def parse_sta(text):
     return {"startpoint": m.group(1), "endpoint": m.group(2), "arrival_ns": float(m.group(3)),
             "slack_ns": float(m.group(4)), "status": m.group(5), "cells_on_path": len(cells),
             "path": path}
+
+
+def sta_ok(c):
+    """An STA record that timed a real path: at least two of our cells on it and a positive arrival.
+    Slack is recorded, not judged (the blocks are long chains against a nominal 5 ns clock)."""
+    return c["cells_on_path"] >= 2 and c["arrival_ns"] > 0 and "data arrival time" in c["path"]
 
 
 # ---------------------------------------------------------------- report

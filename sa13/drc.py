@@ -19,6 +19,11 @@ def count(lyrdb):
     return out
 
 
+def clean(found):
+    """The sign-off rule for a {rule: markers} count (kit deck, template deck, block): no marker at all."""
+    return found == {}
+
+
 # KLayout 0.30.8 segfaults now and then (signal 11 in a compound-region std::set insert) when the
 # deep-mode deck runs on 8 threads; seen once on the abutment array in CI. One thread removes the
 # race; run_drc.py takes the deck's thread count from --density_thr. Parallelise across cells instead.

@@ -20,6 +20,11 @@ REPORT = t.ROOT / "reports" / "fo4_extracted.md"
 TARGET = spec.TOL["fo4_vs_kit"]  # issue 2: inv_x1 within 10 % of the kit inv_1's FO4
 
 
+def within_target(ours, kit):
+    """Issue 2's rule: our FO4 within TARGET of the kit cell's, faster or slower."""
+    return abs(ours / kit - 1) <= TARGET
+
+
 def compare(cell, corner):
     """(ours ps, kit extracted ps, kit schematic ps) for cell and its kit counterpart."""
     kc = t.cell(cell)["kit"]

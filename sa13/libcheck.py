@@ -7,9 +7,9 @@ from pathlib import Path
 
 from . import libparse, spec
 from . import template as t
-from .charlib import Netlist, lib_path, probe_r, sweep
+from .charlib import Netlist, cell_group, lib_path, probe_r, sweep
 from .spice import CORNERS
-from .tools import ToolError, need, run
+from .tools import ToolError, first_difference, need, run
 
 TOL = spec.TOL["liberty_resim"]
 QUANTS = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
@@ -71,7 +71,22 @@ def yosys_check(libfile):
     return r.returncode == 0 and "ERROR" not in out, out
 
 
+def regeneration_differences(text, committed, cells):
+    """Where a regenerated Liberty text differs from the committed one: the cells whose group
+    differs, else the first differing line outside the groups; [] when the texts are equal."""
+    bad = [n for n in cells if cell_group(text, n) != cell_group(committed, n)]
+    if not bad and text != committed:
+        bad.append(f"outside the cell groups, line {first_difference(text, committed)[0]}")
+    return bad
+
+
 # ------------------------------------------------------------ accuracy by re-simulation
+
+def resim_error(lib, sim):
+    """(relative error of the Liberty value against the re-simulated one, within TOL)."""
+    err = (lib - sim) / sim
+    return err, abs(err) <= TOL
+
 
 def check_points(table_idx):
     """One grid point and one off-grid point (geometric means of neighbours) of a 7x7 table."""
@@ -109,9 +124,9 @@ def resimulate(name, libfile, corner="typ", workdir=None, net=None):
         for lq, key in QUANTS:
             lv = libparse.interp(tabs[lq], s, c)
             sv = sim[key][0][0]
-            err = (lv - sv) / sv
+            err, ok = resim_error(lv, sv)
             rows.append({"cell": name, "arc": f"{pin}->{out}", "point": label, "slew": s, "load": c,
-                         "quantity": lq, "lib": lv, "sim": sv, "err": err, "pass": abs(err) <= TOL})
+                         "quantity": lq, "lib": lv, "sim": sv, "err": err, "pass": ok})
     return rows
 
 

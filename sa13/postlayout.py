@@ -39,9 +39,24 @@ def cdl_subckt(name):
     return "\n".join(lines) + "\n"
 
 
+def level_rows(seq, outs, expect, measured, vdd):
+    """The samples measured[f"v_{j}_{o}"] at the end of each period j of seq against the Verilog
+    model expect[vector][output] with the spec's levels at vdd: (all pass, rows)."""
+    rows, ok = [], True
+    for j, v in enumerate(seq):
+        for o in outs:
+            want = expect[v][o]
+            got = measured.get(f"v_{j}_{o}")
+            good = spec.level_ok(got, want, vdd)
+            ok &= good
+            rows.append({"vector": "".join(map(str, v)), "output": o, "expect": want,
+                         "volts": got, "pass": good})
+    return ok, rows
+
+
 def combinational(name, net, corner, workdir, period=None):
-    spec = t.cell(name)
-    ins, outs = spec["inputs"], spec["outputs"]
+    cs = t.cell(name)
+    ins, outs = cs["inputs"], cs["outputs"]
     expect = logic.verilog_truth(name)
     vecs = logic.vectors(name)
     seq = vecs + [vecs[0]]
@@ -83,21 +98,11 @@ def combinational(name, net, corner, workdir, period=None):
     (Path(workdir)).mkdir(parents=True, exist_ok=True)
     (Path(workdir) / "sg13g2_kit_cells.sp").write_text(kit_subckt("sg13g2_buf_1") + kit_subckt("sg13g2_inv_1"))
     res = run_deck(workdir, f"{name}_{corner.name}", "".join(d))
-    rows, ok = [], True
-    for j, v in enumerate(seq):
-        for o in outs:
-            want = expect[v][o]
-            got = res.get(f"v_{j}_{o}")
-            good = spec.level_ok(got, want, vdd)
-            ok &= good
-            rows.append({"vector": "".join(map(str, v)), "output": o, "expect": want,
-                         "volts": got, "pass": good})
-    return ok, rows
+    return level_rows(seq, outs, expect, res, vdd)
 
 
 def tie(name, net, corner, workdir):
-    spec = t.cell(name)
-    o = spec["outputs"][0]
+    o = t.cell(name)["outputs"][0]
     want = logic.function_truth(name)[()][o]
     text = _subckt_text(net)
     ports = subckt_ports(text, name)
@@ -145,14 +150,14 @@ def _rail_deck(corner, include, name, ports, title):
 
 def rails(name, net, corner, workdir):
     """Decap, tap, fill: capacitance and current between the rails."""
-    spec = t.cell(name)
+    cs = t.cell(name)
     text = _subckt_text(net)
     ports = subckt_ports(text, name)
     rows = []
     res = run_deck(workdir, f"{name}_{corner.name}",
                    _rail_deck(corner, Path(net).resolve(), name, ports, f"rails {name}"))
     idd, cap = res.get("idd"), res.get("cap")
-    if spec["family"] == "decap":
+    if cs["family"] == "decap":
         Path(workdir).mkdir(parents=True, exist_ok=True)
         (Path(workdir) / "schematic.sp").write_text(cdl_subckt(name))
         ref = run_deck(workdir, f"{name}_{corner.name}_sch",
@@ -174,7 +179,7 @@ def rails(name, net, corner, workdir):
 
 def check(name, net=None, corners=CHECK_CORNERS, workdir=None):
     """Run the check for one cell; returns (ok, {corner: rows})."""
-    spec = t.cell(name)
+    cs = t.cell(name)
     net = Path(net) if net else pex_netlist(name)
     workdir = Path(workdir) if workdir else OUT / name
     results, ok = {}, True
@@ -183,9 +188,9 @@ def check(name, net=None, corners=CHECK_CORNERS, workdir=None):
         wd = workdir / c
         if logic.is_sequential(name):
             raise ToolError(f"{name}: sequential cells need a sequence bench (not written yet)")
-        if spec.get("outputs") and spec.get("inputs"):
+        if cs.get("outputs") and cs.get("inputs"):
             good, rows = combinational(name, net, corner, wd)
-        elif spec.get("outputs"):
+        elif cs.get("outputs"):
             good, rows = tie(name, net, corner, wd)
         else:
             good, rows = rails(name, net, corner, wd)

@@ -32,6 +32,16 @@ def kit_python():
     raise ToolError("no Python with the klayout module found (make venv)")
 
 
+def first_difference(text, committed):
+    """None when text equals committed, else (line number, committed line, new line) of the first
+    line that differs (None for a line one of them lacks)."""
+    if text == committed:
+        return None
+    a, b = committed.splitlines(keepends=True), text.splitlines(keepends=True)
+    k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+    return k + 1, a[k] if k < len(a) else None, b[k] if k < len(b) else None
+
+
 def run(cmd, log=None, cwd=None, env=None):
     """Run a command; write its output to log; return CompletedProcess.
 

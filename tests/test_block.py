@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from sa13 import block
+from sa13 import block, drc
 from sa13 import template as t
 
 ROOT = t.ROOT
@@ -100,7 +100,7 @@ def test_lvs_netlist_keeps_physical_cells_and_rejects_unknown(tmp_path):
 def test_route_clean_and_metrics(built, name):
     m = jload(BB / name / "metrics.json")
     assert m["failed_step"] is None, f"{m['failed_step']} failed: {m['errors'][:8]}"
-    assert m["drt_violations"] == 0
+    assert block.route_clean(m["drt_violations"]), m["drt_violations"]
     assert m["drt_iterations"] >= 1
     assert m["signal_wirelength_um"] > 0
     assert set(block.STEPS) == set(m["step_seconds"])
@@ -171,7 +171,7 @@ def test_taps_within_latchup_distance(built, name):
 @pytest.mark.parametrize("name", BLOCKS)
 def test_block_drc_clean(built, name):
     r = jload(BB / name / "drc" / "result.json")
-    assert r["violations"] == {}, r["violations"]
+    assert drc.clean(r["violations"]), r["violations"]
 
 
 @pytest.mark.parametrize("name", BLOCKS)
@@ -192,7 +192,7 @@ def test_sta_with_committed_liberty(built, name):
     for corner, lib in LIBS.items():
         c = s[corner]
         assert c["lib"] == str(lib.relative_to(ROOT))
-        assert c["cells_on_path"] >= 2 and c["arrival_ns"] > 0 and "data arrival time" in c["path"]
+        assert block.sta_ok(c), {k: v for k, v in c.items() if k != "path"}
     assert s["slow"]["arrival_ns"] > s["typ"]["arrival_ns"], "slow corner not slower than typ"
 
 

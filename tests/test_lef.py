@@ -5,13 +5,14 @@ import klayout.db as db
 
 from sa13 import lef
 from sa13 import template as t
+from sa13.tools import first_difference
 
 COMMITTED = t.ROOT / "lef" / "sa13rings.lef"
 
 
 def test_lef_regenerates_equal(lib_gds):
-    assert lef.lef_text(lib_gds) == COMMITTED.read_text(), \
-        "lef/sa13rings.lef differs from the layout: run make release and review the diff"
+    diff = first_difference(lef.lef_text(lib_gds), COMMITTED.read_text())
+    assert diff is None, f"lef/sa13rings.lef differs from the layout at line {diff}: run make release and review the diff"
 
 
 def test_lef_pins_on_layout_shapes(lib_gds):

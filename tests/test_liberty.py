@@ -67,11 +67,8 @@ def test_full_regeneration_equals_committed(corner):
     nothing cached, into build/lib-regen/: each file equals the committed one byte for byte."""
     new = REGEN / charlib.lib_path(corner).name
     assert new.exists(), f"{new} missing: run make lib-regen (make test does)"
-    old = charlib.lib_path(corner).read_text()
-    text = new.read_text()
-    for n in t.released_cells():
-        assert charlib.cell_group(text, n) == charlib.cell_group(old, n), f"{new.name}: {n} differs from lib/"
-    assert text == old, f"{new.name}: differs from lib/ outside the cell groups"
+    bad = libcheck.regeneration_differences(new.read_text(), charlib.lib_path(corner).read_text(), t.released_cells())
+    assert not bad, f"{new.name}: differs from lib/ in {bad}"
 
 
 def test_update_mode_reproduces_the_committed_files(tmp_path):

@@ -2,20 +2,21 @@
 import pytest
 
 from conftest import result
+from sa13 import drc
 from sa13 import template as t
 
 
 @pytest.mark.parametrize("cell", list(t.CELLS))
 def test_kit_drc_between_taps(cell):
     r = result("drc", cell)
-    assert r["violations"] == {}, f"{cell}: kit DRC {r['violations']}"
+    assert drc.clean(r["violations"]), f"{cell}: kit DRC {r['violations']}"
 
 
 def test_kit_drc_abutment_array():
     r = result("drc", "array")
     # every ordered pair of cells once per row, four row orientations
     assert r["cells"] >= len(t.CELLS) ** 2
-    assert r["violations"] == {}
+    assert drc.clean(r["violations"]), r["violations"]
 
 
 @pytest.mark.parametrize("cell", list(t.CELLS))
@@ -27,4 +28,4 @@ def test_kit_lvs(cell):
 @pytest.mark.parametrize("cell", list(t.CELLS))
 def test_template_deck(cell):
     r = result("tdrc", cell)
-    assert r["violations"] == {}, f"{cell}: template deck {r['violations']}"
+    assert drc.clean(r["violations"]), f"{cell}: template deck {r['violations']}"

@@ -1,0 +1,47 @@
+# Gates
+
+Every pass/fail decision of the project, where it is made, the limit it uses, and the test
+that shows it closes just past that limit (issue 11). A gate is trusted when it has been seen to
+close as well as to open: `tests/test_gates.py` feeds each decision a constructed measurement (a
+results dict, or a small file under `tests/cases/gates/`) just inside and just past its limit, on
+every side the gate has. Spec values come from `docs/spec.json` through `sa13/spec.py`
+(`spec.LEVEL_LOW`/`LEVEL_HIGH`, `spec.level_ok(volts, want, vdd)`, `spec.TOL[...]`,
+`spec.VDDMIN_STEP`); the gate tests write the stated limits out (10 %/90 %, 1.20 V/1.08 V, 10 %, ...)
+rather than reading them back, so a wrong value in the spec module fails there as well as in
+`tests/test_spec.py`.
+
+| gate | decided in | limit (as the code uses it) | sign-off test that applies it | at the limit (`tests/test_gates.py`): passes / fails |
+|---|---|---|---|---|
+| kit DRC markers (cells, abutment array) | `sa13/drc.py` `run_kit_drc` → `count(lyrdb)` (items per category, summed over the deck's reports; a crashed deck raises `ToolError`, never clean) → `drc.clean(found)` | `found == {}`: zero markers | `tests/test_signoff.py::test_kit_drc_between_taps`, `::test_kit_drc_abutment_array` | `test_marker_count[kit_drc]`: a report with every rule's category and 0 items / the same with 1 `M1.b` item |
+| kit LVS verdict (cells) | `sa13/lvs.py` `verdict(log text)` (`run_kit_lvs` raises `ToolError` on a crash without a verdict) | "Congratulations! Netlists match." in the log; "Netlists don't match" or neither → fail | `tests/test_signoff.py::test_kit_lvs` | `test_lvs_verdict`: `lvs_match.log` passes; `lvs_mismatch.log` ("ERROR : Netlists don't match") and `lvs_no_verdict.log` (run ended before the comparison) fail |
+| template deck markers | `sa13/template_deck.py` `run_template_deck` → `drc.count` on `<cell>_template.lyrdb` → `drc.clean` | zero markers | `tests/test_signoff.py::test_template_deck` | `test_marker_count[template_deck]`: 0 items / 1 `T.rail.VSS` item |
+| release gate: output levels at slow | `sa13/adderbench.py` `analyse` (the bench's verdict, `spec.level_ok` on each sample at 99 % of the period) → `write_release`; `compare(samples, table, vdd)` recomputes it from the recorded samples | a 1 at or above `LEVEL_HIGH` x VDD, a 0 at or below `LEVEL_LOW` x VDD; slow corner 1.08 V: >= 0.972 V, <= 0.108 V | `tests/test_adderbench.py::test_release_verdict_follows_the_slow_check` | `test_release_gate_levels_at_slow[high]`: 0.973 V passes, 0.971 V fails; `[low]`: 0.107 V passes, 0.109 V fails (kit full-adder truth table, the one sample past the limit is the only mismatch) |
+| post-layout levels at typ and slow | `sa13/postlayout.py` `level_rows(seq, outs, expect, measured, vdd)` (combinational cells); `tie` (tie cells, the same `spec.level_ok`) | as above at typ 1.20 V (>= 1.080 V, <= 0.120 V) and slow 1.08 V; a missing measurement fails | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_levels[high/low - typ/slow]`: 1 mV inside passes; 1 mV past the limit fails that row only; a missing sample (`None`) fails |
+| Liberty re-simulation | `sa13/libcheck.py` `resimulate` → `resim_error(lib, sim)` | err = (lib - sim) / sim, pass when abs(err) <= `TOL` = `spec.TOL["liberty_resim"]` (0.10) | `tests/test_liberty.py::test_accuracy_resimulation`, `::test_halved_delay_is_caught` | `test_liberty_resimulation_tolerance`: too slow +9.9 % passes, +10.5 % fails; too fast -9.9 % passes, -10.5 % fails |
+| FO4 against the kit | `sa13/fo4kit.py` `within_target(ours, kit)` | abs(ours / kit - 1) <= `TARGET` = `spec.TOL["fo4_vs_kit"]` (0.10) | `tests/test_fo4.py` | `test_fo4_target`: kit x 1.099 and x 0.901 pass, x 1.105 and x 0.895 fail |
+| LEF equals the committed one | `tests/test_lef.py::test_lef_regenerates_equal`: `sa13/tools.py` `first_difference(lef.lef_text(gds), committed)` | `None`: byte-equal texts | `tests/test_lef.py::test_lef_regenerates_equal` | `test_lef_equality`: the committed text against itself passes; one digit of a `RECT` of `sa13_inv_x1` changed fails at that line; the last newline removed fails |
+| Liberty equals the committed one | `sa13/libcheck.py` `regeneration_differences(new, committed, released cells)` | `[]`: every released cell's group and the rest byte-equal | `tests/test_liberty.py::test_full_regeneration_equals_committed` | `test_liberty_equality[cell]`: one digit of `sa13_inv_x1`'s values changed → `["sa13_inv_x1"]`; `[header]`: one digit of `nom_voltage` → "outside the cell groups, line N" with its line |
+| block routing violations | `sa13/block.py` `metrics` → `route_violations(route.log)` (the last "sa13: detailed route violations N" that `flow/route.tcl` prints from `detailed_route_num_drvs`) → `route_clean(n)`; also `cmd_flow`'s exit status | `n == 0`; a log without the count (`None`) is not clean | `tests/test_block.py::test_route_clean_and_metrics` | `test_route_violations`: `route_0.log` passes, `route_1.log` fails; `test_route_log_without_the_count_is_not_clean` |
+| block DRC | `sa13/block.py` `cmd_drc` → `drc.run_kit_drc` → `drc.clean` | zero markers | `tests/test_block.py::test_block_drc_clean` | as kit DRC (`test_marker_count[kit_drc]`) |
+| block LVS | `sa13/block.py` `cmd_lvs` → `lvs.run_kit_lvs` → `lvs.verdict` | "Congratulations! Netlists match." | `tests/test_block.py::test_block_lvs_match` | as kit LVS (`test_lvs_verdict`) |
+| block STA | `sa13/block.py` `parse_sta(report)` (raises `ToolError` without a path and its slack line) → `sta_ok(record)` | at least 2 of our cells on the path, arrival > 0, "data arrival time" in the path; the test also wants slow arrival > typ arrival and the committed Liberty. Slack is recorded, **not judged** | `tests/test_block.py::test_sta_with_committed_liberty`, `::test_sta_parser_rejects_an_empty_report` | `test_sta_slack_at_the_limit_is_accepted` (`sta_slack_zero.rpt`: slack 0.000 MET, 2 cells); `test_sta_slack_just_past_the_limit_is_read_as_violated` (-0.001 VIOLATED read with its sign); `test_sta_path_with_one_cell_fails`; `test_sta_zero_arrival_fails`; `test_sta_parser_rejects[empty, cut_before_slack]` |
+| pin access | `tests/test_pin_access.py` `free_crossings` (row cells), `landing_problems` (cells with internal Metal2) | router's Via1_XX + Via2_XX on a Metal2 track: its Metal2 M2.b (0.21) from the cell's Metal2, its cut V1.b (0.22) from the cell's Via1, room for the 0.57 minimum-area patch + M2.b on one side; a landing of at least M2.d (0.144 um2) with M2.b around the Via2_XX | `tests/test_pin_access.py` (every test) | `test_row_cell_pin_metal2_spacing`, `test_row_cell_pin_via1_spacing`, `test_landing_metal2_spacing`: at the spacing passes, 1 nm closer fails; `test_row_cell_pin_patch_room`: 1.095 um between Metal2 above and below passes, 1.094 fails; `test_landing_area`: 0.720 x 0.200 passes, 0.715 x 0.200 fails |
+| VDDmin search | `sa13/adderbench.py` `fine_points(lo, results)`, `vdd_min(results)`; `bench_deck` stops after the first failing point | fine points lo - k x `spec.VDDMIN_STEP` (0.02 V) down to the highest failing coarse point (or 0.2 V), exclusive; VDDmin = lowest VDD with every point from nominal down passing | `tests/test_spec.py::test_the_modules_read_the_spec` (one `fine_points` example) | `test_vddmin_step_and_the_point_below` (points 20 mV apart; VDDmin 0.56 V, 0.54 V tried and failing); `test_vddmin_needs_every_point_above_to_pass`; `test_vddmin_search_down_to_the_floor` |
+| characterisation accuracy guard | `tests/test_char_accuracy.py` `_compare(fast, ref)` | delay and transition: abs(fast - ref) <= 0.02 x abs(ref) (`spec.TOL["char_guard_delay"]`); energy: abs(fast - ref) <= 0.05 x max(abs(ref), 0.05 x the arc's largest energy) (`char_guard_energy`, `char_guard_energy_floor`) | `tests/test_char_accuracy.py::test_fast_settings_match_the_fine_reference`, `::test_guard_catches_a_two_percent_delay_error` | `test_char_guard[slower/faster - delay_rise/tran_fall/energy_rise]`: 1.9 % passes, 2.1 % fails; 4.9 % passes, 5.1 % fails; `test_char_guard_energy_floor`: an entry at 1 % of the largest, 0.98 / 1.02 x the floor's allowance |
+| kit-copy check | `sa13/kitcopy.py` `copies(rows)` | a copy when XOR / union of the device regions < `FRACTION` = 0.05 (in `kitcopy.py`, not in `docs/spec.json`) | `tests/test_kit_xor.py::test_no_cell_is_a_kit_copy` | already at the limit in `tests/test_kit_xor.py::test_limit_of_the_copy_check`: 4.5 % flagged, 5.5 % not |
+
+## Not (yet) shown at their limits
+
+* **Block slack.** The STA gate checks that a real path was timed; it does not judge slack. The
+  recorded blocks miss the 5 ns clock of `docs/spec.json` by far (`build/blocks/sa13_block/sta.json`:
+  slack -56.5 ns at typ, -91.5 ns at slow): the blocks are long chains of cells. A slack gate
+  would be a new requirement, not a refactor; `test_gates.py` only pins that the parser reads the
+  slack's sign and status at 0.000 / -0.001.
+* **The other post-layout limits** (`sa13/postlayout.py`): tie cells' supply current < 1 uA,
+  decap capacitance >= 0.9 x the schematic's and leakage < 1 uA, tap/fill without devices and with
+  current < 1 nA between the rails. They are decided inline with their decks in `tie` and `rails`
+  and are not yet fed constructed values at their limits.
+* **The command-line exit codes** of `python -m sa13 drc|tdrc|lvs` (`sa13/__main__.py`) repeat the
+  decisions above (`bool(found)`, `ok`); the tests read the `result.json` those commands write.
+  `sa13/unmet.py` repeats `violations == {}` for its cell rows: it runs under the system Python
+  too (`make unmet`), which may lack `klayout.rdb`, which importing `sa13.drc` needs.
