@@ -74,6 +74,19 @@ No test is skipped or marked xfail: `pytest.ini` loads `sa13/pytest_strict.py`, 
 skipped or xfailed test, and an empty parametrisation fails at collection. A test that cannot run
 yet is a row of the list and is defined as soon as it can run.
 
+## The spec's values in one place
+`docs/spec.json` holds the values the brief and the issues state: the corners (typ mos_tt 1.2 V
+25 C, slow mos_ss 1.08 V 125 C, fast mos_ff 1.32 V -40 C) and the parasitics paired with each
+(cells: one Magic RC extraction at every corner; blocks: the placement estimate of
+`platform/sa13/setRC.tcl` at typ and slow), the output levels (10 %/90 % of VDD) and the corners
+they are judged at, the VDDmin search step, the Liberty thresholds (50 %; 20 %/80 %), indexes and
+max_transition, the tolerances (re-simulation 10 %, FO4 10 %, the characterisation guard 2 %/5 %)
+and the block SDC (virtual clock, delays, driving cell, load; no derates). `sa13/spec.py` hands
+them to every consumer; `python -m sa13.specdiff` reads what the consumers actually wrote (the
+benches' decks, the Liberty headers and tables, the release verdicts and post-layout rows, the
+block SDC and STA records, setRC.tcl) and lists each difference; `tests/test_spec.py` requires
+none and catches a changed value of each kind.
+
 ## Release gate
 Adder-family cells (full adders, half adder, GDI XOR/XNOR) are released only when their extracted
 netlist passes the slow corner (mos_ss, 1.08 V, 125 C) against the Verilog model with outputs
@@ -134,7 +147,9 @@ worker) in parallel with `-j$(nproc)`; one ngspice thread a run; every run bound
 
 The budget is 60 minutes on 2 cores. The last clean-clone run restricted to 2 cores
 (`taskset -c 0,1`, empty HOME) is recorded in `reports/ci_time.json` and read by the unmet list.
-TEST_TIME_PLACEHOLDER
+Measured: at 17d30a3 (before the Liberty regeneration joined CI) `make test` took 35 min 14 s on
+2 cores with an empty HOME, 331 passed (pytest 8 min 42 s); `.ci/run` failed there only on its
+HOME check (pip's `rustc --version` query had written `~/.rustup`; fixed).
 
 ## Extraction, post-layout checks and Liberty (issue 3)
 
@@ -152,3 +167,42 @@ TEST_TIME_PLACEHOLDER
 - Liberty: lib/sa13rings_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib; slew index
   0.01..1.5 ns (20-80 %), load index per cell = Cmax x (0.005..1), Cmax the 1-2-5 value giving
   about 1.5 ns output transition at typ.
+- **CI regenerates the whole Liberty** (`make lib-regen`, part of `make test`: every released
+  cell at three corners, nothing cached, into `build/lib-regen/`) and
+  `tests/test_liberty.py::test_full_regeneration_equals_committed` requires each file to equal
+  `lib/` byte for byte. Extraction is deterministic for that: `sa13.spice.canonical` writes
+  Magic's resistors and capacitors in one order (Magic reorders its coupling capacitors on a
+  rerun), tested by extracting twice.
+
+### Characterisation speed and energies (issue 10)
+- **Energy**: the leakage taken out of each edge window is the cell's DC supply current in the
+  state the window settles to (two operating points in the same deck), no longer the mean of two
+  current samples one of which fell on the next input edge. Charges are integrated by the
+  simulator itself (a charge meter: a current-controlled source into 0.1 pF, offset by the DC
+  current), so the integral is under its truncation-error control. `reports/char_energy.md`
+  (`python -m sa13.energycheck OLD.lib`) shows the old entries, the new ones and an independent
+  integration (own deck, 1 ps step, `wrdata`, numpy) at two window lengths; a test holds the
+  committed typ entry to that integration within 5 %.
+- **Speed** (`charlib.FAST`): windows of 6 x R x C after each edge (plus 3 x the arc's intrinsic
+  delay), ngspice's truncation control at `trtol=0.1` choosing the step up to one estimated output
+  edge (small on the edges, large while settling; the PULSE corners are breakpoints), KLU, only
+  the measured vectors saved, resistors under 1 ohm merged. One ngspice thread a run, one run
+  folder a job, a pool across cells and corners (largest cells first).
+- **Accuracy guard** (`tests/test_char_accuracy.py`): one arc of one cell per family at the
+  table's four corners against the 1 ps reference (`charlib.REFERENCE`, same windows): every
+  delay and transition within 2 %, every energy within 5 % (of the entry, or of 5 % of the arc's
+  largest energy for entries near zero). The window belongs to the definition of an entry:
+  `sa13_fa_hybrid` draws about 0.5 uA for tens of ns after an S edge (a degraded internal level
+  restoring), so its energy grows with the window (0.034 pJ at 6 R C, 0.041 at 12 R C at its
+  largest load).
+- **Benchmark**: `make lib-bench` (the whole library, nothing cached, `taskset -c 0,1`) writes
+  `reports/lib_bench.json`, read by the unmet list. Measured 2026-12-17 (taskset -c 6,7, the
+  machine's other cores busy with other runs): 19 cells, 41 arcs x 3 corners, 16,611 transients,
+  4.16 million time points, **2046 s (34 min) on 2 cores: over the 20-minute target**. Before: about
+  17,000 CPU seconds (2 h 20 min on 2 cores); now 3,750 CPU seconds (4.5x less). Where the rest
+  goes: the seven full adders are 95 % of it (each 2,646 transients: 6 arcs, up to four sensitising
+  vectors a non-unate arc, 49 points, 3 corners; 400-900 CPU seconds a cell), and inside ngspice
+  82 % is the PSP device evaluation (`rusage` of a mirror-adder sweep: 9.4 s, matrix load 7.6 s,
+  about 870 Newton iterations a transient). The next halving needs fewer transients: sweeping only
+  the worst sensitising vector of each direction (chosen by a probe) instead of the elementwise
+  worst of all, which changes what a table entry means.
