@@ -101,6 +101,21 @@ def combinational(name, net, corner, workdir, period=None):
     return level_rows(seq, outs, expect, res, vdd)
 
 
+# the DC limits of the cells without a logic function (issue 3: no short, decap capacitance)
+IDD_MAX_CELL = 1e-6        # A: a tie or decap cell's supply current (its leakage)
+IDD_MAX_NO_DEVICES = 1e-9  # A: between the rails of a cell without devices (tap, fill)
+DECAP_CAP_SHARE = 0.9      # extracted C(VDD, VSS) of a decap at least this share of its schematic's
+
+
+def current_ok(i, limit):
+    """A supply current below limit in either direction; no measurement is no pass."""
+    return i is not None and abs(i) < limit
+
+
+def decap_cap_ok(cap, schematic_cap):
+    return cap is not None and schematic_cap is not None and cap >= DECAP_CAP_SHARE * schematic_cap
+
+
 def tie(name, net, corner, workdir):
     o = t.cell(name)["outputs"][0]
     want = logic.function_truth(name)[()][o]
@@ -134,7 +149,8 @@ def tie(name, net, corner, workdir):
         rows.append({"test": f"{o} level {k}", "value": v,
                      "limit": f"{'>=' if want else '<='} {spec.level_limit(want, vdd):.3f} V", "pass": good})
     i = res.get("idd")
-    rows.append({"test": "IDD (no short)", "value": i, "limit": "< 1 uA", "pass": i is not None and abs(i) < 1e-6})
+    rows.append({"test": "IDD (no short)", "value": i, "limit": f"< {IDD_MAX_CELL:g} A",
+                 "pass": current_ok(i, IDD_MAX_CELL)})
     return all(r["pass"] for r in rows), rows
 
 
@@ -163,16 +179,16 @@ def rails(name, net, corner, workdir):
         ref = run_deck(workdir, f"{name}_{corner.name}_sch",
                        _rail_deck(corner, "schematic.sp", name, list(POWER), f"rails {name} schematic"))
         rows.append({"test": "C(VDD,VSS) extracted vs schematic", "value": cap,
-                     "limit": f">= 0.9 x {ref.get('cap'):.4g} F", "pass": cap is not None and ref.get("cap") is not None and cap >= 0.9 * ref["cap"]})
-        rows.append({"test": "leakage IDD (no short)", "value": idd, "limit": "< 1 uA",
-                     "pass": idd is not None and abs(idd) < 1e-6})
+                     "limit": f">= {DECAP_CAP_SHARE} x {ref.get('cap'):.4g} F", "pass": decap_cap_ok(cap, ref.get("cap"))})
+        rows.append({"test": "leakage IDD (no short)", "value": idd, "limit": f"< {IDD_MAX_CELL:g} A",
+                     "pass": current_ok(idd, IDD_MAX_CELL)})
     else:
         devs = [ln for ln in text.splitlines() if ln[:1] and ln[0] in "XxMm"]
         rows.append({"test": "devices in extracted netlist", "value": len(devs), "limit": "0", "pass": not devs})
         rows.append({"test": "VDD and VSS distinct ports", "value": " ".join(ports), "limit": "VDD, VSS",
                      "pass": "VDD" in ports and "VSS" in ports})
-        rows.append({"test": "IDD (no short)", "value": idd, "limit": "< 1 nA",
-                     "pass": idd is not None and abs(idd) < 1e-9})
+        rows.append({"test": "IDD (no short)", "value": idd, "limit": f"< {IDD_MAX_NO_DEVICES:g} A",
+                     "pass": current_ok(idd, IDD_MAX_NO_DEVICES)})
         rows.append({"test": "C(VDD,VSS)", "value": cap, "limit": "(reported)", "pass": True})
     return all(r["pass"] for r in rows), rows
 

@@ -331,3 +331,25 @@ def test_char_guard_energy_floor(sign):
         fast = {k: [row[:] for row in v] for k, v in ref.items()}
         fast["energy_fall"][0][0] = 0.04 + sign * err
         assert (char_guard._compare(fast, ref) == []) is ok
+
+
+# ------------------------------------------------------------------ post-layout DC limits
+
+@pytest.mark.parametrize("limit", [1e-6, 1e-9], ids=["tie_decap_1uA", "tap_fill_1nA"])
+def test_postlayout_rail_and_tie_limits(limit):
+    """The supply-current limits of the cells without a logic function, drawn or sourced (the sign
+    of i(vdd) depends on the deck): 0.1 % inside passes, 0.1 % past fails, no measurement fails."""
+    assert limit in (postlayout.IDD_MAX_CELL, postlayout.IDD_MAX_NO_DEVICES)
+    for sign in (1, -1):
+        assert postlayout.current_ok(sign * 0.999 * limit, limit)
+        assert not postlayout.current_ok(sign * 1.001 * limit, limit)
+    assert not postlayout.current_ok(None, limit)
+
+
+def test_decap_capacitance_limit():
+    """A decap's extracted C(VDD, VSS) at 90 % of its schematic's passes; 0.1 % less fails."""
+    ref = 10e-15
+    assert postlayout.DECAP_CAP_SHARE == 0.9
+    assert postlayout.decap_cap_ok(0.9 * ref, ref) and postlayout.decap_cap_ok(1.5 * ref, ref)
+    assert not postlayout.decap_cap_ok(0.899 * ref, ref)
+    assert not postlayout.decap_cap_ok(None, ref) and not postlayout.decap_cap_ok(ref, None)
