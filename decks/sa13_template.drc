@@ -1,6 +1,6 @@
 # sa13rings template deck: the row rules the kit deck cannot know.
 #   klayout -b -r decks/sa13_template.drc -rd input=X.gds -rd topcell=X \
-#           -rd report=X.lyrdb -rd template=template/sa13_template.json -rd family=inv [-rd aon=1]
+#           -rd report=X.lyrdb -rd template=template/sa13_template.json -rd kind=logic [-rd aon=1]
 # Every number comes from the template file, so a template change moves the deck too.
 require 'json'
 T = JSON.parse(File.read($template))
@@ -13,7 +13,7 @@ verbose(false)
 h = T['site']['height']
 site = T['site']['width']
 hw = T['rail']['width'] / 2.0
-tap = $family == 'tap'
+tap = $kind == 'tap'
 
 bnd = input(189, 4)
 bb = bnd.bbox

@@ -4,9 +4,9 @@
 # which also writes the release verdict build/release/<cell>.json.  Outputs stay in build/.
 ADDERS_PY    ?= .venv/bin/python
 AB           := build/adders
-# the adder family of the cell table (same rule as sa13.template.release_gated; plain python3
-# here because the venv may not exist yet when make reads this file)
-ADDER_CELLS  := $(shell python3 -c "import json;c=json.load(open('cells/cells.json'));print(' '.join(k for k,v in c.items() if not k.startswith('_') and (k.startswith(('sa13_fa_','sa13_ha','sa13_xor2','sa13_xnor2')) or v.get('family','').startswith('fa_') or v.get('family') in ('gdi','ha'))))")
+# the cells whose release gate is this bench ("gate": "adder_bench" in the cell table; plain
+# python3 here because the venv may not exist yet when make reads this file)
+ADDER_CELLS  := $(shell python3 -c "import json;c=json.load(open('cells/cells.json'));print(' '.join(k for k,v in c.items() if not k.startswith('_') and v.get('gate') == 'adder_bench'))")
 ADDERS_DEP   := sa13/adderbench.py sa13/extract.py sa13/spice.py verilog/sa13rings.v \
                 build/gds/sa13_inv_x1.gds build/gds/sa13_tap.gds
 export PDK_ROOT ?= /opt/pdk

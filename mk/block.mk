@@ -31,7 +31,7 @@ block-lvs:   $(BLOCKS:%=$(BB)/%/lvs/result.json)
 block-sta:   $(BLOCKS:%=$(BB)/%/sta.json)
 blocks-all:  block block-dense block-drc block-lvs block-sta
 block-report: blocks-all
-	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block report $(BLOCKS)
+	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block_report $(BLOCKS)
 block-clean:
 	rm -rf $(BB)
 

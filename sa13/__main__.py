@@ -19,25 +19,11 @@ import json
 import sys
 from pathlib import Path
 
+from . import release
 from . import template as t
 from .tools import ToolError
 
-GDS = t.BUILD / "gds"
-
-
-def cell_gds(name):
-    g = GDS / f"{name}.gds"
-    if not g.exists():
-        raise ToolError(f"{g} missing: run 'python -m sa13 gds {name}' (or make) first")
-    return g
-
-
-def load_with_tap(name):
-    from .layout import load
-    ly = load(cell_gds(t.TAP))
-    if name != t.TAP:
-        ly.read(str(cell_gds(name)))
-    return ly
+from .layout import GDS, cell_gds, load_with_tap  # noqa: F401  (tests and drivers use them from here too)
 
 
 def write_result(path, data):
@@ -61,7 +47,7 @@ def cmd_lib(_):
     release gate withholds go to a file of their own, so no view meets a cell the others lack.
     Both are assembled from the per-cell GDS (drawn once, by `gds`)."""
     from .layout import merge_gds
-    released = list(t.released_cells())
+    released = list(release.released_cells())
     withheld = [n for n in t.CELLS if n not in released]
     merge_gds([cell_gds(n) for n in released], t.BUILD / "sa13rings.gds")
     if withheld:
@@ -121,7 +107,7 @@ def cmd_lvs(names):
         d.mkdir(parents=True, exist_ok=True)
         ly = load_with_tap(n)
         cdl = t.ROOT / "cdl" / "sa13rings.cdl"
-        if spec["family"] in ("tap", "fill"):
+        if not t.has_devices(n):
             # no devices of its own: check it joins the rails of two inverters
             ly.read(str(cell_gds("sa13_inv_x1")))
             top = ly.create_cell(f"{n}_lvs")
@@ -188,8 +174,8 @@ def cmd_lef(args):
     out = Path(args[0]) if args else t.BUILD / "lef" / "sa13rings.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     write_lef(t.BUILD / "sa13rings.gds", out)
-    print(f"wrote {out} ({len(t.released_cells())} released cells)")
-    for n, why in t.withheld_cells():
+    print(f"wrote {out} ({len(release.released_cells())} released cells)")
+    for n, why in release.withheld_cells():
         print(f"sa13: {n} NOT released (left out of LEF, Liberty and blocks): {why}")
     return 0
 

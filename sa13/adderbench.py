@@ -43,6 +43,7 @@ import numpy as np
 
 from . import spec
 from . import template as t
+from . import testbench as tb
 from .spice import CORNERS, END, header, instance, run_deck, subckt_ports
 from .tools import ToolError
 
@@ -150,20 +151,18 @@ def tper(vdd, corner="typ"):
     return base * k
 
 
-def pwl(bits, T):
-    """PWL text with times in units of {tper} and levels in units of {vdd}."""
-    pts = [f"0 {{{bits[0]}*vdd}}"]
-    for j in range(1, len(bits)):
-        if bits[j] != bits[j - 1]:
-            pts.append(f"{{{j}*tper}} {{{bits[j - 1]}*vdd}}")
-            pts.append(f"{{{j}*tper+{RAMP:g}}} {{{bits[j]}*vdd}}")
-    return "PWL(" + " ".join(pts) + ")"
-
-
 # ------------------------------------------------------------------ the bench deck
 
-def _inv(iname, a, y, sup, inv_ports):
-    return instance(iname, INV, inv_ports, {"A": a, "Y": y, "VDD": sup, "VSS": "vss"})
+def _dut_supplies(name, power):
+    """The adder's supply binding: by role for our cells; the kit adder's wrapper has VDD/VSS."""
+    if name == KIT:
+        return {"VDD": power, "VSS": "vss"}
+    return t.supply_binding(name, power=power, ground="vss")
+
+
+def _inverter(inv_ports):
+    """The bench's gate: our inverter (drivers and loads), its supply by role."""
+    return lambda iname, a, y, sup: tb.cell(iname, INV, inv_ports, {"A": a, "Y": y}, power=sup)
 
 
 def bench_deck(name, corner, points, net, sub, inv_net, datadir, stop_on_fail=True):
@@ -176,21 +175,21 @@ def bench_deck(name, corner, points, net, sub, inv_net, datadir, stop_on_fail=Tr
     d = [header(corner, f"adder bench {name} {corner.name}")]
     d.append(f".param vdd={points[0][0]:g} tper={points[0][1]:g}\n")
     d.append(f".include {Path(inv_net).resolve()}\n.include {Path(net).resolve()}\n")
-    d.append("Vdrv vdrv 0 {vdd}\nVfa vfa 0 {vdd}\nVld vld 0 {vdd}\nVss vss 0 0\n")
-    bind = {"VDD": "vfa", "VSS": "vss"}
+    # three supplies, so that the drivers', the adder's and the loads' energies are measured apart
+    d.append(tb.supplies({"vdrv": "{vdd}", "vfa": "{vdd}", "vld": "{vdd}"}))
+    inv = _inverter(inv_ports)
+    bind = {}
     for k, p in enumerate(ins):
         bits = [v[k] for v in seq]
-        d.append(f"Vs_{p} src_{p} 0 {pwl(bits, None)}\n")
-        d.append(_inv(f"d1_{p}", f"src_{p}", f"mid_{p}", "vdrv", inv_ports))
-        d.append(_inv(f"d2_{p}", f"mid_{p}", f"drv_{p}", "vdrv", inv_ports))
-        d.append(f"Vm_{p} drv_{p} in_{p} 0\n")
+        d.append(f"Vs_{p} src_{p} 0 {tb.pwl(bits, RAMP)}\n")
+        d.append(tb.driver_chain(p, f"src_{p}", f"drv_{p}", inv, "vdrv"))
+        d.append(tb.ammeter(f"m_{p}", f"drv_{p}", f"in_{p}"))
         bind[p] = f"in_{p}"
     for o in outs:
         bind[o] = f"out_{o}"
-        d.append(f"Vm_{o} out_{o} ld_{o} 0\n")
-        for j in range(N_LOAD):
-            d.append(_inv(f"l{j}_{o}", f"ld_{o}", f"lo{j}_{o}", "vld", inv_ports))
-    d.append(instance("dut", sub, dut_ports, bind))
+        d.append(tb.ammeter(f"m_{o}", f"out_{o}", f"ld_{o}"))
+        d.append(tb.fanout_load(f"ld_{o}", o, inv, "vld", N_LOAD))
+    d.append(instance("dut", sub, dut_ports, {**bind, **_dut_supplies(name, "vfa")}))
     n = len(seq)
     vecs = (["v(vfa)"] + [f"v(in_{p})" for p in ins] + [f"v(out_{o})" for o in outs]
             + ["i(vfa)", "i(vdrv)", "i(vld)"] + [f"i(vm_{p})" for p in ins]
@@ -377,20 +376,21 @@ def ripple_once(name, corner, net, sub, inv_net, workdir, bits, W):
     inv_ports = subckt_ports(Path(inv_net).read_text(), INV)
     dut_ports = subckt_ports(Path(net).read_text(), sub)
     vdd = corner.vdd
+    inv = _inverter(inv_ports)
     d = [header(corner, f"ripple {bits} {name} {corner.name}"),
          f".include {Path(inv_net).resolve()}\n.include {Path(net).resolve()}\n",
-         f"Vdd vdd 0 {vdd}\nVss vss 0 0\n",
+         tb.supplies({"vdd": vdd}),
          f"Vci src 0 PWL(0 0 1n 0 {1e-9 + RAMP:.4e} {vdd} {1e-9 + W:.4e} {vdd} {1e-9 + W + RAMP:.4e} 0)\n",
-         _inv("c1", "src", "cm", "vdd", inv_ports), _inv("c2", "cm", "c0", "vdd", inv_ports)]
+         inv("c1", "src", "cm", "vdd"), inv("c2", "cm", "c0", "vdd")]
     for i in range(bits):
         a_hi = i % 2 == 0
-        d.append(_inv(f"a{i}", "vss" if a_hi else "vdd", f"a{i}", "vdd", inv_ports))
-        d.append(_inv(f"b{i}", "vdd" if a_hi else "vss", f"b{i}", "vdd", inv_ports))
-        d.append(_inv(f"s{i}", f"s{i}", f"sl{i}", "vdd", inv_ports))
+        d.append(inv(f"a{i}", "vss" if a_hi else "vdd", f"a{i}", "vdd"))
+        d.append(inv(f"b{i}", "vdd" if a_hi else "vss", f"b{i}", "vdd"))
+        d.append(inv(f"s{i}", f"s{i}", f"sl{i}", "vdd"))
         d.append(instance(f"fa{i}", sub, dut_ports, {"A": f"a{i}", "B": f"b{i}", "CI": f"c{i}",
-                                                  "S": f"s{i}", "CO": f"c{i + 1}", "VDD": "vdd", "VSS": "vss"}))
+                                                  "S": f"s{i}", "CO": f"c{i + 1}", **_dut_supplies(name, "vdd")}))
     for j in range(N_LOAD):
-        d.append(_inv(f"lc{j}", f"c{bits}", f"lco{j}", "vdd", inv_ports))
+        d.append(inv(f"lc{j}", f"c{bits}", f"lco{j}", "vdd"))
     d.append(f".control\n{THREADS}tran {W / RIPPLE_STEPS:.4e} {1e-9 + 2 * W:.4e}\n")
     for i in range(bits + 1):
         for e, (lo, hi) in enumerate(((1e-9, 1e-9 + W), (1e-9 + W, 1e-9 + 2 * W))):

@@ -7,7 +7,7 @@ block DRC/LVS and STA.
     python -m sa13.block drc NAME              kit DRC (full deck, --no_density) of the merged GDS
     python -m sa13.block lvs NAME              kit LVS against a CDL from the final Verilog + hand CDL
     python -m sa13.block sta NAME              OpenSTA at typ and slow with lib/*.lib
-    python -m sa13.block report NAME...        reports/block.md (+ PNG)
+    python -m sa13.block_report NAME...        reports/block.md (+ PNG)
 
 Block settings come from blocks/NAME/config.mk (exported by mk/block.mk) and the platform
 from platform/sa13/config.mk.  Every output goes to build/blocks/NAME/.
@@ -20,6 +20,7 @@ import time
 from pathlib import Path
 
 from . import spec
+from . import release
 from . import template as t
 from .tools import ToolError, run
 
@@ -27,7 +28,8 @@ ROOT = t.ROOT
 FLOW = ROOT / "flow"
 STEPS = ["floorplan", "tapcell", "pdn", "place", "fill", "route", "finish"]
 CLOCK_PINS = {"CLK", "CK", "C", "GATE_N", "GATE"}
-PHYSICAL = ("tap", "fill", "decap")
+# the block's supply nets by role (a gated domain will add its switched and always-on nets)
+BLOCK_SUPPLY = {"power": "VDD", "ground": "VSS"}
 
 
 def out_dir(name):
@@ -50,17 +52,13 @@ def env(name, default=None):
 
 def logic_cells(cells=None):
     """Released cells with inputs and outputs (tap, fill and decap come from the flow)."""
-    cells = cells or t.released_cells()
-    return [n for n, c in sorted(cells.items())
-            if c["family"] not in PHYSICAL and c.get("class") not in ("WELLTAP", "SPACER")
-            and c.get("inputs") and c.get("outputs")]
+    cells = cells or release.released_cells()
+    return [n for n, c in sorted(cells.items()) if c.get("kind") == "logic" and c.get("inputs") and c.get("outputs")]
 
 
 def tie_cells(cells=None):
-    cells = cells or t.released_cells()
-    return [n for n, c in sorted(cells.items())
-            if c["family"] not in PHYSICAL and c.get("class") not in ("WELLTAP", "SPACER")
-            and not c.get("inputs") and len(c.get("outputs", [])) == 1]
+    cells = cells or release.released_cells()
+    return [n for n, c in sorted(cells.items()) if c.get("kind") == "tie" and len(c.get("outputs", [])) == 1]
 
 
 def generate(name, chains=4, copies=3, tie_copies=3, cells=None):
@@ -74,7 +72,7 @@ def generate(name, chains=4, copies=3, tie_copies=3, cells=None):
     whose output is a primary output tout<k>.  Extra outputs go to xout<k>.
     Returns (verilog text, {cell: count}).
     """
-    cells = cells or t.released_cells()
+    cells = cells or release.released_cells()
     logic = logic_cells(cells)
     ties = tie_cells(cells)
     if not logic:
@@ -251,8 +249,8 @@ def metrics(name):
     area = {"logic": 0.0, "tap": 0.0, "fill": 0.0, "decap": 0.0}
     for _, (master, a) in insts.items():
         kinds[master] = kinds.get(master, 0) + 1
-        fam = t.CELLS.get(master, {}).get("family", "logic")
-        area[fam if fam in area else "logic"] += a
+        k = t.CELLS.get(master, {}).get("kind", "logic")
+        area[k if k in area else "logic"] += a
     m["instances"] = kinds
     m["area_um2"] = {k: round(v, 3) for k, v in area.items()}
     # utilisation as OpenROAD defines it: placed std cells (logic + taps) / core area
@@ -397,8 +395,9 @@ def lvs_netlist(final_v, cdl, out):
     for master, iname, conns in insts:
         if master not in pins:
             raise ToolError(f"{master} has no subckt in {cdl}")
-        for p in ("VDD", "VSS"):
-            conns.setdefault(p, p)  # physical-only cells without pg pins in the netlist
+        # physical-only cells have no supply pins in the netlist: each joins the block net of its role
+        for role, p in (t.supplies(master).items() if master in t.CELLS else (("power", "VDD"), ("ground", "VSS"))):
+            conns.setdefault(p, BLOCK_SUPPLY[role])
         missing = [p for p in pins[master] if p not in conns]
         if missing:
             raise ToolError(f"{iname} ({master}): pins {missing} unconnected in {final_v}")
@@ -486,13 +485,10 @@ def sta_ok(c):
 def cmd_main(argv):
     cmds = {"verilog": cmd_verilog, "flow": cmd_flow, "gds": cmd_gds, "drc": cmd_drc,
             "lvs": cmd_lvs, "sta": cmd_sta}
-    if len(argv) < 2 or argv[0] not in cmds and argv[0] != "report":
+    if len(argv) < 2 or argv[0] not in cmds:
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        if argv[0] == "report":
-            from .block_report import write_report
-            return write_report(argv[1:])
         return cmds[argv[0]](argv[1])
     except ToolError as e:
         print(f"sa13.block: {e}", file=sys.stderr)

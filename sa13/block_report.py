@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import render
 from . import template as t
+from .block import STEPS
 from .tools import ToolError
 
 REPORTS = t.ROOT / "reports"
@@ -35,14 +36,13 @@ def write_report(names):
         png = picture(name, d)
         steps = m["step_seconds"]
         flow_s = sum(steps.values())
-        logic = sum(v for k, v in m["instances"].items() if t.CELLS.get(k, {}).get("family") not in ("tap", "fill", "decap"))
+        logic = sum(v for k, v in m["instances"].items() if k not in t.CELLS or not t.physical(k))
         rows.append(f"| {name} | {m['die_um'][0]:.2f} x {m['die_um'][1]:.2f} | {m['core_area_um2']:.1f} | "
                     f"{logic} | {m['utilisation_pct']:.1f} | {m['signal_wirelength_um']:.0f} | "
                     f"{m['drt_iterations']} | {m['drt_violations']} | "
                     f"{sum(drc['violations'].values())} | {'match' if lvs['match'] else 'MISMATCH'} | "
                     f"{sta['typ']['arrival_ns']:.3f} / {sta['slow']['arrival_ns']:.3f} |")
         inst = ", ".join(f"{k} {v}" for k, v in sorted(m["instances"].items()))
-        from .block import STEPS
         step_t = ", ".join(f"{k} {steps[k]:.1f}" for k in STEPS if k in steps)
         ou = m["openroad_util_report"]
         ou = f"{ou[0]} um2, {ou[1]} %" if ou else "not found in the log"
@@ -92,3 +92,8 @@ def write_report(names):
     (REPORTS / "block.md").write_text(text)
     print(f"wrote {REPORTS / 'block.md'}")
     return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(write_report(sys.argv[1:]))

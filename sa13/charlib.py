@@ -21,39 +21,22 @@ averaged over the 49 table points (rise and fall separately, range given; max ov
 import json
 import math
 import os
-import re
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import logic, spec
+from . import release
 from . import template as t
-from .spice import (CORNERS, END, POWER, header, instance, kit_subckt, run_deck, short_small_resistors,
+from .liberty import DELAY_PCT, LIB_DIR, SLEW_HI_PCT, SLEW_LO_PCT, SLEWS, cell_group, liberty, load_index
+from .spice import (CORNERS, END, header, instance, kit_subckt, run_deck, short_small_resistors,
                     subckt_ports)
 from .tools import ToolError
 
-LIB_DIR = t.ROOT / "lib"
 WORK = t.BUILD / "char"
-
-# input transition index (ns, 20-80 %): from a sharp edge to the slowest edge the
-# library allows (max_transition); the load index is per cell (see load_index).
-SLEWS = spec.LIB["slew_index_ns"]
-LOAD_FRACTIONS = spec.LIB["load_fractions"]
-MAX_TRANSITION = spec.LIB["max_transition_ns"]
 PROBE_LOAD = 0.02        # pF
 TARGET_TRANSITION = spec.LIB["target_transition_ns"]  # ns: output transition at the largest load, typ
-DELAY_PCT = spec.LIB["delay_threshold_pct"]
-SLEW_LO_PCT, SLEW_HI_PCT = spec.LIB["slew_lower_pct"], spec.LIB["slew_upper_pct"]
-SIG = 5                  # significant digits in the Liberty
-
-
-def fmt(x):
-    if x == 0:
-        return "0"
-    s = f"{x:.{SIG}g}"
-    return s
-
 
 def nice_floor(x):
     """Largest 1-2-5 value <= x."""
@@ -69,8 +52,10 @@ def nice_floor(x):
 class Netlist:
     """A cell netlist for benches: include text, subckt name, ports, pin roles."""
 
-    def __init__(self, name, text, inputs, outputs, functions, area=None):
+    def __init__(self, name, text, inputs, outputs, functions, area=None, supplies=None):
         self.name, self.text = name, text
+        # {role: pin}: ours from the cell table, the kit's cells have VDD and VSS
+        self.supplies = supplies or {"power": "VDD", "ground": "VSS"}
         self.ports = subckt_ports(text, name)
         self.inputs, self.outputs, self.functions = inputs, outputs, functions
         self.area = area
@@ -82,11 +67,16 @@ class Netlist:
         spec = t.cell(name)
         fns = logic.functions(name) if spec.get("outputs") else {}
         area = round(t.width_um(name) * t.ROW_H, 4)
-        return cls(name, p.read_text(), spec.get("inputs", []), spec.get("outputs", []), fns, area)
+        return cls(name, p.read_text(), spec.get("inputs", []), spec.get("outputs", []), fns, area,
+                   t.supplies(name))
 
     @classmethod
     def kit(cls, name, inputs, outputs, functions):
         return cls(name, kit_subckt(name), inputs, outputs, functions)
+
+    def bind_supplies(self):
+        """The bench's supply nets (vdd, vss) on the cell's supply pins by role."""
+        return {self.supplies["power"]: "vdd", self.supplies["ground"]: "vss"}
 
     def truth(self):
         import itertools
@@ -171,7 +161,7 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     each window settles to (input high after the first edge, low after the second), from two
     operating points of the same deck."""
     vdd = corner.vdd
-    bind = {"VDD": "vdd", "VSS": "vss", out: "out"}
+    bind = {**nl.bind_supplies(), out: "out"}
     opts = ((".option klu\n" if sim.klu else "") + (f".option trtol={sim.trtol}\n" if sim.trtol else "")
             + (f".option reltol={sim.reltol}\n" if sim.reltol else "") + (".option method=gear\n" if sim.gear else ""))
     lines = [header(corner, f"char {nl.name} {pin}->{out} {corner.name}"), opts, f".include {nl.name}.sp\n",
@@ -318,7 +308,7 @@ def leakage(nl, corner, workdir):
     vecs = list(itertools.product((0, 1), repeat=len(nl.inputs)))
     lines = [header(corner, f"leakage {nl.name} {corner.name}"), f".include {nl.name}.sp\n",
              f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"]
-    bind = {"VDD": "vdd", "VSS": "vss"}
+    bind = nl.bind_supplies()
     for p in nl.inputs:
         lines.append(f"Vi_{p} i_{p} 0 0\n")
         bind[p] = f"i_{p}"
@@ -335,10 +325,6 @@ def leakage(nl, corner, workdir):
     (wd / f"{nl.name}.sp").write_text(nl.text)
     res = run_deck(wd, "leakage", "".join(lines))
     return {v: res[f"lk{k}"] * 1e12 for k, v in enumerate(vecs)}
-
-
-def load_index(cmax):
-    return [round(cmax * f, 7) for f in LOAD_FRACTIONS]
 
 
 def index_loads(nl, workdir=None):
@@ -418,158 +404,6 @@ def _store(name, corners, data, stats):
     return json.loads(text)["data"]   # the same JSON types as a cached result
 
 
-# ---------------------------------------------------------------- Liberty writer
-
-def _table(lines, ind, kind, tmpl, slews, loads, vals):
-    lines.append(f"{ind}{kind} ({tmpl}) {{")
-    lines.append(f"{ind}  index_1 (\"{', '.join(fmt(s) for s in slews)}\");")
-    lines.append(f"{ind}  index_2 (\"{', '.join(fmt(c) for c in loads)}\");")
-    rows = [f"\"{', '.join(fmt(v) for v in row)}\"" for row in vals]
-    lines.append(f"{ind}  values ( \\")
-    for k, r in enumerate(rows):
-        lines.append(f"{ind}    {r}{', ' if k < len(rows) - 1 else ' '}\\")
-    lines.append(f"{ind}  );")
-    lines.append(f"{ind}}}")
-
-
-def _mean(tab):
-    vals = [v for row in tab for v in row]
-    return sum(vals) / len(vals)
-
-
-def _when(inputs, vec):
-    return "&".join((p if b == "1" else f"!{p}") for p, b in zip(inputs, vec))
-
-
-def liberty_cell(d, spec=None):
-    spec = spec or {}
-    L = []
-    L.append(f"  cell ({d['name']}) {{")
-    L.append(f"    area : {fmt(d['area'])};")
-    fam = spec.get("family")
-    if fam in ("fill", "decap", "tap"):
-        L.append("    dont_touch : true;")
-        L.append("    dont_use : true;")
-    if fam == "fill":
-        L.append("    is_filler_cell : true;")
-    if fam == "decap":
-        L.append("    is_decap_cell : true;")
-    leak = d["leakage"]
-    L.append(f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};")
-    if d["inputs"]:
-        for vec in sorted(leak):
-            L.append("    leakage_power () {")
-            L.append(f"      value : {fmt(leak[vec])};")
-            L.append(f"      when : \"{_when(d['inputs'], vec)}\";")
-            L.append("    }")
-    L.append("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }")
-    L.append("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }")
-    for p in d["inputs"]:
-        arcs = [a for a in d["arcs"] if a["pin"] == p]
-        cr = max(_mean(a["cin_rise"]) for a in arcs) if arcs else None
-        cf = max(_mean(a["cin_fall"]) for a in arcs) if arcs else None
-        rr = (min(min(map(min, a["cin_rise"])) for a in arcs), max(max(map(max, a["cin_rise"])) for a in arcs)) if arcs else None
-        rf = (min(min(map(min, a["cin_fall"])) for a in arcs), max(max(map(max, a["cin_fall"])) for a in arcs)) if arcs else None
-        L.append(f"    pin ({p}) {{")
-        L.append("      direction : input;")
-        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
-        if cr is not None:
-            L.append(f"      capacitance : {fmt(0.5 * (cr + cf))};")
-            L.append(f"      rise_capacitance : {fmt(cr)};")
-            L.append(f"      rise_capacitance_range ({fmt(rr[0])}, {fmt(rr[1])});")
-            L.append(f"      fall_capacitance : {fmt(cf)};")
-            L.append(f"      fall_capacitance_range ({fmt(rf[0])}, {fmt(rf[1])});")
-        L.append(f"      max_transition : {fmt(MAX_TRANSITION)};")
-        L.append("    }")
-    for o in d["outputs"]:
-        arcs = [a for a in d["arcs"] if a["out"] == o]
-        L.append(f"    pin ({o}) {{")
-        L.append("      direction : output;")
-        L.append(f"      function : \"{d['functions'][o]}\";")
-        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
-        if arcs:
-            L.append(f"      max_capacitance : {fmt(max(arcs[0]['loads']))};")
-        for a in arcs:
-            L.append("      timing () {")
-            L.append(f"        related_pin : \"{a['pin']}\";")
-            L.append(f"        timing_sense : {a['sense']};")
-            L.append("        timing_type : combinational;")
-            for kind, key in (("cell_rise", "delay_rise"), ("rise_transition", "tran_rise"),
-                              ("cell_fall", "delay_fall"), ("fall_transition", "tran_fall")):
-                _table(L, "        ", kind, "delay_7x7", a["slews"], a["loads"], a[key])
-            L.append("      }")
-        for a in arcs:
-            L.append("      internal_power () {")
-            L.append(f"        related_pin : \"{a['pin']}\";")
-            _table(L, "        ", "rise_power", "energy_7x7", a["slews"], a["loads"], a["energy_rise"])
-            _table(L, "        ", "fall_power", "energy_7x7", a["slews"], a["loads"], a["energy_fall"])
-            L.append("      }")
-        L.append("    }")
-    L.append("  }")
-    return L
-
-
-def liberty(libname, corner, cells, specs=None):
-    specs = specs or {}
-    L = [f"/* {libname}: sa13rings standard cells, IHP SG13G2. Characterised by sa13/charlib.py",
-         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit. */",
-         f"library ({libname}) {{",
-         "  delay_model : table_lookup;",
-         "  capacitive_load_unit (1,pf);",
-         "  current_unit : \"1uA\";",
-         "  leakage_power_unit : \"1pW\";",
-         "  pulling_resistance_unit : \"1kohm\";",
-         "  time_unit : \"1ns\";",
-         "  voltage_unit : \"1V\";",
-         "  default_cell_leakage_power : 0;",
-         "  default_fanout_load : 1;",
-         "  default_inout_pin_cap : 0.006;",
-         "  default_input_pin_cap : 0.006;",
-         "  default_output_pin_cap : 0;",
-         f"  default_max_transition : {fmt(MAX_TRANSITION)};",
-         f"  input_threshold_pct_fall : {DELAY_PCT};",
-         f"  input_threshold_pct_rise : {DELAY_PCT};",
-         f"  output_threshold_pct_fall : {DELAY_PCT};",
-         f"  output_threshold_pct_rise : {DELAY_PCT};",
-         "  slew_derate_from_library : 1;",
-         f"  slew_lower_threshold_pct_fall : {SLEW_LO_PCT};",
-         f"  slew_lower_threshold_pct_rise : {SLEW_LO_PCT};",
-         f"  slew_upper_threshold_pct_fall : {SLEW_HI_PCT};",
-         f"  slew_upper_threshold_pct_rise : {SLEW_HI_PCT};",
-         "  nom_process : 1;",
-         f"  nom_temperature : {fmt(corner.temp)};",
-         f"  nom_voltage : {fmt(corner.vdd)};",
-         f"  voltage_map (VDD, {fmt(corner.vdd)});",
-         "  voltage_map (VSS, 0);",
-         f"  operating_conditions ({libname}) {{",
-         "    process : 1;",
-         f"    temperature : {fmt(corner.temp)};",
-         f"    voltage : {fmt(corner.vdd)};",
-         "  }",
-         f"  default_operating_conditions : {libname};",
-         "  lu_table_template (delay_7x7) {",
-         "    variable_1 : input_net_transition;",
-         "    variable_2 : total_output_net_capacitance;",
-         f"    index_1 (\"{', '.join(fmt(s) for s in SLEWS)}\");",
-         f"    index_2 (\"{', '.join(fmt(c) for c in load_index(0.1))}\");",
-         "  }",
-         "  power_lut_template (energy_7x7) {",
-         "    variable_1 : input_transition_time;",
-         "    variable_2 : total_output_net_capacitance;",
-         f"    index_1 (\"{', '.join(fmt(s) for s in SLEWS)}\");",
-         f"    index_2 (\"{', '.join(fmt(c) for c in load_index(0.1))}\");",
-         "  }"]
-    for d in cells:
-        # a str is a cell group kept verbatim from a committed Liberty (write_libs update mode)
-        L += [d] if isinstance(d, str) else liberty_cell(d, specs.get(d["name"]))
-    L.append("}")
-    return "\n".join(L) + "\n"
-
-
-def lib_path(corner):
-    return LIB_DIR / f"sa13rings_{CORNERS[corner].lib_name}.lib"
-
-
 # Pool jobs. A cell's corners are separate jobs (after one typ probe fixes its load index), so
 # one large cell (a full adder: about 50 min of ngspice) spreads over three processes.
 def _loads_job(name, work):
@@ -593,12 +427,6 @@ def _cost(name):
     return (c.get("transistors") or 2 * c["sites"]) * len(c.get("inputs", [])) * len(c.get("outputs", []))
 
 
-def cell_group(text, name):
-    """The `cell (name) { ... }` group of a Liberty text written by liberty(), or None."""
-    m = re.search(rf"^  cell \({re.escape(name)}\) {{\n.*?^  }}$", text, re.M | re.S)
-    return m.group(0) if m else None
-
-
 def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
     """Characterise names (default: the whole table) at all corners; write the three Liberty files.
 
@@ -607,8 +435,8 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
     adding one cell does not cost a full run (the groups are independent: see the determinism
     test). A released cell with no group there is an error. out_dir other than lib/: everything is
     simulated again (no cache) in run folders under work (default build/char/)."""
-    names = names or list(t.released_cells())
-    unknown = [n for n in names if n not in t.released_cells()]
+    names = names or list(release.released_cells())
+    unknown = [n for n in names if n not in release.released_cells()]
     if unknown:
         raise ToolError(f"not released cells (unknown or withheld by the adder bench): {', '.join(unknown)}")
     jobs = jobs or min(3 * len(names), max(1, len(os.sched_getaffinity(0))))
@@ -691,11 +519,11 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
         name = f"sa13rings_{CORNERS[c].lib_name}"
         if update:
             old = (LIB_DIR / f"{name}.lib").read_text()
-            kept = {n: cell_group(old, n) for n in t.released_cells() if n not in asked}
+            kept = {n: cell_group(old, n) for n in release.released_cells() if n not in asked}
             missing = [n for n, g in kept.items() if g is None]
             if missing:
                 raise ToolError(f"released but not in lib/{name}.lib (characterise them too): {', '.join(missing)}")
-            cells = [results[n][c] if n in results else kept[n] for n in t.released_cells()
+            cells = [results[n][c] if n in results else kept[n] for n in release.released_cells()
                      if n in results or n in kept]
         else:
             cells = [results[n][c] for n in names]

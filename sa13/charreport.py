@@ -6,7 +6,8 @@ from pathlib import Path
 
 from . import libparse
 from . import template as t
-from .charlib import Netlist, characterise, lib_path
+from .charlib import Netlist, characterise
+from .liberty import lib_path
 from .libcheck import resimulate
 from .spice import CORNERS, END, header, instance, run_deck
 from .tools import KIT_STDCELL, ToolError
@@ -42,7 +43,7 @@ def fo4(nl, corner, workdir):
             d.append(f"Vside_{p} side_{p} 0 {vec[j] * vdd}\n")
 
     def inst(iname, a, y):
-        b = {"VDD": "vdd", "VSS": "vss"}
+        b = nl.bind_supplies()
         for p in nl.inputs:
             b[p] = a if p == pin else f"side_{p}"
         for o in nl.outputs:

@@ -9,7 +9,7 @@ benches bind them by name).
 from pathlib import Path
 
 from . import template as t
-from .spice import POWER, canonical, subckt_ports
+from .spice import canonical, subckt_ports
 from .tools import KIT_TECH, ToolError, need, run
 
 MAGICRC = KIT_TECH / "magic" / "ihp-sg13g2.magicrc"
@@ -37,17 +37,15 @@ quit -noprompt
 
 def cell_pins(name):
     spec = t.cell(name)
-    return list(spec.get("inputs", [])) + list(spec.get("outputs", [])) + list(POWER)
+    return list(spec.get("inputs", [])) + list(spec.get("outputs", [])) + t.supply_pins(name)
 
 
 def layout_for(name, outdir):
     """The layout to extract: cell between taps, flattened, top cell named like the cell."""
-    from .__main__ import cell_gds, load_with_tap
-    from .layout import between_taps, flatten_as
-    spec = t.cell(name)
+    from .layout import between_taps, cell_gds, flatten_as, load_with_tap
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / f"{name}.gds"
-    if spec["family"] in ("tap", "fill"):
+    if not t.has_devices(name):
         from .layout import load
         ly = load(cell_gds(name))
         return flatten_as(ly, ly.cell(name), name, gds)
@@ -96,7 +94,7 @@ def extract(name, gds=None, outdir=None):
 
 def netlist(name):
     """Path of the extracted netlist of a cell; extracts it if missing or older than its GDS."""
-    from .__main__ import GDS
+    from .layout import GDS
     net = PEX / name / f"{name}.spice"
     src = GDS / f"{name}.gds"
     if not net.exists() or (src.exists() and src.stat().st_mtime > net.stat().st_mtime):

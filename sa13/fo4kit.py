@@ -37,7 +37,9 @@ def compare(cell, corner):
 
 
 def inverting_row_cells():
-    return [n for n, s in t.CELLS.items() if s["family"] == "inv" and s.get("kit")]
+    """Single-input logic cells with a kit counterpart (inverters and buffers)."""
+    return [n for n, s in t.CELLS.items() if t.kind(n) == "logic" and len(s.get("inputs", [])) == 1
+            and len(s.get("outputs", [])) == 1 and s.get("kit")]
 
 
 def report():

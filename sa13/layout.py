@@ -7,6 +7,24 @@ from . import template as t
 from .tools import ToolError, need, run
 
 
+GDS = t.BUILD / "gds"
+
+
+def cell_gds(name):
+    """The drawn GDS of one cell (build/gds/<cell>.gds); a clear error when it is missing."""
+    g = GDS / f"{name}.gds"
+    if not g.exists():
+        raise ToolError(f"{g} missing: run 'python -m sa13 gds {name}' (or make) first")
+    return g
+
+
+def load_with_tap(name):
+    ly = load(cell_gds(t.TAP))
+    if name != t.TAP:
+        ly.read(str(cell_gds(name)))
+    return ly
+
+
 def build_gds(names, out):
     """Draw cells with layout/build_cells.rb into out (one top cell each)."""
     t.validate()

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import release
 from . import template as t
 
 PIN_LAYERS = {"Metal1": ((8, 0), (8, 2), (8, 25)), "Metal2": ((10, 0), (10, 2), (10, 25))}
@@ -56,6 +57,8 @@ def macro_text(ly, cell, spec):
              f"  SIZE {_fmt(w)} BY {_fmt(h)} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {t.SITE_NAME} ;"]
+    # LEF USE of each supply pin by its role in the cell table (always-on and switched: power)
+    supply_use = {pin: ("GROUND" if role == "ground" else "POWER") for role, pin in t.supplies(cell.name).items()}
     all_pins = {}
     for layer in PIN_LAYERS:
         for net, rects in pin_shapes(ly, cell, layer).items():
@@ -69,10 +72,8 @@ def macro_text(ly, cell, spec):
             direction, use = "INPUT", "SIGNAL"
         elif net in spec["outputs"]:
             direction, use = "OUTPUT", "SIGNAL"
-        elif net in ("VDD", "VDD_AON"):
-            direction, use = "INOUT", "POWER"
-        elif net == "VSS":
-            direction, use = "INOUT", "GROUND"
+        elif net in supply_use:
+            direction, use = "INOUT", supply_use[net]
         else:
             raise t.CellError(f"{cell.name}: pin {net} is not declared in cells/cells.json")
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
@@ -99,7 +100,7 @@ def macro_text(ly, cell, spec):
 def lef_text(gds, names=None):
     ly = db.Layout()
     ly.read(str(gds))
-    names = names or list(t.released_cells())
+    names = names or list(release.released_cells())
     head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
             f"SITE {t.SITE_NAME}",
             "  CLASS CORE ;",

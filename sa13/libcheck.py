@@ -7,7 +7,8 @@ from pathlib import Path
 
 from . import libparse, spec
 from . import template as t
-from .charlib import Netlist, cell_group, lib_path, probe_r, sweep
+from .charlib import Netlist, probe_r, sweep
+from .liberty import cell_group, lib_path
 from .spice import CORNERS
 from .tools import ToolError, first_difference, need, run
 

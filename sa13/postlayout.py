@@ -18,7 +18,7 @@ from pathlib import Path
 from . import logic, spec
 from . import template as t
 from .extract import netlist as pex_netlist
-from .spice import CORNERS, END, POWER, header, instance, kit_subckt, run_deck, subckt_ports
+from .spice import CORNERS, END, header, instance, kit_subckt, run_deck, subckt_ports
 from .tools import ToolError
 
 CHECK_CORNERS = ("typ", "slow")
@@ -67,7 +67,7 @@ def combinational(name, net, corner, workdir, period=None):
     d = [header(corner, f"post-layout function {name} {corner.name}"),
          ".include sg13g2_kit_cells.sp\n", f".include {Path(net).resolve()}\n",
          f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"]
-    bind = {"VDD": "vdd", "VSS": "vss"}
+    bind = t.supply_binding(name, power="vdd", ground="vss")
     for k, p in enumerate(ins):
         pts = []
         prev = seq[0][k]
@@ -124,7 +124,7 @@ def tie(name, net, corner, workdir):
     vdd = corner.vdd
     d = [header(corner, f"tie DC {name}"), ".include sg13g2_kit_cells.sp\n",
          f".include {Path(net).resolve()}\n", f"Vdd vdd 0 {vdd}\nVss vss 0 0\n",
-         instance("dut", name, ports, {"VDD": "vdd", "VSS": "vss", o: "out"})]
+         instance("dut", name, ports, {**t.supply_binding(name, power="vdd", ground="vss"), o: "out"})]
     for j in range(4):
         d.append(instance(f"ld{j}", "sg13g2_inv_1", ["Y", "A", "VDD", "VSS"],
                           {"Y": f"ldo{j}", "A": "out", "VDD": "vdd", "VSS": "vss"}))
@@ -138,7 +138,7 @@ def tie(name, net, corner, workdir):
     # supply current of the tie cell alone (the kit loads draw their own leakage)
     alone = [header(corner, f"tie leakage {name}"), f".include {Path(net).resolve()}\n",
              f"Vdd vdd 0 {vdd}\nVss vss 0 0\n",
-             instance("dut", name, ports, {"VDD": "vdd", "VSS": "vss", o: "out"}),
+             instance("dut", name, ports, {**t.supply_binding(name, power="vdd", ground="vss"), o: "out"}),
              ".control\nop\nlet i0 = -i(vdd)\necho \"@@ idd $&i0\"\n" + END + ".endc\n.end\n"]
     res = run_deck(workdir, f"{name}_{corner.name}", "".join(d))
     res.update(run_deck(workdir, f"{name}_{corner.name}_idd", "".join(alone)))
@@ -158,7 +158,7 @@ def _rail_deck(corner, include, name, ports, title):
     vdd = corner.vdd
     return (header(corner, title) + f".include {include}\n"
             f"Vdd vdd 0 DC {vdd} AC 1\nVss vss 0 0\n"
-            + instance("dut", name, ports, {"VDD": "vdd", "VSS": "vss"})
+            + instance("dut", name, ports, t.supply_binding(name, power="vdd", ground="vss"))
             + ".control\nop\nlet i0 = -i(vdd)\necho \"@@ idd $&i0\"\n"
             "ac lin 1 10meg 10meg\nlet c = -imag(i(vdd))/(2*pi*10e6)\nlet cr = real(c)\n"
             "echo \"@@ cap $&cr\"\n" + END + ".endc\n.end\n")
@@ -173,11 +173,11 @@ def rails(name, net, corner, workdir):
     res = run_deck(workdir, f"{name}_{corner.name}",
                    _rail_deck(corner, Path(net).resolve(), name, ports, f"rails {name}"))
     idd, cap = res.get("idd"), res.get("cap")
-    if cs["family"] == "decap":
+    if t.kind(name) == "decap":
         Path(workdir).mkdir(parents=True, exist_ok=True)
         (Path(workdir) / "schematic.sp").write_text(cdl_subckt(name))
         ref = run_deck(workdir, f"{name}_{corner.name}_sch",
-                       _rail_deck(corner, "schematic.sp", name, list(POWER), f"rails {name} schematic"))
+                       _rail_deck(corner, "schematic.sp", name, t.supply_pins(name), f"rails {name} schematic"))
         rows.append({"test": "C(VDD,VSS) extracted vs schematic", "value": cap,
                      "limit": f">= {DECAP_CAP_SHARE} x {ref.get('cap'):.4g} F", "pass": decap_cap_ok(cap, ref.get("cap"))})
         rows.append({"test": "leakage IDD (no short)", "value": idd, "limit": f"< {IDD_MAX_CELL:g} A",
@@ -185,8 +185,9 @@ def rails(name, net, corner, workdir):
     else:
         devs = [ln for ln in text.splitlines() if ln[:1] and ln[0] in "XxMm"]
         rows.append({"test": "devices in extracted netlist", "value": len(devs), "limit": "0", "pass": not devs})
-        rows.append({"test": "VDD and VSS distinct ports", "value": " ".join(ports), "limit": "VDD, VSS",
-                     "pass": "VDD" in ports and "VSS" in ports})
+        rows.append({"test": "supply pins are distinct ports", "value": " ".join(ports),
+                     "limit": ", ".join(t.supply_pins(name)),
+                     "pass": set(t.supply_pins(name)) <= set(ports)})
         rows.append({"test": "IDD (no short)", "value": idd, "limit": f"< {IDD_MAX_NO_DEVICES:g} A",
                      "pass": current_ok(idd, IDD_MAX_NO_DEVICES)})
         rows.append({"test": "C(VDD,VSS)", "value": cap, "limit": "(reported)", "pass": True})

@@ -1,4 +1,5 @@
-"""Release verdicts of the adder-family cells, written by the test bed (sa13/adderbench.py).
+"""Release state: which cells are released (the one module that knows), from the verdicts of the
+gated cells written by the test bed (sa13/adderbench.py).
 
 build/release/<cell>.json = {"cell":..., "released": bool, "reason": ...} is written only from the
 slow-corner check (mos_ss, 1.08 V, 125 C) of the cell's extracted netlist against its Verilog model
@@ -30,8 +31,26 @@ def released(cell):
     return bool(v and v["released"])
 
 
-def released_cells():
+def released_by_bench():
+    """Names of the cells whose bench verdict releases them."""
     return sorted(p.stem for p in RELEASE.glob("*.json") if released(p.stem))
+
+
+def released_cells():
+    """{name: spec} of the cells that go into the LEF, the Liberty and the blocks: every cell of the
+    table whose release gate, if it has one, has released it (no list typed by hand decides it)."""
+    return {n: c for n, c in t.CELLS.items() if not t.release_gated(n) or released(n)}
+
+
+def withheld_cells():
+    """[(name, reason)] of gated cells not released."""
+    out = []
+    rel = released_cells()
+    for n in t.CELLS:
+        if t.release_gated(n) and n not in rel:
+            v = verdict(n)
+            out.append((n, v["reason"] if v else "no verdict: the adder bench has not judged it"))
+    return out
 
 
 def main(argv):

@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import release
 from . import template as t
 from .tools import KIT_STDCELL
 
@@ -38,7 +39,7 @@ def table():
     kit_a = lef_sizes((KIT_STDCELL / "lef" / "sg13g2_stdcell.lef").read_text())
     rows = ["| cell | size (um) | area (um2) | Wn / Wp (um) | gate area (um2) | kit cell | kit area (um2) | kit Wn / Wp (um) | kit gate area (um2) | area ratio | Wn ratio | Wp ratio | gate area ratio |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for name, spec in t.released_cells().items():
+    for name, spec in release.released_cells().items():
         w, h = ours_a[name]
         wn, wp, ga = ours_w.get(name, (0.0, 0.0, 0.0))
         kit = spec.get("kit")
@@ -50,7 +51,7 @@ def table():
                         f"{kwn:.2f} / {kwp:.2f} | {kga:.3f} | {ratio(w*h, kw*kh)} | {ratio(wn, kwn)} | {ratio(wp, kwp)} | {ratio(ga, kga)} |")
         else:
             rows.append(f"| {name} | {w:.2f} x {h:.2f} | {w*h:.2f} | {wn:.2f} / {wp:.2f} | {ga:.3f} | none (kit cells carry their own ties) | - | - | - | - | - | - | - |")
-    for name, _ in t.withheld_cells():
+    for name, _ in release.withheld_cells():
         # the verdict and its figures live in build/release/<cell>.json and reports/adders.md
         rows.append(f"| {name} | withheld by the release gate (slow-corner check, `python -m sa13.release {name}`) |||||||||||| |")
     return "\n".join(rows)

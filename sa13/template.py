@@ -41,36 +41,70 @@ def nm(um):
     return int(round(um / DBU))
 
 
+# What a cell is, as the table states it (`kind`); every view, check and report asks these, never
+# the family (the family only names the layout macro that draws the cell).
+KINDS = ("logic", "tie", "tap", "fill", "decap", "switch", "isolation", "retention", "sequential")
+PHYSICAL = ("tap", "fill", "decap")     # no logic function: the flow places them, no timing view
+SUPPLY_ROLES = ("power", "ground", "switched", "always_on")
+GATES = ("adder_bench",)
+
+
+def kind(name):
+    k = cell(name).get("kind")
+    if k not in KINDS:
+        raise CellError(f"{name}: kind {k!r} is not one of {', '.join(KINDS)}")
+    return k
+
+
+def physical(name):
+    """Tap, fill, decap: placed by the flow, no logic function."""
+    return kind(name) in PHYSICAL
+
+
+def has_devices(name):
+    """Everything but tap and fill (they need no taps around them to be checked)."""
+    return kind(name) not in ("tap", "fill")
+
+
+def supplies(name):
+    """{role: pin} of the cell's supply pins (power, ground; switched, always_on for power cells)."""
+    sup = cell(name).get("supplies")
+    if not isinstance(sup, dict) or not {"power", "ground"} <= set(sup) or set(sup) - set(SUPPLY_ROLES):
+        raise CellError(f"{name}: supplies must name pins for power and ground (roles {', '.join(SUPPLY_ROLES)}), got {sup!r}")
+    return sup
+
+
+def supply_pins(name):
+    """The supply pin names in role order."""
+    sup = supplies(name)
+    return [sup[r] for r in SUPPLY_ROLES if r in sup]
+
+
+def supply_binding(name, **nets):
+    """{pin: net} binding the cell's supply pins by role: supply_binding(n, power="vdd", ground="vss")."""
+    sup = supplies(name)
+    missing = [r for r in sup if r not in nets]
+    if missing:
+        raise CellError(f"{name}: no net given for its {', '.join(missing)} supply")
+    return {pin: nets[role] for role, pin in sup.items()}
+
+
+def release_gate(name):
+    """The gate a cell passes before it is released (None: released once drawn and signed off)."""
+    g = cell(name).get("gate")
+    if g is not None and g not in GATES:
+        raise CellError(f"{name}: unknown release gate {g!r} (known: {', '.join(GATES)})")
+    return g
+
+
 def release_gated(name):
     """Adder-family cells are released only by the slow-corner check of their extracted netlist."""
-    spec = cell(name)
-    fam = spec["family"]
-    return fam.startswith("fa_") or fam in ("gdi", "ha") or name.startswith(("sa13_fa_", "sa13_ha", "sa13_xor2", "sa13_xnor2"))
-
-
-def released_cells():
-    """{name: spec} of the cells that go into the LEF, the Liberty and the blocks.
-
-    Gated cells need a verdict from the adder bench (build/release/<cell>.json, sa13/release.py);
-    no list typed by hand decides it."""
-    from .release import released
-    return {n: c for n, c in CELLS.items() if not release_gated(n) or released(n)}
-
-
-def withheld_cells():
-    """[(name, reason)] of gated cells not released."""
-    from .release import verdict
-    out = []
-    for n in CELLS:
-        if release_gated(n) and n not in released_cells():
-            v = verdict(n)
-            out.append((n, v["reason"] if v else "no verdict: the adder bench has not judged it"))
-    return out
+    return release_gate(name) == "adder_bench"
 
 
 def logic_cells():
     """Cells with devices that need taps around them (everything but tap and fill)."""
-    return [n for n, c in CELLS.items() if c["family"] not in ("tap", "fill")]
+    return [n for n in CELLS if has_devices(n)]
 
 
 # Kit rules the template values must honour (um); names as in the kit's DRC docs.

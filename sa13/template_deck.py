@@ -17,7 +17,7 @@ def run_template_deck(gds, cell, run_dir):
         report.unlink()
     r = run([need("klayout"), "-b", "-r", DECK, "-rd", f"input={gds}", "-rd", f"topcell={cell}",
              "-rd", f"report={report}", "-rd", f"template={t.ROOT / 'template' / 'sa13_template.json'}",
-             "-rd", f"family={spec['family']}", "-rd", f"aon={1 if spec.get('aon') else 0}",
+             "-rd", f"kind={t.kind(cell)}", "-rd", f"aon={1 if spec.get('aon') else 0}",
              "-rd", f"metal2={spec.get('metal2', 'none')}"],
             log=run_dir / "tdrc.log")
     if r.returncode != 0 or not report.exists():

@@ -14,6 +14,7 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from . import release
 from . import template as t
 
 BRIEF = Path(__import__("os").environ.get("SA13_BRIEF", t.ROOT / "docs" / "brief.json"))
@@ -75,8 +76,8 @@ def cell_status(name):
     """(met, measured text, evidence) for one cell of the brief."""
     if name not in t.CELLS:
         return False, "not built (not in cells/cells.json)", "cells/cells.json"
-    if name not in t.released_cells():
-        why = dict(t.withheld_cells()).get(name, "not released")
+    if name not in release.released_cells():
+        why = dict(release.withheld_cells()).get(name, "not released")
         return False, f"withheld by the release gate: {why}", _rel(t.BUILD / "release" / f"{name}.json")
     lef = t.ROOT / "lef" / "sa13rings.lef"
     if not re.search(rf"^MACRO {name}$", lef.read_text(), re.M):
@@ -167,7 +168,7 @@ def unmet(brief=None, results=None):
             if not met:
                 out.append((r["id"], r["what"], f"<= {r['target']} {r['unit']}", text, ev))
     # withheld cells the brief does not name, and tests that wait for a cell
-    for c, why in t.withheld_cells():
+    for c, why in release.withheld_cells():
         if c not in named:
             out.append(("gate", c, "released", f"withheld by the release gate: {why}",
                         _rel(t.BUILD / "release" / f"{c}.json")))

@@ -113,7 +113,7 @@ def test_release_reader(tmp_path, monkeypatch):
     assert release.released("sa13_fa_x") is True
     (tmp_path / "sa13_fa_y.json").write_text(json.dumps({"cell": "sa13_fa_y", "released": False, "reason": "r"}))
     assert release.released("sa13_fa_y") is False
-    assert release.released_cells() == ["sa13_fa_x"]
+    assert release.released_by_bench() == ["sa13_fa_x"]
     (tmp_path / "sa13_fa_z.json").write_text(json.dumps({"cell": "other", "released": True}))
     with pytest.raises(ValueError):
         release.released("sa13_fa_z")

@@ -49,7 +49,7 @@ def test_generator_uses_every_released_cell_and_every_output_drives():
     for c in logic + ties:
         assert count.get(c, 0) >= 2, f"{c} used {count.get(c, 0)} times"
     for c, spec in t.CELLS.items():
-        if spec["family"] in ("tap", "fill", "decap"):
+        if t.physical(c):
             assert c not in count, f"{c} belongs to the flow, not the netlist"
     _, ports, insts = block.parse_verilog(text)
     outs = {p for p in ports if not p.startswith("in")}
@@ -70,10 +70,11 @@ def test_generator_uses_every_released_cell_and_every_output_drives():
 
 def test_generator_grows_with_the_cell_table():
     cells = dict(t.CELLS)
-    cells["sa13_nand2_x1"] = {"family": "nand2", "sites": 4, "inputs": ["A", "B"], "outputs": ["Y"],
-                              "function": "!(A&B)"}
-    cells["sa13_ha_x1"] = {"family": "ha", "sites": 8, "inputs": ["A", "B"], "outputs": ["S", "CO"],
-                           "function": "A^B"}
+    sup = {"power": "VDD", "ground": "VSS"}
+    cells["sa13_nand2_x1"] = {"family": "nand2", "kind": "logic", "supplies": sup, "sites": 4,
+                              "inputs": ["A", "B"], "outputs": ["Y"], "function": "!(A&B)"}
+    cells["sa13_ha_x1"] = {"family": "ha", "kind": "logic", "supplies": sup, "sites": 8, "inputs": ["A", "B"],
+                           "outputs": ["S", "CO"], "function": "A^B"}
     text, count = block.generate("g", chains=2, copies=2, tie_copies=1, cells=cells)
     assert count["sa13_nand2_x1"] >= 2 and count["sa13_ha_x1"] >= 2
     assert re.search(r"sa13_nand2_x1 \S+ \(\.A\(\w+\), \.B\(\w+\), \.Y\(\w+\)\)", text)

@@ -2,13 +2,14 @@
 independent integration of the supply current (issue 10)."""
 import pytest
 
-from sa13 import charlib, energycheck, libparse, spec
+from sa13 import charlib, energycheck, liberty, libparse, spec
+from sa13 import release
 from sa13 import template as t
 from sa13.spice import CORNERS
 
 # one cell per family that has timing arcs (the first released one in table order)
 FAMILY = {}
-for _n, _c in t.released_cells().items():
+for _n, _c in release.released_cells().items():
     if _c.get("inputs") and _c.get("outputs"):
         FAMILY.setdefault(_c["family"], _n)
 CORNER_POINTS = (0, len(charlib.SLEWS) - 1)      # the table's corners: fastest/slowest, lightest/heaviest
@@ -77,7 +78,7 @@ def test_liberty_energy_against_an_independent_integration(tmp_path):
     energycheck's own deck and numpy integration agree within 5 % for a short and a long window."""
     name, pin, out = "sa13_fa_mirror_x1", "A", "CO"
     corner = CORNERS["typ"]
-    lib = libparse.read(charlib.lib_path("typ"))
+    lib = libparse.read(liberty.lib_path("typ"))
     cell = lib.one("cell", name)
     ip = [g for g in cell.one("pin", out).find("internal_power") if g.attrs.get("related_pin") == pin][0]
     slews, loads, rise = ip.table("rise_power")

@@ -10,7 +10,8 @@ import pytest
 
 import test_char_accuracy as char_guard
 import test_pin_access as pin_access
-from sa13 import adderbench, block, charlib, drc, fo4kit, libcheck, lvs, postlayout
+from sa13 import adderbench, block, charlib, drc, fo4kit, libcheck, liberty, lvs, postlayout
+from sa13 import release
 from sa13 import template as t
 from sa13.tools import ToolError, first_difference
 
@@ -131,8 +132,8 @@ def test_lef_equality():
 
 @pytest.mark.parametrize("where", ["cell", "header"])
 def test_liberty_equality(where):
-    committed = charlib.lib_path("typ").read_text()
-    cells = t.released_cells()
+    committed = liberty.lib_path("typ").read_text()
+    cells = release.released_cells()
     assert libcheck.regeneration_differences(committed, committed, cells) == []
     at = committed.index("values", committed.index("cell (sa13_inv_x1)")) if where == "cell" \
         else committed.index("nom_voltage")

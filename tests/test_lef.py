@@ -4,6 +4,7 @@ import shutil
 import klayout.db as db
 
 from sa13 import lef
+from sa13 import release
 from sa13 import template as t
 from sa13.tools import first_difference
 
@@ -23,8 +24,8 @@ def test_lef_has_site_and_every_cell():
     text = COMMITTED.read_text()
     assert f"SITE {t.SITE_NAME}" in text and f"SIZE {t.SITE_W:.3f} BY {t.ROW_H:.3f}" in text
     pins = lef.read_lef_pins(text)
-    assert sorted(pins) == sorted(t.released_cells())
-    for name, spec in t.released_cells().items():
+    assert sorted(pins) == sorted(release.released_cells())
+    for name, spec in release.released_cells().items():
         assert set(spec["inputs"] + spec["outputs"] + ["VDD", "VSS"]) == set(pins[name]), name
 
 
@@ -46,7 +47,7 @@ def test_moved_lef_pin_is_caught(lib_gds, tmp_path):
 def test_withheld_cells_are_not_in_the_lef():
     """The release gate: a gated cell without a passing slow-corner verdict stays out."""
     pins = lef.read_lef_pins(COMMITTED.read_text())
-    for name, why in t.withheld_cells():
+    for name, why in release.withheld_cells():
         assert name not in pins, f"{name} is in the LEF but not released ({why})"
 
 
@@ -54,8 +55,8 @@ def test_library_gds_holds_the_released_cells_only(lib_gds):
     """The library GDS and the LEF/Liberty describe the same cells; withheld ones have a file of their own."""
     ly = db.Layout()
     ly.read(str(lib_gds))
-    assert sorted(c.name for c in ly.top_cells()) == sorted(t.released_cells())
-    withheld = [n for n, _ in t.withheld_cells()]
+    assert sorted(c.name for c in ly.top_cells()) == sorted(release.released_cells())
+    withheld = [n for n, _ in release.withheld_cells()]
     other = t.BUILD / "sa13rings_withheld.gds"
     assert other.exists() == bool(withheld)
     if withheld:

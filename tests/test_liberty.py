@@ -4,7 +4,8 @@ import shutil
 
 import pytest
 
-from sa13 import charlib, libcheck, libparse, logic
+from sa13 import charlib, libcheck, liberty, libparse, logic
+from sa13 import release
 from sa13 import template as t
 
 CORNERS = ("typ", "slow", "fast")
@@ -12,13 +13,13 @@ CORNERS = ("typ", "slow", "fast")
 
 @pytest.fixture(scope="module")
 def libs():
-    return {c: libparse.read(charlib.lib_path(c)) for c in CORNERS}
+    return {c: libparse.read(liberty.lib_path(c)) for c in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_table_cell_is_in_the_liberty(libs, corner):
     have = set(libcheck.lib_cells(libs[corner]))
-    missing = [n for n in t.released_cells() if n not in have]
+    missing = [n for n in release.released_cells() if n not in have]
     assert not missing, f"not characterised: {missing}"
 
 
@@ -47,14 +48,14 @@ def test_function_sense_and_tables(libs, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_reads(corner, tmp_path):
-    ok, out, n = libcheck.sta_check(charlib.lib_path(corner), tmp_path)
+    ok, out, n = libcheck.sta_check(liberty.lib_path(corner), tmp_path)
     assert ok, out
-    assert n == len(libcheck.lib_cells(libparse.read(charlib.lib_path(corner))))
+    assert n == len(libcheck.lib_cells(libparse.read(liberty.lib_path(corner))))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_reads(corner):
-    ok, out = libcheck.yosys_check(charlib.lib_path(corner))
+    ok, out = libcheck.yosys_check(liberty.lib_path(corner))
     assert ok, out
 
 
@@ -65,9 +66,9 @@ REGEN = t.BUILD / "lib-regen"
 def test_full_regeneration_equals_committed(corner):
     """make lib-regen (part of make test) characterises every released cell at three corners again,
     nothing cached, into build/lib-regen/: each file equals the committed one byte for byte."""
-    new = REGEN / charlib.lib_path(corner).name
+    new = REGEN / liberty.lib_path(corner).name
     assert new.exists(), f"{new} missing: run make lib-regen (make test does)"
-    bad = libcheck.regeneration_differences(new.read_text(), charlib.lib_path(corner).read_text(), t.released_cells())
+    bad = libcheck.regeneration_differences(new.read_text(), liberty.lib_path(corner).read_text(), release.released_cells())
     assert not bad, f"{new.name}: differs from lib/ in {bad}"
 
 
@@ -77,22 +78,22 @@ def test_update_mode_reproduces_the_committed_files(tmp_path):
     paths, bench = charlib.write_libs(["sa13_inv_x1"], jobs=2, out_dir=tmp_path, update=True, work=tmp_path / "w")
     assert not bench["failed"] and bench["cells"] == 1
     for p in paths:
-        assert p.read_text() == (charlib.LIB_DIR / p.name).read_text(), f"{p.name}: differs from lib/"
+        assert p.read_text() == (liberty.LIB_DIR / p.name).read_text(), f"{p.name}: differs from lib/"
 
 
-TIMED = [n for n, c in t.released_cells().items() if c.get("inputs") and c.get("outputs")]
+TIMED = [n for n, c in release.released_cells().items() if c.get("inputs") and c.get("outputs")]
 
 
 @pytest.mark.parametrize("name", TIMED)
 def test_accuracy_resimulation(name, tmp_path):
-    rows = libcheck.resimulate(name, charlib.lib_path("typ"), workdir=tmp_path)
+    rows = libcheck.resimulate(name, liberty.lib_path("typ"), workdir=tmp_path)
     assert {r["point"] for r in rows} == {"grid", "off-grid"}
     bad = [r for r in rows if not r["pass"]]
     assert not bad, bad
 
 
 def test_halved_delay_is_caught(tmp_path):
-    src = charlib.lib_path("typ").read_text()
+    src = liberty.lib_path("typ").read_text()
     name = "sa13_inv_x1"
     lib = libparse.parse(src)
     cell = lib.one("cell", name)
@@ -108,7 +109,7 @@ def test_halved_delay_is_caught(tmp_path):
     row_end = src.index('"', pos + 1)
     row = src[pos + 1:row_end].split(", ")
     assert float(row[3]) == v[3][3]
-    row[3] = charlib.fmt(float(row[3]) / 2)
+    row[3] = liberty.fmt(float(row[3]) / 2)
     bad = src[:pos + 1] + ", ".join(row) + src[row_end:]
     p = tmp_path / "halved.lib"
     p.write_text(bad)
@@ -119,7 +120,7 @@ def test_halved_delay_is_caught(tmp_path):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_withheld_cells_are_not_in_the_liberty(libs, corner):
     have = set(libcheck.lib_cells(libs[corner]))
-    leaked = [n for n, _ in t.withheld_cells() if n in have]
+    leaked = [n for n, _ in release.withheld_cells() if n in have]
     assert not leaked, f"in the Liberty but not released: {leaked}"
 
 

@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from sa13 import spec, specdiff
+from sa13 import liberty, spec, specdiff
 from sa13 import template as t
 
 SPEC = json.loads((t.ROOT / "docs" / "spec.json").read_text())
@@ -36,7 +36,7 @@ def test_the_modules_read_the_spec():
     from sa13.spice import CORNERS
     assert {k: (v.mos, v.vdd, v.temp) for k, v in CORNERS.items()} == \
         {k: (v["mos"], v["vdd"], v["temp"]) for k, v in SPEC["corners"].items()}
-    assert charlib.SLEWS == SPEC["liberty"]["slew_index_ns"] and charlib.MAX_TRANSITION == SPEC["liberty"]["max_transition_ns"]
+    assert charlib.SLEWS == SPEC["liberty"]["slew_index_ns"] and liberty.MAX_TRANSITION == SPEC["liberty"]["max_transition_ns"]
     assert libcheck.TOL == SPEC["tolerances"]["liberty_resim"] and fo4kit.TARGET == SPEC["tolerances"]["fo4_vs_kit"]
     assert adderbench.fine_points(0.60, [{"vdd": 0.5}]) == [0.58, 0.56, 0.54, 0.52]
     assert spec.level_ok(0.9 * 1.08, 1, 1.08) and not spec.level_ok(0.9 * 1.08 - 0.001, 1, 1.08)

@@ -6,6 +6,7 @@ import sys
 import pytest
 
 from sa13 import unmet
+from sa13 import release
 from sa13 import template as t
 
 BRIEF = json.loads((t.ROOT / "docs" / "brief.json").read_text())["rows"]
@@ -99,7 +100,7 @@ def test_released_signed_off_cells_leave_the_list():
     rows = unmet.unmet()
     listed = {r[1].split(": ")[-1] for r in rows if r[0].startswith(("1.", "2."))}
     assert "sa13_inv_x1" not in listed, [r for r in rows if "sa13_inv_x1" in r[1]]
-    for name, why in t.withheld_cells():
+    for name, why in release.withheld_cells():
         hit = [r for r in rows if r[1].endswith(name)]
         assert hit and "withheld" in hit[0][3] and why in hit[0][3]
 

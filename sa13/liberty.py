@@ -1,0 +1,190 @@
+"""The Liberty writer: NLDM tables of the characterised data (sa13/charlib.py) as text, and the
+text's cell groups read back (the update mode and the regeneration check).
+
+Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ (internal_power
+tables), delay thresholds and slew thresholds from docs/spec.json (50 %; 20 %/80 %).
+"""
+import re
+
+from . import spec
+from . import template as t
+from .spice import CORNERS
+
+LIB_DIR = t.ROOT / "lib"
+
+# input transition index (ns, 20-80 %): from a sharp edge to the slowest edge the
+# library allows (max_transition); the load index is per cell (see load_index).
+SLEWS = spec.LIB["slew_index_ns"]
+LOAD_FRACTIONS = spec.LIB["load_fractions"]
+MAX_TRANSITION = spec.LIB["max_transition_ns"]
+DELAY_PCT = spec.LIB["delay_threshold_pct"]
+SLEW_LO_PCT, SLEW_HI_PCT = spec.LIB["slew_lower_pct"], spec.LIB["slew_upper_pct"]
+SIG = 5                  # significant digits in the Liberty
+
+
+def fmt(x):
+    if x == 0:
+        return "0"
+    s = f"{x:.{SIG}g}"
+    return s
+
+
+def load_index(cmax):
+    """The load index of a cell whose largest load is cmax (pF)."""
+    return [round(cmax * f, 7) for f in LOAD_FRACTIONS]
+
+
+def cell_group(text, name):
+    """The `cell (name) { ... }` group of a Liberty text written by liberty(), or None."""
+    m = re.search(rf"^  cell \({re.escape(name)}\) {{\n.*?^  }}$", text, re.M | re.S)
+    return m.group(0) if m else None
+
+
+def _table(lines, ind, kind, tmpl, slews, loads, vals):
+    lines.append(f"{ind}{kind} ({tmpl}) {{")
+    lines.append(f"{ind}  index_1 (\"{', '.join(fmt(s) for s in slews)}\");")
+    lines.append(f"{ind}  index_2 (\"{', '.join(fmt(c) for c in loads)}\");")
+    rows = [f"\"{', '.join(fmt(v) for v in row)}\"" for row in vals]
+    lines.append(f"{ind}  values ( \\")
+    for k, r in enumerate(rows):
+        lines.append(f"{ind}    {r}{', ' if k < len(rows) - 1 else ' '}\\")
+    lines.append(f"{ind}  );")
+    lines.append(f"{ind}}}")
+
+
+def _mean(tab):
+    vals = [v for row in tab for v in row]
+    return sum(vals) / len(vals)
+
+
+def _when(inputs, vec):
+    return "&".join((p if b == "1" else f"!{p}") for p, b in zip(inputs, vec))
+
+
+def liberty_cell(d, spec=None):
+    spec = spec or {}
+    L = []
+    L.append(f"  cell ({d['name']}) {{")
+    L.append(f"    area : {fmt(d['area'])};")
+    fam = spec.get("kind")
+    if fam in t.PHYSICAL:
+        L.append("    dont_touch : true;")
+        L.append("    dont_use : true;")
+    if fam == "fill":
+        L.append("    is_filler_cell : true;")
+    if fam == "decap":
+        L.append("    is_decap_cell : true;")
+    leak = d["leakage"]
+    L.append(f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};")
+    if d["inputs"]:
+        for vec in sorted(leak):
+            L.append("    leakage_power () {")
+            L.append(f"      value : {fmt(leak[vec])};")
+            L.append(f"      when : \"{_when(d['inputs'], vec)}\";")
+            L.append("    }")
+    L.append("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }")
+    L.append("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }")
+    for p in d["inputs"]:
+        arcs = [a for a in d["arcs"] if a["pin"] == p]
+        cr = max(_mean(a["cin_rise"]) for a in arcs) if arcs else None
+        cf = max(_mean(a["cin_fall"]) for a in arcs) if arcs else None
+        rr = (min(min(map(min, a["cin_rise"])) for a in arcs), max(max(map(max, a["cin_rise"])) for a in arcs)) if arcs else None
+        rf = (min(min(map(min, a["cin_fall"])) for a in arcs), max(max(map(max, a["cin_fall"])) for a in arcs)) if arcs else None
+        L.append(f"    pin ({p}) {{")
+        L.append("      direction : input;")
+        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
+        if cr is not None:
+            L.append(f"      capacitance : {fmt(0.5 * (cr + cf))};")
+            L.append(f"      rise_capacitance : {fmt(cr)};")
+            L.append(f"      rise_capacitance_range ({fmt(rr[0])}, {fmt(rr[1])});")
+            L.append(f"      fall_capacitance : {fmt(cf)};")
+            L.append(f"      fall_capacitance_range ({fmt(rf[0])}, {fmt(rf[1])});")
+        L.append(f"      max_transition : {fmt(MAX_TRANSITION)};")
+        L.append("    }")
+    for o in d["outputs"]:
+        arcs = [a for a in d["arcs"] if a["out"] == o]
+        L.append(f"    pin ({o}) {{")
+        L.append("      direction : output;")
+        L.append(f"      function : \"{d['functions'][o]}\";")
+        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
+        if arcs:
+            L.append(f"      max_capacitance : {fmt(max(arcs[0]['loads']))};")
+        for a in arcs:
+            L.append("      timing () {")
+            L.append(f"        related_pin : \"{a['pin']}\";")
+            L.append(f"        timing_sense : {a['sense']};")
+            L.append("        timing_type : combinational;")
+            for kind, key in (("cell_rise", "delay_rise"), ("rise_transition", "tran_rise"),
+                              ("cell_fall", "delay_fall"), ("fall_transition", "tran_fall")):
+                _table(L, "        ", kind, "delay_7x7", a["slews"], a["loads"], a[key])
+            L.append("      }")
+        for a in arcs:
+            L.append("      internal_power () {")
+            L.append(f"        related_pin : \"{a['pin']}\";")
+            _table(L, "        ", "rise_power", "energy_7x7", a["slews"], a["loads"], a["energy_rise"])
+            _table(L, "        ", "fall_power", "energy_7x7", a["slews"], a["loads"], a["energy_fall"])
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def liberty(libname, corner, cells, specs=None):
+    specs = specs or {}
+    L = [f"/* {libname}: sa13rings standard cells, IHP SG13G2. Characterised by sa13/charlib.py",
+         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit. */",
+         f"library ({libname}) {{",
+         "  delay_model : table_lookup;",
+         "  capacitive_load_unit (1,pf);",
+         "  current_unit : \"1uA\";",
+         "  leakage_power_unit : \"1pW\";",
+         "  pulling_resistance_unit : \"1kohm\";",
+         "  time_unit : \"1ns\";",
+         "  voltage_unit : \"1V\";",
+         "  default_cell_leakage_power : 0;",
+         "  default_fanout_load : 1;",
+         "  default_inout_pin_cap : 0.006;",
+         "  default_input_pin_cap : 0.006;",
+         "  default_output_pin_cap : 0;",
+         f"  default_max_transition : {fmt(MAX_TRANSITION)};",
+         f"  input_threshold_pct_fall : {DELAY_PCT};",
+         f"  input_threshold_pct_rise : {DELAY_PCT};",
+         f"  output_threshold_pct_fall : {DELAY_PCT};",
+         f"  output_threshold_pct_rise : {DELAY_PCT};",
+         "  slew_derate_from_library : 1;",
+         f"  slew_lower_threshold_pct_fall : {SLEW_LO_PCT};",
+         f"  slew_lower_threshold_pct_rise : {SLEW_LO_PCT};",
+         f"  slew_upper_threshold_pct_fall : {SLEW_HI_PCT};",
+         f"  slew_upper_threshold_pct_rise : {SLEW_HI_PCT};",
+         "  nom_process : 1;",
+         f"  nom_temperature : {fmt(corner.temp)};",
+         f"  nom_voltage : {fmt(corner.vdd)};",
+         f"  voltage_map (VDD, {fmt(corner.vdd)});",
+         "  voltage_map (VSS, 0);",
+         f"  operating_conditions ({libname}) {{",
+         "    process : 1;",
+         f"    temperature : {fmt(corner.temp)};",
+         f"    voltage : {fmt(corner.vdd)};",
+         "  }",
+         f"  default_operating_conditions : {libname};",
+         "  lu_table_template (delay_7x7) {",
+         "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;",
+         f"    index_1 (\"{', '.join(fmt(s) for s in SLEWS)}\");",
+         f"    index_2 (\"{', '.join(fmt(c) for c in load_index(0.1))}\");",
+         "  }",
+         "  power_lut_template (energy_7x7) {",
+         "    variable_1 : input_transition_time;",
+         "    variable_2 : total_output_net_capacitance;",
+         f"    index_1 (\"{', '.join(fmt(s) for s in SLEWS)}\");",
+         f"    index_2 (\"{', '.join(fmt(c) for c in load_index(0.1))}\");",
+         "  }"]
+    for d in cells:
+        # a str is a cell group kept verbatim from a committed Liberty (write_libs update mode)
+        L += [d] if isinstance(d, str) else liberty_cell(d, specs.get(d["name"]))
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def lib_path(corner):
+    return LIB_DIR / f"sa13rings_{CORNERS[corner].lib_name}.lib"
