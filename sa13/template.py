@@ -68,6 +68,11 @@ def withheld_cells():
     return out
 
 
+def generated_cells():
+    """Cells given as device rows ("n"/"p" params): drawn by the generator, layout/gen.rb."""
+    return [n for n, c in CELLS.items() if isinstance(c.get("params"), dict) and "n" in c["params"]]
+
+
 def logic_cells():
     """Cells with devices that need taps around them (everything but tap and fill)."""
     return [n for n, c in CELLS.items() if c["family"] not in ("tap", "fill")]

@@ -195,7 +195,7 @@ def test_metal2_spacing_cut_caught_by_kit_drc(cell, tmp_path):
     assert "M2.b" in found, found
 
 
-GEN_CELLS = [n for n, c in t.CELLS.items() if isinstance(c.get("params"), dict) and "n" in c["params"]]
+GEN_CELLS = t.generated_cells()
 
 
 def _via_pairs_too_close(route, limit=220):
