@@ -2,11 +2,11 @@
 #   klayout -zz -r layout/build_cells.rb -rd cells=sa13_inv_x1,sa13_tap -rd out=build/x.gds
 # Each named cell becomes a top cell. Errors stop the run with one message and
 # no output file.
-require_relative 'sa13'
-require_relative 'gen'
-Dir[File.join(SA13::ROOT, 'cells', '*', 'layout.rb')].sort.each { |f| require f }
-
 begin
+  # inside: the kernel and the generator read the template and the kit's rules as they load
+  require_relative 'sa13'
+  require_relative 'gen'
+  Dir[File.join(SA13::ROOT, 'cells', '*', 'layout.rb')].sort.each { |f| require f }
   names = ($cells || '').split(',')
   raise SA13::CellError, 'no cells given (-rd cells=a,b)' if names.empty?
   raise SA13::CellError, 'no output given (-rd out=file.gds)' unless $out

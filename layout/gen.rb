@@ -28,36 +28,46 @@ require 'json'
 
 module SA13
   module Gen
-    PITCH = 510              # diffusion column pitch (one contacted gate)
-    # Metal1/Metal2 track heights. 0.41-0.415 apart (M2.a + M2.b = 0.41) so that a
-    # block-router via stack on a gap-track pin pad (Via1_XX + Via2_XX: Metal2
-    # 0.105 above and below its centre) keeps M2.b to the internal Metal2 on the
-    # tracks beside it: 1.26 - 0.845 = 1.68 - 1.26 = 2.095 - 1.68 >= 0.105 + 0.21 + 0.10
-    TRACKS = [435, 845, 1260, 1680, 2095, 2505]
-    LOWER = 2
-    UPPER = 3
-    BARW = 290               # Metal1 bar / spot width (Via1 0.19 + 2 x 0.05 end cap)
-    SPOT_H = 240             # Metal1 gap wire height
-    FREE_H = 220             # Metal1 spot over a device row without a contact bar
-    M2W = 200                # Metal2 wire width
-    M2PAD = 290              # Metal2 around a via, along x (end caps 0.05)
-    VIA = 190
-    NBAR = [330, 960]        # Metal1 bar over the N row
-    PBAR = [1980, 3020]      # Metal1 bar over the P row
-    N_CONT = [380, 900]      # contact limits (edges) in the N row
+    # Rule values (nm) the generator draws with: the template's (R, kernel) where it has them, else
+    # the kit's rule table (SA13.rule). Everything below follows from them and the template.
+    VIA = SA13.rule('V1.a')
+    V1_END = SA13.rule('V1.c1')  # Metal1 end cap around Via1 (along a bar, spot or pad)
+    V1_ENC = SA13.rule('V1.c')   # Metal1 around Via1 on the other sides
+    M2W = SA13.rule('M2.a')      # Metal2 wire width
+    R2B = SA13.rule('M2.b')
+    M2_END = 50                  # M2.c1: Metal2 end cap around Via1 (in the layout rules, not in the kit's table)
+    M1B = R['metal1_space']      # M1.b
+    PITCH = CPITCH               # diffusion column pitch (one contacted gate)
     M2_OFF = SA13.nm(SA13::T['tracks']['metal2']['offset']) # block Metal2 tracks (template, make_tracks.tcl)
     M2_PITCH = SA13.nm(SA13::T['tracks']['metal2']['pitch'])
     M2_OVH = 105             # the router's Metal2 along its track from the via centre (Via2_XX,
                              # the default via flow/route.tcl sets; Via1_XX has 0.100)
+    # Metal1/Metal2 track heights: the template's two gap tracks, the inner track of each row
+    # 0.415 beyond them so that a block-router via stack on a gap-track pin pad (Via1_XX +
+    # Via2_XX: Metal2 M2_OVH above and below its centre) keeps M2.b to the internal Metal2 on
+    # the track beside it, and the outer track M2.a + M2.b (0.41) further.
+    INNER_STEP = M2_OVH + R2B + M2W / 2
+    OUTER_STEP = M2W + R2B
+    TRACKS = [LT - INNER_STEP - OUTER_STEP, LT - INNER_STEP, LT, UT, UT + INNER_STEP, UT + INNER_STEP + OUTER_STEP]
+    LOWER = 2
+    UPPER = 3
+    BARW = VIA + 2 * V1_END  # Metal1 bar / spot width
+    SPOT_H = GAPW            # Metal1 gap wire height (template)
+    FREE_H = 220             # Metal1 spot over a device row without a contact bar (a choice, > V1.a + 2 V1.c)
+    M2PAD = VIA + 2 * M2_END # Metal2 around a via, along x
+    # Contact limits (edges) and Metal1 bars of the rows: on the rail side the template's Activ
+    # enclosure toward the rails and the Metal1 end cap over the contacts (the bar then ends M1.b
+    # from the rail); the inner ends (0.90 / 0.96, 2.04 / 1.98) are the generator's choice.
+    N_CONT = [NBOT + R['activ_enc_cont_rail'], 900]
+    P_CONT = [2040, PTOP - R['activ_enc_cont_rail']]
+    NBAR = [N_CONT[0] - R['metal1_endcap'], 960]   # Metal1 bar over the N row
+    PBAR = [1980, P_CONT[1] + R['metal1_endcap']]  # Metal1 bar over the P row
     # Each signal pin also gets a Metal2 landing on a block track: Via1 on the pin's Metal1
     # pad and a horizontal Metal2 stub of M2.d (0.144 um2). Without it the block router
     # meets M2.d with a 0.2 x 0.57 patch along its vertical track, through the internal
     # Metal2 above or below the pad (seen in its DEF); the stub costs one internal track.
-    STUB = 760               # Metal2 landing length (x 0.20 = 0.152 um2)
-    EDGE_M2 = 105            # half of M2.b: Metal2 this far from a side edge abuts any cell
-    R2B = 210                # M2.b
-    V1_END = 50              # Metal1 end cap around Via1 (V1.c1), along the pad
-    P_CONT = [2040, 2970]    # contact limits (edges) in the P row
+    STUB = 760               # Metal2 landing length (x 0.20 = 0.152 um2; a choice above M2.d)
+    EDGE_M2 = R2B / 2        # Metal2 this far from a side edge abuts any cell
     # "bars": "short" (cells/cells.json params): the contact bars cover only the
     # outer track of their row (one contact in the N row, the top ones in the
     # P row), so tracks 1 and 4 become horizontal Metal1 routing tracks of
@@ -66,14 +76,19 @@ module SA13
     # track 4 with vias passes the kit DRC and LVS, but Magic's extraction
     # then merged a net on it with the P diffusion below (seen in
     # sa13_fa_8t), so it is not used.
-    SHORT_NBAR = [330, 620]  # with SHORT_NBAR_W wide: 0.093 um2 (M1.d 0.09)
+    SHORT_N_CONT = [N_CONT[0], 570]  # one contact (0.57 a choice)
+    SHORT_P_CONT = [2400, P_CONT[1]] # the top ones (2.40 a choice)
+    SHORT_NBAR = [NBAR[0], SHORT_N_CONT[1] + R['metal1_endcap']] # with SHORT_NBAR_W wide: 0.093 um2 (M1.d 0.09)
     SHORT_NBAR_W = 320
-    THIN_Y = { 1 => 880, 4 => 2090 } # inner tracks: M1.b to the bar, 0.21 to the gap tracks
-    SHORT_PBAR = [2350, 3020]
-    SHORT_N_CONT = [380, 570]
-    SHORT_P_CONT = [2400, 2970]
-    THIN_H = { 1 => 160, 4 => 160 }
+    SHORT_PBAR = [SHORT_P_CONT[0] - R['metal1_endcap'], PBAR[1]]
+    THIN_H = { 1 => R['metal1_width'], 4 => R['metal1_width'] }
+    # inner tracks: M1.b to the short bar
+    THIN_Y = { 1 => SHORT_NBAR[1] + M1B + THIN_H[1] / 2, 4 => SHORT_PBAR[0] - M1B - THIN_H[4] / 2 }
     INNER = [1, 4]
+    # Magic's extraction grows every Via1 cut by 0.11 to merge arrays: two cuts this close
+    # (or closer) become one contact
+    MAGIC_V1_MERGE = 220
+    LINK_INTO_BAR = 50       # a vertical Metal1 link starts this far inside a contact bar (a choice)
 
     class Device
       attr_reader :cols, :gates
@@ -243,7 +258,8 @@ module SA13
         @blocked_edges = h || {}
       end
 
-      # node = [layer, j, t]; layer :m1 or :m2
+      # node = [layer, j, t]; layer :m1 or :m2. The step costs in neighbours are router
+      # weights (Metal2 along x 10, along y 14, via 12, Metal1 along x 22, along y 16), not geometry.
       def add_node(n, net = nil)
         @exists[n] = true
         @owner[n] = net if net
@@ -340,8 +356,8 @@ module SA13
         _, j, t = n
         return [[:vk, j, t], [:vk, j, t + 1]] unless @via_spacing_only
         out = []
-        out << [:vk, j, t] if t.positive? && TRACKS[t] - TRACKS[t - 1] - VIA <= 220
-        out << [:vk, j, t + 1] if t + 1 < TRACKS.size && TRACKS[t + 1] - TRACKS[t] - VIA <= 220
+        out << [:vk, j, t] if t.positive? && TRACKS[t] - TRACKS[t - 1] - VIA <= MAGIC_V1_MERGE
+        out << [:vk, j, t + 1] if t + 1 < TRACKS.size && TRACKS[t + 1] - TRACKS[t] - VIA <= MAGIC_V1_MERGE
         out
       end
 
@@ -665,8 +681,8 @@ module SA13
           next false if a[:xt] == b[:xt]
           next false if a[:t] == b[:t] && (a[:xt] - b[:xt]).abs < STUB + R2B
           next false if a[:own] && b[:own] && a[:t] == b[:t] && (a[:own][0] - b[:own][0]).abs < 2
-          next false if a[:own] && b[:own].nil? && a[:t] == b[:t] && a[:box][0] < b[:box][2] + 180 && b[:box][0] < a[:box][2] + 180
-          next false if b[:own] && a[:own].nil? && a[:t] == b[:t] && a[:box][0] < b[:box][2] + 180 && b[:box][0] < a[:box][2] + 180
+          next false if a[:own] && b[:own].nil? && a[:t] == b[:t] && a[:box][0] < b[:box][2] + M1B && b[:box][0] < a[:box][2] + M1B
+          next false if b[:own] && a[:own].nil? && a[:t] == b[:t] && a[:box][0] < b[:box][2] + M1B && b[:box][0] < a[:box][2] + M1B
           true
         end
       end
@@ -796,7 +812,7 @@ module SA13
             m2_pad.call(net, j, t)
             spot.call(net, j, t) unless bar.call(j, t)
             if short && INNER.include?(t) # Metal1 patch around the via on a thin track
-              pb = [x - BARW / 2, y - VIA / 2 - 10, x + BARW / 2, y + VIA / 2 + 10]
+              pb = [x - BARW / 2, y - VIA / 2 - V1_ENC, x + BARW / 2, y + VIA / 2 + V1_ENC]
               pb[1] = [pb[1], THIN_Y[t] - THIN_H[t] / 2].min
               pb[3] = [pb[3], THIN_Y[t] + THIN_H[t] / 2].max
               c.box(:metal1, *pb)
@@ -823,8 +839,8 @@ module SA13
               bar1 = bar.call(ja, t1)
               next if bar0 && bar1 # inside a contact bar
               [[ja, t0, bar0], [ja, t1, bar1]].each { |j, t, isbar| spot.call(net, j, t) unless isbar }
-              y0 = bar0 ? ybar.call(t0)[1] - 50 : m1y.call(t0)
-              y1 = bar1 ? ybar.call(t1)[0] + 50 : m1y.call(t1)
+              y0 = bar0 ? ybar.call(t0)[1] - LINK_INTO_BAR : m1y.call(t0)
+              y1 = bar1 ? ybar.call(t1)[0] + LINK_INTO_BAR : m1y.call(t1)
               x = x_of(ja)
               bx = [x - BARW / 2, y0, x + BARW / 2, y1]
               c.box(:metal1, *bx)

@@ -4,13 +4,30 @@
 require 'json'
 
 module SA13
+  class CellError < StandardError; end
+
   ROOT = File.expand_path('..', __dir__)
   # SA13_TEMPLATE / SA13_CELLS point at other tables (used by the bad-input tests)
   T = JSON.parse(File.read(ENV['SA13_TEMPLATE'] || File.join(ROOT, 'template', 'sa13_template.json')))
   CELLS = JSON.parse(File.read(ENV['SA13_CELLS'] || File.join(ROOT, 'cells', 'cells.json')))
 
   def self.nm(um)
-    (um * 1000.0).round
+    (um / T['dbu']).round
+  end
+
+  # The kit's rule values, read in place from its DRC deck's table (PDK_ROOT as in sa13/tools.py).
+  KIT_RULES_FILE = File.join(ENV['PDK_ROOT'] || '/opt/pdk', 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech',
+                             'drc', 'rule_decks', 'sg13g2_tech_default.json')
+  raise CellError, "kit rule table #{KIT_RULES_FILE} missing (PDK_ROOT)" unless File.exist?(KIT_RULES_FILE)
+  KIT_RULES = JSON.parse(File.read(KIT_RULES_FILE))['drc_rules']
+
+  # A kit length rule in nm by its name in the layout rules ("M1.b", "V1.c1"). The table keeps
+  # one entry for Metal2..5 (Mn_*) and one for Via2..4 (Vn_*).
+  def self.rule(name)
+    key = name.tr('.', '_')
+    v = KIT_RULES[key] || KIT_RULES[key.sub(/\A([MV])[2-5]_/) { "#{Regexp.last_match(1)}n_" }]
+    raise CellError, "kit rule #{name} not in #{KIT_RULES_FILE}" unless v
+    nm(v)
   end
 
   # Layer numbers of the kit (sg13g2.lyp)
@@ -21,7 +38,8 @@ module SA13
     nwell: [31, 0], boundary: [189, 4]
   }
 
-  R = T['rules'].transform_values { |v| nm(v) }
+  # template rules: a kit rule by name, or a number of the template's own
+  R = T['rules'].transform_values { |v| v.is_a?(String) ? rule(v) : nm(v) }
   H = nm(T['site']['height'])
   SITE = nm(T['site']['width'])
   RAIL_W = nm(T['rail']['width'])
@@ -41,8 +59,6 @@ module SA13
   AEXT = R['cont'] / 2 + R['activ_enc_cont']
   ACT_SIDE = nm(T['side_clearance']['Activ'])
   M1_SIDE = nm(T['side_clearance']['Metal1'])
-
-  class CellError < StandardError; end
 
   # One cell under construction.
   class Cell

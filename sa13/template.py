@@ -1,7 +1,10 @@
 """The row template and the cell table, shared with the Ruby macros and decks."""
 import json
 import os
+import re
 from pathlib import Path
+
+from .tools import KIT_TECH
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("SA13_BUILD", ROOT / "build"))
@@ -78,9 +81,25 @@ def logic_cells():
     return [n for n, c in CELLS.items() if c["family"] not in ("tap", "fill")]
 
 
-# Kit rules the template values must honour (um); names as in the kit's DRC docs.
-KIT = {"M1.a": 0.16, "M1.b": 0.18, "M1.e_width": 0.30, "NW.c": 0.31, "NW.d": 0.31,
-       "pSD.i": 0.30, "pSD.j": 0.30, "Gat.b": 0.18, "Gat.c": 0.18, "Act.b": 0.21, "pSD.c": 0.18}
+# The kit's rule values, read in place from its DRC deck's table (layout/sa13.rb reads the same).
+KIT_RULES_FILE = KIT_TECH / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+_KIT_RULES = None
+
+
+def rule(name):
+    """A kit rule value (um, um2 for areas) by its name in the layout rules ("M1.b", "M2.d",
+    "M1.e_w" for the width in M1.e). The table keeps one entry for Metal2..5 (Mn_*) and one for
+    Via2..4 (Vn_*)."""
+    global _KIT_RULES
+    if _KIT_RULES is None:
+        if not KIT_RULES_FILE.exists():
+            raise CellError(f"kit rule table {KIT_RULES_FILE} missing (PDK_ROOT)")
+        _KIT_RULES = json.loads(KIT_RULES_FILE.read_text())["drc_rules"]
+    key = name.replace(".", "_")
+    v = _KIT_RULES.get(key, _KIT_RULES.get(re.sub(r"^([MV])[2-5]_", r"\1n_", key)))
+    if v is None:
+        raise CellError(f"kit rule {name} not in {KIT_RULES_FILE}")
+    return v
 
 
 def validate(tp=None):
@@ -89,30 +108,37 @@ def validate(tp=None):
     errs = []
     rail = tp["rail"]["width"]
     h = tp["site"]["height"]
-    if rail < KIT["M1.a"]:
-        errs.append(f"rail width {rail} < M1.a {KIT['M1.a']}")
-    if rail > KIT["M1.e_width"]:
-        errs.append(f"rail width {rail} > {KIT['M1.e_width']}: M1.e would widen the spacing to the first track")
+    if rail < rule("M1.a"):
+        errs.append(f"rail width {rail} < M1.a {rule('M1.a')}")
+    if rail > rule("M1.e_w"):
+        errs.append(f"rail width {rail} > {rule('M1.e_w')}: M1.e would widen the spacing to the first track")
     pitch = tp["tracks"]["metal1"]["pitch"]
-    if pitch - rail / 2 - 0.08 < KIT["M1.b"] - 1e-9:
+    if pitch - rail / 2 - rule("M1.a") / 2 < rule("M1.b") - 1e-9:
         errs.append(f"rail width {rail} leaves less than M1.b to a wire on the first Metal1 track")
     ntop = tp["ndiff_bottom"] + tp["max_wn"]
     pbot = tp["pdiff_top"] - tp["max_wp"]
-    if tp["nwell_y"] - ntop < KIT["NW.d"] - 1e-9:
+    if tp["nwell_y"] - ntop < rule("NW.d") - 1e-9:
         errs.append(f"NWell edge {tp['nwell_y']} is closer than NW.d to the nMOS row top {ntop:.3f}")
-    if pbot - tp["nwell_y"] < KIT["NW.c"] - 1e-9:
+    if pbot - tp["nwell_y"] < rule("NW.c") - 1e-9:
         errs.append(f"NWell edge {tp['nwell_y']} encloses the pMOS row bottom {pbot:.3f} by less than NW.c")
-    if tp["psd_y"] - ntop < KIT["pSD.j"] - 1e-9 or pbot - tp["psd_y"] < KIT["pSD.i"] - 1e-9:
+    if tp["psd_y"] - ntop < rule("pSD.j") - 1e-9 or pbot - tp["psd_y"] < rule("pSD.i") - 1e-9:
         errs.append(f"pSD edge {tp['psd_y']} breaks pSD.i/pSD.j")
-    if h - tp["pdiff_top"] < KIT["NW.c"] - 1e-9:
+    if h - tp["pdiff_top"] < rule("NW.c") - 1e-9:
         errs.append(f"pMOS row top {tp['pdiff_top']} leaves less than NW.c to the cell top {h}")
-    if 2 * (tp["ndiff_bottom"] - KIT["Gat.c"]) < KIT["Gat.b"] - 1e-9:
+    if 2 * (tp["ndiff_bottom"] - rule("Gat.c")) < rule("Gat.b") - 1e-9:
         errs.append(f"nMOS row bottom {tp['ndiff_bottom']} leaves less than Gat.b between mirrored rows' gate end caps")
-    if tp["side_clearance"]["Activ"] < KIT["pSD.c"] - 1e-9:
+    if tp["side_clearance"]["Activ"] < rule("pSD.c") - 1e-9:
         errs.append("Activ side clearance below pSD.c: a pMOS beside a tap loses its pSD enclosure")
     if abs(round(h / pitch) * pitch - h) > 1e-9:
         errs.append(f"row height {h} is not a whole number of Metal1 tracks of {pitch}")
-    if tp["tap_distance"] / 2 + tp["site"]["width"] > tp["latchup_max"]:
-        errs.append(f"tap distance {tp['tap_distance']} puts devices beyond LU.a/LU.b {tp['latchup_max']} um from a tie")
+    for k, v in tp["rules"].items():
+        if isinstance(v, str):
+            try:
+                rule(v)
+            except CellError as e:
+                errs.append(f"rules.{k}: {e}")
+    lu = min(rule("LU.a"), rule("LU.b"))
+    if tp["tap_distance"] / 2 + tp["site"]["width"] > lu:
+        errs.append(f"tap distance {tp['tap_distance']} puts devices beyond LU.a/LU.b {lu} um from a tie")
     if errs:
         raise CellError(f"template {TEMPLATE_FILE}: " + "; ".join(errs))

@@ -8,8 +8,8 @@ import pytest
 
 from sa13 import template as t
 
-M2B = 210     # M2.b, nm
-M2A = 200     # M2.a, nm
+M2B = t.nm(t.rule("M2.b"))
+M2A = t.nm(t.rule("M2.a"))
 AON = t.TEMPLATE["aon_metal2"]
 LO, HI = t.nm(AON["y"] - AON["width"] / 2), t.nm(AON["y"] + AON["width"] / 2)
 INTERNAL = [n for n, s in t.CELLS.items() if s.get("metal2") == "internal"]

@@ -70,3 +70,27 @@ def test_missing_tool(tmp_path):
     r = sa13(["gds", "sa13_inv_x1"], tmp_path, PATH=str(empty))
     assert r.returncode == 2 and "required tool 'klayout' not found" in r.stderr, r.stderr
     assert no_output(tmp_path)
+
+
+def test_template_rule_name_not_in_the_kit_table(tmp_path):
+    """A template rule given by a name the kit's rule table lacks stops with that name."""
+    tp = json.loads(t.TEMPLATE_FILE.read_text())
+    assert tp["rules"]["cont"] == "Cnt.a"
+    tp["rules"]["cont"] = "Cnt.zz"
+    p = tmp_path / "template.json"
+    p.write_text(json.dumps(tp))
+    r = sa13(["gds", "sa13_inv_x1"], tmp_path, SA13_TEMPLATE=str(p))
+    assert r.returncode == 2 and "rules.cont: kit rule Cnt.zz not in" in r.stderr, r.stderr
+    assert no_output(tmp_path)
+
+
+def test_kernel_and_python_read_the_same_kit_rules(tmp_path):
+    """layout/sa13.rb and sa13/template.py resolve rule names alike (Metal2..5 share Mn_*)."""
+    names = ["M1.b", "M2.a", "M2.b", "M3.b", "V1.a", "V1.b", "V1.c", "V1.c1", "pSD.c1", "pSD.d1", "Cnt.a"]
+    script = tmp_path / "rules.rb"
+    script.write_text(f"require '{t.ROOT / 'layout' / 'sa13.rb'}'\n"
+                      f"puts {names!r}.map {{ |n| SA13.rule(n) }}.join(' ')\n")
+    r = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert [int(x) for x in r.stdout.split()] == [t.nm(t.rule(n)) for n in names]
+    assert t.nm(t.rule("M2.b")) == t.nm(t.rule("M3.b")) and t.nm(t.rule("M2.b")) != t.nm(t.rule("M1.b"))

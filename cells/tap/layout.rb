@@ -8,18 +8,19 @@ module SA13
     c.frame(psd: false)
     xc = c.width / 2
     hw = AEXT
-    # substrate tie
+    # substrate tie (its ends 0.45 below and the NWell tie's 0.55 above the NWell edge: choices)
     nb = NBOT
     nt = NW_Y - nm(0.45)
     c.box(:activ, xc - hw, nb, xc + hw, nt)
-    c.box(:psd, xc - hw - 30, nb - 30, xc + hw + 30, nt + 30)
+    e = rule('pSD.c1') # pSD around P+ Activ in PWell
+    c.box(:psd, xc - hw - e, nb - e, xc + hw + e, nt + e)
     _, top = c.contacts(xc, nb + R['activ_enc_cont_rail'], nt - R['activ_enc_cont'])
     c.box(:metal1, xc - BAR / 2, 0, xc + BAR / 2, top + R['metal1_endcap'])
     # NWell tie
     band = nm(T['tap_psd_band'])
     c.box(:psd, 0, H - band, c.width, H)
     pb = NW_Y + nm(0.55)
-    pt = H - band - 30 # pSD.d1
+    pt = H - band - rule('pSD.d1')
     c.box(:activ, xc - hw, pb, xc + hw, pt)
     bot, = c.contacts(xc, pb + R['activ_enc_cont'], pt - R['activ_enc_cont_rail'])
     c.box(:metal1, xc - BAR / 2, bot - R['metal1_endcap'], xc + BAR / 2, H)

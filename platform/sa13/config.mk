@@ -16,11 +16,11 @@ export TYP_LIB ?= $(SA13_ROOT)/lib/sa13rings_typ_1p20V_25C.lib
 export SLOW_LIB ?= $(SA13_ROOT)/lib/sa13rings_slow_1p08V_125C.lib
 export FAST_LIB ?= $(SA13_ROOT)/lib/sa13rings_fast_1p32V_m40C.lib
 
-export PLACE_SITE = sa13_site
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export TAP_CELL_NAME = sa13_tap
 export ENDCAP_CELL_NAME = sa13_tap
-# tap-to-tap pitch in one row = template tap_distance (read by tapcell.tcl from the template)
+# the row template: site, tracks, rail width, tap pitch (read by flow/floorplan.tcl and the
+# platform's make_tracks.tcl, pdn.tcl, tapcell.tcl through template.tcl)
 export TEMPLATE_JSON = $(SA13_ROOT)/template/sa13_template.json
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
@@ -38,8 +38,10 @@ export MAX_ROUTING_LAYER = Metal5
 
 # floorplan and PDN defaults shared by the blocks (a block's config.mk may override)
 export CORE_ASPECT_RATIO ?= 1.0
-# bottom top left right: whole rows and sites, so nothing snaps
-export CORE_MARGIN ?= 3.36 3.36 2.40 2.40
+# core margins in whole rows (bottom, top) and sites (left, right), so nothing snaps:
+# flow/floorplan.tcl multiplies them by the template's row height and site width
+export CORE_MARGIN_ROWS ?= 1
+export CORE_MARGIN_SITES ?= 5
 export PDN_M4_PITCH ?= 20.16
 export PDN_M5_PITCH ?= 20.16
 export THREADS ?= 2

@@ -1,8 +1,12 @@
-# Routing tracks for the 3.36 um sa13 row, as in the kit's tech LEF:
-# Metal1/3/5 horizontal pitch 0.42 (8 tracks a row, the rails on tracks 0 and 8),
-# Metal2/4 vertical pitch 0.48 = site width, offset half a site (the template's Metal2 grid).
-make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+# Routing tracks for the sa13 row, as in the kit's tech LEF and from the row template
+# (template/sa13_template.json): Metal1/3/5 horizontal at the template's Metal1 pitch (0.42, 8
+# tracks a 3.36 row, the rails on tracks 0 and 8), Metal2/4 vertical at its Metal2 pitch and
+# offset (0.48 = site width, through the site centres).  Every layer gets both grids.
+source [file join [file dirname [info script]] template.tcl]
+set x_offset [sa13_template tracks.metal2.offset]
+set x_pitch  [sa13_template tracks.metal2.pitch]
+set y_offset [sa13_template tracks.metal1.offset]
+set y_pitch  [sa13_template tracks.metal1.pitch]
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset $x_offset -x_pitch $x_pitch -y_offset $y_offset -y_pitch $y_pitch
+}

@@ -1,6 +1,7 @@
-# Power grid: Metal1 followpins on the cells' 0.30 um rails, Metal4 vertical and
-# Metal5 horizontal straps above, stacked vias Metal1 -> Metal4 -> Metal5.
-# Straps and pitches come from the environment (block config) with defaults for small blocks.
+# Power grid: Metal1 followpins on the cells' rails (the template's rail width), Metal4
+# vertical and Metal5 horizontal straps above, stacked vias Metal1 -> Metal4 -> Metal5.
+# Straps and pitches come from the environment (block config) with defaults for small blocks
+# (20.16 = 6 rows, as config.mk; strap width and spacing 1.20 are the platform's choice).
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
@@ -14,7 +15,8 @@ set m4_pitch [sa13_env PDN_M4_PITCH 20.16]
 set m5_pitch [sa13_env PDN_M5_PITCH 20.16]
 # power pins for the block: on the Metal5 straps
 define_pdn_grid -name core -voltage_domains CORE -pins {Metal5}
-add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
+source [file join [file dirname [info script]] template.tcl]
+add_pdn_stripe -grid core -layer Metal1 -width [sa13_template rail.width] -followpins
 add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.20 -pitch $m4_pitch -offset [expr {$m4_pitch / 4.0}]
 add_pdn_stripe -grid core -layer Metal5 -width 1.20 -spacing 1.20 -pitch $m5_pitch -offset [expr {$m5_pitch / 4.0}]
 # Metal1 -> Metal3 through the rail vias of platform/sa13/rail_vias.lef (read by flow/common.tcl)

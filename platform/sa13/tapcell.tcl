@@ -3,12 +3,8 @@
 # `tapcell -distance d` places taps 2*d apart in a row, staggered by d in alternate rows
 # (checkerboard; measured on this OpenROAD: d=10 gives taps at x=12.0/31.2 and 21.6 in
 # alternate rows of a 37 um row), so d = tap_distance / 2.
-set fh [open $::env(TEMPLATE_JSON)]
-set tj [read $fh]
-close $fh
-if {![regexp {"tap_distance"\s*:\s*([0-9.]+)} $tj -> tap_pitch]} {
-  error "sa13: tap_distance not found in $::env(TEMPLATE_JSON)"
-}
+source [file join [file dirname [info script]] template.tcl]
+set tap_pitch [sa13_template tap_distance]
 set tap_d [expr {$tap_pitch / 2.0}]
 puts "sa13: tap pitch $tap_pitch um in a row, tapcell -distance $tap_d"
 # Endcaps: a cell's pMOS Activ sits 0.18 um (template side_clearance) from its side, so

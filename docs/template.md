@@ -1,9 +1,22 @@
 # The sa13rings row template
 
-All numbers live in `template/sa13_template.json`. The Ruby layout kernel (`layout/sa13.rb`),
-the template deck (`decks/sa13_template.drc`), the LEF writer (`sa13/lef.py`) and the Python
-drivers (`sa13/template.py`) read that file; `sa13/template.py: validate()` refuses values that
+All numbers live in `template/sa13_template.json`. The Ruby layout kernel (`layout/sa13.rb`) and
+the generator (`layout/gen.rb`), the template deck (`decks/sa13_template.drc`), the LEF writer
+(`sa13/lef.py`), the Python drivers (`sa13/template.py`) and the block platform
+(`platform/sa13/template.tcl`, read by `make_tracks.tcl`, `pdn.tcl`, `tapcell.tcl` and
+`flow/floorplan.tcl`) read that file; `sa13/template.py: validate()` refuses values that
 break a kit rule before anything is drawn (tested in `tests/test_inputs.py`). Lengths in um.
+
+Kit rule values are not typed here: they are read in place from the kit's rule table
+(`libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`) by their names in the layout
+rules, `SA13.rule('M2.b')` (nm) in Ruby and `template.rule("M2.b")` (um) in Python (the table keeps
+one entry for Metal2..5 and one for Via2..4). The template's `rules` give a kit rule by name
+(`"cont": "Cnt.a"`) or, for the template's own choices, a number (`activ_enc_cont_rail` 0.08).
+
+Every drawn cell has a stored digest (`tests/cases/layout_ref/<cell>.json`: per layer the merged
+polygons' count, area, bounding box and hash, and the labels), so a change of the kernel, the
+macros or the generator that moves a shape fails `tests/test_layout_ref.py`. A deliberate change
+rewrites them with `python -m sa13.layout_ref --update CELL...` after a review of the drawing.
 
 ![sa13_inv_x1](img/sa13_inv_x1.png) ![abutment sample](img/sample_array.png)
 
