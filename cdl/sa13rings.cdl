@@ -36,6 +36,24 @@ MN1 X net1 VSS VSS sg13_lv_nmos m=1 w=2.960u l=130.00n ng=4
 MP1 X net1 VDD VDD sg13_lv_pmos m=1 w=4.480u l=130.00n ng=4
 .ENDS
 
+* two-input gates, sized as the kit's nand2_1 / nor2_1 (one finger each, the template's
+* per-finger limits Wn 0.74 / Wp 1.12): A drives the series device next to the output
+.SUBCKT sa13_nand2_x1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
+.SUBCKT sa13_nor2_x1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 Y B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A p1 VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MP1 p1 B VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
 * tie cells: cross-coupled pair, the nMOS gate on HI pulls LO down, the pMOS
 * gate on LO pulls HI up; tiehi exports HI, tielo exports LO
 .SUBCKT sa13_tiehi HI VDD VSS

@@ -8,6 +8,8 @@ module sa13_inv_x2 (input A, output Y); assign Y = ~A; endmodule
 module sa13_inv_x4 (input A, output Y); assign Y = ~A; endmodule
 module sa13_buf_x2 (input A, output X); assign X = A; endmodule
 module sa13_buf_x4 (input A, output X); assign X = A; endmodule
+module sa13_nand2_x1 (input A, input B, output Y); assign Y = ~(A & B); endmodule
+module sa13_nor2_x1 (input A, input B, output Y); assign Y = ~(A | B); endmodule
 module sa13_tiehi (output HI); assign HI = 1'b1; endmodule
 module sa13_tielo (output LO); assign LO = 1'b0; endmodule
 module sa13_tap (); endmodule
