@@ -50,22 +50,48 @@ def subckt_ports(text, name):
 _RC = re.compile(r"^([RC])\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
 
 
+# Magic's parasitic values jitter in their last printed digit between runs of the same layout
+# (seen: 1.09098f / 1.09099f on one coupling capacitor of sa13_fa_srcpl, same GDS geometry), so
+# they are kept to this many significant digits: 0.5 % at most, far below the extraction's own error.
+PARASITIC_DIGITS = 3
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def _value(v):
+    m = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", v)
+    if not m or m.group(2).lower() not in _SCALE:
+        raise ToolError(f"parasitic value {v!r} not understood")
+    return float(m.group(1)) * _SCALE[m.group(2).lower()]
+
+
+def _quantised(x):
+    return float(f"{x:.{PARASITIC_DIGITS}g}")
+
+
 def canonical(text):
-    """The same netlist with its resistors and capacitors in one order (sorted by terminals and
-    value, renumbered, terminals sorted): Magic writes coupling capacitors in a different order
-    on a rerun of the same layout, and the characterisation cache is keyed by the text."""
-    out, rc, tail = [], {"R": [], "C": []}, []
+    """The same netlist with its resistors and capacitors in one order (sorted by terminals,
+    renumbered, terminals sorted), parallel capacitors merged and every value kept to
+    PARASITIC_DIGITS significant digits: Magic writes coupling capacitors in a different order,
+    and their values a last digit apart, on a rerun of the same layout, and the Liberty is
+    regenerated in CI and compared byte for byte."""
+    out, tail = [], []
+    res, cap = [], {}
     for line in text.splitlines():
         m = _RC.match(line)
         if m:
             a, b = sorted((m.group(2), m.group(3)))
-            rc[m.group(1).upper()].append((a, b, m.group(4)))
-        elif rc["R"] or rc["C"]:
+            if m.group(1).upper() == "R":
+                res.append((a, b, _value(m.group(4))))
+            else:
+                cap[(a, b)] = cap.get((a, b), 0.0) + _value(m.group(4))
+        elif res or cap:
             tail.append(line)
         else:
             out.append(line)
-    for kind in ("R", "C"):
-        out += [f"{kind}{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(rc[kind]))]
+    rs = sorted((a, b, _quantised(v)) for a, b, v in res)
+    cs = sorted((a, b, _quantised(v)) for (a, b), v in cap.items())
+    out += [f"R{k} {a} {b} {v:.{PARASITIC_DIGITS}g}" for k, (a, b, v) in enumerate(rs)]
+    out += [f"C{k} {a} {b} {v:.{PARASITIC_DIGITS}g}" for k, (a, b, v) in enumerate(cs)]
     return "\n".join(out + tail).rstrip("\n") + "\n"
 
 

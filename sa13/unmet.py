@@ -103,11 +103,14 @@ def cell_status(name):
 
 def fig_ci_time():
     """make test wall time on 2 cores: this build's .ci/run record when it ran on 2 cores or
-    fewer, else the committed record of the last 2-core clean-clone run."""
+    fewer, else the committed record of the last 2-core clean-clone run. A run that failed
+    gives its time but no figure that can meet the budget."""
     for p in (t.BUILD / "ci" / "run.json", t.ROOT / "reports" / "ci_time.json"):
         r = _json(p)
-        if r and r.get("cores", 99) <= 2 and r.get("rc") == 0:
-            return r["wall_s"], f"{r['wall_s']:.0f} s on {r['cores']} cores ({r.get('passed', '?')} passed, commit {r.get('commit', '?')})", _rel(p)
+        if r and r.get("cores", 99) <= 2:
+            text = (f"{r['wall_s']:.0f} s on {r['cores']} cores ({r.get('passed', '?')} passed, "
+                    f"{r.get('failed', 0)} failed, commit {r.get('commit', '?')})")
+            return (r["wall_s"] if r.get("rc") == 0 else None), text, _rel(p)
     return None, "not measured on 2 cores", "reports/ci_time.json"
 
 

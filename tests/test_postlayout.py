@@ -4,7 +4,8 @@ import re
 import klayout.db as db
 import pytest
 
-from sa13 import extract, logic, postlayout
+from conftest import result
+from sa13 import extract, logic, postlayout, spec
 from sa13 import template as t
 from sa13.tools import ToolError
 
@@ -18,10 +19,18 @@ def test_function_field_matches_verilog(name):
 
 @pytest.mark.parametrize("name", list(t.CELLS))
 def test_postlayout(name):
-    ok, res = postlayout.check(name)
-    bad = [(c, r) for c, rows in res.items() for r in rows if not r["pass"]]
-    assert ok and not bad, f"{name}: failing checks {bad}"
+    """The check `make postlayout` ran on the current extraction (build/postlayout/<cell>/result.json,
+    rebuilt whenever the netlist changes), its level rows judged again from their measured volts."""
+    r = result("postlayout", name)
+    res = r["corners"]
+    bad = [(c, row) for c, rows in res.items() for row in rows if not row["pass"]]
+    assert r["pass"] and not bad, f"{name}: failing checks {bad}"
     assert set(res) == {"typ", "slow"}
+    for c, rows in res.items():
+        vdd = spec.CORNERS[c]["vdd"]
+        for row in rows:
+            if "expect" in row:
+                assert spec.level_ok(row["volts"], row["expect"], vdd), (c, row)
 
 
 def test_cut_inner_node_of_buf_x2_is_caught(tmp_path):
@@ -101,6 +110,11 @@ def test_canonical_order_ignores_the_order_magic_writes():
     for i, ln in zip(rc, shuffled):
         lines[i] = ln
     assert canonical("\n".join(lines) + "\n") == canonical(text)
+    # the last-digit jitter seen between two Magic runs of sa13_fa_srcpl, and a capacitor split in two
+    jitter = "* x\n.subckt c a b\nC0 a b 1.09098f\nR0 a b 15.1105\n.ends\n"
+    assert canonical(jitter) == canonical(jitter.replace("1.09098f", "1.09099f"))
+    assert canonical(jitter) == canonical(jitter.replace("C0 a b 1.09098f", "C0 b a 0.59098f\nC1 a b 0.5f"))
+    assert canonical(jitter) != canonical(jitter.replace("1.09098f", "1.10098f"))
     # resistors under 1 ohm merge their nodes; the ports stay
     short = short_small_resistors(text, 1.0)
     assert short.count("\nR") < text.count("\nR")

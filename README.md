@@ -102,6 +102,18 @@ every other released cell's group from `lib/` (a new or changed cell without a f
 suite checks that this reproduces the committed files). `reports/fo4_extracted.md` (`python -m sa13.fo4kit`) compares
 FO4 with the kit cells extracted by the same Magic flow: sa13_inv_x1 is within 1 % of sg13g2_inv_1.
 
+## NAND2 and NOR2 (issue 12)
+`sa13_nand2_x1` and `sa13_nor2_x1` were added as a family through the table alone: their entries in
+`cells/cells.json` (kind, supplies, device rows for the generator), their hand CDL and Verilog
+models, and the generated views (Liberty groups, LEF macros, layout digests); every check of the
+other cells then took them (kit DRC alone and in the abutment array, LVS, template deck, pin
+access, kit-copy check, extraction and post-layout check at typ and slow, three-corner Liberty,
+the blocks). One finger each, Wn 0.74 / Wp 1.12 as the kit's nand2_1 / nor2_1; the generator
+needs 6 sites for them (its Metal2 landing per pin), 1.33x the kit's area: see
+`cells/nandnor/README.md` and the kit comparison in `reports/row_cells.md`. With them Yosys maps
+general logic onto the library: `tests/test_synth.py` maps a 16-bit comparator
+(`tests/cases/cmp16.v`) with `abc -liberty` onto our cells only and simulates it against the RTL.
+
 ## Full adders (issue 5)
 | cell | devices | layout | kit DRC / LVS / template deck | release (slow-corner bench) |
 |---|---|---|---|---|
@@ -148,9 +160,17 @@ worker) in parallel with `-j$(nproc)`; one ngspice thread a run; every run bound
 
 The budget is 60 minutes on 2 cores. The last clean-clone run restricted to 2 cores
 (`taskset -c 0,1`, empty HOME) is recorded in `reports/ci_time.json` and read by the unmet list.
-Measured: at 17d30a3 (before the Liberty regeneration joined CI) `make test` took 35 min 14 s on
-2 cores with an empty HOME, 331 passed (pytest 8 min 42 s); `.ci/run` failed there only on its
-HOME check (pip's `rustc --version` query had written `~/.rustup`; fixed).
+Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
+- at c5c2733 (CI regenerating the whole Liberty): **64 min 42 s, over the 60-minute budget**
+  (`make test` 3880 s: build 752 s, sign-off 2731 s of which the Liberty regeneration about
+  32 min, pytest 397 s); 341 passed, 3 failed: the regenerated Liberty differed from `lib/` in
+  one cell, a Magic capacitor a last digit apart (fixed since: parasitics kept to 3 digits).
+  The unmet list holds the row with the figure;
+- at 17d30a3 (before the Liberty regeneration joined CI): 35 min 14 s, 331 passed.
+Where the 2-core time goes: the Liberty regeneration (about 63 CPU minutes), the eleven adder
+benches (about 25), the kit DRC of the cells, the array and the blocks, the block flows,
+post-layout checks; pytest's slowest tests are the damaged-LEF block run (97 s) and the
+characterisation guard (6 x 25-40 s).
 
 ## Extraction, post-layout checks and Liberty (issue 3)
 
@@ -171,9 +191,11 @@ HOME check (pip's `rustc --version` query had written `~/.rustup`; fixed).
 - **CI regenerates the whole Liberty** (`make lib-regen`, part of `make test`: every released
   cell at three corners, nothing cached, into `build/lib-regen/`) and
   `tests/test_liberty.py::test_full_regeneration_equals_committed` requires each file to equal
-  `lib/` byte for byte. Extraction is deterministic for that: `sa13.spice.canonical` writes
-  Magic's resistors and capacitors in one order (Magic reorders its coupling capacitors on a
-  rerun), tested by extracting twice.
+  `lib/` byte for byte. Extraction is made deterministic for that: `sa13.spice.canonical` writes
+  Magic's resistors and capacitors in one order, parallel capacitors merged and every value to 3
+  significant digits (Magic reorders its coupling capacitors on a rerun of the same layout, and
+  once wrote 1.09098f where another run wrote 1.09099f: that moved sa13_fa_srcpl's Liberty in
+  CI), tested by extracting twice and on the recorded jitter.
 
 ### Characterisation speed and energies (issue 10)
 - **Energy**: the leakage taken out of each edge window is the cell's DC supply current in the
