@@ -26,12 +26,13 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | `drc-array` | the same deck on a four-row abutment array: an Euler walk through every ordered pair of cells, rows R0 / MX / MY / R180 sharing rails, taps at the template's pitch |
 | `lvs` | kit `run_lvs.py` against `cdl/sa13rings.cdl` for every cell (flattened between taps); the verdict is read from the log, since `run_lvs.py` exits 0 on a mismatch. Tap and fill cells are checked joining the rails of two inverters |
 | `tdrc` | our template deck (`decks/sa13_template.drc`, `klayout -b -r`) on every cell |
-| `signoff` | all four |
+| `signoff` | all four, and the steps of `mk/*.mk`: extraction, post-layout checks, the adder benches, the blocks, the full Liberty regeneration (`lib-regen`) |
 | `test` | `all`, then `signoff`, both in parallel across cells (`-j$(nproc)`), then `pytest tests` (JUnit report `build/test/junit.xml`) |
 | `unmet` | the one list of what is unmet (below) |
 | `release` | copy the regenerated LEF over `lef/sa13rings.lef` (review the diff) |
 | `pex`, `postlayout` | Magic RC extraction of every cell; its ngspice check against the Verilog model at typ and slow (`mk/characterise.mk`) |
 | `lib`, `lib-check`, `char-report` | characterise the released cells into `lib/` (3 corners, 7x7 NLDM); OpenSTA/Yosys read checks and re-simulation; `reports/characterisation.md` |
+| `lib-regen`, `lib-bench` | the whole Liberty again, nothing cached, into `build/lib-regen/` (CI compares it with `lib/`); the same on `taskset -c 0,1` as the characteriser's speed benchmark (`reports/lib_bench.json`) |
 | `block`, `block-dense`, `block-drc`, `block-lvs`, `block-sta`, `block-report` | OpenROAD blocks of the released cells, merged GDS, kit DRC/LVS, STA (`mk/block.mk`) |
 | `adders-bench`, `adders-report` | the full-adder test bed and the release gate (`mk/adders.mk`) |
 | `clean` | remove `build/` |
