@@ -220,13 +220,14 @@ characterisation guard (6 x 25-40 s).
   restoring), so its energy grows with the window (0.034 pJ at 6 R C, 0.041 at 12 R C at its
   largest load).
 - **Benchmark**: `make lib-bench` (the whole library, nothing cached, `taskset -c 0,1`) writes
-  `reports/lib_bench.json`, read by the unmet list. Measured 2026-12-17 (taskset -c 6,7, the
-  machine's other cores busy with other runs): 19 cells, 41 arcs x 3 corners, 16,611 transients,
-  4.16 million time points, **2046 s (34 min) on 2 cores: over the 20-minute target**. Before: about
-  17,000 CPU seconds (2 h 20 min on 2 cores); now 3,750 CPU seconds (4.5x less). Where the rest
-  goes: the seven full adders are 95 % of it (each 2,646 transients: 6 arcs, up to four sensitising
-  vectors a non-unate arc, 49 points, 3 corners; 400-900 CPU seconds a cell), and inside ngspice
-  82 % is the PSP device evaluation (`rusage` of a mirror-adder sweep: 9.4 s, matrix load 7.6 s,
-  about 870 Newton iterations a transient). The next halving needs fewer transients: sweeping only
-  the worst sensitising vector of each direction (chosen by a probe) instead of the elementwise
+  `reports/lib_bench.json`, read by the unmet list. Measured 2026-12-17 at a99924c (taskset -c 2,3,
+  a 2-core CI run on cores 0,1 beside it): 21 cells, 45 arcs x 3 corners, 17,199 transients, 4.26
+  million time points, **1344 s (22.4 min) on 2 cores: over the 20-minute target**. An earlier run
+  of 19 cells with six other jobs on the machine took 2046 s. Before: about 17,000 CPU seconds
+  (2 h 20 min on 2 cores); now about 2,700 (6x less). Where the rest goes: the seven full adders are
+  95 % of it (each 2,646 transients: 6 arcs, up to four sensitising vectors a non-unate arc, 49
+  points, 3 corners), and inside ngspice 82 % is the PSP device evaluation (`rusage` of a
+  mirror-adder sweep: 9.4 s, matrix load 7.6 s, about 870 Newton iterations a transient). The next
+  step needs fewer transients: sweeping only the worst sensitising vector of each direction (chosen
+  by a probe) instead of the elementwise
   worst of all, which changes what a table entry means.
