@@ -162,11 +162,12 @@ worker) in parallel with `-j$(nproc)`; one ngspice thread a run; every run bound
 The budget is 60 minutes on 2 cores. The last clean-clone run restricted to 2 cores
 (`taskset -c 0,1`, empty HOME) is recorded in `reports/ci_time.json` and read by the unmet list.
 Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
-- at c5c2733 (CI regenerating the whole Liberty): **64 min 42 s, over the 60-minute budget**
-  (`make test` 3880 s: build 752 s, sign-off 2731 s of which the Liberty regeneration about
-  32 min, pytest 397 s); 341 passed, 3 failed: the regenerated Liberty differed from `lib/` in
-  one cell, a Magic capacitor a last digit apart (fixed since: parasitics kept to 3 digits).
-  The unmet list holds the row with the figure;
+- at a688016 (the final state of this session, CI regenerating the whole Liberty): **48 min 8 s**,
+  `make test` 2888 s (build 630 s, sign-off 1965 s, pytest 293 s), **505 passed, 0 failed**
+  (a characterisation benchmark ran on two other cores meanwhile);
+- at c5c2733: 64 min 42 s (other jobs on the machine's other cores), 341 passed, 3 failed: the
+  regenerated Liberty differed from `lib/` in one cell, a Magic capacitor a last digit apart
+  (fixed since: parasitics kept to 3 digits); test_postlayout then still re-simulated every cell;
 - at 17d30a3 (before the Liberty regeneration joined CI): 35 min 14 s, 331 passed.
 Where the 2-core time goes: the Liberty regeneration (about 63 CPU minutes), the eleven adder
 benches (about 25), the kit DRC of the cells, the array and the blocks, the block flows,
