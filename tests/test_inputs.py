@@ -45,22 +45,23 @@ def test_width_too_narrow_for_the_cell(tmp_path):
     assert no_output(tmp_path)
 
 
-def test_template_value_breaking_a_kit_rule(tmp_path):
+def _draw_with_template(tmp_path, change):
+    """`sa13 gds sa13_inv_x1` with a copy of the template that change(template dict) altered."""
     tp = json.loads(t.TEMPLATE_FILE.read_text())
-    tp["rail"]["width"] = 0.12
+    change(tp)
     p = tmp_path / "template.json"
     p.write_text(json.dumps(tp))
-    r = sa13(["gds", "sa13_inv_x1"], tmp_path, SA13_TEMPLATE=str(p))
+    return sa13(["gds", "sa13_inv_x1"], tmp_path, SA13_TEMPLATE=str(p))
+
+
+def test_template_value_breaking_a_kit_rule(tmp_path):
+    r = _draw_with_template(tmp_path, lambda tp: tp["rail"].update(width=0.12))
     assert r.returncode == 2 and "M1.a" in r.stderr, r.stderr
     assert no_output(tmp_path)
 
 
 def test_nwell_edge_breaking_a_kit_rule(tmp_path):
-    tp = json.loads(t.TEMPLATE_FILE.read_text())
-    tp["nwell_y"] = 1.30
-    p = tmp_path / "template.json"
-    p.write_text(json.dumps(tp))
-    r = sa13(["gds", "sa13_inv_x1"], tmp_path, SA13_TEMPLATE=str(p))
+    r = _draw_with_template(tmp_path, lambda tp: tp.update(nwell_y=1.30))
     assert r.returncode == 2 and "NW.d" in r.stderr, r.stderr
 
 
@@ -74,12 +75,8 @@ def test_missing_tool(tmp_path):
 
 def test_template_rule_name_not_in_the_kit_table(tmp_path):
     """A template rule given by a name the kit's rule table lacks stops with that name."""
-    tp = json.loads(t.TEMPLATE_FILE.read_text())
-    assert tp["rules"]["cont"] == "Cnt.a"
-    tp["rules"]["cont"] = "Cnt.zz"
-    p = tmp_path / "template.json"
-    p.write_text(json.dumps(tp))
-    r = sa13(["gds", "sa13_inv_x1"], tmp_path, SA13_TEMPLATE=str(p))
+    assert json.loads(t.TEMPLATE_FILE.read_text())["rules"]["cont"] == "Cnt.a"
+    r = _draw_with_template(tmp_path, lambda tp: tp["rules"].update(cont="Cnt.zz"))
     assert r.returncode == 2 and "rules.cont: kit rule Cnt.zz not in" in r.stderr, r.stderr
     assert no_output(tmp_path)
 
