@@ -124,8 +124,7 @@ class Sim:
     times the estimated output edge (ln 4 x R x C plus the intrinsic delay, or ramp_share of the
     input ramp when that is longer: a slow input sets the output's pace): small where the input
     and output switch (the PULSE corners are breakpoints), large while settling; a number fixes
-    the largest step (s); reltol (None: the header's 1e-4) and gear: integration options;
-    charge_nodes: integrate the supply and input currents in the circuit (below); klu: the KLU solver;
+    the largest step (s); charge_nodes: integrate the supply and input currents in the circuit (below); klu: the KLU solver;
     save: keep only the vectors the measurements read; short_ohm: merge resistors below it."""
     settle_rc: float = 6.0
     settle_tint: float = 3.0
@@ -133,8 +132,6 @@ class Sim:
     edge_cap: float = 1.0
     ramp_share: float = 0.1
     trtol: float = 0.1
-    reltol: float = None
-    gear: bool = False
     charge_nodes: bool = True
     klu: bool = True
     save: bool = True
@@ -151,6 +148,30 @@ FAST = Sim()
 REFERENCE = Sim(max_step=1e-12, trtol=None, charge_nodes=False, klu=False, save=False, short_ohm=0.0)
 
 
+def guard_differences(fast, ref):
+    """The accuracy guard: [(quantity, i, j, fast, ref)] of the entries of a fast sweep that stray
+    from the reference sweep's: delays and transitions by more than spec char_guard_delay (2 %),
+    energies by more than char_guard_energy (5 %) of the entry or of char_guard_energy_floor of
+    the arc's largest energy, whichever is larger (an entry near zero, the short-circuit energy of
+    a falling output, is a difference of the window's charges, and both simulations err there by
+    a share of the largest one)."""
+    tol = spec.TOL
+    scale = max(abs(v) for key in ("energy_rise", "energy_fall") for row in ref[key] for v in row)
+    bad = []
+    for k in ref:
+        for i, (rf, rr) in enumerate(zip(fast[k], ref[k])):
+            for j, (a, b) in enumerate(zip(rf, rr)):
+                if k.startswith("energy"):
+                    ok = abs(a - b) <= tol["char_guard_energy"] * max(abs(b), tol["char_guard_energy_floor"] * scale)
+                elif k.startswith(("delay", "tran")):
+                    ok = abs(a - b) <= tol["char_guard_delay"] * abs(b)
+                else:
+                    continue
+                if not ok:
+                    bad.append((k, i, j, a, b))
+    return bad
+
+
 def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_est=None, t_int=0.0,
           sim=FAST):
     """Sweep one arc at one sensitising vector over slews x loads (one ngspice run).
@@ -162,8 +183,7 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     operating points of the same deck."""
     vdd = corner.vdd
     bind = {**nl.bind_supplies(), out: "out"}
-    opts = ((".option klu\n" if sim.klu else "") + (f".option trtol={sim.trtol}\n" if sim.trtol else "")
-            + (f".option reltol={sim.reltol}\n" if sim.reltol else "") + (".option method=gear\n" if sim.gear else ""))
+    opts = (".option klu\n" if sim.klu else "") + (f".option trtol={sim.trtol}\n" if sim.trtol else "")
     lines = [header(corner, f"char {nl.name} {pin}->{out} {corner.name}"), opts, f".include {nl.name}.sp\n",
              f"Vdd vdd 0 {vdd}\nVss vss 0 0\n", f"Vin in 0 PULSE(0 {vdd} 0 1e-11 1e-11 1e-9 4e-9)\n",
              "Cl out 0 1e-15\n"]

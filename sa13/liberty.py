@@ -61,18 +61,18 @@ def _when(inputs, vec):
     return "&".join((p if b == "1" else f"!{p}") for p, b in zip(inputs, vec))
 
 
-def liberty_cell(d, spec=None):
-    spec = spec or {}
+def liberty_cell(d, entry=None):
+    """One cell group from its characterised data d; entry: its cell-table entry (for its kind)."""
+    kind = (entry or {}).get("kind")
     L = []
     L.append(f"  cell ({d['name']}) {{")
     L.append(f"    area : {fmt(d['area'])};")
-    fam = spec.get("kind")
-    if fam in t.PHYSICAL:
+    if kind in t.PHYSICAL:
         L.append("    dont_touch : true;")
         L.append("    dont_use : true;")
-    if fam == "fill":
+    if kind == "fill":
         L.append("    is_filler_cell : true;")
-    if fam == "decap":
+    if kind == "decap":
         L.append("    is_decap_cell : true;")
     leak = d["leakage"]
     L.append(f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};")

@@ -95,12 +95,6 @@ def canonical(text):
     return "\n".join(out + tail).rstrip("\n") + "\n"
 
 
-def _ohms(v):
-    m = re.fullmatch(r"([-+\d.eE]+)([a-zA-Z]*)", v)
-    scale = {"": 1, "m": 1e-3, "k": 1e3, "meg": 1e6, "u": 1e-6}
-    return float(m.group(1)) * scale.get(m.group(2).lower(), float("nan")) if m else float("nan")
-
-
 def short_small_resistors(text, limit=1.0):
     """Merge the two nodes of every resistor below limit ohms (Magic's extresist writes many of
     a fraction of an ohm: they only add matrix rows). A subcircuit port keeps its name."""
@@ -116,7 +110,7 @@ def short_small_resistors(text, limit=1.0):
     keep = []
     for line in text.splitlines():
         m = _RC.match(line)
-        if m and m.group(1).upper() == "R" and _ohms(m.group(4)) < limit:
+        if m and m.group(1).upper() == "R" and _value(m.group(4)) < limit:
             a, b = find(m.group(2)), find(m.group(3))
             if a != b:
                 if a in ports and b in ports:
