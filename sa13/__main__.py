@@ -23,7 +23,8 @@ from . import release
 from . import template as t
 from .tools import ToolError
 
-from .layout import GDS, cell_gds, load_with_tap  # noqa: F401  (tests and drivers use them from here too)
+from .drc import clean
+from .layout import GDS, cell_gds, load_with_tap
 
 
 def write_result(path, data):
@@ -74,7 +75,7 @@ def cmd_drc(names):
         found = run_kit_drc(gds, top.name, d / "run")
         write_result(d / "result.json", {"cell": n, "violations": found})
         print(f"drc {n}: {sum(found.values())} violations {found if found else ''}")
-        bad += bool(found)
+        bad += not clean(found)
     return 1 if bad else 0
 
 
@@ -94,7 +95,7 @@ def cmd_drc_array(_):
     found = run_kit_drc(gds, top.name, d / "run")
     write_result(d / "result.json", {"cells": len(seq), "violations": found})
     print(f"drc array ({len(seq)} cells a row, 4 rows): {sum(found.values())} violations {found if found else ''}")
-    return 1 if found else 0
+    return 0 if clean(found) else 1
 
 
 def cmd_lvs(names):
@@ -164,7 +165,7 @@ def cmd_tdrc(names):
         found = run_template_deck(cell_gds(n), n, t.BUILD / "tdrc" / n)
         write_result(t.BUILD / "tdrc" / n / "result.json", {"cell": n, "violations": found})
         print(f"template deck {n}: {sum(found.values())} violations {found if found else ''}")
-        bad += bool(found)
+        bad += not clean(found)
     return 1 if bad else 0
 
 

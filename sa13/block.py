@@ -424,7 +424,7 @@ def cmd_lvs(name, gds=None, run_dir=None):
 
 
 def cmd_drc(name, gds=None, run_dir=None):
-    from .drc import run_kit_drc
+    from .drc import clean, run_kit_drc
     d = out_dir(name)
     gds = Path(gds or d / f"{name}.gds")
     rd = Path(run_dir or d / "drc")
@@ -434,7 +434,7 @@ def cmd_drc(name, gds=None, run_dir=None):
     res = {"violations": found, "seconds": round(dt, 1), "gds": str(gds)}
     (rd / "result.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     print(f"drc {name}: {sum(found.values())} violations {found if found else ''} ({dt:.0f} s)")
-    return 0 if not found else 1
+    return 0 if clean(found) else 1
 
 
 # ---------------------------------------------------------------- STA

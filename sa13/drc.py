@@ -1,8 +1,6 @@
 """The kit's full DRC deck (main + extra rules, density off) and a count of its findings."""
 from pathlib import Path
 
-import klayout.rdb as rdb
-
 from .tools import KIT_TECH, ToolError, kit_python, run
 
 RUN_DRC = KIT_TECH / "klayout" / "tech" / "drc" / "run_drc.py"
@@ -10,6 +8,7 @@ RUN_DRC = KIT_TECH / "klayout" / "tech" / "drc" / "run_drc.py"
 
 def count(lyrdb):
     """{rule: number of markers} read from a report database."""
+    import klayout.rdb as rdb       # here: drc.clean serves the unmet list, which runs under any Python
     db = rdb.ReportDatabase("")
     db.load(str(lyrdb))
     out = {}

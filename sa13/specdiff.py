@@ -15,13 +15,6 @@ from . import libparse
 from . import template as t
 
 
-def _rel(p):
-    try:
-        return Path(p).relative_to(t.ROOT)
-    except ValueError:
-        return Path(p)
-
-
 def _close(a, b):
     return abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(b)))
 
@@ -57,7 +50,7 @@ def corners(spec):
         for p in decks.get(name, []):
             mos, temp, vdd = deck_corner(p.read_text())
             if mos != c["mos"] or temp is None or not _close(temp, c["temp"]) or vdd is None or not _close(vdd, c["vdd"]):
-                bad.append(f"corner {name}: {_rel(p)} uses {mos} {temp} C {vdd} V, "
+                bad.append(f"corner {name}: {t.rel(p)} uses {mos} {temp} C {vdd} V, "
                            f"spec {c['mos']} {c['temp']} C {c['vdd']} V")
     return bad
 
@@ -157,12 +150,12 @@ def block(spec):
             "load_pf": re.search(r"set_load (\S+) \[all_outputs\]", text)}
         for k, m in got.items():
             if not m or not _close(m.group(1), c[k]):
-                bad.append(f"block SDC {_rel(p)}: {k} {m and m.group(1)}, spec {c[k]}")
+                bad.append(f"block SDC {t.rel(p)}: {k} {m and m.group(1)}, spec {c[k]}")
         drv = f"set_driving_cell -lib_cell {c['driving_cell']} -pin {c['driving_pin']} [all_inputs]"
         if drv not in text:
-            bad.append(f"block SDC {_rel(p)}: lacks `{drv}`")
+            bad.append(f"block SDC {t.rel(p)}: lacks `{drv}`")
         if c["derates"] == "none" and "derate" in text:
-            bad.append(f"block SDC {_rel(p)}: has a derate, spec none")
+            bad.append(f"block SDC {t.rel(p)}: has a derate, spec none")
     flow_derates = [f.name for f in (t.ROOT / "flow").glob("*.tcl") if "set_timing_derate" in f.read_text()]
     if c["derates"] == "none" and flow_derates:
         bad.append(f"flow: set_timing_derate in {flow_derates}, spec none")

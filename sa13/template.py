@@ -27,6 +27,15 @@ class CellError(Exception):
     """A bad request: unknown cell, width off grid, broken template value."""
 
 
+def rel(path):
+    """A path as the reports and messages print it: relative to the repository when inside it."""
+    p = Path(path)
+    try:
+        return str(p.relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
 def cell(name):
     if name not in CELLS:
         raise CellError(f"unknown cell '{name}' (known: {', '.join(sorted(CELLS))})")

@@ -14,29 +14,7 @@ for _n, _c in release.released_cells().items():
         FAMILY.setdefault(_c["family"], _n)
 CORNER_POINTS = (0, len(charlib.SLEWS) - 1)      # the table's corners: fastest/slowest, lightest/heaviest
 
-DELAY_TOL = spec.TOL["char_guard_delay"]
 ENERGY_TOL = spec.TOL["char_guard_energy"]
-# an energy entry near zero (the short-circuit energy of a falling output is a few % of the
-# rising output's) is a difference of the window's charges: both simulations err there by a
-# share of the arc's largest energy, so the 5 % is taken of at least 5 % of that
-ENERGY_FLOOR = spec.TOL["char_guard_energy_floor"]
-
-
-def _compare(fast, ref):
-    bad = []
-    for k in ref:
-        scale = max(abs(v) for key in ("energy_rise", "energy_fall") for row in ref[key] for v in row)
-        for i, (rf, rr) in enumerate(zip(fast[k], ref[k])):
-            for j, (a, b) in enumerate(zip(rf, rr)):
-                if k.startswith("energy"):
-                    ok = abs(a - b) <= ENERGY_TOL * max(abs(b), ENERGY_FLOOR * scale)
-                elif k.startswith(("delay", "tran")):
-                    ok = abs(a - b) <= DELAY_TOL * abs(b)
-                else:
-                    continue
-                if not ok:
-                    bad.append((k, i, j, a, b))
-    return bad
 
 
 @pytest.mark.parametrize("family", sorted(FAMILY))
@@ -57,20 +35,20 @@ def test_fast_settings_match_the_fine_reference(family, tmp_path):
     ref, st_r = charlib.sweep(nl, pin, out, vec, up, corner, slews, loads, tmp_path / "ref", r_est=r, t_int=td,
                               sim=charlib.REFERENCE)
     assert st_f["timepoints"] * 5 < st_r["timepoints"], (st_f, st_r)      # the fast settings are fast
-    bad = _compare(fast, ref)
+    bad = charlib.guard_differences(fast, ref)
     assert not bad, f"{name} {pin}->{out}: {bad}"
 
 
 def test_guard_catches_a_two_percent_delay_error():
     ref = {k: [[1.0, 2.0], [3.0, 4.0]] for k in ("delay_rise", "tran_fall", "energy_rise", "energy_fall")}
     ok = {k: [[v * 1.019 for v in row] for row in ref[k]] for k in ref}
-    assert _compare(ok, ref) == []
+    assert charlib.guard_differences(ok, ref) == []
     bad = {k: [row[:] for row in v] for k, v in ok.items()}
     bad["delay_rise"][1][0] = 3.0 * 1.021
-    assert [b[:3] for b in _compare(bad, ref)] == [("delay_rise", 1, 0)]
+    assert [b[:3] for b in charlib.guard_differences(bad, ref)] == [("delay_rise", 1, 0)]
     bad = {k: [row[:] for row in v] for k, v in ok.items()}
     bad["energy_fall"][0][1] = 2.0 * 0.948
-    assert [b[:3] for b in _compare(bad, ref)] == [("energy_fall", 0, 1)]
+    assert [b[:3] for b in charlib.guard_differences(bad, ref)] == [("energy_fall", 0, 1)]
 
 
 def test_liberty_energy_against_an_independent_integration(tmp_path):

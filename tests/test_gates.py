@@ -8,7 +8,6 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
-import test_char_accuracy as char_guard
 import test_pin_access as pin_access
 from sa13 import adderbench, block, charlib, drc, fo4kit, libcheck, liberty, lvs, postlayout
 from sa13 import release
@@ -319,7 +318,7 @@ def test_char_guard(key, tol, sign):
     for err, ok in ((tol - 0.001, True), (tol + 0.001, False)):
         fast = {k: [row[:] for row in v] for k, v in ref.items()}
         fast[key][1][1] = ref[key][1][1] * (1 + sign * err)
-        assert char_guard._compare(fast, ref) == ([] if ok else [(key, 1, 1, fast[key][1][1], ref[key][1][1])])
+        assert charlib.guard_differences(fast, ref) == ([] if ok else [(key, 1, 1, fast[key][1][1], ref[key][1][1])])
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -331,7 +330,7 @@ def test_char_guard_energy_floor(sign):
     for err, ok in ((floor * 0.98, True), (floor * 1.02, False)):
         fast = {k: [row[:] for row in v] for k, v in ref.items()}
         fast["energy_fall"][0][0] = 0.04 + sign * err
-        assert (char_guard._compare(fast, ref) == []) is ok
+        assert (charlib.guard_differences(fast, ref) == []) is ok
 
 
 # ------------------------------------------------------------------ post-layout DC limits

@@ -27,7 +27,7 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | block STA | `sa13/block.py` `parse_sta(report)` (raises `ToolError` without a path and its slack line) → `sta_ok(record)` | at least 2 of our cells on the path, arrival > 0, "data arrival time" in the path; the test also wants slow arrival > typ arrival and the committed Liberty. Slack is recorded, **not judged** | `tests/test_block.py::test_sta_with_committed_liberty`, `::test_sta_parser_rejects_an_empty_report` | `test_sta_slack_at_the_limit_is_accepted` (`sta_slack_zero.rpt`: slack 0.000 MET, 2 cells); `test_sta_slack_just_past_the_limit_is_read_as_violated` (-0.001 VIOLATED read with its sign); `test_sta_path_with_one_cell_fails`; `test_sta_zero_arrival_fails`; `test_sta_parser_rejects[empty, cut_before_slack]` |
 | pin access | `tests/test_pin_access.py` `free_crossings` (row cells), `landing_problems` (cells with internal Metal2) | router's Via1_XX + Via2_XX on a Metal2 track: its Metal2 M2.b (0.21) from the cell's Metal2, its cut V1.b (0.22) from the cell's Via1, room for the 0.57 minimum-area patch + M2.b on one side; a landing of at least M2.d (0.144 um2) with M2.b around the Via2_XX | `tests/test_pin_access.py` (every test) | `test_row_cell_pin_metal2_spacing`, `test_row_cell_pin_via1_spacing`, `test_landing_metal2_spacing`: at the spacing passes, 1 nm closer fails; `test_row_cell_pin_patch_room`: 1.095 um between Metal2 above and below passes, 1.094 fails; `test_landing_area`: 0.720 x 0.200 passes, 0.715 x 0.200 fails |
 | VDDmin search | `sa13/adderbench.py` `fine_points(lo, results)`, `vdd_min(results)`; `bench_deck` stops after the first failing point | fine points lo - k x `spec.VDDMIN_STEP` (0.02 V) down to the highest failing coarse point (or 0.2 V), exclusive; VDDmin = lowest VDD with every point from nominal down passing | `tests/test_spec.py::test_the_modules_read_the_spec` (one `fine_points` example) | `test_vddmin_step_and_the_point_below` (points 20 mV apart; VDDmin 0.56 V, 0.54 V tried and failing); `test_vddmin_needs_every_point_above_to_pass`; `test_vddmin_search_down_to_the_floor` |
-| characterisation accuracy guard | `tests/test_char_accuracy.py` `_compare(fast, ref)` | delay and transition: abs(fast - ref) <= 0.02 x abs(ref) (`spec.TOL["char_guard_delay"]`); energy: abs(fast - ref) <= 0.05 x max(abs(ref), 0.05 x the arc's largest energy) (`char_guard_energy`, `char_guard_energy_floor`) | `tests/test_char_accuracy.py::test_fast_settings_match_the_fine_reference`, `::test_guard_catches_a_two_percent_delay_error` | `test_char_guard[slower/faster - delay_rise/tran_fall/energy_rise]`: 1.9 % passes, 2.1 % fails; 4.9 % passes, 5.1 % fails; `test_char_guard_energy_floor`: an entry at 1 % of the largest, 0.98 / 1.02 x the floor's allowance |
+| characterisation accuracy guard | `sa13/charlib.py` `guard_differences(fast, ref)` | delay and transition: abs(fast - ref) <= 0.02 x abs(ref) (`spec.TOL["char_guard_delay"]`); energy: abs(fast - ref) <= 0.05 x max(abs(ref), 0.05 x the arc's largest energy) (`char_guard_energy`, `char_guard_energy_floor`) | `tests/test_char_accuracy.py::test_fast_settings_match_the_fine_reference`, `::test_guard_catches_a_two_percent_delay_error` | `test_char_guard[slower/faster - delay_rise/tran_fall/energy_rise]`: 1.9 % passes, 2.1 % fails; 4.9 % passes, 5.1 % fails; `test_char_guard_energy_floor`: an entry at 1 % of the largest, 0.98 / 1.02 x the floor's allowance |
 | post-layout DC limits (tie, decap, tap, fill) | `sa13/postlayout.py` `current_ok(i, limit)`, `decap_cap_ok(cap, schematic)` in `tie` and `rails` | supply current below `IDD_MAX_CELL` 1 uA (tie, decap) or `IDD_MAX_NO_DEVICES` 1 nA (tap, fill), either sign; decap C(VDD, VSS) >= `DECAP_CAP_SHARE` 0.9 x the schematic's | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_rail_and_tie_limits[1uA, 1nA]`: 0.999 x passes, 1.001 x fails, both signs, `None` fails; `test_decap_capacitance_limit`: 0.9 x passes, 0.899 x fails |
 | kit-copy check | `sa13/kitcopy.py` `copies(rows)` | a copy when XOR / union of the device regions < `FRACTION` = 0.05 (in `kitcopy.py`, not in `docs/spec.json`) | `tests/test_kit_xor.py::test_no_cell_is_a_kit_copy` | already at the limit in `tests/test_kit_xor.py::test_limit_of_the_copy_check`: 4.5 % flagged, 5.5 % not |
 
@@ -38,7 +38,3 @@ rather than reading them back, so a wrong value in the spec module fails there a
   slack -56.5 ns at typ, -91.5 ns at slow): the blocks are long chains of cells. A slack gate
   would be a new requirement, not a refactor; `test_gates.py` only pins that the parser reads the
   slack's sign and status at 0.000 / -0.001.
-* **The command-line exit codes** of `python -m sa13 drc|tdrc|lvs` (`sa13/__main__.py`) repeat the
-  decisions above (`bool(found)`, `ok`); the tests read the `result.json` those commands write.
-  `sa13/unmet.py` repeats `violations == {}` for its cell rows: it runs under the system Python
-  too (`make unmet`), which may lack `klayout.rdb`, which importing `sa13.drc` needs.
