@@ -1,4 +1,5 @@
 """The one list of what is unmet:  python -m sa13.unmet [--strict]   (make unmet)
+(.ci/run also records its run with --record RC WALL_S and ends with --closing.)
 
 Every row of the brief (docs/brief.json) whose check does not pass on the current build, one
 line each: id, what, target, what was measured or "not built", where the evidence is. Also every
@@ -9,6 +10,7 @@ measurement. Prints only its heading when all is met. --strict: exit 1 while a r
 (no release is cut then).
 """
 import json
+import os
 import re
 import sys
 import xml.etree.ElementTree as ET
@@ -17,17 +19,9 @@ from pathlib import Path
 from . import release
 from . import template as t
 
-BRIEF = Path(__import__("os").environ.get("SA13_BRIEF", t.ROOT / "docs" / "brief.json"))
+BRIEF = Path(os.environ.get("SA13_BRIEF", t.ROOT / "docs" / "brief.json"))
 JUNIT = t.BUILD / "test" / "junit.xml"
 HEADING = "sa13rings: unmet (brief rows not built or not met, withheld cells, checks that cannot run yet)"
-
-
-def _rel(p):
-    p = Path(p)
-    try:
-        return str(p.relative_to(t.ROOT))
-    except ValueError:
-        return str(p)
 
 
 # ---------------------------------------------------------------- test results
@@ -48,7 +42,7 @@ def junit_results(path=None):
 def tests_status(ids, results):
     """(met, measured text) for a list of test ids; a bare file id stands for all its tests."""
     if results is None:
-        return False, f"no pytest result ({_rel(JUNIT)} missing: run make test)"
+        return False, f"no pytest result ({t.rel(JUNIT)} missing: run make test)"
     missing, failed, n = [], [], 0
     for tid in ids:
         # file::name also stands for its parametrisations file::name[...]; a bare file for all its tests
@@ -78,24 +72,25 @@ def cell_status(name):
         return False, "not built (not in cells/cells.json)", "cells/cells.json"
     if name not in release.released_cells():
         why = dict(release.withheld_cells()).get(name, "not released")
-        return False, f"withheld by the release gate: {why}", _rel(t.BUILD / "release" / f"{name}.json")
+        return False, f"withheld by the release gate: {why}", t.rel(t.BUILD / "release" / f"{name}.json")
     lef = t.ROOT / "lef" / "sa13rings.lef"
     if not re.search(rf"^MACRO {name}$", lef.read_text(), re.M):
-        return False, "released but not in lef/sa13rings.lef (make release)", _rel(lef)
+        return False, "released but not in lef/sa13rings.lef (make release)", t.rel(lef)
     for lib in sorted((t.ROOT / "lib").glob("*.lib")):
         if f"cell ({name})" not in lib.read_text():
-            return False, f"released but not in {lib.name} (make lib)", _rel(lib)
-    checks = [("drc", lambda r: r["violations"] == {}, "kit DRC"),
+            return False, f"released but not in {lib.name} (make lib)", t.rel(lib)
+    from .drc import clean
+    checks = [("drc", lambda r: clean(r["violations"]), "kit DRC"),
               ("lvs", lambda r: r["match"], "kit LVS"),
-              ("tdrc", lambda r: r["violations"] == {}, "template deck"),
+              ("tdrc", lambda r: clean(r["violations"]), "template deck"),
               ("postlayout", lambda r: r.get("pass", False), "post-layout check")]
     for kind, ok, label in checks:
         p = t.BUILD / kind / name / "result.json"
         r = _json(p)
         if r is None:
-            return False, f"{label} not run (make signoff)", _rel(p)
+            return False, f"{label} not run (make signoff)", t.rel(p)
         if not ok(r):
-            return False, f"{label} fails", _rel(p)
+            return False, f"{label} fails", t.rel(p)
     return True, "released and signed off", ""
 
 
@@ -105,13 +100,37 @@ def fig_ci_time():
     """make test wall time on 2 cores: this build's .ci/run record when it ran on 2 cores or
     fewer, else the committed record of the last 2-core clean-clone run. A run that failed
     gives its time but no figure that can meet the budget."""
-    for p in (t.BUILD / "ci" / "run.json", t.ROOT / "reports" / "ci_time.json"):
+    for p in (ci_record_path(), t.ROOT / "reports" / "ci_time.json"):
         r = _json(p)
         if r and r.get("cores", 99) <= 2:
             text = (f"{r['wall_s']:.0f} s on {r['cores']} cores ({r.get('passed', '?')} passed, "
                     f"{r.get('failed', 0)} failed, commit {r.get('commit', '?')})")
-            return (r["wall_s"] if r.get("rc") == 0 else None), text, _rel(p)
+            return (r["wall_s"] if r.get("rc") == 0 else None), text, t.rel(p)
     return None, "not measured on 2 cores", "reports/ci_time.json"
+
+
+def ci_record_path():
+    return t.BUILD / "ci" / "run.json"
+
+
+def record_ci(rc, wall_s):
+    """build/ci/run.json of a .ci/run: make test's exit code and wall time, the cores it had,
+    the phase times make test wrote (build/ci/phases) and the counts of its JUnit report."""
+    import subprocess
+    results = junit_results() or {}
+    counts = {"passed": sum(v == "passed" for v in results.values()),
+              "failed": sum(v != "passed" for v in results.values())}
+    phases, lines = {}, (t.BUILD / "ci" / "phases").read_text().split() if (t.BUILD / "ci" / "phases").exists() else []
+    prev = int(lines[0]) if lines else 0
+    for k, v in zip(lines[1::2], lines[2::2]):
+        phases[k], prev = int(v) - prev, int(v)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=t.ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    rec = {"commit": commit, "cores": len(os.sched_getaffinity(0)), "wall_s": wall_s, "rc": rc, **counts,
+           "home": "empty", "phases_s": phases}
+    ci_record_path().parent.mkdir(parents=True, exist_ok=True)
+    ci_record_path().write_text(json.dumps(rec, indent=1) + "\n")
+    return rec
 
 
 def fig_lib_bench():
@@ -165,7 +184,7 @@ def unmet(brief=None, results=None):
             met, text = tests_status(r["tests"], results)
             if not met:
                 target = "caught by a test that damages a copy" if r["kind"] == "fault" else "tests pass"
-                out.append((r["id"], r["what"], target, text, _rel(JUNIT)))
+                out.append((r["id"], r["what"], target, text, t.rel(JUNIT)))
         else:
             met, text, ev = figure_status(r)
             if not met:
@@ -174,7 +193,7 @@ def unmet(brief=None, results=None):
     for c, why in release.withheld_cells():
         if c not in named:
             out.append(("gate", c, "released", f"withheld by the release gate: {why}",
-                        _rel(t.BUILD / "release" / f"{c}.json")))
+                        t.rel(t.BUILD / "release" / f"{c}.json")))
     from .logic import asymmetric_input_pairs
     if not asymmetric_input_pairs():
         out.append(("wait", "swapped-inputs post-layout test (tests/test_postlayout.py)",
@@ -191,6 +210,15 @@ def format_rows(rows):
 
 
 def main(argv):
+    if argv[:1] == ["--record"]:       # .ci/run: --record RC WALL_S
+        r = record_ci(int(argv[1]), int(argv[2]))
+        print(f"sa13 CI: make test rc {r['rc']}, {r['wall_s']} s on {r['cores']} cores, {r['passed']} passed, "
+              f"{r['failed']} failed; phases (s): {r['phases_s']}")
+        return 0
+    if argv[:1] == ["--closing"]:      # .ci/run's last line: the counts of its run
+        r = json.loads(ci_record_path().read_text())
+        print(f"CI: {r['passed']} passed, {r['failed']} failed")
+        return 0
     strict = "--strict" in argv
     try:
         rows = unmet()

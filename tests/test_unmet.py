@@ -119,3 +119,20 @@ def test_make_unmet_prints_the_heading_and_strict_fails_while_rows_remain():
     lines = r.stdout.splitlines()
     assert lines[0] == unmet.HEADING
     assert r.returncode == (1 if len(lines) > 1 else 0)
+
+
+def test_ci_record_reads_the_run(tmp_path, monkeypatch):
+    """.ci/run's record: counts from the JUnit report, phase times from make test's marks."""
+    build = tmp_path / "build"
+    (build / "ci").mkdir(parents=True)
+    (build / "ci" / "phases").write_text("1000\nall 1300\nsignoff 2900\npytest 3200\n")
+    junit = build / "test" / "junit.xml"
+    junit.parent.mkdir()
+    _junit(junit, {"tests/test_a.py::test_x": "passed", "tests/test_a.py::test_y": "failed",
+                   "tests/test_b.py::test_z": "passed"})
+    monkeypatch.setattr(t, "BUILD", build)
+    monkeypatch.setattr(unmet, "JUNIT", junit)
+    r = unmet.record_ci(2, 2200)
+    assert (r["passed"], r["failed"], r["rc"], r["wall_s"]) == (2, 1, 2, 2200)
+    assert r["phases_s"] == {"all": 300, "signoff": 1600, "pytest": 300}
+    assert json.loads((build / "ci" / "run.json").read_text()) == r
