@@ -381,3 +381,75 @@ MP6 C1N C1 VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
 MN7 CO C1N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP7 CO C1N VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
 .ENDS
+
+* ---- flip-flops (issue 13) ----
+* Static master-slave D flip-flop, positive edge. Transmission gates pass the data, clocked
+* inverters keep it: a keeper is off while its gate writes, so no fight and no ratio to size;
+* a local clock pair (CLK -> CN -> CP) makes the cell's timing independent of how the block
+* buffers the clock and sets the CLK pin load at one small inverter.
+* Master transparent while CLK is low (CN high, CP low): M follows D, MB = !M.
+* Slave transparent while CLK is high: S = MB, SB = !S. Q = !S, QN = !SB (separate output
+* inverters, so a load on Q or QN never reaches a storage node).
+* Internal devices Wn 0.50 / Wp 0.74, output inverters 0.74 / 1.12 as the kit's inv_1.
+.SUBCKT sa13_dff_x1 CLK D Q QN VDD VSS
+*.PININFO CLK:I D:I Q:O QN:O VDD:B VSS:B
+MN0 CN CLK VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP0 CN CLK VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN1 CP CN VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP1 CP CN VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN2 M CN D VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP2 M CP D VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN3 MB M VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP3 MB M VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN4 M CP n4 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN5 n4 MB VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP4 M CN p4 VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP5 p4 MB VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN6 S CP MB VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP6 S CN MB VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN7 SB S VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP7 SB S VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN8 S CN n8 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN9 n8 SB VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP8 S CP p8 VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP9 p8 SB VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN10 Q S VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP10 Q S VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN11 QN SB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP11 QN SB VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS
+
+* The same with an active-low asynchronous reset RN: the master's inverter becomes a NAND
+* (MB = !(M & RN): MB = 1 whenever RN = 0) and the slave's keeper a clocked NAND
+* (S = !(SB & RN) while CLK is low), so S = 1 and Q = 0 at either clock level while RN = 0.
+.SUBCKT sa13_dffr_x1 CLK D RN Q QN VDD VSS
+*.PININFO CLK:I D:I RN:I Q:O QN:O VDD:B VSS:B
+MN0 CN CLK VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP0 CN CLK VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN1 CP CN VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP1 CP CN VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN2 M CN D VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP2 M CP D VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN3 MB M n3 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN12 n3 RN VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP3 MB M VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP12 MB RN VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN4 M CP n4 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN5 n4 MB VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP4 M CN p4 VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP5 p4 MB VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN6 S CP MB VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP6 S CN MB VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN7 SB S VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP7 SB S VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN8 S CN n8 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN9 n8 SB n9 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN13 n9 RN VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP8 S CP p8 VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP9 p8 SB VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP13 p8 RN VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MN10 Q S VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP10 Q S VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+MN11 QN SB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP11 QN SB VDD VDD sg13_lv_pmos m=1 w=1.120u l=130.00n ng=1
+.ENDS

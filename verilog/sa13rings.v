@@ -37,3 +37,13 @@ module sa13_fa_dpl (input A, input B, input CI, output S, output CO);
   assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
 module sa13_fa_srcpl (input A, input B, input CI, output S, output CO);
   assign S = A ^ B ^ CI; assign CO = (A & B) | (CI & (A ^ B)); endmodule
+
+// ---- flip-flops (issue 13): Q starts unknown (x) until the first edge or reset ----
+module sa13_dff_x1 (input CLK, input D, output reg Q, output QN);
+  always @(posedge CLK) Q <= D;
+  assign QN = ~Q;
+endmodule
+module sa13_dffr_x1 (input CLK, input D, input RN, output reg Q, output QN);
+  always @(posedge CLK or negedge RN) if (!RN) Q <= 1'b0; else Q <= D;
+  assign QN = ~Q;
+endmodule
