@@ -41,4 +41,4 @@ lib-check:
 	$(PY) -m sa13 lib-check
 
 char-report:
-	$(PY) -m sa13 char-report
+	$(PY) -m sa13 char-report -j$(CHAR_JOBS)

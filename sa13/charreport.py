@@ -2,12 +2,14 @@
 the kit reference check of the characteriser, the accuracy table and the benchmark."""
 import json
 import time
+from multiprocessing import Pool
 from pathlib import Path
 
-from . import libparse
+from . import libparse, logic
 from . import template as t
 from .charlib import Netlist, characterise
 from .liberty import lib_path
+from .kitadder import extract_kit_cell
 from .libcheck import resimulate
 from .spice import CORNERS, END, header, instance, run_deck
 from .tools import KIT_STDCELL, ToolError
@@ -79,26 +81,54 @@ def _summary(data):
     return cin, leak, e
 
 
-def cell_rows(corners=("typ", "slow")):
+def kit_extracted(name):
+    """The kit cell's layout through our Magic RC flow (sa13.extract), as a Netlist: like for like
+    with our extracted cells (the kit schematic carries no wiring)."""
+    k = kit_netlist(name)
+    text = Path(extract_kit_cell(name, WORK / "kitpex" / name)).read_text()
+    return Netlist(name, text, k.inputs, k.outputs, k.functions)
+
+
+def _cell_row(name, corners=("typ", "slow")):
+    """Rows of one cell: ours (extracted), the kit cell's schematic and the kit cell extracted by
+    our flow, each in the FO4 bench and the characteriser (loads: ours)."""
+    spec = t.cell(name)
     rows = []
-    for name, spec in t.CELLS.items():
-        if not spec.get("outputs") or not spec.get("inputs") or not spec.get("kit"):
-            continue
-        try:
-            ours = Netlist.extracted(name)
-            kit = kit_netlist(spec["kit"])
-            for c in corners:
-                wd = WORK / name / c
-                f_o = fo4(ours, CORNERS[c], wd)
-                f_k = fo4(kit, CORNERS[c], wd)
-                d_o, _ = characterise(ours, (c,), wd / "ours")
-                d_k, _ = characterise(kit, (c,), wd / "kit", loads=d_o[c]["arcs"][0]["loads"])
-                rows.append({"cell": name, "kit": spec["kit"], "corner": c, "fo4": f_o, "kit_fo4": f_k,
-                             "ours": _summary(d_o[c]), "kitv": _summary(d_k[c])})
-        except ToolError as e:
-            rows.append({"cell": name, "kit": spec["kit"], "corner": "-", "error": str(e)})
-        print(f"report {name}: done", flush=True)
+    try:
+        ours = Netlist.extracted(name)
+        kit = kit_netlist(spec["kit"])
+        kitx = kit_extracted(spec["kit"])
+        for c in corners:
+            wd = WORK / name / c
+            d_o, _ = characterise(ours, (c,), wd / "ours")
+            loads = d_o[c]["arcs"][0]["loads"]
+            d_k, _ = characterise(kit, (c,), wd / "kit", loads=loads)
+            d_x, _ = characterise(kitx, (c,), wd / "kitx", loads=loads)
+            rows.append({"cell": name, "kit": spec["kit"], "corner": c,
+                         "fo4": fo4(ours, CORNERS[c], wd), "kit_fo4": fo4(kit, CORNERS[c], wd),
+                         "kitx_fo4": fo4(kitx, CORNERS[c], wd / "x"),
+                         "ours": _summary(d_o[c]), "kitv": _summary(d_k[c]), "kitx": _summary(d_x[c])})
+    except ToolError as e:
+        rows.append({"cell": name, "kit": spec["kit"], "corner": "-", "error": str(e)})
+    print(f"report {name}: done", flush=True)
     return rows
+
+
+def report_cells():
+    """Cells with inputs, outputs and a kit counterpart (combinational: the FO4 bench needs it)."""
+    return [n for n, s in t.CELLS.items() if s.get("outputs") and s.get("inputs") and s.get("kit")
+            and not logic.is_sequential(n)]
+
+
+def cell_rows(jobs=1):
+    """Every report cell, in parallel across cells (one ngspice thread a job)."""
+    names = report_cells()
+    if jobs > 1:
+        with Pool(jobs) as pool:
+            parts = pool.map(_cell_row, names)
+    else:
+        parts = [_cell_row(n) for n in names]
+    return [r for part in parts for r in part]
 
 
 def kit_reference():
@@ -143,14 +173,26 @@ def write_report(rows, kref, acc, bench):
          "0.1 ns input slew and 10 fF load (Liberty convention of sa13/charlib.py). Ratio = ours / kit.", "",
          "| cell | kit cell | corner | FO4 ps | kit FO4 ps | ratio | Cin fF | kit Cin fF | ratio | leakage pW | kit pW | ratio | E_int fJ | kit fJ | ratio |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    rat = lambda a, b: "-" if a is None or b in (None, 0) else f"{a / b:.2f}"
     for r in rows:
         if "error" in r:
             L.append(f"| {r['cell']} | {r['kit']} | - | not measured: {r['error']} |||||||||||||")
             continue
         o, k = r["ours"], r["kitv"]
-        rat = lambda a, b: "-" if a is None or b in (None, 0) else f"{a / b:.2f}"
         L.append(f"| {r['cell']} | {r['kit']} | {r['corner']} | {r['fo4']:.1f} | {r['kit_fo4']:.1f} | "
                  f"{r['fo4'] / r['kit_fo4']:.2f} | {_f(o[0])} | {_f(k[0])} | {rat(o[0], k[0])} | {_f(o[1])} | "
+                 f"{_f(k[1])} | {rat(o[1], k[1])} | {_f(o[2])} | {_f(k[2])} | {rat(o[2], k[2])} |")
+    L += ["", "### Like for like: the kit cell extracted by the same flow", "",
+          "The same benches on the kit cell's layout through our Magic RC extraction (`sa13.extract`, the kit",
+          "cell alone with its own ties), so both sides carry wiring parasitics. Ratio = ours / kit extracted.", "",
+          "| cell | kit cell | corner | FO4 ps | kit FO4 ps | ratio | Cin fF | kit Cin fF | ratio | leakage pW | kit pW | ratio | E_int fJ | kit fJ | ratio |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        if "error" in r:
+            continue
+        o, k = r["ours"], r["kitx"]
+        L.append(f"| {r['cell']} | {r['kit']} | {r['corner']} | {r['fo4']:.1f} | {r['kitx_fo4']:.1f} | "
+                 f"{r['fo4'] / r['kitx_fo4']:.2f} | {_f(o[0])} | {_f(k[0])} | {rat(o[0], k[0])} | {_f(o[1])} | "
                  f"{_f(k[1])} | {rat(o[1], k[1])} | {_f(o[2])} | {_f(k[2])} | {rat(o[2], k[2])} |")
     L += ["", "### Sizing target: sa13_inv_x1 against the kit inv_1 FO4", ""]
     for r in rows:
@@ -195,9 +237,15 @@ def write_report(rows, kref, acc, bench):
     return REPORT
 
 
+FIGURES = t.ROOT / "reports" / "characterisation.json"   # the per-cell rows, read by sa13.report_rows
+
+
 def cmd_report(args):
+    """char-report [-jN]: N cells at a time (default 1)."""
     t0 = time.time()
-    rows = cell_rows()
+    jobs = next((int(a[2:]) for a in args if a.startswith("-j") and a[2:].isdigit()), 1)
+    rows = cell_rows(jobs)
+    FIGURES.write_text(json.dumps(rows, indent=1) + "\n")
     kref = kit_reference()
     acc = []
     typ = lib_path("typ")

@@ -120,6 +120,28 @@ def liberty_table():
     return "\n".join(rows)
 
 
+CHAR_FIGURES = t.ROOT / "reports" / "characterisation.json"   # written by `python -m sa13 char-report`
+
+
+def extracted_table():
+    """Ours against the kit cell extracted by the same Magic flow, from the char-report's rows."""
+    if not CHAR_FIGURES.exists():
+        return f"(no {t.rel(CHAR_FIGURES)}: run `python -m sa13 char-report`)"
+    import json
+    rows = ["| cell | kit cell | corner | FO4 (ps) | kit | ratio | Cin (fF) | kit | ratio | leakage (pW) | kit | ratio | "
+            "E_int (fJ) | kit | ratio |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    f = lambda x: "-" if x is None else f"{x:.3g}"
+    r = lambda a, b: "-" if a is None or not b else f"{a / b:.2f}"
+    released = release.released_cells()
+    for row in json.loads(CHAR_FIGURES.read_text()):
+        if "error" in row or row["cell"] not in released or "kitx" not in row:
+            continue
+        o, k = row["ours"], row["kitx"]
+        rows.append(f"| {row['cell']} | {row['kit']} | {row['corner']} | {row['fo4']:.1f} | {row['kitx_fo4']:.1f} | "
+                    f"{row['fo4'] / row['kitx_fo4']:.2f} | " + " | ".join(f"{f(o[i])} | {f(k[i])} | {r(o[i], k[i])}" for i in range(3)) + " |")
+    return "\n".join(rows)
+
+
 def report():
     return f"""# Row cells against the kit
 
@@ -146,8 +168,18 @@ kit's own schematic netlists against the kit's Liberty: `reports/characterisatio
 
 {liberty_table()}
 
-Delay, capacitance, leakage and energy from our benches beside the kit cells simulated in the same
-benches are in `reports/characterisation.md`.
+## Extracted against extracted (our benches, typ and slow)
+
+Our cells and the kit cells both through the same Magic RC extraction and the same benches
+(`reports/characterisation.md`, "Like for like", from `reports/characterisation.json`): FO4 (mean of
+rise and fall, 50 %-50 %, four copies of the cell as load), Cin (mean input charge / VDD over the
+7x7 table), leakage (mean over input states), E_int (mean of rise and fall internal energy at
+0.1 ns, 10 fF). Ratio = ours / kit.
+
+{extracted_table()}
+
+The kit schematic (no wiring) against our extracted layout, and the kit reference check of the
+characteriser, are in `reports/characterisation.md`.
 """
 
 

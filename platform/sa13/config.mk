@@ -42,6 +42,10 @@ export CORE_ASPECT_RATIO ?= 1.0
 # flow/floorplan.tcl multiplies them by the template's row height and site width
 export CORE_MARGIN_ROWS ?= 1
 export CORE_MARGIN_SITES ?= 5
-export PDN_M4_PITCH ?= 20.16
-export PDN_M5_PITCH ?= 20.16
+# power straps (platform/sa13/pdn.tcl): Metal4/Metal5 pitch in rows (6 rows = 20.16 um), width
+# and spacing the platform's choice
+export PDN_M4_PITCH_ROWS ?= 6
+export PDN_M5_PITCH_ROWS ?= 6
+export PDN_STRAP_WIDTH ?= 1.20
+export PDN_STRAP_SPACING ?= 1.20
 export THREADS ?= 2

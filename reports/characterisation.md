@@ -14,20 +14,50 @@ Leakage: mean over input states. Internal energy: mean of rise/fall internal ene
 
 | cell | kit cell | corner | FO4 ps | kit FO4 ps | ratio | Cin fF | kit Cin fF | ratio | leakage pW | kit pW | ratio | E_int fJ | kit fJ | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sa13_inv_x1 | sg13g2_inv_1 | typ | 57.9 | 46.6 | 1.24 | 3.81 | 3.24 | 1.18 | 47.4 | 47.4 | 1.00 | 2.21 | 1.59 | 1.39 |
-| sa13_inv_x1 | sg13g2_inv_1 | slow | 90.1 | 71.9 | 1.25 | 3.54 | 2.97 | 1.19 | 302 | 302 | 1.00 | 1.86 | 1.36 | 1.38 |
-| sa13_inv_x2 | sg13g2_inv_2 | typ | 53.9 | 40.9 | 1.32 | 7.29 | 5.78 | 1.26 | 94.7 | 94.5 | 1.00 | 3.46 | 2.37 | 1.46 |
-| sa13_inv_x2 | sg13g2_inv_2 | slow | 83.2 | 62.5 | 1.33 | 6.77 | 5.28 | 1.28 | 604 | 604 | 1.00 | 2.83 | 1.92 | 1.48 |
-| sa13_inv_x4 | sg13g2_inv_4 | typ | 53.8 | 38.7 | 1.39 | 14.4 | 10.9 | 1.32 | 189 | 189 | 1.00 | 6.88 | 4.51 | 1.53 |
-| sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 58.9 | 1.40 | 13.3 | 9.95 | 1.34 | 1.21e+03 | 1.21e+03 | 1.00 | 5.49 | 3.45 | 1.59 |
-| sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 67.8 | 1.33 | 2.77 | 3.03 | 0.91 | 152 | 162 | 0.94 | 10.5 | 8.61 | 1.21 |
-| sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 106.0 | 1.34 | 2.59 | 2.8 | 0.93 | 803 | 873 | 0.92 | 8.38 | 6.89 | 1.22 |
-| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 70.4 | 1.24 | 5.34 | 4.12 | 1.29 | 304 | 308 | 0.99 | 20 | 15.2 | 1.32 |
-| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 109.8 | 1.24 | 4.98 | 3.79 | 1.31 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 12 | 1.33 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 180.9 | 0.79 | 4.49 | 5.57 | 0.81 | 1.17e+03 | 139 | 8.37 | 19.9 | 12 | 1.66 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 280.3 | 0.80 | 4.23 | 5.18 | 0.82 | 2.25e+03 | 848 | 2.66 | 15.1 | 9.41 | 1.60 |
-| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.8 | 155.0 | 0.80 | 4.75 | 5.5 | 0.86 | 1.14e+03 | 145 | 7.88 | 20.5 | 10.6 | 1.94 |
-| sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.7 | 243.7 | 0.80 | 4.48 | 5.11 | 0.88 | 2.14e+03 | 842 | 2.54 | 15.5 | 8.47 | 1.83 |
+| sa13_inv_x1 | sg13g2_inv_1 | typ | 57.9 | 46.6 | 1.24 | 3.82 | 3.24 | 1.18 | 47.4 | 47.4 | 1.00 | 2.22 | 1.6 | 1.39 |
+| sa13_inv_x1 | sg13g2_inv_1 | slow | 90.1 | 71.9 | 1.25 | 3.55 | 2.98 | 1.19 | 302 | 302 | 1.00 | 1.87 | 1.36 | 1.38 |
+| sa13_inv_x2 | sg13g2_inv_2 | typ | 53.9 | 40.9 | 1.32 | 7.31 | 5.79 | 1.26 | 94.7 | 94.5 | 1.00 | 3.47 | 2.39 | 1.45 |
+| sa13_inv_x2 | sg13g2_inv_2 | slow | 83.2 | 62.5 | 1.33 | 6.78 | 5.3 | 1.28 | 604 | 604 | 1.00 | 2.85 | 1.94 | 1.47 |
+| sa13_inv_x4 | sg13g2_inv_4 | typ | 53.8 | 38.7 | 1.39 | 14.4 | 10.9 | 1.32 | 190 | 189 | 1.00 | 6.89 | 4.49 | 1.54 |
+| sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 58.9 | 1.40 | 13.4 | 9.97 | 1.34 | 1.21e+03 | 1.21e+03 | 1.00 | 5.5 | 3.46 | 1.59 |
+| sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 67.8 | 1.33 | 2.78 | 3.04 | 0.91 | 152 | 162 | 0.94 | 10.5 | 8.66 | 1.21 |
+| sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 106.0 | 1.34 | 2.6 | 2.8 | 0.93 | 803 | 873 | 0.92 | 8.37 | 6.9 | 1.21 |
+| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 70.4 | 1.24 | 5.35 | 4.13 | 1.29 | 304 | 308 | 0.99 | 20.1 | 15.2 | 1.32 |
+| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 109.8 | 1.24 | 4.99 | 3.8 | 1.31 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 12 | 1.33 |
+| sa13_nand2_x1 | sg13g2_nand2_1 | typ | 110.6 | 68.2 | 1.62 | 4.87 | 3.15 | 1.55 | 58.6 | 58.6 | 1.00 | 3.96 | 2.27 | 1.75 |
+| sa13_nand2_x1 | sg13g2_nand2_1 | slow | 175.2 | 106.9 | 1.64 | 4.57 | 2.89 | 1.58 | 310 | 310 | 1.00 | 3.32 | 1.94 | 1.71 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 86.4 | 1.38 | 4.56 | 3.23 | 1.41 | 54 | 54 | 1.00 | 3.58 | 3.38 | 1.06 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 133.8 | 1.39 | 4.27 | 2.98 | 1.43 | 401 | 401 | 1.00 | 2.99 | 2.82 | 1.06 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 180.9 | 0.79 | 4.5 | 5.58 | 0.81 | 1.17e+03 | 139 | 8.37 | 22.2 | 12 | 1.86 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 280.3 | 0.80 | 4.24 | 5.19 | 0.82 | 2.25e+03 | 848 | 2.66 | 16.7 | 9.43 | 1.77 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.9 | 155.0 | 0.80 | 4.76 | 5.51 | 0.86 | 1.14e+03 | 145 | 7.88 | 22.8 | 10.7 | 2.13 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.8 | 243.7 | 0.80 | 4.49 | 5.12 | 0.88 | 2.14e+03 | 842 | 2.54 | 17.1 | 8.49 | 2.01 |
+
+### Like for like: the kit cell extracted by the same flow
+
+The same benches on the kit cell's layout through our Magic RC extraction (`sa13.extract`, the kit
+cell alone with its own ties), so both sides carry wiring parasitics. Ratio = ours / kit extracted.
+
+| cell | kit cell | corner | FO4 ps | kit FO4 ps | ratio | Cin fF | kit Cin fF | ratio | leakage pW | kit pW | ratio | E_int fJ | kit fJ | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sa13_inv_x1 | sg13g2_inv_1 | typ | 57.9 | 57.4 | 1.01 | 3.82 | 3.81 | 1.00 | 47.4 | 47.4 | 1.00 | 2.22 | 2.14 | 1.04 |
+| sa13_inv_x1 | sg13g2_inv_1 | slow | 90.1 | 89.2 | 1.01 | 3.55 | 3.54 | 1.00 | 302 | 302 | 1.00 | 1.87 | 1.81 | 1.04 |
+| sa13_inv_x2 | sg13g2_inv_2 | typ | 53.9 | 54.0 | 1.00 | 7.31 | 7.29 | 1.00 | 94.7 | 94.8 | 1.00 | 3.47 | 3.55 | 0.98 |
+| sa13_inv_x2 | sg13g2_inv_2 | slow | 83.2 | 83.4 | 1.00 | 6.78 | 6.77 | 1.00 | 604 | 604 | 1.00 | 2.85 | 2.91 | 0.98 |
+| sa13_inv_x4 | sg13g2_inv_4 | typ | 53.8 | 55.5 | 0.97 | 14.4 | 14.9 | 0.97 | 190 | 190 | 1.00 | 6.89 | 7.13 | 0.97 |
+| sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 85.5 | 0.97 | 13.4 | 13.8 | 0.97 | 1.21e+03 | 1.21e+03 | 1.00 | 5.5 | 5.72 | 0.96 |
+| sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 84.6 | 1.06 | 2.78 | 3.5 | 0.79 | 152 | 162 | 0.94 | 10.5 | 10.9 | 0.96 |
+| sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 132.7 | 1.07 | 2.6 | 3.27 | 0.79 | 803 | 873 | 0.92 | 8.37 | 8.77 | 0.95 |
+| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 89.4 | 0.97 | 5.35 | 4.94 | 1.08 | 304 | 309 | 0.99 | 20.1 | 20 | 1.00 |
+| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 140.4 | 0.97 | 4.99 | 4.6 | 1.08 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 15.9 | 1.00 |
+| sa13_nand2_x1 | sg13g2_nand2_1 | typ | 110.6 | 90.1 | 1.23 | 4.87 | 4.03 | 1.21 | 58.6 | 58.6 | 1.00 | 3.96 | 3.13 | 1.26 |
+| sa13_nand2_x1 | sg13g2_nand2_1 | slow | 175.2 | 141.9 | 1.23 | 4.57 | 3.75 | 1.22 | 310 | 310 | 1.00 | 3.32 | 2.63 | 1.26 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 103.9 | 1.15 | 4.56 | 3.92 | 1.16 | 54 | 54 | 1.00 | 3.58 | 3.76 | 0.95 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 160.9 | 1.15 | 4.27 | 3.66 | 1.17 | 401 | 401 | 1.00 | 2.99 | 3.08 | 0.97 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 215.0 | 0.66 | 4.5 | 6.66 | 0.68 | 1.17e+03 | 139 | 8.37 | 22.2 | 13.6 | 1.64 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 333.3 | 0.67 | 4.24 | 6.27 | 0.68 | 2.25e+03 | 847 | 2.66 | 16.7 | 10.7 | 1.56 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.9 | 188.2 | 0.66 | 4.76 | 6.87 | 0.69 | 1.14e+03 | 145 | 7.88 | 22.8 | 12.2 | 1.87 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.8 | 296.0 | 0.66 | 4.49 | 6.48 | 0.69 | 2.14e+03 | 842 | 2.54 | 17.1 | 9.66 | 1.77 |
 
 ### Sizing target: sa13_inv_x1 against the kit inv_1 FO4
 
@@ -44,16 +74,16 @@ Kit schematic netlists, the kit's own 7x7 indices; errors over all 49 points ((o
 
 | kit cell | quantity | mean error | worst error | ours @[3][3] | kit @[3][3] |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | cell_rise | -3.9 % | -9.3 % | 0.3318 | 0.3633 |
+| sg13g2_inv_1 | cell_rise | -3.9 % | -9.2 % | 0.3319 | 0.3633 |
 | sg13g2_inv_1 | cell_fall | -5.0 % | -12.1 % | 0.3011 | 0.3372 |
-| sg13g2_inv_1 | rise_transition | -4.7 % | -13.4 % | 0.2769 | 0.3104 |
-| sg13g2_inv_1 | fall_transition | -7.0 % | -19.0 % | 0.2125 | 0.2576 |
-| sg13g2_inv_1 | pin A capacitance | +11.5 % | +11.5 % | 0.003196 | 0.002867 |
+| sg13g2_inv_1 | rise_transition | -4.5 % | -13.2 % | 0.2778 | 0.3104 |
+| sg13g2_inv_1 | fall_transition | -6.8 % | -19.7 % | 0.2132 | 0.2576 |
+| sg13g2_inv_1 | pin A capacitance | +11.6 % | +11.6 % | 0.003201 | 0.002867 |
 | sg13g2_buf_2 | cell_rise | -4.1 % | -14.1 % | 0.3319 | 0.3444 |
-| sg13g2_buf_2 | cell_fall | -4.8 % | -11.6 % | 0.3038 | 0.317 |
-| sg13g2_buf_2 | rise_transition | -3.5 % | -20.5 % | 0.2676 | 0.2725 |
-| sg13g2_buf_2 | fall_transition | -3.9 % | -19.3 % | 0.2028 | 0.2073 |
-| sg13g2_buf_2 | pin A capacitance | +19.7 % | +19.7 % | 0.003135 | 0.002619 |
+| sg13g2_buf_2 | cell_fall | -4.8 % | -11.5 % | 0.3038 | 0.317 |
+| sg13g2_buf_2 | rise_transition | -3.5 % | -21.1 % | 0.268 | 0.2725 |
+| sg13g2_buf_2 | fall_transition | -3.9 % | -20.2 % | 0.2028 | 0.2073 |
+| sg13g2_buf_2 | pin A capacitance | +19.8 % | +19.8 % | 0.003139 | 0.002619 |
 
 ## Accuracy: re-simulation against the committed typ Liberty
 
@@ -64,71 +94,110 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 |---|---|---|---|---|---|---|---|---|
 | sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1532 | 0.1532 | -0.00 % |
 | sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1431 | 0.1431 | +0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1099 | 0.1099 | -0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.08925 | 0.08925 | +0.00 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.2488 | 0.2488 | -0.02 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 0.2147 | 0.2147 | -0.01 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2654 | 0.264 | +0.53 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 0.1988 | 0.1967 | +1.03 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1101 | 0.1101 | +0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.08914 | 0.08914 | +0.00 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.249 | 0.2489 | +0.02 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 0.2147 | 0.2148 | -0.02 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.266 | 0.2644 | +0.58 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 0.1987 | 0.1969 | +0.94 % |
 | sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_rise | 0.1667 | 0.1667 | -0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_fall | 0.1549 | 0.1549 | -0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | rise_transition | 0.1236 | 0.1236 | -0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | fall_transition | 0.09838 | 0.09838 | +0.00 % |
-| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2912 | 0.2913 | -0.01 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_fall | 0.1548 | 0.1548 | +0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | rise_transition | 0.1238 | 0.1238 | +0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | fall_transition | 0.09832 | 0.09832 | +0.00 % |
+| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2914 | 0.2915 | -0.04 % |
 | sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2486 | 0.2486 | -0.01 % |
-| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3264 | 0.3257 | +0.19 % |
-| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2439 | 0.2428 | +0.46 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_rise | 0.167 | 0.167 | -0.00 % |
+| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3266 | 0.3262 | +0.14 % |
+| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | fall_transition | 0.244 | 0.2429 | +0.48 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_rise | 0.167 | 0.167 | +0.00 % |
 | sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_fall | 0.1553 | 0.1553 | +0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | rise_transition | 0.1238 | 0.1238 | -0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | fall_transition | 0.0987 | 0.0987 | +0.00 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_rise | 0.2919 | 0.2919 | -0.01 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_fall | 0.2495 | 0.2495 | -0.01 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3271 | 0.3264 | +0.19 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | fall_transition | 0.245 | 0.2438 | +0.47 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.2154 | 0.2154 | +0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.2164 | 0.2164 | -0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.1138 | 0.1138 | -0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.09202 | 0.09202 | -0.00 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.3423 | 0.3435 | -0.37 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.314 | 0.3151 | -0.34 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.33 | 0.33 | +0.02 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2513 | 0.251 | +0.13 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.1771 | 0.1771 | -0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.1832 | 0.1832 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.06595 | 0.06595 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.05747 | 0.05747 | -0.00 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2302 | 0.2315 | -0.56 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2229 | 0.2242 | -0.58 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.1721 | 0.1718 | +0.15 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.1347 | 0.1342 | +0.38 % |
-| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.3966 | 0.3966 | -0.00 % |
-| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.38 | 0.38 | +0.00 % |
-| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1089 | 0.1089 | -0.00 % |
-| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1024 | 0.1024 | +0.00 % |
-| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5003 | 0.5007 | -0.09 % |
-| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4642 | 0.4655 | -0.30 % |
-| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2764 | 0.2755 | +0.34 % |
-| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2237 | 0.2226 | +0.47 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.4333 | 0.4333 | +0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4095 | 0.4095 | -0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.08089 | 0.08089 | +0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.08749 | 0.08749 | -0.00 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.4807 | 0.4816 | -0.19 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4531 | 0.4553 | -0.47 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.1614 | 0.1606 | +0.52 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.1501 | 0.1502 | -0.07 % |
-| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_rise | 0.6123 | 0.6123 | -0.00 % |
-| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5939 | 0.5939 | -0.00 % |
-| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | rise_transition | 0.2309 | 0.231 | -0.00 % |
-| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | fall_transition | 0.2118 | 0.2118 | -0.00 % |
-| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.759 | 0.7666 | -0.99 % |
-| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.7291 | 0.7377 | -1.17 % |
-| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.3724 | 0.3683 | +1.12 % |
-| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.321 | 0.3193 | +0.55 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | rise_transition | 0.1239 | 0.1239 | +0.00 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | fall_transition | 0.09886 | 0.09886 | +0.00 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_rise | 0.2921 | 0.292 | +0.03 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_fall | 0.2495 | 0.2495 | -0.00 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3274 | 0.3269 | +0.15 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | fall_transition | 0.245 | 0.2438 | +0.49 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.2152 | 0.2152 | +0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.2162 | 0.2162 | +0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.1139 | 0.1139 | -0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.09183 | 0.09183 | +0.00 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.3423 | 0.3437 | -0.40 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.314 | 0.3151 | -0.37 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3306 | 0.3308 | -0.06 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2513 | 0.2511 | +0.09 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.177 | 0.177 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.183 | 0.183 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.06579 | 0.06579 | -0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.05729 | 0.05729 | +0.00 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2302 | 0.2315 | -0.57 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2228 | 0.2241 | -0.57 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.1723 | 0.1721 | +0.08 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.1346 | 0.1341 | +0.38 % |
+| sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1615 | 0.1615 | -0.00 % |
+| sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1908 | 0.1908 | -0.00 % |
+| sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1158 | 0.1158 | -0.00 % |
+| sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.1435 | 0.1435 | +0.00 % |
+| sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.2572 | 0.2572 | +0.01 % |
+| sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 0.3449 | 0.345 | -0.02 % |
+| sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.275 | 0.2738 | +0.45 % |
+| sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 0.37 | 0.3699 | +0.03 % |
+| sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | cell_rise | 0.1663 | 0.1663 | +0.00 % |
+| sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | cell_fall | 0.1179 | 0.118 | -0.00 % |
+| sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | rise_transition | 0.1317 | 0.1317 | -0.00 % |
+| sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | fall_transition | 0.07265 | 0.07265 | +0.00 % |
+| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | cell_rise | 0.2701 | 0.27 | +0.01 % |
+| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | cell_fall | 0.1494 | 0.1498 | -0.30 % |
+| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | rise_transition | 0.2914 | 0.2903 | +0.39 % |
+| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | fall_transition | 0.1136 | 0.1102 | +3.04 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.3963 | 0.3963 | -0.00 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.3799 | 0.3799 | -0.00 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1088 | 0.1088 | +0.00 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1021 | 0.1021 | -0.00 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5 | 0.5004 | -0.08 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4641 | 0.4655 | -0.30 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2769 | 0.276 | +0.33 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2237 | 0.2227 | +0.48 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.433 | 0.433 | +0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4094 | 0.4094 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.08074 | 0.08074 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.08733 | 0.08733 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.4803 | 0.4813 | -0.20 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.453 | 0.4551 | -0.47 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.1615 | 0.1608 | +0.44 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.15 | 0.1502 | -0.14 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_rise | 0.4375 | 0.4376 | -0.00 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4843 | 0.4843 | -0.00 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1013 | 0.1013 | +0.00 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1088 | 0.1088 | +0.00 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5375 | 0.5376 | -0.01 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.578 | 0.5804 | -0.42 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2724 | 0.272 | +0.15 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2323 | 0.232 | +0.12 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_rise | 0.6118 | 0.6118 | +0.00 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5903 | 0.5903 | -0.00 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | rise_transition | 0.2312 | 0.2312 | +0.00 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | fall_transition | 0.2122 | 0.2122 | -0.00 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.7586 | 0.7662 | -0.98 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.7243 | 0.7327 | -1.14 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.373 | 0.3694 | +0.97 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.3214 | 0.3202 | +0.35 % |
+| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_rise | 0.5628 | 0.5628 | -0.00 % |
+| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5423 | 0.5423 | +0.00 % |
+| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1211 | 0.1211 | +0.00 % |
+| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | fall_transition | 0.07983 | 0.07983 | +0.00 % |
+| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.6655 | 0.667 | -0.22 % |
+| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.6133 | 0.6136 | -0.06 % |
+| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2845 | 0.2831 | +0.51 % |
+| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2058 | 0.2052 | +0.28 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_rise | 0.3727 | 0.3727 | +0.00 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_fall | 0.255 | 0.255 | +0.00 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | rise_transition | 0.314 | 0.314 | +0.00 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | fall_transition | 0.3625 | 0.3625 | -0.00 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_rise | 0.4966 | 0.4978 | -0.24 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_fall | 0.3502 | 0.3491 | +0.32 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | rise_transition | 0.551 | 0.5497 | +0.25 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | fall_transition | 0.4462 | 0.4397 | +1.47 % |
 
-Worst |error|: 1.17 % over 64 values.
+Worst |error|: 3.04 % over 104 values.
 
 ## Benchmark
 
-`python -m sa13 liberty -j6`: 16 cells, 23 arcs, 3 corners, 8673 table points, 3179.5 s wall on 6 jobs.

@@ -57,5 +57,30 @@ kit's own schematic netlists against the kit's Liberty: `reports/characterisatio
 | sa13_nand2_x1 | sg13g2_nand2_1 | 9.68 | 7.26 | 1.33 | 18.26 | 11.73 | 112.5 | 75.7 | 120.6 / 150.0 | 79.2 / 100.2 | 1.51 | 4.57 | 2.93 | 1.56 | 58.6 | 81.2 | 0.72 | 4.36 | 2.45 | 1.78 |
 | sa13_nor2_x1 | sg13g2_nor2_1 | 9.68 | 7.26 | 1.33 | 18.09 | 11.92 | 130.0 | 89.8 | 189.6 / 115.6 | 128.6 / 80.5 | 1.46 | 4.52 | 2.98 | 1.52 | 54.0 | 82.9 | 0.65 | 4.20 | 2.51 | 1.67 |
 
-Delay, capacitance, leakage and energy from our benches beside the kit cells simulated in the same
-benches are in `reports/characterisation.md`.
+## Extracted against extracted (our benches, typ and slow)
+
+Our cells and the kit cells both through the same Magic RC extraction and the same benches
+(`reports/characterisation.md`, "Like for like", from `reports/characterisation.json`): FO4 (mean of
+rise and fall, 50 %-50 %, four copies of the cell as load), Cin (mean input charge / VDD over the
+7x7 table), leakage (mean over input states), E_int (mean of rise and fall internal energy at
+0.1 ns, 10 fF). Ratio = ours / kit.
+
+| cell | kit cell | corner | FO4 (ps) | kit | ratio | Cin (fF) | kit | ratio | leakage (pW) | kit | ratio | E_int (fJ) | kit | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sa13_inv_x1 | sg13g2_inv_1 | typ | 57.9 | 57.4 | 1.01 | 3.82 | 3.81 | 1.00 | 47.4 | 47.4 | 1.00 | 2.22 | 2.14 | 1.04 |
+| sa13_inv_x1 | sg13g2_inv_1 | slow | 90.1 | 89.2 | 1.01 | 3.55 | 3.54 | 1.00 | 302 | 302 | 1.00 | 1.87 | 1.81 | 1.04 |
+| sa13_inv_x2 | sg13g2_inv_2 | typ | 53.9 | 54.0 | 1.00 | 7.31 | 7.29 | 1.00 | 94.7 | 94.8 | 1.00 | 3.47 | 3.55 | 0.98 |
+| sa13_inv_x2 | sg13g2_inv_2 | slow | 83.2 | 83.4 | 1.00 | 6.78 | 6.77 | 1.00 | 604 | 604 | 1.00 | 2.85 | 2.91 | 0.98 |
+| sa13_inv_x4 | sg13g2_inv_4 | typ | 53.8 | 55.5 | 0.97 | 14.4 | 14.9 | 0.97 | 190 | 190 | 1.00 | 6.89 | 7.13 | 0.97 |
+| sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 85.5 | 0.97 | 13.4 | 13.8 | 0.97 | 1.21e+03 | 1.21e+03 | 1.00 | 5.5 | 5.72 | 0.96 |
+| sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 84.6 | 1.06 | 2.78 | 3.5 | 0.79 | 152 | 162 | 0.94 | 10.5 | 10.9 | 0.96 |
+| sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 132.7 | 1.07 | 2.6 | 3.27 | 0.79 | 803 | 873 | 0.92 | 8.37 | 8.77 | 0.95 |
+| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 89.4 | 0.97 | 5.35 | 4.94 | 1.08 | 304 | 309 | 0.99 | 20.1 | 20 | 1.00 |
+| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 140.4 | 0.97 | 4.99 | 4.6 | 1.08 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 15.9 | 1.00 |
+| sa13_nand2_x1 | sg13g2_nand2_1 | typ | 110.6 | 90.1 | 1.23 | 4.87 | 4.03 | 1.21 | 58.6 | 58.6 | 1.00 | 3.96 | 3.13 | 1.26 |
+| sa13_nand2_x1 | sg13g2_nand2_1 | slow | 175.2 | 141.9 | 1.23 | 4.57 | 3.75 | 1.22 | 310 | 310 | 1.00 | 3.32 | 2.63 | 1.26 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 103.9 | 1.15 | 4.56 | 3.92 | 1.16 | 54 | 54 | 1.00 | 3.58 | 3.76 | 0.95 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 160.9 | 1.15 | 4.27 | 3.66 | 1.17 | 401 | 401 | 1.00 | 2.99 | 3.08 | 0.97 |
+
+The kit schematic (no wiring) against our extracted layout, and the kit reference check of the
+characteriser, are in `reports/characterisation.md`.
