@@ -54,7 +54,7 @@ Flow: platform/sa13 (kit tech LEF read in place, build/lef/sa13rings.lef with sa
 3. LEF: with the committed Liberty read, OpenROAD prints no warning about our cells or our LEF in any step. The only warnings are DRT-0349 on the kit's tech LEF (LEF58_ENCLOSURE). Before the Liberty existed, ORD-2011 ("LEF master has no liberty cell") appeared once for each logic cell.
 
 ### Yosys (beyond)
-With lib/sa13rings_typ_1p20V_25C.lib, `synth; abc -liberty` maps an 8-bit inverter (8 x sa13_inv_x1). It cannot map any real logic. A full adder (`{co,s}=a+b+ci`) stops with the abc assertion `Nf_ManCutMatch: pDp->D < SCL_INFINITY ...` (status 6), because the library has only inv and buf. A 4-bit counter stops in `dfflibmap` ("D flip-flops are not supported"). What is missing for synthesis: a functionally complete gate (at least nand2 or nor2; better a set of nand/nor/aoi/oai) and a D flip-flop (with reset) with clock buffers. The block is therefore a generated structural netlist, as the kit notes suggested.
+Earlier, with only inverters and buffers, `synth; abc -liberty` could map nothing but inverters (a full adder stopped in abc with `Nf_ManCutMatch: pDp->D < SCL_INFINITY`). Since issue 12 the library has NAND2 and NOR2: `abc -liberty` maps general combinational logic onto our cells (tests/test_synth.py: a 16-bit comparator, 121 cells, simulated against the RTL). The generated blocks above stay structural netlists so that every released cell, the adders included, is placed and routed.
 
 ### Run time (2 cores)
-Measured on a clean export with `taskset -c 0,1` while other jobs kept the machine's load average at about 6-7. `make all` (cell GDS and LEF) took about 34 s. `make -f mk/block.mk block-report` took 2 min 07 s: both flows, DRC, LVS, STA and the pictures. `pytest tests/test_block.py` took 1 min 43 s. That covers the small block as a control and the damaged-LEF run, and the up-to-date blocks are not redone. With the cell sign-off of `make test` excluded, the block part stays under 4 minutes.
+With the adders and NAND2/NOR2 in the blocks (422 logic cells each), on 2 cores (`taskset -c 2,3`, other jobs on the machine): each flow took about 150 s (placement 55-59 s, routing 89-97 s), the kit DRC 122 s and 81 s, LVS 20-22 s. Earlier, with inverters and buffers only (172 cells), `make -f mk/block.mk block-report` took 2 min 07 s in all.
