@@ -111,7 +111,12 @@ other cells then took them (kit DRC alone and in the abutment array, LVS, templa
 access, kit-copy check, extraction and post-layout check at typ and slow, three-corner Liberty,
 the blocks). One finger each, Wn 0.74 / Wp 1.12 as the kit's nand2_1 / nor2_1; the generator
 needs 6 sites for them (its Metal2 landing per pin), 1.33x the kit's area: see
-`cells/nandnor/README.md` and the kit comparison in `reports/row_cells.md`. With them Yosys maps
+`cells/nandnor/README.md` and the kit comparison in `reports/row_cells.md`. Beside the kit cells
+extracted by the same Magic flow and run in the same benches (`python -m sa13 char-report`,
+`reports/characterisation.md` "Like for like", figures in `reports/characterisation.json`), at typ:
+NAND2 FO4 110.6 ps against 90.1 (1.23x), Cin 1.21x, internal energy 1.26x, leakage equal; NOR2 FO4
+1.15x, Cin 1.16x, energy 0.95x. The inverters are within 3 % of the kit's on every figure. The extra
+wiring of the 6-site generated layout (pin landings) is what the NAND2/NOR2 pay for. With them Yosys maps
 general logic onto the library: `tests/test_synth.py` maps a 16-bit comparator
 (`tests/cases/cmp16.v`) with `abc -liberty` onto our cells only and simulates it against the RTL.
 
