@@ -26,7 +26,7 @@ lib-bench: pex
 define SA13_PEX_RULE
 build/pex/$(1)/$(1).spice: build/gds/$(1).gds build/gds/sa13_tap.gds $(CHAR_SRC)
 	$(PY) -m sa13 pex $(1)
-build/postlayout/$(1)/result.json: build/pex/$(1)/$(1).spice sa13/postlayout.py verilog/sa13rings.v
+build/postlayout/$(1)/result.json: build/pex/$(1)/$(1).spice sa13/postlayout.py sa13/sequence.py verilog/sa13rings.v
 	$(PY) -m sa13 postlayout $(1) || true
 endef
 $(foreach c,$(CELLS),$(eval $(call SA13_PEX_RULE,$(c))))

@@ -128,7 +128,8 @@ def function_truth(name):
 
 def asymmetric_input_pairs(cells=None):
     """[(cell, pin_a, pin_b)]: one pair of inputs per combinational cell whose function changes
-    when the two are swapped (the swapped-inputs post-layout test runs on these)."""
+    when the two are swapped (sa13/sequence.py adds the sequential cells; the swapped-inputs
+    post-layout test runs on these)."""
     out = []
     for n in (cells or t.CELLS):
         ins = t.cell(n).get("inputs", [])

@@ -236,3 +236,22 @@ def verilog_trace(name, seq=None, swap=None, verilog=logic.VERILOG):
     if sorted(trace) != list(range(len(lv))):
         raise ToolError(f"{name}: Verilog simulation gave {len(trace)} of {len(lv)} steps")
     return [trace[k] for k in range(len(lv))]
+
+
+def asymmetric_input_pairs(cells=None):
+    """[(cell, pin_a, pin_b)]: one pair of inputs per cell whose behaviour changes when the two
+    are swapped, where the swapped-inputs post-layout test runs: combinational cells by their
+    function (logic.asymmetric_input_pairs), sequential cells by the table's ff on the sequence
+    with the two pins' stimuli exchanged."""
+    cells = list(cells or t.CELLS)
+    out = logic.asymmetric_input_pairs([n for n in cells if not logic.is_sequential(n)])
+    for n in cells:
+        ins = t.cell(n).get("inputs", [])
+        if not logic.is_sequential(n) or len(ins) < 2:
+            continue
+        plain = ff_trace(n)
+        for a, b in itertools.combinations(ins, 2):
+            if ff_trace(n, swap=(a, b)) != plain:
+                out.append((n, a, b))
+                break
+    return sorted(out, key=lambda p: cells.index(p[0]))

@@ -194,11 +194,11 @@ def unmet(brief=None, results=None):
         if c not in named:
             out.append(("gate", c, "released", f"withheld by the release gate: {why}",
                         t.rel(t.BUILD / "release" / f"{c}.json")))
-    from .logic import asymmetric_input_pairs
+    from .sequence import asymmetric_input_pairs
     if not asymmetric_input_pairs():
         out.append(("wait", "swapped-inputs post-layout test (tests/test_postlayout.py)",
                     "runs on an asymmetric two-input cell", "cannot run yet: no asymmetric cell in the table",
-                    "sa13/logic.py asymmetric_input_pairs"))
+                    "sa13/sequence.py asymmetric_input_pairs"))
     return out
 
 

@@ -11,6 +11,7 @@ import pytest
 import test_pin_access as pin_access
 from sa13 import adderbench, block, charlib, drc, fo4kit, libcheck, liberty, lvs, postlayout
 from sa13 import release
+from sa13.sequence import Step
 from sa13 import template as t
 from sa13.tools import ToolError, first_difference
 
@@ -93,6 +94,30 @@ def test_postlayout_levels(vdd, want):
     for volts in (outside, None):
         ok, rows = postlayout.level_rows(seq, ["Y"], expect, {**measured, f"v_{j}_Y": volts}, vdd)
         assert not ok and [r["pass"] for r in rows] == [i != j for i in range(3)]
+
+
+@pytest.mark.parametrize("sample", ["v", "x"], ids=["end_of_step", "extreme_over_held_step"])
+@pytest.mark.parametrize("vdd", [TYP, SLOW], ids=["typ", "slow"])
+@pytest.mark.parametrize("want", [1, 0], ids=["high", "low"])
+def test_postlayout_sequence_levels(vdd, want, sample):
+    """postlayout.sequence_rows on a flip-flop's samples (capture, a held step, the inactive edge):
+    the sample at the end of the held step, or its extreme over the step, 1 mV inside passes;
+    1 mV past the limit and a missing measurement fail that row only; the unknown initial state
+    is not judged, and a sequence with nothing judged fails."""
+    seq = [Step("", 0, "initial"), Step("CLK", 1, "capture"), Step("D", 1 - want, "held"),
+           Step("CLK", 0, "inactive edge")]
+    expect = [{"Q": None}, {"Q": want}, {"Q": want}, {"Q": want}]
+    inside, outside = _inside_outside(want, vdd)
+    measured = {f"{s}_{k}_Q": inside for k in (1, 2, 3) for s in "vx"}
+    ok, rows = postlayout.sequence_rows(seq, ["Q"], expect, measured, vdd)
+    keys = [(r["step"], r["sample"]) for r in rows]
+    assert ok and keys == [(1, "end of step"), (2, "end of step"), (2, "extreme over the step"),
+                           (3, "end of step"), (3, "extreme over the step")]
+    target = (2, "end of step" if sample == "v" else "extreme over the step")
+    for volts in (outside, None):
+        ok, rows = postlayout.sequence_rows(seq, ["Q"], expect, {**measured, f"{sample}_2_Q": volts}, vdd)
+        assert not ok and [r["pass"] for r in rows] == [k != target for k in keys]
+    assert postlayout.sequence_rows(seq[:1], ["Q"], expect[:1], {}, vdd)[0] is False
 
 
 # ------------------------------------------------------------------ Liberty re-simulation, FO4

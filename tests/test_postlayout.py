@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import result
-from sa13 import extract, logic, postlayout, spec
+from sa13 import extract, logic, postlayout, sequence, spec
 from sa13 import template as t
 from sa13.tools import ToolError
 
@@ -14,7 +14,11 @@ LOGIC = [n for n, c in t.CELLS.items() if c.get("outputs")]
 
 @pytest.mark.parametrize("name", LOGIC)
 def test_function_field_matches_verilog(name):
-    assert logic.function_truth(name) == logic.verilog_truth(name)
+    """The table's function (and ff, on the sequence of a sequential cell) against the model."""
+    if logic.is_sequential(name):
+        assert sequence.ff_trace(name) == sequence.verilog_trace(name)
+    else:
+        assert logic.function_truth(name) == logic.verilog_truth(name)
 
 
 @pytest.mark.parametrize("name", list(t.CELLS))
@@ -51,21 +55,40 @@ def test_cut_inner_node_of_buf_x2_is_caught(tmp_path):
     assert not ok, "post-layout check passed a buffer whose middle node is cut"
 
 
-# cells with two inputs whose swap changes the function; until one exists the unmet list
-# (python -m sa13.unmet) holds this test as a row, and it runs as soon as one does
-PAIRS = logic.asymmetric_input_pairs()
+# cells with two inputs whose swap changes the function (or a sequential cell's behaviour); until
+# one exists the unmet list (python -m sa13.unmet) holds this test as a row, and it runs as soon
+# as one does
+PAIRS = sequence.asymmetric_input_pairs()
+
+
+def swap_nets(text, name, a, b):
+    """The netlist with nets a and b exchanged inside the subcircuit: the pin named a now reaches
+    what b reached. (Exchanging the two names on the .subckt line alone changes nothing, since
+    the benches bind pins by name.)"""
+    out, inside = [], False
+    for line in text.splitlines():
+        if re.match(rf"\s*\.subckt\s+{name}\s", line, re.I):
+            inside = True
+        elif inside and re.match(r"\s*\.ends", line, re.I):
+            inside = False
+        elif inside and not line.lstrip().startswith("*"):
+            line = " ".join(b if w == a else a if w == b else w for w in line.split())
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_swap_nets_exchanges_the_nets():
+    text = ".subckt c A B Y\nX0 Y A n1 VSS m\nR0 B B.n0 1\n+ A\n.ends\n"
+    assert swap_nets(text, "c", "A", "B") == ".subckt c A B Y\nX0 Y B n1 VSS m\nR0 A B.n0 1\n+ B\n.ends\n"
 
 
 def _swapped_inputs_are_caught(case, tmp_path):
     name, a, b = case
-    net = extract.netlist(name)
-    text = net.read_text()
-    m = re.search(rf"^\.subckt\s+{name}\s.*$", text, re.M | re.I)
-    line = m.group(0)
-    swapped = re.sub(rf"(?<=\s){a}(?=\s|$)", "@@", line)
-    swapped = re.sub(rf"(?<=\s){b}(?=\s|$)", a, swapped).replace("@@", b)
+    text = extract.netlist(name).read_text()
+    swapped = swap_nets(text, name, a, b)
+    assert swapped != text
     p = tmp_path / f"{name}.spice"
-    p.write_text(text.replace(line, swapped))
+    p.write_text(swapped)
     ok, _ = postlayout.check(name, net=p, workdir=tmp_path / "pl")
     assert not ok, f"{name}: pins {a} and {b} swapped and the check passed"
 

@@ -17,6 +17,7 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | template deck markers | `sa13/template_deck.py` `run_template_deck` → `drc.count` on `<cell>_template.lyrdb` → `drc.clean` | zero markers | `tests/test_signoff.py::test_template_deck` | `test_marker_count[template_deck]`: 0 items / 1 `T.rail.VSS` item |
 | release gate: output levels at slow | `sa13/adderbench.py` `analyse` (the bench's verdict, `spec.level_ok` on each sample at 99 % of the period) → `write_release`; `compare(samples, table, vdd)` recomputes it from the recorded samples | a 1 at or above `LEVEL_HIGH` x VDD, a 0 at or below `LEVEL_LOW` x VDD; slow corner 1.08 V: >= 0.972 V, <= 0.108 V | `tests/test_adderbench.py::test_release_verdict_follows_the_slow_check` | `test_release_gate_levels_at_slow[high]`: 0.973 V passes, 0.971 V fails; `[low]`: 0.107 V passes, 0.109 V fails (kit full-adder truth table, the one sample past the limit is the only mismatch) |
 | post-layout levels at typ and slow | `sa13/postlayout.py` `level_rows(seq, outs, expect, measured, vdd)` (combinational cells); `tie` (tie cells, the same `spec.level_ok`) | as above at typ 1.20 V (>= 1.080 V, <= 0.120 V) and slow 1.08 V; a missing measurement fails | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_levels[high/low - typ/slow]`: 1 mV inside passes; 1 mV past the limit fails that row only; a missing sample (`None`) fails |
+| post-layout sequence levels at typ and slow (sequential cells) | `sa13/postlayout.py` `sequential` → `sequence_rows(seq, outs, expect, measured, vdd)`: the outputs at the end of each step of `sa13/sequence.py`'s sequence, and over every step where the Verilog model holds an output its extreme (minimum of a 1, maximum of a 0), each against `spec.level_ok` | as above at typ 1.20 V and slow 1.08 V; a missing measurement fails; steps where the model's output is unknown (before the first capture) are not judged, and a sequence with no judged sample fails | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_sequence_levels[end_of_step/extreme_over_held_step - typ/slow - high/low]`: 1 mV inside passes; 1 mV past the limit fails that row only; a missing sample (`None`) fails; nothing judged fails |
 | Liberty re-simulation | `sa13/libcheck.py` `resimulate` → `resim_error(lib, sim)` | err = (lib - sim) / sim, pass when abs(err) <= `TOL` = `spec.TOL["liberty_resim"]` (0.10) | `tests/test_liberty.py::test_accuracy_resimulation`, `::test_halved_delay_is_caught` | `test_liberty_resimulation_tolerance`: too slow +9.9 % passes, +10.5 % fails; too fast -9.9 % passes, -10.5 % fails |
 | FO4 against the kit | `sa13/fo4kit.py` `within_target(ours, kit)` | abs(ours / kit - 1) <= `TARGET` = `spec.TOL["fo4_vs_kit"]` (0.10) | `tests/test_fo4.py` | `test_fo4_target`: kit x 1.099 and x 0.901 pass, x 1.105 and x 0.895 fail |
 | LEF equals the committed one | `tests/test_lef.py::test_lef_regenerates_equal`: `sa13/tools.py` `first_difference(lef.lef_text(gds), committed)` | `None`: byte-equal texts | `tests/test_lef.py::test_lef_regenerates_equal` | `test_lef_equality`: the committed text against itself passes; one digit of a `RECT` of `sa13_inv_x1` changed fails at that line; the last newline removed fails |
