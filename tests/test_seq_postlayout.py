@@ -5,10 +5,15 @@ read back here from the stimulus and the model's outputs, not from its step text
 (sa13/postlayout.py `sequential`) must pass the hand schematic and fail damaged copies: a keeper
 removed, D and CLK swapped (schematic), the master-slave link cut and the D/CLK pin labels swapped
 (layout, extracted)."""
+import re
+from pathlib import Path
+
+import klayout.db as db
 import pytest
 
-from sa13 import logic, postlayout, sequence
+from sa13 import extract, logic, postlayout, sequence
 from sa13 import template as t
+from sa13.lvs import run_kit_lvs
 from sa13.tools import ToolError
 
 SEQ = [n for n in t.CELLS if logic.is_sequential(n)]
@@ -149,3 +154,154 @@ def test_sequence_check_catches_a_damaged_schematic(name, damage, tmp_path):
     assert not ok
     # caught at both corners
     assert all(not all(r["pass"] for r in rows) for rows in res.values())
+
+
+# ------------------------------------------------------------------ layout faults, extracted
+
+CDL = t.ROOT / "cdl" / "sa13rings.cdl"
+WIRING = {"metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0)}
+TEXTS = [(8, 25), (10, 25)]
+CLOCK_PHASES = {"CP", "CN"}       # the local clock pair of the hand schematics
+
+
+def _flat_layout(name, d):
+    """The cell between two taps, flattened, top cell named like the cell (what LVS and the
+    extraction check)."""
+    from sa13.extract import layout_for
+    return layout_for(name, Path(d))
+
+
+def _cdl_devices(name):
+    """{device: [d, g, s, b]} of the hand schematic."""
+    text = CDL.read_text()
+    m = re.search(rf"^\.SUBCKT\s+{name}\s.*?^\.ENDS", text, re.M | re.S | re.I)
+    return {f[0]: f[1:5] for f in (ln.split() for ln in m.group(0).splitlines()) if f and f[0][:1] == "M"}
+
+
+def _slave_gate(name, net="MB"):
+    """The transmission gate the master output MB passes through: the devices with MB on a
+    source or drain and a clock phase on the gate."""
+    devs = {d: ts for d, ts in _cdl_devices(name).items() if net in (ts[0], ts[2]) and ts[1] in CLOCK_PHASES}
+    assert len(devs) == 2 and {d[:2] for d in devs} == {"MN", "MP"}, devs
+    return set(devs)
+
+
+def _cut_cdl(name, net, devices, out):
+    """The CDL with the terminals of devices on net moved to a new net: the link cut."""
+    text = CDL.read_text()
+    body = re.search(rf"^\.SUBCKT\s+{name}\s.*?^\.ENDS", text, re.M | re.S | re.I).group(0)
+    lines = []
+    for line in body.splitlines():
+        f = line.split()
+        if f and f[0] in devices:
+            line = " ".join([f[0]] + [f"{net}_CUT" if x == net else x for x in f[1:5]] + f[5:])
+        lines.append(line)
+    out.write_text(text.replace(body, "\n".join(lines)))
+    return out
+
+
+def _net_wiring(gds, lvsdb, net):
+    """{layer: Region}: the Metal1/Via1/Metal2 of schematic net `net` in the layout, through the
+    kit LVS's cross-reference (its layers are told apart by being equal to the layout's)."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    layers = {}
+    for spec in WIRING.values():
+        g = db.Region(top.begin_shapes_rec(ly.layer(*spec))).merged()
+        if g.is_empty():
+            continue
+        same = [i for i in lvs.layer_indexes() if not g.is_empty() and (lvs.layer_by_index(i).merged() ^ g).is_empty()]
+        assert same, f"no LVS layer is the layout's {spec}"
+        layers[spec] = lvs.layer_by_index(same[0])
+    xr = lvs.xref()
+    nets = [p.first() for c in xr.each_circuit_pair() for p in xr.each_net_pair(c)
+            if p.first() and p.second() and p.second().name.upper() == net.upper()]
+    assert len(nets) == 1, f"{net}: {len(nets)} layout nets paired"
+    return {spec: lvs.shapes_of_net(nets[0], r, True) for spec, r in layers.items()}
+
+
+def _candidates(gds, wiring):
+    """Every Metal1/Via1/Metal2 shape of the layout on the net, in layer and position order."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    out = []
+    for spec, region in wiring.items():
+        for s in top.shapes(ly.layer(*spec)).each():
+            if not db.Region(s.polygon).interacting(region).is_empty():
+                out.append((spec, s.polygon))
+    return sorted(out, key=lambda c: (c[0], c[1].bbox().left, c[1].bbox().bottom))
+
+
+def _without(gds, spec, poly, out):
+    ly = db.Layout()
+    ly.read(str(gds))
+    sh = ly.top_cell().shapes(ly.layer(*spec))
+    hit = [s for s in sh.each() if s.polygon == poly]
+    assert len(hit) == 1
+    sh.erase(hit[0])
+    ly.write(str(out))
+    return out
+
+
+def _postlayout_fails(name, gds, d):
+    net = extract.extract(name, gds=gds, outdir=d / "pex")
+    ok, res = postlayout.check(name, net=net, workdir=d / "pl")
+    failing = {c: sorted({r["step"] for r in rows if not r["pass"]}) for c, rows in res.items()}
+    return not ok, failing
+
+
+@pytest.mark.parametrize("name", SEQ)
+def test_master_slave_link_cut_is_caught(name, tmp_path):
+    """Cut the wiring that joins the master output MB to the slave transmission gate: the shape is
+    found on the layout by net (the kit LVS's cross-reference gives MB's Metal1/Via1/Metal2; the
+    cut is the one shape whose removal makes the layout match the schematic with exactly that
+    link open), then the damaged copy is extracted and the sequence check must fail. The kit
+    LVS against the intact schematic catches it as well."""
+    gds = _flat_layout(name, tmp_path / "src")
+    ok, why = run_kit_lvs(gds, CDL, name, tmp_path / "lvs")
+    assert ok, f"the intact layout must match to be probed: {why}"
+    wiring = _net_wiring(gds, tmp_path / "lvs" / f"{name}.lvsdb", "MB")
+    cut = _cut_cdl(name, "MB", _slave_gate(name), tmp_path / "cut.cdl")
+    damaged = None
+    for k, (spec, poly) in enumerate(_candidates(gds, wiring)):
+        dmg = tmp_path / f"try{k}" / f"{name}.gds"
+        dmg.parent.mkdir()
+        _without(gds, spec, poly, dmg)
+        if run_kit_lvs(dmg, cut, name, tmp_path / f"try{k}" / "lvs")[0]:
+            damaged = dmg
+            break
+    assert damaged, "no single Metal1/Via1/Metal2 shape of MB is the link to the slave gate alone"
+    lvs_ok, why = run_kit_lvs(damaged, CDL, name, tmp_path / "lvs_damaged")
+    assert not lvs_ok, "kit LVS passed the cut link"
+    caught, failing = _postlayout_fails(name, damaged, tmp_path)
+    assert caught, "the sequence check passed a flip-flop whose master-slave link is cut"
+    print(f"{name}: cut {spec} {poly.bbox()}; LVS: {why}; failing steps {failing}")
+
+
+@pytest.mark.parametrize("name", SEQ)
+def test_d_clk_labels_swapped_is_caught(name, tmp_path):
+    """Swap the D and CLK pin texts in a copy of the layout: the extracted netlist then has the
+    clock pair on D and the master gate on CLK, and the sequence check must fail; the kit LVS
+    (pins paired by name) must fail too."""
+    gds = _flat_layout(name, tmp_path / "src")
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    swapped = 0
+    for spec in TEXTS:
+        for s in top.shapes(ly.layer(*spec)).each():
+            if s.is_text() and s.text_string in ("D", "CLK"):
+                s.text_string = "CLK" if s.text_string == "D" else "D"
+                swapped += 1
+    assert swapped >= 2
+    dmg = tmp_path / f"{name}.gds"
+    ly.write(str(dmg))
+    lvs_ok, why = run_kit_lvs(dmg, CDL, name, tmp_path / "lvs")
+    assert not lvs_ok, "kit LVS passed D and CLK swapped"
+    caught, failing = _postlayout_fails(name, dmg, tmp_path)
+    assert caught, "the sequence check passed D and CLK swapped in the layout"
+    print(f"{name}: LVS: {why}; failing steps {failing}")
