@@ -94,7 +94,8 @@ def _swapped_inputs_are_caught(case, tmp_path):
 
 
 if PAIRS:       # defined only when it can run (no empty parametrisation)
-    test_swapped_inputs_are_caught = pytest.mark.parametrize("case", PAIRS)(_swapped_inputs_are_caught)
+    test_swapped_inputs_are_caught = pytest.mark.parametrize(
+        "case", PAIRS, ids=["-".join(c) for c in PAIRS])(_swapped_inputs_are_caught)
 
 
 def test_lost_pin_label_is_an_error(tmp_path):

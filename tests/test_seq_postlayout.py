@@ -5,6 +5,7 @@ read back here from the stimulus and the model's outputs, not from its step text
 (sa13/postlayout.py `sequential`) must pass the hand schematic and fail damaged copies: a keeper
 removed, D and CLK swapped (schematic), the master-slave link cut and the D/CLK pin labels swapped
 (layout, extracted)."""
+import itertools
 import re
 from pathlib import Path
 
@@ -159,7 +160,10 @@ def test_sequence_check_catches_a_damaged_schematic(name, damage, tmp_path):
 # ------------------------------------------------------------------ layout faults, extracted
 
 CDL = t.ROOT / "cdl" / "sa13rings.cdl"
-WIRING = {"metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0)}
+# the layers a net's conductors are drawn on, and which of them join where they overlap
+CONDUCTORS = {"poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0)}
+JOINS = {("cont", "poly"), ("cont", "metal1"), ("metal1", "via1"), ("via1", "metal2")}
+WIRING = ("metal1", "via1", "metal2")      # what a cut removes
 TEXTS = [(8, 25), (10, 25)]
 CLOCK_PHASES = {"CP", "CN"}       # the local clock pair of the hand schematics
 
@@ -186,63 +190,118 @@ def _slave_gate(name, net="MB"):
     return set(devs)
 
 
-def _cut_cdl(name, net, devices, out):
-    """The CDL with the terminals of devices on net moved to a new net: the link cut."""
-    text = CDL.read_text()
-    body = re.search(rf"^\.SUBCKT\s+{name}\s.*?^\.ENDS", text, re.M | re.S | re.I).group(0)
-    lines = []
-    for line in body.splitlines():
-        f = line.split()
-        if f and f[0] in devices:
-            line = " ".join([f[0]] + [f"{net}_CUT" if x == net else x for x in f[1:5]] + f[5:])
-        lines.append(line)
-    out.write_text(text.replace(body, "\n".join(lines)))
-    return out
-
-
-def _net_wiring(gds, lvsdb, net):
-    """{layer: Region}: the Metal1/Via1/Metal2 of schematic net `net` in the layout, through the
-    kit LVS's cross-reference (its layers are told apart by being equal to the layout's)."""
+def _probe(gds, lvsdb, net):
+    """The conductors of schematic net `net` in the layout and the device terminals on it, through
+    the kit LVS's cross-reference: (shapes [(layer, polygon)], joins {i: {j}}, anchors
+    {(device, terminal): {i}}). Shapes drawn twice count once; two shapes join when they touch on
+    one layer or overlap on layers in JOINS; a source/drain terminal anchors on the contacts over
+    it, a gate on the poly over it."""
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.top_cell()
-    layers = {}
-    for spec in WIRING.values():
+    index = {}
+    for k, spec in CONDUCTORS.items():
         g = db.Region(top.begin_shapes_rec(ly.layer(*spec))).merged()
-        if g.is_empty():
-            continue
-        same = [i for i in lvs.layer_indexes() if not g.is_empty() and (lvs.layer_by_index(i).merged() ^ g).is_empty()]
-        assert same, f"no LVS layer is the layout's {spec}"
-        layers[spec] = lvs.layer_by_index(same[0])
+        same = [i for i in lvs.layer_indexes() if (lvs.layer_by_index(i).merged() ^ g).is_empty()]
+        assert same, f"no LVS layer is the layout's {k}"
+        index[k] = same[0]
     xr = lvs.xref()
-    nets = [p.first() for c in xr.each_circuit_pair() for p in xr.each_net_pair(c)
-            if p.first() and p.second() and p.second().name.upper() == net.upper()]
-    assert len(nets) == 1, f"{net}: {len(nets)} layout nets paired"
-    return {spec: lvs.shapes_of_net(nets[0], r, True) for spec, r in layers.items()}
+    (cp,) = list(xr.each_circuit_pair())
+    (lnet,) = [p.first() for p in xr.each_net_pair(cp) if p.first() and p.second() and p.second().name.upper() == net.upper()]
+    shapes = []
+    for k, spec in CONDUCTORS.items():
+        mine = lvs.shapes_of_net(lnet, lvs.layer_by_index(index[k]), True)
+        found = {s.polygon for s in top.shapes(ly.layer(*spec)).each() if not db.Region(s.polygon).interacting(mine).is_empty()}
+        shapes += sorted(((k, p) for p in found), key=lambda c: (c[1].bbox().left, c[1].bbox().bottom, str(c[1])))
+    regions = [db.Region(p) for _, p in shapes]
+    joins = {i: set() for i in range(len(shapes))}
+    for i, j in itertools.combinations(range(len(shapes)), 2):
+        (a, _), (b, _) = shapes[i], shapes[j]
+        touch = not regions[i].interacting(regions[j]).is_empty() if a == b else \
+            ((a, b) in JOINS or (b, a) in JOINS) and not regions[i].overlapping(regions[j]).is_empty()
+        if touch:
+            joins[i].add(j)
+            joins[j].add(i)
+    names = {p.first().id(): "M" + p.second().name.upper() for p in xr.each_device_pair(cp) if p.first() and p.second()}
+    anchors = {}
+    for tr in lnet.each_terminal():
+        term = tr.terminal_def().name
+        on = "poly" if term == "G" else "cont"
+        region = db.Region()
+        for r in lvs.shapes_of_terminal(tr).values():
+            region += r
+        anchors[(names[tr.device().id()], term)] = {i for i, (k, _) in enumerate(shapes)
+                                                    if k == on and not regions[i].overlapping(region).is_empty()}
+    assert all(anchors.values()), anchors
+    return shapes, joins, anchors
 
 
-def _candidates(gds, wiring):
-    """Every Metal1/Via1/Metal2 shape of the layout on the net, in layer and position order."""
+def _components(n, joins, removed):
+    seen, comps = set(removed), []
+    for s in range(n):
+        if s in seen:
+            continue
+        comp, todo = set(), [s]
+        while todo:
+            i = todo.pop()
+            if i in seen:
+                continue
+            seen.add(i)
+            comp.add(i)
+            todo += joins[i] - seen
+        comps.append(comp)
+    return comps
+
+
+def _link_cut(shapes, joins, anchors, far, most=3):
+    """The smallest set of wiring shapes (Metal1/Via1/Metal2; at most `most`, first in shape
+    order) whose removal parts the terminals of the devices `far` from every other terminal of
+    the net and leaves those others joined: (removed shape indexes, {far terminal: component})."""
+    near = {k: v for k, v in anchors.items() if k[0] not in far}
+    away = {k: v for k, v in anchors.items() if k[0] in far}
+    wiring = [i for i, (k, _) in enumerate(shapes) if k in WIRING]
+    for size in range(1, most + 1):
+        for cut in itertools.combinations(wiring, size):
+            comps = _components(len(shapes), joins, cut)
+            where = {k: [c for c, comp in enumerate(comps) if v & comp] for k, v in anchors.items()}
+            if any(len(w) != 1 for w in where.values()):
+                continue
+            home = {where[k][0] for k in near}
+            if len(home) == 1 and not home & {where[k][0] for k in away}:
+                return set(cut), {k: where[k][0] for k in away}
+    return None, None
+
+
+def _cut_cdl(name, net, parts, out):
+    """The CDL with the terminals {(device, terminal): part} moved to new nets <net>_CUT<part>
+    (source and drain are one kind of terminal: the one on net moves)."""
+    text = CDL.read_text()
+    body = re.search(rf"^\.SUBCKT\s+{name}\s.*?^\.ENDS", text, re.M | re.S | re.I).group(0)
+    lines = []
+    for line in body.splitlines():
+        f = line.split()
+        for (dev, term), part in parts.items():
+            if f and f[0] == dev:
+                (k,) = [k for k in ((2,) if term == "G" else (1, 3)) if f[k] == net]
+                f[k] = f"{net}_CUT{part}"
+                line = " ".join(f)
+        lines.append(line)
+    out.write_text(text.replace(body, "\n".join(lines)))
+    return out
+
+
+def _without(gds, cut, out):
+    """A copy of the layout without the shapes cut [(layer, polygon)] (every copy drawn)."""
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.top_cell()
-    out = []
-    for spec, region in wiring.items():
-        for s in top.shapes(ly.layer(*spec)).each():
-            if not db.Region(s.polygon).interacting(region).is_empty():
-                out.append((spec, s.polygon))
-    return sorted(out, key=lambda c: (c[0], c[1].bbox().left, c[1].bbox().bottom))
-
-
-def _without(gds, spec, poly, out):
-    ly = db.Layout()
-    ly.read(str(gds))
-    sh = ly.top_cell().shapes(ly.layer(*spec))
-    hit = [s for s in sh.each() if s.polygon == poly]
-    assert len(hit) == 1
-    sh.erase(hit[0])
+    for k, poly in cut:
+        sh = ly.top_cell().shapes(ly.layer(*CONDUCTORS[k]))
+        hit = [s for s in sh.each() if s.polygon == poly]
+        assert hit
+        for s in hit:
+            sh.erase(s)
     ly.write(str(out))
     return out
 
@@ -256,30 +315,27 @@ def _postlayout_fails(name, gds, d):
 
 @pytest.mark.parametrize("name", SEQ)
 def test_master_slave_link_cut_is_caught(name, tmp_path):
-    """Cut the wiring that joins the master output MB to the slave transmission gate: the shape is
-    found on the layout by net (the kit LVS's cross-reference gives MB's Metal1/Via1/Metal2; the
-    cut is the one shape whose removal makes the layout match the schematic with exactly that
-    link open), then the damaged copy is extracted and the sequence check must fail. The kit
-    LVS against the intact schematic catches it as well."""
+    """Cut the wiring that joins the master output MB to the slave transmission gate, found on the
+    layout by net: the kit LVS's cross-reference gives MB's conductors and the terminals on it;
+    the cut is the smallest set of Metal1/Via1/Metal2 shapes that parts the slave gate's
+    terminals from the master's, and the kit LVS confirms it (the damaged copy matches the
+    schematic with exactly that link open). The copy is extracted and the sequence check must
+    fail; the kit LVS against the intact schematic must fail too."""
     gds = _flat_layout(name, tmp_path / "src")
     ok, why = run_kit_lvs(gds, CDL, name, tmp_path / "lvs")
     assert ok, f"the intact layout must match to be probed: {why}"
-    wiring = _net_wiring(gds, tmp_path / "lvs" / f"{name}.lvsdb", "MB")
-    cut = _cut_cdl(name, "MB", _slave_gate(name), tmp_path / "cut.cdl")
-    damaged = None
-    for k, (spec, poly) in enumerate(_candidates(gds, wiring)):
-        dmg = tmp_path / f"try{k}" / f"{name}.gds"
-        dmg.parent.mkdir()
-        _without(gds, spec, poly, dmg)
-        if run_kit_lvs(dmg, cut, name, tmp_path / f"try{k}" / "lvs")[0]:
-            damaged = dmg
-            break
-    assert damaged, "no single Metal1/Via1/Metal2 shape of MB is the link to the slave gate alone"
+    shapes, joins, anchors = _probe(gds, tmp_path / "lvs" / f"{name}.lvsdb", "MB")
+    cut, parts = _link_cut(shapes, joins, anchors, _slave_gate(name))
+    assert cut, f"no set of at most 3 wiring shapes parts MB from the slave gate: {anchors}"
+    damaged = _without(gds, [shapes[i] for i in sorted(cut)], tmp_path / f"{name}.gds")
+    ok, why = run_kit_lvs(damaged, _cut_cdl(name, "MB", parts, tmp_path / "cut.cdl"), name, tmp_path / "lvs_cut")
+    assert ok, f"the damaged layout is not the schematic with the link open: {why}"
     lvs_ok, why = run_kit_lvs(damaged, CDL, name, tmp_path / "lvs_damaged")
     assert not lvs_ok, "kit LVS passed the cut link"
     caught, failing = _postlayout_fails(name, damaged, tmp_path)
     assert caught, "the sequence check passed a flip-flop whose master-slave link is cut"
-    print(f"{name}: cut {spec} {poly.bbox()}; LVS: {why}; failing steps {failing}")
+    print(f"{name}: cut {[(shapes[i][0], str(shapes[i][1].bbox())) for i in sorted(cut)]}; "
+          f"parts {parts}; kit LVS: {why}; failing steps {failing}")
 
 
 @pytest.mark.parametrize("name", SEQ)
