@@ -165,17 +165,18 @@ def sequence_rows(seq, outs, expect, measured, vdd):
     return ok and judged > 0, rows
 
 
-# s: one step of the sequence bench at typ / slow: over three clock-to-output delays to the 10 %
-# level (the schematic's: 0.42 ns at slow), and the setup, hold, recovery and removal margin
-# the sequence gives (one step)
-SEQUENCE_STEP = {"typ": 1.0e-9, "slow": 1.5e-9}
+# s: one step of the sequence bench at typ / slow, the combinational check's period: over four
+# times the extracted sa13_dff_x1's clock-to-output delay to the 10 %/90 % level (0.43 ns typ,
+# 0.67 ns slow), and the setup, hold, recovery and removal margin the sequence gives
+SEQUENCE_STEP = {"typ": 2.0e-9, "slow": 3.0e-9}
 # s: the static holds of the sequence (the data against the state at either clock level): a
 # flop whose keeper is missing loses its state by leakage within 0.2 ms at typ and slow (the
 # schematic without its master or slave keeper), so a held state is judged after 1 ms
 STATIC_HOLD = 1e-3
 # the transient's largest time step (STATIC_HOLD / 100) and its truncation-error tolerance
 # (ngspice's default 7 tightened to 1): the steps on the edges are set by the error control, and
-# every sample is within 2 mV of a run at a 10 ps largest step (which takes hours over the holds)
+# every sample is within 2 mV of a run with the holds one step long at a 10 ps largest step
+# (0.04 mV on the extracted sa13_dff_x1; a 10 ps step over the 1 ms holds would take hours)
 SEQUENCE_TMAX = STATIC_HOLD / 100
 SEQUENCE_TRTOL = 1
 
