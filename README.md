@@ -64,7 +64,7 @@ row report: `python -m sa13.report_rows`; sizing sweep of an adder on the test b
 `make unmet` (`python -m sa13.unmet`) prints one list, one line a row: every row of the brief
 (`docs/brief.json`) that is not built or not met, every cell the release gate withholds with its
 failing figure, and every check that cannot run yet (the swapped-inputs test until a two-input
-cell with an asymmetric function exists). Each line gives the row, the target, what was measured
+cell with an asymmetric function or behaviour exists; the flip-flops' D and CLK are the first). Each line gives the row, the target, what was measured
 or "not built", and where the evidence is. Nothing is ticked by hand: a cell row leaves the list
 when the cell is released, in `lef/` and every `lib/` corner, and clean in kit DRC, kit LVS, the
 template deck and the post-layout check; a test or fault row when its named tests ran and passed
@@ -198,6 +198,39 @@ characterisation guard (6 x 25-40 s).
   significant digits (Magic reorders its coupling capacitors on a rerun of the same layout, and
   once wrote 1.09098f where another run wrote 1.09099f: that moved sa13_fa_srcpl's Liberty in
   CI), tested by extracting twice and on the recorded jitter.
+
+### Sequential cells: the post-layout sequence check (issue 13)
+`python -m sa13 postlayout CELL` runs a sequence on a flip-flop's extracted netlist at typ and slow
+(`sa13/postlayout.py` `sequential`), with the combinational check's drivers (kit `sg13g2_buf_1`
+from a 50 ps ramp) and loads (four kit `sg13g2_inv_1` per output), one input changing a step,
+steps of 2 ns (typ) / 3 ns (slow).
+- **The sequence** (`sa13/sequence.py`) is derived from the table's `ff` description
+  (`clocked_on`, `next_state`, `clear`, `preset`), never from the family: capture of 1 and 0 on the
+  active edge, the data changing at the active and at the inactive clock level with the state
+  held, the inactive edge with the data against the state, and for each asynchronous control:
+  asserted at either clock level, released one step before an active edge (then a capture) and
+  one step after one (held), an active edge while asserted. Four of the data changes are **static
+  holds of 1 ms** (data against the state, at each clock level, with state 1 and 0): without them
+  a flip-flop whose keeper is missing passes, since its dynamic nodes hold for 15-200 us.
+  sa13_dff_x1: 14 steps; sa13_dffr_x1: 24 (the same 14 and 10 for RN).
+- **Expected outputs** come from the Verilog model simulated with Icarus on the same sequence
+  (`sequence.verilog_trace`); the table's `ff` and `function` evaluated in Python
+  (`sequence.ff_trace`) must agree (`tests/test_postlayout.py::test_function_field_matches_verilog`).
+- **Judged**: every output at the end of each step, and over each step where the model holds it
+  its extreme (the minimum of a 1, the maximum of a 0), against `spec.level_ok` (10 %/90 %); the
+  state before the first capture is not judged. Transient: largest step 10 us, `trtol=1`
+  (samples within 0.04 mV of a 10 ps-step run), about 1.1 s a corner for sa13_dff_x1.
+- **Faults** (`tests/test_seq_postlayout.py`): the hand schematic passes; the schematic without its
+  master keeper, without its slave keeper, or with D and CLK swapped fails at both corners. On the
+  layout, the master-slave link (MB to the slave transmission gate) is found by net through the
+  kit LVS's cross-reference and cut (the smallest set of Metal1/Via1/Metal2 shapes parting the slave
+  gate's terminals from the master's; the kit LVS confirms the copy is the schematic with exactly
+  that link open): the extracted copy fails the sequence check, and the kit LVS fails it. The D
+  and CLK pin texts swapped: the extracted copy fails the sequence check, and the kit LVS fails it.
+  The generic swapped-inputs test (`tests/test_postlayout.py::test_swapped_inputs_are_caught`) runs
+  for the first time on the flip-flops (D and CLK: the first asymmetric input pair in the table);
+  it now exchanges the nets inside the extracted subcircuit (exchanging the two names on the
+  `.subckt` line alone, as before, changes nothing, the benches binding pins by name).
 
 ### Characterisation speed and energies (issue 10)
 - **Energy**: the leakage taken out of each edge window is the cell's DC supply current in the
