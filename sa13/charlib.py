@@ -26,25 +26,16 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import logic, spec
+from . import logic, seqchar, spec
 from . import release
 from . import template as t
-from .liberty import DELAY_PCT, LIB_DIR, SLEW_HI_PCT, SLEW_LO_PCT, SLEWS, cell_group, liberty, load_index
-from .spice import (CORNERS, END, header, instance, kit_subckt, run_deck, short_small_resistors,
-                    subckt_ports)
+from .liberty import (DELAY_PCT, LIB_DIR, PROBE_LOAD, SLEW_HI_PCT, SLEW_LO_PCT, SLEWS, cell_group, drive_load_index,
+                      liberty)
+from .spice import (CORNERS, END, QSCALE, charge_meter, header, instance, kit_subckt, run_deck,
+                    short_small_resistors, subckt_ports)
 from .tools import ToolError
 
 WORK = t.BUILD / "char"
-PROBE_LOAD = 0.02        # pF
-TARGET_TRANSITION = spec.LIB["target_transition_ns"]  # ns: output transition at the largest load, typ
-
-def nice_floor(x):
-    """Largest 1-2-5 value <= x."""
-    e = math.floor(math.log10(x))
-    for m in (5, 2, 1):
-        if m * 10 ** e <= x:
-            return round(m * 10 ** e, 12)
-    return round(10 ** e, 12)
 
 
 # ---------------------------------------------------------------- sources of netlists
@@ -138,7 +129,6 @@ class Sim:
     short_ohm: float = 1.0
 
 
-QSCALE = 1e-13     # F: the charge meters' capacitance
 FAST = Sim()
 # the accuracy guard's reference: the fine settings the library was first characterised with (a
 # 1 ps largest step, ngspice's default truncation control, `meas integ` of the currents, the
@@ -192,8 +182,7 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
         # DC value), integrated by the simulator under its own truncation-error control. 0.1 pF
         # makes a femtocoulomb 10 mV; the DC current is taken out by Iq* (set from the operating
         # point) so the node starts at 0; 1 TOhm only fixes its DC level (0.1 s time constant).
-        lines.append(f"Fqdd 0 qdd Vdd 1\nIqdd qdd 0 0\nCqdd qdd 0 {QSCALE}\nRqdd qdd 0 1e12\n"
-                     f"Fqin 0 qin Vin 1\nIqin qin 0 0\nCqin qin 0 {QSCALE}\nRqin qin 0 1e12\n")
+        lines.append(charge_meter("qdd", "Vdd") + charge_meter("qin", "Vin"))
     for j, p in enumerate(nl.inputs):
         if p == pin:
             bind[p] = "in"
@@ -355,7 +344,7 @@ def index_loads(nl, workdir=None):
     workdir = Path(workdir) if workdir else WORK / nl.name
     p, o, sense, cases = arcs[0]
     r_typ = min(probe_r(nl, p, o, vec, up, CORNERS["typ"], workdir / "probe")[0] for vec, up in cases)
-    return load_index(nice_floor(TARGET_TRANSITION / (math.log(4) * r_typ)))
+    return drive_load_index(r_typ)
 
 
 def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, loads=None, sim=FAST):
@@ -397,13 +386,15 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
 
 def _cache_key(name, corners):
     """(netlist, key, cache path) of a cell: the key is made of the netlist, the corners and
-    this module's source, so an unchanged cell is not simulated again (build/char/<cell>/)."""
-    if logic.is_sequential(name):
-        raise ToolError(f"{name}: sequential characterisation is not written yet")
+    this module's source (a flip-flop's: also seqchar's and its ff entry), so an unchanged cell is
+    not simulated again (build/char/<cell>/)."""
     import hashlib
     nl = Netlist.extracted(name)
+    src = [Path(__file__).read_text()]
+    if t.sequential(name):
+        src += [Path(seqchar.__file__).read_text(), json.dumps(t.ff(name), sort_keys=True)]
     key = hashlib.sha256("\0".join([nl.text, ",".join(corners), json.dumps(nl.functions, sort_keys=True),
-                                     str(nl.area), Path(__file__).read_text()]).encode()).hexdigest()
+                                     str(nl.area)] + src).encode()).hexdigest()
     return nl, key, WORK / name / "data.json"
 
 
@@ -426,17 +417,25 @@ def _store(name, corners, data, stats):
 
 # Pool jobs. A cell's corners are separate jobs (after one typ probe fixes its load index), so
 # one large cell (a full adder: about 50 min of ngspice) spreads over three processes.
+# Flip-flops (kind sequential) take seqchar's sweeps: clocked sequences, constraints by bisection.
 def _loads_job(name, work):
     try:
-        return name, index_loads(Netlist.extracted(name), work / name), None
-    except ToolError as e:
+        nl = Netlist.extracted(name)
+        if t.sequential(name):
+            return name, seqchar.index_loads(nl, work / name, FAST), None
+        return name, index_loads(nl, work / name), None
+    except (ToolError, t.CellError) as e:
         return name, None, str(e)
 
 
 def _corner_job(name, corner, loads, work):
     try:
-        d, st = characterise(Netlist.extracted(name), (corner,), workdir=work / name, loads=loads)
-    except ToolError as e:
+        nl = Netlist.extracted(name)
+        if t.sequential(name):
+            d, st = seqchar.characterise(nl, (corner,), workdir=work / name, loads=loads, sim=FAST)
+        else:
+            d, st = characterise(nl, (corner,), workdir=work / name, loads=loads)
+    except (ToolError, t.CellError) as e:
         return name, corner, None, {"error": str(e)}
     return name, corner, d[corner], st
 
@@ -565,8 +564,8 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
 
 def cmd_lib(args):
     """liberty [-jN] [--out DIR] [CELL...]: with CELLs, only those are characterised and the other
-    released cells keep their groups from lib/; --out DIR regenerates everything into DIR (CI
-    compares it with lib/)."""
+    released cells keep their groups from lib/ (written to lib/, or to DIR with --out); --out DIR
+    alone regenerates everything into DIR (CI compares it with lib/)."""
     jobs, out = None, None
     while args and args[0].startswith("-"):
         if args[0].startswith("-j"):
@@ -577,8 +576,6 @@ def cmd_lib(args):
             args = args[2:]
         else:
             raise ToolError(f"liberty: unknown option {args[0]}")
-    if out and args:
-        raise ToolError("liberty: --out regenerates the whole library; name no cells with it")
     work = out / "work" if out else None
     _, bench = write_libs(args or None, jobs=jobs, update=bool(args), out_dir=out, work=work)
     return 1 if bench["failed"] else 0

@@ -9,7 +9,7 @@ from . import libparse, spec
 from . import template as t
 from .charlib import Netlist, probe_r, sweep
 from .liberty import cell_group, lib_path
-from .spice import CORNERS
+from .spice import CORNERS, END, echo, header, instance, run_deck
 from .tools import ToolError, first_difference, need, run
 
 TOL = spec.TOL["liberty_resim"]
@@ -100,7 +100,15 @@ def check_points(table_idx):
 def resimulate(name, libfile, corner="typ", workdir=None, net=None):
     """Re-simulate the first arc of a cell at a grid and an off-grid point; compare with the Liberty.
 
-    Returns rows {point, quantity, lib, sim, err, pass}."""
+    Returns rows {point, quantity, lib, sim, err, pass}. A flip-flop: its clock and clear arcs
+    (edge_rows; its constraints: constraint_rows)."""
+    if t.sequential(name):
+        lib = libparse.read(libfile)
+        cell = lib.one("cell", name)
+        if cell is None:
+            raise ToolError(f"{name} not in {libfile}")
+        wd = Path(workdir) if workdir else t.BUILD / "libcheck" / name / corner
+        return edge_rows(name, cell, Netlist.extracted(name, net), corner, wd)
     lib = libparse.read(libfile)
     cell = lib.one("cell", name)
     if cell is None:
@@ -156,3 +164,373 @@ def cmd_check(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(report, indent=1) + "\n")
     return 1 if bad else 0
+
+
+# ------------------------------------------------------------ flip-flops: re-simulation
+# Its own decks and stimuli, written apart from sa13/seqchar.py: each tabled value is simulated
+# again with edges placed here. clk->Q and the clear arc: the same 10 % tolerance as the
+# combinational check. A constraint (setup, hold, recovery, removal, min pulse width; larger =
+# safer for each): the edge `margin` beyond the tabled value on the safe side must pass, the same
+# distance on the other side must fail, with the criterion the Liberty header states (capture:
+# every output crosses 50 % toward its new level within (1 + pushout) x the reference delay and
+# ends at its 10 %/90 % level; removal: no output leaves its level).
+
+SEQ = spec.SEQ
+C_TOL = spec.TOL["constraint_resim"]
+C_FLOOR = spec.TOL["constraint_resim_floor_ns"]
+EDGE0 = 0.02e-9          # s: the ramp of the edges that set the flop up
+
+
+def constraint_margin(value_ns):
+    """How far beyond a tabled constraint the re-simulation places its two edges (ns)."""
+    return max(C_TOL * abs(value_ns), C_FLOOR)
+
+
+def constraint_judgement(safe_passes, unsafe_passes):
+    """A tabled constraint holds when the safe edge passes and the unsafe one fails."""
+    return bool(safe_passes) and not unsafe_passes
+
+
+def capture_passes(delays, refs, ends, want, vdd):
+    """The capture criterion on measured values: {out: delay s or None}, {out: reference delay s},
+    {out: end volts}, {out: expected level}."""
+    lim = 1 + SEQ["pushout"]
+    return all(delays[o] is not None and refs[o] is not None and delays[o] <= lim * refs[o]
+               and spec.level_ok(ends[o], want[o], vdd) for o in want)
+
+
+def stays(extremes, keep, vdd):
+    """The removal criterion: {out: min (kept 1) or max (kept 0) volts after the clock edge}."""
+    return all(spec.level_ok(extremes[o], keep[o], vdd) for o in keep)
+
+
+class _Levels:
+    """One input's PWL: levels 0/1 joined by linear ramps placed by their 50 % time."""
+
+    def __init__(self, vdd, level):
+        self.vdd, self.level, self.pts = vdd, level, [(0.0, level * vdd)]
+
+    def edge(self, t50, r):
+        self.pts += [(t50 - r / 2, self.level * self.vdd), (t50 + r / 2, (1 - self.level) * self.vdd)]
+        self.level = 1 - self.level
+        return self
+
+    def pulse(self, t50, w, r):
+        """To the other level and back, 50 % to 50 % width w from t50 (a triangle below w = r)."""
+        a = min(r, (r + w) / 2 - 1e-13)
+        lo, hi = self.level * self.vdd, (1 - self.level) * self.vdd
+        top = lo + (hi - lo) * a / r
+        s = t50 - r / 2
+        self.pts += [(s, lo), (s + a, top), (s + r + w - a, top), (s + r + w, lo)]
+        return self
+
+    def text(self):
+        ts = [p[0] for p in self.pts]
+        if any(b <= a for a, b in zip(ts, ts[1:])):
+            raise ToolError(f"re-simulation stimulus not increasing in time: {ts}")
+        return " ".join(f"{a:.9e} {b:.6g}" for a, b in self.pts)
+
+
+def _ramp(slew_ns):
+    return slew_ns * 1e-9 * 100 / (spec.LIB["slew_upper_pct"] - spec.LIB["slew_lower_pct"])
+
+
+class FlopRuns:
+    """Transients of one flip-flop in one ngspice deck (fixed 5 ps largest step), each with its own
+    PWL inputs; per run and output: the 50 % crossing after t_from in the expected direction, the
+    level at t_end, the min and max over [t_from, t_end]."""
+
+    def __init__(self, nl, corner, workdir):
+        self.nl, self.corner, self.wd = nl, CORNERS[corner], Path(workdir)
+        self.ff = t.ff(nl.name)
+        self.vdd = self.corner.vdd
+        self.runs = []
+
+    def level(self, o, state):
+        return state ^ (self.ff["state"][o] == "IQN")
+
+    def levels(self, state):
+        return {o: self.level(o, state) for o in self.nl.outputs}
+
+    def idle(self, p):
+        return _Levels(self.vdd, 1 - self.ff["clear_active"] if p == self.ff["clear"] else 0)
+
+    def add(self, waves, load, t_from, t_end, want=None):
+        """waves {pin: _Levels} (a pin not given: 0, the clear inactive); want {out: level} of the
+        expected crossing (None: none); returns the run's index."""
+        self.runs.append((waves, load, t_from, t_end, want))
+        return len(self.runs) - 1
+
+    def run(self, tag):
+        v = self.vdd
+        L = [header(self.corner, f"resim {self.nl.name} {tag}"), ".option klu\n",
+             f".include {self.nl.name}.sp\n", f"Vdd vdd 0 {v}\nVss vss 0 0\n"]
+        bind = self.nl.bind_supplies()
+        for p in self.nl.inputs:
+            L.append(f"V{p} n_{p} 0 0\n")
+            bind[p] = f"n_{p}"
+        for o in self.nl.outputs:
+            L.append(f"C{o} n_{o} 0 1e-15\n")
+            bind[o] = f"n_{o}"
+        L.append(instance("x1", self.nl.name, self.nl.ports, bind) + ".control\n")
+        L.append("save " + " ".join(f"v(n_{o})" for o in self.nl.outputs) + "\n")
+        h = spec.LIB["delay_threshold_pct"] / 100 * v
+        for k, (waves, load, t_from, t_end, want) in enumerate(self.runs):
+            for p in self.nl.inputs:
+                L.append(f"alter @V{p}[pwl] = [ {(waves.get(p) or self.idle(p)).text()} ]\n")
+            for o in self.nl.outputs:
+                L.append(f"alter c{o} = {load * 1e-12:.6e}\n")
+            L.append(f"tran 1e-12 {t_end + 1e-11:.9e} 0 5e-12\n")
+            meas = []
+            lo, hi = (spec.LIB["slew_lower_pct"] / 100 * v, spec.LIB["slew_upper_pct"] / 100 * v)
+            for o in self.nl.outputs:
+                if want is not None:
+                    dr = "rise" if want[o] else "fall"
+                    a, z = (lo, hi) if want[o] else (hi, lo)
+                    meas.append((f"r{k}x{o}", f"when v(n_{o})={h:.6g} {dr}=1 td={t_from:.9e}"))
+                    meas.append((f"r{k}s{o}", f"trig v(n_{o}) val={a:.6g} td={t_from:.9e} {dr}=1 "
+                                              f"targ v(n_{o}) val={z:.6g} td={t_from:.9e} {dr}=1"))
+                meas += [(f"r{k}e{o}", f"find v(n_{o}) at={t_end:.9e}"),
+                         (f"r{k}a{o}", f"min v(n_{o}) from={t_from:.9e} to={t_end:.9e}"),
+                         (f"r{k}b{o}", f"max v(n_{o}) from={t_from:.9e} to={t_end:.9e}")]
+            # measurements vanish with `destroy all`: each is printed as it is made
+            L += [f"meas tran {key} {body}\n" + echo(key, key) for key, body in meas]
+            L.append("destroy all\n")
+        self.wd.mkdir(parents=True, exist_ok=True)
+        (self.wd / f"{self.nl.name}.sp").write_text(self.nl.text)
+        res = run_deck(self.wd, tag, "".join(L) + END + ".endc\n.end\n")
+        return [{q: {o: res.get(f"r{k}{q}{o}") for o in self.nl.outputs} for q in "xseab"}
+                for k in range(len(self.runs))]
+
+
+T_INIT = 0.1e-9          # s: the set-up edge's 50 % point
+
+
+def _window(cell, slew_ns, load_pf):
+    """Time after an edge for the outputs to settle: 1 ns + 4 x the tabled clk->Q there (s)."""
+    cq = max(libparse.interp(tm.table(k), slew_ns, load_pf) for o in cell.find("pin")
+             for tm in o.find("timing") if tm.attrs.get("timing_type") == "rising_edge"
+             for k in ("cell_rise", "cell_fall"))
+    return 1e-9 + 4 * cq * 1e-9
+
+
+def _init(fr, waves, old, W):
+    """The set-up edge: the clock rises at T_INIT capturing old (D held at old)."""
+    ck, d = fr.ff["clock"], fr.ff["data"]
+    waves[ck] = _Levels(fr.vdd, 0).edge(T_INIT, EDGE0)
+    waves[d] = _Levels(fr.vdd, old)
+    return T_INIT + W
+
+
+def check_run(fr, kind, x, s1, s2, load, W, level=0):
+    """Add one run of a constraint check at offset (width) x (s); s1 the constrained pin's slew,
+    s2 the clock's (pulse widths: s1 only). Returns (run index, t50 of the reference edge, want)."""
+    v, ck, d, rn = fr.vdd, fr.ff["clock"], fr.ff["data"], fr.ff["clear"]
+    r1, r2 = _ramp(s1), _ramp(s2)
+    w = {}
+    if kind in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        new = int(kind in ("setup_rise", "hold_fall"))   # hold_rise: the revert rises, 0 captured
+        t = _init(fr, w, 1 - new, W)
+        w[ck].edge(t, EDGE0)
+        if kind.startswith("setup"):
+            tc = max(t + W + r2 / 2, T_INIT + W / 2 + x + r1 / 2)
+            w[d].edge(tc - x, r1)
+            t_end = max(tc + r2 / 2, tc - x + r1 / 2) + W
+        else:
+            w[d].edge(T_INIT + W / 2, r1)
+            tc = max(t + W + r2 / 2, T_INIT + W / 2 + r1 + 0.1e-9 - x + r1 / 2)
+            w[d].edge(tc + x, r1)
+            t_end = max(tc + r2 / 2, tc + x + r1 / 2) + W
+        w[ck].edge(tc, r2)
+        want = fr.levels(new)
+    elif kind in ("recovery", "removal"):
+        act = fr.ff["clear_active"]
+        w = {ck: _Levels(v, 0), d: _Levels(v, 1), rn: _Levels(v, act)}
+        if kind == "recovery":
+            tc = T_INIT + max(x, 0) + r1 / 2 + r2 / 2
+            w[rn].edge(tc - x, r1)
+            t_end = max(tc + r2 / 2, tc - x + r1 / 2) + W
+            want = fr.levels(1)
+        else:
+            tc = T_INIT + max(r2 / 2, r1 / 2 - x)
+            w[rn].edge(tc + x, r1)
+            t_end = max(tc + r2 / 2, tc + x + r1 / 2) + W
+            want = None
+        w[ck].edge(tc, r2)
+    elif kind == "mpw_high":
+        t = _init(fr, w, 0, W)
+        w[ck].edge(t, EDGE0)
+        w[d].edge(t + W / 2, EDGE0)
+        tc = t + W + r1 / 2
+        w[ck].pulse(tc, x, r1)
+        t_end = tc + x + r1 / 2 + W
+        want = fr.levels(1)
+    elif kind == "mpw_low":
+        t = _init(fr, w, 0, W)
+        w[d].edge(T_INIT + W / 2, EDGE0)
+        tc = t + x + r1 + 0.05e-9
+        w[ck].pulse(tc - x, x, r1)
+        t_end = tc + r1 / 2 + W
+        want = fr.levels(1)
+    elif kind == "mpw_clear":
+        t = _init(fr, w, 1, W)
+        if level == 0:
+            w[ck].edge(t, EDGE0)
+            t += W
+        tc = t + r1 / 2
+        w[rn] = _Levels(v, 1 - fr.ff["clear_active"]).pulse(tc, x, r1)
+        t_end = tc + x + r1 / 2 + W
+        want = fr.levels(0)
+    else:
+        raise ToolError(f"unknown constraint check {kind}")
+    t_from = tc - (r2 if kind not in ("mpw_high", "mpw_low", "mpw_clear") else r1) / 2
+    return fr.add(w, load, t_from, t_end, want), tc, want
+
+
+# Liberty timing group -> the checks of its constraint tables: (timing_type, table, kind)
+CHECKS = (("setup_rising", "rise_constraint", "setup_rise"), ("setup_rising", "fall_constraint", "setup_fall"),
+          ("hold_rising", "rise_constraint", "hold_rise"), ("hold_rising", "fall_constraint", "hold_fall"),
+          ("recovery_rising", "rise_constraint", "recovery"), ("removal_rising", "rise_constraint", "removal"))
+REF_EXTRA = 1e-9         # s: the reference run's edge this far beyond both ramps
+
+
+def constraint_rows(name, cell, nl, corner, wd, points=((0, 0), (1, 1))):
+    """Re-simulate every constraint table of a flip-flop at the index points given: the reference
+    run, the safe and the unsafe edge. Rows {cell, quantity, point, lib, margin, safe, unsafe, pass}."""
+    fr = FlopRuns(nl, corner, wd)
+    qpin = [p for p in cell.find("pin") if p.attrs.get("direction") == "output"][0]
+    load = SEQ["constraint_load_fraction"] * float(qpin.attrs["max_capacitance"])
+    todo = []           # (row, [(run, t50, want, safe/unsafe/ref)])
+    for p in cell.find("pin"):
+        for tm in p.find("timing"):
+            typ = tm.attrs.get("timing_type")
+            for ttype, tab, kind in CHECKS:
+                if typ != ttype or tm.one(tab) is None:
+                    continue
+                i1, i2, vals = tm.table(tab)
+                for a, b in points:
+                    s1, s2, val = i1[a], i2[b], vals[a][b]
+                    W = _window(cell, s2, load)
+                    m = constraint_margin(val)
+                    ref = _ramp(s1) / 2 + _ramp(s2) / 2 + REF_EXTRA
+                    runs = {lab: check_run(fr, kind, x * 1e-9 if lab != "ref" else ref, s1, s2, load, W)
+                            for lab, x in (("safe", val + m), ("unsafe", val - m), ("ref", None))}
+                    todo.append(({"cell": name, "quantity": f"{typ} {tab}", "point": (s1, s2), "lib": val,
+                                  "margin": m}, runs))
+            if typ == "min_pulse_width":
+                for tab in ("rise_constraint", "fall_constraint"):
+                    g = tm.one(tab)
+                    if g is None:
+                        continue
+                    idx = [float(x) for x in g.attrs["index_1"][0].split(",")]
+                    vals = [float(x) for x in g.attrs["values"][0].split(",")]
+                    clear = p.args[0] == fr.ff["clear"]
+                    kind = "mpw_clear" if clear else ("mpw_high" if tab == "rise_constraint" else "mpw_low")
+                    for a, _ in points:
+                        s1, val = idx[a], vals[a]
+                        W = _window(cell, s1, load)
+                        m = constraint_margin(val)
+                        for lv in ((0, 1) if clear else (0,)):
+                            runs = {lab: check_run(fr, kind, x, s1, s1, load, W, lv)
+                                    for lab, x in (("safe", (val + m) * 1e-9), ("unsafe", (val - m) * 1e-9),
+                                                   ("ref", _ramp(s1) + REF_EXTRA))}
+                            todo.append(({"cell": name, "quantity": f"min_pulse_width {p.args[0]} {tab}"
+                                          + (f" clock {lv}" if clear else ""), "point": (s1,), "lib": val,
+                                          "margin": m}, runs))
+    res = fr.run("constraints")
+    rows = []
+    for row, runs in todo:
+        ok = {}
+        for lab in ("safe", "unsafe"):
+            k, t50, want = runs[lab]
+            got = res[k]
+            if want is None:        # removal: the outputs keep their cleared level
+                keep = fr.levels(0)
+                ok[lab] = stays({o: got["b" if keep[o] == 0 else "a"][o] for o in keep}, keep, fr.vdd)
+            else:
+                kr, tr, _ = runs["ref"]
+                refs = {o: None if res[kr]["x"][o] is None else res[kr]["x"][o] - tr for o in want}
+                dels = {o: None if got["x"][o] is None else got["x"][o] - t50 for o in want}
+                ok[lab] = capture_passes(dels, refs, got["e"], want, fr.vdd)
+        rows.append({**row, "safe": ok["safe"], "unsafe": ok["unsafe"]})
+    # the clear's pulse width is the worse of the clock levels: the safe width passes at both, the
+    # unsafe one fails at one of them at least
+    merged = {}
+    for r in rows:
+        key = (r["quantity"].split(" clock ")[0], r["point"])
+        m = merged.setdefault(key, {**r, "quantity": key[0], "safe": True, "unsafe": True})
+        m["safe"] &= r["safe"]
+        m["unsafe"] &= r["unsafe"]
+    out = list(merged.values())
+    for r in out:
+        r["pass"] = constraint_judgement(r["safe"], r["unsafe"])
+    return out
+
+
+def edge_rows(name, cell, nl, corner, wd):
+    """Re-simulate the rising_edge (clock) and clear/preset tables of every output at a grid and an
+    off-grid point (as the combinational check): rows as resimulate()'s."""
+    fr = FlopRuns(nl, corner, wd)
+    ck, d, rn = fr.ff["clock"], fr.ff["data"], fr.ff["clear"]
+    outs = [p for p in cell.find("pin") if p.attrs.get("direction") == "output"]
+    todo = []
+    for typ in ("rising_edge", "clear", "preset"):
+        tims = [(o, tm) for o in outs for tm in o.find("timing") if tm.attrs.get("timing_type") == typ]
+        if not tims:
+            continue
+        tabs = [k for k in ("cell_rise", "cell_fall") if tims[0][1].table(k)]
+        s_idx, c_idx, _ = tims[0][1].table(tabs[0])
+        for label, (s, c) in check_points((s_idx, c_idx)).items():
+            r = _ramp(s)
+            W = _window(cell, s, c)
+            runs = []
+            if typ == "rising_edge":
+                for new in (1, 0):
+                    w = {}
+                    tc = _init(fr, w, 1 - new, W)
+                    w[d].edge(T_INIT + W / 2, EDGE0)
+                    w[ck].edge(tc, EDGE0).edge(tc + W + r / 2, r)
+                    runs.append((fr.add(w, c, tc + W, tc + W + r + W, fr.levels(new)), tc + W + r / 2))
+            else:
+                for lv in (1, 0):
+                    w = {}
+                    t0 = _init(fr, w, 1, W)
+                    if lv == 0:
+                        w[ck].edge(t0, EDGE0)
+                        t0 += W
+                    w[rn] = _Levels(fr.vdd, 1 - fr.ff["clear_active"]).edge(t0 + r / 2, r)
+                    runs.append((fr.add(w, c, t0, t0 + r + W, fr.levels(0)), t0 + r / 2))
+            todo.append((typ, label, s, c, tims, runs))
+    res = fr.run("edges")
+    rows = []
+    for typ, label, s, c, tims, runs in todo:
+        for o, tm in tims:
+            on = o.args[0]
+            sim = {}
+            for k, t50 in runs:
+                got, want = res[k], fr.runs[k][4]
+                dr = "rise" if want[on] else "fall"
+                if got["x"][on] is None or got["s"][on] is None:
+                    raise ToolError(f"{name}: {on} did not switch in the re-simulation of {typ} (see {wd})")
+                d_ = (got["x"][on] - t50) * 1e9
+                s_ = got["s"][on] * 1e9
+                # the clear's arc is the worse of the two clock levels
+                sim[f"cell_{dr}"] = max(sim.get(f"cell_{dr}", d_), d_)
+                sim[f"{dr}_transition"] = max(sim.get(f"{dr}_transition", s_), s_)
+            for q, sv in sim.items():
+                lv = libparse.interp(tm.table(q), s, c)
+                err, ok = resim_error(lv, sv)
+                rows.append({"cell": name, "arc": f"{tm.attrs['related_pin']}->{on} {typ}", "point": label,
+                             "slew": s, "load": c, "quantity": q, "lib": lv, "sim": sv, "err": err, "pass": ok})
+    return rows
+
+
+def resimulate_seq(name, libfile, corner="typ", workdir=None, net=None):
+    """(timing rows, constraint rows) of a flip-flop's Liberty group re-simulated (see above)."""
+    lib = libparse.read(libfile)
+    cell = lib.one("cell", name)
+    if cell is None:
+        raise ToolError(f"{name} not in {libfile}")
+    nl = Netlist.extracted(name, net)
+    wd = Path(workdir) if workdir else t.BUILD / "libcheck" / name / corner
+    return edge_rows(name, cell, nl, corner, wd / "edges"), constraint_rows(name, cell, nl, corner, wd / "constraints")

@@ -4,6 +4,7 @@ text's cell groups read back (the update mode and the regeneration check).
 Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ (internal_power
 tables), delay thresholds and slew thresholds from docs/spec.json (50 %; 20 %/80 %).
 """
+import math
 import re
 
 from . import spec
@@ -20,6 +21,8 @@ MAX_TRANSITION = spec.LIB["max_transition_ns"]
 DELAY_PCT = spec.LIB["delay_threshold_pct"]
 SLEW_LO_PCT, SLEW_HI_PCT = spec.LIB["slew_lower_pct"], spec.LIB["slew_upper_pct"]
 SIG = 5                  # significant digits in the Liberty
+TARGET_TRANSITION = spec.LIB["target_transition_ns"]  # ns: output transition at the largest load, typ
+PROBE_LOAD = 0.02        # pF: the load at which a cell's drive is probed
 
 
 def fmt(x):
@@ -32,6 +35,21 @@ def fmt(x):
 def load_index(cmax):
     """The load index of a cell whose largest load is cmax (pF)."""
     return [round(cmax * f, 7) for f in LOAD_FRACTIONS]
+
+
+def nice_floor(x):
+    """Largest 1-2-5 value <= x."""
+    e = math.floor(math.log10(x))
+    for m in (5, 2, 1):
+        if m * 10 ** e <= x:
+            return round(m * 10 ** e, 12)
+    return round(10 ** e, 12)
+
+
+def drive_load_index(r_typ):
+    """The load index of a cell whose output resistance at typ is r_typ (kOhm): its largest load
+    the 1-2-5 value that gives about TARGET_TRANSITION there."""
+    return load_index(nice_floor(TARGET_TRANSITION / (math.log(4) * r_typ)))
 
 
 def cell_group(text, name):
@@ -129,10 +147,146 @@ def liberty_cell(d, entry=None):
     return L
 
 
+# ---------------------------------------------------------------- sequential cells
+
+SEQ = spec.SEQ
+CONSTRAINT_SLEWS = SEQ["constraint_slew_index_ns"]
+
+
+def _vector(lines, ind, kind, tmpl, index, vals):
+    """A one-index table (pulse widths, passive power)."""
+    lines.append(f"{ind}{kind} ({tmpl}) {{")
+    lines.append(f"{ind}  index_1 (\"{', '.join(fmt(s) for s in index)}\");")
+    lines.append(f"{ind}  values (\"{', '.join(fmt(v) for v in vals)}\");")
+    lines.append(f"{ind}}}")
+
+
+def _constraint(lines, ind, kind, i1, i2, vals):
+    lines.append(f"{ind}{kind} (constraint_3x3) {{")
+    lines.append(f"{ind}  index_1 (\"{', '.join(fmt(s) for s in i1)}\");")
+    lines.append(f"{ind}  index_2 (\"{', '.join(fmt(s) for s in i2)}\");")
+    rows = [f"\"{', '.join(fmt(v) for v in row)}\"" for row in vals]
+    lines.append(f"{ind}  values ( \\")
+    for k, r in enumerate(rows):
+        lines.append(f"{ind}    {r}{', ' if k < len(rows) - 1 else ' '}\\")
+    lines.append(f"{ind}  );")
+    lines.append(f"{ind}}}")
+
+
+DIRECTIONS = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))
+
+
+def liberty_seq_cell(d):
+    """The group of a flip-flop from its characterised data (sa13/seqchar.py): the ff group, the
+    clock pin, rising_edge and clear/preset arcs, setup/hold and recovery/removal tables,
+    min_pulse_width, passive internal power of each input, leakage per state."""
+    L = [f"  cell ({d['name']}) {{", f"    area : {fmt(d['area'])};"]
+    rows = d["leakage"]
+    L.append(f"    cell_leakage_power : {fmt(sum(r['value'] for r in rows) / len(rows))};")
+    for r in rows:
+        L += ["    leakage_power () {", f"      value : {fmt(r['value'])};", f"      when : \"{r['when']}\";", "    }"]
+    L.append("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }")
+    L.append("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }")
+    ff = d["ff"]
+    L.append("    ff (IQ, IQN) {")
+    for k in ("clocked_on", "next_state", "clear"):
+        if k in ff:
+            L.append(f"      {k} : \"{ff[k]}\";")
+    L.append("    }")
+    for p in d["inputs"]:
+        c = d["cin"][p]
+        L.append(f"    pin ({p}) {{")
+        L.append("      direction : input;")
+        if p == d["clock"]:
+            L.append("      clock : true;")
+        if p == d["next_state_pin"]:
+            L.append("      nextstate_type : data;")
+        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
+        L.append(f"      capacitance : {fmt(0.5 * (c['rise'] + c['fall']))};")
+        L.append(f"      rise_capacitance : {fmt(c['rise'])};")
+        L.append(f"      rise_capacitance_range ({fmt(c['rise_range'][0])}, {fmt(c['rise_range'][1])});")
+        L.append(f"      fall_capacitance : {fmt(c['fall'])};")
+        L.append(f"      fall_capacitance_range ({fmt(c['fall_range'][0])}, {fmt(c['fall_range'][1])});")
+        L.append(f"      max_transition : {fmt(MAX_TRANSITION)};")
+        for g in d["constraints"]:
+            if g["pin"] != p:
+                continue
+            L += ["      timing () {", f"        related_pin : \"{g['related']}\";", f"        timing_type : {g['type']};"]
+            for dr in ("rise", "fall"):
+                if dr in g:
+                    _constraint(L, "        ", f"{dr}_constraint", g["index_1"], g["index_2"], g[dr])
+            L.append("      }")
+        for g in d["mpw"]:
+            if g["pin"] != p:
+                continue
+            L += ["      timing () {", f"        related_pin : \"{p}\";", "        timing_type : min_pulse_width;"]
+            for dr in ("rise", "fall"):
+                if dr in g:
+                    _vector(L, "        ", f"{dr}_constraint", "mpw_3", g["index"], g[dr])
+            L.append("      }")
+        for g in d["passive"].get(p, []):
+            L += ["      internal_power () {", f"        when : \"{g['when']}\";"]
+            _vector(L, "        ", "rise_power", "passive_7", g["slews"], g["rise"])
+            _vector(L, "        ", "fall_power", "passive_7", g["slews"], g["fall"])
+            L.append("      }")
+        L.append("    }")
+    for o in d["outputs"]:
+        arcs = [a for a in d["arcs"] if a["out"] == o]
+        L.append(f"    pin ({o}) {{")
+        L.append("      direction : output;")
+        L.append(f"      function : \"{d['functions'][o]}\";")
+        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
+        L.append(f"      max_capacitance : {fmt(max(arcs[0]['loads']))};")
+        for a in arcs:
+            L += ["      timing () {", f"        related_pin : \"{a['pin']}\";",
+                  f"        timing_sense : {a['sense']};", f"        timing_type : {a['type']};"]
+            for dr, cell, tran in DIRECTIONS:
+                if f"delay_{dr}" in a:
+                    _table(L, "        ", cell, "delay_7x7", a["slews"], a["loads"], a[f"delay_{dr}"])
+                    _table(L, "        ", tran, "delay_7x7", a["slews"], a["loads"], a[f"tran_{dr}"])
+            L.append("      }")
+        for a in arcs:
+            L += ["      internal_power () {", f"        related_pin : \"{a['pin']}\";"]
+            for dr in ("rise", "fall"):
+                if f"energy_{dr}" in a:
+                    _table(L, "        ", f"{dr}_power", "energy_7x7", a["slews"], a["loads"], a[f"energy_{dr}"])
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def _sequential(d, specs):
+    """Whether an entry of liberty()'s list is a flip-flop (a kept group: it has an ff group)."""
+    if isinstance(d, str):
+        return "\n    ff (" in d
+    return (specs.get(d["name"]) or {}).get("kind") == "sequential" or d.get("kind") == "sequential"
+
+
+SEQ_HEADER = [
+    "   Flip-flops (sa13/seqchar.py; values from docs/spec.json \"sequential\"): a capture passes when every output",
+    "   crosses 50 % toward its new level within (1 + {pushout:g}) x its reference clk->Q delay (the data or the clear",
+    "   settled {margin:g} ns before the clock's ramp; a pulse {margin:g} ns wider than its ramp) and ends at its 10 %/90 %",
+    "   level. setup_rising, hold_rising, recovery_rising: the data-to-clock (clear-to-clock) offset, 50 % to 50 %, at",
+    "   that limit, by bisection with {steps} steps over +-(half of both ramps + {margin:g} ns), the passing end;",
+    "   removal_rising: the clear released after the clock edge, no output leaving its level; min_pulse_width: the",
+    "   narrowest pulse, 50 % to 50 %, that still captures (clears), by bisection over [0, ramp + {margin:g} ns].",
+    "   Constraint tables are simulated with {load:g} x the cell's largest load on each output. The clock->output",
+    "   and clear energy is split evenly between the outputs (both switch); the inputs' internal power with no",
+    "   output switching is booked on the input under its `when`."]
+
+
 def liberty(libname, corner, cells, specs=None):
     specs = specs or {}
+    seq = any(_sequential(d, specs) for d in cells)
     L = [f"/* {libname}: sa13rings standard cells, IHP SG13G2. Characterised by sa13/charlib.py",
-         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit. */",
+         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit."
+         + ("" if seq else " */")]
+    if seq:
+        L += [x.format(pushout=SEQ["pushout"], margin=SEQ["bracket_margin_ns"], steps=SEQ["bisection_steps"],
+                       load=SEQ["constraint_load_fraction"]) for x in SEQ_HEADER]
+        L[-1] += " */"
+    L += [
          f"library ({libname}) {{",
          "  delay_model : table_lookup;",
          "  capacitive_load_unit (1,pf);",
@@ -179,9 +333,29 @@ def liberty(libname, corner, cells, specs=None):
          f"    index_1 (\"{', '.join(fmt(s) for s in SLEWS)}\");",
          f"    index_2 (\"{', '.join(fmt(c) for c in load_index(0.1))}\");",
          "  }"]
+    if seq:
+        L += ["  lu_table_template (constraint_3x3) {",
+              "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;",
+              f"    index_1 (\"{', '.join(fmt(s) for s in CONSTRAINT_SLEWS)}\");",
+              f"    index_2 (\"{', '.join(fmt(s) for s in CONSTRAINT_SLEWS)}\");",
+              "  }",
+              "  lu_table_template (mpw_3) {",
+              "    variable_1 : constrained_pin_transition;",
+              f"    index_1 (\"{', '.join(fmt(s) for s in CONSTRAINT_SLEWS)}\");",
+              "  }",
+              "  power_lut_template (passive_7) {",
+              "    variable_1 : input_transition_time;",
+              f"    index_1 (\"{', '.join(fmt(s) for s in SLEWS)}\");",
+              "  }"]
     for d in cells:
         # a str is a cell group kept verbatim from a committed Liberty (write_libs update mode)
-        L += [d] if isinstance(d, str) else liberty_cell(d, specs.get(d["name"]))
+        if isinstance(d, str):
+            L.append(d)
+        elif _sequential(d, specs):
+            L += liberty_seq_cell(d)
+        else:
+            L += liberty_cell(d, specs.get(d["name"]))
     L.append("}")
     return "\n".join(L) + "\n"
 

@@ -135,6 +135,17 @@ def short_small_resistors(text, limit=1.0):
     return "\n".join(out) + "\n"
 
 
+QSCALE = 1e-13     # F: the charge meters' capacitance
+
+
+def charge_meter(node, source, r="1e12"):
+    """A charge meter: v(node) x QSCALE = the integral of i(source) - i(Iq<node>), integrated by the
+    simulator under its own truncation-error control. 0.1 pF makes a femtocoulomb 10 mV; the
+    source's DC current is taken out by Iq<node> (`alter` it to the operating point's current) so
+    the node starts near 0; r (ohm) only fixes its DC level (1 TOhm: 0.1 s time constant)."""
+    return f"F{node} 0 {node} {source} 1\nI{node} {node} 0 0\nC{node} {node} 0 {QSCALE}\nR{node} {node} 0 {r}\n"
+
+
 def kit_subckt(name):
     """The kit's own schematic subcircuit (X-prefixed devices) from its spice netlist."""
     text = KIT_SPICE.read_text()

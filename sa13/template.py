@@ -78,6 +78,37 @@ def has_devices(name):
     return kind(name) not in ("tap", "fill")
 
 
+def sequential(name):
+    """A flip-flop: characterised by clocked sequences (sa13/seqchar.py), an ff group in its Liberty."""
+    return kind(name) == "sequential"
+
+
+def ff(name):
+    """The flip-flop of a sequential cell by role, from its `ff` entry: {"clock": pin (rising edge),
+    "data": pin, "clear": pin or None, "clear_active": level that clears, "state": {output: "IQ" or
+    "IQN"}}. Anything the sequential sweeps do not cover (a falling clock, a preset, a data function,
+    an input with no role) is refused with one message."""
+    c = cell(name)
+    f = c.get("ff")
+    ins, fns = c.get("inputs", []), c.get("function")
+    err = f"{name}: ff must be {{clocked_on: input, next_state: input[, clear: input or !input]}}, got {f!r}"
+    if not isinstance(f, dict) or set(f) - {"clocked_on", "next_state", "clear"}:
+        raise CellError(err)
+    clk, data, clr = f.get("clocked_on"), f.get("next_state"), f.get("clear")
+    if clk not in ins or data not in ins or clk == data or c.get("clock", clk) != clk:
+        raise CellError(err)
+    pin = clr[1:] if isinstance(clr, str) and clr.startswith("!") else clr
+    if clr is not None and (pin not in ins or pin in (clk, data)):
+        raise CellError(err)
+    extra = [p for p in ins if p not in (clk, data, pin)]
+    if extra:
+        raise CellError(f"{name}: inputs {extra} have no role in its ff group")
+    if not isinstance(fns, dict) or set(fns) != set(c.get("outputs", [])) or set(fns.values()) - {"IQ", "IQN"}:
+        raise CellError(f"{name}: every output's function must be IQ or IQN, got {fns!r}")
+    return {"clock": clk, "data": data, "clear": pin, "clear_active": 0 if clr and clr.startswith("!") else 1,
+            "state": dict(fns)}
+
+
 def supplies(name):
     """{role: pin} of the cell's supply pins (power, ground; switched, always_on for power cells)."""
     sup = cell(name).get("supplies")
