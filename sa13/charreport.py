@@ -82,7 +82,8 @@ def _summary(data):
 def cell_rows(corners=("typ", "slow")):
     rows = []
     for name, spec in t.CELLS.items():
-        if not spec.get("outputs") or not spec.get("inputs") or not spec.get("kit"):
+        # flip-flops: no FO4 bench; their Liberty is checked by tests/test_seq_liberty.py
+        if not spec.get("outputs") or not spec.get("inputs") or not spec.get("kit") or t.sequential(name):
             continue
         try:
             ours = Netlist.extracted(name)

@@ -150,7 +150,15 @@ def cmd_check(args):
         ok, out = yosys_check(f)
         print(f"yosys {f.name}: {'ok' if ok else 'FAIL'}")
         bad += not ok
-    rows = []
+    if _seq_cells(libparse.read(lib_path("typ"))):
+        for c in ("typ", "slow", "fast"):
+            ok, why, _ = sta_regreg_check(lib_path(c))
+            print(f"sta register-to-register {lib_path(c).name}: {'ok' if ok else 'FAIL ' + '; '.join(why)}")
+            bad += not ok
+        ok, cells, mism, _ = yosys_dff_check(lib_path("typ"), t.BUILD / "libcheck" / "dfflibmap")
+        print(f"yosys dfflibmap: {'ok' if ok else 'FAIL'} ({cells}, {mism} mismatching cycles)")
+        bad += not ok
+    rows, cons = [], []
     for name in lib_cells(libparse.read(lib_path("typ"))):
         r = resimulate(name, lib_path("typ"))
         rows += r
@@ -159,7 +167,14 @@ def cmd_check(args):
             print(f"accuracy {name}: worst {100 * worst:.2f} % over {len(r)} values "
                   f"{'ok' if all(x['pass'] for x in r) else 'FAIL'}")
             bad += not all(x["pass"] for x in r)
+        if t.sequential(name):
+            _, c = resimulate_seq(name, lib_path("typ"), edges=())
+            cons += c
+            print(f"constraints {name}: {sum(x['pass'] for x in c)} of {len(c)} hold "
+                  f"{'ok' if all(x['pass'] for x in c) else 'FAIL'}")
+            bad += not all(x["pass"] for x in c)
     report["accuracy"] = rows
+    report["constraints"] = cons
     out = t.BUILD / "libcheck" / "accuracy.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(report, indent=1) + "\n")
@@ -394,9 +409,10 @@ CHECKS = (("setup_rising", "rise_constraint", "setup_rise"), ("setup_rising", "f
 REF_EXTRA = 1e-9         # s: the reference run's edge this far beyond both ramps
 
 
-def constraint_rows(name, cell, nl, corner, wd, points=((0, 0), (1, 1))):
-    """Re-simulate every constraint table of a flip-flop at the index points given: the reference
-    run, the safe and the unsafe edge. Rows {cell, quantity, point, lib, margin, safe, unsafe, pass}."""
+def constraint_rows(name, cell, nl, corner, wd, points=((0, 0), (1, 1)), only=None):
+    """Re-simulate every constraint table of a flip-flop (only: the timing types named) at the index
+    points given: the reference run, the safe and the unsafe edge. Rows {cell, quantity, point, lib,
+    margin, safe, unsafe, pass}."""
     fr = FlopRuns(nl, corner, wd)
     qpin = [p for p in cell.find("pin") if p.attrs.get("direction") == "output"][0]
     load = SEQ["constraint_load_fraction"] * float(qpin.attrs["max_capacitance"])
@@ -404,6 +420,8 @@ def constraint_rows(name, cell, nl, corner, wd, points=((0, 0), (1, 1))):
     for p in cell.find("pin"):
         for tm in p.find("timing"):
             typ = tm.attrs.get("timing_type")
+            if only is not None and typ not in only:
+                continue
             for ttype, tab, kind in CHECKS:
                 if typ != ttype or tm.one(tab) is None:
                     continue
@@ -467,14 +485,15 @@ def constraint_rows(name, cell, nl, corner, wd, points=((0, 0), (1, 1))):
     return out
 
 
-def edge_rows(name, cell, nl, corner, wd):
-    """Re-simulate the rising_edge (clock) and clear/preset tables of every output at a grid and an
-    off-grid point (as the combinational check): rows as resimulate()'s."""
+def edge_rows(name, cell, nl, corner, wd, only=("rising_edge", "clear", "preset")):
+    """Re-simulate the rising_edge (clock) and clear/preset tables (only: the timing types named) of
+    every output at a grid and an off-grid point (as the combinational check): rows as
+    resimulate()'s."""
     fr = FlopRuns(nl, corner, wd)
     ck, d, rn = fr.ff["clock"], fr.ff["data"], fr.ff["clear"]
     outs = [p for p in cell.find("pin") if p.attrs.get("direction") == "output"]
     todo = []
-    for typ in ("rising_edge", "clear", "preset"):
+    for typ in only:
         tims = [(o, tm) for o in outs for tm in o.find("timing") if tm.attrs.get("timing_type") == typ]
         if not tims:
             continue
@@ -525,12 +544,220 @@ def edge_rows(name, cell, nl, corner, wd):
     return rows
 
 
-def resimulate_seq(name, libfile, corner="typ", workdir=None, net=None):
-    """(timing rows, constraint rows) of a flip-flop's Liberty group re-simulated (see above)."""
+def resimulate_seq(name, libfile, corner="typ", workdir=None, net=None, edges=("rising_edge", "clear", "preset"),
+                   constraints=None):
+    """(timing rows, constraint rows) of a flip-flop's Liberty group re-simulated (see above);
+    edges / constraints: the timing types to check (None: every constraint)."""
     lib = libparse.read(libfile)
     cell = lib.one("cell", name)
     if cell is None:
         raise ToolError(f"{name} not in {libfile}")
     nl = Netlist.extracted(name, net)
     wd = Path(workdir) if workdir else t.BUILD / "libcheck" / name / corner
-    return edge_rows(name, cell, nl, corner, wd / "edges"), constraint_rows(name, cell, nl, corner, wd / "constraints")
+    return (edge_rows(name, cell, nl, corner, wd / "edges", edges) if edges else [],
+            constraint_rows(name, cell, nl, corner, wd / "constraints", only=constraints)
+            if constraints is None or constraints else [])
+
+
+# ------------------------------------------------------------ flip-flops: OpenSTA and Yosys
+
+def _seq_cells(lib):
+    """{name: cell group} of the flip-flops of a Liberty (an ff group)."""
+    return {c.args[0]: c for c in lib.find("cell") if c.one("ff") is not None}
+
+
+def _gate(lib):
+    """(name, [input pins], output pin) of a combinational cell with inputs, for the path between the
+    flops: a two-input one first."""
+    best = None
+    for c in lib.find("cell"):
+        if c.one("ff") is not None:
+            continue
+        ins = [p.args[0] for p in c.find("pin") if p.attrs.get("direction") == "input"]
+        outs = [p.args[0] for p in c.find("pin") if p.attrs.get("direction") == "output" and p.attrs.get("function")]
+        if ins and outs and (best is None or len(ins) == 2 > len(best[1])):
+            best = (c.args[0], ins, outs[0])
+    return best
+
+
+def regreg_netlist(lib):
+    """Every flip-flop of the Liberty launches into a combinational cell that every one captures:
+    first flop -> gate (its first input; the others from ports) -> each flop's data pin. Clear pins
+    from a port. Returns (verilog, [(instance, cell)])."""
+    seq = _seq_cells(lib)
+    gate = _gate(lib)
+    if not seq or gate is None:
+        raise ToolError("a register-to-register path needs a flip-flop and a combinational cell in the Liberty")
+    gname, gins, gout = gate
+    ports, body, regs = ["clk", "rn", "d", "a"], [], []
+    for k, (name, c) in enumerate(seq.items()):
+        ff = c.one("ff").attrs
+        pins = {p.args[0]: p.attrs.get("direction") for p in c.find("pin")}
+        conn = {ff["clocked_on"]: "clk", ff["next_state"]: "d" if k == 0 else "x"}
+        if "clear" in ff:
+            conn[ff["clear"].lstrip("!")] = "rn"
+        for p, dr in pins.items():
+            if dr == "output":
+                conn[p] = f"{'q0' if k == 0 and c.one('pin', p).attrs.get('function') == 'IQ' else f'u{k}_{p}'}"
+                if conn[p] != "q0":
+                    ports.append(conn[p])
+        body.append(f"  {name} r{k} ({', '.join(f'.{p}({n})' for p, n in conn.items())});")
+        regs.append((f"r{k}", name))
+        if k == 0:
+            body.append(f"  {gname} g ({', '.join(f'.{p}({n})' for p, n in zip(gins, ['q0'] + ['a'] * len(gins)))}, .{gout}(x));")
+    if len(regs) == 1:          # one flop: it captures its own path
+        body[0] = body[0].replace('.D(d)', '.D(x)')
+    outs = [p for p in ports[4:]]
+    v = [f"module regreg ({', '.join(ports)});", "  input clk, rn, d, a;"] + [f"  output {o};" for o in outs]
+    v += ["  wire q0, x;"] + body + ["endmodule", ""]
+    return "\n".join(v), regs
+
+
+_ROW = re.compile(r"^\s*(?:(-?[\d.]+)\s+)?(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+
+
+def _path(report):
+    """[(cap or None, slew, delay, pin, transition, cell)] of a report_checks -fields {slew cap} path,
+    and the library check value (setup, hold, recovery or removal) with its name."""
+    rows, lib = [], None
+    for line in report.splitlines():
+        m = _ROW.match(line)
+        if m:
+            cap, slew, delay, _, tr, pin, cell = m.groups()
+            rows.append((float(cap) if cap else None, float(slew), float(delay), pin, tr, cell))
+        m = re.match(r"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+library (setup|hold|recovery|removal) time\s*$", line)
+        if m:
+            lib = (m.group(3), float(m.group(1)))
+    return rows, lib
+
+
+def report_agrees(shown, want):
+    """A value OpenSTA printed with 4 digits against the Liberty's own (interpolated) value: equal
+    to within the rounding of the report and the interpolation (1.5e-4 ns + 0.1 %)."""
+    return abs(shown - want) <= 1.5e-4 + 1e-3 * abs(want)
+
+
+def sta_regreg_check(libfile, workdir=None, slew=0.1, period=5.0):
+    """OpenSTA times the register-to-register path of regreg_netlist() (a clock with `slew`
+    transition): setup and hold checks at the capturing flop, recovery/removal at a clear pin, the
+    clock's minimum pulse width. The launching clk->Q delay and the library setup/hold times the
+    report shows must equal the Liberty tables at the slews and load of the path (4 digits).
+    Returns (ok, [problems], report text)."""
+    lib = libparse.read(libfile)
+    text, regs = regreg_netlist(lib)
+    seq = _seq_cells(lib)
+    with tempfile.TemporaryDirectory() as d:
+        d = Path(workdir or d)
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "regreg.v").write_text(text)
+        cap = regs[-1][0]
+        (d / "sta.tcl").write_text(
+            f"read_liberty {Path(libfile).resolve()}\nread_verilog regreg.v\nlink_design regreg\n"
+            f"create_clock -name clk -period {period} [get_ports clk]\nset_clock_transition {slew} [get_clocks clk]\n"
+            f"set_input_transition {slew} [all_inputs]\nset_input_delay 0 -clock clk [get_ports {{rn d a}}]\n"
+            f"set_load 0.005 [all_outputs]\n"
+            f"report_checks -from r0/{seq[regs[0][1]].one('ff').attrs['clocked_on']} -to {cap}/"
+            f"{seq[regs[-1][1]].one('ff').attrs['next_state']} -path_delay max -fields {{slew cap}} -digits 4\n"
+            f"report_checks -from r0/{seq[regs[0][1]].one('ff').attrs['clocked_on']} -to {cap}/"
+            f"{seq[regs[-1][1]].one('ff').attrs['next_state']} -path_delay min -fields {{slew cap}} -digits 4\n"
+            "report_checks -to [get_pins -hierarchical */RN] -path_delay max -digits 4\n"
+            "report_checks -to [get_pins -hierarchical */RN] -path_delay min -digits 4\n"
+            "report_check_types -min_pulse_width -verbose -digits 4\nexit\n")
+        r = run([need("sta"), "-no_init", "-exit", "sta.tcl"], cwd=d)
+    out = r.stdout + r.stderr
+    bad = []
+    if r.returncode != 0 or re.search(r"^(Error|Warning)", out, re.M):
+        bad.append("OpenSTA reported an error or a warning")
+    parts = out.split("Startpoint:")[1:]
+    checks = [_path(p) for p in parts]
+    got = {c[1][0]: (rows, c[1][1]) for c in checks for rows in [c[0]] if c[1]}
+    for kind in ("setup", "hold"):
+        if kind not in got:
+            bad.append(f"no {kind} check on the register-to-register path")
+            continue
+        rows, val = got[kind]
+        launch = [x for x in rows if x[3].startswith("r0/") and x[0] is not None]
+        dpin = [x for x in rows if x[3].startswith(f"{cap}/")]
+        if not launch or not dpin:
+            bad.append(f"{kind}: the path does not run from r0 to {cap}")
+            continue
+        c_, s_, dl, pin, tr, cell = launch[0]
+        o = lib.one("cell", cell).one("pin", pin.split("/")[1])
+        tm = [g for g in o.find("timing") if g.attrs.get("timing_type") == "rising_edge"][0]
+        want = libparse.interp(tm.table("cell_rise" if tr == "^" else "cell_fall"), slew, c_)
+        if not report_agrees(dl, want):
+            bad.append(f"{kind}: clk->{pin} {dl} ns in the report, the Liberty gives {want:.4f} at slew {slew} load {c_}")
+        ccell = lib.one("cell", dpin[0][5])
+        ff = ccell.one("ff").attrs
+        dp = ccell.one("pin", ff["next_state"])
+        tm = [g for g in dp.find("timing") if g.attrs.get("timing_type") == f"{kind}_rising"][0]
+        want = libparse.interp(tm.table("rise_constraint" if dpin[0][4] == "^" else "fall_constraint"),
+                               dpin[0][1], slew)
+        shown = -val if kind == "setup" else val
+        if not report_agrees(shown, want):
+            bad.append(f"{kind}: library {kind} time {shown} ns in the report, the Liberty gives {want:.4f} "
+                       f"at data slew {dpin[0][1]}, clock slew {slew}")
+    if any(c.one("ff").attrs.get("clear") for c in seq.values()):
+        for kind in ("recovery", "removal"):
+            if kind not in got:
+                bad.append(f"no {kind} check at the clear pin")
+    if "sequential_clock_pulse_width" not in out and "required pulse width" not in out:
+        bad.append("no minimum pulse width check on the clock")
+    return not bad, bad, out
+
+
+RTL_FLOPS = """module flops (input clk, input rn, input [3:0] a, output reg [3:0] q, output reg [3:0] p);
+  always @(posedge clk) q <= a ^ {q[2:0], q[3]};
+  always @(posedge clk or negedge rn) if (!rn) p <= 4'b0; else p <= q & ~a;
+endmodule
+"""
+
+
+def yosys_dff_check(libfile, workdir, seed=13, cycles=200):
+    """Yosys maps $dff and $adff (active-low clear to 0) onto the Liberty's flip-flops with
+    `dfflibmap -liberty` (and the logic with abc): no generic flip-flop is left, each of the
+    library's flops is used, and Icarus simulates the mapped netlist over verilog/sa13rings.v
+    beside the RTL for `cycles` clock cycles of random inputs (fixed seed, the clear pulsed
+    between edges) with no difference. Returns (ok, {cell: count}, mismatches, log)."""
+    import os
+    import random
+    d = Path(workdir)
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "flops.v").write_text(RTL_FLOPS)
+    out = d / "flops_mapped.v"
+    lib = Path(libfile).resolve()
+    script = (f"read_verilog {d / 'flops.v'}; synth -top flops; dfflibmap -liberty {lib}; abc -liberty {lib}; "
+              f"opt_clean; stat -liberty {lib}; rename flops flops_mapped; write_verilog -noattr {out}")
+    r = run([need("yosys"), "-l", d / "yosys.log", "-p", script], env=dict(os.environ, TMPDIR="/tmp"))
+    log = (d / "yosys.log").read_text() if (d / "yosys.log").exists() else r.stderr
+    if r.returncode != 0 or not out.exists():
+        return False, {}, None, log
+    net = out.read_text()
+    cells = {}
+    for c in re.findall(r"^\s*(\\?[A-Za-z_$][\w$]*)\s+\\?\S+\s*\($", net, re.M):
+        cells[c] = cells.get(c, 0) + 1
+    rnd = random.Random(seed)
+    tb = ["`timescale 1ns/1ps", "module tb;", "reg clk = 0, rn = 0; reg [3:0] a = 0;",
+          "wire [3:0] q, p, qr, pr;", "flops_mapped dut(.clk(clk), .rn(rn), .a(a), .q(q), .p(p));",
+          "flops rtl(.clk(clk), .rn(rn), .a(a), .q(qr), .p(pr));", "integer bad = 0;", "initial begin",
+          # the plain flops start unknown in both: two clock edges with a known a settle q
+          "  a = 0; #5 clk = 1; #5 clk = 0; #5 clk = 1; #5 clk = 0; rn = 1;"]
+    cmp = "if ({q, p} !== {qr, pr}) bad = bad + 1;"
+    for _ in range(cycles):
+        # the clear: a pulse between edges (compared while it holds), or held over an edge
+        clear = rnd.random()
+        pre = " #1 rn = 0; #1 " + cmp + " rn = 1;" if clear < 0.1 else (" #1 rn = 0; #1 " + cmp if clear < 0.15 else " #2;")
+        tb.append(f"  a = 4'h{rnd.randrange(16):x};{pre} #3 clk = 1; #2 {cmp} #3 clk = 0; rn = 1;")
+    tb += [f'  $display("@@ bad %0d of {cycles}", bad);', "  $finish;", "end", "endmodule"]
+    (d / "tb.v").write_text("\n".join(tb) + "\n")
+    r = run([need("iverilog"), "-g2012", "-o", d / "tb.vvp", d / "tb.v", out, t.ROOT / "verilog" / "sa13rings.v",
+             d / "flops.v"])
+    if r.returncode:
+        return False, cells, None, log + r.stderr
+    r = run([need("vvp"), "-n", d / "tb.vvp"])
+    m = re.search(r"@@ bad (\d+) of", r.stdout)
+    bad = int(m.group(1)) if m else None
+    seq = set(_seq_cells(libparse.read(libfile)))
+    ok = (bad == 0 and seq <= set(cells) and not any(c.startswith(("$_DFF", "\\$_DFF", "$_SDFF", "$dff", "$adff"))
+                                                      for c in cells))
+    return ok, cells, bad, log

@@ -5,13 +5,17 @@ Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy 
 tables), delay thresholds and slew thresholds from docs/spec.json (50 %; 20 %/80 %).
 """
 import math
+import os
 import re
+from pathlib import Path
 
 from . import spec
 from . import template as t
 from .spice import CORNERS
 
-LIB_DIR = t.ROOT / "lib"
+# SA13_LIB points the checks at another folder of Liberty files (one written by `python -m sa13
+# liberty --out DIR`, before it is committed)
+LIB_DIR = Path(os.environ.get("SA13_LIB", t.ROOT / "lib"))
 
 # input transition index (ns, 20-80 %): from a sharp edge to the slowest edge the
 # library allows (max_transition); the load index is per cell (see load_index).
@@ -274,6 +278,18 @@ SEQ_HEADER = [
     "   Constraint tables are simulated with {load:g} x the cell's largest load on each output. The clock->output",
     "   and clear energy is split evenly between the outputs (both switch); the inputs' internal power with no",
     "   output switching is booked on the input under its `when`."]
+
+
+def seq_header_values(text):
+    """The flip-flop criterion as a Liberty header states it: {pushout, bisection_steps,
+    bracket_margin_ns, constraint_load_fraction} (None: no flip-flop header)."""
+    head = text[:text.find("*/")]
+    pats = {"pushout": r"within \(1 \+ ([\d.eE+-]+)\) x", "bisection_steps": r"bisection with (\d+) steps",
+            "bracket_margin_ns": r"both ramps \+ ([\d.eE+-]+) ns\)", "constraint_load_fraction": r"simulated with ([\d.eE+-]+) x"}
+    got = {k: re.search(v, head.replace("\n  ", " ").replace("\n", " ")) for k, v in pats.items()}
+    if not any(got.values()):
+        return None
+    return {k: (float(m.group(1)) if m else None) for k, m in got.items()}
 
 
 def liberty(libname, corner, cells, specs=None):

@@ -104,7 +104,8 @@ def liberty_table():
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, spec in release.released_cells().items():
         kit = spec.get("kit")
-        if not (spec.get("inputs") and spec.get("outputs") and kit and name in ours):
+        # the FO4 figures are a combinational cell's (the flip-flops: README, tests/test_seq_liberty.py)
+        if not (spec.get("inputs") and spec.get("outputs") and kit and name in ours) or t.sequential(name):
             continue
         kc = libparse.cell_from_text(KIT_LIB_TYP, kit)
         if kc is None:

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import libparse
 from . import template as t
+from .liberty import LIB_DIR
 
 
 def _close(a, b):
@@ -61,7 +62,7 @@ def liberty(spec):
     L = spec["liberty"]
     for name, c in spec["corners"].items():
         corner = Corner(name, c["mos"], c["vdd"], c["temp"])
-        p = t.ROOT / "lib" / f"sa13rings_{corner.lib_name}.lib"
+        p = LIB_DIR / f"sa13rings_{corner.lib_name}.lib"
         if not p.exists():
             bad.append(f"liberty {name}: {p.name} missing (spec corner {c})")
             continue
@@ -76,12 +77,16 @@ def liberty(spec):
         for k, v in want.items():
             if k not in a or not _close(a[k], v):
                 bad.append(f"liberty {p.name}: {k} = {a.get(k)}, spec {v}")
+        bad += _sequential(spec, p, lib)
         for cell in lib.find("cell"):
             for pin in cell.find("pin"):
                 if "max_transition" in pin.attrs and not _close(pin.attrs["max_transition"], L["max_transition_ns"]):
                     bad.append(f"liberty {p.name}: {cell.args[0]}/{pin.args[0]} max_transition {pin.attrs['max_transition']}")
                 for tg in pin.find("timing"):
-                    s, loads, _ = tg.table("cell_rise")
+                    kind = next((k for k in ("cell_rise", "cell_fall") if tg.one(k) is not None), None)
+                    if kind is None:      # a constraint: _sequential compares its index
+                        continue
+                    s, loads, _ = tg.table(kind)
                     if [float(x) for x in s] != [float(x) for x in L["slew_index_ns"]]:
                         bad.append(f"liberty {p.name}: {cell.args[0]} slew index {s}, spec {L['slew_index_ns']}")
                     fr = [x / max(loads) for x in loads]
@@ -90,6 +95,41 @@ def liberty(spec):
                     if "max_capacitance" not in pin.attrs or not _close(pin.attrs["max_capacitance"], max(loads)):
                         bad.append(f"liberty {p.name}: {cell.args[0]}/{pin.args[0]} max_capacitance "
                                    f"{pin.attrs.get('max_capacitance')} is not the largest load {max(loads)}")
+    return bad
+
+
+def _sequential(spec, path, lib):
+    """The flip-flops of one Liberty file: the criterion its header states, the constraint and
+    pulse-width indexes and the passive power index, against docs/spec.json."""
+    from .liberty import seq_header_values
+    S, L = spec["sequential"], spec["liberty"]
+    flops = [c for c in lib.find("cell") if c.one("ff") is not None]
+    if not flops:
+        return []
+    bad = []
+    head = seq_header_values(path.read_text()) or {}
+    for k in ("pushout", "bisection_steps", "bracket_margin_ns", "constraint_load_fraction"):
+        if head.get(k) is None or not _close(head[k], S[k]):
+            bad.append(f"liberty {path.name}: the header states {k} {head.get(k)}, spec {S[k]}")
+    idx = [float(x) for x in S["constraint_slew_index_ns"]]
+    for cell in flops:
+        for pin in cell.find("pin"):
+            for tg in pin.find("timing"):
+                for tab in ("rise_constraint", "fall_constraint"):
+                    g = tg.one(tab)
+                    if g is None:
+                        continue
+                    for k in ("index_1", "index_2"):
+                        if k in g.attrs and [float(x) for x in g.attrs[k][0].split(",")] != idx:
+                            bad.append(f"liberty {path.name}: {cell.args[0]}/{pin.args[0]} {tg.attrs.get('timing_type')} "
+                                       f"{tab} {k} {g.attrs[k][0]}, spec {idx}")
+            for ip in pin.find("internal_power"):
+                for tab in ("rise_power", "fall_power"):
+                    g = ip.one(tab)
+                    if g is not None and "index_2" not in g.attrs and \
+                            [float(x) for x in g.attrs["index_1"][0].split(",")] != [float(x) for x in L["slew_index_ns"]]:
+                        bad.append(f"liberty {path.name}: {cell.args[0]}/{pin.args[0]} passive {tab} index "
+                                   f"{g.attrs['index_1'][0]}, spec {L['slew_index_ns']}")
     return bad
 
 
@@ -179,18 +219,44 @@ def block(spec):
     return bad
 
 
+def sequential_decks(spec):
+    """The bisection decks the flip-flops' characterisation wrote (build/lib-regen, typ): the step
+    count and the pushout limit they used."""
+    from . import release
+    S = spec["sequential"]
+    bad = []
+    for n in release.released_cells():
+        if not t.sequential(n):
+            continue
+        p = t.BUILD / "lib-regen" / "work" / n / "typ" / "setup_rising_rise.sp"
+        if not p.exists():
+            bad.append(f"bisection {n}: no deck {t.rel(p)} (run make lib-regen)")
+            continue
+        text = p.read_text()
+        steps = re.findall(r"^while n < (\d+)$", text, re.M)
+        push = re.findall(r"^let lim\d+_\w+ = cd_\w+ \* (\S+)$", text, re.M)
+        if not steps or any(int(x) != S["bisection_steps"] for x in steps):
+            bad.append(f"bisection {n}: {sorted(set(steps))} steps in {t.rel(p)}, spec {S['bisection_steps']}")
+        if not push or any(not _close(x, 1 + S["pushout"]) for x in push):
+            bad.append(f"bisection {n}: pushout limit x {sorted(set(push))} in {t.rel(p)}, spec 1 + {S['pushout']}")
+    return bad
+
+
 def tolerances(spec):
     from . import fo4kit, libcheck
     T = spec["tolerances"]
     bad = []
     if not _close(libcheck.TOL, T["liberty_resim"]):
         bad.append(f"Liberty re-simulation tolerance {libcheck.TOL}, spec {T['liberty_resim']}")
+    if not _close(libcheck.C_TOL, T["constraint_resim"]) or not _close(libcheck.C_FLOOR, T["constraint_resim_floor_ns"]):
+        bad.append(f"constraint re-simulation margin {libcheck.C_TOL} (floor {libcheck.C_FLOOR} ns), spec "
+                   f"{T['constraint_resim']} ({T['constraint_resim_floor_ns']} ns)")
     if not _close(fo4kit.TARGET, T["fo4_vs_kit"]):
         bad.append(f"FO4 target {fo4kit.TARGET}, spec {T['fo4_vs_kit']}")
     return bad
 
 
-CHECKS = (corners, liberty, levels, block, tolerances)
+CHECKS = (corners, liberty, sequential_decks, levels, block, tolerances)
 
 
 def mismatches(spec=None):

@@ -35,9 +35,12 @@ def test_function_sense_and_tables(libs, corner):
             pin = cell.one("pin", o)
             assert pin.attrs["function"] == f
             for tim in pin.find("timing"):
-                i1, i2, v = tim.table("cell_rise")
+                # a flip-flop's clear arc has the falling table only (tests/test_seq_liberty.py)
+                i1, i2, v = tim.table("cell_rise") or tim.table("cell_fall")
                 assert len(i1) == 7 and len(i2) == 7 and len(v) == 7 and all(len(r) == 7 for r in v)
                 assert all(x > 0 for r in v for x in r)
+        if t.sequential(n):     # its arcs come from its ff group, not from a function
+            continue
         for a in charlib.Netlist.extracted(n).arcs() if spec.get("inputs") else []:
             tim = [g for g in cell.one("pin", a[1]).find("timing") if g.attrs["related_pin"] == a[0]]
             assert tim and tim[0].attrs["timing_sense"] == a[2]
@@ -81,7 +84,8 @@ def test_update_mode_reproduces_the_committed_files(tmp_path):
         assert p.read_text() == (liberty.LIB_DIR / p.name).read_text(), f"{p.name}: differs from lib/"
 
 
-TIMED = [n for n, c in release.released_cells().items() if c.get("inputs") and c.get("outputs")]
+# the flip-flops' arcs and constraints are re-simulated in tests/test_seq_liberty.py
+TIMED = [n for n, c in release.released_cells().items() if c.get("inputs") and c.get("outputs") and not t.sequential(n)]
 
 
 @pytest.mark.parametrize("name", TIMED)
