@@ -25,6 +25,8 @@ def test_spec_states_the_brief_and_the_issues():
     assert SPEC["tolerances"]["char_guard_delay"] == 0.02 and SPEC["tolerances"]["char_guard_energy"] == 0.05
     assert SPEC["vddmin_step_v"] <= 0.02
     assert SPEC["block_sdc"]["derates"] == "none"
+    S = SPEC["sequential"]      # issue 13: clk->Q grows by 10 %, a fixed bisection count (8-10 steps)
+    assert S["pushout"] == 0.10 and 8 <= S["bisection_steps"] <= 10 and len(S["constraint_slew_index_ns"]) == 3
 
 
 def test_every_consumer_uses_the_spec():
@@ -39,6 +41,11 @@ def test_the_modules_read_the_spec():
     assert charlib.SLEWS == SPEC["liberty"]["slew_index_ns"] and liberty.MAX_TRANSITION == SPEC["liberty"]["max_transition_ns"]
     assert libcheck.TOL == SPEC["tolerances"]["liberty_resim"] and fo4kit.TARGET == SPEC["tolerances"]["fo4_vs_kit"]
     assert adderbench.fine_points(0.60, [{"vdd": 0.5}]) == [0.58, 0.56, 0.54, 0.52]
+    from sa13 import seqchar
+    S = SPEC["sequential"]
+    assert (seqchar.PUSHOUT, seqchar.STEPS, seqchar.CONSTRAINT_SLEWS) == \
+        (S["pushout"], S["bisection_steps"], S["constraint_slew_index_ns"])
+    assert seqchar.MARGIN == S["bracket_margin_ns"] * 1e-9 and liberty.CONSTRAINT_SLEWS == S["constraint_slew_index_ns"]
     assert spec.level_ok(0.9 * 1.08, 1, 1.08) and not spec.level_ok(0.9 * 1.08 - 0.001, 1, 1.08)
     assert spec.level_ok(0.1 * 1.08, 0, 1.08) and not spec.level_ok(0.1 * 1.08 + 0.001, 0, 1.08)
 
@@ -69,6 +76,12 @@ CHANGES = [
     (("block_sdc", "driving_cell"), "sa13_buf_x4", "set_driving_cell"),
     (("parasitics", "block_wire_rc", "signal", "capacitance"), 2e-4, "setRC"),
     (("parasitics", "block_sta_corners"), ["typ", "slow", "fast"], "block STA"),
+    (("sequential", "pushout"), 0.2, "pushout"),
+    (("sequential", "bisection_steps"), 8, "bisection_steps"),
+    (("sequential", "bracket_margin_ns"), 0.4, "bracket_margin_ns"),
+    (("sequential", "constraint_load_fraction"), 0.1, "constraint_load_fraction"),
+    (("sequential", "constraint_slew_index_ns"), [0.01, 0.1, 1.5], "rise_constraint index_1"),
+    (("tolerances", "constraint_resim"), 0.2, "constraint re-simulation"),
 ]
 
 

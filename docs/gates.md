@@ -18,6 +18,11 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | release gate: output levels at slow | `sa13/adderbench.py` `analyse` (the bench's verdict, `spec.level_ok` on each sample at 99 % of the period) → `write_release`; `compare(samples, table, vdd)` recomputes it from the recorded samples | a 1 at or above `LEVEL_HIGH` x VDD, a 0 at or below `LEVEL_LOW` x VDD; slow corner 1.08 V: >= 0.972 V, <= 0.108 V | `tests/test_adderbench.py::test_release_verdict_follows_the_slow_check` | `test_release_gate_levels_at_slow[high]`: 0.973 V passes, 0.971 V fails; `[low]`: 0.107 V passes, 0.109 V fails (kit full-adder truth table, the one sample past the limit is the only mismatch) |
 | post-layout levels at typ and slow | `sa13/postlayout.py` `level_rows(seq, outs, expect, measured, vdd)` (combinational cells); `tie` (tie cells, the same `spec.level_ok`) | as above at typ 1.20 V (>= 1.080 V, <= 0.120 V) and slow 1.08 V; a missing measurement fails | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_levels[high/low - typ/slow]`: 1 mV inside passes; 1 mV past the limit fails that row only; a missing sample (`None`) fails |
 | Liberty re-simulation | `sa13/libcheck.py` `resimulate` → `resim_error(lib, sim)` | err = (lib - sim) / sim, pass when abs(err) <= `TOL` = `spec.TOL["liberty_resim"]` (0.10) | `tests/test_liberty.py::test_accuracy_resimulation`, `::test_halved_delay_is_caught` | `test_liberty_resimulation_tolerance`: too slow +9.9 % passes, +10.5 % fails; too fast -9.9 % passes, -10.5 % fails |
+| flip-flop capture / removal in the bisection (issue 13) | `sa13/seqchar.py` `capture_lines` (deck text: `ok` = every output crosses 50 % toward its level after the edge, delay <= `lim` = (1 + `spec.SEQ["pushout"]`) x the reference run's, ends at 90 %/10 %), `stay_lines` (removal: no output leaves 10 %/90 %) → `Bench.bisect` keeps the passing end after `bisection_steps` steps | pushout 0.10 (1.10 x the reference delay), levels 10 %/90 % of VDD | `tests/test_seq_liberty.py::test_constraints_resimulate` (the tabled values re-simulated) | `test_bisection_criterion_in_ngspice_at_its_limit` (ngspice on PWL outputs): a limit 0.1 % above the delay passes, 0.1 % below fails (each output); an end level 1 mV inside 90 %/10 % passes, 1 mV past fails; a removal bump 1 mV under 10 % passes, 1 mV over fails |
+| flip-flop clk->Q and clear re-simulation | `sa13/libcheck.py` `edge_rows` → `resim_error(lib, sim)` | as the Liberty re-simulation, 10 % | `tests/test_seq_liberty.py::test_clock_and_clear_arcs_resimulate`, `::test_halved_clk_to_q_is_caught` | `test_edge_resimulation_tolerance`: +-9.9 % passes, +-10.5 % fails |
+| flip-flop constraint re-simulation | `sa13/libcheck.py` `constraint_rows`: the edge `constraint_margin(v)` = max(`spec.TOL["constraint_resim"]` 0.10 x abs(v), `constraint_resim_floor_ns` 0.01 ns) beyond the tabled value (safe side) must pass, the same inside must fail (`capture_passes`, `stays`, `constraint_judgement`) | pushout 0.10, levels 10 %/90 %, margin 10 % (10 ps floor) | `tests/test_seq_liberty.py::test_constraints_resimulate`, `::test_swapped_setup_and_hold_are_caught`, `::test_doubled_min_pulse_width_is_caught` | `test_capture_criterion_at_its_limit` (1.10 x ref x 0.999 passes, x 1.001 fails; 90 %/10 % +-1 mV; no crossing fails), `test_removal_criterion_at_its_limit` (+-1 mV), `test_constraint_margin_and_judgement` (0.101 ns vs 0.099 ns across the floor; the four safe/unsafe outcomes) |
+| flip-flop register-to-register STA | `sa13/libcheck.py` `sta_regreg_check`: setup and hold checks on the path, recovery/removal at the clear, the clock's pulse width; the clk->Q delay and library setup/hold times OpenSTA shows against the Liberty (`report_agrees`) | 1.5e-4 ns + 0.1 % of the value (4-digit report) | `tests/test_seq_liberty.py::test_opensta_times_a_register_to_register_path` | `test_sta_report_agreement_at_its_limit`: 0.99 x the allowance passes, 1.01 x fails, both signs |
+| flip-flop mapping | `sa13/libcheck.py` `yosys_dff_check`: no generic flip-flop left, every flop of the Liberty used, Icarus over the models beside the RTL (200 cycles, seed 13) | 0 mismatching cycles | `tests/test_seq_liberty.py::test_yosys_maps_dff_and_adff` | `test_yosys_check_sees_a_lost_clear`: the mapped flops' clears tied off → mismatches, not ok |
 | FO4 against the kit | `sa13/fo4kit.py` `within_target(ours, kit)` | abs(ours / kit - 1) <= `TARGET` = `spec.TOL["fo4_vs_kit"]` (0.10) | `tests/test_fo4.py` | `test_fo4_target`: kit x 1.099 and x 0.901 pass, x 1.105 and x 0.895 fail |
 | LEF equals the committed one | `tests/test_lef.py::test_lef_regenerates_equal`: `sa13/tools.py` `first_difference(lef.lef_text(gds), committed)` | `None`: byte-equal texts | `tests/test_lef.py::test_lef_regenerates_equal` | `test_lef_equality`: the committed text against itself passes; one digit of a `RECT` of `sa13_inv_x1` changed fails at that line; the last newline removed fails |
 | Liberty equals the committed one | `sa13/libcheck.py` `regeneration_differences(new, committed, released cells)` | `[]`: every released cell's group and the rest byte-equal | `tests/test_liberty.py::test_full_regeneration_equals_committed` | `test_liberty_equality[cell]`: one digit of `sa13_inv_x1`'s values changed → `["sa13_inv_x1"]`; `[header]`: one digit of `nom_voltage` → "outside the cell groups, line N" with its line |
