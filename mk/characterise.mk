@@ -16,7 +16,7 @@ SIGNOFF += pex postlayout
 # tests/test_liberty.py compares it with lib/ byte for byte
 SIGNOFF += lib-regen
 lib-regen: build/lib-regen/done
-build/lib-regen/done: build/lef/sa13rings.lef $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice) sa13/charlib.py sa13/spice.py
+build/lib-regen/done: build/lef/sa13rings.lef $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice) sa13/charlib.py sa13/seqchar.py sa13/spice.py
 	rm -rf build/lib-regen
 	$(PY) -m sa13 liberty -j$(NPROC) --out build/lib-regen || true
 	touch $@

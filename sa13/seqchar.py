@@ -26,6 +26,7 @@ the simulation settings are charlib's (a charlib.Netlist and a charlib.Sim are p
 import itertools
 import json
 import math
+import resource
 import time
 from pathlib import Path
 
@@ -924,14 +925,18 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, loads=None, 
     loads = loads or index_loads(nl, workdir, sim)
     data, st = {}, {"transients": 0, "timepoints": 0, "decks": 0}
     for c in corners:
-        t1 = time.time()
+        t1, cpu1 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
         data[c], s = characterise_corner(nl, c, workdir / c, loads, sim)
+        cpu2 = resource.getrusage(resource.RUSAGE_CHILDREN)
         for k in st:
             st[k] += s[k]
-        # the CPU time of each deck (one ngspice a deck, one thread): the characterisation's cost
+        # the cost of a corner: wall time, the CPU time of its ngspice runs (one thread each) and
+        # each deck's wall time
         (workdir / c).mkdir(parents=True, exist_ok=True)
-        (workdir / c / "seconds.json").write_text(json.dumps({"corner": c, "seconds": round(time.time() - t1, 1),
-                                                             **s}, indent=1) + "\n")
+        cpu = cpu2.ru_utime + cpu2.ru_stime - cpu1.ru_utime - cpu1.ru_stime
+        (workdir / c / "seconds.json").write_text(json.dumps({"cell": nl.name, "corner": c,
+                                                             "seconds": round(time.time() - t1, 1),
+                                                             "cpu_seconds": round(cpu, 1), **s}, indent=1) + "\n")
     d0 = data[corners[0]]
     arcs = len(d0["arcs"]) + len(d0["constraints"]) + len(d0["mpw"])     # timing groups
     return data, {"arcs": arcs, "points": st["transients"], **st, "seconds": time.time() - t0}

@@ -379,3 +379,27 @@ def test_a_flop_the_sweeps_do_not_cover_is_refused(monkeypatch, change, msg):
     monkeypatch.setitem(t.CELLS, "sa13_x", {**base, **change})
     with pytest.raises(t.CellError, match=msg):
         t.ff("sa13_x")
+
+
+# ------------------------------------------------------------------ speed settings against the fine reference
+
+def test_flop_sweep_fast_settings_match_the_fine_reference(tmp_path):
+    """The clk->Q sweep of the first flip-flop at the table's four corners, typ: charlib.FAST
+    against charlib.REFERENCE (1 ps largest step), delays and transitions within 2 %, energies
+    within 5 % (charlib.guard_differences, the combinational guard)."""
+    from sa13 import charlib
+    from sa13.spice import CORNERS as C
+    name = FLOPS[0]
+    nl = charlib.Netlist.extracted(name)
+    loads = seqchar.index_loads(nl, tmp_path / "probe", charlib.FAST)
+    slews, loads = [charlib.SLEWS[0], charlib.SLEWS[-1]], [loads[0], loads[-1]]
+    got = {}
+    for label, sim in (("fast", charlib.FAST), ("ref", charlib.REFERENCE)):
+        b = seqchar.Bench(nl, C["typ"], sim, tmp_path / label)
+        seqchar.probe(b)
+        got[label] = (seqchar.edge_arcs(b, seqchar.leakage(b), slews, loads), b.stats["timepoints"])
+    assert got["fast"][1] * 3 < got["ref"][1], (got["fast"][1], got["ref"][1])
+    for fast, ref in zip(got["fast"][0], got["ref"][0]):
+        keys = [k for k in ref if k.startswith(("delay", "tran", "energy"))]
+        bad = charlib.guard_differences({k: fast[k] for k in keys}, {k: ref[k] for k in keys})
+        assert not bad, (ref["out"], bad)
