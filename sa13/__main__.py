@@ -11,6 +11,7 @@
   liberty [-jN] [CELL...]    characterise and write lib/sa13rings_*.lib (with CELLs: only those,
                              the other released cells keep their groups from lib/)
   liberty [-jN] --out DIR    regenerate the whole Liberty into DIR (no cache; CI compares it with lib/)
+  liberty [-jN] --out DIR CELL...   characterise CELLs, the others' groups kept from lib/, written to DIR
   lib-bench                  the whole library on the cores it may use: reports/lib_bench.json
   lib-check | char-report    OpenSTA/Yosys/accuracy checks; reports/characterisation.md
 Exit status 0 = clean, 1 = violations found, 2 = bad input or missing tool.

@@ -31,7 +31,7 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | `unmet` | the one list of what is unmet (below) |
 | `release` | copy the regenerated LEF over `lef/sa13rings.lef` (review the diff) |
 | `pex`, `postlayout` | Magic RC extraction of every cell; its ngspice check against the Verilog model at typ and slow (`mk/characterise.mk`) |
-| `lib`, `lib-check`, `char-report` | characterise the released cells into `lib/` (3 corners, 7x7 NLDM); OpenSTA/Yosys read checks and re-simulation; `reports/characterisation.md` |
+| `lib`, `lib-check`, `char-report` | characterise the released cells into `lib/` (3 corners, 7x7 NLDM; flip-flops: README "Flip-flops in the Liberty"); OpenSTA/Yosys read checks, re-simulation, and for the flip-flops a register-to-register STA path and `dfflibmap`; `reports/characterisation.md` |
 | `lib-regen`, `lib-bench` | the whole Liberty again, nothing cached, into `build/lib-regen/` (CI compares it with `lib/`); the same on `taskset -c 0,1` as the characteriser's speed benchmark (`reports/lib_bench.json`) |
 | `block`, `block-dense`, `block-drc`, `block-lvs`, `block-sta`, `block-report` | OpenROAD blocks of the released cells, merged GDS, kit DRC/LVS, STA (`mk/block.mk`) |
 | `adders-bench`, `adders-report` | the full-adder test bed and the release gate (`mk/adders.mk`) |
@@ -198,6 +198,61 @@ characterisation guard (6 x 25-40 s).
   significant digits (Magic reorders its coupling capacitors on a rerun of the same layout, and
   once wrote 1.09098f where another run wrote 1.09099f: that moved sa13_fa_srcpl's Liberty in
   CI), tested by extracting twice and on the recorded jitter.
+
+### Flip-flops in the Liberty (issue 13)
+Cells of kind `sequential` (their `ff` entry read through `template.ff()`: a rising-edge clock, a
+data pin, an optional single-pin clear; anything else is refused) are characterised by
+`sa13/seqchar.py` and written by `liberty.liberty_seq_cell`; `charlib.write_libs` routes them there,
+so `python -m sa13 liberty` and `make lib-regen` write every released cell, flops included.
+`python -m sa13 liberty --out DIR sa13_dff_x1 sa13_dffr_x1` characterises the two and keeps every
+other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and tests at it.
+- **What each group holds** (values from `docs/spec.json` "sequential"): `ff (IQ, IQN)` with
+  clocked_on / next_state / clear; the clock pin with `clock : true`; `rising_edge` clock -> Q and
+  QN (7x7: clock slew index x the cell's load index, both outputs loaded alike: on the schematic at
+  typ Q's delay moves < 0.1 % when QN's load goes from 1 fF to 0.2 pF, QN's up to 5 % with Q's, QN
+  then faster); `clear` (Q) and `preset` (QN) from RN, 7x7, the worse of the two clock levels;
+  `setup_rising` / `hold_rising` on D and `recovery_rising` / `removal_rising` on RN, rise and fall
+  constraint 3x3 over (constrained pin slew, clock slew) = 0.01, 0.2, 1.5 ns; `min_pulse_width` on
+  CLK (high: rise_constraint, low: fall_constraint) and RN (low), over the same three slews; input
+  capacitance (charge of the input source over its ramp / VDD, the larger of the cases' means);
+  leakage per state (8 states, 12 with the clear); internal power.
+- **Criterion** (also stated in each Liberty header): a capture passes when every output crosses
+  50 % toward its new level no later than 1.10 x its reference clk->Q (the same deck with the data,
+  or the clear, settled 0.5 ns before the clock's ramp; a pulse 0.5 ns wider than its ramp) and ends
+  at its 10 %/90 % level. Setup, hold and recovery are the data-to-clock (clear-to-clock) offset,
+  50 % to 50 %, at that limit; removal is the clear released after the clock with no output leaving
+  its level; a pulse width is the narrowest pulse that still captures (clears). Each is found by
+  **bisection with 10 steps** inside one ngspice run (`.control` loop, the reference first) over
+  +-(half of both ramps + 0.5 ns), [0, ramp + 0.5 ns] for widths; the passing end is reported
+  (resolution 1 ps at the sharpest slews, 6 ps at the slowest). The outputs carry 0.05 x the cell's
+  largest load meanwhile.
+- **Energy**: charlib's charge meters (`spice.charge_meter`, at 1 GOhm here: at 1 TOhm the meter node
+  turned Newton noise of a pA into volts and a flop's operating point failed at slow). A clock edge
+  that switches the outputs: supply charge x VDD over its window, minus the leakage of the state it
+  settles to (the per-state table), minus C x VDD^2 of the rising output, booked half to Q's and half
+  to QN's `internal_power` (both switch; the tools add the two). The inputs' own internal power with
+  no output switching (`passive_7` tables, 7 slews): the clock with D held at Q in both states
+  (`when "!D&!Q"` / `"D&Q"`), D at each clock level, RN with Q = 0.
+- **Leakage per state**: a latch's operating point is not unique, and a DC sweep along a path through
+  the states jumped between a latch's two solutions (the master flipping while the slave holds); one
+  transient walks through every state instead (a clock pulse with D = Q writes the value, D then
+  moves with the clock still), each held 100 us with backward-Euler steps growing to 1 us so even the
+  nodes between two off devices settle; equal to the DC solutions where those held.
+- **Checks** (`sa13/libcheck.py`, `tests/test_seq_liberty.py`, `make lib-check`): an independent deck
+  (its own stimuli, a fixed 5 ps step) re-simulates rising_edge and clear arcs at a grid and an
+  off-grid point (10 %) and every constraint table at two index points (the edge 10 % of the value,
+  at least 10 ps, beyond it passes, the same inside fails); OpenSTA times a register-to-register path
+  (flop -> NAND2 -> flop) and its setup, hold, recovery, removal and pulse-width checks, and the clk->Q
+  and library setup/hold times it prints equal the tables at the path's slews and loads; Yosys
+  `dfflibmap -liberty` maps `$dff` and `$adff` onto the two flops and Icarus simulates the mapped
+  netlist beside the RTL (200 cycles, clears between and across edges). Damaged copies (setup and
+  hold swapped, Q's clk->Q cell_rise halved, CLK's min_pulse_width doubled) are each caught; the
+  clk->Q sweep's fast settings agree with the 1 ps reference (delay 0.06 %, transition 1.2 %, energy
+  0.3 %, 39x fewer time points). Two runs write byte-identical files.
+- **Cost** (one ngspice thread a run, `taskset -c 6,7`, CPU seconds of the ngspice runs per corner;
+  schematic netlists until the layouts land): sa13_dff_x1 69-73 s (540 transients), sa13_dffr_x1
+  125-135 s (860 transients); the two at three corners about 610 CPU s, 5 min on 2 cores. About 70 %
+  is the bisections (99 transients a 3x3 table); 8 steps instead of 10 would save about 13 %.
 
 ### Characterisation speed and energies (issue 10)
 - **Energy**: the leakage taken out of each edge window is the cell's DC supply current in the
