@@ -660,9 +660,9 @@ def sta_regreg_check(libfile, workdir=None, slew=0.1, period=5.0):
             f"{seq[regs[-1][1]].one('ff').attrs['next_state']} -path_delay max -fields {{slew cap}} -digits 4\n"
             f"report_checks -from r0/{seq[regs[0][1]].one('ff').attrs['clocked_on']} -to {cap}/"
             f"{seq[regs[-1][1]].one('ff').attrs['next_state']} -path_delay min -fields {{slew cap}} -digits 4\n"
-            "report_checks -to [get_pins -hierarchical */RN] -path_delay max -digits 4\n"
-            "report_checks -to [get_pins -hierarchical */RN] -path_delay min -digits 4\n"
-            "report_check_types -min_pulse_width -verbose -digits 4\nexit\n")
+            + "".join(f"report_checks -to r{k}/{seq[c].one('ff').attrs['clear'].lstrip('!')} -path_delay {m} -digits 4\n"
+                      for k, (_, c) in enumerate(regs) if seq[c].one("ff").attrs.get("clear") for m in ("max", "min"))
+            + "report_check_types -min_pulse_width -verbose -digits 4\nexit\n")
         r = run([need("sta"), "-no_init", "-exit", "sta.tcl"], cwd=d)
     out = r.stdout + r.stderr
     bad = []
@@ -676,8 +676,9 @@ def sta_regreg_check(libfile, workdir=None, slew=0.1, period=5.0):
             bad.append(f"no {kind} check on the register-to-register path")
             continue
         rows, val = got[kind]
-        launch = [x for x in rows if x[3].startswith("r0/") and x[0] is not None]
-        dpin = [x for x in rows if x[3].startswith(f"{cap}/")]
+        outs0 = {p.args[0] for p in seq[regs[0][1]].find("pin") if p.attrs.get("direction") == "output"}
+        launch = [x for x in rows if x[3] in {f"r0/{o}" for o in outs0}]
+        dpin = [x for x in rows if x[3] == f"{cap}/{seq[regs[-1][1]].one('ff').attrs['next_state']}"]
         if not launch or not dpin:
             bad.append(f"{kind}: the path does not run from r0 to {cap}")
             continue

@@ -367,15 +367,22 @@ def test_leakage_states():
         assert len(sts) == len({seqchar.state_key(B(n), s) for s in sts}) == (12 if t.ff(n)["clear"] else 8)
 
 
+FF = {"clocked_on": "CLK", "next_state": "D"}
+
+
 @pytest.mark.parametrize("change,msg", [
-    ({"ff": {"clocked_on": "CLK", "next_state": "D", "preset": "!RN"}}, "ff must be"),
-    ({"ff": {"clocked_on": "!CLK", "next_state": "D"}}, "ff must be"),
-    ({"ff": {"clocked_on": "CLK", "next_state": "D&RN"}}, "ff must be"),
-    ({"ff": {"clocked_on": "CLK", "next_state": "D"}}, "have no role"),
+    ({"inputs": ["CLK", "D", "SN"], "ff": {**FF, "preset": "!SN"}}, "ff must be"),
+    ({"ff": {**FF, "clocked_on": "!CLK"}}, "ff must be"),
+    ({"inputs": ["CLK", "D", "RN"], "ff": {**FF, "next_state": "D&RN"}}, "ff must be"),
+    ({"inputs": ["CLK", "D", "SE"], "ff": FF}, "have no role"),
     ({"function": {"Q": "IQ", "QN": "!D"}}, "IQ or IQN"),
-], ids=["preset", "falling_clock", "data_function", "input_without_role", "output_function"])
+    ({"inputs": ["CLK", "D", "RN"], "ff": {**FF, "clear": "!CLK"}}, "ff must be"),
+], ids=["preset", "falling_clock", "data_function", "input_without_role", "output_function", "clock_as_clear"])
 def test_a_flop_the_sweeps_do_not_cover_is_refused(monkeypatch, change, msg):
-    base = dict(t.cell(CLEARED[0]))
+    base = {**t.cell(FLOPS[0]), "inputs": ["CLK", "D"], "outputs": ["Q", "QN"], "clock": "CLK", "ff": FF,
+            "function": {"Q": "IQ", "QN": "IQN"}}
+    monkeypatch.setitem(t.CELLS, "sa13_x", base)
+    assert t.ff("sa13_x")["clock"] == "CLK"          # the base is a flop the sweeps cover
     monkeypatch.setitem(t.CELLS, "sa13_x", {**base, **change})
     with pytest.raises(t.CellError, match=msg):
         t.ff("sa13_x")
