@@ -32,8 +32,7 @@ from pathlib import Path
 
 from . import spec
 from . import template as t
-from .liberty import (DELAY_PCT, PROBE_LOAD, SLEW_HI_PCT, SLEW_LO_PCT, SLEWS, drive_load_index,
-                      load_index)
+from .liberty import DELAY_PCT, PROBE_LOAD, SLEW_HI_PCT, SLEW_LO_PCT, SLEWS, drive_load_index
 from .spice import CORNERS, END, QSCALE, charge_meter, header, instance, run_deck, short_small_resistors
 from .tools import ToolError
 
@@ -866,12 +865,6 @@ def constraint_tables(b, c_pf):
     return out, list(groups.values())
 
 
-def _cin(pairs):
-    r = [a for a, _ in pairs]
-    f = [b for _, b in pairs]
-    return r, f
-
-
 def characterise_corner(nl, corner, workdir, loads, sim):
     """One corner of one flip-flop: the cell data the Liberty writer takes (plain JSON types)."""
     b = Bench(nl, CORNERS[corner], sim, workdir)
@@ -892,10 +885,9 @@ def characterise_corner(nl, corner, workdir, loads, sim):
     cin = {}
     for p in b.nl.inputs:
         # each case's mean over its slews; the capacitance is the larger case (as charlib's arcs)
-        per = [g for g in passive[p]]
         n = len(SLEWS)
         pairs = cins[p]
-        cases = [pairs[k * n:(k + 1) * n] for k in range(len(per))]
+        cases = [pairs[k * n:(k + 1) * n] for k in range(len(passive[p]))]
         r_means = [sum(a for a, _ in cs) / n for cs in cases]
         f_means = [sum(c for _, c in cs) / n for cs in cases]
         cin[p] = {"rise": max(r_means), "fall": max(f_means),

@@ -16,7 +16,6 @@ from sa13 import release
 from sa13 import template as t
 from sa13.spice import CORNERS as SPICE_CORNERS
 from sa13.spice import END, run_deck
-from sa13.tools import ToolError
 
 CORNERS = ("typ", "slow", "fast")
 FLOPS = [n for n in release.released_cells() if t.sequential(n)]
