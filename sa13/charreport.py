@@ -5,7 +5,7 @@ import time
 from multiprocessing import Pool
 from pathlib import Path
 
-from . import libparse, logic
+from . import libparse
 from . import template as t
 from .charlib import Netlist, characterise
 from .liberty import lib_path
@@ -117,7 +117,7 @@ def _cell_row(name, corners=("typ", "slow")):
 def report_cells():
     """Cells with inputs, outputs and a kit counterpart (combinational: the FO4 bench needs it)."""
     return [n for n, s in t.CELLS.items() if s.get("outputs") and s.get("inputs") and s.get("kit")
-            and not logic.is_sequential(n)]
+            and not t.sequential(n)]   # flip-flops: no FO4 bench (tests/test_seq_liberty.py)
 
 
 def cell_rows(jobs=1):
