@@ -3,6 +3,8 @@ sa13_load 6_route.odb
 report_design_area
 write_def $RESULTS/$DESIGN.def
 write_verilog -include_pwr_gnd $RESULTS/${DESIGN}_final.v
+# the same netlist without supply pins, for the gate-level simulation over the cell models
+write_verilog $RESULTS/${DESIGN}_final_sim.v
 # metrics for the report: instance counts by master and the routed wire length
 set block [ord::get_db_block]
 set fh [open $RESULTS/finish_metrics.txt w]

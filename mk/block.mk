@@ -1,12 +1,14 @@
 # Routed blocks of sa13rings cells (issue 4).  Included from the top Makefile; also runs alone:
-#   make -f mk/block.mk block block-dense block-drc block-lvs block-sta block-report
+#   make -f mk/block.mk block block-dense block-drc block-lvs block-sta block-gatesim block-report
 # Each block is a folder blocks/<name>/config.mk; the platform is platform/sa13/config.mk.
+# A block whose config.mk names BLOCK_RTL is synthesised (sa13/blocksynth.py) instead of
+# generated, and its routed netlist is simulated against the RTL (block-gatesim).
 # Outputs go to build/blocks/<name>/ (never committed).
 ifeq ($(SA13_ROOT),)
 SA13_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 endif
 BLOCK_PY  ?= $(SA13_ROOT)/.venv/bin/python
-BLOCKS    ?= sa13_block sa13_block_dense
+BLOCKS    ?= sa13_block sa13_block_dense sa13_block_cnt16
 BLOCK_MK  := $(abspath $(lastword $(MAKEFILE_LIST)))
 BB        := $(SA13_ROOT)/build/blocks
 include $(SA13_ROOT)/platform/sa13/config.mk
@@ -19,17 +21,24 @@ BLOCK_VIEWS := build/lef/sa13rings.lef build/sa13rings.gds
 endif
 BLOCK_SRC := $(SA13_ROOT)/cells/cells.json $(BLOCK_VIEWS) $(SA13_ROOT)/cdl/sa13rings.cdl \
              $(wildcard $(SA13_ROOT)/platform/sa13/*) $(wildcard $(SA13_ROOT)/flow/*.tcl) \
-             $(SA13_ROOT)/sa13/block.py
+             $(SA13_ROOT)/sa13/block.py $(SA13_ROOT)/sa13/blocksynth.py $(SA13_ROOT)/sa13/netlist.py
+# a variable of a block's config.mk, read outside the block's sub-make
+block_var = $(shell sed -n 's/^export $(2) *?*= *//p' $(SA13_ROOT)/blocks/$(1)/config.mk)
+# the synthesised blocks among BLOCKS: their RTL, their bench and the Liberty they map onto
+SYNTH_BLOCKS := $(foreach b,$(BLOCKS),$(if $(call block_var,$(b),BLOCK_RTL),$(b)))
+$(foreach b,$(SYNTH_BLOCKS),$(eval $(BB)/$(b)/flow.done: $(SA13_ROOT)/$(call block_var,$(b),BLOCK_RTL) $(TYP_LIB)))
+$(foreach b,$(SYNTH_BLOCKS),$(eval $(BB)/$(b)/gatesim/result.json: $(SA13_ROOT)/$(call block_var,$(b),BLOCK_BENCH)))
 # one step for one block: a sub-make with that block's config in the environment
 BLOCK_RUN  = $(MAKE) --no-print-directory -f $(BLOCK_MK) SA13_ROOT=$(SA13_ROOT) BLOCK=$(1) $(2)
 
-.PHONY: block block-dense block-drc block-lvs block-sta block-report blocks-all block-clean
+.PHONY: block block-dense block-drc block-lvs block-sta block-gatesim block-report blocks-all block-clean
 block:       $(BB)/sa13_block/flow.done
 block-dense: $(BB)/sa13_block_dense/flow.done
 block-drc:   $(BLOCKS:%=$(BB)/%/drc/result.json)
 block-lvs:   $(BLOCKS:%=$(BB)/%/lvs/result.json)
 block-sta:   $(BLOCKS:%=$(BB)/%/sta.json)
-blocks-all:  block block-dense block-drc block-lvs block-sta
+block-gatesim: $(SYNTH_BLOCKS:%=$(BB)/%/gatesim/result.json)
+blocks-all:  $(BLOCKS:%=$(BB)/%/flow.done) block-drc block-lvs block-sta block-gatesim
 block-report: blocks-all
 	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block_report $(BLOCKS)
 block-clean:
@@ -56,6 +65,8 @@ $(BB)/%/lvs/result.json: $(BB)/%/flow.done
 # a missing Liberty is no make error: sta.py reports it and writes no sta.json
 $(BB)/%/sta.json: $(BB)/%/flow.done $(wildcard $(TYP_LIB) $(SLOW_LIB))
 	$(call BLOCK_RUN,$*,_sta)
+$(BB)/%/gatesim/result.json: $(BB)/%/flow.done $(SA13_ROOT)/sa13/gatesim.py $(SA13_ROOT)/verilog/sa13rings.v
+	$(call BLOCK_RUN,$*,_gatesim)
 
 ifneq ($(BLOCK),)
 include $(SA13_ROOT)/blocks/$(BLOCK)/config.mk
@@ -69,7 +80,7 @@ export SDC_FILE := $(RESULTS_DIR)/$(BLOCK).sdc
 # and the global router sees the critical nets; until lib/ holds it the flow runs without
 # timing (tests/test_block.py fails on the missing Liberty and on the warnings)
 export LIB_FILES := $(wildcard $(TYP_LIB))
-.PHONY: _flow _drc _lvs _sta
+.PHONY: _flow _drc _lvs _sta _gatesim
 _flow:
 	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block verilog $(BLOCK)
 	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block flow $(BLOCK)
@@ -83,4 +94,6 @@ _lvs:
 _sta:
 	rm -f $(RESULTS_DIR)/sta.json
 	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block sta $(BLOCK) || echo "sa13: STA of $(BLOCK) failed"
+_gatesim:
+	cd $(SA13_ROOT) && $(BLOCK_PY) -m sa13.block gatesim $(BLOCK) || echo "sa13: gate-level simulation of $(BLOCK) failed"
 endif

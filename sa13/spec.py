@@ -17,6 +17,7 @@ VDDMIN_STEP = SPEC["vddmin_step_v"]
 LIB = SPEC["liberty"]
 TOL = SPEC["tolerances"]
 SDC = SPEC["block_sdc"]
+SDC_CLOCKED = SPEC["block_sdc_clocked"]
 PARASITICS = SPEC["parasitics"]
 
 

@@ -135,27 +135,57 @@ def levels(spec):
     return bad
 
 
+def _block_clock_port(name):
+    """The clock port a block's config.mk names (a clocked block), None for a block without one
+    (the generated blocks, the damaged-copy runs that are no block of their own)."""
+    from .block import config
+    from .tools import ToolError
+    try:
+        return config(name).get("BLOCK_CLOCK_PORT") or None
+    except ToolError:
+        return None
+
+
+def block_sdc(text, c, port=None):
+    """What differs between one block SDC and its spec entry (block_sdc, or block_sdc_clocked with
+    the block's clock port)."""
+    bad = []
+    clk = re.escape(c["clock"])
+    inputs = r"\[all_inputs -no_clocks\]" if port else r"\[all_inputs\]"
+    target = rf" \[get_ports {re.escape(port)}\]" if port else r"\s*$"
+    got = {
+        "period_ns": re.search(rf"^create_clock -name {clk} -period (\S+){target}", text, re.M),
+        "input_delay_ns": re.search(rf"set_input_delay (\S+) -clock {clk} {inputs}", text),
+        "output_delay_ns": re.search(rf"set_output_delay (\S+) -clock {clk} \[all_outputs\]", text),
+        "load_pf": re.search(r"set_load (\S+) \[all_outputs\]", text)}
+    for k, m in got.items():
+        if not m or not _close(m.group(1), c[k]):
+            bad.append(f"{k} {m and m.group(1)}, spec {c[k]}")
+    drv = f"set_driving_cell -lib_cell {c['driving_cell']} -pin {c['driving_pin']} [all_inputs]"
+    if drv not in text:
+        bad.append(f"lacks `{drv}`")
+    if c["derates"] == "none" and "derate" in text:
+        bad.append("has a derate, spec none")
+    propagated = "set_propagated_clock [all_clocks]" in text
+    if port and (c["clock_latency"] == "propagated") != propagated:
+        bad.append(f"clock latency {'propagated' if propagated else 'ideal'}, spec {c['clock_latency']}")
+    return bad
+
+
 def block(spec):
     bad = []
-    c = spec["block_sdc"]
     blocks = sorted(p for p in (t.BUILD / "blocks").glob("*/*.sdc"))
     if not blocks:
         bad.append("block SDC: none written in build/blocks (run make test)")
+    for cfg in sorted((t.ROOT / "blocks").glob("*/config.mk")):
+        name = cfg.parent.name
+        if _block_clock_port(name) and not (t.BUILD / "blocks" / name / f"{name}.sdc").exists():
+            bad.append(f"block SDC: the clocked block {name} wrote none (period_ns and the rest unchecked; run make test)")
     for p in blocks:
-        text = p.read_text()
-        got = {
-            "period_ns": re.search(rf"create_clock -name {re.escape(c['clock'])} -period (\S+)", text),
-            "input_delay_ns": re.search(rf"set_input_delay (\S+) -clock {re.escape(c['clock'])} \[all_inputs\]", text),
-            "output_delay_ns": re.search(rf"set_output_delay (\S+) -clock {re.escape(c['clock'])} \[all_outputs\]", text),
-            "load_pf": re.search(r"set_load (\S+) \[all_outputs\]", text)}
-        for k, m in got.items():
-            if not m or not _close(m.group(1), c[k]):
-                bad.append(f"block SDC {t.rel(p)}: {k} {m and m.group(1)}, spec {c[k]}")
-        drv = f"set_driving_cell -lib_cell {c['driving_cell']} -pin {c['driving_pin']} [all_inputs]"
-        if drv not in text:
-            bad.append(f"block SDC {t.rel(p)}: lacks `{drv}`")
-        if c["derates"] == "none" and "derate" in text:
-            bad.append(f"block SDC {t.rel(p)}: has a derate, spec none")
+        port = _block_clock_port(p.parent.name)
+        entry = spec["block_sdc_clocked"] if port else spec["block_sdc"]
+        bad += [f"block SDC {t.rel(p)}: {b}" for b in block_sdc(p.read_text(), entry, port)]
+    c = spec["block_sdc"]
     flow_derates = [f.name for f in (t.ROOT / "flow").glob("*.tcl") if "set_timing_derate" in f.read_text()]
     if c["derates"] == "none" and flow_derates:
         bad.append(f"flow: set_timing_derate in {flow_derates}, spec none")
@@ -169,6 +199,10 @@ def block(spec):
         if sorted(r) != sorted(spec["parasitics"]["block_sta_corners"]):
             bad.append(f"block STA {p.parent.name}: corners {sorted(r)}, spec {spec['parasitics']['block_sta_corners']}")
         from .spice import Corner
+        if _block_clock_port(p.parent.name):
+            for name, rec in r.items():
+                if "setup_slack_ns" not in rec or "hold_slack_ns" not in rec:
+                    bad.append(f"block STA {p.parent.name} {name}: setup and hold not both judged")
         for name in r:
             cc = spec["corners"].get(name)
             if cc is None:

@@ -30,7 +30,8 @@ def make(*args, env=None):
 
 @pytest.fixture(scope="session")
 def built():
-    r = make("blocks-all")
+    # only these blocks: tests/test_seq_block.py builds the synthesised one (no two makes on one block)
+    r = make(f"BLOCKS={' '.join(BLOCKS)}", "blocks-all")
     return r
 
 

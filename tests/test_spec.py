@@ -25,6 +25,8 @@ def test_spec_states_the_brief_and_the_issues():
     assert SPEC["tolerances"]["char_guard_delay"] == 0.02 and SPEC["tolerances"]["char_guard_energy"] == 0.05
     assert SPEC["vddmin_step_v"] <= 0.02
     assert SPEC["block_sdc"]["derates"] == "none"
+    # issue 13: a clocked block's clock, propagated through its routed net (no clock tree)
+    assert SPEC["block_sdc_clocked"]["derates"] == "none" and SPEC["block_sdc_clocked"]["clock_latency"] == "propagated"
 
 
 def test_every_consumer_uses_the_spec():
@@ -69,6 +71,11 @@ CHANGES = [
     (("block_sdc", "driving_cell"), "sa13_buf_x4", "set_driving_cell"),
     (("parasitics", "block_wire_rc", "signal", "capacitance"), 2e-4, "setRC"),
     (("parasitics", "block_sta_corners"), ["typ", "slow", "fast"], "block STA"),
+    (("block_sdc_clocked", "period_ns"), 4.0, "period_ns"),
+    (("block_sdc_clocked", "clock"), "clk2", "period_ns"),
+    (("block_sdc_clocked", "clock_latency"), "ideal", "latency"),
+    (("block_sdc_clocked", "input_delay_ns"), 0.1, "input_delay_ns"),
+    (("block_sdc_clocked", "load_pf"), 0.01, "load_pf"),
 ]
 
 
