@@ -25,6 +25,9 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | block DRC | `sa13/block.py` `cmd_drc` → `drc.run_kit_drc` → `drc.clean` | zero markers | `tests/test_block.py::test_block_drc_clean` | as kit DRC (`test_marker_count[kit_drc]`) |
 | block LVS | `sa13/block.py` `cmd_lvs` → `lvs.run_kit_lvs` → `lvs.verdict` | "Congratulations! Netlists match." | `tests/test_block.py::test_block_lvs_match` | as kit LVS (`test_lvs_verdict`) |
 | block STA | `sa13/block.py` `parse_sta(report)` (raises `ToolError` without a path and its slack line) → `sta_ok(record)` | at least 2 of our cells on the path, arrival > 0, "data arrival time" in the path; the test also wants slow arrival > typ arrival and the committed Liberty. Slack is recorded, **not judged** | `tests/test_block.py::test_sta_with_committed_liberty`, `::test_sta_parser_rejects_an_empty_report` | `test_sta_slack_at_the_limit_is_accepted` (`sta_slack_zero.rpt`: slack 0.000 MET, 2 cells); `test_sta_slack_just_past_the_limit_is_read_as_violated` (-0.001 VIOLATED read with its sign); `test_sta_path_with_one_cell_fails`; `test_sta_zero_arrival_fails`; `test_sta_parser_rejects[empty, cut_before_slack]` |
+| clocked block timing (issue 13) | `sa13/block.py` `parse_checks(report)` (the parts of `flow/sta.tcl` after its `sa13:` lines; a missing part raises `ToolError`) → `timing_met(record)`, per STA corner | worst setup slack >= 0 and worst hold slack >= 0 over every path; registers present, a register-to-register path of each check timed through at least 2 of our cells with slack >= 0; no slew, capacitance or fanout violator; no `check_setup` finding (unclocked, unconstrained, loops) | `tests/test_seq_block.py::test_setup_and_hold_met[typ/slow]` | `tests/test_seq_block.py::test_timing_gate_at_zero_slack[setup/hold/r2r_setup/r2r_hold]`: 0.000 passes, -0.001 fails; `::test_timing_gate_wants_registers_and_nothing_untimed`; `tests/test_gates.py::test_block_slack_limit` (a report of the counter block with its slacks set to 0.000 / -0.001) |
+| gate-level simulation (issue 13) | `sa13/gatesim.py` `parse_result` (the bench's `@@` line; none raises) → `sa13/block.py` `gatesim_ok(result)` | routed netlist: cycles > 0 and 0 mismatches; every damaged copy (two flip-flops' D swapped, a NAND2 made a NOR2) at least 1 mismatch | `tests/test_seq_block.py::test_gate_level_simulation_equals_the_rtl` | `tests/test_seq_block.py::test_gatesim_gate_at_its_limits`: 0 passes, 1 fails; a damaged copy with 1 passes, with 0 fails; no copy or no cycle fails |
+| synthesis onto our cells (issue 13) | `sa13/blocksynth.py` `liberty_cells(lib)` before Yosys, and the mapped netlist's instances after it | every cell of the Liberty a released sa13 cell; every instance a cell of that Liberty; no `assign` | `tests/test_seq_block.py::test_synthesis_maps_onto_the_liberty_cells_only` | `::test_liberty_of_released_sa13_cells_is_accepted`; `::test_liberty_with_a_foreign_or_withheld_cell_is_refused[kit_cell/withheld_cell]` (one cell renamed to a kit cell or to a withheld adder: refused, no netlist written) |
 | pin access | `tests/test_pin_access.py` `free_crossings` (row cells), `landing_problems` (cells with internal Metal2) | router's Via1_XX + Via2_XX on a Metal2 track: its Metal2 M2.b (0.21) from the cell's Metal2, its cut V1.b (0.22) from the cell's Via1, room for the 0.57 minimum-area patch + M2.b on one side; a landing of at least M2.d (0.144 um2) with M2.b around the Via2_XX | `tests/test_pin_access.py` (every test) | `test_row_cell_pin_metal2_spacing`, `test_row_cell_pin_via1_spacing`, `test_landing_metal2_spacing`: at the spacing passes, 1 nm closer fails; `test_row_cell_pin_patch_room`: 1.095 um between Metal2 above and below passes, 1.094 fails; `test_landing_area`: 0.720 x 0.200 passes, 0.715 x 0.200 fails |
 | VDDmin search | `sa13/adderbench.py` `fine_points(lo, results)`, `vdd_min(results)`; `bench_deck` stops after the first failing point | fine points lo - k x `spec.VDDMIN_STEP` (0.02 V) down to the highest failing coarse point (or 0.2 V), exclusive; VDDmin = lowest VDD with every point from nominal down passing | `tests/test_spec.py::test_the_modules_read_the_spec` (one `fine_points` example) | `test_vddmin_step_and_the_point_below` (points 20 mV apart; VDDmin 0.56 V, 0.54 V tried and failing); `test_vddmin_needs_every_point_above_to_pass`; `test_vddmin_search_down_to_the_floor` |
 | characterisation accuracy guard | `sa13/charlib.py` `guard_differences(fast, ref)` | delay and transition: abs(fast - ref) <= 0.02 x abs(ref) (`spec.TOL["char_guard_delay"]`); energy: abs(fast - ref) <= 0.05 x max(abs(ref), 0.05 x the arc's largest energy) (`char_guard_energy`, `char_guard_energy_floor`) | `tests/test_char_accuracy.py::test_fast_settings_match_the_fine_reference`, `::test_guard_catches_a_two_percent_delay_error` | `test_char_guard[slower/faster - delay_rise/tran_fall/energy_rise]`: 1.9 % passes, 2.1 % fails; 4.9 % passes, 5.1 % fails; `test_char_guard_energy_floor`: an entry at 1 % of the largest, 0.98 / 1.02 x the floor's allowance |
@@ -33,8 +36,8 @@ rather than reading them back, so a wrong value in the spec module fails there a
 
 ## Not (yet) shown at their limits
 
-* **Block slack.** The STA gate checks that a real path was timed; it does not judge slack. The
-  recorded blocks miss the 5 ns clock of `docs/spec.json` by far (`build/blocks/sa13_block/sta.json`:
-  slack -56.5 ns at typ, -91.5 ns at slow): the blocks are long chains of cells. A slack gate
-  would be a new requirement, not a refactor; `test_gates.py` only pins that the parser reads the
-  slack's sign and status at 0.000 / -0.001.
+* **Block slack of the generated blocks.** The STA gate of `sa13_block` and `sa13_block_dense`
+  checks that a real path was timed; it does not judge slack. They miss the 5 ns virtual clock of
+  `docs/spec.json` by far (long chains of cells: slack about -60 ns at typ, -98 ns at slow). The
+  synthesised, clocked block `sa13_block_cnt16` (issue 13) is judged: setup and hold at its
+  clock (`block_sdc_clocked`), `timing_met` above.
