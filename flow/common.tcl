@@ -28,6 +28,23 @@ proc sa13_load {odb} {
   }
 }
 
+# a clocked block (BLOCK_CLOCK_PORT set) is repaired for hold at both STA corners: the step loads
+# the typ and the slow Liberty as two corners
+proc sa13_clocked {} {
+  return [expr {[info exists ::env(BLOCK_CLOCK_PORT)] && $::env(BLOCK_CLOCK_PORT) ne ""}]
+}
+
+proc sa13_load_corners {odb} {
+  read_lef [sa13_env TECH_LEF]
+  read_lef [sa13_env RAIL_VIA_LEF]
+  read_lef [sa13_env SC_LEF]
+  define_corners typ slow
+  read_liberty -corner typ [sa13_env TYP_LIB]
+  read_liberty -corner slow [sa13_env SLOW_LIB]
+  read_db $::RESULTS/$odb
+  read_sdc [sa13_env SDC_FILE]
+}
+
 proc sa13_save {odb} {
   write_db $::RESULTS/$odb
 }

@@ -26,7 +26,7 @@ BLOCK_SRC := $(SA13_ROOT)/cells/cells.json $(BLOCK_VIEWS) $(SA13_ROOT)/cdl/sa13r
 block_var = $(shell sed -n 's/^export $(2) *?*= *//p' $(SA13_ROOT)/blocks/$(1)/config.mk)
 # the synthesised blocks among BLOCKS: their RTL, their bench and the Liberty they map onto
 SYNTH_BLOCKS := $(foreach b,$(BLOCKS),$(if $(call block_var,$(b),BLOCK_RTL),$(b)))
-$(foreach b,$(SYNTH_BLOCKS),$(eval $(BB)/$(b)/flow.done: $(SA13_ROOT)/$(call block_var,$(b),BLOCK_RTL) $(TYP_LIB)))
+$(foreach b,$(SYNTH_BLOCKS),$(eval $(BB)/$(b)/flow.done: $(SA13_ROOT)/$(call block_var,$(b),BLOCK_RTL) $(TYP_LIB) $(SLOW_LIB)))
 $(foreach b,$(SYNTH_BLOCKS),$(eval $(BB)/$(b)/gatesim/result.json: $(SA13_ROOT)/$(call block_var,$(b),BLOCK_BENCH)))
 # one step for one block: a sub-make with that block's config in the environment
 BLOCK_RUN  = $(MAKE) --no-print-directory -f $(BLOCK_MK) SA13_ROOT=$(SA13_ROOT) BLOCK=$(1) $(2)

@@ -305,7 +305,18 @@ def metrics(name):
     grt_wl = re.findall(r"Total wirelength: ([\d.]+) um", route)
     m["grt_wirelength_um"] = float(grt_wl[-1]) if grt_wl else None
     m["lef_warnings"] = lef_warnings(name)
+    m["repair"] = repair_moves((logs / "place.log").read_text())
     return m
+
+
+REPAIR_MOVES = {"buffers": r"Inserted (\d+) buffers", "hold_buffers": r"Inserted (\d+) hold buffers",
+                "resized": r"Resized (\d+) instances", "pin_swaps": r"Swapped pins on (\d+) instances",
+                "cloned": r"Cloned (\d+) instances", "removed_buffers": r"Removed (\d+) buffers"}
+
+
+def repair_moves(place_log):
+    """What OpenROAD's repair_timing changed in a clocked block's netlist (place step), by move."""
+    return {k: sum(int(x) for x in re.findall(rx, place_log)) for k, rx in REPAIR_MOVES.items()}
 
 
 def route_violations(route_log):

@@ -190,10 +190,24 @@ def test_route_clean_and_every_cell_placed(built):
     assert m["failed_step"] is None, m.get("errors")
     assert block.route_clean(m["drt_violations"]) and m["drt_iterations"] >= 1
     syn = jload(D / "synth" / "cells.json")
-    for c, n in syn["cells"].items():
-        assert m["instances"].get(c) == n, (c, m["instances"].get(c), n)
+    lib = {c.args[0] for c in libparse.read(syn["liberty"]).find("cell")}
+    logic = {c: n for c, n in m["instances"].items() if not t.physical(c)}
+    # the flops as synthesised; the rest as synthesised plus what repair_timing inserted (hold and
+    # setup buffers, clones) and took out, every cell one of the Liberty's
+    assert {c: logic.get(c) for c in FLOPS} == FLOPS
+    rep = m["repair"]
+    assert sum(logic.values()) == (sum(syn["cells"].values()) + rep["buffers"] + rep["hold_buffers"]
+                                   + rep["cloned"] - rep["removed_buffers"]), (logic, syn["cells"], rep)
+    assert set(logic) <= lib, set(logic) - lib
     assert m["instances"].get("sa13_tap", 0) > 0
     assert m["lef_warnings"] == [], m["lef_warnings"][:5]
+
+
+def test_clock_is_one_routed_net_to_every_flop(built):
+    """No clock tree: every flip-flop's CLK is the clock port's net (repair_timing buffered none)."""
+    _, ports, insts = block.parse_verilog((D / f"{NAME}_final_sim.v").read_text())
+    clocks = {c["CLK"] for m, _, c in insts if m in FLOPS}
+    assert clocks == {CFG["BLOCK_CLOCK_PORT"]} and CFG["BLOCK_CLOCK_PORT"] in ports
 
 
 def test_block_drc_clean(built):
@@ -225,7 +239,9 @@ def test_setup_and_hold_met(built, corner):
     # register-to-register paths were timed with our cells, the clock propagated to the flops
     for k in ("reg2reg_setup", "reg2reg_hold"):
         assert re.search(r"\(sa13_dffr?_x1\)", c[k]["path"]), c[k]["path"][:400]
-    assert "clock network delay (propagated)" in c["reg2reg_setup"]["path"]
+        # the clock propagated through its net (an ideal clock reads "clock network delay (ideal)")
+        assert "(ideal)" not in c[k]["path"] and re.search(r"\n\s+[\d.]+\s+[\d.]+ \^ clk \(in\)", c[k]["path"])
+    assert set(c["clock_skew_ns"]) == {"setup", "hold"}
 
 
 def test_slow_is_slower_than_typ(built):
