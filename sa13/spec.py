@@ -18,6 +18,7 @@ LIB = SPEC["liberty"]
 SEQ = SPEC["sequential"]
 TOL = SPEC["tolerances"]
 SDC = SPEC["block_sdc"]
+SDC_CLOCKED = SPEC["block_sdc_clocked"]
 PARASITICS = SPEC["parasitics"]
 
 
