@@ -7,10 +7,11 @@ from sa13 import release
 from sa13 import template as t
 from sa13.spice import CORNERS
 
-# one cell per family that has timing arcs (the first released one in table order)
+# one cell per family that has timing arcs (the first released one in table order); the flip-flops'
+# sweeps have their own guard (tests/test_seq_liberty.py)
 FAMILY = {}
 for _n, _c in release.released_cells().items():
-    if _c.get("inputs") and _c.get("outputs"):
+    if _c.get("inputs") and _c.get("outputs") and not t.sequential(_n):
         FAMILY.setdefault(_c["family"], _n)
 CORNER_POINTS = (0, len(charlib.SLEWS) - 1)      # the table's corners: fastest/slowest, lightest/heaviest
 
