@@ -249,10 +249,12 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   hold swapped, Q's clk->Q cell_rise halved, CLK's min_pulse_width doubled) are each caught; the
   clk->Q sweep's fast settings agree with the 1 ps reference (delay 0.06 %, transition 1.2 %, energy
   0.3 %, 39x fewer time points). Two runs write byte-identical files.
-- **Cost** (one ngspice thread a run, `taskset -c 6,7`, CPU seconds of the ngspice runs per corner;
-  schematic netlists until the layouts land): sa13_dff_x1 69-73 s (540 transients), sa13_dffr_x1
-  125-135 s (860 transients); the two at three corners about 610 CPU s, 5 min on 2 cores. About 70 %
-  is the bisections (99 transients a 3x3 table); 8 steps instead of 10 would save about 13 %.
+- **Cost** (one ngspice thread a run, `taskset -c 6,7`, CPU seconds of the ngspice runs a corner,
+  `build/.../work/<cell>/<corner>/seconds.json`): sa13_dff_x1 extracted 83-94 s (540 transients; its
+  schematic 69-73 s), sa13_dffr_x1 on its schematic 125-135 s (860 transients; its layout had not
+  landed, the dff's extraction added about 25 %). The two at three corners: about 430 CPU s
+  (dff, extracted) + 390-470 (dffr, schematic), 7 min on 2 cores; about 70 % is the bisections
+  (99 transients a 3x3 table); 8 steps instead of 10 would save about 13 %.
 
 ### Characterisation speed and energies (issue 10)
 - **Energy**: the leakage taken out of each edge window is the cell's DC supply current in the
