@@ -106,8 +106,12 @@ def steps(name):
     def clock(level, what):
         put(f.clock, level if f.active else 1 - level, what)
 
+    q = [None]      # the state as the table's ff gives it after the steps so far
+
     def edge(what):
         clock(1, what)
+        forced = [0 if kind == "clear" else 1 for kind, expr, _ in f.controls if logic.evaluate(expr, state)]
+        q[0] = forced[0] if forced else logic.evaluate(f.next_state, state)
 
     idle = 0
     out.append(Step("", 0, "initial: clock inactive, data 1, controls released (state unknown)"))
@@ -131,8 +135,8 @@ def steps(name):
         put_data(1 - forced, f"data to {1 - forced}")
         if state[f.clock] != (1 - f.active):
             clock(idle, "inactive edge")
-        if forced == 1:     # the state must be 0 before a preset is asserted
-            edge("active edge: capture 0")
+        if q[0] != 1 - forced:     # the state must differ from the forced one before it is asserted
+            edge(f"active edge: capture {1 - forced}")
             clock(idle, "inactive edge")
         on, off = _vector_for(expr, list(pins), 1), _vector_for(expr, list(pins), 0)
 

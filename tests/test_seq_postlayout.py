@@ -81,8 +81,8 @@ def test_sequence_covers_the_behaviour(name):
 
 
 def test_sequence_is_derived_from_the_ff_description(monkeypatch):
-    """A falling-edge flop with an active-low preset and two data inputs (next_state D&E): no
-    family, no model; the same coverage from the table's ff alone."""
+    """A falling-edge flop with an active-low preset and two data inputs (next_state D&E), and one
+    with a clear and a preset: no family, no model; the same coverage from the table's ff alone."""
     entry = {"kind": "sequential", "supplies": {"power": "VDD", "ground": "VSS"}, "sites": 1,
              "inputs": ["CK", "D", "E", "SN"], "outputs": ["Q", "QN"],
              "ff": {"clocked_on": "!CK", "next_state": "D&E", "preset": "!SN"},
@@ -92,6 +92,11 @@ def test_sequence_is_derived_from_the_ff_description(monkeypatch):
     assert wanted("sa13_x") <= coverage("sa13_x", trace), wanted("sa13_x") - coverage("sa13_x", trace)
     assert sequence.levels("sa13_x")[0] == {"CK": 1, "D": 1, "E": 1, "SN": 1}
     assert sequence.asymmetric_input_pairs(["sa13_x"]) == [("sa13_x", "CK", "D")]
+    both = {**entry, "inputs": ["CK", "D", "RN", "SN"], "ff": {"clocked_on": "CK", "next_state": "D",
+                                                                "clear": "!RN", "preset": "!SN"}}
+    monkeypatch.setitem(t.CELLS, "sa13_x", both)
+    trace = sequence.ff_trace("sa13_x")
+    assert wanted("sa13_x") <= coverage("sa13_x", trace), wanted("sa13_x") - coverage("sa13_x", trace)
 
 
 @pytest.mark.parametrize("ff,msg", [({"next_state": "D"}, "clocked_on"),
