@@ -166,15 +166,7 @@ def _vector(lines, ind, kind, tmpl, index, vals):
 
 
 def _constraint(lines, ind, kind, i1, i2, vals):
-    lines.append(f"{ind}{kind} (constraint_3x3) {{")
-    lines.append(f"{ind}  index_1 (\"{', '.join(fmt(s) for s in i1)}\");")
-    lines.append(f"{ind}  index_2 (\"{', '.join(fmt(s) for s in i2)}\");")
-    rows = [f"\"{', '.join(fmt(v) for v in row)}\"" for row in vals]
-    lines.append(f"{ind}  values ( \\")
-    for k, r in enumerate(rows):
-        lines.append(f"{ind}    {r}{', ' if k < len(rows) - 1 else ' '}\\")
-    lines.append(f"{ind}  );")
-    lines.append(f"{ind}}}")
+    _table(lines, ind, kind, "constraint_3x3", i1, i2, vals)
 
 
 DIRECTIONS = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))

@@ -144,6 +144,17 @@ def asymmetric_input_pairs(cells=None):
     return out
 
 
+def icarus(name, tb, verilog=VERILOG):
+    """Standard output of Icarus running the testbench lines tb over the models in verilog."""
+    with tempfile.TemporaryDirectory() as d:
+        d = Path(d)
+        (d / "tb.v").write_text("\n".join(tb) + "\n")
+        r = run([need("iverilog"), "-g2012", "-o", d / "tb.vvp", d / "tb.v", verilog])
+        if r.returncode:
+            raise ToolError(f"iverilog failed for {name}: {r.stderr.strip()}")
+        return run([need("vvp"), "-n", d / "tb.vvp"]).stdout
+
+
 def verilog_truth(name, verilog=VERILOG):
     """Truth table from the behavioural model, simulated with iverilog/vvp."""
     spec = t.cell(name)
@@ -160,15 +171,8 @@ def verilog_truth(name, verilog=VERILOG):
         args = ", ".join(outs)
         tb.append(f"    #1 $display(\"@@ V{''.join(map(str, v))} {fmt}\"{', ' + args if args else ''});")
     tb += ["    $finish;", "  end", "endmodule"]
-    with tempfile.TemporaryDirectory() as d:
-        d = Path(d)
-        (d / "tb.v").write_text("\n".join(tb) + "\n")
-        r = run([need("iverilog"), "-g2012", "-o", d / "tb.vvp", d / "tb.v", verilog])
-        if r.returncode:
-            raise ToolError(f"iverilog failed for {name}: {r.stderr.strip()}")
-        r = run([need("vvp"), "-n", d / "tb.vvp"])
     table = {}
-    for line in r.stdout.splitlines():
+    for line in icarus(name, tb, verilog).splitlines():
         if line.startswith("@@ "):
             parts = line.split()
             v = tuple(int(c) for c in parts[1][1:])

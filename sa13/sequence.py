@@ -13,13 +13,12 @@ sequence (`verilog_trace`, what the benches judge against) and the table's `ff` 
 evaluated in Python (`ff_trace`; a test requires the two to agree).
 """
 import itertools
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import logic
 from . import template as t
-from .tools import ToolError, need, run
+from .tools import ToolError
 
 
 @dataclass(frozen=True)
@@ -222,15 +221,8 @@ def verilog_trace(name, seq=None, swap=None, verilog=logic.VERILOG):
         tb.append(f"    #1 $display(\"@@ S{k} {fmt}\", {', '.join(outs)});")
         prev = v
     tb += ["    $finish;", "  end", "endmodule"]
-    with tempfile.TemporaryDirectory() as d:
-        d = Path(d)
-        (d / "tb.v").write_text("\n".join(tb) + "\n")
-        r = run([need("iverilog"), "-g2012", "-o", d / "tb.vvp", d / "tb.v", verilog])
-        if r.returncode:
-            raise ToolError(f"iverilog failed for {name}: {r.stderr.strip()}")
-        r = run([need("vvp"), "-n", d / "tb.vvp"])
     trace = {}
-    for line in r.stdout.splitlines():
+    for line in logic.icarus(name, tb, verilog).splitlines():
         if line.startswith("@@ S"):
             parts = line.split()
             vals = parts[2:]
