@@ -220,7 +220,7 @@ def block(spec):
     for cfg in sorted((t.ROOT / "blocks").glob("*/config.mk")):
         name = cfg.parent.name
         if _block_clock_port(name) and not (t.BUILD / "blocks" / name / f"{name}.sdc").exists():
-            bad.append(f"block SDC: the clocked block {name} wrote none (period_ns and the rest unchecked; run make test)")
+            bad.append(f"block SDC: the clocked block {name} wrote none: nothing to compare (run make test)")
     for p in blocks:
         port = _block_clock_port(p.parent.name)
         entry = spec["block_sdc_clocked"] if port else spec["block_sdc"]

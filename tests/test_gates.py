@@ -2,6 +2,7 @@
 inside the limit that passes and one just past it that fails, on each side the gate has. The
 gates read constructed measurements (results dicts, small files under tests/cases/gates/), so
 the edge is exact; the decisions are the functions the sign-off and the other tests use."""
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -189,6 +190,27 @@ def test_sta_zero_arrival_fails():
 def test_sta_parser_rejects(text):
     with pytest.raises(ToolError):
         block.parse_sta(text)
+
+
+# a clocked block's STA report as flow/sta.tcl writes it: typ, 5 ns clock on port clk, the 16-bit counter
+# over sa13_dff_x1 (its synchronous-reset variant, run before sa13_dffr_x1 existed), 17 registers
+CLOCKED = (CASES / "sta_clocked.rpt").read_text()
+
+
+@pytest.mark.parametrize("check", ["max", "min"], ids=["setup", "hold"])
+def test_block_slack_limit(check):
+    """The clocked block's worst setup (hold) slack at the spec's clock: 0.000 passes, -0.001 fails."""
+    assert block.timing_met(block.parse_checks(CLOCKED))
+    at = re.sub(rf"^worst slack {check} \S+", f"worst slack {check} 0.000", CLOCKED, flags=re.M)
+    past = re.sub(rf"^worst slack {check} \S+", f"worst slack {check} -0.001", CLOCKED, flags=re.M)
+    key = "setup_slack_ns" if check == "max" else "hold_slack_ns"
+    assert block.parse_checks(at)[key] == 0.0 and block.timing_met(block.parse_checks(at))
+    assert block.parse_checks(past)[key] == -0.001 and not block.timing_met(block.parse_checks(past))
+
+
+def test_clocked_report_without_a_part_is_refused():
+    with pytest.raises(ToolError):
+        block.parse_checks(CLOCKED[:CLOCKED.index("sa13: check_setup")])
 
 
 # ------------------------------------------------------------------ pin access

@@ -33,7 +33,7 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | `pex`, `postlayout` | Magic RC extraction of every cell; its ngspice check against the Verilog model at typ and slow (`mk/characterise.mk`) |
 | `lib`, `lib-check`, `char-report` | characterise the released cells into `lib/` (3 corners, 7x7 NLDM; flip-flops: README "Flip-flops in the Liberty"); OpenSTA/Yosys read checks, re-simulation, and for the flip-flops a register-to-register STA path and `dfflibmap`; `reports/characterisation.md` |
 | `lib-regen`, `lib-bench` | the whole Liberty again, nothing cached, into `build/lib-regen/` (CI compares it with `lib/`); the same on `taskset -c 0,1` as the characteriser's speed benchmark (`reports/lib_bench.json`) |
-| `block`, `block-dense`, `block-drc`, `block-lvs`, `block-sta`, `block-report` | OpenROAD blocks of the released cells, merged GDS, kit DRC/LVS, STA (`mk/block.mk`) |
+| `block`, `block-dense`, `block-drc`, `block-lvs`, `block-sta`, `block-gatesim`, `block-report` | OpenROAD blocks of the released cells, merged GDS, kit DRC/LVS, STA (`mk/block.mk`); the synthesised block's gate-level simulation against its RTL (README "A synthesised block") |
 | `adders-bench`, `adders-report` | the full-adder test bed and the release gate (`mk/adders.mk`) |
 | `clean` | remove `build/` |
 
@@ -114,6 +114,56 @@ needs 6 sites for them (its Metal2 landing per pin), 1.33x the kit's area: see
 `cells/nandnor/README.md` and the kit comparison in `reports/row_cells.md`. With them Yosys maps
 general logic onto the library: `tests/test_synth.py` maps a 16-bit comparator
 (`tests/cases/cmp16.v`) with `abc -liberty` onto our cells only and simulates it against the RTL.
+
+## A synthesised block (issue 13)
+`sa13_block_cnt16` is a block whose netlist comes from synthesis: `tests/cases/blocks/cnt16.v`, a
+16-bit up-counter with enable and an active-low asynchronous reset (16 x `sa13_dffr_x1`) and a
+registered compare output without reset (`hit <= (count == cmp)`, 1 x `sa13_dff_x1`).
+- **Block kind**: a `blocks/<name>/config.mk` that names `BLOCK_RTL` and `BLOCK_TOP` is synthesised
+  by `python -m sa13.block verilog NAME` (`sa13/blocksynth.py`) instead of generated: Yosys
+  `read_liberty -lib`, `synth -top -flatten`, `dfflibmap -liberty`, `abc -liberty` onto the typ
+  Liberty, `hilomap` onto our tie cells, `splitnets -ports` (single-bit ports `cmp_3`), `insbuf`
+  for port-to-port nets, `check -assert`. The Liberty must list only released sa13 cells and every
+  instance of the result must be one of its cells (else one message and no netlist). `BLOCK_CLOCK_PORT`
+  makes it a clocked block, `BLOCK_BENCH` names its gate-level bench.
+- **SDC** (`docs/spec.json` `block_sdc_clocked`, beside the virtual-clock `block_sdc`; `sa13/specdiff.py`
+  compares every written SDC with the entry its block's config selects): `create_clock -name clk
+  -period 5.0 [get_ports clk]`, `set_propagated_clock`, input delay 0 on the inputs but the clock,
+  output delay 0, `sa13_buf_x2` drive, 5 fF load, no derates.
+- **No clock tree**: the clock is one routed net from the pin to the 17 flops, timed as a propagated
+  clock from the placement estimate (setRC.tcl's clock wire RC). Reason, measured on the counter over
+  `sa13_dff_x1` (below): the net has 0.10 pF and reaches the flops 0.13-0.15 ns after the pin with
+  0.023 ns setup skew at typ; OpenROAD's `clock_tree_synthesis` with `sa13_buf_x4` root and
+  `sa13_buf_x2/x4` works with our cells (3 buffers, one dummy load, skew 0.008 ns) but raises the
+  insertion delay to 0.22 ns, which only makes the input hold paths worse. The test checks that every
+  flop's CLK is the port's net.
+- **Timing repair** (clocked blocks, `flow/place.tcl`): after detailed placement, `repair_timing
+  -setup -hold` with the typ and slow Liberty as two corners, then detailed placement again. With
+  input delay 0 an input changes at the clock edge while the clock reaches the flops 0.15 ns later
+  and the flop holds D 0.14 ns after its edge: en -> D missed hold by 0.14 ns typ, 0.20 ns slow
+  until two hold buffers went in. What repair changed is in `metrics.json` (`repair`).
+- **STA** (`flow/sta.tcl`, `block.parse_checks`): worst setup and hold slack of all paths, the
+  register-to-register paths of both checks, the clock skew, slew/capacitance/fanout violators and
+  `check_setup` findings at typ and slow; `block.timing_met` wants both slacks >= 0, a timed
+  register-to-register path each way and nothing untimed.
+- **Gate-level simulation** (`python -m sa13.block gatesim NAME`, `sa13/gatesim.py`): Icarus runs
+  OpenROAD's routed netlist (`<name>_final_sim.v`, written beside the powered one) over
+  `verilog/sa13rings.v` against the RTL with `tests/cases/blocks/cnt16_tb.v` (fixed seed, 3,000
+  cycles of random enable, resets asserted and released mid-cycle and checked before the next edge,
+  cmp near the count half the time; then 65,600 cycles of counting through a wrap), comparing count
+  and hit every cycle. Two damaged copies of the routed netlist (two flops' D inputs swapped; one
+  NAND2 made a NOR2) must each show mismatches.
+- **Tests**: `tests/test_seq_block.py` (DRC 0, LVS match, setup and hold met at typ and slow, 0
+  mismatches, both damaged copies caught, the gates at their limits); `make block-gatesim`.
+- **Measured so far** on the same counter with a synchronous reset over `sa13_dff_x1` alone (the
+  reset flop `sa13_dffr_x1` was not drawn yet; Liberty of `sa13_dff_x1` from `python -m sa13 liberty
+  --out build/seqlib sa13_dff_x1`, 184 s on 2 cores): 172 cells (17 flops, 71 NAND2, 57 NOR2, 27 INV)
+  + 8 setup and 2 hold buffers, core 3832 um2, 0 DRT violations, kit DRC 0, LVS match; setup slack
+  1.869 ns typ / 0.026 ns slow, hold 0.011 / 0.039 ns at 5 ns (the 16-stage ripple of the
+  incrementer, 3.26 / 5.16 ns); gate-level 0 mismatches in 68,600 cycles (8,749 hits, 1,001 cycles
+  with enable off, 19 resets, 1 wrap), damaged copies 18,551 and 8,751 mismatches. On 2 cores
+  (`taskset -c 0,1`): flow 7.8 s, DRC 32 s, LVS 7 s, STA 0.2 s a corner, gate-level simulation 4.2 s (the routed
+  netlist and two damaged copies); 54 s for the whole block (`make` with its sub-steps).
 
 ## Full adders (issue 5)
 | cell | devices | layout | kit DRC / LVS / template deck | release (slow-corner bench) |
