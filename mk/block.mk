@@ -55,9 +55,14 @@ _block_views:
 	$(MAKE) --no-print-directory -C $(SA13_ROOT) -f Makefile all
 endif
 
+# A failed flow (a synthesis onto a Liberty without the cells it needs, a route that fails) stops no
+# other block and no other step, as a failed check does not: its outputs go first, so the steps
+# after it find nothing stale and write no result, and the tests report what is missing.
+FLOW_OUT = flow.done $(1).v $(1).sdc $(1).def $(1).gds $(1)_final.v $(1)_final_sim.v 7_final.odb metrics.json \
+           drc/result.json lvs/result.json sta.json gatesim/result.json
 $(BB)/%/flow.done: $(BLOCK_SRC) $(SA13_ROOT)/blocks/%/config.mk
-	$(call BLOCK_RUN,$*,_flow)
-	touch $@
+	rm -f $(addprefix $(BB)/$*/,$(call FLOW_OUT,$*))
+	$(call BLOCK_RUN,$*,_flow) && touch $@ || echo "sa13: flow of block $* failed"
 $(BB)/%/drc/result.json: $(BB)/%/flow.done
 	$(call BLOCK_RUN,$*,_drc)
 $(BB)/%/lvs/result.json: $(BB)/%/flow.done

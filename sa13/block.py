@@ -437,6 +437,9 @@ def cmd_lvs(name, gds=None, run_dir=None):
     d = out_dir(name)
     gds = Path(gds or d / f"{name}.gds")
     rd = Path(run_dir or d / "lvs")
+    for need_file in (gds, d / f"{name}_final.v"):
+        if not need_file.exists():
+            raise ToolError(f"{need_file} missing: run the flow first")
     rd.mkdir(parents=True, exist_ok=True)
     cdl = lvs_netlist(d / f"{name}_final.v", env("SC_CDL"), rd / f"{name}.cdl")
     t0 = time.monotonic()
@@ -453,6 +456,8 @@ def cmd_drc(name, gds=None, run_dir=None):
     d = out_dir(name)
     gds = Path(gds or d / f"{name}.gds")
     rd = Path(run_dir or d / "drc")
+    if not gds.exists():
+        raise ToolError(f"{gds} missing: run the flow first")
     t0 = time.monotonic()
     found = run_kit_drc(gds, name, rd)
     dt = time.monotonic() - t0
