@@ -169,6 +169,10 @@ registered compare output without reset (`hit <= (count == cmp)`, 1 x `sa13_dff_
   with enable off, 19 resets, 1 wrap), damaged copies 18,551 and 8,751 mismatches. On 2 cores
   (`taskset -c 0,1`): flow 7.8 s, DRC 32 s, LVS 7 s, STA 0.2 s a corner, gate-level simulation 4.2 s (the routed
   netlist and two damaged copies); 54 s for the whole block (`make` with its sub-steps).
+- **Measured with both flip-flops** (the asynchronous reset on `sa13_dffr_x1`, the committed
+  three-corner Liberty; `reports/block.md`): 174 cells (16 `sa13_dffr_x1`, 1 `sa13_dff_x1`), 0 DRT
+  violations, kit DRC 0, LVS match; setup slack 1.947 ns typ / 0.132 ns slow, hold 0.043 / 0.082 ns
+  at 5 ns; 0 mismatches in 68,600 cycles, damaged copies 18,551 and 8,751 mismatches.
 
 ## Full adders (issue 5)
 | cell | devices | layout | kit DRC / LVS / template deck | release (slow-corner bench) |
@@ -196,20 +200,6 @@ pin shapes only in cells that declare internal Metal2, and only over a Metal1 pi
 `flow/route.tcl` sets Via1_XX/Via2_XX as the router's default vias (its own choice, Via2_YX,
 reaches 0.145 along the track); the generator's Metal2 tracks (0.435-2.505, 0.41-0.42 apart) keep
 M2.b to such a via on a landing.
-
-## A synthesised block with flip-flops (issue 13)
-`blocks/sa13_block_cnt16` is a block whose netlist comes from synthesis, not from the chain
-generator: `tests/cases/blocks/cnt16.v` (a 16-bit counter with enable and active-low asynchronous
-reset, and a registered compare output against a 16-bit input) is mapped by `sa13/blocksynth.py`
-(Yosys `synth`, `dfflibmap -liberty`, `abc -liberty` onto the released cells of the typ Liberty
-only; every instance must be an sa13 cell) and runs through the same flow, merge, kit DRC and kit
-LVS as the other blocks. Its SDC (`docs/spec.json` "block_sdc_clocked") has a real 5 ns clock on
-port `clk`, propagated through the routed clock net (no clock tree: 17 flops), and `flow/place.tcl`
-repairs hold at both corners. `sa13/gatesim.py` runs OpenROAD's routed netlist over
-`verilog/sa13rings.v` against the RTL (`tests/cases/blocks/cnt16_tb.v`, fixed seed) and two damaged
-copies. Results (`reports/block.md`): 174 cells (16 sa13_dffr_x1, 1 sa13_dff_x1), DRC 0, LVS match,
-setup slack 1.947 / 0.132 ns and hold slack 0.043 / 0.082 ns at typ / slow, 0 mismatches in 68,600
-cycles (a flop's D swapped: 18,551; a NAND2 made a NOR2: 8,751). Tests: `tests/test_seq_block.py`.
 
 ## Tools used (versions on the build machine)
 KLayout 0.30.8 (the `klayout` PyPI module 0.30.x in the venv), the kit's `run_drc.py`/`run_lvs.py`
