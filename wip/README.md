@@ -1,0 +1,11 @@
+# Work in progress (not part of the build or the tests)
+
+`issue14-xcheck.patch`: issue 14's second route (sa13/crosscheck.py, crossadder.py, passpin.py,
+pins.py, crossreport.py, tests/test_crosscheck.py, tests/test_crossadder.py, the pass-transistor pin
+capacitance without a range, each input edge's energy booked once, max_capacitance against its
+stated transition), three commits of 2026-12-17 on top of ce0678e, kept as `git format-patch`
+output because it was not integrated in its session. It changes how the Liberty is computed: after
+`git am wip/issue14-xcheck.patch` (resolve against the flip-flop work), regenerate all three
+`lib/*.lib` (buf_x4 and the six full adders change), then reports/row_cells.md,
+reports/characterisation.{md,json}, the block STA and reports/block.md, and run `make test`. The
+helper's report is summarised in the session note of issue 14. Delete this folder once applied.
