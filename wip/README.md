@@ -9,3 +9,11 @@ output because it was not integrated in its session. It changes how the Liberty 
 `lib/*.lib` (buf_x4 and the six full adders change), then reports/row_cells.md,
 reports/characterisation.{md,json}, the block STA and reports/block.md, and run `make test`. The
 helper's report is summarised in the session note of issue 14. Delete this folder once applied.
+
+`dffr-28sites.patch`: a denser `sa13_dffr_x1` (28 sites, 45.16 um2, 0.86x the kit's dfrbp_1,
+against the committed 34 sites / 54.84 um2) that the layout helper found after the integration had
+been verified: the master NAND beside the slave keeper's reset stack, the two RN gates sharing one
+contact strip (generator option `merge_diff`); kit DRC 0, kit LVS match, template deck 0 and Magic
+LVS match in the helper's runs, its LEF and README commits included. To adopt it: take its
+cells/cells.json entry and layout digest, then redo the flop's Liberty (update mode), post-layout
+check, LEF, the counter block and the reports, and run `make test`.
