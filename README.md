@@ -221,6 +221,15 @@ worker) in parallel with `-j$(nproc)`; one ngspice thread a run; every run bound
 The budget is 60 minutes on 2 cores. The last clean-clone run restricted to 2 cores
 (`taskset -c 0,1`, empty HOME) is recorded in `reports/ci_time.json` and read by the unmet list.
 Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
+- at d9fb467 (issue 13: the two flip-flops, their sequential Liberty and sequence checks, the
+  synthesised counter block; 23 released cells): **over budget**. The 2-core run was still in
+  the whole-Liberty regeneration at 3648 s (build 953 s; 2 of 23 cells regenerated after 1153 s,
+  the adders first), with a second clean-clone run on cores 2-7 and two helpers on the machine
+  meanwhile (`reports/ci_time.json`, row CI.time of the unmet list). The same commit on 6 cores
+  passed: 635 passed, 0 failed, `make test` 2424 s. The flip-flops cost about 800 CPU s of
+  characterisation (dff 263, dffr 531, three corners); the next session has to win that back
+  (fewer bisection steps, the characteriser's worst-vector sweep of issue 10, or a CI that
+  characterises only what changed and compares the rest);
 - at a688016 (the final state of this session, CI regenerating the whole Liberty): **48 min 8 s**,
   `make test` 2888 s (build 630 s, sign-off 1965 s, pytest 293 s), **505 passed, 0 failed**
   (a characterisation benchmark ran on two other cores meanwhile);
