@@ -17,3 +17,8 @@ contact strip (generator option `merge_diff`); kit DRC 0, kit LVS match, templat
 LVS match in the helper's runs, its LEF and README commits included. To adopt it: take its
 cells/cells.json entry and layout digest, then redo the flop's Liberty (update mode), post-layout
 check, LEF, the counter block and the reports, and run `make test`.
+
+`seqblock-followups.patch`: two late commits of the block helper, not merged: 37f3372 (block STA
+reports as its critical path the least-slack path over all path groups; with asynchronous clears
+the recovery group came first) and d08a9a6 (README figures measured with the 28-site dffr). Apply
+after `dffr-28sites.patch`, then `make block-report` and `make test`.
