@@ -125,10 +125,7 @@ def liberty_cell(d, entry=None):
         L.append("    }")
     for o in d["outputs"]:
         arcs = [a for a in d["arcs"] if a["out"] == o]
-        L.append(f"    pin ({o}) {{")
-        L.append("      direction : output;")
-        L.append(f"      function : \"{d['functions'][o]}\";")
-        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
+        _output_pin_head(L, o, d)
         if arcs:
             L.append(f"      max_capacitance : {fmt(max(arcs[0]['loads']))};")
         for a in arcs:
@@ -163,6 +160,14 @@ def _vector(lines, ind, kind, tmpl, index, vals):
     lines.append(f"{ind}  index_1 (\"{', '.join(fmt(s) for s in index)}\");")
     lines.append(f"{ind}  values (\"{', '.join(fmt(v) for v in vals)}\");")
     lines.append(f"{ind}}}")
+
+
+def _output_pin_head(lines, o, d):
+    """The opening lines of output pin o's group (combinational and flip-flop cells alike)."""
+    lines.append(f"    pin ({o}) {{")
+    lines.append("      direction : output;")
+    lines.append(f"      function : \"{d['functions'][o]}\";")
+    lines.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
 
 
 def _constraint(lines, ind, kind, i1, i2, vals):
@@ -228,10 +233,7 @@ def liberty_seq_cell(d):
         L.append("    }")
     for o in d["outputs"]:
         arcs = [a for a in d["arcs"] if a["out"] == o]
-        L.append(f"    pin ({o}) {{")
-        L.append("      direction : output;")
-        L.append(f"      function : \"{d['functions'][o]}\";")
-        L.append("      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";")
+        _output_pin_head(L, o, d)
         L.append(f"      max_capacitance : {fmt(max(arcs[0]['loads']))};")
         for a in arcs:
             L += ["      timing () {", f"        related_pin : \"{a['pin']}\";",

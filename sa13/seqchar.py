@@ -404,20 +404,28 @@ def clk_q_point(b, slew, c_pf):
     e2 = t + 2 * ri + b.settle(ri, c_pf)
     clk.edge(e2 + r / 2, r)
     tend = e2 + r + W
-    h = DELAY_PCT / 100 * b.vdd
-    lo, hi = SLEW_LO_PCT / 100 * b.vdd, SLEW_HI_PCT / 100 * b.vdd
     meas, charges = [], [("q1", "qdd", e1, e1 + r + W), ("q2", "qdd", e2, e2 + r + W)]
     for k, (e, state) in enumerate(((e1, 1), (e2, 0)), 1):
-        for o in b.outs:
-            up = b.out_level(o, state)
-            dr = "rise" if up else "fall"
-            meas.append((f"d{k}{o}", f"when v(out_{o})={h:.6g} {dr}=1 td={_num(e)}"))
-            a, z = (lo, hi) if up else (hi, lo)
-            meas.append((f"t{k}{o}", f"trig v(out_{o}) val={a:.6g} td={_num(e)} {dr}=1 "
-                                     f"targ v(out_{o}) val={z:.6g} td={_num(e)} {dr}=1"))
-            meas.append((f"s{k}{o}", f"find v(out_{o}) at={_num(e)}"))
+        meas += _output_edge_meas(b, k, e, state)
     return {"waves": w, "loads": {o: c_pf for o in b.outs}, "tend": tend, "ramp": r, "meas": meas,
             "charges": charges, "edges": (e1 + r / 2, e2 + r / 2), "windows": (r + W, r + W)}
+
+
+def _output_edge_meas(b, k, e, state):
+    """Measurements of every output after an edge at time e that leaves the flop in state (0/1):
+    its 50 % crossing (d), its 20-80 % transition (t) and its level when the edge starts (s)."""
+    h = DELAY_PCT / 100 * b.vdd
+    lo, hi = SLEW_LO_PCT / 100 * b.vdd, SLEW_HI_PCT / 100 * b.vdd
+    meas = []
+    for o in b.outs:
+        up = b.out_level(o, state)
+        dr = "rise" if up else "fall"
+        meas.append((f"d{k}{o}", f"when v(out_{o})={h:.6g} {dr}=1 td={_num(e)}"))
+        a, z = (lo, hi) if up else (hi, lo)
+        meas.append((f"t{k}{o}", f"trig v(out_{o}) val={a:.6g} td={_num(e)} {dr}=1 "
+                                 f"targ v(out_{o}) val={z:.6g} td={_num(e)} {dr}=1"))
+        meas.append((f"s{k}{o}", f"find v(out_{o}) at={_num(e)}"))
+    return meas
 
 
 def clear_point(b, slew, c_pf):
@@ -441,18 +449,9 @@ def clear_point(b, slew, c_pf):
     eB = t + ri + Wi
     rn.edge(eB + r / 2, r)                                   # assert, clock low
     tend = eB + r + W
-    h = DELAY_PCT / 100 * b.vdd
-    lo, hi = SLEW_LO_PCT / 100 * b.vdd, SLEW_HI_PCT / 100 * b.vdd
     meas = []
     for k, e in (("A", eA), ("B", eB)):
-        for o in b.outs:
-            up = b.out_level(o, 0)
-            dr = "rise" if up else "fall"
-            meas.append((f"d{k}{o}", f"when v(out_{o})={h:.6g} {dr}=1 td={_num(e)}"))
-            a, z = (lo, hi) if up else (hi, lo)
-            meas.append((f"t{k}{o}", f"trig v(out_{o}) val={a:.6g} td={_num(e)} {dr}=1 "
-                                     f"targ v(out_{o}) val={z:.6g} td={_num(e)} {dr}=1"))
-            meas.append((f"s{k}{o}", f"find v(out_{o}) at={_num(e)}"))
+        meas += _output_edge_meas(b, k, e, 0)
     return {"waves": w, "loads": {o: c_pf for o in b.outs}, "tend": tend, "ramp": r, "meas": meas,
             "charges": [("qA", "qdd", eA, eA + r + W), ("qB", "qdd", eB, eB + r + W)],
             "edges": (eA + r / 2, eB + r / 2), "windows": (r + W, r + W)}
