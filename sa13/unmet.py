@@ -140,7 +140,24 @@ def fig_lib_bench():
     return None, "not measured (no whole-library benchmark on 2 cores)", "reports/lib_bench.json"
 
 
-FIGURES = {"ci_time": fig_ci_time, "lib_bench": fig_lib_bench}
+def fig_block_slack():
+    """The worst timing deficit (ns, -slack) of every routed block at typ and slow, setup and hold, at
+    the spec's clock, from build/blocks/*/sta.json: 0 or less when every block meets its clock."""
+    worst = None
+    for f in sorted((t.BUILD / "blocks").glob("*/sta.json")):
+        r = _json(f) or {}
+        for corner in ("typ", "slow"):
+            c = r.get(corner) or {}
+            for check, key in (("setup", "setup_slack_ns"), ("hold", "hold_slack_ns"), ("setup", "slack_ns")):
+                if key in c and (key != "slack_ns" or "setup_slack_ns" not in c):
+                    cand = (-c[key], f"{f.parent.name} {corner} {check} slack {c[key]:.3f} ns")
+                    worst = max(worst, cand) if worst else cand
+    if worst is None:
+        return None, "no block timed (build/blocks/*/sta.json)", "build/blocks"
+    return worst[0], f"worst: {worst[1]}", "build/blocks/*/sta.json, reports/block.md"
+
+
+FIGURES = {"ci_time": fig_ci_time, "lib_bench": fig_lib_bench, "block_slack": fig_block_slack}
 
 
 def figure_status(row):

@@ -89,6 +89,34 @@ def test_ci_time_figure_at_its_limit(tmp_path, monkeypatch, wall, cores, met):
     assert (rows == []) is met, rows
 
 
+@pytest.mark.parametrize("slack,met", [(0.0, True), (-0.001, False)])
+@pytest.mark.parametrize("key", ["setup_slack_ns", "hold_slack_ns", "slack_ns"])
+def test_block_slack_figure_at_its_limit(tmp_path, monkeypatch, slack, met, key):
+    """A block at 0.000 ns slack meets its clock, at -0.001 ns (setup or hold, typ or slow) it does not."""
+    build = tmp_path / "build"
+    for name, corner in (("good", "typ"), ("edge", "slow")):
+        (build / "blocks" / name).mkdir(parents=True)
+        rec = {c: {"setup_slack_ns": 1.0, "hold_slack_ns": 0.5} for c in ("typ", "slow")}
+        if name == "edge":
+            rec[corner] = {key: slack} if key == "slack_ns" else dict(rec[corner], **{key: slack})
+        (build / "blocks" / name / "sta.json").write_text(json.dumps(rec))
+    monkeypatch.setattr(t, "BUILD", build)
+    brief = _brief(tmp_path, [{"id": "B", "kind": "figure", "what": "w", "figure": "block_slack",
+                               "target": 0, "unit": "ns"}])
+    rows = [r for r in unmet.unmet(brief, {}) if r[0] == "B"]
+    assert (rows == []) is met, rows
+    if not met:
+        assert "edge slow" in rows[0][3] and "-0.001" in rows[0][3]
+
+
+def test_no_timed_block_is_not_met(tmp_path, monkeypatch):
+    monkeypatch.setattr(t, "BUILD", tmp_path / "build")
+    brief = _brief(tmp_path, [{"id": "B", "kind": "figure", "what": "w", "figure": "block_slack",
+                               "target": 0, "unit": "ns"}])
+    rows = [r for r in unmet.unmet(brief, {}) if r[0] == "B"]
+    assert rows and "no block timed" in rows[0][3]
+
+
 def test_a_cell_not_in_the_table_is_not_built(tmp_path):
     brief = _brief(tmp_path, [{"id": "c", "kind": "cells", "what": "w", "cells": ["sa13_nokit_cell"]}])
     rows = [r for r in unmet.unmet(brief, {}) if r[0] == "c"]
