@@ -29,8 +29,8 @@ from pathlib import Path
 from . import logic, seqchar, spec
 from . import release
 from . import template as t
-from .liberty import (DELAY_PCT, LIB_DIR, PROBE_LOAD, SLEW_HI_PCT, SLEW_LO_PCT, SLEWS, cell_group, drive_load_index,
-                      liberty)
+from .liberty import (DELAY_PCT, LIB_DIR, PROBE_LOAD, SLEW_HI_PCT, SLEW_LO_PCT, SLEWS, TARGET_TRANSITION, cell_group,
+                      drive_load_index, liberty, load_index)
 from .spice import (CORNERS, END, QSCALE, charge_meter, header, instance, kit_subckt, run_deck,
                     short_small_resistors, subckt_ports)
 from .tools import ToolError
@@ -344,7 +344,53 @@ def index_loads(nl, workdir=None):
     workdir = Path(workdir) if workdir else WORK / nl.name
     p, o, sense, cases = arcs[0]
     r_typ = min(probe_r(nl, p, o, vec, up, CORNERS["typ"], workdir / "probe")[0] for vec, up in cases)
-    return drive_load_index(r_typ)
+    return load_index(cmax_by_transition(nl, drive_load_index(r_typ)[-1], workdir))
+
+
+LADDER_STEPS = 6      # at most this many 1-2-5 steps from the drive estimate (a count, not a time)
+
+
+def _ladder_step(c, up):
+    """The next 1-2-5 value above (up) or below c."""
+    e = math.floor(math.log10(c) + 1e-9)
+    m = round(c / 10 ** e)
+    if up:
+        return round({1: 2, 2: 5, 5: 10}[m] * 10 ** e, 12)
+    return round({1: 0.5, 2: 1, 5: 2}[m] * 10 ** e, 12)
+
+
+def cmax_by_transition(nl, c0, workdir):
+    """The largest 1-2-5 load at which no arc's output transition (every kept sensitising vector,
+    the fastest slew of the index, typ) exceeds the target (issue 14: the drive estimate c0, a
+    linear R from the transition at 20 fF, halves it for a cell whose output stage adds a
+    transition of its own, sa13_buf_x4 and sa13_fa_mirror_x2). c0 is where the search starts."""
+    typ = CORNERS["typ"]
+    probes = {}
+    for ai, (p, o, sense, cases) in enumerate(nl.arcs()):
+        for ci, (vec, up) in enumerate(cases):
+            probes[(ai, ci)] = (p, o, vec, up) + probe_r(nl, p, o, vec, up, typ, workdir / "cmax" / f"probe{ai}_{ci}")
+
+    def worst(c):
+        tr = 0.0
+        for (ai, ci), (p, o, vec, up, r, td) in probes.items():
+            q, _ = sweep(nl, p, o, vec, up, typ, [SLEWS[0]], [c], workdir / "cmax", tag=f"c{ai}_{ci}_{c:g}",
+                         r_est=r, t_int=td)
+            tr = max(tr, q["tran_rise"][0][0], q["tran_fall"][0][0])
+        return tr
+    c = c0
+    if worst(c) <= TARGET_TRANSITION:
+        for _ in range(LADDER_STEPS):
+            nxt = _ladder_step(c, True)
+            if worst(nxt) > TARGET_TRANSITION:
+                break
+            c = nxt
+        return c
+    for _ in range(LADDER_STEPS):
+        c = _ladder_step(c, False)
+        if worst(c) <= TARGET_TRANSITION:
+            return c
+    raise ToolError(f"{nl.name}: no load within {LADDER_STEPS} 1-2-5 steps below {c0} pF keeps the output "
+                    f"transition within {TARGET_TRANSITION} ns")
 
 
 def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, loads=None, sim=FAST):

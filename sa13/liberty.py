@@ -4,6 +4,7 @@ text's cell groups read back (the update mode and the regeneration check).
 Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ (internal_power
 tables), delay thresholds and slew thresholds from docs/spec.json (50 %; 20 %/80 %).
 """
+import itertools
 import math
 import os
 import re
@@ -83,6 +84,57 @@ def _when(inputs, vec):
     return "&".join((p if b == "1" else f"!{p}") for p, b in zip(inputs, vec))
 
 
+def pass_inputs(name):
+    """Inputs of a cell of the table that drive a source or drain (sa13/pins.py). Their charge
+    depends on the load beyond the pass transistor: the Liberty gives their mean over the table
+    (rise/fall_capacitance) and no range, since a max-delay STA takes a range's upper end, the
+    table's largest load at its slowest slew, for every such pin (issue 14: the block's critical
+    path 65.6 ns at typ with the ranges; sa13/passpin.py has the circuit beside ngspice)."""
+    from .pins import pass_inputs as cdl_pass_inputs
+    return cdl_pass_inputs(name) if name in t.CELLS else []
+
+
+def booked_energy(d):
+    """{(pin, out): (rise table, fall table)}: each input edge's internal energy booked once.
+
+    Every arc's sweep measures the whole cell's supply energy for its edge (only its own output
+    loaded), so an input edge that switches two outputs (a full adder's S and CO) is counted by
+    both arcs in a tool that sums internal power over the switching outputs. For each input, the
+    output that switches on every edge of that input that switches any output (S: parity) keeps
+    its arc's energy; every other output's arc keeps only what its own load adds: its table less
+    the table's value at the smallest load of its row (a pass-transistor output charged from the
+    input keeps its -C x VDD^2 there, a restoring output its short-circuit growth). The sum over
+    the switching arcs is then the edge's energy once (tests/test_crosscheck.py against a
+    simulation of the edge). Single-output cells are unchanged."""
+    arcs = d["arcs"]
+    out = {(a["pin"], a["out"]): (a["energy_rise"], a["energy_fall"]) for a in arcs}
+    if len(d["outputs"]) < 2:
+        return out
+    from . import logic
+    ins = d["inputs"]
+    for p in ins:
+        k = ins.index(p)
+        flips = {}
+        for o in d["outputs"]:
+            flips[o] = set()
+            for v in itertools.product((0, 1), repeat=len(ins)):
+                if v[k]:
+                    continue
+                hi = v[:k] + (1,) + v[k + 1:]
+                env0, env1 = dict(zip(ins, v)), dict(zip(ins, hi))
+                if logic.evaluate(d["functions"][o], env0) != logic.evaluate(d["functions"][o], env1):
+                    flips[o].add(v)
+        every = set().union(*flips.values())
+        keep = [o for o in d["outputs"] if flips[o] == every and every]
+        if not keep:
+            raise ValueError(f"{d['name']}: no output switches on every edge of {p}; internal energy booking undefined")
+        for a in arcs:
+            if a["pin"] == p and a["out"] != keep[0]:
+                out[(p, a["out"])] = tuple([[v - row[0] for v in row] for row in a[key]]
+                                           for key in ("energy_rise", "energy_fall"))
+    return out
+
+
 def liberty_cell(d, entry=None):
     """One cell group from its characterised data d; entry: its cell-table entry (for its kind)."""
     kind = (entry or {}).get("kind")
@@ -106,6 +158,8 @@ def liberty_cell(d, entry=None):
             L.append("    }")
     L.append("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }")
     L.append("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }")
+    passing = pass_inputs(d["name"])
+    booked = booked_energy(d)
     for p in d["inputs"]:
         arcs = [a for a in d["arcs"] if a["pin"] == p]
         cr = max(_mean(a["cin_rise"]) for a in arcs) if arcs else None
@@ -118,9 +172,11 @@ def liberty_cell(d, entry=None):
         if cr is not None:
             L.append(f"      capacitance : {fmt(0.5 * (cr + cf))};")
             L.append(f"      rise_capacitance : {fmt(cr)};")
-            L.append(f"      rise_capacitance_range ({fmt(rr[0])}, {fmt(rr[1])});")
+            if p not in passing:
+                L.append(f"      rise_capacitance_range ({fmt(rr[0])}, {fmt(rr[1])});")
             L.append(f"      fall_capacitance : {fmt(cf)};")
-            L.append(f"      fall_capacitance_range ({fmt(rf[0])}, {fmt(rf[1])});")
+            if p not in passing:
+                L.append(f"      fall_capacitance_range ({fmt(rf[0])}, {fmt(rf[1])});")
         L.append(f"      max_transition : {fmt(MAX_TRANSITION)};")
         L.append("    }")
     for o in d["outputs"]:
@@ -140,8 +196,9 @@ def liberty_cell(d, entry=None):
         for a in arcs:
             L.append("      internal_power () {")
             L.append(f"        related_pin : \"{a['pin']}\";")
-            _table(L, "        ", "rise_power", "energy_7x7", a["slews"], a["loads"], a["energy_rise"])
-            _table(L, "        ", "fall_power", "energy_7x7", a["slews"], a["loads"], a["energy_fall"])
+            rise, fall = booked[(a["pin"], a["out"])]
+            _table(L, "        ", "rise_power", "energy_7x7", a["slews"], a["loads"], rise)
+            _table(L, "        ", "fall_power", "energy_7x7", a["slews"], a["loads"], fall)
             L.append("      }")
         L.append("    }")
     L.append("  }")

@@ -400,3 +400,72 @@ def test_decap_capacitance_limit():
     assert postlayout.decap_cap_ok(0.9 * ref, ref) and postlayout.decap_cap_ok(1.5 * ref, ref)
     assert not postlayout.decap_cap_ok(0.899 * ref, ref)
     assert not postlayout.decap_cap_ok(None, ref) and not postlayout.decap_cap_ok(ref, None)
+
+
+# ------------------------------------------------------------------ the second route (issue 14)
+
+from sa13 import crossadder, crosscheck  # noqa: E402
+
+XC_TOL = {"delay": 0.05, "transition": 0.05, "energy": 0.10, "leakage": 0.02, "fo4": 0.03, "cin_mean": 0.03}
+XA_TOL = {"power": 0.03, "tpd": 0.04, "pdp": 0.05, "ripple": 0.03}
+
+
+@pytest.mark.parametrize("key", sorted(XC_TOL))
+@pytest.mark.parametrize("sign", [1, -1], ids=["lib_above", "lib_below"])
+def test_crosscheck_tolerance(key, sign):
+    """Liberty entry (and report figure) against the second simulation: 0.99 x the limit away
+    passes, 1.01 x fails, on both sides; the limits are written out here."""
+    tol = XC_TOL[key]
+    assert crosscheck.TOL[key] == tol
+    sim = 0.25
+    assert crosscheck.row("c", "typ", key, "", sim * (1 + sign * 0.99 * tol), sim, crosscheck.TOL[key])["ok"]
+    assert not crosscheck.row("c", "typ", key, "", sim * (1 + sign * 1.01 * tol), sim, crosscheck.TOL[key])["ok"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_crosscheck_energy_floor(sign):
+    """An energy near zero is judged on 10 % of 5 % of the arc's largest entry (0.04 pJ here)."""
+    assert crosscheck.TOL["energy_floor"] == 0.05
+    floor = 0.05 * 0.04
+    sim = 0.0001
+    for err, ok in ((0.99 * 0.10 * floor, True), (1.01 * 0.10 * floor, False)):
+        r = crosscheck.row("c", "typ", "e", "", sim + sign * err, sim, crosscheck.TOL["energy"], floor)
+        assert r["ok"] is ok
+
+
+def test_crosscheck_exact_entries():
+    """timing_sense, function, max_capacitance, max_transition within the index: equal or not."""
+    assert crosscheck.row("c", "typ", "timing_sense", "", "negative_unate", "negative_unate", None, exact=True)["ok"]
+    assert not crosscheck.row("c", "typ", "timing_sense", "", "positive_unate", "negative_unate", None, exact=True)["ok"]
+    assert not crosscheck.row("c", "typ", "max_capacitance", "", 0.5, 1.0, None, exact=True)["ok"]
+    assert not crosscheck.row("c", "typ", "d", "", None, 1.0, 0.05)["ok"]
+
+
+@pytest.mark.parametrize("tr,want", [((1.5, 3.0), 0.2), ((1.501, 3.0), None), ((0.7, 1.5), 0.5), ((0.7, 1.501), 0.2)])
+def test_max_capacitance_rule(tr, want):
+    """The largest 1-2-5 load whose transition is within 1.5 ns (the target is written out): at the
+    target passes, 1 ps past fails."""
+    assert crosscheck.largest_within((0.2, 0.5), tr, 1.5) == want
+
+
+@pytest.mark.parametrize("key", sorted(XA_TOL))
+@pytest.mark.parametrize("sign", [1, -1], ids=["result_above", "result_below"])
+def test_crossadder_tolerance(key, sign):
+    tol = XA_TOL[key]
+    assert crossadder.TOL[key] == tol
+    sim = 3.4e-10
+    assert crossadder.row("c", "typ", key, sim * (1 + sign * 0.99 * tol), sim, crossadder.TOL[key])["ok"]
+    assert not crossadder.row("c", "typ", key, sim * (1 + sign * 1.01 * tol), sim, crossadder.TOL[key])["ok"]
+
+
+@pytest.mark.parametrize("at,below,ok", [(True, False, True), (False, False, False), (True, True, False)],
+                         ids=["passes_at_fails_below", "fails_at", "passes_below"])
+def test_crossadder_vddmin(at, below, ok):
+    """VDDmin seen again: the levels pass at the result's VDDmin and fail 20 mV below, or it is wrong."""
+    m = {"cell": "c", "corner": "typ", "levels_at": {0.54: at, 0.52: below}, "ripple": None,
+         "nominal": {"p_tb": 1.0, "p_fa": 1.0, "tpd": 1.0, "pdp": 1.0, "levels_ok": True}}
+    res = {"corners": {"typ": {"vdd_min": 0.54, "nominal": {"p_tb": 1.0, "p_fa": 1.0, "tpd": 1.0, "pdp_fa": 1.0,
+                                                            "pass": True}}}}
+    rows = {r["figure"]: r for r in crossadder.compare(m, res)}
+    assert rows["vdd_min"]["ok"] is ok
+    assert all(r["ok"] for f, r in rows.items() if f != "vdd_min")

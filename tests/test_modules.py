@@ -102,3 +102,38 @@ def test_supply_binding_by_role():
     assert t.supply_binding("sa13_inv_x1", power="vdd", ground="vss") == {"VDD": "vdd", "VSS": "vss"}
     with pytest.raises(t.CellError, match="ground"):
         t.supply_binding("sa13_inv_x1", power="vdd")
+
+
+# the second route (issue 14) shares nothing with the benches it checks: it reads the extracted
+# netlist, the corners, the cell table, the Liberty under test and the run folders, and no more
+SECOND_ROUTE = ("crosscheck", "crossadder", "passpin")
+SECOND_ROUTE_MAY_IMPORT = {"template", "spec", "spice", "extract", "tools", "libparse", "logic", "pins", "release"}
+
+
+BENCHES = {"charlib", "adderbench", "energycheck", "libcheck", "charreport", "testbench", "liberty", "kitadder"}
+
+
+def _closure(graph, m):
+    seen, todo = set(), [m]
+    while todo:
+        for d in graph.get(todo.pop(), ()):
+            if d not in seen:
+                seen.add(d)
+                todo.append(d)
+    return seen
+
+
+def test_the_second_route_imports_no_bench():
+    graph = _imports()
+    for m in SECOND_ROUTE:
+        extra = graph[m] - SECOND_ROUTE_MAY_IMPORT
+        assert not extra, f"sa13/{m}.py imports {sorted(extra)}: the second route must not share the bench's code"
+        assert not _closure(graph, m) & BENCHES, f"sa13/{m}.py reaches {sorted(_closure(graph, m) & BENCHES)}"
+
+
+def test_the_import_rule_catches_a_bench_import():
+    graph = {**_imports(), "crosscheck": _imports()["crosscheck"] | {"charlib"}}
+    assert graph["crosscheck"] - SECOND_ROUTE_MAY_IMPORT == {"charlib"}
+    # and through an allowed module
+    graph = {**_imports(), "pins": _imports()["pins"] | {"liberty"}}
+    assert "liberty" in _closure(graph, "crosscheck") & BENCHES

@@ -390,3 +390,30 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   step needs fewer transients: sweeping only the worst sensitising vector of each direction (chosen
   by a probe) instead of the elementwise
   worst of all, which changes what a table entry means.
+
+### Every figure seen twice (issue 14)
+- **Second route.** `sa13/crosscheck.py` (Liberty entries, and the per-cell figures of
+  `reports/characterisation.json`) and `sa13/crossadder.py` (the figures of `reports/adders.md`)
+  simulate one sample of each again with decks of their own: every input a PWL source, `wrdata` to a
+  file, crossings, slews, charges and energies in numpy, the truth table and the timing senses from
+  operating points, the adder bench's stimulus as another Euler walk. They import only the extracted
+  netlist, the corners, the cell table, the Liberty reader and the run folders
+  (`tests/test_modules.py::test_the_second_route_imports_no_bench`).
+- **Samples.** One per released logic/tie cell and entry type (cell_rise/fall, rise/fall_transition,
+  internal_power rise/fall, timing_sense, pin capacitance and its range, leakage_power per `when`,
+  cell_leakage_power, max_transition, max_capacitance, function), the corners and the arcs taken in
+  turn down the cell table, at a mid-table point interpolated as STA does; one per adder (P t-bed,
+  P fa, tpd, PDP, VDDmin, ripple per stage), typ and slow in turn. Tolerances and their reasons:
+  `crosscheck.TOL`, `crossadder.TOL`, `docs/gates.md`. Sequential, tap, fill and decap cells are not
+  covered (`crosscheck.NOT_COVERED`). `python -m sa13.crossreport [LIBDIR]` writes every sample to
+  `reports/crosscheck.md`; the findings and what they changed are in `reports/crosscheck_notes.md`.
+- **Pass-transistor inputs** (`sa13/pins.py`: an input reaching a source or drain): their Liberty
+  gives the mean input charge over the table (rise/fall_capacitance) and no capacitance range, since
+  a max-delay STA times every such pin at the range's upper end (the table's largest load charged
+  through the pass transistor); `sa13/passpin.py` rebuilds the block's critical path in ngspice beside
+  OpenSTA on the same circuit.
+- **Multi-output energy** (`liberty.booked_energy`): each input edge's energy is booked once, on the
+  output that switches on every edge of that input (a full adder's S); the other output's arc keeps
+  only what its own load adds.
+- **max_capacitance** (`charlib.cmax_by_transition`): the largest 1-2-5 load at which no arc's output
+  transition (fastest slew, typ) exceeds the target, searched from the drive estimate.
