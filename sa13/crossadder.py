@@ -48,10 +48,10 @@ TOL = {
     "power": 0.03,
     # the worst delay over the 56 transitions: the same pairs of vectors in another order, and a
     # transition's delay depends on the vector before it (sa13_fa_mirror_x1 110->100: 349.2 ps after
-    # one predecessor, under 341.2 after the bench's): 4 %. A minimum over the transitions taken
-    # for the maximum is 30-60 % lower and is caught
-    "tpd": 0.04,
-    "pdp": 0.05,          # product of the two above
+    # one predecessor, under 341.2 after the bench's; sa13_fa_mirror_x2 3.7 % in all): 5 %. A
+    # minimum over the transitions taken for the maximum is 30-60 % lower and is caught
+    "tpd": 0.05,
+    "pdp": 0.06,          # product of P fa and tpd: their errors add
     "ripple": 0.03,       # 15 stages of the same chain, crossings of two step controls
 }
 MAX_STEP_NOMINAL = 20e-12   # s: tpd within 0.5 % of a 2 ps run (sa13_fa_mirror_x1, typ: 350.5 / 348.9 ps), P within 0.3 %

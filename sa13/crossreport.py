@@ -69,6 +69,9 @@ def write(rows, arows, cpu, libdir=None):
          f"CPU time of the simulations: Liberty samples {cpu['liberty_s']:.0f} s, report figures "
          f"{cpu['report_s']:.0f} s, adder figures {cpu['adders_s']:.0f} s.", "",
          "## Entry types: tolerance and the worst difference seen", "",
+         "A relative difference above the tolerance with none failing is an entry near zero judged on its",
+         "floor (internal energy: 5 % of the arc's largest entry; a sum over arcs whose parts cancel: their",
+         "magnitudes).", "",
          "| entry | samples | tolerance | worst (lib - sim) / sim | at | failing |", "|---|---|---|---|---|---|"]
     by = {}
     for r in rows:

@@ -407,7 +407,7 @@ def test_decap_capacitance_limit():
 from sa13 import crossadder, crosscheck  # noqa: E402
 
 XC_TOL = {"delay": 0.05, "transition": 0.05, "energy": 0.10, "leakage": 0.02, "fo4": 0.03, "cin_mean": 0.03}
-XA_TOL = {"power": 0.03, "tpd": 0.04, "pdp": 0.05, "ripple": 0.03}
+XA_TOL = {"power": 0.03, "tpd": 0.05, "pdp": 0.06, "ripple": 0.03}
 
 
 @pytest.mark.parametrize("key", sorted(XC_TOL))

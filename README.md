@@ -417,3 +417,7 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   only what its own load adds.
 - **max_capacitance** (`charlib.cmax_by_transition`): the largest 1-2-5 load at which no arc's output
   transition (fastest slew, typ) exceeds the target, searched from the drive estimate.
+- **Time.** `tests/test_crosscheck.py` 260 s and `tests/test_crossadder.py` 242 s of CPU (measured
+  one after the other on one core each; xdist gives each file one worker): the full adders' pin
+  capacitance (a mean over 42 transients a pin) and the adder test beds (nominal, VDDmin and a step
+  below, the 16-bit chain) are most of it.

@@ -41,7 +41,7 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | kit-copy check | `sa13/kitcopy.py` `copies(rows)` | a copy when XOR / union of the device regions < `FRACTION` = 0.05 (in `kitcopy.py`, not in `docs/spec.json`) | `tests/test_kit_xor.py::test_no_cell_is_a_kit_copy` | already at the limit in `tests/test_kit_xor.py::test_limit_of_the_copy_check`: 4.5 % flagged, 5.5 % not |
 | second route: Liberty entries (issue 14) | `sa13/crosscheck.py` `compare(record, libdir)` → `row(...)` → `within(lib, sim, tol, floor)` (`TOL` in `crosscheck.py`, not in `docs/spec.json`: each with its reason there) | abs(lib - sim) <= tol x max(abs(sim), floor): cell_rise/fall and max_transition's delays 5 %, rise/fall_transition 5 %, internal_power 10 % (floor 5 % of the arc's largest entry), leakage_power and cell_leakage_power 2 %, pin capacitance and its range 3 %; timing_sense, function, max_capacitance, a pass-transistor pin's missing range, max_transition within the index: equal | `tests/test_crosscheck.py::test_liberty_entries_against_a_second_simulation` (and the damaged copies there) | `test_crosscheck_tolerance[delay/transition/energy/leakage/fo4/cin_mean - lib_above/lib_below]`: 0.99 x the limit passes, 1.01 x fails; `test_crosscheck_energy_floor`; `test_crosscheck_exact_entries`; `test_max_capacitance_rule`: a transition of 1.500 ns at the load passes, 1.501 fails |
 | second route: report figures (characterisation) | `sa13/crosscheck.py` `report_rows(sample)` → `row` | FO4 3 %, Cin 3 %, leakage 2 %, internal energy 10 % | `tests/test_crosscheck.py::test_report_figures_against_a_second_simulation` | as above (`fo4`, `cin_mean`, `leakage`, `energy`) |
-| second route: adder figures (issue 14) | `sa13/crossadder.py` `compare(measure, result)` → `row` → `within(res, sim, tol)` (`TOL` in `crossadder.py`) | P t-bed and P fa 3 %, tpd 4 %, PDP 5 %, ripple per stage 3 %; VDDmin: the levels pass at the result's VDDmin and fail one `spec.VDDMIN_STEP` below; the level verdict at nominal equal | `tests/test_crossadder.py::test_adder_figures_against_a_second_simulation`, `::test_tpd_taken_as_the_minimum_over_transitions_is_caught` | `test_crossadder_tolerance[power/tpd/pdp/ripple - result_above/result_below]`: 0.99 x passes, 1.01 x fails; `test_crossadder_vddmin[passes_at_fails_below/fails_at/passes_below]` |
+| second route: adder figures (issue 14) | `sa13/crossadder.py` `compare(measure, result)` → `row` → `within(res, sim, tol)` (`TOL` in `crossadder.py`) | P t-bed and P fa 3 %, tpd 5 %, PDP 6 %, ripple per stage 3 %; VDDmin: the levels pass at the result's VDDmin and fail one `spec.VDDMIN_STEP` below; the level verdict at nominal equal | `tests/test_crossadder.py::test_adder_figures_against_a_second_simulation`, `::test_tpd_taken_as_the_minimum_over_transitions_is_caught` | `test_crossadder_tolerance[power/tpd/pdp/ripple - result_above/result_below]`: 0.99 x passes, 1.01 x fails; `test_crossadder_vddmin[passes_at_fails_below/fails_at/passes_below]` |
 
 ## Not (yet) shown at their limits
 

@@ -144,8 +144,8 @@ sa13_fa_mirror_x2 (0.5 pF) change their load index; every other cell's index is 
 * **tpd depends on the order of the transitions.** The second route's Euler walk (highest successor
   first) orders the 56 pairs otherwise than the bench; sa13_fa_mirror_x1 110->100 takes 349.2 ps
   after its predecessor there against at most 341.2 ps in the bench's order (the internal nodes of
-  the stacks keep charge from the vector before). The tpd tolerance is 4 % for it; every sample
-  agrees within 3.5 %.
+  the stacks keep charge from the vector before). The tpd tolerance is 5 % for it; every sample
+  agrees within 3.7 % (sa13_fa_mirror_x2 typ).
 * **sa13_fa_8t (withheld)**: its outputs never reach a level, so its power and ripple depend on the
   order too (P t-bed -5.3 %, ripple -3.6 % at slow in the other order): only its level verdict is
   compared; the report shows its other figures "for the record".
