@@ -360,4 +360,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (ToolError, t.CellError, FileNotFoundError, KeyError) as e:
+        print(f"{Path(__file__).stem}: {e}", file=sys.stderr)
+        sys.exit(2)

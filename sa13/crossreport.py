@@ -10,10 +10,12 @@ reports/crosscheck_notes.md.
 import resource
 import sys
 import time
+from pathlib import Path
 
 from . import crossadder as xa
 from . import crosscheck as xc
 from . import template as t
+from .tools import ToolError
 
 REPORT = t.ROOT / "reports" / "crosscheck.md"
 
@@ -105,4 +107,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (ToolError, t.CellError, FileNotFoundError, KeyError) as e:
+        print(f"{Path(__file__).stem}: {e}", file=sys.stderr)
+        sys.exit(2)
