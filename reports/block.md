@@ -6,8 +6,8 @@ Flow: platform/sa13 (kit tech LEF read in place, build/lef/sa13rings.lef with sa
 
 | block | die (um) | core (um2) | logic cells | util % | wire (um) | DRT iter | DRT viol | DRC | LVS | crit. path typ / slow (ns) | setup slack typ / slow (ns) | hold slack typ / slow (ns) | gate sim mismatches (damaged) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sa13_block | 180.03 x 181.96 | 30610.9 | 422 | 48.8 | 15156 | 3 | 0 | 0 | match | 65.641 / 103.219 | -60.641 / -98.219 | 0.178 / 0.285 | - |
-| sa13_block_dense | 140.53 x 142.46 | 18192.4 | 422 | 80.0 | 17649 | 3 | 0 | 0 | match | 65.680 / 103.290 | -60.680 / -98.290 | 0.183 / 0.294 | - |
+| sa13_block | 180.03 x 181.96 | 30610.9 | 422 | 48.8 | 15156 | 3 | 0 | 0 | match | 51.999 / 83.808 | -46.999 / -78.808 | 0.197 / 0.312 | - |
+| sa13_block_dense | 140.53 x 142.46 | 18192.4 | 422 | 80.0 | 17649 | 3 | 0 | 0 | match | 52.051 / 83.896 | -47.051 / -78.896 | 0.202 / 0.320 | - |
 | sa13_block_cnt16 | 71.83 x 73.75 | 4259.4 | 180 | 59.7 | 3003 | 3 | 0 | 0 | match | 0.250 / 0.380 | 1.947 / 0.132 | 0.043 / 0.082 | 0 (18551, 8751) |
 
 ## sa13_block
@@ -18,11 +18,11 @@ Flow: platform/sa13 (kit tech LEF read in place, build/lef/sa13rings.lef with sa
 - Area (um2): logic+tie 13818.5, taps/endcaps 1119.3, decap 14437.8, fill 1235.4; core 30610.9, die 32758.3. Utilisation (cells + taps / core) 48.80 %, netlist cells alone 45.14 %; OpenROAD `report_design_area` after filler: 14938 um2, 49 %; rows filled to 100.0 %.
 - Routing: global route 23126.0 um estimated, detailed route 15156 um, 3 DRT iterations, 0 violations left.
 - OpenROAD warnings naming our cells or LEF: 0.
-- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (172 s).
-- Kit LVS (run_lvs.py, against sa13_block.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (36 s).
-- Step times (s, OpenROAD, 2 threads): floorplan 0.3, tapcell 0.2, pdn 0.3, place 0.5, fill 0.3, route 44.8, finish 0.5; flow total 47.0.
-- STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path in3 -> out5 through 52 cells, arrival 65.641 ns, slack -60.641 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
-- STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path in3 -> out5 through 52 cells, arrival 103.219 ns, slack -98.219 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
+- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (53 s).
+- Kit LVS (run_lvs.py, against sa13_block.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (12 s).
+- Step times (s, OpenROAD, 2 threads): floorplan 0.6, tapcell 0.2, pdn 0.2, place 0.7, fill 0.2, route 24.4, finish 0.2; flow total 26.4.
+- STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path in3 -> out5 through 52 cells, arrival 51.999 ns, slack -46.999 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
+- STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path in3 -> out5 through 52 cells, arrival 83.808 ns, slack -78.808 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
 
 ## sa13_block_dense
 
@@ -32,11 +32,11 @@ Flow: platform/sa13 (kit tech LEF read in place, build/lef/sa13rings.lef with sa
 - Area (um2): logic+tie 13818.5, taps/endcaps 732.2, decap 3019.2, fill 622.5; core 18192.4, die 20019.9. Utilisation (cells + taps / core) 79.98 %, netlist cells alone 75.96 %; OpenROAD `report_design_area` after filler: 14551 um2, 80 %; rows filled to 100.0 %.
 - Routing: global route 25905.0 um estimated, detailed route 17649 um, 3 DRT iterations, 0 violations left.
 - OpenROAD warnings naming our cells or LEF: 0.
-- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (158 s).
-- Kit LVS (run_lvs.py, against sa13_block_dense.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (34 s).
-- Step times (s, OpenROAD, 2 threads): floorplan 0.4, tapcell 0.3, pdn 0.3, place 0.6, fill 0.4, route 49.9, finish 0.2; flow total 52.0.
-- STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path in3 -> out5 through 52 cells, arrival 65.680 ns, slack -60.680 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
-- STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path in3 -> out5 through 52 cells, arrival 103.290 ns, slack -98.290 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
+- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (45 s).
+- Kit LVS (run_lvs.py, against sa13_block_dense.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (10 s).
+- Step times (s, OpenROAD, 2 threads): floorplan 0.5, tapcell 0.3, pdn 0.3, place 0.6, fill 0.2, route 27.5, finish 0.2; flow total 29.6.
+- STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path in3 -> out5 through 52 cells, arrival 52.051 ns, slack -47.051 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
+- STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path in3 -> out5 through 52 cells, arrival 83.896 ns, slack -78.896 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
 
 ## sa13_block_cnt16
 
@@ -47,9 +47,9 @@ Flow: platform/sa13 (kit tech LEF read in place, build/lef/sa13rings.lef with sa
 - Area (um2): logic+tie 2319.2, taps/endcaps 222.6, decap 1432.2, fill 285.5; core 4259.4, die 5297.5. Utilisation (cells + taps / core) 59.67 %, netlist cells alone 54.45 %; OpenROAD `report_design_area` after filler: 2542 um2, 60 %; rows filled to 100.0 %.
 - Routing: global route 4932.0 um estimated, detailed route 3003 um, 3 DRT iterations, 0 violations left.
 - OpenROAD warnings naming our cells or LEF: 0.
-- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (88 s).
-- Kit LVS (run_lvs.py, against sa13_block_cnt16.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (16 s).
-- Step times (s, OpenROAD, 2 threads): floorplan 0.3, tapcell 0.3, pdn 0.3, place 0.7, fill 0.2, route 12.4, finish 0.2; flow total 14.3.
+- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (24 s).
+- Kit LVS (run_lvs.py, against sa13_block_cnt16.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (5 s).
+- Step times (s, OpenROAD, 2 threads): floorplan 0.2, tapcell 0.2, pdn 0.4, place 1.7, fill 0.1, route 7.3, finish 0.2; flow total 10.0.
 - STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path rst_n -> _340_ through 1 cells, arrival 0.250 ns, slack 4.815 ns (MET) against a 5.0 ns clock on port clk (propagated through the routed clock net, no clock tree); parasitics estimated from placement.
   Worst setup slack 1.947 ns, worst hold slack 0.043 ns over 17 registers; register to register: setup _340_ -> _338_ slack 1.947 ns, hold _347_ -> _347_ slack 0.408 ns; slew/capacitance/fanout violators 0, check_setup findings 0: met.
 - STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path rst_n -> _340_ through 1 cells, arrival 0.380 ns, slack 4.688 ns (MET) against a 5.0 ns clock on port clk (propagated through the routed clock net, no clock tree); parasitics estimated from placement.

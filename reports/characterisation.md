@@ -22,14 +22,14 @@ Leakage: mean over input states. Internal energy: mean of rise/fall internal ene
 | sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 58.9 | 1.40 | 13.4 | 9.97 | 1.34 | 1.21e+03 | 1.21e+03 | 1.00 | 5.5 | 3.46 | 1.59 |
 | sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 67.8 | 1.33 | 2.78 | 3.04 | 0.91 | 152 | 162 | 0.94 | 10.5 | 8.66 | 1.21 |
 | sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 106.0 | 1.34 | 2.6 | 2.8 | 0.93 | 803 | 873 | 0.92 | 8.37 | 6.9 | 1.21 |
-| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 70.4 | 1.24 | 5.35 | 4.13 | 1.29 | 304 | 308 | 0.99 | 20.1 | 15.2 | 1.32 |
-| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 109.8 | 1.24 | 4.99 | 3.8 | 1.31 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 12 | 1.33 |
+| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 70.4 | 1.24 | 5.35 | 4.13 | 1.29 | 304 | 308 | 0.99 | 20 | 15.2 | 1.32 |
+| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 109.8 | 1.24 | 4.99 | 3.8 | 1.31 | 1.61e+03 | 1.64e+03 | 0.98 | 15.9 | 11.9 | 1.34 |
 | sa13_nand2_x1 | sg13g2_nand2_1 | typ | 110.6 | 68.2 | 1.62 | 4.87 | 3.15 | 1.55 | 58.6 | 58.6 | 1.00 | 3.96 | 2.27 | 1.75 |
 | sa13_nand2_x1 | sg13g2_nand2_1 | slow | 175.2 | 106.9 | 1.64 | 4.57 | 2.89 | 1.58 | 310 | 310 | 1.00 | 3.32 | 1.94 | 1.71 |
 | sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 86.4 | 1.38 | 4.56 | 3.23 | 1.41 | 54 | 54 | 1.00 | 3.58 | 3.38 | 1.06 |
 | sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 133.8 | 1.39 | 4.27 | 2.98 | 1.43 | 401 | 401 | 1.00 | 2.99 | 2.82 | 1.06 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 180.9 | 0.79 | 4.5 | 5.58 | 0.81 | 1.17e+03 | 139 | 8.37 | 22.2 | 12 | 1.86 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 280.3 | 0.80 | 4.24 | 5.19 | 0.82 | 2.25e+03 | 848 | 2.66 | 16.7 | 9.43 | 1.77 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 180.9 | 0.79 | 4.49 | 5.57 | 0.81 | 1.17e+03 | 139 | 8.37 | 22.2 | 12 | 1.86 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 280.3 | 0.80 | 4.23 | 5.18 | 0.82 | 2.25e+03 | 848 | 2.66 | 16.7 | 9.43 | 1.77 |
 | sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.9 | 155.0 | 0.80 | 4.76 | 5.51 | 0.86 | 1.14e+03 | 145 | 7.88 | 22.8 | 10.7 | 2.13 |
 | sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.8 | 243.7 | 0.80 | 4.49 | 5.12 | 0.88 | 2.14e+03 | 842 | 2.54 | 17.1 | 8.49 | 2.01 |
 
@@ -48,14 +48,14 @@ cell alone with its own ties), so both sides carry wiring parasitics. Ratio = ou
 | sa13_inv_x4 | sg13g2_inv_4 | slow | 82.8 | 85.5 | 0.97 | 13.4 | 13.8 | 0.97 | 1.21e+03 | 1.21e+03 | 1.00 | 5.5 | 5.72 | 0.96 |
 | sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 84.6 | 1.06 | 2.78 | 3.5 | 0.79 | 152 | 162 | 0.94 | 10.5 | 10.9 | 0.96 |
 | sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 132.7 | 1.07 | 2.6 | 3.27 | 0.79 | 803 | 873 | 0.92 | 8.37 | 8.77 | 0.95 |
-| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 89.4 | 0.97 | 5.35 | 4.94 | 1.08 | 304 | 309 | 0.99 | 20.1 | 20 | 1.00 |
-| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 140.4 | 0.97 | 4.99 | 4.6 | 1.08 | 1.61e+03 | 1.64e+03 | 0.98 | 16 | 15.9 | 1.00 |
+| sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 89.4 | 0.97 | 5.35 | 4.94 | 1.08 | 304 | 309 | 0.99 | 20 | 20 | 1.00 |
+| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 140.4 | 0.97 | 4.99 | 4.6 | 1.08 | 1.61e+03 | 1.64e+03 | 0.98 | 15.9 | 15.9 | 1.00 |
 | sa13_nand2_x1 | sg13g2_nand2_1 | typ | 110.6 | 90.1 | 1.23 | 4.87 | 4.03 | 1.21 | 58.6 | 58.6 | 1.00 | 3.96 | 3.13 | 1.26 |
 | sa13_nand2_x1 | sg13g2_nand2_1 | slow | 175.2 | 141.9 | 1.23 | 4.57 | 3.75 | 1.22 | 310 | 310 | 1.00 | 3.32 | 2.63 | 1.26 |
 | sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 103.9 | 1.15 | 4.56 | 3.92 | 1.16 | 54 | 54 | 1.00 | 3.58 | 3.76 | 0.95 |
 | sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 160.9 | 1.15 | 4.27 | 3.66 | 1.17 | 401 | 401 | 1.00 | 2.99 | 3.08 | 0.97 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 215.0 | 0.66 | 4.5 | 6.66 | 0.68 | 1.17e+03 | 139 | 8.37 | 22.2 | 13.6 | 1.64 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 333.3 | 0.67 | 4.24 | 6.27 | 0.68 | 2.25e+03 | 847 | 2.66 | 16.7 | 10.7 | 1.56 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 215.0 | 0.66 | 4.49 | 6.65 | 0.67 | 1.17e+03 | 139 | 8.37 | 22.2 | 13.6 | 1.64 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 333.3 | 0.67 | 4.23 | 6.26 | 0.68 | 2.25e+03 | 847 | 2.66 | 16.7 | 10.7 | 1.56 |
 | sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.9 | 188.2 | 0.66 | 4.76 | 6.87 | 0.69 | 1.14e+03 | 145 | 7.88 | 22.8 | 12.2 | 1.87 |
 | sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.8 | 296.0 | 0.66 | 4.49 | 6.48 | 0.69 | 2.14e+03 | 842 | 2.54 | 17.1 | 9.66 | 1.77 |
 
@@ -124,14 +124,14 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.314 | 0.3151 | -0.37 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3306 | 0.3308 | -0.06 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2513 | 0.2511 | +0.09 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.177 | 0.177 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.183 | 0.183 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.06579 | 0.06579 | -0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.05729 | 0.05729 | +0.00 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2302 | 0.2315 | -0.57 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2228 | 0.2241 | -0.57 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.1723 | 0.1721 | +0.08 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.1346 | 0.1341 | +0.38 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | cell_rise | 0.2123 | 0.2123 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | cell_fall | 0.2129 | 0.2129 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | rise_transition | 0.1142 | 0.1142 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | fall_transition | 0.09212 | 0.09211 | +0.00 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | cell_rise | 0.3402 | 0.3416 | -0.41 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | cell_fall | 0.3113 | 0.3124 | -0.35 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3311 | 0.3312 | -0.04 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | fall_transition | 0.2523 | 0.252 | +0.12 % |
 | sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1615 | 0.1615 | -0.00 % |
 | sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1908 | 0.1908 | -0.00 % |
 | sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1158 | 0.1158 | -0.00 % |
@@ -156,14 +156,14 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 | sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4641 | 0.4655 | -0.30 % |
 | sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2769 | 0.276 | +0.33 % |
 | sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2237 | 0.2227 | +0.48 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.433 | 0.433 | +0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4094 | 0.4094 | -0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.08074 | 0.08074 | -0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.08733 | 0.08733 | -0.00 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.4803 | 0.4813 | -0.20 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.453 | 0.4551 | -0.47 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.1615 | 0.1608 | +0.44 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.15 | 0.1502 | -0.14 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_rise | 0.4804 | 0.4804 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_fall | 0.4577 | 0.4577 | +0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | rise_transition | 0.1358 | 0.1358 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | fall_transition | 0.1315 | 0.1314 | +0.00 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_rise | 0.6153 | 0.6157 | -0.07 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_fall | 0.5694 | 0.5709 | -0.27 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3471 | 0.3458 | +0.35 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2863 | 0.285 | +0.45 % |
 | sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_rise | 0.4375 | 0.4376 | -0.00 % |
 | sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4843 | 0.4843 | -0.00 % |
 | sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1013 | 0.1013 | +0.00 % |
@@ -196,8 +196,49 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 | sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_fall | 0.3502 | 0.3491 | +0.32 % |
 | sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | rise_transition | 0.551 | 0.5497 | +0.25 % |
 | sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | fall_transition | 0.4462 | 0.4397 | +1.47 % |
+| sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.3749 | 0.375 | -0.03 % |
+| sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.1119 | 0.1119 | +0.01 % |
+| sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.3633 | 0.3635 | -0.05 % |
+| sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | fall_transition | 0.1061 | 0.1061 | +0.02 % |
+| sa13_dff_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.441 | 0.4411 | -0.03 % |
+| sa13_dff_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | fall_transition | 0.08086 | 0.08093 | -0.09 % |
+| sa13_dff_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.435 | 0.4353 | -0.05 % |
+| sa13_dff_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.09985 | 0.0999 | -0.05 % |
+| sa13_dff_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.476 | 0.4776 | -0.32 % |
+| sa13_dff_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2781 | 0.2771 | +0.37 % |
+| sa13_dff_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | cell_fall | 0.451 | 0.4541 | -0.68 % |
+| sa13_dff_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2266 | 0.2256 | +0.45 % |
+| sa13_dff_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_fall | 0.512 | 0.5127 | -0.14 % |
+| sa13_dff_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2069 | 0.2062 | +0.32 % |
+| sa13_dff_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5281 | 0.5286 | -0.11 % |
+| sa13_dff_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2711 | 0.2708 | +0.09 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.4198 | 0.4199 | -0.02 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.1292 | 0.1291 | +0.01 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.3689 | 0.3692 | -0.06 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | fall_transition | 0.1071 | 0.1071 | -0.01 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.4884 | 0.4885 | -0.03 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | fall_transition | 0.0825 | 0.0825 | +0.00 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.4432 | 0.4434 | -0.05 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.09936 | 0.09936 | +0.01 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5308 | 0.5338 | -0.56 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2926 | 0.2914 | +0.40 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4574 | 0.4606 | -0.70 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2281 | 0.2273 | +0.36 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_fall | 0.559 | 0.5596 | -0.09 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2071 | 0.2062 | +0.42 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5358 | 0.5362 | -0.08 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.27 | 0.2697 | +0.11 % |
+| sa13_dffr_x1 | RN->Q clear | grid | 0.2 | 0.02 | cell_fall | 0.3732 | 0.3735 | -0.09 % |
+| sa13_dffr_x1 | RN->Q clear | grid | 0.2 | 0.02 | fall_transition | 0.106 | 0.106 | -0.01 % |
+| sa13_dffr_x1 | RN->Q clear | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4572 | 0.4595 | -0.49 % |
+| sa13_dffr_x1 | RN->Q clear | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2223 | 0.2198 | +1.13 % |
+| sa13_dffr_x1 | RN->QN preset | grid | 0.2 | 0.02 | cell_rise | 0.4452 | 0.4455 | -0.07 % |
+| sa13_dffr_x1 | RN->QN preset | grid | 0.2 | 0.02 | rise_transition | 0.09891 | 0.09893 | -0.02 % |
+| sa13_dffr_x1 | RN->QN preset | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5381 | 0.5384 | -0.05 % |
+| sa13_dffr_x1 | RN->QN preset | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2701 | 0.2698 | +0.09 % |
 
-Worst |error|: 3.04 % over 104 values.
+Worst |error|: 3.04 % over 144 values.
 
 ## Benchmark
 
+`python -m sa13 liberty -j8`: 7 cells, 37 arcs, 3 corners, 16023 transients, 4063224 time points, 468.9 s wall on 8 jobs.
