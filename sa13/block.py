@@ -494,13 +494,21 @@ def cmd_sta(name):
     return 0
 
 
-def parse_sta(text):
-    """Critical path of the first (max) report_checks; raises if the report is empty."""
-    m = re.search(r"Startpoint: (\S+).*?Endpoint: (\S+).*?\n\s*([-\d.]+)\s+data arrival time"
-                  r".*?\n\s*([-\d.]+)\s+slack \((MET|VIOLATED)\)", text, re.S)
-    if not m:
+PATH = re.compile(r"Startpoint: (\S+).*?Endpoint: (\S+).*?\n\s*([-\d.]+)\s+data arrival time"
+                  r".*?\n\s*([-\d.]+)\s+slack \((MET|VIOLATED)\)", re.S)
+
+
+def parse_sta(text, check="max"):
+    """Critical path of the first report_checks of that check (max: setup and recovery; min: hold and
+    removal): of its paths (one a path group: the clock's and, with asynchronous clears, the
+    asynchronous checks') the one with the least slack; raises if the report has none."""
+    first = text.split("sa13: worst setup")[0]
+    other = "min" if check == "max" else "max"
+    paths = [m for m in PATH.finditer(first) if f"Path Type: {other}" not in m.group(0)]
+    if not paths:
         raise ToolError("timing report has no path (empty report)")
-    path = re.search(r"Startpoint:.*?slack \((?:MET|VIOLATED)\)", text, re.S).group(0)
+    m = min(paths, key=lambda p: float(p.group(4)))
+    path = m.group(0)
     cells = set(re.findall(r"(\S+)/\w+ \((sa13_\w+)\)", path))
     return {"startpoint": m.group(1), "endpoint": m.group(2), "arrival_ns": float(m.group(3)),
             "slack_ns": float(m.group(4)), "status": m.group(5), "cells_on_path": len(cells),
@@ -526,12 +534,13 @@ def parse_checks(text):
         raise ToolError("timing report lacks the worst setup or hold slack")
     regs = int(re.search(r"^sa13: registers (\d+)", text, re.M).group(1))
     out = {"setup_slack_ns": float(setup.group(1)), "hold_slack_ns": float(hold.group(1)),
-           "registers": regs, "reg2reg_setup": None, "reg2reg_hold": None}
+           "registers": regs, "reg2reg_setup": None, "reg2reg_hold": None,
+           "hold_path": {k: v for k, v in parse_sta(text, "min").items() if k != "path"}}
     if regs:
-        for key, head, tail in (("reg2reg_setup", "register to register setup", "register to register hold"),
-                                ("reg2reg_hold", "register to register hold", "clock skew")):
+        for key, head, tail, check in (("reg2reg_setup", "register to register setup", "register to register hold", "max"),
+                                       ("reg2reg_hold", "register to register hold", "clock skew", "min")):
             part = _section(text, head, tail)
-            out[key] = parse_sta(part) if "Startpoint:" in part else None
+            out[key] = parse_sta(part, check) if "Startpoint:" in part else None
         skew = _section(text, "clock skew", "check_setup")
         out["clock_skew_ns"] = {k: float(v) for v, k in re.findall(r"^\s*([-\d.]+)\s+(setup|hold) skew", skew, re.M)}
     lines = lambda part: [ln.strip() for ln in part.splitlines() if ln.strip()]

@@ -97,8 +97,11 @@ def write_report(names):
             if port:
                 r2r = ", ".join(f"{k.split('_')[1]} {c[k]['startpoint']} -> {c[k]['endpoint']} slack "
                                 f"{c[k]['slack_ns']:.3f} ns" for k in ("reg2reg_setup", "reg2reg_hold") if c.get(k))
+                h = c["hold_path"]
                 s.append(f"  Worst setup slack {c['setup_slack_ns']:.3f} ns, worst hold slack {c['hold_slack_ns']:.3f} ns "
-                         f"over {c['registers']} registers; register to register: {r2r or 'none'}; "
+                         f"({h['startpoint']} -> {h['endpoint']}) over {c['registers']} registers; clock skew setup "
+                         f"{c['clock_skew_ns'].get('setup', 0):.3f} / hold {c['clock_skew_ns'].get('hold', 0):.3f} ns; "
+                         f"register to register: {r2r or 'none'}; "
                          f"slew/capacitance/fanout violators {len(c['limit_violations'])}, check_setup findings "
                          f"{len(c['unchecked'])}: {'met' if timing_met(c) else 'NOT MET'}.")
         if sim:

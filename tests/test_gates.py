@@ -217,8 +217,8 @@ def test_sta_parser_rejects(text):
         block.parse_sta(text)
 
 
-# a clocked block's STA report as flow/sta.tcl writes it: typ, 5 ns clock on port clk, the 16-bit counter
-# over sa13_dff_x1 (its synchronous-reset variant, run before sa13_dffr_x1 existed), 17 registers
+# a clocked block's STA report as flow/sta.tcl writes it: sa13_block_cnt16 at typ, 5 ns clock on port clk,
+# 17 registers (16 x sa13_dffr_x1, 1 x sa13_dff_x1)
 CLOCKED = (CASES / "sta_clocked.rpt").read_text()
 
 

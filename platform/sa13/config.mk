@@ -11,10 +11,12 @@ export RAIL_VIA_LEF = $(SA13_ROOT)/platform/sa13/rail_vias.lef
 export SC_LEF ?= $(SA13_ROOT)/build/lef/sa13rings.lef
 export SC_GDS ?= $(SA13_ROOT)/build/sa13rings.gds
 export SC_CDL ?= $(SA13_ROOT)/cdl/sa13rings.cdl
-# the characterised Liberty (committed in lib/)
-export TYP_LIB ?= $(SA13_ROOT)/lib/sa13rings_typ_1p20V_25C.lib
-export SLOW_LIB ?= $(SA13_ROOT)/lib/sa13rings_slow_1p08V_125C.lib
-export FAST_LIB ?= $(SA13_ROOT)/lib/sa13rings_fast_1p32V_m40C.lib
+# the characterised Liberty (committed in lib/; SA13_LIB=DIR points the blocks at another folder,
+# as it points the Liberty checks: sa13/liberty.py)
+SA13_LIB ?= $(SA13_ROOT)/lib
+export TYP_LIB ?= $(SA13_LIB)/sa13rings_typ_1p20V_25C.lib
+export SLOW_LIB ?= $(SA13_LIB)/sa13rings_slow_1p08V_125C.lib
+export FAST_LIB ?= $(SA13_LIB)/sa13rings_fast_1p32V_m40C.lib
 
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export TAP_CELL_NAME = sa13_tap
