@@ -120,9 +120,12 @@ def write_report(names):
             "flow/*.tcl run by `openroad -exit -no_init`: "
             "floorplan, tapcell (sa13_tap every tap_distance in a row, sa13_tap as endcap), pdn "
             "(Metal1 followpins, Metal4/Metal5 straps), global placement, IO pins (Metal2/Metal3), "
-            "detailed placement, filler (decap_x8/x4, fill_x4/x2/x1, before routing), global and "
+            "detailed placement (a clocked block: repair_timing -setup -hold at typ and slow, placed again), "
+            "filler (decap_x8/x4, fill_x4/x2/x1, before routing), global and "
             "detailed route (Metal2-Metal5), finish (DEF, Verilog with power pins); merge with "
-            "klayout.db (sa13/block.py) into the block GDS.", "",
+            "klayout.db (sa13/block.py) into the block GDS. A block whose config.mk names BLOCK_RTL is synthesised "
+            "first (Yosys onto the typ Liberty, sa13/blocksynth.py), and its routed netlist is simulated against the "
+            "RTL (Icarus, sa13/gatesim.py).", "",
             "| block | die (um) | core (um2) | logic cells | util % | wire (um) | DRT iter | DRT viol | DRC | LVS | "
             "crit. path typ / slow (ns) | setup slack typ / slow (ns) | hold slack typ / slow (ns) | gate sim mismatches (damaged) |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
