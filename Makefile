@@ -77,7 +77,7 @@ build/lef/sa13rings.lef: build/sa13rings.gds sa13/lef.py
 # across test files (pytest-xdist, one file a worker: a file's session fixtures run once)
 # (each phase's end time goes to build/ci/phases for .ci/run's record)
 test:
-	@mkdir -p build/ci build/test && date +%s > build/ci/phases
+	@mkdir -p build/ci build/test && date +%s > build/ci/phases && rm -f build/ci/steps.jsonl
 	$(MAKE) -j$(NPROC) all
 	@echo "all $$(date +%s)" >> build/ci/phases
 	$(MAKE) -j$(NPROC) signoff
@@ -91,3 +91,9 @@ unmet:
 
 clean:
 	rm -rf build
+
+# Every recipe line runs through mk/step-shell, which appends its target, wall and CPU seconds to
+# build/ci/steps.jsonl (the CI profile: python -m sa13.ciprofile). Set last, after every
+# $(shell ...) the makefiles run while they are read.
+SHELL := $(CURDIR)/mk/step-shell
+export SA13_STEP = $@

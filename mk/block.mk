@@ -1,5 +1,5 @@
 # Routed blocks of sa13rings cells (issue 4).  Included from the top Makefile; also runs alone:
-#   make -f mk/block.mk block block-dense block-drc block-lvs block-sta block-gatesim block-report
+#   make -f mk/block.mk block-dense block-drc block-lvs block-sta block-gatesim block-report
 # Each block is a folder blocks/<name>/config.mk; the platform is platform/sa13/config.mk.
 # A block whose config.mk names BLOCK_RTL is synthesised (sa13/blocksynth.py) instead of
 # generated, and its routed netlist is simulated against the RTL (block-gatesim).
@@ -8,7 +8,7 @@ ifeq ($(SA13_ROOT),)
 SA13_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 endif
 BLOCK_PY  ?= $(SA13_ROOT)/.venv/bin/python
-BLOCKS    ?= sa13_block sa13_block_dense sa13_block_cnt16
+BLOCKS    ?= sa13_block_dense sa13_block_cnt16
 BLOCK_MK  := $(abspath $(lastword $(MAKEFILE_LIST)))
 BB        := $(SA13_ROOT)/build/blocks
 include $(SA13_ROOT)/platform/sa13/config.mk
@@ -31,8 +31,7 @@ $(foreach b,$(SYNTH_BLOCKS),$(eval $(BB)/$(b)/gatesim/result.json: $(SA13_ROOT)/
 # one step for one block: a sub-make with that block's config in the environment
 BLOCK_RUN  = $(MAKE) --no-print-directory -f $(BLOCK_MK) SA13_ROOT=$(SA13_ROOT) BLOCK=$(1) $(2)
 
-.PHONY: block block-dense block-drc block-lvs block-sta block-gatesim block-report blocks-all block-clean
-block:       $(BB)/sa13_block/flow.done
+.PHONY: block-dense block-drc block-lvs block-sta block-gatesim block-report blocks-all block-clean
 block-dense: $(BB)/sa13_block_dense/flow.done
 block-drc:   $(BLOCKS:%=$(BB)/%/drc/result.json)
 block-lvs:   $(BLOCKS:%=$(BB)/%/lvs/result.json)

@@ -126,8 +126,9 @@ def record_ci(rc, wall_s):
         phases[k], prev = int(v) - prev, int(v)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=t.ROOT, capture_output=True,
                             text=True).stdout.strip()
-    rec = {"commit": commit, "cores": len(os.sched_getaffinity(0)), "wall_s": wall_s, "rc": rc, **counts,
-           "home": "empty", "phases_s": phases}
+    import datetime
+    rec = {"commit": commit, "date": datetime.date.today().isoformat(), "cores": len(os.sched_getaffinity(0)),
+           "wall_s": wall_s, "rc": rc, **counts, "home": "empty", "phases_s": phases}
     ci_record_path().parent.mkdir(parents=True, exist_ok=True)
     ci_record_path().write_text(json.dumps(rec, indent=1) + "\n")
     return rec

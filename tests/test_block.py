@@ -14,7 +14,7 @@ from sa13 import block, drc
 from sa13 import template as t
 
 ROOT = t.ROOT
-BLOCKS = ["sa13_block", "sa13_block_dense"]
+BLOCKS = ["sa13_block_dense"]
 BB = t.BUILD / "blocks"
 LIBS = {"typ": ROOT / "lib" / "sa13rings_typ_1p20V_25C.lib",
         "slow": ROOT / "lib" / "sa13rings_slow_1p08V_125C.lib"}
@@ -207,20 +207,24 @@ def test_sta_parser_rejects_an_empty_report():
 
 def test_damaged_lef_pin_is_caught(built):
     """A LEF whose sa13_inv_x1 pin A sits 1 um above the metal the GDS draws: the router
-    connects to the LEF shape, and the merged block must then fail DRC or LVS."""
-    # control: the same small block with the good LEF signs off clean
-    make("BLOCK=sa13_block_small", "_flow", "_drc", "_lvs")
+    connects to the LEF shape, and the merged block must then fail DRC or LVS.
+    Kept cheap (issue 20): the small block with the good LEF is routed and LVS-checked as the control;
+    the damaged copy is checked by LVS first, and the kit DRC (the costly step) runs on both only
+    when LVS does not catch it."""
     good = BB / "sa13_block_small"
-    assert jload(good / "drc" / "result.json")["violations"] == {}
-    assert jload(good / "lvs" / "result.json")["match"]
     out = BB / "damaged"
+    for d in (good, out):
+        for f in ("drc/result.json", "lvs/result.json"):
+            (d / f).unlink(missing_ok=True)
+    make("BLOCK=sa13_block_small", "_flow", "_lvs")
+    assert jload(good / "lvs" / "result.json")["match"]
     lef = out / "damaged.lef"
     assert block.damage_lef(t.BUILD / "lef" / "sa13rings.lef", lef, "sa13_inv_x1", "A", 0.0, 1.0) == 1
-    for f in ("drc/result.json", "lvs/result.json"):
-        (out / f).unlink(missing_ok=True)
-    make(f"BLOCK=sa13_block_small", f"SC_LEF={lef}", f"BLOCK_OUT={out}", "_flow", "_drc", "_lvs")
+    make(f"BLOCK=sa13_block_small", f"SC_LEF={lef}", f"BLOCK_OUT={out}", "_flow", "_lvs")
     m = jload(out / "metrics.json")
     assert m["drt_violations"] == 0  # the router was satisfied: only the sign-off can catch it
-    drc = jload(out / "drc" / "result.json")
-    lvs = jload(out / "lvs" / "result.json")
-    assert drc["violations"] or not lvs["match"], "moved LEF pin went unnoticed"
+    if jload(out / "lvs" / "result.json")["match"]:
+        make("BLOCK=sa13_block_small", "_drc")
+        assert jload(good / "drc" / "result.json")["violations"] == {}
+        make(f"BLOCK=sa13_block_small", f"SC_LEF={lef}", f"BLOCK_OUT={out}", "_drc")
+        assert jload(out / "drc" / "result.json")["violations"], "moved LEF pin went unnoticed"

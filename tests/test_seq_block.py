@@ -44,7 +44,7 @@ def built():
 def test_config_names_a_synthesised_clocked_block():
     assert block.synthesised(CFG) and CFG["BLOCK_CLOCK_PORT"] == "clk" and CFG["BLOCK_TOP"] == "cnt16"
     assert (ROOT / CFG["BLOCK_RTL"]).exists() and (ROOT / CFG["BLOCK_BENCH"]).exists()
-    assert not block.synthesised(block.config("sa13_block"))
+    assert not block.synthesised(block.config("sa13_block_dense"))
     with pytest.raises(ToolError):
         block.config("nokit_block")
 
