@@ -42,9 +42,12 @@ build/gds/%.gds: $(SRC) | .venv/stamp
 release: build/lef/sa13rings.lef
 	cp build/lef/sa13rings.lef lef/sa13rings.lef
 
-drc: $(CELLS:%=build/drc/%/result.json)
-build/drc/%/result.json: build/gds/%.gds build/gds/sa13_tap.gds
-	$(PY) -m sa13 drc $* || true
+# one run of the kit deck holds every cell between its taps (python -m sa13 drc); it writes
+# build/drc/<cell>/result.json for each
+drc: build/drc/cells/done
+build/drc/cells/done: $(CELLS:%=build/gds/%.gds)
+	$(PY) -m sa13 drc || true
+	touch $@
 
 drc-array: build/drc/array/result.json
 build/drc/array/result.json: gds

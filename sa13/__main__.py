@@ -2,7 +2,7 @@
 
   gds CELL...        draw cells into build/gds/CELL.gds
   lib                draw the released cells into build/sa13rings.gds (withheld: build/sa13rings_withheld.gds)
-  drc CELL           kit DRC (full deck) of tap | CELL | tap
+  drc [CELL...]      kit DRC (full deck) of tap | CELL | tap, every named cell (default: all) in one run
   drc-array          kit DRC of the four-row abutment array
   lvs CELL           kit LVS of CELL (between taps) against cdl/sa13rings.cdl
   tdrc CELL          our template deck on CELL
@@ -61,22 +61,34 @@ def cmd_lib(_):
     return 0
 
 
+# the cells of one kit DRC run: each between two taps, one above the other, WINDOW_GAP um apart,
+# far beyond every rule's reach but the latch-up distance, which each cell's own taps satisfy
+WINDOW_GAP = 10.0
+
+
 def cmd_drc(names):
+    """Kit DRC of tap | CELL | tap for every named cell in one run of the deck (its start-up, most of
+    a small cell's 10 s, paid once: issue 20); each marker is counted for the cell whose window holds it."""
     from .drc import run_kit_drc
-    from .layout import between_taps
-    bad = 0
+    from .layout import load, stacked_between_taps
+    names = names or list(t.CELLS)
     for n in names:
         t.cell(n)
-        ly = load_with_tap(n)
-        top = between_taps(ly, n, f"{n}_drc")
-        d = t.BUILD / "drc" / n
-        d.mkdir(parents=True, exist_ok=True)
-        gds = d / f"{n}_drc.gds"
-        ly.write(str(gds))
-        found = run_kit_drc(gds, top.name, d / "run")
-        write_result(d / "result.json", {"cell": n, "violations": found})
-        print(f"drc {n}: {sum(found.values())} violations {found if found else ''}")
-        bad += not clean(found)
+    ly = load(cell_gds(t.TAP))
+    for n in names:
+        if n != t.TAP:
+            ly.read(str(cell_gds(n)))
+    top, windows = stacked_between_taps(ly, names, "sa13_drc_cells", WINDOW_GAP)
+    d = t.BUILD / "drc" / "cells"
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / "sa13_drc_cells.gds"
+    ly.write(str(gds))
+    found = run_kit_drc(gds, top.name, d / "run", per_window=windows)
+    bad = 0
+    for n in names:
+        write_result(t.BUILD / "drc" / n / "result.json", {"cell": n, "violations": found[n]})
+        print(f"drc {n}: {sum(found[n].values())} violations {found[n] if found[n] else ''}")
+        bad += not clean(found[n])
     return 1 if bad else 0
 
 

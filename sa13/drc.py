@@ -18,6 +18,39 @@ def count(lyrdb):
     return out
 
 
+def markers(lyrdb):
+    """[(rule, bbox (l, b, r, t) in um)] of every marker of a report database."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(str(lyrdb))
+    out = []
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id()).name()
+        box = None
+        for v in item.each_value():
+            for kind in ("box", "polygon", "edge", "edge_pair", "path"):
+                if getattr(v, f"is_{kind}")():
+                    b = getattr(v, kind)().bbox()
+                    box = b if box is None else box + b
+                    break
+        if box is None:
+            raise ToolError(f"{lyrdb}: a {cat} marker without a shape: cannot tell whose it is")
+        out.append((cat, (box.left, box.bottom, box.right, box.top)))
+    return out
+
+
+def attribute(marks, windows, what="DRC"):
+    """{window: {rule: count}} of [(rule, bbox)] markers; a marker not inside exactly one window
+    stops with one message (it would otherwise be nobody's)."""
+    found = {n: {} for n in windows}
+    for rule, (l, b, r, t) in marks:
+        owners = [n for n, (wl, wb, wr, wt) in windows.items() if l >= wl and b >= wb and r <= wr and t <= wt]
+        if len(owners) != 1:
+            raise ToolError(f"{what}: a {rule} marker at ({l:.3f}, {b:.3f}) lies in {len(owners)} cell windows")
+        found[owners[0]][rule] = found[owners[0]].get(rule, 0) + 1
+    return found
+
+
 def clean(found):
     """The sign-off rule for a {rule: markers} count (kit deck, template deck, block): no marker at all."""
     return found == {}
@@ -29,8 +62,11 @@ def clean(found):
 DRC_THREADS = 1
 
 
-def run_kit_drc(gds, topcell, run_dir):
-    """Full kit deck on topcell; returns {rule: count}, empty when clean."""
+def run_kit_drc(gds, topcell, run_dir, per_window=None):
+    """Full kit deck on topcell; returns {rule: count}, empty when clean.
+
+    per_window: {name: (l, b, r, t) um}: the markers are counted per window instead and
+    {name: {rule: count}} returned; a marker in no window (or in two) stops with one message."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
@@ -40,13 +76,18 @@ def run_kit_drc(gds, topcell, run_dir):
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise ToolError(f"kit DRC wrote no report for {topcell} (exit {r.returncode}, see {run_dir}/drc.log)")
-    found = {}
+    found = {} if per_window is None else {n: {} for n in per_window}
     for f in dbs:
-        for k, v in count(f).items():
-            found[k] = found.get(k, 0) + v
+        if per_window is None:
+            for k, v in count(f).items():
+                found[k] = found.get(k, 0) + v
+            continue
+        for n, rules in attribute(markers(f), per_window, f"kit DRC on {topcell} (see {run_dir})").items():
+            for k, v in rules.items():
+                found[n][k] = found[n].get(k, 0) + v
     if "returned non-zero exit status" in r.stderr:
         # a deck that crashed part-way leaves a partial report: never count it as clean
         raise ToolError(f"kit DRC crashed on {topcell} (see {run_dir}/drc.log)")
-    if r.returncode != 0 and not found:
+    if r.returncode != 0 and not any(found.values() if per_window is not None else [found]):
         raise ToolError(f"kit DRC failed on {topcell} without findings (see {run_dir}/drc.log)")
     return found

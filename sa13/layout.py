@@ -77,6 +77,19 @@ def between_taps(ly, name, top_name):
     return top
 
 
+def stacked_between_taps(ly, names, top_name, gap_um):
+    """tap | cell | tap for each cell, one above the other gap_um apart, in one top cell; returns it
+    and {cell: (l, b, r, t) um}, each window reaching half the gap beyond its cell and taps."""
+    top = ly.create_cell(top_name)
+    windows, y = {}, 0.0
+    for n in names:
+        place(top, between_taps(ly, n, f"{n}_drc"), 0.0, y)
+        w = 2 * t.width_um(t.TAP) + t.width_um(n)
+        windows[n] = (-gap_um / 2, y - gap_um / 2, w + gap_um / 2, y + t.ROW_H + gap_um / 2)
+        y += t.ROW_H + gap_um
+    return top, windows
+
+
 def row(ly, top, names, y_um, mirror=False, x0=0.0):
     """Abut cells left to right starting at x0; mirrored rows are flipped about their own middle."""
     x = x0

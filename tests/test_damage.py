@@ -1,9 +1,12 @@
 """Damaged copies: each check must catch its fault (a check that cannot fail is a defect)."""
 import klayout.db as db
+import pytest
 
 from sa13 import template as t
-from sa13.drc import run_kit_drc
-from sa13.layout import between_taps, flatten_as, load, row
+from sa13.__main__ import WINDOW_GAP
+from sa13.drc import attribute, run_kit_drc
+from sa13.layout import between_taps, flatten_as, load, row, stacked_between_taps
+from sa13.tools import ToolError
 from sa13.lvs import run_kit_lvs
 from sa13.template_deck import run_template_deck
 
@@ -25,16 +28,34 @@ def _pin_box(ly, cell, name):
 
 
 def test_metal1_spacing_cut_caught_by_kit_drc(tmp_path):
+    """The cells' DRC as `python -m sa13 drc` runs it (every cell between its taps in one run of
+    the deck): the damaged inv_x1 gets the M1.b marker, its undamaged neighbours below and above
+    get none."""
     ly = _with_tap("sa13_inv_x1")
+    for n in ("sa13_inv_x2", "sa13_buf_x2"):
+        ly.read(str(GDS / f"{n}.gds"))
     c = ly.cell("sa13_inv_x1")
     a, y = _pin_box(ly, c, "A"), _pin_box(ly, c, "Y")
     gap = t.nm(0.10)  # below M1.b = 0.18
     c.shapes(ly.layer(8, 0)).insert(db.Box(a.right, a.bottom, y.left - gap, a.top))
-    top = between_taps(ly, "sa13_inv_x1", "damaged_drc")
+    names = ["sa13_inv_x2", "sa13_inv_x1", "sa13_buf_x2"]
+    top, windows = stacked_between_taps(ly, names, "damaged_drc", WINDOW_GAP)
     gds = tmp_path / "damaged.gds"
     ly.write(str(gds))
-    found = run_kit_drc(gds, top.name, tmp_path / "drc")
-    assert "M1.b" in found, found
+    found = run_kit_drc(gds, top.name, tmp_path / "drc", per_window=windows)
+    assert "M1.b" in found["sa13_inv_x1"], found
+    assert found["sa13_inv_x2"] == {} and found["sa13_buf_x2"] == {}, found
+
+
+def test_a_marker_is_counted_for_the_one_window_holding_it():
+    win = {"a": (-5.0, -5.0, 10.0, 8.36), "b": (-5.0, 8.36, 10.0, 21.72)}
+    got = attribute([("M1.b", (1.0, 1.0, 1.1, 1.2)), ("M1.b", (2.0, 10.0, 2.1, 10.2)),
+                     ("Gat.a", (2.0, 12.0, 2.1, 12.2))], win)
+    assert got == {"a": {"M1.b": 1}, "b": {"M1.b": 1, "Gat.a": 1}}
+    for box in ((1.0, 8.0, 1.1, 9.0),       # across the border of both
+                (20.0, 1.0, 20.1, 1.2)):    # in none
+        with pytest.raises(ToolError):
+            attribute([("M1.b", box)], win)
 
 
 def test_removed_only_contact_caught_by_kit_lvs(tmp_path):

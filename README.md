@@ -22,7 +22,7 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | target | what it does |
 |---|---|
 | `all` (default) | venv, `build/gds/<cell>.gds` per cell, `build/sa13rings.gds` (the released cells, each a top cell; the cells the release gate withholds go to `build/sa13rings_withheld.gds`), `build/lef/sa13rings.lef` |
-| `drc` | kit `run_drc.py`, full rule set with `--no_density`, on every cell placed between two tap cells; violations counted from the report database into `build/drc/<cell>/result.json` |
+| `drc` | kit `run_drc.py`, full rule set with `--no_density`, on every cell placed between two tap cells: all cells in one run of the deck, 10 um apart (its start-up paid once), each marker counted for the cell whose window holds it (a marker in no window or in two stops the run) into `build/drc/<cell>/result.json` |
 | `drc-array` | the same deck on a four-row abutment array: an Euler walk through every ordered pair of cells, rows R0 / MX / MY / R180 sharing rails, taps at the template's pitch |
 | `lvs` | kit `run_lvs.py` against `cdl/sa13rings.cdl` for every cell (flattened between taps); the verdict is read from the log, since `run_lvs.py` exits 0 on a mismatch. Tap and fill cells are checked joining the rails of two inverters |
 | `tdrc` | our template deck (`decks/sa13_template.drc`, `klayout -b -r`) on every cell |
@@ -33,7 +33,7 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | `pex`, `postlayout` | Magic RC extraction of every cell; its ngspice check against the Verilog model at typ and slow (`mk/characterise.mk`) |
 | `lib`, `lib-check`, `char-report` | characterise the released cells into `lib/` (3 corners, 7x7 NLDM; flip-flops: README "Flip-flops in the Liberty"); OpenSTA/Yosys read checks, re-simulation, and for the flip-flops a register-to-register STA path and `dfflibmap`; `reports/characterisation.md` |
 | `lib-regen`, `lib-bench` | the whole Liberty again, nothing cached, into `build/lib-regen/` (CI compares it with `lib/`); the same on `taskset -c 0,1` as the characteriser's speed benchmark (`reports/lib_bench.json`) |
-| `block`, `block-dense`, `block-drc`, `block-lvs`, `block-sta`, `block-gatesim`, `block-report` | OpenROAD blocks of the released cells, merged GDS, kit DRC/LVS, STA (`mk/block.mk`); the synthesised block's gate-level simulation against its RTL (README "A synthesised block") |
+| `block-dense`, `block-drc`, `block-lvs`, `block-sta`, `block-gatesim`, `block-report` | OpenROAD blocks of the released cells, merged GDS, kit DRC/LVS, STA (`mk/block.mk`); the synthesised block's gate-level simulation against its RTL (README "A synthesised block") |
 | `adders-bench`, `adders-report` | the full-adder test bed and the release gate (`mk/adders.mk`) |
 | `clean` | remove `build/` |
 
