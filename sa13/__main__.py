@@ -70,7 +70,7 @@ def cmd_drc(names):
     """Kit DRC of tap | CELL | tap for every named cell in one run of the deck (its start-up, most of
     a small cell's 10 s, paid once: issue 20); each marker is counted for the cell whose window holds it."""
     from .drc import run_kit_drc
-    from .layout import load, stacked_between_taps
+    from .layout import flatten_as, load, stacked_between_taps
     names = names or list(t.CELLS)
     for n in names:
         t.cell(n)
@@ -81,8 +81,7 @@ def cmd_drc(names):
     top, windows = stacked_between_taps(ly, names, "sa13_drc_cells", WINDOW_GAP)
     d = t.BUILD / "drc" / "cells"
     d.mkdir(parents=True, exist_ok=True)
-    gds = d / "sa13_drc_cells.gds"
-    ly.write(str(gds))
+    gds = flatten_as(ly, top, top.name, d / "sa13_drc_cells.gds")
     found = run_kit_drc(gds, top.name, d / "run", per_window=windows)
     bad = 0
     for n in names:

@@ -18,14 +18,18 @@ def count(lyrdb):
     return out
 
 
-def markers(lyrdb):
-    """[(rule, bbox (l, b, r, t) in um)] of every marker of a report database."""
+def markers(lyrdb, topcell):
+    """[(rule, bbox (l, b, r, t) in um)] of every marker of a report database of a flat layout (a
+    marker reported in another cell's coordinates stops with one message)."""
     import klayout.rdb as rdb
     db = rdb.ReportDatabase("")
     db.load(str(lyrdb))
     out = []
     for item in db.each_item():
         cat = db.category_by_id(item.category_id()).name()
+        cell = db.cell_by_id(item.cell_id()).name()
+        if cell != topcell:
+            raise ToolError(f"{lyrdb}: a {cat} marker in cell {cell}, not in the flat top {topcell}")
         box = None
         for v in item.each_value():
             for kind in ("box", "polygon", "edge", "edge_pair", "path"):
@@ -66,7 +70,9 @@ def run_kit_drc(gds, topcell, run_dir, per_window=None):
     """Full kit deck on topcell; returns {rule: count}, empty when clean.
 
     per_window: {name: (l, b, r, t) um}: the markers are counted per window instead and
-    {name: {rule: count}} returned; a marker in no window (or in two) stops with one message."""
+    {name: {rule: count}} returned; a marker in no window (or in two) stops with one message. The
+    layout must then be flat (the deck reports a hierarchical layout's markers in its cells' own
+    coordinates)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
@@ -82,7 +88,7 @@ def run_kit_drc(gds, topcell, run_dir, per_window=None):
             for k, v in count(f).items():
                 found[k] = found.get(k, 0) + v
             continue
-        for n, rules in attribute(markers(f), per_window, f"kit DRC on {topcell} (see {run_dir})").items():
+        for n, rules in attribute(markers(f, topcell), per_window, f"kit DRC on {topcell} (see {run_dir})").items():
             for k, v in rules.items():
                 found[n][k] = found[n].get(k, 0) + v
     if "returned non-zero exit status" in r.stderr:

@@ -40,9 +40,8 @@ def test_metal1_spacing_cut_caught_by_kit_drc(tmp_path):
     c.shapes(ly.layer(8, 0)).insert(db.Box(a.right, a.bottom, y.left - gap, a.top))
     names = ["sa13_inv_x2", "sa13_inv_x1", "sa13_buf_x2"]
     top, windows = stacked_between_taps(ly, names, "damaged_drc", WINDOW_GAP)
-    gds = tmp_path / "damaged.gds"
-    ly.write(str(gds))
-    found = run_kit_drc(gds, top.name, tmp_path / "drc", per_window=windows)
+    gds = flatten_as(ly, top, "damaged_drc", tmp_path / "damaged.gds")
+    found = run_kit_drc(gds, "damaged_drc", tmp_path / "drc", per_window=windows)
     assert "M1.b" in found["sa13_inv_x1"], found
     assert found["sa13_inv_x2"] == {} and found["sa13_buf_x2"] == {}, found
 
