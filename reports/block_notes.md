@@ -1,4 +1,4 @@
-## Notes (written by hand)
+## Notes (written directly, not generated)
 
 ### How to run
 `make block` and `make block-dense` run the flow. `make block-drc`, `make block-lvs` and `make block-sta` run the checks on both blocks. `make block-report` writes this file, and `make blocks-all` runs every step. These targets come from mk/block.mk, which the top Makefile includes, and the block steps are part of `make signoff`. tests/test_block.py judges the results. Outputs go to build/blocks/<name>/: DEF, ODB, final Verilog, GDS, logs, drc/, lvs/, sta_*.log and metrics.json.

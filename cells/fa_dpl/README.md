@@ -34,5 +34,5 @@ and tests/test_adders.py (all 50 pass; Magic extraction matches the CDL). Adder 
 (`python -m sa13.adderbench run -j1 sa13_fa_dpl`, extracted netlist, 166 s): typ (mos_tt 1.2 V
 25 C) pass, tpd 415.8 ps, adder power 21.07 uW, PDP 8.76 fJ, VDDmin 0.54 V; slow (mos_ss 1.08 V
 125 C) pass, tpd 653.5 ps, PDP 11.0 fJ, VDDmin 0.54 V; release verdict: released (114 samples of
-56 transitions inside 10 %/90 %). lef/ and lib/ were not regenerated in this session, so the
-cell is not yet in them.
+56 transitions inside 10 %/90 %). The cell is in lef/ and in
+every lib/ corner since (its current figures: reports/adders.md).

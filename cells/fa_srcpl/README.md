@@ -24,7 +24,7 @@ every N terminal of a pass chain reaches the lower gap track in Metal1. Router s
 the params: rounds 300, pres 1.03, restarts 1, pin_tries 8 (the third pin combination routes;
 about 100 s).
 
-Verified on this layout (worktree wip-srcpl):
+Run on this layout before it joined the main line (each command as listed):
 - `python -m sa13 drc sa13_fa_srcpl` (kit full deck, between taps): 0 violations
 - `python -m sa13 lvs sa13_fa_srcpl`: match against `cdl/sa13rings.cdl` (28 devices; log: PASS, 0 warnings, 0 errors)
 - `python -m sa13 tdrc sa13_fa_srcpl`: 0 violations

@@ -1,7 +1,7 @@
 # Two-input NAND / NOR (sa13_nand2_x1, sa13_nor2_x1)
 
 A family added through the table alone (issue 12): each cell is one entry in `cells/cells.json`
-(kind logic, supplies VDD / VSS, no release gate, device rows for the generator), a hand-written
+(kind logic, supplies VDD / VSS, no release gate, device rows for the generator), a directly written
 `.SUBCKT` in `cdl/sa13rings.cdl` and a model in `verilog/sa13rings.v`. No Python module and no
 layout code names the family.
 
