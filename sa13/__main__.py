@@ -61,15 +61,10 @@ def cmd_lib(_):
     return 0
 
 
-# the cells of one kit DRC run: each between two taps, one above the other, WINDOW_GAP um apart,
-# far beyond every rule's reach but the latch-up distance, which each cell's own taps satisfy
-WINDOW_GAP = 10.0
-
-
 def cmd_drc(names):
     """Kit DRC of tap | CELL | tap for every named cell in one run of the deck (its start-up, most of
     a small cell's 10 s, paid once: issue 20); each marker is counted for the cell whose window holds it."""
-    from .drc import run_kit_drc
+    from .drc import WINDOW_GAP, run_kit_drc
     from .layout import flatten_as, load, stacked_between_taps
     names = names or list(t.CELLS)
     for n in names:

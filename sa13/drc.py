@@ -18,6 +18,11 @@ def count(lyrdb):
     return out
 
 
+# cells checked in one run of the deck stand each between two taps, one above the other, WINDOW_GAP
+# um apart: far beyond every rule's reach but the latch-up distance, which each cell's own taps meet
+WINDOW_GAP = 10.0
+
+
 def markers(lyrdb, topcell):
     """[(rule, bbox (l, b, r, t) in um)] of every marker of a report database of a flat layout (a
     marker reported in another cell's coordinates stops with one message)."""

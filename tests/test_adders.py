@@ -14,8 +14,8 @@ import klayout.db as db
 import pytest
 
 from sa13 import template as t
-from sa13.drc import run_kit_drc
-from sa13.layout import between_taps, flatten_as, load
+from sa13.drc import WINDOW_GAP, run_kit_drc
+from sa13.layout import between_taps, flatten_as, load, stacked_between_taps
 from sa13.lvs import run_kit_lvs
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "adders"))
@@ -172,27 +172,45 @@ def test_cut_xnor_node_caught_by_kit_lvs(cell, tmp_path):
     assert not ok, why
 
 
-@pytest.mark.parametrize("cell", [c for c in ("sa13_fa_8t", "sa13_fa_hybrid", "sa13_fa_mirror_x1", "sa13_ha", "sa13_xor2_gdi") if c in t.CELLS])
-def test_metal2_spacing_cut_caught_by_kit_drc(cell, tmp_path):
-    """Stretch one net's Metal2 toward another net's Metal2 on the same track, 0.10 apart (M2.b 0.21)."""
-    route = _route(cell)
-    m2 = [(n, db.Box(*w["box"])) for n, ws in route.items() for w in ws if w["layer"] == "metal2"]
-    pair = None
-    for n1, b1 in m2:
-        for n2, b2 in m2:
-            if n1 != n2 and b1.bottom == b2.bottom and b1.top == b2.top and b2.left > b1.right:
-                if pair is None or b2.left - b1.right < pair[1].left - pair[0].right:
-                    pair = (b1, b2)
-    assert pair, "no two nets share a Metal2 track"
-    b1, b2 = pair
-    ly = _with_tap(cell)
-    c = ly.cell(cell)
-    c.shapes(ly.layer(10, 0)).insert(db.Box(b1.right - 10, b1.bottom, b2.left - t.nm(0.10), b1.top))
-    top = between_taps(ly, cell, "damaged_drc")
-    gds = tmp_path / "damaged.gds"
-    ly.write(str(gds))
-    found = run_kit_drc(gds, top.name, tmp_path / "drc")
-    assert "M2.b" in found, found
+M2_CUT_CELLS = [c for c in ("sa13_fa_8t", "sa13_fa_hybrid", "sa13_fa_mirror_x1", "sa13_ha", "sa13_xor2_gdi")
+                if c in t.CELLS]
+
+
+@pytest.fixture(scope="module")
+def m2_cut_drc(tmp_path_factory):
+    """Every damaged copy below in one run of the kit deck (issue 20: one run's start-up instead of
+    five), each between its taps in a window of its own, with the undamaged sa13_inv_x1 among them:
+    {cell: {rule: markers}} counted per window (sa13.drc.attribute)."""
+    d = tmp_path_factory.mktemp("m2cut")
+    ly = load(GDS / f"{t.TAP}.gds")
+    for cell in M2_CUT_CELLS + ["sa13_inv_x1"]:
+        ly.read(str(GDS / f"{cell}.gds"))
+    for cell in M2_CUT_CELLS:
+        # stretch one net's Metal2 toward another net's Metal2 on the same track, 0.10 apart (M2.b 0.21)
+        route = _route(cell)
+        m2 = [(n, db.Box(*w["box"])) for n, ws in route.items() for w in ws if w["layer"] == "metal2"]
+        pair = None
+        for n1, b1 in m2:
+            for n2, b2 in m2:
+                if n1 != n2 and b1.bottom == b2.bottom and b1.top == b2.top and b2.left > b1.right:
+                    if pair is None or b2.left - b1.right < pair[1].left - pair[0].right:
+                        pair = (b1, b2)
+        assert pair, f"{cell}: no two nets share a Metal2 track"
+        b1, b2 = pair
+        c = ly.cell(cell)
+        c.shapes(ly.layer(10, 0)).insert(db.Box(b1.right - 10, b1.bottom, b2.left - t.nm(0.10), b1.top))
+    top, windows = stacked_between_taps(ly, M2_CUT_CELLS[:2] + ["sa13_inv_x1"] + M2_CUT_CELLS[2:], "damaged_drc",
+                                        WINDOW_GAP)
+    gds = flatten_as(ly, top, "damaged_drc", d / "damaged.gds")
+    return run_kit_drc(gds, "damaged_drc", d / "drc", per_window=windows)
+
+
+@pytest.mark.parametrize("cell", M2_CUT_CELLS)
+def test_metal2_spacing_cut_caught_by_kit_drc(cell, m2_cut_drc):
+    """Stretch one net's Metal2 toward another net's Metal2 on the same track, 0.10 apart (M2.b 0.21):
+    the cell's window holds an M2.b marker; the undamaged inverter run beside them holds none."""
+    assert "M2.b" in m2_cut_drc[cell], m2_cut_drc
+    assert m2_cut_drc["sa13_inv_x1"] == {}, m2_cut_drc
 
 
 GEN_CELLS = t.generated_cells()

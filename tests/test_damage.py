@@ -3,8 +3,7 @@ import klayout.db as db
 import pytest
 
 from sa13 import template as t
-from sa13.__main__ import WINDOW_GAP
-from sa13.drc import attribute, run_kit_drc
+from sa13.drc import WINDOW_GAP, attribute, run_kit_drc
 from sa13.layout import between_taps, flatten_as, load, row, stacked_between_taps
 from sa13.tools import ToolError
 from sa13.lvs import run_kit_lvs
