@@ -463,7 +463,7 @@ def _store(name, corners, data, stats):
 
 # Pool jobs. A cell's corners are separate jobs (after one typ probe fixes its load index), so
 # one large cell (a full adder: about 50 min of ngspice) spreads over three processes.
-# Flip-flops (kind sequential) take seqchar's sweeps: clocked sequences, constraints by bisection.
+# Flip-flops (kind sequential) take seqchar's sweeps: clocked sequences, constraints by a search to a fixed resolution.
 def _loads_job(name, work):
     try:
         nl = Netlist.extracted(name)

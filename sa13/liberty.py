@@ -323,19 +323,20 @@ SEQ_HEADER = [
     "   crosses 50 % toward its new level within (1 + {pushout:g}) x its reference clk->Q delay (the data or the clear",
     "   settled {margin:g} ns before the clock's ramp; a pulse {margin:g} ns wider than its ramp) and ends at its 10 %/90 %",
     "   level. setup_rising, hold_rising, recovery_rising: the data-to-clock (clear-to-clock) offset, 50 % to 50 %, at",
-    "   that limit, by bisection with {steps} steps over +-(half of both ramps + {margin:g} ns), the passing end;",
-    "   removal_rising: the clear released after the clock edge, no output leaving its level; min_pulse_width: the",
-    "   narrowest pulse, 50 % to 50 %, that still captures (clears), by bisection over [0, ramp + {margin:g} ns].",
+    "   that limit, searched over +-(half of both ramps + {margin:g} ns) until a passing and a failing offset lie within",
+    "   the bracket / 2^{steps} (the interval of {steps} bisection steps), the passing end; removal_rising: the clear",
+    "   released after the clock edge, no output leaving its level; min_pulse_width: the narrowest pulse, 50 % to",
+    "   50 %, that still captures (clears), searched alike over [0, ramp + {margin:g} ns].",
     "   Constraint tables are simulated with {load:g} x the cell's largest load on each output. The clock->output",
     "   and clear energy is split evenly between the outputs (both switch); the inputs' internal power with no",
     "   output switching is booked on the input under its `when`."]
 
 
 def seq_header_values(text):
-    """The flip-flop criterion as a Liberty header states it: {pushout, bisection_steps,
+    """The flip-flop criterion as a Liberty header states it: {pushout, resolution_halvings,
     bracket_margin_ns, constraint_load_fraction} (None: no flip-flop header)."""
     head = text[:text.find("*/")]
-    pats = {"pushout": r"within \(1 \+ ([\d.eE+-]+)\) x", "bisection_steps": r"bisection with (\d+) steps",
+    pats = {"pushout": r"within \(1 \+ ([\d.eE+-]+)\) x", "resolution_halvings": r"the bracket / 2\^(\d+)",
             "bracket_margin_ns": r"both ramps \+ ([\d.eE+-]+) ns\)", "constraint_load_fraction": r"simulated with ([\d.eE+-]+) x"}
     got = {k: re.search(v, head.replace("\n  ", " ").replace("\n", " ")) for k, v in pats.items()}
     if not any(got.values()):
@@ -350,7 +351,7 @@ def liberty(libname, corner, cells, specs=None):
          "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit."
          + ("" if seq else " */")]
     if seq:
-        L += [x.format(pushout=SEQ["pushout"], margin=SEQ["bracket_margin_ns"], steps=SEQ["bisection_steps"],
+        L += [x.format(pushout=SEQ["pushout"], margin=SEQ["bracket_margin_ns"], steps=SEQ["resolution_halvings"],
                        load=SEQ["constraint_load_fraction"]) for x in SEQ_HEADER]
         L[-1] += " */"
     L += [

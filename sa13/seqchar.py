@@ -14,7 +14,7 @@ What is simulated (criteria and counts: docs/spec.json "sequential"; README):
 - clear / preset (the clear pin -> each output): 7x7 over the clear pin's slew x load, the worse of
   the two clock levels;
 - setup_rising, hold_rising (data), recovery_rising, removal_rising (clear): 3x3 over the constrained
-  pin's slew x the clock slew, by bisection with a fixed step count inside one ngspice process;
+  pin's slew x the clock slew, each by a search to a fixed resolution inside one ngspice process (search_lines);
 - min_pulse_width: CLK high and low, clear low (worse clock level), over the constraint slew index;
 - leakage per state (a DC sweep that walks the inputs to the state, so the latches keep the value
   written on the way), input capacitance (charge of the input source over its ramp / VDD) and the
@@ -26,6 +26,7 @@ the simulation settings are charlib's (a charlib.Netlist and a charlib.Sim are p
 import itertools
 import json
 import math
+import re
 import resource
 import time
 from pathlib import Path
@@ -39,7 +40,19 @@ from .tools import ToolError
 SEQ = spec.SEQ
 CONSTRAINT_SLEWS = SEQ["constraint_slew_index_ns"]
 PUSHOUT = SEQ["pushout"]
-STEPS = SEQ["bisection_steps"]
+STEPS = SEQ["resolution_halvings"]      # a search ends within its bracket / 2**STEPS
+# The constraint search (search_lines): where it runs, not what it reports (the resolution is
+# STEPS halvings of the bracket either way). GALLOP: the first blind step from a bracket's end, in
+# units of the resolution dl, after a guess from two neighbours inside a table or one along its
+# edge (or the bracket's middle). Q_USABLE: a margin q (1 at the limit) the interpolation uses;
+# below, a run too far on the passing side to tell (the pushout of a data edge inside a slow clock
+# ramp sits near 0.4 far from the limit); above, no crossing or a full swing. SLOPE0: the offset
+# over which ln q grows by 1 near the limit, until a check has measured it. TRUST: a secant step
+# goes at most this many times the distance of its two points beyond the last.
+GALLOP = {"inside": 4, "edge": 32}
+Q_USABLE = (0.5, 5.0)
+SLOPE0 = 20e-12
+TRUST = 4
 MARGIN = SEQ["bracket_margin_ns"] * 1e-9
 LEVEL_LOW, LEVEL_HIGH = spec.LEVEL_LOW, spec.LEVEL_HIGH
 T0 = 0.05e-9            # s: the first edge of a transient
@@ -66,9 +79,17 @@ def min_expr(a, b):
     return f"(({a}) + ({b}) - abs(({a}) - ({b}))) / 2"
 
 
+def max_expr(*xs):
+    """max of the expressions, as ngspice's `let` evaluates it."""
+    m = xs[0]
+    for x in xs[1:]:
+        m = f"(({m}) + ({x}) + abs(({m}) - ({x}))) / 2"
+    return m
+
+
 class Wave:
     """An input as levels 0/1 joined by linear ramps: PWL points (time, volts). A time or a level
-    may be an expression in x (the offset a bisection moves); evaluate() gives numbers for one x."""
+    may be an expression in x (the offset a constraint search moves); evaluate() gives numbers for one x."""
 
     def __init__(self, vdd, level):
         self.vdd, self.level = vdd, level
@@ -127,9 +148,11 @@ def _pwl_vector(pts):
 def capture_lines(outs, want, t50, t_from, t_end, vdd, lim=None, tag="c"):
     """ngspice lines that set `ok` for a capture: every output o crosses 50 % toward want[o] after
     t_from, its delay from t50 is at most lim[o] (a vector name, None: not judged), and it ends at
-    t_end at its level (spec levels). The delays are left in d_<o> (a failed crossing: 1 s)."""
+    t_end at its level (spec levels). The delays are left in d_<o> (a failed crossing: 1 s). With
+    limits (the reference delay x (1 + PUSHOUT)) the margin q is the largest pushout over PUSHOUT
+    (1 at the limit; the search's guide, not part of the verdict)."""
     h = DELAY_PCT / 100 * vdd
-    L, terms = [], []
+    L, terms, qs = [], [], []
     for o in outs:
         d, e = f"{tag}d_{o}", f"{tag}e_{o}"
         L.append(f"let {d}t = 1\nmeas tran {d}t when v(out_{o})={h:.6g} {'rise' if want[o] else 'fall'}=1 td={_num(t_from)}\n"
@@ -137,19 +160,25 @@ def capture_lines(outs, want, t50, t_from, t_end, vdd, lim=None, tag="c"):
         terms.append(f"({e} ge {LEVEL_HIGH * vdd:.6g})" if want[o] else f"({e} le {LEVEL_LOW * vdd:.6g})")
         if lim is not None:
             terms.append(f"({d} le {lim[o]})")
+            qs.append(f"({d} * {1 + PUSHOUT} / {lim[o]} - 1) / {PUSHOUT}")
     L.append(f"let ok = {' * '.join(terms)}\n")
+    if qs:
+        L.append(f"let q = {max_expr(*qs)}\n")
     return "".join(L)
 
 
 def stay_lines(outs, keep, t_from, t_end, vdd, tag="s"):
     """ngspice lines that set `ok` when no output leaves its level keep[o] (spec levels) between
-    t_from and t_end (a removal: the clock edge must not capture)."""
-    L, terms = [], []
+    t_from and t_end (a removal: the clock edge must not capture). The margin q is the largest
+    excursion from an output's rail over the distance its level allows (1 at the limit; the
+    search's guide, not part of the verdict)."""
+    L, terms, qs = [], [], []
     for o in outs:
         m = f"{tag}m_{o}"
         L.append(f"meas tran {m} {'min' if keep[o] else 'max'} v(out_{o}) from={_num(t_from)} to={_num(t_end)}\n")
         terms.append(f"({m} ge {LEVEL_HIGH * vdd:.6g})" if keep[o] else f"({m} le {LEVEL_LOW * vdd:.6g})")
-    L.append(f"let ok = {' * '.join(terms)}\n")
+        qs.append(f"({vdd:.6g} - {m}) / {(1 - LEVEL_HIGH) * vdd:.6g}" if keep[o] else f"{m} / {LEVEL_LOW * vdd:.6g}")
+    L.append(f"let ok = {' * '.join(terms)}\nlet q = {max_expr(*qs)}\n")
     return "".join(L)
 
 
@@ -301,13 +330,16 @@ class Bench:
             out.append(got)
         return out
 
-    # --- a bisection: checks of one kind in one ngspice run
-    def bisect(self, checks, tag):
+    # --- a constraint search: checks of one kind in one ngspice run
+    def search(self, checks, tag):
         """checks: [{"waves", "loads", "tend", "ramp", "lo", "hi", "verdict": f(lim) -> deck lines
-        setting ok (lim: {out: vector} or None), "pushout": bool}]. For each check: a reference run
-        at x = hi (it must pass; its delays times 1 + PUSHOUT become the limits when pushout), then
-        STEPS bisection steps on x in [lo, hi], the passing end kept. Returns per check
-        {"value": s, "lo": s, "fails": steps that failed, "ref": {out: delay s}}."""
+        setting ok and the margin q (lim: {out: vector} or None), "pushout": bool, "guess": a deck
+        expression of the earlier checks' results v<k> (None: the bracket's middle), "near": a
+        GALLOP key}]. For each check: a reference run at x = hi (it
+        must pass; its delays times 1 + PUSHOUT become the limits when pushout), then the search
+        (search_lines) on x in [lo, hi]. Returns per check {"value": s (the passing end), "lo": s
+        (a failing offset within (hi - lo) / 2**STEPS), "fails", "runs": runs after the reference,
+        "ref": {out: delay s}}."""
         first = checks[0]
         w0 = {p: Wave(self.vdd, 0) for p in self.nl.inputs}
         for p, w in first["waves"].items():
@@ -315,6 +347,8 @@ class Bench:
             w0[p].pts = [(0.0, w.evaluate(first["hi"])[0][1])]
         pre = self.prelude(tag, w0, first["loads"])
         pre.append(".control\nsave " + " ".join(f"v(out_{o})" for o in self.outs) + "\n")
+        lims = {o: f"lim_{o}" for o in self.outs}
+        pre.append(search_head(len(checks), list(lims.values())))
         L = []
         for k, ck in enumerate(checks):
             check_order(ck["waves"], (ck["lo"], ck["hi"], 0.5 * (ck["lo"] + ck["hi"])), f"{tag} check {k}")
@@ -339,38 +373,131 @@ class Bench:
                         pts += [a, b]
                     moving.append(f"alter @V{p}[pwl] = [ {' '.join(pts)} ]\n")
             L += self._alters(ck["waves"], ck["loads"], fixed_only=True)
-            lims = {o: f"lim{k}_{o}" for o in self.outs}
-            # vectors made before the first transient live in the constant plot and survive
-            # `destroy all`; everything a transient measures is destroyed with it
-            L += [f"let {v} = 0\n" for v in lims.values()]
             L += [f"let x = {_num(ck['hi'])}\n"] + moving + run + [ck["verdict"](None)]
             L.append(f"echo \"@@ c{k}ref $&ok\"\n")
             for o in self.outs:
                 L.append(f"let {lims[o]} = cd_{o} * {1 + PUSHOUT}\necho \"@@ c{k}d_{o} $&cd_{o}\"\n"
                          if ck["pushout"] else f"let {lims[o]} = 1\n")
-            L.append(f"destroy all\nlet lo = {_num(ck['lo'])}\nlet hi = {_num(ck['hi'])}\nlet fails = 0\nlet n = 0\n"
-                     f"while n < {STEPS}\nlet x = (lo + hi) / 2\n")
-            L += moving + run + [ck["verdict"](lims if ck["pushout"] else None)]
-            L.append("if ok\nlet hi = x\nelse\nlet lo = x\nlet fails = fails + 1\nend\n"
-                     "destroy all\nlet n = n + 1\nend\n"
-                     f"echo \"@@ c{k}hi $&hi\"\necho \"@@ c{k}lo $&lo\"\necho \"@@ c{k}fails $&fails\"\n")
+            L.append("destroy all\n")
+            L.append(search_lines(k, ck["lo"], ck["hi"], ck.get("guess"), ck.get("near", "edge"),
+                                  "".join(moving + run), ck["verdict"](lims if ck["pushout"] else None)))
         self._write_netlist()
         t0 = time.time()
         res = run_deck(self.wd, tag, "".join(pre + L + [END + ".endc\n.end\n"]))
         self.stats["deck_seconds"][tag] = round(time.time() - t0, 2)
         self.stats["decks"] += 1
-        self.stats["transients"] += len(checks) * (STEPS + 1)
         out = []
         for k, ck in enumerate(checks):
+            where = f"{self.nl.name} {self.corner.name} {tag} check {k}"
             if res.get(f"c{k}ref") != 1:
-                raise ToolError(f"{self.nl.name} {self.corner.name} {tag} check {k}: the reference "
-                                f"(x = {ck['hi']:.4g} s) does not pass (see {self.wd})")
-            if not res.get(f"c{k}fails"):
-                raise ToolError(f"{self.nl.name} {self.corner.name} {tag} check {k}: no step failed: the "
-                                f"limit lies below the bracket's low end {ck['lo']:.4g} s (see {self.wd})")
-            out.append({"value": res[f"c{k}hi"], "lo": res[f"c{k}lo"], "fails": int(res[f"c{k}fails"]),
-                        "ref": {o: res.get(f"c{k}d_{o}") for o in self.outs}})
+                raise ToolError(f"{where}: the reference (x = {ck['hi']:.4g} s) does not pass (see {self.wd})")
+            got = search_result(res, k, ck["lo"], f"{where} (see {self.wd})")
+            self.stats["transients"] += 1 + got["runs"]
+            out.append({**got, "ref": {o: res.get(f"c{k}d_{o}") for o in self.outs}})
         return out
+
+
+# ---------------------------------------------------------------- the constraint search (deck text)
+
+# The vectors a search keeps across runs. ngspice's `let` on a vector made before the first
+# transient (the constant plot) keeps it across `destroy all`, and everything a transient measures
+# (ok, q, the delays) is destroyed with it, so every name here is made at the deck's start. In the
+# deck each carries the prefix "sr" (srv<k>: check k's result): a vector of the transient's plot
+# with the same name (a node `a` or `b`) would take the assignment instead (seen in a deck whose
+# circuit had a node `a`). x, the offset the waveforms move by, keeps its name.
+SEARCH_STATE = ("xs", "lo", "hi", "dl", "a", "b", "at", "n", "fails", "bad", "w", "okl", "side", "hv", "tr",
+                "s", "sl", "np", "x1", "u1", "x2", "u2", "qu", "uq", "ia", "ib", "ua", "ub")
+SEARCH_OUT = ("b", "a", "w", "at", "fails", "n", "dl", "bad")
+_SR = re.compile(r"\b(" + "|".join(SEARCH_STATE) + r"|v\d+)\b")
+
+
+def _sr(text):
+    """The search's deck text with its vector names prefixed (SEARCH_STATE)."""
+    return _SR.sub(r"sr\1", text)
+
+
+def search_head(n, extra=()):
+    """Deck lines before the first transient: the search's vectors, the results of n checks,
+    extra names (the limits), x, and the starting slope of ln q."""
+    names = [_sr(v) for v in list(SEARCH_STATE) + [f"v{k}" for k in range(n)]] + list(extra) + ["x"]
+    return "".join(f"let {v} = 0\n" for v in names) + _sr(f"let sl = {-1 / SLOPE0:.4e}\n")
+
+
+def _clamp():
+    """Deck lines keeping the next offset xs at least dl inside the bracket (a, b) (the upper bound
+    wins when the bracket is narrower than 2 dl: its run then closes the search either way)."""
+    return "if xs lt a + dl\nlet xs = a + dl\nend\nif xs gt b - dl\nlet xs = b - dl\nend\n"
+
+
+def search_lines(k, lo, hi, guess, near, run, verdict):
+    """Deck lines of check k's search on x in [lo, hi], after its reference run at hi passed (b = hi).
+    run: the lines of one transient at offset x; verdict: the lines setting ok (the criterion)
+    and its margin q (1 at the limit).
+
+    The search ends when a passing offset b and a failing one a lie within dl = (hi - lo) /
+    2**STEPS, the final interval STEPS bisection steps leave; b is reported. Every offset is
+    judged by the criterion alone, so that resolution holds whatever the guesses: they only
+    choose where to run. Each run is kept at least dl inside the bracket (a, b), so every run
+    shrinks it by at least dl and one landing within dl of an end closes the search.
+
+    Where to run: first at guess. Then, near the limit ln q is close to linear in x (a latch's
+    regeneration, exponential in the offset): with a usable q at both ends of the bracket, the
+    Illinois regula falsi of ln q between them (an end kept twice has its ln q halved); else the
+    secant through the last two usable points, at most TRUST times their distance beyond the last;
+    one usable point: its ln q over the slope the previous check ended with (the first check:
+    1 / SLOPE0), at most s away. A run whose q is not usable (no crossing, a full swing, or a
+    pushout too small to tell) makes a blind step from the end it moved, s (GALLOP[near] x dl,
+    doubling), at most half the bracket: a gallop outward from a guess, a bisection once the
+    limit is bracketed. At most 4 x STEPS runs; the caller refuses a search that did not close."""
+    qlo, qhi = Q_USABLE
+    start = guess or f"({_num(lo)} + {_num(hi)}) / 2"
+    head = _sr(f"let lo = {_num(lo)}\nlet hi = {_num(hi)}\nlet dl = (hi - lo) / {2 ** STEPS}\n"
+            "let a = lo\nlet b = hi\nlet at = 0\nlet n = 0\nlet fails = 0\nlet bad = 0\nlet side = 0\n"
+            f"let np = 0\nlet ia = 0\nlet ib = 0\nlet s = {GALLOP[near]} * dl\n"
+            f"let xs = {start}\n" + _clamp() + f"let x = xs\nwhile n < {4 * STEPS}\n")
+    # judge the run, move the bracket, keep ln q when usable; choose the next offset
+    step = _sr(f"let n = n + 1\necho \"## c{k} run $&n x $&x ok $&ok q $&q\"\n"
+            f"let qu = (q gt {qlo}) * (q lt {qhi})\n"
+            "if qu\nlet uq = ln(q)\nlet x1 = x2\nlet u1 = u2\nlet x2 = x\nlet u2 = uq\nlet np = np + 1\nend\n"
+            "let okl = ok\n"
+            "if ok\nlet b = x\nlet ib = qu\nlet ub = uq\nif side gt 0\nlet ua = ua / 2\nend\nlet side = 1\n"
+            "else\nlet a = x\nlet ia = qu\nlet ua = uq\nlet at = 1\nlet fails = fails + 1\n"
+            "if side lt 0\nlet ub = ub / 2\nend\nlet side = -1\nend\n"
+            "destroy all\n"
+            "if at and b - a le dl * 1.000001\nbreak\nend\n"
+            # the next offset
+            "let hv = 0\n"
+            "if at and ia and ib\nif ua gt 0 and ub lt 0\nlet xs = b - ub * (b - a) / (ub - ua)\nlet hv = 1\nend\nend\n"
+            "if hv eq 0 and qu and np ge 2\nif abs(u2 - u1) gt 1e-9\n"
+            f"let xs = x2 - u2 * (x1 - x2) / (u1 - u2)\nlet tr = {TRUST} * abs(x2 - x1)\n"
+            "if xs gt x2 + tr\nlet xs = x2 + tr\nend\nif xs lt x2 - tr\nlet xs = x2 - tr\nend\nlet hv = 1\nend\nend\n"
+            "if hv eq 0 and qu and np eq 1\nlet xs = x2 - u2 / sl\n"
+            "if xs gt x2 + s\nlet xs = x2 + s\nend\nif xs lt x2 - s\nlet xs = x2 - s\nend\nlet hv = 1\nend\n"
+            "if hv eq 0\nlet tr = (b - a) / 2\nif s lt tr\nlet tr = s\nend\n"
+            "if okl\nlet xs = b - tr\nelse\nlet xs = a + tr\nend\nlet s = 2 * s\nend\n"
+            # below the low end: run the low end itself, unless it passed already (then the limit
+            # lies below the bracket)
+            + _clamp() + "if xs lt lo\nif b gt lo\nlet xs = lo\nelse\nlet bad = 1\nbreak\nend\nend\nlet x = xs\nend\n"
+            # the result; the slope of ln q this check ended with (a falling one) starts the next
+            f"let v{k} = b\nlet w = b - a\n"
+            "if np ge 2\nif abs(x2 - x1) gt 0\nlet tr = (u2 - u1) / (x2 - x1)\nif tr lt 0\nlet sl = tr\nend\nend\nend\n"
+            + "".join(f"echo \"@@ c{k}{v} $&{v}\"\n" for v in SEARCH_OUT))
+    return head + run + verdict + step
+
+
+def search_result(res, k, lo, where):
+    """Check k's search as run_deck read it: {"value": the passing end b (s), "lo": the failing
+    offset a, "fails", "runs"}; a search that found no failing offset in its bracket, or stopped
+    with a and b further apart than dl, is refused."""
+    got = {v: res.get(f"c{k}{v}") for v in SEARCH_OUT}
+    if any(v is None for v in got.values()):
+        raise ToolError(f"{where}: the search printed no result")
+    if got["bad"] or not got["at"]:
+        raise ToolError(f"{where}: no offset in the bracket failed: the limit lies below its low end {lo:.4g} s")
+    if got["w"] > got["dl"] * 1.0001:      # both printed to 6 digits
+        raise ToolError(f"{where}: the search stopped after {int(got['n'])} runs with the passing and failing "
+                        f"offsets {got['w']:.4g} s apart, more than {got['dl']:.4g} s")
+    return {"value": got["b"], "lo": got["a"], "fails": int(got["fails"]), "runs": int(got["n"])}
 
 
 # ---------------------------------------------------------------- timelines
@@ -829,6 +956,41 @@ def passive_power(b, leak, slews, c_pf):
     return groups, cins
 
 
+def guesses(rows, cols):
+    """The offset each check of a table over the slews rows x cols (row-major: checks v0, v1, ...)
+    runs first, as a deck expression of the values found before it. Inside the table: the two
+    neighbours less their common corner (the tables are close to additive in the two slews). Along
+    the first row or column: the neighbour, and from the third point on the neighbour plus the
+    last change carried over the next slew step at half its rate per ns of ramp (the tables flatten
+    toward slow slews: on the tables committed at issue 13 that guess was mostly 20-170 ps off, the
+    hold tables' first column up to 570 ps, where the neighbour alone was 100-600 ps). None: the
+    bracket's middle. A guess only sets where the search starts, never what it reports."""
+    out, m = [], len(cols)
+
+    def along(k, step, idx, i):
+        if i == 1:
+            return f"v{k - step}"
+        rate = (ramp(idx[i]) - ramp(idx[i - 1])) / (ramp(idx[i - 1]) - ramp(idx[i - 2])) / 2
+        return f"v{k - step} + (v{k - step} - v{k - 2 * step}) * {rate:.6g}"
+    for i in range(len(rows)):
+        for j in range(m):
+            k = i * m + j
+            if i and j:
+                out.append({"guess": f"v{k - m} + v{k - 1} - v{k - m - 1}", "near": "inside"})
+            elif i:
+                out.append({"guess": along(k, m, rows, i), "near": "edge"})
+            elif j:
+                out.append({"guess": along(k, 1, cols, j), "near": "edge"})
+            else:
+                out.append({"guess": None, "near": "edge"})
+    return out
+
+
+def _guessed(checks, slews):
+    """Checks along one slew index (a pulse width's), each guessed from the ones before."""
+    return [{**ck, **g} for ck, g in zip(checks, guesses([0], slews))]
+
+
 def constraint_tables(b, c_pf):
     """[{pin, related, type, index_1, index_2, rise[, fall]}] (ns) and [{pin, index, rise|fall}] of
     the minimum pulse widths."""
@@ -836,8 +998,8 @@ def constraint_tables(b, c_pf):
     out, mpw = [], []
 
     def table(make, tag):
-        checks = [make(s1, s2) for s1 in S for s2 in S]
-        got = b.bisect(checks, tag)
+        checks = [{**make(s1, s2), **g} for (s1, s2), g in zip(itertools.product(S, S), guesses(S, S))]
+        got = b.search(checks, tag)
         return [[got[i * len(S) + j]["value"] * 1e9 for j in range(len(S))] for i in range(len(S))]
     for typ, make in (("setup_rising", setup_check), ("hold_rising", hold_check)):
         # rise_constraint: the constrained (data) edge rises. Setup: it carries the new value 1;
@@ -852,10 +1014,11 @@ def constraint_tables(b, c_pf):
             out.append({"pin": b.clear, "related": b.clk, "type": typ, "index_1": S, "index_2": S,
                         rel: table(lambda s1, s2: make(b, s1, s2, c_pf), typ)})
     for kind, key in (("high", "rise"), ("low", "fall")):
-        got = b.bisect([pulse_check(b, kind, s, c_pf) for s in S], f"mpw_{kind}")
+        got = b.search(_guessed([pulse_check(b, kind, s, c_pf) for s in S], S), f"mpw_{kind}")
         mpw.append((b.clk, key, [g["value"] * 1e9 for g in got]))
     if b.clear:
-        got = [b.bisect([pulse_check(b, "clear", s, c_pf, lv) for s in S], f"mpw_clear{lv}") for lv in (0, 1)]
+        got = [b.search(_guessed([pulse_check(b, "clear", s, c_pf, lv) for s in S], S), f"mpw_clear{lv}")
+               for lv in (0, 1)]
         key = "fall" if b.ff["clear_active"] == 0 else "rise"
         mpw.append((b.clear, key, [max(a["value"], c["value"]) * 1e9 for a, c in zip(*got)]))
     groups = {}

@@ -108,7 +108,7 @@ def _sequential(spec, path, lib):
         return []
     bad = []
     head = seq_header_values(path.read_text()) or {}
-    for k in ("pushout", "bisection_steps", "bracket_margin_ns", "constraint_load_fraction"):
+    for k in ("pushout", "resolution_halvings", "bracket_margin_ns", "constraint_load_fraction"):
         if head.get(k) is None or not _close(head[k], S[k]):
             bad.append(f"liberty {path.name}: the header states {k} {head.get(k)}, spec {S[k]}")
     idx = [float(x) for x in S["constraint_slew_index_ns"]]
@@ -254,8 +254,8 @@ def block(spec):
 
 
 def sequential_decks(spec):
-    """The bisection decks the flip-flops' characterisation wrote (build/lib-regen, typ): the step
-    count and the pushout limit they used."""
+    """The constraint-search decks the flip-flops' characterisation wrote (build/lib-regen, typ): the
+    resolution each search ends at (its bracket / 2**resolution_halvings) and the pushout limit."""
     from . import release
     S = spec["sequential"]
     bad = []
@@ -264,15 +264,17 @@ def sequential_decks(spec):
             continue
         p = t.BUILD / "lib-regen" / "work" / n / "typ" / "setup_rising_rise.sp"
         if not p.exists():
-            bad.append(f"bisection {n}: no deck {t.rel(p)} (run make lib-regen)")
+            bad.append(f"constraint search {n}: no deck {t.rel(p)} (run make lib-regen)")
             continue
         text = p.read_text()
-        steps = re.findall(r"^while n < (\d+)$", text, re.M)
-        push = re.findall(r"^let lim\d+_\w+ = cd_\w+ \* (\S+)$", text, re.M)
-        if not steps or any(int(x) != S["bisection_steps"] for x in steps):
-            bad.append(f"bisection {n}: {sorted(set(steps))} steps in {t.rel(p)}, spec {S['bisection_steps']}")
+        div = re.findall(r"^let srdl = \(srhi - srlo\) / (\d+)$", text, re.M)
+        push = re.findall(r"^let lim\w* = cd_\w+ \* (\S+)$", text, re.M)
+        want = 2 ** S["resolution_halvings"]
+        if not div or any(int(x) != want for x in div):
+            bad.append(f"constraint search {n}: resolution bracket / {sorted(set(div))} in {t.rel(p)}, spec "
+                       f"resolution_halvings {S['resolution_halvings']} (/ {want})")
         if not push or any(not _close(x, 1 + S["pushout"]) for x in push):
-            bad.append(f"bisection {n}: pushout limit x {sorted(set(push))} in {t.rel(p)}, spec 1 + {S['pushout']}")
+            bad.append(f"constraint search {n}: pushout limit x {sorted(set(push))} in {t.rel(p)}, spec 1 + {S['pushout']}")
     return bad
 
 

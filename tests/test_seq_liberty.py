@@ -16,6 +16,7 @@ from sa13 import release
 from sa13 import template as t
 from sa13.spice import CORNERS as SPICE_CORNERS
 from sa13.spice import END, run_deck
+from sa13.tools import ToolError
 
 CORNERS = ("typ", "slow", "fast")
 FLOPS = [n for n in release.released_cells() if t.sequential(n)]
@@ -106,7 +107,7 @@ def test_flops_are_released_and_listed():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_header_states_the_criterion(corner):
     got = liberty.seq_header_values(liberty.lib_path(corner).read_text())
-    want = {k: spec.SEQ[k] for k in ("pushout", "bisection_steps", "bracket_margin_ns", "constraint_load_fraction")}
+    want = {k: spec.SEQ[k] for k in ("pushout", "resolution_halvings", "bracket_margin_ns", "constraint_load_fraction")}
     assert got == pytest.approx(want)
 
 
@@ -316,29 +317,31 @@ def test_sta_report_agreement_at_its_limit():
         assert not libcheck.report_agrees(want + 1.01 * tol, want) and not libcheck.report_agrees(want - 1.01 * tol, want)
 
 
-def test_bisection_criterion_in_ngspice_at_its_limit(tmp_path):
-    """The deck text the bisection judges with (seqchar.capture_lines, stay_lines), run by ngspice on
-    waveforms whose delay and levels sit just inside and just past each limit."""
+def test_search_criterion_in_ngspice_at_its_limit(tmp_path):
+    """The deck text the constraint search judges with (seqchar.capture_lines, stay_lines), run by
+    ngspice on waveforms whose delay and levels sit just inside and just past each limit; the
+    margin q the search steers by is 1 at the delay (excursion) limit: at most 1 exactly where
+    that part of the criterion passes."""
     vdd = 1.2
-    runs = []   # (Q pwl, QN pwl, limits (Q, QN), kind, expect ok)
+    runs = []   # (Q pwl, QN pwl, limits (Q, QN), kind, expect ok, expect q <= 1)
     up = lambda end: f"0 0 1e-9 0 1.1e-9 {end}"                    # crosses 0.6 V at 1.05 ns (end 1.2)
     down = lambda end: f"0 {vdd} 1e-9 {vdd} 1.1e-9 {end}"
     d = 1.05e-9
-    runs.append((up(vdd), down(0), (d * 1.001, d * 1.001), "capture", 1))
-    runs.append((up(vdd), down(0), (d * 0.999, d * 1.001), "capture", 0))      # Q 0.1 % late
-    runs.append((up(vdd), down(0), (d * 1.001, d * 0.999), "capture", 0))      # QN 0.1 % late
+    runs.append((up(vdd), down(0), (d * 1.001, d * 1.001), "capture", 1, 1))
+    runs.append((up(vdd), down(0), (d * 0.999, d * 1.001), "capture", 0, 0))      # Q 0.1 % late
+    runs.append((up(vdd), down(0), (d * 1.001, d * 0.999), "capture", 0, 0))      # QN 0.1 % late
     d9 = 1e-9 + 0.1e-9 * 0.6 / (0.9 * vdd + 0.001)                                 # 50 % of a 1.081 V ramp
-    runs.append((up(0.9 * vdd + 0.001), down(0), (d9 * 1.001, d * 1.001), "capture", 1))
+    runs.append((up(0.9 * vdd + 0.001), down(0), (d9 * 1.001, d * 1.001), "capture", 1, 1))
     d9 = 1e-9 + 0.1e-9 * 0.6 / (0.9 * vdd - 0.001)
-    runs.append((up(0.9 * vdd - 0.001), down(0), (d9 * 1.001, d * 1.001), "capture", 0))  # Q ends below 90 %
-    runs.append((up(vdd), down(0.1 * vdd + 0.001), (d * 1.001, 1.2e-9), "capture", 0))  # QN ends above 10 %
+    runs.append((up(0.9 * vdd - 0.001), down(0), (d9 * 1.001, d * 1.001), "capture", 0, 1))  # Q ends below 90 %
+    runs.append((up(vdd), down(0.1 * vdd + 0.001), (d * 1.001, 1.2e-9), "capture", 0, 1))  # QN ends above 10 %
     bump = lambda top: f"0 0 1e-9 0 1.1e-9 {top} 1.2e-9 0"
-    runs.append((bump(0.1 * vdd - 0.001), f"0 {vdd}", None, "stay", 1))
-    runs.append((bump(0.1 * vdd + 0.001), f"0 {vdd}", None, "stay", 0))
-    runs.append((bump(0), f"0 {vdd} 1e-9 {vdd} 1.1e-9 {0.9 * vdd - 0.001} 1.2e-9 {vdd}", None, "stay", 0))
-    L = ["* bisection criterion\n", "Vq out_Q 0 0\nVqn out_QN 0 0\nR1 out_Q 0 1e6\nR2 out_QN 0 1e6\n", ".control\n",
+    runs.append((bump(0.1 * vdd - 0.001), f"0 {vdd}", None, "stay", 1, 1))
+    runs.append((bump(0.1 * vdd + 0.001), f"0 {vdd}", None, "stay", 0, 0))
+    runs.append((bump(0), f"0 {vdd} 1e-9 {vdd} 1.1e-9 {0.9 * vdd - 0.001} 1.2e-9 {vdd}", None, "stay", 0, 0))
+    L = ["* search criterion\n", "Vq out_Q 0 0\nVqn out_QN 0 0\nR1 out_Q 0 1e6\nR2 out_QN 0 1e6\n", ".control\n",
          "let lq = 0\nlet lqn = 0\n"]
-    for k, (q, qn, lim, kind, _) in enumerate(runs):
+    for k, (q, qn, lim, kind, *_) in enumerate(runs):
         L.append(f"alter @vq[pwl] = [ {q} ]\nalter @vqn[pwl] = [ {qn} ]\n")
         if lim:
             L.append(f"let lq = {lim[0]:.9e}\nlet lqn = {lim[1]:.9e}\n")
@@ -348,9 +351,75 @@ def test_bisection_criterion_in_ngspice_at_its_limit(tmp_path):
                                            {"Q": "lq", "QN": "lqn"}))
         else:
             L.append(seqchar.stay_lines(["Q", "QN"], {"Q": 0, "QN": 1}, 0.5e-9, 2.9e-9, vdd))
-        L.append(f"echo \"@@ ok{k} $&ok\"\ndestroy all\n")
+        L.append(f"echo \"@@ ok{k} $&ok\"\necho \"@@ q{k} $&q\"\ndestroy all\n")
     res = run_deck(tmp_path, "criterion", "".join(L) + END + ".endc\n.end\n")
-    assert [int(res[f"ok{k}"]) for k in range(len(runs))] == [r[-1] for r in runs]
+    assert [int(res[f"ok{k}"]) for k in range(len(runs))] == [r[4] for r in runs]
+    assert [int(res[f"q{k}"] <= 1) for k in range(len(runs))] == [r[5] for r in runs]
+
+
+# ------------------------------------------------------------------ the constraint search
+
+def _search_deck(tmp_path, cases):
+    """seqchar.search_lines run by ngspice with a verdict computed from the offset x itself (a
+    limit X0: x >= X0 passes) instead of a flip-flop: [(lo, hi, guess, near, q expression in x)]."""
+    L = ["* search\nV1 a 0 1\nR1 a 0 1e3\n.control\n", seqchar.search_head(len(cases))]
+    for k, (lo, hi, x0, guess, near, q) in enumerate(cases):
+        verdict = f"let ok = x ge {x0:.9e}\nlet q = {q.format(x0=f'{x0:.9e}')}\n"
+        L.append(seqchar.search_lines(k, lo, hi, guess, near, "tran 1e-12 2e-12\n", verdict))
+    return run_deck(tmp_path, "search", "".join(L) + END + ".endc\n.end\n")
+
+
+EXP_Q = "exp(({x0} - x) / 20e-12)"          # ln q linear in x, 1 at the limit
+
+
+def _within(got, dl):
+    """The passing and failing offsets within dl, to the 6 digits ngspice prints them with."""
+    return got["value"] - got["lo"] <= dl + 1e-5 * (abs(got["value"]) + abs(got["lo"]))
+
+
+def test_search_closes_within_the_resolution(tmp_path):
+    """Limits across the bracket, with guesses near and far, and a margin that helps, one that
+    tells nothing (always beyond the usable range) and one that points the wrong way: every search
+    ends with a passing offset at or above the limit and a failing one below it, within
+    (hi - lo) / 2**STEPS, inside the run cap."""
+    lo, hi = -0.6e-9, 0.6e-9
+    dl = (hi - lo) / 2 ** seqchar.STEPS
+    x0s = [lo + 0.3 * dl, -0.3512345678e-9, -1.0123456e-12, 0.0, 0.1234567891e-9, hi - 1.5 * dl]
+    qs = [EXP_Q, "1e10", "exp((x - {x0}) / 20e-12)"]
+    cases = [(lo, hi, x0, guess, near, q) for x0 in x0s for q in qs
+             for guess, near in ((None, "edge"), (f"{x0 + 3 * dl:.9e}", "inside"), (f"{x0 - 200 * dl:.9e}", "edge"))]
+    res = _search_deck(tmp_path, cases)
+    for k, (lo_, hi_, x0, guess, near, q) in enumerate(cases):
+        got = seqchar.search_result(res, k, lo_, f"case {k}")
+        tol = 1e-5 * abs(x0)          # the 6 digits ngspice prints
+        assert got["lo"] < x0 + tol and x0 <= got["value"] + tol and _within(got, dl), (k, got, x0)
+        assert got["runs"] < 4 * seqchar.STEPS
+        if q == EXP_Q and guess and near == "inside":
+            assert got["runs"] <= 4, (k, got)          # a near guess and a telling margin: a few runs
+
+
+def test_search_refuses_a_limit_below_its_bracket(tmp_path):
+    """A limit below the bracket's low end (every offset passes) is refused; one just above it is found."""
+    lo, hi = -0.6e-9, 0.6e-9
+    dl = (hi - lo) / 2 ** seqchar.STEPS
+    res = _search_deck(tmp_path, [(lo, hi, lo - 0.1 * dl, None, "edge", EXP_Q), (lo, hi, lo + 0.1 * dl, None, "edge", EXP_Q)])
+    with pytest.raises(ToolError, match="no offset in the bracket failed"):
+        seqchar.search_result(res, 0, lo, "below")
+    got = seqchar.search_result(res, 1, lo, "inside")
+    assert got["lo"] == pytest.approx(lo, abs=1e-15) and _within(got, dl)
+
+
+def test_search_result_at_its_limit():
+    """The printed search: a and b within dl (to the 6 printed digits) passes; 0.1 % further, no
+    failing offset, the low end reached, or a value missing is refused."""
+    dl = 1.0e-12
+    good = {"c0b": 5e-12, "c0a": 4e-12, "c0w": dl, "c0at": 1, "c0fails": 3, "c0n": 5, "c0dl": dl, "c0bad": 0}
+    assert seqchar.search_result(good, 0, -1e-9, "x")["value"] == 5e-12
+    assert seqchar.search_result({**good, "c0w": dl * 1.00009}, 0, -1e-9, "x")
+    for bad, msg in (({"c0w": dl * 1.001}, "apart"), ({"c0at": 0}, "no offset"), ({"c0bad": 1}, "no offset"),
+                     ({"c0b": None}, "no result")):
+        with pytest.raises(ToolError, match=msg):
+            seqchar.search_result({**good, **bad}, 0, -1e-9, "x")
 
 
 # ------------------------------------------------------------------ the cell table's roles

@@ -27,8 +27,10 @@ def test_spec_states_the_brief_and_the_issues():
     assert SPEC["block_sdc"]["derates"] == "none"
     # issue 13: a clocked block's clock, propagated through its routed net (no clock tree)
     assert SPEC["block_sdc_clocked"]["derates"] == "none" and SPEC["block_sdc_clocked"]["clock_latency"] == "propagated"
-    S = SPEC["sequential"]      # issue 13: clk->Q grows by 10 %, a fixed bisection count (8-10 steps)
-    assert S["pushout"] == 0.10 and 8 <= S["bisection_steps"] <= 10 and len(S["constraint_slew_index_ns"]) == 3
+    # issue 13: clk->Q grows by 10 %, the resolution of 8-10 bisection steps (issue 20: the search
+    # that reaches it need not bisect)
+    S = SPEC["sequential"]
+    assert S["pushout"] == 0.10 and 8 <= S["resolution_halvings"] <= 10 and len(S["constraint_slew_index_ns"]) == 3
 
 
 def test_every_consumer_uses_the_spec():
@@ -46,7 +48,7 @@ def test_the_modules_read_the_spec():
     from sa13 import seqchar
     S = SPEC["sequential"]
     assert (seqchar.PUSHOUT, seqchar.STEPS, seqchar.CONSTRAINT_SLEWS) == \
-        (S["pushout"], S["bisection_steps"], S["constraint_slew_index_ns"])
+        (S["pushout"], S["resolution_halvings"], S["constraint_slew_index_ns"])
     assert seqchar.MARGIN == S["bracket_margin_ns"] * 1e-9 and liberty.CONSTRAINT_SLEWS == S["constraint_slew_index_ns"]
     assert spec.level_ok(0.9 * 1.08, 1, 1.08) and not spec.level_ok(0.9 * 1.08 - 0.001, 1, 1.08)
     assert spec.level_ok(0.1 * 1.08, 0, 1.08) and not spec.level_ok(0.1 * 1.08 + 0.001, 0, 1.08)
@@ -84,7 +86,7 @@ CHANGES = [
     (("block_sdc_clocked", "input_delay_ns"), 0.1, "input_delay_ns"),
     (("block_sdc_clocked", "load_pf"), 0.01, "load_pf"),
     (("sequential", "pushout"), 0.2, "pushout"),
-    (("sequential", "bisection_steps"), 8, "bisection_steps"),
+    (("sequential", "resolution_halvings"), 8, "resolution_halvings"),
     (("sequential", "bracket_margin_ns"), 0.4, "bracket_margin_ns"),
     (("sequential", "constraint_load_fraction"), 0.1, "constraint_load_fraction"),
     (("sequential", "constraint_slew_index_ns"), [0.01, 0.1, 1.5], "rise_constraint index_1"),

@@ -322,11 +322,26 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   or the clear, settled 0.5 ns before the clock's ramp; a pulse 0.5 ns wider than its ramp) and ends
   at its 10 %/90 % level. Setup, hold and recovery are the data-to-clock (clear-to-clock) offset,
   50 % to 50 %, at that limit; removal is the clear released after the clock with no output leaving
-  its level; a pulse width is the narrowest pulse that still captures (clears). Each is found by
-  **bisection with 10 steps** inside one ngspice run (`.control` loop, the reference first) over
-  +-(half of both ramps + 0.5 ns), [0, ramp + 0.5 ns] for widths; the passing end is reported
-  (resolution 1 ps at the sharpest slews, 6 ps at the slowest). The outputs carry 0.05 x the cell's
-  largest load meanwhile.
+  its level; a pulse width is the narrowest pulse that still captures (clears). Each is found inside
+  one ngspice run per table (`.control` loop, each check's reference first) over +-(half of both
+  ramps + 0.5 ns), [0, ramp + 0.5 ns] for widths, by a **search that ends when a passing and a
+  failing offset lie within the bracket / 2^10** (spec `resolution_halvings`: the final interval
+  of 10 bisection steps, 1 ps at the sharpest slews, 6 ps at the slowest); the passing end is
+  reported. The outputs carry 0.05 x the cell's largest load meanwhile.
+- **The search** (issue 20, `seqchar.search_lines`): every run is judged by the criterion alone,
+  so the resolution holds whatever the search guesses; the guesses only choose where to run. The
+  first run of a table point is at a value guessed from the points already found (inside the 3x3
+  table the two neighbours less their common corner; along its edge the neighbour plus the last
+  change at half its rate per ns of ramp; the first point the bracket's middle). The deck also
+  measures the criterion's margin q (the largest pushout over 10 %, or a removal's excursion over
+  its 10 % level; 1 at the limit, not part of the verdict), whose logarithm is close to linear in
+  the offset near the limit (a latch's regeneration): with usable q (0.5-5) on both sides the
+  next run is the Illinois regula falsi of ln q, else the secant of the last two (at most 4x their
+  distance on), else one point over the slope the previous point ended with; with no usable q a
+  step from the end the run moved, 4 or 32 x the resolution and doubling, at most half the bracket
+  (a gallop from the guess, a bisection once bracketed). Every run stays at least the resolution
+  inside the bracket, so a landing next to the limit is closed by the run beside it. At most 40
+  runs; a search that does not close, or finds no failing offset, stops the characterisation.
 - **Energy**: charlib's charge meters (`spice.charge_meter`, at 1 GOhm here: at 1 TOhm the meter node
   turned Newton noise of a pA into volts and a flop's operating point failed at slow). A clock edge
   that switches the outputs: supply charge x VDD over its window, minus the leakage of the state it
@@ -350,12 +365,20 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   hold swapped, Q's clk->Q cell_rise halved, CLK's min_pulse_width doubled) are each caught; the
   clk->Q sweep's fast settings agree with the 1 ps reference (delay 0.06 %, transition 1.2 %, energy
   0.3 %, 39x fewer time points). Two runs write byte-identical files.
-- **Cost** (one ngspice thread a run, `taskset -c 6,7`, CPU seconds of the ngspice runs a corner,
-  `build/.../work/<cell>/<corner>/seconds.json`): sa13_dff_x1 extracted 83-94 s (540 transients; its
-  schematic 69-73 s), sa13_dffr_x1 on its schematic 125-135 s (860 transients; its layout had not
-  landed, the dff's extraction added about 25 %). The two at three corners: about 430 CPU s
-  (dff, extracted) + 390-470 (dffr, schematic), 7 min on 2 cores; about 70 % is the bisections
-  (99 transients a 3x3 table); 8 steps instead of 10 would save about 13 %.
+- **Cost** (one ngspice thread a run, CPU seconds of the ngspice runs a corner,
+  `build/.../work/<cell>/<corner>/seconds.json`; issue 20: `python -m sa13 liberty -j1 --out DIR
+  sa13_dff_x1 sa13_dffr_x1` of this search on one core and of the bisection it replaced (c0079a9)
+  on another at the same time, both cells extracted, other jobs on the machine's other cores):
+  sa13_dff_x1 80-107 s a corner, 346-360 transients (the bisection 114-149 s, 540); sa13_dffr_x1
+  177-184 s, 546-569 transients (220-291 s, 860). Three corners: 272 + 539 = 811 CPU s (bisection
+  379 + 771 = 1150, -29 %), of which the constraint and pulse-width decks ran 529 s (857, -38 %).
+  The searches run 5.4-5.9 times after each reference (the bisection 10): 43-70 transients a 3x3
+  table (99), 20-32 a pulse-width row (33); a point inside a table, guessed from its neighbours,
+  2-4 runs in 85 of 120 (at most 9), one along its edge 3-11. The CPU seconds of the same deck
+  varied by up to 30 % between runs on this loaded machine; the transient counts do not. Against
+  the tables the bisection wrote, every one of the 315 constraint and pulse-width entries moved by
+  less than its final interval (at most 0.98 of it, 5.7 ps at the slowest slews); every other
+  group of the three files is unchanged.
 
 ### Characterisation speed and energies (issue 10)
 - **Energy**: the leakage taken out of each edge window is the cell's DC supply current in the

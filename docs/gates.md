@@ -19,7 +19,8 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | post-layout levels at typ and slow | `sa13/postlayout.py` `level_rows(seq, outs, expect, measured, vdd)` (combinational cells); `tie` (tie cells, the same `spec.level_ok`) | as above at typ 1.20 V (>= 1.080 V, <= 0.120 V) and slow 1.08 V; a missing measurement fails | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_levels[high/low - typ/slow]`: 1 mV inside passes; 1 mV past the limit fails that row only; a missing sample (`None`) fails |
 | post-layout sequence levels at typ and slow (sequential cells) | `sa13/postlayout.py` `sequential` → `sequence_rows(seq, outs, expect, measured, vdd)`: the outputs at the end of each step of `sa13/sequence.py`'s sequence, and over every step where the Verilog model holds an output its extreme (minimum of a 1, maximum of a 0), each against `spec.level_ok` | as above at typ 1.20 V and slow 1.08 V; a missing measurement fails; steps where the model's output is unknown (before the first capture) are not judged, and a sequence with no judged sample fails | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_sequence_levels[end_of_step/extreme_over_held_step - typ/slow - high/low]`: 1 mV inside passes; 1 mV past the limit fails that row only; a missing sample (`None`) fails; nothing judged fails |
 | Liberty re-simulation | `sa13/libcheck.py` `resimulate` → `resim_error(lib, sim)` | err = (lib - sim) / sim, pass when abs(err) <= `TOL` = `spec.TOL["liberty_resim"]` (0.10) | `tests/test_liberty.py::test_accuracy_resimulation`, `::test_halved_delay_is_caught` | `test_liberty_resimulation_tolerance`: too slow +9.9 % passes, +10.5 % fails; too fast -9.9 % passes, -10.5 % fails |
-| flip-flop capture / removal in the bisection (issue 13) | `sa13/seqchar.py` `capture_lines` (deck text: `ok` = every output crosses 50 % toward its level after the edge, delay <= `lim` = (1 + `spec.SEQ["pushout"]`) x the reference run's, ends at 90 %/10 %), `stay_lines` (removal: no output leaves 10 %/90 %) → `Bench.bisect` keeps the passing end after `bisection_steps` steps | pushout 0.10 (1.10 x the reference delay), levels 10 %/90 % of VDD | `tests/test_seq_liberty.py::test_constraints_resimulate` (the tabled values re-simulated) | `test_bisection_criterion_in_ngspice_at_its_limit` (ngspice on PWL outputs): a limit 0.1 % above the delay passes, 0.1 % below fails (each output); an end level 1 mV inside 90 %/10 % passes, 1 mV past fails; a removal bump 1 mV under 10 % passes, 1 mV over fails |
+| flip-flop capture / removal in the constraint search (issue 13) | `sa13/seqchar.py` `capture_lines` (deck text: `ok` = every output crosses 50 % toward its level after the edge, delay <= `lim` = (1 + `spec.SEQ["pushout"]`) x the reference run's, ends at 90 %/10 %; the margin `q` = the largest pushout / `pushout`, 1 at the limit, steers the search and is not part of `ok`), `stay_lines` (removal: no output leaves 10 %/90 %; `q` = the largest excursion / its 10 % level) → `search_lines` keeps the passing end | pushout 0.10 (1.10 x the reference delay), levels 10 %/90 % of VDD | `tests/test_seq_liberty.py::test_constraints_resimulate` (the tabled values re-simulated) | `test_search_criterion_in_ngspice_at_its_limit` (ngspice on PWL outputs): a limit 0.1 % above the delay passes, 0.1 % below fails (each output); an end level 1 mV inside 90 %/10 % passes, 1 mV past fails; a removal bump 1 mV under 10 % passes, 1 mV over fails; `q` <= 1 exactly where the delay (excursion) part passes |
+| flip-flop constraint search resolution (issue 20) | `sa13/seqchar.py` `search_lines` (deck: runs until a passing offset b and a failing one a lie within dl = (hi - lo) / 2^`spec.SEQ["resolution_halvings"]`, every run at least dl inside (a, b), the low end itself run when the bracket closes on it, at most 4 x 10 runs) → `search_result` (refuses a search with no failing run, one that reached the low end passing, or b - a > dl to the printed digits) | b - a <= (hi - lo) / 1024 | every constraint and pulse-width table (`tests/test_seq_liberty.py::test_constraints_resimulate`) | `test_search_closes_within_the_resolution` (ngspice, a verdict x >= X0: limits across the bracket, 0.3 dl above its low end and 1.5 dl under its top, with a helpful, a useless and a misleading margin, guesses near and far: each ends with X0 in (a, b], b - a <= dl); `test_search_refuses_a_limit_below_its_bracket` (0.1 dl below the low end refused, 0.1 dl above found); `test_search_result_at_its_limit`: b - a = 1.00009 dl passes, 1.001 dl fails; no failing run, the low end passing, a missing value fail |
 | flip-flop clk->Q and clear re-simulation | `sa13/libcheck.py` `edge_rows` → `resim_error(lib, sim)` | as the Liberty re-simulation, 10 % | `tests/test_seq_liberty.py::test_clock_and_clear_arcs_resimulate`, `::test_halved_clk_to_q_is_caught` | `test_edge_resimulation_tolerance`: +-9.9 % passes, +-10.5 % fails |
 | flip-flop constraint re-simulation | `sa13/libcheck.py` `constraint_rows`: the edge `constraint_margin(v)` = max(`spec.TOL["constraint_resim"]` 0.10 x abs(v), `constraint_resim_floor_ns` 0.01 ns) beyond the tabled value (safe side) must pass, the same inside must fail (`capture_passes`, `stays`, `constraint_judgement`) | pushout 0.10, levels 10 %/90 %, margin 10 % (10 ps floor) | `tests/test_seq_liberty.py::test_constraints_resimulate`, `::test_swapped_setup_and_hold_are_caught`, `::test_doubled_min_pulse_width_is_caught` | `test_capture_criterion_at_its_limit` (1.10 x ref x 0.999 passes, x 1.001 fails; 90 %/10 % +-1 mV; no crossing fails), `test_removal_criterion_at_its_limit` (+-1 mV), `test_constraint_margin_and_judgement` (0.101 ns vs 0.099 ns across the floor; the four safe/unsafe outcomes) |
 | flip-flop register-to-register STA | `sa13/libcheck.py` `sta_regreg_check`: setup and hold checks on the path, recovery/removal at the clear, the clock's pulse width; the clk->Q delay and library setup/hold times OpenSTA shows against the Liberty (`report_agrees`) | 1.5e-4 ns + 0.1 % of the value (4-digit report) | `tests/test_seq_liberty.py::test_opensta_times_a_register_to_register_path` | `test_sta_report_agreement_at_its_limit`: 0.99 x the allowance passes, 1.01 x fails, both signs |
