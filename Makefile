@@ -66,8 +66,8 @@ SIGNOFF := drc drc-array lvs tdrc
 signoff: $(SIGNOFF)
 
 # the library GDS, LEF and Liberty hold the released cells: gated (adder-family) cells need the
-# bench's verdict first; withheld cells go to build/sa13rings_withheld.gds
-build/sa13rings.gds: $(CELLS:%=build/gds/%.gds) $(ADDER_CELLS:%=build/adders/%/result.json)
+# release gate's verdict first (mk/adders.mk); withheld cells go to build/sa13rings_withheld.gds
+build/sa13rings.gds: $(CELLS:%=build/gds/%.gds) $(ADDER_CELLS:%=build/release/%.json)
 	$(PY) -m sa13 lib
 
 build/lef/sa13rings.lef: build/sa13rings.gds sa13/lef.py

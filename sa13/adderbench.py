@@ -24,11 +24,18 @@ Figures, from the waveforms (ngspice wrdata) over [T, (N+1) T]:
 VDD sweep: one ngspice process per topology and corner runs every VDD point in its .control
 block (alterparam + reset); a second process refines the lowest passing point in 20 mV steps.
 Release gate: the slow corner (mos_ss, 1.08 V, 125 C) must pass the function check;
-the verdict goes to build/release/<cell>.json (read by sa13/release.py).
+the verdict goes to build/release/<cell>.json (read by sa13/release.py). The build runs the gate
+alone (`gate`, issue 20): the first point of the slow sweep deck, which is the nominal point the
+whole bench judges, in the same test bed, with the same verdict writer; the whole bench (`run`,
+`make adders-bench`, `make reports`) writes the same verdict from the same deck text.
 
     python -m sa13.adderbench run [--source pex|cdl] [-jN] CELL...|all
+    python -m sa13.adderbench gate CELL...        the release gate alone: build/gate/<cell>/result.json
+                                                  and build/release/<cell>.json
     python -m sa13.adderbench ripple CELL...      (also part of run)
-    python -m sa13.adderbench report              reports/adders.md + reports/img/adder_*.png
+    python -m sa13.adderbench report              reports/adders.json (the figures of build/adders/*/result.json
+                                                  and the verdicts, without waveforms or samples), then
+                                                  reports/adders.md + reports/img/adder_*.png from it
     python -m sa13.adderbench synth SRC.v TOP [CELL]  Yosys with techmap/sa13_fa_map.v onto CELL
                                                   (default: the released full adder of lowest PDP)
 """
@@ -49,7 +56,9 @@ from .tools import ToolError
 
 OUT = t.BUILD / "adders"
 OUT_CDL = t.BUILD / "adders_cdl"
+GATE = t.BUILD / "gate"
 RELEASE = t.BUILD / "release"
+GATE_CORNER = spec.SPEC["levels"]["release_corner"]
 KIT = "kit_fa"
 INV = "sa13_inv_x1"
 RAMP = 50e-12
@@ -97,7 +106,8 @@ def dut_netlist(name, source="pex"):
     one used for reported numbers); 'cdl' = the hand schematic (development only)."""
     if name == KIT:
         from .kitadder import build
-        return Path(build()["netlist"]), KIT
+        # the kit cells extracted again for each bench run (a kept extraction could be stale)
+        return Path(build(cache=False)["netlist"]), KIT
     if source == "pex":
         from .extract import netlist
         return Path(netlist(name)), name
@@ -448,7 +458,7 @@ def area(name):
 def run_cell(name, source="pex", corners=("typ", "slow"), fine=True, chain=True, workdir=None):
     """The whole bench for one topology; writes build/adders/<name>/result.json and, for our
     cells checked with the extracted netlist, build/release/<name>.json."""
-    t_start = time.time()
+    t_start, c_start = time.time(), _cpu()
     if workdir is None:
         # schematic runs (development only) never overwrite the extracted results or verdicts
         workdir = OUT / name if source == "pex" or name == KIT else OUT_CDL / name
@@ -493,15 +503,17 @@ def run_cell(name, source="pex", corners=("typ", "slow"), fine=True, chain=True,
             result["corners"][cn]["ripple16"] = ripple(name, corner, net, sub, inv_net, workdir / cn)
             result["walls"][f"{cn}_ripple"] = time.time() - t0
     result["wall_s"] = time.time() - t_start
+    result["cpu_s"] = _cpu() - c_start
     (workdir / "result.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
-    if name != KIT and source == "pex" and "slow" in result["corners"]:
+    if name != KIT and source == "pex" and GATE_CORNER in result["corners"]:
         write_release(name, result)
     return result
 
 
 def write_release(name, result):
-    """Release verdict from the slow-corner check of the extracted netlist."""
-    nom = result["corners"]["slow"]["nominal"]
+    """Release verdict from the slow-corner check of the extracted netlist (the whole bench's
+    result or the gate's: both hold the same nominal point)."""
+    nom = result["corners"][GATE_CORNER]["nominal"]
     if nom["pass"]:
         reason = (f"extracted netlist matches the Verilog model on all {len(nom['samples'])} samples "
                   f"of the {len(vector_sequence(len(result['inputs']))) - 1} transitions at mos_ss "
@@ -518,6 +530,43 @@ def write_release(name, result):
     RELEASE.mkdir(parents=True, exist_ok=True)
     (RELEASE / f"{name}.json").write_text(json.dumps(verdict, indent=1) + "\n")
     return verdict
+
+
+def _cpu():
+    """CPU seconds of this process and its finished children (ngspice)."""
+    import resource
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def gate_cell(name, workdir=None):
+    """The release gate alone (issue 20): the extracted cell in the bench's test bed at the release
+    corner's nominal VDD, the deck of the whole bench's sweep cut after its first point (the point
+    that bench judges), so the samples and the verdict are the same; writes
+    build/gate/<name>/result.json (with the samples) and build/release/<name>.json."""
+    if name == KIT:
+        raise ToolError("the kit adder has no release gate")
+    t.cell(name)
+    if not t.release_gated(name):
+        raise ToolError(f"{name} has no adder_bench release gate in cells/cells.json")
+    t_start, c_start = time.time(), _cpu()
+    workdir = Path(workdir) if workdir else GATE / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    for stale in (workdir / "result.json", RELEASE / f"{name}.json"):
+        if stale.exists():
+            stale.unlink()
+    net, sub = dut_netlist(name, "pex")
+    corner = CORNERS[GATE_CORNER]
+    res, wall = run_points(name, corner, coarse_points(corner)[:1], net, sub, inv_netlist(), workdir,
+                           "gate", truth(name))
+    ins, outs = pins(name)
+    result = {"cell": name, "source": "pex", "netlist": str(net), "inputs": ins, "outputs": outs,
+              "corners": {GATE_CORNER: {"mos": corner.mos, "temp": corner.temp, "vdd": corner.vdd,
+                                        "nominal": res[0]}},
+              "wall_s": time.time() - t_start, "cpu_s": _cpu() - c_start}
+    (workdir / "result.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
+    write_release(name, result)
+    return result
 
 
 def compare(samples, table, vdd):
@@ -544,19 +593,20 @@ def full_adders():
 
 
 def techmap_cell():
-    """The released full adder with the lowest typ PDP (from the bench results); ToolError if none."""
+    """The released full adder (the build's gate) with the lowest typ PDP (the committed figures,
+    reports/adders.json); ToolError if none."""
     from .release import released
+    figs = committed()
     best = None
     for n in full_adders():
         if not released(n):
             continue
-        p = OUT / n / "result.json"
-        pdp = json.loads(p.read_text())["corners"]["typ"]["nominal"]["pdp_fa"] if p.exists() else None
+        pdp = figs.get(n, {}).get("corners", {}).get("typ", {}).get("nominal", {}).get("pdp_fa")
         key = pdp if pdp is not None else float("inf")
         if best is None or key < best[0]:
             best = (key, n)
     if best is None:
-        raise ToolError("no released full-adder cell (build/release/*.json): run make adders-bench")
+        raise ToolError("no released full-adder cell (build/release/*.json): run make adders-gate")
     return best[1]
 
 
@@ -594,7 +644,13 @@ PAPER = [  # Kushwaha & Bhandarkar, Table I (UMC 0.18 um, 1.8 V, 200 MHz): conte
 IMG = t.ROOT / "reports" / "img"
 
 
+FIGURES = t.ROOT / "reports" / "adders.json"
+# what a sweep point keeps in the committed figures (the plots and the VDDmin read these)
+SWEEP_KEYS = ("vdd", "tper", "pass", "n_fail", "tpd", "p_tb", "p_fa", "e_fa_per_transition", "pdp_fa")
+
+
 def load_results(names=None):
+    """{cell: result} of the whole bench's runs in build/adders (kit adder first)."""
     names = names or [KIT] + topologies()
     out = {}
     for n in names:
@@ -602,6 +658,51 @@ def load_results(names=None):
         if p.exists():
             out[n] = json.loads(p.read_text())
     return out
+
+
+def figures_of(result, verdict):
+    """The committed figures of one bench result: every figure of the report, the samples as their
+    count (the gate's run in the build holds the slow samples), paths relative to the repository,
+    and the release verdict the bench wrote."""
+    r = json.loads(json.dumps(result))
+    r["netlist"] = t.rel(r["netlist"])
+    if "kit" in r:
+        r["kit"]["netlist"] = t.rel(r["kit"]["netlist"])
+    for c in r["corners"].values():
+        c["nominal"]["n_samples"] = len(c["nominal"].pop("samples"))
+        c["sweep"] = [{k: s[k] for k in SWEEP_KEYS} for s in c["sweep"]]
+        for edge in ("rise", "fall"):       # the chain's per-stage list and raw crossings stay in build/
+            for k in ("stages", "times"):
+                c.get("ripple16", {}).get(edge, {}).pop(k, None)
+    if verdict is not None:
+        r["release"] = {k: verdict[k] for k in ("released", "reason", "failures")}
+    return r
+
+
+def write_figures(res):
+    """reports/adders.json from the bench results and their verdicts."""
+    from .release import verdict
+    import re
+    figs = {n: figures_of(r, None if n == KIT else verdict(n)) for n, r in res.items()}
+    text = json.dumps(figs, indent=1, default=float)
+    # an object or a list without nested ones on one line (a sweep point, a failure, the pins):
+    # short, and a diff shows which point changed
+    for o, c in (("{", "}"), ("[", "]")):
+        text = re.sub(rf"\{o}\n\s+([^{{}}\[\]]*?)\n\s*\{c}",
+                      lambda m: o + " ".join(x.strip() for x in m.group(1).split("\n")) + c, text)
+    FIGURES.write_text(text + "\n")
+    return figs
+
+
+def committed(path=None):
+    """{cell: figures} of the committed reports/adders.json (the one reader: the report, the unmet
+    list, the sizing report and the tests take the bench's figures from here)."""
+    from .tools import read_json
+    p = Path(path or FIGURES)
+    figs = read_json(p, "make reports-adders")
+    if not isinstance(figs, dict) or not all(isinstance(r, dict) and "corners" in r for r in figs.values()):
+        raise ToolError(f"{t.rel(p)}: not the adder figures (a cell -> its bench figures)")
+    return figs
 
 
 def _f(x, scale=1.0, nd=1):
@@ -662,16 +763,23 @@ def _layout_pngs(names):
 
 
 def write_report(args=()):
-    res = load_results(list(args) or None)
+    """reports/adders.json from the bench's runs, then reports/adders.md from that file alone."""
+    if args:
+        raise ToolError("report takes no cells: it writes every cell the bench ran")
+    res = load_results()
     if KIT not in res:
         raise ToolError("no kit adder result: run 'python -m sa13.adderbench run kit_fa' first")
+    res = write_figures(res)
     kit = res[KIT]["corners"]["typ"]["nominal"]
     ours = [n for n in res if n != KIT]
     plots = _plots(res)
     pics = _layout_pngs(ours)
     L = ["# Full-adder topologies on the paper's test bed (issue 5)", "",
-         "Generated by `python -m sa13.adderbench report` from `build/adders/<cell>/result.json` "
-         "(written by `make adders-bench`). Numbers below are from the runs recorded there; nothing is typed in.", ""]
+         "Generated by `python -m sa13.adderbench report` (`make reports-adders`, part of `make reports`) from "
+         "`build/adders/<cell>/result.json` of the whole bench, through its figures in "
+         "[adders.json](adders.json); nothing is typed in. The run that made them and the digests of their inputs "
+         "(netlists, bench sources, spec values) are in [records/adders.json](records/adders.json); CI holds them to "
+         "the fresh build (tests/test_currency.py). CI itself runs only the release gate (below).", ""]
     missing = [n for n in topologies() if n not in res]
     if missing:
         L += ["**Not benched** (adder-family cells in `cells/cells.json` without a result: their GDS or "
@@ -715,7 +823,7 @@ def write_report(args=()):
         ty, sl = r["corners"]["typ"], r["corners"].get("slow", {})
         nt, ns = ty["nominal"], sl.get("nominal", {})
         rp = [c.get("ripple16", {}).get("per_stage") for c in (ty, sl)]
-        rel = "-" if n == KIT else ("yes" if _released(n) else "**no**")
+        rel = "-" if n == KIT else ("yes" if r.get("release", {}).get("released") else "**no**")
         rows.append((n, nt))
         L.append(f"| `{n}` | {'extracted' if src[n] == 'pex' else '**schematic**'} | {_f(nt['p_tb'], 1e6, 2)} | "
                  f"{_f(nt['p_fa'], 1e6, 2)} ({_f(nt['p_fa_supply'], 1e6, 2)} / {_f(nt['p_fa_inputs'], 1e6, 2)}) | "
@@ -746,9 +854,12 @@ def write_report(args=()):
         b = f"{pap[k][0]} ({pap[k][4]}, {pap[k][6]})" if k < len(pap) else ""
         L.append(f"| {k + 1} | {a} | {b} |")
     # release gate failures
-    L += ["", "## Release gate (mos_ss, 1.08 V, 125 C, extracted netlist against the Verilog model)", ""]
+    L += ["", "## Release gate (mos_ss, 1.08 V, 125 C, extracted netlist against the Verilog model)", "",
+          "The verdicts of this run. The build decides release with the gate alone (`python -m sa13.adderbench "
+          "gate CELL`): the first point of the slow sweep deck below, the same deck text up to that point, so the "
+          "same samples and the same verdict.", ""]
     for n in ours:
-        v = _verdict(n)
+        v = res[n].get("release")
         if v is None:
             L.append(f"* `{n}`: no verdict (not checked with its extracted netlist)")
             continue
@@ -780,23 +891,15 @@ def write_report(args=()):
         L.append(f"| `{n}` | " + " | ".join(cells) + " |")
     if pics:
         L += ["", "## Layouts", ""] + [f"![{n}](img/{p}) `{n}`" for n, p in pics.items()]
-    L += ["", "## Run times", "", "| cell | wall s (one process at a time per cell) | steps |", "|---|---|---|"]
+    L += ["", "## Run times", "", "| cell | wall s (one process at a time per cell) | CPU s | steps (wall s) |",
+          "|---|---|---|---|"]
     for n, r in res.items():
-        L.append(f"| `{n}` | {r['wall_s']:.0f} | " + ", ".join(f"{k} {v:.0f}" for k, v in r["walls"].items()) + " |")
+        L.append(f"| `{n}` | {r['wall_s']:.0f} | {_f(r.get('cpu_s'), 1, 0)} | "
+                 + ", ".join(f"{k} {v:.0f}" for k, v in r["walls"].items()) + " |")
     out = t.ROOT / "reports" / "adders.md"
     out.write_text("\n".join(L) + "\n")
     print(f"wrote {out}")
     return 0
-
-
-def _verdict(n):
-    from .release import verdict
-    return verdict(n)
-
-
-def _released(n):
-    from .release import released
-    return released(n)
 
 
 # ------------------------------------------------------------------ command line
@@ -834,13 +937,34 @@ def cmd_run(args):
     return 1 if bad else 0
 
 
+def cmd_gate(names):
+    if not names:
+        print(__doc__, file=sys.stderr)
+        return 2
+    bad = 0
+    for name in names:
+        try:
+            r = gate_cell(name)
+        except (ToolError, t.CellError) as e:
+            print(f"adderbench gate {name}: {e}", file=sys.stderr)
+            bad += 1
+            continue
+        nom = r["corners"][GATE_CORNER]["nominal"]
+        print(f"adderbench gate {name}: {'released' if nom['pass'] else 'NOT released'} "
+              f"({nom['n_fail']} failing samples at {GATE_CORNER}); {r['cpu_s']:.1f} CPU s, {r['wall_s']:.1f} s",
+              flush=True)
+    return 1 if bad else 0
+
+
 def main(argv):
-    if not argv or argv[0] not in ("run", "report", "synth"):
+    if not argv or argv[0] not in ("run", "gate", "report", "synth"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
         if argv[0] == "run":
             return cmd_run(argv[1:])
+        if argv[0] == "gate":
+            return cmd_gate(argv[1:])
         if argv[0] == "synth":
             if len(argv) not in (3, 4):
                 print(__doc__, file=sys.stderr)

@@ -135,26 +135,32 @@ def kit_cell_gds(cell, outdir):
     return flatten_as(ly, c, cell, outdir / f"{cell}.gds")
 
 
-def extract_kit_cell(cell, outdir=None):
-    """Magic RC netlist of a kit cell (same extractor as our cells); cached in build/kitadder/pex."""
+def extract_kit_cell(cell, outdir=None, cache=True):
+    """Magic RC netlist of a kit cell (same extractor as our cells); kept in outdir (default
+    build/kitadder/pex/<cell>) and reused from there unless cache=False."""
     from .extract import check_ports, magic_extract
+    from .spice import canonical
     outdir = Path(outdir) if outdir else OUT / "pex" / cell
     net = outdir / f"{cell}.spice"
-    if net.exists():
+    if cache and net.exists():
         return net
     gds = kit_cell_gds(cell, outdir)
     net = magic_extract(gds, cell, outdir)
+    # one text for one layout, as for our cells (sa13.extract): Magic orders the coupling
+    # capacitors differently on each run
+    net.write_text(canonical(net.read_text()))
     check_ports(net, cell, list(lef_macro(cell)["pins"]))
     return net
 
 
-def build(outdir=OUT):
-    """Write outdir/kit_fa.sp (extracted kit cells + wire caps); return a summary dict."""
+def build(outdir=OUT, cache=True):
+    """Write outdir/kit_fa.sp (kit cells extracted into outdir/pex, reused from there unless
+    cache=False; wire caps); return a summary dict."""
     from .spice import instance, subckt_ports
     outdir = Path(outdir)
     insts = synth(outdir)
     order, lengths, cpu = wire_model(insts)
-    nets = {c: extract_kit_cell(c) for c in sorted({i[0] for i in insts})}
+    nets = {c: extract_kit_cell(c, outdir / "pex" / c, cache) for c in sorted({i[0] for i in insts})}
     lines = [f"* kit baseline full adder: Yosys onto sg13g2_stdcell, kit cells Magic-RC extracted\n"]
     for c, p in nets.items():
         lines.append(f".include {Path(p).resolve()}\n")

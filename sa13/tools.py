@@ -32,6 +32,21 @@ def kit_python():
     raise ToolError("no Python with the klayout module found (make venv)")
 
 
+def read_json(path, hint, error=ToolError):
+    """The parsed JSON file at path; `error` naming the file and `hint` (what makes it) when it is
+    missing or not JSON."""
+    import json
+    path = Path(path)
+    root = Path(__file__).resolve().parent.parent
+    shown = path.relative_to(root) if path.is_relative_to(root) else path
+    if not path.exists():
+        raise error(f"{shown} missing: {hint}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as e:
+        raise error(f"{shown} is not readable JSON ({e}): {hint}")
+
+
 def first_difference(text, committed):
     """None when text equals committed, else (line number, committed line, new line) of the first
     line that differs (None for a line one of them lacks)."""

@@ -15,7 +15,8 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | kit DRC markers (cells, abutment array) | `sa13/drc.py` `run_kit_drc` → `count(lyrdb)` (items per category, summed over the deck's reports; a crashed deck raises `ToolError`, never clean) → `drc.clean(found)` | `found == {}`: zero markers | `tests/test_signoff.py::test_kit_drc_between_taps`, `::test_kit_drc_abutment_array` | `test_marker_count[kit_drc]`: a report with every rule's category and 0 items / the same with 1 `M1.b` item |
 | kit LVS verdict (cells) | `sa13/lvs.py` `verdict(log text)` (`run_kit_lvs` raises `ToolError` on a crash without a verdict) | "Congratulations! Netlists match." in the log; "Netlists don't match" or neither → fail | `tests/test_signoff.py::test_kit_lvs` | `test_lvs_verdict`: `lvs_match.log` passes; `lvs_mismatch.log` ("ERROR : Netlists don't match") and `lvs_no_verdict.log` (run ended before the comparison) fail |
 | template deck markers | `sa13/template_deck.py` `run_template_deck` → `drc.count` on `<cell>_template.lyrdb` → `drc.clean` | zero markers | `tests/test_signoff.py::test_template_deck` | `test_marker_count[template_deck]`: 0 items / 1 `T.rail.VSS` item |
-| release gate: output levels at slow | `sa13/adderbench.py` `analyse` (the bench's verdict, `spec.level_ok` on each sample at 99 % of the period) → `write_release`; `compare(samples, table, vdd)` recomputes it from the recorded samples | a 1 at or above `LEVEL_HIGH` x VDD, a 0 at or below `LEVEL_LOW` x VDD; slow corner 1.08 V: >= 0.972 V, <= 0.108 V | `tests/test_adderbench.py::test_release_verdict_follows_the_slow_check` | `test_release_gate_levels_at_slow[high]`: 0.973 V passes, 0.971 V fails; `[low]`: 0.107 V passes, 0.109 V fails (kit full-adder truth table, the one sample past the limit is the only mismatch) |
+| release gate: output levels at slow | `sa13/adderbench.py` `analyse` (the bench's verdict, `spec.level_ok` on each sample at 99 % of the period) → `write_release`; in the build `gate_cell` alone (`python -m sa13.adderbench gate CELL`: the slow sweep deck cut after its nominal point, `tests/test_adderbench.py::test_gate_deck_is_the_bench_deck_cut_after_its_first_point`); `compare(samples, table, vdd)` recomputes it from the recorded samples | a 1 at or above `LEVEL_HIGH` x VDD, a 0 at or below `LEVEL_LOW` x VDD; slow corner 1.08 V: >= 0.972 V, <= 0.108 V | `tests/test_adderbench.py::test_release_verdict_follows_the_slow_check` | `test_release_gate_levels_at_slow[high]`: 0.973 V passes, 0.971 V fails; `[low]`: 0.107 V passes, 0.109 V fails (kit full-adder truth table, the one sample past the limit is the only mismatch) |
+| report currency (issue 20) | `sa13/currency.py` `check(report)` against `reports/records/<report>.json` | every input digest (netlists, kit cells extracted again, bench sources, spec values, Liberty, committed reports read) equal to the record's, no input new or gone, every output the file the run wrote; a missing, unreadable or malformed record, or an input that cannot be computed, fails | `tests/test_currency.py::test_committed_report_is_current[<report>]` | `tests/test_currency.py`: blanks added to a netlist pass, one digit changed fails naming `netlist:<cell>`; `levels.high` 0.90 -> 0.91 fails naming `spec:levels.high`; one source line fails only its report; an edited report, a dropped netlist, a missing, garbled, foreign or empty record each fail |
 | post-layout levels at typ and slow | `sa13/postlayout.py` `level_rows(seq, outs, expect, measured, vdd)` (combinational cells); `tie` (tie cells, the same `spec.level_ok`) | as above at typ 1.20 V (>= 1.080 V, <= 0.120 V) and slow 1.08 V; a missing measurement fails | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_levels[high/low - typ/slow]`: 1 mV inside passes; 1 mV past the limit fails that row only; a missing sample (`None`) fails |
 | post-layout sequence levels at typ and slow (sequential cells) | `sa13/postlayout.py` `sequential` → `sequence_rows(seq, outs, expect, measured, vdd)`: the outputs at the end of each step of `sa13/sequence.py`'s sequence, and over every step where the Verilog model holds an output its extreme (minimum of a 1, maximum of a 0), each against `spec.level_ok` | as above at typ 1.20 V and slow 1.08 V; a missing measurement fails; steps where the model's output is unknown (before the first capture) are not judged, and a sequence with no judged sample fails | `tests/test_postlayout.py::test_postlayout` | `test_postlayout_sequence_levels[end_of_step/extreme_over_held_step - typ/slow - high/low]`: 1 mV inside passes; 1 mV past the limit fails that row only; a missing sample (`None`) fails; nothing judged fails |
 | Liberty re-simulation | `sa13/libcheck.py` `resimulate` → `resim_error(lib, sim)` | err = (lib - sim) / sim, pass when abs(err) <= `TOL` = `spec.TOL["liberty_resim"]` (0.10) | `tests/test_liberty.py::test_accuracy_resimulation`, `::test_halved_delay_is_caught` | `test_liberty_resimulation_tolerance`: too slow +9.9 % passes, +10.5 % fails; too fast -9.9 % passes, -10.5 % fails |
