@@ -7,7 +7,8 @@ through every ordered pair of input vectors built by a different walk (the pairs
 order, so a figure that depended on the order would show it). The waveforms go to a file
 (`wrdata`); powers, delays and levels are taken in numpy. Nothing is shared with adderbench,
 testbench or charlib (tests/test_modules.py holds the imports): the figures are compared with
-build/adders/<cell>/result.json, the file reports/adders.md is generated from.
+the committed reports/adders.json, the figures reports/adders.md is generated from (made by
+`make reports`; tests/test_currency.py holds it to the fresh build's netlists).
 
 Figures (as reports/adders.md defines them):
   * P t-bed: power from every supply and ideal source over the transitions;
@@ -35,7 +36,7 @@ from .spice import CORNERS, header, run_deck, subckt_ports
 from .tools import ToolError
 
 WORK = t.BUILD / "crossadder"
-RESULTS = t.BUILD / "adders"
+FIGURES = t.ROOT / "reports" / "adders.json"    # {cell: the bench's figures}
 INV = "sa13_inv_x1"
 RAMP = 50e-12
 N_LOAD = 4
@@ -263,11 +264,17 @@ def ripple(cell, corner, per_stage=None):
     return tuple(out)
 
 
+def figures():
+    if not FIGURES.exists():
+        raise ToolError(f"{t.rel(FIGURES)} missing: make reports-adders")
+    return json.loads(FIGURES.read_text())
+
+
 def result(cell):
-    p = RESULTS / cell / "result.json"
-    if not p.exists():
-        raise ToolError(f"{p} missing: the adder bench has not run ({cell})")
-    return json.loads(p.read_text())
+    figs = figures()
+    if cell not in figs:
+        raise ToolError(f"{cell} not in {t.rel(FIGURES)}: the adder bench has not run it (make reports-adders)")
+    return figs[cell]
 
 
 def within(res, sim, tol):
@@ -302,7 +309,7 @@ def measure(cell, corner, res=None):
 
 
 def compare(m, res):
-    """Rows of an adder result (build/adders/<cell>/result.json) against measure()'s record."""
+    """Rows of an adder's committed figures (reports/adders.json) against measure()'s record."""
     cell, corner = m["cell"], m["corner"]
     rec = res["corners"][corner]
     nom, f = rec["nominal"], m["nominal"]
@@ -334,9 +341,11 @@ def compare(m, res):
 
 
 def sample_plan(names=None):
-    """[(cell, corner)]: every adder with a bench result, the corner alternating typ/slow down the
+    """[(cell, corner)]: every adder with committed figures, the corner alternating typ/slow down the
     cell table (the report's two corners)."""
-    names = names or [n for n in t.CELLS if t.release_gated(n) and (RESULTS / n / "result.json").exists()]
+    if not names:
+        figs = figures()
+        names = [n for n in t.CELLS if t.release_gated(n) and n in figs]
     return [(n, ("typ", "slow")[k % 2]) for k, n in enumerate(names)]
 
 

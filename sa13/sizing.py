@@ -21,7 +21,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import template as t
-from .adderbench import STEPS_NOMINAL, inv_netlist, pins, run_points, tper, truth
+from .adderbench import STEPS_NOMINAL, committed, inv_netlist, pins, run_points, tper, truth
 from .postlayout import cdl_subckt
 from .spice import CORNERS
 from .tools import ToolError
@@ -142,8 +142,8 @@ def write_report(name, rows):
         best = None
     cw = committed_size(name)
     now = [r for r in rows if (r["core_wn"], r["core_wp"], r["out_m"]) == (cw[0], cw[1], 1)]
-    ext = t.BUILD / "adders" / name / "result.json"
-    ext = json.loads(ext.read_text())["corners"]["typ"]["nominal"] if ext.exists() else None
+    # the extracted cell's figures as committed in reports/adders.json (none when it was not benched)
+    ext = committed().get(name, {}).get("corners", {}).get("typ", {}).get("nominal")
     png = REPORTS / "img" / f"sizing_{name}.png"
     png.parent.mkdir(parents=True, exist_ok=True)
     _plot(name, rows, png)

@@ -1,8 +1,9 @@
 """What the consumers actually used, against docs/spec.json.
 
 Reads what was written, not the constants: the decks the benches wrote (post-layout check,
-adder bench, characterisation), the Liberty files in lib/, the block SDC and STA records, the
-wire RC the platform hands OpenROAD. Each difference is one line.
+the adder release gate, characterisation), the Liberty files in lib/, the committed adder figures
+(reports/adders.json: the corners and levels the whole bench ran at; CI runs only the gate), the
+block SDC and STA records, the wire RC the platform hands OpenROAD. Each difference is one line.
 
     python -m sa13.specdiff [SPEC.json]     exit 1 on a difference
 """
@@ -31,13 +32,16 @@ def deck_corner(text):
 
 
 def _decks():
-    """{corner: [deck paths]} the benches wrote in build/ (one of each kind that exists)."""
+    """{corner: [deck paths]} the benches wrote in build/ (one of each kind that exists; the adder
+    release gate writes its deck at the release corner only)."""
+    from .adderbench import GATE, GATE_CORNER
     b = t.BUILD
     out = {}
     for corner in ("typ", "slow", "fast"):
         cands = [b / "postlayout" / "sa13_inv_x1" / corner / f"sa13_inv_x1_{corner}.sp",
-                 b / "adders" / "sa13_fa_mirror_x1" / corner / "sweep.sp",
                  b / "lib-regen" / "work" / "sa13_inv_x1" / corner / "arc0_0.sp"]
+        if corner == GATE_CORNER:
+            cands.append(GATE / "sa13_fa_mirror_x1" / "gate.sp")
         out[corner] = [p for p in cands if p.exists()]
     return out
 
@@ -138,7 +142,11 @@ def levels(spec):
     bad = []
     lo, hi = spec["levels"]["low"], spec["levels"]["high"]
     rel = spec["corners"][spec["levels"]["release_corner"]]
-    for p in sorted((t.BUILD / "adders").glob("*/result.json")):
+    from .adderbench import GATE
+    gates = sorted(GATE.glob("*/result.json"))
+    if not gates:
+        bad.append(f"release gate: no result in {t.rel(GATE)} (run make)")
+    for p in gates:
         r = json.loads(p.read_text())
         nom = r["corners"].get(spec["levels"]["release_corner"], {}).get("nominal")
         if nom is None or not _close(nom["vdd"], rel["vdd"]):
@@ -290,7 +298,35 @@ def tolerances(spec):
     return bad
 
 
-CHECKS = (corners, liberty, sequential_decks, levels, block, tolerances)
+def adder_figures(spec):
+    """The committed figures of the whole adder bench (reports/adders.json, made by make reports):
+    every corner at the spec's transistor section, temperature and supply, and the limits its
+    release verdicts quote at the spec's levels."""
+    from .adderbench import committed
+    from .tools import ToolError
+    try:
+        figs = committed()
+    except ToolError as e:
+        return [f"adder figures: {e}"]
+    bad = []
+    lo, hi = spec["levels"]["low"], spec["levels"]["high"]
+    rel = spec["levels"]["release_corner"]
+    for cell, r in figs.items():
+        for name, c in r["corners"].items():
+            want = spec["corners"].get(name)
+            got = (c.get("mos"), c.get("temp"), c.get("vdd"), c.get("nominal", {}).get("vdd"))
+            if want is None or got[0] != want["mos"] or None in got[1:] or not _close(got[1], want["temp"]) \
+                    or not _close(got[2], want["vdd"]) or not _close(got[3], want["vdd"]):
+                bad.append(f"corner {name}: reports/adders.json {cell} ran at {got[0]} {got[1]} C {got[2]} V "
+                           f"(nominal {got[3]} V), spec {want}")
+        for op, x in re.findall(r"\((>=|<=) ([\d.]+) V\)", r.get("release", {}).get("reason", "")):
+            want = (hi if op == ">=" else lo) * spec["corners"][rel]["vdd"]
+            if abs(float(x) - want) > 5e-4:
+                bad.append(f"release gate reports/adders.json {cell}: limit {op} {x} V, spec {want:.4f} V")
+    return bad
+
+
+CHECKS = (corners, liberty, sequential_decks, levels, adder_figures, block, tolerances)
 
 
 def mismatches(spec=None):

@@ -3,11 +3,13 @@
 
 Every row of the brief (docs/brief.json) whose check does not pass on the current build, one
 line each: id, what, target, what was measured or "not built", where the evidence is. Also every
-cell the release gate withholds and every test that cannot run yet. Nothing is ticked by hand:
-a cell row reads the cell table, the release verdicts, lef/, lib/ and the sign-off results; a
-test or fault row reads the last pytest run (build/test/junit.xml); a figure row reads its
-measurement. Prints only its heading when all is met. --strict: exit 1 while a row remains
-(no release is cut then).
+cell the release gate withholds, every committed measurement report that is stale against the
+build (sa13/currency.py) and every test that cannot run yet. Nothing is ticked by hand: a cell
+row reads the cell table, the release verdicts (the build's gate), lef/, lib/ and the sign-off
+results; a test or fault row reads the last pytest run (build/test/junit.xml); a figure row reads
+its measurement from a committed report (reports/*.json) or the build. A figure is read from a
+committed report only while that report is current. Prints only its heading when all is met.
+--strict: exit 1 while a row remains (no release is cut then).
 """
 import json
 import os
@@ -21,6 +23,7 @@ from . import template as t
 
 BRIEF = Path(os.environ.get("SA13_BRIEF", t.ROOT / "docs" / "brief.json"))
 JUNIT = t.BUILD / "test" / "junit.xml"
+REPORTS = t.ROOT / "reports"
 HEADING = "sa13rings: unmet (brief rows not built or not met, withheld cells, checks that cannot run yet)"
 
 
@@ -72,7 +75,7 @@ def cell_status(name):
         return False, "not built (not in cells/cells.json)", "cells/cells.json"
     if name not in release.released_cells():
         why = dict(release.withheld_cells()).get(name, "not released")
-        return False, f"withheld by the release gate: {why}", t.rel(t.BUILD / "release" / f"{name}.json")
+        return False, withheld_text(name, why), withheld_evidence(name)
     lef = t.ROOT / "lef" / "sa13rings.lef"
     if not re.search(rf"^MACRO {name}$", lef.read_text(), re.M):
         return False, "released but not in lef/sa13rings.lef (make release)", t.rel(lef)
@@ -94,13 +97,62 @@ def cell_status(name):
     return True, "released and signed off", ""
 
 
+def adder_figures():
+    """{cell: figures} of the committed adder bench (reports/adders.json), {} when absent or
+    unreadable (the report's own currency row says so)."""
+    from .adderbench import committed
+    from .tools import ToolError
+    try:
+        return committed(REPORTS / "adders.json")
+    except ToolError:
+        return {}
+
+
+def withheld_text(cell, why):
+    """A withheld cell's line: the build's gate verdict; without one (no build), the verdict of the
+    committed bench and its failing figure (reports/adders.json)."""
+    if release.verdict(cell) is not None:
+        return f"withheld by the release gate: {why}"
+    v = adder_figures().get(cell, {}).get("release")
+    if v is None:
+        return f"withheld by the release gate: {why}"
+    state = "released" if v["released"] else f"withheld: {v['reason']}"
+    return f"withheld: no gate verdict in this build (run make); the committed bench (reports/adders.json) {state}"
+
+
+def withheld_evidence(cell):
+    return f"{t.rel(t.BUILD / 'release' / (cell + '.json'))}, reports/adders.md"
+
+
+# ---------------------------------------------------------------- committed reports
+
+def report_rows(names=None, records=None):
+    """One row per committed measurement report that is stale against this build (sa13/currency.py),
+    with the first input that changed; a report that cannot be checked is listed too."""
+    from . import currency
+    records = Path(records or REPORTS / "records")
+    rows = []
+    for n in names or currency.REPORTS:
+        found = currency.check(n, root=REPORTS.parent, records=records)
+        if found:
+            rep = currency.REPORTS[n]
+            # the first finding without the report's name in front; the closing "stale since" line
+            # is no finding of its own
+            first = found[0].split(": ", 1)[1]
+            more = len(found) - 1 - ("stale since" in found[-1])
+            more = f" (+{more} more)" if more > 0 else ""
+            rows.append(("report", ", ".join(rep.outputs), f"current with its inputs (make {rep.target})",
+                         f"stale: {first}{more}", t.rel(records / f"{n}.json")))
+    return rows
+
+
 # ---------------------------------------------------------------- figures
 
 def fig_ci_time():
     """make test wall time on 2 cores: this build's .ci/run record when it ran on 2 cores or
     fewer, else the committed record of the last 2-core clean-clone run. A run that failed
     gives its time but no figure that can meet the budget."""
-    for p in (ci_record_path(), t.ROOT / "reports" / "ci_time.json"):
+    for p in (ci_record_path(), REPORTS / "ci_time.json"):
         r = _json(p)
         if r and r.get("cores", 99) <= 2:
             text = (f"{r['wall_s']:.0f} s on {r['cores']} cores ({r.get('passed', '?')} passed, "
@@ -134,7 +186,7 @@ def record_ci(rc, wall_s):
 
 
 def fig_lib_bench():
-    r = _json(t.ROOT / "reports" / "lib_bench.json")
+    r = _json(REPORTS / "lib_bench.json")
     if r and r.get("cores", 99) <= 2 and r.get("complete"):
         return r["wall_s"], f"{r['wall_s']:.0f} s on {r['cores']} cores", "reports/lib_bench.json"
     return None, "not measured (no whole-library benchmark on 2 cores)", "reports/lib_bench.json"
@@ -206,11 +258,11 @@ def unmet(brief=None, results=None):
             met, text, ev = figure_status(r)
             if not met:
                 out.append((r["id"], r["what"], f"<= {r['target']} {r['unit']}", text, ev))
-    # withheld cells the brief does not name, and tests that wait for a cell
+    # withheld cells the brief does not name, stale reports, and tests that wait for a cell
     for c, why in release.withheld_cells():
         if c not in named:
-            out.append(("gate", c, "released", f"withheld by the release gate: {why}",
-                        t.rel(t.BUILD / "release" / f"{c}.json")))
+            out.append(("gate", c, "released", withheld_text(c, why), withheld_evidence(c)))
+    out += report_rows()
     from .sequence import asymmetric_input_pairs
     if not asymmetric_input_pairs():
         out.append(("wait", "swapped-inputs post-layout test (tests/test_postlayout.py)",

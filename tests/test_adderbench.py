@@ -2,7 +2,9 @@
 a damaged Verilog model caught by the truth-table comparison, and the Yosys techmap of adders
 onto the full-adder cells checked by Icarus against a + b.
 
-Needs `make adders-bench` (make test runs it through SIGNOFF) for the result files.
+The whole bench's figures are the committed reports/adders.json (`make reports-adders`; their
+currency: tests/test_currency.py); the release verdicts and their samples come from the build's
+gate (`make`: build/gate/<cell>/result.json, build/release/<cell>.json).
 """
 import json
 import random
@@ -22,8 +24,16 @@ VERILOG = t.ROOT / "verilog" / "sa13rings.v"
 
 
 def _result(name):
-    p = ab.OUT / name / "result.json"
-    assert p.exists(), f"{p} missing: run 'make adders-bench'"
+    """The committed figures of the whole bench for one cell."""
+    figs = ab.committed()
+    assert name in figs, f"{name} not in reports/adders.json: make reports-adders"
+    return figs[name]
+
+
+def _gate(name):
+    """The build's release gate run of one cell (its slow nominal point with the samples)."""
+    p = ab.GATE / name / "result.json"
+    assert p.exists(), f"{p} missing: the release gate did not run (make)"
     return json.loads(p.read_text())
 
 
@@ -56,9 +66,10 @@ def test_kit_adder_mapping(tmp_path):
     assert sorted(c for c, _, _ in insts) == sorted(["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1"])
 
 
-def test_kit_wire_model_uses_every_internal_net():
+def test_kit_wire_model_uses_every_internal_net(tmp_path):
     from sa13 import kitadder
-    insts = kitadder.parse_mapped((kitadder.OUT / "fa_mapped.v").read_text())
+    kitadder.synth(tmp_path)
+    insts = kitadder.parse_mapped((tmp_path / "fa_mapped.v").read_text())
     _, lengths, cpu = kitadder.wire_model(insts)
     inner = {n for _, _, c in insts for n in c.values()} - {"s", "co"}
     assert set(lengths) == inner
@@ -68,42 +79,70 @@ def test_kit_wire_model_uses_every_internal_net():
 
 # ------------------------------------------------------------------ results: extracted only
 
-def test_every_full_adder_cell_is_benched():
+def test_every_gated_cell_and_the_kit_adder_are_benched():
     assert FULL, "no full-adder cell in cells/cells.json"
-    missing = [n for n in FULL if not (ab.OUT / n / "result.json").exists()]
-    assert not missing, f"full adders without a bench result: {missing}"
+    figs = ab.committed()
+    missing = [n for n in [ab.KIT] + TOPS if n not in figs]
+    assert not missing, f"reports/adders.json lacks {missing}: make reports-adders"
 
 
 @pytest.mark.parametrize("name", [ab.KIT] + TOPS)
-def test_result_from_extracted_netlist(name):
+def test_result_from_extracted_netlist(name, tmp_path):
     r = _result(name)
     assert r["source"] == "pex"
-    assert "/pex/" in r["netlist"] or name == ab.KIT
-    text = open(r["netlist"]).read()
     if name == ab.KIT:
+        # the kit adder the bench simulates: kit cells through our Magic flow, built again here
+        from sa13 import kitadder
+        assert r["netlist"] == "build/kitadder/kit_fa.sp"
+        text = open(kitadder.build(tmp_path, cache=False)["netlist"]).read()
         incs = re.findall(r"^\.include\s+(\S+)", text, re.M)
-        assert len(incs) == 3 and all("/kitadder/pex/" in i for i in incs)
+        assert len(incs) == 3 and all(i.startswith(str(tmp_path / "pex")) for i in incs)
         text = "".join(open(i).read() for i in incs)
+    else:
+        # the build's extraction of the cell (its digest is in the report's record: tests/test_currency.py)
+        assert r["netlist"] == f"build/pex/{name}/{name}.spice"
+        text = (t.ROOT / r["netlist"]).read_text()
     # a Magic RC netlist: resistors and capacitors besides the devices
     assert re.search(r"^R\S*\s", text, re.M) and re.search(r"^C\S*\s", text, re.M)
     nom = r["corners"]["typ"]["nominal"]
     assert nom["vdd"] == pytest.approx(1.2)
     n = len(ab.vector_sequence(len(r["inputs"])))
-    assert len(nom["samples"]) == n * len(r["outputs"])
+    assert nom["n_samples"] == n * len(r["outputs"])
 
 
 @pytest.mark.parametrize("name", TOPS)
 def test_release_verdict_follows_the_slow_check(name):
-    r = _result(name)
+    """The build's gate: its verdict recomputed from its samples and the Verilog model, and equal
+    to the verdict of the whole bench (reports/adders.json) on the same netlist."""
+    g = _gate(name)
     v = release.verdict(name)
     assert v is not None, f"no build/release/{name}.json"
-    nom = r["corners"]["slow"]["nominal"]
+    nom = g["corners"]["slow"]["nominal"]
     assert nom["vdd"] == pytest.approx(1.08)
-    # recompute the verdict from the recorded samples and the Verilog model
+    n = len(ab.vector_sequence(len(g["inputs"])))
+    assert len(nom["samples"]) == n * len(g["outputs"])
     bad = ab.compare(nom["samples"], ab.truth(name), nom["vdd"])
     assert v["released"] == (not bad) == release.released(name)
     if not v["released"]:
         assert v["failures"] and "transition" in v["reason"]
+    bench = _result(name)["release"]
+    assert (v["released"], v["reason"]) == (bench["released"], bench["reason"]), \
+        "the gate and the whole bench disagree: make reports-adders (tests/test_currency.py names the input)"
+
+
+@pytest.mark.parametrize("name", TOPS)
+def test_gate_deck_is_the_bench_deck_cut_after_its_first_point(name, tmp_path):
+    """The gate simulates what the whole bench judges: its deck is the bench's slow sweep deck up to
+    the end of the nominal point (the waveform folder aside)."""
+    corner = ab.CORNERS[ab.GATE_CORNER]
+    net, sub = ab.dut_netlist(name)
+    inv = ab.inv_netlist()
+    tail = ab.END + ".endc\n.end\n"
+    gate, _, _ = ab.bench_deck(name, corner, ab.coarse_points(corner)[:1], net, sub, inv, tmp_path)
+    whole, _, _ = ab.bench_deck(name, corner, ab.coarse_points(corner), net, sub, inv, tmp_path)
+    assert gate.endswith(tail) and whole.startswith(gate[:-len(tail)]) and len(whole) > len(gate)
+    written = (ab.GATE / name / "gate.sp").read_text()
+    assert written == gate.replace(str(tmp_path.resolve()), str((ab.GATE / name / "gate_data").resolve()))
 
 
 def test_release_reader(tmp_path, monkeypatch):
@@ -122,17 +161,16 @@ def test_release_reader(tmp_path, monkeypatch):
 # ------------------------------------------------------------------ damaged Verilog model
 
 def test_damaged_model_is_caught(tmp_path):
-    """A cell whose extracted circuit agrees with its model at typ (a full adder if one does):
+    """A cell whose extracted circuit agrees with its model at slow (the build's gate; a full adder if one does):
     the same measured samples against a copy of the models with that cell's S (or only output)
     inverted must be flagged on every vector, and only on that output."""
     order = FULL + [n for n in TOPS if n not in FULL]
-    good = [n for n in order if (ab.OUT / n / "result.json").exists()
-            and _result(n)["corners"]["typ"]["nominal"]["pass"]]
-    assert good, "no adder-family cell passes its level check at typ: nothing to compare against"
+    good = [n for n in order if _gate(n)["corners"]["slow"]["nominal"]["pass"]]
+    assert good, "no adder-family cell passes its level check at slow: nothing to compare against"
     name = good[0]
-    r = _result(name)
+    r = _gate(name)
     pin = "S" if "S" in r["outputs"] else r["outputs"][0]
-    nom = r["corners"]["typ"]["nominal"]
+    nom = r["corners"]["slow"]["nominal"]
     assert ab.compare(nom["samples"], ab.truth(name), nom["vdd"]) == []
     damaged = tmp_path / "sa13rings_damaged.v"
     damaged.write_text(_damage_sum(VERILOG.read_text(), name, pin))
@@ -144,11 +182,10 @@ def test_damaged_model_is_caught(tmp_path):
 def test_damaged_model_fails_release(tmp_path, monkeypatch):
     """The release writer itself refuses a cell whose model disagrees with the circuit."""
     order = FULL + [n for n in TOPS if n not in FULL]
-    good = [n for n in order if (ab.OUT / n / "result.json").exists()
-            and _result(n)["corners"]["slow"]["nominal"]["pass"]]
+    good = [n for n in order if _gate(n)["corners"]["slow"]["nominal"]["pass"]]
     assert good, "no adder-family cell passes at slow: nothing to damage"
     name = good[0]
-    r = _result(name)
+    r = _gate(name)
     damaged = tmp_path / "sa13rings_damaged.v"
     damaged.write_text(_damage_sum(VERILOG.read_text(), name, "S" if "S" in r["outputs"] else r["outputs"][0]))
     nom = r["corners"]["slow"]["nominal"]

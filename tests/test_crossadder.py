@@ -1,7 +1,8 @@
 """Every full-adder figure of reports/adders.md seen by a second simulation (issue 14): the test bed
 written again (sa13/crossadder.py, its own deck, stimulus order and measurements) for each adder
-with a bench result, at typ or slow in turn; the bench's result files held to it, and a result file
-whose tpd is the best transition instead of the worst caught."""
+with committed figures, at typ or slow in turn, on the fresh build's extraction; the committed
+figures (reports/adders.json, made by make reports-adders) held to it, and a figures file whose tpd
+is the best transition instead of the worst caught."""
 import copy
 import json
 
@@ -30,7 +31,7 @@ def _bad(rows):
 def test_every_adder_of_the_report_is_sampled():
     from sa13 import template as t
     assert [n for n, _ in PLAN] == [n for n in t.CELLS if t.release_gated(n)], \
-        "an adder without a bench result: run make adders-bench"
+        "an adder without committed figures (reports/adders.json): make reports-adders"
     assert {c for _, c in PLAN} == {"typ", "slow"}
 
 

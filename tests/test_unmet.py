@@ -16,7 +16,7 @@ REQUIRED = {"3.head_x4": ["sa13_head_x4"], "3.head_x8": ["sa13_head_x8"], "3.ret
             "3.daisy": [], "3.aon_track": [], "3.deck_aon": [], "3.deck_switch": [], "4.ring": [],
             "4.ring_order": [], "4.chain": [], "4.ripple": [], "4.frame": [], "4.domains": [],
             "5.turn_on": [], "5.droop": [], "6.tile": [], "6.bench": [], "F.xnor_mux": [], "F.save_d": [],
-            "F.en_eno": [], "F.aon_vdd": [], "CI.time": [], "CI.liberty": []}
+            "F.en_eno": [], "F.aon_vdd": [], "CI.time": [], "CI.liberty": [], "CI.reports": []}
 
 
 def _junit(path, cases):
@@ -164,3 +164,37 @@ def test_ci_record_reads_the_run(tmp_path, monkeypatch):
     assert (r["passed"], r["failed"], r["rc"], r["wall_s"]) == (2, 1, 2, 2200)
     assert r["phases_s"] == {"all": 300, "signoff": 1600, "pytest": 300}
     assert json.loads((build / "ci" / "run.json").read_text()) == r
+
+
+# ---------------------------------------------------------------- the committed reports (issue 20)
+
+def test_a_stale_report_is_a_row_naming_its_input(tmp_path):
+    """A report whose record matches the build gives no row; one input digest off gives a row that
+    names the report and that input; a report without a record gives a row too."""
+    from sa13 import currency
+    currency.record("fo4_extracted", records=tmp_path, fresh=True)
+    assert unmet.report_rows(["fo4_extracted"], records=tmp_path) == []
+    p = tmp_path / "fo4_extracted.json"
+    rec = json.loads(p.read_text())
+    rec["inputs"]["source:sa13/fo4kit.py"] = "0" * 16
+    p.write_text(json.dumps(rec))
+    rows = unmet.report_rows(["fo4_extracted"], records=tmp_path)
+    assert len(rows) == 1 and rows[0][0] == "report" and rows[0][1] == "reports/fo4_extracted.md"
+    assert "input source:sa13/fo4kit.py changed" in rows[0][3] and "make reports-fo4" in rows[0][2]
+    p.unlink()
+    rows = unmet.report_rows(["fo4_extracted"], records=tmp_path)
+    assert len(rows) == 1 and "no record" in rows[0][3]
+
+
+def test_withheld_cell_without_a_verdict_quotes_the_committed_figures(tmp_path, monkeypatch):
+    """With no gate verdict in the build (make not run), a withheld cell's line gives the verdict and
+    failing figure of the committed bench (reports/adders.json) and says the build has none."""
+    figs = unmet.adder_figures()
+    withheld = [n for n, r in figs.items() if r.get("release") and not r["release"]["released"]]
+    assert withheld, "no withheld cell in reports/adders.json"
+    monkeypatch.setattr(release, "RELEASE", tmp_path)
+    n = withheld[0]
+    text = unmet.withheld_text(n, dict(release.withheld_cells())[n])
+    assert "no gate verdict in this build" in text and figs[n]["release"]["reason"] in text
+    row = [r for r in unmet.unmet(results={}) if r[1].endswith(n)]
+    assert row and figs[n]["release"]["reason"] in row[0][3]
