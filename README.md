@@ -21,12 +21,12 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 ## Make targets
 | target | what it does |
 |---|---|
-| `all` (default) | venv, `build/gds/<cell>.gds` per cell, `build/sa13rings.gds` (the released cells, each a top cell; the cells the release gate withholds go to `build/sa13rings_withheld.gds`), `build/lef/sa13rings.lef` |
+| `all` (default) | venv, `build/gds/<cell>.gds` per cell, the release gate of the adder family (`adders-gate`), `build/sa13rings.gds` (the released cells, each a top cell; the cells the release gate withholds go to `build/sa13rings_withheld.gds`), `build/lef/sa13rings.lef` |
 | `drc` | kit `run_drc.py`, full rule set with `--no_density`, on every cell placed between two tap cells; violations counted from the report database into `build/drc/<cell>/result.json` |
 | `drc-array` | the same deck on a four-row abutment array: an Euler walk through every ordered pair of cells, rows R0 / MX / MY / R180 sharing rails, taps at the template's pitch |
 | `lvs` | kit `run_lvs.py` against `cdl/sa13rings.cdl` for every cell (flattened between taps); the verdict is read from the log, since `run_lvs.py` exits 0 on a mismatch. Tap and fill cells are checked joining the rails of two inverters |
 | `tdrc` | our template deck (`decks/sa13_template.drc`, `klayout -b -r`) on every cell |
-| `signoff` | all four, and the steps of `mk/*.mk`: extraction, post-layout checks, the adder benches, the blocks, the full Liberty regeneration (`lib-regen`) |
+| `signoff` | all four, and the steps of `mk/*.mk`: extraction, post-layout checks, the blocks, the full Liberty regeneration (`lib-regen`) |
 | `test` | `all`, then `signoff`, both in parallel across cells (`-j$(nproc)`), then `pytest tests` (JUnit report `build/test/junit.xml`) |
 | `unmet` | the one list of what is unmet (below) |
 | `release` | copy the regenerated LEF over `lef/sa13rings.lef` (review the diff) |
@@ -34,12 +34,13 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | `lib`, `lib-check`, `char-report` | characterise the released cells into `lib/` (3 corners, 7x7 NLDM; flip-flops: README "Flip-flops in the Liberty"); OpenSTA/Yosys read checks, re-simulation, and for the flip-flops a register-to-register STA path and `dfflibmap`; `reports/characterisation.md` |
 | `lib-regen`, `lib-bench` | the whole Liberty again, nothing cached, into `build/lib-regen/` (CI compares it with `lib/`); the same on `taskset -c 0,1` as the characteriser's speed benchmark (`reports/lib_bench.json`) |
 | `block`, `block-dense`, `block-drc`, `block-lvs`, `block-sta`, `block-gatesim`, `block-report` | OpenROAD blocks of the released cells, merged GDS, kit DRC/LVS, STA (`mk/block.mk`); the synthesised block's gate-level simulation against its RTL (README "A synthesised block") |
-| `adders-bench`, `adders-report` | the full-adder test bed and the release gate (`mk/adders.mk`) |
+| `adders-gate`, `adders-bench` | the release gate alone (the build runs it: each gated cell's extracted netlist at slow in the bench's test bed, `build/release/<cell>.json`); the whole full-adder test bed (`mk/adders.mk`; `make reports-adders` runs it) |
+| `reports`, `reports-stale`, `reports-<name>` | the measurement reports and their records (`mk/reports.mk`, below "Measurement reports and their currency"); not run by `make test` |
 | `clean` | remove `build/` |
 
 Single steps: `.venv/bin/python -m sa13 {gds|lib|drc|drc-array|lvs|tdrc|lef} [cells]` (exit 0 clean,
 1 violations, 2 bad input or missing tool, with one message). Pictures: `python -m sa13.pictures`;
-row report: `python -m sa13.report_rows`; sizing sweep of an adder on the test bed:
+row report: `python -m sa13.report_rows` (`make reports-rows`); sizing sweep of an adder on the test bed:
 `python -m sa13.sizing CELL` (`reports/sizing_<cell>.md`, about 5 minutes on 3 cores; not run by `make test`).
 
 ## Layout of the repository
@@ -95,6 +96,15 @@ netlist passes the slow corner (mos_ss, 1.08 V, 125 C) against the Verilog model
 inside 10 %/90 % of VDD (`sa13/adderbench.py` writes `build/release/<cell>.json`). The LEF, the
 Liberty and the blocks take `sa13.template.released_cells()`; `make` prints every withheld cell
 and why. Nothing typed by hand decides it. `python -m sa13.release` lists the verdicts.
+The build runs the gate alone (issue 20): `python -m sa13.adderbench gate CELL` simulates the
+extracted cell in the adder test bed (the drivers, loads, supplies and the 56-transition stimulus of
+`reports/adders.md`) at the slow corner's nominal point only, with the deck of the whole bench's
+slow sweep cut after that point (`tests/test_adderbench.py` compares the two decks), and writes the
+verdict with the same writer. Its result and samples are in `build/gate/<cell>/result.json`; the
+whole bench (`make reports-adders`) writes the same verdict again. Measured: the gate's verdicts,
+reasons and failing samples equal those of the whole bench for all ten gated cells, and the whole
+slow nominal record (samples, delays, powers) is equal bit for bit (the comparison below under
+"Measurement reports and their currency").
 
 Other views: `lib/*.lib` are committed and regenerated by `make lib` (every released cell; a full
 adder takes about 50 min of ngspice, split over its three corners as separate jobs); `make` itself
@@ -185,8 +195,8 @@ registered compare output without reset (`hit <= (count == cmp)`, 1 x `sa13_dff_
 | `sa13_fa_srcpl` | 28 | generator, 60 sites | clean | see `reports/adders.md` |
 | `sa13_xor2_gdi`, `sa13_xnor2_gdi`, `sa13_ha` | 6 / 6 / 12 | generator | clean | withheld: slow-corner levels |
 
-`reports/adders.md` is written by `make adders-report` from the extracted benches; nothing in it is
-typed by hand. Generator notes: "short" contact bars (`"bars": "short"`) free the inner Metal1
+`reports/adders.md` and its figures `reports/adders.json` are written by `make reports-adders` from
+the extracted benches; nothing in them is typed by hand. Generator notes: "short" contact bars (`"bars": "short"`) free the inner Metal1
 track of each device row for routing; pin pads are tried nearest their net first.
 
 Pins of generated cells (they have Metal2 of their own): each signal pin is a Metal1 pin shape
@@ -237,10 +247,73 @@ Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was wr
   regenerated Liberty differed from `lib/` in one cell, a Magic capacitor a last digit apart
   (fixed since: parasitics kept to 3 digits); test_postlayout then still re-simulated every cell;
 - at 17d30a3 (before the Liberty regeneration joined CI): 35 min 14 s, 331 passed.
-Where the 2-core time goes: the Liberty regeneration (about 63 CPU minutes), the eleven adder
-benches (about 25), the kit DRC of the cells, the array and the blocks, the block flows,
+Where the 2-core time goes (measured before issue 20): the Liberty regeneration (about 63 CPU
+minutes), the eleven adder benches (about 25; since issue 20 CI runs only the release gate, about
+2 CPU minutes, below), the kit DRC of the cells, the array and the blocks, the block flows,
 post-layout checks; pytest's slowest tests are the damaged-LEF block run (97 s) and the
 characterisation guard (6 x 25-40 s).
+
+## Measurement reports and their currency (issue 20)
+The measurements leave CI; their currency does not. `make reports` (`mk/reports.mk`) makes the
+measurement reports, one after another, each parallel inside (`make -j2 reports`):
+
+| target | command | writes |
+|---|---|---|
+| `reports-adders` | the whole adder test bed again (`make adders-bench`: typ and slow nominal, VDDmin sweeps, the 16-bit ripple, the kit adder), then `python -m sa13.adderbench report` | `reports/adders.md`, its figures `reports/adders.json`, `reports/img/adder_*.png` |
+| `reports-characterisation` | `python -m sa13 char-report` (like for like with the kit cells) | `reports/characterisation.md`, `reports/characterisation.json` |
+| `reports-fo4` | `python -m sa13.fo4kit` | `reports/fo4_extracted.md` |
+| `reports-crosscheck` | `python -m sa13.crossreport` (reads `lib/`, `adders.json`, `characterisation.json`) | `reports/crosscheck.md` |
+| `reports-rows` | `python -m sa13.report_rows` (reads `characterisation.json`) | `reports/row_cells.md` |
+
+`make reports-stale` runs only those whose record no longer matches the build. Made elsewhere, with
+no record: `reports/block.md` (`make block-report`; the blocks are built and checked by CI),
+`reports/sizing_<cell>.md` (`python -m sa13.sizing CELL`), `reports/lib_bench.json` (`make lib-bench`),
+`reports/ci_time.json` (a 2-core `.ci/run`), `reports/char_energy.md` (`python -m sa13.energycheck`);
+`reports/block_notes.md` and `reports/crosscheck_notes.md` are written directly, not generated.
+
+- **The record.** After its command each rule writes `reports/records/<report>.json`
+  (`python -m sa13.currency record REPORT`): `outputs` (digest of each file the run wrote),
+  `run` (commit, the tracked files changed beside it, date, cores and CPU list, Python, the versions
+  of the tools the report uses: ngspice, Magic, KLayout, Yosys) and `inputs`, one digest a named
+  input: `netlist:<cell>` (the extracted netlists it simulated, `build/pex/<cell>/<cell>.spice`, and
+  `netlist:kit_fa`, the Yosys-mapped kit adder), `kit-netlist:<kit cell>` (kit cells through the same
+  Magic flow), `kit-schematic:`, `kit:` (the kit's model files, LEF, Liberty the report reads),
+  `source:sa13/<bench>.py` (the bench's own modules: for the adders adderbench, testbench, spice,
+  kitadder, logic), `cell:` (its entry in `cells/cells.json`), `cdl:` and `verilog:` (its subcircuit
+  and its model, for transistor counts and truth tables), `spec:<key>` (each value of
+  `docs/spec.json` it uses: the corners, the levels, the VDDmin step, the Liberty indexes, a
+  tolerance), `liberty:lib/...` (a Liberty it reads), `file:` (a committed file it reads, such as
+  `reports/lib_bench.json` or another report's figures), `release:gated cells` (which gated cells the
+  build's gate released) and `tool:ngspice`.
+- **Digests** are sha256 (16 hex digits) of a normalised text: SPICE with every `.include` replaced
+  by the normalised text it includes (the includes are absolute paths of the run folder), comment
+  lines (Magic's header) and blank runs dropped; Liberty without its `/* */` comments; the one
+  subcircuit of a CDL or kit spice file; the one Verilog module without `//` comments; JSON values
+  with sorted keys; sources and committed files as their bytes. Magic's own jitter (coupling
+  capacitors in another order, values a last digit apart) is removed where the netlist is written
+  (`sa13.spice.canonical`, since issue 20 for the kit cells too), so the extraction of one layout is
+  byte-equal in any folder: checked by extracting each of the 27 cells and the eleven kit cells the
+  reports use twice into two folders (one nested deeper), all equal, and our cells equal to the
+  `build/pex/` made in another clone; the kit adder's digest the same from two folders;
+  `tests/test_currency.py` repeats it for `sa13_fa_mirror_x1` and `sg13g2_xor2_1`.
+- **CI** (`tests/test_currency.py`) computes every input again from the fresh build (the kit cells
+  extracted again into `build/currency/`, once a process) and fails a report whose record differs,
+  naming the report, each input that changed, is new or is gone, a committed output that is not the
+  file the run wrote, and the target to run. A missing, unreadable or malformed record, or an input
+  that cannot be computed, fails. The gate's edges run on copies (a tree of links with one file
+  changed, or a changed spec table, against records written into a temporary folder): blanks added
+  to a netlist pass and one digit fails naming `netlist:<cell>` (only the reports that simulated it);
+  `levels.high` 0.91 fails the adder and cross-check reports naming `spec:levels.high`; one line of
+  `sa13/fo4kit.py` or `sa13/adderbench.py` fails only its report. The unmet list gives each stale
+  report a row with its first changed input (brief row `CI.reports`).
+- **Who reads the committed figures**: the unmet list (a withheld cell's failing figure from
+  `reports/adders.json` when the build has no gate verdict), `tests/test_adderbench.py` (every gated
+  cell and the kit adder benched from the extracted netlist; the gate's verdict equal to the whole
+  bench's), `tests/test_crossadder.py` (its second simulation on the fresh netlists against
+  `reports/adders.json`), `sa13/crossadder.py` and `sa13/crossreport.py`, `sa13/sizing.py`,
+  `adderbench.techmap_cell` (lowest PDP among the cells the build's gate released) and
+  `sa13/specdiff.py` (the corners, supplies and levels the whole bench ran at; the deck CI still
+  writes is the gate's, `build/gate/sa13_fa_mirror_x1/gate.sp`, and the gate's samples).
 
 ## Extraction, post-layout checks and Liberty (issue 3)
 
