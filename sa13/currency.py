@@ -409,14 +409,14 @@ def _git(root, *args):
 
 
 def run_info(report, root=None):
-    """The run that made a report: commit (and the tracked files changed beside it), date, cores,
-    Python and the tools the report uses."""
+    """The run that made a report: commit (and the tracked files changed beside it, reports/ aside:
+    `make reports` rewrites them one after another, and those a report reads are digested inputs),
+    date, cores, Python and the tools the report uses."""
     root = Path(root or t.ROOT)
     changed = _git(root, "status", "--porcelain", "--untracked-files=no") or ""
-    outs = set(report.outputs) | {t.rel(RECORDS / f"{report.name}.json")}
     cpus = sorted(os.sched_getaffinity(0))
     return {"commit": _git(root, "rev-parse", "--short", "HEAD"),
-            "uncommitted": sorted(ln[3:] for ln in changed.splitlines() if ln[3:] not in outs),
+            "uncommitted": sorted(ln[3:] for ln in changed.splitlines() if not ln[3:].startswith("reports/")),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "cores": len(cpus), "cpus": cpus, "python": sys.version.split()[0],
             "tools": {n: _version_or_error(n) for n in report.tools}}
