@@ -264,14 +264,14 @@ def ripple(cell, corner, per_stage=None):
     return tuple(out)
 
 
-def figures():
+def committed_figures():
     if not FIGURES.exists():
         raise ToolError(f"{t.rel(FIGURES)} missing: make reports-adders")
     return json.loads(FIGURES.read_text())
 
 
 def result(cell):
-    figs = figures()
+    figs = committed_figures()
     if cell not in figs:
         raise ToolError(f"{cell} not in {t.rel(FIGURES)}: the adder bench has not run it (make reports-adders)")
     return figs[cell]
@@ -344,7 +344,7 @@ def sample_plan(names=None):
     """[(cell, corner)]: every adder with committed figures, the corner alternating typ/slow down the
     cell table (the report's two corners)."""
     if not names:
-        figs = figures()
+        figs = committed_figures()
         names = [n for n in t.CELLS if t.release_gated(n) and n in figs]
     return [(n, ("typ", "slow")[k % 2]) for k, n in enumerate(names)]
 
