@@ -26,7 +26,10 @@ folder or the day of a run:
   * Liberty: /* */ comments dropped, blanks as above; CDL and the kit's spice: the one subcircuit;
     Verilog: the one module, // comments dropped;
   * JSON values (the spec's entries, a cell's entry in cells/cells.json): sorted keys, no blanks;
-  * sources, committed reports and kit files: their bytes.
+  * a committed figures file another report reads (reports/adders.json, characterisation.json): its
+    JSON without the run times (wall_s, walls, cpu_s), so a rerun with the same figures keeps the
+    reader current;
+  * sources, other committed files and kit files: their bytes.
 
     python -m sa13.currency record REPORT     write reports/records/REPORT.json (after its run)
     python -m sa13.currency check [REPORT...]  exit 1 when a report is stale, one line a finding
@@ -115,6 +118,19 @@ def value_digest(value):
     return _sha(json.dumps(value, sort_keys=True, separators=(",", ":")))
 
 
+RUN_TIMES = ("wall_s", "walls", "cpu_s")
+
+
+def figures_digest(path):
+    """A committed figures file (JSON) without its run times: a report that reads another's
+    figures is not made stale by a rerun that gave the same figures in another time."""
+    def strip(v):
+        if isinstance(v, dict):
+            return {k: strip(x) for k, x in v.items() if k not in RUN_TIMES}
+        return [strip(x) for x in v] if isinstance(v, list) else v
+    return value_digest(strip(read_json(path, "a committed figures file", InputError)))
+
+
 def block_digest(path, pattern, what):
     """Digest of the one block of a text file that pattern (a regex with re.S | re.M) finds."""
     path = Path(path)
@@ -161,6 +177,9 @@ class Inputs:
 
     def committed(self, rel):
         self.add(f"file:{rel}", file_digest, self.root / rel)
+
+    def figures(self, rel):
+        self.add(f"figures:{rel}", figures_digest, self.root / rel)
 
     def liberty(self, rel):
         self.add(f"liberty:{rel}", liberty_digest, self.root / rel)
@@ -339,8 +358,8 @@ def _crosscheck(x):
         x.cell(c)
     for corner in ("typ", "slow", "fast"):
         x.liberty(f"lib/sa13rings_{_lib_name(corner)}.lib")
-    x.committed("reports/characterisation.json")
-    x.committed("reports/adders.json")
+    x.figures("reports/characterisation.json")
+    x.figures("reports/adders.json")
     x.released()
     for s in ("crossreport", "crosscheck", "crossadder", "spice", "logic", "pins", "libparse"):
         x.source(f"sa13/{s}.py")
@@ -352,9 +371,9 @@ def _crosscheck(x):
 
 def _row_cells(x):
     from .report_rows import KIT_LIB_TYP
-    for rel in ("lef/sa13rings.lef", "cdl/sa13rings.cdl", "cells/cells.json", "template/sa13_template.json",
-                "reports/characterisation.json"):
+    for rel in ("lef/sa13rings.lef", "cdl/sa13rings.cdl", "cells/cells.json", "template/sa13_template.json"):
         x.committed(rel)
+    x.figures("reports/characterisation.json")
     x.liberty(f"lib/sa13rings_{_lib_name('typ')}.lib")
     x.released()
     for f in (KIT_STDCELL / "lef" / "sg13g2_stdcell.lef", KIT_STDCELL / "cdl" / "sg13g2_stdcell.cdl", KIT_LIB_TYP):
@@ -381,7 +400,8 @@ class Report:
 
 REPORTS = {r.name: r for r in (
     Report("adders", ("reports/adders.md", "reports/adders.json"), "reports-adders",
-           "python -m sa13.adderbench run all; python -m sa13.adderbench report",
+           "make adders-bench: python -m sa13.adderbench run -j1 CELL for the kit adder and each gated cell; "
+           "python -m sa13.adderbench report",
            ("ngspice", "magic", "klayout", "yosys"), _adders),
     Report("characterisation", ("reports/characterisation.md", "reports/characterisation.json"),
            "reports-characterisation", "python -m sa13 char-report", ("ngspice", "magic", "klayout"),
@@ -397,7 +417,10 @@ REPORTS = {r.name: r for r in (
 def inputs(name, root=None, build=None, spec=None, fresh=True):
     """(digests, errors) of one report's inputs."""
     x = Inputs(root, build, spec, fresh)
-    REPORTS[name].inputs(x)
+    try:
+        REPORTS[name].inputs(x)
+    except Exception as e:      # the list itself cannot be made (a module that does not import)
+        x.errors["(the list of inputs)"] = f"{type(e).__name__}: {e}"
     return x.digests, x.errors
 
 
@@ -405,7 +428,7 @@ def inputs(name, root=None, build=None, spec=None, fresh=True):
 
 def _git(root, *args):
     r = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
-    return r.stdout.strip() if r.returncode == 0 else None
+    return r.stdout if r.returncode == 0 else None
 
 
 def run_info(report, root=None):
@@ -415,7 +438,7 @@ def run_info(report, root=None):
     root = Path(root or t.ROOT)
     changed = _git(root, "status", "--porcelain", "--untracked-files=no") or ""
     cpus = sorted(os.sched_getaffinity(0))
-    return {"commit": _git(root, "rev-parse", "--short", "HEAD"),
+    return {"commit": (_git(root, "rev-parse", "--short", "HEAD") or "").strip() or None,
             "uncommitted": sorted(ln[3:] for ln in changed.splitlines() if not ln[3:].startswith("reports/")),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "cores": len(cpus), "cpus": cpus, "python": sys.version.split()[0],

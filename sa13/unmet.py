@@ -100,10 +100,9 @@ def cell_status(name):
 def adder_figures():
     """{cell: figures} of the committed adder bench (reports/adders.json), {} when absent or
     unreadable (the report's own currency row says so)."""
-    from .adderbench import committed
-    from .tools import ToolError
+    from .tools import ToolError, read_json
     try:
-        return committed(REPORTS / "adders.json")
+        return read_json(REPORTS / "adders.json", "make reports-adders")
     except ToolError:
         return {}
 

@@ -215,3 +215,28 @@ def test_record_names_the_run(records):
     assert set(run["tools"]) == {"ngspice", "magic", "klayout", "yosys"}
     assert run["tools"]["ngspice"].startswith("ngspice-")
     assert set(rec["outputs"]) == {"reports/adders.md", "reports/adders.json"}
+
+
+def test_a_list_of_inputs_that_cannot_be_made_fails(records, monkeypatch):
+    """A report whose input list cannot be made (a module that does not import) is stale, not skipped."""
+    def broken(x):
+        raise ImportError("No module named 'nomodule'")
+    rep = currency.REPORTS["fo4_extracted"]
+    monkeypatch.setitem(currency.REPORTS, "fo4_extracted", currency.Report(**{**rep.__dict__, "inputs": broken}))
+    found = currency.check("fo4_extracted", records=records)
+    assert any("(the list of inputs) cannot be computed: ImportError" in f for f in found), found
+
+
+def test_figures_digest_ignores_run_times_only(tmp_path):
+    figs = json.loads((t.ROOT / "reports" / "adders.json").read_text())
+    cell = next(iter(figs))
+    p = tmp_path / "adders.json"
+    p.write_text(json.dumps(figs))
+    before = currency.figures_digest(p)
+    figs[cell]["wall_s"] = figs[cell].get("wall_s", 0) + 100.0
+    figs[cell]["cpu_s"] = 1.0
+    p.write_text(json.dumps(figs, indent=3))
+    assert currency.figures_digest(p) == before
+    figs[cell]["corners"]["typ"]["nominal"]["tpd"] *= 1.001
+    p.write_text(json.dumps(figs))
+    assert currency.figures_digest(p) != before
