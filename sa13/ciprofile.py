@@ -49,6 +49,8 @@ def _lines(path, fields):
 
 def group(target):
     """The kind of step a make target is: build/<kind>/... by its folder, a block step by its file."""
+    if target.startswith(str(ROOT) + "/"):
+        target = target[len(str(ROOT)) + 1:]             # the block steps name their targets in full
     parts = target.split("/")
     if parts[0] != "build" or len(parts) < 2:
         return target

@@ -24,7 +24,7 @@ STEPS = [_step("test", 500.0, 400.0, level=1),          # a phase: its sub-make'
          _step("build/drc/array/result.json", 50.0, 52.0, 100.0),
          _step("build/lib-regen/done", 300.0, 160.0, 120.0),
          _step("build/blocks/sa13_block/flow.done", 30.0, 31.0, 90.0),
-         _step("build/blocks/sa13_block/drc/result.json", 40.0, 41.0, 130.0, rc=1),
+         _step(f"{ciprofile.ROOT}/build/blocks/sa13_block/drc/result.json", 40.0, 41.0, 130.0, rc=1),
          _step("build/sa13rings.gds", 2.0, 2.0, 80.0)]
 TESTS = [{"test": "tests/test_a.py::t1", "file": "tests/test_a.py", "wall": 5.0, "cpu": 4.0},
          {"test": "tests/test_a.py::t2", "file": "tests/test_a.py", "wall": 6.0, "cpu": 7.0},
