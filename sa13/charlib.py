@@ -393,10 +393,17 @@ def cmax_by_transition(nl, c0, workdir):
                     f"transition within {TARGET_TRANSITION} ns")
 
 
+def child_cpu():
+    """CPU seconds (user + system) of this process's finished children: the ngspice runs."""
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, loads=None, sim=FAST):
     """All corners of one cell; returns ({corner: cell data} (plain JSON types), statistics)."""
     workdir = Path(workdir) if workdir else WORK / nl.name
-    t0 = time.time()
+    t0, c0 = time.time(), child_cpu()
     arcs = nl.arcs()
     data = {c: {"name": nl.name, "area": nl.area, "inputs": nl.inputs, "outputs": nl.outputs,
                 "functions": nl.functions, "arcs": []} for c in corners}
@@ -427,7 +434,7 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
             data[c]["arcs"].append({"pin": p, "out": o, "sense": sense, "slews": idx_slews,
                                     "loads": idx_loads, **merged})
     return data, {"arcs": len(arcs), "points": points, "transients": transients, "timepoints": timepoints,
-                  "seconds": time.time() - t0}
+                  "seconds": time.time() - t0, "cpu_s": child_cpu() - c0}
 
 
 def _cache_key(name, corners):
@@ -465,13 +472,14 @@ def _store(name, corners, data, stats):
 # one large cell (a full adder: about 50 min of ngspice) spreads over three processes.
 # Flip-flops (kind sequential) take seqchar's sweeps: clocked sequences, constraints by bisection.
 def _loads_job(name, work):
+    c0 = child_cpu()
     try:
         nl = Netlist.extracted(name)
         if t.sequential(name):
-            return name, seqchar.index_loads(nl, work / name, FAST), None
-        return name, index_loads(nl, work / name), None
+            return name, seqchar.index_loads(nl, work / name, FAST), None, child_cpu() - c0
+        return name, index_loads(nl, work / name), None, child_cpu() - c0
     except (ToolError, t.CellError) as e:
-        return name, None, str(e)
+        return name, None, str(e), child_cpu() - c0
 
 
 def _corner_job(name, corner, loads, work):
@@ -509,11 +517,11 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
     work = Path(work) if work else WORK
     t0 = time.time()
     results, failed, tot_arcs, tot_pts, done = {}, {}, 0, 0, 0
-    tot_tp = 0
+    tot_tp, tot_cpu = 0, 0.0
     corners = ("typ", "slow", "fast")
 
     def finished(n, st):
-        nonlocal done, tot_arcs, tot_pts, tot_tp
+        nonlocal done, tot_arcs, tot_pts, tot_tp, tot_cpu
         done += 1
         if n in failed:
             print(f"char {n}: FAILED {failed[n]} [{done}/{len(names)} cells, {time.time() - t0:.0f} s]",
@@ -522,8 +530,9 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
         tot_arcs += st["arcs"]
         tot_pts += st["points"]
         tot_tp += st.get("timepoints", 0)
-        print(f"char {n}: {st['arcs']} arcs, {st['points']} points, {st['seconds']:.1f} s "
-              f"[{done}/{len(names)} cells, {time.time() - t0:.0f} s]", flush=True)
+        tot_cpu += st.get("cpu_s", 0.0)
+        print(f"char {n}: {st['arcs']} arcs, {st['points']} points, {st['seconds']:.1f} s, "
+              f"{st.get('cpu_s', 0.0):.0f} CPU s [{done}/{len(names)} cells, {time.time() - t0:.0f} s]", flush=True)
 
     todo = []
     for n in names:
@@ -543,14 +552,15 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         # a cell's corners are queued as soon as its typ probe has fixed its load index
         pending = {ex.submit(_loads_job, n, work): n for n in todo}
+        probing, probe_cpu = set(pending), {}
         parts = {}
         while pending:
             fin, _ = wait(pending, return_when=FIRST_COMPLETED)
             for f in fin:
                 n = pending.pop(f)
                 got = f.result()
-                if len(got) == 3:               # a load-index job
-                    _, ld, err = got
+                if f in probing:                # a load-index job
+                    _, ld, err, probe_cpu[n] = got
                     if err:
                         failed[n] = err
                         finished(n, None)
@@ -569,7 +579,8 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
                     continue
                 sts = [parts[n][k][1] for k in corners]
                 st = {"arcs": sts[0]["arcs"], **{k: sum(x[k] for x in sts) for k in
-                                                  ("points", "transients", "timepoints", "seconds")}}
+                                                  ("points", "transients", "timepoints", "seconds", "cpu_s")}}
+                st["cpu_s"] += probe_cpu[n]    # the load index's probes and max_capacitance search
                 data = {k: parts[n][k][0] for k in corners}
                 # the cache serves lib/ only; a regeneration elsewhere (CI, the benchmark) keeps none
                 results[n] = (_store(n, corners, data, st) if out_dir == LIB_DIR
@@ -597,9 +608,9 @@ def write_libs(names=None, jobs=None, out_dir=None, update=False, work=None):
         p.write_text(text)
         paths.append(p)
     bench = {"cells": len(names), "arcs": tot_arcs, "transients": tot_pts, "timepoints": tot_tp, "corners": 3,
-             "jobs": jobs, "wall_s": round(wall, 1), "failed": failed}
+             "jobs": jobs, "wall_s": round(wall, 1), "cpu_s": round(tot_cpu, 1), "failed": failed}
     print(f"characterised {len(names)} cells, {tot_arcs} arcs x 3 corners, {tot_pts} transients, "
-          f"{tot_tp} time points in {wall:.1f} s wall on {jobs} jobs")
+          f"{tot_tp} time points in {wall:.1f} s wall on {jobs} jobs, {tot_cpu:.0f} CPU s of ngspice")
     if out_dir == LIB_DIR:   # a test regenerating into a scratch folder keeps the real figures
         WORK.mkdir(parents=True, exist_ok=True)
         (WORK / "benchmark.json").write_text(json.dumps(bench, indent=1) + "\n")
