@@ -1,18 +1,21 @@
 """NLDM characteriser: Python writes decks, ngspice sweeps a whole 7x7 table per process.
 
-Per timing arc (input pin -> output pin, side inputs held at a sensitising vector)
-one ngspice run sweeps all 49 (slew, load) points with `alter` of the input PULSE
-and of the load capacitor; each point's transient has an input rise and fall, so it
-gives both output edges: 50 %-50 % delay, 20 %-80 % output transition, supply
-energy and input charge.
+Per input edge (an input pin, the other inputs held at a side vector that some arc keeps as
+sensitising) one ngspice run sweeps all 49 (slew, load) points with `alter` of the input PULSE
+and of the load capacitors, and measures every output the edge switches (a full adder's S and CO
+under the same side vector: 12 sweeps a corner, not one per arc and vector, 18). Every output of
+the cell is loaded alike with the table's load, in every table (as the flip-flops' tables are);
+each point's transient has an input rise and fall, so it gives both edges of each output:
+50 %-50 % delay, 20 %-80 % output transition, supply energy and input charge.
 
 Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ
 (internal_power tables), delay thresholds 50 %, slew thresholds 20 %/80 %
 (input ramps are linear; 0-100 % time = slew / 0.6).
-Internal energy of an output edge = VDD x charge drawn from VDD over the edge window, minus the
+Internal energy of an input edge = VDD x charge drawn from VDD over the edge window, minus the
 cell's DC supply current in the state the window settles to (an operating point of the same
-deck) x the window, minus C_load x VDD^2 for a rising output (the load's share, counted by the
-tools as switching power). The charges are integrated in the circuit (charge meters, see sweep).
+deck) x the window, minus C_load x VDD^2 for each rising output (the load's share, counted by the
+tools as switching power); on a cell with several outputs it is booked once over the switching
+outputs' arcs (book_energy). The charges are integrated in the circuit (charge meters, see sweep).
 The simulation settings (Sim, FAST) follow the edges; tests/test_char_accuracy.py holds them to
 the 1 ps reference and the energies to an independent integration (sa13/energycheck.py).
 Input capacitance = charge delivered by the input source during the input ramp (0-100 %) / VDD,
@@ -98,6 +101,29 @@ class Netlist:
                 out.append((p, o, sense, keep))
         return out
 
+    def switching(self, pin, vector):
+        """{out: rises on the input's rise} of the outputs an edge of pin switches at vector (pin at 0)."""
+        truth = self.truth()
+        k = self.inputs.index(pin)
+        hi = vector[:k] + (1,) + vector[k + 1:]
+        return {o: truth[hi][o] == 1 for o in self.outputs if truth[vector][o] != truth[hi][o]}
+
+    def edges(self):
+        """[(pin, vector, {out: rises on the input's rise})]: one sweep for each input and side vector
+        that an arc keeps, measuring every output whose arc keeps it, in the order of arcs()."""
+        got = {}
+        for p, o, sense, cases in self.arcs():
+            for v, up in cases:
+                got.setdefault((p, v), {})[o] = up
+        return [(p, v, outs) for (p, v), outs in got.items()]
+
+    def keeper(self, pin):
+        """The output that switches on every edge of pin that switches any output (a full adder's S:
+        parity), or None."""
+        flips = [set(self.switching(pin, v)) for v in self.truth() if not v[self.inputs.index(pin)]]
+        every = set().union(*flips)
+        return next((o for o in self.outputs if all(o in f for f in flips if f)), None) if every else None
+
 
 def _dut(nl, binding):
     return instance("dut", nl.name, nl.ports, binding)
@@ -138,15 +164,17 @@ FAST = Sim()
 REFERENCE = Sim(max_step=1e-12, trtol=None, charge_nodes=False, klu=False, save=False, short_ohm=0.0)
 
 
-def guard_differences(fast, ref):
+def guard_differences(fast, ref, scale=None):
     """The accuracy guard: [(quantity, i, j, fast, ref)] of the entries of a fast sweep that stray
     from the reference sweep's: delays and transitions by more than spec char_guard_delay (2 %),
     energies by more than char_guard_energy (5 %) of the entry or of char_guard_energy_floor of
     the arc's largest energy, whichever is larger (an entry near zero, the short-circuit energy of
     a falling output, is a difference of the window's charges, and both simulations err there by
-    a share of the largest one)."""
+    a share of the largest one). scale: that largest energy, when the entries are shares of the
+    edges of another sweep (book_energy: the growth an output's load adds to an edge is a
+    difference of two of the edge's energies, and errs by a share of them)."""
     tol = spec.TOL
-    scale = max(abs(v) for key in ("energy_rise", "energy_fall") for row in ref[key] for v in row)
+    scale = scale or max(abs(v) for key in ("energy_rise", "energy_fall") for row in ref[key] for v in row)
     bad = []
     for k in ref:
         for i, (rf, rr) in enumerate(zip(fast[k], ref[k])):
@@ -162,21 +190,30 @@ def guard_differences(fast, ref):
     return bad
 
 
-def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_est=None, t_int=0.0,
+def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est=None, t_int=0.0,
           sim=FAST):
-    """Sweep one arc at one sensitising vector over slews x loads (one ngspice run).
+    """Sweep one input edge at one sensitising vector over slews x loads (one ngspice run),
+    measuring the outputs outs ({out: rises on the input's rise}); every output of the cell is
+    loaded alike with the load.
 
-    Returns {quantity: [[value per load] per slew]} for delay/transition of the output's
-    rise and fall, internal energy of rise and fall, and the input charge of rise/fall.
-    The leakage subtracted from the supply charge is the cell's DC supply current in the state
-    each window settles to (input high after the first edge, low after the second), from two
-    operating points of the same deck."""
+    Returns ({out: {quantity: [[value per load] per slew]}}, stats) with delay/transition of the
+    output's rise and fall, the internal energy of the input edge that makes its rise and its
+    fall (the whole cell's: the same for every output of one edge, book_energy shares it out),
+    and the input charge of rise/fall. The leakage subtracted from the supply charge is the
+    cell's DC supply current in the state each window settles to (input high after the first
+    edge, low after the second), from two operating points of the same deck."""
     vdd = corner.vdd
-    bind = {**nl.bind_supplies(), out: "out"}
+    # output k on node out<k> with load Cl<k>, its measurements suffixed o<k> (the first: out, Cl, none)
+    ix = {o: str(k) if k else "" for k, o in enumerate(nl.outputs)}
+    node = {o: f"out{ix[o]}" for o in nl.outputs}
+    sfx = {o: f"o{ix[o]}" if ix[o] else "" for o in nl.outputs}
+    meas = [o for o in nl.outputs if o in outs]
+    names = SHARED + tuple(x + sfx[o] for o in meas for x in PER_OUTPUT)
+    bind = {**nl.bind_supplies(), **node}
     opts = (".option klu\n" if sim.klu else "") + (f".option trtol={sim.trtol}\n" if sim.trtol else "")
-    lines = [header(corner, f"char {nl.name} {pin}->{out} {corner.name}"), opts, f".include {nl.name}.sp\n",
+    lines = [header(corner, f"char {nl.name} {pin}->{','.join(meas)} {corner.name}"), opts, f".include {nl.name}.sp\n",
              f"Vdd vdd 0 {vdd}\nVss vss 0 0\n", f"Vin in 0 PULSE(0 {vdd} 0 1e-11 1e-11 1e-9 4e-9)\n",
-             "Cl out 0 1e-15\n"]
+             "".join(f"Cl{ix[o]} {node[o]} 0 1e-15\n" for o in nl.outputs)]
     if sim.charge_nodes:
         # charge meters: v(qdd) x QSCALE = the integral of i(vdd) - ilo (v(qin): of i(vin) - its
         # DC value), integrated by the simulator under its own truncation-error control. 0.1 pF
@@ -189,8 +226,6 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
         else:
             lines.append(f"Vside_{p} side_{p} 0 {vector[j] * vdd}\n")
             bind[p] = f"side_{p}"
-    for o in nl.outputs:
-        bind.setdefault(o, f"nc_{o}")
     lines.append(_dut(nl, bind))
     lines.append(".control\n")
     # DC supply current with the input low and high (i(vdd) < 0 when it sources)
@@ -203,13 +238,14 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     lines.append(f"alter @vin[pulse] = [ {vdd} {vdd} 0 1e-11 1e-11 1e-9 4e-9 ]\n")
     lines.append("op\nlet ihi = i(vdd)\necho \"@@ ihi $&ihi\"\ndestroy all\n")
     if sim.save:
-        lines.append("save v(in) v(out) " + ("v(qdd) v(qin)\n" if sim.charge_nodes else "vdd#branch vin#branch\n"))
+        lines.append("save v(in) " + "".join(f"v({node[o]}) " for o in meas)
+                     + ("v(qdd) v(qin)\n" if sim.charge_nodes else "vdd#branch vin#branch\n"))
     pre, lines = lines, []
     points = {}
     r = r_est or 20.0  # kOhm
-    # t_int: the arc's delay at the probe load (s); multi-stage cells (the adders) have an
-    # intrinsic delay the R*C settle estimate does not see
-    e1, e2 = ("rise", "fall") if up else ("fall", "rise")
+    # t_int: the edge's delay at the probe load (s); multi-stage cells (the adders) have an
+    # intrinsic delay the R*C settle estimate does not see. r_est and t_int are the slowest
+    # measured output's, so the window settles every output the edge switches.
     h, lo, hi = DELAY_PCT / 100 * vdd, SLEW_LO_PCT / 100 * vdd, SLEW_HI_PCT / 100 * vdd
     n = 0
     for i, s in enumerate(slews):
@@ -224,24 +260,27 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
             key = f"p{i}_{j}"
             lines = points[(i, j)] = []
             lines.append(f"alter @vin[pulse] = [ 0 {vdd} {td:.6e} {ramp:.6e} {ramp:.6e} {ramp + pw - ramp:.6e} {per:.6e} ]\n")
-            lines.append(f"alter cl = {c * 1e-12:.6e}\n")
+            lines += [f"alter cl{ix[o]} = {c * 1e-12:.6e}\n" for o in nl.outputs]
             if sim.max_step is None:
                 edge = max(sim.ramp_share * ramp, math.log(4) * r * 1e3 * c * 1e-12 + t_int)
                 lines.append(f"tran {edge / 50:.4e} {tend + 2e-12:.6e} 0 {edge * sim.edge_cap:.4e}\n")
             else:
                 lines.append(f"tran 1e-12 {tend + 2e-12:.6e} 0 {sim.max_step:.4e}\n")
-            lines.append(f"meas tran {key}d1 trig v(in) val={h} rise=1 targ v(out) val={h} {e1}=1\n")
-            lines.append(f"meas tran {key}d2 trig v(in) val={h} fall=1 targ v(out) val={h} {e2}=1\n")
-            for w, e in (("t1", e1), ("t2", e2)):
-                a, b = (lo, hi) if e == "rise" else (hi, lo)
-                lines.append(f"meas tran {key}{w} trig v(out) val={a} {e}=1 targ v(out) val={b} {e}=1\n")
+            for o in meas:
+                e1, e2 = ("rise", "fall") if outs[o] else ("fall", "rise")
+                v = f"v({node[o]})"
+                lines.append(f"meas tran {key}d1{sfx[o]} trig v(in) val={h} rise=1 targ {v} val={h} {e1}=1\n")
+                lines.append(f"meas tran {key}d2{sfx[o]} trig v(in) val={h} fall=1 targ {v} val={h} {e2}=1\n")
+                for w, e in (("t1", e1), ("t2", e2)):
+                    a, b = (lo, hi) if e == "rise" else (hi, lo)
+                    lines.append(f"meas tran {key}{w}{sfx[o]} trig {v} val={a} {e}=1 targ {v} val={b} {e}=1\n")
             if sim.charge_nodes:
-                for nm, node, ta, tb in (("q1", "qdd", td, t1), ("q2", "qdd", t1, tend),
-                                         ("c1", "qin", td, td + ramp), ("c2", "qin", t1, t1 + ramp)):
-                    lines.append(f"meas tran {key}{nm}a find v({node}) at={ta:.6e}\n"
-                                 f"meas tran {key}{nm}b find v({node}) at={tb:.6e}\n"
+                for nm, nd, ta, tb in (("q1", "qdd", td, t1), ("q2", "qdd", t1, tend),
+                                       ("c1", "qin", td, td + ramp), ("c2", "qin", t1, t1 + ramp)):
+                    lines.append(f"meas tran {key}{nm}a find v({nd}) at={ta:.6e}\n"
+                                 f"meas tran {key}{nm}b find v({nd}) at={tb:.6e}\n"
                                  f"let {key}{nm} = ({key}{nm}b - {key}{nm}a) * {QSCALE}"
-                                 + (f" + $ilov * {tb - ta:.6e}\n" if node == "qdd" else f" + $iinlov * {tb - ta:.6e}\n"))
+                                 + (f" + $ilov * {tb - ta:.6e}\n" if nd == "qdd" else f" + $iinlov * {tb - ta:.6e}\n"))
             else:
                 lines.append(f"meas tran {key}q1 integ i(vdd) from={td:.6e} to={t1:.6e}\n")
                 lines.append(f"meas tran {key}q2 integ i(vdd) from={t1:.6e} to={tend:.6e}\n")
@@ -249,7 +288,7 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
                 lines.append(f"meas tran {key}c2 integ i(vin) from={t1:.6e} to={t1 + ramp:.6e}\n")
             lines.append(f"let {key}w1 = {t1 - td:.6e}\nlet {key}w2 = {tend - t1:.6e}\n")
             lines.append(f"let {key}np = length(time)\n")
-            for q in NAMES:
+            for q in names:
                 lines.append(f"echo \"@@ {key}{q} $&{key}{q}\"\n")
             lines.append("destroy all\n")
             n += 1
@@ -263,51 +302,89 @@ def sweep(nl, pin, out, vector, up, corner, slews, loads, workdir, tag="arc", r_
     # output at the fastest slew and largest load, mos_ss) is run again alone with Gear
     # integration; points that converged keep their trapezoidal result.
     for (i, j), pl in points.items():
-        if any(res.get(f"p{i}_{j}{x}") is None for x in NAMES):
+        if any(res.get(f"p{i}_{j}{x}") is None for x in names):
             head, rest = pre[0], pre[1:]      # pre[0] is header(): the options follow it
             retry = run_deck(wd, f"{tag}_p{i}_{j}_gear",
                              "".join([head, ".option method=gear\n"] + rest + pl + [END + ".endc\n.end\n"]))
             res.update({k: v for k, v in retry.items() if k.startswith(f"p{i}_{j}")})
     if res.get("ilo") is None or res.get("ihi") is None:
-        raise ToolError(f"{nl.name} {pin}->{out} {corner.name}: DC operating point failed (see {wd})")
-    leak = {e1: res["ihi"], e2: res["ilo"]}     # window 1 settles with the input high
-    q = {k: [[None] * len(loads) for _ in slews] for k in
-         ("delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_rise", "energy_fall", "cin_rise", "cin_fall")}
+        raise ToolError(f"{nl.name} {pin}->{','.join(meas)} {corner.name}: DC operating point failed (see {wd})")
+    # the outputs that rise in window 1 (the input rising) and in window 2, by the cell's function
+    rising = {1: [o for o, up in nl.switching(pin, vector).items() if up],
+              2: [o for o, up in nl.switching(pin, vector).items() if not up]}
+    keys = ("delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_rise", "energy_fall", "cin_rise", "cin_fall")
+    q = {o: {k: [[None] * len(loads) for _ in slews] for k in keys} for o in meas}
     steps = 0
     for i in range(len(slews)):
         for j, c in enumerate(loads):
             g = lambda x: res.get(f"p{i}_{j}{x}")
-            vals = {x: g(x) for x in NAMES}
+            vals = {x: g(x) for x in names}
             if any(v is None for v in vals.values()):
-                raise ToolError(f"{nl.name} {pin}->{out} {corner.name}: measurement failed at slew {slews[i]} "
-                                f"load {c}: {[x for x, v in vals.items() if v is None]} (see {wd})")
+                raise ToolError(f"{nl.name} {pin}->{','.join(meas)} {corner.name}: measurement failed at slew "
+                                f"{slews[i]} load {c}: {[x for x, v in vals.items() if v is None]} (see {wd})")
             steps += int(vals["np"])
-            en1 = -(vals["q1"] - leak[e1] * vals["w1"]) * vdd
-            en2 = -(vals["q2"] - leak[e2] * vals["w2"]) * vdd
             cv2 = c * 1e-12 * vdd * vdd
-            # output edge of window 1 is e1, of window 2 is e2
-            en = {e1: en1 - (cv2 if e1 == "rise" else 0.0), e2: en2 - (cv2 if e2 == "rise" else 0.0)}
-            q["delay_" + e1][i][j] = vals["d1"] * 1e9
-            q["delay_" + e2][i][j] = vals["d2"] * 1e9
-            q["tran_" + e1][i][j] = vals["t1"] * 1e9
-            q["tran_" + e2][i][j] = vals["t2"] * 1e9
-            q["energy_rise"][i][j] = en["rise"] * 1e12
-            q["energy_fall"][i][j] = en["fall"] * 1e12
-            q["cin_rise"][i][j] = -vals["c1"] / vdd * 1e12
-            q["cin_fall"][i][j] = vals["c2"] / vdd * 1e12
+            # the edge of window 1 (input rising; window 1 settles with the input high) and of window 2
+            en = {1: -(vals["q1"] - res["ihi"] * vals["w1"]) * vdd - len(rising[1]) * cv2,
+                  2: -(vals["q2"] - res["ilo"] * vals["w2"]) * vdd - len(rising[2]) * cv2}
+            for o in meas:
+                e1, e2 = ("rise", "fall") if outs[o] else ("fall", "rise")
+                qo = q[o]
+                qo["delay_" + e1][i][j] = vals["d1" + sfx[o]] * 1e9
+                qo["delay_" + e2][i][j] = vals["d2" + sfx[o]] * 1e9
+                qo["tran_" + e1][i][j] = vals["t1" + sfx[o]] * 1e9
+                qo["tran_" + e2][i][j] = vals["t2" + sfx[o]] * 1e9
+                qo["energy_" + e1][i][j] = en[1] * 1e12
+                qo["energy_" + e2][i][j] = en[2] * 1e12
+                qo["cin_rise"][i][j] = -vals["c1"] / vdd * 1e12
+                qo["cin_fall"][i][j] = vals["c2"] / vdd * 1e12
     return q, {"transients": n, "timepoints": steps}
 
 
-NAMES = ("d1", "d2", "t1", "t2", "q1", "q2", "c1", "c2", "w1", "w2", "np")
+SHARED = ("q1", "q2", "c1", "c2", "w1", "w2", "np")   # one value a transient
+PER_OUTPUT = ("d1", "d2", "t1", "t2")                  # one a measured output
 
 
-def probe_r(nl, pin, out, vector, up, corner, workdir):
-    """Effective output resistance (kOhm) from the output transition at PROBE_LOAD,
-    and the arc's larger delay there (s)."""
-    q, _ = sweep(nl, pin, out, vector, up, corner, [SLEWS[0]], [PROBE_LOAD], workdir, tag="probe", r_est=50.0)
-    tr = max(q["tran_rise"][0][0], q["tran_fall"][0][0])
-    td = max(q["delay_rise"][0][0], q["delay_fall"][0][0]) * 1e-9
-    return tr / (math.log(4) * PROBE_LOAD), td   # ns / pF = kOhm
+def book_energy(nl, pin, vector, qs):
+    """Each input edge's internal energy booked once over the arcs of the outputs it switches
+    (qs: {out: sweep result} of one sensitising vector, changed in place before the worst over
+    vectors is taken; loads ascending). A sweep gives every measured output the whole cell's
+    energy of the edge with every output loaded alike. On an edge that switches several outputs
+    (a full adder's S and CO: one rises, the other falls) the keeper (Netlist.keeper: S) books the
+    edge's energy at the smallest load of the index (each row's first entry) and the rising
+    output books what the loads add (the rest of the row): a rising output's load is charged from
+    VDD (a restoring output: its short-circuit growth is left after the tool's C x VDD^2) or from
+    an input (a pass output: -C x VDD^2); a falling output's load only changes short-circuit
+    current. An output that neither keeps nor rises books 0 for that edge. The switching arcs
+    then sum to the edge once at every common load; at unequal loads the sum errs by the
+    falling output's own short-circuit growth between the two loads (reports/crosscheck_notes.md)."""
+    sw = nl.switching(pin, vector)
+    if len(sw) < 2:
+        return qs
+    keep = nl.keeper(pin)
+    for w in (True, False):                      # the input's rise, then its fall
+        rising = [o for o, up in sw.items() if up == w]
+        if keep is None or len(rising) != 1 or set(sw) != set(qs):
+            raise ToolError(f"{nl.name}: an edge of {pin} at {vector} switches {sorted(sw)} with "
+                            f"{len(rising)} rising, keeper {keep}, measured {sorted(qs)}: no energy booking for it")
+        dirs = {o: "rise" if sw[o] == w else "fall" for o in qs}
+        edge = qs[keep]["energy_" + dirs[keep]]
+
+        def share(o, row, x):
+            if o == rising[0]:
+                return x if o == keep else x - row[0]
+            return row[0] if o == keep else 0.0
+        for o in qs:
+            qs[o]["energy_" + dirs[o]] = [[share(o, row, x) for x in row] for row in edge]
+    return qs
+
+
+def probe_r(nl, pin, outs, vector, corner, workdir):
+    """{out: (effective output resistance (kOhm) from the output transition at PROBE_LOAD, the
+    larger delay there (s))} of the outputs outs of one input edge (every output loaded alike)."""
+    qs, _ = sweep(nl, pin, outs, vector, corner, [SLEWS[0]], [PROBE_LOAD], workdir, tag="probe", r_est=50.0)
+    return {o: (max(q["tran_rise"][0][0], q["tran_fall"][0][0]) / (math.log(4) * PROBE_LOAD),   # ns / pF = kOhm
+                max(q["delay_rise"][0][0], q["delay_fall"][0][0]) * 1e-9) for o, q in qs.items()}
 
 
 def leakage(nl, corner, workdir):
@@ -343,7 +420,7 @@ def index_loads(nl, workdir=None):
         return None
     workdir = Path(workdir) if workdir else WORK / nl.name
     p, o, sense, cases = arcs[0]
-    r_typ = min(probe_r(nl, p, o, vec, up, CORNERS["typ"], workdir / "probe")[0] for vec, up in cases)
+    r_typ = min(probe_r(nl, p, {o: up}, vec, CORNERS["typ"], workdir / "probe")[o][0] for vec, up in cases)
     return load_index(cmax_by_transition(nl, drive_load_index(r_typ)[-1], workdir))
 
 
@@ -361,21 +438,19 @@ def _ladder_step(c, up):
 
 def cmax_by_transition(nl, c0, workdir):
     """The largest 1-2-5 load at which no arc's output transition (every kept sensitising vector,
-    the fastest slew of the index, typ) exceeds the target (issue 14: the drive estimate c0, a
+    the fastest slew of the index, typ, every output loaded alike) exceeds the target (issue 14: the drive estimate c0, a
     linear R from the transition at 20 fF, halves it for a cell whose output stage adds a
     transition of its own, sa13_buf_x4 and sa13_fa_mirror_x2). c0 is where the search starts."""
     typ = CORNERS["typ"]
-    probes = {}
-    for ai, (p, o, sense, cases) in enumerate(nl.arcs()):
-        for ci, (vec, up) in enumerate(cases):
-            probes[(ai, ci)] = (p, o, vec, up) + probe_r(nl, p, o, vec, up, typ, workdir / "cmax" / f"probe{ai}_{ci}")
+    probes = [(p, vec, outs) + slowest_output(probe_r(nl, p, outs, vec, typ, workdir / "cmax" / f"probe{ei}"))
+              for ei, (p, vec, outs) in enumerate(nl.edges())]
 
     def worst(c):
         tr = 0.0
-        for (ai, ci), (p, o, vec, up, r, td) in probes.items():
-            q, _ = sweep(nl, p, o, vec, up, typ, [SLEWS[0]], [c], workdir / "cmax", tag=f"c{ai}_{ci}_{c:g}",
-                         r_est=r, t_int=td)
-            tr = max(tr, q["tran_rise"][0][0], q["tran_fall"][0][0])
+        for ei, (p, vec, outs, r, td) in enumerate(probes):
+            qs, _ = sweep(nl, p, outs, vec, typ, [SLEWS[0]], [c], workdir / "cmax", tag=f"c{ei}_{c:g}",
+                          r_est=r, t_int=td)
+            tr = max([tr] + [q[k][0][0] for q in qs.values() for k in ("tran_rise", "tran_fall")])
         return tr
     c = c0
     if worst(c) <= TARGET_TRANSITION:
@@ -391,6 +466,11 @@ def cmax_by_transition(nl, c0, workdir):
             return c
     raise ToolError(f"{nl.name}: no load within {LADDER_STEPS} 1-2-5 steps below {c0} pF keeps the output "
                     f"transition within {TARGET_TRANSITION} ns")
+
+
+def slowest_output(probe):
+    """(R, delay) of probe_r's result: the largest over its outputs (the window settles them all)."""
+    return max(r for r, _ in probe.values()), max(d for _, d in probe.values())
 
 
 def child_cpu():
@@ -416,23 +496,24 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
         corner = CORNERS[c]
         data[c]["leakage"] = {"".join(map(str, v)): x for v, x in
                               leakage(nl, corner, workdir / c).items()}
-        for ai, (p, o, sense, cases) in enumerate(arcs):
-            merged = None
-            for ci, (vec, up) in enumerate(cases):
-                # each sensitising vector has its own drive (pass-gate cells differ a lot)
-                r, td = probe_r(nl, p, o, vec, up, corner, workdir / c / f"probe{ai}_{ci}")
-                q, st = sweep(nl, p, o, vec, up, corner, idx_slews, idx_loads,
-                              workdir / c, tag=f"arc{ai}_{ci}", r_est=r, t_int=td, sim=sim)
-                points += st["transients"]
-                transients += st["transients"]
-                timepoints += st["timepoints"]
-                if merged is None:
-                    merged = q
-                else:   # worst case over sensitising vectors
+        merged = {}
+        for ei, (p, vec, outs) in enumerate(nl.edges()):
+            # each sensitising vector has its own drive (pass-gate cells differ a lot)
+            r, td = slowest_output(probe_r(nl, p, outs, vec, corner, workdir / c / f"probe{ei}"))
+            qs, st = sweep(nl, p, outs, vec, corner, idx_slews, idx_loads,
+                           workdir / c, tag=f"edge{ei}", r_est=r, t_int=td, sim=sim)
+            book_energy(nl, p, vec, qs)
+            points += st["transients"]
+            transients += st["transients"]
+            timepoints += st["timepoints"]
+            for o, q in qs.items():
+                m = merged.setdefault((p, o), q)
+                if m is not q:   # worst case over sensitising vectors
                     for k in q:
-                        merged[k] = [[max(a, b) for a, b in zip(ra, rb)] for ra, rb in zip(merged[k], q[k])]
+                        m[k] = [[max(a, b) for a, b in zip(ra, rb)] for ra, rb in zip(m[k], q[k])]
+        for p, o, sense, cases in arcs:
             data[c]["arcs"].append({"pin": p, "out": o, "sense": sense, "slews": idx_slews,
-                                    "loads": idx_loads, **merged})
+                                    "loads": idx_loads, **merged[(p, o)]})
     return data, {"arcs": len(arcs), "points": points, "transients": transients, "timepoints": timepoints,
                   "seconds": time.time() - t0, "cpu_s": child_cpu() - c0}
 

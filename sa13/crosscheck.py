@@ -11,12 +11,16 @@ energycheck or adderbench (tests/test_modules.py holds the imports to the extrac
 corners, the cell table, the Liberty reader and the run folders).
 
 Definitions (as the Liberty states them, measured here by their own means):
+  * every table is taken with every output of the cell loaded alike with the table's load.
   * delay: input 50 % to the output's last 50 % crossing in the edge's window; transition: the
     output's last 20 % and 80 % crossings; both the worst (largest) over the arc's sensitising
     side vectors, as the table holds the worst.
-  * internal energy of an output edge: VDD x (charge from VDD over the Liberty's energy window -
-    the DC supply current of the state the window ends in x its length) - C_load x VDD^2 for a
-    rising output; the largest over the sensitising vectors (energy_window() states the window).
+  * internal energy of an input edge: VDD x (charge from VDD over the Liberty's energy window -
+    the DC supply current of the state the window ends in x its length) - C_load x VDD^2 for each
+    rising output (energy_window() states the window). An arc's entry is its share of the edges
+    at which its output switches that way, the largest over the side vectors: the whole edge when
+    it switches one output; when it switches several, the keeper (booking_output) books the edge
+    at the smallest load of the index and the rising output what the loads add (booked()).
   * pin capacitance: charge from the input source during the input ramp / VDD (rise and fall).
   * leakage: VDD x the DC supply current per input vector; the cell value is their mean.
   * timing_sense: from the measured truth table: positive when the output follows the input for
@@ -156,7 +160,7 @@ class Job:
     pin: str
     side: dict
     slew: float                 # ns, 20-80 %
-    loads: dict                 # {out: pF}
+    loads: dict                 # {out: pF}: every output's load (an output left out: 1 aF)
     window: float               # s
     tag: str = ""
     step: float = 2e-12         # s, the largest time step
@@ -362,7 +366,7 @@ def ramp_job(lib, cell, pin, out, side, load, vdd, tag):
             pts += [(t_ + ramp * k / RAMP_POINTS, lo + (hi - lo) * k / RAMP_POINTS) for k in range(RAMP_POINTS + 1)]
             marks.append((t_, ramp, rising, s))
             t_ += w
-    return Job(pin, side, slews[0], {out: load}, 0.0, tag, step, None, pts, t_, marks)
+    return Job(pin, side, slews[0], alike(cell, load), 0.0, tag, step, None, pts, t_, marks)
 
 
 def ramp_charges(cell, job, w, opres, vdd):
@@ -435,8 +439,8 @@ def switching(cell, tt, pin, side):
 
 
 def booking_output(cell, tt, pin):
-    """The output that switches on every edge of `pin` that switches any output: it carries the
-    edge's energy (the others only what their own load adds)."""
+    """The output that switches on every edge of `pin` that switches any output: it books the part
+    of an edge's energy that no load adds (booked())."""
     sides = [dict(zip([p for p in cell.inputs if p != pin], v))
              for v in itertools.product((0, 1), repeat=len(cell.inputs) - 1)]
     active = [sd for sd in sides if switching(cell, tt, pin, sd)]
@@ -489,16 +493,18 @@ def window_for(lib_times, ramp, k=4):
 PROBE = (0.01, 0.02)      # ns, pF: the characteriser's drive probe (fastest slew, 20 fF)
 
 
-def energy_window(lib, pin, out, slew, load):
+def energy_window(lib, pin, outs, slew, load):
     """The window the Liberty's internal energy is defined over (README, "Characterisation speed and
     energies"): 6 x R x C + 3 x the arc's intrinsic delay + 3 ramps + 0.3 ns after the input edge,
     R = the output transition at the drive probe / (ln 4 x 20 fF), the intrinsic delay the delay
-    there; both read from the Liberty's own tables (the worst vector's). A cell that settles within
-    the window books the same energy over any longer one; sa13_fa_hybrid does not (its supply
-    current decays as 1/t for hundreds of ns after an S edge), so the window is part of the entry."""
-    tg = lib.timing(pin, out)
-    tr = max(interp(lib.table(tg, k), *PROBE) for k in ("rise_transition", "fall_transition"))
-    td = max(interp(lib.table(tg, k), *PROBE) for k in ("cell_rise", "cell_fall"))
+    there; both read from the Liberty's own tables (the worst vector's), the largest over the arcs
+    from pin to the outputs outs the edge switches (one window settles them all). A cell that
+    settles within the window books the same energy over any longer one; sa13_fa_hybrid does not
+    (its supply current decays as 1/t for hundreds of ns after an S edge), so the window is part
+    of the entry."""
+    tgs = [lib.timing(pin, o) for o in outs]
+    tr = max(interp(lib.table(tg, k), *PROBE) for tg in tgs for k in ("rise_transition", "fall_transition"))
+    td = max(interp(lib.table(tg, k), *PROBE) for tg in tgs for k in ("cell_rise", "cell_fall"))
     r = tr / (math.log(4) * PROBE[1])                   # kOhm
     ramp = slew / (HI - LO)                              # ns
     return (0.3 + 3 * td + 6 * r * load + 3 * ramp) * 1e-9
@@ -546,46 +552,56 @@ def measure(name, corner, arc_no=0, libdir=None):
     slew, load = mid_point(lib.table(tg, "cell_rise"))
     maxtr = float(lib.pin(pin).attrs["max_transition"])
     cases = sensitising(cell, tt, pin, out)
+    timed = [o for o in cell.outputs if lib.timing(pin, o) is not None]
 
-    def jobs_at(lb, p, o, s, c, cases_, tag, energy=False):
-        tg_ = lb.timing(p, o)
-        times = [interp(lb.table(tg_, k), s, c) for k in ("cell_rise", "cell_fall")]
-        trans = [interp(lb.table(tg_, k), s, c) for k in ("rise_transition", "fall_transition")]
-        edge = max(times) + max(trans)
-        w = window_for([max(times), max(trans)], s / (HI - LO) * 1e-9, 4 if energy else 3)
-        ew = energy_window(lb, p, o, s, c) if energy else None
-        step = min(20e-12, max(1e-12, STEP_SHARE * edge * 1e-9))
-        return [Job(p, side, s, {o: c}, max(w, ew or 0.0), tag, step, ew) for side, _ in cases_]
-    jobs = (jobs_at(lib, pin, out, slew, load, cases, "mid", energy=True)
-            + jobs_at(lib, pin, out, maxtr, load, cases, "maxtr"))
-    # a cell with several outputs: the energy booking (liberty.booked_energy, restated here from
-    # the measured truth table) and one edge that switches every output, all of them loaded
-    keeper = booking_output(cell, tt, pin) if len(cell.outputs) > 1 else out
+    def jobs_at(lb, p, o, s, c, cases_, tag, energy=False, tt_=tt, loads=None):
+        """One job per side vector: every output loaded alike with c (or as loads gives), the window
+        long enough for every output the edge switches, the energy window the Liberty's."""
+        out_ = []
+        for side, _ in cases_:
+            sw = [q for q in switching(cell, tt_, p, side) if lb.timing(p, q) is not None] or [o]
+            times = [interp(lb.table(lb.timing(p, q), k), s, c) for q in sw for k in ("cell_rise", "cell_fall")]
+            trans = [interp(lb.table(lb.timing(p, q), k), s, c) for q in sw
+                     for k in ("rise_transition", "fall_transition")]
+            edge = max(times) + max(trans)
+            w = window_for([max(times), max(trans)], s / (HI - LO) * 1e-9, 4 if energy else 3)
+            ew = energy_window(lb, p, sw, s, c) if energy else None
+            step = min(20e-12, max(1e-12, STEP_SHARE * edge * 1e-9))
+            out_.append(Job(p, side, s, loads or alike(cell, c), max(w, ew or 0.0), tag, step, ew))
+        return out_
+    # every side vector of the pin at which an output switches: the internal energy booked on an
+    # arc is a share of the whole edge (booked()), which needs every output's arc at the same edges
+    sides = [(sd, None) for sd in {tuple(sorted(sd.items())): sd for o in timed
+                                   for sd, _ in sensitising(cell, tt, pin, o)}.values()]
+    multi = len(cell.outputs) > 1
     c0 = lib.table(tg, "cell_rise")[1][0]
-    if keeper != out:
-        jobs += jobs_at(lib, pin, out, slew, c0, cases, "mid0", energy=True)
-    both = None
-    if keeper != out:
-        # the keeper arc's own samples (every vector, only the keeper loaded): what its entry holds
-        jobs += jobs_at(lib, pin, keeper, slew, load, sensitising(cell, tt, pin, keeper), "kmid", energy=True)
-    if len(cell.outputs) > 1:
-        side = next(sd for sd, _ in cases if all(o in switching(cell, tt, pin, sd) for o in cell.outputs))
-        arcs_ = [j for o in cell.outputs for j in jobs_at(lib, pin, o, slew, load, [(side, None)], "both", energy=True)]
-        both = Job(pin, side, slew, {o: load for o in cell.outputs}, max(j.window for j in arcs_), "both",
-                   min(j.step for j in arcs_), max(j.e_window for j in arcs_))
-        jobs.append(both)
+    # an edge that switches every output, each output at its own load: the sampled output at the
+    # sample's load, the others alike, 5x heavier and 5x lighter (a tool sums the arcs at their loads)
+    both = next((sd for sd, _ in cases if all(o in switching(cell, tt, pin, sd) for o in cell.outputs)), None)
+    spreads = [{o: load if o == out else load * f for o in cell.outputs} for f in (1.0, 5.0, 0.2)] if multi else []
+    at = sorted({load, c0} | {c for sp in spreads for c in sp.values()}) if multi else [load]
+    jobs = [j for c in at for j in jobs_at(lib, pin, out, slew, c, sides if multi else cases, f"e{c:.6g}", True)]
+    jobs += jobs_at(lib, pin, out, maxtr, load, cases, "maxtr")
+    if both is not None:
+        jobs += [j for sp in spreads for j in jobs_at(lib, pin, out, slew, max(sp.values()), [(both, None)],
+                                                      "spread", True, loads=sp)]
     _, waves = run(cell, corner, jobs, f"arc{arc_no}", ops=False)
-    got = {}
+    got, whole, spread = {}, {}, {}
     for j, w in zip(jobs, waves):
-        if j is both:
-            rec["both"] = {"side": j.side, "edges": cell_edges(cell, corner, j, w, opres)}
+        if j.tag == "spread":
+            spread[tuple(j.loads[o] for o in cell.outputs)] = cell_edges(cell, corner, j, w, opres)
             continue
-        for e in edges(cell, corner, j, w, opres, keeper if j.tag == "kmid" else out):
-            got.setdefault(j.tag, []).append({**e, "side": j.side})
-    if keeper == out:
-        got["kmid"] = got.get("mid", [])
+        if j.tag.startswith("e"):
+            c = j.loads[out]
+            whole[(c, tuple(sorted(j.side.items())))] = cell_edges(cell, corner, j, w, opres)
+            if c != load or out not in switching(cell, tt, pin, j.side):
+                continue
+        for e in edges(cell, corner, j, w, opres, out):
+            got.setdefault("mid" if j.tag.startswith("e") else j.tag, []).append({**e, "side": j.side})
     rec.update({"pin": pin, "out": out, "slew": slew, "load": load, "maxtr": maxtr, "edges": got,
-                "keeper": keeper})
+                "c0": c0, "whole": whole, "spread": spread,
+                "keeper": booking_output(cell, tt, pin) if multi else out,
+                "spreads": spreads if both is not None else [], "both": both})
     rec["cin"] = pin_capacitance(lib, cell, opres, tt, pin, vdd, corner, arc_no)
     # max_capacitance belongs to typ (the load index is fixed there): the arc to `out` with the
     # slowest transition at the fastest slew and max_capacitance, at that load and the next 1-2-5
@@ -602,8 +618,8 @@ def measure(name, corner, arc_no=0, libdir=None):
         ttt = measured_truth(cell, topres, CORNERS["typ"].vdd)
     wcases = sensitising(cell, ttt, worst, out)
     ladder = _ladder(cmax)
-    cj = jobs_at(tlib, worst, out, fast_slew, ladder[0], wcases, "cmax")
-    cj += [Job(j.pin, j.side, j.slew, {out: ladder[1]}, j.window * ladder[1] / ladder[0], "cmax_next",
+    cj = jobs_at(tlib, worst, out, fast_slew, ladder[0], wcases, "cmax", tt_=ttt)
+    cj += [Job(j.pin, j.side, j.slew, alike(cell, ladder[1]), j.window * ladder[1] / ladder[0], "cmax_next",
                j.step * ladder[1] / ladder[0]) for j in cj]
     _, waves = run(cell, "typ", cj, f"cmax{arc_no}", ops=False)
     tr = {}
@@ -612,6 +628,44 @@ def measure(name, corner, arc_no=0, libdir=None):
             tr[j.tag] = max(tr.get(j.tag, 0.0), e["transition"])
     rec["cmax"] = {"arc": f"{worst}->{out}", "ladder": ladder, "transition": [tr["cmax"], tr["cmax_next"]]}
     return rec
+
+
+def alike(cell, c):
+    """Every output of the cell loaded with c (pF): the Liberty's tables are characterised so."""
+    return {o: c for o in cell.outputs}
+
+
+def booked(rec, o, side, c, edge):
+    """The share of an input edge's internal energy that the Liberty books on arc pin -> o (pJ), the
+    edge at side vector `side`, input `edge` (rise/fall), every output loaded with c (README, "One
+    transient for every output an edge switches"): the whole edge when it switches one output; when
+    it switches several, the keeper (booking_output) books the edge at the smallest load of the
+    index, the output that rises books what the loads add, any other output 0."""
+    whole = rec["whole"]
+    key = tuple(sorted(side.items()))
+    e = next(x for x in whole[(c, key)] if x["input"] == edge)
+    if len(e["dirs"]) < 2:
+        return e["energy"] if o in e["dirs"] else None
+    e0 = next(x for x in whole[(rec["c0"], key)] if x["input"] == edge)
+    rising = [q for q, d in e["dirs"].items() if d == "rise"]
+    if len(rising) != 1:
+        raise ToolError(f"{rec['cell']}: an edge of {rec['pin']} at {side} switches {e['dirs']}: no booking")
+    return ((e0["energy"] if o == rec["keeper"] else 0.0) + (e["energy"] - e0["energy"] if o == rising[0] else 0.0))
+
+
+def worst_booked(rec, o, c, odir):
+    """The Liberty's entry of arc pin -> o for o's edge odir at load c: the largest booked share over
+    the side vectors at which o switches that way (the table holds the worst)."""
+    vals = []
+    for (c_, key), es in rec["whole"].items():
+        if c_ != c:
+            continue
+        for e in es:
+            if e["dirs"].get(o) == odir:
+                vals.append(booked(rec, o, dict(key), c, e["input"]))
+    if not vals:
+        raise ToolError(f"{rec['cell']} {rec['corner']}: no {odir} edge of {o} simulated at {c} pF")
+    return max(vals)
 
 
 def pin_capacitance(lib, cell, opres, tt, pin, vdd, corner, arc_no):
@@ -671,35 +725,28 @@ def compare(rec, libdir=None, libfile=None):
     ptabs = {k: lib.table(pw, k) for k in ("rise_power", "fall_power")}
     scale = max(abs(v) for k in ptabs for r in ptabs[k][2] for v in r)
     for entry, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-        sim = worst_of("mid", edge, "energy")
-        if rec["keeper"] != out:
-            # booked once: this arc keeps what its own load adds to the edge's energy
-            sim -= worst_of("mid0", edge, "energy")
-        rows.append(row(name, corner, f"internal_power {entry}", where + (f" (booked on {pin}->{rec['keeper']})"
-                        if rec["keeper"] != out else ""), interp(ptabs[entry], slew, load),
-                        sim, TOL["energy"], TOL["energy_floor"] * scale))
-    if "both" in rec:
-        # an edge that switches every output: what a tool sums over the switching arcs (each at its
-        # own load) against the simulation of that edge with every output loaded. The keeper's entry
-        # is the worst of its vectors, so the expected sum is that worst (keeper loaded alone) plus
-        # what the other outputs' loads add to this edge: equal to the edge when it is the worst.
-        # The two parts can cancel (a pass output charged from the input books -C x VDD^2), so the
+        rows.append(row(name, corner, f"internal_power {entry}", where + (" (a share of each edge, booked once)"
+                        if len(cell.outputs) > 1 else ""), interp(ptabs[entry], slew, load),
+                        worst_booked(rec, out, load, edge), TOL["energy"], TOL["energy_floor"] * scale))
+    for sp in rec["spreads"]:
+        # an edge that switches every output, each at its own load: what a tool sums over the
+        # switching arcs against the simulation of that edge. Each entry is the worst of its
+        # vectors, so the expected sum is the edge plus what each entry's worst vector books above
+        # this edge's share (both simulated here at that output's load, every output alike). The
+        # shares can cancel (a pass output charged from the input books -C x VDD^2), so the
         # tolerance is taken of their magnitudes; an edge booked twice is off by a whole part
-        side_b = rec["both"]["side"]
-        for e in rec["both"]["edges"]:
-            kdir = e["dirs"][rec["keeper"]]
-            worst_k = max(x["energy"] for x in got["kmid"] if x["edge"] == kdir)
-            alone = next(x["energy"] for x in got["kmid"] if x["side"] == side_b and x["input"] == e["input"])
-            expected = worst_k + e["energy"] - alone
-            summed, parts = 0.0, []
+        for e in rec["spread"][tuple(sp[o] for o in cell.outputs)]:
+            expected, summed, mags, parts = e["energy"], 0.0, 0.0, []
             for o, d in e["dirs"].items():
-                v = interp(lib.table(lib.power(pin, o), f"{d}_power"), slew, load)
+                v = interp(lib.table(lib.power(pin, o), f"{d}_power"), slew, sp[o])
+                w = worst_booked(rec, o, sp[o], d)
+                expected += w - booked(rec, o, rec["both"], sp[o], e["input"])
                 summed += v
-                parts.append(f"{o} {d} {v:.4g}")
+                mags += abs(w)
+                parts.append(f"{o} {d} at {sp[o]:.4g} pF {v:.4g}")
             rows.append(row(name, corner, "internal_power sum over arcs",
-                            f"{pin} {e['input']} at {side_b}: {', '.join(parts)} pJ; the edge simulated "
-                            f"{e['energy']:.4g} pJ, {rec['keeper']}'s worst vector {worst_k:.4g} pJ", summed,
-                            expected, TOL["energy"], abs(worst_k) + abs(e["energy"] - alone)))
+                            f"{pin} {e['input']} at {rec['both']}: {', '.join(parts)} pJ; the edge simulated "
+                            f"{e['energy']:.4g} pJ", summed, expected, TOL["energy"], mags))
     # timing_sense, and the arcs themselves: every input/output pair against the measured table
     for p in cell.inputs:
         for o in cell.outputs:
@@ -846,7 +893,7 @@ def report_sample(name, corner, libdir=None):
     # Cin: the first arc's own table (the report's definition), not the largest over the pin's arcs
     jobs = [ramp_job(lib, cell, pin, out, sd, c, vdd, "rcin") for sd, _ in cases
             for c in lib.table(lib.timing(pin, out), "cell_rise")[1]]
-    ew = energy_window(lib, pin, out, REPORT_SLEW, REPORT_LOAD)
+    ew = energy_window(lib, pin, [out], REPORT_SLEW, REPORT_LOAD)
     tg = lib.timing(pin, out)
     edge = max(interp(lib.table(tg, k), REPORT_SLEW, REPORT_LOAD) for k in ("cell_rise", "cell_fall")) + \
         max(interp(lib.table(tg, k), REPORT_SLEW, REPORT_LOAD) for k in ("rise_transition", "fall_transition"))
@@ -967,6 +1014,68 @@ def cycle_energy(name, corner, pin, side, load, driver="sa13_inv_x1", slew=0.1, 
                 parts["output nets"] += 0.5 * load * 1e-12 * vdd * vdd * 1e12
         booked[str(folder)] = {**parts, "total": sum(parts.values())}
     return {"sim": e * 1e12, "booked": booked}
+
+
+def unequal_loads(name, corner, pin, side, spread, slew=0.1, libs=(None,)):
+    """One input edge of a multi-output cell (pin up and down, the other inputs at side) with its
+    outputs at unequal loads (spread {out: pF}): for each input edge that switches several outputs,
+    the simulated internal energy (pJ), the sum of the outputs' shares that booked() gives from this
+    side vector's own simulations at equal loads (each output's share at its own load: the
+    booking's error alone), and for each Liberty folder in libs (None: lib/) what a tool sums over
+    the switching arcs at their loads (each entry the worst of its vectors). Every job is
+    integrated over the Liberty's energy window at the largest load of the spread."""
+    lib = Lib(lib_file(corner, libs[0]), name)
+    cell = Cell(name)
+    opres, _ = run(cell, corner, [], "ops")
+    tt = measured_truth(cell, opres, CORNERS[corner].vdd)
+    sw = switching(cell, tt, pin, side)
+    if len(sw) < 2:
+        return []
+    c0 = lib.table(lib.timing(pin, sw[0]), "cell_rise")[1][0]
+    cmax = max(spread.values())
+    times = [interp(lib.table(lib.timing(pin, o), k), slew, cmax) for o in sw
+             for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+    ew = energy_window(lib, pin, sw, slew, cmax)
+    w = max(window_for([max(times), max(times)], slew / (HI - LO) * 1e-9), ew)
+    step = min(20e-12, max(1e-12, STEP_SHARE * 2 * max(times) * 1e-9))
+    alikes = sorted(set(spread.values()) | {c0})
+    jobs = [Job(pin, side, slew, spread, w, "u", step, ew)] + [Job(pin, side, slew, alike(cell, c), w, "u", step, ew)
+                                                               for c in alikes]
+    _, waves = run(cell, corner, jobs, "unequal", ops=False)
+    es = [cell_edges(cell, corner, j, wv, opres) for j, wv in zip(jobs, waves)]
+    key = tuple(sorted(side.items()))
+    rec = {"cell": name, "pin": pin, "c0": c0, "keeper": booking_output(cell, tt, pin),
+           "whole": {(c, key): e for c, e in zip(alikes, es[1:])}}
+    rows = []
+    for e in es[0]:
+        sums = {}
+        for folder in libs:
+            lb = Lib(lib_file(corner, folder), name)
+            sums[str(folder or "lib")] = sum(interp(lb.table(lb.power(pin, o), f"{d}_power"), slew, spread[o])
+                                             for o, d in e["dirs"].items())
+        rows.append({"input": e["input"], "dirs": e["dirs"], "sim": e["energy"],
+                     "shares": sum(booked(rec, o, side, spread[o], e["input"]) for o in e["dirs"]), "libs": sums})
+    return rows
+
+
+def unequal_table(names, corners=("typ", "slow"), pin="A", libs=(None,), pairs=((0.01, 0.05), (0.05, 0.01))):
+    """Markdown rows of unequal_loads(): each cell and corner, each side vector at which an edge of
+    pin switches several outputs, the outputs at each pair of loads (pF, in the cell's output order)."""
+    out = []
+    for n in names:
+        cell = Cell(n)
+        for corner in corners:
+            for v in itertools.product((0, 1), repeat=len(cell.inputs) - 1):
+                side = dict(zip([p for p in cell.inputs if p != pin], v))
+                for pair in pairs:
+                    spread = dict(zip(cell.outputs, pair))
+                    for r in unequal_loads(n, corner, pin, side, spread, libs=libs):
+                        out.append(f"| {n} | {corner} | {pin} {r['input']}, {side} | "
+                                   + ", ".join(f"{o} {d} {spread[o] * 1e3:g} fF" for o, d in r["dirs"].items())
+                                   + f" | {1e3 * r['sim']:.2f} | {1e3 * (r['shares'] - r['sim']):+.2f} | "
+                                   + " | ".join(f"{1e3 * x:.2f} ({1e3 * (x - r['sim']):+.2f})" for x in r["libs"].values())
+                                   + " |")
+    return out
 
 
 def check_all(names=None, libdir=None):

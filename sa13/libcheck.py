@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import libparse, spec
 from . import template as t
-from .charlib import Netlist, probe_r, sweep
+from .charlib import Netlist, probe_r, slowest_output, sweep
 from .liberty import cell_group, lib_path
 from .spice import CORNERS, END, echo, header, instance, run_deck
 from .tools import ToolError, first_difference, need, run
@@ -123,12 +123,14 @@ def resimulate(name, libfile, corner="typ", workdir=None, net=None):
     pts = check_points(tabs["cell_rise"][:2])
     rows = []
     wd = Path(workdir) if workdir else t.BUILD / "libcheck" / name / corner
+    outs = {(p, v): o for p, v, o in nl.edges()}     # the outputs the characteriser measures with out
     for label, (s, c) in pts.items():
         sim = None
         for ci, (vec, up) in enumerate(cases):
-            r, td = probe_r(nl, pin, out, vec, up, CORNERS[corner], wd / f"probe{ci}")
-            q, _ = sweep(nl, pin, out, vec, up, CORNERS[corner], [s], [c], wd, tag=f"{label}_{ci}", r_est=r,
+            r, td = slowest_output(probe_r(nl, pin, outs[(pin, vec)], vec, CORNERS[corner], wd / f"probe{ci}"))
+            q, _ = sweep(nl, pin, outs[(pin, vec)], vec, CORNERS[corner], [s], [c], wd, tag=f"{label}_{ci}", r_est=r,
                          t_int=td)
+            q = q[out]
             sim = q if sim is None else {k: [[max(sim[k][0][0], q[k][0][0])]] for k in q}
         for lq, key in QUANTS:
             lv = libparse.interp(tabs[lq], s, c)

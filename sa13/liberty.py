@@ -4,7 +4,6 @@ text's cell groups read back (the update mode and the regeneration check).
 Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ (internal_power
 tables), delay thresholds and slew thresholds from docs/spec.json (50 %; 20 %/80 %).
 """
-import itertools
 import math
 import os
 import re
@@ -94,47 +93,6 @@ def pass_inputs(name):
     return cdl_pass_inputs(name) if name in t.CELLS else []
 
 
-def booked_energy(d):
-    """{(pin, out): (rise table, fall table)}: each input edge's internal energy booked once.
-
-    Every arc's sweep measures the whole cell's supply energy for its edge (only its own output
-    loaded), so an input edge that switches two outputs (a full adder's S and CO) is counted by
-    both arcs in a tool that sums internal power over the switching outputs. For each input, the
-    output that switches on every edge of that input that switches any output (S: parity) keeps
-    its arc's energy; every other output's arc keeps only what its own load adds: its table less
-    the table's value at the smallest load of its row (a pass-transistor output charged from the
-    input keeps its -C x VDD^2 there, a restoring output its short-circuit growth). The sum over
-    the switching arcs is then the edge's energy once (tests/test_crosscheck.py against a
-    simulation of the edge). Single-output cells are unchanged."""
-    arcs = d["arcs"]
-    out = {(a["pin"], a["out"]): (a["energy_rise"], a["energy_fall"]) for a in arcs}
-    if len(d["outputs"]) < 2:
-        return out
-    from . import logic
-    ins = d["inputs"]
-    for p in ins:
-        k = ins.index(p)
-        flips = {}
-        for o in d["outputs"]:
-            flips[o] = set()
-            for v in itertools.product((0, 1), repeat=len(ins)):
-                if v[k]:
-                    continue
-                hi = v[:k] + (1,) + v[k + 1:]
-                env0, env1 = dict(zip(ins, v)), dict(zip(ins, hi))
-                if logic.evaluate(d["functions"][o], env0) != logic.evaluate(d["functions"][o], env1):
-                    flips[o].add(v)
-        every = set().union(*flips.values())
-        keep = [o for o in d["outputs"] if flips[o] == every and every]
-        if not keep:
-            raise ValueError(f"{d['name']}: no output switches on every edge of {p}; internal energy booking undefined")
-        for a in arcs:
-            if a["pin"] == p and a["out"] != keep[0]:
-                out[(p, a["out"])] = tuple([[v - row[0] for v in row] for row in a[key]]
-                                           for key in ("energy_rise", "energy_fall"))
-    return out
-
-
 def liberty_cell(d, entry=None):
     """One cell group from its characterised data d; entry: its cell-table entry (for its kind)."""
     kind = (entry or {}).get("kind")
@@ -159,7 +117,6 @@ def liberty_cell(d, entry=None):
     L.append("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }")
     L.append("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }")
     passing = pass_inputs(d["name"])
-    booked = booked_energy(d)
     for p in d["inputs"]:
         arcs = [a for a in d["arcs"] if a["pin"] == p]
         cr = max(_mean(a["cin_rise"]) for a in arcs) if arcs else None
@@ -196,9 +153,8 @@ def liberty_cell(d, entry=None):
         for a in arcs:
             L.append("      internal_power () {")
             L.append(f"        related_pin : \"{a['pin']}\";")
-            rise, fall = booked[(a["pin"], a["out"])]
-            _table(L, "        ", "rise_power", "energy_7x7", a["slews"], a["loads"], rise)
-            _table(L, "        ", "fall_power", "energy_7x7", a["slews"], a["loads"], fall)
+            _table(L, "        ", "rise_power", "energy_7x7", a["slews"], a["loads"], a["energy_rise"])
+            _table(L, "        ", "fall_power", "energy_7x7", a["slews"], a["loads"], a["energy_fall"])
             L.append("      }")
         L.append("    }")
     L.append("  }")
@@ -318,6 +274,11 @@ def _sequential(d, specs):
     return (specs.get(d["name"]) or {}).get("kind") == "sequential" or d.get("kind") == "sequential"
 
 
+MULTI_OUTPUT_HEADER = [
+    "   A cell with several outputs (the full adders) is characterised with every output loaded alike with the",
+    "   table's load, in every table: one transient measures each output an input edge switches. Each input edge's",
+    "   internal energy is booked once: the output that switches on every edge of that input (S) books the edge at",
+    "   the smallest load of the index, the output that rises books what the loads add, the other books 0."]
 SEQ_HEADER = [
     "   Flip-flops (sa13/seqchar.py; values from docs/spec.json \"sequential\"): a capture passes when every output",
     "   crosses 50 % toward its new level within (1 + {pushout:g}) x its reference clk->Q delay (the data or the clear",
@@ -347,12 +308,12 @@ def liberty(libname, corner, cells, specs=None):
     specs = specs or {}
     seq = any(_sequential(d, specs) for d in cells)
     L = [f"/* {libname}: sa13rings standard cells, IHP SG13G2. Characterised by sa13/charlib.py",
-         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit."
-         + ("" if seq else " */")]
+         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit."]
+    L += MULTI_OUTPUT_HEADER
     if seq:
         L += [x.format(pushout=SEQ["pushout"], margin=SEQ["bracket_margin_ns"], steps=SEQ["bisection_steps"],
                        load=SEQ["constraint_load_fraction"]) for x in SEQ_HEADER]
-        L[-1] += " */"
+    L[-1] += " */"
     L += [
          f"library ({libname}) {{",
          "  delay_model : table_lookup;",

@@ -1,5 +1,7 @@
 """Characterisation speed settings against the fine reference, and the Liberty energies against an
 independent integration of the supply current (issue 10)."""
+import copy
+
 import pytest
 
 from sa13 import charlib, energycheck, liberty, libparse, spec
@@ -20,24 +22,29 @@ ENERGY_TOL = spec.TOL["char_guard_energy"]
 
 @pytest.mark.parametrize("family", sorted(FAMILY))
 def test_fast_settings_match_the_fine_reference(family, tmp_path):
-    """One arc of one cell per family at the table's four corners, typ: the fast settings
+    """One input edge of one cell per family at the table's four corners, typ: the fast settings
     (charlib.FAST) against the fine settings the library was first characterised with (1 ps
-    step: charlib.REFERENCE), same windows, both with the DC-leakage energy."""
+    step: charlib.REFERENCE), same windows, both with the DC-leakage energy. The edge: the first
+    arc's input at the side vector that switches the most outputs (a full adder's S and CO in one
+    transient), every output it switches held to the guard, its energy as measured and as booked."""
     name = FAMILY[family]
     nl = charlib.Netlist.extracted(name)
-    pin, out, _, cases = nl.arcs()[0]
-    vec, up = cases[0]
+    pin = nl.arcs()[0][0]
+    _, vec, outs = max((e for e in nl.edges() if e[0] == pin), key=lambda e: len(e[2]))
     corner = CORNERS["typ"]
     loads = charlib.index_loads(nl, tmp_path / "probe")
-    r, td = charlib.probe_r(nl, pin, out, vec, up, corner, tmp_path / "probe_arc")
+    r, td = charlib.slowest_output(charlib.probe_r(nl, pin, outs, vec, corner, tmp_path / "probe_arc"))
     slews = [charlib.SLEWS[i] for i in CORNER_POINTS]
     loads = [loads[i] for i in CORNER_POINTS]
-    fast, st_f = charlib.sweep(nl, pin, out, vec, up, corner, slews, loads, tmp_path / "fast", r_est=r, t_int=td)
-    ref, st_r = charlib.sweep(nl, pin, out, vec, up, corner, slews, loads, tmp_path / "ref", r_est=r, t_int=td,
+    fast, st_f = charlib.sweep(nl, pin, outs, vec, corner, slews, loads, tmp_path / "fast", r_est=r, t_int=td)
+    ref, st_r = charlib.sweep(nl, pin, outs, vec, corner, slews, loads, tmp_path / "ref", r_est=r, t_int=td,
                               sim=charlib.REFERENCE)
     assert st_f["timepoints"] * 5 < st_r["timepoints"], (st_f, st_r)      # the fast settings are fast
-    bad = charlib.guard_differences(fast, ref)
-    assert not bad, f"{name} {pin}->{out}: {bad}"
+    bad = {o: charlib.guard_differences(fast[o], ref[o]) for o in outs}
+    booked = [charlib.book_energy(nl, pin, vec, copy.deepcopy(q)) for q in (fast, ref)]
+    edge = max(abs(v) for q in ref.values() for k in ("energy_rise", "energy_fall") for row in q[k] for v in row)
+    bad.update({f"{o} booked": charlib.guard_differences(booked[0][o], booked[1][o], edge) for o in outs})
+    assert not any(bad.values()), f"{name} {pin} at {vec}: {bad}"
 
 
 def test_guard_catches_a_two_percent_delay_error():

@@ -150,11 +150,57 @@ def test_an_aborted_sweep_point_is_rerun_with_gear(tmp_path, monkeypatch):
     nl = charlib.Netlist.extracted("sa13_inv_x1")
     p, o, sense, cases = nl.arcs()[0]
     vec, up = cases[0]
-    q, st = charlib.sweep(nl, p, o, vec, up, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path)
+    q, st = charlib.sweep(nl, p, {o: up}, vec, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path)
+    q = q[o]
     assert st["transients"] == 2 and len(decks) == 2
     assert ".option method=gear" in decks[1] and "p0_1d1" in decks[1] and "p0_0d1" not in decks[1]
     assert all(v is not None and v > 0 for v in q["delay_rise"][0] + q["delay_fall"][0])
     monkeypatch.setattr(charlib, "run_deck", real)
-    q0, _ = charlib.sweep(nl, p, o, vec, up, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path / "ref")
+    q0, _ = charlib.sweep(nl, p, {o: up}, vec, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path / "ref")
+    q0 = q0[o]
     assert q0["delay_rise"][0][0] == q["delay_rise"][0][0]            # untouched point
     assert abs(q0["delay_rise"][0][1] / q["delay_rise"][0][1] - 1) < 0.02  # Gear agrees closely
+
+
+def _fake(functions, inputs=("A", "B", "CI")):
+    outs = list(functions)
+    text = f".subckt fake {' '.join(inputs)} {' '.join(outs)} VDD VSS\n.ends\n"
+    return charlib.Netlist("fake", text, list(inputs), outs, functions)
+
+
+def _edge_tables(outs, sw, rise_edge, fall_edge):
+    """Sweep results of one edge as sweep() gives them: every output the whole edge's energy."""
+    q = {}
+    for o in outs:
+        e_up, e_dn = ("energy_rise", "energy_fall") if sw[o] else ("energy_fall", "energy_rise")
+        q[o] = {e_up: [row[:] for row in rise_edge], e_dn: [row[:] for row in fall_edge]}
+    return q
+
+
+def test_an_edge_that_switches_two_outputs_is_booked_once():
+    """A full adder's A edge at B=0, CI=1 (S falls and CO rises on A's rise): S, the keeper, books
+    the edge at the smallest load, CO, the rising output, what the loads add; on A's fall S rises
+    and books the whole edge, CO (falling) 0. At every common load the shares sum to the edge."""
+    nl = _fake({"S": "A^B^CI", "CO": "(A&B)|(CI&(A|B))"})
+    vec = (0, 0, 1)
+    sw = nl.switching("A", vec)
+    assert sw == {"S": False, "CO": True} and nl.keeper("A") == "S"
+    up, down = [[3.0, 2.0, -1.0], [4.0, 3.5, 0.5]], [[5.0, 5.5, 6.0], [6.0, 6.5, 7.0]]
+    q = charlib.book_energy(nl, "A", vec, _edge_tables(["S", "CO"], sw, up, down))
+    assert q["S"]["energy_fall"] == [[3.0, 3.0, 3.0], [4.0, 4.0, 4.0]]
+    assert q["CO"]["energy_rise"] == [[0.0, -1.0, -4.0], [0.0, -0.5, -3.5]]
+    assert q["S"]["energy_rise"] == down and q["CO"]["energy_fall"] == [[0.0] * 3] * 2
+    for i in range(2):
+        for j in range(3):
+            assert q["S"]["energy_fall"][i][j] + q["CO"]["energy_rise"][i][j] == up[i][j]
+    # an edge that switches one output keeps the whole edge
+    one = charlib.book_energy(nl, "A", (0, 0, 0), _edge_tables(["S"], {"S": True}, up, down))
+    assert one["S"]["energy_rise"] == up and one["S"]["energy_fall"] == down
+
+
+def test_an_edge_with_no_single_rising_output_stops():
+    """Two outputs that rise together (no rule says which books the loads' part): one message."""
+    nl = _fake({"X": "A", "Y": "A|B"}, inputs=("A", "B"))
+    tabs = [[1.0, 2.0]]
+    with pytest.raises(charlib.ToolError, match="no energy booking"):
+        charlib.book_energy(nl, "A", (0, 0), _edge_tables(["X", "Y"], nl.switching("A", (0, 0)), tabs, tabs))
