@@ -3,10 +3,11 @@
 Per input edge (an input pin, the other inputs held at a side vector that some arc keeps as
 sensitising) one ngspice run sweeps all 49 (slew, load) points with `alter` of the input PULSE
 and of the load capacitors, and measures every output the edge switches (a full adder's S and CO
-under the same side vector: 12 sweeps a corner, not one per arc and vector, 18). Every output of
-the cell is loaded alike with the table's load, in every table (as the flip-flops' tables are);
-each point's transient has an input rise and fall, so it gives both edges of each output:
-50 %-50 % delay, 20 %-80 % output transition, supply energy and input charge.
+under the same side vector: 12 sweeps a corner, not one per arc and vector, 18). Every output the
+edge switches is loaded alike with the table's load (as the flip-flops' outputs are), an output it
+does not switch is left open (as every other output was before); each point's transient has an
+input rise and fall, so it gives both edges of each output: 50 %-50 % delay, 20 %-80 % output
+transition, supply energy and input charge.
 
 Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ
 (internal_power tables), delay thresholds 50 %, slew thresholds 20 %/80 %
@@ -193,8 +194,8 @@ def guard_differences(fast, ref, scale=None):
 def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est=None, t_int=0.0,
           sim=FAST):
     """Sweep one input edge at one sensitising vector over slews x loads (one ngspice run),
-    measuring the outputs outs ({out: rises on the input's rise}); every output of the cell is
-    loaded alike with the load.
+    measuring the outputs outs ({out: rises on the input's rise}); every output the edge switches
+    is loaded alike with the load, an output it does not switch is left open.
 
     Returns ({out: {quantity: [[value per load] per slew]}}, stats) with delay/transition of the
     output's rise and fall, the internal energy of the input edge that makes its rise and its
@@ -203,17 +204,20 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
     cell's DC supply current in the state each window settles to (input high after the first
     edge, low after the second), from two operating points of the same deck."""
     vdd = corner.vdd
-    # output k on node out<k> with load Cl<k>, its measurements suffixed o<k> (the first: out, Cl, none)
-    ix = {o: str(k) if k else "" for k, o in enumerate(nl.outputs)}
-    node = {o: f"out{ix[o]}" for o in nl.outputs}
-    sfx = {o: f"o{ix[o]}" if ix[o] else "" for o in nl.outputs}
-    meas = [o for o in nl.outputs if o in outs]
+    # the k-th switching output on node out<k> with load Cl<k>, its measurements suffixed o<k>
+    # (the first: out, Cl, none); an output that does not switch on nc_<out>, open
+    sw = nl.switching(pin, vector)
+    loaded = [o for o in nl.outputs if o in sw]
+    ix = {o: str(k) if k else "" for k, o in enumerate(loaded)}
+    node = {o: f"out{ix[o]}" for o in loaded}
+    sfx = {o: f"o{ix[o]}" if ix[o] else "" for o in loaded}
+    meas = [o for o in loaded if o in outs]
     names = SHARED + tuple(x + sfx[o] for o in meas for x in PER_OUTPUT)
-    bind = {**nl.bind_supplies(), **node}
+    bind = {**nl.bind_supplies(), **{o: node.get(o, f"nc_{o}") for o in nl.outputs}}
     opts = (".option klu\n" if sim.klu else "") + (f".option trtol={sim.trtol}\n" if sim.trtol else "")
     lines = [header(corner, f"char {nl.name} {pin}->{','.join(meas)} {corner.name}"), opts, f".include {nl.name}.sp\n",
              f"Vdd vdd 0 {vdd}\nVss vss 0 0\n", f"Vin in 0 PULSE(0 {vdd} 0 1e-11 1e-11 1e-9 4e-9)\n",
-             "".join(f"Cl{ix[o]} {node[o]} 0 1e-15\n" for o in nl.outputs)]
+             "".join(f"Cl{ix[o]} {node[o]} 0 1e-15\n" for o in loaded)]
     if sim.charge_nodes:
         # charge meters: v(qdd) x QSCALE = the integral of i(vdd) - ilo (v(qin): of i(vin) - its
         # DC value), integrated by the simulator under its own truncation-error control. 0.1 pF
@@ -260,7 +264,7 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
             key = f"p{i}_{j}"
             lines = points[(i, j)] = []
             lines.append(f"alter @vin[pulse] = [ 0 {vdd} {td:.6e} {ramp:.6e} {ramp:.6e} {ramp + pw - ramp:.6e} {per:.6e} ]\n")
-            lines += [f"alter cl{ix[o]} = {c * 1e-12:.6e}\n" for o in nl.outputs]
+            lines += [f"alter cl{ix[o]} = {c * 1e-12:.6e}\n" for o in loaded]
             if sim.max_step is None:
                 edge = max(sim.ramp_share * ramp, math.log(4) * r * 1e3 * c * 1e-12 + t_int)
                 lines.append(f"tran {edge / 50:.4e} {tend + 2e-12:.6e} 0 {edge * sim.edge_cap:.4e}\n")
@@ -310,8 +314,7 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
     if res.get("ilo") is None or res.get("ihi") is None:
         raise ToolError(f"{nl.name} {pin}->{','.join(meas)} {corner.name}: DC operating point failed (see {wd})")
     # the outputs that rise in window 1 (the input rising) and in window 2, by the cell's function
-    rising = {1: [o for o, up in nl.switching(pin, vector).items() if up],
-              2: [o for o, up in nl.switching(pin, vector).items() if not up]}
+    rising = {1: [o for o, up in sw.items() if up], 2: [o for o, up in sw.items() if not up]}
     keys = ("delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_rise", "energy_fall", "cin_rise", "cin_fall")
     q = {o: {k: [[None] * len(loads) for _ in slews] for k in keys} for o in meas}
     steps = 0
@@ -349,7 +352,7 @@ def book_energy(nl, pin, vector, qs):
     """Each input edge's internal energy booked once over the arcs of the outputs it switches
     (qs: {out: sweep result} of one sensitising vector, changed in place before the worst over
     vectors is taken; loads ascending). A sweep gives every measured output the whole cell's
-    energy of the edge with every output loaded alike. On an edge that switches several outputs
+    energy of the edge with its switching outputs loaded alike. On an edge that switches several outputs
     (a full adder's S and CO: one rises, the other falls) the keeper (Netlist.keeper: S) books the
     edge's energy at the smallest load of the index (each row's first entry) and the rising
     output books what the loads add (the rest of the row): a rising output's load is charged from
@@ -381,7 +384,7 @@ def book_energy(nl, pin, vector, qs):
 
 def probe_r(nl, pin, outs, vector, corner, workdir):
     """{out: (effective output resistance (kOhm) from the output transition at PROBE_LOAD, the
-    larger delay there (s))} of the outputs outs of one input edge (every output loaded alike)."""
+    larger delay there (s))} of the outputs outs of one input edge (its switching outputs loaded alike)."""
     qs, _ = sweep(nl, pin, outs, vector, corner, [SLEWS[0]], [PROBE_LOAD], workdir, tag="probe", r_est=50.0)
     return {o: (max(q["tran_rise"][0][0], q["tran_fall"][0][0]) / (math.log(4) * PROBE_LOAD),   # ns / pF = kOhm
                 max(q["delay_rise"][0][0], q["delay_fall"][0][0]) * 1e-9) for o, q in qs.items()}
@@ -438,7 +441,7 @@ def _ladder_step(c, up):
 
 def cmax_by_transition(nl, c0, workdir):
     """The largest 1-2-5 load at which no arc's output transition (every kept sensitising vector,
-    the fastest slew of the index, typ, every output loaded alike) exceeds the target (issue 14: the drive estimate c0, a
+    the fastest slew of the index, typ, the edge's switching outputs loaded alike) exceeds the target (issue 14: the drive estimate c0, a
     linear R from the transition at 20 fF, halves it for a cell whose output stage adds a
     transition of its own, sa13_buf_x4 and sa13_fa_mirror_x2). c0 is where the search starts."""
     typ = CORNERS["typ"]

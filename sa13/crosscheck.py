@@ -11,7 +11,8 @@ energycheck or adderbench (tests/test_modules.py holds the imports to the extrac
 corners, the cell table, the Liberty reader and the run folders).
 
 Definitions (as the Liberty states them, measured here by their own means):
-  * every table is taken with every output of the cell loaded alike with the table's load.
+  * every table is taken with the outputs the edge switches loaded alike with the table's load,
+    the other outputs open.
   * delay: input 50 % to the output's last 50 % crossing in the edge's window; transition: the
     output's last 20 % and 80 % crossings; both the worst (largest) over the arc's sensitising
     side vectors, as the table holds the worst.
@@ -346,7 +347,7 @@ RAMP_POINTS = 10
 CIN_SETTLE = 2
 
 
-def ramp_job(lib, cell, pin, out, side, load, vdd, tag):
+def ramp_job(lib, cell, tt, pin, out, side, load, vdd, tag):
     """One transient at one load with the input up and down at every slew of the index: the input
     charges of the pin capacitance's definition (charge during the ramp / VDD) at 7 table points."""
     tg = lib.timing(pin, out)
@@ -366,7 +367,7 @@ def ramp_job(lib, cell, pin, out, side, load, vdd, tag):
             pts += [(t_ + ramp * k / RAMP_POINTS, lo + (hi - lo) * k / RAMP_POINTS) for k in range(RAMP_POINTS + 1)]
             marks.append((t_, ramp, rising, s))
             t_ += w
-    return Job(pin, side, slews[0], alike(cell, load), 0.0, tag, step, None, pts, t_, marks)
+    return Job(pin, side, slews[0], loaded(cell, tt, pin, side, load), 0.0, tag, step, None, pts, t_, marks)
 
 
 def ramp_charges(cell, job, w, opres, vdd):
@@ -555,7 +556,7 @@ def measure(name, corner, arc_no=0, libdir=None):
     timed = [o for o in cell.outputs if lib.timing(pin, o) is not None]
 
     def jobs_at(lb, p, o, s, c, cases_, tag, energy=False, tt_=tt, loads=None):
-        """One job per side vector: every output loaded alike with c (or as loads gives), the window
+        """One job per side vector: its switching outputs loaded alike with c (or as loads gives), the window
         long enough for every output the edge switches, the energy window the Liberty's."""
         out_ = []
         for side, _ in cases_:
@@ -567,7 +568,7 @@ def measure(name, corner, arc_no=0, libdir=None):
             w = window_for([max(times), max(trans)], s / (HI - LO) * 1e-9, 4 if energy else 3)
             ew = energy_window(lb, p, sw, s, c) if energy else None
             step = min(20e-12, max(1e-12, STEP_SHARE * edge * 1e-9))
-            out_.append(Job(p, side, s, loads or alike(cell, c), max(w, ew or 0.0), tag, step, ew))
+            out_.append(Job(p, side, s, loads or loaded(cell, tt_, p, side, c), max(w, ew or 0.0), tag, step, ew))
         return out_
     # every side vector of the pin at which an output switches: the internal energy booked on an
     # arc is a share of the whole edge (booked()), which needs every output's arc at the same edges
@@ -592,7 +593,7 @@ def measure(name, corner, arc_no=0, libdir=None):
             spread[tuple(j.loads[o] for o in cell.outputs)] = cell_edges(cell, corner, j, w, opres)
             continue
         if j.tag.startswith("e"):
-            c = j.loads[out]
+            c = max(j.loads.values())          # the edge's switching outputs, alike
             whole[(c, tuple(sorted(j.side.items())))] = cell_edges(cell, corner, j, w, opres)
             if c != load or out not in switching(cell, tt, pin, j.side):
                 continue
@@ -619,7 +620,8 @@ def measure(name, corner, arc_no=0, libdir=None):
     wcases = sensitising(cell, ttt, worst, out)
     ladder = _ladder(cmax)
     cj = jobs_at(tlib, worst, out, fast_slew, ladder[0], wcases, "cmax", tt_=ttt)
-    cj += [Job(j.pin, j.side, j.slew, alike(cell, ladder[1]), j.window * ladder[1] / ladder[0], "cmax_next",
+    cj += [Job(j.pin, j.side, j.slew, loaded(cell, ttt, j.pin, j.side, ladder[1]), j.window * ladder[1] / ladder[0],
+               "cmax_next",
                j.step * ladder[1] / ladder[0]) for j in cj]
     _, waves = run(cell, "typ", cj, f"cmax{arc_no}", ops=False)
     tr = {}
@@ -630,9 +632,10 @@ def measure(name, corner, arc_no=0, libdir=None):
     return rec
 
 
-def alike(cell, c):
-    """Every output of the cell loaded with c (pF): the Liberty's tables are characterised so."""
-    return {o: c for o in cell.outputs}
+def loaded(cell, tt, pin, side, c):
+    """The outputs an edge of pin switches at side, each loaded with c (pF); the others are left open
+    (1 aF): the Liberty's tables are characterised so."""
+    return {o: c for o in switching(cell, tt, pin, side)}
 
 
 def booked(rec, o, side, c, edge):
@@ -679,7 +682,7 @@ def pin_capacitance(lib, cell, opres, tt, pin, vdd, corner, arc_no):
         loads = lib.table(lib.timing(p, o), "cell_rise")[1]
         for side, _ in sensitising(cell, tt, p, o):
             for c in loads:
-                jobs.append(ramp_job(lib, cell, p, o, side, c, vdd, "cin"))
+                jobs.append(ramp_job(lib, cell, tt, p, o, side, c, vdd, "cin"))
                 keys.append((o, c))
     _, waves = run(cell, corner, jobs, f"cin{arc_no}", ops=False)
     tab = {}        # (out, edge) -> {(slew, load): largest over vectors}
@@ -732,7 +735,7 @@ def compare(rec, libdir=None, libfile=None):
         # an edge that switches every output, each at its own load: what a tool sums over the
         # switching arcs against the simulation of that edge. Each entry is the worst of its
         # vectors, so the expected sum is the edge plus what each entry's worst vector books above
-        # this edge's share (both simulated here at that output's load, every output alike). The
+        # this edge's share (both simulated here at that output's load, the outputs alike). The
         # shares can cancel (a pass output charged from the input books -C x VDD^2), so the
         # tolerance is taken of their magnitudes; an edge booked twice is off by a whole part
         for e in rec["spread"][tuple(sp[o] for o in cell.outputs)]:
@@ -891,7 +894,7 @@ def report_sample(name, corner, libdir=None):
     tt = measured_truth(cell, opres, vdd)
     pin, out, side, cases = first_arc(cell, tt)
     # Cin: the first arc's own table (the report's definition), not the largest over the pin's arcs
-    jobs = [ramp_job(lib, cell, pin, out, sd, c, vdd, "rcin") for sd, _ in cases
+    jobs = [ramp_job(lib, cell, tt, pin, out, sd, c, vdd, "rcin") for sd, _ in cases
             for c in lib.table(lib.timing(pin, out), "cell_rise")[1]]
     ew = energy_window(lib, pin, [out], REPORT_SLEW, REPORT_LOAD)
     tg = lib.timing(pin, out)
@@ -1039,8 +1042,8 @@ def unequal_loads(name, corner, pin, side, spread, slew=0.1, libs=(None,)):
     w = max(window_for([max(times), max(times)], slew / (HI - LO) * 1e-9), ew)
     step = min(20e-12, max(1e-12, STEP_SHARE * 2 * max(times) * 1e-9))
     alikes = sorted(set(spread.values()) | {c0})
-    jobs = [Job(pin, side, slew, spread, w, "u", step, ew)] + [Job(pin, side, slew, alike(cell, c), w, "u", step, ew)
-                                                               for c in alikes]
+    jobs = [Job(pin, side, slew, spread, w, "u", step, ew)] + [Job(pin, side, slew, loaded(cell, tt, pin, side, c), w,
+                                                                   "u", step, ew) for c in alikes]
     _, waves = run(cell, corner, jobs, "unequal", ops=False)
     es = [cell_edges(cell, corner, j, wv, opres) for j, wv in zip(jobs, waves)]
     key = tuple(sorted(side.items()))
@@ -1058,19 +1061,21 @@ def unequal_loads(name, corner, pin, side, spread, slew=0.1, libs=(None,)):
     return rows
 
 
-def unequal_table(names, corners=("typ", "slow"), pin="A", libs=(None,), pairs=((0.01, 0.05), (0.05, 0.01))):
+def unequal_table(names, corners=("typ", "slow"), pin="A", libs=(None,), pairs=((0.01, 0.05), (0.05, 0.01)),
+                  slews=(0.1,)):
     """Markdown rows of unequal_loads(): each cell and corner, each side vector at which an edge of
-    pin switches several outputs, the outputs at each pair of loads (pF, in the cell's output order)."""
+    pin switches several outputs, the outputs at each pair of loads (pF, in the cell's output order),
+    each input slew (ns)."""
     out = []
     for n in names:
         cell = Cell(n)
         for corner in corners:
             for v in itertools.product((0, 1), repeat=len(cell.inputs) - 1):
                 side = dict(zip([p for p in cell.inputs if p != pin], v))
-                for pair in pairs:
+                for pair, slew in itertools.product(pairs, slews):
                     spread = dict(zip(cell.outputs, pair))
-                    for r in unequal_loads(n, corner, pin, side, spread, libs=libs):
-                        out.append(f"| {n} | {corner} | {pin} {r['input']}, {side} | "
+                    for r in unequal_loads(n, corner, pin, side, spread, slew, libs):
+                        out.append(f"| {n} | {corner} | {pin} {r['input']} at {slew:g} ns, {side} | "
                                    + ", ".join(f"{o} {d} {spread[o] * 1e3:g} fF" for o, d in r["dirs"].items())
                                    + f" | {1e3 * r['sim']:.2f} | {1e3 * (r['shares'] - r['sim']):+.2f} | "
                                    + " | ".join(f"{1e3 * x:.2f} ({1e3 * (x - r['sim']):+.2f})" for x in r["libs"].values())

@@ -275,8 +275,8 @@ def _sequential(d, specs):
 
 
 MULTI_OUTPUT_HEADER = [
-    "   A cell with several outputs (the full adders) is characterised with every output loaded alike with the",
-    "   table's load, in every table: one transient measures each output an input edge switches. Each input edge's",
+    "   A cell with several outputs (the full adders): one transient measures every output an input edge switches,",
+    "   each loaded with the table's load (an output the edge does not switch is left open). Each input edge's",
     "   internal energy is booked once: the output that switches on every edge of that input (S) books the edge at",
     "   the smallest load of the index, the output that rises books what the loads add, the other books 0."]
 SEQ_HEADER = [

@@ -380,6 +380,19 @@ def test_char_guard_energy_floor(sign):
         assert (charlib.guard_differences(fast, ref) == []) is ok
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_char_guard_energy_floor_of_a_booked_share(sign):
+    """A booked share of an edge (charlib.book_energy: what the loads add) is judged on 5 % of 5 %
+    of the edge's largest energy, passed as scale (40.0 here, ten times the table's own largest)."""
+    ref = _ref()
+    ref["energy_fall"][0][0] = 0.04
+    floor = 0.05 * 0.05 * 40.0
+    for err, ok in ((floor * 0.98, True), (floor * 1.02, False)):
+        fast = {k: [row[:] for row in v] for k, v in ref.items()}
+        fast["energy_fall"][0][0] = 0.04 + sign * err
+        assert (charlib.guard_differences(fast, ref, 40.0) == []) is ok
+
+
 # ------------------------------------------------------------------ post-layout DC limits
 
 @pytest.mark.parametrize("limit", [1e-6, 1e-9], ids=["tie_decap_1uA", "tap_fill_1nA"])
