@@ -233,30 +233,43 @@ counts. `make test` runs the build, the sign-off and pytest (pytest-xdist, one t
 worker) in parallel with `-j$(nproc)`; one ngspice thread a run; every run bounded by counts
 (steps, router rounds, sweep points), no wall-clock timeout; fixed seeds (the generator's router).
 
-The budget is 60 minutes on 2 cores. The last clean-clone run restricted to 2 cores
-(`taskset -c 0,1`, empty HOME) is recorded in `reports/ci_time.json` and read by the unmet list.
+The budget is 60 minutes on 2 cores (issue 20 asks for 35 with every item of the sign-off list:
+row CI.time35 of the unmet list). The last clean-clone run restricted to 2 cores (`taskset -c 0,1`,
+empty HOME) is recorded in `reports/ci_time.json` with its CPU profile and read by the unmet list;
+`reports/ci_profile.md` shows the same profile as tables.
+
+**The CPU profile of every run** (issue 20). `make`'s SHELL is `mk/step-shell`: it runs each
+recipe line with bash and appends its target, make level, wall seconds and CPU seconds (user +
+system of the line and of every process it waited for) to `build/ci/steps.jsonl`;
+`sa13/pytest_profile.py` (loaded by `pytest.ini`) appends each test's wall and CPU seconds to
+`build/ci/pytest/<worker>.jsonl`. `.ci/run` then writes `build/ci/profile.json` (`python -m
+sa13.ciprofile`: per step kind, the 25 costliest targets, per pytest file, largest CPU first; a
+missing or unreadable record fails the run); after a 2-core run `python -m sa13.ciprofile
+--report` writes `reports/ci_profile.md` and `reports/ci_time.json` from `build/ci/`.
+
+**What issue 20 changed in CI** (each item keeps its check, nothing sampled or cached):
+- the adder test bed left the build: CI runs only the release gate, the slow corner's nominal point
+  of the same bench (README "Release gate"); the reports carry records of their inputs and CI
+  fails a stale one (below, "Measurement reports and their currency");
+- the combinational characterisation measures every output an input edge switches in one
+  transient (a full adder: 12 sweeps a corner instead of 18; "Characterisation speed" below);
+- the flip-flops' constraint search ends at the same resolution in 5.4-5.9 runs after each
+  reference instead of 10 (README "Flip-flops in the Liberty");
+- the kit DRC of the cells is one run of the deck over every cell between its taps (markers
+  counted per cell window), the five Metal2-spacing damaged adders one run as well;
+- one generated block (`sa13_block_dense`; the 45 % copy of the same netlist signed off nothing
+  the crowded one does not), and the damaged-LEF block checked by LVS first, the kit DRC only when
+  LVS does not catch it.
+
 Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
-- at d9fb467 (issue 13: the two flip-flops, their sequential Liberty and sequence checks, the
-  synthesised counter block; 23 released cells): **over budget**. The 2-core run was still in
-  the whole-Liberty regeneration at 3648 s (build 953 s; 2 of 23 cells regenerated after 1153 s,
-  the adders first), with a second clean-clone run on cores 2-7 and two helpers on the machine
-  meanwhile (`reports/ci_time.json`, row CI.time of the unmet list). The same commit on 6 cores
-  passed: 635 passed, 0 failed, `make test` 2424 s. The flip-flops cost about 800 CPU s of
-  characterisation (dff 263, dffr 531, three corners); the next session has to win that back
-  (fewer bisection steps, the characteriser's worst-vector sweep of issue 10, or a CI that
-  characterises only what changed and compares the rest);
-- at a688016 (the final state of this session, CI regenerating the whole Liberty): **48 min 8 s**,
-  `make test` 2888 s (build 630 s, sign-off 1965 s, pytest 293 s), **505 passed, 0 failed**
-  (a characterisation benchmark ran on two other cores meanwhile);
-- at c5c2733: 64 min 42 s (other jobs on the machine's other cores), 341 passed, 3 failed: the
-  regenerated Liberty differed from `lib/` in one cell, a Magic capacitor a last digit apart
-  (fixed since: parasitics kept to 3 digits); test_postlayout then still re-simulated every cell;
-- at 17d30a3 (before the Liberty regeneration joined CI): 35 min 14 s, 331 passed.
-Where the 2-core time goes (measured before issue 20): the Liberty regeneration (about 63 CPU
-minutes), the eleven adder benches (about 25; since issue 20 CI runs only the release gate, 101 CPU
-seconds, "Release gate" above), the kit DRC of the cells, the array and the blocks, the block flows,
-post-layout checks; pytest's slowest tests are the damaged-LEF block run (97 s) and the
-characterisation guard (6 x 25-40 s).
+- at 2012be7 (issue 14 landed; the profile, the one-run cell DRC and one generated block, before
+  the characterisation and report changes): **78 min 41 s**, 716 passed, 8 failed (the 28-site
+  `sa13_dffr_x1` had no Liberty yet); CPU: whole-Liberty regeneration 5112 s, adder benches
+  1186 s, cell GDS 398 s, post-layout 245 s, cell LVS 145 s, pytest 1575 s (test_char_accuracy 341,
+  test_crosscheck 291, test_crossadder 285, test_seq_liberty 182, test_adders 152). Other jobs ran
+  on the machine's other cores.
+- at d9fb467 (issue 13): over 60 minutes (still in the Liberty regeneration at 3648 s); at a688016:
+  48 min 8 s, 505 passed; at 17d30a3 (before the Liberty regeneration joined CI): 35 min 14 s.
 
 ## Measurement reports and their currency (issue 20)
 The measurements leave CI; their currency does not. `make reports` (`mk/reports.mk`) makes the
