@@ -570,7 +570,9 @@ def _corner_job(name, corner, loads, work):
     try:
         nl = Netlist.extracted(name)
         if t.sequential(name):
+            c0 = child_cpu()
             d, st = seqchar.characterise(nl, (corner,), workdir=work / name, loads=loads, sim=FAST)
+            st = {**st, "cpu_s": child_cpu() - c0}      # as characterise() records it
         else:
             d, st = characterise(nl, (corner,), workdir=work / name, loads=loads)
     except (ToolError, t.CellError) as e:
