@@ -39,7 +39,7 @@ def _decks():
     out = {}
     for corner in ("typ", "slow", "fast"):
         cands = [b / "postlayout" / "sa13_inv_x1" / corner / f"sa13_inv_x1_{corner}.sp",
-                 b / "lib-regen" / "work" / "sa13_inv_x1" / corner / "arc0_0.sp"]
+                 b / "lib-regen" / "work" / "sa13_inv_x1" / corner / "edge0.sp"]
         if corner == GATE_CORNER:
             cands.append(GATE / "sa13_fa_mirror_x1" / "gate.sp")
         out[corner] = [p for p in cands if p.exists()]
