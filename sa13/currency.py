@@ -49,7 +49,9 @@ from . import template as t
 from .tools import KIT, KIT_STDCELL, KIT_TECH, read_json
 
 RECORDS = t.ROOT / "reports" / "records"
-FRESH = "currency"            # build/currency: the kit cells extracted again for the check
+# build/currency/<pid>: the kit cells extracted again for the check, a folder per process (two
+# test files computing the same digests at once under xdist must not extract into one folder)
+FRESH = f"currency/{os.getpid()}"
 SCHEMA = ("report", "made_by", "outputs", "run", "inputs")
 
 
