@@ -183,10 +183,14 @@ registered compare output without reset (`hit <= (count == cmp)`, 1 x `sa13_dff_
   with enable off, 19 resets, 1 wrap), damaged copies 18,551 and 8,751 mismatches. On 2 cores
   (`taskset -c 0,1`): flow 7.8 s, DRC 32 s, LVS 7 s, STA 0.2 s a corner, gate-level simulation 4.2 s (the routed
   netlist and two damaged copies); 54 s for the whole block (`make` with its sub-steps).
-- **Measured with both flip-flops** (the asynchronous reset on `sa13_dffr_x1`, the committed
-  three-corner Liberty; `reports/block.md`): 174 cells (16 `sa13_dffr_x1`, 1 `sa13_dff_x1`), 0 DRT
-  violations, kit DRC 0, LVS match; setup slack 1.947 ns typ / 0.132 ns slow, hold 0.043 / 0.082 ns
-  at 5 ns; 0 mismatches in 68,600 cycles, damaged copies 18,551 and 8,751 mismatches.
+- **Measured with both flip-flops** (the 28-site `sa13_dffr_x1`, the committed three-corner Liberty;
+  `reports/block.md` from `make block-report` after `make test` at this commit's parent): 174 cells
+  (16 `sa13_dffr_x1`, 1 `sa13_dff_x1`; 2092 um2), core 4106 um2, 0 DRT violations, kit DRC 0, LVS
+  match; the critical path is the register-to-register path through 21 cells of the incrementer
+  (arrival 3.230 ns typ / 5.118 ns slow): setup slack 1.884 / 0.037 ns, hold 0.028 / 0.047 ns at
+  5 ns; 0 mismatches in 68,600 cycles, damaged copies 18,551 and 8,751 mismatches. Block STA names
+  as critical the least-slack path over all path groups (with asynchronous clears the recovery
+  group is reported first and was read as the critical path before).
 
 ## Full adders (issue 5)
 | cell | devices | layout | kit DRC / LVS / template deck | release (slow-corner bench) |
