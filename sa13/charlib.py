@@ -441,9 +441,10 @@ def _ladder_step(c, up):
 
 def cmax_by_transition(nl, c0, workdir):
     """The largest 1-2-5 load at which no arc's output transition (every kept sensitising vector,
-    the fastest slew of the index, typ, the edge's switching outputs loaded alike) exceeds the target (issue 14: the drive estimate c0, a
-    linear R from the transition at 20 fF, halves it for a cell whose output stage adds a
-    transition of its own, sa13_buf_x4 and sa13_fa_mirror_x2). c0 is where the search starts."""
+    the fastest slew of the index, typ, the edge's switching outputs loaded alike) exceeds the
+    target (issue 14: the drive estimate c0, a linear R from the transition at 20 fF, halves it for
+    a cell whose output stage adds a transition of its own, sa13_buf_x4 and sa13_fa_mirror_x2). c0
+    is where the search starts."""
     typ = CORNERS["typ"]
     probes = [(p, vec, outs) + slowest_output(probe_r(nl, p, outs, vec, typ, workdir / "cmax" / f"probe{ei}"))
               for ei, (p, vec, outs) in enumerate(nl.edges())]

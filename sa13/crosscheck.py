@@ -1056,8 +1056,13 @@ def unequal_loads(name, corner, pin, side, spread, slew=0.1, libs=(None,)):
             lb = Lib(lib_file(corner, folder), name)
             sums[str(folder or "lib")] = sum(interp(lb.table(lb.power(pin, o), f"{d}_power"), slew, spread[o])
                                              for o, d in e["dirs"].items())
+        # two other splits of the same equal-load simulations, for comparison: the keeper books the
+        # whole edge at its own load; each switching output books an equal part of what the loads add
+        d = {c: next(x["energy"] for x in es[1 + k] if x["input"] == e["input"]) for k, c in enumerate(alikes)}
         rows.append({"input": e["input"], "dirs": e["dirs"], "sim": e["energy"],
-                     "shares": sum(booked(rec, o, side, spread[o], e["input"]) for o in e["dirs"]), "libs": sums})
+                     "shares": sum(booked(rec, o, side, spread[o], e["input"]) for o in e["dirs"]), "libs": sums,
+                     "keeper_all": d[spread[rec["keeper"]]],
+                     "halves": d[c0] + sum(d[spread[o]] - d[c0] for o in e["dirs"]) / len(e["dirs"])})
     return rows
 
 
@@ -1078,8 +1083,8 @@ def unequal_table(names, corners=("typ", "slow"), pin="A", libs=(None,), pairs=(
                         out.append(f"| {n} | {corner} | {pin} {r['input']} at {slew:g} ns, {side} | "
                                    + ", ".join(f"{o} {d} {spread[o] * 1e3:g} fF" for o, d in r["dirs"].items())
                                    + f" | {1e3 * r['sim']:.2f} | {1e3 * (r['shares'] - r['sim']):+.2f} | "
-                                   + " | ".join(f"{1e3 * x:.2f} ({1e3 * (x - r['sim']):+.2f})" for x in r["libs"].values())
-                                   + " |")
+                                   + " | ".join(f"{1e3 * x:.2f} ({1e3 * (x - r['sim']):+.2f})"
+                                                for x in r["libs"].values()) + " |")
     return out
 
 
