@@ -412,12 +412,39 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   a max-delay STA times every such pin at the range's upper end (the table's largest load charged
   through the pass transistor); `sa13/passpin.py` rebuilds the block's critical path in ngspice beside
   OpenSTA on the same circuit.
-- **Multi-output energy** (`liberty.booked_energy`): each input edge's energy is booked once, on the
-  output that switches on every edge of that input (a full adder's S); the other output's arc keeps
-  only what its own load adds.
+- **Multi-output energy**: each input edge's energy is booked once (since issue 20 by
+  `charlib.book_energy`, next section).
 - **max_capacitance** (`charlib.cmax_by_transition`): the largest 1-2-5 load at which no arc's output
   transition (fastest slew, typ) exceeds the target, searched from the drive estimate.
 - **Time.** `tests/test_crosscheck.py` 260 s and `tests/test_crossadder.py` 242 s of CPU (measured
   one after the other on one core each; xdist gives each file one worker): the full adders' pin
   capacitance (a mean over 42 transients a pin) and the adder test beds (nominal, VDDmin and a step
   below, the 16-bit chain) are most of it.
+
+### One transient for every output an edge switches (issue 20)
+- **Sweeps.** `charlib.Netlist.edges`: one ngspice run for each input and side vector an arc keeps,
+  measuring every output that edge switches (a full adder: 12 sweeps a corner, 588 transients, not 18
+  and 882). Every output the edge switches is loaded with the table's load; an output it does not
+  switch is left open, as every output but the arc's own was before. Single-output cells run the same
+  decks as before (their groups are byte-equal); a full adder's S-only edges too.
+- **Energy booked once** (`charlib.book_energy`, per side vector before the worst is taken): an edge
+  that switches one output books the whole edge there; an edge that switches S and CO books the edge
+  at the smallest load of the index on S (the output that switches on every edge of the input) and
+  what the loads add on the output that rises (a pass output charged from an input, the DPL's CO:
+  -C x VDD^2); the falling output books 0 for it. The Liberty header states it.
+- **Unequal loads.** On the edges that switch both outputs, with S and CO at 10/50 and 50/10 fF (typ
+  and slow, 0.1 and 0.8 ns, 192 edges, `crosscheck.unequal_table`), the rule's shares sum to the
+  simulated edge within 1.1 fJ, and the Liberty's sums moved by at most 1.5 fJ against the old
+  booking; a keeper-takes-all or halved split misses the DPL's edges by 58 or 29 fJ. What the old
+  and the new Liberty both book too much (up to 60 fJ on an edge where S falls and CO rises) is the
+  worst-vector table, not the booking. An output left loaded on edges that do not switch it (tried
+  first) put the SR-CPL CO's glitch energy into S's entry at S's load (up to +77 fJ at 0.2 pF).
+  Figures, the changes to lib/ and the CPU: `reports/multi_output.md`.
+- **Meaning that changed.** The DPL's CO now slows with S loaded alike (its pass gates are driven
+  by X/XN, on which S's load hangs): CO delay +16 % at 20 fF, +152 % at the largest load (0.1 pF).
+  The other adders' timing moved by at most 4.7 % (mirror_x2 S), pin capacitances by at most 1.1 %
+  (the DPL's pass pins 6 %).
+- **CPU.** The six released adders at three corners: 3529 -> 2736 CPU s of ngspice in this session's
+  two regenerations (cores 6-7, other jobs on the machine), time points 4,028,255 -> 2,721,586 (-32 %);
+  side by side on one core each (typ corner, both trees started together): 1063 -> 706 CPU s (-34 %;
+  the DPL -18 %, the hybrid -42 %).

@@ -83,7 +83,9 @@ load of the same row. A restoring output (mirror CO) keeps its short-circuit gro
 (0.2-0.5 fJ at the sample), a pass output charged from the input (DPL CO rising) keeps its
 -C x VDD^2. The sum over the switching arcs is then the edge once; where the keeper's table is set
 by another side vector (its worst), the expected sum is that worst plus what the other load adds
-(mirror_x1 A rise: edge 0.01626 pJ, S's worst vector 0.0301 pJ, sum 0.03025).
+(mirror_x1 A rise: edge 0.01626 pJ, S's worst vector 0.0301 pJ, sum 0.03025). Issue 20 replaced this
+booking when one transient came to measure S and CO together (`charlib.book_energy`: the keeper books
+the edge at the smallest load, the rising output what the loads add; `reports/multi_output.md`).
 
 End to end (`crosscheck.cycle_energy`: an sa13_inv_x1 driving pin A, both outputs 10 fF, one input
 cycle; simulated supply energy against the driver's internal + pin net + the cell's internal over
