@@ -150,5 +150,5 @@ The load on the machine moved between the two runs, so the CPU was also measured
 | sa13_fa_dpl | 118.2 | 96.7 | -18 % | 195,943 / 134,075 |
 | six adders | 1063.2 | 705.5 | -34 % | 1,343,848 / 908,718 |
 
-The DPL gains least: its merged transients keep S and CO loaded through the pass network and take
-more Newton iterations a time point.
+The DPL gains least: its time points fall by 32 % but its CPU by 18 %, so a merged transient costs
+it more a time point than an arc's did (not examined further).
