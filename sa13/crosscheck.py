@@ -556,8 +556,8 @@ def measure(name, corner, arc_no=0, libdir=None):
     timed = [o for o in cell.outputs if lib.timing(pin, o) is not None]
 
     def jobs_at(lb, p, o, s, c, cases_, tag, energy=False, tt_=tt, loads=None):
-        """One job per side vector: its switching outputs loaded alike with c (or as loads gives), the window
-        long enough for every output the edge switches, the energy window the Liberty's."""
+        """One job per side vector: its switching outputs loaded alike with c (or as loads gives),
+        the window long enough for every output the edge switches, the energy window the Liberty's."""
         out_ = []
         for side, _ in cases_:
             sw = [q for q in switching(cell, tt_, p, side) if lb.timing(p, q) is not None] or [o]
@@ -587,6 +587,8 @@ def measure(name, corner, arc_no=0, libdir=None):
         jobs += [j for sp in spreads for j in jobs_at(lib, pin, out, slew, max(sp.values()), [(both, None)],
                                                       "spread", True, loads=sp)]
     _, waves = run(cell, corner, jobs, f"arc{arc_no}", ops=False)
+    # whole: {(load, side): cell_edges()} of the edges with the switching outputs alike; spread:
+    # {(each output's load): cell_edges()} of the edge that switches every output, at unequal loads
     got, whole, spread = {}, {}, {}
     for j, w in zip(jobs, waves):
         if j.tag == "spread":
@@ -620,9 +622,8 @@ def measure(name, corner, arc_no=0, libdir=None):
     wcases = sensitising(cell, ttt, worst, out)
     ladder = _ladder(cmax)
     cj = jobs_at(tlib, worst, out, fast_slew, ladder[0], wcases, "cmax", tt_=ttt)
-    cj += [Job(j.pin, j.side, j.slew, loaded(cell, ttt, j.pin, j.side, ladder[1]), j.window * ladder[1] / ladder[0],
-               "cmax_next",
-               j.step * ladder[1] / ladder[0]) for j in cj]
+    cj += [Job(j.pin, j.side, j.slew, loaded(cell, ttt, j.pin, j.side, ladder[1]),
+               j.window * ladder[1] / ladder[0], "cmax_next", j.step * ladder[1] / ladder[0]) for j in cj]
     _, waves = run(cell, "typ", cj, f"cmax{arc_no}", ops=False)
     tr = {}
     for j, w in zip(cj, waves):
@@ -640,7 +641,7 @@ def loaded(cell, tt, pin, side, c):
 
 def booked(rec, o, side, c, edge):
     """The share of an input edge's internal energy that the Liberty books on arc pin -> o (pJ), the
-    edge at side vector `side`, input `edge` (rise/fall), every output loaded with c (README, "One
+    edge at side vector `side`, input `edge` (rise/fall), its switching outputs at c (README, "One
     transient for every output an edge switches"): the whole edge when it switches one output; when
     it switches several, the keeper (booking_output) books the edge at the smallest load of the
     index, the output that rises books what the loads add, any other output 0."""
