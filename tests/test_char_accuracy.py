@@ -60,8 +60,8 @@ def test_guard_catches_a_two_percent_delay_error():
 
 
 def test_liberty_energy_against_an_independent_integration(tmp_path):
-    """sa13_fa_mirror_x1 A->S at typ (the arc that books each A edge's energy, liberty.booked_energy),
-    the table's first point: the committed Liberty entry and
+    """sa13_fa_mirror_x1 A->S at typ (the keeper: at the table's smallest load it books each A edge's
+    whole energy, charlib.book_energy), the table's first point: the committed Liberty entry and
     energycheck's own deck and numpy integration agree within 5 % for a short and a long window."""
     name, pin, out = "sa13_fa_mirror_x1", "A", "S"
     corner = CORNERS["typ"]
