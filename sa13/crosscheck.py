@@ -556,8 +556,8 @@ def measure(name, corner, arc_no=0, libdir=None):
     timed = [o for o in cell.outputs if lib.timing(pin, o) is not None]
 
     def jobs_at(lb, p, o, s, c, cases_, tag, energy=False, tt_=tt, loads=None):
-        """One job per side vector: its switching outputs loaded alike with c (or as loads gives), the window
-        long enough for every output the edge switches, the energy window the Liberty's."""
+        """One job per side vector: its switching outputs loaded alike with c (or as loads gives),
+        the window long enough for every output the edge switches, the energy window the Liberty's."""
         out_ = []
         for side, _ in cases_:
             sw = [q for q in switching(cell, tt_, p, side) if lb.timing(p, q) is not None] or [o]
@@ -587,6 +587,8 @@ def measure(name, corner, arc_no=0, libdir=None):
         jobs += [j for sp in spreads for j in jobs_at(lib, pin, out, slew, max(sp.values()), [(both, None)],
                                                       "spread", True, loads=sp)]
     _, waves = run(cell, corner, jobs, f"arc{arc_no}", ops=False)
+    # whole: {(load, side): cell_edges()} of the edges with the switching outputs alike; spread:
+    # {(each output's load): cell_edges()} of the edge that switches every output, at unequal loads
     got, whole, spread = {}, {}, {}
     for j, w in zip(jobs, waves):
         if j.tag == "spread":
@@ -620,9 +622,8 @@ def measure(name, corner, arc_no=0, libdir=None):
     wcases = sensitising(cell, ttt, worst, out)
     ladder = _ladder(cmax)
     cj = jobs_at(tlib, worst, out, fast_slew, ladder[0], wcases, "cmax", tt_=ttt)
-    cj += [Job(j.pin, j.side, j.slew, loaded(cell, ttt, j.pin, j.side, ladder[1]), j.window * ladder[1] / ladder[0],
-               "cmax_next",
-               j.step * ladder[1] / ladder[0]) for j in cj]
+    cj += [Job(j.pin, j.side, j.slew, loaded(cell, ttt, j.pin, j.side, ladder[1]),
+               j.window * ladder[1] / ladder[0], "cmax_next", j.step * ladder[1] / ladder[0]) for j in cj]
     _, waves = run(cell, "typ", cj, f"cmax{arc_no}", ops=False)
     tr = {}
     for j, w in zip(cj, waves):
@@ -640,7 +641,7 @@ def loaded(cell, tt, pin, side, c):
 
 def booked(rec, o, side, c, edge):
     """The share of an input edge's internal energy that the Liberty books on arc pin -> o (pJ), the
-    edge at side vector `side`, input `edge` (rise/fall), every output loaded with c (README, "One
+    edge at side vector `side`, input `edge` (rise/fall), its switching outputs at c (README, "One
     transient for every output an edge switches"): the whole edge when it switches one output; when
     it switches several, the keeper (booking_output) books the edge at the smallest load of the
     index, the output that rises books what the loads add, any other output 0."""
@@ -1056,8 +1057,13 @@ def unequal_loads(name, corner, pin, side, spread, slew=0.1, libs=(None,)):
             lb = Lib(lib_file(corner, folder), name)
             sums[str(folder or "lib")] = sum(interp(lb.table(lb.power(pin, o), f"{d}_power"), slew, spread[o])
                                              for o, d in e["dirs"].items())
+        # two other splits of the same equal-load simulations, for comparison: the keeper books the
+        # whole edge at its own load; each switching output books an equal part of what the loads add
+        d = {c: next(x["energy"] for x in es[1 + k] if x["input"] == e["input"]) for k, c in enumerate(alikes)}
         rows.append({"input": e["input"], "dirs": e["dirs"], "sim": e["energy"],
-                     "shares": sum(booked(rec, o, side, spread[o], e["input"]) for o in e["dirs"]), "libs": sums})
+                     "shares": sum(booked(rec, o, side, spread[o], e["input"]) for o in e["dirs"]), "libs": sums,
+                     "keeper_all": d[spread[rec["keeper"]]],
+                     "halves": d[c0] + sum(d[spread[o]] - d[c0] for o in e["dirs"]) / len(e["dirs"])})
     return rows
 
 
@@ -1078,8 +1084,8 @@ def unequal_table(names, corners=("typ", "slow"), pin="A", libs=(None,), pairs=(
                         out.append(f"| {n} | {corner} | {pin} {r['input']} at {slew:g} ns, {side} | "
                                    + ", ".join(f"{o} {d} {spread[o] * 1e3:g} fF" for o, d in r["dirs"].items())
                                    + f" | {1e3 * r['sim']:.2f} | {1e3 * (r['shares'] - r['sim']):+.2f} | "
-                                   + " | ".join(f"{1e3 * x:.2f} ({1e3 * (x - r['sim']):+.2f})" for x in r["libs"].values())
-                                   + " |")
+                                   + " | ".join(f"{1e3 * x:.2f} ({1e3 * (x - r['sim']):+.2f})"
+                                                for x in r["libs"].values()) + " |")
     return out
 
 
