@@ -150,29 +150,29 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 | sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | cell_fall | 0.1494 | 0.1498 | -0.30 % |
 | sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | rise_transition | 0.2914 | 0.2903 | +0.39 % |
 | sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | fall_transition | 0.1136 | 0.1102 | +3.04 % |
-| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.3963 | 0.3963 | -0.00 % |
-| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.3799 | 0.3799 | -0.00 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.3902 | 0.3902 | +0.00 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.3763 | 0.3763 | +0.00 % |
 | sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1088 | 0.1088 | +0.00 % |
 | sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1021 | 0.1021 | -0.00 % |
-| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5 | 0.5004 | -0.08 % |
-| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4641 | 0.4655 | -0.30 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.4918 | 0.492 | -0.04 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4593 | 0.4605 | -0.27 % |
 | sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2769 | 0.276 | +0.33 % |
 | sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2237 | 0.2227 | +0.48 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_rise | 0.4804 | 0.4804 | -0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_fall | 0.4577 | 0.4577 | +0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_rise | 0.4677 | 0.4677 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_fall | 0.4502 | 0.4502 | +0.00 % |
 | sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | rise_transition | 0.1358 | 0.1358 | -0.00 % |
 | sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | fall_transition | 0.1315 | 0.1314 | +0.00 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_rise | 0.6153 | 0.6157 | -0.07 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_fall | 0.5694 | 0.5709 | -0.27 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_rise | 0.5983 | 0.5982 | +0.01 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_fall | 0.5592 | 0.5605 | -0.22 % |
 | sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3471 | 0.3458 | +0.35 % |
 | sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2863 | 0.285 | +0.45 % |
-| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_rise | 0.4375 | 0.4376 | -0.00 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_rise | 0.4373 | 0.4373 | +0.00 % |
 | sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4843 | 0.4843 | -0.00 % |
-| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1013 | 0.1013 | +0.00 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1012 | 0.1012 | +0.00 % |
 | sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1088 | 0.1088 | +0.00 % |
-| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5375 | 0.5376 | -0.01 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5372 | 0.5372 | -0.00 % |
 | sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.578 | 0.5804 | -0.42 % |
-| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2724 | 0.272 | +0.15 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2721 | 0.2714 | +0.23 % |
 | sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2323 | 0.232 | +0.12 % |
 | sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_rise | 0.6118 | 0.6118 | +0.00 % |
 | sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5903 | 0.5903 | -0.00 % |
@@ -182,21 +182,21 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 | sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.7243 | 0.7327 | -1.14 % |
 | sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.373 | 0.3694 | +0.97 % |
 | sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.3214 | 0.3202 | +0.35 % |
-| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_rise | 0.5628 | 0.5628 | -0.00 % |
+| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_rise | 0.5628 | 0.5628 | +0.00 % |
 | sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5423 | 0.5423 | +0.00 % |
 | sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1211 | 0.1211 | +0.00 % |
-| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | fall_transition | 0.07983 | 0.07983 | +0.00 % |
-| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.6655 | 0.667 | -0.22 % |
+| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | fall_transition | 0.07993 | 0.07993 | -0.00 % |
+| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.6652 | 0.6667 | -0.22 % |
 | sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.6133 | 0.6136 | -0.06 % |
 | sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2845 | 0.2831 | +0.51 % |
 | sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2058 | 0.2052 | +0.28 % |
-| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_rise | 0.3727 | 0.3727 | +0.00 % |
-| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_fall | 0.255 | 0.255 | +0.00 % |
-| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | rise_transition | 0.314 | 0.314 | +0.00 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_rise | 0.3712 | 0.3712 | +0.00 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_fall | 0.2533 | 0.2533 | -0.00 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | rise_transition | 0.3152 | 0.3152 | +0.00 % |
 | sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | fall_transition | 0.3625 | 0.3625 | -0.00 % |
-| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_rise | 0.4966 | 0.4978 | -0.24 % |
-| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_fall | 0.3502 | 0.3491 | +0.32 % |
-| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | rise_transition | 0.551 | 0.5497 | +0.25 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_rise | 0.4946 | 0.4957 | -0.22 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_fall | 0.3487 | 0.345 | +1.07 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | rise_transition | 0.5525 | 0.5515 | +0.18 % |
 | sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | fall_transition | 0.4462 | 0.4397 | +1.47 % |
 | sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.3749 | 0.375 | -0.03 % |
 | sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.1119 | 0.1119 | +0.01 % |
@@ -214,30 +214,30 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 | sa13_dff_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2069 | 0.2062 | +0.32 % |
 | sa13_dff_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5281 | 0.5286 | -0.11 % |
 | sa13_dff_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2711 | 0.2708 | +0.09 % |
-| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.4198 | 0.4199 | -0.02 % |
-| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.1292 | 0.1291 | +0.01 % |
-| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.3689 | 0.3692 | -0.06 % |
-| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | fall_transition | 0.1071 | 0.1071 | -0.01 % |
-| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.4884 | 0.4885 | -0.03 % |
-| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | fall_transition | 0.0825 | 0.0825 | +0.00 % |
-| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.4432 | 0.4434 | -0.05 % |
-| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.09936 | 0.09936 | +0.01 % |
-| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5308 | 0.5338 | -0.56 % |
-| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2926 | 0.2914 | +0.40 % |
-| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4574 | 0.4606 | -0.70 % |
-| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2281 | 0.2273 | +0.36 % |
-| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_fall | 0.559 | 0.5596 | -0.09 % |
-| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2071 | 0.2062 | +0.42 % |
-| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5358 | 0.5362 | -0.08 % |
-| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.27 | 0.2697 | +0.11 % |
-| sa13_dffr_x1 | RN->Q clear | grid | 0.2 | 0.02 | cell_fall | 0.3732 | 0.3735 | -0.09 % |
-| sa13_dffr_x1 | RN->Q clear | grid | 0.2 | 0.02 | fall_transition | 0.106 | 0.106 | -0.01 % |
-| sa13_dffr_x1 | RN->Q clear | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4572 | 0.4595 | -0.49 % |
-| sa13_dffr_x1 | RN->Q clear | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2223 | 0.2198 | +1.13 % |
-| sa13_dffr_x1 | RN->QN preset | grid | 0.2 | 0.02 | cell_rise | 0.4452 | 0.4455 | -0.07 % |
-| sa13_dffr_x1 | RN->QN preset | grid | 0.2 | 0.02 | rise_transition | 0.09891 | 0.09893 | -0.02 % |
-| sa13_dffr_x1 | RN->QN preset | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5381 | 0.5384 | -0.05 % |
-| sa13_dffr_x1 | RN->QN preset | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2701 | 0.2698 | +0.09 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.4079 | 0.408 | -0.03 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.127 | 0.127 | -0.01 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.3574 | 0.3577 | -0.07 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | fall_transition | 0.1052 | 0.1051 | +0.07 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.4735 | 0.4736 | -0.03 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | fall_transition | 0.08277 | 0.08283 | -0.06 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.4288 | 0.4293 | -0.12 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.09993 | 0.1001 | -0.19 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5175 | 0.5205 | -0.57 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2904 | 0.2892 | +0.43 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4447 | 0.4478 | -0.71 % |
+| sa13_dffr_x1 | CLK->Q rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.226 | 0.2249 | +0.46 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_fall | 0.5443 | 0.545 | -0.13 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2076 | 0.2067 | +0.42 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5219 | 0.5228 | -0.17 % |
+| sa13_dffr_x1 | CLK->QN rising_edge | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2709 | 0.2707 | +0.09 % |
+| sa13_dffr_x1 | RN->Q clear | grid | 0.2 | 0.02 | cell_fall | 0.3563 | 0.3566 | -0.10 % |
+| sa13_dffr_x1 | RN->Q clear | grid | 0.2 | 0.02 | fall_transition | 0.1053 | 0.1054 | -0.03 % |
+| sa13_dffr_x1 | RN->Q clear | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4388 | 0.4408 | -0.45 % |
+| sa13_dffr_x1 | RN->Q clear | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2213 | 0.219 | +1.03 % |
+| sa13_dffr_x1 | RN->QN preset | grid | 0.2 | 0.02 | cell_rise | 0.4256 | 0.426 | -0.09 % |
+| sa13_dffr_x1 | RN->QN preset | grid | 0.2 | 0.02 | rise_transition | 0.09939 | 0.09948 | -0.09 % |
+| sa13_dffr_x1 | RN->QN preset | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5186 | 0.5189 | -0.06 % |
+| sa13_dffr_x1 | RN->QN preset | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2709 | 0.2707 | +0.08 % |
 
 Worst |error|: 3.04 % over 144 values.
 

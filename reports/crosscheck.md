@@ -6,7 +6,7 @@ characteriser or the adder bench) against `lib/`, `reports/characterisation.json
 they led to: [crosscheck_notes.md](crosscheck_notes.md). The run and the digests of its inputs:
 [records/crosscheck.json](records/crosscheck.json) (`make reports-crosscheck`).
 
-CPU time of the simulations: Liberty samples 270 s, report figures 28 s, adder figures 262 s.
+CPU time of the simulations: Liberty samples 235 s, report figures 24 s, adder figures 241 s.
 
 ## Entry types: tolerance and the worst difference seen
 
@@ -20,20 +20,20 @@ magnitudes).
 | cell_fall | 13 | 5 % | -3.09 % | sa13_inv_x4 fast | 0 |
 | rise_transition | 13 | 5 % | +2.68 % | sa13_inv_x2 slow | 0 |
 | fall_transition | 13 | 5 % | +3.13 % | sa13_inv_x2 slow | 0 |
-| internal_power rise_power | 13 | 10 % | -5.03 % | sa13_fa_mirror_x1 typ | 0 |
+| internal_power rise_power | 13 | 10 % | +5.97 % | sa13_fa_8t_tg fast | 0 |
 | internal_power fall_power | 13 | 10 % | +18.99 % | sa13_nand2_x1 fast | 0 |
 | timing_sense | 45 | equal | - | - | 0 |
 | rise_capacitance | 13 | 3 % | +1.68 % | sa13_nand2_x1 fast | 0 |
 | rise_capacitance_range | 23 | 3 % | +1.74 % | sa13_nand2_x1 fast | 0 |
 | fall_capacitance | 13 | 3 % | +0.74 % | sa13_fa_mirror_x2 slow | 0 |
-| fall_capacitance_range | 23 | 3 % | +0.82 % | sa13_fa_mirror_x2 slow | 0 |
+| fall_capacitance_range | 23 | 3 % | +0.85 % | sa13_fa_mirror_x2 slow | 0 |
 | capacitance | 13 | 3 % | +1.03 % | sa13_nand2_x1 fast | 0 |
 | max_transition | 39 | equal | -1.65 % | sa13_inv_x2 slow | 0 |
 | max_capacitance | 13 | equal | - | - | 0 |
 | leakage_power | 66 | 2 % | -0.00 % | sa13_inv_x4 fast | 0 |
 | cell_leakage_power | 15 | 2 % | +0.00 % | sa13_tielo fast | 0 |
 | function | 21 | equal | - | - | 0 |
-| internal_power sum over arcs | 12 | 10 % | +79.02 % | sa13_fa_dpl fast | 0 |
+| internal_power sum over arcs | 36 | 10 % | +31.33 % | sa13_fa_dpl fast | 0 |
 | report fo4 | 7 | 3 % | +0.00 % | sa13_inv_x1 typ | 0 |
 | report cin | 7 | 3 % | +0.41 % | sa13_nand2_x1 slow | 0 |
 | report leakage | 7 | 2 % | -0.00 % | sa13_inv_x2 slow | 0 |
@@ -214,31 +214,35 @@ magnitudes).
 | sa13_tiehi | slow | function | HI | 1 | 1 |  | ok |
 | sa13_tielo | fast | cell_leakage_power |  | 112.76 | 112.76 | +0.00 % | ok |
 | sa13_tielo | fast | function | LO | 0 | 0 |  | ok |
-| sa13_fa_mirror_x1 | typ | cell_rise | A->CO slew 0.2828 ns load 0.02828 pF | 0.31316 | 0.31548 | -0.74 % | ok |
-| sa13_fa_mirror_x1 | typ | cell_fall | A->CO slew 0.2828 ns load 0.02828 pF | 0.33628 | 0.33852 | -0.66 % | ok |
-| sa13_fa_mirror_x1 | typ | rise_transition | A->CO slew 0.2828 ns load 0.02828 pF | 0.13794 | 0.13737 | +0.42 % | ok |
-| sa13_fa_mirror_x1 | typ | fall_transition | A->CO slew 0.2828 ns load 0.02828 pF | 0.12073 | 0.12058 | +0.12 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power rise_power | A->CO slew 0.2828 ns load 0.02828 pF (booked on A->S) | 0.0002216 | 0.00023335 | -5.03 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power fall_power | A->CO slew 0.2828 ns load 0.02828 pF (booked on A->S) | 0.00029786 | 0.00031929 | -6.71 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall 0.03003, CO rise 0.0002216 pJ; the edge simulated 0.01626 pJ, S's worst vector 0.0301 pJ | 0.030252 | 0.030341 | -0.30 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise 0.03902, CO fall 0.0002979 pJ; the edge simulated 0.03906 pJ, S's worst vector 0.03905 pJ | 0.039322 | 0.039284 | +0.09 % | ok |
+| sa13_fa_mirror_x1 | typ | cell_rise | A->CO slew 0.2828 ns load 0.02828 pF | 0.31326 | 0.31554 | -0.72 % | ok |
+| sa13_fa_mirror_x1 | typ | cell_fall | A->CO slew 0.2828 ns load 0.02828 pF | 0.33652 | 0.33877 | -0.66 % | ok |
+| sa13_fa_mirror_x1 | typ | rise_transition | A->CO slew 0.2828 ns load 0.02828 pF | 0.13802 | 0.13781 | +0.16 % | ok |
+| sa13_fa_mirror_x1 | typ | fall_transition | A->CO slew 0.2828 ns load 0.02828 pF | 0.12101 | 0.12113 | -0.09 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power rise_power | A->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.00059616 | 0.000612 | -2.59 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power fall_power | A->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0 | 0 |  | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.03003, CO rise at 0.02828 pF 0.0005962 pJ; the edge simulated 0.01627 pJ | 0.030626 | 0.030713 | -0.28 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.03928, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03907 pJ | 0.039276 | 0.039307 | -0.08 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.1414 pF 0.03044, CO rise at 0.02828 pF 0.0005962 pJ; the edge simulated 0.01652 pJ | 0.031039 | 0.031367 | -1.04 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.1414 pF 0.03985, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03938 pJ | 0.039846 | 0.039648 | +0.50 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.005657 pF 0.02975, CO rise at 0.02828 pF 0.0005962 pJ; the edge simulated 0.01601 pJ | 0.030345 | 0.030176 | +0.56 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.005657 pF 0.03882, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03884 pJ | 0.038816 | 0.039076 | -0.67 % | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_mirror_x1 | typ | rise_capacitance | A: mean over the table of 42 transients | 0.019507 | 0.019231 | +1.43 % | ok |
+| sa13_fa_mirror_x1 | typ | rise_capacitance | A: mean over the table of 42 transients | 0.019507 | 0.019233 | +1.43 % | ok |
 | sa13_fa_mirror_x1 | typ | rise_capacitance_range | A min over the table | 0.018546 | 0.018488 | +0.31 % | ok |
-| sa13_fa_mirror_x1 | typ | rise_capacitance_range | A max over the table | 0.019864 | 0.019576 | +1.47 % | ok |
-| sa13_fa_mirror_x1 | typ | fall_capacitance | A: mean over the table of 42 transients | 0.019268 | 0.019184 | +0.44 % | ok |
-| sa13_fa_mirror_x1 | typ | fall_capacitance_range | A min over the table | 0.018368 | 0.018312 | +0.30 % | ok |
-| sa13_fa_mirror_x1 | typ | fall_capacitance_range | A max over the table | 0.019679 | 0.019629 | +0.25 % | ok |
-| sa13_fa_mirror_x1 | typ | capacitance | A: mean over the table of 42 transients | 0.019388 | 0.019208 | +0.94 % | ok |
+| sa13_fa_mirror_x1 | typ | rise_capacitance_range | A max over the table | 0.019864 | 0.019627 | +1.21 % | ok |
+| sa13_fa_mirror_x1 | typ | fall_capacitance | A: mean over the table of 42 transients | 0.019269 | 0.019181 | +0.46 % | ok |
+| sa13_fa_mirror_x1 | typ | fall_capacitance_range | A min over the table | 0.018368 | 0.018313 | +0.30 % | ok |
+| sa13_fa_mirror_x1 | typ | fall_capacitance_range | A max over the table | 0.019678 | 0.019577 | +0.52 % | ok |
+| sa13_fa_mirror_x1 | typ | capacitance | A: mean over the table of 42 transients | 0.019388 | 0.019207 | +0.94 % | ok |
 | sa13_fa_mirror_x1 | typ | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_mirror_x1 | typ | max_transition | A->CO cell_rise at slew 1.5 ns load 0.02828 pF | 0.56521 | 0.56686 | -0.29 % | ok |
-| sa13_fa_mirror_x1 | typ | max_transition | A->CO cell_fall at slew 1.5 ns load 0.02828 pF | 0.56205 | 0.56406 | -0.36 % | ok |
-| sa13_fa_mirror_x1 | typ | max_capacitance | CO: transition of B->CO at 0.2 pF 0.821 ns, at 0.5 pF 2.027 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
+| sa13_fa_mirror_x1 | typ | max_transition | A->CO cell_rise at slew 1.5 ns load 0.02828 pF | 0.5654 | 0.56705 | -0.29 % | ok |
+| sa13_fa_mirror_x1 | typ | max_transition | A->CO cell_fall at slew 1.5 ns load 0.02828 pF | 0.56237 | 0.56445 | -0.37 % | ok |
+| sa13_fa_mirror_x1 | typ | max_capacitance | CO: transition of A->CO at 0.2 pF 0.821 ns, at 0.5 pF 2.027 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_fa_mirror_x1 | typ | leakage_power | !A&!B&!CI | 457.46 | 457.46 | -0.00 % | ok |
 | sa13_fa_mirror_x1 | typ | leakage_power | !A&!B&CI | 461.82 | 461.82 | -0.00 % | ok |
 | sa13_fa_mirror_x1 | typ | leakage_power | !A&B&!CI | 408.68 | 408.68 | +0.00 % | ok |
@@ -250,31 +254,35 @@ magnitudes).
 | sa13_fa_mirror_x1 | typ | cell_leakage_power | mean of 8 vectors | 376.18 | 376.17 | +0.00 % | ok |
 | sa13_fa_mirror_x1 | typ | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_mirror_x1 | typ | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
-| sa13_fa_mirror_x2 | slow | cell_rise | B->CO slew 0.2828 ns load 0.07071 pF | 0.5319 | 0.53276 | -0.16 % | ok |
-| sa13_fa_mirror_x2 | slow | cell_fall | B->CO slew 0.2828 ns load 0.07071 pF | 0.58364 | 0.58518 | -0.26 % | ok |
-| sa13_fa_mirror_x2 | slow | rise_transition | B->CO slew 0.2828 ns load 0.07071 pF | 0.26568 | 0.26492 | +0.29 % | ok |
-| sa13_fa_mirror_x2 | slow | fall_transition | B->CO slew 0.2828 ns load 0.07071 pF | 0.2488 | 0.2492 | -0.16 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power rise_power | B->CO slew 0.2828 ns load 0.07071 pF (booked on B->S) | 0.0004626 | 0.00048608 | -4.83 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power fall_power | B->CO slew 0.2828 ns load 0.07071 pF (booked on B->S) | 0.00059663 | 0.00059422 | +0.40 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall 0.02634, CO rise 0.0004626 pJ; the edge simulated 0.02288 pJ, S's worst vector 0.02638 pJ | 0.026804 | 0.026941 | -0.51 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise 0.03983, CO fall 0.0005966 pJ; the edge simulated 0.03995 pJ, S's worst vector 0.03984 pJ | 0.040424 | 0.040326 | +0.24 % | ok |
+| sa13_fa_mirror_x2 | slow | cell_rise | B->CO slew 0.2828 ns load 0.07071 pF | 0.53218 | 0.53292 | -0.14 % | ok |
+| sa13_fa_mirror_x2 | slow | cell_fall | B->CO slew 0.2828 ns load 0.07071 pF | 0.58416 | 0.58571 | -0.26 % | ok |
+| sa13_fa_mirror_x2 | slow | rise_transition | B->CO slew 0.2828 ns load 0.07071 pF | 0.26603 | 0.26573 | +0.11 % | ok |
+| sa13_fa_mirror_x2 | slow | fall_transition | B->CO slew 0.2828 ns load 0.07071 pF | 0.24934 | 0.25017 | -0.33 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power rise_power | B->CO slew 0.2828 ns load 0.07071 pF (a share of each edge, booked once) | 0.0010375 | 0.0010686 | -2.92 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power fall_power | B->CO slew 0.2828 ns load 0.07071 pF (a share of each edge, booked once) | 0 | 0 |  | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.07071 pF 0.02634, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02288 pJ | 0.027379 | 0.027448 | -0.25 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.07071 pF 0.04033, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.03995 pJ | 0.040333 | 0.040373 | -0.10 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.3536 pF 0.02687, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02327 pJ | 0.027906 | 0.028353 | -1.58 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.3536 pF 0.04112, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.04034 pJ | 0.041116 | 0.040812 | +0.75 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.01414 pF 0.02597, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02249 pJ | 0.02701 | 0.026697 | +1.17 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.01414 pF 0.03959, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.0396 pJ | 0.039589 | 0.040035 | -1.11 % | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_mirror_x2 | slow | rise_capacitance | B: mean over the table of 42 transients | 0.017771 | 0.017687 | +0.47 % | ok |
+| sa13_fa_mirror_x2 | slow | rise_capacitance | B: mean over the table of 42 transients | 0.017771 | 0.017688 | +0.47 % | ok |
 | sa13_fa_mirror_x2 | slow | rise_capacitance_range | B min over the table | 0.01658 | 0.016512 | +0.41 % | ok |
-| sa13_fa_mirror_x2 | slow | rise_capacitance_range | B max over the table | 0.018492 | 0.01843 | +0.33 % | ok |
-| sa13_fa_mirror_x2 | slow | fall_capacitance | B: mean over the table of 42 transients | 0.017599 | 0.017471 | +0.74 % | ok |
-| sa13_fa_mirror_x2 | slow | fall_capacitance_range | B min over the table | 0.016414 | 0.016355 | +0.36 % | ok |
-| sa13_fa_mirror_x2 | slow | fall_capacitance_range | B max over the table | 0.018434 | 0.018283 | +0.82 % | ok |
-| sa13_fa_mirror_x2 | slow | capacitance | B: mean over the table of 42 transients | 0.017685 | 0.017579 | +0.60 % | ok |
+| sa13_fa_mirror_x2 | slow | rise_capacitance_range | B max over the table | 0.018488 | 0.018428 | +0.33 % | ok |
+| sa13_fa_mirror_x2 | slow | fall_capacitance | B: mean over the table of 42 transients | 0.017596 | 0.017467 | +0.74 % | ok |
+| sa13_fa_mirror_x2 | slow | fall_capacitance_range | B min over the table | 0.016416 | 0.016356 | +0.36 % | ok |
+| sa13_fa_mirror_x2 | slow | fall_capacitance_range | B max over the table | 0.018435 | 0.018279 | +0.85 % | ok |
+| sa13_fa_mirror_x2 | slow | capacitance | B: mean over the table of 42 transients | 0.017684 | 0.017577 | +0.61 % | ok |
 | sa13_fa_mirror_x2 | slow | max_transition | B within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_mirror_x2 | slow | max_transition | B->CO cell_rise at slew 1.5 ns load 0.07071 pF | 0.92387 | 0.92582 | -0.21 % | ok |
-| sa13_fa_mirror_x2 | slow | max_transition | B->CO cell_fall at slew 1.5 ns load 0.07071 pF | 0.9677 | 0.97059 | -0.30 % | ok |
-| sa13_fa_mirror_x2 | slow | max_capacitance | CO: transition of A->CO at 0.5 pF 1.033 ns, at 1 pF 2.044 ns (target 1.5 ns, typ) | 0.5 | 0.5 |  | ok |
+| sa13_fa_mirror_x2 | slow | max_transition | B->CO cell_rise at slew 1.5 ns load 0.07071 pF | 0.92428 | 0.92608 | -0.19 % | ok |
+| sa13_fa_mirror_x2 | slow | max_transition | B->CO cell_fall at slew 1.5 ns load 0.07071 pF | 0.96835 | 0.97137 | -0.31 % | ok |
+| sa13_fa_mirror_x2 | slow | max_capacitance | CO: transition of A->CO at 0.5 pF 1.032 ns, at 1 pF 2.044 ns (target 1.5 ns, typ) | 0.5 | 0.5 |  | ok |
 | sa13_fa_mirror_x2 | slow | leakage_power | !A&!B&!CI | 2401.7 | 2401.7 | -0.00 % | ok |
 | sa13_fa_mirror_x2 | slow | leakage_power | !A&!B&CI | 2467.8 | 2467.8 | +0.00 % | ok |
 | sa13_fa_mirror_x2 | slow | leakage_power | !A&B&!CI | 2592.2 | 2592.2 | -0.00 % | ok |
@@ -286,29 +294,33 @@ magnitudes).
 | sa13_fa_mirror_x2 | slow | cell_leakage_power | mean of 8 vectors | 2579.8 | 2579.8 | -0.00 % | ok |
 | sa13_fa_mirror_x2 | slow | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_mirror_x2 | slow | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
-| sa13_fa_8t_tg | fast | cell_rise | CI->CO slew 0.2828 ns load 0.02828 pF | 0.18357 | 0.18551 | -1.05 % | ok |
-| sa13_fa_8t_tg | fast | cell_fall | CI->CO slew 0.2828 ns load 0.02828 pF | 0.17341 | 0.17536 | -1.11 % | ok |
-| sa13_fa_8t_tg | fast | rise_transition | CI->CO slew 0.2828 ns load 0.02828 pF | 0.087272 | 0.086845 | +0.49 % | ok |
-| sa13_fa_8t_tg | fast | fall_transition | CI->CO slew 0.2828 ns load 0.02828 pF | 0.072551 | 0.072379 | +0.24 % | ok |
-| sa13_fa_8t_tg | fast | internal_power rise_power | CI->CO slew 0.2828 ns load 0.02828 pF (booked on CI->S) | 0.00015743 | 0.00016414 | -4.09 % | ok |
-| sa13_fa_8t_tg | fast | internal_power fall_power | CI->CO slew 0.2828 ns load 0.02828 pF (booked on CI->S) | 0.00029652 | 0.00029727 | -0.25 % | ok |
-| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall 0.02121, CO rise 0.0001574 pJ; the edge simulated -0.0006828 pJ, S's worst vector 0.02115 pJ | 0.021367 | 0.021282 | +0.40 % | ok |
-| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise 0.03512, CO fall 0.0002965 pJ; the edge simulated 0.03528 pJ, S's worst vector 0.035 pJ | 0.03542 | 0.03528 | +0.40 % | ok |
+| sa13_fa_8t_tg | fast | cell_rise | CI->CO slew 0.2828 ns load 0.02828 pF | 0.18345 | 0.18543 | -1.07 % | ok |
+| sa13_fa_8t_tg | fast | cell_fall | CI->CO slew 0.2828 ns load 0.02828 pF | 0.17347 | 0.17543 | -1.12 % | ok |
+| sa13_fa_8t_tg | fast | rise_transition | CI->CO slew 0.2828 ns load 0.02828 pF | 0.08712 | 0.086916 | +0.24 % | ok |
+| sa13_fa_8t_tg | fast | fall_transition | CI->CO slew 0.2828 ns load 0.02828 pF | 0.07252 | 0.072485 | +0.05 % | ok |
+| sa13_fa_8t_tg | fast | internal_power rise_power | CI->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | -0.0011629 | -0.0012368 | +5.97 % | ok |
+| sa13_fa_8t_tg | fast | internal_power fall_power | CI->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0 | 0 |  | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.02828 pF 0.02121, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated -0.0006787 pJ | 0.020046 | 0.019909 | +0.69 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.02828 pF 0.03542, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03528 pJ | 0.035424 | 0.035284 | +0.40 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.1414 pF 0.02141, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated -0.0008595 pJ | 0.020249 | 0.019948 | +1.51 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.1414 pF 0.03525, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03495 pJ | 0.035246 | 0.034953 | +0.84 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.005657 pF 0.02113, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated 0.0001101 pJ | 0.019971 | 0.020618 | -3.13 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.005657 pF 0.036, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03611 pJ | 0.035997 | 0.036115 | -0.33 % | ok |
 | sa13_fa_8t_tg | fast | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_8t_tg | fast | rise_capacitance | CI: mean over the table of 42 transients | 0.025578 | 0.025502 | +0.30 % | ok |
+| sa13_fa_8t_tg | fast | rise_capacitance | CI: mean over the table of 42 transients | 0.025352 | 0.025274 | +0.31 % | ok |
 | sa13_fa_8t_tg | fast | rise_capacitance_range | CI: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_8t_tg | fast | fall_capacitance | CI: mean over the table of 42 transients | 0.025544 | 0.025468 | +0.30 % | ok |
+| sa13_fa_8t_tg | fast | fall_capacitance | CI: mean over the table of 42 transients | 0.025288 | 0.025215 | +0.29 % | ok |
 | sa13_fa_8t_tg | fast | fall_capacitance_range | CI: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_8t_tg | fast | capacitance | CI: mean over the table of 42 transients | 0.025561 | 0.025485 | +0.30 % | ok |
+| sa13_fa_8t_tg | fast | capacitance | CI: mean over the table of 42 transients | 0.02532 | 0.025244 | +0.30 % | ok |
 | sa13_fa_8t_tg | fast | max_transition | CI within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_8t_tg | fast | max_transition | CI->CO cell_rise at slew 1.5 ns load 0.02828 pF | 0.3128 | 0.31366 | -0.27 % | ok |
-| sa13_fa_8t_tg | fast | max_transition | CI->CO cell_fall at slew 1.5 ns load 0.02828 pF | 0.27672 | 0.27763 | -0.33 % | ok |
-| sa13_fa_8t_tg | fast | max_capacitance | CO: transition of A->CO at 0.2 pF 0.826 ns, at 0.5 pF 2.037 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
+| sa13_fa_8t_tg | fast | max_transition | CI->CO cell_rise at slew 1.5 ns load 0.02828 pF | 0.31262 | 0.31359 | -0.31 % | ok |
+| sa13_fa_8t_tg | fast | max_transition | CI->CO cell_fall at slew 1.5 ns load 0.02828 pF | 0.27671 | 0.27765 | -0.34 % | ok |
+| sa13_fa_8t_tg | fast | max_capacitance | CO: transition of A->CO at 0.2 pF 0.826 ns, at 0.5 pF 2.038 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_fa_8t_tg | fast | leakage_power | !A&!B&!CI | 974.44 | 974.45 | -0.00 % | ok |
 | sa13_fa_8t_tg | fast | leakage_power | !A&!B&CI | 809.17 | 809.17 | +0.00 % | ok |
 | sa13_fa_8t_tg | fast | leakage_power | !A&B&!CI | 669.23 | 669.23 | -0.00 % | ok |
@@ -324,23 +336,27 @@ magnitudes).
 | sa13_fa_hybrid | typ | cell_fall | A->S slew 0.2828 ns load 0.02828 pF | 0.67871 | 0.68193 | -0.47 % | ok |
 | sa13_fa_hybrid | typ | rise_transition | A->S slew 0.2828 ns load 0.02828 pF | 0.25816 | 0.25947 | -0.51 % | ok |
 | sa13_fa_hybrid | typ | fall_transition | A->S slew 0.2828 ns load 0.02828 pF | 0.23463 | 0.23563 | -0.43 % | ok |
-| sa13_fa_hybrid | typ | internal_power rise_power | A->S slew 0.2828 ns load 0.02828 pF | 0.043348 | 0.043463 | -0.27 % | ok |
-| sa13_fa_hybrid | typ | internal_power fall_power | A->S slew 0.2828 ns load 0.02828 pF | 0.0467 | 0.047689 | -2.07 % | ok |
-| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall 0.0467, CO rise 0.001321 pJ; the edge simulated 0.002549 pJ, S's worst vector 0.04769 pJ | 0.048022 | 0.047955 | +0.14 % | ok |
-| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise 0.04335, CO fall 0.0003611 pJ; the edge simulated 0.04375 pJ, S's worst vector 0.04346 pJ | 0.043709 | 0.043751 | -0.10 % | ok |
+| sa13_fa_hybrid | typ | internal_power rise_power | A->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.043662 | 0.043765 | -0.24 % | ok |
+| sa13_fa_hybrid | typ | internal_power fall_power | A->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.0467 | 0.047689 | -2.07 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.0467, CO rise at 0.02828 pF 0.001638 pJ; the edge simulated 0.002562 pJ | 0.048338 | 0.050364 | -4.02 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04366, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.04377 pJ | 0.043662 | 0.043765 | -0.24 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.0467, CO rise at 0.1414 pF 0.005402 pJ; the edge simulated 0.002981 pJ | 0.052102 | 0.056494 | -7.77 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04366, CO fall at 0.1414 pF 0 pJ; the edge simulated 0.04414 pJ | 0.043662 | 0.044143 | -1.09 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.0467, CO rise at 0.005657 pF 0.0003578 pJ; the edge simulated 0.002359 pJ | 0.047058 | 0.048584 | -3.14 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04366, CO fall at 0.005657 pF 0 pJ; the edge simulated 0.04353 pJ | 0.043662 | 0.043531 | +0.30 % | ok |
 | sa13_fa_hybrid | typ | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_hybrid | typ | rise_capacitance | A: mean over the table of 42 transients | 0.019849 | 0.019731 | +0.60 % | ok |
+| sa13_fa_hybrid | typ | rise_capacitance | A: mean over the table of 42 transients | 0.019848 | 0.019733 | +0.58 % | ok |
 | sa13_fa_hybrid | typ | rise_capacitance_range | A min over the table | 0.018403 | 0.018336 | +0.37 % | ok |
 | sa13_fa_hybrid | typ | rise_capacitance_range | A max over the table | 0.020308 | 0.020231 | +0.38 % | ok |
-| sa13_fa_hybrid | typ | fall_capacitance | A: mean over the table of 42 transients | 0.019713 | 0.019629 | +0.43 % | ok |
+| sa13_fa_hybrid | typ | fall_capacitance | A: mean over the table of 42 transients | 0.019713 | 0.019628 | +0.43 % | ok |
 | sa13_fa_hybrid | typ | fall_capacitance_range | A min over the table | 0.018199 | 0.018132 | +0.37 % | ok |
-| sa13_fa_hybrid | typ | fall_capacitance_range | A max over the table | 0.02034 | 0.020283 | +0.28 % | ok |
-| sa13_fa_hybrid | typ | capacitance | A: mean over the table of 42 transients | 0.019781 | 0.01968 | +0.51 % | ok |
+| sa13_fa_hybrid | typ | fall_capacitance_range | A max over the table | 0.020339 | 0.020265 | +0.36 % | ok |
+| sa13_fa_hybrid | typ | capacitance | A: mean over the table of 42 transients | 0.01978 | 0.019681 | +0.50 % | ok |
 | sa13_fa_hybrid | typ | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
 | sa13_fa_hybrid | typ | max_transition | A->S cell_rise at slew 1.5 ns load 0.02828 pF | 1.5333 | 1.5376 | -0.28 % | ok |
 | sa13_fa_hybrid | typ | max_transition | A->S cell_fall at slew 1.5 ns load 0.02828 pF | 1.5266 | 1.5291 | -0.16 % | ok |
@@ -357,26 +373,30 @@ magnitudes).
 | sa13_fa_hybrid | typ | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_hybrid | typ | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
 | sa13_fa_srcpl | slow | cell_rise | B->S slew 0.2828 ns load 0.02828 pF | 0.77851 | 0.77969 | -0.15 % | ok |
-| sa13_fa_srcpl | slow | cell_fall | B->S slew 0.2828 ns load 0.02828 pF | 0.73288 | 0.73275 | +0.02 % | ok |
+| sa13_fa_srcpl | slow | cell_fall | B->S slew 0.2828 ns load 0.02828 pF | 0.73295 | 0.73286 | +0.01 % | ok |
 | sa13_fa_srcpl | slow | rise_transition | B->S slew 0.2828 ns load 0.02828 pF | 0.23458 | 0.23441 | +0.07 % | ok |
-| sa13_fa_srcpl | slow | fall_transition | B->S slew 0.2828 ns load 0.02828 pF | 0.16858 | 0.16844 | +0.08 % | ok |
-| sa13_fa_srcpl | slow | internal_power rise_power | B->S slew 0.2828 ns load 0.02828 pF | 0.077182 | 0.077151 | +0.04 % | ok |
-| sa13_fa_srcpl | slow | internal_power fall_power | B->S slew 0.2828 ns load 0.02828 pF | 0.0551 | 0.055065 | +0.06 % | ok |
-| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall 0.0551, CO rise 0.0001888 pJ; the edge simulated 0.03958 pJ, S's worst vector 0.05507 pJ | 0.055289 | 0.055263 | +0.05 % | ok |
-| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise 0.07718, CO fall 0.0002596 pJ; the edge simulated 0.07401 pJ, S's worst vector 0.07715 pJ | 0.077442 | 0.077432 | +0.01 % | ok |
+| sa13_fa_srcpl | slow | fall_transition | B->S slew 0.2828 ns load 0.02828 pF | 0.16871 | 0.16864 | +0.04 % | ok |
+| sa13_fa_srcpl | slow | internal_power rise_power | B->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.077464 | 0.077433 | +0.04 % | ok |
+| sa13_fa_srcpl | slow | internal_power fall_power | B->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.0551 | 0.055065 | +0.06 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.02828 pF -0.0001016 pJ; the edge simulated 0.03958 pJ | 0.054998 | 0.054956 | +0.08 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.07401 pJ | 0.077464 | 0.077433 | +0.04 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.1414 pF 6.81e-05 pJ; the edge simulated 0.03973 pJ | 0.055168 | 0.05511 | +0.10 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.1414 pF 0 pJ; the edge simulated 0.07417 pJ | 0.077464 | 0.077598 | -0.17 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.005657 pF -5.547e-05 pJ; the edge simulated 0.03944 pJ | 0.055044 | 0.054814 | +0.42 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.005657 pF 0 pJ; the edge simulated 0.07382 pJ | 0.077464 | 0.07725 | +0.28 % | ok |
 | sa13_fa_srcpl | slow | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_srcpl | slow | rise_capacitance | B: mean over the table of 42 transients | 0.017496 | 0.017437 | +0.34 % | ok |
+| sa13_fa_srcpl | slow | rise_capacitance | B: mean over the table of 42 transients | 0.017494 | 0.017437 | +0.33 % | ok |
 | sa13_fa_srcpl | slow | rise_capacitance_range | B: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_srcpl | slow | fall_capacitance | B: mean over the table of 42 transients | 0.022586 | 0.022544 | +0.19 % | ok |
+| sa13_fa_srcpl | slow | fall_capacitance | B: mean over the table of 42 transients | 0.022588 | 0.022547 | +0.18 % | ok |
 | sa13_fa_srcpl | slow | fall_capacitance_range | B: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_srcpl | slow | capacitance | B: mean over the table of 42 transients | 0.020041 | 0.01999 | +0.25 % | ok |
+| sa13_fa_srcpl | slow | capacitance | B: mean over the table of 42 transients | 0.020041 | 0.019992 | +0.25 % | ok |
 | sa13_fa_srcpl | slow | max_transition | B within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_srcpl | slow | max_transition | B->S cell_rise at slew 1.5 ns load 0.02828 pF | 1.2877 | 1.2891 | -0.11 % | ok |
+| sa13_fa_srcpl | slow | max_transition | B->S cell_rise at slew 1.5 ns load 0.02828 pF | 1.2878 | 1.2891 | -0.11 % | ok |
 | sa13_fa_srcpl | slow | max_transition | B->S cell_fall at slew 1.5 ns load 0.02828 pF | 1.2341 | 1.2348 | -0.06 % | ok |
 | sa13_fa_srcpl | slow | max_capacitance | S: transition of B->S at 0.2 pF 0.824 ns, at 0.5 pF 2.030 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_fa_srcpl | slow | leakage_power | !A&!B&!CI | 3305.5 | 3305.5 | -0.00 % | ok |
@@ -390,29 +410,33 @@ magnitudes).
 | sa13_fa_srcpl | slow | cell_leakage_power | mean of 8 vectors | 3495.9 | 3495.9 | +0.00 % | ok |
 | sa13_fa_srcpl | slow | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_srcpl | slow | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
-| sa13_fa_dpl | fast | cell_rise | CI->S slew 0.2828 ns load 0.01414 pF | 0.1572 | 0.15926 | -1.29 % | ok |
-| sa13_fa_dpl | fast | cell_fall | CI->S slew 0.2828 ns load 0.01414 pF | 0.14599 | 0.14768 | -1.14 % | ok |
-| sa13_fa_dpl | fast | rise_transition | CI->S slew 0.2828 ns load 0.01414 pF | 0.18611 | 0.18589 | +0.12 % | ok |
-| sa13_fa_dpl | fast | fall_transition | CI->S slew 0.2828 ns load 0.01414 pF | 0.14378 | 0.14452 | -0.51 % | ok |
-| sa13_fa_dpl | fast | internal_power rise_power | CI->S slew 0.2828 ns load 0.01414 pF | 0.028798 | 0.02869 | +0.38 % | ok |
-| sa13_fa_dpl | fast | internal_power fall_power | CI->S slew 0.2828 ns load 0.01414 pF | 0.023522 | 0.023484 | +0.16 % | ok |
-| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall 0.02352, CO rise -0.02377 pJ; the edge simulated -0.02954 pJ, S's worst vector 0.02348 pJ | -0.00024798 | -0.001182 | +79.02 % | ok |
-| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise 0.0288, CO fall -3.783e-06 pJ; the edge simulated 0.02867 pJ, S's worst vector 0.02869 pJ | 0.028794 | 0.028668 | +0.44 % | ok |
+| sa13_fa_dpl | fast | cell_rise | CI->S slew 0.2828 ns load 0.01414 pF | 0.15709 | 0.15925 | -1.36 % | ok |
+| sa13_fa_dpl | fast | cell_fall | CI->S slew 0.2828 ns load 0.01414 pF | 0.14566 | 0.14723 | -1.07 % | ok |
+| sa13_fa_dpl | fast | rise_transition | CI->S slew 0.2828 ns load 0.01414 pF | 0.18711 | 0.18721 | -0.05 % | ok |
+| sa13_fa_dpl | fast | fall_transition | CI->S slew 0.2828 ns load 0.01414 pF | 0.14419 | 0.14505 | -0.59 % | ok |
+| sa13_fa_dpl | fast | internal_power rise_power | CI->S slew 0.2828 ns load 0.01414 pF (a share of each edge, booked once) | 0.028776 | 0.028674 | +0.36 % | ok |
+| sa13_fa_dpl | fast | internal_power fall_power | CI->S slew 0.2828 ns load 0.01414 pF (a share of each edge, booked once) | 0.023522 | 0.023481 | +0.17 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02352, CO rise at 0.01414 pF -0.02376 pJ; the edge simulated -0.02953 pJ | -0.00023683 | -0.00034489 | +31.33 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.01414 pF 0 pJ; the edge simulated 0.02867 pJ | 0.028776 | 0.028674 | +0.36 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02352, CO rise at 0.07071 pF -0.1221 pJ; the edge simulated -0.1281 pJ | -0.098591 | -0.099082 | +0.50 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.02866 pJ | 0.028776 | 0.028665 | +0.39 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02352, CO rise at 0.002828 pF -0.004077 pJ; the edge simulated -0.0098 pJ | 0.019446 | 0.019322 | +0.64 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.002828 pF 0 pJ; the edge simulated 0.02869 pJ | 0.028776 | 0.028688 | +0.31 % | ok |
 | sa13_fa_dpl | fast | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_dpl | fast | rise_capacitance | CI: mean over the table of 42 transients | 0.03466 | 0.034586 | +0.21 % | ok |
+| sa13_fa_dpl | fast | rise_capacitance | CI: mean over the table of 42 transients | 0.033424 | 0.033349 | +0.23 % | ok |
 | sa13_fa_dpl | fast | rise_capacitance_range | CI: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_dpl | fast | fall_capacitance | CI: mean over the table of 42 transients | 0.034681 | 0.034604 | +0.22 % | ok |
+| sa13_fa_dpl | fast | fall_capacitance | CI: mean over the table of 42 transients | 0.032959 | 0.032883 | +0.23 % | ok |
 | sa13_fa_dpl | fast | fall_capacitance_range | CI: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_dpl | fast | capacitance | CI: mean over the table of 42 transients | 0.03467 | 0.034595 | +0.22 % | ok |
+| sa13_fa_dpl | fast | capacitance | CI: mean over the table of 42 transients | 0.033191 | 0.033116 | +0.23 % | ok |
 | sa13_fa_dpl | fast | max_transition | CI within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_dpl | fast | max_transition | CI->S cell_rise at slew 1.5 ns load 0.01414 pF | 0.28318 | 0.28351 | -0.11 % | ok |
-| sa13_fa_dpl | fast | max_transition | CI->S cell_fall at slew 1.5 ns load 0.01414 pF | 0.28476 | 0.28696 | -0.77 % | ok |
-| sa13_fa_dpl | fast | max_capacitance | S: transition of B->S at 0.1 pF 1.317 ns, at 0.2 pF 2.451 ns (target 1.5 ns, typ) | 0.1 | 0.1 |  | ok |
+| sa13_fa_dpl | fast | max_transition | CI->S cell_rise at slew 1.5 ns load 0.01414 pF | 0.28311 | 0.28346 | -0.12 % | ok |
+| sa13_fa_dpl | fast | max_transition | CI->S cell_fall at slew 1.5 ns load 0.01414 pF | 0.28463 | 0.28697 | -0.81 % | ok |
+| sa13_fa_dpl | fast | max_capacitance | S: transition of B->S at 0.1 pF 1.320 ns, at 0.2 pF 2.455 ns (target 1.5 ns, typ) | 0.1 | 0.1 |  | ok |
 | sa13_fa_dpl | fast | leakage_power | !A&!B&!CI | 787.88 | 787.88 | -0.00 % | ok |
 | sa13_fa_dpl | fast | leakage_power | !A&!B&CI | 680.33 | 680.33 | -0.00 % | ok |
 | sa13_fa_dpl | fast | leakage_power | !A&B&!CI | 672.94 | 672.94 | +0.00 % | ok |

@@ -31,7 +31,7 @@ so the tap share adds about 2.6 % to a placed row.
 | sa13_fa_srcpl | 28.80 x 3.36 | 96.77 | 12.58 / 12.32 | 3.237 | none (kit cells carry their own ties) | - | - | - | - | - | - | - |
 | sa13_fa_dpl | 19.68 x 3.36 | 66.12 | 8.14 / 12.32 | 2.660 | none (kit cells carry their own ties) | - | - | - | - | - | - | - |
 | sa13_dff_x1 | 11.52 x 3.36 | 38.71 | 6.48 / 9.64 | 2.096 | sg13g2_dfrbp_1 | 52.62 | 9.38 / 11.80 | 2.753 | 0.74 | 0.69 | 0.82 | 0.76 |
-| sa13_dffr_x1 | 16.32 x 3.36 | 54.84 | 7.48 / 11.12 | 2.418 | sg13g2_dfrbp_1 | 52.62 | 9.38 / 11.80 | 2.753 | 1.04 | 0.80 | 0.94 | 0.88 |
+| sa13_dffr_x1 | 13.44 x 3.36 | 45.16 | 7.48 / 11.12 | 2.418 | sg13g2_dfrbp_1 | 52.62 | 9.38 / 11.80 | 2.753 | 0.86 | 0.80 | 0.94 | 0.88 |
 | sa13_xor2_gdi | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_xor2_gdi`) |||||||||||| |
 | sa13_xnor2_gdi | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_xnor2_gdi`) |||||||||||| |
 | sa13_ha | withheld by the release gate (slow-corner check, `python -m sa13.release sa13_ha`) |||||||||||| |
