@@ -266,6 +266,14 @@ missing or unreadable record fails the run); after a 2-core run `python -m sa13.
   LVS does not catch it.
 
 Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
+- at 990657d (issue 20's changes): **46 min 22 s** (2782 s: build 265, sign-off 1851, pytest 666),
+  **768 passed, 0 failed**: within the 60-minute budget, over issue 20's 35 minutes (rows CI.time35
+  and CI.lib_bench of the unmet list). CPU 5361 s (`reports/ci_profile.md`): the whole-Liberty
+  regeneration 2896 (54 %), cell GDS 372 (sa13_fa_8t's router 149), post-layout 185, cell LVS 132,
+  block DRC 112, the release gate 95, the abutment array 85, template deck 76; pytest 1242
+  (test_crosscheck 265, test_char_accuracy 251, test_crossadder 210, test_seq_liberty 163). A
+  6-core clean-clone run of the same commit (cores 2-7, 768 passed, 1484 s) shared the machine for
+  the run's first 27 minutes.
 - at 2012be7 (issue 14 landed; the profile, the one-run cell DRC and one generated block, before
   the characterisation and report changes): **78 min 41 s**, 716 passed, 8 failed (the 28-site
   `sa13_dffr_x1` had no Liberty yet); CPU: whole-Liberty regeneration 5112 s, adder benches
