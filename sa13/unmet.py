@@ -23,7 +23,13 @@ from . import template as t
 
 BRIEF = Path(os.environ.get("SA13_BRIEF", t.ROOT / "docs" / "brief.json"))
 JUNIT = t.BUILD / "test" / "junit.xml"
-REPORTS = t.ROOT / "reports"
+
+
+def reports_dir():
+    """reports/ under the project root, read when asked (the tests move the root)."""
+    return t.ROOT / "reports"
+
+
 HEADING = "sa13rings: unmet (brief rows not built or not met, withheld cells, checks that cannot run yet)"
 
 
@@ -102,7 +108,7 @@ def adder_figures():
     unreadable (the report's own currency row says so)."""
     from .tools import ToolError, read_json
     try:
-        return read_json(REPORTS / "adders.json", "make reports-adders")
+        return read_json(reports_dir() / "adders.json", "make reports-adders")
     except ToolError:
         return {}
 
@@ -129,10 +135,10 @@ def report_rows(names=None, records=None):
     """One row per committed measurement report that is stale against this build (sa13/currency.py),
     with the first input that changed; a report that cannot be checked is listed too."""
     from . import currency
-    records = Path(records or REPORTS / "records")
+    records = Path(records or reports_dir() / "records")
     rows = []
     for n in names or currency.REPORTS:
-        found = currency.check(n, root=REPORTS.parent, records=records)
+        found = currency.check(n, root=reports_dir().parent, records=records)
         if found:
             rep = currency.REPORTS[n]
             # the first finding without the report's name in front; the closing "stale since" line
@@ -151,7 +157,7 @@ def fig_ci_time():
     """make test wall time on 2 cores: this build's .ci/run record when it ran on 2 cores or
     fewer, else the committed record of the last 2-core clean-clone run. A run that failed
     gives its time but no figure that can meet the budget."""
-    for p in (ci_record_path(), REPORTS / "ci_time.json"):
+    for p in (ci_record_path(), reports_dir() / "ci_time.json"):
         r = _json(p)
         if r and r.get("cores", 99) <= 2:
             text = (f"{r['wall_s']:.0f} s on {r['cores']} cores ({r.get('passed', '?')} passed, "
@@ -186,7 +192,7 @@ def record_ci(rc, wall_s):
 
 
 def fig_lib_bench():
-    r = _json(REPORTS / "lib_bench.json")
+    r = _json(reports_dir() / "lib_bench.json")
     if r and r.get("cores", 99) <= 2 and r.get("complete"):
         return r["wall_s"], f"{r['wall_s']:.0f} s on {r['cores']} cores", "reports/lib_bench.json"
     return None, "not measured (no whole-library benchmark on 2 cores)", "reports/lib_bench.json"
