@@ -730,8 +730,14 @@ def cmd_bench(args):
     out = t.BUILD / "lib-bench"
     cores = len(os.sched_getaffinity(0))
     _, bench = write_libs(None, jobs=cores, out_dir=out, work=out / "work")
-    rec = {**{k: bench[k] for k in ("cells", "arcs", "transients", "timepoints", "wall_s")}, "cores": cores,
-           "complete": not bench["failed"], "target_s": 1200}
+    import datetime
+    import subprocess
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=t.ROOT, capture_output=True,
+                            text=True).stdout.strip() or None
+    # the run that made the figure (issue 20: every report names its run)
+    rec = {**{k: bench[k] for k in ("cells", "arcs", "transients", "timepoints", "wall_s", "cpu_s")}, "cores": cores,
+           "complete": not bench["failed"], "target_s": 1200, "commit": commit,
+           "date": datetime.date.today().isoformat()}
     p = t.ROOT / "reports" / "lib_bench.json"
     p.write_text(json.dumps(rec, indent=1) + "\n")
     print(f"lib-bench: {rec['cells']} cells, {rec['arcs']} arcs x 3 corners, {rec['transients']} transients, "
