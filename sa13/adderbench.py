@@ -52,7 +52,7 @@ from . import spec
 from . import template as t
 from . import testbench as tb
 from .spice import CORNERS, END, header, instance, run_deck, subckt_ports
-from .tools import ToolError
+from .tools import ToolError, cpu_seconds
 
 OUT = t.BUILD / "adders"
 OUT_CDL = t.BUILD / "adders_cdl"
@@ -458,7 +458,7 @@ def area(name):
 def run_cell(name, source="pex", corners=("typ", "slow"), fine=True, chain=True, workdir=None):
     """The whole bench for one topology; writes build/adders/<name>/result.json and, for our
     cells checked with the extracted netlist, build/release/<name>.json."""
-    t_start, c_start = time.time(), _cpu()
+    t_start, c_start = time.time(), cpu_seconds()
     if workdir is None:
         # schematic runs (development only) never overwrite the extracted results or verdicts
         workdir = OUT / name if source == "pex" or name == KIT else OUT_CDL / name
@@ -503,7 +503,7 @@ def run_cell(name, source="pex", corners=("typ", "slow"), fine=True, chain=True,
             result["corners"][cn]["ripple16"] = ripple(name, corner, net, sub, inv_net, workdir / cn)
             result["walls"][f"{cn}_ripple"] = time.time() - t0
     result["wall_s"] = time.time() - t_start
-    result["cpu_s"] = _cpu() - c_start
+    result["cpu_s"] = cpu_seconds() - c_start
     (workdir / "result.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
     if name != KIT and source == "pex" and GATE_CORNER in result["corners"]:
         write_release(name, result)
@@ -532,13 +532,6 @@ def write_release(name, result):
     return verdict
 
 
-def _cpu():
-    """CPU seconds of this process and its finished children (ngspice)."""
-    import resource
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
-
-
 def gate_cell(name, workdir=None):
     """The release gate alone (issue 20): the extracted cell in the bench's test bed at the release
     corner's nominal VDD, the deck of the whole bench's sweep cut after its first point (the point
@@ -549,7 +542,7 @@ def gate_cell(name, workdir=None):
     t.cell(name)
     if not t.release_gated(name):
         raise ToolError(f"{name} has no adder_bench release gate in cells/cells.json")
-    t_start, c_start = time.time(), _cpu()
+    t_start, c_start = time.time(), cpu_seconds()
     workdir = Path(workdir) if workdir else GATE / name
     workdir.mkdir(parents=True, exist_ok=True)
     for stale in (workdir / "result.json", RELEASE / f"{name}.json"):
@@ -563,7 +556,7 @@ def gate_cell(name, workdir=None):
     result = {"cell": name, "source": "pex", "netlist": str(net), "inputs": ins, "outputs": outs,
               "corners": {GATE_CORNER: {"mos": corner.mos, "temp": corner.temp, "vdd": corner.vdd,
                                         "nominal": res[0]}},
-              "wall_s": time.time() - t_start, "cpu_s": _cpu() - c_start}
+              "wall_s": time.time() - t_start, "cpu_s": cpu_seconds() - c_start}
     (workdir / "result.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
     write_release(name, result)
     return result

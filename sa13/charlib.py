@@ -37,7 +37,7 @@ from .liberty import (DELAY_PCT, LIB_DIR, PROBE_LOAD, SLEW_HI_PCT, SLEW_LO_PCT, 
                       drive_load_index, liberty, load_index)
 from .spice import (CORNERS, END, QSCALE, charge_meter, header, instance, kit_subckt, run_deck,
                     short_small_resistors, subckt_ports)
-from .tools import ToolError
+from .tools import ToolError, cpu_seconds
 
 WORK = t.BUILD / "char"
 
@@ -476,17 +476,10 @@ def slowest_output(probe):
     return max(r for r, _ in probe.values()), max(d for _, d in probe.values())
 
 
-def child_cpu():
-    """CPU seconds (user + system) of this process's finished children: the ngspice runs."""
-    import resource
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, loads=None, sim=FAST):
     """All corners of one cell; returns ({corner: cell data} (plain JSON types), statistics)."""
     workdir = Path(workdir) if workdir else WORK / nl.name
-    t0, c0 = time.time(), child_cpu()
+    t0, c0 = time.time(), cpu_seconds(children_only=True)
     arcs = nl.arcs()
     data = {c: {"name": nl.name, "area": nl.area, "inputs": nl.inputs, "outputs": nl.outputs,
                 "functions": nl.functions, "arcs": []} for c in corners}
@@ -518,7 +511,7 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, slews=None, 
             data[c]["arcs"].append({"pin": p, "out": o, "sense": sense, "slews": idx_slews,
                                     "loads": idx_loads, **merged[(p, o)]})
     return data, {"arcs": len(arcs), "points": points, "transients": transients, "timepoints": timepoints,
-                  "seconds": time.time() - t0, "cpu_s": child_cpu() - c0}
+                  "seconds": time.time() - t0, "cpu_s": cpu_seconds(children_only=True) - c0}
 
 
 def _cache_key(name, corners):
@@ -556,23 +549,21 @@ def _store(name, corners, data, stats):
 # one large cell (a full adder: about 50 min of ngspice) spreads over three processes.
 # Flip-flops (kind sequential) take seqchar's sweeps: clocked sequences, constraints by a search to a fixed resolution.
 def _loads_job(name, work):
-    c0 = child_cpu()
+    c0 = cpu_seconds(children_only=True)
     try:
         nl = Netlist.extracted(name)
         if t.sequential(name):
-            return name, seqchar.index_loads(nl, work / name, FAST), None, child_cpu() - c0
-        return name, index_loads(nl, work / name), None, child_cpu() - c0
+            return name, seqchar.index_loads(nl, work / name, FAST), None, cpu_seconds(children_only=True) - c0
+        return name, index_loads(nl, work / name), None, cpu_seconds(children_only=True) - c0
     except (ToolError, t.CellError) as e:
-        return name, None, str(e), child_cpu() - c0
+        return name, None, str(e), cpu_seconds(children_only=True) - c0
 
 
 def _corner_job(name, corner, loads, work):
     try:
         nl = Netlist.extracted(name)
         if t.sequential(name):
-            c0 = child_cpu()
             d, st = seqchar.characterise(nl, (corner,), workdir=work / name, loads=loads, sim=FAST)
-            st = {**st, "cpu_s": child_cpu() - c0}      # as characterise() records it
         else:
             d, st = characterise(nl, (corner,), workdir=work / name, loads=loads)
     except (ToolError, t.CellError) as e:

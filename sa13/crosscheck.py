@@ -46,7 +46,7 @@ from . import libparse, logic, pins, spec
 from . import template as t
 from .extract import netlist
 from .spice import CORNERS, header, run_deck, subckt_ports
-from .tools import ToolError
+from .tools import ToolError, cpu_seconds
 
 WORK = t.BUILD / "crosscheck"
 # the Liberty under test: lib/, or SA13_XCHECK_LIB (a regenerated library in a build folder)
@@ -180,12 +180,6 @@ T0 = 50e-12
 CPU = {}         # ngspice CPU seconds by kind of run (ops, arc, cin, cmax, ...) in this process
 
 
-def _cpu():
-    import resource
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 class Cell:
     """An extracted cell in the benches of this module (pins bound by name, supplies by role)."""
 
@@ -262,9 +256,9 @@ def run(cell, corner, jobs, tag, ops=True):
         d.append(f"wrdata {(wd / f'j{k}.txt').resolve()} v(i_{j.pin}) {outs} i(vdd) i(vi_{j.pin})")
         d.append("destroy all")
     d += ['echo "@@ END 1"', ".endc", ".end", ""]
-    c0 = _cpu()
+    c0 = cpu_seconds(children_only=True)
     res = run_deck(wd, "xc", "\n".join(d))
-    CPU[tag.rstrip("0123456789")] = CPU.get(tag.rstrip("0123456789"), 0.0) + _cpu() - c0
+    CPU[tag.rstrip("0123456789")] = CPU.get(tag.rstrip("0123456789"), 0.0) + cpu_seconds(children_only=True) - c0
     opres = {}
     for k, v in enumerate(vecs):
         got = {"v": {o: res.get(f"op{k}_v_{o}") for o in cell.outputs}, "idd": res.get(f"op{k}_idd"),

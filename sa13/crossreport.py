@@ -7,7 +7,6 @@
 Written from the runs; nothing typed in. The findings behind the changes are in
 reports/crosscheck_notes.md.
 """
-import resource
 import sys
 import time
 from pathlib import Path
@@ -15,15 +14,9 @@ from pathlib import Path
 from . import crossadder as xa
 from . import crosscheck as xc
 from . import template as t
-from .tools import ToolError
+from .tools import ToolError, cpu_seconds
 
 REPORT = t.ROOT / "reports" / "crosscheck.md"
-
-
-def _cpu():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    s = resource.getrusage(resource.RUSAGE_SELF)
-    return r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime
 
 
 def _fmt(x):
@@ -45,19 +38,19 @@ def _summary(label, rs):
 
 
 def collect(libdir=None):
-    c0, t0 = _cpu(), time.time()
+    c0, t0 = cpu_seconds(), time.time()
     rows = []
     for n, corner, k in xc.sample_plan():
         rows += xc.compare(xc.measure(n, corner, k, libdir), libdir)
-    c1 = _cpu()
+    c1 = cpu_seconds()
     for n, corner in xc.report_plan():
         rows += xc.report_rows(xc.report_sample(n, corner, libdir))
-    c2 = _cpu()
+    c2 = cpu_seconds()
     arows = []
     for n, corner in xa.sample_plan():
         r = xa.result(n)
         arows += xa.compare(xa.measure(n, corner, r), r)
-    c3 = _cpu()
+    c3 = cpu_seconds()
     return rows, arows, {"liberty_s": c1 - c0, "report_s": c2 - c1, "adders_s": c3 - c2, "wall_s": time.time() - t0}
 
 

@@ -8,18 +8,14 @@ differences of getrusage() belong to one test. python -m sa13.ciprofile adds the
 """
 import json
 import os
-import resource
 import time
 from pathlib import Path
 
 import pytest
 
+from .tools import cpu_seconds
+
 OUT = Path(__file__).resolve().parent.parent / "build" / "ci" / "pytest"
-
-
-def _cpu():
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def pytest_configure(config):
@@ -32,10 +28,10 @@ def pytest_configure(config):
 
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_protocol(item, nextitem):
-    t0, c0 = time.time(), _cpu()
+    t0, c0 = time.time(), cpu_seconds()
     yield
     rec = {"test": item.nodeid, "file": item.nodeid.split("::")[0], "wall": round(time.time() - t0, 3),
-           "cpu": round(_cpu() - c0, 3)}
+           "cpu": round(cpu_seconds() - c0, 3)}
     OUT.mkdir(parents=True, exist_ok=True)
     with open(OUT / f"{os.environ.get('PYTEST_XDIST_WORKER', 'main')}.jsonl", "a") as f:
         f.write(json.dumps(rec) + "\n")

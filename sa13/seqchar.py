@@ -27,7 +27,6 @@ import itertools
 import json
 import math
 import re
-import resource
 import time
 from pathlib import Path
 
@@ -35,7 +34,7 @@ from . import spec
 from . import template as t
 from .liberty import DELAY_PCT, PROBE_LOAD, SLEW_HI_PCT, SLEW_LO_PCT, SLEWS, drive_load_index
 from .spice import CORNERS, END, QSCALE, charge_meter, header, instance, run_deck, short_small_resistors
-from .tools import ToolError
+from .tools import ToolError, cpu_seconds
 
 SEQ = spec.SEQ
 CONSTRAINT_SLEWS = SEQ["constraint_slew_index_ns"]
@@ -1078,19 +1077,20 @@ def characterise(nl, corners=("typ", "slow", "fast"), workdir=None, loads=None, 
     t0 = time.time()
     loads = loads or index_loads(nl, workdir, sim)
     data, st = {}, {"transients": 0, "timepoints": 0, "decks": 0}
+    cpu_all = 0.0
     for c in corners:
-        t1, cpu1 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        t1, cpu1 = time.time(), cpu_seconds(children_only=True)
         data[c], s = characterise_corner(nl, c, workdir / c, loads, sim)
-        cpu2 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = cpu_seconds(children_only=True) - cpu1
+        cpu_all += cpu
         for k in st:
             st[k] += s[k]
         # the cost of a corner: wall time, the CPU time of its ngspice runs (one thread each) and
         # each deck's wall time
         (workdir / c).mkdir(parents=True, exist_ok=True)
-        cpu = cpu2.ru_utime + cpu2.ru_stime - cpu1.ru_utime - cpu1.ru_stime
         (workdir / c / "seconds.json").write_text(json.dumps({"cell": nl.name, "corner": c,
                                                              "seconds": round(time.time() - t1, 1),
                                                              "cpu_seconds": round(cpu, 1), **s}, indent=1) + "\n")
     d0 = data[corners[0]]
     arcs = len(d0["arcs"]) + len(d0["constraints"]) + len(d0["mpw"])     # timing groups
-    return data, {"arcs": arcs, "points": st["transients"], **st, "seconds": time.time() - t0}
+    return data, {"arcs": arcs, "points": st["transients"], **st, "seconds": time.time() - t0, "cpu_s": cpu_all}

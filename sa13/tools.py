@@ -32,6 +32,17 @@ def kit_python():
     raise ToolError("no Python with the klayout module found (make venv)")
 
 
+def cpu_seconds(children_only=False):
+    """CPU seconds (user + system) of this process and its finished children (the ngspice, magic,
+    klayout runs it waited for); children_only: of the children alone."""
+    import resource
+    c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if children_only:
+        return c.ru_utime + c.ru_stime
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
 def read_json(path, hint, error=ToolError):
     """The parsed JSON file at path; `error` naming the file and `hint` (what makes it) when it is
     missing or not JSON."""
