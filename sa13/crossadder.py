@@ -23,7 +23,6 @@ Figures (as reports/adders.md defines them):
     python -m sa13.crossadder [CELL...]    prints each adder's samples and verdicts
 """
 import itertools
-import json
 import sys
 from pathlib import Path
 
@@ -33,7 +32,7 @@ from . import logic, spec
 from . import template as t
 from .extract import netlist
 from .spice import CORNERS, header, run_deck, subckt_ports
-from .tools import ToolError
+from .tools import ToolError, read_json
 
 WORK = t.BUILD / "crossadder"
 FIGURES = t.ROOT / "reports" / "adders.json"    # {cell: the bench's figures}
@@ -265,9 +264,7 @@ def ripple(cell, corner, per_stage=None):
 
 
 def committed_figures():
-    if not FIGURES.exists():
-        raise ToolError(f"{t.rel(FIGURES)} missing: make reports-adders")
-    return json.loads(FIGURES.read_text())
+    return read_json(FIGURES, "make reports-adders")
 
 
 def result(cell):
