@@ -64,20 +64,11 @@ def cmd_lib(_):
 def cmd_drc(names):
     """Kit DRC of tap | CELL | tap for every named cell in one run of the deck (its start-up, most of
     a small cell's 10 s, paid once: issue 20); each marker is counted for the cell whose window holds it."""
-    from .drc import WINDOW_GAP, run_kit_drc
-    from .layout import flatten_as, load, stacked_between_taps
+    from .drc import kit_drc_per_cell
     names = names or list(t.CELLS)
     for n in names:
         t.cell(n)
-    ly = load(cell_gds(t.TAP))
-    for n in names:
-        if n != t.TAP:
-            ly.read(str(cell_gds(n)))
-    top, windows = stacked_between_taps(ly, names, "sa13_drc_cells", WINDOW_GAP)
-    d = t.BUILD / "drc" / "cells"
-    d.mkdir(parents=True, exist_ok=True)
-    gds = flatten_as(ly, top, top.name, d / "sa13_drc_cells.gds")
-    found = run_kit_drc(gds, top.name, d / "run", per_window=windows)
+    found = kit_drc_per_cell(load_with_tap(*names), names, "sa13_drc_cells", t.BUILD / "drc" / "cells")
     bad = 0
     for n in names:
         write_result(t.BUILD / "drc" / n / "result.json", {"cell": n, "violations": found[n]})
@@ -89,11 +80,7 @@ def cmd_drc(names):
 def cmd_drc_array(_):
     from .arrays import abutment_array
     from .drc import run_kit_drc
-    from .layout import load
-    ly = load(cell_gds(t.TAP))
-    for n in t.CELLS:
-        if n != t.TAP:
-            ly.read(str(cell_gds(n)))
+    ly = load_with_tap(*t.CELLS)
     top, seq = abutment_array(ly, "sa13_array", list(t.CELLS))
     d = t.BUILD / "drc" / "array"
     d.mkdir(parents=True, exist_ok=True)

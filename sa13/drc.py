@@ -71,6 +71,18 @@ def clean(found):
 DRC_THREADS = 1
 
 
+def kit_drc_per_cell(ly, names, top_name, run_dir):
+    """{cell: {rule: markers}}: the named cells of layout ly (as drawn there, a damaged copy too),
+    each between two taps, stacked WINDOW_GAP apart in one flat top cell and checked by one run of
+    the full kit deck in run_dir (python -m sa13 drc; the damaged-copy tests)."""
+    from .layout import flatten_as, stacked_between_taps
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    top, windows = stacked_between_taps(ly, names, top_name, WINDOW_GAP)
+    gds = flatten_as(ly, top, top_name, run_dir / f"{top_name}.gds")
+    return run_kit_drc(gds, top_name, run_dir / "run", per_window=windows)
+
+
 def run_kit_drc(gds, topcell, run_dir, per_window=None):
     """Full kit deck on topcell; returns {rule: count}, empty when clean.
 

@@ -18,10 +18,12 @@ def cell_gds(name):
     return g
 
 
-def load_with_tap(name):
+def load_with_tap(*names):
+    """One layout holding the tap cell and the named cells (from build/gds)."""
     ly = load(cell_gds(t.TAP))
-    if name != t.TAP:
-        ly.read(str(cell_gds(name)))
+    for n in dict.fromkeys(names):
+        if n != t.TAP:
+            ly.read(str(cell_gds(n)))
     return ly
 
 

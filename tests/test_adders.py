@@ -14,8 +14,8 @@ import klayout.db as db
 import pytest
 
 from sa13 import template as t
-from sa13.drc import WINDOW_GAP, run_kit_drc
-from sa13.layout import between_taps, flatten_as, load, stacked_between_taps
+from sa13.drc import kit_drc_per_cell
+from sa13.layout import between_taps, flatten_as, load_with_tap
 from sa13.lvs import run_kit_lvs
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "adders"))
@@ -131,12 +131,6 @@ def test_truth_table_check_catches_a_wrong_circuit(tmp_path):
     assert not ok
 
 
-def _with_tap(name):
-    ly = load(GDS / f"{t.TAP}.gds")
-    ly.read(str(GDS / f"{name}.gds"))
-    return ly
-
-
 def _route(cell):
     p = t.BUILD / "route" / f"{cell}.json"
     assert p.exists(), f"{p} missing: draw the cell (make)"
@@ -154,7 +148,7 @@ def test_cut_xnor_node_caught_by_kit_lvs(cell, tmp_path):
     """Delete the Metal1/Metal2/Via1 wiring of the XNOR -> multiplexer (or inverter) node, or of
     an inner node of an adder without one: LVS must fail."""
     net = CUT_NODE[cell]
-    ly = _with_tap(cell)
+    ly = load_with_tap(cell)
     c = ly.cell(cell)
     wires = _route(cell)[net]
     removed = 0
@@ -181,10 +175,7 @@ def m2_cut_drc(tmp_path_factory):
     """Every damaged copy below in one run of the kit deck (issue 20: one run's start-up instead of
     five), each between its taps in a window of its own, with the undamaged sa13_inv_x1 among them:
     {cell: {rule: markers}} counted per window (sa13.drc.attribute)."""
-    d = tmp_path_factory.mktemp("m2cut")
-    ly = load(GDS / f"{t.TAP}.gds")
-    for cell in M2_CUT_CELLS + ["sa13_inv_x1"]:
-        ly.read(str(GDS / f"{cell}.gds"))
+    ly = load_with_tap(*M2_CUT_CELLS, "sa13_inv_x1")
     for cell in M2_CUT_CELLS:
         # stretch one net's Metal2 toward another net's Metal2 on the same track, 0.10 apart (M2.b 0.21)
         route = _route(cell)
@@ -199,10 +190,8 @@ def m2_cut_drc(tmp_path_factory):
         b1, b2 = pair
         c = ly.cell(cell)
         c.shapes(ly.layer(10, 0)).insert(db.Box(b1.right - 10, b1.bottom, b2.left - t.nm(0.10), b1.top))
-    top, windows = stacked_between_taps(ly, M2_CUT_CELLS[:2] + ["sa13_inv_x1"] + M2_CUT_CELLS[2:], "damaged_drc",
-                                        WINDOW_GAP)
-    gds = flatten_as(ly, top, "damaged_drc", d / "damaged.gds")
-    return run_kit_drc(gds, "damaged_drc", d / "drc", per_window=windows)
+    return kit_drc_per_cell(ly, M2_CUT_CELLS[:2] + ["sa13_inv_x1"] + M2_CUT_CELLS[2:], "damaged_drc",
+                            tmp_path_factory.mktemp("m2cut"))
 
 
 @pytest.mark.parametrize("cell", M2_CUT_CELLS)

@@ -3,19 +3,13 @@ import klayout.db as db
 import pytest
 
 from sa13 import template as t
-from sa13.drc import WINDOW_GAP, attribute, run_kit_drc
-from sa13.layout import between_taps, flatten_as, load, row, stacked_between_taps
+from sa13.drc import attribute, kit_drc_per_cell, run_kit_drc
+from sa13.layout import between_taps, flatten_as, load, load_with_tap, row
 from sa13.tools import ToolError
 from sa13.lvs import run_kit_lvs
 from sa13.template_deck import run_template_deck
 
 GDS = t.BUILD / "gds"
-
-
-def _with_tap(name):
-    ly = load(GDS / f"{t.TAP}.gds")
-    ly.read(str(GDS / f"{name}.gds"))
-    return ly
 
 
 def _pin_box(ly, cell, name):
@@ -30,17 +24,13 @@ def test_metal1_spacing_cut_caught_by_kit_drc(tmp_path):
     """The cells' DRC as `python -m sa13 drc` runs it (every cell between its taps in one run of
     the deck): the damaged inv_x1 gets the M1.b marker, its undamaged neighbours below and above
     get none."""
-    ly = _with_tap("sa13_inv_x1")
-    for n in ("sa13_inv_x2", "sa13_buf_x2"):
-        ly.read(str(GDS / f"{n}.gds"))
+    names = ["sa13_inv_x2", "sa13_inv_x1", "sa13_buf_x2"]
+    ly = load_with_tap(*names)
     c = ly.cell("sa13_inv_x1")
     a, y = _pin_box(ly, c, "A"), _pin_box(ly, c, "Y")
     gap = t.nm(0.10)  # below M1.b = 0.18
     c.shapes(ly.layer(8, 0)).insert(db.Box(a.right, a.bottom, y.left - gap, a.top))
-    names = ["sa13_inv_x2", "sa13_inv_x1", "sa13_buf_x2"]
-    top, windows = stacked_between_taps(ly, names, "damaged_drc", WINDOW_GAP)
-    gds = flatten_as(ly, top, "damaged_drc", tmp_path / "damaged.gds")
-    found = run_kit_drc(gds, "damaged_drc", tmp_path / "drc", per_window=windows)
+    found = kit_drc_per_cell(ly, names, "damaged_drc", tmp_path)
     assert "M1.b" in found["sa13_inv_x1"], found
     assert found["sa13_inv_x2"] == {} and found["sa13_buf_x2"] == {}, found
 
@@ -58,7 +48,7 @@ def test_a_marker_is_counted_for_the_one_window_holding_it():
 
 def test_removed_only_contact_caught_by_kit_lvs(tmp_path):
     """buf_x2: the one contact from net1 (stage 1 drain) to the stage 2 gates."""
-    ly = _with_tap("sa13_buf_x2")
+    ly = load_with_tap("sa13_buf_x2")
     c = ly.cell("sa13_buf_x2")
     cont = ly.layer(6, 0)
     poly = db.Region(c.shapes(ly.layer(5, 0)))
@@ -98,7 +88,7 @@ def test_template_deck_passes_the_undamaged_cell(tmp_path):
 
 def test_taps_too_far_apart_caught_by_latchup_rules(tmp_path):
     """Policy check: a 50 um run of cells without a tap breaks LU.a/LU.b."""
-    ly = _with_tap("sa13_inv_x1")
+    ly = load_with_tap("sa13_inv_x1")
     top = ly.create_cell("far_taps")
     n = int(50 / t.width_um("sa13_inv_x1"))
     row(ly, top, [t.TAP] + ["sa13_inv_x1"] * n + [t.TAP], 0.0)
