@@ -47,11 +47,14 @@ def _lines(path, fields):
     return out
 
 
+def target_name(target):
+    """A make target relative to the project root (the block steps name their targets in full)."""
+    return target[len(str(ROOT)) + 1:] if target.startswith(str(ROOT) + "/") else target
+
+
 def group(target):
     """The kind of step a make target is: build/<kind>/... by its folder, a block step by its file."""
-    if target.startswith(str(ROOT) + "/"):
-        target = target[len(str(ROOT)) + 1:]             # the block steps name their targets in full
-    parts = target.split("/")
+    parts = target_name(target).split("/")
     if parts[0] != "build" or len(parts) < 2:
         return target
     if parts[1] == "blocks" and len(parts) >= 4:
@@ -103,7 +106,7 @@ def profile(ci=None):
             _add(phases, r["step"], r)
             continue
         _add(kinds, group(r["step"]), r)
-        _add(targets, r["step"], r)
+        _add(targets, target_name(r["step"]), r)
     for r in tests:
         _add(pyfiles, r["file"], r)
     steps_cpu = sum(r["cpu"] for r in steps if r["step"] not in PHASE_TARGETS)

@@ -41,6 +41,7 @@ def test_steps_and_files_are_added_up_by_kind(tmp_path):
     assert p["steps"]["lib-regen"]["cpu_s"] == 300.0
     assert p["steps"]["block flow"]["cpu_s"] == 30.0 and p["steps"]["block drc"]["cpu_s"] == 40.0
     assert p["steps"]["library sa13rings.gds"]["cpu_s"] == 2.0
+    assert "build/blocks/sa13_block/drc/result.json" in p["targets"], "targets named from the project root"
     assert p["pytest_files"]["tests/test_a.py"] == {"cpu_s": 11.0, "wall_s": 11.0, "n": 2}
     assert p["totals"] == {"make_steps_cpu_s": 444.0, "pytest_cpu_s": 31.0, "failed_lines": 1}
 
