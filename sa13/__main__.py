@@ -68,6 +68,8 @@ def cmd_drc(names):
     names = names or list(t.CELLS)
     for n in names:
         t.cell(n)
+        # a run that stops part-way leaves no earlier verdict behind to be read as this one's
+        (t.BUILD / "drc" / n / "result.json").unlink(missing_ok=True)
     found = kit_drc_per_cell(load_with_tap(*names), names, "sa13_drc_cells", t.BUILD / "drc" / "cells")
     bad = 0
     for n in names:
