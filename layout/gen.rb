@@ -732,9 +732,15 @@ module SA13
       rounds = nil
       over = nil
       pick = nil
+      # pin_skip: the combinations at the head of the walk that an earlier search found unroutable
+      # (GEN_DEBUG prints how many were tried) are passed over. Each attempt builds its own
+      # blockages and its own seeded restarts, so the wiring is the one the full walk finds; the
+      # skipped attempts cost most of a cell's drawing time (sa13_fa_8t: 11 of 12, about 240 s).
+      skip = (ENV['GEN_PIN_SKIP'] || p['pin_skip'] || 0).to_i
       combos.each do |cs|
         tries += 1
         break if tries > (ENV['GEN_PIN_TRIES'] || p['pin_tries'] || 400).to_i
+        next if tries <= skip
         sel = pnets.zip(cs)
         r, o, tm = attempt.call(sel)
         over = o if over.nil? || o < over

@@ -73,7 +73,8 @@ P: - || CP |CN| VDD |CLK| CN || - || VDD |MB| p4 |CN| M |CP| D || - || - || VDD 
 Pin order in the params (`pins`): the generator walks the pin-pad combinations with the last pin
 varying fastest; `["QN", "Q", "CLK", "D"]` (dff) and `["D", "CLK", "Q", "QN", "RN"]` (dffr) make
 the second combination route. Default router schedule (60 rounds, pres 1.6, 8 restarts); drawing
-takes about 14 s (dff) and 23 s (dffr) on one core.
+took about 14 s (dff) and 23 s (dffr) on one core. `pin_skip: 1` starts the walk at that second
+combination (the same geometry: the stored layout digests; 6 and 10 CPU s, 2026-12-17).
 
 ### What routed and what did not (the generator's "shared grid points" left at the end)
 

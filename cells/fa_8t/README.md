@@ -19,7 +19,9 @@ GDI nodes lose a threshold.
 
 Layout: `layout/gen.rb` rows in `cells/cells.json`, short contact bars, a
 free column between the groups (24 sites, 11.52 x 3.36 um = 38.7 um2). The
-first version without free columns (19 sites) did not route.
+first version without free columns (19 sites) did not route. The pin-pad walk routes at its 12th
+combination (`GEN_DEBUG=1`); `pin_skip: 11` in the params starts there (the same geometry, checked
+against the stored layout digest; 10 CPU s instead of 242 on one core, 2026-12-17).
 
 Sizing: every device Wn 0.74 / Wp 1.12. Sweep (`python -m sa13.sizing sa13_fa_8t`, 24 sizes,
 schematic): [reports/sizing_sa13_fa_8t.md](../../reports/sizing_sa13_fa_8t.md).

@@ -22,7 +22,8 @@ every pass chain split into two-device pieces ("X || X": each column is next to 
 those N-only gates given their poly contact on the upper gap track (`"tracks"` in the params), so
 every N terminal of a pass chain reaches the lower gap track in Metal1. Router settings recorded in
 the params: rounds 300, pres 1.03, restarts 1, pin_tries 8 (the third pin combination routes;
-about 100 s).
+about 100 s), and pin_skip 2: the drawing starts at that third combination (`GEN_DEBUG=1` printed
+3 combinations tried; the geometry is the same, 11 CPU s instead of 114 on one core, 2026-12-17).
 
 Run on this layout before it joined the main line (each command as listed):
 - `python -m sa13 drc sa13_fa_srcpl` (kit full deck, between taps): 0 violations

@@ -15,7 +15,9 @@ Layout: drawn by `layout/gen.rb` from the rows in `cells/cells.json`, internal
 Metal2 (`"metal2": "internal"`). 9 sites (4.32 x 3.36 um = 14.52 um2): a free
 column at each end and a diffusion break between the GDI pair and the
 inverters, so that the internal router still finds a wiring once the pin
-windows below are kept free (at 6 and 7 sites it did not).
+windows below are kept free (at 6 and 7 sites it did not). The pin-pad walk routes at its second
+(XOR2) and fourth (XNOR2) combination; `pin_skip` 1 and 3 in the params start there (the same
+geometry: the stored layout digests).
 
 Pin access (block router): every signal pin is a Metal1 pad on a gap track
 (a gate net's poly-contact pad, or a pad of its own for a drain net such as Y)
