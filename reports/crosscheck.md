@@ -6,7 +6,7 @@ characteriser or the adder bench) against `lib/`, `reports/characterisation.json
 they led to: [crosscheck_notes.md](crosscheck_notes.md). The run and the digests of its inputs:
 [records/crosscheck.json](records/crosscheck.json) (`make reports-crosscheck`).
 
-CPU time of the simulations: Liberty samples 235 s, report figures 24 s, adder figures 241 s.
+CPU time of the simulations: Liberty samples 278 s, report figures 23 s, adder figures 318 s.
 
 ## Entry types: tolerance and the worst difference seen
 
