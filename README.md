@@ -263,9 +263,20 @@ missing or unreadable record fails the run); after a 2-core run `python -m sa13.
   counted per cell window), the five Metal2-spacing damaged adders one run as well;
 - one generated block (`sa13_block_dense`; the 45 % copy of the same netlist signed off nothing
   the crowded one does not), and the damaged-LEF block checked by LVS first, the kit DRC only when
-  LVS does not catch it.
+  LVS does not catch it;
+- the cell generator starts its pin-pad walk at the combination an earlier walk routed (`pin_skip`
+  in the cell's params; each attempt has its own blockages and seeded restarts, so the wiring is
+  the same, which the stored layout digests check): sa13_fa_8t draws in 10 CPU s instead of 242,
+  sa13_fa_srcpl in 11 instead of 114 (one core, 2026-12-17).
 
 Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
+- at b68fdfd (pin_skip; the record in `reports/ci_time.json`): **58 min 24 s** (3504 s: build 247,
+  sign-off 2414, pytest 842), **768 passed, 0 failed**. CPU 6750 s: the whole-Liberty regeneration
+  3536 (3523 s of ngspice for 14,638 transients), post-layout 304, cell LVS 251, cell GDS 225,
+  the release gate 174; pytest 1589. Steps that did not change since 990657d took 26-90 % more CPU
+  than in that run (cell LVS 251 against 132, post-layout 304 against 185): the machine's speed
+  varied that much between the two runs, so one run's wall time is not a stable figure here. Single
+  ngspice runs, one at a time, used cores 6-7 meanwhile.
 - at 990657d (issue 20's changes): **46 min 22 s** (2782 s: build 265, sign-off 1851, pytest 666),
   **768 passed, 0 failed**: within the 60-minute budget, over issue 20's 35 minutes (rows CI.time35
   and CI.lib_bench of the unmet list). CPU 5361 s (`reports/ci_profile.md`): the whole-Liberty
