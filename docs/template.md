@@ -84,6 +84,56 @@ A tapless cell alone fails LU.a/LU.b by construction, so every cell is checked b
   pin. A bare Metal1 pin there needs the router's M2.d patch (0.20 x 0.57 along its track), which
   crossed the internal Metal2 (README, "Pins of generated cells").
 
+## Supplies of a power-gated domain (issue 15)
+A measured domain is switched on its supply side only (pMOS headers); ground is never switched.
+Its nets:
+* **VSS**: the shared ground, the Metal1 rail at the bottom of every row.
+* **The switched supply**: the Metal1 rail at the top of every row of the domain. Every cell's
+  `VDD` pin joins it; the headers drive it.
+* **The domain's unswitched supply**: the pad supply of the domain. It comes down from straps on
+  Metal3 and above to each header's own supply pins, never through the rows' rails or the
+  always-on band: it carries the whole domain's current.
+* **The always-on supply (AON)**: the Metal2 band below (y 2.93, 0.22 wide). It feeds only
+  control and retention: the headers' enable buffers, the retention latches and the isolation
+  clamps. It never touches a Metal1 rail.
+
+The band's figures, from the kit tech LEF (`sg13g2_tech.lef`, Metal2) and the template; `python
+-m sa13.supplies` prints this table and `tests/test_supplies.py` holds this copy to it:
+
+| figure | value |
+|---|---|
+| sheet resistance of Metal2 (kit tech LEF, RPERSQ) | 0.103 Ohm/sq |
+| band resistance (0.22 um wide) | 0.468 Ohm/um |
+| average-current limit (kit tech LEF, DCCURRENTDENSITY AVERAGE 2 mA/um x width) | 0.44 mA |
+| IR drop, 10 uA over 100 um | 0.47 mV |
+| IR drop, 10 uA over 500 um | 2.34 mV |
+| IR drop, 100 uA over 100 um | 4.68 mV |
+| IR drop, 100 uA over 500 um | 23.41 mV |
+| IR drop, 440 uA over 100 um | 20.60 mV |
+| IR drop, 440 uA over 500 um | 103.00 mV |
+| NWell of a switch to a gated row's NWell (NW.b1: NWells on different nets) | 1.8 um |
+
+The drops are the whole current taken over the whole length, the worst case. At the retention and
+control currents (tens of uA) a 500 um row loses a few mV. At the limit a 100 um band loses 21 mV.
+The domain's supply current therefore never goes through the band.
+
+**NWell.**
+* *Cells in gated rows.* They keep their NWell on the rail, tied by the ordinary tap to the
+  switched supply. When the domain is off, the wells and the pMOS sources fall together, so no
+  junction forward-biases. No cell needs a bulk pin, and no tap variant is needed.
+* *Headers.* A header's pMOS body cannot sit on the switched rail. Its source is on the
+  unswitched supply, and that junction would forward-bias into a well at 0 V. So a header draws
+  its own NWell island on the unswitched supply and ties it inside the cell.
+* *Spacing.* The island keeps NW.b1 (1.8 um; NWells on different nets) from every other NWell.
+  The neighbours' NWell reaches the shared cell edge, so a header leaves 1.8 um of its width free
+  of NWell at each side. It then abuts any gated-row cell and needs no domain edge beside it.
+* *Enable buffers.* The pMOS of a header's enable buffers sit in the same island. Their sources
+  are on AON, their bodies on the unswitched supply. Both are 1.2 V. AON must not rise more than
+  0.5 V above the unswitched supply, or those source junctions conduct.
+
+Drawn: nothing yet. The headers, their template-deck rules (the band holds only AON and touches no
+rail; a switch keeps 1.8 um to another net's NWell) and the damaged copies are the rest of issue 15.
+
 ## Reserved for later cells
 * **Always-on supply**: a horizontal Metal2 band centred at y = 2.93 (over Metal1 track 7),
   0.22 wide (`aon_metal2`, 2.82-3.04): M2.b (0.21) from the generated cells' top internal Metal2
@@ -97,5 +147,6 @@ A tapless cell alone fails LU.a/LU.b by construction, so every cell is checked b
 * **Power-domain edge**: a domain boundary is a column of 6 sites (2.88 um) without NWell except
   0.31 strips at its sides (which complete the neighbours' NW.c enclosure), leaving 2.26 um of
   PWell between the two domains' wells (NW.b1 needs 1.8 between NWells on different nets), with the
-  VDD rail cut in its middle and VSS continuous. It will be drawn as a cell with the power switches
-  (issue for power cells); its numbers are reserved here.
+  VDD rail cut in its middle and VSS continuous. It separates two domains' rows; the headers do
+  not need it (they keep their own NWell margins: "Supplies of a power-gated domain" above). Its
+  numbers are reserved here; it is not drawn yet.
