@@ -87,6 +87,26 @@ elsif $aon != '1'
   m2pin.output('T.metal2_pin', 'signal pins are on Metal1 only')
 end
 (m2 & aon).output('T.aon_reserved', 'always-on track used by a cell that is not a power cell') unless $aon == '1'
+# A power cell's band holds the always-on net alone and never reaches a rail (issue 15): every
+# Metal2 shape on the band carries the net's label, and no path of Metal1, Via1 and Metal2 joins
+# the band to either Metal1 rail (a path is grown from the rails, one layer step a round, until it
+# stops growing; a cell holds few shapes, so the round count is bounded by the cell's own vias).
+if $aon == '1'
+  net = T['aon_metal2']['net']
+  m2d = input(10, 0)
+  m2d.interacting(aon).not_interacting(labels(10, 25).texts(net))
+     .output('T.aon_net', "Metal2 on the always-on band without the label #{net}: only the always-on net may use the band")
+  v1 = input(19, 0)
+  reach1 = m1.interacting(rails)
+  reach2 = m2d.interacting(v1.interacting(reach1))
+  (v1.count + 1).times do
+    more1 = m1.interacting(v1.interacting(reach2)) + reach1
+    more2 = m2d.interacting(v1.interacting(more1))
+    break if more1.count == reach1.count && more2.count == reach2.count
+    reach1, reach2 = more1.merged, more2
+  end
+  reach2.interacting(aon).output('T.aon_rail', 'the always-on band is joined to a Metal1 rail through Metal1, Via1 and Metal2')
+end
 
 # 8. manufacturing grid
 g = T['grid']

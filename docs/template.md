@@ -131,8 +131,21 @@ The domain's supply current therefore never goes through the band.
   are on AON, their bodies on the unswitched supply. Both are 1.2 V. AON must not rise more than
   0.5 V above the unswitched supply, or those source junctions conduct.
 
-Drawn: nothing yet. The headers, their template-deck rules (the band holds only AON and touches no
-rail; a switch keeps 1.8 um to another net's NWell) and the damaged copies are the rest of issue 15.
+**Template-deck rules for power cells** (`"aon": true`; `decks/sa13_template.drc`, section 7):
+* `T.aon_net`: every Metal2 shape on the band carries the always-on net's label (`VDDAON`,
+  `aon_metal2.net` in the template), so no other net shares the band.
+* `T.aon_rail`: no path of Metal1, Via1 and Metal2 joins the band to either Metal1 rail. The deck
+  grows the rails' nets layer by layer until they stop growing.
+
+`tests/test_power_cells.py` runs them on a stand-in: `sa13_inv_x1` as drawn, with the band added,
+declared a power cell for the run. The undamaged stand-in passes the whole deck. Three damaged
+copies fail their rule:
+* a Via1 and a Metal1 strip from the band to the VDD rail (`T.aon_rail`);
+* the same path through a Metal1 island and a Metal2 jog off the band (`T.aon_rail`);
+* another net's Metal2 on the band (`T.aon_net`).
+
+Not drawn yet: the headers themselves, and the rule that keeps a switch 1.8 um from another net's
+NWell. Those, and the LVS half of the always-on short, are the rest of issue 15.
 
 ## Reserved for later cells
 * **Always-on supply**: a horizontal Metal2 band centred at y = 2.93 (over Metal1 track 7),
