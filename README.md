@@ -294,6 +294,23 @@ Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was wr
 - at d9fb467 (issue 13): over 60 minutes (still in the Liberty regeneration at 3648 s); at a688016:
   48 min 8 s, 505 passed; at 17d30a3 (before the Liberty regeneration joined CI): 35 min 14 s.
 
+Tried for issue 20 and not landed. Each was measured on sa13_fa_mirror_x1 with one 7x7 sweep at typ,
+alone on one core, 2026-12-17:
+- trtol 0.3 / 1.0 gave 17 / 22 % less CPU, but the worst transition (slowest input, lightest load)
+  moved 1.7 / 7.0 %.
+- reltol 1e-3 gave 32-39 % less CPU, and the worst transition moved 6.9 %. Both are against the
+  2 % guard.
+- Sweeping only a dominating side vector does not apply: no side vector dominated another on
+  every quantity.
+- Merging resistors up to 50 Ohm gave no gain.
+- A `.nodeset` from the leakage operating point cut the initial operating point of a transient
+  from about 52 to 14 ms. The whole-cell gain was within run-to-run noise.
+- The largest saving left is the initial operating point of each transient: putting the seven
+  slews of a load into one transient would save at most 14-20 % of a sweep. Not tried: it changes
+  every value a little.
+
+Issue 20 is marked blocked on its 35 minutes; the unmet row CI.time35 stays.
+
 ## Measurement reports and their currency (issue 20)
 The measurements leave CI; their currency does not. `make reports` (`mk/reports.mk`) makes the
 measurement reports, one after another, each parallel inside (`make -j2 reports`):
