@@ -1,7 +1,9 @@
 # sa13rings template deck: the row rules the kit deck cannot know.
 #   klayout -b -r decks/sa13_template.drc -rd input=X.gds -rd topcell=X \
 #           -rd report=X.lyrdb -rd template=template/sa13_template.json -rd kind=logic [-rd aon=1]
-# Every number comes from the template file, so a template change moves the deck too.
+#           -rd kitrules=<the kit's drc/rule_decks/sg13g2_tech_default.json>
+# Every number comes from the template file (and NW.b1 from the kit's rule table), so a template
+# change moves the deck too.
 require 'json'
 T = JSON.parse(File.read($template))
 
@@ -51,7 +53,18 @@ m1txt.not_interacting(m1pin).output('T.label_off_pin', 'label outside every pin 
 
 # 4. wells and implants at the template edges
 nw_want = band(0, T['nwell_y'], w, h)
-(input(31, 0) ^ nw_want).output('T.nwell', "NWell must be exactly 0..#{w} x #{T['nwell_y']}..#{h}")
+nwell = input(31, 0)
+if $kind == 'switch'
+  # A switch's NWell is an island on the domain's unswitched supply (docs/template.md, "Supplies
+  # of a power-gated domain"): a neighbour's NWell, on the switched rail, reaches the shared side
+  # edge, so the island keeps the kit's NW.b1 (NWells on different nets) from both side edges.
+  # The island stays in the pMOS half of the row like every NWell.
+  nwb1 = JSON.parse(File.read($kitrules))['drc_rules']['NW_b1']
+  (nwell - band(nwb1, T['nwell_y'], w - nwb1, h)).output('T.switch_nwell_edge',
+    "a switch's NWell must keep NW.b1 (#{nwb1} um) from both side edges and stay in #{T['nwell_y']}..#{h}")
+else
+  (nwell ^ nw_want).output('T.nwell', "NWell must be exactly 0..#{w} x #{T['nwell_y']}..#{h}")
+end
 psd = input(14, 0)
 upper = band(0, T['psd_y'], w, h)
 psd_want = tap ? band(0, h - T['tap_psd_band'], w, h) : upper

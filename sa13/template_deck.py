@@ -21,7 +21,7 @@ def run_template_deck(gds, cell, run_dir, spec=None):
     r = run([need("klayout"), "-b", "-r", DECK, "-rd", f"input={gds}", "-rd", f"topcell={cell}",
              "-rd", f"report={report}", "-rd", f"template={t.ROOT / 'template' / 'sa13_template.json'}",
              "-rd", f"kind={kind}", "-rd", f"aon={1 if spec.get('aon') else 0}",
-             "-rd", f"metal2={spec.get('metal2', 'none')}"],
+             "-rd", f"metal2={spec.get('metal2', 'none')}", "-rd", f"kitrules={t.KIT_RULES_FILE}"],
             log=run_dir / "tdrc.log")
     if r.returncode != 0 or not report.exists():
         raise ToolError(f"template deck failed on {cell}: see {run_dir}/tdrc.log")

@@ -1,7 +1,10 @@
-"""Power cells (issue 15). Drawn so far: nothing. The template deck's rules for the always-on band
-are here, run on a stand-in: sa13_inv_x1 as drawn, given the always-on band (Metal2 over the whole
-width, its pin and its label) and declared a power cell ("aon": true) for the run. Damaged copies
-of the stand-in must fail the rules; the undamaged stand-in must pass the whole deck."""
+"""Power cells (issue 15). Drawn so far: nothing. The template deck's power-cell rules run on
+stand-ins:
+  * the always-on band: sa13_inv_x1 as drawn, given the band (Metal2 over the whole width, its pin
+    and its label) and declared a power cell ("aon": true) for the run;
+  * a switch's NWell island: an outline with both rails, pSD and an NWell island, drawn here and
+    declared a switch (kind "switch").
+Damaged copies of the stand-ins must fail their rule; the undamaged ones pass the whole deck."""
 import klayout.db as db
 import pytest
 
@@ -87,3 +90,68 @@ def test_a_cell_that_is_not_a_power_cell_may_not_use_the_band(tmp_path):
     gds, spec = stand_in(tmp_path)
     found = run_template_deck(gds, BASE, tmp_path / "run", spec={**spec, "aon": False})
     assert found.get("T.aon_reserved", 0) >= 1, found
+
+
+# ------------------------------------------------------------------ a switch's NWell island
+NWB1 = _nm(t.rule("NW.b1"))
+GRID = _nm(t.TEMPLATE["grid"])
+SW_SITES = 12
+
+
+def switch_stand_in(tmp_path, left=NWB1, right=NWB1, name="island"):
+    """A drawn stand-in for a switch (kind "switch"): the outline, both rails as Metal1 pins with
+    their labels, pSD over the pMOS half, and an NWell island in the pMOS half whose edges are
+    `left` and `right` nm from the cell's side edges."""
+    w, h = SW_SITES * _nm(t.TEMPLATE["site"]["width"]), H
+    hw = _nm(t.TEMPLATE["rail"]["width"]) // 2
+    ly = db.Layout()
+    ly.dbu = t.TEMPLATE["dbu"]
+    top = ly.create_cell("sa13_switch_stand_in")
+    L = lambda *k: ly.layer(*k)
+    top.shapes(L(189, 4)).insert(db.Box(0, 0, w, h))
+    for y, net in ((0, "VSS"), (h, "VDD")):
+        rail = db.Box(0, y - hw, w, y + hw)
+        top.shapes(L(8, 0)).insert(rail)
+        top.shapes(L(8, 2)).insert(rail)
+        top.shapes(L(8, 25)).insert(db.Text(net, db.Trans(w // 2, y)))
+    top.shapes(L(14, 0)).insert(db.Box(0, _nm(t.TEMPLATE["psd_y"]), w, h))
+    top.shapes(L(31, 0)).insert(db.Box(left, _nm(t.TEMPLATE["nwell_y"]), w - right, h))
+    gds = tmp_path / f"{name}.gds"
+    ly.write(str(gds))
+    return gds, {"kind": "switch", "aon": True, "metal2": "none"}
+
+
+def _switch_deck(tmp_path, **kw):
+    gds, spec = switch_stand_in(tmp_path, **kw)
+    found = run_template_deck(gds, "sa13_switch_stand_in", tmp_path / kw.get("name", "island"), spec=spec)
+    return {k for k, v in found.items() if v}
+
+
+def test_switch_island_at_the_limit_passes_the_whole_deck(tmp_path):
+    assert _switch_deck(tmp_path) == set()
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_deck_switch_to_domain_edge(side, tmp_path):
+    """The island one grid step closer than NW.b1 to one side edge (the other side at the limit)
+    fails T.switch_nwell_edge, and only it."""
+    assert _switch_deck(tmp_path, **{side: NWB1 - GRID, "name": side}) == {"T.switch_nwell_edge"}
+
+
+def test_switch_island_reaching_the_edge_fails(tmp_path):
+    """A switch drawn with the ordinary full-width NWell (its body on the neighbours' net)."""
+    assert _switch_deck(tmp_path, left=0, right=0, name="full") == {"T.switch_nwell_edge"}
+
+
+def test_other_kinds_keep_the_full_width_nwell(tmp_path):
+    gds, spec = switch_stand_in(tmp_path)
+    found = run_template_deck(gds, "sa13_switch_stand_in", tmp_path / "logic", spec={**spec, "kind": "logic"})
+    assert {k for k, v in found.items() if v} == {"T.nwell"}, found
+
+
+def test_deck_without_the_kit_rule_table_stops(tmp_path, monkeypatch):
+    from sa13.tools import ToolError
+    gds, spec = switch_stand_in(tmp_path)
+    monkeypatch.setattr(t, "KIT_RULES_FILE", tmp_path / "no_rules.json")
+    with pytest.raises(ToolError):
+        run_template_deck(gds, "sa13_switch_stand_in", tmp_path / "run", spec=spec)

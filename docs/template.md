@@ -137,15 +137,25 @@ The domain's supply current therefore never goes through the band.
 * `T.aon_rail`: no path of Metal1, Via1 and Metal2 joins the band to either Metal1 rail. The deck
   grows the rails' nets layer by layer until they stop growing.
 
-`tests/test_power_cells.py` runs them on a stand-in: `sa13_inv_x1` as drawn, with the band added,
-declared a power cell for the run. The undamaged stand-in passes the whole deck. Three damaged
-copies fail their rule:
-* a Via1 and a Metal1 strip from the band to the VDD rail (`T.aon_rail`);
-* the same path through a Metal1 island and a Metal2 jog off the band (`T.aon_rail`);
-* another net's Metal2 on the band (`T.aon_net`).
+* `T.switch_nwell_edge` (kind `switch`, section 4): a switch's NWell keeps NW.b1 (read from the
+  kit's rule table) from both side edges and stays in the pMOS half. `T.nwell`, the full-width
+  NWell, holds for every other kind.
 
-Not drawn yet: the headers themselves, and the rule that keeps a switch 1.8 um from another net's
-NWell. Those, and the LVS half of the always-on short, are the rest of issue 15.
+`tests/test_power_cells.py` runs these rules on stand-ins.
+* *The band.* The stand-in is `sa13_inv_x1` as drawn, with the band added, declared a power cell
+  for the run. The undamaged stand-in passes the whole deck. Three damaged copies fail their rule:
+  * a Via1 and a Metal1 strip from the band to the VDD rail (`T.aon_rail`);
+  * the same path through a Metal1 island and a Metal2 jog off the band (`T.aon_rail`);
+  * another net's Metal2 on the band (`T.aon_net`).
+* *The switch.* The stand-in is a 12-site outline drawn in the test, with rails, pSD and an NWell
+  island.
+  * At NW.b1 from both edges it passes.
+  * One grid step closer on the left side alone fails `T.switch_nwell_edge`, and so does the right
+    side alone. So does a full-width NWell.
+  * As any other kind, the island fails `T.nwell`.
+
+Not drawn yet: the headers themselves. They, and the LVS half of the always-on short, are the rest
+of issue 15.
 
 ## Reserved for later cells
 * **Always-on supply**: a horizontal Metal2 band centred at y = 2.93 (over Metal1 track 7),
