@@ -93,7 +93,7 @@ Its nets:
 * **The domain's unswitched supply**: the pad supply of the domain. It comes down from straps on
   Metal3 and above to each header's own supply pins, never through the rows' rails or the
   always-on band: it carries the whole domain's current.
-* **The always-on supply (AON)**: the Metal2 band below (y 2.93, 0.22 wide). It feeds only
+* **The always-on supply (AON, net `VDDAON`)**: the Metal2 band below (y 2.93, 0.22 wide). It feeds only
   control and retention: the headers' enable buffers, the retention latches and the isolation
   clamps. It never touches a Metal1 rail.
 
@@ -131,12 +131,12 @@ The domain's supply current therefore never goes through the band.
   are on AON, their bodies on the unswitched supply. Both are 1.2 V. AON must not rise more than
   0.5 V above the unswitched supply, or those source junctions conduct.
 
-**Template-deck rules for power cells** (`"aon": true`; `decks/sa13_template.drc`, section 7):
+**Template-deck rules for power cells** (`decks/sa13_template.drc`; the band's in section 7 for
+cells with `"aon": true`, the switch's in section 4):
 * `T.aon_net`: every Metal2 shape on the band carries the always-on net's label (`VDDAON`,
   `aon_metal2.net` in the template), so no other net shares the band.
 * `T.aon_rail`: no path of Metal1, Via1 and Metal2 joins the band to either Metal1 rail. The deck
   grows the rails' nets layer by layer until they stop growing.
-
 * `T.switch_nwell_edge` (kind `switch`, section 4): a switch's NWell keeps NW.b1 (read from the
   kit's rule table) from both side edges and stays in the pMOS half. `T.nwell`, the full-width
   NWell, holds for every other kind.
