@@ -57,9 +57,12 @@ lvs: $(CELLS:%=build/lvs/%/result.json)
 build/lvs/%/result.json: build/gds/%.gds build/gds/sa13_tap.gds build/gds/sa13_inv_x1.gds cdl/sa13rings.cdl
 	$(PY) -m sa13 lvs $* || true
 
-tdrc: $(CELLS:%=build/tdrc/%/result.json)
-build/tdrc/%/result.json: build/gds/%.gds decks/sa13_template.drc
-	$(PY) -m sa13 tdrc $* || true
+# one KLayout run holds every cell's template deck (python -m sa13 tdrc); it writes
+# build/tdrc/<cell>/result.json for each
+tdrc: build/tdrc/done
+build/tdrc/done: $(CELLS:%=build/gds/%.gds) decks/sa13_template.drc decks/sa13_template_many.rb
+	$(PY) -m sa13 tdrc || true
+	touch $@
 
 # results are judged by the tests, which read every result.json
 SIGNOFF := drc drc-array lvs tdrc

@@ -5,7 +5,7 @@
   drc [CELL...]      kit DRC (full deck) of tap | CELL | tap, every named cell (default: all) in one run
   drc-array          kit DRC of the four-row abutment array
   lvs CELL           kit LVS of CELL (between taps) against cdl/sa13rings.cdl
-  tdrc CELL          our template deck on CELL
+  tdrc [CELL...]     our template deck on the cells (default: all), one KLayout run
   lef [OUT]          write the LEF from build/sa13rings.gds (default build/lef/; `make release` copies it to lef/)
   pex|postlayout [CELL...]   Magic RC extraction / post-layout function check
   liberty [-jN] [CELL...]    characterise and write lib/sa13rings_*.lib (with CELLs: only those,
@@ -155,10 +155,18 @@ def _wrapper_cdl(n):
 
 
 def cmd_tdrc(names):
-    from .template_deck import run_template_deck
-    bad = 0
+    """Our template deck on the named cells (default: every cell of the table), all in one KLayout
+    run; build/tdrc/<cell>/result.json for each (an earlier result is removed first, so a run
+    that stops leaves none to be read as a pass)."""
+    from .template_deck import job, run_template_decks
+    names = names or list(t.CELLS)
     for n in names:
-        found = run_template_deck(cell_gds(n), n, t.BUILD / "tdrc" / n)
+        t.kind(n)       # an unknown cell stops here, before anything is removed
+    for n in names:
+        (t.BUILD / "tdrc" / n / "result.json").unlink(missing_ok=True)
+    founds = run_template_decks([job(cell_gds(n), n, t.BUILD / "tdrc" / n) for n in names], t.BUILD / "tdrc")
+    bad = 0
+    for n, found in zip(names, founds):
         write_result(t.BUILD / "tdrc" / n / "result.json", {"cell": n, "violations": found})
         print(f"template deck {n}: {sum(found.values())} violations {found if found else ''}")
         bad += not clean(found)

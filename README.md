@@ -25,7 +25,7 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | `drc` | kit `run_drc.py`, full rule set with `--no_density`, on every cell placed between two tap cells: all cells in one run of the deck, 10 um apart (its start-up paid once), each marker counted for the cell whose window holds it (a marker in no window or in two stops the run) into `build/drc/<cell>/result.json` |
 | `drc-array` | the same deck on a four-row abutment array: an Euler walk through every ordered pair of cells, rows R0 / MX / MY / R180 sharing rails, taps at the template's pitch |
 | `lvs` | kit `run_lvs.py` against `cdl/sa13rings.cdl` for every cell (flattened between taps); the verdict is read from the log, since `run_lvs.py` exits 0 on a mismatch. Tap and fill cells are checked joining the rails of two inverters |
-| `tdrc` | our template deck (`decks/sa13_template.drc`, `klayout -b -r`) on every cell |
+| `tdrc` | our template deck (`decks/sa13_template.drc`) on every cell, all in one KLayout run (`decks/sa13_template_many.rb`) |
 | `signoff` | all four, and the steps of `mk/*.mk`: extraction, post-layout checks, the blocks, the full Liberty regeneration (`lib-regen`) |
 | `test` | `all`, then `signoff`, both in parallel across cells (`-j$(nproc)`), then `pytest tests` (JUnit report `build/test/junit.xml`) |
 | `unmet` | the one list of what is unmet (below) |
@@ -267,7 +267,11 @@ missing or unreadable record fails the run); after a 2-core run `python -m sa13.
 - the cell generator starts its pin-pad walk at the combination an earlier walk routed (`pin_skip`
   in the cell's params; each attempt has its own blockages and seeded restarts, so the wiring is
   the same, which the stored layout digests check): sa13_fa_8t draws in 10 CPU s instead of 242,
-  sa13_fa_srcpl in 11 instead of 114 (one core, 2026-12-17).
+  sa13_fa_srcpl in 11 instead of 114 (one core, 2026-12-17);
+- the template deck runs on every cell in one KLayout process (`decks/sa13_template_many.rb`; each
+  cell's deck is its own macro run with its own variables): KLayout's start-up, about 3 CPU s and
+  most of a small cell's run, is paid once. All 27 cells took 10 s on one core (2026-12-17),
+  where 27 runs took 76-120 CPU s in the two CI records.
 
 Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
 - at b68fdfd (pin_skip; the record in `reports/ci_time.json`): **58 min 24 s** (3504 s: build 247,
