@@ -86,6 +86,45 @@ def test_template_deck_passes_the_undamaged_cell(tmp_path):
     assert found == {}
 
 
+def _narrowed_rail_gds(tmp_path):
+    ly = load(GDS / "sa13_inv_x1.gds")
+    c = ly.cell("sa13_inv_x1")
+    m1 = ly.layer(8, 0)
+    hw = t.nm(t.TEMPLATE["rail"]["width"] / 2)
+    for s in list(c.shapes(m1).each()):
+        if s.box.bottom == -hw:
+            s.box = db.Box(s.box.left, s.box.bottom + 20, s.box.right, s.box.top)
+    gds = tmp_path / "narrow.gds"
+    ly.write(str(gds))
+    return gds
+
+
+@pytest.mark.parametrize("damaged_first", [True, False])
+def test_one_run_of_the_template_deck_keeps_each_cells_markers(damaged_first, tmp_path):
+    """make tdrc runs the deck on every cell in one KLayout process: a damaged cell among clean
+    ones, first or last, has its marker and the clean ones none (no state crosses from one
+    cell's run to the next)."""
+    from sa13.template_deck import job, run_template_decks
+    jobs = [job(_narrowed_rail_gds(tmp_path), "sa13_inv_x1", tmp_path / "bad"),
+            job(GDS / "sa13_inv_x1.gds", "sa13_inv_x1", tmp_path / "good"),
+            job(GDS / "sa13_nand2_x1.gds", "sa13_nand2_x1", tmp_path / "good2")]
+    if not damaged_first:
+        jobs = jobs[1:] + jobs[:1]
+    found = run_template_decks(jobs, tmp_path / "log")
+    bad = 0 if damaged_first else 2
+    assert "T.rail.VSS" in found[bad], found
+    assert [f for i, f in enumerate(found) if i != bad] == [{}, {}], found
+
+
+def test_one_run_of_the_template_deck_stops_on_a_missing_layout(tmp_path):
+    from sa13.template_deck import job, run_template_decks
+    from sa13.tools import ToolError
+    jobs = [job(GDS / "sa13_inv_x1.gds", "sa13_inv_x1", tmp_path / "a"),
+            job(tmp_path / "none.gds", "sa13_inv_x2", tmp_path / "b")]
+    with pytest.raises(ToolError, match="sa13_inv_x2"):
+        run_template_decks(jobs, tmp_path / "log")
+
+
 def test_taps_too_far_apart_caught_by_latchup_rules(tmp_path):
     """Policy check: a 50 um run of cells without a tap breaks LU.a/LU.b."""
     ly = load_with_tap("sa13_inv_x1")
