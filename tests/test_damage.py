@@ -66,27 +66,8 @@ def test_removed_only_contact_caught_by_kit_lvs(tmp_path):
     assert not ok, why
 
 
-def test_narrowed_rail_caught_by_template_deck(tmp_path):
-    ly = load(GDS / "sa13_inv_x1.gds")
-    c = ly.cell("sa13_inv_x1")
-    m1 = ly.layer(8, 0)
-    hw = t.nm(t.TEMPLATE["rail"]["width"] / 2)
-    for s in list(c.shapes(m1).each()):
-        if s.box.bottom == -hw:  # the VSS rail: make it 20 nm narrower
-            s.box = db.Box(s.box.left, s.box.bottom + 20, s.box.right, s.box.top)
-    gds = tmp_path / "sa13_inv_x1.gds"
-    ly.write(str(gds))
-    found = run_template_deck(gds, "sa13_inv_x1", tmp_path / "tdrc")
-    assert "T.rail.VSS" in found, found
-
-
-def test_template_deck_passes_the_undamaged_cell(tmp_path):
-    """The same deck run as above on the clean cell: the damage, not the setup, trips it."""
-    found = run_template_deck(GDS / "sa13_inv_x1.gds", "sa13_inv_x1", tmp_path / "tdrc")
-    assert found == {}
-
-
 def _narrowed_rail_gds(tmp_path):
+    """sa13_inv_x1 with its VSS rail 20 nm narrower."""
     ly = load(GDS / "sa13_inv_x1.gds")
     c = ly.cell("sa13_inv_x1")
     m1 = ly.layer(8, 0)
@@ -97,6 +78,17 @@ def _narrowed_rail_gds(tmp_path):
     gds = tmp_path / "narrow.gds"
     ly.write(str(gds))
     return gds
+
+
+def test_narrowed_rail_caught_by_template_deck(tmp_path):
+    found = run_template_deck(_narrowed_rail_gds(tmp_path), "sa13_inv_x1", tmp_path / "tdrc")
+    assert "T.rail.VSS" in found, found
+
+
+def test_template_deck_passes_the_undamaged_cell(tmp_path):
+    """The same deck run as above on the clean cell: the damage, not the setup, trips it."""
+    found = run_template_deck(GDS / "sa13_inv_x1.gds", "sa13_inv_x1", tmp_path / "tdrc")
+    assert found == {}
 
 
 @pytest.mark.parametrize("damaged_first", [True, False])
@@ -118,7 +110,6 @@ def test_one_run_of_the_template_deck_keeps_each_cells_markers(damaged_first, tm
 
 def test_one_run_of_the_template_deck_stops_on_a_missing_layout(tmp_path):
     from sa13.template_deck import job, run_template_decks
-    from sa13.tools import ToolError
     jobs = [job(GDS / "sa13_inv_x1.gds", "sa13_inv_x1", tmp_path / "a"),
             job(tmp_path / "none.gds", "sa13_inv_x2", tmp_path / "b")]
     with pytest.raises(ToolError, match="sa13_inv_x2"):
