@@ -4,12 +4,13 @@ stand-ins:
     and its label) and declared a power cell ("aon": true) for the run;
   * a switch's NWell island: an outline with both rails, pSD and an NWell island, drawn here and
     declared a switch (kind "switch").
-Damaged copies of the stand-ins must fail their rule; the undamaged ones pass the whole deck."""
+Damaged copies of the stand-ins must fail their rule; the undamaged ones pass the whole deck. All
+stand-ins go through the deck in one KLayout run, as `make tdrc` runs the cells."""
 import klayout.db as db
 import pytest
 
 from sa13 import template as t
-from sa13.template_deck import run_template_deck
+from sa13.template_deck import job, run_template_deck, run_template_decks
 
 BASE = "sa13_inv_x1"
 AON = t.TEMPLATE["aon_metal2"]
@@ -17,13 +18,9 @@ NET = AON["net"]
 M1, V1, M2, M2PIN, M2TXT = (8, 0), (19, 0), (10, 0), (10, 2), (10, 25)
 
 
-def _nm(um):
-    return int(round(um / t.TEMPLATE["dbu"]))
-
-
-BAND_LO, BAND_HI = _nm(AON["y"] - AON["width"] / 2), _nm(AON["y"] + AON["width"] / 2)
-H = _nm(t.ROW_H)
-VIA = _nm(t.rule("V1.a"))
+BAND_LO, BAND_HI = t.nm(AON["y"] - AON["width"] / 2), t.nm(AON["y"] + AON["width"] / 2)
+H = t.nm(t.ROW_H)
+VIA = t.nm(t.rule("V1.a"))
 
 
 def stand_in(tmp_path, damage=None):
@@ -37,7 +34,7 @@ def stand_in(tmp_path, damage=None):
     w = top.bbox().width()
     layer = {k: ly.layer(*k) for k in (M1, V1, M2, M2PIN, M2TXT)}
     half = w // 2
-    band_right = half - 2 * _nm(t.rule("M2.b")) if damage == "other_net" else w
+    band_right = half - 2 * t.nm(t.rule("M2.b")) if damage == "other_net" else w
     band = db.Box(0, BAND_LO, band_right, BAND_HI)
     top.shapes(layer[M2]).insert(band)
     top.shapes(layer[M2PIN]).insert(band)
@@ -68,45 +65,22 @@ def stand_in(tmp_path, damage=None):
     return gds, {**t.cell(BASE), "aon": True}
 
 
-def test_stand_in_passes_the_whole_deck(tmp_path):
-    gds, spec = stand_in(tmp_path)
-    found = run_template_deck(gds, BASE, tmp_path / "run", spec=spec)
-    assert not any(found.values()), found
-
-
-# the rules each damage must break; the jog of "two_hops" is Metal2 off the band, which T.metal2
-# also flags in a cell without internal Metal2 (the stand-in's table entry)
-@pytest.mark.parametrize("damage,rules", [("short", {"T.aon_rail"}), ("two_hops", {"T.aon_rail", "T.metal2"}),
-                                          ("other_net", {"T.aon_net"})])
-def test_deck_aon_band_only_aon_net(damage, rules, tmp_path):
-    """The band joined to the VDD rail (directly, or through an island of Metal1 and a Metal2 jog
-    off the band) and another net's Metal2 on the band are each caught by their rule."""
-    gds, spec = stand_in(tmp_path, damage)
-    found = run_template_deck(gds, BASE, tmp_path / "run", spec=spec)
-    assert {k for k, v in found.items() if v} == rules, found
-
-
-def test_a_cell_that_is_not_a_power_cell_may_not_use_the_band(tmp_path):
-    gds, spec = stand_in(tmp_path)
-    found = run_template_deck(gds, BASE, tmp_path / "run", spec={**spec, "aon": False})
-    assert found.get("T.aon_reserved", 0) >= 1, found
-
-
 # ------------------------------------------------------------------ a switch's NWell island
-NWB1 = _nm(t.rule("NW.b1"))
-GRID = _nm(t.TEMPLATE["grid"])
+NWB1 = t.nm(t.rule("NW.b1"))
+GRID = t.nm(t.TEMPLATE["grid"])
 SW_SITES = 12
+SWITCH = "sa13_switch_stand_in"
 
 
 def switch_stand_in(tmp_path, left=NWB1, right=NWB1, name="island"):
     """A drawn stand-in for a switch (kind "switch"): the outline, both rails as Metal1 pins with
     their labels, pSD over the pMOS half, and an NWell island in the pMOS half whose edges are
     `left` and `right` nm from the cell's side edges."""
-    w, h = SW_SITES * _nm(t.TEMPLATE["site"]["width"]), H
-    hw = _nm(t.TEMPLATE["rail"]["width"]) // 2
+    w, h = SW_SITES * t.nm(t.TEMPLATE["site"]["width"]), H
+    hw = t.nm(t.TEMPLATE["rail"]["width"]) // 2
     ly = db.Layout()
     ly.dbu = t.TEMPLATE["dbu"]
-    top = ly.create_cell("sa13_switch_stand_in")
+    top = ly.create_cell(SWITCH)
     L = lambda *k: ly.layer(*k)
     top.shapes(L(189, 4)).insert(db.Box(0, 0, w, h))
     for y, net in ((0, "VSS"), (h, "VDD")):
@@ -114,39 +88,75 @@ def switch_stand_in(tmp_path, left=NWB1, right=NWB1, name="island"):
         top.shapes(L(8, 0)).insert(rail)
         top.shapes(L(8, 2)).insert(rail)
         top.shapes(L(8, 25)).insert(db.Text(net, db.Trans(w // 2, y)))
-    top.shapes(L(14, 0)).insert(db.Box(0, _nm(t.TEMPLATE["psd_y"]), w, h))
-    top.shapes(L(31, 0)).insert(db.Box(left, _nm(t.TEMPLATE["nwell_y"]), w - right, h))
+    top.shapes(L(14, 0)).insert(db.Box(0, t.nm(t.TEMPLATE["psd_y"]), w, h))
+    top.shapes(L(31, 0)).insert(db.Box(left, t.nm(t.TEMPLATE["nwell_y"]), w - right, h))
     gds = tmp_path / f"{name}.gds"
     ly.write(str(gds))
     return gds, {"kind": "switch", "aon": True, "metal2": "none"}
 
 
-def _switch_deck(tmp_path, **kw):
-    gds, spec = switch_stand_in(tmp_path, **kw)
-    found = run_template_deck(gds, "sa13_switch_stand_in", tmp_path / kw.get("name", "island"), spec=spec)
-    return {k for k, v in found.items() if v}
+def _stand_ins(d):
+    """{case: (gds, top cell, table entry)} of every stand-in judged below, drawn into d."""
+    cases = {}
+    for damage in (None, "short", "two_hops", "other_net"):
+        gds, spec = stand_in(d, damage)
+        cases[damage or "clean"] = (gds, BASE, spec)
+    gds, _, spec = cases["clean"]
+    cases["not_a_power_cell"] = (gds, BASE, {**spec, "aon": False})
+    for name, kw in (("island", {}), ("left", {"left": NWB1 - GRID}), ("right", {"right": NWB1 - GRID}),
+                     ("full", {"left": 0, "right": 0})):
+        gds, spec = switch_stand_in(d, name=name, **kw)
+        cases[name] = (gds, SWITCH, spec)
+    gds, _, spec = cases["island"]
+    cases["island_as_logic"] = (gds, SWITCH, {**spec, "kind": "logic"})
+    return cases
 
 
-def test_switch_island_at_the_limit_passes_the_whole_deck(tmp_path):
-    assert _switch_deck(tmp_path) == set()
+@pytest.fixture(scope="module")
+def deck(tmp_path_factory):
+    """{case: the rules with markers}: every stand-in through the template deck in one run."""
+    d = tmp_path_factory.mktemp("power_cells")
+    cases = _stand_ins(d)
+    found = run_template_decks([job(g, c, d / k, spec) for k, (g, c, spec) in cases.items()], d)
+    return {k: {r for r, n in f.items() if n} for k, f in zip(cases, found)}
+
+
+def test_stand_in_passes_the_whole_deck(deck):
+    assert deck["clean"] == set()
+
+
+# the rules each damage must break; the jog of "two_hops" is Metal2 off the band, which T.metal2
+# also flags in a cell without internal Metal2 (the stand-in's table entry)
+@pytest.mark.parametrize("damage,rules", [("short", {"T.aon_rail"}), ("two_hops", {"T.aon_rail", "T.metal2"}),
+                                          ("other_net", {"T.aon_net"})])
+def test_deck_aon_band_only_aon_net(damage, rules, deck):
+    """The band joined to the VDD rail (directly, or through an island of Metal1 and a Metal2 jog
+    off the band) and another net's Metal2 on the band are each caught by their rule."""
+    assert deck[damage] == rules
+
+
+def test_a_cell_that_is_not_a_power_cell_may_not_use_the_band(deck):
+    assert "T.aon_reserved" in deck["not_a_power_cell"]
+
+
+def test_switch_island_at_the_limit_passes_the_whole_deck(deck):
+    assert deck["island"] == set()
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
-def test_deck_switch_to_domain_edge(side, tmp_path):
+def test_deck_switch_to_domain_edge(side, deck):
     """The island one grid step closer than NW.b1 to one side edge (the other side at the limit)
     fails T.switch_nwell_edge, and only it."""
-    assert _switch_deck(tmp_path, **{side: NWB1 - GRID, "name": side}) == {"T.switch_nwell_edge"}
+    assert deck[side] == {"T.switch_nwell_edge"}
 
 
-def test_switch_island_reaching_the_edge_fails(tmp_path):
+def test_switch_island_reaching_the_edge_fails(deck):
     """A switch drawn with the ordinary full-width NWell (its body on the neighbours' net)."""
-    assert _switch_deck(tmp_path, left=0, right=0, name="full") == {"T.switch_nwell_edge"}
+    assert deck["full"] == {"T.switch_nwell_edge"}
 
 
-def test_other_kinds_keep_the_full_width_nwell(tmp_path):
-    gds, spec = switch_stand_in(tmp_path)
-    found = run_template_deck(gds, "sa13_switch_stand_in", tmp_path / "logic", spec={**spec, "kind": "logic"})
-    assert {k for k, v in found.items() if v} == {"T.nwell"}, found
+def test_other_kinds_keep_the_full_width_nwell(deck):
+    assert deck["island_as_logic"] == {"T.nwell"}
 
 
 def test_deck_without_the_kit_rule_table_stops(tmp_path, monkeypatch):
@@ -154,4 +164,4 @@ def test_deck_without_the_kit_rule_table_stops(tmp_path, monkeypatch):
     gds, spec = switch_stand_in(tmp_path)
     monkeypatch.setattr(t, "KIT_RULES_FILE", tmp_path / "no_rules.json")
     with pytest.raises(ToolError):
-        run_template_deck(gds, "sa13_switch_stand_in", tmp_path / "run", spec=spec)
+        run_template_deck(gds, SWITCH, tmp_path / "run", spec=spec)
