@@ -2,8 +2,8 @@
 #   klayout -b -r decks/sa13_template.drc -rd input=X.gds -rd topcell=X \
 #           -rd report=X.lyrdb -rd template=template/sa13_template.json -rd kind=logic [-rd aon=1]
 #           -rd kitrules=<the kit's drc/rule_decks/sg13g2_tech_default.json>
-# Every number comes from the template file (and NW.b1 from the kit's rule table), so a template
-# change moves the deck too.
+# Every number comes from the template file (its kit rules by name from the kit's rule table), so a
+# template change moves the deck too.
 require 'json'
 T = JSON.parse(File.read($template))
 
@@ -57,11 +57,13 @@ nwell = input(31, 0)
 if $kind == 'switch'
   # A switch's NWell is an island on the domain's unswitched supply (docs/template.md, "Supplies
   # of a power-gated domain"): a neighbour's NWell, on the switched rail, reaches the shared side
-  # edge, so the island keeps the kit's NW.b1 (NWells on different nets) from both side edges.
-  # The island stays in the pMOS half of the row like every NWell.
-  nwb1 = JSON.parse(File.read($kitrules))['drc_rules']['NW_b1']
-  (nwell - band(nwb1, T['nwell_y'], w - nwb1, h)).output('T.switch_nwell_edge',
-    "a switch's NWell must keep NW.b1 (#{nwb1} um) from both side edges and stay in #{T['nwell_y']}..#{h}")
+  # edge, so the island keeps the template's switch_nwell_margin (the kit's NW.b1, NWells on
+  # different nets) from both side edges. It stays in the pMOS half of the row like every NWell.
+  rname = T['rules']['switch_nwell_margin']
+  margin = rname.is_a?(String) ? JSON.parse(File.read($kitrules))['drc_rules'][rname.tr('.', '_')] : rname
+  raise "kit rule #{rname} not in #{$kitrules}" unless margin
+  (nwell - band(margin, T['nwell_y'], w - margin, h)).output('T.switch_nwell_edge',
+    "a switch's NWell must keep #{rname} (#{margin} um) from both side edges and stay in #{T['nwell_y']}..#{h}")
 else
   (nwell ^ nw_want).output('T.nwell', "NWell must be exactly 0..#{w} x #{T['nwell_y']}..#{h}")
 end

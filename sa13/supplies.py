@@ -4,8 +4,9 @@ computed from the kit's own files and the template.
   * the always-on Metal2 band (template aon_metal2): its resistance per um from the kit tech LEF's
     Metal2 sheet resistance (RESISTANCE RPERSQ), its average-current limit from the same LEF's
     DCCURRENTDENSITY AVERAGE (mA per um of width), and the IR drop along it at stated currents;
-  * the NWell of a header switch: an island on the domain's unswitched supply, kept NW.b1 (the
-    kit rule for NWells on different nets) from the gated row's NWell on either side.
+  * the NWell of a header switch: an island on the domain's unswitched supply, kept the template's
+    switch_nwell_margin (the kit's NW.b1, NWells on different nets) from the gated row's NWell on
+    either side.
 
     python -m sa13.supplies    prints the table docs/template.md holds (tests/test_supplies.py
                                compares the two)
@@ -64,8 +65,9 @@ def table():
     for i in list(STATED_UA) + [b["limit_ma"] * 1e3]:
         for length in LENGTHS_UM:
             rows.append((f"IR drop, {i:g} uA over {length} um", f"{ir_drop_mv(i, length, b):.2f} mV"))
-    rows.append(("NWell of a switch to a gated row's NWell (NW.b1: NWells on different nets)",
-                 f"{t.rule('NW.b1'):g} um"))
+    rows.append(("NWell of a switch to a gated row's NWell (template switch_nwell_margin: "
+                 f"{t.TEMPLATE['rules']['switch_nwell_margin']}, NWells on different nets)",
+                 f"{t.trule('switch_nwell_margin'):g} um"))
     return ["| figure | value |", "|---|---|"] + [f"| {a} | {v} |" for a, v in rows]
 
 

@@ -176,6 +176,13 @@ def rule(name):
     return v
 
 
+def trule(key):
+    """A template rule (um, "rules" in the template): a kit rule by its name, or the template's own
+    number. The same table the layout kernel (layout/sa13.rb, R) and the template deck read."""
+    v = TEMPLATE["rules"][key]
+    return rule(v) if isinstance(v, str) else v
+
+
 def validate(tp=None):
     """Raise CellError naming the kit rule that a template value breaks."""
     tp = tp or TEMPLATE
@@ -211,6 +218,11 @@ def validate(tp=None):
                 rule(v)
             except CellError as e:
                 errs.append(f"rules.{k}: {e}")
+    m = tp["rules"].get("switch_nwell_margin")
+    m = rule(m) if isinstance(m, str) else m
+    if m is None or m < rule("NW.b1") - 1e-9:
+        errs.append(f"rules.switch_nwell_margin {m} is below NW.b1: a switch's NWell island would sit "
+                    "too close to a neighbour's NWell on another net")
     lu = min(rule("LU.a"), rule("LU.b"))
     if tp["tap_distance"] / 2 + tp["site"]["width"] > lu:
         errs.append(f"tap distance {tp['tap_distance']} puts devices beyond LU.a/LU.b {lu} um from a tie")

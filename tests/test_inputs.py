@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 from sa13 import template as t
 
 
@@ -91,3 +93,21 @@ def test_kernel_and_python_read_the_same_kit_rules(tmp_path):
     assert r.returncode == 0, r.stderr
     assert [int(x) for x in r.stdout.split()] == [t.nm(t.rule(n)) for n in names]
     assert t.nm(t.rule("M2.b")) == t.nm(t.rule("M3.b")) and t.nm(t.rule("M2.b")) != t.nm(t.rule("M1.b"))
+
+
+@pytest.mark.parametrize("margin,ok", [("NW.b1", True), (1.8, True), (1.795, False), (None, False)])
+def test_switch_nwell_margin_below_nw_b1_stops(margin, ok, tmp_path):
+    """The template's switch_nwell_margin (a switch's NWell island to its side edges, docs/template.md)
+    may not fall below the kit's NW.b1 (1.8 um): at the limit, by name or by number, the template
+    holds; one grid step below, or left out, it stops with the rule named."""
+    def change(tp):
+        if margin is None:
+            del tp["rules"]["switch_nwell_margin"]
+        else:
+            tp["rules"]["switch_nwell_margin"] = margin
+    r = _draw_with_template(tmp_path, change)
+    if ok:
+        assert r.returncode == 0, r.stderr
+    else:
+        assert r.returncode == 2 and "switch_nwell_margin" in r.stderr and "NW.b1" in r.stderr, r.stderr
+        assert no_output(tmp_path)

@@ -66,7 +66,7 @@ def stand_in(tmp_path, damage=None):
 
 
 # ------------------------------------------------------------------ a switch's NWell island
-NWB1 = t.nm(t.rule("NW.b1"))
+NWB1 = t.nm(t.trule("switch_nwell_margin"))      # the kit's NW.b1 (template rules)
 GRID = t.nm(t.TEMPLATE["grid"])
 SW_SITES = 12
 SWITCH = "sa13_switch_stand_in"

@@ -111,7 +111,7 @@ The band's figures, from the kit tech LEF (`sg13g2_tech.lef`, Metal2) and the te
 | IR drop, 100 uA over 500 um | 23.41 mV |
 | IR drop, 440 uA over 100 um | 20.60 mV |
 | IR drop, 440 uA over 500 um | 103.00 mV |
-| NWell of a switch to a gated row's NWell (NW.b1: NWells on different nets) | 1.8 um |
+| NWell of a switch to a gated row's NWell (template switch_nwell_margin: NW.b1, NWells on different nets) | 1.8 um |
 
 The drops are the whole current taken over the whole length, the worst case. At the retention and
 control currents (tens of uA) a 500 um row loses a few mV. At the limit a 100 um band loses 21 mV.
@@ -137,8 +137,9 @@ cells with `"aon": true`, the switch's in section 4):
   `aon_metal2.net` in the template), so no other net shares the band.
 * `T.aon_rail`: no path of Metal1, Via1 and Metal2 joins the band to either Metal1 rail. The deck
   grows the rails' nets layer by layer until they stop growing.
-* `T.switch_nwell_edge` (kind `switch`, section 4): a switch's NWell keeps NW.b1 (read from the
-  kit's rule table) from both side edges and stays in the pMOS half. `T.nwell`, the full-width
+* `T.switch_nwell_edge` (kind `switch`, section 4): a switch's NWell keeps the template's
+  `switch_nwell_margin` (`rules`: the kit's NW.b1; the template check refuses less) from both side
+  edges and stays in the pMOS half. `T.nwell`, the full-width
   NWell, holds for every other kind.
 
 `tests/test_power_cells.py` runs these rules on stand-ins.
