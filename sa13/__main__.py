@@ -67,7 +67,8 @@ def cmd_drc(names):
     from .drc import kit_drc_per_cell
     names = names or list(t.CELLS)
     for n in names:
-        t.cell(n)
+        t.cell(n)       # an unknown cell stops here, before anything is removed
+    for n in names:
         # a run that stops part-way leaves no earlier verdict behind to be read as this one's
         (t.BUILD / "drc" / n / "result.json").unlink(missing_ok=True)
     found = kit_drc_per_cell(load_with_tap(*names), names, "sa13_drc_cells", t.BUILD / "drc" / "cells")

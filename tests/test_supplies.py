@@ -40,10 +40,10 @@ def test_a_kit_lef_without_the_figures_stops(damage, tmp_path, monkeypatch):
     text = supplies.TECH_LEF.read_text()
     if damage == "no_rpersq":
         text = text.replace("RESISTANCE RPERSQ 0.103", "RESISTANCE 0.103")
-    elif damage == "no_current":
-        text = text.replace("LAYER Metal2", "LAYER Metal2\n  ").split("END Metal2")
-        text[0] = text[0].replace("DCCURRENTDENSITY AVERAGE", "# DCCURRENTDENSITY")
-        text = "END Metal2".join(text)
+    elif damage == "no_current":      # Metal2's own current density line commented out
+        head, rest = text.split("LAYER Metal2", 1)
+        body, tail = rest.split("END Metal2", 1)
+        text = head + "LAYER Metal2" + body.replace("DCCURRENTDENSITY AVERAGE", "# DCCURRENTDENSITY") + "END Metal2" + tail
     else:
         text = text.replace("LAYER Metal2", "LAYER MetalX").replace("END Metal2", "END MetalX")
     lef = tmp_path / "tech.lef"
