@@ -112,13 +112,15 @@ if $aon == '1'
   m2d.interacting(aon).not_interacting(labels(10, 25).texts(net))
      .output('T.aon_net', "Metal2 on the always-on band without the label #{net}: only the always-on net may use the band")
   v1 = input(19, 0)
-  reach1 = m1.interacting(rails)
-  reach2 = m2d.interacting(v1.interacting(reach1))
+  # reach1/reach2: the merged Metal1/Metal2 polygons reached so far; a polygon reached again does
+  # not change a merged count, a new one (disjoint: shapes come whole from the merged layers) does
+  reach1 = m1.interacting(rails).merged
+  reach2 = m2d.interacting(v1.interacting(reach1)).merged
   (v1.count + 1).times do
-    more1 = m1.interacting(v1.interacting(reach2)) + reach1
-    more2 = m2d.interacting(v1.interacting(more1))
+    more1 = (reach1 + m1.interacting(v1.interacting(reach2))).merged
+    more2 = m2d.interacting(v1.interacting(more1)).merged
     break if more1.count == reach1.count && more2.count == reach2.count
-    reach1, reach2 = more1.merged, more2
+    reach1, reach2 = more1, more2
   end
   reach2.interacting(aon).output('T.aon_rail', 'the always-on band is joined to a Metal1 rail through Metal1, Via1 and Metal2')
 end
