@@ -539,17 +539,22 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   restoring), so its energy grows with the window (0.034 pJ at 6 R C, 0.041 at 12 R C at its
   largest load).
 - **Benchmark**: `make lib-bench` (the whole library, nothing cached, `taskset -c 0,1`) writes
-  `reports/lib_bench.json`, read by the unmet list. Measured 2026-12-17 at a99924c (taskset -c 2,3,
-  a 2-core CI run on cores 0,1 beside it): 21 cells, 45 arcs x 3 corners, 17,199 transients, 4.26
-  million time points, **1344 s (22.4 min) on 2 cores: over the 20-minute target**. An earlier run
-  of 19 cells with six other jobs on the machine took 2046 s. Before: about 17,000 CPU seconds
-  (2 h 20 min on 2 cores); now about 2,700 (6x less). Where the rest goes: the seven full adders are
-  95 % of it (each 2,646 transients: 6 arcs, up to four sensitising vectors a non-unate arc, 49
-  points, 3 corners), and inside ngspice 82 % is the PSP device evaluation (`rusage` of a
-  mirror-adder sweep: 9.4 s, matrix load 7.6 s, about 870 Newton iterations a transient). The next
-  step needs fewer transients: sweeping only the worst sensitising vector of each direction (chosen
-  by a probe) instead of the elementwise
-  worst of all, which changes what a table entry means.
+  `reports/lib_bench.json`, read by the unmet list.
+  - *Latest run,* started 2026-12-17 at e59a7da; the file names the head at its end, 22e824d, and
+    no characterisation source changed between them. Cores 2-7 ran short tests now and then.
+    23 cells, 60 arcs x 3 corners, 14,638 transients, 3.29 million time points: **2023 s on
+    2 cores, 3922 CPU s of ngspice, over the 20-minute target**.
+  - *Earlier, at a99924c:* 21 cells, 17,199 transients, 1344 s. That run had 4 fewer cells; its
+    transients were cut by merging each input edge's outputs into one sweep (issue 20).
+  - *Per transient.* The two runs are not like for like: the full adders' per-transient CPU went
+    up today on the same code. The machine's speed varied by 26-90 % between CI runs the same
+    day (README, CI time).
+  - *Where the time goes.* The full adders are most of it (each 1,764 transients: 12 sweeps of 49
+    points a corner, 3 corners). Inside ngspice, 82 % is the PSP device evaluation (`rusage` of a
+    mirror-adder sweep: 9.4 s, matrix load 7.6 s, about 870 Newton iterations a transient).
+  - *Sweeping only the worst sensitising vector:* measured, and it does not apply. On
+    sa13_fa_mirror_x1 no side vector dominates another on every quantity (README, CI time,
+    "Tried for issue 20").
 
 ### Every figure seen twice (issue 14)
 - **Second route.** `sa13/crosscheck.py` (Liberty entries, and the per-cell figures of

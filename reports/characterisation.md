@@ -243,4 +243,4 @@ Worst |error|: 3.04 % over 144 values.
 
 ## Benchmark
 
-`make lib-bench` ([lib_bench.json](lib_bench.json)): 21 cells, 45 arcs, 3 corners, 17199 transients, 4258777 time points, 1343.5 s wall on 2 cores.
+`make lib-bench` ([lib_bench.json](lib_bench.json)): 23 cells, 60 arcs, 3 corners, 14638 transients, 3288873 time points, 2023.2 s wall on 2 cores.
