@@ -546,9 +546,10 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
     2 cores, 3922 CPU s of ngspice, over the 20-minute target**.
   - *Earlier, at a99924c:* 21 cells, 17,199 transients, 1344 s. That run had 4 fewer cells; its
     transients were cut by merging each input edge's outputs into one sweep (issue 20).
-  - *Per transient.* The two runs are not like for like: the full adders' per-transient CPU went
-    up today on the same code. The machine's speed varied by 26-90 % between CI runs the same
-    day (README, CI time).
+  - *Per transient.* The two runs are not like for like:
+    - the characteriser changed in between: a merged sweep loads and settles every output its
+      edge switches, so its transients are longer;
+    - the machine's speed varied by 26-90 % between CI runs the same day (README, CI time).
   - *Where the time goes.* The full adders are most of it (each 1,764 transients: 12 sweeps of 49
     points a corner, 3 corners). Inside ngspice, 82 % is the PSP device evaluation (`rusage` of a
     mirror-adder sweep: 9.4 s, matrix load 7.6 s, about 870 Newton iterations a transient).
