@@ -5,9 +5,12 @@ sensitising) one ngspice run sweeps all 49 (slew, load) points with `alter` of t
 and of the load capacitors, and measures every output the edge switches (a full adder's S and CO
 under the same side vector: 12 sweeps a corner, not one per arc and vector, 18). Every output the
 edge switches is loaded alike with the table's load (as the flip-flops' outputs are), an output it
-does not switch is left open (as every other output was before); each point's transient has an
-input rise and fall, so it gives both edges of each output: 50 %-50 % delay, 20 %-80 % output
-transition, supply energy and input charge.
+does not switch is left open (as every other output was before). Each point has two transients,
+the input's rise and its fall, and each starts from the DC operating point of the state before its
+edge (the inputs held, the cell settled; issue 29: an edge that follows the other one within a few
+ns can differ from it, by -10.8 % on a GDI node of sa13_fa_hybrid); together they give both edges
+of each output: 50 %-50 % delay (the output's last crossing), 20 %-80 % output transition (its
+last crossings), supply energy and input charge.
 
 Conventions (as the kit's Liberty): time ns, capacitance pF, leakage pW, energy pJ
 (internal_power tables), delay thresholds 50 %, slew thresholds 20 %/80 %
@@ -200,9 +203,10 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
     Returns ({out: {quantity: [[value per load] per slew]}}, stats) with delay/transition of the
     output's rise and fall, the internal energy of the input edge that makes its rise and its
     fall (the whole cell's: the same for every output of one edge, book_energy shares it out),
-    and the input charge of rise/fall. The leakage subtracted from the supply charge is the
-    cell's DC supply current in the state each window settles to (input high after the first
-    edge, low after the second), from two operating points of the same deck."""
+    and the input charge of rise/fall. Each edge is a transient of its own from the DC operating
+    point of the input's level before it. The leakage subtracted from the supply charge is the
+    cell's DC supply current in the state each window settles to (input high after the rise, low
+    after the fall), from two operating points of the same deck."""
     vdd = corner.vdd
     # the k-th switching output on node out<k> with load Cl<k>, its measurements suffixed o<k>
     # (the first: out, Cl, none); an output that does not switch on nc_<out>, open
@@ -212,7 +216,9 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
     node = {o: f"out{ix[o]}" for o in loaded}
     sfx = {o: f"o{ix[o]}" if ix[o] else "" for o in loaded}
     meas = [o for o in loaded if o in outs]
-    names = SHARED + tuple(x + sfx[o] for o in meas for x in PER_OUTPUT)
+    # the values of window k's transient (k = 1: the input rising, 2: falling)
+    names = {k: tuple(f"{x}{k}" for x in SHARED) + tuple(f"{x}{k}{sfx[o]}" for o in meas for x in PER_OUTPUT)
+             for k in (1, 2)}
     bind = {**nl.bind_supplies(), **{o: node.get(o, f"nc_{o}") for o in nl.outputs}}
     opts = (".option klu\n" if sim.klu else "") + (f".option trtol={sim.trtol}\n" if sim.trtol else "")
     lines = [header(corner, f"char {nl.name} {pin}->{','.join(meas)} {corner.name}"), opts, f".include {nl.name}.sp\n",
@@ -232,15 +238,14 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
             bind[p] = f"side_{p}"
     lines.append(_dut(nl, bind))
     lines.append(".control\n")
-    # DC supply current with the input low and high (i(vdd) < 0 when it sources)
-    # (kept as variables: `destroy all` removes the op plot's vectors)
+    # DC supply and input currents with the input low and high (i(vdd) < 0 when it sources), kept
+    # as variables (`destroy all` removes the op plot's vectors); each edge's transient takes the
+    # currents of the state it starts from out of its charge meters
     lines.append("op\nlet ilo = i(vdd)\nlet iinlo = i(vin)\necho \"@@ ilo $&ilo\"\necho \"@@ iinlo $&iinlo\"\n"
-                 "set ilov = $&ilo\nset iinlov = $&iinlo\n")
-    if sim.charge_nodes:
-        lines.append("alter iqdd = $&ilo\nalter iqin = $&iinlo\n")
-    lines.append("destroy all\n")
+                 "set ilov = $&ilo\nset iinlov = $&iinlo\ndestroy all\n")
     lines.append(f"alter @vin[pulse] = [ {vdd} {vdd} 0 1e-11 1e-11 1e-9 4e-9 ]\n")
-    lines.append("op\nlet ihi = i(vdd)\necho \"@@ ihi $&ihi\"\ndestroy all\n")
+    lines.append("op\nlet ihi = i(vdd)\nlet iinhi = i(vin)\necho \"@@ ihi $&ihi\"\n"
+                 "set ihiv = $&ihi\nset iinhiv = $&iinhi\ndestroy all\n")
     if sim.save:
         lines.append("save v(in) " + "".join(f"v({node[o]}) " for o in meas)
                      + ("v(qdd) v(qin)\n" if sim.charge_nodes else "vdd#branch vin#branch\n"))
@@ -257,45 +262,45 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
         for j, c in enumerate(loads):
             settle = 0.3e-9 + sim.settle_tint * t_int + sim.settle_rc * r * 1e3 * c * 1e-12 + ramp
             td = 20e-12
-            pw = ramp + settle
-            t1 = td + ramp + pw          # end of window 1 = start of the falling input edge
-            tend = t1 + ramp + settle
-            per = 2 * tend
             key = f"p{i}_{j}"
-            lines = points[(i, j)] = []
-            lines.append(f"alter @vin[pulse] = [ 0 {vdd} {td:.6e} {ramp:.6e} {ramp:.6e} {ramp + pw - ramp:.6e} {per:.6e} ]\n")
-            lines += [f"alter cl{ix[o]} = {c * 1e-12:.6e}\n" for o in loaded]
+            lines = points[(i, j)] = [f"alter cl{ix[o]} = {c * 1e-12:.6e}\n" for o in loaded]
             if sim.max_step is None:
                 edge = max(sim.ramp_share * ramp, math.log(4) * r * 1e3 * c * 1e-12 + t_int)
-                lines.append(f"tran {edge / 50:.4e} {tend + 2e-12:.6e} 0 {edge * sim.edge_cap:.4e}\n")
-            else:
-                lines.append(f"tran 1e-12 {tend + 2e-12:.6e} 0 {sim.max_step:.4e}\n")
-            for o in meas:
-                e1, e2 = ("rise", "fall") if outs[o] else ("fall", "rise")
-                v = f"v({node[o]})"
-                lines.append(f"meas tran {key}d1{sfx[o]} trig v(in) val={h} rise=1 targ {v} val={h} {e1}=1\n")
-                lines.append(f"meas tran {key}d2{sfx[o]} trig v(in) val={h} fall=1 targ {v} val={h} {e2}=1\n")
-                for w, e in (("t1", e1), ("t2", e2)):
+            # Each input edge is its own transient from the DC operating point of the state before
+            # it: the inputs held, the cell settled (issue 29: a GDI node of sa13_fa_hybrid creeps
+            # to its DC level over tens of us, so an edge a few ns after the other one is faster
+            # than the same edge from a held input). Window k: the input edge at td and the
+            # settling after it (the rise's window is a ramp longer, as when both edges shared one
+            # transient: the energy windows of the README are unchanged).
+            for k, v0, v1, w, e_in, iq, iqin in ((1, 0.0, vdd, 2 * ramp + settle, "rise", "ilov", "iinlov"),
+                                                   (2, vdd, 0.0, ramp + settle, "fall", "ihiv", "iinhiv")):
+                tend = td + w
+                lines.append(f"alter @vin[pulse] = [ {v0} {v1} {td:.6e} {ramp:.6e} {ramp:.6e} 1 2 ]\n")
+                if sim.charge_nodes:
+                    lines.append(f"alter iqdd = ${iq}\nalter iqin = ${iqin}\n")
+                if sim.max_step is None:
+                    lines.append(f"tran {edge / 50:.4e} {tend + 2e-12:.6e} 0 {edge * sim.edge_cap:.4e}\n")
+                else:
+                    lines.append(f"tran 1e-12 {tend + 2e-12:.6e} 0 {sim.max_step:.4e}\n")
+                for o in meas:
+                    e = ("rise" if outs[o] else "fall") if k == 1 else ("fall" if outs[o] else "rise")
+                    v = f"v({node[o]})"
+                    # the output's last crossings: a glitch before the final edge is not the edge
+                    lines.append(f"meas tran {key}d{k}{sfx[o]} trig v(in) val={h} {e_in}=1 targ {v} val={h} {e}=LAST\n")
                     a, b = (lo, hi) if e == "rise" else (hi, lo)
-                    lines.append(f"meas tran {key}{w}{sfx[o]} trig {v} val={a} {e}=1 targ {v} val={b} {e}=1\n")
-            if sim.charge_nodes:
-                for nm, nd, ta, tb in (("q1", "qdd", td, t1), ("q2", "qdd", t1, tend),
-                                       ("c1", "qin", td, td + ramp), ("c2", "qin", t1, t1 + ramp)):
-                    lines.append(f"meas tran {key}{nm}a find v({nd}) at={ta:.6e}\n"
-                                 f"meas tran {key}{nm}b find v({nd}) at={tb:.6e}\n"
-                                 f"let {key}{nm} = ({key}{nm}b - {key}{nm}a) * {QSCALE}"
-                                 + (f" + $ilov * {tb - ta:.6e}\n" if nd == "qdd" else f" + $iinlov * {tb - ta:.6e}\n"))
-            else:
-                lines.append(f"meas tran {key}q1 integ i(vdd) from={td:.6e} to={t1:.6e}\n")
-                lines.append(f"meas tran {key}q2 integ i(vdd) from={t1:.6e} to={tend:.6e}\n")
-                lines.append(f"meas tran {key}c1 integ i(vin) from={td:.6e} to={td + ramp:.6e}\n")
-                lines.append(f"meas tran {key}c2 integ i(vin) from={t1:.6e} to={t1 + ramp:.6e}\n")
-            lines.append(f"let {key}w1 = {t1 - td:.6e}\nlet {key}w2 = {tend - t1:.6e}\n")
-            lines.append(f"let {key}np = length(time)\n")
-            for q in names:
-                lines.append(f"echo \"@@ {key}{q} $&{key}{q}\"\n")
-            lines.append("destroy all\n")
-            n += 1
+                    lines.append(f"meas tran {key}t{k}{sfx[o]} trig {v} val={a} {e}=LAST targ {v} val={b} {e}=LAST\n")
+                if sim.charge_nodes:
+                    for nm, nd, ta, tb, dc in ((f"q{k}", "qdd", td, tend, iq), (f"c{k}", "qin", td, td + ramp, iqin)):
+                        lines.append(f"meas tran {key}{nm}a find v({nd}) at={ta:.6e}\n"
+                                     f"meas tran {key}{nm}b find v({nd}) at={tb:.6e}\n"
+                                     f"let {key}{nm} = ({key}{nm}b - {key}{nm}a) * {QSCALE} + ${dc} * {tb - ta:.6e}\n")
+                else:
+                    lines.append(f"meas tran {key}q{k} integ i(vdd) from={td:.6e} to={tend:.6e}\n")
+                    lines.append(f"meas tran {key}c{k} integ i(vin) from={td:.6e} to={td + ramp:.6e}\n")
+                lines.append(f"let {key}w{k} = {w:.6e}\nlet {key}np{k} = length(time)\n")
+                lines += [f"echo \"@@ {key}{q} $&{key}{q}\"\n" for q in names[k]]
+                lines.append("destroy all\n")
+                n += 1
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     text = short_small_resistors(nl.text, sim.short_ohm) if sim.short_ohm else nl.text
@@ -306,7 +311,7 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
     # output at the fastest slew and largest load, mos_ss) is run again alone with Gear
     # integration; points that converged keep their trapezoidal result.
     for (i, j), pl in points.items():
-        if any(res.get(f"p{i}_{j}{x}") is None for x in names):
+        if any(res.get(f"p{i}_{j}{x}") is None for x in names[1] + names[2]):
             head, rest = pre[0], pre[1:]      # pre[0] is header(): the options follow it
             retry = run_deck(wd, f"{tag}_p{i}_{j}_gear",
                              "".join([head, ".option method=gear\n"] + rest + pl + [END + ".endc\n.end\n"]))
@@ -321,11 +326,11 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
     for i in range(len(slews)):
         for j, c in enumerate(loads):
             g = lambda x: res.get(f"p{i}_{j}{x}")
-            vals = {x: g(x) for x in names}
+            vals = {x: g(x) for x in names[1] + names[2]}
             if any(v is None for v in vals.values()):
                 raise ToolError(f"{nl.name} {pin}->{','.join(meas)} {corner.name}: measurement failed at slew "
                                 f"{slews[i]} load {c}: {[x for x, v in vals.items() if v is None]} (see {wd})")
-            steps += int(vals["np"])
+            steps += int(vals["np1"]) + int(vals["np2"])
             cv2 = c * 1e-12 * vdd * vdd
             # the edge of window 1 (input rising; window 1 settles with the input high) and of window 2
             en = {1: -(vals["q1"] - res["ihi"] * vals["w1"]) * vdd - len(rising[1]) * cv2,
@@ -344,8 +349,8 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
     return q, {"transients": n, "timepoints": steps}
 
 
-SHARED = ("q1", "q2", "c1", "c2", "w1", "w2", "np")   # one value a transient
-PER_OUTPUT = ("d1", "d2", "t1", "t2")                  # one a measured output
+SHARED = ("q", "c", "w", "np")   # one value a transient (suffixed with its window, 1 or 2)
+PER_OUTPUT = ("d", "t")           # one a measured output and window
 
 
 def book_energy(nl, pin, vector, qs):

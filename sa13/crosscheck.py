@@ -4,9 +4,10 @@ The characteriser (sa13/charlib.py) and the report bench (sa13/charreport.py) ea
 numbers once. This module simulates one sample of each again with decks of its own: every input
 of the extracted cell is a PWL source, every output a capacitor; one ngspice run per cell and
 corner first solves the operating point of every input vector (the cell's truth table and its
-supply current, measured, not read from the function), then runs one transient per job (an input
-up and down with the other inputs held) and writes the waveforms with `wrdata`; crossings, slews,
-charges and energies are taken in numpy. Nothing is shared with charlib, charreport, libcheck,
+supply current, measured, not read from the function), then runs the jobs (an input up and down
+with the other inputs held; each edge a transient of its own that starts from the DC operating
+point of the state before it, as the characteriser's do) and writes the waveforms with `wrdata`;
+crossings, slews, charges and energies are taken in numpy. Nothing is shared with charlib, charreport, libcheck,
 energycheck or adderbench (tests/test_modules.py holds the imports to the extracted netlist, the
 corners, the cell table, the Liberty reader and the run folders).
 
@@ -157,7 +158,8 @@ def mid_point(table):
 
 @dataclass
 class Job:
-    """One transient: `pin` up at t0 and down at t0 + window, the other inputs at `side`."""
+    """One job: `pin` up at T0 and down at T0 + window, the other inputs at `side`; each edge is a
+    transient of its own from the settled state before it (segments())."""
     pin: str
     side: dict
     slew: float                 # ns, 20-80 %
@@ -166,9 +168,9 @@ class Job:
     tag: str = ""
     step: float = 2e-12         # s, the largest time step
     e_window: float = None      # s, the energy window (the Liberty's definition), None: the whole window
-    pwl: list = None            # [(t, V)] of `pin` instead of one edge up and down (ramp_charge jobs)
     tstop: float = None
-    marks: list = None          # [(t start, ramp s, rising, slew ns)] of the edges in pwl
+    marks: list = None          # [(t start, ramp s, rising, slew ns)]: these edges of `pin` instead of
+                                # one up and down (ramp_charge jobs)
     extra: list = field(default_factory=list)   # more deck lines (a fan-out bench)
 
     @property
@@ -207,6 +209,49 @@ def _pwl(points):
     return "[ " + " ".join(f"{a:.6e} {b:.6g}" for a, b in points) + " ]"
 
 
+def segments(job, vdd):
+    """[(offset s, tstop s, PWL points of the pin)]: one transient for each input edge of a job,
+    each from the DC operating point of the state before its edge, the edge at T0 of its own time
+    axis (job time = its time + offset) and running to the next edge's start (the last to the
+    job's end)."""
+    if job.marks:
+        edges_ = [(t_, ramp, rising) for t_, ramp, rising, _ in job.marks]
+        tend = job.tstop
+    else:
+        edges_ = [(T0, job.ramp, True), (T0 + job.window, job.ramp, False)]
+        tend = job.tstop or T0 + 2 * job.window
+    out = []
+    for m, (t_, ramp, rising) in enumerate(edges_):
+        nxt = edges_[m + 1][0] if m + 1 < len(edges_) else tend
+        lo, hi = (0.0, vdd) if rising else (vdd, 0.0)
+        # RAMP_POINTS corners along the ramp: breakpoints, so the ramp is resolved by that many
+        # time points whatever the step elsewhere (the input charge is integrated over it)
+        pts = [(0.0, lo)] + [(T0 + ramp * i / RAMP_POINTS, lo + (hi - lo) * i / RAMP_POINTS)
+                             for i in range(RAMP_POINTS + 1)]
+        out.append((t_ - T0, T0 + nxt - t_, pts))
+    return out
+
+
+def read_job(cell, corner, wd, k, job, vdd):
+    """The waveforms of job k on the job's time axis: each edge's transient from its edge on (the
+    first from 0), the one before it up to and with its last point."""
+    parts = []
+    for m, (off, tstop, _) in enumerate(segments(job, vdd)):
+        f = wd / f"j{k}_{m}.txt"
+        if not f.exists():
+            raise ToolError(f"{cell.name} {corner}: transient {k}.{m} ({job.pin} {job.side}) wrote nothing (see {wd})")
+        a = np.loadtxt(f, skiprows=1, ndmin=2)
+        a[:, 0] += off
+        parts.append(a if m == 0 else a[a[:, 0] > off + T0])
+    a = np.concatenate(parts)
+    w = {"t": a[:, 0], "in": a[:, 1]}
+    for m, o in enumerate(cell.outputs):
+        w[o] = a[:, 2 + m]
+    w["idd"] = a[:, 2 + len(cell.outputs)]
+    w["iin"] = a[:, 3 + len(cell.outputs)]
+    return w
+
+
 def run(cell, corner, jobs, tag, ops=True):
     """One ngspice run: the operating point of every input vector (when ops) and the transients
     of jobs. Returns ({vector: {"v": {out: V}, "idd": A, "iin": {pin: A}}}, [waveforms per job])."""
@@ -240,21 +285,19 @@ def run(cell, corner, jobs, tag, ops=True):
             d.append(f'echo "@@ op{k}_iin_{p} $&i(vi_{p})"')
         d.append("destroy all")
     for k, j in enumerate(jobs):
-        for p in cell.inputs:
-            if p == j.pin and j.pwl:
-                pts = j.pwl
-            elif p == j.pin:
-                pts = [(0, 0), (T0, 0), (T0 + j.ramp, vdd), (T0 + j.window, vdd), (T0 + j.window + j.ramp, 0)]
-            else:
-                pts = [(0, j.side[p] * vdd), (1, j.side[p] * vdd)]
-            d.append(f"alter @vi_{p}[pwl] = {_pwl(pts)}")
-        for o in cell.outputs:
-            d.append(f"alter cl_{o} = {max(j.loads.get(o, 0.0), 1e-6) * 1e-12:.6e}")
-        tstop = j.tstop or T0 + 2 * j.window
-        d.append(f"tran {min(j.step, 1e-12):.3e} {tstop:.6e} 0 {j.step:.3e}")
-        outs = " ".join(f"v(o_{o})" for o in cell.outputs)
-        d.append(f"wrdata {(wd / f'j{k}.txt').resolve()} v(i_{j.pin}) {outs} i(vdd) i(vi_{j.pin})")
-        d.append("destroy all")
+        # each input edge of a job is a transient of its own from the DC operating point of the
+        # state before it (the inputs held, the cell settled: the Liberty's definition, issue 29),
+        # written to j<k>_<m>.txt and joined on the job's time axis by read_job()
+        for m, (off, tstop, pts) in enumerate(segments(j, vdd)):
+            for p in cell.inputs:
+                lv = pts if p == j.pin else [(0, j.side[p] * vdd), (1, j.side[p] * vdd)]
+                d.append(f"alter @vi_{p}[pwl] = {_pwl(lv)}")
+            for o in cell.outputs:
+                d.append(f"alter cl_{o} = {max(j.loads.get(o, 0.0), 1e-6) * 1e-12:.6e}")
+            d.append(f"tran {min(j.step, 1e-12):.3e} {tstop:.6e} 0 {j.step:.3e}")
+            outs = " ".join(f"v(o_{o})" for o in cell.outputs)
+            d.append(f"wrdata {(wd / f'j{k}_{m}.txt').resolve()} v(i_{j.pin}) {outs} i(vdd) i(vi_{j.pin})")
+            d.append("destroy all")
     d += ['echo "@@ END 1"', ".endc", ".end", ""]
     c0 = cpu_seconds(children_only=True)
     res = run_deck(wd, "xc", "\n".join(d))
@@ -266,18 +309,7 @@ def run(cell, corner, jobs, tag, ops=True):
         if got["idd"] is None or any(x is None for x in got["v"].values()):
             raise ToolError(f"{cell.name} {corner}: operating point of {v} failed (see {wd})")
         opres[v] = got
-    waves = []
-    for k, j in enumerate(jobs):
-        f = wd / f"j{k}.txt"
-        if not f.exists():
-            raise ToolError(f"{cell.name} {corner}: transient {k} ({j.pin} {j.side}) wrote nothing (see {wd})")
-        a = np.loadtxt(f, skiprows=1, ndmin=2)
-        w = {"t": a[:, 0], "in": a[:, 1]}
-        for m, o in enumerate(cell.outputs):
-            w[o] = a[:, 2 + m]
-        w["idd"] = a[:, 2 + len(cell.outputs)]
-        w["iin"] = a[:, 3 + len(cell.outputs)]
-        waves.append(w)
+    waves = [read_job(cell, corner, wd, k, j, vdd) for k, j in enumerate(jobs)]
     return opres, waves
 
 
@@ -346,22 +378,16 @@ def ramp_job(lib, cell, tt, pin, out, side, load, vdd, tag):
     charges of the pin capacitance's definition (charge during the ramp / VDD) at 7 table points."""
     tg = lib.timing(pin, out)
     slews = lib.table(tg, "cell_rise")[0]
-    pts, marks, t_ = [(0.0, 0.0)], [], T0
-    step = 20e-12
+    marks, t_ = [], T0
     for s in slews:
         ramp = s / (HI - LO) * 1e-9
         d = max(interp(lib.table(tg, k), s, load) for k in ("cell_rise", "cell_fall"))
         tr = max(interp(lib.table(tg, k), s, load) for k in ("rise_transition", "fall_transition"))
         w = 0.2e-9 + ramp + CIN_SETTLE * (d + tr) * 1e-9
-        step = 500e-12
         for rising in (True, False):
-            lo, hi = (0.0, vdd) if rising else (vdd, 0.0)
-            # RAMP_POINTS corners along the ramp: each is a breakpoint, so every ramp is resolved by
-            # that many time points whatever the step elsewhere (the charge is integrated over it)
-            pts += [(t_ + ramp * k / RAMP_POINTS, lo + (hi - lo) * k / RAMP_POINTS) for k in range(RAMP_POINTS + 1)]
             marks.append((t_, ramp, rising, s))
             t_ += w
-    return Job(pin, side, slews[0], loaded(cell, tt, pin, side, load), 0.0, tag, step, None, pts, t_, marks)
+    return Job(pin, side, slews[0], loaded(cell, tt, pin, side, load), 0.0, tag, 500e-12, None, t_, marks)
 
 
 def ramp_charges(cell, job, w, opres, vdd):

@@ -1,7 +1,8 @@
 """The Liberty's internal energies against an independent integration of the supply current.
 
-One table point of one arc is simulated by a deck of its own (a PWL input edge up and down, a
-fixed 1 ps largest step, `wrdata` of the supply current) and integrated in numpy; the leakage
+One table point of one arc is simulated by a deck of its own (a PWL input edge up, and one down,
+each a transient from the DC operating point of the level before it; a fixed 1 ps largest step,
+`wrdata` of the supply current) and integrated in numpy; the leakage
 taken out is the cell's DC supply current in the state each window ends in (two operating
 points), and C_load x VDD^2 is taken from a rising output, as the Liberty books it. Nothing is
 shared with sa13/charlib.py beyond the extracted netlist and the corner table. Two window
@@ -42,16 +43,17 @@ def sensitising(name, pin, out):
 def simulate(net, name, pin, out, vector, corner, slew, load, window, workdir):
     """(energy of window 1, energy of window 2) in pJ, and the input-high/low DC currents (A).
 
-    Window 1 starts with the input rising, window 2 with it falling; each window's energy is
-    VDD x (charge from VDD - DC current of its end state x its length)."""
+    Window 1 starts with the input rising, window 2 with it falling; each is a transient of its
+    own from the DC operating point of the input's level before its edge (the input held, the
+    cell settled: the Liberty's definition, issue 29), and each window's energy is VDD x (charge
+    from VDD - DC current of its end state x its length)."""
     vdd = corner.vdd
     ins = t.cell(name)["inputs"]
     text = Path(net).read_text()
     ports = subckt_ports(text, name)
     ramp = slew / 0.6 * 1e-9
     t0 = 50e-12
-    t1 = t0 + window                       # the falling input edge starts here
-    tend = t1 + window
+    t1 = t0 + window                       # each window ends here
     conn = {"VDD": "vdd", "VSS": "0", out: "y"}
     side = []
     for p, b in zip(ins, vector):
@@ -61,30 +63,31 @@ def simulate(net, name, pin, out, vector, corner, slew, load, window, workdir):
             conn[p] = f"s_{p}"
             side.append(f"V{p} s_{p} 0 {b * vdd}")
     pins = [conn.get(p, f"float_{p}") for p in ports]
+
+    def edge(lo, hi):
+        return f"[ 0 {lo} {t0:.6e} {lo} {t0 + ramp:.6e} {hi} ]"
     deck = [header(corner, f"energy check {name} {pin}->{out}"), f".include {Path(net).resolve()}",
             f"Vdd vdd 0 {vdd}", *side, f"Xdut {' '.join(pins)} {name}", f"Cload y 0 {load * 1e-12:.6e}",
-            f"Va a 0 PWL(0 0 {t0:.6e} 0 {t0 + ramp:.6e} {vdd} {t1:.6e} {vdd} {t1 + ramp:.6e} 0)",
+            "Va a 0 PWL(0 0 1 0)",
             ".control",
             "op", "let ilo = i(vdd)", "echo \"@@ ilo $&ilo\"",
             f"alter @va[pwl] = [ 0 {vdd} 1 {vdd} ]", "op", "let ihi = i(vdd)", "echo \"@@ ihi $&ihi\"",
-            f"alter @va[pwl] = [ 0 0 {t0:.6e} 0 {t0 + ramp:.6e} {vdd} {t1:.6e} {vdd} {t1 + ramp:.6e} 0 ]",
-            f"tran 1e-12 {tend:.6e} 0 1e-12",
-            "wrdata supply.txt i(vdd) v(y)", "echo \"@@ END 1\"", ".endc", ".end", ""]
+            f"alter @va[pwl] = {edge(0, vdd)}", f"tran 1e-12 {t1:.6e} 0 1e-12", "wrdata rise.txt i(vdd) v(y)",
+            f"alter @va[pwl] = {edge(vdd, 0)}", f"tran 1e-12 {t1:.6e} 0 1e-12", "wrdata fall.txt i(vdd) v(y)",
+            "echo \"@@ END 1\"", ".endc", ".end", ""]
     wd = Path(workdir)
     res = run_deck(wd, "energy", "\n".join(deck))
-    data = np.loadtxt(wd / "supply.txt")
-    tm, idd = data[:, 0], data[:, 1]
-
-    def charge(a, b):
-        m = (tm >= a) & (tm <= b)
-        return np.trapezoid(np.interp(np.r_[a, tm[m], b], tm, idd), np.r_[a, tm[m], b])
-    e1 = -(charge(t0, t1) - res["ihi"] * (t1 - t0)) * vdd * 1e12
-    e2 = -(charge(t1, tend) - res["ilo"] * (tend - t1)) * vdd * 1e12
-    vy = data[:, 3]           # wrdata writes a time column before each vector
-    settled = abs(vy[np.searchsorted(tm, t1) - 1] - vy[np.searchsorted(tm, t1) - 20]) < 1e-3 * vdd
-    if not settled:
-        raise ToolError(f"{name} {pin}->{out}: output not settled within the {window * 1e9:.2f} ns window")
-    return e1, e2, res["ihi"], res["ilo"]
+    es = []
+    for f, dc in (("rise.txt", res["ihi"]), ("fall.txt", res["ilo"])):
+        data = np.loadtxt(wd / f)
+        tm, idd = data[:, 0], data[:, 1]
+        m = (tm >= t0) & (tm <= t1)
+        x = np.r_[t0, tm[m], t1]
+        es.append(-(np.trapezoid(np.interp(x, tm, idd), x) - dc * (t1 - t0)) * vdd * 1e12)
+        vy = data[:, 3]           # wrdata writes a time column before each vector
+        if abs(vy[-1] - vy[-20]) >= 1e-3 * vdd:
+            raise ToolError(f"{name} {pin}->{out}: output not settled within the {window * 1e9:.2f} ns window")
+    return es[0], es[1], res["ihi"], res["ilo"]
 
 
 def table_energy(net, name, pin, out, corner, slew, load, window, workdir):

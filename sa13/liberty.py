@@ -309,7 +309,10 @@ def liberty(libname, corner, cells, specs=None):
     specs = specs or {}
     seq = any(_sequential(d, specs) for d in cells)
     L = [f"/* {libname}: sa13rings standard cells, IHP SG13G2. Characterised by sa13/charlib.py",
-         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit."]
+         "   from Magic RC-extracted layouts with ngspice and the kit's PSP models. Generated: do not edit.",
+         "   Input history: every edge of a combinational cell is simulated from the DC operating point of the inputs",
+         "   before it (held, the cell settled), with the other inputs held; README \"Input history\" gives what an edge",
+         "   that follows the other one within a few ns does instead."]
     L += MULTI_OUTPUT_HEADER
     if seq:
         L += [x.format(pushout=SEQ["pushout"], margin=SEQ["bracket_margin_ns"], steps=SEQ["resolution_halvings"],

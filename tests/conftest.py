@@ -9,6 +9,16 @@ sys.path.insert(0, str(ROOT))
 
 from sa13 import template as t  # noqa: E402
 
+# the cases the issues name (../shared/cases beside the project); a test that reads one fails
+# with one message when the folder is not there
+CASES = ROOT.parent / "shared" / "cases"
+
+
+def case_file(case, name):
+    p = CASES / case / name
+    assert p.exists(), f"{p} missing: the case folder ../shared/cases must lie beside the project"
+    return p
+
 
 def result(kind, name):
     p = t.BUILD / kind / name / "result.json"

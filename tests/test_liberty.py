@@ -152,7 +152,7 @@ def test_an_aborted_sweep_point_is_rerun_with_gear(tmp_path, monkeypatch):
     vec, up = cases[0]
     q, st = charlib.sweep(nl, p, {o: up}, vec, CORNERS["typ"], [0.04], [0.002, 0.01], tmp_path)
     q = q[o]
-    assert st["transients"] == 2 and len(decks) == 2
+    assert st["transients"] == 4 and len(decks) == 2     # two points, each edge a transient
     assert ".option method=gear" in decks[1] and "p0_1d1" in decks[1] and "p0_0d1" not in decks[1]
     assert all(v is not None and v > 0 for v in q["delay_rise"][0] + q["delay_fall"][0])
     monkeypatch.setattr(charlib, "run_deck", real)
