@@ -54,7 +54,7 @@ build/drc/array/result.json: gds
 	$(PY) -m sa13 drc-array || true
 
 lvs: $(CELLS:%=build/lvs/%/result.json)
-build/lvs/%/result.json: build/gds/%.gds build/gds/sa13_tap.gds build/gds/sa13_inv_x1.gds cdl/sa13rings.cdl
+build/lvs/%/result.json: build/gds/%.gds build/gds/sa13_tap.gds build/gds/sa13_inv_x1.gds cdl/sa13rings.cdl sa13/lvs.py cells/cells.json
 	$(PY) -m sa13 lvs $* || true
 
 # one KLayout run holds every cell's template deck (python -m sa13 tdrc); it writes

@@ -64,7 +64,7 @@ $(BB)/%/flow.done: $(BLOCK_SRC) $(SA13_ROOT)/blocks/%/config.mk
 	$(call BLOCK_RUN,$*,_flow) && touch $@ || echo "sa13: flow of block $* failed"
 $(BB)/%/drc/result.json: $(BB)/%/flow.done
 	$(call BLOCK_RUN,$*,_drc)
-$(BB)/%/lvs/result.json: $(BB)/%/flow.done
+$(BB)/%/lvs/result.json: $(BB)/%/flow.done sa13/lvs.py sa13/block.py cdl/sa13rings.cdl
 	$(call BLOCK_RUN,$*,_lvs)
 # a missing Liberty is no make error: sta.py reports it and writes no sta.json
 $(BB)/%/sta.json: $(BB)/%/flow.done $(wildcard $(TYP_LIB) $(SLOW_LIB))

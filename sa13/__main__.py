@@ -96,63 +96,16 @@ def cmd_drc_array(_):
 
 
 def cmd_lvs(names):
-    from .layout import between_taps, flatten_as, row
-    from .lvs import run_kit_lvs
+    from .lvs import cell_lvs
     bad = 0
+    cdl = (t.ROOT / "cdl" / "sa13rings.cdl").read_text()
     for n in names:
-        spec = t.cell(n)
         d = t.BUILD / "lvs" / n
-        d.mkdir(parents=True, exist_ok=True)
-        ly = load_with_tap(n)
-        cdl = t.ROOT / "cdl" / "sa13rings.cdl"
-        if not t.has_devices(n):
-            # no devices of its own: check it joins the rails of two inverters
-            ly.read(str(cell_gds("sa13_inv_x1")))
-            top = ly.create_cell(f"{n}_lvs")
-            seq = [t.TAP, "sa13_inv_x1", n, "sa13_inv_x1", t.TAP]
-            row(ly, top, seq, 0.0)
-            # inverter pins get distinct names in the wrapper
-            _rename_wrapper_pins(ly, top)
-            cdl = d / f"{n}_lvs.cdl"
-            cdl.write_text(_wrapper_cdl(n))
-            topname = f"{n}_lvs"
-        else:
-            top = between_taps(ly, n, f"{n}_w")
-            topname = n
-        gds = flatten_as(ly, top, topname, d / f"{topname}.gds")
-        ok, why = run_kit_lvs(gds, cdl, topname, d / "run")
+        ok, why = cell_lvs(n, cdl, d)
         write_result(d / "result.json", {"cell": n, "match": ok, "reason": why})
         print(f"lvs {n}: {'match' if ok else 'MISMATCH ' + why}")
         bad += not ok
     return 1 if bad else 0
-
-
-def _rename_wrapper_pins(ly, top):
-    """Flatten-free relabel: the two inverters' A/Y labels become A1/Y1 and A2/Y2."""
-    text = ly.layer(8, 25)
-    k = 0
-    for inst in list(top.each_inst()):
-        if inst.cell.name != "sa13_inv_x1":
-            continue
-        k += 1
-        for pin in ("A", "Y"):
-            for s in inst.cell.shapes(text).each():
-                if s.is_text() and s.text_string == pin:
-                    moved = s.text.transformed(inst.cplx_trans)
-                    moved.string = f"{pin}{k}"
-                    top.shapes(text).insert(moved)
-    # drop the children's A/Y labels so only the renamed ones remain
-    inv = ly.cell("sa13_inv_x1")
-    for s in list(inv.shapes(text).each()):
-        if s.text_string in ("A", "Y"):
-            inv.shapes(text).erase(s)
-
-
-def _wrapper_cdl(n):
-    src = (t.ROOT / "cdl" / "sa13rings.cdl").read_text()
-    return src + (f"\n.SUBCKT {n}_lvs A1 Y1 A2 Y2 VDD VSS\n"
-                  f"X1 A1 Y1 VDD VSS sa13_inv_x1\nX2 A2 Y2 VDD VSS sa13_inv_x1\n"
-                  f"X3 VDD VSS {n}\n.ENDS\n")
 
 
 def cmd_tdrc(names):

@@ -123,6 +123,15 @@ def supply_pins(name):
     return [sup[r] for r in SUPPLY_ROLES if r in sup]
 
 
+def port_order(name):
+    """The cell's ports in the order a netlist instantiates it by position: its inputs, its outputs
+    (the table's order, as the Verilog model lists them), then its supply pins in role order. LVS
+    binds the schematic's .SUBCKT line to this order (issue 30), so the line is checked against the
+    table, not against itself."""
+    c = cell(name)
+    return list(c.get("inputs", [])) + list(c.get("outputs", [])) + supply_pins(name)
+
+
 def supply_binding(name, **nets):
     """{pin: net} binding the cell's supply pins by role: supply_binding(n, power="vdd", ground="vss")."""
     sup = supplies(name)

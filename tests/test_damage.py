@@ -6,7 +6,7 @@ from sa13 import template as t
 from sa13.drc import attribute, kit_drc_per_cell, run_kit_drc
 from sa13.layout import between_taps, flatten_as, load, load_with_tap, row
 from sa13.tools import ToolError
-from sa13.lvs import run_kit_lvs
+from sa13.lvs import cell_lvs, run_kit_lvs
 from sa13.template_deck import run_template_deck
 
 GDS = t.BUILD / "gds"
@@ -134,9 +134,8 @@ def test_wrong_device_width_in_cdl_caught_by_kit_lvs(tmp_path):
     good = "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1"
     start = cdl.index(".SUBCKT sa13_inv_x1 ")
     i = cdl.index(good, start)
-    bad = tmp_path / "bad.cdl"
-    bad.write_text(cdl[:i] + good.replace("w=740.00n", "w=500.00n") + cdl[i + len(good):])
-    gds = t.BUILD / "lvs" / "sa13_inv_x1" / "sa13_inv_x1.gds"
+    bad = cdl[:i] + good.replace("w=740.00n", "w=500.00n") + cdl[i + len(good):]
+    gds = t.BUILD / "lvs" / "sa13_inv_x1" / "sa13_inv_x1_lvs.gds"
     assert gds.exists(), "run make lvs first"
-    ok, why = run_kit_lvs(gds, bad, "sa13_inv_x1", tmp_path / "lvs")
+    ok, why = cell_lvs("sa13_inv_x1", bad, tmp_path / "lvs", gds=gds)
     assert not ok, why
