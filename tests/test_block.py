@@ -49,9 +49,11 @@ def test_generator_uses_every_released_cell_and_every_output_drives():
     assert logic and ties
     for c in logic + ties:
         assert count.get(c, 0) >= 2, f"{c} used {count.get(c, 0)} times"
-    for c, spec in t.CELLS.items():
-        if t.physical(c):
-            assert c not in count, f"{c} belongs to the flow, not the netlist"
+    # one of each released physical cell: the filler alone never places sa13_fill_x4 (issue 31)
+    phys = block.physical_cells()
+    assert "sa13_fill_x4" in phys and "sa13_tap" in phys
+    for c in phys:
+        assert count.get(c) == 1, f"{c} placed {count.get(c, 0)} times by the netlist"
     _, ports, insts = block.parse_verilog(text)
     outs = {p for p in ports if not p.startswith("in")}
     drivers, sinks = {}, {}
