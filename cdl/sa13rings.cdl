@@ -1,4 +1,4 @@
-* sa13rings: hand-written schematics (never extracted from layout).
+* sa13rings: schematics written from the circuits (never extracted from layout).
 * Devices: IHP SG13G2 1.2 V core devices, L = 130 nm unless stated; bodies on the rails.
 
 .SUBCKT sa13_inv_x1 A Y VDD VSS
@@ -99,7 +99,7 @@ MP0 VDD VSS VDD VDD sg13_lv_pmos m=1 w=1.120u l=2.320u ng=1
 .ENDS
 
 * ---- full adders ----
-* Hand-written from the circuits in cells/<family>/README.md. GDI-style cells:
+* Written from the circuits in cells/<family>/README.md. GDI-style cells:
 * the GDI devices keep their bodies on the rails (nMOS VSS, pMOS VDD), unlike
 * true GDI with separate wells, and every output is restored by an inverter.
 

@@ -103,7 +103,7 @@ def truth(name, verilog=None):
 
 def dut_netlist(name, source="pex"):
     """(path, subckt) of the circuit under test.  source 'pex' = Magic RC extraction (the only
-    one used for reported numbers); 'cdl' = the hand schematic (development only)."""
+    one used for reported numbers); 'cdl' = the schematic of cdl/sa13rings.cdl (development only)."""
     if name == KIT:
         from .kitadder import build
         # the kit cells extracted again for each bench run (a kept extraction could be stale)
@@ -427,7 +427,7 @@ def ripple_once(name, corner, net, sub, inv_net, workdir, bits, W):
 # ------------------------------------------------------------------ one topology
 
 def transistors(name, net):
-    """(hand-CDL transistors counting m, extracted device count)."""
+    """(CDL transistors counting m, extracted device count)."""
     import re
     ext = sum(1 for ln in Path(net).read_text().splitlines()
               if ln[:1] in "Xx" and re.search(r"sg13_lv_[np]mos", ln))
@@ -783,7 +783,7 @@ def write_report(args=()):
     sch = [n for n in res if src[n] != "pex"]
     L += ["**Netlists.** Post-layout (Magic RC extraction, `sa13/extract.py`, cell flattened between taps): "
           + (", ".join(f"`{n}`" for n in post) or "none") + "."
-          + (" **Schematic only (hand CDL, NOT post-layout): " + ", ".join(f"`{n}`" for n in sch) + ".**" if sch else ""),
+          + (" **Schematic only (CDL, NOT post-layout): " + ", ".join(f"`{n}`" for n in sch) + ".**" if sch else ""),
           "The kit baseline `kit_fa` is Yosys' mapping of `{co,s}=a+b+ci` onto sg13g2_stdcell "
           f"({', '.join(res[KIT]['kit']['cells'])}), each kit cell extracted from the kit GDS by the same Magic "
           "flow; the wires between the kit cells are one lumped capacitance per net: the cells abutted in "

@@ -1,4 +1,4 @@
-"""Cross-check of the extractor against the hand schematic: Magic (ngspice(lvs) style) + netgen.
+"""Cross-check of the extractor against the schematic (cdl/sa13rings.cdl): Magic (ngspice(lvs) style) + netgen.
 
 The kit LVS (KLayout) signs the layout off; the post-layout benches use Magic's netlist. Both tools
 read the same GDS differently in places (Magic grows Via1 cuts by 0.11 a side to merge arrays, so two

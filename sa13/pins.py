@@ -1,4 +1,4 @@
-"""What an input pin of a cell drives, read from its hand schematic (cdl/sa13rings.cdl).
+"""What an input pin of a cell drives, read from its schematic (cdl/sa13rings.cdl).
 
 A pass-transistor input drives a source or drain as well as gates: the charge it draws then
 depends on what is on the far side of the pass transistor (the cell's own output load among it),

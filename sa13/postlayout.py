@@ -13,7 +13,7 @@ holds them, against the Verilog model simulated with Icarus on the same sequence
 Tie cells: output level with four kit inverters and a 100 kOhm DC load to the
 opposite rail must stay beyond 90 %/10 %; supply current under 1 uA (no short).
 Decaps: capacitance between the rails from an AC analysis (must be at least 90 %
-of the hand schematic's), leakage under 1 uA.
+of the schematic's), leakage under 1 uA.
 Tap/fill: no devices; VDD and VSS distinct ports; DC current between them under 1 nA.
 """
 import json
@@ -35,7 +35,7 @@ def _subckt_text(path):
 
 
 def cdl_subckt(name):
-    """The hand schematic as ngspice text (M devices become X subcircuit calls)."""
+    """The schematic (cdl/sa13rings.cdl) as ngspice text (M devices become X subcircuit calls)."""
     src = (t.ROOT / "cdl" / "sa13rings.cdl").read_text()
     m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s.*?^\.ENDS", src, re.I | re.M | re.S)
     if not m:

@@ -38,7 +38,7 @@ def released_by_bench():
 
 def released_cells():
     """{name: spec} of the cells that go into the LEF, the Liberty and the blocks: every cell of the
-    table whose release gate, if it has one, has released it (no list typed by hand decides it)."""
+    table whose release gate, if it has one, has released it (no list written into a file decides it)."""
     return {n: c for n, c in t.CELLS.items() if not t.release_gated(n) or released(n)}
 
 

@@ -4,7 +4,7 @@
 Every row of the brief (docs/brief.json) whose check does not pass on the current build, one
 line each: id, what, target, what was measured or "not built", where the evidence is. Also every
 cell the release gate withholds, every committed measurement report that is stale against the
-build (sa13/currency.py) and every test that cannot run yet. Nothing is ticked by hand: a cell
+build (sa13/currency.py) and every test that cannot run yet. Nothing is ticked in a file: a cell
 row reads the cell table, the release verdicts (the build's gate), lef/, lib/ and the sign-off
 results; a test or fault row reads the last pytest run (build/test/junit.xml); a figure row reads
 its measurement from a committed report (reports/*.json) or the build. A figure is read from a

@@ -1,4 +1,4 @@
-"""Full-adder family (issue 5): hand CDL, damaged copies, truth tables against the Verilog models.
+"""Full-adder family (issue 5): the CDL, damaged copies, truth tables against the Verilog models.
 
 Needs `make` (GDS of the cells and taps) before it runs; the routing record
 build/route/<cell>.json is written by layout/gen.rb when a cell is drawn.

@@ -2,7 +2,7 @@
 
 The sequence (sa13/sequence.py) is derived from the table's ff description; what it covers is
 read back here from the stimulus and the model's outputs, not from its step texts. The check
-(sa13/postlayout.py `sequential`) must pass the hand schematic and fail damaged copies: a keeper
+(sa13/postlayout.py `sequential`) must pass the schematic (the CDL) and fail damaged copies: a keeper
 removed, D and CLK swapped (schematic), the master-slave link cut and the D/CLK pin labels swapped
 (layout, extracted)."""
 import itertools
@@ -111,7 +111,7 @@ def test_a_bad_ff_description_is_refused(monkeypatch, ff, msg):
         sequence.steps("sa13_x")
 
 
-# ------------------------------------------------------------------ the hand schematic and damaged copies
+# ------------------------------------------------------------------ the schematic and damaged copies
 
 def _schematic(name, tmp_path, damage=None):
     text = postlayout.cdl_subckt(name)
@@ -170,7 +170,7 @@ CONDUCTORS = {"poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
 JOINS = {("cont", "poly"), ("cont", "metal1"), ("metal1", "via1"), ("via1", "metal2")}
 WIRING = ("metal1", "via1", "metal2")      # what a cut removes
 TEXTS = [(8, 25), (10, 25)]
-CLOCK_PHASES = {"CP", "CN"}       # the local clock pair of the hand schematics
+CLOCK_PHASES = {"CP", "CN"}       # the local clock pair of the schematics
 
 
 def _flat_layout(name, d):
@@ -181,7 +181,7 @@ def _flat_layout(name, d):
 
 
 def _cdl_devices(name):
-    """{device: [d, g, s, b]} of the hand schematic."""
+    """{device: [d, g, s, b]} of the schematic (the CDL)."""
     text = CDL.read_text()
     m = re.search(rf"^\.SUBCKT\s+{name}\s.*?^\.ENDS", text, re.M | re.S | re.I)
     return {f[0]: f[1:5] for f in (ln.split() for ln in m.group(0).splitlines()) if f and f[0][:1] == "M"}

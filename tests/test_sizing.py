@@ -1,4 +1,4 @@
-"""The sizing sweep (sa13/sizing.py): resizing the hand schematic and choosing by the target."""
+"""The sizing sweep (sa13/sizing.py): resizing the schematic (the CDL) and choosing by the target."""
 import re
 
 import pytest

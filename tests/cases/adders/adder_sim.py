@@ -1,4 +1,4 @@
-"""Schematic-level (hand CDL) truth-table simulation of the adder cells.
+"""Schematic-level (CDL) truth-table simulation of the adder cells.
 
 A transient run walks all 2^n input vectors (held `hold` ns each, 20 ps
 edges from ideal sources), every output loaded with `load` fF; each output is

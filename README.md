@@ -119,7 +119,7 @@ FO4 with the kit cells extracted by the same Magic flow: sa13_inv_x1 is within 1
 
 ## NAND2 and NOR2 (issue 12)
 `sa13_nand2_x1` and `sa13_nor2_x1` were added as a family through the table alone: their entries in
-`cells/cells.json` (kind, supplies, device rows for the generator), their hand CDL and Verilog
+`cells/cells.json` (kind, supplies, device rows for the generator), their CDL (written from the circuits) and Verilog
 models, and the generated views (Liberty groups, LEF macros, layout digests); every check of the
 other cells then took them (kit DRC alone and in the abutment array, LVS, template deck, pin
 access, kit-copy check, extraction and post-layout check at typ and slow, three-corner Liberty,
@@ -425,7 +425,7 @@ steps of 2 ns (typ) / 3 ns (slow).
   its extreme (the minimum of a 1, the maximum of a 0), against `spec.level_ok` (10 %/90 %); the
   state before the first capture is not judged. Transient: largest step 10 us, `trtol=1`
   (samples within 0.04 mV of a 10 ps-step run), about 1.1 s a corner for sa13_dff_x1.
-- **Faults** (`tests/test_seq_postlayout.py`): the hand schematic passes; the schematic without its
+- **Faults** (`tests/test_seq_postlayout.py`): the schematic (the CDL) passes; the schematic without its
   master keeper, without its slave keeper, or with D and CLK swapped fails at both corners. On the
   layout, the master-slave link (MB to the slave transmission gate) is found by net through the
   kit LVS's cross-reference and cut (the smallest set of Metal1/Via1/Metal2 shapes parting the slave

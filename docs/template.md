@@ -39,8 +39,13 @@ at the ends; rendered by `python -m sa13.pictures` with the kit's layer colours.
 
 ## Device rows and the gap
 * Largest single-finger devices: **Wn 0.84, Wp 1.29** (NWell edge fixed at 1.45). Cells that use
-  both gap tracks (below) are limited to **Wn 0.74, Wp 1.12**, which is what every released logic
-  cell uses per finger (the kit inv_1's widths). More drive means more fingers, not wider ones.
+  both gap tracks (below) are limited to **Wn 0.74, Wp 1.12** (the kit inv_1's widths). What
+  `cdl/sa13rings.cdl` holds per finger: Wn 0.74 / Wp 1.12 in the inverters, NAND2/NOR2, the decaps,
+  the GDI cells, half and full adders, the buffers' output stages and the flip-flops' output
+  inverters; Wn 0.50 / Wp 0.74 in the buffers' first stages, the tie cells and every other device
+  of the flip-flops (clock inverters, transmission gates, latches, the clear gates). No device is
+  wider per finger than the limit (`tests/test_cdl.py` reads every device and holds this list).
+  More drive means more fingers, not wider ones.
 * The N/P gap holds two Metal1 tracks, `lower` y = 1.26 and `upper` y = 1.68 (Metal1 tracks 3 and
   4), for wires 0.24 high. Convention in the inverter chains: the lower track carries the stage input
   (a poly bar with a contact on the first source column), the upper track the drain strap. Poly pads

@@ -1,12 +1,12 @@
 # D flip-flops (sa13_dff_x1, sa13_dffr_x1)
 
 Issue 13. Two cells of kind `sequential` in `cells/cells.json` (their `ff` entry: clocked_on CLK,
-next_state D, and for the reset flop clear !RN), hand schematics in `cdl/sa13rings.cdl`, Verilog
+next_state D, and for the reset flop clear !RN), schematics written from the circuits in `cdl/sa13rings.cdl`, Verilog
 models in `verilog/sa13rings.v`, drawn by `layout/gen.rb` from device rows. No Python module and no
 layout code names the family. The post-layout sequence check (`sa13/sequence.py`) and the Liberty
 (`sa13/seqchar.py`) run on the extracted layouts.
 
-## Circuit (hand CDL at the end of `cdl/sa13rings.cdl`, models at the end of `verilog/sa13rings.v`)
+## Circuit (CDL at the end of `cdl/sa13rings.cdl`, models at the end of `verilog/sa13rings.v`)
 
 Static master-slave flip-flop, positive edge, Q and QN:
 
@@ -114,9 +114,9 @@ Tried with `GEN_PIN_TRIES` 2-40, `GEN_RESTARTS` 1-16, also `GEN_PRES=1.03` with 
 | check | sa13_dff_x1 | sa13_dffr_x1 |
 |---|---|---|
 | `python -m sa13 drc` (kit full deck, between taps, `--no_density`) | 0 | 0 |
-| `python -m sa13 lvs` (kit LVS against the hand CDL, log verdict) | match | match |
+| `python -m sa13 lvs` (kit LVS against the CDL, log verdict) | match | match |
 | `python -m sa13 tdrc` (template deck) | 0 | 0 |
-| `python -m sa13.magic_lvs` (Magic + netgen against the hand CDL) | match uniquely | match uniquely |
+| `python -m sa13.magic_lvs` (Magic + netgen against the CDL) | match uniquely | match uniquely |
 | `python -m sa13 pex` (Magic RC; every pin bound by name) | 24 devices, 6 pins | 28 devices, 7 pins |
 | abutment array `python -m sa13 drc-array` (every ordered pair, 4 rows; both cells in one array) | 0 (909 cells a row) | 0 (same array) |
 | tests/test_pin_access.py, test_kit_xor.py, test_layout_ref.py, test_lef.py | pass | pass |

@@ -10,7 +10,7 @@ Two cells of family `fa_8t`:
 
 ## sa13_fa_8t (16 devices)
 
-Circuit (reference 001, hand CDL in `cdl/sa13rings.cdl`, 16 devices): the
+Circuit (reference 001, CDL in `cdl/sa13rings.cdl`, 16 devices): the
 8-transistor core is a B inverter, a GDI-style XNOR (gate A) giving XN, a
 GDI sum mux (gate CI) and a GDI carry mux (gate X). Restoring inverters make
 X from XN, S from SN and CO from the carry node through two inverters, so the
@@ -28,7 +28,7 @@ schematic): [reports/sizing_sa13_fa_8t.md](../../reports/sizing_sa13_fa_8t.md).
 
 ## sa13_fa_8t_tg (22 devices)
 
-Circuit (hand CDL in `cdl/sa13rings.cdl`):
+Circuit (CDL in `cdl/sa13rings.cdl`):
 - the 8-transistor core of the reference: a B inverter, a GDI-style XNOR (gate A,
   nMOS source B, pMOS source BN) giving XN, a GDI sum mux (gate CI, nMOS source X,
   pMOS source XN) giving SN and a GDI carry mux (gate X, nMOS source CI, pMOS

@@ -1,6 +1,6 @@
 # DPL full adder (sa13_fa_dpl)
 
-Circuit (hand CDL in `cdl/sa13rings.cdl`, 22 devices): inverters make AN, BN
+Circuit (CDL in `cdl/sa13rings.cdl`, 22 devices): inverters make AN, BN
 and CIN; every pass branch is an nMOS and a pMOS with different gates and
 different data, so each output is driven by one nMOS and one pMOS at once
 (full swing):
@@ -28,7 +28,7 @@ them and come out XOR-identical):
   0.22 or closer (0/1, 4/5); vias on tracks 1/2, 2/3, 3/4 are 0.225-0.23 apart.
 - router schedule `rounds` 400, `pres` 1.03 (the first restart of the first pin choice routes).
 
-Checks run on this layout (2026-12-16): kit DRC between taps 0, kit LVS match against the hand
+Checks run on this layout (2026-12-16): kit DRC between taps 0, kit LVS match against the
 CDL, template deck 0, abutment array DRC 0 (521 cells a row, 4 rows), tests/test_pin_access.py
 and tests/test_adders.py (all 50 pass; Magic extraction matches the CDL). Adder bench
 (`python -m sa13.adderbench run -j1 sa13_fa_dpl`, extracted netlist, 166 s): typ (mos_tt 1.2 V

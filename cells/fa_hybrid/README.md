@@ -1,6 +1,6 @@
 # Hybrid full adder of the reference paper (sa13_fa_hybrid)
 
-Circuit (reference 000, Figs. 2-5, hand CDL in `cdl/sa13rings.cdl`, 26 devices):
+Circuit (reference 000, Figs. 2-5, CDL in `cdl/sa13rings.cdl`, 26 devices):
 - SUM: GDI-style XOR and XNOR of A and B (common gate A, sources B / BN),
   a DPL multiplexer selected by X / XN that passes CI or CIN (each data input
   through an nMOS and a pMOS with different gates), and one restoring

@@ -1,6 +1,6 @@
 # Static mirror full adder (sa13_fa_mirror_x1, sa13_fa_mirror_x2)
 
-Circuit (hand CDL in `cdl/sa13rings.cdl`): the 28-transistor mirror adder.
+Circuit (CDL in `cdl/sa13rings.cdl`): the 28-transistor mirror adder.
 Carry gate CON = !(A.B + CI.(A+B)) (10 devices), sum gate
 SN = !(A.B.CI + CON.(A+B+CI)) (14 devices); the pull-up network is the
 mirror image of the pull-down (same series/parallel structure), so every

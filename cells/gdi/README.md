@@ -1,6 +1,6 @@
 # GDI-style XOR2 / XNOR2 (sa13_xor2_gdi, sa13_xnor2_gdi)
 
-Circuit (6 devices, hand CDL in `cdl/sa13rings.cdl`, section `---- full adders ----`):
+Circuit (6 devices, CDL in `cdl/sa13rings.cdl`, section `---- full adders ----`):
 an inverter makes !B; a GDI cell (common gate A, pMOS source and nMOS source
 driven by B / !B) makes the complement of the wanted function; a restoring
 inverter drives Y. XOR2: GDI XNOR (pMOS source !B, nMOS source B) + inverter.

@@ -1,6 +1,6 @@
 # Half adder (sa13_ha)
 
-Circuit (12 devices, hand CDL in `cdl/sa13rings.cdl`): S = A^B as in
+Circuit (12 devices, CDL in `cdl/sa13rings.cdl`): S = A^B as in
 sa13_xor2_gdi (inverter B -> BN, GDI-style XNOR with gate A, restoring
 inverter), CO = A&B as a NAND2 (CON) and an inverter.
 
