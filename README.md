@@ -24,7 +24,7 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | `all` (default) | venv, `build/gds/<cell>.gds` per cell, the release gate of the adder family (`adders-gate`), `build/sa13rings.gds` (the released cells, each a top cell; the cells the release gate withholds go to `build/sa13rings_withheld.gds`), `build/lef/sa13rings.lef` |
 | `drc` | kit `run_drc.py`, full rule set with `--no_density`, on every cell placed between two tap cells: all cells in one run of the deck, 10 um apart (its start-up paid once), each marker counted for the cell whose window holds it (a marker in no window or in two stops the run) into `build/drc/<cell>/result.json` |
 | `drc-array` | the same deck on a four-row abutment array: an Euler walk through every ordered pair of cells, rows R0 / MX / MY / R180 sharing rails, taps at the template's pitch |
-| `lvs` | kit `run_lvs.py` against `cdl/sa13rings.cdl` for every cell (flattened between taps); the verdict is read from the log, since `run_lvs.py` exits 0 on a mismatch. Tap and fill cells are checked joining the rails of two inverters |
+| `lvs` | kit `run_lvs.py` against `cdl/sa13rings.cdl` for every cell (flattened between taps, under a top that instantiates the cell by position in the cell table's port order: README "LVS and the port order"); the verdict is read from the log, since `run_lvs.py` exits 0 on a mismatch. Tap and fill cells are checked joining the rails of two inverters |
 | `tdrc` | our template deck (`decks/sa13_template.drc`) on every cell, all in one KLayout run (`decks/sa13_template_many.rb`) |
 | `signoff` | all four, and the steps of `mk/*.mk`: extraction, post-layout checks, the blocks, the full Liberty regeneration (`lib-regen`) |
 | `test` | `all`, then `signoff`, both in parallel across cells (`-j$(nproc)`), then `pytest tests` (JUnit report `build/test/junit.xml`) |
@@ -127,9 +127,11 @@ the blocks). One finger each, Wn 0.74 / Wp 1.12 as the kit's nand2_1 / nor2_1; t
 needs 6 sites for them (its Metal2 landing per pin), 1.33x the kit's area: see
 `cells/nandnor/README.md` and the kit comparison in `reports/row_cells.md`. Beside the kit cells
 extracted by the same Magic flow and run in the same benches (`python -m sa13 char-report`,
-`reports/characterisation.md` "Like for like", figures in `reports/characterisation.json`), at typ:
-NAND2 FO4 110.6 ps against 90.1 (1.23x), Cin 1.21x, internal energy 1.26x, leakage equal; NOR2 FO4
-1.15x, Cin 1.16x, energy 0.95x. The inverters are within 3 % of the kit's on every figure. The extra
+`reports/characterisation.md` "Like for like", figures in `reports/characterisation.json`, made
+by `make reports-characterisation` at fe995e2), at typ: NAND2 FO4 110.6 ps against 90.1 (1.23x),
+Cin 1.21x, internal energy 1.26x, leakage equal; NOR2 FO4 1.15x, Cin 1.16x, energy 0.92x. The
+inverters are within 3 % of the kit's on FO4, Cin and leakage, and within 4 % on internal energy
+(sa13_inv_x1 1.04x, sa13_inv_x4 0.96x at slow). The extra
 wiring of the 6-site generated layout (pin landings) is what the NAND2/NOR2 pay for. With them Yosys maps
 general logic onto the library: `tests/test_synth.py` maps a 16-bit comparator
 (`tests/cases/cmp16.v`) with `abc -liberty` onto our cells only and simulates it against the RTL.
@@ -183,25 +185,80 @@ registered compare output without reset (`hit <= (count == cmp)`, 1 x `sa13_dff_
   with enable off, 19 resets, 1 wrap), damaged copies 18,551 and 8,751 mismatches. On 2 cores
   (`taskset -c 0,1`): flow 7.8 s, DRC 32 s, LVS 7 s, STA 0.2 s a corner, gate-level simulation 4.2 s (the routed
   netlist and two damaged copies); 54 s for the whole block (`make` with its sub-steps).
-- **Measured with both flip-flops** (the 28-site `sa13_dffr_x1`, the committed three-corner Liberty;
-  `reports/block.md` from `make block-report` after `make test` at this commit's parent): 174 cells
+- **Measured with both flip-flops** (the 28-site `sa13_dffr_x1`, the committed three-corner Liberty
+  with every edge from the settled state, issue 29; `reports/block.md` from `make block-report` on
+  the sources of fe995e2 and the lib/ of 4e46388): 174 cells
   (16 `sa13_dffr_x1`, 1 `sa13_dff_x1`; 2092 um2), core 4106 um2, 0 DRT violations, kit DRC 0, LVS
   match; the critical path is the register-to-register path through 21 cells of the incrementer
-  (arrival 3.230 ns typ / 5.118 ns slow): setup slack 1.884 / 0.037 ns, hold 0.028 / 0.047 ns at
+  (arrival 3.244 ns typ / 5.135 ns slow; with the tables before issue 29, 3.230 / 5.118): setup
+  slack 1.870 / 0.019 ns, hold 0.028 / 0.047 ns at
   5 ns; 0 mismatches in 68,600 cycles, damaged copies 18,551 and 8,751 mismatches. Block STA names
   as critical the least-slack path over all path groups (with asynchronous clears the recovery
   group is reported first and was read as the critical path before).
+
+## LVS and the port order (issue 30)
+- **What LVS compares.** A cell's LVS (`sa13.lvs.cell_lvs`, `make lvs`) flattens the cell between two
+  taps under a top `<cell>_lvs` and compares it with a schematic whose top instantiates the cell **by
+  position** in the cell table's port order (`template.port_order`: inputs, outputs, then supplies by
+  role; the Verilog models list their ports in the same order). A block's LVS netlist
+  (`block.lvs_netlist`) writes every instance the same way. So the `.SUBCKT` line of
+  `cdl/sa13rings.cdl` is checked against the table: before, the cell LVS bound the line's pins by
+  name and the block netlist wrote each instance in the line's own order, and a line with two ports
+  exchanged passed both.
+- **Device sizes.** The kit deck compares W and L exactly: one 5 nm grid step fails.
+- **Damaged copies in CI** (`tests/test_lvs_damage.py`): the five subcircuits of
+  `../shared/cases/c-lvs-damage` (A/X of `sa13_buf_x2`, A/B of `sa13_nand2_x1` and S/CO of
+  `sa13_fa_mirror_x1` exchanged on the line; `sa13_nand2_x1` MN1 w 740 -> 745 nm; `sa13_inv_x1` MP0 l
+  130 -> 135 nm) each fail the cell's LVS and the LVS of the smallest routed block that places the
+  cell; six more of our own fail the cell's LVS (S/CO of `sa13_ha`, Q/QN of `sa13_dffr_x1`, HI/VDD
+  of `sa13_tiehi`, VDD/VSS of `sa13_decap_x4`, a 5 nm W step on `sa13_fa_hybrid`, a 5 nm L step on
+  `sa13_dff_x1`); the intact CDL matches through the same route.
+- **What LVS cannot see.** A cell without devices (`sa13_tap`, the fill cells) connects nothing, so
+  its port order is invisible to LVS; `tests/test_cdl.py` holds every `.SUBCKT` line and every
+  Verilog module to the table's order instead.
+
+## Every released cell in a routed block (issue 31)
+The filler (`filler_placement` with `FILL_CELLS`) never picks `sa13_fill_x4`: it is as wide as
+`sa13_decap_x4`, which comes first. The generated netlist (`block.generate`) therefore holds one
+instance of every released physical cell (tap, fill, decap) besides every logic and tie cell;
+the flow's taps and fillers add the rest. `block.unplaced` names the MACROs of the regenerated LEF
+that no routed block places whose merged GDS is clean in the kit DRC and matches in the kit LVS;
+`tests/test_every_cell_routed.py` runs `../shared/cases/c-every-cell-routed` (none missing) and
+planted copies of the blocks' files (one cell dropped from every block, a cell only in a block with a
+DRC marker, an LVS mismatch, a garbled or missing DEF, LEF or result), each of which must fail.
 
 ## Full adders (issue 5)
 | cell | devices | layout | kit DRC / LVS / template deck | release (slow-corner bench) |
 |---|---|---|---|---|
 | `sa13_fa_mirror_x1`, `_x2` | 28 / 32 | generator, 25 / 27 sites | clean | see `reports/adders.md` |
-| `sa13_fa_8t` | 16 | generator, 24 sites | clean | withheld: levels fail at typ and slow |
+| `sa13_fa_8t` | 16 | generator, 24 sites | clean | withheld: not settled within the gate's 2 ns period, at typ and slow (below) |
 | `sa13_fa_8t_tg` | 22 | generator, 38 sites | clean | see `reports/adders.md` (the 8T core with a transmission gate beside each GDI stage) |
 | `sa13_fa_hybrid` | 26 | generator, 36 sites | clean | see `reports/adders.md` |
 | `sa13_fa_dpl` | 22 | generator, 41 sites | clean | see `reports/adders.md` |
 | `sa13_fa_srcpl` | 28 | generator, 60 sites | clean | see `reports/adders.md` |
-| `sa13_xor2_gdi`, `sa13_xnor2_gdi`, `sa13_ha` | 6 / 6 / 12 | generator | clean | withheld: slow-corner levels |
+| `sa13_xor2_gdi`, `sa13_xnor2_gdi`, `sa13_ha` | 6 / 6 / 12 | generator | clean | withheld: not settled within the gate's 2 ns period at slow (below) |
+
+**What the gate decides on.** The release gate (above, "Release gate") applies one vector of the
+56-transition walk every period T = 2 ns (500 MHz) and samples every output at 99 % of the period,
+1.98 ns after the vector, against 10 %/90 % of VDD (at slow: <= 0.108 V, >= 0.972 V). The four
+withheld cells fail it by settling time, not by a level never reached (figures from
+`reports/adders.md`, `make reports-adders`):
+- `sa13_xor2_gdi`, `sa13_xnor2_gdi`, `sa13_ha` at slow: 4, 2 and 4 of 13, 13 and 26 samples short;
+  the worst high output at 0.690, 0.795, 0.772 V and the worst low one at 0.398, 0.355, 0.327 V at
+  the sample. Their worst 50 % delay there is 1.30, 1.24 and 1.20 ns; at typ they pass.
+- `sa13_fa_8t`: 5 of 114 samples short at typ (worst 0.866 V where >= 1.08 V is needed, 0.549 V
+  where <= 0.12 V) and 22 at slow (one CO had not left 0 V by the sample; worst low 0.757 V).
+- The same gate bench with a longer period (a one-off run of `adderbench.run_points` with its
+  period replaced, at fe995e2's sources; not a make target): at 3 ns all three GDI cells pass at slow
+  and typ, and `sa13_fa_8t` passes at typ but still fails 10 samples at slow; at 5 ns (the paper's
+  200 MHz: Kushwaha and Bhandarkar, "Design of Area Efficient Low Power CMOS Adder Cell", section V) and at 6 ns all four pass at slow, `sa13_fa_8t` with
+  a worst 50 % delay of 3.31 ns there.
+
+The gate's rate is not the paper's: 2 ns is the test bed's period at nominal VDD since issue 5, which
+asked for "a stated rate"; the six released adders settle within it at slow (worst 50 % delay
+0.97 ns, `sa13_fa_hybrid`), and a cell released beside them is held to the same rate. At the
+paper's 200 MHz the four withheld cells would be released; the rate is kept, and the withheld
+cells stay in `build/sa13rings_withheld.gds` with these figures.
 
 `reports/adders.md` and its figures `reports/adders.json` are written by `make reports-adders` from
 the extracted benches; nothing in them is
@@ -523,9 +580,13 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   current samples one of which fell on the next input edge. Charges are integrated by the
   simulator itself (a charge meter: a current-controlled source into 0.1 pF, offset by the DC
   current), so the integral is under its truncation-error control. `reports/char_energy.md`
-  (`python -m sa13.energycheck OLD.lib`) shows the old entries, the new ones and an independent
-  integration (own deck, 1 ps step, `wrdata`, numpy) at two window lengths; a test holds the
-  committed typ entry to that integration within 5 %.
+  (`python -m sa13.energycheck OLD.lib`, run in issue 10) shows the old entries, the new ones and an
+  independent integration (own deck, 1 ps step, `wrdata`, numpy) at two window lengths. It is that
+  run's record and is not made again: since issue 20 a full adder's CO arcs book a share of each edge
+  (below, "Energy booked once"), so its A->CO rows run today would compare a share with the whole
+  edge. The test (`tests/test_char_accuracy.py`) holds the committed typ entry of A->S, the keeper at
+  the table's first point (the whole edge), to that integration within 5 %, each edge from the
+  settled state (issue 29).
 - **Speed** (`charlib.FAST`): windows of 6 x R x C after each edge (plus 3 x the arc's intrinsic
   delay), ngspice's truncation control at `trtol=0.1` choosing the step up to one estimated output
   edge (small on the edges, large while settling; the PULSE corners are breakpoints), KLU, only
@@ -586,6 +647,39 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   one after the other on one core each; xdist gives each file one worker): the full adders' pin
   capacitance (a mean over 42 transients a pin) and the adder test beds (nominal, VDDmin and a step
   below, the 16-bit chain) are most of it.
+
+### Input history (issue 29)
+- **What the tables hold.** Every input edge of a combinational cell is a transient of its own that
+  starts from the DC operating point of the inputs before it: the inputs held, the cell settled
+  (`charlib.sweep`: two transients a table point, the input's rise and its fall). The second route
+  (`crosscheck`) and the energy check (`energycheck`) start each edge the same way with decks of
+  their own. Delays run to the output's last 50 % crossing, transitions between its last 20 % and
+  80 % crossings in the edge's transient (as the cross-check measures them). The Liberty header
+  says so.
+- **Why.** Before, each point was one transient with the input up and then down a window later, so
+  every falling input edge came a few ns after the rising one. On `sa13_fa_hybrid` with A = B = 0 the
+  GDI XOR node is pushed below ground when CI rises and creeps to its DC level over tens of us
+  (../shared/cases/c-hybrid-held-input, measured by the issue's filer), and CI -> S `cell_fall` at
+  slow, 0.2 ns and 0.02 pF held 0.3781 ns where the settled cell takes 0.4239 ns (our deck in
+  `tests/test_held_input.py`): -10.8 %. The table made again holds 0.4238 ns.
+- **What changed in lib/** (the three files of f67528f against those `make lib` wrote from the sources of 4e46388,
+  entry by entry, every combinational cell; the flip-flops' groups are unchanged): delays of a
+  falling input edge a few ns after the rising one were at most 0.41 % above the settled tables and
+  up to 14.7 % below them (`cell_rise` of sa13_fa_hybrid; `cell_fall` up to 12.7 %). So a recent
+  edge is never slower than the table by more than 0.41 % in delay, and can be faster by up to
+  14.7 %: a hold (min-delay) check with these tables is optimistic by up to that much on the
+  hybrid; the library has no min tables. Output transitions moved by -30 % .. +23 %; the +23 %
+  (sa13_fa_dpl CI -> S `fall_transition`, 0.01 ns, 0.5 fF, slow) is the change of crossings, not
+  of history: the same settled edge at typ gives 0.0662 ns from the first 80 % and 20 % crossings
+  and 0.0576 ns from the last (a bump on the way down).
+- **Not covered.** The flip-flops (`seqchar`) are characterised inside clocked sequences (an init
+  clock edge a few ns before the measured one, as their header says); how their entries depend on a
+  longer held input was not measured. The pin capacitances' and energies' history was not compared
+  apart from the delays above.
+- **Cost.** `make lib` from the sources of 4e46388 (8 jobs, other jobs on the machine): 26,545 transients (two a
+  point), 682 s wall, 3595 CPU s of ngspice; the last benchmark of the one-transient form took
+  3922 CPU s for 14,638 transients on 2 cores (`reports/lib_bench.json`; not like for like: another
+  machine load and core count).
 
 ### One transient for every output an edge switches (issue 20)
 - **Sweeps.** `charlib.Netlist.edges`: one ngspice run for each input and side vector an arc keeps,

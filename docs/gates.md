@@ -13,7 +13,7 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | gate | decided in | limit (as the code uses it) | sign-off test that applies it | at the limit (`tests/test_gates.py`): passes / fails |
 |---|---|---|---|---|
 | kit DRC markers (cells, abutment array) | `sa13/drc.py` `run_kit_drc` → `count(lyrdb)` (items per category, summed over the deck's reports; a crashed deck raises `ToolError`, never clean) → `drc.clean(found)` | `found == {}`: zero markers | `tests/test_signoff.py::test_kit_drc_between_taps`, `::test_kit_drc_abutment_array` | `test_marker_count[kit_drc]`: a report with every rule's category and 0 items / the same with 1 `M1.b` item |
-| kit LVS verdict (cells) | `sa13/lvs.py` `verdict(log text)` (`run_kit_lvs` raises `ToolError` on a crash without a verdict) | "Congratulations! Netlists match." in the log; "Netlists don't match" or neither → fail | `tests/test_signoff.py::test_kit_lvs` | `test_lvs_verdict`: `lvs_match.log` passes; `lvs_mismatch.log` ("ERROR : Netlists don't match") and `lvs_no_verdict.log` (run ended before the comparison) fail |
+| kit LVS verdict (cells) | `sa13/lvs.py` `cell_lvs` (the cell between taps against a top that instantiates it by position in `template.port_order`, issue 30) → `verdict(log text)` (`run_kit_lvs` raises `ToolError` on a crash without a verdict) | "Congratulations! Netlists match." in the log; "Netlists don't match" or neither → fail; W and L compared exactly by the kit deck | `tests/test_signoff.py::test_kit_lvs`; damaged CDL copies `tests/test_lvs_damage.py` (ports exchanged on the `.SUBCKT` line; W or L one 5 nm step off) | `test_lvs_verdict`: `lvs_match.log` passes; `lvs_mismatch.log` ("ERROR : Netlists don't match") and `lvs_no_verdict.log` (run ended before the comparison) fail |
 | template deck markers | `sa13/template_deck.py` `run_template_deck` → `drc.count` on `<cell>_template.lyrdb` → `drc.clean` | zero markers | `tests/test_signoff.py::test_template_deck` | `test_marker_count[template_deck]`: 0 items / 1 `T.rail.VSS` item |
 | release gate: output levels at slow | `sa13/adderbench.py` `analyse` (the bench's verdict, `spec.level_ok` on each sample at 99 % of the period) → `write_release`; in the build `gate_cell` alone (`python -m sa13.adderbench gate CELL`: the slow sweep deck cut after its nominal point, `tests/test_adderbench.py::test_gate_deck_is_the_bench_deck_cut_after_its_first_point`); `compare(samples, table, vdd)` recomputes it from the recorded samples | a 1 at or above `LEVEL_HIGH` x VDD, a 0 at or below `LEVEL_LOW` x VDD; slow corner 1.08 V: >= 0.972 V, <= 0.108 V | `tests/test_adderbench.py::test_release_verdict_follows_the_slow_check` | `test_release_gate_levels_at_slow[high]`: 0.973 V passes, 0.971 V fails; `[low]`: 0.107 V passes, 0.109 V fails (kit full-adder truth table, the one sample past the limit is the only mismatch) |
 | report currency (issue 20) | `sa13/currency.py` `check(report)` against `reports/records/<report>.json` | every input digest (netlists, kit cells extracted again, bench sources, spec values, Liberty, committed reports read) equal to the record's, no input new or gone, every output the file the run wrote; a missing, unreadable or malformed record, or an input that cannot be computed, fails | `tests/test_currency.py::test_committed_report_is_current[<report>]` | `tests/test_currency.py`: blanks added to a netlist pass, one digit changed fails naming `netlist:<cell>`; `levels.high` 0.90 -> 0.91 fails naming `spec:levels.high`; one source line fails only its report; an edited report, a dropped netlist, a missing, garbled, foreign or empty record each fail |
@@ -31,7 +31,9 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | Liberty equals the committed one | `sa13/libcheck.py` `regeneration_differences(new, committed, released cells)` | `[]`: every released cell's group and the rest byte-equal | `tests/test_liberty.py::test_full_regeneration_equals_committed` | `test_liberty_equality[cell]`: one digit of `sa13_inv_x1`'s values changed → `["sa13_inv_x1"]`; `[header]`: one digit of `nom_voltage` → "outside the cell groups, line N" with its line |
 | block routing violations | `sa13/block.py` `metrics` → `route_violations(route.log)` (the last "sa13: detailed route violations N" that `flow/route.tcl` prints from `detailed_route_num_drvs`) → `route_clean(n)`; also `cmd_flow`'s exit status | `n == 0`; a log without the count (`None`) is not clean | `tests/test_block.py::test_route_clean_and_metrics` | `test_route_violations`: `route_0.log` passes, `route_1.log` fails; `test_route_log_without_the_count_is_not_clean` |
 | block DRC | `sa13/block.py` `cmd_drc` → `drc.run_kit_drc` → `drc.clean` | zero markers | `tests/test_block.py::test_block_drc_clean` | as kit DRC (`test_marker_count[kit_drc]`) |
-| block LVS | `sa13/block.py` `cmd_lvs` → `lvs.run_kit_lvs` → `lvs.verdict` | "Congratulations! Netlists match." | `tests/test_block.py::test_block_lvs_match` | as kit LVS (`test_lvs_verdict`) |
+| block LVS | `sa13/block.py` `block_lvs` (`lvs_netlist`: each instance by position in `template.port_order`) → `lvs.run_kit_lvs` → `lvs.verdict` | "Congratulations! Netlists match." | `tests/test_block.py::test_block_lvs_match`; `tests/test_lvs_damage.py::test_case_damage_fails_lvs` | as kit LVS (`test_lvs_verdict`) |
+| every released cell routed (issue 31) | `sa13/block.py` `unplaced(macros, blocks)`: `lef_macros` of build/lef/sa13rings.lef, `def_components` of each block's DEF, counted only when `signed_off` (its DRC result clean and its LVS matched); a missing or garbled DEF, LEF or result raises `ToolError` | no MACRO left unplaced | `tests/test_every_cell_routed.py::test_case_every_released_cell_is_routed` | `test_planted_all_present_passes`; `test_planted_one_cell_dropped_fails[4 cells]` (that cell alone named); `test_planted_cell_only_in_a_block_that_fails_drc`; `test_planted_lvs_mismatch_counts_nothing`; `test_garbled_inputs_stop` |
+| Liberty delay against the settled cell (issue 29) | `tests/test_held_input.py` `held_input_verdict(entry, settled, tol)` and `within_verdict` (the worst over the side vectors); the settled delay from a deck of the test's own, started from the DC operating point | entry >= settled x (1 - 0.10); the entry within 10 % of the largest settled delay over the vectors, both sides; the case's own tolerance (`expected.json`) | `::test_liberty_entry_not_below_the_settled_cell`, `::test_liberty_entry_is_the_worst_settled_vector` | `::test_verdict_at_its_limit` (0.9 x settled x (1 -/+ 1e-6) fails / passes, a doubled entry passes, a halved one fails), `::test_worst_verdict_both_sides` (0.9 and 1.1 x (1 -/+ 1e-6)), `::test_the_found_fault_fails` (0.3781 ns against 0.424 ns) |
 | block STA | `sa13/block.py` `parse_sta(report)` (raises `ToolError` without a path and its slack line) → `sta_ok(record)` | at least 2 of our cells on the path, arrival > 0, "data arrival time" in the path; the test also wants slow arrival > typ arrival and the committed Liberty. Slack is recorded, **not judged** | `tests/test_block.py::test_sta_with_committed_liberty`, `::test_sta_parser_rejects_an_empty_report` | `test_sta_slack_at_the_limit_is_accepted` (`sta_slack_zero.rpt`: slack 0.000 MET, 2 cells); `test_sta_slack_just_past_the_limit_is_read_as_violated` (-0.001 VIOLATED read with its sign); `test_sta_path_with_one_cell_fails`; `test_sta_zero_arrival_fails`; `test_sta_parser_rejects[empty, cut_before_slack]` |
 | clocked block timing (issue 13) | `sa13/block.py` `parse_checks(report)` (the parts of `flow/sta.tcl` after its `sa13:` lines; a missing part raises `ToolError`) → `timing_met(record)`, per STA corner | worst setup slack >= 0 and worst hold slack >= 0 over every path; registers present, a register-to-register path of each check timed through at least 2 of our cells with slack >= 0; no slew, capacitance or fanout violator; no `check_setup` finding (unclocked, unconstrained, loops) | `tests/test_seq_block.py::test_setup_and_hold_met[typ/slow]` | `tests/test_seq_block.py::test_timing_gate_at_zero_slack[setup/hold/r2r_setup/r2r_hold]`: 0.000 passes, -0.001 fails; `::test_timing_gate_wants_registers_and_nothing_untimed`; `tests/test_gates.py::test_block_slack_limit` (a report of the counter block with its slacks set to 0.000 / -0.001) |
 | gate-level simulation (issue 13) | `sa13/gatesim.py` `parse_result` (the bench's `@@` line; none raises) → `sa13/block.py` `gatesim_ok(result)` | routed netlist: cycles > 0 and 0 mismatches; every damaged copy (two flip-flops' D swapped, a NAND2 made a NOR2) at least 1 mismatch | `tests/test_seq_block.py::test_gate_level_simulation_equals_the_rtl` | `tests/test_seq_block.py::test_gatesim_gate_at_its_limits`: 0 passes, 1 fails; a damaged copy with 1 passes, with 0 fails; no copy or no cycle fails |

@@ -133,14 +133,14 @@ Power at the stated rate drops in steps where the period lengthens (0.9, 0.7, 0.
 
 | cell | wall s (one process at a time per cell) | CPU s | steps (wall s) |
 |---|---|---|---|
-| `kit_fa` | 302 | 301 | typ_sweep 87, typ_fine 48, typ_ripple 41, slow_sweep 82, slow_fine 8, slow_ripple 33 |
-| `sa13_xor2_gdi` | 10 | 10 | typ_sweep 3, typ_fine 4, slow_sweep 3 |
-| `sa13_xnor2_gdi` | 8 | 8 | typ_sweep 2, typ_fine 3, slow_sweep 2 |
-| `sa13_ha` | 16 | 16 | typ_sweep 4, typ_fine 8, slow_sweep 4 |
-| `sa13_fa_mirror_x1` | 275 | 274 | typ_sweep 76, typ_fine 37, typ_ripple 31, slow_sweep 93, slow_fine 10, slow_ripple 28 |
-| `sa13_fa_mirror_x2` | 299 | 298 | typ_sweep 83, typ_fine 41, typ_ripple 34, slow_sweep 99, slow_fine 10, slow_ripple 31 |
-| `sa13_fa_8t` | 93 | 92 | typ_sweep 22, typ_ripple 14, slow_sweep 24, slow_ripple 33 |
-| `sa13_fa_8t_tg` | 223 | 222 | typ_sweep 55, typ_fine 31, typ_ripple 19, slow_sweep 58, slow_fine 39, slow_ripple 20 |
-| `sa13_fa_hybrid` | 168 | 168 | typ_sweep 45, typ_fine 10, typ_ripple 28, slow_sweep 34, slow_fine 26, slow_ripple 26 |
-| `sa13_fa_srcpl` | 277 | 276 | typ_sweep 56, typ_fine 36, typ_ripple 35, slow_sweep 58, slow_fine 41, slow_ripple 51 |
-| `sa13_fa_dpl` | 253 | 252 | typ_sweep 56, typ_fine 32, typ_ripple 40, slow_sweep 58, slow_fine 28, slow_ripple 37 |
+| `kit_fa` | 146 | 137 | typ_sweep 42, typ_fine 19, typ_ripple 19, slow_sweep 37, slow_fine 4, slow_ripple 21 |
+| `sa13_xor2_gdi` | 9 | 5 | typ_sweep 4, typ_fine 2, slow_sweep 2 |
+| `sa13_xnor2_gdi` | 6 | 5 | typ_sweep 3, typ_fine 2, slow_sweep 1 |
+| `sa13_ha` | 17 | 10 | typ_sweep 5, typ_fine 8, slow_sweep 3 |
+| `sa13_fa_mirror_x1` | 138 | 129 | typ_sweep 43, typ_fine 21, typ_ripple 15, slow_sweep 37, slow_fine 5, slow_ripple 16 |
+| `sa13_fa_mirror_x2` | 154 | 142 | typ_sweep 51, typ_fine 21, typ_ripple 16, slow_sweep 42, slow_fine 5, slow_ripple 18 |
+| `sa13_fa_8t` | 50 | 40 | typ_sweep 18, typ_ripple 10, slow_sweep 9, slow_ripple 12 |
+| `sa13_fa_8t_tg` | 108 | 98 | typ_sweep 38, typ_fine 14, typ_ripple 10, slow_sweep 23, slow_fine 14, slow_ripple 9 |
+| `sa13_fa_hybrid` | 85 | 77 | typ_sweep 29, typ_fine 4, typ_ripple 12, slow_sweep 14, slow_fine 12, slow_ripple 13 |
+| `sa13_fa_srcpl` | 140 | 135 | typ_sweep 34, typ_fine 17, typ_ripple 18, slow_sweep 27, slow_fine 17, slow_ripple 27 |
+| `sa13_fa_dpl` | 119 | 114 | typ_sweep 29, typ_fine 14, typ_ripple 19, slow_sweep 24, slow_fine 13, slow_ripple 18 |

@@ -6,22 +6,22 @@ Flow: platform/sa13 (kit tech LEF read in place, build/lef/sa13rings.lef with sa
 
 | block | die (um) | core (um2) | logic cells | util % | wire (um) | DRT iter | DRT viol | DRC | LVS | crit. path typ / slow (ns) | setup slack typ / slow (ns) | hold slack typ / slow (ns) | gate sim mismatches (damaged) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sa13_block_dense | 140.53 x 142.46 | 18192.4 | 422 | 80.0 | 17649 | 3 | 0 | 0 | match | 51.821 / 83.555 | -46.821 / -78.555 | 0.202 / 0.320 | - |
-| sa13_block_cnt16 | 69.48 x 71.40 | 4106.2 | 180 | 58.0 | 2823 | 3 | 0 | 0 | match | 3.230 / 5.118 | 1.884 / 0.037 | 0.028 / 0.047 | 0 (18551, 8751) |
+| sa13_block_dense | 140.71 x 142.62 | 18256.9 | 422 | 79.7 | 18048 | 3 | 0 | 0 | match | 51.768 / 83.443 | -46.768 / -78.443 | 0.203 / 0.321 | - |
+| sa13_block_cnt16 | 69.48 x 71.40 | 4106.2 | 180 | 58.0 | 2823 | 3 | 0 | 0 | match | 3.244 / 5.135 | 1.870 / 0.019 | 0.028 / 0.047 | 0 (18551, 8751) |
 
 ## sa13_block_dense
 
 ![sa13_block_dense](sa13_block_dense.png)
 
-- Instances: sa13_buf_x2 32, sa13_buf_x4 32, sa13_decap_x4 84, sa13_decap_x8 192, sa13_fa_8t_tg 32, sa13_fa_dpl 32, sa13_fa_hybrid 32, sa13_fa_mirror_x1 32, sa13_fa_mirror_x2 32, sa13_fa_srcpl 32, sa13_fill_x1 122, sa13_fill_x2 132, sa13_inv_x1 32, sa13_inv_x2 32, sa13_inv_x4 32, sa13_nand2_x1 32, sa13_nor2_x1 32, sa13_tap 227, sa13_tiehi 3, sa13_tielo 3.
-- Area (um2): logic+tie 13818.5, taps/endcaps 732.2, decap 3019.2, fill 622.5; core 18192.4, die 20019.9. Utilisation (cells + taps / core) 79.98 %, netlist cells alone 75.96 %; OpenROAD `report_design_area` after filler: 14551 um2, 80 %; rows filled to 100.0 %.
-- Routing: global route 25905.0 um estimated, detailed route 17649 um, 3 DRT iterations, 0 violations left.
+- Instances: sa13_buf_x2 32, sa13_buf_x4 32, sa13_decap_x4 98, sa13_decap_x8 189, sa13_fa_8t_tg 32, sa13_fa_dpl 32, sa13_fa_hybrid 32, sa13_fa_mirror_x1 32, sa13_fa_mirror_x2 32, sa13_fa_srcpl 32, sa13_fill_x1 136, sa13_fill_x2 126, sa13_fill_x4 1, sa13_inv_x1 32, sa13_inv_x2 32, sa13_inv_x4 32, sa13_nand2_x1 32, sa13_nor2_x1 32, sa13_tap 228, sa13_tiehi 3, sa13_tielo 3.
+- Area (um2): logic+tie 13818.5, taps/endcaps 735.4, decap 3070.8, fill 632.2; core 18256.9, die 20068.1. Utilisation (cells + taps / core) 79.72 %, netlist cells alone 75.69 %; OpenROAD `report_design_area` after filler: 14554 um2, 80 %; rows filled to 100.0 %.
+- Routing: global route 26229.0 um estimated, detailed route 18048 um, 3 DRT iterations, 0 violations left.
 - OpenROAD warnings naming our cells or LEF: 0.
-- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (146 s).
-- Kit LVS (run_lvs.py, against sa13_block_dense.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (40 s).
-- Step times (s, OpenROAD, 2 threads): floorplan 0.9, tapcell 0.7, pdn 0.6, place 3.4, fill 0.5, route 84.8, finish 0.5; flow total 91.5.
-- STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path in3 -> out5 through 52 cells, arrival 51.821 ns, slack -46.821 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
-- STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path in3 -> out5 through 52 cells, arrival 83.555 ns, slack -78.555 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
+- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (44 s).
+- Kit LVS (run_lvs.py, against sa13_block_dense.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (10 s).
+- Step times (s, OpenROAD, 2 threads): floorplan 0.5, tapcell 0.2, pdn 0.3, place 0.5, fill 0.2, route 25.7, finish 0.2; flow total 27.6.
+- STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path in3 -> out5 through 52 cells, arrival 51.768 ns, slack -46.768 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
+- STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path in3 -> out5 through 52 cells, arrival 83.443 ns, slack -78.443 ns (VIOLATED) against a 5.0 ns virtual clock; parasitics estimated from placement.
 
 ## sa13_block_cnt16
 
@@ -32,13 +32,13 @@ Flow: platform/sa13 (kit tech LEF read in place, build/lef/sa13rings.lef with sa
 - Area (um2): logic+tie 2159.5, taps/endcaps 222.6, decap 1464.4, fill 259.7; core 4106.2, die 4960.9. Utilisation (cells + taps / core) 58.01 %, netlist cells alone 52.59 %; OpenROAD `report_design_area` after filler: 2382 um2, 58 %; rows filled to 100.0 %.
 - Routing: global route 4536.0 um estimated, detailed route 2823 um, 3 DRT iterations, 0 violations left.
 - OpenROAD warnings naming our cells or LEF: 0.
-- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (102 s).
-- Kit LVS (run_lvs.py, against sa13_block_cnt16.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (17 s).
-- Step times (s, OpenROAD, 2 threads): floorplan 0.3, tapcell 0.5, pdn 0.7, place 2.9, fill 0.4, route 14.7, finish 0.3; flow total 19.9.
-- STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path _340_ -> _338_ through 21 cells, arrival 3.230 ns, slack 1.884 ns (MET) against a 5.0 ns clock on port clk (propagated through the routed clock net, no clock tree); parasitics estimated from placement.
-  Worst setup slack 1.884 ns, worst hold slack 0.028 ns (rst_n -> _337_) over 17 registers; clock skew setup 0.022 / hold -0.035 ns; register to register: setup _340_ -> _338_ slack 1.884 ns, hold _336_ -> _336_ slack 0.410 ns; slew/capacitance/fanout violators 0, check_setup findings 0: met.
-- STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path _340_ -> _338_ through 21 cells, arrival 5.118 ns, slack 0.037 ns (MET) against a 5.0 ns clock on port clk (propagated through the routed clock net, no clock tree); parasitics estimated from placement.
-  Worst setup slack 0.037 ns, worst hold slack 0.047 ns (rst_n -> _337_) over 17 registers; clock skew setup 0.031 / hold -0.054 ns; register to register: setup _340_ -> _338_ slack 0.037 ns, hold _336_ -> _336_ slack 0.675 ns; slew/capacitance/fanout violators 0, check_setup findings 0: met.
+- Kit DRC (run_drc.py full deck, --no_density): 0 violations  (25 s).
+- Kit LVS (run_lvs.py, against sa13_block_cnt16.cdl built from OpenROAD's final Verilog + cdl/sa13rings.cdl): match (5 s).
+- Step times (s, OpenROAD, 2 threads): floorplan 0.2, tapcell 0.2, pdn 0.2, place 0.3, fill 0.2, route 4.5, finish 0.1; flow total 5.6.
+- STA typ (lib/sa13rings_typ_1p20V_25C.lib): critical path _340_ -> _338_ through 21 cells, arrival 3.244 ns, slack 1.870 ns (MET) against a 5.0 ns clock on port clk (propagated through the routed clock net, no clock tree); parasitics estimated from placement.
+  Worst setup slack 1.870 ns, worst hold slack 0.028 ns (rst_n -> _337_) over 17 registers; clock skew setup 0.022 / hold -0.035 ns; register to register: setup _340_ -> _338_ slack 1.870 ns, hold _336_ -> _336_ slack 0.413 ns; slew/capacitance/fanout violators 0, check_setup findings 0: met.
+- STA slow (lib/sa13rings_slow_1p08V_125C.lib): critical path _340_ -> _338_ through 21 cells, arrival 5.135 ns, slack 0.019 ns (MET) against a 5.0 ns clock on port clk (propagated through the routed clock net, no clock tree); parasitics estimated from placement.
+  Worst setup slack 0.019 ns, worst hold slack 0.047 ns (rst_n -> _337_) over 17 registers; clock skew setup 0.031 / hold -0.053 ns; register to register: setup _340_ -> _338_ slack 0.019 ns, hold _336_ -> _336_ slack 0.678 ns; slew/capacitance/fanout violators 0, check_setup findings 0: met.
 - Gate-level simulation (Icarus, `build/blocks/sa13_block_cnt16/sa13_block_cnt16_final_sim.v` over verilog/sa13rings.v against the RTL, `tests/cases/blocks/cnt16_tb.v`): 0 mismatches in 68600 cycles (hits 8749, enoff 1001, resets 19, wraps 1); damaged copies: sa13_dffr_x1 _331_ and _332_: D swapped: 18551 mismatches; sa13_nand2_x1 _204_ made a sa13_nor2_x1: 8751 mismatches (passes).
 
 ## Notes (written directly, not generated)

@@ -28,12 +28,12 @@ Leakage: mean over input states. Internal energy: mean of rise/fall internal ene
 | sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 109.8 | 1.24 | 4.99 | 3.8 | 1.31 | 1.61e+03 | 1.64e+03 | 0.98 | 15.9 | 11.9 | 1.34 |
 | sa13_nand2_x1 | sg13g2_nand2_1 | typ | 110.6 | 68.2 | 1.62 | 4.87 | 3.15 | 1.55 | 58.6 | 58.6 | 1.00 | 3.96 | 2.27 | 1.75 |
 | sa13_nand2_x1 | sg13g2_nand2_1 | slow | 175.2 | 106.9 | 1.64 | 4.57 | 2.89 | 1.58 | 310 | 310 | 1.00 | 3.32 | 1.94 | 1.71 |
-| sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 86.4 | 1.38 | 4.56 | 3.23 | 1.41 | 54 | 54 | 1.00 | 3.58 | 3.38 | 1.06 |
-| sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 133.8 | 1.39 | 4.27 | 2.98 | 1.43 | 401 | 401 | 1.00 | 2.99 | 2.82 | 1.06 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 180.9 | 0.79 | 4.49 | 5.57 | 0.81 | 1.17e+03 | 139 | 8.37 | 22.2 | 12 | 1.86 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 280.3 | 0.80 | 4.23 | 5.18 | 0.82 | 2.25e+03 | 848 | 2.66 | 16.7 | 9.43 | 1.77 |
-| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.9 | 155.0 | 0.80 | 4.76 | 5.51 | 0.86 | 1.14e+03 | 145 | 7.88 | 22.8 | 10.7 | 2.13 |
-| sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.8 | 243.7 | 0.80 | 4.49 | 5.12 | 0.88 | 2.14e+03 | 842 | 2.54 | 17.1 | 8.49 | 2.01 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 86.4 | 1.38 | 4.56 | 3.26 | 1.40 | 54 | 54 | 1.00 | 3.58 | 3.51 | 1.02 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 133.8 | 1.39 | 4.27 | 3 | 1.42 | 401 | 401 | 1.00 | 2.99 | 2.9 | 1.03 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 180.9 | 0.79 | 4.49 | 5.61 | 0.80 | 1.17e+03 | 139 | 8.37 | 22.2 | 12.4 | 1.79 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 280.3 | 0.80 | 4.23 | 5.21 | 0.81 | 2.25e+03 | 848 | 2.66 | 16.8 | 9.72 | 1.73 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.9 | 155.0 | 0.80 | 4.76 | 5.54 | 0.86 | 1.14e+03 | 145 | 7.88 | 22.7 | 10.9 | 2.08 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.8 | 243.7 | 0.80 | 4.49 | 5.14 | 0.87 | 2.14e+03 | 842 | 2.54 | 17.3 | 8.66 | 1.99 |
 
 ### Like for like: the kit cell extracted by the same flow
 
@@ -51,15 +51,15 @@ cell alone with its own ties), so both sides carry wiring parasitics. Ratio = ou
 | sa13_buf_x2 | sg13g2_buf_2 | typ | 90.1 | 84.6 | 1.06 | 2.78 | 3.5 | 0.79 | 152 | 162 | 0.94 | 10.5 | 10.9 | 0.96 |
 | sa13_buf_x2 | sg13g2_buf_2 | slow | 141.8 | 132.7 | 1.07 | 2.6 | 3.27 | 0.79 | 803 | 873 | 0.92 | 8.37 | 8.77 | 0.95 |
 | sa13_buf_x4 | sg13g2_buf_4 | typ | 87.1 | 89.4 | 0.97 | 5.35 | 4.94 | 1.08 | 304 | 309 | 0.99 | 20 | 20 | 1.00 |
-| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 140.4 | 0.97 | 4.99 | 4.6 | 1.08 | 1.61e+03 | 1.64e+03 | 0.98 | 15.9 | 15.9 | 1.00 |
+| sa13_buf_x4 | sg13g2_buf_4 | slow | 136.4 | 140.4 | 0.97 | 4.99 | 4.61 | 1.08 | 1.61e+03 | 1.64e+03 | 0.98 | 15.9 | 15.9 | 1.00 |
 | sa13_nand2_x1 | sg13g2_nand2_1 | typ | 110.6 | 90.1 | 1.23 | 4.87 | 4.03 | 1.21 | 58.6 | 58.6 | 1.00 | 3.96 | 3.13 | 1.26 |
 | sa13_nand2_x1 | sg13g2_nand2_1 | slow | 175.2 | 141.9 | 1.23 | 4.57 | 3.75 | 1.22 | 310 | 310 | 1.00 | 3.32 | 2.63 | 1.26 |
-| sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 103.9 | 1.15 | 4.56 | 3.92 | 1.16 | 54 | 54 | 1.00 | 3.58 | 3.76 | 0.95 |
-| sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 160.9 | 1.15 | 4.27 | 3.66 | 1.17 | 401 | 401 | 1.00 | 2.99 | 3.08 | 0.97 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 215.0 | 0.66 | 4.49 | 6.65 | 0.67 | 1.17e+03 | 139 | 8.37 | 22.2 | 13.6 | 1.64 |
-| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 333.3 | 0.67 | 4.23 | 6.26 | 0.68 | 2.25e+03 | 847 | 2.66 | 16.7 | 10.7 | 1.56 |
-| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.9 | 188.2 | 0.66 | 4.76 | 6.87 | 0.69 | 1.14e+03 | 145 | 7.88 | 22.8 | 12.2 | 1.87 |
-| sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.8 | 296.1 | 0.66 | 4.49 | 6.49 | 0.69 | 2.14e+03 | 842 | 2.54 | 17.1 | 9.66 | 1.77 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | typ | 119.3 | 103.9 | 1.15 | 4.56 | 3.95 | 1.16 | 54 | 54 | 1.00 | 3.58 | 3.89 | 0.92 |
+| sa13_nor2_x1 | sg13g2_nor2_1 | slow | 185.7 | 160.9 | 1.15 | 4.27 | 3.68 | 1.16 | 401 | 401 | 1.00 | 2.99 | 3.17 | 0.94 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | typ | 142.8 | 215.0 | 0.66 | 4.49 | 6.7 | 0.67 | 1.17e+03 | 139 | 8.37 | 22.2 | 14.1 | 1.57 |
+| sa13_xor2_gdi | sg13g2_xor2_1 | slow | 224.9 | 333.3 | 0.67 | 4.23 | 6.3 | 0.67 | 2.25e+03 | 847 | 2.66 | 16.8 | 11.1 | 1.52 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | typ | 123.9 | 188.2 | 0.66 | 4.76 | 6.9 | 0.69 | 1.14e+03 | 145 | 7.88 | 22.7 | 12.4 | 1.83 |
+| sa13_xnor2_gdi | sg13g2_xnor2_1 | slow | 195.8 | 296.1 | 0.66 | 4.49 | 6.51 | 0.69 | 2.14e+03 | 842 | 2.54 | 17.3 | 9.83 | 1.76 |
 
 ### Sizing target: sa13_inv_x1 against the kit inv_1 FO4
 
@@ -78,11 +78,11 @@ Kit schematic netlists, the kit's own 7x7 indices; errors over all 49 points ((o
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | cell_rise | -3.9 % | -9.2 % | 0.3319 | 0.3633 |
 | sg13g2_inv_1 | cell_fall | -5.0 % | -12.1 % | 0.3011 | 0.3372 |
-| sg13g2_inv_1 | rise_transition | -4.5 % | -13.2 % | 0.2778 | 0.3104 |
+| sg13g2_inv_1 | rise_transition | -4.5 % | -13.2 % | 0.2775 | 0.3104 |
 | sg13g2_inv_1 | fall_transition | -6.8 % | -19.7 % | 0.2132 | 0.2576 |
 | sg13g2_inv_1 | pin A capacitance | +11.6 % | +11.6 % | 0.003201 | 0.002867 |
 | sg13g2_buf_2 | cell_rise | -4.1 % | -14.1 % | 0.3319 | 0.3444 |
-| sg13g2_buf_2 | cell_fall | -4.8 % | -11.5 % | 0.3038 | 0.317 |
+| sg13g2_buf_2 | cell_fall | -4.8 % | -11.6 % | 0.3037 | 0.317 |
 | sg13g2_buf_2 | rise_transition | -3.5 % | -21.1 % | 0.268 | 0.2725 |
 | sg13g2_buf_2 | fall_transition | -3.9 % | -20.2 % | 0.2028 | 0.2073 |
 | sg13g2_buf_2 | pin A capacitance | +19.8 % | +19.8 % | 0.003139 | 0.002619 |
@@ -94,110 +94,110 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 
 | cell | arc | point | slew ns | load pF | quantity | Liberty | re-sim | error |
 |---|---|---|---|---|---|---|---|---|
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1532 | 0.1532 | -0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1532 | 0.1532 | +0.00 % |
 | sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1431 | 0.1431 | +0.00 % |
-| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1101 | 0.1101 | +0.00 % |
+| sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1101 | 0.1101 | -0.00 % |
 | sa13_inv_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.08914 | 0.08914 | +0.00 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.249 | 0.2489 | +0.02 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.249 | 0.249 | +0.00 % |
 | sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 0.2147 | 0.2148 | -0.02 % |
-| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.266 | 0.2644 | +0.58 % |
+| sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.266 | 0.2647 | +0.49 % |
 | sa13_inv_x1 | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 0.1987 | 0.1969 | +0.94 % |
 | sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_rise | 0.1667 | 0.1667 | -0.00 % |
 | sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | cell_fall | 0.1548 | 0.1548 | +0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | rise_transition | 0.1238 | 0.1238 | +0.00 % |
-| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | fall_transition | 0.09832 | 0.09832 | +0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | rise_transition | 0.1236 | 0.1236 | +0.00 % |
+| sa13_inv_x2 | A->Y | grid | 0.2 | 0.05 | fall_transition | 0.09832 | 0.09832 | -0.00 % |
 | sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_rise | 0.2914 | 0.2915 | -0.04 % |
 | sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | cell_fall | 0.2486 | 0.2486 | -0.01 % |
-| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3266 | 0.3262 | +0.14 % |
+| sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3269 | 0.3264 | +0.14 % |
 | sa13_inv_x2 | A->Y | off-grid | 0.1414 | 0.1581 | fall_transition | 0.244 | 0.2429 | +0.48 % |
 | sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_rise | 0.167 | 0.167 | +0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_fall | 0.1553 | 0.1553 | +0.00 % |
-| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | rise_transition | 0.1239 | 0.1239 | +0.00 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | cell_fall | 0.1553 | 0.1553 | -0.00 % |
+| sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | rise_transition | 0.124 | 0.124 | +0.00 % |
 | sa13_inv_x4 | A->Y | grid | 0.2 | 0.1 | fall_transition | 0.09886 | 0.09886 | +0.00 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_rise | 0.2921 | 0.292 | +0.03 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_rise | 0.2921 | 0.2921 | -0.01 % |
 | sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | cell_fall | 0.2495 | 0.2495 | -0.00 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3274 | 0.3269 | +0.15 % |
-| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | fall_transition | 0.245 | 0.2438 | +0.49 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3277 | 0.3269 | +0.24 % |
+| sa13_inv_x4 | A->Y | off-grid | 0.1414 | 0.3162 | fall_transition | 0.245 | 0.2438 | +0.47 % |
 | sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_rise | 0.2152 | 0.2152 | +0.00 % |
-| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.2162 | 0.2162 | +0.00 % |
+| sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | cell_fall | 0.2163 | 0.2163 | +0.00 % |
 | sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | rise_transition | 0.1139 | 0.1139 | -0.00 % |
 | sa13_buf_x2 | A->X | grid | 0.2 | 0.05 | fall_transition | 0.09183 | 0.09183 | +0.00 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_rise | 0.3423 | 0.3437 | -0.40 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.314 | 0.3151 | -0.37 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | cell_fall | 0.314 | 0.3151 | -0.36 % |
 | sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3306 | 0.3308 | -0.06 % |
-| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2513 | 0.2511 | +0.09 % |
+| sa13_buf_x2 | A->X | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2514 | 0.2511 | +0.12 % |
 | sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | cell_rise | 0.2123 | 0.2123 | +0.00 % |
 | sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | cell_fall | 0.2129 | 0.2129 | +0.00 % |
 | sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | rise_transition | 0.1142 | 0.1142 | +0.00 % |
-| sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | fall_transition | 0.09212 | 0.09211 | +0.00 % |
+| sa13_buf_x4 | A->X | grid | 0.2 | 0.1 | fall_transition | 0.09211 | 0.09211 | -0.00 % |
 | sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | cell_rise | 0.3402 | 0.3416 | -0.41 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | cell_fall | 0.3113 | 0.3124 | -0.35 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | cell_fall | 0.3113 | 0.3125 | -0.39 % |
 | sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | rise_transition | 0.3311 | 0.3312 | -0.04 % |
-| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | fall_transition | 0.2523 | 0.252 | +0.12 % |
-| sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1615 | 0.1615 | -0.00 % |
+| sa13_buf_x4 | A->X | off-grid | 0.1414 | 0.3162 | fall_transition | 0.2523 | 0.2521 | +0.07 % |
+| sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | cell_rise | 0.1615 | 0.1615 | +0.00 % |
 | sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | cell_fall | 0.1908 | 0.1908 | -0.00 % |
-| sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.1158 | 0.1158 | -0.00 % |
+| sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | rise_transition | 0.116 | 0.116 | +0.00 % |
 | sa13_nand2_x1 | A->Y | grid | 0.2 | 0.02 | fall_transition | 0.1435 | 0.1435 | +0.00 % |
-| sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.2572 | 0.2572 | +0.01 % |
+| sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_rise | 0.2571 | 0.2573 | -0.04 % |
 | sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | cell_fall | 0.3449 | 0.345 | -0.02 % |
-| sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.275 | 0.2738 | +0.45 % |
+| sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2752 | 0.2742 | +0.35 % |
 | sa13_nand2_x1 | A->Y | off-grid | 0.1414 | 0.06325 | fall_transition | 0.37 | 0.3699 | +0.03 % |
 | sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | cell_rise | 0.1663 | 0.1663 | +0.00 % |
 | sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | cell_fall | 0.1179 | 0.118 | -0.00 % |
 | sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | rise_transition | 0.1317 | 0.1317 | -0.00 % |
-| sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | fall_transition | 0.07265 | 0.07265 | +0.00 % |
+| sa13_nor2_x1 | A->Y | grid | 0.2 | 0.01 | fall_transition | 0.07265 | 0.07265 | -0.00 % |
 | sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | cell_rise | 0.2701 | 0.27 | +0.01 % |
-| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | cell_fall | 0.1494 | 0.1498 | -0.30 % |
-| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | rise_transition | 0.2914 | 0.2903 | +0.39 % |
-| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | fall_transition | 0.1136 | 0.1102 | +3.04 % |
-| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.3902 | 0.3902 | +0.00 % |
+| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | cell_fall | 0.1493 | 0.1498 | -0.31 % |
+| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | rise_transition | 0.2913 | 0.2903 | +0.34 % |
+| sa13_nor2_x1 | A->Y | off-grid | 0.1414 | 0.03162 | fall_transition | 0.1136 | 0.1102 | +3.03 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_rise | 0.3946 | 0.3946 | +0.00 % |
 | sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | cell_fall | 0.3763 | 0.3763 | +0.00 % |
 | sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1088 | 0.1088 | +0.00 % |
-| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1021 | 0.1021 | -0.00 % |
-| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.4918 | 0.492 | -0.04 % |
+| sa13_fa_mirror_x1 | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1021 | 0.1021 | +0.00 % |
+| sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.4957 | 0.4959 | -0.05 % |
 | sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.4593 | 0.4605 | -0.27 % |
 | sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2769 | 0.276 | +0.33 % |
 | sa13_fa_mirror_x1 | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2237 | 0.2227 | +0.48 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_rise | 0.4677 | 0.4677 | -0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_fall | 0.4502 | 0.4502 | +0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_rise | 0.4719 | 0.4719 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | cell_fall | 0.4501 | 0.4501 | +0.00 % |
 | sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | rise_transition | 0.1358 | 0.1358 | -0.00 % |
-| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | fall_transition | 0.1315 | 0.1314 | +0.00 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_rise | 0.5983 | 0.5982 | +0.01 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_fall | 0.5592 | 0.5605 | -0.22 % |
+| sa13_fa_mirror_x2 | A->S | grid | 0.2 | 0.05 | fall_transition | 0.1314 | 0.1314 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_rise | 0.6019 | 0.6019 | -0.00 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | cell_fall | 0.5592 | 0.5605 | -0.23 % |
 | sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | rise_transition | 0.3471 | 0.3458 | +0.35 % |
-| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2863 | 0.285 | +0.45 % |
-| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_rise | 0.4373 | 0.4373 | +0.00 % |
-| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4843 | 0.4843 | -0.00 % |
-| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1012 | 0.1012 | +0.00 % |
+| sa13_fa_mirror_x2 | A->S | off-grid | 0.1414 | 0.1581 | fall_transition | 0.2863 | 0.285 | +0.47 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_rise | 0.4374 | 0.4374 | -0.00 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | cell_fall | 0.4844 | 0.4844 | -0.00 % |
+| sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1012 | 0.1012 | -0.00 % |
 | sa13_fa_8t_tg | A->S | grid | 0.2 | 0.02 | fall_transition | 0.1088 | 0.1088 | +0.00 % |
-| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5372 | 0.5372 | -0.00 % |
-| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.578 | 0.5804 | -0.42 % |
-| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2721 | 0.2714 | +0.23 % |
-| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2323 | 0.232 | +0.12 % |
-| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_rise | 0.6118 | 0.6118 | +0.00 % |
-| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5903 | 0.5903 | -0.00 % |
-| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | rise_transition | 0.2312 | 0.2312 | +0.00 % |
-| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | fall_transition | 0.2122 | 0.2122 | -0.00 % |
-| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.7586 | 0.7662 | -0.98 % |
-| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.7243 | 0.7327 | -1.14 % |
-| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.373 | 0.3694 | +0.97 % |
-| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.3214 | 0.3202 | +0.35 % |
-| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_rise | 0.5628 | 0.5628 | +0.00 % |
-| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5423 | 0.5423 | +0.00 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5373 | 0.5373 | +0.00 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.5781 | 0.5806 | -0.43 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2721 | 0.2714 | +0.25 % |
+| sa13_fa_8t_tg | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2323 | 0.232 | +0.14 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_rise | 0.6117 | 0.6118 | -0.01 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | cell_fall | 0.6243 | 0.6251 | -0.12 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | rise_transition | 0.231 | 0.2312 | -0.10 % |
+| sa13_fa_hybrid | A->S | grid | 0.2 | 0.02 | fall_transition | 0.214 | 0.2137 | +0.11 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.7586 | 0.7662 | -0.99 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.7542 | 0.763 | -1.14 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.3731 | 0.3694 | +1.02 % |
+| sa13_fa_hybrid | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.3223 | 0.321 | +0.41 % |
+| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_rise | 0.5628 | 0.5628 | -0.00 % |
+| sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | cell_fall | 0.5423 | 0.5423 | -0.00 % |
 | sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | rise_transition | 0.1211 | 0.1211 | +0.00 % |
 | sa13_fa_srcpl | A->S | grid | 0.2 | 0.02 | fall_transition | 0.07993 | 0.07993 | -0.00 % |
 | sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | cell_rise | 0.6652 | 0.6667 | -0.22 % |
 | sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | cell_fall | 0.6133 | 0.6136 | -0.06 % |
-| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2845 | 0.2831 | +0.51 % |
-| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2058 | 0.2052 | +0.28 % |
-| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_rise | 0.3712 | 0.3712 | +0.00 % |
-| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_fall | 0.2533 | 0.2533 | -0.00 % |
+| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2845 | 0.2831 | +0.52 % |
+| sa13_fa_srcpl | A->S | off-grid | 0.1414 | 0.06325 | fall_transition | 0.2058 | 0.2051 | +0.32 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_rise | 0.3711 | 0.3712 | -0.01 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | cell_fall | 0.2532 | 0.2533 | -0.02 % |
 | sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | rise_transition | 0.3152 | 0.3152 | +0.00 % |
-| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | fall_transition | 0.3625 | 0.3625 | -0.00 % |
-| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_rise | 0.4946 | 0.4957 | -0.22 % |
+| sa13_fa_dpl | A->S | grid | 0.2 | 0.01 | fall_transition | 0.3625 | 0.3626 | -0.00 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_rise | 0.4946 | 0.4957 | -0.23 % |
 | sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | cell_fall | 0.3487 | 0.345 | +1.07 % |
-| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | rise_transition | 0.5525 | 0.5515 | +0.18 % |
-| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | fall_transition | 0.4462 | 0.4397 | +1.47 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | rise_transition | 0.5525 | 0.5514 | +0.18 % |
+| sa13_fa_dpl | A->S | off-grid | 0.1414 | 0.03162 | fall_transition | 0.4463 | 0.4399 | +1.44 % |
 | sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_rise | 0.3749 | 0.375 | -0.03 % |
 | sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | rise_transition | 0.1119 | 0.1119 | +0.01 % |
 | sa13_dff_x1 | CLK->Q rising_edge | grid | 0.2 | 0.02 | cell_fall | 0.3633 | 0.3635 | -0.05 % |
@@ -239,7 +239,7 @@ First arc of every cell with an arc, at a grid point (index 3, 3) and an off-gri
 | sa13_dffr_x1 | RN->QN preset | off-grid | 0.1414 | 0.06325 | cell_rise | 0.5186 | 0.5189 | -0.06 % |
 | sa13_dffr_x1 | RN->QN preset | off-grid | 0.1414 | 0.06325 | rise_transition | 0.2709 | 0.2707 | +0.08 % |
 
-Worst |error|: 3.04 % over 144 values.
+Worst |error|: 3.03 % over 144 values.
 
 ## Benchmark
 

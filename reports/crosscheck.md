@@ -6,7 +6,7 @@ characteriser or the adder bench) against `lib/`, `reports/characterisation.json
 they led to: [crosscheck_notes.md](crosscheck_notes.md). The run and the digests of its inputs:
 [records/crosscheck.json](records/crosscheck.json) (`make reports-crosscheck`).
 
-CPU time of the simulations: Liberty samples 278 s, report figures 23 s, adder figures 318 s.
+CPU time of the simulations: Liberty samples 273 s, report figures 17 s, adder figures 163 s.
 
 ## Entry types: tolerance and the worst difference seen
 
@@ -16,26 +16,26 @@ magnitudes).
 
 | entry | samples | tolerance | worst (lib - sim) / sim | at | failing |
 |---|---|---|---|---|---|
-| cell_rise | 13 | 5 % | -3.20 % | sa13_inv_x4 fast | 0 |
-| cell_fall | 13 | 5 % | -3.09 % | sa13_inv_x4 fast | 0 |
-| rise_transition | 13 | 5 % | +2.68 % | sa13_inv_x2 slow | 0 |
-| fall_transition | 13 | 5 % | +3.13 % | sa13_inv_x2 slow | 0 |
-| internal_power rise_power | 13 | 10 % | +5.97 % | sa13_fa_8t_tg fast | 0 |
-| internal_power fall_power | 13 | 10 % | +18.99 % | sa13_nand2_x1 fast | 0 |
+| cell_rise | 13 | 5 % | -3.21 % | sa13_inv_x4 fast | 0 |
+| cell_fall | 13 | 5 % | -3.08 % | sa13_inv_x4 fast | 0 |
+| rise_transition | 13 | 5 % | +2.72 % | sa13_inv_x2 slow | 0 |
+| fall_transition | 13 | 5 % | +3.16 % | sa13_inv_x2 slow | 0 |
+| internal_power rise_power | 13 | 10 % | +6.19 % | sa13_fa_8t_tg fast | 0 |
+| internal_power fall_power | 13 | 10 % | +19.01 % | sa13_nand2_x1 fast | 0 |
 | timing_sense | 45 | equal | - | - | 0 |
-| rise_capacitance | 13 | 3 % | +1.68 % | sa13_nand2_x1 fast | 0 |
-| rise_capacitance_range | 23 | 3 % | +1.74 % | sa13_nand2_x1 fast | 0 |
-| fall_capacitance | 13 | 3 % | +0.74 % | sa13_fa_mirror_x2 slow | 0 |
-| fall_capacitance_range | 23 | 3 % | +0.85 % | sa13_fa_mirror_x2 slow | 0 |
-| capacitance | 13 | 3 % | +1.03 % | sa13_nand2_x1 fast | 0 |
-| max_transition | 39 | equal | -1.65 % | sa13_inv_x2 slow | 0 |
+| rise_capacitance | 13 | 3 % | +0.31 % | sa13_fa_mirror_x2 slow | 0 |
+| rise_capacitance_range | 23 | 3 % | +0.41 % | sa13_fa_mirror_x2 slow | 0 |
+| fall_capacitance | 13 | 3 % | +0.39 % | sa13_fa_hybrid typ | 0 |
+| fall_capacitance_range | 23 | 3 % | +0.40 % | sa13_fa_mirror_x2 slow | 0 |
+| capacitance | 13 | 3 % | +0.35 % | sa13_fa_hybrid typ | 0 |
+| max_transition | 39 | equal | -1.66 % | sa13_inv_x2 slow | 0 |
 | max_capacitance | 13 | equal | - | - | 0 |
 | leakage_power | 66 | 2 % | -0.00 % | sa13_inv_x4 fast | 0 |
 | cell_leakage_power | 15 | 2 % | +0.00 % | sa13_tielo fast | 0 |
 | function | 21 | equal | - | - | 0 |
-| internal_power sum over arcs | 36 | 10 % | +31.33 % | sa13_fa_dpl fast | 0 |
+| internal_power sum over arcs | 36 | 10 % | +35.07 % | sa13_fa_dpl fast | 0 |
 | report fo4 | 7 | 3 % | +0.00 % | sa13_inv_x1 typ | 0 |
-| report cin | 7 | 3 % | +0.41 % | sa13_nand2_x1 slow | 0 |
+| report cin | 7 | 3 % | +0.30 % | sa13_buf_x2 slow | 0 |
 | report leakage | 7 | 2 % | -0.00 % | sa13_inv_x2 slow | 0 |
 | report e_int | 7 | 10 % | +0.26 % | sa13_inv_x4 typ | 0 |
 | adder levels | 10 | equal | - | - | 0 |
@@ -50,134 +50,134 @@ magnitudes).
 
 | cell | corner | entry | where | Liberty / result | second simulation | difference | verdict |
 |---|---|---|---|---|---|---|---|
-| sa13_inv_x1 | typ | cell_rise | A->Y slew 0.2828 ns load 0.02828 pF | 0.20616 | 0.21139 | -2.48 % | ok |
-| sa13_inv_x1 | typ | cell_fall | A->Y slew 0.2828 ns load 0.02828 pF | 0.19225 | 0.19761 | -2.71 % | ok |
-| sa13_inv_x1 | typ | rise_transition | A->Y slew 0.2828 ns load 0.02828 pF | 0.15631 | 0.15276 | +2.32 % | ok |
-| sa13_inv_x1 | typ | fall_transition | A->Y slew 0.2828 ns load 0.02828 pF | 0.1267 | 0.12491 | +1.43 % | ok |
-| sa13_inv_x1 | typ | internal_power rise_power | A->Y slew 0.2828 ns load 0.02828 pF | 0.0056281 | 0.0055913 | +0.66 % | ok |
-| sa13_inv_x1 | typ | internal_power fall_power | A->Y slew 0.2828 ns load 0.02828 pF | -0.00084791 | -0.00088675 | +4.38 % | ok |
+| sa13_inv_x1 | typ | cell_rise | A->Y slew 0.2828 ns load 0.02828 pF | 0.20616 | 0.2114 | -2.48 % | ok |
+| sa13_inv_x1 | typ | cell_fall | A->Y slew 0.2828 ns load 0.02828 pF | 0.19225 | 0.19762 | -2.72 % | ok |
+| sa13_inv_x1 | typ | rise_transition | A->Y slew 0.2828 ns load 0.02828 pF | 0.15617 | 0.15283 | +2.18 % | ok |
+| sa13_inv_x1 | typ | fall_transition | A->Y slew 0.2828 ns load 0.02828 pF | 0.1267 | 0.12487 | +1.47 % | ok |
+| sa13_inv_x1 | typ | internal_power rise_power | A->Y slew 0.2828 ns load 0.02828 pF | 0.0056285 | 0.0055893 | +0.70 % | ok |
+| sa13_inv_x1 | typ | internal_power fall_power | A->Y slew 0.2828 ns load 0.02828 pF | -0.00084791 | -0.00088703 | +4.41 % | ok |
 | sa13_inv_x1 | typ | timing_sense | A->Y | negative_unate | negative_unate |  | ok |
-| sa13_inv_x1 | typ | rise_capacitance | A: mean over the table of 7 transients | 0.0038483 | 0.0038331 | +0.40 % | ok |
+| sa13_inv_x1 | typ | rise_capacitance | A: mean over the table of 7 transients | 0.0038483 | 0.0038377 | +0.28 % | ok |
 | sa13_inv_x1 | typ | rise_capacitance_range | A min over the table | 0.0031886 | 0.0031771 | +0.36 % | ok |
-| sa13_inv_x1 | typ | rise_capacitance_range | A max over the table | 0.0043608 | 0.0043493 | +0.26 % | ok |
-| sa13_inv_x1 | typ | fall_capacitance | A: mean over the table of 7 transients | 0.003784 | 0.0037701 | +0.37 % | ok |
-| sa13_inv_x1 | typ | fall_capacitance_range | A min over the table | 0.0031404 | 0.0031307 | +0.31 % | ok |
-| sa13_inv_x1 | typ | fall_capacitance_range | A max over the table | 0.0043602 | 0.0043478 | +0.29 % | ok |
-| sa13_inv_x1 | typ | capacitance | A: mean over the table of 7 transients | 0.0038162 | 0.0038016 | +0.38 % | ok |
+| sa13_inv_x1 | typ | rise_capacitance_range | A max over the table | 0.0043608 | 0.0043645 | -0.09 % | ok |
+| sa13_inv_x1 | typ | fall_capacitance | A: mean over the table of 7 transients | 0.003784 | 0.0037742 | +0.26 % | ok |
+| sa13_inv_x1 | typ | fall_capacitance_range | A min over the table | 0.0031405 | 0.0031303 | +0.33 % | ok |
+| sa13_inv_x1 | typ | fall_capacitance_range | A max over the table | 0.0043602 | 0.0043616 | -0.03 % | ok |
+| sa13_inv_x1 | typ | capacitance | A: mean over the table of 7 transients | 0.0038162 | 0.003806 | +0.27 % | ok |
 | sa13_inv_x1 | typ | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_inv_x1 | typ | max_transition | A->Y cell_rise at slew 1.5 ns load 0.02828 pF | 0.45617 | 0.4633 | -1.54 % | ok |
-| sa13_inv_x1 | typ | max_transition | A->Y cell_fall at slew 1.5 ns load 0.02828 pF | 0.45532 | 0.4623 | -1.51 % | ok |
+| sa13_inv_x1 | typ | max_transition | A->Y cell_rise at slew 1.5 ns load 0.02828 pF | 0.45612 | 0.46329 | -1.55 % | ok |
+| sa13_inv_x1 | typ | max_transition | A->Y cell_fall at slew 1.5 ns load 0.02828 pF | 0.45532 | 0.46229 | -1.51 % | ok |
 | sa13_inv_x1 | typ | max_capacitance | Y: transition of A->Y at 0.2 pF 0.813 ns, at 0.5 pF 2.017 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_inv_x1 | typ | leakage_power | !A | 40.658 | 40.658 | -0.00 % | ok |
 | sa13_inv_x1 | typ | leakage_power | A | 54.095 | 54.095 | +0.00 % | ok |
 | sa13_inv_x1 | typ | cell_leakage_power | mean of 2 vectors | 47.377 | 47.377 | +0.00 % | ok |
 | sa13_inv_x1 | typ | function | Y | !A | !A |  | ok |
-| sa13_inv_x2 | slow | cell_rise | A->Y slew 0.2828 ns load 0.07071 pF | 0.29833 | 0.29873 | -0.13 % | ok |
+| sa13_inv_x2 | slow | cell_rise | A->Y slew 0.2828 ns load 0.07071 pF | 0.2983 | 0.29873 | -0.14 % | ok |
 | sa13_inv_x2 | slow | cell_fall | A->Y slew 0.2828 ns load 0.07071 pF | 0.27676 | 0.27782 | -0.38 % | ok |
-| sa13_inv_x2 | slow | rise_transition | A->Y slew 0.2828 ns load 0.07071 pF | 0.24442 | 0.23804 | +2.68 % | ok |
-| sa13_inv_x2 | slow | fall_transition | A->Y slew 0.2828 ns load 0.07071 pF | 0.19973 | 0.19366 | +3.13 % | ok |
-| sa13_inv_x2 | slow | internal_power rise_power | A->Y slew 0.2828 ns load 0.07071 pF | 0.0080022 | 0.0079853 | +0.21 % | ok |
-| sa13_inv_x2 | slow | internal_power fall_power | A->Y slew 0.2828 ns load 0.07071 pF | -0.0016602 | -0.0016747 | +0.87 % | ok |
+| sa13_inv_x2 | slow | rise_transition | A->Y slew 0.2828 ns load 0.07071 pF | 0.24452 | 0.23803 | +2.72 % | ok |
+| sa13_inv_x2 | slow | fall_transition | A->Y slew 0.2828 ns load 0.07071 pF | 0.19973 | 0.19362 | +3.16 % | ok |
+| sa13_inv_x2 | slow | internal_power rise_power | A->Y slew 0.2828 ns load 0.07071 pF | 0.0080022 | 0.0079806 | +0.27 % | ok |
+| sa13_inv_x2 | slow | internal_power fall_power | A->Y slew 0.2828 ns load 0.07071 pF | -0.0016602 | -0.0016752 | +0.89 % | ok |
 | sa13_inv_x2 | slow | timing_sense | A->Y | negative_unate | negative_unate |  | ok |
-| sa13_inv_x2 | slow | rise_capacitance | A: mean over the table of 7 transients | 0.0068382 | 0.0068106 | +0.41 % | ok |
+| sa13_inv_x2 | slow | rise_capacitance | A: mean over the table of 7 transients | 0.0068382 | 0.0068189 | +0.28 % | ok |
 | sa13_inv_x2 | slow | rise_capacitance_range | A min over the table | 0.0055899 | 0.0055716 | +0.33 % | ok |
-| sa13_inv_x2 | slow | rise_capacitance_range | A max over the table | 0.0080531 | 0.0080223 | +0.38 % | ok |
-| sa13_inv_x2 | slow | fall_capacitance | A: mean over the table of 7 transients | 0.0067243 | 0.0066988 | +0.38 % | ok |
-| sa13_inv_x2 | slow | fall_capacitance_range | A min over the table | 0.0055201 | 0.0055052 | +0.27 % | ok |
-| sa13_inv_x2 | slow | fall_capacitance_range | A max over the table | 0.0080515 | 0.0080214 | +0.37 % | ok |
-| sa13_inv_x2 | slow | capacitance | A: mean over the table of 7 transients | 0.0067812 | 0.0067547 | +0.39 % | ok |
+| sa13_inv_x2 | slow | rise_capacitance_range | A max over the table | 0.0080531 | 0.0080477 | +0.07 % | ok |
+| sa13_inv_x2 | slow | fall_capacitance | A: mean over the table of 7 transients | 0.0067243 | 0.0067066 | +0.26 % | ok |
+| sa13_inv_x2 | slow | fall_capacitance_range | A min over the table | 0.0055201 | 0.0055046 | +0.28 % | ok |
+| sa13_inv_x2 | slow | fall_capacitance_range | A max over the table | 0.0080515 | 0.0080455 | +0.07 % | ok |
+| sa13_inv_x2 | slow | capacitance | A: mean over the table of 7 transients | 0.0067812 | 0.0067628 | +0.27 % | ok |
 | sa13_inv_x2 | slow | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_inv_x2 | slow | max_transition | A->Y cell_rise at slew 1.5 ns load 0.07071 pF | 0.6925 | 0.70412 | -1.65 % | ok |
-| sa13_inv_x2 | slow | max_transition | A->Y cell_fall at slew 1.5 ns load 0.07071 pF | 0.67535 | 0.68653 | -1.63 % | ok |
+| sa13_inv_x2 | slow | max_transition | A->Y cell_rise at slew 1.5 ns load 0.07071 pF | 0.69244 | 0.7041 | -1.66 % | ok |
+| sa13_inv_x2 | slow | max_transition | A->Y cell_fall at slew 1.5 ns load 0.07071 pF | 0.67535 | 0.68654 | -1.63 % | ok |
 | sa13_inv_x2 | slow | max_capacitance | Y: transition of A->Y at 0.5 pF 1.013 ns, at 1 pF 2.018 ns (target 1.5 ns, typ) | 0.5 | 0.5 |  | ok |
 | sa13_inv_x2 | slow | leakage_power | !A | 265.65 | 265.66 | -0.00 % | ok |
 | sa13_inv_x2 | slow | leakage_power | A | 941.5 | 941.51 | -0.00 % | ok |
 | sa13_inv_x2 | slow | cell_leakage_power | mean of 2 vectors | 603.58 | 603.58 | -0.00 % | ok |
 | sa13_inv_x2 | slow | function | Y | !A | !A |  | ok |
-| sa13_inv_x4 | fast | cell_rise | A->Y slew 0.2828 ns load 0.1414 pF | 0.17047 | 0.17611 | -3.20 % | ok |
-| sa13_inv_x4 | fast | cell_fall | A->Y slew 0.2828 ns load 0.1414 pF | 0.16467 | 0.16992 | -3.09 % | ok |
-| sa13_inv_x4 | fast | rise_transition | A->Y slew 0.2828 ns load 0.1414 pF | 0.13851 | 0.1386 | -0.07 % | ok |
-| sa13_inv_x4 | fast | fall_transition | A->Y slew 0.2828 ns load 0.1414 pF | 0.119 | 0.11997 | -0.81 % | ok |
-| sa13_inv_x4 | fast | internal_power rise_power | A->Y slew 0.2828 ns load 0.1414 pF | 0.028874 | 0.028461 | +1.45 % | ok |
-| sa13_inv_x4 | fast | internal_power fall_power | A->Y slew 0.2828 ns load 0.1414 pF | -0.0037223 | -0.0041292 | +9.85 % | ok |
+| sa13_inv_x4 | fast | cell_rise | A->Y slew 0.2828 ns load 0.1414 pF | 0.17047 | 0.17612 | -3.21 % | ok |
+| sa13_inv_x4 | fast | cell_fall | A->Y slew 0.2828 ns load 0.1414 pF | 0.16467 | 0.1699 | -3.08 % | ok |
+| sa13_inv_x4 | fast | rise_transition | A->Y slew 0.2828 ns load 0.1414 pF | 0.1385 | 0.13859 | -0.06 % | ok |
+| sa13_inv_x4 | fast | fall_transition | A->Y slew 0.2828 ns load 0.1414 pF | 0.119 | 0.11991 | -0.76 % | ok |
+| sa13_inv_x4 | fast | internal_power rise_power | A->Y slew 0.2828 ns load 0.1414 pF | 0.028874 | 0.028451 | +1.49 % | ok |
+| sa13_inv_x4 | fast | internal_power fall_power | A->Y slew 0.2828 ns load 0.1414 pF | -0.0037223 | -0.0041304 | +9.88 % | ok |
 | sa13_inv_x4 | fast | timing_sense | A->Y | negative_unate | negative_unate |  | ok |
-| sa13_inv_x4 | fast | rise_capacitance | A: mean over the table of 7 transients | 0.015619 | 0.015563 | +0.36 % | ok |
+| sa13_inv_x4 | fast | rise_capacitance | A: mean over the table of 7 transients | 0.015619 | 0.015581 | +0.25 % | ok |
 | sa13_inv_x4 | fast | rise_capacitance_range | A min over the table | 0.012831 | 0.0128 | +0.24 % | ok |
-| sa13_inv_x4 | fast | rise_capacitance_range | A max over the table | 0.017519 | 0.01746 | +0.34 % | ok |
-| sa13_inv_x4 | fast | fall_capacitance | A: mean over the table of 7 transients | 0.015413 | 0.015361 | +0.34 % | ok |
+| sa13_inv_x4 | fast | rise_capacitance_range | A max over the table | 0.017519 | 0.017508 | +0.06 % | ok |
+| sa13_inv_x4 | fast | fall_capacitance | A: mean over the table of 7 transients | 0.015413 | 0.015378 | +0.23 % | ok |
 | sa13_inv_x4 | fast | fall_capacitance_range | A min over the table | 0.012608 | 0.01258 | +0.22 % | ok |
-| sa13_inv_x4 | fast | fall_capacitance_range | A max over the table | 0.017518 | 0.017458 | +0.34 % | ok |
-| sa13_inv_x4 | fast | capacitance | A: mean over the table of 7 transients | 0.015516 | 0.015462 | +0.35 % | ok |
+| sa13_inv_x4 | fast | fall_capacitance_range | A max over the table | 0.017518 | 0.017508 | +0.05 % | ok |
+| sa13_inv_x4 | fast | capacitance | A: mean over the table of 7 transients | 0.015516 | 0.015479 | +0.24 % | ok |
 | sa13_inv_x4 | fast | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_inv_x4 | fast | max_transition | A->Y cell_rise at slew 1.5 ns load 0.1414 pF | 0.34972 | 0.35514 | -1.53 % | ok |
-| sa13_inv_x4 | fast | max_transition | A->Y cell_fall at slew 1.5 ns load 0.1414 pF | 0.36706 | 0.37259 | -1.48 % | ok |
+| sa13_inv_x4 | fast | max_transition | A->Y cell_rise at slew 1.5 ns load 0.1414 pF | 0.34967 | 0.35513 | -1.54 % | ok |
+| sa13_inv_x4 | fast | max_transition | A->Y cell_fall at slew 1.5 ns load 0.1414 pF | 0.36706 | 0.37257 | -1.48 % | ok |
 | sa13_inv_x4 | fast | max_capacitance | Y: transition of A->Y at 1 pF 1.015 ns, at 2 pF 2.021 ns (target 1.5 ns, typ) | 1 | 1 |  | ok |
 | sa13_inv_x4 | fast | leakage_power | !A | 302.23 | 302.23 | +0.00 % | ok |
 | sa13_inv_x4 | fast | leakage_power | A | 116.21 | 116.22 | -0.00 % | ok |
 | sa13_inv_x4 | fast | cell_leakage_power | mean of 2 vectors | 209.22 | 209.22 | -0.00 % | ok |
 | sa13_inv_x4 | fast | function | Y | !A | !A |  | ok |
-| sa13_buf_x2 | typ | cell_rise | A->X slew 0.2828 ns load 0.07071 pF | 0.2682 | 0.2709 | -0.99 % | ok |
-| sa13_buf_x2 | typ | cell_fall | A->X slew 0.2828 ns load 0.07071 pF | 0.2639 | 0.26711 | -1.20 % | ok |
-| sa13_buf_x2 | typ | rise_transition | A->X slew 0.2828 ns load 0.07071 pF | 0.15611 | 0.15542 | +0.44 % | ok |
-| sa13_buf_x2 | typ | fall_transition | A->X slew 0.2828 ns load 0.07071 pF | 0.12376 | 0.1232 | +0.45 % | ok |
-| sa13_buf_x2 | typ | internal_power rise_power | A->X slew 0.2828 ns load 0.07071 pF | 0.0089397 | 0.0089267 | +0.15 % | ok |
-| sa13_buf_x2 | typ | internal_power fall_power | A->X slew 0.2828 ns load 0.07071 pF | 0.01312 | 0.013098 | +0.16 % | ok |
+| sa13_buf_x2 | typ | cell_rise | A->X slew 0.2828 ns load 0.07071 pF | 0.2682 | 0.27088 | -0.99 % | ok |
+| sa13_buf_x2 | typ | cell_fall | A->X slew 0.2828 ns load 0.07071 pF | 0.26391 | 0.26709 | -1.19 % | ok |
+| sa13_buf_x2 | typ | rise_transition | A->X slew 0.2828 ns load 0.07071 pF | 0.15611 | 0.15543 | +0.44 % | ok |
+| sa13_buf_x2 | typ | fall_transition | A->X slew 0.2828 ns load 0.07071 pF | 0.12375 | 0.12321 | +0.44 % | ok |
+| sa13_buf_x2 | typ | internal_power rise_power | A->X slew 0.2828 ns load 0.07071 pF | 0.0089397 | 0.008919 | +0.23 % | ok |
+| sa13_buf_x2 | typ | internal_power fall_power | A->X slew 0.2828 ns load 0.07071 pF | 0.013104 | 0.013098 | +0.05 % | ok |
 | sa13_buf_x2 | typ | timing_sense | A->X | positive_unate | positive_unate |  | ok |
-| sa13_buf_x2 | typ | rise_capacitance | A: mean over the table of 7 transients | 0.0027952 | 0.0027844 | +0.39 % | ok |
+| sa13_buf_x2 | typ | rise_capacitance | A: mean over the table of 7 transients | 0.0027952 | 0.0027873 | +0.28 % | ok |
 | sa13_buf_x2 | typ | rise_capacitance_range | A min over the table | 0.0022925 | 0.0022839 | +0.38 % | ok |
-| sa13_buf_x2 | typ | rise_capacitance_range | A max over the table | 0.0030187 | 0.0030142 | +0.15 % | ok |
-| sa13_buf_x2 | typ | fall_capacitance | A: mean over the table of 7 transients | 0.0027589 | 0.0027487 | +0.37 % | ok |
-| sa13_buf_x2 | typ | fall_capacitance_range | A min over the table | 0.0022648 | 0.002257 | +0.34 % | ok |
-| sa13_buf_x2 | typ | fall_capacitance_range | A max over the table | 0.0030184 | 0.0030078 | +0.35 % | ok |
-| sa13_buf_x2 | typ | capacitance | A: mean over the table of 7 transients | 0.0027771 | 0.0027666 | +0.38 % | ok |
+| sa13_buf_x2 | typ | rise_capacitance_range | A max over the table | 0.0030187 | 0.0030171 | +0.05 % | ok |
+| sa13_buf_x2 | typ | fall_capacitance | A: mean over the table of 7 transients | 0.0027589 | 0.0027515 | +0.27 % | ok |
+| sa13_buf_x2 | typ | fall_capacitance_range | A min over the table | 0.0022649 | 0.002257 | +0.35 % | ok |
+| sa13_buf_x2 | typ | fall_capacitance_range | A max over the table | 0.0030184 | 0.003017 | +0.05 % | ok |
+| sa13_buf_x2 | typ | capacitance | A: mean over the table of 7 transients | 0.002777 | 0.0027694 | +0.27 % | ok |
 | sa13_buf_x2 | typ | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_buf_x2 | typ | max_transition | A->X cell_rise at slew 1.5 ns load 0.07071 pF | 0.4849 | 0.48587 | -0.20 % | ok |
-| sa13_buf_x2 | typ | max_transition | A->X cell_fall at slew 1.5 ns load 0.07071 pF | 0.46649 | 0.46786 | -0.29 % | ok |
+| sa13_buf_x2 | typ | max_transition | A->X cell_rise at slew 1.5 ns load 0.07071 pF | 0.4849 | 0.48586 | -0.20 % | ok |
+| sa13_buf_x2 | typ | max_transition | A->X cell_fall at slew 1.5 ns load 0.07071 pF | 0.46647 | 0.46785 | -0.30 % | ok |
 | sa13_buf_x2 | typ | max_capacitance | X: transition of A->X at 0.5 pF 1.017 ns, at 1 pF 2.022 ns (target 1.5 ns, typ) | 0.5 | 0.5 |  | ok |
 | sa13_buf_x2 | typ | leakage_power | !A | 184.16 | 184.16 | -0.00 % | ok |
 | sa13_buf_x2 | typ | leakage_power | A | 120.17 | 120.17 | -0.00 % | ok |
 | sa13_buf_x2 | typ | cell_leakage_power | mean of 2 vectors | 152.17 | 152.17 | +0.00 % | ok |
 | sa13_buf_x2 | typ | function | X | A | A |  | ok |
-| sa13_buf_x4 | slow | cell_rise | A->X slew 0.2828 ns load 0.1414 pF | 0.37328 | 0.3761 | -0.75 % | ok |
-| sa13_buf_x4 | slow | cell_fall | A->X slew 0.2828 ns load 0.1414 pF | 0.36762 | 0.37061 | -0.81 % | ok |
+| sa13_buf_x4 | slow | cell_rise | A->X slew 0.2828 ns load 0.1414 pF | 0.37328 | 0.37604 | -0.74 % | ok |
+| sa13_buf_x4 | slow | cell_fall | A->X slew 0.2828 ns load 0.1414 pF | 0.3677 | 0.37059 | -0.78 % | ok |
 | sa13_buf_x4 | slow | rise_transition | A->X slew 0.2828 ns load 0.1414 pF | 0.24043 | 0.23968 | +0.31 % | ok |
-| sa13_buf_x4 | slow | fall_transition | A->X slew 0.2828 ns load 0.1414 pF | 0.20016 | 0.19954 | +0.31 % | ok |
-| sa13_buf_x4 | slow | internal_power rise_power | A->X slew 0.2828 ns load 0.1414 pF | 0.01389 | 0.01388 | +0.07 % | ok |
-| sa13_buf_x4 | slow | internal_power fall_power | A->X slew 0.2828 ns load 0.1414 pF | 0.019853 | 0.019843 | +0.05 % | ok |
+| sa13_buf_x4 | slow | fall_transition | A->X slew 0.2828 ns load 0.1414 pF | 0.20013 | 0.19953 | +0.30 % | ok |
+| sa13_buf_x4 | slow | internal_power rise_power | A->X slew 0.2828 ns load 0.1414 pF | 0.01389 | 0.013866 | +0.17 % | ok |
+| sa13_buf_x4 | slow | internal_power fall_power | A->X slew 0.2828 ns load 0.1414 pF | 0.01984 | 0.019839 | +0.00 % | ok |
 | sa13_buf_x4 | slow | timing_sense | A->X | positive_unate | positive_unate |  | ok |
-| sa13_buf_x4 | slow | rise_capacitance | A: mean over the table of 7 transients | 0.0050257 | 0.0050056 | +0.40 % | ok |
+| sa13_buf_x4 | slow | rise_capacitance | A: mean over the table of 7 transients | 0.0050257 | 0.0050112 | +0.29 % | ok |
 | sa13_buf_x4 | slow | rise_capacitance_range | A min over the table | 0.0041203 | 0.0041062 | +0.34 % | ok |
-| sa13_buf_x4 | slow | rise_capacitance_range | A max over the table | 0.0055645 | 0.0055425 | +0.40 % | ok |
-| sa13_buf_x4 | slow | fall_capacitance | A: mean over the table of 7 transients | 0.0049604 | 0.0049417 | +0.38 % | ok |
-| sa13_buf_x4 | slow | fall_capacitance_range | A min over the table | 0.0040754 | 0.0040625 | +0.32 % | ok |
-| sa13_buf_x4 | slow | fall_capacitance_range | A max over the table | 0.0055635 | 0.0055455 | +0.32 % | ok |
-| sa13_buf_x4 | slow | capacitance | A: mean over the table of 7 transients | 0.0049931 | 0.0049737 | +0.39 % | ok |
+| sa13_buf_x4 | slow | rise_capacitance_range | A max over the table | 0.0055645 | 0.0055597 | +0.09 % | ok |
+| sa13_buf_x4 | slow | fall_capacitance | A: mean over the table of 7 transients | 0.0049602 | 0.0049471 | +0.26 % | ok |
+| sa13_buf_x4 | slow | fall_capacitance_range | A min over the table | 0.0040755 | 0.0040626 | +0.32 % | ok |
+| sa13_buf_x4 | slow | fall_capacitance_range | A max over the table | 0.0055635 | 0.0055593 | +0.08 % | ok |
+| sa13_buf_x4 | slow | capacitance | A: mean over the table of 7 transients | 0.0049929 | 0.0049792 | +0.28 % | ok |
 | sa13_buf_x4 | slow | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_buf_x4 | slow | max_transition | A->X cell_rise at slew 1.5 ns load 0.1414 pF | 0.67296 | 0.67358 | -0.09 % | ok |
-| sa13_buf_x4 | slow | max_transition | A->X cell_fall at slew 1.5 ns load 0.1414 pF | 0.6517 | 0.6529 | -0.18 % | ok |
+| sa13_buf_x4 | slow | max_transition | A->X cell_rise at slew 1.5 ns load 0.1414 pF | 0.67296 | 0.67353 | -0.08 % | ok |
+| sa13_buf_x4 | slow | max_transition | A->X cell_fall at slew 1.5 ns load 0.1414 pF | 0.65168 | 0.65286 | -0.18 % | ok |
 | sa13_buf_x4 | slow | max_capacitance | X: transition of A->X at 1 pF 1.019 ns, at 2 pF 2.026 ns (target 1.5 ns, typ) | 1 | 1 |  | ok |
 | sa13_buf_x4 | slow | leakage_power | !A | 2057.2 | 2057.2 | +0.00 % | ok |
 | sa13_buf_x4 | slow | leakage_power | A | 1153 | 1153 | +0.00 % | ok |
 | sa13_buf_x4 | slow | cell_leakage_power | mean of 2 vectors | 1605.1 | 1605.1 | +0.00 % | ok |
 | sa13_buf_x4 | slow | function | X | A | A |  | ok |
-| sa13_nand2_x1 | fast | cell_rise | B->Y slew 0.2828 ns load 0.02828 pF | 0.16418 | 0.16902 | -2.86 % | ok |
+| sa13_nand2_x1 | fast | cell_rise | B->Y slew 0.2828 ns load 0.02828 pF | 0.16418 | 0.16902 | -2.87 % | ok |
 | sa13_nand2_x1 | fast | cell_fall | B->Y slew 0.2828 ns load 0.02828 pF | 0.18875 | 0.19195 | -1.67 % | ok |
-| sa13_nand2_x1 | fast | rise_transition | B->Y slew 0.2828 ns load 0.02828 pF | 0.1317 | 0.13264 | -0.70 % | ok |
-| sa13_nand2_x1 | fast | fall_transition | B->Y slew 0.2828 ns load 0.02828 pF | 0.1484 | 0.14669 | +1.17 % | ok |
-| sa13_nand2_x1 | fast | internal_power rise_power | B->Y slew 0.2828 ns load 0.02828 pF | 0.013156 | 0.013076 | +0.61 % | ok |
-| sa13_nand2_x1 | fast | internal_power fall_power | B->Y slew 0.2828 ns load 0.02828 pF | -0.00034457 | -0.00042533 | +18.99 % | ok |
+| sa13_nand2_x1 | fast | rise_transition | B->Y slew 0.2828 ns load 0.02828 pF | 0.13173 | 0.13261 | -0.66 % | ok |
+| sa13_nand2_x1 | fast | fall_transition | B->Y slew 0.2828 ns load 0.02828 pF | 0.1484 | 0.14667 | +1.18 % | ok |
+| sa13_nand2_x1 | fast | internal_power rise_power | B->Y slew 0.2828 ns load 0.02828 pF | 0.013156 | 0.013073 | +0.63 % | ok |
+| sa13_nand2_x1 | fast | internal_power fall_power | B->Y slew 0.2828 ns load 0.02828 pF | -0.00034457 | -0.00042544 | +19.01 % | ok |
 | sa13_nand2_x1 | fast | timing_sense | A->Y | negative_unate | negative_unate |  | ok |
 | sa13_nand2_x1 | fast | timing_sense | B->Y | negative_unate | negative_unate |  | ok |
-| sa13_nand2_x1 | fast | rise_capacitance | B: mean over the table of 7 transients | 0.0046252 | 0.004549 | +1.68 % | ok |
+| sa13_nand2_x1 | fast | rise_capacitance | B: mean over the table of 7 transients | 0.0046252 | 0.0046129 | +0.27 % | ok |
 | sa13_nand2_x1 | fast | rise_capacitance_range | B min over the table | 0.0040472 | 0.0040327 | +0.36 % | ok |
-| sa13_nand2_x1 | fast | rise_capacitance_range | B max over the table | 0.0050025 | 0.0049167 | +1.74 % | ok |
-| sa13_nand2_x1 | fast | fall_capacitance | B: mean over the table of 7 transients | 0.0044491 | 0.0044326 | +0.37 % | ok |
-| sa13_nand2_x1 | fast | fall_capacitance_range | B min over the table | 0.0038171 | 0.0038056 | +0.30 % | ok |
-| sa13_nand2_x1 | fast | fall_capacitance_range | B max over the table | 0.0049181 | 0.0049013 | +0.34 % | ok |
-| sa13_nand2_x1 | fast | capacitance | B: mean over the table of 7 transients | 0.0045371 | 0.0044908 | +1.03 % | ok |
+| sa13_nand2_x1 | fast | rise_capacitance_range | B max over the table | 0.0050025 | 0.005003 | -0.01 % | ok |
+| sa13_nand2_x1 | fast | fall_capacitance | B: mean over the table of 7 transients | 0.0044491 | 0.0044377 | +0.26 % | ok |
+| sa13_nand2_x1 | fast | fall_capacitance_range | B min over the table | 0.0038171 | 0.0038054 | +0.31 % | ok |
+| sa13_nand2_x1 | fast | fall_capacitance_range | B max over the table | 0.0049181 | 0.004917 | +0.02 % | ok |
+| sa13_nand2_x1 | fast | capacitance | B: mean over the table of 7 transients | 0.0045371 | 0.0045253 | +0.26 % | ok |
 | sa13_nand2_x1 | fast | max_transition | B within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_nand2_x1 | fast | max_transition | B->Y cell_rise at slew 1.5 ns load 0.02828 pF | 0.33192 | 0.33583 | -1.16 % | ok |
-| sa13_nand2_x1 | fast | max_transition | B->Y cell_fall at slew 1.5 ns load 0.02828 pF | 0.39008 | 0.39425 | -1.06 % | ok |
+| sa13_nand2_x1 | fast | max_transition | B->Y cell_rise at slew 1.5 ns load 0.02828 pF | 0.33189 | 0.33585 | -1.18 % | ok |
+| sa13_nand2_x1 | fast | max_transition | B->Y cell_fall at slew 1.5 ns load 0.02828 pF | 0.39008 | 0.39422 | -1.05 % | ok |
 | sa13_nand2_x1 | fast | max_capacitance | Y: transition of B->Y at 0.2 pF 1.113 ns, at 0.5 pF 2.744 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_nand2_x1 | fast | leakage_power | !A&!B | 139.4 | 139.4 | +0.00 % | ok |
 | sa13_nand2_x1 | fast | leakage_power | !A&B | 75.545 | 75.545 | +0.00 % | ok |
@@ -185,24 +185,24 @@ magnitudes).
 | sa13_nand2_x1 | fast | leakage_power | A&B | 58.104 | 58.104 | +0.00 % | ok |
 | sa13_nand2_x1 | fast | cell_leakage_power | mean of 4 vectors | 86.691 | 86.691 | +0.00 % | ok |
 | sa13_nand2_x1 | fast | function | Y | !(A&B) | !(A&B) |  | ok |
-| sa13_nor2_x1 | typ | cell_rise | A->Y slew 0.2828 ns load 0.01414 pF | 0.21634 | 0.22042 | -1.85 % | ok |
+| sa13_nor2_x1 | typ | cell_rise | A->Y slew 0.2828 ns load 0.01414 pF | 0.21634 | 0.22041 | -1.85 % | ok |
 | sa13_nor2_x1 | typ | cell_fall | A->Y slew 0.2828 ns load 0.01414 pF | 0.15365 | 0.15785 | -2.66 % | ok |
-| sa13_nor2_x1 | typ | rise_transition | A->Y slew 0.2828 ns load 0.01414 pF | 0.17763 | 0.17453 | +1.78 % | ok |
-| sa13_nor2_x1 | typ | fall_transition | A->Y slew 0.2828 ns load 0.01414 pF | 0.099101 | 0.10061 | -1.50 % | ok |
-| sa13_nor2_x1 | typ | internal_power rise_power | A->Y slew 0.2828 ns load 0.01414 pF | 0.0081303 | 0.008094 | +0.45 % | ok |
-| sa13_nor2_x1 | typ | internal_power fall_power | A->Y slew 0.2828 ns load 0.01414 pF | -0.00087371 | -0.00091944 | +4.97 % | ok |
+| sa13_nor2_x1 | typ | rise_transition | A->Y slew 0.2828 ns load 0.01414 pF | 0.17766 | 0.17454 | +1.78 % | ok |
+| sa13_nor2_x1 | typ | fall_transition | A->Y slew 0.2828 ns load 0.01414 pF | 0.0991 | 0.10044 | -1.34 % | ok |
+| sa13_nor2_x1 | typ | internal_power rise_power | A->Y slew 0.2828 ns load 0.01414 pF | 0.0081305 | 0.0080927 | +0.47 % | ok |
+| sa13_nor2_x1 | typ | internal_power fall_power | A->Y slew 0.2828 ns load 0.01414 pF | -0.00087371 | -0.00091978 | +5.01 % | ok |
 | sa13_nor2_x1 | typ | timing_sense | A->Y | negative_unate | negative_unate |  | ok |
 | sa13_nor2_x1 | typ | timing_sense | B->Y | negative_unate | negative_unate |  | ok |
-| sa13_nor2_x1 | typ | rise_capacitance | A: mean over the table of 7 transients | 0.004727 | 0.004709 | +0.38 % | ok |
+| sa13_nor2_x1 | typ | rise_capacitance | A: mean over the table of 7 transients | 0.004727 | 0.004714 | +0.28 % | ok |
 | sa13_nor2_x1 | typ | rise_capacitance_range | A min over the table | 0.0037821 | 0.0037679 | +0.38 % | ok |
-| sa13_nor2_x1 | typ | rise_capacitance_range | A max over the table | 0.0052628 | 0.0052474 | +0.29 % | ok |
-| sa13_nor2_x1 | typ | fall_capacitance | A: mean over the table of 7 transients | 0.0044012 | 0.0043841 | +0.39 % | ok |
-| sa13_nor2_x1 | typ | fall_capacitance_range | A min over the table | 0.0035245 | 0.0035125 | +0.34 % | ok |
-| sa13_nor2_x1 | typ | fall_capacitance_range | A max over the table | 0.0052581 | 0.0052401 | +0.34 % | ok |
-| sa13_nor2_x1 | typ | capacitance | A: mean over the table of 7 transients | 0.0045641 | 0.0045466 | +0.39 % | ok |
+| sa13_nor2_x1 | typ | rise_capacitance_range | A max over the table | 0.0052628 | 0.0052606 | +0.04 % | ok |
+| sa13_nor2_x1 | typ | fall_capacitance | A: mean over the table of 7 transients | 0.0044012 | 0.0043892 | +0.27 % | ok |
+| sa13_nor2_x1 | typ | fall_capacitance_range | A min over the table | 0.0035246 | 0.0035118 | +0.36 % | ok |
+| sa13_nor2_x1 | typ | fall_capacitance_range | A max over the table | 0.0052581 | 0.0052559 | +0.04 % | ok |
+| sa13_nor2_x1 | typ | capacitance | A: mean over the table of 7 transients | 0.0045641 | 0.0045516 | +0.27 % | ok |
 | sa13_nor2_x1 | typ | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_nor2_x1 | typ | max_transition | A->Y cell_rise at slew 1.5 ns load 0.01414 pF | 0.43499 | 0.43919 | -0.96 % | ok |
-| sa13_nor2_x1 | typ | max_transition | A->Y cell_fall at slew 1.5 ns load 0.01414 pF | 0.34463 | 0.34841 | -1.09 % | ok |
+| sa13_nor2_x1 | typ | max_transition | A->Y cell_rise at slew 1.5 ns load 0.01414 pF | 0.43502 | 0.43919 | -0.95 % | ok |
+| sa13_nor2_x1 | typ | max_transition | A->Y cell_fall at slew 1.5 ns load 0.01414 pF | 0.34464 | 0.34841 | -1.08 % | ok |
 | sa13_nor2_x1 | typ | max_capacitance | Y: transition of B->Y at 0.1 pF 0.839 ns, at 0.2 pF 1.643 ns (target 1.5 ns, typ) | 0.1 | 0.1 |  | ok |
 | sa13_nor2_x1 | typ | leakage_power | !A&!B | 81.308 | 81.308 | -0.00 % | ok |
 | sa13_nor2_x1 | typ | leakage_power | !A&B | 45.252 | 45.252 | +0.00 % | ok |
@@ -214,34 +214,34 @@ magnitudes).
 | sa13_tiehi | slow | function | HI | 1 | 1 |  | ok |
 | sa13_tielo | fast | cell_leakage_power |  | 112.76 | 112.76 | +0.00 % | ok |
 | sa13_tielo | fast | function | LO | 0 | 0 |  | ok |
-| sa13_fa_mirror_x1 | typ | cell_rise | A->CO slew 0.2828 ns load 0.02828 pF | 0.31326 | 0.31554 | -0.72 % | ok |
-| sa13_fa_mirror_x1 | typ | cell_fall | A->CO slew 0.2828 ns load 0.02828 pF | 0.33652 | 0.33877 | -0.66 % | ok |
-| sa13_fa_mirror_x1 | typ | rise_transition | A->CO slew 0.2828 ns load 0.02828 pF | 0.13802 | 0.13781 | +0.16 % | ok |
-| sa13_fa_mirror_x1 | typ | fall_transition | A->CO slew 0.2828 ns load 0.02828 pF | 0.12101 | 0.12113 | -0.09 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power rise_power | A->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.00059616 | 0.000612 | -2.59 % | ok |
+| sa13_fa_mirror_x1 | typ | cell_rise | A->CO slew 0.2828 ns load 0.02828 pF | 0.31326 | 0.31551 | -0.71 % | ok |
+| sa13_fa_mirror_x1 | typ | cell_fall | A->CO slew 0.2828 ns load 0.02828 pF | 0.34037 | 0.34255 | -0.64 % | ok |
+| sa13_fa_mirror_x1 | typ | rise_transition | A->CO slew 0.2828 ns load 0.02828 pF | 0.13804 | 0.13775 | +0.21 % | ok |
+| sa13_fa_mirror_x1 | typ | fall_transition | A->CO slew 0.2828 ns load 0.02828 pF | 0.12087 | 0.12095 | -0.07 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power rise_power | A->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.00059604 | 0.00060595 | -1.64 % | ok |
 | sa13_fa_mirror_x1 | typ | internal_power fall_power | A->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0 | 0 |  | ok |
-| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.03003, CO rise at 0.02828 pF 0.0005962 pJ; the edge simulated 0.01627 pJ | 0.030626 | 0.030713 | -0.28 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.03928, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03907 pJ | 0.039276 | 0.039307 | -0.08 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.1414 pF 0.03044, CO rise at 0.02828 pF 0.0005962 pJ; the edge simulated 0.01652 pJ | 0.031039 | 0.031367 | -1.04 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.1414 pF 0.03985, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03938 pJ | 0.039846 | 0.039648 | +0.50 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.005657 pF 0.02975, CO rise at 0.02828 pF 0.0005962 pJ; the edge simulated 0.01601 pJ | 0.030345 | 0.030176 | +0.56 % | ok |
-| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.005657 pF 0.03882, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03884 pJ | 0.038816 | 0.039076 | -0.67 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.03172, CO rise at 0.02828 pF 0.000596 pJ; the edge simulated 0.01626 pJ | 0.032319 | 0.032361 | -0.13 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04044, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03982 pJ | 0.040445 | 0.040452 | -0.02 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.1414 pF 0.03204, CO rise at 0.02828 pF 0.000596 pJ; the edge simulated 0.0165 pJ | 0.032632 | 0.032902 | -0.82 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.1414 pF 0.04094, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.04009 pJ | 0.040943 | 0.040704 | +0.59 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.005657 pF 0.03147, CO rise at 0.02828 pF 0.000596 pJ; the edge simulated 0.01599 pJ | 0.032063 | 0.031837 | +0.71 % | ok |
+| sa13_fa_mirror_x1 | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.005657 pF 0.04, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.0396 pJ | 0.039999 | 0.040229 | -0.57 % | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x1 | typ | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_mirror_x1 | typ | rise_capacitance | A: mean over the table of 42 transients | 0.019507 | 0.019233 | +1.43 % | ok |
+| sa13_fa_mirror_x1 | typ | rise_capacitance | A: mean over the table of 42 transients | 0.019507 | 0.019452 | +0.28 % | ok |
 | sa13_fa_mirror_x1 | typ | rise_capacitance_range | A min over the table | 0.018546 | 0.018488 | +0.31 % | ok |
-| sa13_fa_mirror_x1 | typ | rise_capacitance_range | A max over the table | 0.019864 | 0.019627 | +1.21 % | ok |
-| sa13_fa_mirror_x1 | typ | fall_capacitance | A: mean over the table of 42 transients | 0.019269 | 0.019181 | +0.46 % | ok |
-| sa13_fa_mirror_x1 | typ | fall_capacitance_range | A min over the table | 0.018368 | 0.018313 | +0.30 % | ok |
-| sa13_fa_mirror_x1 | typ | fall_capacitance_range | A max over the table | 0.019678 | 0.019577 | +0.52 % | ok |
-| sa13_fa_mirror_x1 | typ | capacitance | A: mean over the table of 42 transients | 0.019388 | 0.019207 | +0.94 % | ok |
+| sa13_fa_mirror_x1 | typ | rise_capacitance_range | A max over the table | 0.019864 | 0.01985 | +0.07 % | ok |
+| sa13_fa_mirror_x1 | typ | fall_capacitance | A: mean over the table of 42 transients | 0.019448 | 0.019394 | +0.28 % | ok |
+| sa13_fa_mirror_x1 | typ | fall_capacitance_range | A min over the table | 0.018376 | 0.018319 | +0.31 % | ok |
+| sa13_fa_mirror_x1 | typ | fall_capacitance_range | A max over the table | 0.019871 | 0.019858 | +0.07 % | ok |
+| sa13_fa_mirror_x1 | typ | capacitance | A: mean over the table of 42 transients | 0.019478 | 0.019423 | +0.28 % | ok |
 | sa13_fa_mirror_x1 | typ | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_mirror_x1 | typ | max_transition | A->CO cell_rise at slew 1.5 ns load 0.02828 pF | 0.5654 | 0.56705 | -0.29 % | ok |
-| sa13_fa_mirror_x1 | typ | max_transition | A->CO cell_fall at slew 1.5 ns load 0.02828 pF | 0.56237 | 0.56445 | -0.37 % | ok |
+| sa13_fa_mirror_x1 | typ | max_transition | A->CO cell_rise at slew 1.5 ns load 0.02828 pF | 0.56529 | 0.56697 | -0.30 % | ok |
+| sa13_fa_mirror_x1 | typ | max_transition | A->CO cell_fall at slew 1.5 ns load 0.02828 pF | 0.56318 | 0.56519 | -0.35 % | ok |
 | sa13_fa_mirror_x1 | typ | max_capacitance | CO: transition of A->CO at 0.2 pF 0.821 ns, at 0.5 pF 2.027 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_fa_mirror_x1 | typ | leakage_power | !A&!B&!CI | 457.46 | 457.46 | -0.00 % | ok |
 | sa13_fa_mirror_x1 | typ | leakage_power | !A&!B&CI | 461.82 | 461.82 | -0.00 % | ok |
@@ -254,34 +254,34 @@ magnitudes).
 | sa13_fa_mirror_x1 | typ | cell_leakage_power | mean of 8 vectors | 376.18 | 376.17 | +0.00 % | ok |
 | sa13_fa_mirror_x1 | typ | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_mirror_x1 | typ | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
-| sa13_fa_mirror_x2 | slow | cell_rise | B->CO slew 0.2828 ns load 0.07071 pF | 0.53218 | 0.53292 | -0.14 % | ok |
-| sa13_fa_mirror_x2 | slow | cell_fall | B->CO slew 0.2828 ns load 0.07071 pF | 0.58416 | 0.58571 | -0.26 % | ok |
+| sa13_fa_mirror_x2 | slow | cell_rise | B->CO slew 0.2828 ns load 0.07071 pF | 0.53217 | 0.53293 | -0.14 % | ok |
+| sa13_fa_mirror_x2 | slow | cell_fall | B->CO slew 0.2828 ns load 0.07071 pF | 0.58687 | 0.58757 | -0.12 % | ok |
 | sa13_fa_mirror_x2 | slow | rise_transition | B->CO slew 0.2828 ns load 0.07071 pF | 0.26603 | 0.26573 | +0.11 % | ok |
-| sa13_fa_mirror_x2 | slow | fall_transition | B->CO slew 0.2828 ns load 0.07071 pF | 0.24934 | 0.25017 | -0.33 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power rise_power | B->CO slew 0.2828 ns load 0.07071 pF (a share of each edge, booked once) | 0.0010375 | 0.0010686 | -2.92 % | ok |
+| sa13_fa_mirror_x2 | slow | fall_transition | B->CO slew 0.2828 ns load 0.07071 pF | 0.24942 | 0.25034 | -0.37 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power rise_power | B->CO slew 0.2828 ns load 0.07071 pF (a share of each edge, booked once) | 0.0010374 | 0.0010711 | -3.15 % | ok |
 | sa13_fa_mirror_x2 | slow | internal_power fall_power | B->CO slew 0.2828 ns load 0.07071 pF (a share of each edge, booked once) | 0 | 0 |  | ok |
-| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.07071 pF 0.02634, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02288 pJ | 0.027379 | 0.027448 | -0.25 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.07071 pF 0.04033, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.03995 pJ | 0.040333 | 0.040373 | -0.10 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.3536 pF 0.02687, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02327 pJ | 0.027906 | 0.028353 | -1.58 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.3536 pF 0.04112, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.04034 pJ | 0.041116 | 0.040812 | +0.75 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.01414 pF 0.02597, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02249 pJ | 0.02701 | 0.026697 | +1.17 % | ok |
-| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.01414 pF 0.03959, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.0396 pJ | 0.039589 | 0.040035 | -1.11 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.07071 pF 0.02696, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02287 pJ | 0.027998 | 0.028079 | -0.29 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.07071 pF 0.04027, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.03993 pJ | 0.040271 | 0.040294 | -0.06 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.3536 pF 0.02751, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02327 pJ | 0.02855 | 0.029003 | -1.56 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.3536 pF 0.04093, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.04034 pJ | 0.040926 | 0.040603 | +0.80 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.01414 pF 0.02658, CO rise at 0.07071 pF 0.001037 pJ; the edge simulated 0.02249 pJ | 0.027616 | 0.027312 | +1.11 % | ok |
+| sa13_fa_mirror_x2 | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.01414 pF 0.03956, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.03957 pJ | 0.039559 | 0.039979 | -1.05 % | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_mirror_x2 | slow | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_mirror_x2 | slow | rise_capacitance | B: mean over the table of 42 transients | 0.017771 | 0.017688 | +0.47 % | ok |
+| sa13_fa_mirror_x2 | slow | rise_capacitance | B: mean over the table of 42 transients | 0.017771 | 0.017716 | +0.31 % | ok |
 | sa13_fa_mirror_x2 | slow | rise_capacitance_range | B min over the table | 0.01658 | 0.016512 | +0.41 % | ok |
-| sa13_fa_mirror_x2 | slow | rise_capacitance_range | B max over the table | 0.018488 | 0.018428 | +0.33 % | ok |
-| sa13_fa_mirror_x2 | slow | fall_capacitance | B: mean over the table of 42 transients | 0.017596 | 0.017467 | +0.74 % | ok |
-| sa13_fa_mirror_x2 | slow | fall_capacitance_range | B min over the table | 0.016416 | 0.016356 | +0.36 % | ok |
-| sa13_fa_mirror_x2 | slow | fall_capacitance_range | B max over the table | 0.018435 | 0.018279 | +0.85 % | ok |
-| sa13_fa_mirror_x2 | slow | capacitance | B: mean over the table of 42 transients | 0.017684 | 0.017577 | +0.61 % | ok |
+| sa13_fa_mirror_x2 | slow | rise_capacitance_range | B max over the table | 0.018488 | 0.018467 | +0.11 % | ok |
+| sa13_fa_mirror_x2 | slow | fall_capacitance | B: mean over the table of 42 transients | 0.017528 | 0.017475 | +0.30 % | ok |
+| sa13_fa_mirror_x2 | slow | fall_capacitance_range | B min over the table | 0.016456 | 0.01639 | +0.40 % | ok |
+| sa13_fa_mirror_x2 | slow | fall_capacitance_range | B max over the table | 0.018274 | 0.018254 | +0.11 % | ok |
+| sa13_fa_mirror_x2 | slow | capacitance | B: mean over the table of 42 transients | 0.01765 | 0.017595 | +0.31 % | ok |
 | sa13_fa_mirror_x2 | slow | max_transition | B within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_mirror_x2 | slow | max_transition | B->CO cell_rise at slew 1.5 ns load 0.07071 pF | 0.92428 | 0.92608 | -0.19 % | ok |
-| sa13_fa_mirror_x2 | slow | max_transition | B->CO cell_fall at slew 1.5 ns load 0.07071 pF | 0.96835 | 0.97137 | -0.31 % | ok |
+| sa13_fa_mirror_x2 | slow | max_transition | B->CO cell_rise at slew 1.5 ns load 0.07071 pF | 0.92429 | 0.92605 | -0.19 % | ok |
+| sa13_fa_mirror_x2 | slow | max_transition | B->CO cell_fall at slew 1.5 ns load 0.07071 pF | 0.96851 | 0.97133 | -0.29 % | ok |
 | sa13_fa_mirror_x2 | slow | max_capacitance | CO: transition of A->CO at 0.5 pF 1.032 ns, at 1 pF 2.044 ns (target 1.5 ns, typ) | 0.5 | 0.5 |  | ok |
 | sa13_fa_mirror_x2 | slow | leakage_power | !A&!B&!CI | 2401.7 | 2401.7 | -0.00 % | ok |
 | sa13_fa_mirror_x2 | slow | leakage_power | !A&!B&CI | 2467.8 | 2467.8 | +0.00 % | ok |
@@ -295,31 +295,31 @@ magnitudes).
 | sa13_fa_mirror_x2 | slow | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_mirror_x2 | slow | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
 | sa13_fa_8t_tg | fast | cell_rise | CI->CO slew 0.2828 ns load 0.02828 pF | 0.18345 | 0.18543 | -1.07 % | ok |
-| sa13_fa_8t_tg | fast | cell_fall | CI->CO slew 0.2828 ns load 0.02828 pF | 0.17347 | 0.17543 | -1.12 % | ok |
-| sa13_fa_8t_tg | fast | rise_transition | CI->CO slew 0.2828 ns load 0.02828 pF | 0.08712 | 0.086916 | +0.24 % | ok |
-| sa13_fa_8t_tg | fast | fall_transition | CI->CO slew 0.2828 ns load 0.02828 pF | 0.07252 | 0.072485 | +0.05 % | ok |
-| sa13_fa_8t_tg | fast | internal_power rise_power | CI->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | -0.0011629 | -0.0012368 | +5.97 % | ok |
+| sa13_fa_8t_tg | fast | cell_fall | CI->CO slew 0.2828 ns load 0.02828 pF | 0.17347 | 0.17546 | -1.13 % | ok |
+| sa13_fa_8t_tg | fast | rise_transition | CI->CO slew 0.2828 ns load 0.02828 pF | 0.08712 | 0.086873 | +0.28 % | ok |
+| sa13_fa_8t_tg | fast | fall_transition | CI->CO slew 0.2828 ns load 0.02828 pF | 0.072521 | 0.072449 | +0.10 % | ok |
+| sa13_fa_8t_tg | fast | internal_power rise_power | CI->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | -0.0011629 | -0.0012396 | +6.19 % | ok |
 | sa13_fa_8t_tg | fast | internal_power fall_power | CI->CO slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0 | 0 |  | ok |
-| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.02828 pF 0.02121, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated -0.0006787 pJ | 0.020046 | 0.019909 | +0.69 % | ok |
-| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.02828 pF 0.03542, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03528 pJ | 0.035424 | 0.035284 | +0.40 % | ok |
-| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.1414 pF 0.02141, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated -0.0008595 pJ | 0.020249 | 0.019948 | +1.51 % | ok |
-| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.1414 pF 0.03525, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03495 pJ | 0.035246 | 0.034953 | +0.84 % | ok |
-| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.005657 pF 0.02113, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated 0.0001101 pJ | 0.019971 | 0.020618 | -3.13 % | ok |
-| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.005657 pF 0.036, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03611 pJ | 0.035997 | 0.036115 | -0.33 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.02828 pF 0.0212, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated -0.0006824 pJ | 0.020034 | 0.019904 | +0.65 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.02828 pF 0.03541, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03528 pJ | 0.035413 | 0.03528 | +0.38 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.1414 pF 0.02139, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated -0.0008815 pJ | 0.020228 | 0.019918 | +1.56 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.1414 pF 0.03524, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03492 pJ | 0.035237 | 0.034916 | +0.92 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.005657 pF 0.02113, CO rise at 0.02828 pF -0.001163 pJ; the edge simulated 0.0001065 pJ | 0.019964 | 0.020613 | -3.15 % | ok |
+| sa13_fa_8t_tg | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.005657 pF 0.03599, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.03611 pJ | 0.035994 | 0.036113 | -0.33 % | ok |
 | sa13_fa_8t_tg | fast | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_8t_tg | fast | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_8t_tg | fast | rise_capacitance | CI: mean over the table of 42 transients | 0.025352 | 0.025274 | +0.31 % | ok |
+| sa13_fa_8t_tg | fast | rise_capacitance | CI: mean over the table of 42 transients | 0.025352 | 0.025304 | +0.19 % | ok |
 | sa13_fa_8t_tg | fast | rise_capacitance_range | CI: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_8t_tg | fast | fall_capacitance | CI: mean over the table of 42 transients | 0.025288 | 0.025215 | +0.29 % | ok |
+| sa13_fa_8t_tg | fast | fall_capacitance | CI: mean over the table of 42 transients | 0.025288 | 0.025241 | +0.19 % | ok |
 | sa13_fa_8t_tg | fast | fall_capacitance_range | CI: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_8t_tg | fast | capacitance | CI: mean over the table of 42 transients | 0.02532 | 0.025244 | +0.30 % | ok |
+| sa13_fa_8t_tg | fast | capacitance | CI: mean over the table of 42 transients | 0.02532 | 0.025272 | +0.19 % | ok |
 | sa13_fa_8t_tg | fast | max_transition | CI within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_8t_tg | fast | max_transition | CI->CO cell_rise at slew 1.5 ns load 0.02828 pF | 0.31262 | 0.31359 | -0.31 % | ok |
-| sa13_fa_8t_tg | fast | max_transition | CI->CO cell_fall at slew 1.5 ns load 0.02828 pF | 0.27671 | 0.27765 | -0.34 % | ok |
+| sa13_fa_8t_tg | fast | max_transition | CI->CO cell_rise at slew 1.5 ns load 0.02828 pF | 0.31262 | 0.31358 | -0.31 % | ok |
+| sa13_fa_8t_tg | fast | max_transition | CI->CO cell_fall at slew 1.5 ns load 0.02828 pF | 0.27671 | 0.27757 | -0.31 % | ok |
 | sa13_fa_8t_tg | fast | max_capacitance | CO: transition of A->CO at 0.2 pF 0.826 ns, at 0.5 pF 2.038 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_fa_8t_tg | fast | leakage_power | !A&!B&!CI | 974.44 | 974.45 | -0.00 % | ok |
 | sa13_fa_8t_tg | fast | leakage_power | !A&!B&CI | 809.17 | 809.17 | +0.00 % | ok |
@@ -332,35 +332,35 @@ magnitudes).
 | sa13_fa_8t_tg | fast | cell_leakage_power | mean of 8 vectors | 523.73 | 523.73 | -0.00 % | ok |
 | sa13_fa_8t_tg | fast | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_8t_tg | fast | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
-| sa13_fa_hybrid | typ | cell_rise | A->S slew 0.2828 ns load 0.02828 pF | 0.703 | 0.70485 | -0.26 % | ok |
-| sa13_fa_hybrid | typ | cell_fall | A->S slew 0.2828 ns load 0.02828 pF | 0.67871 | 0.68193 | -0.47 % | ok |
-| sa13_fa_hybrid | typ | rise_transition | A->S slew 0.2828 ns load 0.02828 pF | 0.25816 | 0.25947 | -0.51 % | ok |
-| sa13_fa_hybrid | typ | fall_transition | A->S slew 0.2828 ns load 0.02828 pF | 0.23463 | 0.23563 | -0.43 % | ok |
-| sa13_fa_hybrid | typ | internal_power rise_power | A->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.043662 | 0.043765 | -0.24 % | ok |
-| sa13_fa_hybrid | typ | internal_power fall_power | A->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.0467 | 0.047689 | -2.07 % | ok |
-| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.0467, CO rise at 0.02828 pF 0.001638 pJ; the edge simulated 0.002562 pJ | 0.048338 | 0.050364 | -4.02 % | ok |
-| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04366, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.04377 pJ | 0.043662 | 0.043765 | -0.24 % | ok |
-| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.0467, CO rise at 0.1414 pF 0.005402 pJ; the edge simulated 0.002981 pJ | 0.052102 | 0.056494 | -7.77 % | ok |
-| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04366, CO fall at 0.1414 pF 0 pJ; the edge simulated 0.04414 pJ | 0.043662 | 0.044143 | -1.09 % | ok |
-| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.0467, CO rise at 0.005657 pF 0.0003578 pJ; the edge simulated 0.002359 pJ | 0.047058 | 0.048584 | -3.14 % | ok |
-| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04366, CO fall at 0.005657 pF 0 pJ; the edge simulated 0.04353 pJ | 0.043662 | 0.043531 | +0.30 % | ok |
+| sa13_fa_hybrid | typ | cell_rise | A->S slew 0.2828 ns load 0.02828 pF | 0.70292 | 0.70479 | -0.27 % | ok |
+| sa13_fa_hybrid | typ | cell_fall | A->S slew 0.2828 ns load 0.02828 pF | 0.71017 | 0.71214 | -0.28 % | ok |
+| sa13_fa_hybrid | typ | rise_transition | A->S slew 0.2828 ns load 0.02828 pF | 0.2583 | 0.25947 | -0.45 % | ok |
+| sa13_fa_hybrid | typ | fall_transition | A->S slew 0.2828 ns load 0.02828 pF | 0.23555 | 0.23667 | -0.47 % | ok |
+| sa13_fa_hybrid | typ | internal_power rise_power | A->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.044181 | 0.044238 | -0.13 % | ok |
+| sa13_fa_hybrid | typ | internal_power fall_power | A->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.04902 | 0.049828 | -1.62 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.04902, CO rise at 0.02828 pF 0.001636 pJ; the edge simulated 0.00255 pJ | 0.050656 | 0.052504 | -3.52 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04418, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.04424 pJ | 0.044181 | 0.044238 | -0.13 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.04902, CO rise at 0.1414 pF 0.005405 pJ; the edge simulated 0.002963 pJ | 0.054425 | 0.058617 | -7.15 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04418, CO fall at 0.1414 pF 0 pJ; the edge simulated 0.04457 pJ | 0.044181 | 0.044568 | -0.87 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A rise at {'B': 0, 'CI': 1}: S fall at 0.02828 pF 0.04902, CO rise at 0.005657 pF 0.0003562 pJ; the edge simulated 0.002335 pJ | 0.049376 | 0.050724 | -2.66 % | ok |
+| sa13_fa_hybrid | typ | internal_power sum over arcs | A fall at {'B': 0, 'CI': 1}: S rise at 0.02828 pF 0.04418, CO fall at 0.005657 pF 0 pJ; the edge simulated 0.04399 pJ | 0.044181 | 0.043989 | +0.44 % | ok |
 | sa13_fa_hybrid | typ | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_hybrid | typ | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_hybrid | typ | rise_capacitance | A: mean over the table of 42 transients | 0.019848 | 0.019733 | +0.58 % | ok |
+| sa13_fa_hybrid | typ | rise_capacitance | A: mean over the table of 42 transients | 0.019848 | 0.019789 | +0.30 % | ok |
 | sa13_fa_hybrid | typ | rise_capacitance_range | A min over the table | 0.018403 | 0.018336 | +0.37 % | ok |
-| sa13_fa_hybrid | typ | rise_capacitance_range | A max over the table | 0.020308 | 0.020231 | +0.38 % | ok |
-| sa13_fa_hybrid | typ | fall_capacitance | A: mean over the table of 42 transients | 0.019713 | 0.019628 | +0.43 % | ok |
-| sa13_fa_hybrid | typ | fall_capacitance_range | A min over the table | 0.018199 | 0.018132 | +0.37 % | ok |
-| sa13_fa_hybrid | typ | fall_capacitance_range | A max over the table | 0.020339 | 0.020265 | +0.36 % | ok |
-| sa13_fa_hybrid | typ | capacitance | A: mean over the table of 42 transients | 0.01978 | 0.019681 | +0.50 % | ok |
+| sa13_fa_hybrid | typ | rise_capacitance_range | A max over the table | 0.020308 | 0.020282 | +0.13 % | ok |
+| sa13_fa_hybrid | typ | fall_capacitance | A: mean over the table of 42 transients | 0.019802 | 0.019725 | +0.39 % | ok |
+| sa13_fa_hybrid | typ | fall_capacitance_range | A min over the table | 0.018285 | 0.018226 | +0.33 % | ok |
+| sa13_fa_hybrid | typ | fall_capacitance_range | A max over the table | 0.020367 | 0.020315 | +0.25 % | ok |
+| sa13_fa_hybrid | typ | capacitance | A: mean over the table of 42 transients | 0.019825 | 0.019757 | +0.35 % | ok |
 | sa13_fa_hybrid | typ | max_transition | A within the slew index (largest 1.5 ns) | True | True |  | ok |
 | sa13_fa_hybrid | typ | max_transition | A->S cell_rise at slew 1.5 ns load 0.02828 pF | 1.5333 | 1.5376 | -0.28 % | ok |
-| sa13_fa_hybrid | typ | max_transition | A->S cell_fall at slew 1.5 ns load 0.02828 pF | 1.5266 | 1.5291 | -0.16 % | ok |
-| sa13_fa_hybrid | typ | max_capacitance | S: transition of A->S at 0.2 pF 0.878 ns, at 0.5 pF 2.085 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
+| sa13_fa_hybrid | typ | max_transition | A->S cell_fall at slew 1.5 ns load 0.02828 pF | 1.5374 | 1.5416 | -0.27 % | ok |
+| sa13_fa_hybrid | typ | max_capacitance | S: transition of A->S at 0.2 pF 0.878 ns, at 0.5 pF 2.086 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_fa_hybrid | typ | leakage_power | !A&!B&!CI | 1687.8 | 1687.8 | -0.00 % | ok |
 | sa13_fa_hybrid | typ | leakage_power | !A&!B&CI | 406.65 | 406.65 | -0.00 % | ok |
 | sa13_fa_hybrid | typ | leakage_power | !A&B&!CI | 580.25 | 580.25 | +0.00 % | ok |
@@ -372,32 +372,32 @@ magnitudes).
 | sa13_fa_hybrid | typ | cell_leakage_power | mean of 8 vectors | 1047.8 | 1047.8 | -0.00 % | ok |
 | sa13_fa_hybrid | typ | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_hybrid | typ | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
-| sa13_fa_srcpl | slow | cell_rise | B->S slew 0.2828 ns load 0.02828 pF | 0.77851 | 0.77969 | -0.15 % | ok |
-| sa13_fa_srcpl | slow | cell_fall | B->S slew 0.2828 ns load 0.02828 pF | 0.73295 | 0.73286 | +0.01 % | ok |
+| sa13_fa_srcpl | slow | cell_rise | B->S slew 0.2828 ns load 0.02828 pF | 0.77851 | 0.77964 | -0.14 % | ok |
+| sa13_fa_srcpl | slow | cell_fall | B->S slew 0.2828 ns load 0.02828 pF | 0.73295 | 0.73281 | +0.02 % | ok |
 | sa13_fa_srcpl | slow | rise_transition | B->S slew 0.2828 ns load 0.02828 pF | 0.23458 | 0.23441 | +0.07 % | ok |
 | sa13_fa_srcpl | slow | fall_transition | B->S slew 0.2828 ns load 0.02828 pF | 0.16871 | 0.16864 | +0.04 % | ok |
-| sa13_fa_srcpl | slow | internal_power rise_power | B->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.077464 | 0.077433 | +0.04 % | ok |
-| sa13_fa_srcpl | slow | internal_power fall_power | B->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.0551 | 0.055065 | +0.06 % | ok |
-| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.02828 pF -0.0001016 pJ; the edge simulated 0.03958 pJ | 0.054998 | 0.054956 | +0.08 % | ok |
-| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.07401 pJ | 0.077464 | 0.077433 | +0.04 % | ok |
-| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.1414 pF 6.81e-05 pJ; the edge simulated 0.03973 pJ | 0.055168 | 0.05511 | +0.10 % | ok |
-| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.1414 pF 0 pJ; the edge simulated 0.07417 pJ | 0.077464 | 0.077598 | -0.17 % | ok |
-| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.005657 pF -5.547e-05 pJ; the edge simulated 0.03944 pJ | 0.055044 | 0.054814 | +0.42 % | ok |
-| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.005657 pF 0 pJ; the edge simulated 0.07382 pJ | 0.077464 | 0.07725 | +0.28 % | ok |
+| sa13_fa_srcpl | slow | internal_power rise_power | B->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.077461 | 0.077424 | +0.05 % | ok |
+| sa13_fa_srcpl | slow | internal_power fall_power | B->S slew 0.2828 ns load 0.02828 pF (a share of each edge, booked once) | 0.055097 | 0.055056 | +0.07 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.02828 pF -0.0001016 pJ; the edge simulated 0.03957 pJ | 0.054995 | 0.054946 | +0.09 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.02828 pF 0 pJ; the edge simulated 0.074 pJ | 0.077461 | 0.077424 | +0.05 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.1414 pF 6.81e-05 pJ; the edge simulated 0.03973 pJ | 0.055165 | 0.055101 | +0.12 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.1414 pF 0 pJ; the edge simulated 0.07416 pJ | 0.077461 | 0.077589 | -0.17 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B rise at {'A': 0, 'CI': 1}: S fall at 0.02828 pF 0.0551, CO rise at 0.005657 pF -5.547e-05 pJ; the edge simulated 0.03943 pJ | 0.055041 | 0.054804 | +0.43 % | ok |
+| sa13_fa_srcpl | slow | internal_power sum over arcs | B fall at {'A': 0, 'CI': 1}: S rise at 0.02828 pF 0.07746, CO fall at 0.005657 pF 0 pJ; the edge simulated 0.07382 pJ | 0.077461 | 0.077241 | +0.28 % | ok |
 | sa13_fa_srcpl | slow | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_srcpl | slow | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_srcpl | slow | rise_capacitance | B: mean over the table of 42 transients | 0.017494 | 0.017437 | +0.33 % | ok |
+| sa13_fa_srcpl | slow | rise_capacitance | B: mean over the table of 42 transients | 0.017494 | 0.017456 | +0.22 % | ok |
 | sa13_fa_srcpl | slow | rise_capacitance_range | B: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_srcpl | slow | fall_capacitance | B: mean over the table of 42 transients | 0.022588 | 0.022547 | +0.18 % | ok |
+| sa13_fa_srcpl | slow | fall_capacitance | B: mean over the table of 42 transients | 0.022586 | 0.022554 | +0.14 % | ok |
 | sa13_fa_srcpl | slow | fall_capacitance_range | B: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_srcpl | slow | capacitance | B: mean over the table of 42 transients | 0.020041 | 0.019992 | +0.25 % | ok |
+| sa13_fa_srcpl | slow | capacitance | B: mean over the table of 42 transients | 0.02004 | 0.020005 | +0.17 % | ok |
 | sa13_fa_srcpl | slow | max_transition | B within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_srcpl | slow | max_transition | B->S cell_rise at slew 1.5 ns load 0.02828 pF | 1.2878 | 1.2891 | -0.11 % | ok |
-| sa13_fa_srcpl | slow | max_transition | B->S cell_fall at slew 1.5 ns load 0.02828 pF | 1.2341 | 1.2348 | -0.06 % | ok |
+| sa13_fa_srcpl | slow | max_transition | B->S cell_rise at slew 1.5 ns load 0.02828 pF | 1.2878 | 1.2892 | -0.11 % | ok |
+| sa13_fa_srcpl | slow | max_transition | B->S cell_fall at slew 1.5 ns load 0.02828 pF | 1.2341 | 1.2349 | -0.06 % | ok |
 | sa13_fa_srcpl | slow | max_capacitance | S: transition of B->S at 0.2 pF 0.824 ns, at 0.5 pF 2.030 ns (target 1.5 ns, typ) | 0.2 | 0.2 |  | ok |
 | sa13_fa_srcpl | slow | leakage_power | !A&!B&!CI | 3305.5 | 3305.5 | -0.00 % | ok |
 | sa13_fa_srcpl | slow | leakage_power | !A&!B&CI | 3421.8 | 3421.8 | -0.00 % | ok |
@@ -410,33 +410,33 @@ magnitudes).
 | sa13_fa_srcpl | slow | cell_leakage_power | mean of 8 vectors | 3495.9 | 3495.9 | +0.00 % | ok |
 | sa13_fa_srcpl | slow | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_srcpl | slow | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
-| sa13_fa_dpl | fast | cell_rise | CI->S slew 0.2828 ns load 0.01414 pF | 0.15709 | 0.15925 | -1.36 % | ok |
-| sa13_fa_dpl | fast | cell_fall | CI->S slew 0.2828 ns load 0.01414 pF | 0.14566 | 0.14723 | -1.07 % | ok |
-| sa13_fa_dpl | fast | rise_transition | CI->S slew 0.2828 ns load 0.01414 pF | 0.18711 | 0.18721 | -0.05 % | ok |
-| sa13_fa_dpl | fast | fall_transition | CI->S slew 0.2828 ns load 0.01414 pF | 0.14419 | 0.14505 | -0.59 % | ok |
-| sa13_fa_dpl | fast | internal_power rise_power | CI->S slew 0.2828 ns load 0.01414 pF (a share of each edge, booked once) | 0.028776 | 0.028674 | +0.36 % | ok |
-| sa13_fa_dpl | fast | internal_power fall_power | CI->S slew 0.2828 ns load 0.01414 pF (a share of each edge, booked once) | 0.023522 | 0.023481 | +0.17 % | ok |
-| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02352, CO rise at 0.01414 pF -0.02376 pJ; the edge simulated -0.02953 pJ | -0.00023683 | -0.00034489 | +31.33 % | ok |
-| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.01414 pF 0 pJ; the edge simulated 0.02867 pJ | 0.028776 | 0.028674 | +0.36 % | ok |
-| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02352, CO rise at 0.07071 pF -0.1221 pJ; the edge simulated -0.1281 pJ | -0.098591 | -0.099082 | +0.50 % | ok |
-| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.02866 pJ | 0.028776 | 0.028665 | +0.39 % | ok |
-| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02352, CO rise at 0.002828 pF -0.004077 pJ; the edge simulated -0.0098 pJ | 0.019446 | 0.019322 | +0.64 % | ok |
-| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.002828 pF 0 pJ; the edge simulated 0.02869 pJ | 0.028776 | 0.028688 | +0.31 % | ok |
+| sa13_fa_dpl | fast | cell_rise | CI->S slew 0.2828 ns load 0.01414 pF | 0.15708 | 0.15922 | -1.34 % | ok |
+| sa13_fa_dpl | fast | cell_fall | CI->S slew 0.2828 ns load 0.01414 pF | 0.14567 | 0.14715 | -1.01 % | ok |
+| sa13_fa_dpl | fast | rise_transition | CI->S slew 0.2828 ns load 0.01414 pF | 0.18718 | 0.18728 | -0.05 % | ok |
+| sa13_fa_dpl | fast | fall_transition | CI->S slew 0.2828 ns load 0.01414 pF | 0.14419 | 0.14492 | -0.50 % | ok |
+| sa13_fa_dpl | fast | internal_power rise_power | CI->S slew 0.2828 ns load 0.01414 pF (a share of each edge, booked once) | 0.028775 | 0.028671 | +0.37 % | ok |
+| sa13_fa_dpl | fast | internal_power fall_power | CI->S slew 0.2828 ns load 0.01414 pF (a share of each edge, booked once) | 0.023535 | 0.023482 | +0.23 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02354, CO rise at 0.01414 pF -0.02376 pJ; the edge simulated -0.02953 pJ | -0.00022383 | -0.00034473 | +35.07 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.01414 pF 0 pJ; the edge simulated 0.02867 pJ | 0.028775 | 0.028671 | +0.37 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02354, CO rise at 0.07071 pF -0.1221 pJ; the edge simulated -0.1281 pJ | -0.098578 | -0.099092 | +0.52 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.07071 pF 0 pJ; the edge simulated 0.02865 pJ | 0.028775 | 0.02865 | +0.44 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI rise at {'A': 0, 'B': 1}: S fall at 0.01414 pF 0.02354, CO rise at 0.002828 pF -0.004077 pJ; the edge simulated -0.009802 pJ | 0.019459 | 0.019322 | +0.71 % | ok |
+| sa13_fa_dpl | fast | internal_power sum over arcs | CI fall at {'A': 0, 'B': 1}: S rise at 0.01414 pF 0.02878, CO fall at 0.002828 pF 0 pJ; the edge simulated 0.02868 pJ | 0.028775 | 0.028684 | +0.32 % | ok |
 | sa13_fa_dpl | fast | timing_sense | A->S | non_unate | non_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | A->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | B->S | non_unate | non_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | B->CO | positive_unate | positive_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | CI->S | non_unate | non_unate |  | ok |
 | sa13_fa_dpl | fast | timing_sense | CI->CO | positive_unate | positive_unate |  | ok |
-| sa13_fa_dpl | fast | rise_capacitance | CI: mean over the table of 42 transients | 0.033424 | 0.033349 | +0.23 % | ok |
+| sa13_fa_dpl | fast | rise_capacitance | CI: mean over the table of 42 transients | 0.033424 | 0.033374 | +0.15 % | ok |
 | sa13_fa_dpl | fast | rise_capacitance_range | CI: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_dpl | fast | fall_capacitance | CI: mean over the table of 42 transients | 0.032959 | 0.032883 | +0.23 % | ok |
+| sa13_fa_dpl | fast | fall_capacitance | CI: mean over the table of 42 transients | 0.032959 | 0.03291 | +0.15 % | ok |
 | sa13_fa_dpl | fast | fall_capacitance_range | CI: a pass-transistor input has none | None | None |  | ok |
-| sa13_fa_dpl | fast | capacitance | CI: mean over the table of 42 transients | 0.033191 | 0.033116 | +0.23 % | ok |
+| sa13_fa_dpl | fast | capacitance | CI: mean over the table of 42 transients | 0.033192 | 0.033142 | +0.15 % | ok |
 | sa13_fa_dpl | fast | max_transition | CI within the slew index (largest 1.5 ns) | True | True |  | ok |
-| sa13_fa_dpl | fast | max_transition | CI->S cell_rise at slew 1.5 ns load 0.01414 pF | 0.28311 | 0.28346 | -0.12 % | ok |
-| sa13_fa_dpl | fast | max_transition | CI->S cell_fall at slew 1.5 ns load 0.01414 pF | 0.28463 | 0.28697 | -0.81 % | ok |
-| sa13_fa_dpl | fast | max_capacitance | S: transition of B->S at 0.1 pF 1.320 ns, at 0.2 pF 2.455 ns (target 1.5 ns, typ) | 0.1 | 0.1 |  | ok |
+| sa13_fa_dpl | fast | max_transition | CI->S cell_rise at slew 1.5 ns load 0.01414 pF | 0.2831 | 0.28354 | -0.15 % | ok |
+| sa13_fa_dpl | fast | max_transition | CI->S cell_fall at slew 1.5 ns load 0.01414 pF | 0.28463 | 0.28705 | -0.84 % | ok |
+| sa13_fa_dpl | fast | max_capacitance | S: transition of B->S at 0.1 pF 1.320 ns, at 0.2 pF 2.454 ns (target 1.5 ns, typ) | 0.1 | 0.1 |  | ok |
 | sa13_fa_dpl | fast | leakage_power | !A&!B&!CI | 787.88 | 787.88 | -0.00 % | ok |
 | sa13_fa_dpl | fast | leakage_power | !A&!B&CI | 680.33 | 680.33 | -0.00 % | ok |
 | sa13_fa_dpl | fast | leakage_power | !A&B&!CI | 672.94 | 672.94 | +0.00 % | ok |
@@ -449,33 +449,33 @@ magnitudes).
 | sa13_fa_dpl | fast | function | S | A^B^CI | A^B^CI |  | ok |
 | sa13_fa_dpl | fast | function | CO | (A&B)|(CI&(A|B)) | (A&B)|(CI&(A|B)) |  | ok |
 | sa13_inv_x1 | typ | report fo4 | A->Y | 57.935 | 57.933 | +0.00 % | ok |
-| sa13_inv_x1 | typ | report cin | A->Y | 3.8162 | 3.8016 | +0.38 % | ok |
+| sa13_inv_x1 | typ | report cin | A->Y | 3.8162 | 3.806 | +0.27 % | ok |
 | sa13_inv_x1 | typ | report leakage | mean over the vectors | 47.377 | 47.377 | +0.00 % | ok |
-| sa13_inv_x1 | typ | report e_int | A->Y at 0.1 ns, 10 fF | 2.2201 | 2.218 | +0.09 % | ok |
+| sa13_inv_x1 | typ | report e_int | A->Y at 0.1 ns, 10 fF | 2.2202 | 2.2176 | +0.12 % | ok |
 | sa13_inv_x2 | slow | report fo4 | A->Y | 83.195 | 83.194 | +0.00 % | ok |
-| sa13_inv_x2 | slow | report cin | A->Y | 6.7812 | 6.7547 | +0.39 % | ok |
+| sa13_inv_x2 | slow | report cin | A->Y | 6.7812 | 6.7628 | +0.27 % | ok |
 | sa13_inv_x2 | slow | report leakage | mean over the vectors | 603.58 | 603.58 | -0.00 % | ok |
-| sa13_inv_x2 | slow | report e_int | A->Y at 0.1 ns, 10 fF | 2.8469 | 2.8453 | +0.06 % | ok |
+| sa13_inv_x2 | slow | report e_int | A->Y at 0.1 ns, 10 fF | 2.8469 | 2.8449 | +0.07 % | ok |
 | sa13_inv_x4 | typ | report fo4 | A->Y | 53.765 | 53.765 | -0.00 % | ok |
-| sa13_inv_x4 | typ | report cin | A->Y | 14.41 | 14.359 | +0.36 % | ok |
+| sa13_inv_x4 | typ | report cin | A->Y | 14.41 | 14.374 | +0.25 % | ok |
 | sa13_inv_x4 | typ | report leakage | mean over the vectors | 189.5 | 189.5 | +0.00 % | ok |
-| sa13_inv_x4 | typ | report e_int | A->Y at 0.1 ns, 10 fF | 6.8901 | 6.8722 | +0.26 % | ok |
+| sa13_inv_x4 | typ | report e_int | A->Y at 0.1 ns, 10 fF | 6.8901 | 6.8719 | +0.26 % | ok |
 | sa13_buf_x2 | slow | report fo4 | A->X | 141.77 | 141.77 | -0.00 % | ok |
-| sa13_buf_x2 | slow | report cin | A->X | 2.5975 | 2.587 | +0.41 % | ok |
+| sa13_buf_x2 | slow | report cin | A->X | 2.5975 | 2.5898 | +0.30 % | ok |
 | sa13_buf_x2 | slow | report leakage | mean over the vectors | 802.58 | 802.58 | -0.00 % | ok |
-| sa13_buf_x2 | slow | report e_int | A->X at 0.1 ns, 10 fF | 8.3688 | 8.3668 | +0.02 % | ok |
+| sa13_buf_x2 | slow | report e_int | A->X at 0.1 ns, 10 fF | 8.3707 | 8.3663 | +0.05 % | ok |
 | sa13_buf_x4 | typ | report fo4 | A->X | 87.07 | 87.07 | -0.00 % | ok |
-| sa13_buf_x4 | typ | report cin | A->X | 5.3499 | 5.3301 | +0.37 % | ok |
+| sa13_buf_x4 | typ | report cin | A->X | 5.3498 | 5.3357 | +0.26 % | ok |
 | sa13_buf_x4 | typ | report leakage | mean over the vectors | 304.34 | 304.34 | +0.00 % | ok |
-| sa13_buf_x4 | typ | report e_int | A->X at 0.1 ns, 10 fF | 20.045 | 20.063 | -0.09 % | ok |
+| sa13_buf_x4 | typ | report e_int | A->X at 0.1 ns, 10 fF | 20.043 | 20.061 | -0.09 % | ok |
 | sa13_nand2_x1 | slow | report fo4 | A->Y | 175.2 | 175.2 | +0.00 % | ok |
-| sa13_nand2_x1 | slow | report cin | A->Y | 4.5724 | 4.5537 | +0.41 % | ok |
+| sa13_nand2_x1 | slow | report cin | A->Y | 4.5724 | 4.559 | +0.30 % | ok |
 | sa13_nand2_x1 | slow | report leakage | mean over the vectors | 309.7 | 309.7 | +0.00 % | ok |
-| sa13_nand2_x1 | slow | report e_int | A->Y at 0.1 ns, 10 fF | 3.3173 | 3.3165 | +0.02 % | ok |
+| sa13_nand2_x1 | slow | report e_int | A->Y at 0.1 ns, 10 fF | 3.3174 | 3.3152 | +0.07 % | ok |
 | sa13_nor2_x1 | typ | report fo4 | A->Y | 119.29 | 119.29 | -0.00 % | ok |
-| sa13_nor2_x1 | typ | report cin | A->Y | 4.5641 | 4.5466 | +0.39 % | ok |
+| sa13_nor2_x1 | typ | report cin | A->Y | 4.5641 | 4.5516 | +0.27 % | ok |
 | sa13_nor2_x1 | typ | report leakage | mean over the vectors | 53.957 | 53.956 | +0.00 % | ok |
-| sa13_nor2_x1 | typ | report e_int | A->Y at 0.1 ns, 10 fF | 3.5791 | 3.5772 | +0.05 % | ok |
+| sa13_nor2_x1 | typ | report e_int | A->Y at 0.1 ns, 10 fF | 3.579 | 3.5761 | +0.08 % | ok |
 | sa13_xor2_gdi | typ | adder levels |  | True | True |  | ok |
 | sa13_xor2_gdi | typ | adder p_tb |  | 2.4315e-05 | 2.427e-05 | +0.19 % | ok |
 | sa13_xor2_gdi | typ | adder p_fa |  | 1.0386e-05 | 1.0247e-05 | +1.35 % | ok |
