@@ -331,7 +331,14 @@ missing or unreadable record fails the run); after a 2-core run `python -m sa13.
   where 27 runs took 76-120 CPU s in the two CI records.
 
 Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
-- at b68fdfd (pin_skip; the record in `reports/ci_time.json`): **58 min 24 s** (3504 s: build 247,
+- at a17e03e (issues 29-32; the record in `reports/ci_time.json`, `reports/ci_profile.md`):
+  **47 min 23 s** (2843 s: build 114, sign-off 1963, pytest 764), **836 passed, 0 failed**. CPU 5365 s:
+  the whole-Liberty regeneration 3310 (26,545 transients, two a table point), post-layout 151, cell
+  LVS 107; pytest 1306, of which the LVS damages 78 (`tests/test_lvs_damage.py`) and the held-input
+  case 7. `make lib-bench` and a characterisation report ran on cores 2-7 meanwhile. Unchanged steps
+  took about half the CPU of the b68fdfd run below (cell LVS 107 against 251): the machine was
+  faster that day, so this run's margin under 60 minutes is not a stable figure either.
+- at b68fdfd (pin_skip): **58 min 24 s** (3504 s: build 247,
   sign-off 2414, pytest 842), **768 passed, 0 failed**. CPU 6750 s: the whole-Liberty regeneration
   3536 (3523 s of ngspice for 14,638 transients), post-layout 304, cell LVS 251, cell GDS 225,
   the release gate 174; pytest 1589. Steps that did not change since 990657d took 26-90 % more CPU
@@ -601,10 +608,15 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   largest load).
 - **Benchmark**: `make lib-bench` (the whole library, nothing cached, `taskset -c 0,1`) writes
   `reports/lib_bench.json`, read by the unmet list.
-  - *Latest run,* started 2026-12-17 at e59a7da; the file names the head at its end, 22e824d, and
-    no characterisation source changed between them. Cores 2-7 ran short tests now and then.
-    23 cells, 60 arcs x 3 corners, 14,638 transients, 3.29 million time points: **2023 s on
-    2 cores, 3922 CPU s of ngspice, over the 20-minute target**.
+  - *Latest run,* 2026-12-18 at a17e03e (every edge a transient from the settled state, issue 29),
+    `taskset -c 2,3` while a 2-core CI run used cores 0 and 1: 23 cells, 60 arcs x 3 corners,
+    26,545 transients (two a table point), 3.43 million time points: **1662 s on 2 cores, 3287 CPU
+    s of ngspice, over the 20-minute target**.
+  - *Before it,* started 2026-12-17 at e59a7da (the file named the head at its end, 22e824d; no
+    characterisation source changed between them), one transient a point with the input up and
+    down: 14,638 transients, 3.29 million time points, 2023 s on 2 cores, 3922 CPU s. The time
+    points, which the cost follows, are 4 % more now; the CPU seconds are not like for like (the
+    machine's speed varied, below).
   - *Earlier, at a99924c:* 21 cells, 17,199 transients, 1344 s. That run had 4 fewer cells; its
     transients were cut by merging each input edge's outputs into one sweep (issue 20).
   - *Per transient.* The two runs are not like for like:
@@ -676,10 +688,10 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   clock edge a few ns before the measured one, as their header says); how their entries depend on a
   longer held input was not measured. The pin capacitances' and energies' history was not compared
   apart from the delays above.
-- **Cost.** `make lib` from the sources of 4e46388 (8 jobs, other jobs on the machine): 26,545 transients (two a
-  point), 682 s wall, 3595 CPU s of ngspice; the last benchmark of the one-transient form took
-  3922 CPU s for 14,638 transients on 2 cores (`reports/lib_bench.json`; not like for like: another
-  machine load and core count).
+- **Cost.** `make lib` from the sources of 4e46388 (8 jobs, other jobs on the machine): 26,545
+  transients (two a point), 682 s wall, 3595 CPU s of ngspice. The benchmark on 2 cores
+  (`reports/lib_bench.json`, below): 1662 s, 3287 CPU s, 3.43 million time points against 3.29
+  million for the one-transient form.
 
 ### One transient for every output an edge switches (issue 20)
 - **Sweeps.** `charlib.Netlist.edges`: one ngspice run for each input and side vector an arc keeps,

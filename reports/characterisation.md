@@ -243,4 +243,4 @@ Worst |error|: 3.03 % over 144 values.
 
 ## Benchmark
 
-`make lib-bench` ([lib_bench.json](lib_bench.json)): 23 cells, 60 arcs, 3 corners, 14638 transients, 3288873 time points, 2023.2 s wall on 2 cores.
+`make lib-bench` ([lib_bench.json](lib_bench.json)): 23 cells, 60 arcs, 3 corners, 26545 transients, 3430762 time points, 1662.1 s wall on 2 cores.
