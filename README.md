@@ -685,8 +685,12 @@ other group from `lib/` (written to DIR); `SA13_LIB=DIR` points the checks and t
   of history: the same settled edge at typ gives 0.0662 ns from the first 80 % and 20 % crossings
   and 0.0576 ns from the last (a bump on the way down).
 - **Not covered.** The flip-flops (`seqchar`) are characterised inside clocked sequences (an init
-  clock edge a few ns before the measured one, as their header says); how their entries depend on a
-  longer held input was not measured. The pin capacitances' and energies' history was not compared
+  clock edge a few ns before the measured one, as their header says), not from a settled state. One
+  probe (a deck of its own, 2026-12-18; sa13_dff_x1 at slow, 0.2 ns, 0.02 pF on Q and QN; the data
+  edge 1 ns after the init capture, the measured clock edge 5 ns or 1 us after the start): Q rise
+  0.5558 / 0.5551 ns and Q fall 0.5354 / 0.5319 ns against the table's 0.5557 / 0.5352 ns, so a
+  1 us hold moves clk->Q by at most -0.7 %. A 50 us hold did not finish within 15 minutes of
+  ngspice and was not run further. The pin capacitances' and energies' history was not compared
   apart from the delays above.
 - **Cost.** `make lib` from the sources of 4e46388 (8 jobs, other jobs on the machine): 26,545
   transients (two a point), 682 s wall, 3595 CPU s of ngspice. The benchmark on 2 cores
