@@ -64,7 +64,8 @@ $(BB)/%/flow.done: $(BLOCK_SRC) $(SA13_ROOT)/blocks/%/config.mk
 	$(call BLOCK_RUN,$*,_flow) && touch $@ || echo "sa13: flow of block $* failed"
 $(BB)/%/drc/result.json: $(BB)/%/flow.done
 	$(call BLOCK_RUN,$*,_drc)
-$(BB)/%/lvs/result.json: $(BB)/%/flow.done sa13/lvs.py sa13/block.py cdl/sa13rings.cdl
+# the flow's inputs (BLOCK_SRC) hold block.py and the CDL; the LVS top is also lvs.py's
+$(BB)/%/lvs/result.json: $(BB)/%/flow.done $(SA13_ROOT)/sa13/lvs.py
 	$(call BLOCK_RUN,$*,_lvs)
 # a missing Liberty is no make error: sta.py reports it and writes no sta.json
 $(BB)/%/sta.json: $(BB)/%/flow.done $(wildcard $(TYP_LIB) $(SLOW_LIB))

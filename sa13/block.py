@@ -411,8 +411,6 @@ def cmd_gds(name):
     return 0
 
 
-# ---------------------------------------------------------------- LVS netlist
-
 # ---------------------------------------------------------------- every cell in a block
 
 def def_components(def_file):
@@ -470,6 +468,8 @@ def unplaced(macros, blocks, root=None):
             placed |= set(comps)
     return [m for m in macros if m not in placed]
 
+
+# ---------------------------------------------------------------- LVS netlist
 
 def subckt_pins(cdl_text):
     return {m.group(1): m.group(2).split() for m in

@@ -225,10 +225,10 @@ def sweep(nl, pin, outs, vector, corner, slews, loads, workdir, tag="arc", r_est
              f"Vdd vdd 0 {vdd}\nVss vss 0 0\n", f"Vin in 0 PULSE(0 {vdd} 0 1e-11 1e-11 1e-9 4e-9)\n",
              "".join(f"Cl{ix[o]} {node[o]} 0 1e-15\n" for o in loaded)]
     if sim.charge_nodes:
-        # charge meters: v(qdd) x QSCALE = the integral of i(vdd) - ilo (v(qin): of i(vin) - its
-        # DC value), integrated by the simulator under its own truncation-error control. 0.1 pF
-        # makes a femtocoulomb 10 mV; the DC current is taken out by Iq* (set from the operating
-        # point) so the node starts at 0; 1 TOhm only fixes its DC level (0.1 s time constant).
+        # charge meters: v(qdd) x QSCALE = the integral of i(vdd) - Iqdd (v(qin): of i(vin) -
+        # Iqin), integrated by the simulator under its own truncation-error control. 0.1 pF makes
+        # a femtocoulomb 10 mV; Iq* is set before each transient to the DC current of the state it
+        # starts from, so the node starts at 0; 1 TOhm only fixes its DC level (0.1 s time constant).
         lines.append(charge_meter("qdd", "Vdd") + charge_meter("qin", "Vin"))
     for j, p in enumerate(nl.inputs):
         if p == pin:

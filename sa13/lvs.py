@@ -12,6 +12,7 @@ import re
 from pathlib import Path
 
 from . import template as t
+from .spice import instance
 from .tools import KIT_TECH, ToolError, kit_python, run
 
 RUN_LVS = KIT_TECH / "klayout" / "tech" / "lvs" / "run_lvs.py"
@@ -43,12 +44,9 @@ def run_kit_lvs(gds, cdl, topcell, run_dir):
 
 
 def positional(iname, cell, nets):
-    """An X line of cell by position in the table's port order; nets: {port: net}."""
-    order = t.port_order(cell)
-    missing = [p for p in order if p not in nets]
-    if missing:
-        raise ToolError(f"{iname} ({cell}): ports {missing} unconnected")
-    return f"X{iname} {' '.join(nets[p] for p in order)} {cell}"
+    """An X line of cell by position in the table's port order; nets: {port: net}, every port
+    bound, none other (spice.instance)."""
+    return instance(iname, cell, t.port_order(cell), nets).rstrip("\n")
 
 
 def wrapper_cdl(n, cdl_text):

@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,13 @@ from sa13 import template as t  # noqa: E402
 # the cases the issues name (../shared/cases beside the project); a test that reads one fails
 # with one message when the folder is not there
 CASES = ROOT.parent / "shared" / "cases"
+
+
+def subckt(text, name):
+    """The match of subcircuit name (.SUBCKT line to .ENDS) in a CDL text."""
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s.*?^\.ENDS[^\n]*\n", text, re.M | re.S | re.I)
+    assert m, f"no subcircuit {name}"
+    return m
 
 
 def case_file(case, name):

@@ -6,17 +6,13 @@ import re
 
 from sa13 import template as t
 
+from conftest import subckt  # noqa: E402
+
 CDL = t.ROOT / "cdl" / "sa13rings.cdl"
 
 
-def subckt(text, name):
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s.*?^\.ENDS[^\n]*\n", text, re.M | re.S | re.I)
-    assert m, f"no subcircuit {name}"
-    return m.group(0)
-
-
 def line_ports(text, name):
-    return subckt(text, name).split("\n", 1)[0].split()[2:]
+    return subckt(text, name).group(0).split("\n", 1)[0].split()[2:]
 
 
 def test_subckt_lines_follow_the_table():
@@ -68,7 +64,7 @@ def test_widths_per_finger_as_the_template_says():
     full = {"n": tp["max_wn_two_tracks"], "p": tp["max_wp_two_tracks"]}
     narrow = {"n": 0.50, "p": 0.74}
     for n in t.CELLS:
-        devs = per_finger(subckt(cdl, n))
+        devs = per_finger(subckt(cdl, n).group(0))
         assert not t.has_devices(n) or devs, f"{n}: no device read"
         for kind, w in devs:
             assert w <= full[kind] + 1e-9, f"{n}: {kind}MOS {w} um a finger, above the limit {full[kind]}"

@@ -23,17 +23,11 @@ from sa13 import block
 from sa13 import template as t
 from sa13.lvs import cell_lvs
 
-from conftest import CASES, case_file  # noqa: E402
+from conftest import CASES, case_file, subckt  # noqa: E402
 
 CDL = t.ROOT / "cdl" / "sa13rings.cdl"
 CASE = CASES / "c-lvs-damage"
 BLOCKS = ("sa13_block_cnt16", "sa13_block_dense")      # smallest first
-
-
-def subckt(text, name):
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s.*?^\.ENDS[^\n]*\n", text, re.M | re.S | re.I)
-    assert m, f"no subcircuit {name}"
-    return m
 
 
 def replaced(cdl, sub):
