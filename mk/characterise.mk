@@ -11,15 +11,25 @@ CHAR_JOBS ?= 2
 CHAR_SRC := sa13/extract.py sa13/spice.py
 SIGNOFF += pex postlayout
 
-.PHONY: pex postlayout lib lib-check char-report lib-regen lib-bench
-# CI regenerates the whole Liberty (every released cell, three corners, nothing cached) and
-# tests/test_liberty.py compares it with lib/ byte for byte
-SIGNOFF += lib-regen
-lib-regen: build/lib-regen/done
-build/lib-regen/done: build/lef/sa13rings.lef $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice) sa13/charlib.py sa13/seqchar.py sa13/spice.py
+.PHONY: pex postlayout lib lib-check char-report lib-regen lib-ci lib-bench
+# CI characterises a fixed list again (sa13/libregen.py ci_cells: every released cell but the
+# adder-family cells and the flip-flops, plus sa13_fa_hybrid and sa13_dffr_x1; three corners,
+# nothing cached; the other groups from lib/) and tests/test_liberty.py compares each file with
+# lib/ byte for byte. The whole library again is the report lib_regen (make reports-lib-regen,
+# mk/reports.mk), whose currency CI checks: 26,545 transients do not fit in CI's 60 minutes on
+# 2 cores beside the rest of the sign-off (issue 35, README "CI time").
+SIGNOFF += lib-ci
+lib-ci: build/lib-ci/done
+build/lib-ci/done: build/lef/sa13rings.lef $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice) $(wildcard sa13/*.py) $(wildcard lib/*.lib)
+	rm -rf build/lib-ci && mkdir -p build/lib-ci
+	$(PY) -m sa13.libregen cells > build/lib-ci/cells.txt
+	$(PY) -m sa13 liberty -j$(NPROC) --out build/lib-ci $$(cat build/lib-ci/cells.txt) || true
+	touch $@
+# the whole library again, every released cell at three corners, nothing cached (the report
+# lib_regen compares it with lib/: make reports-lib-regen)
+lib-regen: pex
 	rm -rf build/lib-regen
 	$(PY) -m sa13 liberty -j$(NPROC) --out build/lib-regen || true
-	touch $@
 # the speed figure of the characteriser: the whole library on 2 cores (README, reports/lib_bench.json)
 lib-bench: pex
 	taskset -c 0,1 $(PY) -m sa13 lib-bench

@@ -12,12 +12,16 @@
 #   make reports-crosscheck        the second route: reports/crosscheck.md (reads lib/, adders.json and
 #                                  characterisation.json, so it comes after them)
 #   make reports-rows              reports/row_cells.md (reads characterisation.json)
+#   make reports-lib-regen         the whole Liberty again (every released cell, three corners, nothing
+#                                  cached) against lib/: reports/lib_regen.json (issue 35)
 # Made elsewhere: reports/block.md (make block-report), reports/sizing_<cell>.md (python -m sa13.sizing
 # CELL), reports/lib_bench.json (make lib-bench), reports/ci_time.json (a 2-core .ci/run).
 RECORD := $(PY) -m sa13.currency record
 
-.PHONY: reports reports-stale reports-adders reports-characterisation reports-fo4 reports-crosscheck reports-rows
+.PHONY: reports reports-stale reports-adders reports-characterisation reports-fo4 reports-crosscheck reports-rows \
+	reports-lib-regen
 reports:
+	$(MAKE) reports-lib-regen
 	$(MAKE) reports-adders
 	$(MAKE) reports-characterisation
 	$(MAKE) reports-fo4
@@ -53,3 +57,9 @@ reports-crosscheck: all pex
 reports-rows: all
 	$(PY) -m sa13.report_rows
 	$(RECORD) row_cells
+
+# the Liberty against a whole regeneration (sa13/libregen.py): NPROC jobs (make reports-lib-regen NPROC=8)
+reports-lib-regen: all pex
+	$(MAKE) lib-regen
+	$(PY) -m sa13.libregen report build/lib-regen
+	$(RECORD) lib_regen

@@ -385,6 +385,42 @@ def _row_cells(x):
     x.spec_value("corners.typ")
 
 
+def source_closure(module):
+    """sa13/<module>.py and every sa13 module it imports, at any depth (function-level imports
+    too): the sources a run of it reads. Sorted paths relative to the root."""
+    todo, seen = [module], set()
+    while todo:
+        m = todo.pop()
+        if m in seen:
+            continue
+        seen.add(m)
+        text = (t.ROOT / "sa13" / f"{m}.py").read_text()
+        for a, b in re.findall(r"^\s*from \.(\w*) import ([\w, ()\n]+?)(?:$|#)", text, re.M):
+            if a:
+                todo.append(a)
+            else:       # from . import x, y as z
+                todo += [n.split()[0] for n in b.replace("(", "").replace(")", "").split(",") if n.strip()]
+    return sorted(f"sa13/{m}.py" for m in seen if (t.ROOT / "sa13" / f"{m}.py").exists())
+
+
+def _lib_regen(x):
+    """The whole regeneration (sa13/libregen.py): what the characteriser reads, and lib/."""
+    from . import release
+    for c in release.released_cells():
+        x.netlist(c)
+        x.cell(c)
+    x.released()
+    x.committed("template/sa13_template.json")
+    for corner in ("typ", "slow", "fast"):
+        x.committed(f"lib/sa13rings_{_lib_name(corner)}.lib")      # bytes: the comparison is byte for byte
+    for rel in source_closure("charlib"):
+        x.source(rel)
+    for k in ("corners", "liberty", "sequential"):
+        x.spec_value(k)
+    x.kit_models()
+    x.tool("ngspice")
+
+
 def _lib_name(corner):
     from .spice import CORNERS
     return CORNERS[corner].lib_name
@@ -413,6 +449,9 @@ REPORTS = {r.name: r for r in (
     Report("crosscheck", ("reports/crosscheck.md",), "reports-crosscheck", "python -m sa13.crossreport",
            ("ngspice",), _crosscheck),
     Report("row_cells", ("reports/row_cells.md",), "reports-rows", "python -m sa13.report_rows", (), _row_cells),
+    Report("lib_regen", ("reports/lib_regen.json",), "reports-lib-regen",
+           "make lib-regen: python -m sa13 liberty -jN --out build/lib-regen; python -m sa13.libregen report "
+           "build/lib-regen", ("ngspice", "magic", "klayout"), _lib_regen),
 )}
 
 

@@ -39,7 +39,7 @@ def _decks():
     out = {}
     for corner in ("typ", "slow", "fast"):
         cands = [b / "postlayout" / "sa13_inv_x1" / corner / f"sa13_inv_x1_{corner}.sp",
-                 b / "lib-regen" / "work" / "sa13_inv_x1" / corner / "edge0.sp"]
+                 b / "lib-ci" / "work" / "sa13_inv_x1" / corner / "edge0.sp"]
         if corner == GATE_CORNER:
             cands.append(GATE / "sa13_fa_mirror_x1" / "gate.sp")
         out[corner] = [p for p in cands if p.exists()]
@@ -262,17 +262,20 @@ def block(spec):
 
 
 def sequential_decks(spec):
-    """The constraint-search decks the flip-flops' characterisation wrote (build/lib-regen, typ): the
-    resolution each search ends at (its bracket / 2**resolution_halvings) and the pushout limit."""
-    from . import release
+    """The constraint-search decks of the flip-flops CI characterises again (build/lib-ci, typ;
+    sa13/libregen.py ci_cells): the resolution each search ends at (its bracket /
+    2**resolution_halvings) and the pushout limit. Every flip-flop's search is the same code
+    (sa13/seqchar.py search_lines); the fixed list holds one, and none is an error."""
+    from .libregen import ci_cells
     S = spec["sequential"]
     bad = []
-    for n in release.released_cells():
-        if not t.sequential(n):
-            continue
-        p = t.BUILD / "lib-regen" / "work" / n / "typ" / "setup_rising_rise.sp"
+    flops = [n for n in ci_cells() if t.sequential(n)]
+    if not flops:
+        bad.append("constraint search: no flip-flop in the fixed list CI characterises (sa13/libregen.py)")
+    for n in flops:
+        p = t.BUILD / "lib-ci" / "work" / n / "typ" / "setup_rising_rise.sp"
         if not p.exists():
-            bad.append(f"constraint search {n}: no deck {t.rel(p)} (run make lib-regen)")
+            bad.append(f"constraint search {n}: no deck {t.rel(p)} (run make lib-ci)")
             continue
         text = p.read_text()
         div = re.findall(r"^let srdl = \(srhi - srlo\) / (\d+)$", text, re.M)

@@ -238,6 +238,13 @@ def load_brief(path=None):
             raise t.CellError(f"brief table {path}: row {r.get('id', r)} needs id, what and a kind of {sorted(kinds)}")
         if r["kind"] == "figure" and r.get("figure") not in FIGURES:
             raise t.CellError(f"brief table {path}: row {r['id']}: unknown figure {r.get('figure')!r}")
+        if "dropped" in r and not (isinstance(r["dropped"], str) and r["dropped"].strip()):
+            raise t.CellError(f"brief table {path}: row {r['id']}: 'dropped' must say why")
+    ids = {r["id"] for r in rows}
+    for r in rows:
+        bad = [q for q in r.get("requires", []) if q not in ids or q == r["id"]]
+        if bad or not isinstance(r.get("requires", []), list):
+            raise t.CellError(f"brief table {path}: row {r['id']}: requires unknown rows {bad}")
     return rows
 
 
@@ -255,6 +262,9 @@ def unmet(brief=None, results=None):
                 met, text, ev = cell_status(c)
                 if not met:
                     out.append((r["id"], f"{r['what']}: {c}", "released, signed off", text, ev))
+        elif r.get("dropped"):
+            # a requirement CI no longer runs, with the reason (the row stays until it runs again)
+            out.append((r["id"], r["what"], "tests pass", f"not run in CI: {r['dropped']}", "docs/brief.json"))
         elif r["kind"] in ("tests", "fault"):
             met, text = tests_status(r["tests"], results)
             if not met:
@@ -264,6 +274,16 @@ def unmet(brief=None, results=None):
             met, text, ev = figure_status(r)
             if not met:
                 out.append((r["id"], r["what"], f"<= {r['target']} {r['unit']}", text, ev))
+    # a row that holds only together with others (CI's time with the whole sign-off list): unmet
+    # while one of them is
+    unmet_ids = {x[0] for x in out}
+    for r in rows:
+        need = [q for q in r.get("requires", []) if q in unmet_ids]
+        if need and r["id"] not in unmet_ids:
+            target = f"<= {r['target']} {r['unit']}" if r["kind"] == "figure" else "tests pass"
+            text = figure_status(r)[1] if r["kind"] == "figure" else "met"
+            out.append((r["id"], r["what"], target, f"{text}, but without {', '.join(need)} (unmet above)",
+                        "docs/brief.json"))
     # withheld cells the brief does not name, stale reports, and tests that wait for a cell
     for c, why in release.withheld_cells():
         if c not in named:

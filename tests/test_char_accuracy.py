@@ -20,6 +20,17 @@ CORNER_POINTS = (0, len(charlib.SLEWS) - 1)      # the table's corners: fastest/
 ENERGY_TOL = spec.TOL["char_guard_energy"]
 
 
+def _lib_loads(name, pin, out):
+    """The load index (pF) of arc pin -> out of the committed typ Liberty."""
+    cell = libparse.read(liberty.lib_path("typ")).one("cell", name)
+    tim = [g for g in cell.one("pin", out).find("timing") if g.attrs.get("related_pin") == pin]
+    assert tim, f"{name}: no arc {pin} -> {out} in the typ Liberty"
+    idx = tim[0].table("cell_rise")[1]
+    loads = liberty.load_index(idx[-1])       # the floats the characteriser swept (idx as printed)
+    assert [float(liberty.fmt(c)) for c in loads] == idx, (loads, idx)
+    return loads
+
+
 @pytest.mark.parametrize("family", sorted(FAMILY))
 def test_fast_settings_match_the_fine_reference(family, tmp_path):
     """One input edge of one cell per family at the table's four corners, typ: the fast settings
@@ -32,7 +43,10 @@ def test_fast_settings_match_the_fine_reference(family, tmp_path):
     pin = nl.arcs()[0][0]
     _, vec, outs = max((e for e in nl.edges() if e[0] == pin), key=lambda e: len(e[2]))
     corner = CORNERS["typ"]
-    loads = charlib.index_loads(nl, tmp_path / "probe")
+    # the load index as the committed Liberty holds it (CI's regeneration holds lib/ to the
+    # characteriser: tests/test_liberty.py, reports/lib_regen.json); charlib.index_loads would search
+    # it again at about half this test's cost
+    loads = _lib_loads(name, pin, sorted(outs)[0])
     r, td = charlib.slowest_output(charlib.probe_r(nl, pin, outs, vec, corner, tmp_path / "probe_arc"))
     slews = [charlib.SLEWS[i] for i in CORNER_POINTS]
     loads = [loads[i] for i in CORNER_POINTS]

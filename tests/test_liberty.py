@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from sa13 import charlib, libcheck, liberty, libparse, logic
+from sa13 import charlib, libcheck, liberty, libparse, libregen, logic
 from sa13 import release
 from sa13 import template as t
 
@@ -62,17 +62,115 @@ def test_yosys_reads(corner):
     assert ok, out
 
 
-REGEN = t.BUILD / "lib-regen"
+CI_DIR = t.BUILD / "lib-ci"
+
+
+def test_fixed_list_is_the_one_ci_characterised():
+    """make lib-ci wrote the list it ran (build/lib-ci/cells.txt): the fixed list of
+    sa13/libregen.py, every released cell but the adder-family cells and the flip-flops, plus one
+    of each."""
+    p = CI_DIR / "cells.txt"
+    assert p.exists(), f"{p} missing: run make lib-ci (make test does)"
+    got = p.read_text().split()
+    assert got == libregen.ci_cells()
+    rel = release.released_cells()
+    assert [n for n in got if n not in libregen.CI_EXTRA] == \
+        [n for n in rel if not (t.sequential(n) or t.release_gated(n))]
+    assert [n for n in got if n in libregen.CI_EXTRA] == [n for n in rel if n in libregen.CI_EXTRA]
+    assert {"sequential"} <= {t.kind(n) for n in got} and any(t.release_gated(n) for n in got)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_full_regeneration_equals_committed(corner):
-    """make lib-regen (part of make test) characterises every released cell at three corners again,
-    nothing cached, into build/lib-regen/: each file equals the committed one byte for byte."""
-    new = REGEN / liberty.lib_path(corner).name
-    assert new.exists(), f"{new} missing: run make lib-regen (make test does)"
-    bad = libcheck.regeneration_differences(new.read_text(), liberty.lib_path(corner).read_text(), release.released_cells())
+def test_fixed_list_regenerates_equal_to_committed(corner):
+    """make lib-ci (part of make test) characterises the fixed list again at three corners, nothing
+    cached, into build/lib-ci/ (the other cells' groups copied from lib/): each file equals the
+    committed one byte for byte."""
+    new = CI_DIR / liberty.lib_path(corner).name
+    assert new.exists(), f"{new} missing: run make lib-ci (make test does)"
+    bad = libcheck.regeneration_differences(new.read_text(), liberty.lib_path(corner).read_text(),
+                                            libregen.ci_cells())
     assert not bad, f"{new.name}: differs from lib/ in {bad}"
+
+
+def test_whole_regeneration_report_shows_lib_equal():
+    """reports/lib_regen.json (make reports-lib-regen): every released cell characterised again at
+    three corners, each file equal to lib/. Its record is held to this build's netlists, sources,
+    spec values, models and lib/ by tests/test_currency.py (report lib_regen)."""
+    assert libregen.report_findings() == []
+
+
+def _regen_report():
+    return {"cells": list(release.released_cells()),
+            "files": {f: {"equal": True, "differences": []} for f in libregen.lib_files().values()}}
+
+
+def _damaged_reports():
+    typ = libregen.lib_files()["typ"]
+    rel = list(release.released_cells())
+    out = {}
+    r = _regen_report()
+    r["cells"] = rel[:-1]
+    out["last released cell missing"] = r
+    r = _regen_report()
+    r["cells"] = rel + ["sa13_nokit_x1"]
+    out["a cell that is not released"] = r
+    r = _regen_report()
+    del r["files"][typ]
+    out["typ file missing"] = r
+    r = _regen_report()
+    r["files"][libregen.lib_files()["fast"]] = {"equal": False, "differences": []}
+    out["fast marked not equal"] = r
+    r = _regen_report()
+    r["files"][libregen.lib_files()["slow"]] = {"equal": True, "differences": ["sa13_inv_x1"]}
+    out["slow: one cell differs"] = r
+    r = _regen_report()
+    r["files"]["sa13rings_other.lib"] = {"equal": True, "differences": []}
+    out["a file that is not the library's"] = r
+    out["not a report"] = ["cells", "files"]
+    out["no files"] = {"cells": rel}
+    return out
+
+
+def test_regeneration_report_gate_at_each_fault():
+    """The report's gate (libregen.findings): the intact report passes; each damage alone fails."""
+    rel = list(release.released_cells())
+    assert libregen.findings(_regen_report(), rel) == []
+    for what, rep in _damaged_reports().items():
+        assert libregen.findings(rep, rel), what
+
+
+def test_regeneration_report_missing_or_garbled_fails(tmp_path):
+    assert libregen.report_findings(tmp_path / "none.json")
+    p = tmp_path / "lib_regen.json"
+    p.write_text('{"cells": [')
+    assert libregen.report_findings(p)
+
+
+def test_regeneration_compare_names_the_damaged_cell_and_file(tmp_path):
+    """compare() of a regeneration folder: lib/'s own files are equal; one digit of one cell's group
+    in one file changed names that cell in that file only; a missing file is a difference."""
+    for f in libregen.lib_files().values():
+        shutil.copy(liberty.LIB_DIR / f, tmp_path / f)
+    assert all(r == {"equal": True, "differences": []} for r in libregen.compare(tmp_path).values())
+    slow = libregen.lib_files()["slow"]
+    text = (tmp_path / slow).read_text()
+    grp = liberty.cell_group(text, "sa13_fa_mirror_x2")
+    m = re.search(r"\d\.\d+", grp[len(grp) // 2:])
+    damaged = grp[:len(grp) // 2 + m.start()] + str((int(m.group(0)[0]) + 1) % 10) + grp[len(grp) // 2 + m.start() + 1:]
+    (tmp_path / slow).write_text(text.replace(grp, damaged))
+    got = libregen.compare(tmp_path)
+    assert got[slow] == {"equal": False, "differences": ["sa13_fa_mirror_x2"]}
+    assert all(r["equal"] for f, r in got.items() if f != slow)
+    (tmp_path / libregen.lib_files()["fast"]).unlink()
+    assert not libregen.compare(tmp_path)[libregen.lib_files()["fast"]]["equal"]
+
+
+def test_fixed_list_refuses_a_withheld_cell(monkeypatch):
+    rel = dict(release.released_cells())
+    rel.pop("sa13_fa_hybrid")
+    monkeypatch.setattr(release, "released_cells", lambda: rel)
+    with pytest.raises(Exception, match="sa13_fa_hybrid"):
+        libregen.ci_cells()
 
 
 def test_update_mode_reproduces_the_committed_files(tmp_path):

@@ -16,7 +16,8 @@ REQUIRED = {"3.head_x4": ["sa13_head_x4"], "3.head_x8": ["sa13_head_x8"], "3.ret
             "3.daisy": [], "3.aon_track": [], "3.deck_aon": [], "3.deck_switch": [], "4.ring": [],
             "4.ring_order": [], "4.chain": [], "4.ripple": [], "4.frame": [], "4.domains": [],
             "5.turn_on": [], "5.droop": [], "6.tile": [], "6.bench": [], "F.xnor_mux": [], "F.save_d": [],
-            "F.en_eno": [], "F.aon_vdd": [], "CI.time": [], "CI.liberty": [], "CI.reports": []}
+            "F.en_eno": [], "F.aon_vdd": [], "CI.time": [], "CI.liberty": [], "CI.reports": [],
+            "CI.liberty_fixed": [], "CI.liberty_current": []}
 
 
 def _junit(path, cases):
@@ -87,6 +88,38 @@ def test_ci_time_figure_at_its_limit(tmp_path, monkeypatch, wall, cores, met):
                                "target": 3600, "unit": "s"}])
     rows = [r for r in unmet.unmet(brief, {}) if r[0] == "CI.time"]
     assert (rows == []) is met, rows
+
+
+def test_a_dropped_row_stays_with_its_reason_even_when_its_tests_pass(tmp_path):
+    tid = "tests/test_x.py::test_a"
+    rows = [{"id": "r", "kind": "tests", "what": "w", "tests": [tid], "dropped": "too slow for CI"}]
+    got = [r for r in unmet.unmet(_brief(tmp_path, rows), _junit(tmp_path / "a.xml", {tid: "passed"})) if r[0] == "r"]
+    assert got and "not run in CI: too slow for CI" in got[0][3]
+    with pytest.raises(t.CellError, match="dropped"):
+        unmet.load_brief(_brief(tmp_path, [dict(rows[0], dropped=" ")]))
+
+
+@pytest.mark.parametrize("other_met", [True, False])
+def test_a_row_that_requires_another_is_unmet_while_that_one_is(tmp_path, monkeypatch, other_met):
+    """CI.time35 holds only with the whole sign-off list: a met figure is listed while a row it
+    requires is unmet, and leaves with it."""
+    build = tmp_path / "build"
+    (build / "ci").mkdir(parents=True)
+    (build / "ci" / "run.json").write_text(json.dumps({"cores": 2, "wall_s": 2000, "rc": 0, "passed": 1}))
+    monkeypatch.setattr(t, "BUILD", build)
+    monkeypatch.setattr(t, "ROOT", tmp_path)
+    (tmp_path / "reports").mkdir()
+    tid = "tests/test_x.py::test_a"
+    rows = [{"id": "whole", "kind": "tests", "what": "w", "tests": [tid]},
+            {"id": "fast", "kind": "figure", "what": "f", "figure": "ci_time", "target": 2100, "unit": "s",
+             "requires": ["whole"]}]
+    got = {r[0]: r for r in unmet.unmet(_brief(tmp_path, rows),
+                                        _junit(tmp_path / "a.xml", {tid: "passed" if other_met else "failed"}))}
+    assert ("fast" in got) is (not other_met), got
+    if not other_met:
+        assert "2000 s" in got["fast"][3] and "without whole" in got["fast"][3]
+    with pytest.raises(t.CellError, match="requires"):
+        unmet.load_brief(_brief(tmp_path, [dict(rows[1], requires=["nokit_row"])]))
 
 
 @pytest.mark.parametrize("slack,met", [(0.0, True), (-0.001, False)])
