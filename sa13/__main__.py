@@ -10,8 +10,10 @@
   pex|postlayout [CELL...]   Magic RC extraction / post-layout function check
   liberty [-jN] [CELL...]    characterise and write lib/sa13rings_*.lib (with CELLs: only those,
                              the other released cells keep their groups from lib/)
-  liberty [-jN] --out DIR    regenerate the whole Liberty into DIR (no cache; CI compares it with lib/)
-  liberty [-jN] --out DIR CELL...   characterise CELLs, the others' groups kept from lib/, written to DIR
+  liberty [-jN] --out DIR    regenerate the whole Liberty into DIR (no cache; make reports-lib-regen
+                             compares it with lib/: sa13/libregen.py)
+  liberty [-jN] --out DIR CELL...   characterise CELLs (no cache), the others' groups kept from lib/,
+                             written to DIR (make lib-ci: CI's fixed list)
   lib-bench                  the whole library on the cores it may use: reports/lib_bench.json
   lib-check | char-report    OpenSTA/Yosys/accuracy checks; reports/characterisation.md
 Exit status 0 = clean, 1 = violations found, 2 = bad input or missing tool.

@@ -7,7 +7,7 @@ Inputs, both written during the run:
   build/ci/pytest/*.jsonl  one line per test (sa13/pytest_profile.py): wall and CPU seconds
 
     python -m sa13.ciprofile            build/ci/profile.json: per make step (targets grouped by
-                                        kind: drc, lvs, lib-regen, block drc ...) and per pytest file
+                                        kind: drc, lvs, lib-ci, block drc ...) and per pytest file
     python -m sa13.ciprofile --report   also reports/ci_profile.md and reports/ci_time.json from this
                                         build's CI record (build/ci/run.json: the last .ci/run)
 

@@ -135,7 +135,8 @@ def test_one_spec_value_changed_is_named(records):
 
 # (file, a line and its change, the one report that reads the file)
 SOURCE_LINES = [("sa13/fo4kit.py", "TARGET = spec.TOL", "TARGET = spec.TOL  # ", "fo4_extracted"),
-                ("sa13/adderbench.py", "N_LOAD = 4", "N_LOAD = 3", "adders")]
+                ("sa13/adderbench.py", "N_LOAD = 4", "N_LOAD = 3", "adders"),
+                ("sa13/seqchar.py", "TRUST = 4", "TRUST = 5", "lib_regen")]
 
 
 @pytest.mark.parametrize("rel,old,new,report", SOURCE_LINES, ids=[s[3] for s in SOURCE_LINES])
@@ -148,6 +149,40 @@ def test_one_bench_source_line_changed_fails_only_its_report(records, tmp_path, 
     assert _changed_inputs(found[report]) == [f"source:{rel}"], found[report]
     assert [n for n, f in found.items() if f] == [report]
     assert f"make {currency.REPORTS[report].target}" in found[report][-1]
+
+
+def test_lib_regen_names_a_changed_netlist_and_a_changed_lib_file(records, tmp_path):
+    """The whole-regeneration report (issue 35) is stale when a released cell's extracted netlist
+    changes by one digit, or when a lib/ file changes by one byte, a comment too (the comparison is
+    byte for byte)."""
+    cell = "sa13_dffr_x1"        # not in another report's list
+    rel = f"pex/{cell}/{cell}.spice"
+    text = (t.BUILD / rel).read_text()
+    k = next(j for j in range(text.index("\nR") + 3, len(text)) if text[j].isdigit())
+    build = _shadow(tmp_path / "build", t.BUILD, {rel: (text[:k] + str((int(text[k]) + 1) % 10) + text[k + 1:]).encode()})
+    found = _check_all(records, build=build)
+    assert _changed_inputs(found["lib_regen"]) == [f"netlist:{cell}"], found["lib_regen"]
+    lib = "lib/sa13rings_fast_1p32V_m40C.lib"
+    libtext = (t.ROOT / lib).read_text()
+    root = _shadow(tmp_path / "root", t.ROOT, {lib: libtext.replace("/*", "/* ", 1).encode()})
+    found = _check_all(records, root=root)
+    assert _changed_inputs(found["lib_regen"]) == [f"file:{lib}"], found["lib_regen"]
+    assert [n for n, f in found.items() if f] == ["lib_regen"]      # the others read lib/ without comments
+
+
+def test_lib_regen_reads_every_module_the_characteriser_imports():
+    """The record's sources are charlib's import closure: every sa13 module loaded by importing
+    sa13.charlib and running its CLI's import path is in it."""
+    import subprocess
+    import sys
+    r = subprocess.run([sys.executable, "-c", "import sys, sa13.charlib, sa13.seqchar, sa13.liberty; "
+                        "print(' '.join(sorted(m for m in sys.modules if m.startswith('sa13.'))))"],
+                       cwd=t.ROOT, capture_output=True, text=True, check=True)
+    loaded = {f"sa13/{m.split('.', 1)[1]}.py" for m in r.stdout.split()}
+    assert loaded <= set(currency.source_closure("charlib")), loaded - set(currency.source_closure("charlib"))
+    digests, errors = currency.inputs("lib_regen", fresh=False)
+    assert not errors, errors
+    assert {f"source:{p}" for p in currency.source_closure("charlib")} <= set(digests)
 
 
 def test_edited_report_is_not_the_one_its_run_wrote(records, tmp_path):

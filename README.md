@@ -26,13 +26,14 @@ and needs the tools below on PATH and the kit under `$PDK_ROOT` (default `/opt/p
 | `drc-array` | the same deck on a four-row abutment array: an Euler walk through every ordered pair of cells, rows R0 / MX / MY / R180 sharing rails, taps at the template's pitch |
 | `lvs` | kit `run_lvs.py` against `cdl/sa13rings.cdl` for every cell (flattened between taps, under a top that instantiates the cell by position in the cell table's port order: README "LVS and the port order"); the verdict is read from the log, since `run_lvs.py` exits 0 on a mismatch. Tap and fill cells are checked joining the rails of two inverters |
 | `tdrc` | our template deck (`decks/sa13_template.drc`) on every cell, all in one KLayout run (`decks/sa13_template_many.rb`) |
-| `signoff` | all four, and the steps of `mk/*.mk`: extraction, post-layout checks, the blocks, the full Liberty regeneration (`lib-regen`) |
+| `signoff` | all four, and the steps of `mk/*.mk`: extraction, post-layout checks, the blocks, the fixed list's Liberty regeneration (`lib-ci`) |
 | `test` | `all`, then `signoff`, both in parallel across cells (`-j$(nproc)`), then `pytest tests` (JUnit report `build/test/junit.xml`) |
 | `unmet` | the one list of what is unmet (below) |
 | `release` | copy the regenerated LEF over `lef/sa13rings.lef` (review the diff) |
 | `pex`, `postlayout` | Magic RC extraction of every cell; its ngspice check against the Verilog model at typ and slow (`mk/characterise.mk`) |
 | `lib`, `lib-check`, `char-report` | characterise the released cells into `lib/` (3 corners, 7x7 NLDM; flip-flops: README "Flip-flops in the Liberty"); OpenSTA/Yosys read checks, re-simulation, and for the flip-flops a register-to-register STA path and `dfflibmap`; `reports/characterisation.md` |
-| `lib-regen`, `lib-bench` | the whole Liberty again, nothing cached, into `build/lib-regen/` (CI compares it with `lib/`); the same on `taskset -c 0,1` as the characteriser's speed benchmark (`reports/lib_bench.json`) |
+| `lib-ci` | a fixed list of cells characterised again at three corners, nothing cached, into `build/lib-ci/` (the other groups from `lib/`); CI compares each file with `lib/` (below, "The Liberty against its regeneration") |
+| `lib-regen`, `reports-lib-regen`, `lib-bench` | the whole Liberty again, nothing cached, into `build/lib-regen/`; the same compared with `lib/` into `reports/lib_regen.json` with its record; the whole again on `taskset -c 0,1` as the characteriser's speed benchmark (`reports/lib_bench.json`) |
 | `block-dense`, `block-drc`, `block-lvs`, `block-sta`, `block-gatesim`, `block-report` | OpenROAD blocks of the released cells, merged GDS, kit DRC/LVS, STA (`mk/block.mk`); the synthesised block's gate-level simulation against its RTL (README "A synthesised block") |
 | `adders-gate`, `adders-bench` | the release gate alone (the build runs it: each gated cell's extracted netlist at slow in the bench's test bed, `build/release/<cell>.json`); the whole full-adder test bed (`mk/adders.mk`; `make reports-adders` runs it) |
 | `reports`, `reports-stale`, `reports-<name>` | the measurement reports and their records (`mk/reports.mk`, below "Measurement reports and their currency"); not run by `make test` |
@@ -459,14 +460,36 @@ no record: `reports/block.md` (`make block-report`; the blocks are built and che
 - Liberty: lib/sa13rings_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib; slew index
   0.01..1.5 ns (20-80 %), load index per cell = Cmax x (0.005..1), Cmax the 1-2-5 value giving
   about 1.5 ns output transition at typ.
-- **CI regenerates the whole Liberty** (`make lib-regen`, part of `make test`: every released
-  cell at three corners, nothing cached, into `build/lib-regen/`) and
-  `tests/test_liberty.py::test_full_regeneration_equals_committed` requires each file to equal
-  `lib/` byte for byte. Extraction is made deterministic for that: `sa13.spice.canonical` writes
-  Magic's resistors and capacitors in one order, parallel capacitors merged and every value to 3
-  significant digits (Magic reorders its coupling capacitors on a rerun of the same layout, and
-  once wrote 1.09098f where another run wrote 1.09099f: that moved sa13_fa_srcpl's Liberty in
-  CI), tested by extracting twice and on the recorded jitter.
+- **The Liberty against its regeneration** (issues 10 and 35; `sa13/libregen.py`). Extraction is
+  made deterministic for both checks below: `sa13.spice.canonical` writes Magic's resistors and
+  capacitors in one order, parallel capacitors merged and every value to 3 significant digits
+  (Magic reorders its coupling capacitors on a rerun of the same layout, and once wrote 1.09098f
+  where another run wrote 1.09099f: that moved sa13_fa_srcpl's Liberty in CI), tested by extracting
+  twice and on the recorded jitter.
+  - *In every CI run* (`make lib-ci`, part of `make test`): a fixed list, every released cell that
+    is neither an adder-family cell nor a flip-flop, plus sa13_fa_hybrid (the cell whose tables
+    depend most on the input history, issue 29) and sa13_dffr_x1 (every path of seqchar: clear
+    arcs, recovery, removal), is characterised again at three corners, nothing cached, into
+    `build/lib-ci/` with every other group copied from `lib/`;
+    `tests/test_liberty.py::test_fixed_list_regenerates_equal_to_committed` requires each file
+    to equal `lib/` byte for byte. 17 cells, 7,852 transients (30 % of the whole).
+  - *The whole library* (every released cell, three corners, nothing cached: 26,545 transients) is
+    the report `lib_regen` (`make reports-lib-regen`, part of `make reports`):
+    `reports/lib_regen.json` says for each file whether it equals `lib/` and which cells differ,
+    and its record (`reports/records/lib_regen.json`) holds the digests of what that run read:
+    every released cell's extracted netlist and table entry, the release verdicts, the
+    characteriser's sources (`sa13/charlib.py` and every sa13 module it imports), the spec's
+    corners, liberty and sequential values, the template, the three `lib/` files byte for byte,
+    the kit's models and the ngspice version. CI holds the report to "every released cell, every
+    file equal" and its record to the fresh build (`tests/test_currency.py`): a changed layout,
+    extraction, characteriser, spec value, model or `lib/` file makes the report stale, and CI
+    fails naming it until `make reports-lib-regen` runs again.
+  - *What that leaves out of CI* (issue 35): the adder-family cells other than sa13_fa_hybrid and
+    the plain flip-flop are not simulated again in a CI run. A fault that reproduces on no cell of
+    the fixed list and leaves every digest of the record unchanged (a different ngspice result on
+    another machine with the same ngspice version and models, say) is seen only by the next
+    `make reports-lib-regen`. The unmet list keeps issue 10's row CI.liberty ("CI regenerates the
+    whole Liberty") as not run in CI, with this reason, and with it issue 20's CI.time35.
 
 ### Sequential cells: the post-layout sequence check (issue 13)
 `python -m sa13 postlayout CELL` runs a sequence on a flip-flop's extracted netlist at typ and slow

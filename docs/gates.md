@@ -28,7 +28,8 @@ rather than reading them back, so a wrong value in the spec module fails there a
 | flip-flop mapping | `sa13/libcheck.py` `yosys_dff_check`: no generic flip-flop left, every flop of the Liberty used, Icarus over the models beside the RTL (200 cycles, seed 13) | 0 mismatching cycles | `tests/test_seq_liberty.py::test_yosys_maps_dff_and_adff` | `test_yosys_check_sees_a_lost_clear`: the mapped flops' clears tied off → mismatches, not ok |
 | FO4 against the kit | `sa13/fo4kit.py` `within_target(ours, kit)` | abs(ours / kit - 1) <= `TARGET` = `spec.TOL["fo4_vs_kit"]` (0.10) | `tests/test_fo4.py` | `test_fo4_target`: kit x 1.099 and x 0.901 pass, x 1.105 and x 0.895 fail |
 | LEF equals the committed one | `tests/test_lef.py::test_lef_regenerates_equal`: `sa13/tools.py` `first_difference(lef.lef_text(gds), committed)` | `None`: byte-equal texts | `tests/test_lef.py::test_lef_regenerates_equal` | `test_lef_equality`: the committed text against itself passes; one digit of a `RECT` of `sa13_inv_x1` changed fails at that line; the last newline removed fails |
-| Liberty equals the committed one | `sa13/libcheck.py` `regeneration_differences(new, committed, released cells)` | `[]`: every released cell's group and the rest byte-equal | `tests/test_liberty.py::test_full_regeneration_equals_committed` | `test_liberty_equality[cell]`: one digit of `sa13_inv_x1`'s values changed → `["sa13_inv_x1"]`; `[header]`: one digit of `nom_voltage` → "outside the cell groups, line N" with its line |
+| Liberty equals the committed one: the fixed list CI characterises again (issue 35) | `sa13/libcheck.py` `regeneration_differences(new, committed, libregen.ci_cells())` on `build/lib-ci/` | `[]`: every listed cell's group and the rest byte-equal | `tests/test_liberty.py::test_fixed_list_regenerates_equal_to_committed`, `test_fixed_list_is_the_one_ci_characterised` | `test_liberty_equality[cell]`: one digit of `sa13_inv_x1`'s values changed → `["sa13_inv_x1"]`; `[header]`: one digit of `nom_voltage` → "outside the cell groups, line N" with its line; `test_fixed_list_refuses_a_withheld_cell` |
+| Liberty equals the last whole regeneration (issue 35) | `sa13/libregen.py` `findings(reports/lib_regen.json, released cells)`; its record by `sa13/currency.py` `check("lib_regen")` | `[]`: the report names every released cell and no other, each of the three files `equal` with no differing cell; the record's digests equal the fresh build's | `tests/test_liberty.py::test_whole_regeneration_report_shows_lib_equal`, `tests/test_currency.py::test_committed_report_is_current[lib_regen]` | `test_regeneration_report_gate_at_each_fault`: the intact report passes; a released cell missing, a cell not released, the typ file missing, fast marked not equal, one cell differing in slow, a file not the library's, not a report, no files each fail; `test_regeneration_report_missing_or_garbled_fails`; `test_regeneration_compare_names_the_damaged_cell_and_file`: one digit in sa13_fa_mirror_x2's slow group → that cell in that file only, a missing file → not equal |
 | block routing violations | `sa13/block.py` `metrics` → `route_violations(route.log)` (the last "sa13: detailed route violations N" that `flow/route.tcl` prints from `detailed_route_num_drvs`) → `route_clean(n)`; also `cmd_flow`'s exit status | `n == 0`; a log without the count (`None`) is not clean | `tests/test_block.py::test_route_clean_and_metrics` | `test_route_violations`: `route_0.log` passes, `route_1.log` fails; `test_route_log_without_the_count_is_not_clean` |
 | block DRC | `sa13/block.py` `cmd_drc` → `drc.run_kit_drc` → `drc.clean` | zero markers | `tests/test_block.py::test_block_drc_clean` | as kit DRC (`test_marker_count[kit_drc]`) |
 | block LVS | `sa13/block.py` `block_lvs` (`lvs_netlist`: each instance by position in `template.port_order`) → `lvs.run_kit_lvs` → `lvs.verdict` | "Congratulations! Netlists match." | `tests/test_block.py::test_block_lvs_match`; `tests/test_lvs_damage.py::test_case_damage_fails_lvs` | as kit LVS (`test_lvs_verdict`) |
