@@ -391,6 +391,7 @@ measurement reports, one after another, each parallel inside (`make -j2 reports`
 | `reports-fo4` | `python -m sa13.fo4kit` | `reports/fo4_extracted.md` |
 | `reports-crosscheck` | `python -m sa13.crossreport` (reads `lib/`, `adders.json`, `characterisation.json`) | `reports/crosscheck.md` |
 | `reports-rows` | `python -m sa13.report_rows` (reads `characterisation.json`) | `reports/row_cells.md` |
+| `reports-lib-regen` | `make lib-regen` (every released cell at three corners again, nothing cached, `NPROC` jobs), then `python -m sa13.libregen report build/lib-regen` (issue 35; first in `make reports`) | `reports/lib_regen.json`: each `lib/` file equal or the cells that differ |
 
 `make reports-stale` runs only those whose record no longer matches the build. Made elsewhere, with
 no record: `reports/block.md` (`make block-report`; the blocks are built and checked by CI),
