@@ -300,6 +300,26 @@ row CI.time35 of the unmet list). The last clean-clone run restricted to 2 cores
 empty HOME) is recorded in `reports/ci_time.json` with its CPU profile and read by the unmet list;
 `reports/ci_profile.md` shows the same profile as tables.
 
+**What issue 35 changed.** Issue 35's run of a clean clone of 34e4ea1 on 2 cores, nothing else on
+the machine, took 3852 s (build 153, sign-off 2696, pytest 1003): over the 60 minutes. Its
+whole-Liberty regeneration was 4606 CPU s, and the steps that had not changed took 1.3-1.4x the CPU
+of the a17e03e record below: the machine's speed moved, not the code, and the 47-minute record had
+been made on a fast day. So the budget has to hold with room for that spread, and 2 cores cannot
+regenerate 26,545 transients and do the rest of the sign-off in it:
+- *The characteriser is at its floor per transient*, measured again (one 7x7 sweep of
+  sa13_fa_mirror_x1 at typ, 98 transients, alone on one core, 2026-12-18): 10.96 CPU s; the same
+  deck's 100 DC operating points alone 1.5 s; `vntol=1e-6 abstol=1e-12` 10.66 s (time points
+  unchanged); Gear integration 13.55 s (28 % more time points). Each transient holds about 130
+  time points, 3 Newton iterations a point, 85 % of the time in the PSP device evaluation
+  (ngspice `rusage`). The settings tried for issue 20 (below) gave more but moved transitions past
+  the 2 % guard.
+- *So CI simulates less of the Liberty*: a fixed list, 17 of the 23 released cells (7,852 of the
+  26,545 transients), is characterised again in every run; the whole library is the report
+  `lib_regen`, whose currency CI checks (README "The Liberty against its regeneration"). The unmet
+  list keeps issue 10's CI.liberty as not run in CI, and CI.time35 with it.
+- *The accuracy guard* (`tests/test_char_accuracy.py`) reads each family's load index from `lib/`
+  instead of searching it again with `charlib.index_loads` (about half of its adders' time).
+
 **The CPU profile of every run** (issue 20). `make`'s SHELL is `mk/step-shell`: it runs each
 recipe line with bash and appends its target, make level, wall seconds and CPU seconds (user +
 system of the line and of every process it waited for) to `build/ci/steps.jsonl`;
@@ -332,7 +352,17 @@ missing or unreadable record fails the run); after a 2-core run `python -m sa13.
   where 27 runs took 76-120 CPU s in the two CI records.
 
 Measured on clean clones with `taskset -c 0,1` and an empty HOME (nothing was written to it):
-- at a17e03e (issues 29-32; the record in `reports/ci_time.json`, `reports/ci_profile.md`):
+- at e2c94e2 (issue 35; the record in `reports/ci_time.json`, `reports/ci_profile.md`), nothing
+  else heavy on the machine: **30 min 36 s** (1836 s: build 154, sign-off 870, pytest 811),
+  **849 passed, 0 failed**. CPU 3490 s: the fixed list's Liberty regeneration 1027, post-layout
+  199, cell LVS 132, cell GDS 132, the release gate 122; pytest 1503 (the second route 386 and
+  228, the flip-flops' Liberty checks 164, the accuracy guard 164). The unchanged steps took
+  1.24-1.47x the CPU of the a17e03e run (post-layout 199 against 151, cell LVS 132 against 107,
+  cell GDS 132 against 90): a day as slow as issue 35's.
+- at 355a826 (the same code and that record), with the machine's other six cores busy for the
+  whole run (a clean-clone `.ci/run` on cores 2-7, 826 s, then `make lib-regen` on them, 1021 s):
+  **32 min 15 s** (1935 s: build 165, sign-off 931, pytest 838), **849 passed, 0 failed**, CPU 3651 s.
+- at a17e03e (issues 29-32; its record was in `reports/ci_time.json` until e2c94e2's):
   **47 min 23 s** (2843 s: build 114, sign-off 1963, pytest 764), **836 passed, 0 failed**. CPU 5365 s:
   the whole-Liberty regeneration 3310 (26,545 transients, two a table point), post-layout 151, cell
   LVS 107; pytest 1306, of which the LVS damages 78 (`tests/test_lvs_damage.py`) and the held-input
@@ -378,7 +408,9 @@ alone on one core, 2026-12-17:
   slews of a load into one transient would save at most 14-20 % of a sweep. Not tried: it changes
   every value a little.
 
-Issue 20 is marked blocked on its 35 minutes; the unmet row CI.time35 stays.
+Issue 20 is marked blocked on its 35 minutes; the unmet row CI.time35 stays. Since issue 35 a CI
+run is within 35 minutes on 2 cores, but without the whole-Liberty regeneration, which issue 20's
+sign-off list holds: the unmet list shows CI.time35 as requiring CI.liberty.
 
 ## Measurement reports and their currency (issue 20)
 The measurements leave CI; their currency does not. `make reports` (`mk/reports.mk`) makes the
