@@ -9,16 +9,16 @@ Two checks, both with nothing cached (every cell simulated again in a run folder
   table entry, the release verdicts, the characteriser's sources, the spec's corners, liberty and
   sequential values, the committed lib/ files, the kit's models and the ngspice version. CI holds
   the record to the fresh build (tests/test_currency.py) and the report to "every released cell,
-  every file equal" (tests/test_liberty.py). This run takes 26,545 transients (about 55 min on
-  2 cores), so it is a report, not a CI step: a CI run on 2 cores could not hold it and the rest
-  of the sign-off within 60 minutes (README, "CI time");
-* a fixed list (`CI_CELLS`) in every CI run (`make lib-ci`, part of `make test`): every released
+  every file equal" (tests/test_liberty.py). This run is 26,545 transients (1662 s alone on 2
+  cores in the last benchmark, reports/lib_bench.json; 2420 s beside the rest of the sign-off in
+  issue 35's CI run, which took 3852 s in all), so it is a report, not a CI step (README, "CI time");
+* a fixed list (`ci_cells()`) in every CI run (`make lib-ci`, part of `make test`): every released
   cell that is neither a gated (adder-family) cell nor a flip-flop, plus one full adder and one
   flip-flop, characterised again at three corners into build/lib-ci/ with the other groups taken
   from lib/ (`python -m sa13 liberty --out DIR CELL...`); each file must equal lib/ byte for byte.
 
     python -m sa13.libregen report DIR   compare DIR/*.lib (a whole regeneration) with lib/
-    python -m sa13.libregen cells        print CI_CELLS (the Makefile reads it)
+    python -m sa13.libregen cells        print the fixed list (make lib-ci reads it)
 """
 import json
 import sys

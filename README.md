@@ -310,8 +310,8 @@ regenerate 26,545 transients and do the rest of the sign-off in it:
   sa13_fa_mirror_x1 at typ, 98 transients, alone on one core, 2026-12-18): 10.96 CPU s; the same
   deck's 100 DC operating points alone 1.5 s; `vntol=1e-6 abstol=1e-12` 10.66 s (time points
   unchanged); Gear integration 13.55 s (28 % more time points). Each transient holds about 130
-  time points, 3 Newton iterations a point, 85 % of the time in the PSP device evaluation
-  (ngspice `rusage`). The settings tried for issue 20 (below) gave more but moved transitions past
+  time points, 3 Newton iterations a point, 85 % of the transient time in the matrix load (the
+  device evaluation, PSP for the most part; ngspice `rusage`). The settings tried for issue 20 (below) gave more but moved transitions past
   the 2 % guard.
 - *So CI simulates less of the Liberty*: a fixed list, 17 of the 23 released cells (7,852 of the
   26,545 transients), is characterised again in every run; the whole library is the report
