@@ -33,4 +33,9 @@ begin
 rescue SA13::CellError => e
   $stderr.puts "sa13 layout error: #{e.message}"
   exit 2
+rescue StandardError => e
+  # anything else (a file operation that failed, a fault in a macro): one line with the error and
+  # where it was raised, not KLayout's backtrace (whose last line names only this file)
+  $stderr.puts "sa13 layout error: #{e.class}: #{e.message} (#{(e.backtrace || ['?']).first})"
+  exit 2
 end

@@ -871,8 +871,10 @@ module SA13
       pick.each { |_, cd| c.pin_extent(*cd[:box]) }
 
       # routing record for the tests (build/route/<cell>.json): wires per net
+      # mkdir_p: cells are drawn in parallel (make -j), and a check-then-mkdir lost that race once
+      # on a fresh clone (Errno::EEXIST stopped sa13_nand2_x1 in an 8-core CI run)
       dir = File.join(ROOT, 'build', 'route')
-      Dir.mkdir(dir) unless Dir.exist?(dir)
+      FileUtils.mkdir_p(dir)
       rec = shapes.transform_values { |v| v.map { |l, b| { 'layer' => l.to_s, 'box' => b } } }
       File.write(File.join(dir, "#{c.name}.json"), JSON.pretty_generate(rec))
     end

@@ -1,6 +1,7 @@
 # sa13rings layout kernel: template constants and drawing primitives shared by
 # every cell macro in cells/*/layout.rb. Coordinates are integer database units
 # (nm). All template numbers come from template/sa13_template.json.
+require 'fileutils'
 require 'json'
 
 module SA13

@@ -47,6 +47,18 @@ def test_width_too_narrow_for_the_cell(tmp_path):
     assert no_output(tmp_path)
 
 
+def test_a_fault_inside_a_macro_stops_with_one_line_naming_it(tmp_path):
+    """An error that is not a layout error of ours (here a stage's fingers given as text, which the
+    macro's arithmetic refuses) stops the drawing with one line that names the Ruby error and
+    where it was raised, not the last line of KLayout's backtrace; nothing is written."""
+    params = {"out": "Y", "stages": [{"fingers": "one", "wn": 0.74, "wp": 1.12}]}
+    r = sa13(["gds", "sa13_inv_x1"], tmp_path, SA13_CELLS=_cells_with(tmp_path, params=params))
+    assert r.returncode == 2, r.stderr
+    assert r.stderr.strip().count("\n") == 0, r.stderr
+    assert "sa13 layout error:" in r.stderr and "Error" in r.stderr and ".rb:" in r.stderr, r.stderr
+    assert no_output(tmp_path)
+
+
 def _draw_with_template(tmp_path, change):
     """`sa13 gds sa13_inv_x1` with a copy of the template that change(template dict) altered."""
     tp = json.loads(t.TEMPLATE_FILE.read_text())
