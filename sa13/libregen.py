@@ -26,9 +26,8 @@ from pathlib import Path
 
 from . import release
 from . import template as t
-from .liberty import LIB_DIR
+from .liberty import LIB_DIR, lib_path
 from .libcheck import regeneration_differences
-from .spice import CORNERS
 from .tools import ToolError, read_json
 
 REPORT = t.ROOT / "reports" / "lib_regen.json"
@@ -40,8 +39,8 @@ CI_EXTRA = ("sa13_fa_hybrid", "sa13_dffr_x1")
 
 
 def lib_files():
-    """{corner: the Liberty file name}."""
-    return {c: f"sa13rings_{CORNERS[c].lib_name}.lib" for c in CORNER_NAMES}
+    """{corner: the Liberty file name} (liberty.lib_path's names)."""
+    return {c: lib_path(c).name for c in CORNER_NAMES}
 
 
 def ci_cells():
