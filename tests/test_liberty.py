@@ -85,11 +85,9 @@ def test_fixed_list_regenerates_equal_to_committed(corner):
     """make lib-ci (part of make test) characterises the fixed list again at three corners, nothing
     cached, into build/lib-ci/ (the other cells' groups copied from lib/): each file equals the
     committed one byte for byte."""
-    new = CI_DIR / liberty.lib_path(corner).name
-    assert new.exists(), f"{new} missing: run make lib-ci (make test does)"
-    bad = libcheck.regeneration_differences(new.read_text(), liberty.lib_path(corner).read_text(),
-                                            libregen.ci_cells())
-    assert not bad, f"{new.name}: differs from lib/ in {bad}"
+    f = liberty.lib_path(corner).name
+    got = libregen.compare(CI_DIR, cells=libregen.ci_cells())[f]      # the report's comparison, one piece
+    assert got == {"equal": True, "differences": []}, f"{CI_DIR.name}/{f}: differs from lib/ in {got['differences']}"
 
 
 def test_whole_regeneration_report_shows_lib_equal():
